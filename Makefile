@@ -1,0 +1,47 @@
+# ITAL build and test
+
+SHELL := /bin/bash
+CORNER ?= tt_025C_1v80
+CELLS ?= sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__a2bb2oi_1
+JOBS ?= $(shell nproc)
+ITAL := bin/ital
+LIBRARY := build/liberty/$(CORNER)/ital_sky130_fd_sc_hd__$(CORNER).lib
+export TMPDIR ?= /tmp
+
+.PHONY: all header extract char library report unit signoff test clean
+
+# Main job on the embedded default: extract, characterise, write
+all: library
+
+header:
+	$(ITAL) header -corner $(CORNER) -cells "$(CELLS)"
+
+extract: header
+	$(ITAL) extract -corner $(CORNER) -cells "$(CELLS)"
+
+char: extract
+	$(ITAL) char -corner $(CORNER) -cells "$(CELLS)" -jobs $(JOBS)
+
+library: char
+	$(ITAL) write -corner $(CORNER) -cells "$(CELLS)"
+
+report:
+	$(ITAL) report -corner $(CORNER) -cells "$(CELLS)" -out reports/char_$(CORNER).md
+
+unit:
+	tclsh tests/all.tcl
+
+signoff:
+	signoff run signoff/ital.toml
+
+# Every step runs, and the target fails if any step failed
+test:
+	@status=0; \
+	echo "== unit tests"; $(MAKE) --no-print-directory unit || status=1; \
+	echo "== library"; $(MAKE) --no-print-directory all || status=1; \
+	echo "== signoff"; $(MAKE) --no-print-directory signoff || status=1; \
+	echo "== signoff/pending"; cat signoff/pending || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build

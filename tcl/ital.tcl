@@ -1,0 +1,144 @@
+# ITAL package: configuration and shared helpers
+
+package require Tcl 8.6
+
+namespace eval ital {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable version 0.1
+
+    # Embedded default: the library, its corners and the cells built so far
+    variable defaults {
+        kit sky130A
+        library sky130_fd_sc_hd
+        corners {
+            tt_025C_1v80 {process tt vdd 1.8 temp 25 shift 0}
+        }
+        cells {
+            sky130_fd_sc_hd__buf_8
+            sky130_fd_sc_hd__a2bb2oi_1
+        }
+    }
+}
+
+proc ital::fail {message} {
+    return -code error -errorcode {ITAL} $message
+}
+
+proc ital::say {message} {
+    puts stdout "ital: $message"
+    flush stdout
+}
+
+proc ital::build {args} {
+    variable root
+    set base [expr {[info exists ::env(ITAL_BUILD)] ? $::env(ITAL_BUILD) : [file join $root build]}]
+    return [file join $base {*}$args]
+}
+
+proc ital::setting {key} {
+    variable defaults
+    return [dict get $defaults $key]
+}
+
+proc ital::corner {name} {
+    set corners [setting corners]
+    if {![dict exists $corners $name]} {
+        fail "unknown corner $name; known corners: [join [dict keys $corners] {, }]"
+    }
+    return [dict get $corners $name]
+}
+
+# Locate the kit under PDK_ROOT
+proc ital::kit_root {{kit ""}} {
+    if {$kit eq ""} {
+        set kit [setting kit]
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set; it must name the folder that holds the kit $kit"
+    }
+    set path [file join $::env(PDK_ROOT) $kit]
+    if {![file isdirectory $path]} {
+        fail "kit $kit not found: no folder $path"
+    }
+    return $path
+}
+
+proc ital::kit_path {what args} {
+    set options [dict merge {-kit ""} $args]
+    set kit [kit_root [dict get $options -kit]]
+    set library [setting library]
+    switch -- $what {
+        liberty {
+            set corner [dict get $options -corner]
+            set path [file join $kit libs.ref $library lib ${library}__$corner.lib]
+        }
+        mag {
+            set path [file join $kit libs.ref $library mag [dict get $options -cell].mag]
+        }
+        magicrc {
+            set path [file join $kit libs.tech magic [file tail $kit].magicrc]
+        }
+        models {
+            set path [file join $kit libs.tech combined sky130.lib.spice]
+        }
+        default {
+            fail "unknown kit item $what"
+        }
+    }
+    if {![file exists $path]} {
+        fail "kit file missing: $path"
+    }
+    return $path
+}
+
+proc ital::read_file {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    try {
+        fconfigure $channel -translation auto
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+# Write through a temporary file so that a reader never sees half a file
+proc ital::write_file {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.[pid].tmp
+    set channel [open $temporary w]
+    try {
+        fconfigure $channel -translation lf
+        puts -nonewline $channel $text
+    } finally {
+        close $channel
+    }
+    file rename -force $temporary $path
+}
+
+proc ital::sha256_text {text} {
+    package require sha256
+    return [sha2::sha256 -hex -- [encoding convertto utf-8 $text]]
+}
+
+# Hash files with sha256sum, which is far faster than the Tcl digest on model files
+proc ital::sha256_files {paths} {
+    if {[llength $paths] == 0} {
+        return {}
+    }
+    set result {}
+    foreach line [split [string trim [exec sha256sum -- {*}$paths]] \n] {
+        if {![regexp {^([0-9a-f]{64})\s+\*?(.+)$} $line -> digest path]} {
+            fail "sha256sum printed an unexpected line: $line"
+        }
+        dict set result $path $digest
+    }
+    return $result
+}
+
+# Format a number for Liberty and reports
+proc ital::number {value} {
+    return [format %.6g $value]
+}

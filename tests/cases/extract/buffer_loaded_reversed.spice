@@ -1,0 +1,10 @@
+* Two-inverter buffer, every net loaded, capacitors on mid reversed
+.subckt buffer_case A VGND VNB VPB VPWR X
+X0 mid A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 mid A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X2 X mid VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X3 X mid VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+C0 mid VPWR 0.00001f
+C1 mid VGND 0
+C2 X VGND 0.2f
+.ends

@@ -1,0 +1,6 @@
+library ("semicolon") {
+    technology("cmos")
+    cell ("a") {
+        area : 1.0;
+    }
+}

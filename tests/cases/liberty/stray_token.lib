@@ -1,0 +1,6 @@
+library ("stray") {
+    cell ("a") {
+        area : 1.0;
+        "loose";
+    }
+}

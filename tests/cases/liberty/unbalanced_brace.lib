@@ -1,0 +1,9 @@
+library ("unbalanced") {
+    cell ("a") {
+        area : 1.0;
+    }
+    }
+    cell ("b") {
+        area : 2.0;
+    }
+}

@@ -1,0 +1,6 @@
+library ("comment") {
+    cell ("a") {
+        /* this comment never ends
+        area : 1.0;
+    }
+}

@@ -1,0 +1,29 @@
+# Shared set-up for ITAL tests
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set ::test_root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $::test_root tcl]
+package require ital
+
+# Keep each file's build products apart from the main build
+set ::env(ITAL_BUILD) [file join $::test_root build tests [file rootname [file tail $::argv0]]]
+set ::test_build [file join $::test_root build tests]
+file mkdir $::test_build
+
+proc case_path {name} {
+    return [file join $::test_root tests cases $name]
+}
+
+proc fixture_path {name} {
+    return [file join $::test_root tests fixtures $name]
+}
+
+# Fresh scratch folder for one test
+proc scratch {name} {
+    set path [file join $::test_build $name]
+    file delete -force $path
+    file mkdir $path
+    return $path
+}
