@@ -8,7 +8,7 @@ ITAL := bin/ital
 LIBRARY := build/liberty/$(CORNER)/ital_sky130_fd_sc_hd__$(CORNER).lib
 export TMPDIR ?= /tmp
 
-.PHONY: all header extract char library report unit signoff test clean
+.PHONY: all header extract char library report unit signoff test timed clean
 
 # Main job on the embedded default: extract, characterise, write
 all: library
@@ -41,6 +41,17 @@ test:
 	echo "== library"; $(MAKE) --no-print-directory all || status=1; \
 	echo "== signoff"; $(MAKE) --no-print-directory signoff || status=1; \
 	echo "== signoff/pending"; cat signoff/pending || status=1; \
+	exit $$status
+
+# Time make test on two cores from a cold build, then write the report
+timed:
+	rm -rf build
+	@start=$$(date +%s); status=0; \
+	taskset -c 0,1 $(MAKE) --no-print-directory test || status=$$?; \
+	end=$$(date +%s); mkdir -p build/timing; \
+	printf 'command taskset -c 0,1 make test\nseconds %s\nstatus %s\ndate %s\ncommit %s\n' \
+		$$((end - start)) $$status "$$(date -u +%Y-%m-%d)" "$$(git rev-parse --short HEAD)" > build/timing/make_test.txt; \
+	$(MAKE) --no-print-directory report; \
 	exit $$status
 
 clean:

@@ -14,9 +14,33 @@ xdut @PORTS@ @CELL@
 set num_threads=1
 echo "ital: loaded"
 
-* Start every load with no window estimate
+* Create the vectors that outlive a transient in the constant plot,
+* as a vector made after a tran belongs to that tran's plot only
 let settle = @SETTLE@
 let floor = @FLOOR@
+let dprev = 0
+let sprev = 0
+let dnow = 0
+let snow = 0
+let w = 0
+let ramp = 0
+let tries = 0
+let settled = 0
+let retried = 0
+let t1 = 0
+let t2 = 0
+let tstop = 0
+let tcharge = 0
+let vstart = 0
+let vend = 0
+let d1 = 0
+let d2 = 0
+let s1 = 0
+let s2 = 0
+let q1 = 0
+let q2 = 0
+
+* Start every load with no window estimate
 @SLOTS@
 
 @POINTS@

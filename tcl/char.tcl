@@ -12,8 +12,6 @@ namespace eval ital::char {
     # Table order in results and libraries
     variable tables {cell_rise cell_fall rise_transition fall_transition}
 
-    # Rendered points keyed by their description
-    variable hashes {}
 }
 
 # Pick the slowest of {STATE VALUE} pairs; a tie keeps the earlier state
@@ -36,15 +34,9 @@ proc ital::char::slowest {candidates} {
     return $best
 }
 
-# Key a point once per process
+# Key a point
 proc ital::char::hash {context point} {
-    variable hashes
-    set point [dict remove $point estimate]
-    set key [list [dict get $context cell] [dict get $context corner] $point]
-    if {![dict exists $hashes $key]} {
-        dict set hashes $key [lindex [ital::deck::point $context $point] 0]
-    }
-    return [dict get $hashes $key]
+    return [lindex [ital::deck::point $context $point] 0]
 }
 
 proc ital::char::make_point {arc state_index slew load other_load} {

@@ -13,15 +13,32 @@ namespace eval ital::deck {
     # First edge start, seconds
     variable start 10e-12
 
-    # Largest time step as a share of the input ramp
+    # Largest time step as a share of the input ramp or of the load's time
+    # constant through the reference resistance, whichever is longer; the
+    # error control sets the step, and this cap only keeps long settling tails
+    # from costing thousands of steps
     variable step_share 0.1
+    variable step_resistance 1000.0
 
     # Transients in one deck
     variable chunk_points 400
+
+    # Rendered points and template digests of this process
+    variable rendered {}
+    variable digests {}
 }
 
 proc ital::deck::template {name} {
     return [ital::read_file [file join $ital::root decks $name]]
+}
+
+# Digest a template text once per process
+proc ital::deck::digest {text} {
+    variable digests
+    if {![dict exists $digests $text]} {
+        dict set digests $text [ital::sha256_text $text]
+    }
+    return [dict get $digests $text]
 }
 
 # List the model files that one .lib section loads
@@ -160,7 +177,17 @@ proc ital::deck::context {corner cell header netlist args} {
 }
 
 # Render one point and key it by its text and the cell's content key
+#
+# The key hashes the templates and every value put into them, which fix the
+# rendered text, because hashing the whole text in Tcl took 7 ms a point.
 proc ital::deck::point {context point} {
+    variable rendered
+    set point [dict remove $point estimate]
+    set memo [list [dict get $context key] $point $ital::root \
+        $ital::deck::step_share $ital::deck::step_resistance $ital::deck::retries $ital::deck::start]
+    if {[dict exists $rendered $memo]} {
+        return [dict get $rendered $memo]
+    }
     set numbers [dict get $context numbers]
     set vdd [dict get $context vdd]
     set time_unit [dict get $numbers time_unit_s]
@@ -171,10 +198,13 @@ proc ital::deck::point {context point} {
     set state [dict get $point state]
     set rest [dict get $point rest]
 
-    # Time the ramp from the library's driver waveform
-    set swing [expr {([dict get $numbers slew_upper_threshold_pct_rise] - [dict get $numbers slew_lower_threshold_pct_rise]) / 100.0}]
-    set ramp [expr {[dict get $point slew] * $time_unit * [dict get $numbers slew_derate_from_library] / $swing}]
-    set step [expr {$ital::deck::step_share * $ramp}]
+    # Time each input ramp from the library's driver waveform
+    foreach direction {rise fall} {
+        set swing [expr {([dict get $numbers slew_upper_threshold_pct_$direction] - [dict get $numbers slew_lower_threshold_pct_$direction]) / 100.0}]
+        set ramp($direction) [expr {[dict get $point slew] * $time_unit * [dict get $numbers slew_derate_from_library] / $swing}]
+        set settle_time [expr {[dict get $point load] * $cap_unit * $ital::deck::step_resistance}]
+        set step($direction) [expr {$ital::deck::step_share * max($ramp($direction), $settle_time)}]
+    }
 
     # Hold the side inputs
     set lines {}
@@ -198,27 +228,11 @@ proc ital::deck::point {context point} {
     }
     set load_text [join $lines \n]
 
-    # Name the edges by the arc's sense
+    # Name the output edges by the arc's sense
     if {$sense eq "positive_unate"} {
-        lassign {rise fall} edge_1 edge_2
-        lassign {cell_rise rise_transition cell_fall fall_transition} name_d1 name_s1 name_d2 name_s2
+        lassign {rise fall} edge(1) edge(2)
     } else {
-        lassign {fall rise} edge_1 edge_2
-        lassign {cell_fall fall_transition cell_rise rise_transition} name_d1 name_s1 name_d2 name_s2
-    }
-    set lower_rise [volts $numbers slew_lower_threshold_pct_rise $vdd]
-    set upper_rise [volts $numbers slew_upper_threshold_pct_rise $vdd]
-    set lower_fall [volts $numbers slew_lower_threshold_pct_fall $vdd]
-    set upper_fall [volts $numbers slew_upper_threshold_pct_fall $vdd]
-    foreach index {1 2} edge [list $edge_1 $edge_2] {
-        set threshold($index) [volts $numbers output_threshold_pct_$edge $vdd]
-        if {$edge eq "rise"} {
-            set from($index) $lower_rise
-            set to($index) $upper_rise
-        } else {
-            set from($index) $upper_fall
-            set to($index) $lower_fall
-        }
+        lassign {fall rise} edge(1) edge(2)
     }
     set rest_volts [expr {$rest ? $vdd : 0}]
     set switched_volts [expr {$rest ? 0 : $vdd}]
@@ -226,24 +240,45 @@ proc ital::deck::point {context point} {
         ital::fail "point for $input to $output: a $sense arc cannot rest at $rest with the input low"
     }
 
-    set body [string map [list \
-        @LEVELS@ $level_text @LOADS@ $load_text \
-        @RAMP@ [format %.6g $ramp] @START@ [format %.6g $ital::deck::start] \
-        @STEP@ [format %.6g $step] @RETRIES@ $ital::deck::retries \
-        @SOURCE@ v$input @INPUT@ $input @OUTPUT@ $output @VDD@ $vdd \
-        @REST@ $rest_volts @SWITCHED@ $switched_volts \
-        @INPUT_RISE@ [format %.6g [volts $numbers input_threshold_pct_rise $vdd]] \
-        @INPUT_FALL@ [format %.6g [volts $numbers input_threshold_pct_fall $vdd]] \
-        @OUTPUT_1@ [format %.6g $threshold(1)] @OUTPUT_2@ [format %.6g $threshold(2)] \
-        @EDGE_1@ $edge_1 @EDGE_2@ $edge_2 \
-        @SLEW_1_FROM@ [format %.6g $from(1)] @SLEW_1_TO@ [format %.6g $to(1)] \
-        @SLEW_2_FROM@ [format %.6g $from(2)] @SLEW_2_TO@ [format %.6g $to(2)] \
-        @NAME_D1@ $name_d1 @NAME_S1@ $name_s1 @NAME_D2@ $name_d2 @NAME_S2@ $name_s2 \
-        ] [template arc_point.sp]]
+    # Render the rising and the falling input edge
+    foreach index {1 2} direction {rise fall} from [list 0 $vdd] to [list $vdd 0] \
+        output_from [list $rest_volts $switched_volts] output_to [list $switched_volts $rest_volts] {
+        set out $edge($index)
+        if {$out eq "rise"} {
+            set slew_from [volts $numbers slew_lower_threshold_pct_rise $vdd]
+            set slew_to [volts $numbers slew_upper_threshold_pct_rise $vdd]
+        } else {
+            set slew_from [volts $numbers slew_upper_threshold_pct_fall $vdd]
+            set slew_to [volts $numbers slew_lower_threshold_pct_fall $vdd]
+        }
+        set names($index) [list cell_$out ${out}_transition]
+        set map($index) [list \
+            @LEVELS@ $level_text @LOADS@ $load_text @N@ $index @DIRECTION@ $direction \
+            @RAMP@ [format %.6g $ramp($direction)] \
+            @START@ [format %.6g $ital::deck::start] @STEP@ [format %.6g $step($direction)] \
+            @RETRIES@ $ital::deck::retries @SOURCE@ v$input @INPUT@ $input @OUTPUT@ $output \
+            @FROM@ $from @TO@ $to @OUTPUT_FROM@ $output_from @OUTPUT_TO@ $output_to \
+            @INPUT_THRESHOLD@ [format %.6g [volts $numbers input_threshold_pct_$direction $vdd]] \
+            @INPUT_EDGE@ $direction @OUTPUT_EDGE@ $out \
+            @OUTPUT_THRESHOLD@ [format %.6g [volts $numbers output_threshold_pct_$out $vdd]] \
+            @SLEW_FROM@ [format %.6g $slew_from] @SLEW_TO@ [format %.6g $slew_to]]
+        set edges($index) [string map $map($index) [template arc_edge.sp]]
+    }
 
-    # Key the rendered text, with the hash left out of it
-    set hash [ital::sha256_text "[dict get $context key]\n$body"]
-    return [list $hash [string map [list @HASH@ $hash] $body]]
+    set point_map [list \
+        @RAMP@ [format %.6g $ramp(rise)] \
+        @NAME_D1@ [lindex $names(1) 0] @NAME_S1@ [lindex $names(1) 1] \
+        @NAME_D2@ [lindex $names(2) 0] @NAME_S2@ [lindex $names(2) 1]]
+    set point_template [template arc_point.sp]
+    set edge_template [template arc_edge.sp]
+    set body [string map [list @EDGE_RISE@ $edges(1) @EDGE_FALL@ $edges(2) {*}$point_map] $point_template]
+
+    # Key the templates and values, with the hash left out of them
+    set hash [ital::sha256_text [join [list [dict get $context key] \
+        [digest $point_template] [digest $edge_template] $point_map $map(1) $map(2)] \n]]
+    set result [list $hash [string map [list @HASH@ $hash] $body]]
+    dict set rendered $memo $result
+    return $result
 }
 
 proc ital::deck::cached {hash} {

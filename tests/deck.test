@@ -1,0 +1,195 @@
+# Deck rendering and cache keys
+
+source [file join [file dirname [info script]] common.tcl]
+
+set header [ital::header::read [case_path deck/ideal_cells.lib] {ideal_buffer ideal_half_adder}]
+
+# Context for one ideal cell in a fresh build folder
+proc context_for {cell args} {
+    set netlist [ital::build extracted $cell.spice]
+    if {![file exists $netlist]} {
+        file mkdir [file dirname $netlist]
+        file copy [case_path deck/$cell.spice] $netlist
+    }
+    ital::deck::context tt_025C_1v80 $cell $::header $netlist {*}$args
+}
+
+proc adder_point {output args} {
+    dict merge [dict create input A output $output sense positive_unate state {B 1} rest 0 \
+        slew 0.06 load 0.001 other_load 0.001] $args
+}
+
+puts "model files"
+
+# A small kit with a .lib section and nested includes
+proc small_kit {root} {
+    set combined [file join $root nokit libs.tech combined]
+    file mkdir [file join $combined continuous]
+    ital::write_file [file join $combined sky130.lib.spice] \
+        "* kit\n.lib tt\n.include continuous/models.spice\n.endl tt\n.lib ss\n.include continuous/slow.spice\n.endl ss\n"
+    ital::write_file [file join $combined continuous models.spice] "* models\n.include nested.spice\n"
+    ital::write_file [file join $combined continuous nested.spice] "* nested, first version\n"
+    ital::write_file [file join $combined continuous slow.spice] "* slow\n"
+    return $combined
+}
+
+test model-files-section {a section lists its own includes, nested ones too, and not the other section's} {
+    set ::env(ITAL_BUILD) [scratch deck-models]
+    set combined [small_kit [ital::build pdk]]
+    lmap path [ital::deck::model_files [file join $combined sky130.lib.spice] tt] {file tail $path}
+} {models.spice nested.spice sky130.lib.spice}
+
+test model-files-missing {a missing included file fails} -body {
+    set ::env(ITAL_BUILD) [scratch deck-models-missing]
+    set combined [small_kit [ital::build pdk]]
+    file delete [file join $combined continuous nested.spice]
+    ital::deck::model_files [file join $combined sky130.lib.spice] tt
+} -returnCodes error -match glob -result {*nested.spice*missing*}
+
+puts "cache keys"
+
+test key-model-content {changing a model file's content changes every key} {
+    set ::env(ITAL_BUILD) [scratch deck-model-content]
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [ital::build pdk]
+    set combined [small_kit $::env(PDK_ROOT)]
+    try {
+        set before [lindex [ital::deck::point [context_for ideal_half_adder -kit nokit] [adder_point SUM]] 0]
+        ital::write_file [file join $combined continuous nested.spice] "* nested, second version\n"
+        set after [lindex [ital::deck::point [context_for ideal_half_adder -kit nokit] [adder_point SUM]] 0]
+    } finally {
+        set ::env(PDK_ROOT) $saved
+    }
+    expr {$before ne $after}
+} 1
+
+test key-netlist-content {changing the netlist changes the key} {
+    set ::env(ITAL_BUILD) [scratch deck-netlist]
+    set before [lindex [ital::deck::point [context_for ideal_half_adder] [adder_point SUM]] 0]
+    set netlist [ital::build extracted ideal_half_adder.spice]
+    ital::write_file $netlist [string map {{C1 A VGND 1f} {C1 A VGND 2f}} [ital::read_file $netlist]]
+    set after [lindex [ital::deck::point [context_for ideal_half_adder] [adder_point SUM]] 0]
+    expr {$before ne $after}
+} 1
+
+test key-output-pin {the same input, state, slew and load into two outputs gives two keys} {
+    set ::env(ITAL_BUILD) [scratch deck-outputs]
+    set context [context_for ideal_half_adder]
+    expr {[lindex [ital::deck::point $context [adder_point SUM]] 0] ne [lindex [ital::deck::point $context [adder_point COUT]] 0]}
+} 1
+
+test key-other-load {the load on the other output is part of the key} {
+    set ::env(ITAL_BUILD) [scratch deck-other-load]
+    set context [context_for ideal_half_adder]
+    expr {[lindex [ital::deck::point $context [adder_point SUM]] 0] ne [lindex [ital::deck::point $context [adder_point SUM other_load 0.002]] 0]}
+} 1
+
+test key-step-rule {changing the time-step rule changes the key} {
+    set ::env(ITAL_BUILD) [scratch deck-step]
+    set context [context_for ideal_half_adder]
+    set before [lindex [ital::deck::point $context [adder_point SUM]] 0]
+    set saved $ital::deck::step_share
+    set ital::deck::step_share [expr {$saved / 2}]
+    try {
+        set after [lindex [ital::deck::point $context [adder_point SUM]] 0]
+    } finally {
+        set ital::deck::step_share $saved
+    }
+    expr {$before ne $after}
+} 1
+
+test key-template {changing the point template changes the key} {
+    set ::env(ITAL_BUILD) [scratch deck-template]
+    set context [context_for ideal_half_adder]
+    set before [lindex [ital::deck::point $context [adder_point SUM]] 0]
+    set copy [ital::build root]
+    file mkdir $copy
+    file copy [file join $ital::root decks] $copy
+    ital::write_file [file join $copy decks arc_point.sp] "[ital::read_file [file join $copy decks arc_point.sp]]* changed\n"
+    set saved $ital::root
+    set ital::root $copy
+    try {
+        set after [lindex [ital::deck::point $context [adder_point SUM]] 0]
+    } finally {
+        set ital::root $saved
+    }
+    expr {$before ne $after}
+} 1
+
+test key-estimate-ignored {a window estimate does not change the key} {
+    set ::env(ITAL_BUILD) [scratch deck-estimate]
+    set context [context_for ideal_half_adder]
+    expr {[ital::char::hash $context [adder_point SUM]] eq [ital::char::hash $context [adder_point SUM estimate {1e-10 2e-10}]]}
+} 1
+
+puts "rendered points"
+
+test render-ramp {a 60 ps slew at 20 to 80% is a 100 ps ramp with a 10 ps step, both edges} {
+    set ::env(ITAL_BUILD) [scratch deck-ramp]
+    set text [lindex [ital::deck::point [context_for ideal_buffer] [dict create input A output X \
+        sense positive_unate state {} rest 0 slew 0.06 load 0.001 other_load 0]] 1]
+    list [llength [regexp -all -line -inline {^let ramp = 1e-10$} $text]] [llength [regexp -all -line -inline {^  tran 1e-11 } $text]]
+} {2 2}
+
+test render-thresholds {delays at 0.9 V, slews from 0.36 to 1.44 V, in the arc's sense} {
+    set ::env(ITAL_BUILD) [scratch deck-thresholds]
+    set text [lindex [ital::deck::point [context_for ideal_half_adder] [adder_point SUM]] 1]
+    list [regexp {meas tran delay trig v\(A\) val=0.9 rise=1 targ v\(SUM\) val=0.9 rise=1} $text] \
+         [regexp {meas tran slew trig v\(SUM\) val=1.44 fall=1 targ v\(SUM\) val=0.36 fall=1} $text] \
+         [regexp {cell_rise=\$&d1 rise_transition=\$&s1 cell_fall=\$&d2 fall_transition=\$&s2} $text]
+} {1 1 1}
+
+test render-edges {the rising input ramps 0 to 1.8 V and the falling one 1.8 to 0 V, each in its own transient} {
+    set ::env(ITAL_BUILD) [scratch deck-edges]
+    set text [lindex [ital::deck::point [context_for ideal_half_adder] [adder_point SUM]] 1]
+    list [regexp {alter @vA\[pwl\] = \[ 0 0 \$&t1 0 \$&t2 1.8 \]} $text] \
+         [regexp {alter @vA\[pwl\] = \[ 0 1.8 \$&t1 1.8 \$&t2 0 \]} $text] \
+         [llength [regexp -all -line -inline {^  tran } $text]]
+} {1 1 2}
+
+test render-negative {a negative arc names the rising input's figures cell_fall} {
+    set ::env(ITAL_BUILD) [scratch deck-negative]
+    set text [lindex [ital::deck::point [context_for ideal_half_adder] [adder_point SUM sense negative_unate rest 1]] 1]
+    regexp {cell_fall=\$&d1 fall_transition=\$&s1 cell_rise=\$&d2 rise_transition=\$&s2} $text
+} 1
+
+test render-loads {every output is loaded, the measured one with its own load} {
+    set ::env(ITAL_BUILD) [scratch deck-loads]
+    set text [lindex [ital::deck::point [context_for ideal_half_adder] [adder_point SUM load 0.004 other_load 0.001]] 1]
+    list [regexp {alter cload_SUM = 4e-15} $text] [regexp {alter cload_COUT = 1e-15} $text]
+} {1 1}
+
+test render-wrong-rest {a positive arc resting high fails} -body {
+    set ::env(ITAL_BUILD) [scratch deck-rest]
+    ital::deck::point [context_for ideal_half_adder] [adder_point SUM rest 1]
+} -returnCodes error -match glob -result {*cannot rest at 1*}
+
+test render-missing-side {a point without a level for a side input fails} -body {
+    set ::env(ITAL_BUILD) [scratch deck-side]
+    ital::deck::point [context_for ideal_half_adder] [adder_point SUM state {}]
+} -returnCodes error -match glob -result {*no level for side input B*}
+
+test context-missing-netlist {a cell without its netlist fails} -body {
+    set ::env(ITAL_BUILD) [scratch deck-no-netlist]
+    ital::deck::context tt_025C_1v80 ideal_buffer $::header [ital::build extracted ideal_buffer.spice]
+} -returnCodes error -match glob -result {*missing; run the extraction first*}
+
+puts "deck writing"
+
+test write-cached {a point with a result writes no deck} {
+    set ::env(ITAL_BUILD) [scratch deck-cached]
+    set context [context_for ideal_half_adder]
+    set hash [lindex [ital::deck::point $context [adder_point SUM]] 0]
+    ital::write_file [ital::build points $hash.txt] "cell_rise 1e-11\n"
+    list [llength [ital::deck::write $context [list [adder_point SUM]] 1]] \
+         [llength [ital::deck::write $context [list [adder_point SUM] [adder_point COUT]] 1]]
+} {0 1}
+
+test write-once {a point listed twice is simulated once} {
+    set ::env(ITAL_BUILD) [scratch deck-once]
+    set context [context_for ideal_half_adder]
+    set deck [lindex [ital::deck::write $context [list [adder_point SUM] [adder_point SUM]] 1] 0]
+    llength [ital::run::deck_points $deck]
+} 1
+
+cleanupTests

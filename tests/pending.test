@@ -1,0 +1,122 @@
+# The pending list: its form, its coverage of unbuilt cells and corners, and no accuracy gate
+
+source [file join [file dirname [info script]] common.tcl]
+
+# Read pending rows as {key reason} pairs
+proc pending_rows {text} {
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string match "#*" [string trim $line]]} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            ital::fail "pending line $number has no reason: $line"
+        }
+        lappend rows [list $key $reason]
+    }
+    return $rows
+}
+
+# Find rows that break the project's rules
+proc pending_problems {rows cells corners} {
+    set problems {}
+    set keys {}
+    foreach row $rows {
+        lassign $row key reason
+        if {[dict exists $keys $key]} {
+            lappend problems "$key is listed twice"
+        }
+        dict set keys $key 1
+        if {[regexp {^ital:(reference|arcs|goals|logic)(:|$)} $key]} {
+            lappend problems "$key is an accuracy gate, which is never pending"
+        } elseif {[regexp {^ital:liberty:([^/]+)/([^/]+)/present$} $key -> cell corner]} {
+            if {$cell ni $cells} {
+                lappend problems "$key names a cell outside the specification"
+            }
+        } elseif {[regexp {^ital:liberty:([^/]+)/present$} $key -> corner]} {
+            if {$corner ni $corners} {
+                lappend problems "$key names a corner outside the configuration"
+            }
+        } elseif {[regexp {^unbuilt:[a-z0-9_-]+:[A-Za-z0-9_.-]+$} $key]} {
+            if {[regexp -nocase {median|unseen|timed path} $key]} {
+                lappend problems "$key is an accuracy gate, which is never pending"
+            }
+        } elseif {![string match "tool:*" $reason]} {
+            lappend problems "$key is neither a missing cell or corner, an unbuilt part, nor a tool row"
+        }
+    }
+    return $problems
+}
+
+# Cells of the specification and corners of the configuration
+set limits [ital::read_file [file join $::test_root signoff ital.limits.toml]]
+set spec_cells [regexp -all -inline {sky130_fd_sc_hd__[a-z0-9_]+} $limits]
+set configuration [ital::read_file [file join $::test_root signoff ital.toml]]
+set corners {}
+set empty_corners {}
+foreach block [lrange [split [string map {"\[\[corner\]\]" \x01} $configuration] \x01] 1 end] {
+    regexp {name\s*=\s*"([^"]+)"} $block -> name
+    lappend corners $name
+    if {[regexp {lib\s*=\s*\[\s*\]} $block]} {
+        lappend empty_corners $name
+    }
+}
+set rows [pending_rows [ital::read_file [file join $::test_root signoff pending]]]
+set keys [lmap row $rows {lindex $row 0}]
+
+puts "the committed list"
+
+test pending-rules {every row of signoff/pending keeps the rules} {
+    pending_problems $rows $spec_cells $corners
+} {}
+
+test pending-cells {every cell of the specification not built by default has its row} {
+    set missing {}
+    foreach cell $spec_cells {
+        set row "ital:liberty:$cell/tt_025C_1v80/present"
+        if {($cell in [ital::setting cells]) == ($row in $keys)} {
+            lappend missing $cell
+        }
+    }
+    set missing
+} {}
+
+test pending-corners {every corner without a library has its row} {
+    lmap corner $empty_corners {expr {"ital:liberty:$corner/present" in $keys ? [continue] : $corner}}
+} {}
+
+test pending-faults {every fault of the brief is built or pending} {
+    lmap fault {shift_on_nmos log10_model xnor3_rise_from_fall} {
+        expr {"unbuilt:fault:$fault" in $keys ? [continue] : $fault}
+    }
+} {}
+
+puts "the checker itself"
+
+test rule-accuracy-gate {a kit median row is refused} {
+    llength [pending_problems {{ital:reference:tt_025C_1v80/extracted {too far}}} $spec_cells $corners]
+} 1
+
+test rule-accuracy-unbuilt {an accuracy gate dressed as an unbuilt part is refused} {
+    llength [pending_problems {{unbuilt:goals:kit-median {later}}} $spec_cells $corners]
+} 1
+
+test rule-unknown-cell {a row for a cell outside the specification is refused} {
+    llength [pending_problems {{ital:liberty:sky130_fd_sc_hd__dfxtp_1/tt_025C_1v80/present {later}}} $spec_cells $corners]
+} 1
+
+test rule-twice {a row listed twice is refused} {
+    llength [pending_problems {{unbuilt:nbti:model a} {unbuilt:nbti:model b}} $spec_cells $corners]
+} 1
+
+test rule-tool {a tool row with another key is kept} {
+    llength [pending_problems {{ital:liberty:odd {tool: the check misreads this}}} $spec_cells $corners]
+} 0
+
+test rule-no-reason {a row without a reason fails} -body {
+    pending_rows "unbuilt:nbti:model\n"
+} -returnCodes error -match glob -result {*has no reason*}
+
+cleanupTests

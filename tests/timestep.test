@@ -1,0 +1,142 @@
+# Time step and window: halving the step or lengthening the window moves delays by under 0.5%
+
+source [file join [file dirname [info script]] common.tcl]
+
+set ::env(ITAL_BUILD) [scratch timestep]
+set corner tt_025C_1v80
+set names {sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__a2bb2oi_1}
+
+puts "extract the cells"
+ital::header::build $corner $names
+ital::extract::corner $corner $names
+set header [ital::header::load [ital::build header $corner.dict]]
+
+# Fixed sample: the four grid corners and the centre, first state of each sampled arc
+set cells {}
+set sample {}
+foreach {name inputs} {sky130_fd_sc_hd__buf_8 A sky130_fd_sc_hd__a2bb2oi_1 {A1_N B1}} {
+    set cell [ital::char::prepare $corner $name $header]
+    dict set cells $name $cell
+    foreach arc [dict get $cell arcs] {
+        if {[dict get $arc input] ni $inputs} {
+            continue
+        }
+        set grid [dict get $cell grid [dict get $arc output]]
+        foreach {row column} {0 0 0 6 6 0 6 6 3 3} {
+            lappend sample [list $name [ital::char::make_point $arc 0 \
+                [lindex [dict get $grid index_1] $row] [lindex [dict get $grid index_2] $column] 0]]
+        }
+    }
+}
+
+# Simulate the sample as the settings stand and return its figures
+proc run_sample {pass} {
+    set batch {}
+    foreach entry $::sample {
+        lassign $entry name point
+        dict lappend batch $name $point
+    }
+    ital::char::simulate $::cells $batch $pass 2
+    lmap entry $::sample {
+        lassign $entry name point
+        ital::run::result [ital::char::hash [dict get $::cells $name context] $point]
+    }
+}
+
+proc worst_change {reference other fields} {
+    set worst 0
+    foreach first $reference second $other {
+        foreach field $fields {
+            set a [dict get $first $field]
+            set b [dict get $second $field]
+            set worst [expr {max($worst, abs($b - $a) / abs($a))}]
+        }
+    }
+    return $worst
+}
+
+puts "simulate the sample as characterised"
+set reference [run_sample sample]
+
+puts "simulate the sample with half the time step"
+set saved $ital::deck::step_share
+set ital::deck::step_share [expr {$saved / 2}]
+set halved [run_sample halved]
+set ital::deck::step_share $saved
+
+test timestep-delays {halving the step moves delays by under 0.5%} {
+    set change [worst_change $reference $halved {cell_rise cell_fall}]
+    puts "  largest delay change [format %.3f [expr {100 * $change}]]%"
+    expr {$change < 0.005}
+} 1
+
+test timestep-slews {halving the step moves slews by under 0.5%} {
+    set change [worst_change $reference $halved {rise_transition fall_transition}]
+    puts "  largest slew change [format %.3f [expr {100 * $change}]]%"
+    expr {$change < 0.005}
+} 1
+
+puts "simulate the sample with every window at least 40 ns"
+set saved $ital::deck::floor
+set ital::deck::floor 40e-9
+foreach name [dict keys $cells] {
+    dict set cells $name context [ital::deck::context $corner $name $header [ital::build extracted $name.spice]]
+}
+set long [run_sample long]
+set ital::deck::floor $saved
+foreach name [dict keys $cells] {
+    dict set cells $name context [ital::deck::context $corner $name $header [ital::build extracted $name.spice]]
+}
+
+test window-delays {a window of at least 40 ns moves delays and slews by under 0.5%} {
+    set change [worst_change $reference $long {cell_rise cell_fall rise_transition fall_transition}]
+    puts "  largest change [format %.3f [expr {100 * $change}]]%"
+    expr {$change < 0.005}
+} 1
+
+test window-was-long {every point of the long run had a window of at least 40 ns} {
+    llength [lmap values $long {expr {[dict get $values window] >= 40e-9 ? [continue] : 1}}]
+} 0
+
+puts "simulate one point from a window far too short"
+set cell [dict get $cells sky130_fd_sc_hd__a2bb2oi_1]
+set point [lindex $sample 9 1]
+set short [dict replace $point estimate {0 0}]
+
+test window-retry {a first window far too short doubles until the output settles, to the same figures} {
+    set saved $ital::deck::floor
+    set ital::deck::floor 20e-12
+    dict set cells sky130_fd_sc_hd__a2bb2oi_1 context [ital::deck::context $corner sky130_fd_sc_hd__a2bb2oi_1 $header [ital::build extracted sky130_fd_sc_hd__a2bb2oi_1.spice]]
+        try {
+        ital::char::simulate $cells [dict create sky130_fd_sc_hd__a2bb2oi_1 [list $short]] retry 2
+        set values [ital::run::result [ital::char::hash [dict get $cells sky130_fd_sc_hd__a2bb2oi_1 context] $point]]
+    } finally {
+        set ital::deck::floor $saved
+    }
+    set change [worst_change [list [lindex $reference 9]] [list $values] {cell_rise cell_fall rise_transition fall_transition}]
+    puts "  [dict get $values tries] windows, largest change [format %.3f [expr {100 * $change}]]%"
+    list [expr {[dict get $values tries] > 1}] [expr {$change < 0.005}]
+} {1 1}
+
+test window-unsettled {a heavy load with a 20 ps window and no retry fails the run and caches nothing} {
+    set saved_floor $ital::deck::floor
+    set saved_retries $ital::deck::retries
+    set ital::deck::floor 20e-12
+    set ital::deck::retries 0
+    set arc [lindex [dict get $cells sky130_fd_sc_hd__a2bb2oi_1 arcs] 0]
+    set grid [dict get $cells sky130_fd_sc_hd__a2bb2oi_1 grid Y]
+    set heavy [dict replace [ital::char::make_point $arc 0 [lindex [dict get $grid index_1] 0] \
+        [lindex [dict get $grid index_2] end] 0] estimate {0 0}]
+    dict set cells sky130_fd_sc_hd__a2bb2oi_1 context [ital::deck::context $corner sky130_fd_sc_hd__a2bb2oi_1 $header [ital::build extracted sky130_fd_sc_hd__a2bb2oi_1.spice]]
+        try {
+        set status [catch {ital::char::simulate $cells [dict create sky130_fd_sc_hd__a2bb2oi_1 [list $heavy]] unsettled 2} message]
+        set hash [ital::char::hash [dict get $cells sky130_fd_sc_hd__a2bb2oi_1 context] $heavy]
+    } finally {
+        set ital::deck::floor $saved_floor
+        set ital::deck::retries $saved_retries
+    }
+    set log [ital::read_file [ital::build run sky130_fd_sc_hd__a2bb2oi_1.$corner.unsettled.0 ngspice.log]]
+    list $status [regexp {ital: unsettled} $log] [file exists [ital::build points $hash.txt]]
+} {1 1 0}
+
+cleanupTests
