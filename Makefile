@@ -8,7 +8,7 @@ ITAL := bin/ital
 LIBRARY := build/liberty/$(CORNER)/ital_sky130_fd_sc_hd__$(CORNER).lib
 export TMPDIR ?= /tmp
 
-.PHONY: all header extract char library report unit signoff test timed clean
+.PHONY: all header extract char library sample report unit signoff test timed clean
 
 # Main job on the embedded default: extract, characterise, write
 all: library
@@ -24,6 +24,11 @@ char: extract
 
 library: char
 	$(ITAL) write -corner $(CORNER) -cells "$(CELLS)"
+
+# Refresh the committed sample from the library just built
+sample:
+	mkdir -p samples
+	cp $(LIBRARY) samples/
 
 report:
 	$(ITAL) report -corner $(CORNER) -cells "$(CELLS)" -out reports/char_$(CORNER).md
