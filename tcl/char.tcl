@@ -11,7 +11,6 @@ namespace eval ital::char {
 
     # Table order in results and libraries
     variable tables {cell_rise cell_fall rise_transition fall_transition}
-
 }
 
 # Pick the slowest of {STATE VALUE} pairs; a tie keeps the earlier state

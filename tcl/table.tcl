@@ -56,6 +56,15 @@ proc ital::table::Fraction {index interval x} {
     return [expr {($x - $low) / double($high - $low)}]
 }
 
+# Interval, next point and fraction along one axis; a one-point axis is constant
+proc ital::table::Axis {index x} {
+    if {[llength $index] == 1} {
+        return {0 0 0.0}
+    }
+    set interval [locate $index $x]
+    return [list $interval [expr {$interval + 1}] [Fraction $index $interval $x]]
+}
+
 proc ital::table::interpolate {index1 index2 values x1 x2} {
     CheckIndex $index1 index_1
     CheckIndex $index2 index_2
@@ -79,25 +88,8 @@ proc ital::table::interpolate {index1 index2 values x1 x2} {
         incr row
     }
 
-    # Hold a one-point axis constant
-    if {$rows == 1} {
-        set interval1 0
-        set fraction1 0.0
-        set next1 0
-    } else {
-        set interval1 [locate $index1 $x1]
-        set fraction1 [Fraction $index1 $interval1 $x1]
-        set next1 [expr {$interval1 + 1}]
-    }
-    if {$columns == 1} {
-        set interval2 0
-        set fraction2 0.0
-        set next2 0
-    } else {
-        set interval2 [locate $index2 $x2]
-        set fraction2 [Fraction $index2 $interval2 $x2]
-        set next2 [expr {$interval2 + 1}]
-    }
+    lassign [Axis $index1 $x1] interval1 next1 fraction1
+    lassign [Axis $index2 $x2] interval2 next2 fraction2
 
     # Weight the four corners of the cell
     set lowLow [lindex $values $interval1 $interval2]

@@ -87,7 +87,7 @@ test pending-corners {every corner without a library has its row} {
     lmap corner $empty_corners {expr {"ital:liberty:$corner/present" in $keys ? [continue] : $corner}}
 } {}
 
-test pending-faults {every fault of the brief is built or pending} {
+test pending-faults {every fault of the architecture is built or pending} {
     lmap fault {shift_on_nmos log10_model xnor3_rise_from_fall} {
         expr {"unbuilt:fault:$fault" in $keys ? [continue] : $fault}
     }
