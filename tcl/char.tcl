@@ -572,8 +572,11 @@ proc ital::char::save {corner cell} {
     dict set summary arcs $arcs
     ital::write_file [ital::build char $corner $name.dict] "$summary\n"
 
-    # List every grid point and state with its result
-    set lines [list "output,input,sense,state,slew,load,shift,[join $tables ,],charge_rise,charge_fall,window,tries,hash"]
+    # List every grid point and state with its result, in the library's units
+    set numbers [dict get $context numbers]
+    set time_unit [dict get $numbers time_unit_s]
+    set swing [expr {[dict get $context vdd] * [dict get $numbers capacitance_unit_f]}]
+    set lines [list "output,input,sense,state,slew,load,shift,[join $tables ,],rise_capacitance,fall_capacitance,window,tries,hash"]
     foreach arc [dict get $cell arcs] {
         set output [dict get $arc output]
         set grid [dict get $cell grid $output]
@@ -585,10 +588,14 @@ proc ital::char::save {corner cell} {
                     set hash [hash $context [make_point $arc $state $slew $load $other]]
                     set values [ital::run::result $hash]
                     set row [list $output [dict get $arc input] [dict get $arc sense] $label $slew $load 0]
-                    foreach field [list {*}$tables charge_rise charge_fall window tries] {
-                        lappend row [dict get $values $field]
+                    set converted [figures $context $values]
+                    foreach table $tables {
+                        lappend row [ital::number [dict get $converted $table]]
                     }
-                    lappend row $hash
+                    lappend row [ital::number [expr {-[dict get $values charge_rise] / $swing}]] \
+                        [ital::number [expr {[dict get $values charge_fall] / $swing}]] \
+                        [ital::number [expr {[dict get $values window] / $time_unit}]] \
+                        [dict get $values tries] $hash
                     lappend lines [join $row ,]
                 }
             }

@@ -85,7 +85,10 @@ proc ital::report::characterisation {corner names path} {
             lappend grid_text "$output [llength [dict get $grid index_1]] x [llength [dict get $grid index_2]]"
         }
         set transients [dict get $runs transients]
-        set mean [expr {$transients > 0 ? [format %.3f [expr {[dict get $runs transient_seconds] / $transients}]] : "none run"}]
+        set mean "none run"
+        if {$transients > 0} {
+            set mean [format %.3f [expr {[dict get $runs transient_seconds] / $transients}]]
+        }
         lappend cell_rows [list $name [dict get $summary status] [join $grid_text ", "] $states $points \
             [dict get $summary passes] [dict get $summary refinements] $transients $mean [dict get $runs decks]]
     }

@@ -1,0 +1,197 @@
+Design review
+=============
+
+This page is the project's review table. It follows every finding R1 to R9 of
+the Design review of the ITAL architecture, the three problems found while
+planning, and the five cases of the second review of the plan (issue 6). Each
+row gives the failing case, the fix and the test or run that covers it.
+
+A row whose part is not built yet says so and names its row in
+signoff/pending, where the part stays listed until it is built and passes. The
+design review rated R1 to R9. The problems found while planning and the cases
+of the second review carry no rating, and their rows say so.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 26 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1, split limit
+     - The round trip splits the kit's tt corner. Even with all whitespace
+       removed the kit's mux4_1 stays over 50,000 bytes, so split stops and
+       the round trip fails on every run.
+     - high
+     - Split writes number lists in their shortest exact form, values are
+       compared as numbers, and a cell still over the limit is written as
+       ordered parts cut at pin-group boundaries.
+     - Not built yet. The Liberty round trip, split and merge come with the
+       next issue. Pending rows unbuilt:liberty:roundtrip and
+       unbuilt:liberty:split-merge-edit.
+   * - R2, aged tables on the refined grid
+     - Refinement adds points to the fresh grid, for example in the last slew
+       interval of a2bb2oi_1 B1 to Y cell_fall. The aged runs were counted on
+       the kit's grid, so the fit has no value at the new points or the aged
+       library keeps the coarse grid.
+     - high
+     - The training shifts run after refinement on the final grid, scale fails
+       on any point without a fit, and the centre check is repeated on the
+       100 mV tables.
+     - Not built yet. The fresh grid is refined as the page Fresh
+       characterisation, section Tables and refinement, describes. Pending rows
+       unbuilt:fit:regression and unbuilt:scale:aged-library.
+   * - R3, budget
+     - A cold CI run on two cores, once the model loads, a refinement pass and
+       the fault's rebuild are counted, can run past CI's own limit of 60 minutes.
+     - high
+     - One result is cached per transient and decks are written per cell and
+       pass in chunks, so a refined grid or a changed template reruns only the
+       points it touches. The window is sized per point. The training shifts
+       run on the slowest states, and the fault's build recharacterises only
+       a2bb2oi_1.
+     - The per-point cache and the chunked decks are covered by
+       tests/deck.test write-cached and write-once. The wall time of
+       ``make test`` on two cores is in the report Characterisation at
+       tt_025C_1v80, section Run, written by ``make timed``. The parts for the
+       shift come with it.
+   * - R4, shift_on_nmos crashing its build
+     - The planned patch made the decks alter the NMOS. The echo guard then
+       failed every run, the fault's build exited with an error, and sign-off
+       counts a failed build as no catch.
+     - high
+     - The fault is planted in ``ital::deck::aged_devices``, the one procedure
+       that lists the devices to age with their base value and target. The
+       patched decks run cleanly and a2bb2oi_1's rising delays come out unaged.
+       A test shows that a PMOS echoed off its target fails the run.
+     - Not built yet. ``ital::deck::aged_devices`` comes with the threshold
+       shift. Pending rows unbuilt:fault:shift_on_nmos and
+       unbuilt:shift:echo-guard.
+   * - R5, NBTI overflow
+     - When the temperature factor drops at a switch from on to off, the
+       equivalent time of the trapping model overflows to Inf without an error
+       and ``ital mission`` prints inf.
+     - high
+     - The model of Cha, Liu and Milor (2017), section Key Technical Terms and
+       Definitions, carries u = ln(t_eq / 1 s) and advances it as
+       u + ln(1 + dt exp(-u)). A non-finite charge fails the run naming the
+       segment, and both the on-to-off switch and a step from 125 C to -40 C
+       are tested.
+     - Not built yet. Pending row unbuilt:nbti:model.
+   * - R6, OpenSTA readback
+     - ``sta::write_liberty`` rounds values and leaves out power, so a round
+       trip that swaps rise and fall capacitance or power would pass.
+     - medium
+     - OpenSTA reads both libraries back at full precision with
+       ``get_property``, ``report_dcalc`` and ``report_power``, and the two
+       readbacks must be equal.
+     - Not built yet. It comes with the Liberty round trip in the next issue.
+       Pending rows unbuilt:liberty:roundtrip and
+       unbuilt:liberty:split-merge-edit.
+   * - R7, ext2spice order
+     - Setting cthresh before ``ext2spice lvs`` gives a netlist with no
+       capacitors. ITAL and sign-off would simulate the same bare netlist, and
+       sign-off's reference check would judge it by the bound for extracted
+       netlists.
+     - medium
+     - Magic runs ``ext2spice lvs``, then ``ext2spice cthresh 0``, then
+       ``ext2spice``. The netlist check fails unless every output and internal
+       net carries a capacitor.
+     - tests/extract.test. The order hazard script gives a netlist without
+       capacitors and the check names its nets (hazard-2 and hazard-3). A
+       netlist with a bare internal net fails (check-3).
+   * - R8, aged libraries with fresh numbers
+     - Scale wrote only delay and slew, so an aged library would keep the fresh
+       capacitance and leakage, which matters most at hot corners.
+     - medium
+     - An aged library holds only numbers fitted against the shift. Pin
+       capacitance is measured at every training shift, and leakage and power
+       will be too.
+     - Not built yet. Pending row unbuilt:scale:aged-library.
+   * - R9, cache key and model content
+     - The key hashed the top model file by path and size, while the models
+       live in the files it includes, so a kit update to the models alone would
+       reuse stale results.
+     - low
+     - The key holds the content of every model file the run loads, followed
+       through its includes, and the netlist's content.
+     - tests/deck.test key-model-content, where a changed model file under a
+       small kit changes every key, and key-netlist-content.
+   * - Found while planning, delvto calibration
+     - delvto does not move the constant-current threshold one for one, so a
+       shift applied as a plain delvto change falls short.
+     - not rated
+     - The offset is calibrated to 0.1 mV for each PMOS geometry, temperature
+       and shift, and a single-device bench holds every requested shift to
+       1 mV.
+     - Not built yet. Pending rows unbuilt:shift:calibration and
+       unbuilt:shift:bench.
+   * - Found while planning, reset after alterparam
+     - ``reset`` after ``alterparam`` restores every instance to its netlist
+       values, so a sweep that alters first and resets second simulates the
+       fresh cell at every shift.
+     - not rated
+     - The alters follow every reset, every run echoes the altered values, and
+       a run whose echo is off its target fails.
+     - Not built. The decks use neither reset nor alterparam today. Pending row
+       unbuilt:shift:echo-guard.
+   * - Found while planning, ABC needs inv_1 and nand2_1
+     - Yosys's ABC cannot map a design with the six cells the project started
+       with.
+     - not rated
+     - The library adds sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1.
+     - Those cells are not characterised yet. Pending rows
+       ital:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present,
+       ital:liberty:sky130_fd_sc_hd__nand2_1/tt_025C_1v80/present and
+       unbuilt:adder:mapping.
+   * - Second review, case 1, off time
+     - In the NBTI model as planned an off segment only advances time at zero
+       stress, so off time never lowers the trapped charge and gives no
+       recovery.
+     - not rated
+     - Off segments follow a stated detrapping law with user coefficients that
+       lowers the trapped charge with the segment's length, and stress resumes
+       from the lowered charge. Its test requires n to fall during an off
+       segment and to depend on the segment's length.
+     - Held. Not built yet. Pending row unbuilt:nbti:detrapping.
+   * - Second review, case 2, side states once aged
+     - The shifts were to be simulated only on the states slowest when fresh
+       and those close to them. A state dropped on its fresh delay can be the
+       slowest once aged.
+     - not rated
+     - Every side state is simulated at 100 mV too, and each state whose line
+       through 0 and 100 mV comes within 1% of the slowest anywhere from 0 to
+       150 mV is fitted.
+     - Held. Not built yet. Pending row unbuilt:fit:aged-side-states.
+   * - Second review, case 3, cache key contents
+     - The planned key left out the output pin and the code that sets the
+       stimulus and the aged devices, so two outputs of one input, or a
+       changed step rule, could share a stale result.
+     - not rated
+     - The key holds every value rendered into the point, including the output
+       pin, the loads on all outputs, the ramp, the step and the measurements,
+       and the templates. The list of aged devices enters the key the same way
+       when it is built.
+     - Held for the plan and fixed. tests/deck.test key-output-pin,
+       key-other-load, key-step-rule and key-template.
+   * - Second review, case 4, second edge before settling
+     - In a transient with both input edges the second edge can start before
+       the output has settled. Held, and worse than the case said, because
+       internal nodes carry over too.
+     - not rated
+     - Fixed at the cause. Each input edge runs from its own operating point
+       and must end within 0.1% of its rail, or the window doubles.
+     - tests/timestep.test window-delays, window-retry and window-unsettled.
+   * - Second review, case 5, one shift per instance
+     - The PMOS of one instance sit on different gate nets and differ in
+       stress, so one shift per instance is undefined.
+     - not rated
+     - An instance's shift is the largest among its PMOS. The
+       transistor-level adder gives each PMOS the shift of its own gate's
+       stress probability, and the SDF error is reported against that.
+     - Held. Not built yet. Pending row unbuilt:adder:per-device-stress.

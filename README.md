@@ -1,0 +1,76 @@
+# ITAL
+
+ITAL (Instance Threshold Ageing for Liberty) characterises sky130_fd_sc_hd standard cells with ngspice and writes Liberty that OpenSTA and Yosys read. It follows the gate-level degradation flow of the ageing-abstraction thesis, Conclusion. The full design, fresh and aged, is in the ITAL architecture.
+
+The fresh flow is built. It reads the interface and grids of each cell from the kit's Liberty, extracts the cell from the kit's layout with Magic, finds the timing arcs and side states from the cell's function, simulates every point with ngspice, refines the grid where interpolation misses, and writes the library. Today it builds sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__a2bb2oi_1 at tt_025C_1v80.
+
+The threshold shift, the regression, the aged libraries, the NBTI model and its missions, the Liberty round trip with split and merge, power, the other cells and the adder release are not built yet. Each of them has a row with its reason in signoff/pending.
+
+The user guide in doc/ describes the parts as built. Its page Fresh characterisation covers the flow, and its page Design review lists each finding with the test or run that covers it.
+
+## Getting started
+
+On a fresh machine you need the kit and PDK_ROOT, as Environment describes. Two commands then cover the normal work.
+
+| command | what it does |
+|---|---|
+| `make` | Extracts buf_8 and a2bb2oi_1, characterises them at tt_025C_1v80 and writes build/liberty/tt_025C_1v80/ital_sky130_fd_sc_hd__tt_025C_1v80.lib. |
+| `bash .ci/run` | Installs what is missing with apt-get, then runs `make test` with an empty HOME. That runs the unit tests, builds the library, runs `signoff run signoff/ital.toml` and prints signoff/pending. |
+
+A second `make` runs every stage again but simulates only the points that have no cached result. Every simulated point is cached under build/points, so after a change to one netlist or one template ngspice reruns exactly the points it touches. `make test` runs every step even when one fails, and fails at the end if any step failed.
+
+If a tool is missing, .ci/run calls apt-get, which needs root.
+
+## Sign-off
+
+`signoff` is a tool the project needs. It is installed on the machine and is not part of this repository, and .ci/run stops with a message if it is missing. It reads signoff/ital.toml, simulates the cells again and judges the library against ngspice and the kit's tables.
+
+Only a last line of SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the items on signoff/pending are open. A row leaves signoff/pending when its part is built and passes.
+
+## Make targets
+
+| target | action |
+|---|---|
+| `all` | the default, same as `library` |
+| `header` | reads the kit's Liberty header and the cells' interfaces into build/header |
+| `extract` | extracts the cells with Magic and checks the netlists |
+| `char` | characterises the cells with ngspice |
+| `library` | writes the fresh library |
+| `sample` | copies the library just built to samples/. Sign-off requires the committed copy to equal the library it judges. |
+| `report` | writes reports/char_tt_025C_1v80.md from the build and sign-off's report, so run it after `signoff` |
+| `unit` | runs the unit tests, tests/all.tcl |
+| `signoff` | runs `signoff run signoff/ital.toml` |
+| `test` | unit tests, library, sign-off, then prints signoff/pending |
+| `timed` | deletes build/, times `make test` on cores 0 and 1 with taskset, then writes the report |
+| `clean` | deletes build/ |
+
+Each stage target runs the ones before it. You choose the corner and the cells with `CORNER` and `CELLS`, for example `make char CELLS=sky130_fd_sc_hd__buf_8`. The defaults are the embedded ones, tt_025C_1v80 with buf_8 and a2bb2oi_1.
+
+Because `timed` starts from an empty build/, it also clears the point cache and simulates everything again. The characterisation figures of the report Characterisation at tt_025C_1v80 come from that run.
+
+## Environment
+
+| item | where it comes from |
+|---|---|
+| the kit | sky130A under `PDK_ROOT`, which you export, for example `export PDK_ROOT=/opt/pdk`. ITAL reads the kit and never writes into it. |
+| ngspice, Magic, make, coreutils | installed on the machine. .ci/run installs the Debian package of any that is missing. |
+| Tcl 8.6 with tcllib | installed on the machine. ITAL uses the sha256 and json packages of tcllib. |
+| signoff | installed on the machine, see Sign-off |
+| parallel ngspice runs | `JOBS` for make, `ITAL_JOBS` for `bin/ital char` called without `-jobs`. Both default to the number of processors. Each ngspice run uses one thread. |
+| build folder | build/ in the repository, or the folder named by `ITAL_BUILD` |
+
+## Layout
+
+| path | holds |
+|---|---|
+| bin/ | `ital`, the command line. Run it without arguments for its commands and options. |
+| tcl/ | the ital package, one file per stage |
+| decks/ | the ngspice deck templates |
+| magic/ | the Magic extraction script |
+| signoff/ | ital.toml, the locked ital.limits.toml and pending |
+| tests/ | the tcltest files, with cases/ for inputs the project writes |
+| doc/ | the user guide in reStructuredText |
+| reports/ | short generated reports, each naming the run that made it |
+| samples/ | the committed copy of the fresh library |
+
+build/ holds every intermediate result and is never committed.
