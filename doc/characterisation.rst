@@ -235,10 +235,12 @@ This is a change from the architecture, which ran one transient with both
 edges. The second edge of such a transient starts from internal nodes that have
 not come to rest. tests/timestep.test simulates a fixed sample, the four grid
 corners and the centre of one side state of buf_8 A, a2bb2oi_1 A1_N and
-a2bb2oi_1 B1, and runs it again with every window at least 40 ns. Run against
-the two-edge deck during development, the long windows moved a2bb2oi_1 B1 to Y
+a2bb2oi_1 B1, and runs it again with every window at least 40 ns. In a run of
+that test against the two-edge deck, when its sample was still the two
+diagonal corners and the centre, the long windows moved a2bb2oi_1 B1 to Y
 cell_rise at the smallest slew and load by 3.6%. With each edge from its
-operating point the same test moves no figure (0.000%).
+operating point the same test moves no figure (0.000% in the run of make test
+that reports/char_tt_025C_1v80.md names, which prints it).
 
 Each input edge runs for its ramp and a window after it. At the window's end
 the output must be within 0.1% of the swing of its final rail. Otherwise the
@@ -269,9 +271,11 @@ whichever is smaller. Now ngspice's error control sets the step, and the cap
 only keeps a long settling tail under a heavy load from costing thousands of
 steps.
 
-ngspice integrates with gear, trtol 0.15 and chgtol 1e-16, because the
-defaults left slews up to 0.8% off a run with a quarter of the step and tighter
-tolerances. abstol is 1 nA, because at 1 pA and 100 pA the step collapsed at
+ngspice integrates with gear, trtol 0.15 and chgtol 1e-16. In a development
+run of 39 points, every tenth point of an a2bb2oi_1 check deck, the default
+tolerances left slews up to 0.8% off the same points run with a quarter of the
+step, trtol 0.05 and reltol 1e-4, and these settings left them 0.3% off.
+abstol is 1 nA, because at 1 pA and 100 pA the step collapsed at
 the stop time on an input source's current. The stop time is rounded up to a
 whole step for the same reason.
 
@@ -308,7 +312,9 @@ these parts.
   measurements and the retries.
 
 These parts fix the rendered point text. Hashing the values instead of the
-text saves about 7 ms a point in Tcl. A changed model file, netlist or template
+text is faster, because tcllib's SHA-256 runs in plain Tcl. Timed with Tcl's
+time command on one a2bb2oi_1 point, whose rendered text is 3,658 bytes,
+hashing the text took about 7.5 ms. A changed model file, netlist or template
 therefore reruns exactly the points it touches. The architecture hashed the
 template text and the point's own coordinates, which left out the output pin
 and the values that the Tcl code computes into the stimulus, such as the step.
