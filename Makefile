@@ -8,7 +8,7 @@ ITAL := bin/ital
 LIBRARY := build/liberty/$(CORNER)/ital_sky130_fd_sc_hd__$(CORNER).lib
 export TMPDIR ?= /tmp
 
-.PHONY: all header extract char library sample report unit signoff test timed clean
+.PHONY: all header extract char library sample report unit signoff test timed bench clean
 
 # Main job on the embedded default: extract, characterise, write
 all: library
@@ -58,6 +58,14 @@ timed:
 		$$((end - start)) $$status "$$(date -u +%Y-%m-%d)" "$$(git rev-parse --short HEAD)" > build/timing/make_test.txt; \
 	$(MAKE) --no-print-directory report; \
 	exit $$status
+
+# Join a split library, the folder LIB.split, into LIB.lib
+%.lib: %.split/header.lib %.split/cells.list
+	$(ITAL) liberty join $*.split $@
+
+# Round trip of the kit's corner with its read time and memory, into reports/
+bench:
+	$(ITAL) roundtrip -corner $(CORNER) -report reports/liberty_roundtrip.md
 
 clean:
 	rm -rf build

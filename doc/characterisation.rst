@@ -73,6 +73,8 @@ The stages leave these files.
      - every state at every point of the final grid, with its result
    * - liberty/CORNER/ital_sky130_fd_sc_hd__CORNER.lib
      - the library
+   * - liberty/CORNER/ital_sky130_fd_sc_hd__CORNER.split/
+     - the same library split per cell, as the page Liberty tools describes
 
 Running it
 ----------
@@ -358,7 +360,10 @@ the library's units.
 Library
 -------
 
-``ital write`` writes build/liberty/CORNER/ital_sky130_fd_sc_hd__CORNER.lib.
+``ital write`` writes build/liberty/CORNER/ital_sky130_fd_sc_hd__CORNER.lib
+through the project's one Liberty writer, then splits it per cell beside it.
+The split fails if any file would pass the limit that the page Liberty tools
+gives.
 
 * The kit's header attributes, operating conditions and driver waveform are
   written back unchanged.

@@ -31,9 +31,12 @@ Findings
      - Split writes number lists in their shortest exact form, values are
        compared as numbers, and a cell still over the limit is written as
        ordered parts cut at pin-group boundaries.
-     - Not built yet. The Liberty round trip, split and merge come with the
-       next issue. Pending rows unbuilt:liberty:roundtrip and
-       unbuilt:liberty:split-merge-edit.
+     - tests/liberty_split.test: split-exact and split-over (a cell of
+       exactly 50,000 bytes is one file, one byte more is cut into parts that
+       join back equal), kit-mux4 and kit-mux4-short, kit-fa-exact and
+       kit-fa-over, make-join. tests/liberty_roundtrip.test kit-split holds
+       every file of the kit's corner to the limit, and kit-tree compares
+       the values as numbers.
    * - R2, aged tables on the refined grid
      - Refinement adds points to the fresh grid, for example in the last slew
        interval of a2bb2oi_1 B1 to Y cell_fall. The aged runs were counted on
@@ -90,9 +93,11 @@ Findings
      - OpenSTA reads both libraries back at full precision with
        ``get_property``, ``report_dcalc`` and ``report_power``, and the two
        readbacks must be equal.
-     - Not built yet. It comes with the Liberty round trip in the next issue.
-       Pending rows unbuilt:liberty:roundtrip and
-       unbuilt:liberty:split-merge-edit.
+     - tests/liberty_roundtrip.test: swap-capacitance and swap-power plant
+       each swap in a copy and the readback catches it, change-table and
+       change-leakage catch one changed entry, and kit-readback reads the
+       kit's whole corner back equal. tests/readback.test small-capacitance
+       checks the rise and fall capacitance readback against the attributes.
    * - R7, ext2spice order
      - Setting cthresh before ``ext2spice lvs`` gives a netlist with no
        capacitors. ITAL and sign-off would simulate the same bare netlist, and

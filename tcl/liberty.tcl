@@ -331,26 +331,143 @@ proc ital::liberty::numbers {raw} {
     return $result
 }
 
-# Write Liberty text
+# Write numbers in their shortest exact decimal form
 
-proc ital::liberty::format {group} {
-    return [format_group $group ""]
+# Rewrite the decimal text of a number without rounding: padding zeros and a
+# leading plus go, and the shorter of plain and exponent notation is kept
+proc ital::liberty::shortest {text} {
+    if {![regexp {^([-+]?)([0-9]*)(?:\.([0-9]*))?(?:[eE]([-+]?[0-9]+))?$} $text -> sign whole fraction exponent]
+            || $whole eq "" && $fraction eq ""} {
+        ital::fail "not a number: '$text'"
+    }
+    set digits $whole$fraction
+    set point [string length $whole]
+    if {$exponent ne ""} {
+        incr point [scan $exponent %d]
+    }
+
+    # Drop leading and trailing zeros
+    set trimmed [string trimleft $digits 0]
+    incr point [expr {[string length $trimmed] - [string length $digits]}]
+    set digits [string trimright $trimmed 0]
+    if {$digits eq ""} {
+        return 0
+    }
+    set sign [expr {$sign eq "-" ? "-" : ""}]
+    set count [string length $digits]
+
+    # Compare the lengths of both notations before building either
+    if {$point <= 0} {
+        set plain [expr {2 - $point + $count}]
+    } elseif {$point >= $count} {
+        set plain $point
+    } else {
+        set plain [expr {$count + 1}]
+    }
+    set power [expr {$point - 1}]
+    set scientific [expr {$count + ($count > 1) + 1 + [string length $power]}]
+
+    if {$scientific < $plain} {
+        set mantissa [string index $digits 0]
+        if {$count > 1} {
+            append mantissa . [string range $digits 1 end]
+        }
+        return $sign${mantissa}e$power
+    }
+    if {$point <= 0} {
+        return ${sign}0.[string repeat 0 [expr {-$point}]]$digits
+    }
+    if {$point >= $count} {
+        return $sign$digits[string repeat 0 [expr {$point - $count}]]
+    }
+    return $sign[string range $digits 0 $point-1].[string range $digits $point end]
 }
 
-proc ital::liberty::format_group {group indent} {
+# Shortest form of an unquoted number, or the raw text of anything else
+proc ital::liberty::shortest_bare {raw} {
+    variable number_pattern
+    if {[regexp $number_pattern $raw]} {
+        return [shortest $raw]
+    }
+    return $raw
+}
+
+# Shortest form of a quoted number list, or the raw text of anything else
+proc ital::liberty::shortest_list {raw} {
+    variable number_pattern
+    variable shortest_lists
+    if {[string index $raw 0] ne "\""} {
+        return [shortest_bare $raw]
+    }
+
+    # Reuse the index lists that every table of a cell repeats
+    if {[info exists shortest_lists($raw)]} {
+        return $shortest_lists($raw)
+    }
+    set items {}
+    foreach item [split [unquote $raw] ,] {
+        set item [string trim $item]
+        if {![regexp $number_pattern $item]} {
+            return $raw
+        }
+        lappend items [shortest $item]
+    }
+    return [set shortest_lists($raw) "\"[join $items ,]\""]
+}
+
+# Write Liberty text
+
+namespace eval ital::liberty {
+    # Statements whose quoted arguments are number lists
+    variable table_statements {index_1 index_2 index_3 values}
+}
+
+# Options: -numbers keep writes every value as it was read, -numbers shortest
+# writes numbers in their shortest exact decimal form; -layout indented
+# indents by two spaces a level and breaks values rows onto lines of their
+# own, -layout compact writes each statement on one line with no indent
+proc ital::liberty::format {group args} {
+    set options [dict merge {-numbers keep -layout indented} $args]
+    if {[dict size $options] != 2} {
+        ital::fail "unknown writer option in $args, expected -numbers and -layout"
+    }
+    set form [dict get $options -numbers]
+    set layout [dict get $options -layout]
+    if {$form ni {keep shortest}} {
+        ital::fail "unknown number form $form, expected keep or shortest"
+    }
+    if {$layout ni {indented compact}} {
+        ital::fail "unknown layout $layout, expected indented or compact"
+    }
+    set step [expr {$layout eq "indented" ? "  " : ""}]
+    return [format_group $group "" $step $form]
+}
+
+proc ital::liberty::format_group {group indent step form} {
+    variable table_statements
     lassign $group type names attributes groups
-    set inner "$indent  "
+    set inner "$indent$step"
     set text "$indent$type ([join $names {, }]) \{\n"
 
     foreach statement $attributes {
         lassign $statement kind name value
         switch -- $kind {
             simple {
+                if {$form eq "shortest"} {
+                    set value [shortest_bare $value]
+                }
                 append text "$inner$name : $value;\n"
             }
             complex {
-                if {$name eq "values" && [llength $value] > 1} {
-                    append text "$inner${name}([join $value ", \\\n$inner  "]);\n"
+                if {$form eq "shortest"} {
+                    if {$name in $table_statements} {
+                        set value [lmap argument $value {shortest_list $argument}]
+                    } else {
+                        set value [lmap argument $value {shortest_bare $argument}]
+                    }
+                }
+                if {$name eq "values" && [llength $value] > 1 && $step ne ""} {
+                    append text "$inner${name}([join $value ", \\\n$inner$step"]);\n"
                 } else {
                     append text "$inner${name}([join $value {, }]);\n"
                 }
@@ -365,12 +482,432 @@ proc ital::liberty::format_group {group indent} {
     }
 
     foreach child $groups {
-        append text [format_group $child $inner]
+        append text [format_group $child $inner $step $form]
     }
     append text "$indent\}\n"
     return $text
 }
 
-proc ital::liberty::write {group path} {
-    ital::write_file $path [format $group]
+proc ital::liberty::write {group path args} {
+    ital::write_file $path [format $group {*}$args]
+}
+
+# Compare two trees
+
+namespace eval ital::liberty {
+    variable list_pattern {^\s*[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?(?:\s*,\s*[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)*\s*$}
+}
+
+# Two numbers are equal when their exact decimal values are
+proc ital::liberty::same_number {first second} {
+    # Compare short plain decimals as doubles, which is exact below 16 digits
+    if {[string length $first] <= 15 && [string length $second] <= 15
+            && [regexp {^[-+]?[0-9]*\.?[0-9]*$} $first] && [regexp {^[-+]?[0-9]*\.?[0-9]*$} $second]} {
+        return [expr {[scan $first %g] == [scan $second %g]}]
+    }
+    return [expr {[shortest $first] eq [shortest $second]}]
+}
+
+# Compare raw values item by item: a quoted number list number by number, any
+# other value as one item, as a number where it is one
+proc ital::liberty::same_values {first second} {
+    variable compared
+    variable list_pattern
+    set left [unquote $first]
+    set right [unquote $second]
+    if {![regexp $list_pattern $left]} {
+        incr compared(values)
+        return [expr {$left eq $right}]
+    }
+    set left [split $left ,]
+    incr compared(values) [llength $left]
+    if {$first eq $second} {
+        return 1
+    }
+    if {![regexp $list_pattern $right]} {
+        return 0
+    }
+    set right [split $right ,]
+    if {[llength $left] != [llength $right]} {
+        return 0
+    }
+    foreach a $left b $right {
+        set a [string trim $a]
+        set b [string trim $b]
+        if {$a ne $b && ![same_number $a $b]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc ital::liberty::differ {path message} {
+    variable compared
+    incr compared(differences)
+    if {[string length $message] > 200} {
+        set message "[string range $message 0 196]..."
+    }
+    if {[llength $compared(first)] < 20} {
+        lappend compared(first) "$path: $message"
+    }
+}
+
+# Walk two groups in step; every group, statement and value must agree
+proc ital::liberty::compare_group {first second path} {
+    variable compared
+    lassign $first type names attributes groups
+    lassign $second other_type other_names other_attributes other_groups
+    incr compared(groups)
+    if {$type eq "cell"} {
+        incr compared(cells)
+    }
+    set here "$path/${type}([join [lmap name $names {unquote $name}] ,])"
+
+    if {$type ne $other_type} {
+        differ $here "group type $type against $other_type"
+        return
+    }
+    set same [expr {[llength $names] == [llength $other_names]}]
+    foreach a $names b $other_names {
+        if {$same && ![same_values $a $b]} {
+            set same 0
+        }
+    }
+    if {!$same} {
+        differ $here "names ([join $names {, }]) against ([join $other_names {, }])"
+        return
+    }
+
+    # Compare statements in order
+    if {[llength $attributes] != [llength $other_attributes]} {
+        differ $here "[llength $attributes] statements against [llength $other_attributes]"
+    }
+    foreach statement $attributes other $other_attributes {
+        if {$statement eq "" || $other eq ""} {
+            break
+        }
+        incr compared(attributes)
+        if {![same_statement $statement $other]} {
+            lassign $statement kind name value
+            lassign $other other_kind other_name other_value
+            differ $here/$name "$kind $name ($value) against $other_kind $other_name ($other_value)"
+        }
+    }
+
+    # Compare subgroups in order
+    if {[llength $groups] != [llength $other_groups]} {
+        differ $here "[llength $groups] subgroups against [llength $other_groups]"
+        return
+    }
+    foreach child $groups other $other_groups {
+        compare_group $child $other $here
+    }
+}
+
+# Returns a dict of counts (cells, groups, attributes, values, differences)
+# and the first differences found
+proc ital::liberty::compare {first second} {
+    variable compared
+    array unset compared
+    array set compared {cells 0 groups 0 attributes 0 values 0 differences 0 first {}}
+    compare_group $first $second ""
+    return [dict create cells $compared(cells) groups $compared(groups) \
+        attributes $compared(attributes) values $compared(values) \
+        differences $compared(differences) first $compared(first)]
+}
+
+# Keep the header and some cells
+
+proc ital::liberty::cell_names {tree} {
+    return [lmap cell [groups $tree cell] {name $cell}]
+}
+
+proc ital::liberty::subset {tree names} {
+    set present [cell_names $tree]
+    foreach name $names {
+        if {$name ni $present} {
+            ital::fail "cell $name not in library [name $tree]"
+        }
+    }
+    lassign $tree type group_names attributes groups
+    set kept {}
+    foreach group $groups {
+        if {[type $group] ne "cell" || [name $group] in $names} {
+            lappend kept $group
+        }
+    }
+    return [list $type $group_names $attributes $kept]
+}
+
+# Merge libraries under the first one's header
+
+namespace eval ital::liberty {
+    # Header statements that give a table its meaning; merged libraries must agree on them
+    variable meaning {
+        delay_model time_unit voltage_unit current_unit pulling_resistance_unit
+        leakage_power_unit capacitive_load_unit nom_process nom_temperature nom_voltage
+        input_threshold_pct_rise input_threshold_pct_fall
+        output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+        slew_derate_from_library
+    }
+}
+
+proc ital::liberty::meaning_statements {tree} {
+    variable meaning
+    set result {}
+    foreach statement [attributes $tree] {
+        if {[lindex $statement 1] in $meaning} {
+            dict set result [lindex $statement 1] $statement
+        }
+    }
+    return $result
+}
+
+proc ital::liberty::same_statement {first second} {
+    lassign $first kind name value
+    lassign $second other_kind other_name other_value
+    if {$kind ne $other_kind || $name ne $other_name} {
+        return 0
+    }
+    if {$kind eq "simple"} {
+        return [same_values $value $other_value]
+    }
+    if {[llength $value] != [llength $other_value]} {
+        return 0
+    }
+    foreach a $value b $other_value {
+        if {![same_values $a $b]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc ital::liberty::same_group {first second} {
+    return [expr {[dict get [compare $first $second] differences] == 0}]
+}
+
+proc ital::liberty::merge {trees} {
+    if {[llength $trees] == 0} {
+        ital::fail "merge needs at least one library"
+    }
+    lassign [lindex $trees 0] type names attributes groups
+    set meaning [meaning_statements [lindex $trees 0]]
+
+    # Index the first library's groups
+    set cells {}
+    set others {}
+    foreach group $groups {
+        set key [list [type $group] [name $group]]
+        if {[type $group] eq "cell"} {
+            dict set cells [name $group] $group
+        } else {
+            dict set others $key $group
+        }
+    }
+
+    set added_cells {}
+    set added_others {}
+    foreach tree [lrange $trees 1 end] {
+        # Require the same units, nominal conditions and thresholds
+        set other_meaning [meaning_statements $tree]
+        foreach key [lsort -unique [concat [dict keys $meaning] [dict keys $other_meaning]]] {
+            set mine [expr {[dict exists $meaning $key] ? [dict get $meaning $key] : "none"}]
+            set theirs [expr {[dict exists $other_meaning $key] ? [dict get $other_meaning $key] : "none"}]
+            if {$mine eq "none" || $theirs eq "none" || ![same_statement $mine $theirs]} {
+                ital::fail "library [name $tree] differs from [name [lindex $trees 0]] in $key: [lindex $theirs 2] against [lindex $mine 2]"
+            }
+        }
+
+        foreach group [groups $tree] {
+            set name [name $group]
+            if {[type $group] eq "cell"} {
+                if {[dict exists $cells $name]} {
+                    if {![same_group [dict get $cells $name] $group]} {
+                        ital::fail "cell $name is defined twice with different content (in [name $tree])"
+                    }
+                    continue
+                }
+                dict set cells $name $group
+                lappend added_cells $group
+                continue
+            }
+            set key [list [type $group] $name]
+            if {[dict exists $others $key]} {
+                if {![same_group [dict get $others $key] $group]} {
+                    ital::fail "[describe $group] is defined twice with different content (in [name $tree])"
+                }
+                continue
+            }
+            dict set others $key $group
+            lappend added_others $group
+        }
+    }
+
+    # Put new header groups before the first cell, as templates must precede their tables
+    set first_cell [lsearch -exact -index 0 $groups cell]
+    if {$first_cell < 0} {
+        set first_cell [llength $groups]
+    }
+    set merged [concat [lrange $groups 0 $first_cell-1] $added_others [lrange $groups $first_cell end] $added_cells]
+    return [list $type $names $attributes $merged]
+}
+
+# Set one simple attribute
+
+# PATH is TYPE/NAME pairs down to a group, then the attribute, for example
+# cell/NAME/pin/NAME/capacitance. The attribute must exist; a quoted value
+# stays quoted.
+proc ital::liberty::edit {tree path value} {
+    set parts [split $path /]
+    if {[llength $parts] % 2 != 1 || [lsearch -exact $parts ""] >= 0} {
+        ital::fail "attribute path $path is not TYPE/NAME/.../ATTRIBUTE"
+    }
+    return [edit_group $tree [lrange $parts 0 end-1] [lindex $parts end] $value $path]
+}
+
+proc ital::liberty::edit_group {group steps attribute value path} {
+    lassign $group type names attributes groups
+    if {[llength $steps] == 0} {
+        set index 0
+        foreach statement $attributes {
+            if {[lindex $statement 0] eq "simple" && [lindex $statement 1] eq $attribute} {
+                set old [lindex $statement 2]
+                if {[string index $old 0] eq "\""} {
+                    set value [quote $value]
+                } elseif {[regexp {[\s;:{}()",]} $value]} {
+                    ital::fail "$path: value '$value' needs quotes, but the attribute is written bare"
+                }
+                lset attributes $index 2 $value
+                return [list $type $names $attributes $groups]
+            }
+            incr index
+        }
+        ital::fail "$path: [describe $group] has no attribute $attribute"
+    }
+
+    lassign $steps wanted_type wanted_name
+    set index 0
+    foreach child $groups {
+        if {[type $child] eq $wanted_type && [name $child] eq $wanted_name} {
+            lset groups $index [edit_group $child [lrange $steps 2 end] $attribute $value $path]
+            return [list $type $names $attributes $groups]
+        }
+        incr index
+    }
+    ital::fail "$path: no $wanted_type $wanted_name in [describe $group]"
+}
+
+# Split a library into files of at most the limit, and join it again
+
+namespace eval ital::liberty {
+    variable split_limit 50000
+}
+
+proc ital::liberty::bytes {text} {
+    return [string length [encoding convertto utf-8 $text]]
+}
+
+# Cut a group's text into pieces that no cut may enter: the opening line with
+# the statements, each subgroup that fits the limit, and the closing line
+proc ital::liberty::pieces {group form limit} {
+    set text [format_group $group "" "" $form]
+    if {[bytes $text] <= $limit} {
+        return [list $text]
+    }
+    lassign $group type names attributes groups
+    set opening [format_group [list $type $names $attributes {}] "" "" $form]
+    set result [list [string range $opening 0 end-2]]
+    foreach child $groups {
+        lappend result {*}[pieces $child $form $limit]
+    }
+    lappend result "\}\n"
+    return $result
+}
+
+# Pack a cell's pieces into ordered parts of at most the limit
+proc ital::liberty::cell_parts {cell form limit} {
+    set parts {}
+    set part ""
+    foreach piece [pieces $cell $form $limit] {
+        if {[bytes $piece] > $limit} {
+            ital::fail "cell [name $cell]: a statement block of [bytes $piece] bytes is over the $limit-byte limit and cannot be cut"
+        }
+        if {$part ne "" && [bytes $part$piece] > $limit} {
+            lappend parts $part
+            set part ""
+        }
+        append part $piece
+    }
+    lappend parts $part
+    return $parts
+}
+
+# Write DIR/header.lib, DIR/cells/CELL.lib (and CELL.1.lib and on for a cell
+# cut into parts) and DIR/cells.list, the cell files in library order. Files
+# are in the compact layout; FORM is the number form.
+proc ital::liberty::split_library {tree directory {form shortest} {limit ""}} {
+    variable split_limit
+    if {$limit eq ""} {
+        set limit $split_limit
+    }
+    lassign $tree type names attributes groups
+    if {$type ne "library"} {
+        ital::fail "split needs a library group, found $type"
+    }
+
+    # Clear the files of an earlier split
+    file mkdir [file join $directory cells]
+    file delete -force [file join $directory header.lib] [file join $directory cells.list] \
+        {*}[glob -nocomplain -directory [file join $directory cells] *.lib]
+
+    set header [format [list $type $names $attributes [lsearch -all -inline -not -exact -index 0 $groups cell]] \
+        -numbers $form -layout compact]
+    if {[bytes $header] > $limit} {
+        ital::fail "the header of library [name $tree] is [bytes $header] bytes, over the $limit-byte limit"
+    }
+    ital::write_file [file join $directory header.lib] $header
+
+    set listed {}
+    set largest [bytes $header]
+    set cut {}
+    foreach cell [groups $tree cell] {
+        set name [name $cell]
+        if {![regexp {^[A-Za-z0-9_]+$} $name]} {
+            ital::fail "cell name '$name' cannot be a file name"
+        }
+        set parts [cell_parts $cell $form $limit]
+        if {[llength $parts] > 1} {
+            lappend cut $name
+        }
+        set number 0
+        foreach part $parts {
+            set file [expr {$number == 0 ? "$name.lib" : "$name.$number.lib"}]
+            ital::write_file [file join $directory cells $file] $part
+            lappend listed $file
+            set largest [expr {max($largest, [bytes $part])}]
+            incr number
+        }
+    }
+    ital::write_file [file join $directory cells.list] [join $listed \n]\n
+    return [dict create files [expr {[llength $listed] + 1}] largest $largest cut $cut]
+}
+
+# Join a split directory into the text of one library
+proc ital::liberty::join_split {directory} {
+    set header [ital::read_file [file join $directory header.lib]]
+    if {![regexp {^(.*\n)\}\n$} $header -> opening]} {
+        ital::fail "[file join $directory header.lib] does not end with the library's closing brace"
+    }
+    set text $opening
+    foreach file [split [string trim [ital::read_file [file join $directory cells.list]]] \n] {
+        if {![regexp {^[A-Za-z0-9_]+(\.[0-9]+)?\.lib$} $file]} {
+            ital::fail "[file join $directory cells.list]: '$file' is not a cell file name"
+        }
+        append text [ital::read_file [file join $directory cells $file]]
+    }
+    append text "\}\n"
+    return $text
 }

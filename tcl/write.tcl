@@ -125,5 +125,10 @@ proc ital::write::fresh {corner names} {
     set path [path $corner]
     ital::liberty::write $library $path
     ital::say "wrote $path: [llength $cells] cells"
-    return [dict create path $path left_out $left_out]
+
+    # Split per cell, which fails if any file would pass the limit
+    set folder [file rootname $path].split
+    set split [ital::liberty::split_library $library $folder]
+    ital::say "split into $folder: [dict get $split files] files, the largest [dict get $split largest] bytes"
+    return [dict create path $path split $folder left_out $left_out]
 }

@@ -250,6 +250,251 @@ test liberty-format-5 {an unknown statement kind fails} -body {
     ital_error {ital::liberty::format [ital::liberty::group cell {{"a"}} {{table area 1}} {}]}
 } -result {unknown statement kind table in cell a}
 
+puts "liberty: shortest exact numbers"
+
+foreach {name raw expected} {
+    1 0.0100000000 0.01
+    2 1.0000000000 1
+    3 +2 2
+    4 -0.5 -0.5
+    5 1.5000e-03 0.0015
+    6 0.0005000000 5e-4
+    7 123000000 1.23e8
+    8 12300 12300
+    9 -0.000 0
+    10 0012.3400 12.34
+    11 1e+06 1e6
+    12 .25 0.25
+    13 3. 3
+    14 0.12345678901234567890123 0.12345678901234567890123
+    15 -1.8e0 -1.8
+} {
+    test liberty-shortest-$name "shortest form of $raw" -body {
+        ital::liberty::shortest $raw
+    } -result $expected
+}
+
+test liberty-shortest-tie {a tie between notations keeps the plain one} -body {
+    list [ital::liberty::shortest 0.01] [ital::liberty::shortest 1e-2]
+} -result {0.01 0.01}
+
+test liberty-shortest-exact {the shortest form has the same value as its input} -body {
+    set wrong {}
+    foreach raw {0.0230506000 1.2e-15 -47.500 999999999999999999 0.00000000000000000001} {
+        set short [ital::liberty::shortest $raw]
+        if {$short != $raw} {
+            lappend wrong $raw
+        }
+    }
+    set wrong
+} -result {}
+
+foreach {name raw} {1 abc 2 1e 3 . 4 {} 5 0x10 6 1.2.3} {
+    test liberty-shortest-bad-$name "'$raw' is not a number" -body {
+        ital_error [list ital::liberty::shortest $raw]
+    } -result "not a number: '$raw'"
+}
+
+puts "liberty: writer forms"
+
+# A cell with each kind of value the number forms treat differently
+proc forms_cell {} {
+    set table [ital::liberty::group cell_rise {{"del_2_2"}} [list \
+        [ital::liberty::complex index_1 {{"0.0100000000, 1.5000000000"}}] \
+        [ital::liberty::complex values {{"0.0200, +0.0300"} {"4.000E-01, 0.5"}}]] {}]
+    return [ital::liberty::group library {{"forms"}} [list \
+        [ital::liberty::complex capacitive_load_unit {1.0000000000 {"pf"}}] \
+        [ital::liberty::simple nom_voltage 1.8000000000] \
+        [ital::liberty::simple when {"1.50"}] \
+        [ital::liberty::complex pin_opposite {{"0.10"}}]] \
+        [list [ital::liberty::group timing {} {} [list $table]]]]
+}
+
+test liberty-forms-1 {shortest compact form rewrites bare numbers and table lists only} -body {
+    ital::liberty::format [forms_cell] -numbers shortest -layout compact
+} -result {library ("forms") {
+capacitive_load_unit(1, "pf");
+nom_voltage : 1.8;
+when : "1.50";
+pin_opposite("0.10");
+timing () {
+cell_rise ("del_2_2") {
+index_1("0.01,1.5");
+values("0.02,0.03", "0.4,0.5");
+}
+}
+}
+}
+
+test liberty-forms-2 {keep indented is the default and leaves every value as read} -body {
+    expr {[ital::liberty::format [forms_cell]] eq [ital::liberty::format [forms_cell] -numbers keep -layout indented]
+        && [string first {"0.0200, +0.0300"} [ital::liberty::format [forms_cell]]] > 0}
+} -result 1
+
+test liberty-forms-3 {the shortest form reads back equal as numbers} -body {
+    set tree [snippet]
+    set again [ital::liberty::parse [ital::liberty::format $tree -numbers shortest -layout compact]]
+    list [expr {$again eq $tree}] [dict get [ital::liberty::compare $tree $again] differences]
+} -result {0 0}
+
+test liberty-forms-4 {an unknown number form fails} -body {
+    ital_error {ital::liberty::format [snippet] -numbers rounded}
+} -result {unknown number form rounded, expected keep or shortest}
+
+test liberty-forms-5 {an unknown layout fails} -body {
+    ital_error {ital::liberty::format [snippet] -layout tabs}
+} -result {unknown layout tabs, expected indented or compact}
+
+test liberty-forms-6 {an unknown writer option fails} -body {
+    ital_error {ital::liberty::format [snippet] -digits 6}
+} -result {unknown writer option in -digits 6, expected -numbers and -layout}
+
+puts "liberty: compare"
+
+# Change one statement of the snippet's cell_rise table
+proc snippet_with {statement} {
+    set text [ital::read_file [case_path liberty/snippet.lib]]
+    if {![regsub {values\("0\.0200000000[^;]*;} $text $statement text]} {
+        error "the snippet has no cell_rise values"
+    }
+    return [ital::liberty::parse $text changed.lib]
+}
+
+test liberty-compare-1 {a tree equals itself, with its counts} -body {
+    ital::liberty::compare [snippet] [snippet]
+} -result {cells 1 groups 8 attributes 20 values 37 differences 0 first {}}
+
+test liberty-compare-2 {numbers are equal by value, whatever their text} -body {
+    dict get [ital::liberty::compare [snippet] [snippet_with {values("0.02, 3e-2", "+0.4, 0.50");}]] differences
+} -result 0
+
+test liberty-compare-3 {a changed number is a difference, named by its path} -body {
+    set result [ital::liberty::compare [snippet] [snippet_with {values("0.02, 0.030001", "0.4, 0.5");}]]
+    list [dict get $result differences] [string match {/library(snippet)/cell(inverter)/pin(Y)/timing()/cell_rise(del_2_2)/values: *} [lindex [dict get $result first] 0]]
+} -result {1 1}
+
+test liberty-compare-4 {numbers past sixteen digits compare exactly} -body {
+    set left [ital::liberty::compare [snippet_with {values("0.02, 0.03", "0.4, 0.5");}] [snippet_with {values("0.02, 0.03", "0.4, 0.50000000000000000001");}]]
+    set right [ital::liberty::compare [snippet_with {values("0.02, 0.03", "0.4, 0.5000000000000000000100");}] [snippet_with {values("0.02, 0.03", "0.4, 0.50000000000000000001");}]]
+    list [dict get $left differences] [dict get $right differences]
+} -result {1 0}
+
+test liberty-compare-5 {a missing row is a difference} -body {
+    dict get [ital::liberty::compare [snippet] [snippet_with {values("0.02, 0.03");}]] differences
+} -result 1
+
+test liberty-compare-6 {statements out of order differ} -body {
+    set tree [snippet]
+    set attributes [ital::liberty::attributes $tree]
+    set swapped [lreplace $attributes 2 3 [lindex $attributes 3] [lindex $attributes 2]]
+    dict get [ital::liberty::compare $tree [lreplace $tree 2 2 $swapped]] differences
+} -result 2
+
+test liberty-compare-7 {a missing group is a difference} -body {
+    set tree [snippet]
+    set result [ital::liberty::compare $tree [lreplace $tree 3 3 [lrange [ital::liberty::groups $tree] 0 0]]]
+    list [dict get $result differences] [lindex [dict get $result first] 0]
+} -result {1 {/library(snippet): 2 subgroups against 1}}
+
+test liberty-compare-8 {a renamed group is a difference} -body {
+    set text [string map {{cell ("inverter")} {cell ("buffer")}} [ital::read_file [case_path liberty/snippet.lib]]]
+    lindex [dict get [ital::liberty::compare [snippet] [ital::liberty::parse $text]] first] 0
+} -result {/library(snippet)/cell(inverter): names ("inverter") against ("buffer")}
+
+test liberty-compare-9 {text values compare as text} -body {
+    set text [string map {{"(!A)"} {"!A"}} [ital::read_file [case_path liberty/snippet.lib]]]
+    dict get [ital::liberty::compare [snippet] [ital::liberty::parse $text]] differences
+} -result 1
+
+puts "liberty: subset, merge and edit"
+
+proc small {} {
+    return [ital::liberty::read [case_path liberty/small_library.lib]]
+}
+
+# A copy of the small library whose inverter is renamed, so that it holds a second cell
+proc renamed {name {change {}}} {
+    set text [string map [list small_inverter $name {*}$change] [ital::read_file [case_path liberty/small_library.lib]]]
+    return [ital::liberty::parse $text $name.lib]
+}
+
+test liberty-subset-1 {subset keeps the header and the named cells in library order} -body {
+    set both [ital::liberty::merge [list [small] [renamed other]]]
+    set kept [ital::liberty::subset $both {other small_inverter}]
+    list [ital::liberty::cell_names $kept] [llength [ital::liberty::groups $kept]] [llength [ital::liberty::groups [ital::liberty::subset $both other]]]
+} -result {{small_inverter other} 7 6}
+
+test liberty-subset-2 {a cell not in the library fails} -body {
+    ital_error {ital::liberty::subset [small] {small_inverter small_nand}}
+} -result {cell small_nand not in library small}
+
+test liberty-merge-1 {merge takes the cells of each input under the first header} -body {
+    set merged [ital::liberty::merge [list [small] [renamed other] [renamed third]]]
+    list [ital::liberty::name $merged] [ital::liberty::cell_names $merged]
+} -result {small {small_inverter other third}}
+
+test liberty-merge-2 {the same cell twice with equal content merges once} -body {
+    set merged [ital::liberty::merge [list [small] [renamed small_inverter {0.0200000000 0.02}]]]
+    ital::liberty::cell_names $merged
+} -result small_inverter
+
+test liberty-merge-3 {the same cell with different content fails naming it} -body {
+    ital_error {ital::liberty::merge [list [small] [renamed small_inverter {0.0200000000 0.0201}]]}
+} -result {cell small_inverter is defined twice with different content (in small)}
+
+test liberty-merge-4 {libraries with different units fail} -body {
+    ital_error {ital::liberty::merge [list [small] [renamed other {{time_unit : "1ns"} {time_unit : "1ps"}}]]}
+} -result {library small differs from small in time_unit: "1ps" against "1ns"}
+
+test liberty-merge-5 {a template defined twice with different content fails} -body {
+    ital_error {ital::liberty::merge [list [small] [renamed other {{index_1("1, 2");} {index_1("1, 3");}}]]}
+} -result {lu_table_template del_2_2 is defined twice with different content (in small)}
+
+test liberty-merge-6 {a template only the later input has goes before the first cell} -body {
+    set later [renamed other {del_2_2 del_3_3}]
+    set merged [ital::liberty::merge [list [small] $later]]
+    lmap group [ital::liberty::groups $merged] {string cat [ital::liberty::type $group] ":" [ital::liberty::name $group]}
+} -result {operating_conditions:typical operating_conditions:cold lu_table_template:del_2_2 lu_table_template:waveform_template normalized_driver_waveform:waveform_template lu_table_template:del_3_3 cell:small_inverter cell:other}
+
+test liberty-merge-7 {merge of nothing fails} -body {
+    ital_error {ital::liberty::merge {}}
+} -result {merge needs at least one library}
+
+test liberty-edit-1 {an edit changes one value and round-trips through a file} -body {
+    set edited [ital::liberty::edit [small] cell/small_inverter/pin/A/capacitance 0.0025]
+    set path [file join [scratch liberty_edit] edited.lib]
+    ital::liberty::write $edited $path
+    set again [ital::liberty::read $path]
+    set result [ital::liberty::compare [small] $again]
+    list [ital::liberty::attribute [ital::liberty::child [ital::liberty::cell $again small_inverter] pin A] capacitance] \
+        [dict get $result differences] [lindex [dict get $result first] 0]
+} -result {0.0025 1 {/library(small)/cell(small_inverter)/pin(A)/capacitance: simple capacitance (0.0023000000) against simple capacitance (0.0025)}}
+
+test liberty-edit-2 {a quoted attribute stays quoted} -body {
+    set edited [ital::liberty::edit [small] cell/small_inverter/pin/Y/function "(A)"]
+    lindex [ital::liberty::attributes [ital::liberty::child [ital::liberty::cell $edited small_inverter] pin Y]] 1
+} -result {simple function {"(A)"}}
+
+test liberty-edit-3 {a library attribute is a path of one step} -body {
+    ital::liberty::attribute [ital::liberty::edit [small] nom_voltage 1.7] nom_voltage
+} -result 1.7
+
+test liberty-edit-4 {an attribute that does not exist fails} -body {
+    ital_error {ital::liberty::edit [small] cell/small_inverter/pin/A/fanout_load 1}
+} -result {cell/small_inverter/pin/A/fanout_load: pin A has no attribute fanout_load}
+
+test liberty-edit-5 {a group that does not exist fails} -body {
+    ital_error {ital::liberty::edit [small] cell/small_inverter/pin/B/capacitance 1}
+} -result {cell/small_inverter/pin/B/capacitance: no pin B in cell small_inverter}
+
+test liberty-edit-6 {a path without an attribute fails} -body {
+    ital_error {ital::liberty::edit [small] cell/small_inverter 1}
+} -result {attribute path cell/small_inverter is not TYPE/NAME/.../ATTRIBUTE}
+
+test liberty-edit-7 {a bare attribute refuses a value that needs quotes} -body {
+    ital_error {ital::liberty::edit [small] cell/small_inverter/area {3 4}}
+} -result {cell/small_inverter/area: value '3 4' needs quotes, but the attribute is written bare}
+
 puts "liberty: garbled inputs"
 
 foreach {name file expected} {

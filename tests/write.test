@@ -56,6 +56,13 @@ test write-no-kit-numbers {the library holds no kit leakage, power or default pi
     regexp {leakage_power\s*\(|cell_leakage_power|internal_power|default_\w*_pin_cap|default_leakage} [ital::read_file [dict get $outcome path]]
 } 0
 
+test write-split {the library is also split per cell under the limit, and joins back equal} {
+    set folder [dict get $outcome split]
+    list [lsort [glob -tails -directory [file join $folder cells] *]] \
+        [expr {[file size [file join $folder cells ideal_buffer.lib]] <= $ital::liberty::split_limit}] \
+        [dict get [ital::liberty::compare $library [ital::liberty::parse [ital::liberty::join_split $folder]]] differences]
+} {ideal_buffer.lib 1 0}
+
 test write-nothing {a corner where no cell passed fails} -body {
     ital::write::fresh $corner {ideal_half_adder}
 } -returnCodes error -match glob -result {*no cell of ideal_half_adder passed*}

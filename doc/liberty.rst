@@ -1,0 +1,216 @@
+Liberty tools
+=============
+
+This page describes how ITAL reads, writes and rearranges Liberty files, and
+how it proves that a library survives that unchanged. Every library ITAL
+writes goes through the one writer described here.
+
+Design
+------
+
+tcl/liberty.tcl parses a file into a tree of groups. Each group keeps its
+type, its names, its statements in file order and its subgroups in file
+order. A statement is a simple attribute, a complex attribute or a define.
+Every value is kept as the text it was read as, so nothing is rounded on the
+way in. The tokenizer takes the whole file in one ``regexp -all -inline``
+pass, because a character loop in Tcl is too slow for a 12.8 MB corner.
+
+The writer has two number forms and two layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - option
+     - what it writes
+   * - ``-numbers keep``
+     - every value as it was read
+   * - ``-numbers shortest``
+     - numbers in their shortest exact decimal form, as the next section
+       describes
+   * - ``-layout indented``
+     - two spaces a level, and each row of a values table on a line of its
+       own
+   * - ``-layout compact``
+     - each statement on one line, with no indent
+
+``ital liberty write`` and ``ital write`` use ``keep`` and ``indented``.
+The split uses ``shortest`` and ``compact``.
+
+The shortest exact form
+-----------------------
+
+The shortest form rewrites the decimal text of a number and never its value.
+Padding zeros and a leading plus go, and of plain and exponent notation the
+shorter is kept, the plain one on a tie. So 0.0100000000 becomes 0.01,
+0.0005000000 becomes 5e-4 and 123000000 becomes 1.23e8. The work is done on
+the digits as text, so a number with more digits than a double holds keeps
+all of them.
+
+The writer applies the form to bare numbers anywhere and to the quoted number
+lists of index_1, index_2, index_3 and values, joined by commas with no
+spaces. A quoted value elsewhere, such as a ``when`` string, is left as it is,
+because it may be a name.
+
+Commands
+--------
+
+You run each command as ``bin/ital liberty VERB``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - command
+     - action
+   * - ``read FILE``
+     - parses the file and prints its library name and counts, or the file,
+       line and token of the first syntax error
+   * - ``write ?-numbers F? ?-layout L? IN OUT``
+     - rewrites a library
+   * - ``subset -cells LIST IN OUT``
+     - keeps the header and the named cells in library order. A name that is
+       not in the library fails.
+   * - ``merge OUT IN...``
+     - keeps the first input's header and takes the cells of every input. A
+       cell or header group defined twice must have equal content, or the
+       merge fails and names it. The inputs must agree on units, nominal
+       conditions, thresholds and slew derate.
+   * - ``edit IN OUT -set PATH VALUE``
+     - sets simple attributes. PATH is type and name pairs down to a group,
+       then the attribute, for example
+       ``cell/sky130_fd_sc_hd__inv_1/pin/A/capacitance``. The attribute must
+       exist already. A quoted value stays quoted.
+   * - ``split ?-numbers F? IN DIR``
+     - writes DIR/header.lib, one file per cell in DIR/cells/ and
+       DIR/cells.list, each file at most 50,000 bytes
+   * - ``join DIR OUT``
+     - joins a split folder into one library and parses it
+   * - ``compare A B``
+     - compares two libraries group by group, statement by statement and
+       value by value, and fails on any difference
+
+Two libraries compare equal when every group, every statement and every
+value agrees, in order. Numbers agree when their exact decimal values do, so
+0.0100000000 equals 0.01 and 0.5 differs from 0.50000000000000000001.
+
+Split and join
+--------------
+
+The split writes the header, with every group that is not a cell, to
+header.lib, and each cell to cells/CELL.lib. In the compact layout with the
+shortest numbers the largest cell of the kit's tt corner fits. A cell that is
+still over the limit is cut into ordered parts, CELL.lib, CELL.1.lib and so
+on. The cuts fall between groups, at pin groups where a pin fits whole, and
+deeper only where a single pin is over the limit. Nothing is truncated. A
+single statement block over the limit fails the split, naming its cell.
+
+cells.list names the cell files in library order. The Makefile's pattern rule
+joins a folder LIB.split into LIB.lib:
+
+.. code-block:: sh
+
+   bin/ital liberty split build/x/lib.lib build/x/lib.split
+   make build/x/lib.lib
+
+The join takes header.lib without its closing brace, then every listed file
+in order, then the brace. A missing part, a header without its brace or a
+listed name that is not a cell file fails the join.
+
+``ital write`` splits the fresh library per cell beside it, so every build
+shows that its files keep to the limit.
+
+The round trip
+--------------
+
+``bin/ital roundtrip -corner tt_025C_1v80`` reads the kit's corner, writes
+it, splits it, joins it with make and reads it again. Then two compares must
+find nothing.
+
+* The tree compare finds every group, statement and value of the kit's file
+  equal in the joined file.
+* OpenSTA reads the kit's file and the joined file back, and the two
+  readbacks must be equal line by line.
+
+The readback is needed because ``sta::write_liberty`` rounds values and
+leaves power out, so a copy through it would pass a round trip that swaps
+rise and fall capacitance or power. tcl/readback.tcl writes a netlist with
+one instance of each cell, every pin on a port of its own, and a plan that
+sta/readback.tcl carries out in OpenSTA. Every figure is printed with 10
+digits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - section
+     - what OpenSTA reads back
+   * - properties
+     - each library cell's area and flags, and each library pin's direction,
+       function, three-state enable and capacitance, the smallest and largest
+       at full precision
+   * - limits
+     - max_transition and max_capacitance, with every pin driven far past
+       them
+   * - power
+     - internal, switching and leakage power of each instance under a fixed
+       activity, duty, rise slew, fall slew and load for every port. Rise and
+       fall slews differ, so a swap of rise_power and fall_power changes the
+       sum, and the duties differ, so every leakage state has its own weight.
+   * - tables
+     - every timing table at every point of its grid with ``report_dcalc``,
+       and every power table at every point of its grid with
+       ``report_power``
+   * - capacitance
+     - rise and fall capacitance of every input pin, as the rise and fall
+       slews of a 1 kOhm drive
+
+To put every table at every grid point, the plan packs the points of each
+cell into rounds. In one round each port has one input slew or one load.
+Cells share no port, so round k of every cell runs in the same OpenSTA round.
+The report Liberty round trip of tt_025C_1v80 gives how many points and
+rounds that takes on the kit's corner.
+
+A table variable other than input_net_transition, related_pin_transition,
+constrained_pin_transition, input_transition_time and
+total_output_net_capacitance fails the plan, and so does a cell with a bus
+or bundle. Tables of pins that have no port, such as internal pins, are
+counted and named in the report.
+
+Bench
+-----
+
+``make bench`` runs the round trip and then times ITAL's reader and
+OpenSTA's read_liberty on the kit's file, three times each, alternately and
+in fresh processes. It writes reports/liberty_roundtrip.md with the counts,
+the largest split file, the cells cut into parts, the ratio of the median
+read times and the peak memory. The architecture bounds the ratio at 20, and
+the bench fails above it. Time is measured only here and never in a test,
+because the machines are shared.
+
+Tests
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - file
+     - what it covers
+   * - tests/liberty.test
+     - the parser, garbled inputs with their lines, the shortest form, the
+       writer's forms, compare, subset, merge and edit
+   * - tests/liberty_split.test
+     - a cell of exactly 50,000 bytes is one file and one byte more is cut
+       into parts, the kit's mux4_1 with its numbers as read becomes parts,
+       the kit's fa_1 padded to both sides of the limit, the join's failures
+       and the make rule
+   * - tests/readback.test
+     - the plan and its rounds, figures read back at grid points against the
+       table entries, rise and fall capacitance against their attributes, and
+       the compare
+   * - tests/liberty_roundtrip.test
+     - the whole round trip of the kit's tt corner, OpenSTA and Yosys reading
+       ITAL's files with no warning, and swapped rise and fall capacitance,
+       swapped rise and fall power, a changed delay entry and a changed
+       leakage value, each caught by the readback

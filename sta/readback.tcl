@@ -1,0 +1,111 @@
+# ITAL readback of a library through OpenSTA
+#
+# Set by the driver: library, netlist, plan and output. The plan comes from
+# ital::readback::plan. Every figure is printed with 10 digits.
+
+read_liberty $library
+read_verilog $netlist
+link_design top
+source $plan
+
+set channel [open $output w]
+
+proc section {title} {
+    puts $::channel "== $title"
+}
+
+# Keep the lines of report_dcalc that give the arc and the figures at the point
+proc dcalc {from to} {
+    sta::redirect_string_begin
+    report_dcalc -from $from -to $to -digits 10
+    set text [sta::redirect_string_end]
+    foreach line [split $text \n] {
+        if {[regexp {^(Cell|Arc sense|Arc type):|->| = } $line]} {
+            puts $::channel $line
+        }
+    }
+}
+
+proc captured {script} {
+    sta::redirect_string_begin
+    uplevel 1 $script
+    puts -nonewline $::channel [sta::redirect_string_end]
+}
+
+# Read the cells' and pins' properties
+section properties
+set scene [sta::cmd_scene]
+foreach {instance cell_name} $instances {
+    set cell [get_lib_cells $cell_name]
+    puts $channel "cell $cell_name [lmap property {area dont_use is_buffer is_inverter is_memory} {get_property $cell $property}]"
+    set iterator [$cell liberty_port_iterator]
+    while {[$iterator has_next]} {
+        set port [$iterator next]
+        puts $channel [list pin [$port name] [$port function] [$port tristate_enable] [$port is_pwr_gnd] \
+            [$port capacitance $scene min] [$port capacitance $scene max] \
+            {*}[lmap property {direction capacitance is_register_clock is_clock drive_resistance} {
+                get_property $port $property}]]
+    }
+    $iterator finish
+}
+
+# Read the slew and capacitance limits, with every pin far past them
+section limits
+set inputs [dict keys [dict filter $ports value input]]
+set outputs [dict keys [dict filter $ports value output]]
+set_input_transition 1000 [get_ports $inputs]
+set_load 1000 [get_ports $outputs]
+captured {report_check_types -max_slew -max_capacitance -violators -verbose -digits 10}
+
+# Read internal, switching and leakage power under a fixed activity
+section power
+create_clock -name activity -period 10
+foreach {port setting} $fixed {
+    lassign $setting activity duty rise fall load
+    if {$port in $inputs} {
+        set_power_activity -input_ports [get_ports $port] -activity $activity -duty $duty
+        set_input_transition -rise $rise [get_ports $port]
+        set_input_transition -fall $fall [get_ports $port]
+    } else {
+        set_load $load [get_ports $port]
+    }
+}
+captured {report_power -instances [get_cells *] -digits 10}
+
+# Read every table at every point of its grid
+section tables
+set number 0
+foreach round $rounds {
+    lassign $round settings reports
+    incr number
+    puts $channel "round $number"
+    dict for {key value} $settings {
+        lassign $key kind port
+        if {$kind eq "slew"} {
+            set_input_transition $value [get_ports $port]
+        } else {
+            set_load $value [get_ports $port]
+        }
+    }
+    set powered {}
+    foreach report $reports {
+        if {[lindex $report 0] eq "dcalc"} {
+            dcalc [lindex $report 1] [lindex $report 2]
+        } else {
+            lappend powered [lindex $report 1]
+        }
+    }
+    if {[llength $powered] > 0} {
+        captured {report_power -instances [get_cells $powered] -digits 10}
+    }
+}
+
+# Read rise and fall pin capacitance as the slews of a 1 kOhm drive
+section capacitance
+set_drive 1 [get_ports $inputs]
+foreach port $inputs {
+    captured {report_slews -digits 10 [get_ports $port]}
+}
+
+puts $channel "end of readback"
+close $channel

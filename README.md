@@ -4,9 +4,11 @@ ITAL (Instance Threshold Ageing for Liberty) characterises sky130_fd_sc_hd stand
 
 The fresh flow is built. It reads the interface and grids of each cell from the kit's Liberty, extracts the cell from the kit's layout with Magic, finds the timing arcs and side states from the cell's function, simulates every point with ngspice, refines the grid where interpolation misses, and writes the library. Today it builds sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__a2bb2oi_1 at tt_025C_1v80.
 
-The threshold shift, the regression, the aged libraries, the NBTI model and its missions, the Liberty round trip with split and merge, power, the other cells and the adder release are not built yet. Each of them has a row with its reason in signoff/pending.
+The Liberty tools are built too. ITAL reads and writes any corner the kit ships, keeps every value exact, and can subset, merge, edit, split and join libraries. The kit's tt corner makes a round trip through them that a tree compare and a full-precision readback through OpenSTA both find unchanged.
 
-The user guide in doc/ describes the parts as built. Its page Fresh characterisation covers the flow, and its page Design review lists each finding with the test or run that covers it.
+The threshold shift, the regression, the aged libraries, the NBTI model and its missions, power, the other cells and the adder release are not built yet. Each of them has a row with its reason in signoff/pending.
+
+The user guide in doc/ describes the parts as built. Its page Fresh characterisation covers the flow, its page Liberty tools covers the reader, the writer and the round trip, and its page Design review lists each finding with the test or run that covers it.
 
 ## Getting started
 
@@ -15,7 +17,7 @@ On a fresh machine you need the kit and PDK_ROOT, as Environment describes. Two 
 | command | what it does |
 |---|---|
 | `make` | Extracts buf_8 and a2bb2oi_1, characterises them at tt_025C_1v80 and writes build/liberty/tt_025C_1v80/ital_sky130_fd_sc_hd__tt_025C_1v80.lib. |
-| `bash .ci/run` | Installs what is missing with apt-get, then runs `make test` with an empty HOME. That runs the unit tests, builds the library, runs `signoff run signoff/ital.toml` and prints signoff/pending. |
+| `bash .ci/run` | Installs what is missing with apt-get, then runs `make test` with an empty HOME. That runs the unit tests, the Liberty round trip among them, builds the library, runs `signoff run signoff/ital.toml` and prints signoff/pending. |
 
 A second `make` runs every stage again but simulates only the points that have no cached result. Every simulated point is cached under build/points, so after a change to one netlist or one template ngspice reruns exactly the points it touches. `make test` runs every step even when one fails, and fails at the end if any step failed.
 
@@ -42,6 +44,8 @@ Only a last line of SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN,
 | `signoff` | runs `signoff run signoff/ital.toml` |
 | `test` | unit tests, library, sign-off, then prints signoff/pending |
 | `timed` | deletes build/, times `make test` on cores 0 and 1 with taskset, then writes the report |
+| `bench` | runs the Liberty round trip of the kit's corner, times ITAL's reader against OpenSTA's in one run and writes reports/liberty_roundtrip.md |
+| `DIR/LIB.lib` | joins the split folder DIR/LIB.split into one library |
 | `clean` | deletes build/ |
 
 Each stage target runs the ones before it. You choose the corner and the cells with `CORNER` and `CELLS`, for example `make char CELLS=sky130_fd_sc_hd__buf_8`. The defaults are the embedded ones, tt_025C_1v80 with buf_8 and a2bb2oi_1.
@@ -53,7 +57,8 @@ Because `timed` starts from an empty build/, it also clears the point cache and 
 | item | where it comes from |
 |---|---|
 | the kit | sky130A under `PDK_ROOT`, which you export, for example `export PDK_ROOT=/opt/pdk`. ITAL reads the kit and never writes into it. |
-| ngspice, Magic, make, coreutils | installed on the machine. .ci/run installs the Debian package of any that is missing. |
+| ngspice, Magic, Yosys, make, coreutils | installed on the machine. .ci/run installs the Debian package of any that is missing. |
+| OpenSTA | the `sta` command, installed on the machine. The round trip reads libraries back through it. Debian's package is far older, so .ci/run stops with a message if `sta` is missing. |
 | Tcl 8.6 with tcllib | installed on the machine. ITAL uses the sha256 and json packages of tcllib. |
 | signoff | installed on the machine, see Sign-off |
 | parallel ngspice runs | `JOBS` for make, `ITAL_JOBS` for `bin/ital char` called without `-jobs`. Both default to the number of processors. Each ngspice run uses one thread. |
@@ -65,6 +70,7 @@ Because `timed` starts from an empty build/, it also clears the point cache and 
 |---|---|
 | bin/ | `ital`, the command line. Run it without arguments for its commands and options. |
 | tcl/ | the ital package, one file per stage |
+| sta/ | the OpenSTA script of the readback |
 | decks/ | the ngspice deck templates |
 | magic/ | the Magic extraction script |
 | signoff/ | ital.toml, the locked ital.limits.toml and pending |
