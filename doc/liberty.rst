@@ -72,8 +72,9 @@ You run each command as ``bin/ital liberty VERB``.
      - keeps the header and the named cells in library order. A name that is
        not in the library fails.
    * - ``merge OUT IN...``
-     - keeps the first input's header and takes the cells of every input. A
-       cell or header group defined twice must have equal content, or the
+     - keeps the first input's header statements and takes the groups of
+       every input, header groups before cells. A cell or header group
+       defined twice, in one input or in two, must have equal content, or the
        merge fails and names it. The inputs must agree on units, nominal
        conditions, thresholds and slew derate.
    * - ``edit IN OUT -set PATH VALUE``

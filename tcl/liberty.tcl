@@ -693,66 +693,45 @@ proc ital::liberty::merge {trees} {
     if {[llength $trees] == 0} {
         ital::fail "merge needs at least one library"
     }
-    lassign [lindex $trees 0] type names attributes groups
-    set meaning [meaning_statements [lindex $trees 0]]
+    set first [lindex $trees 0]
+    set meaning [meaning_statements $first]
 
-    # Index the first library's groups
+    set header_groups {}
     set cells {}
-    set others {}
-    foreach group $groups {
-        set key [list [type $group] [name $group]]
-        if {[type $group] eq "cell"} {
-            dict set cells [name $group] $group
-        } else {
-            dict set others $key $group
-        }
-    }
-
-    set added_cells {}
-    set added_others {}
-    foreach tree [lrange $trees 1 end] {
+    set seen {}
+    foreach tree $trees {
         # Require the same units, nominal conditions and thresholds
         set other_meaning [meaning_statements $tree]
         foreach key [lsort -unique [concat [dict keys $meaning] [dict keys $other_meaning]]] {
-            set mine [expr {[dict exists $meaning $key] ? [dict get $meaning $key] : "none"}]
-            set theirs [expr {[dict exists $other_meaning $key] ? [dict get $other_meaning $key] : "none"}]
-            if {$mine eq "none" || $theirs eq "none" || ![same_statement $mine $theirs]} {
-                ital::fail "library [name $tree] differs from [name [lindex $trees 0]] in $key: [lindex $theirs 2] against [lindex $mine 2]"
+            set mine [expr {[dict exists $meaning $key] ? [lindex [dict get $meaning $key] 2] : "nothing"}]
+            set theirs [expr {[dict exists $other_meaning $key] ? [lindex [dict get $other_meaning $key] 2] : "nothing"}]
+            if {![dict exists $meaning $key] || ![dict exists $other_meaning $key]
+                    || ![same_statement [dict get $meaning $key] [dict get $other_meaning $key]]} {
+                ital::fail "library [name $tree] differs from [name $first] in $key: $theirs against $mine"
             }
         }
 
+        # Take each group once; a repeated one must have equal content
         foreach group [groups $tree] {
-            set name [name $group]
-            if {[type $group] eq "cell"} {
-                if {[dict exists $cells $name]} {
-                    if {![same_group [dict get $cells $name] $group]} {
-                        ital::fail "cell $name is defined twice with different content (in [name $tree])"
-                    }
-                    continue
-                }
-                dict set cells $name $group
-                lappend added_cells $group
-                continue
-            }
-            set key [list [type $group] $name]
-            if {[dict exists $others $key]} {
-                if {![same_group [dict get $others $key] $group]} {
+            set key [list [type $group] [name $group]]
+            if {[dict exists $seen $key]} {
+                if {![same_group [dict get $seen $key] $group]} {
                     ital::fail "[describe $group] is defined twice with different content (in [name $tree])"
                 }
                 continue
             }
-            dict set others $key $group
-            lappend added_others $group
+            dict set seen $key $group
+            if {[type $group] eq "cell"} {
+                lappend cells $group
+            } else {
+                lappend header_groups $group
+            }
         }
     }
 
-    # Put new header groups before the first cell, as templates must precede their tables
-    set first_cell [lsearch -exact -index 0 $groups cell]
-    if {$first_cell < 0} {
-        set first_cell [llength $groups]
-    }
-    set merged [concat [lrange $groups 0 $first_cell-1] $added_others [lrange $groups $first_cell end] $added_cells]
-    return [list $type $names $attributes $merged]
+    # Put every header group before the cells, as templates must precede their tables
+    lassign $first type names attributes
+    return [list $type $names $attributes [concat $header_groups $cells]]
 }
 
 # Set one simple attribute

@@ -349,6 +349,14 @@ test liberty-forms-6 {an unknown writer option fails} -body {
     ital_error {ital::liberty::format [snippet] -digits 6}
 } -result {unknown writer option in -digits 6, expected -numbers and -layout}
 
+test liberty-forms-7 {bus, bundle, latch and statetable groups survive both forms} -body {
+    set tree [ital::liberty::read [case_path liberty/groups.lib]]
+    lmap options {{-numbers keep -layout indented} {-numbers shortest -layout compact}} {
+        set again [ital::liberty::parse [ital::liberty::format $tree {*}$options]]
+        list [dict get [ital::liberty::compare $tree $again] differences] [dict get [ital::liberty::compare $tree $again] groups]
+    }
+} -result {{0 8} {0 8}}
+
 puts "liberty: compare"
 
 # Change one statement of the snippet's cell_rise table
@@ -455,6 +463,20 @@ test liberty-merge-6 {a template only the later input has goes before the first 
     set merged [ital::liberty::merge [list [small] $later]]
     lmap group [ital::liberty::groups $merged] {string cat [ital::liberty::type $group] ":" [ital::liberty::name $group]}
 } -result {operating_conditions:typical operating_conditions:cold lu_table_template:del_2_2 lu_table_template:waveform_template normalized_driver_waveform:waveform_template lu_table_template:del_3_3 cell:small_inverter cell:other}
+
+test liberty-merge-8 {a cell defined twice in one input with different content fails} -body {
+    set tree [small]
+    set cell [ital::liberty::cell $tree small_inverter]
+    set changed [ital::liberty::edit [list library {} {} [list $cell]] cell/small_inverter/area 4]
+    lset tree 3 [concat [lindex $tree 3] [ital::liberty::groups $changed]]
+    ital_error {ital::liberty::merge [list $tree]}
+} -result {cell small_inverter is defined twice with different content (in small)}
+
+test liberty-merge-9 {a library without one of the units fails} -body {
+    set tree [small]
+    lset tree 2 [lsearch -all -inline -not -index 1 [ital::liberty::attributes $tree] time_unit]
+    ital_error {ital::liberty::merge [list [small] $tree]}
+} -result {library small differs from small in time_unit: nothing against "1ns"}
 
 test liberty-merge-7 {merge of nothing fails} -body {
     ital_error {ital::liberty::merge {}}
