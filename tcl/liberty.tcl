@@ -9,7 +9,9 @@ namespace eval ital::liberty {
     # Match comments and line continuations
     variable ignored_pattern {^(?:/\*|\\\s)}
 
-    variable number_pattern {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+    # Match one number, alone or in a list
+    variable number_text {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    variable number_pattern ^${number_text}$
 }
 
 # Build groups and statements
@@ -495,7 +497,7 @@ proc ital::liberty::write {group path args} {
 # Compare two trees
 
 namespace eval ital::liberty {
-    variable list_pattern {^\s*[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?(?:\s*,\s*[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)*\s*$}
+    variable list_pattern "^\\s*${number_text}(?:\\s*,\\s*${number_text})*\\s*\$"
 }
 
 # Two numbers are equal when their exact decimal values are

@@ -269,12 +269,13 @@ proc ital::readback::problems {text} {
     return [regexp -all -inline -line {^.*(?:Warning|Error|ERROR|warning:|error:).*$} $text]
 }
 
-# Compare two readbacks line by line
+# Compare two readbacks line by line; give the count of differing lines and the first 20
 proc ital::readback::compare {first second} {
     set left [open $first r]
     set right [open $second r]
     set lines 0
     set numbers 0
+    set differing 0
     set differences {}
     try {
         while 1 {
@@ -285,19 +286,23 @@ proc ital::readback::compare {first second} {
             }
             incr lines
             if {$a < 0 || $b < 0} {
+                incr differing
                 lappend differences "line $lines: one readback ends early"
                 break
             }
             incr numbers [regexp -all {[-+]?[0-9]*\.[0-9]+(?:e[-+]?[0-9]+)?} $line_a]
-            if {$line_a ne $line_b && [llength $differences] < 20} {
-                lappend differences "line $lines: $line_a | $line_b"
+            if {$line_a ne $line_b} {
+                incr differing
+                if {[llength $differences] < 20} {
+                    lappend differences "line $lines: $line_a | $line_b"
+                }
             }
         }
     } finally {
         close $left
         close $right
     }
-    return [dict create lines $lines numbers $numbers differences $differences]
+    return [dict create lines $lines numbers $numbers differing $differing differences $differences]
 }
 
 # Read a library with OpenSTA and with Yosys alone, and return what each reported

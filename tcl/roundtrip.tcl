@@ -63,8 +63,8 @@ proc ital::roundtrip::check {result} {
         ital::fail "round trip: the trees differ in [dict get $tree differences] places, first [lindex [dict get $tree first] 0]"
     }
     set readback [dict get $result readback]
-    if {[llength [dict get $readback differences]] > 0} {
-        ital::fail "round trip: OpenSTA's readbacks differ, first at [lindex [dict get $readback differences] 0]"
+    if {[dict get $readback differing] > 0} {
+        ital::fail "round trip: OpenSTA's readbacks differ in [dict get $readback differing] lines, first at [lindex [dict get $readback differences] 0]"
     }
 }
 
@@ -180,8 +180,8 @@ proc ital::roundtrip::report {result times peak path} {
         "| table points read | [dict get $plan probes] |" \
         "| rounds of port settings | [dict get $plan rounds] |" \
         "| lines compared | [dict get $readback lines] |" \
-        "| numbers compared | [dict get $readback numbers] |" \
-        "| differences | [llength [dict get $readback differences]] |" \
+        "| numbers with a decimal point compared | [dict get $readback numbers] |" \
+        "| differing lines | [dict get $readback differing] |" \
         "" \
         "The readback was not built to exercise wire_load, statetable or test_cell groups, or pg_pin attributes other than their type. The tree compare covers them." \
         ]

@@ -144,8 +144,8 @@ test kit-split {every split file is at most the limit} -body {
 } -result 1
 
 test kit-readback {OpenSTA reads both files back equal, every table point planned} -body {
-    list [dict get $readback differences] [dict get $result plan left_out] [expr {[dict get $result plan probes] > 100000}]
-} -result {{} {} 1}
+    list [dict get $readback differing] [dict get $readback differences] [dict get $result plan left_out] [expr {[dict get $result plan probes] > 100000}]
+} -result {0 {} {} 1}
 
 test kit-check {the round trip's own check passes} -body {
     ital::roundtrip::check $result
@@ -156,6 +156,7 @@ test check-fails {the check fails on a difference in either compare} -body {
     dict set tree_miss tree differences 1
     dict set tree_miss tree first {{/library: planted}}
     set readback_miss $result
+    dict set readback_miss readback differing 1
     dict set readback_miss readback differences {{line 9: a | b}}
     list [catch {ital::roundtrip::check $tree_miss}] [catch {ital::roundtrip::check $readback_miss}]
 } -result {1 1}

@@ -158,13 +158,20 @@ test compare-equal {equal readbacks give no difference, with their counts} -body
     set a [lines_file a.txt {{== tables} {Table value = 0.4100000000} {Delay = 1.5}}]
     set b [lines_file b.txt {{== tables} {Table value = 0.4100000000} {Delay = 1.5}}]
     ital::readback::compare $a $b
-} -result {lines 3 numbers 2 differences {}}
+} -result {lines 3 numbers 2 differing 0 differences {}}
 
 test compare-differ {a changed figure is a difference, in either order} -body {
     set a [lines_file a.txt {{== tables} {Table value = 0.4100000000}}]
     set b [lines_file b.txt {{== tables} {Table value = 0.4100000001}}]
     list [dict get [ital::readback::compare $a $b] differences] [dict get [ital::readback::compare $b $a] differences]
 } -result {{{line 2: Table value = 0.4100000000 | Table value = 0.4100000001}} {{line 2: Table value = 0.4100000001 | Table value = 0.4100000000}}}
+
+test compare-many {every differing line is counted, and the first 20 are given} -body {
+    set a [lines_file a.txt [lrepeat 25 "Delay = 0.1"]]
+    set b [lines_file b.txt [lrepeat 25 "Delay = 0.2"]]
+    set result [ital::readback::compare $a $b]
+    list [dict get $result differing] [llength [dict get $result differences]] [lindex [dict get $result differences] end]
+} -result {25 20 {line 20: Delay = 0.1 | Delay = 0.2}}
 
 test compare-short {a readback that ends early is a difference, in either order} -body {
     set a [lines_file a.txt {{== tables} {Table value = 0.41}}]
