@@ -3,21 +3,32 @@
 SHELL := /bin/bash
 CORNER ?= tt_025C_1v80
 CELLS ?= sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__a2bb2oi_1
+# The shift is calibrated for every PMOS geometry of the eight cells, characterised or not yet
+SHIFT_CELLS ?= sky130_fd_sc_hd__a2bb2oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_1 \
+	sky130_fd_sc_hd__xnor3_1 sky130_fd_sc_hd__nor4b_4 sky130_fd_sc_hd__buf_8 \
+	sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1
+EXTRACTED := $(sort $(CELLS) $(SHIFT_CELLS))
 JOBS ?= $(shell nproc)
 ITAL := bin/ital
 LIBRARY := build/liberty/$(CORNER)/ital_sky130_fd_sc_hd__$(CORNER).lib
 export TMPDIR ?= /tmp
 
-.PHONY: all header extract char library sample report unit signoff test timed bench clean
+.PHONY: all header extract shift netlists char library sample report unit signoff test timed bench clean
 
-# Main job on the embedded default: extract, characterise, write
-all: library
+# Main job on the embedded default: extract, calibrate the shift, characterise, write
+all: library netlists
 
 header:
-	$(ITAL) header -corner $(CORNER) -cells "$(CELLS)"
+	$(ITAL) header -corner $(CORNER) -cells "$(EXTRACTED)"
 
 extract: header
-	$(ITAL) extract -corner $(CORNER) -cells "$(CELLS)"
+	$(ITAL) extract -corner $(CORNER) -cells "$(EXTRACTED)"
+
+shift: extract
+	$(ITAL) shift -corner $(CORNER) -cells "$(SHIFT_CELLS)"
+
+netlists: shift
+	$(ITAL) netlists -cells "$(CELLS)"
 
 char: extract
 	$(ITAL) char -corner $(CORNER) -cells "$(CELLS)" -jobs $(JOBS)
@@ -32,6 +43,7 @@ sample:
 
 report:
 	$(ITAL) report -corner $(CORNER) -cells "$(CELLS)" -out reports/char_$(CORNER).md
+	$(ITAL) shift -corner $(CORNER) -cells "$(SHIFT_CELLS)" -report reports/vth_bench.md
 
 unit:
 	tclsh tests/all.tcl

@@ -1,5 +1,6 @@
 * ITAL arc deck: @CELL@ at @CORNER@, @TITLE@
 .lib "@MODELS@" @PROCESS@
+@INCLUDES@
 .include "@NETLIST@"
 .temp @TEMP@
 * Tighten trtol and chgtol, as the defaults left slews 0.8% off a finer run
@@ -39,6 +40,10 @@ let s1 = 0
 let s2 = 0
 let q1 = 0
 let q2 = 0
+let delvto_now = 0
+
+* Read each PMOS's own delvto before any alter
+@BASES@
 
 * Start every load with no window estimate
 @SLOTS@

@@ -5,6 +5,7 @@ let retried = 0
 while settled = 0
 @LEVELS@
 @LOADS@
+@AGES@
   let t1 = @START@
   let t2 = t1 + ramp
   * Stop on a whole step, as an arbitrary stop time can abort with timestep too small
@@ -32,12 +33,13 @@ while settled = 0
     end
   end
 end
+@ECHOES@
 meas tran delay trig v(@INPUT@) val=@INPUT_THRESHOLD@ @INPUT_EDGE@=1 targ v(@OUTPUT@) val=@OUTPUT_THRESHOLD@ @OUTPUT_EDGE@=1
 meas tran slew trig v(@OUTPUT@) val=@SLEW_FROM@ @OUTPUT_EDGE@=1 targ v(@OUTPUT@) val=@SLEW_TO@ @OUTPUT_EDGE@=1
 let tcharge = t2 + 0.99 * w
 meas tran charge integ i(@SOURCE@) from=$&t1 to=$&tcharge
 
-* Copy the figures, as reset drops the vectors that meas made
+* Copy the figures into the constant plot, as the next tran starts a new plot
 let d@N@ = delay
 let s@N@ = slew
 let q@N@ = charge

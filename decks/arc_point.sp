@@ -1,4 +1,6 @@
 * point @HASH@
+* shift @SHIFT@ mV
+@AGE_LIST@
 let w = @RAMP@ + 2 * dprev + 5 * sprev
 if w < floor
   let w = floor

@@ -4,8 +4,9 @@ Fresh characterisation
 This page describes the fresh characterisation as it is built today. You give
 it a corner and a list of sky130_fd_sc_hd cells, and it writes a Liberty library
 whose timing and pin capacitances all come from ITAL's own ngspice runs of the
-cells' extracted netlists. The aged corners come later. The ITAL architecture
-describes them, and signoff/pending lists what they still need.
+cells' extracted netlists. The page Threshold shift describes how a point is
+aged. The aged libraries come later. The ITAL architecture describes them, and
+signoff/pending lists what they still need.
 
 Design
 ------
@@ -59,7 +60,7 @@ The stages leave these files.
    * - extracted/CELL.spice
      - the checked netlist with its capacitors sorted
    * - CORNER/CELL.spice
-     - a copy of that netlist, which sign-off simulates
+     - a copy of that netlist, which sign-off simulates at the fresh corner
    * - decks/CELL.CORNER.PASS.CHUNK.sp and decks/jobs.mk
      - the decks of this run and the make file that runs them
    * - run/DECK/
@@ -81,7 +82,8 @@ Running it
 
 ``make`` runs the whole flow on the embedded default, which is the corner
 tt_025C_1v80 with sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__a2bb2oi_1. It
-calls the stages in order.
+calls the stages in order, with the two stages of the page Threshold shift
+after the extraction.
 
 .. code-block:: sh
 
@@ -89,6 +91,8 @@ calls the stages in order.
    bin/ital extract
    bin/ital char
    bin/ital write
+   bin/ital shift
+   bin/ital netlists
 
 Each command takes the options below. Run ``bin/ital`` without arguments to
 see them.
@@ -212,6 +216,9 @@ A deck is an ngspice control script rendered from the templates in decks/.
      - the first window of a point
    * - decks/arc_record.sp
      - the slowest figures so far at each load, for the windows of later points
+   * - decks/age.sp and decks/age_echo.sp
+     - the alter of one PMOS's delvto and its echo, as the page Threshold
+       shift describes
 
 A deck holds whole arc and side-state groups of one cell and one pass, at most
 400 points, so the model load is paid once a deck. The architecture sized
@@ -308,16 +315,17 @@ these parts.
 * The cell's content key, made of the netlist's content, the content of every
   model file that the corner's .lib section loads, followed through its
   includes, and the rendered deck header.
-* The digests of the point and edge templates.
+* The digests of every template a deck is made from, other than the header.
 * Every value substituted into them, which covers the pin, the side levels,
   the loads on all outputs, the ramp, the step, the thresholds, the
-  measurements and the retries.
+  measurements, the retries, the requested shift and the OFFSET of every aged
+  PMOS.
 
 These parts fix the rendered point text. Hashing the values instead of the
 text is faster, because tcllib's SHA-256 runs in plain Tcl. Timed with Tcl's
 time command on one a2bb2oi_1 point, whose rendered text is 3,658 bytes,
-hashing the text took about 7.5 ms. A changed model file, netlist or template
-therefore reruns exactly the points it touches. The architecture hashed the
+hashing the text took about 7.5 ms. A changed model file, netlist, template or
+OFFSET therefore reruns exactly the points it touches. The architecture hashed the
 template text and the point's own coordinates, which left out the output pin
 and the values that the Tcl code computes into the stimulus, such as the step.
 The page Design review, case 3 of the second review, gives the failing case.
@@ -377,9 +385,9 @@ gives.
 
 The library has no internal or leakage power yet. signoff/pending lists both.
 
-The decks never use reset or alterparam. The hazard that reset after
-alterparam discards instance alters is therefore not met yet, and it returns
-with the threshold shift.
+The decks never use reset or alterparam. Every point sets the delvto of each
+PMOS, its own value on a fresh point, and the echo guard of the page Threshold
+shift fails a run whose transients ran with any other value.
 
 Failures and what you see
 -------------------------
@@ -425,7 +433,8 @@ Checks and their tests
    * - function precedence, side states and senses
      - tests/arcs.test
    * - the cache key follows the model files, the netlist, the output pin, the
-       other outputs' loads, the step rule and the templates
+       other outputs' loads, the step rule, every template, the shift and its
+       OFFSETs
      - tests/deck.test, key cases
    * - a cached point writes no deck, and a point listed twice runs once
      - tests/deck.test, write-cached and write-once

@@ -72,9 +72,11 @@ Findings
        that lists the devices to age with their base value and target. The
        patched decks run cleanly and a2bb2oi_1's rising delays come out unaged.
        A test shows that a PMOS echoed off its target fails the run.
-     - Not built yet. ``ital::deck::aged_devices`` comes with the threshold
-       shift. Pending rows unbuilt:fault:shift_on_nmos and
-       unbuilt:shift:echo-guard.
+     - ``ital::deck::aged_devices`` and the echo guard are built.
+       tests/aged_netlist.test echo-guard-run shows that a PMOS run off its
+       target fails the run and caches nothing, and tests/shift.test
+       ages-off-target checks the parser alone. The fault itself needs the
+       dvth060 library. Pending row unbuilt:fault:shift_on_nmos.
    * - R5, NBTI overflow
      - When the temperature factor drops at a switch from on to off, the
        equivalent time of the trapping model overflows to Inf without an error
@@ -134,8 +136,11 @@ Findings
      - The offset is calibrated to 0.1 mV for each PMOS geometry, temperature
        and shift, and a single-device bench holds every requested shift to
        1 mV.
-     - Not built yet. Pending rows unbuilt:shift:calibration and
-       unbuilt:shift:bench.
+     - tests/vth_bench.test runs the calibration and the bench on the four
+       PMOS geometries of the eight cells at all five shifts, bench-shifts and
+       bench-series-gate. tests/shift.test holds the search and bench limits.
+       The report Threshold shift bench at tt_025C_1v80 lists every geometry
+       and shift.
    * - Found while planning, reset after alterparam
      - ``reset`` after ``alterparam`` restores every instance to its netlist
        values, so a sweep that alters first and resets second simulates the
@@ -143,8 +148,8 @@ Findings
      - not rated
      - The alters follow every reset, every run echoes the altered values, and
        a run whose echo is off its target fails.
-     - Not built. The decks use neither reset nor alterparam today. Pending row
-       unbuilt:shift:echo-guard.
+     - tests/aged_netlist.test reset-hazard puts a reset after the alters of
+       a copy of a 60 mV deck, and the echo guard fails the run.
    * - Found while planning, ABC needs inv_1 and nand2_1
      - Yosys's ABC cannot map a design with the six cells the project started
        with.
@@ -180,10 +185,11 @@ Findings
      - not rated
      - The key holds every value rendered into the point, including the output
        pin, the loads on all outputs, the ramp, the step and the measurements,
-       and the templates. The list of aged devices enters the key the same way
-       when it is built.
+       and the templates. The aged devices enter the key through their
+       rendered alter lines with the requested shift and each OFFSET.
      - Held for the plan and fixed. tests/deck.test key-output-pin,
-       key-other-load, key-step-rule and key-template.
+       key-other-load, key-step-rule, key-template for every template,
+       key-shift and key-offset.
    * - Second review, case 4, second edge before settling
      - In a transient with both input edges the second edge can start before
        the output has settled. Held, and worse than the case said, because

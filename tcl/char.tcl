@@ -38,12 +38,13 @@ proc ital::char::hash {context point} {
     return [lindex [ital::deck::point $context $point] 0]
 }
 
-proc ital::char::make_point {arc state_index slew load other_load} {
+# One point of an arc; SHIFT is the requested PMOS threshold shift in mV
+proc ital::char::make_point {arc state_index slew load other_load {shift 0}} {
     return [dict create \
         input [dict get $arc input] output [dict get $arc output] sense [dict get $arc sense] \
         state [lindex [dict get $arc states] $state_index] \
         rest [lindex [dict get $arc initial] $state_index] \
-        slew $slew load $load other_load $other_load]
+        slew $slew load $load other_load $other_load shift $shift]
 }
 
 # Light load held on the outputs that are not measured

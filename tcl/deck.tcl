@@ -23,13 +23,27 @@ namespace eval ital::deck {
     # Transients in one deck
     variable chunk_points 400
 
-    # Rendered points and template digests of this process
+    # Templates an arc deck is made from; the header's enters the cell's key
+    variable templates {arc_point.sp arc_edge.sp arc_window.sp arc_estimate.sp arc_record.sp age.sp age_echo.sp}
+
+    # Rendered points, template texts and template digests of this process
     variable rendered {}
+    variable texts {}
     variable digests {}
 }
 
+# Read a template, once per process unless the file changes
 proc ital::deck::template {name} {
-    return [ital::read_file [file join $ital::root decks $name]]
+    variable texts
+    set path [file join $ital::root decks $name]
+    if {![file exists $path]} {
+        ital::fail "template $path is missing"
+    }
+    set stamp [list [file mtime $path] [file size $path]]
+    if {![dict exists $texts $path] || [lindex [dict get $texts $path] 0] ne $stamp} {
+        dict set texts $path [list $stamp [ital::read_file $path]]
+    }
+    return [lindex [dict get $texts $path] 1]
 }
 
 # Digest a template text once per process
@@ -81,9 +95,101 @@ proc ital::deck::volts {numbers name vdd} {
     return [expr {[dict get $numbers $name] / 100.0 * $vdd}]
 }
 
+# Split a subcircuit instance line into its words, the index of its model
+# and its parameters, or return nothing for any other line
+proc ital::deck::instance_line {line} {
+    if {![regexp -nocase {^\s*x\S+\s} $line]} {
+        return {}
+    }
+    set words [regexp -all -inline {\S+} $line]
+    set position -1
+    set parameters {}
+    for {set index 1} {$index < [llength $words]} {incr index} {
+        if {[regexp {^([^=]+)=(.+)$} [lindex $words $index] -> key value]} {
+            dict set parameters [string tolower $key] $value
+        } else {
+            set position $index
+        }
+    }
+    return [dict create words $words position $position parameters $parameters]
+}
+
+# List a netlist's subcircuit instances with their model, W and L
+proc ital::deck::devices {netlist} {
+    set text [regsub -all {\n\+} [ital::read_file $netlist] " "]
+    set devices {}
+    foreach line [split $text \n] {
+        set parsed [instance_line $line]
+        if {$parsed eq ""} {
+            continue
+        }
+        set words [dict get $parsed words]
+        set parameters [dict get $parsed parameters]
+        set device [dict create instance [string tolower [lindex $words 0]] \
+            model [lindex $words [dict get $parsed position]] w "" l ""]
+        foreach key {w l} {
+            if {[dict exists $parameters $key]} {
+                dict set device $key [dict get $parameters $key]
+            }
+        }
+        lappend devices $device
+    }
+    return $devices
+}
+
+# List the devices to age at a requested shift in mV, each with the ngspice
+# path of its transistor, the vector that holds its netlist delvto (BASE)
+# and the OFFSET in volts that the alter subtracts from BASE
+#
+# Only the arc decks call this; every alter and every echo of an arc deck
+# comes from its list.
+proc ital::deck::aged_devices {context shift} {
+    set devices {}
+    foreach device [dict get $context devices] {
+        set model [dict get $device model]
+        if {![string match sky130_fd_pr__pfet_* $model]} {
+            continue
+        }
+        set instance [dict get $device instance]
+        if {$shift == 0} {
+            set offset 0.0
+        } else {
+            set offset [ital::shift::offset [dict get $context corner] $model \
+                [dict get $device w] [dict get $device l] $shift]
+        }
+        lappend devices [dict create instance $instance model $model \
+            path m.xdut.$instance.m$model base base_$instance offset $offset]
+    }
+    if {$shift != 0 && [llength $devices] == 0} {
+        ital::fail "[dict get $context cell] has no PMOS to shift by $shift mV"
+    }
+    return $devices
+}
+
+# Render the alter and echo lines of aged devices from the shared templates
+#
+# LABEL names the run in each echo, so that the parser can match it with
+# the offsets that the deck declares.
+proc ital::deck::age_lines {devices label} {
+    set alter_template [string trimright [template age.sp] \n]
+    set echo_template [string trimright [template age_echo.sp] \n]
+    set alters {}
+    set echoes {}
+    set declared {}
+    foreach device $devices {
+        set map [list @PATH@ [dict get $device path] @BASE@ [dict get $device base] \
+            @OFFSET@ [format %.6g [dict get $device offset]] \
+            @INSTANCE@ [dict get $device instance] @LABEL@ $label]
+        lappend alters [string map $map $alter_template]
+        lappend echoes [string map $map $echo_template]
+        lappend declared "* age $label [dict get $device instance] [format %.6g [dict get $device offset]]"
+    }
+    return [list [join $alters \n] [join $echoes \n] [join $declared \n]]
+}
+
 # Build everything a cell's decks share at one corner
 proc ital::deck::context {corner cell header netlist args} {
-    set options [dict merge {-kit ""} $args]
+    set options [dict merge {-kit "" -include {}} $args]
     set settings [ital::corner $corner]
     set numbers [dict get $header numbers]
     set vdd [dict get $numbers voltage]
@@ -95,7 +201,7 @@ proc ital::deck::context {corner cell header netlist args} {
         ital::fail "netlist $netlist is missing; run the extraction first"
     }
 
-    # Read the port order from the netlist
+    # Read the port order and the devices from the netlist
     set ports {}
     foreach line [split [ital::read_file $netlist] \n] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name rest]} {
@@ -109,6 +215,7 @@ proc ital::deck::context {corner cell header netlist args} {
     if {[llength $ports] == 0} {
         ital::fail "netlist $netlist has no .subckt line"
     }
+    set devices [devices $netlist]
 
     # Sort ports into supplies, inputs and outputs
     set supplies {}
@@ -152,8 +259,23 @@ proc ital::deck::context {corner cell header netlist args} {
         lappend lines "cload_$pin $pin 0 0"
     }
     set load_text [join $lines \n]
+    set context [dict create cell $cell corner $corner temp [dict get $settings temp] devices $devices]
+    set lines {}
+    foreach device [aged_devices $context 0] {
+        lappend lines "let [dict get $device base] = @[dict get $device path]\[delvto\]"
+    }
+    set base_text [join $lines \n]
+    set includes [lmap path [dict get $options -include] {file normalize $path}]
+    set lines {}
+    foreach path $includes {
+        if {![file exists $path]} {
+            ital::fail "model file $path is missing"
+        }
+        lappend lines ".include \"$path\""
+    }
+    set include_text [join $lines \n]
     set header_text [string map [list \
-        @CELL@ $cell @CORNER@ $corner \
+        @CELL@ $cell @CORNER@ $corner @BASES@ $base_text \
         @PROCESS@ [dict get $settings process] @TEMP@ [dict get $settings temp] \
         @SUPPLIES@ $supply_text @INPUTS@ $input_text @LOADS@ $load_text \
         @PORTS@ $ports \
@@ -162,7 +284,7 @@ proc ital::deck::context {corner cell header netlist args} {
 
     # Key the content that the paths stand for
     set models [ital::kit_path models -kit [dict get $options -kit]]
-    set files [model_files $models [dict get $settings process]]
+    set files [concat [model_files $models [dict get $settings process]] $includes]
     set digests [ital::sha256_files [list $netlist {*}$files]]
     set key "netlist [dict get $digests $netlist]\n"
     foreach path $files {
@@ -170,10 +292,10 @@ proc ital::deck::context {corner cell header netlist args} {
     }
     append key "header\n" [regsub {^[^\n]*\n} $header_text ""]
 
-    return [dict create cell $cell corner $corner vdd $vdd numbers $numbers \
-        inputs $inputs outputs $outputs interface $interface \
+    return [dict create cell $cell corner $corner temp [dict get $settings temp] vdd $vdd numbers $numbers \
+        inputs $inputs outputs $outputs interface $interface devices $devices \
         netlist [file normalize $netlist] models $models \
-        header $header_text key [ital::sha256_text $key]]
+        header [string map [list @INCLUDES@ $include_text] $header_text] key [ital::sha256_text $key]]
 }
 
 # Render one point and key it by its text and the cell's content key
@@ -183,7 +305,14 @@ proc ital::deck::context {corner cell header netlist args} {
 proc ital::deck::point {context point} {
     variable rendered
     set point [dict remove $point estimate]
-    set memo [list [dict get $context key] $point $ital::root \
+    foreach name {input output sense state rest slew load other_load shift} {
+        if {![dict exists $point $name]} {
+            ital::fail "a point of [dict get $context cell] has no $name: $point"
+        }
+    }
+    set shift [dict get $point shift]
+    lassign [age_lines [aged_devices $context $shift] @HASH@] alters echoes declared
+    set memo [list [dict get $context key] $point $declared $ital::root \
         $ital::deck::step_share $ital::deck::step_resistance $ital::deck::retries $ital::deck::start]
     if {[dict exists $rendered $memo]} {
         return [dict get $rendered $memo]
@@ -253,7 +382,8 @@ proc ital::deck::point {context point} {
         }
         set names($index) [list cell_$out ${out}_transition]
         set map($index) [list \
-            @LEVELS@ $level_text @LOADS@ $load_text @N@ $index @DIRECTION@ $direction \
+            @LEVELS@ $level_text @LOADS@ $load_text @AGES@ $alters @ECHOES@ $echoes \
+            @N@ $index @DIRECTION@ $direction \
             @RAMP@ [format %.6g $ramp($direction)] \
             @START@ [format %.6g $ital::deck::start] @STEP@ [format %.6g $step($direction)] \
             @RETRIES@ $ital::deck::retries @SOURCE@ v$input @INPUT@ $input @OUTPUT@ $output \
@@ -266,6 +396,7 @@ proc ital::deck::point {context point} {
     }
 
     set point_map [list \
+        @SHIFT@ $shift @AGE_LIST@ $declared \
         @RAMP@ [format %.6g $ramp(rise)] \
         @NAME_D1@ [lindex $names(1) 0] @NAME_S1@ [lindex $names(1) 1] \
         @NAME_D2@ [lindex $names(2) 0] @NAME_S2@ [lindex $names(2) 1]]
@@ -273,9 +404,10 @@ proc ital::deck::point {context point} {
     set edge_template [template arc_edge.sp]
     set body [string map [list @EDGE_RISE@ $edges(1) @EDGE_FALL@ $edges(2) {*}$point_map] $point_template]
 
-    # Key the templates and values, with the hash left out of them
+    # Key every template of a deck and the values, with the hash left out of them
+    set digests [lmap name $ital::deck::templates {digest [template $name]}]
     set hash [ital::sha256_text [join [list [dict get $context key] \
-        [digest $point_template] [digest $edge_template] $point_map $map(1) $map(2)] \n]]
+        {*}$digests $point_map $map(1) $map(2)] \n]]
     set result [list $hash [string map [list @HASH@ $hash] $body]]
     dict set rendered $memo $result
     return $result

@@ -11,12 +11,25 @@ namespace eval ital {
         kit sky130A
         library sky130_fd_sc_hd
         corners {
-            tt_025C_1v80 {process tt vdd 1.8 temp 25 shift 0}
+            tt_025C_1v80 {process tt vdd 1.8 temp 25 shift 0 base tt_025C_1v80}
+            tt_025C_1v80_dvth060 {process tt vdd 1.8 temp 25 shift 60 base tt_025C_1v80}
+            tt_025C_1v80_dvth150 {process tt vdd 1.8 temp 25 shift 150 base tt_025C_1v80}
         }
         cells {
             sky130_fd_sc_hd__buf_8
             sky130_fd_sc_hd__a2bb2oi_1
         }
+        brief_cells {
+            sky130_fd_sc_hd__a2bb2oi_1
+            sky130_fd_sc_hd__mux2i_2
+            sky130_fd_sc_hd__fa_1
+            sky130_fd_sc_hd__xnor3_1
+            sky130_fd_sc_hd__nor4b_4
+            sky130_fd_sc_hd__buf_8
+            sky130_fd_sc_hd__inv_1
+            sky130_fd_sc_hd__nand2_1
+        }
+        training_shifts {25 50 100}
     }
 }
 
@@ -136,6 +149,14 @@ proc ital::sha256_files {paths} {
         dict set result $path $digest
     }
     return $result
+}
+
+# True for a finite number; string is double also takes nan and inf
+proc ital::finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    return [expr {$value == $value && abs($value) < Inf}]
 }
 
 # Format a number for Liberty and reports

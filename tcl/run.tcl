@@ -6,6 +6,9 @@ namespace eval ital::run {
 
     # Log lines shown when a run fails
     variable tail_lines 15
+
+    # An echoed delvto further than this from BASE - OFFSET is off its target, volts
+    variable delvto_tolerance 1e-6
 }
 
 # Read the point hashes a deck holds, in order
@@ -17,17 +20,70 @@ proc ital::run::deck_points {deck} {
     return $hashes
 }
 
-# Judge a log and return the results of every point, or fail
-proc ital::run::parse {log hashes} {
-    variable fields
+# Read the aged devices a deck declares: label, instance and offset
+proc ital::run::deck_ages {deck} {
+    set ages {}
+    foreach {- label instance offset} [regexp -all -inline -line {^\* age (\S+) (\S+) (\S+)$} [ital::read_file $deck]] {
+        dict set ages $label $instance $offset
+    }
+    return $ages
+}
+
+# Check the echoed delvto lines against the offsets a deck declares
+#
+# Every declared device must be echoed, every echo must be declared with
+# the same offset, and each echoed value must be BASE - OFFSET.
+proc ital::run::check_ages {log ages} {
+    variable delvto_tolerance
     set problems {}
+    set echoed {}
+    foreach line [split $log \n] {
+        if {![string match "ital: delvto *" $line]} {
+            continue
+        }
+        if {![regexp {^ital: delvto (\S+) (\S+) value=(\S+) base=(\S+) offset=(\S+)$} $line -> label instance value base offset]} {
+            lappend problems "unreadable delvto echo: $line"
+            continue
+        }
+        if {![ital::finite $value] || ![ital::finite $base] || ![ital::finite $offset]} {
+            lappend problems "delvto echo with a figure that is not a finite number: $line"
+            continue
+        }
+        if {![dict exists $ages $label $instance]} {
+            lappend problems "$label echoes the delvto of $instance, which the deck does not age"
+            continue
+        }
+        set declared [dict get $ages $label $instance]
+        if {$offset != $declared} {
+            lappend problems "$label $instance echoes offset $offset, but the deck declares $declared"
+        }
+        set target [expr {$base - $offset}]
+        if {abs($value - $target) > $delvto_tolerance} {
+            lappend problems "$label $instance runs with delvto $value, off its target [format %.6g $target] (base $base, offset $offset)"
+        }
+        dict set echoed $label $instance 1
+    }
+    dict for {label devices} $ages {
+        foreach instance [dict keys $devices] {
+            if {![dict exists $echoed $label $instance]} {
+                lappend problems "$label $instance was aged but its delvto was never echoed"
+            }
+        }
+    }
+    return $problems
+}
+
+# Judge a log and return the results of every point, or fail
+proc ital::run::parse {log hashes {ages {}}} {
+    variable fields
+    set problems [check_ages $log $ages]
     set results {}
     set ended 0
     foreach line [split $log \n] {
         if {[regexp {^ital: point ([0-9a-f]{64}) (.*)$} $line -> hash rest]} {
             set values {}
             foreach pair [regexp -all -inline {\S+} $rest] {
-                if {![regexp {^([a-z_]+)=(.*)$} $pair -> name value] || ![string is double -strict $value]} {
+                if {![regexp {^([a-z_]+)=(.*)$} $pair -> name value] || ![ital::finite $value]} {
                     lappend problems "unreadable figure '$pair' for point $hash"
                     continue
                 }
@@ -96,7 +152,7 @@ proc ital::run::deck {deck} {
         if {$status} {
             ital::fail "ngspice exited with an error: [lindex [split $message \n] 0]"
         }
-        set results [parse $text $hashes]
+        set results [parse $text $hashes [deck_ages $deck]]
     } on error {problem} {
         set tail [lrange [split [string trimright $text] \n] end-[expr {$tail_lines - 1}] end]
         ital::fail "run of deck $deck failed:\n$problem\nlast lines of $log:\n[join $tail \n]"

@@ -16,7 +16,30 @@ proc context_for {cell args} {
 
 proc adder_point {output args} {
     dict merge [dict create input A output $output sense positive_unate state {B 1} rest 0 \
-        slew 0.06 load 0.001 other_load 0.001] $args
+        slew 0.06 load 0.001 other_load 0.001 shift 0] $args
+}
+
+# Context of the ideal buffer's ports around two PMOS, with a shift table
+proc pmos_context {} {
+    set netlist [ital::build extracted ideal_buffer.spice]
+    file mkdir [file dirname $netlist]
+    file copy -force [case_path deck/ideal_buffer_pmos.spice] $netlist
+    shift_table {
+        sky130_fd_pr__pfet_01v8_hvt,0.42,0.15,25,60,65.9943,869.718,929.718,3
+        sky130_fd_pr__pfet_01v8_hvt,1,0.15,25,60,65.19,897.045,957.045,3
+    }
+    ital::deck::context tt_025C_1v80 ideal_buffer $::header $netlist
+}
+
+proc shift_table {rows} {
+    set lines [list [join $ital::shift::table_columns ,]]
+    lappend lines {*}[lmap row $rows {string trim $row}]
+    ital::write_file [ital::shift::table_path tt_025C_1v80] "[join [lsearch -all -inline -not $lines {}] \n]\n"
+}
+
+proc buffer_point {args} {
+    dict merge [dict create input A output X sense positive_unate state {} rest 0 \
+        slew 0.06 load 0.001 other_load 0 shift 0] $args
 }
 
 puts "model files"
@@ -72,6 +95,21 @@ test key-netlist-content {changing the netlist changes the key} {
     expr {$before ne $after}
 } 1
 
+test key-include-content {changing an included model file's content changes every key} {
+    set ::env(ITAL_BUILD) [scratch deck-include]
+    set model [ital::build models aged_pfet.spice]
+    ital::write_file $model "* aged model, first version\n"
+    set before [lindex [ital::deck::point [context_for ideal_half_adder -include [list $model]] [adder_point SUM]] 0]
+    ital::write_file $model "* aged model, second version\n"
+    set after [lindex [ital::deck::point [context_for ideal_half_adder -include [list $model]] [adder_point SUM]] 0]
+    list [expr {$before ne $after}] [regexp -line "^\\.include \"[file normalize $model]\"\$" [dict get [context_for ideal_half_adder -include [list $model]] header]]
+} {1 1}
+
+test key-include-missing {a missing included model file fails} -body {
+    set ::env(ITAL_BUILD) [scratch deck-include-missing]
+    context_for ideal_half_adder -include [list [ital::build models none.spice]]
+} -returnCodes error -match glob -result {*none.spice is missing*}
+
 test key-output-pin {the same input, state, slew and load into two outputs gives two keys} {
     set ::env(ITAL_BUILD) [scratch deck-outputs]
     set context [context_for ideal_half_adder]
@@ -98,23 +136,61 @@ test key-step-rule {changing the time-step rule changes the key} {
     expr {$before ne $after}
 } 1
 
-test key-template {changing the point template changes the key} {
-    set ::env(ITAL_BUILD) [scratch deck-template]
-    set context [context_for ideal_half_adder]
-    set before [lindex [ital::deck::point $context [adder_point SUM]] 0]
-    set copy [ital::build root]
+# Keys of a fresh and an aged point after one template file gains a comment
+proc keys_with_changed {name} {
+    set copy [ital::build root.$name]
     file mkdir $copy
     file copy [file join $ital::root decks] $copy
-    ital::write_file [file join $copy decks arc_point.sp] "[ital::read_file [file join $copy decks arc_point.sp]]* changed\n"
+    ital::write_file [file join $copy decks $name] "[ital::read_file [file join $copy decks $name]]* changed\n"
     set saved $ital::root
     set ital::root $copy
     try {
-        set after [lindex [ital::deck::point $context [adder_point SUM]] 0]
+        set context [pmos_context]
+        return [list [lindex [ital::deck::point $context [buffer_point]] 0] \
+            [lindex [ital::deck::point $context [buffer_point shift 60]] 0]]
     } finally {
         set ital::root $saved
     }
-    expr {$before ne $after}
-} 1
+}
+
+foreach name [concat arc.sp $ital::deck::templates] {
+    test key-template-$name "changing $name changes every key" {
+        set ::env(ITAL_BUILD) [scratch deck-template]
+        set context [pmos_context]
+        set before [list [lindex [ital::deck::point $context [buffer_point]] 0] \
+            [lindex [ital::deck::point $context [buffer_point shift 60]] 0]]
+        set after [keys_with_changed $name]
+        list [expr {[lindex $before 0] ne [lindex $after 0]}] [expr {[lindex $before 1] ne [lindex $after 1]}]
+    } {1 1}
+}
+
+test key-shift {each requested shift has its own key} {
+    set ::env(ITAL_BUILD) [scratch deck-key-shift]
+    shift_table {
+        sky130_fd_pr__pfet_01v8_hvt,0.42,0.15,25,25,27.6285,869.718,894.718,3
+        sky130_fd_pr__pfet_01v8_hvt,0.42,0.15,25,60,65.9943,869.718,929.718,3
+        sky130_fd_pr__pfet_01v8_hvt,1,0.15,25,25,27.2937,897.045,922.045,3
+        sky130_fd_pr__pfet_01v8_hvt,1,0.15,25,60,65.19,897.045,957.045,3
+    }
+    set netlist [ital::build extracted ideal_buffer.spice]
+    file mkdir [file dirname $netlist]
+    file copy -force [case_path deck/ideal_buffer_pmos.spice] $netlist
+    set context [ital::deck::context tt_025C_1v80 ideal_buffer $::header $netlist]
+    llength [lsort -unique [lmap shift {0 25 60} {lindex [ital::deck::point $context [buffer_point shift $shift]] 0}]]
+} 3
+
+test key-offset {a recalibrated offset changes the key of that shift only} {
+    set ::env(ITAL_BUILD) [scratch deck-key-offset]
+    set context [pmos_context]
+    set before [list [lindex [ital::deck::point $context [buffer_point]] 0] [lindex [ital::deck::point $context [buffer_point shift 60]] 0]]
+    after 1100
+    shift_table {
+        sky130_fd_pr__pfet_01v8_hvt,0.42,0.15,25,60,65.9944,869.718,929.718,3
+        sky130_fd_pr__pfet_01v8_hvt,1,0.15,25,60,65.19,897.045,957.045,3
+    }
+    set after [list [lindex [ital::deck::point $context [buffer_point]] 0] [lindex [ital::deck::point $context [buffer_point shift 60]] 0]]
+    list [expr {[lindex $before 0] eq [lindex $after 0]}] [expr {[lindex $before 1] ne [lindex $after 1]}]
+} {1 1}
 
 test key-estimate-ignored {a window estimate does not change the key} {
     set ::env(ITAL_BUILD) [scratch deck-estimate]
@@ -126,8 +202,7 @@ puts "rendered points"
 
 test render-ramp {a 60 ps slew at 20 to 80% is a 100 ps ramp with a 10 ps step, both edges} {
     set ::env(ITAL_BUILD) [scratch deck-ramp]
-    set text [lindex [ital::deck::point [context_for ideal_buffer] [dict create input A output X \
-        sense positive_unate state {} rest 0 slew 0.06 load 0.001 other_load 0]] 1]
+    set text [lindex [ital::deck::point [context_for ideal_buffer] [buffer_point]] 1]
     list [llength [regexp -all -line -inline {^let ramp = 1e-10$} $text]] [llength [regexp -all -line -inline {^  tran 1e-11 } $text]]
 } {2 2}
 
@@ -173,6 +248,59 @@ test context-missing-netlist {a cell without its netlist fails} -body {
     set ::env(ITAL_BUILD) [scratch deck-no-netlist]
     ital::deck::context tt_025C_1v80 ideal_buffer $::header [ital::build extracted ideal_buffer.spice]
 } -returnCodes error -match glob -result {*missing; run the extraction first*}
+
+puts "aged devices"
+
+test aged-devices-pmos {only the PMOS are aged, each by its geometry's offset} {
+    set ::env(ITAL_BUILD) [scratch deck-aged]
+    lmap device [ital::deck::aged_devices [pmos_context] 60] {
+        list [dict get $device path] [dict get $device base] [format %.6g [dict get $device offset]]
+    }
+} {{m.xdut.x0.msky130_fd_pr__pfet_01v8_hvt base_x0 0.06519} {m.xdut.x2.msky130_fd_pr__pfet_01v8_hvt base_x2 0.0659943}}
+
+test aged-devices-fresh {a fresh point sets every PMOS back to its base} {
+    set ::env(ITAL_BUILD) [scratch deck-aged-fresh]
+    lmap device [ital::deck::aged_devices [pmos_context] 0] {dict get $device offset}
+} {0.0 0.0}
+
+test aged-devices-none {a shift on a cell without PMOS fails} -body {
+    set ::env(ITAL_BUILD) [scratch deck-aged-none]
+    ital::deck::point [context_for ideal_half_adder] [adder_point SUM shift 60]
+} -returnCodes error -match glob -result {*no PMOS to shift by 60 mV*}
+
+test point-no-shift {a point without a shift fails} -body {
+    set ::env(ITAL_BUILD) [scratch deck-no-shift]
+    ital::deck::point [context_for ideal_half_adder] [dict remove [adder_point SUM] shift]
+} -returnCodes error -match glob -result {*has no shift*}
+
+test render-bases {the deck reads each PMOS's own delvto once, before any point} {
+    set ::env(ITAL_BUILD) [scratch deck-bases]
+    regexp -all -line -inline {^let base_\S+ = .*$} [dict get [pmos_context] header]
+} {{let base_x0 = @m.xdut.x0.msky130_fd_pr__pfet_01v8_hvt[delvto]} {let base_x2 = @m.xdut.x2.msky130_fd_pr__pfet_01v8_hvt[delvto]}}
+
+test render-alters {each edge alters every PMOS before its tran and echoes it after the last} {
+    set ::env(ITAL_BUILD) [scratch deck-alters]
+    set text [lindex [ital::deck::point [pmos_context] [buffer_point shift 60]] 1]
+    set order {}
+    foreach line [split $text \n] {
+        if {[regexp {^alter @m\.xdut\.(x\d)\.msky130_fd_pr__pfet_01v8_hvt\[delvto\] = \$&base_x\d - (\S+)$} $line -> instance offset]} {
+            lappend order "alter $instance $offset"
+        } elseif {[regexp {^  tran } $line]} {
+            lappend order tran
+        } elseif {[regexp {^echo "ital: delvto [0-9a-f]{64} (x\d) value=\$&delvto_now base=\$&base_x\d offset=(\S+)"$} $line -> instance offset]} {
+            lappend order "echo $instance $offset"
+        }
+    }
+    set order
+} [lrepeat 2 {alter x0 0.06519} {alter x2 0.0659943} tran {echo x0 0.06519} {echo x2 0.0659943}]
+
+test render-declared {the deck declares each aged device with its offset} {
+    set ::env(ITAL_BUILD) [scratch deck-declared]
+    set context [pmos_context]
+    lassign [ital::deck::point $context [buffer_point shift 60]] hash text
+    set deck [lindex [ital::deck::write $context [list [buffer_point shift 60]] 1] 0]
+    list [dict get [ital::run::deck_ages $deck] $hash] [regexp -line {^\* shift 60 mV$} $text]
+} {{x0 0.06519 x2 0.0659943} 1}
 
 puts "deck writing"
 

@@ -60,6 +60,14 @@ test parse-garbled-number {a figure that is not a number fails} -body {
     ital::run::parse "[string map {cell_fall=2e-10 cell_fall=2e-1x} $line]\nital: deck end\n" [list $hash]
 } -returnCodes error -match glob -result {*unreadable figure*}
 
+test parse-nan {a figure that is nan fails} -body {
+    ital::run::parse "[string map {cell_fall=2e-10 cell_fall=nan} $line]\nital: deck end\n" [list $hash]
+} -returnCodes error -match glob -result {*unreadable figure 'cell_fall=nan'*}
+
+test parse-inf {a figure that is inf fails} -body {
+    ital::run::parse "[string map {cell_rise=1e-10 cell_rise=-inf} $line]\nital: deck end\n" [list $hash]
+} -returnCodes error -match glob -result {*unreadable figure 'cell_rise=-inf'*}
+
 test parse-missing-field {a result without its slew fails} -body {
     ital::run::parse "[string map {{ fall_transition=4e-11} {}} $line]\nital: deck end\n" [list $hash]
 } -returnCodes error -match glob -result {*has no fall_transition*}

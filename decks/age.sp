@@ -1,0 +1,1 @@
+alter @@PATH@[delvto] = $&@BASE@ - @OFFSET@

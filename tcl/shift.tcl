@@ -1,0 +1,498 @@
+# ITAL threshold shift: delvto offset calibration and the single-device bench
+
+namespace eval ital::shift {
+    # Constant-current threshold: |V_GS| at |I_D| = 100 nA x W/L, |V_DS| = 50 mV
+    variable unit_current 100e-9
+    variable drain_volts 0.05
+
+    # Gate sweep step, volts
+    variable sweep_step 0.5e-3
+
+    # Secant search on the offset: stop within 0.1 mV, fail after 8 steps
+    variable tolerance 0.1e-3
+    variable max_steps 8
+
+    # Bench: each shift, and the series-gate threshold, within 1 mV
+    variable bench_limit 1e-3
+
+    # Shift tables read by this process, by path, modification time and size
+    variable tables {}
+
+    # The open calibration session: its channel, log and count of commands
+    variable session {}
+
+    # Columns of the shift table and of the bench table
+    variable table_columns {model w l temp shift_mv offset_mv threshold_fresh_mv threshold_aged_mv steps}
+    variable bench_columns {model w l temp shift_mv offset_mv threshold_fresh_mv threshold_aged_mv
+        threshold_series_mv measured_shift_mv error_mv series_difference_mv}
+}
+
+# Shifts to calibrate at a corner: the training shifts and those of its aged corners, mV
+proc ital::shift::requested {corner} {
+    set shifts [ital::setting training_shifts]
+    dict for {name settings} [ital::setting corners] {
+        if {[dict get $settings base] eq $corner && [dict get $settings shift] != 0} {
+            lappend shifts [dict get $settings shift]
+        }
+    }
+    return [lsort -real -unique $shifts]
+}
+
+# PMOS geometries of some netlists as {model W L}, W and L in um
+proc ital::shift::geometries {netlists} {
+    set found {}
+    foreach netlist $netlists {
+        if {![file exists $netlist]} {
+            ital::fail "netlist $netlist is missing; run the extraction first"
+        }
+        foreach device [ital::deck::devices $netlist] {
+            set model [dict get $device model]
+            if {![string match sky130_fd_pr__pfet_* $model]} {
+                continue
+            }
+            foreach key {w l} {
+                if {![ital::finite [dict get $device $key]]} {
+                    ital::fail "$netlist: [dict get $device instance] has no numeric $key"
+                }
+            }
+            lappend found [list $model [ital::number [dict get $device w]] [ital::number [dict get $device l]]]
+        }
+    }
+    set found [lsort -unique $found]
+    return [lsort -index 0 [lsort -real -index 2 [lsort -real -index 1 $found]]]
+}
+
+proc ital::shift::label {geometry} {
+    lassign $geometry model w l
+    return "[string map {sky130_fd_pr__ {}} $model] W=$w L=$l"
+}
+
+# Render the bench deck: one device to alter and one behind a series gate source per geometry
+proc ital::shift::deck_text {corner geometries steps {kit ""}} {
+    variable drain_volts
+    set settings [ital::corner $corner]
+    set lines {}
+    set bases {}
+    set index 0
+    foreach geometry $geometries {
+        incr index
+        lassign $geometry model w l
+        lappend lines \
+            "vdrain$index drain$index 0 [ital::number [expr {-$drain_volts}]]" \
+            "xdevice$index drain$index gate 0 0 $model w=$w l=$l" \
+            "vseriesdrain$index seriesdrain$index 0 [ital::number [expr {-$drain_volts}]]" \
+            "vseries$index seriesgate$index gate 0" \
+            "xseries$index seriesdrain$index seriesgate$index 0 0 $model w=$w l=$l"
+        lappend bases "let base_device$index = @[dict get [device $index $model 0] path]\[delvto\]"
+    }
+    return [string map [list \
+        @CORNER@ $corner @MODELS@ [ital::kit_path models -kit $kit] @PROCESS@ [dict get $settings process] \
+        @TEMP@ [dict get $settings temp] @DEVICES@ [join $lines \n] @BASES@ [join $bases \n] \
+        @STEPS@ $steps] [ital::deck::template vth_bench.sp]]
+}
+
+# The aged device of one geometry in the bench, as age_lines takes it
+proc ital::shift::device {index model offset} {
+    return [dict create instance xdevice$index model $model \
+        path m.xdevice$index.m$model base base_device$index offset $offset]
+}
+
+# Lines that measure one device's threshold under LABEL
+proc ital::shift::measure_lines {corner geometry drain label} {
+    variable unit_current
+    variable sweep_step
+    lassign $geometry model w l
+    set vdd [dict get [ital::corner $corner] vdd]
+    set current [expr {$unit_current * double($w) / double($l)}]
+    return [string map [list @LABEL@ $label @DRAIN@ $drain \
+        @SWEEP_END@ [ital::number [expr {-$vdd}]] @SWEEP_STEP@ [ital::number [expr {-$sweep_step}]] \
+        @LOG_TARGET@ [format %.9g [expr {log10($current)}]]] [ital::deck::template vth_measure.sp]]
+}
+
+# Read the thresholds a log prints, by label, in volts as |V_GS|
+#
+# Each label is echoed first and its value printed on the next line that
+# names the threshold vector.
+proc ital::shift::thresholds {log} {
+    set result {}
+    set problems {}
+    set pending ""
+    foreach line [split $log \n] {
+        if {[regexp {^ital: threshold (\S+)$} $line -> label]} {
+            if {$pending ne ""} {
+                lappend problems "threshold $pending was not printed"
+            }
+            set pending $label
+        } elseif {[string match "threshold = *" $line]} {
+            if {$pending eq ""} {
+                lappend problems "a threshold printed without its label: $line"
+            } elseif {![regexp {^threshold = (\S+)$} $line -> value] || ![ital::finite $value]} {
+                lappend problems "unreadable threshold for $pending: $line"
+            } else {
+                dict set result $pending [expr {abs($value)}]
+            }
+            set pending ""
+        }
+    }
+    if {$pending ne ""} {
+        lappend problems "threshold $pending was not printed"
+    }
+    if {[llength $problems]} {
+        ital::fail [join $problems \n]
+    }
+    return $result
+}
+
+# Judge a log's errors and echoed delvto values, or fail
+proc ital::shift::check_log {log ages} {
+    set problems [ital::run::check_ages $log $ages]
+    foreach line [split $log \n] {
+        if {[regexp -nocase {\merror\M|\mfailed\M|\mfatal\M|\mabort} $line]} {
+            lappend problems [string trim $line]
+        }
+    }
+    if {[llength $problems]} {
+        ital::fail [join [lsort -unique $problems] \n]
+    }
+}
+
+# Secant search for the offset that moves the threshold by REQUESTED volts
+#
+# MEASURE is a command prefix that takes an offset in volts and returns the
+# measured threshold shift in volts. The first step tries the requested
+# value itself and the second assumes a unit slope.
+proc ital::shift::search {measure requested label} {
+    variable tolerance
+    variable max_steps
+    set offset $requested
+    set previous {}
+    for {set step 1} {1} {incr step} {
+        set shift [{*}$measure $offset]
+        if {![ital::finite $shift]} {
+            ital::fail "$label: the threshold shift at offset $offset V is not a number: $shift"
+        }
+        set miss [expr {$shift - $requested}]
+        if {abs($miss) <= $tolerance} {
+            return [dict create offset $offset shift $shift steps $step]
+        }
+        if {$step >= $max_steps} {
+            ital::fail [format "%s: the secant search did not bring the shift within %.3g mV of %.6g mV in %d steps; last offset %.6g mV missed by %+.4f mV" \
+                $label [expr {$tolerance * 1e3}] [expr {$requested * 1e3}] $max_steps [expr {$offset * 1e3}] [expr {$miss * 1e3}]]
+        }
+        if {$previous eq ""} {
+            set next [expr {$offset - $miss}]
+        } else {
+            lassign $previous last_offset last_miss
+            if {$miss == $last_miss} {
+                ital::fail "$label: the threshold did not move between offsets $last_offset and $offset V"
+            }
+            set next [expr {$offset - $miss * ($offset - $last_offset) / ($miss - $last_miss)}]
+        }
+        set previous [list $offset $miss]
+        set offset $next
+    }
+}
+
+# Open an interactive ngspice session on one deck, logging what it prints
+proc ital::shift::open_session {deck log} {
+    variable session
+    set ::env(OMP_NUM_THREADS) 1
+    set channel [open |[list stdbuf -oL ngspice -p $deck 2>@1] r+]
+    fconfigure $channel -buffering line -translation lf
+    set session [dict create channel $channel log [open $log w] count 0]
+    send "echo ital: loaded"
+}
+
+# Send commands and return what the session prints up to a marker
+proc ital::shift::send {commands} {
+    variable session
+    set channel [dict get $session channel]
+    dict incr session count
+    set marker "ital: done [dict get $session count]"
+    puts $channel $commands
+    puts $channel "echo $marker"
+    flush $channel
+    set lines {}
+    while {1} {
+        if {[gets $channel line] < 0} {
+            ital::fail "ngspice ended before it answered: [join [lrange $lines end-9 end] \n]"
+        }
+        puts [dict get $session log] $line
+        if {$line eq $marker} {
+            break
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+proc ital::shift::close_session {} {
+    variable session
+    set channel [dict get $session channel]
+    catch {
+        puts $channel "quit"
+        flush $channel
+        read $channel
+    }
+    catch {close $channel}
+    close [dict get $session log]
+}
+
+# Measure one geometry's threshold in the session with its device at OFFSET volts
+proc ital::shift::session_threshold {corner index geometry offset} {
+    set label device$index.[ital::number [expr {$offset * 1e3}]]
+    lassign [ital::deck::age_lines [list [device $index [lindex $geometry 0] $offset]] $label] alters echoes
+    set log [send [join [list $alters [measure_lines $corner $geometry vdrain$index $label] $echoes] \n]]
+    check_log $log [dict create $label [dict create xdevice$index [format %.6g $offset]]]
+    set thresholds [thresholds $log]
+    if {![dict exists $thresholds $label]} {
+        ital::fail "$label: no threshold measured"
+    }
+    return [dict get $thresholds $label]
+}
+
+# Measured shift at an offset, for the secant search
+proc ital::shift::session_shift {corner index geometry fresh offset} {
+    return [expr {[session_threshold $corner $index $geometry $offset] - $fresh}]
+}
+
+# Calibrate the offset of every geometry at every requested shift in one session
+proc ital::shift::calibrate {corner geometries shifts {kit ""}} {
+    set folder [ital::build run shift.$corner]
+    file delete -force $folder
+    file mkdir $folder
+    set deck [file join $folder calibration.sp]
+    ital::write_file $deck [deck_text $corner $geometries "" $kit]
+    set temp [dict get [ital::corner $corner] temp]
+
+    ital::say "calibrate [llength $geometries] geometries at $corner, shifts [join $shifts {, }] mV"
+    open_session $deck [file join $folder calibration.log]
+    set rows {}
+    try {
+        set index 0
+        foreach geometry $geometries {
+            incr index
+            set fresh [session_threshold $corner $index $geometry 0.0]
+            foreach shift $shifts {
+                set label "[label $geometry] at $corner, $shift mV"
+                set found [search [list ital::shift::session_shift $corner $index $geometry $fresh] \
+                    [expr {$shift / 1e3}] $label]
+                lassign $geometry model w l
+                lappend rows [dict create model $model w $w l $l temp $temp shift_mv $shift \
+                    offset_mv [ital::number [expr {[dict get $found offset] * 1e3}]] \
+                    threshold_fresh_mv [format %.9g [expr {$fresh * 1e3}]] \
+                    threshold_aged_mv [format %.9g [expr {($fresh + [dict get $found shift]) * 1e3}]] \
+                    steps [dict get $found steps]]
+                ital::say "[label $geometry] $shift mV: offset [ital::number [expr {[dict get $found offset] * 1e3}]] mV in [dict get $found steps] steps"
+            }
+        }
+    } finally {
+        close_session
+    }
+    return $rows
+}
+
+# Write rows as CSV in the order of COLUMNS
+proc ital::shift::write_csv {path columns rows} {
+    set lines [list [join $columns ,]]
+    foreach row $rows {
+        lappend lines [join [lmap column $columns {dict get $row $column}] ,]
+    }
+    ital::write_file $path "[join $lines \n]\n"
+}
+
+# Read a CSV written by write_csv, failing on a short or garbled line
+proc ital::shift::read_csv {path columns} {
+    set lines [split [string trim [ital::read_file $path]] \n]
+    if {[lindex $lines 0] ne [join $columns ,]} {
+        ital::fail "$path does not start with the columns [join $columns ,]"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set values [split $line ,]
+        if {[llength $values] != [llength $columns]} {
+            ital::fail "$path has a line with [llength $values] fields, not [llength $columns]: $line"
+        }
+        set row {}
+        foreach column $columns value $values {
+            if {$column ne "model" && ![ital::finite $value]} {
+                ital::fail "$path: $column is not a number in the line $line"
+            }
+            dict set row $column $value
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc ital::shift::table_path {corner} {
+    return [ital::build shift $corner.csv]
+}
+
+# Calibrated offset in volts for a device at a corner and a requested shift in mV
+proc ital::shift::offset {corner model w l shift} {
+    variable tables
+    variable table_columns
+    set settings [ital::corner $corner]
+    set path [table_path [dict get $settings base]]
+    if {![file exists $path]} {
+        ital::fail "no shift table $path; run ital shift -corner [dict get $settings base] first"
+    }
+    # Reread a table whose time or size changed; the time is only to the second
+    set memo [list $path [file mtime $path] [file size $path]]
+    if {![dict exists $tables $memo]} {
+        set table {}
+        foreach row [read_csv $path $table_columns] {
+            dict set table [list [dict get $row model] [ital::number [dict get $row w]] \
+                [ital::number [dict get $row l]] [ital::number [dict get $row temp]] \
+                [ital::number [dict get $row shift_mv]]] [dict get $row offset_mv]
+        }
+        dict set tables $memo $table
+    }
+    set key [list $model [ital::number $w] [ital::number $l] [ital::number [dict get $settings temp]] [ital::number $shift]]
+    if {![dict exists $tables $memo $key]} {
+        ital::fail "$path has no offset for $model W=$w L=$l at [dict get $settings temp] C and $shift mV; add the shift to the corner or calibrate the geometry"
+    }
+    return [expr {[dict get $tables $memo $key] / 1e3}]
+}
+
+# Prove the calibrated offsets on the single-device bench, one batch run
+proc ital::shift::bench {corner rows {kit ""}} {
+    set geometries [lsort -unique [lmap row $rows {list [dict get $row model] [dict get $row w] [dict get $row l]}]]
+    set geometries [lsort -index 0 [lsort -real -index 2 [lsort -real -index 1 $geometries]]]
+    set steps {}
+    set ages {}
+    set index 0
+    foreach geometry $geometries {
+        incr index
+        set model [lindex $geometry 0]
+
+        # Measure the device as its netlist gives it
+        set label device$index.fresh
+        lassign [ital::deck::age_lines [list [device $index $model 0.0]] $label] alters echoes declared
+        lappend steps $declared $alters [measure_lines $corner $geometry vdrain$index $label] $echoes
+        dict set ages $label xdevice$index 0
+
+        foreach row $rows {
+            if {[list [dict get $row model] [dict get $row w] [dict get $row l]] ne $geometry} {
+                continue
+            }
+            set shift [dict get $row shift_mv]
+
+            # Age the device with the arc decks' alter lines
+            set offset [expr {[dict get $row offset_mv] / 1e3}]
+            set label device$index.$shift
+            lassign [ital::deck::age_lines [list [device $index $model $offset]] $label] alters echoes declared
+            lappend steps $declared $alters [measure_lines $corner $geometry vdrain$index $label] $echoes
+            dict set ages $label xdevice$index [format %.6g $offset]
+
+            # Shift a fresh device's gate by a series source instead
+            set label series$index.$shift
+            lappend steps "alter vseries$index dc = [ital::number [expr {$shift / 1e3}]]" \
+                [measure_lines $corner $geometry vseriesdrain$index $label]
+        }
+    }
+    lappend steps "echo ital: deck end"
+
+    # Run the bench in its own folder
+    set folder [ital::build run vth_bench.$corner]
+    file delete -force $folder
+    file mkdir $folder
+    set deck [file join $folder vth_bench.sp]
+    ital::write_file $deck [deck_text $corner $geometries [join $steps \n] $kit]
+    ital::say "bench: [llength $rows] shifts on [llength $geometries] geometries"
+    set ::env(OMP_NUM_THREADS) 1
+    set log [file join $folder ngspice.log]
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    set text [ital::read_file $log]
+    try {
+        if {$status} {
+            ital::fail "ngspice exited with an error: [lindex [split $message \n] 0]"
+        }
+        if {![regexp -line {^ital: deck end$} $text]} {
+            ital::fail "the bench did not reach its end"
+        }
+        check_log $text $ages
+        set thresholds [thresholds $text]
+    } on error {problem} {
+        ital::fail "bench $deck failed:\n$problem\nsee $log"
+    }
+
+    # Tabulate each shift
+    set temp [dict get [ital::corner $corner] temp]
+    set result {}
+    set index 0
+    foreach geometry $geometries {
+        incr index
+        foreach row $rows {
+            if {[list [dict get $row model] [dict get $row w] [dict get $row l]] ne $geometry} {
+                continue
+            }
+            set shift [dict get $row shift_mv]
+            foreach label [list device$index.fresh device$index.$shift series$index.$shift] {
+                if {![dict exists $thresholds $label]} {
+                    ital::fail "bench $deck measured no threshold for $label"
+                }
+            }
+            set fresh [expr {[dict get $thresholds device$index.fresh] * 1e3}]
+            set aged [expr {[dict get $thresholds device$index.$shift] * 1e3}]
+            set series [expr {[dict get $thresholds series$index.$shift] * 1e3}]
+            lassign $geometry model w l
+            lappend result [dict create model $model w $w l $l temp $temp shift_mv $shift \
+                offset_mv [dict get $row offset_mv] \
+                threshold_fresh_mv [format %.9g $fresh] threshold_aged_mv [format %.9g $aged] \
+                threshold_series_mv [format %.9g $series] \
+                measured_shift_mv [format %.9g [expr {$aged - $fresh}]] \
+                error_mv [format %.6g [expr {$aged - $fresh - $shift}]] \
+                series_difference_mv [format %.6g [expr {$aged - $series}]]]
+        }
+    }
+    return $result
+}
+
+# Bench rows that miss: a shift or a series-gate threshold more than 1 mV off
+proc ital::shift::judge {rows} {
+    variable bench_limit
+    set limit_mv [expr {$bench_limit * 1e3}]
+    set misses {}
+    foreach row $rows {
+        set name "[label [list [dict get $row model] [dict get $row w] [dict get $row l]]] at [dict get $row shift_mv] mV"
+        foreach column {error_mv series_difference_mv} {
+            set value [dict get $row $column]
+            if {![ital::finite $value]} {
+                lappend misses "$name: $column is not a number: $value"
+            } elseif {abs($value) > $limit_mv} {
+                lappend misses [format "%s: %s %+.4f mV, beyond %.4g mV" $name $column $value $limit_mv]
+            }
+        }
+    }
+    return $misses
+}
+
+# Calibrate, prove on the bench and write the tables of one corner
+proc ital::shift::run {corner names args} {
+    variable table_columns
+    variable bench_columns
+    set kit [dict get [dict merge {-kit ""} $args] -kit]
+    if {[dict get [ital::corner $corner] shift] != 0} {
+        ital::fail "$corner is an aged corner; calibrate its base corner [dict get [ital::corner $corner] base]"
+    }
+    set netlists [lmap name $names {ital::build extracted $name.spice}]
+    set geometries [geometries $netlists]
+    if {[llength $geometries] == 0} {
+        ital::fail "the cells [join $names {, }] hold no PMOS to calibrate"
+    }
+
+    # Write the shift table only once the bench has proved it
+    file delete [table_path $corner]
+    set rows [calibrate $corner $geometries [requested $corner] $kit]
+    set bench [bench $corner $rows $kit]
+    write_csv [ital::build shift $corner.bench.csv] $bench_columns $bench
+    set misses [judge $bench]
+    if {[llength $misses]} {
+        ital::fail "the bench misses at $corner, so no shift table was written:\n[join $misses \n]"
+    }
+    write_csv [table_path $corner] $table_columns $rows
+    ital::say "wrote [table_path $corner]: [llength $rows] offsets, each proved on the bench within [ital::number [expr {$ital::shift::bench_limit * 1e3}]] mV"
+    return [dict create rows $rows bench $bench]
+}

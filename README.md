@@ -6,9 +6,11 @@ The fresh flow is built. It reads the interface and grids of each cell from the 
 
 The Liberty tools are built too. ITAL reads and writes any corner the kit ships, keeps every value exact, and can subset, merge, edit, split and join libraries. The kit's tt corner makes a round trip through them that a tree compare and a full-precision readback through OpenSTA both find unchanged.
 
-The threshold shift, the regression, the aged libraries, the NBTI model and its missions, power, the other cells and the adder release are not built yet. Each of them has a row with its reason in signoff/pending.
+The PMOS threshold shift is built. ITAL calibrates the delvto offset that moves the constant-current threshold of each PMOS geometry by each requested shift, proves every offset on a single-device bench, applies the shifts inside the arc decks with a guard on every altered device, and writes the aged reference netlists that sign-off simulates.
 
-The user guide in doc/ describes the parts as built. Its page Fresh characterisation covers the flow, its page Liberty tools covers the reader, the writer and the round trip, and its page Design review lists each finding with the test or run that covers it.
+The regression, the aged libraries, the NBTI model and its missions, power, the other cells and the adder release are not built yet. Each of them has a row with its reason in signoff/pending.
+
+The user guide in doc/ describes the parts as built. Its page Fresh characterisation covers the flow, its page Threshold shift covers the calibration, the bench and the aged netlists, its page Liberty tools covers the reader, the writer and the round trip, and its page Design review lists each finding with the test or run that covers it.
 
 ## Getting started
 
@@ -16,7 +18,7 @@ On a fresh machine you need the kit and PDK_ROOT, as Environment describes. Two 
 
 | command | what it does |
 |---|---|
-| `make` | Extracts buf_8 and a2bb2oi_1, characterises them at tt_025C_1v80 and writes build/liberty/tt_025C_1v80/ital_sky130_fd_sc_hd__tt_025C_1v80.lib. |
+| `make` | Extracts the eight cells, characterises buf_8 and a2bb2oi_1 at tt_025C_1v80 and writes build/liberty/tt_025C_1v80/ital_sky130_fd_sc_hd__tt_025C_1v80.lib. It also calibrates the threshold shift and writes the aged reference netlists. |
 | `bash .ci/run` | Installs what is missing with apt-get, then runs `make test` with an empty HOME. That runs the unit tests, the Liberty round trip among them, builds the library, runs `signoff run signoff/ital.toml` and prints signoff/pending. |
 
 A second `make` runs every stage again but simulates only the points that have no cached result. Every simulated point is cached under build/points, so after a change to one netlist or one template ngspice reruns exactly the points it touches. `make test` runs every step even when one fails, and fails at the end if any step failed.
@@ -33,13 +35,15 @@ Only a last line of SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN,
 
 | target | action |
 |---|---|
-| `all` | the default, same as `library` |
+| `all` | the default, `library` and `netlists` |
 | `header` | reads the kit's Liberty header and the cells' interfaces into build/header |
 | `extract` | extracts the cells with Magic and checks the netlists |
+| `shift` | calibrates the delvto offset of every PMOS geometry of the eight cells at every requested shift and proves each on the single-device bench |
+| `netlists` | writes build/models/aged_pfet.spice and the aged corners' netlists of the cells |
 | `char` | characterises the cells with ngspice |
 | `library` | writes the fresh library |
 | `sample` | copies the library just built to samples/. Sign-off requires the committed copy to equal the library it judges. |
-| `report` | writes reports/char_tt_025C_1v80.md from the build and sign-off's report, so run it after `signoff` |
+| `report` | writes reports/char_tt_025C_1v80.md from the build and sign-off's report, so run it after `signoff`, and runs the threshold bench again to write reports/vth_bench.md |
 | `unit` | runs the unit tests, tests/all.tcl |
 | `signoff` | runs `signoff run signoff/ital.toml` |
 | `test` | unit tests, library, sign-off, then prints signoff/pending |
@@ -48,7 +52,7 @@ Only a last line of SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN,
 | `DIR/LIB.lib` | joins the split folder DIR/LIB.split into one library |
 | `clean` | deletes build/ |
 
-Each stage target runs the ones before it. You choose the corner and the cells with `CORNER` and `CELLS`, for example `make char CELLS=sky130_fd_sc_hd__buf_8`. The defaults are the embedded ones, tt_025C_1v80 with buf_8 and a2bb2oi_1.
+Each stage target runs the ones before it. You choose the corner and the cells with `CORNER` and `CELLS`, for example `make char CELLS=sky130_fd_sc_hd__buf_8`. The defaults are the embedded ones, tt_025C_1v80 with buf_8 and a2bb2oi_1. `SHIFT_CELLS` names the cells whose PMOS geometries the shift calibrates, by default all eight.
 
 Because `timed` starts from an empty build/, it also clears the point cache and simulates everything again. The characterisation figures of the report Characterisation at tt_025C_1v80 come from that run.
 
