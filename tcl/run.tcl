@@ -9,6 +9,9 @@ namespace eval ital::run {
 
     # An echoed delvto further than this from BASE - OFFSET is off its target, volts
     variable delvto_tolerance 1e-6
+
+    # Log lines that void a run
+    variable error_pattern {\merror\M|\mfailed\M|\mfatal\M|\mabort}
 }
 
 # Read the point hashes a deck holds, in order
@@ -76,6 +79,7 @@ proc ital::run::check_ages {log ages} {
 # Judge a log and return the results of every point, or fail
 proc ital::run::parse {log hashes {ages {}}} {
     variable fields
+    variable error_pattern
     set problems [check_ages $log $ages]
     set results {}
     set ended 0
@@ -99,7 +103,7 @@ proc ital::run::parse {log hashes {ages {}}} {
             set ended 1
         } elseif {[regexp {^ital: (wrong level|unsettled)} $line]} {
             lappend problems [string range $line 6 end]
-        } elseif {[regexp -nocase {\merror\M|\mfailed\M|\mfatal\M|\mabort} $line]} {
+        } elseif {[regexp -nocase $error_pattern $line]} {
             lappend problems [string trim $line]
         }
     }

@@ -58,8 +58,13 @@ proc ital::shift::geometries {netlists} {
             lappend found [list $model [ital::number [dict get $device w]] [ital::number [dict get $device l]]]
         }
     }
-    set found [lsort -unique $found]
-    return [lsort -index 0 [lsort -real -index 2 [lsort -real -index 1 $found]]]
+    return [sort_geometries $found]
+}
+
+# Sort distinct geometries by model, then W, then L
+proc ital::shift::sort_geometries {geometries} {
+    set geometries [lsort -unique $geometries]
+    return [lsort -index 0 [lsort -real -index 2 [lsort -real -index 1 $geometries]]]
 }
 
 proc ital::shift::label {geometry} {
@@ -147,7 +152,7 @@ proc ital::shift::thresholds {log} {
 proc ital::shift::check_log {log ages} {
     set problems [ital::run::check_ages $log $ages]
     foreach line [split $log \n] {
-        if {[regexp -nocase {\merror\M|\mfailed\M|\mfatal\M|\mabort} $line]} {
+        if {[regexp -nocase $ital::run::error_pattern $line]} {
             lappend problems [string trim $line]
         }
     }
@@ -358,8 +363,7 @@ proc ital::shift::offset {corner model w l shift} {
 
 # Prove the calibrated offsets on the single-device bench, one batch run
 proc ital::shift::bench {corner rows {kit ""}} {
-    set geometries [lsort -unique [lmap row $rows {list [dict get $row model] [dict get $row w] [dict get $row l]}]]
-    set geometries [lsort -index 0 [lsort -real -index 2 [lsort -real -index 1 $geometries]]]
+    set geometries [sort_geometries [lmap row $rows {list [dict get $row model] [dict get $row w] [dict get $row l]}]]
     set steps {}
     set ages {}
     set index 0
