@@ -75,9 +75,11 @@ timed:
 %.lib: %.split/header.lib %.split/cells.list
 	$(ITAL) liberty join $*.split $@
 
-# Round trip of the kit's corner with its read time and memory, into reports/
-bench:
+# Benchmarks into reports/: the Liberty round trip of the kit's corner with its
+# read time and memory, and one deck of many points against a deck a point
+bench: extract
 	$(ITAL) roundtrip -corner $(CORNER) -report reports/liberty_roundtrip.md
+	$(ITAL) bench -corner $(CORNER) -report reports/bench_decks.md
 
 clean:
 	rm -rf build

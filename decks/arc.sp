@@ -3,13 +3,15 @@
 @INCLUDES@
 .include "@NETLIST@"
 .temp @TEMP@
-* Tighten trtol and chgtol, as the defaults left slews 0.8% off a finer run
-* Relax abstol to 1 nA, as tighter values stalled the step at the stop time
+* Set integration and tolerances
 .option method=gear trtol=0.15 chgtol=1e-16 abstol=1e-9
 @SUPPLIES@
 @INPUTS@
 @LOADS@
 xdut @PORTS@ @CELL@
+
+* Save only measured vectors
+@SAVES@
 
 .control
 set num_threads=1
@@ -45,7 +47,7 @@ let delvto_now = 0
 * Read each PMOS's own delvto before any alter
 @BASES@
 
-* Start every load with no window estimate
+* Clear the window estimates
 @SLOTS@
 
 @POINTS@

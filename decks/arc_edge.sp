@@ -1,4 +1,4 @@
-* input @DIRECTION@ from the operating point, doubling the window until the output settles
+* Drive the input @DIRECTION@, doubling the window until the output settles
 let ramp = @RAMP@
 let settled = 0
 let retried = 0
@@ -11,6 +11,8 @@ while settled = 0
   * Stop on a whole step, as an arbitrary stop time can abort with timestep too small
   let tstop = ceil((t2 + w) / @STEP@) * @STEP@
   alter @@SOURCE@[pwl] = [ 0 @FROM@ $&t1 @FROM@ $&t2 @TO@ ]
+  * Drop every earlier plot first, as ngspice slows with each plot it keeps
+  destroy all
   tran @STEP@ $&tstop 0 @STEP@
   meas tran start find v(@OUTPUT@) at=$&t1
   let vstart = start

@@ -1,3 +1,3 @@
-* window for the next point, from a simulated neighbour
+* Take the window from a neighbour
 let dprev = @DELAY@
 let sprev = @SLEW@

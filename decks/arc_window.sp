@@ -1,4 +1,4 @@
-* window for the next point, from the slowest result so far at its load or the next lighter one
+* Scale the window from lighter loads
 let dprev = dload@SLOT@
 let sprev = sload@SLOT@
 if sprev = 0

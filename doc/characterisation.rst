@@ -1,12 +1,13 @@
 Fresh characterisation
 ======================
 
-This page describes the fresh characterisation as it is built today. You give
-it a corner and a list of sky130_fd_sc_hd cells, and it writes a Liberty library
-whose timing and pin capacitances all come from ITAL's own ngspice runs of the
+This page is your guide to the fresh characterisation. You give ITAL a corner
+and a list of sky130_fd_sc_hd cells, and it writes a Liberty library whose
+timing and pin capacitances all come from ITAL's own ngspice runs of the
 cells' extracted netlists. The page Threshold shift describes how a point is
-aged. The aged libraries come later. The ITAL architecture describes them, and
-signoff/pending lists what they still need.
+aged. The aged libraries come later. The ITAL architecture describes them,
+and signoff/pending lists what they still need. The page Design review keeps
+the record of how this flow came to differ from the plan.
 
 Design
 ------
@@ -45,45 +46,22 @@ editor.
      - ``ital write``
      - writes the library of the cells that passed
 
-The stages leave these files.
+A point is one side state of one arc at one input slew and one output load,
+at one requested threshold shift. The fresh flow runs every point at no
+shift. ITAL simulates each point that has no result yet and keeps its delays
+and slews in a cache. The tables take the slowest side state at every grid
+point. ITAL then simulates points between the grid points, adds grid points
+where the tables miss them and runs another pass, until every cell either
+passes or is left out. No number of the kit's timing, capacitance, power or
+leakage tables enters the library.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 45 55
-
-   * - file under build/
-     - holds
-   * - header/CORNER.dict
-     - the header dict of the corner
-   * - extract/work/CELL/
-     - Magic's own files for one cell, with its log
-   * - extracted/CELL.spice
-     - the checked netlist with its capacitors sorted
-   * - CORNER/CELL.spice
-     - a copy of that netlist, which sign-off simulates at the fresh corner
-   * - decks/CELL.CORNER.PASS.CHUNK.sp and decks/jobs.mk
-     - the decks of this run and the make file that runs them
-   * - run/DECK/
-     - the ngspice log of one deck and the record of its run
-   * - points/HASH.txt
-     - the cached result of one point
-   * - char/CORNER/CELL.dict
-     - the cell's status, reason, final grid, misses, tables and
-       capacitances
-   * - char/CORNER/CELL.csv
-     - every state at every point of the final grid, with its result
-   * - liberty/CORNER/ital_sky130_fd_sc_hd__CORNER.lib
-     - the library
-   * - liberty/CORNER/ital_sky130_fd_sc_hd__CORNER.split/
-     - the same library split per cell, as the page Liberty tools describes
-
-Running it
-----------
+Running a characterisation
+--------------------------
 
 ``make`` runs the whole flow on the embedded default, which is the corner
 tt_025C_1v80 with sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__a2bb2oi_1. It
-calls the stages in order, with the two stages of the page Threshold shift
-after the extraction.
+also extracts the other cells of the eight and runs the stages of the page
+Threshold shift. You can run the fresh stages yourself, in this order.
 
 .. code-block:: sh
 
@@ -91,8 +69,6 @@ after the extraction.
    bin/ital extract
    bin/ital char
    bin/ital write
-   bin/ital shift
-   bin/ital netlists
 
 Each command takes the options below. Run ``bin/ital`` without arguments to
 see them.
@@ -121,32 +97,101 @@ see them.
      - the kit folder under ``PDK_ROOT``
      - sky130A
      - header, extract, char
+   * - ``-out FILE``
+     - the report to write
+     - none
+     - report
 
-Through make you set the same things with ``CORNER``, ``CELLS`` and ``JOBS``.
-``ITAL_BUILD`` moves the whole build folder, which the tests use to keep their
-products apart.
+Through make you set the same things with ``CORNER``, ``CELLS`` and
+``JOBS``, for example ``make char CELLS=sky130_fd_sc_hd__buf_8``.
+``ITAL_BUILD`` moves the whole build folder, which the tests use to keep
+their products apart.
 
-A second run simulates only the points that have no cached result. A command
-that fails prints ``ital:`` and the reason, and exits with status 1.
+While it runs, ``ital char`` prints the points and decks of each pass, then
+each cell's interval misses and status after the pass, and at the end each
+cell's final status with its reason. A second run simulates only the points
+that have no cached result. A command that fails prints ``ital:`` and the
+reason, and exits with status 1.
 
-Header
-------
+What you get
+------------
+
+The stages leave these files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - file under build/
+     - holds
+   * - header/CORNER.dict
+     - the header dict of the corner
+   * - extract/work/CELL/
+     - Magic's own files for one cell, with its log
+   * - extracted/CELL.spice
+     - the checked netlist with its capacitors sorted
+   * - CORNER/CELL.spice
+     - a copy of that netlist, which sign-off simulates at the fresh corner
+   * - decks/CELL.CORNER.PASS.CHUNK.DIGEST.sp and decks/jobs.mk
+     - the decks of this run and the make file that runs them. DIGEST is
+       taken from the deck's point hashes.
+   * - run/DECK/
+     - the ngspice log of one deck, the hashes of its points and the record
+       of its run
+   * - points/HASH.txt
+     - the cached result of one point
+   * - char/CORNER/CELL.dict
+     - the cell's status, reason, final grid, misses, tables and
+       capacitances
+   * - char/CORNER/CELL.csv
+     - every side state at every point of the final grid, with its result
+   * - liberty/CORNER/ital_sky130_fd_sc_hd__CORNER.lib
+     - the library
+   * - liberty/CORNER/ital_sky130_fd_sc_hd__CORNER.split/
+     - the same library split per cell, as the page Liberty tools describes
+
+``ital char`` clears build/decks when it starts, so it holds only the latest
+run. It keeps build/run, because the report counts the runs behind every
+cached point, and it saves the sum of those records with each cell. The CSV
+gives, for each side state at each point, the
+delays, the slews, the input charge over swing, the last window and the
+number of tries, all in the library's units.
+
+``ital write`` writes the library through the project's one Liberty writer
+and splits it per cell beside it. The split fails if any file would pass the
+limit that the page Liberty tools gives.
+
+* The kit's units, thresholds, nominal values and operating conditions are
+  written back unchanged.
+* default_max_transition is the largest slew of the written tables.
+* The driver waveform is ITAL's own ramp under its own template
+  ital_driver_ramp, as the page Liberty tools describes. Every cell names it
+  with driver_waveform_rise and driver_waveform_fall.
+* There is one lu_table_template per grid size, and each table carries its own
+  index_1 and index_2.
+* Each cell has its area, pg_pins and pins. Input pins carry capacitance,
+  rise_capacitance and fall_capacitance, and output pins carry
+  max_capacitance.
+* Each arc is a timing group with cell_rise, cell_fall, rise_transition and
+  fall_transition.
+
+The library has no internal or leakage power yet. signoff/pending lists both.
+
+Header and extraction
+---------------------
 
 ``ital header`` reads the kit's Liberty for the corner and saves what the later
 stages need. From the library it keeps the thresholds, the slew derate, the
-units, the nominal and default operating conditions and the driver waveform.
-From each cell it keeps the pins with their direction, function and related
+units and the nominal and default operating conditions. It leaves out every
+limit and every table. From each cell it keeps the pins with their direction, function and related
 supply pins, the pg_pins, the area and each output's index_1 and index_2. All
-tables of one output must share one grid. No kit table, capacitance, power or
-leakage number is kept.
+tables of one output must share one grid.
 
 The driver waveform must be a straight ramp from rail to rail over slew/0.6
 times the slew derate, where 0.6 is the span of the slew thresholds. ITAL
 checks every row of the kit's waveform against that ramp, because the decks
-drive that ramp and nothing else.
-
-Extraction
-----------
+drive that ramp and nothing else. The kit's waveform is checked and never
+written.
 
 ``ital extract`` runs Magic in batch with the kit's magicrc, once a cell, in
 build/extract/work/CELL. The script magic/extract.tcl loads the kit's layout and
@@ -159,13 +204,9 @@ runs these commands in order.
 5. ``ext2spice``
 
 ``ext2spice lvs`` resets cthresh to infinity, so cthresh must follow it, or the
-netlist comes out with no capacitors. The architecture ran a plain
-``extract all``, which writes the .ext file next to the kit's layout. The
-extraction now fails if such a file appears in the kit.
-
-Magic writes its capacitors in a different order on each run. ITAL sorts them
-and numbers them afresh, which keeps the netlist text, and with it the cache
-key, the same from run to run.
+netlist comes out with no capacitors. Magic writes its capacitors in a
+different order on each run, so ITAL sorts them and numbers them afresh. That
+keeps the netlist text, and with it the cache key, the same from run to run.
 
 The netlist must pass these checks before it is simulated.
 
@@ -178,8 +219,8 @@ The checked netlist goes to build/extracted/CELL.spice and its copy to
 build/CORNER/CELL.spice. Sign-off simulates that copy, so ITAL and sign-off run
 the very same netlist.
 
-Arcs
-----
+Arcs and side states
+--------------------
 
 The arcs come from the Liberty function of each output. NOT binds tightest,
 then XOR, then AND, then OR, so ``A ^ B & C`` is ``(A ^ B) & C`` as OpenSTA
@@ -194,8 +235,8 @@ arcs, as the kit writes them. Inputs that the function does not use are held
 low. A cell with two outputs is handled output by output, and the output that
 is not measured carries the smallest load of its own grid.
 
-Decks and runs
---------------
+Simulating a point
+------------------
 
 A deck is an ngspice control script rendered from the templates in decks/.
 
@@ -220,76 +261,59 @@ A deck is an ngspice control script rendered from the templates in decks/.
      - the alter of one PMOS's delvto and its echo, as the page Threshold
        shift describes
 
-A deck holds whole arc and side-state groups of one cell and one pass, at most
-400 points, so the model load is paid once a deck. The architecture sized
-chunks by seconds of simulation. They are sized by a count now, as every other
-limit of the flow is.
-
-``ital char`` writes decks only for points without a result, and lists them in
-build/decks/jobs.mk. It then runs ``make -f build/decks/jobs.mk -j N -k``. Each
-rule calls ``ital run DECK``, which runs one ngspice in batch with one thread and
-writes the log and a record of the run to build/run/DECK/. When the log passes
-every check, the result of each point goes to build/points. At its start
-``ital char`` clears build/decks and build/run, so they hold only the latest
-run.
-
-Input edges and the window
---------------------------
+``ital char`` writes decks only for points without a result and lists them in
+build/decks/jobs.mk. Loading the kit's models costs as much as many points,
+as the report Deck benchmark measures, so a deck holds many points of one cell
+and one pass. ITAL shares each pass
+among at least as many decks as make has jobs, as long as every deck keeps at
+least 120 points, and puts at most 400 points in one deck. A deck takes whole
+rows, one slew of one arc and side state at every load, so that each load's
+first window can come from a lighter load of the same deck. Where a point
+lands changes its first window only, and tests/chunk.test requires a point run
+alone to agree with the same point in a deck of 49 within the settling bound of
+0.1%. It then runs
+``make -f build/decks/jobs.mk -j N -k``. Each rule calls ``ital run DECK``,
+which runs one ngspice in batch with one thread and writes the log and a
+record of the run to build/run/DECK/. When the log passes every check, the
+result of each point goes to build/points.
 
 Each point runs two transients, one for the rising and one for the falling
-input edge, and each starts from the DC operating point. The side inputs sit at
-their state's levels throughout.
+input edge, and each starts from the DC operating point. The side inputs sit
+at their state's levels throughout. Before every transient the deck sets the
+delvto of each PMOS, to its own netlist value on a fresh point. The decks
+never use reset or alterparam, and the echo guard of the page Threshold shift
+fails a run whose transients ran with any other value.
 
-This is a change from the architecture, which ran one transient with both
-edges. The second edge of such a transient starts from internal nodes that have
-not come to rest. tests/timestep.test simulates a fixed sample, the four grid
-corners and the centre of one side state of buf_8 A, a2bb2oi_1 A1_N and
-a2bb2oi_1 B1, and runs it again with every window at least 40 ns. In a run of
-that test against the two-edge deck, when its sample was still the two
-diagonal corners and the centre, the long windows moved a2bb2oi_1 B1 to Y
-cell_rise at the smallest slew and load by 3.6%. With each edge from its
-operating point the same test moves no figure (0.000% in the run of make test
-that reports/char_tt_025C_1v80.md names, which prints it).
+Each input edge runs for its ramp and a window after it. The first window is
+the input ramp plus twice the expected delay and five times the expected slew,
+and at least 200 ps. The expectation comes from a simulated neighbour of the
+last grid, the next heavier point. On the first grid it comes from the slowest
+result so far at the same load, or at the next lighter load scaled by the load
+ratio. At the window's end the output must be within 0.1% of the swing of its
+final rail. The section Window retries says what happens when it is not.
 
-Each input edge runs for its ramp and a window after it. At the window's end
-the output must be within 0.1% of the swing of its final rail. Otherwise the
-window doubles and the edge runs again, at most three times, and then the run
-fails. Before the edge the output must sit at the expected rail, which checks
-the arc's sense.
-
-The first window is the input ramp plus twice the expected delay and five
-times the expected slew, and at least 200 ps. The expectation comes from a
-simulated neighbour of the last grid, the next heavier point. On the first grid
-it comes from the slowest result so far at the same load, or at the next
-lighter load scaled by the load ratio.
-
-The architecture sized the window from the previous point and doubled it only
-when a measurement failed. A measurement can succeed on an output that has not
-settled, so the settling check took its place.
-
-The window is not part of the cache key, because each edge starts from rest
-and ends settled. The long-window run of tests/timestep.test requires every
-delay and slew to stay within 0.5% of the sample as characterised.
-
-Time step
----------
+ngspice keeps the plot of every transient it has run, and each later command
+slows as the plots pile up. The decks therefore run ``destroy all`` before
+every transient, after the figures of the last one are copied into the
+constants plot, and a ``.save`` line keeps only the vectors that the
+measurements read, which are the voltages of the pins and the currents of the
+input sources. Both leave every printed figure identical, which
+tests/chunk.test checks on a deck of 49 points, and ``make bench`` measures
+what they save in the report Deck benchmark.
 
 The largest time step is a tenth of the longer of the input ramp and the load
-times 1 kOhm. The architecture capped the step at 5 ps or a tenth of the ramp,
-whichever is smaller. Now ngspice's error control sets the step, and the cap
+times 1 kOhm. ngspice's error control sets the step below that cap, and the cap
 only keeps a long settling tail under a heavy load from costing thousands of
-steps.
+steps. ngspice integrates with gear, trtol 0.15, chgtol 1e-16 and abstol
+1 nA. Each stop time is rounded up to a whole step, because an arbitrary stop
+time can abort the transient with a time step too small.
 
-ngspice integrates with gear, trtol 0.15 and chgtol 1e-16. In a development
-run of 39 points, every tenth point of an a2bb2oi_1 check deck, the default
-tolerances left slews up to 0.8% off the same points run with a quarter of the
-step, trtol 0.05 and reltol 1e-4, and these settings left them 0.3% off.
-abstol is 1 nA, because at 1 pA and 100 pA the step collapsed at
-the stop time on an input source's current. The stop time is rounded up to a
-whole step for the same reason.
-
-tests/timestep.test also halves the step on its fixed sample and requires
-delays and slews to stay within the same bound.
+tests/timestep.test shows how much the step and the window matter. It takes a
+fixed sample, the four grid corners and the centre of the first side state of
+buf_8 A, a2bb2oi_1 A1_N and a2bb2oi_1 B1. It runs the sample again with half
+the step cap, and again with every window at least 40 ns, and requires every
+delay and slew to stay within 0.5% of the sample as characterised. It prints
+the largest change of each run.
 
 Measurement
 -----------
@@ -305,34 +329,6 @@ and its settling. rise_capacitance and fall_capacitance are the mean, over the
 pin's side states, of charge over swing at the first grid point, the smallest
 slew and load. capacitance is their mean. max_capacitance of an output is the
 largest index_2 of its final grid.
-
-Cache
------
-
-Each point has one result in build/points/HASH.txt. HASH is the SHA-256 of
-these parts.
-
-* The cell's content key, made of the netlist's content, the content of every
-  model file that the corner's .lib section loads, followed through its
-  includes, and the rendered deck header.
-* The digests of every template a deck is made from, other than the header.
-* Every value substituted into them, which covers the pin, the side levels,
-  the loads on all outputs, the ramp, the step, the thresholds, the
-  measurements, the retries, the requested shift and the OFFSET of every aged
-  PMOS.
-
-These parts fix the rendered point text. Hashing the values instead of the
-text is faster, because tcllib's SHA-256 runs in plain Tcl. Timed with Tcl's
-time command on one a2bb2oi_1 point, whose rendered text is 3,658 bytes,
-hashing the text took about 7.5 ms. A changed model file, netlist, template or
-OFFSET therefore reruns exactly the points it touches. The architecture hashed the
-template text and the point's own coordinates, which left out the output pin
-and the values that the Tcl code computes into the stimulus, such as the step.
-The page Design review, case 3 of the second review, gives the failing case.
-
-A run fails on a non-zero exit, any ngspice error or failed measurement, an
-aborted transient, an unsettled or wrong-level output, or a point without its
-result. Nothing of a failed deck is cached and no default is written.
 
 Tables and refinement
 ---------------------
@@ -352,61 +348,118 @@ slowest at the surrounding grid points.
   by as much, because side states trade places between grid points.
 
 A missed slew or load midpoint adds that midpoint to its axis. A missed centre
-with no missed midpoint beside it adds both. The new points go into the grid
-of that output, which all its arcs share. ITAL allows at most three refinement
-passes and 13 points an axis. A cell that still misses is left out of the
-library with its worst miss.
+with no missed midpoint beside it adds both, because then neither edge beside
+it shows which axis needs the point. The new points go into the grid of that
+output, which all its arcs share, and the next pass simulates them. ITAL allows
+at most three refinement passes and 13 points an axis.
 
-The architecture checked only the interval centres. The midpoints on the grid
-lines show which axis needs the point, so a centre adds points on both axes
-only when neither edge beside it explains the miss.
+Reading the report
+------------------
 
-build/char/CORNER/CELL.csv lists every side state at every point of the final
-grid, with its delays, slews, input charge over swing and last window, all in
-the library's units.
+This page gives no characterisation figures. The report Characterisation at
+tt_025C_1v80 in reports/ gives them, with the run that made them. ``make
+report`` writes it from the build and sign-off's report, so you run it after
+``make signoff``. ``make timed`` deletes build/, times ``make test`` on two
+cores from that cold start and then writes the report, so only that run gives
+a wall time and a full count of transients.
 
-Library
--------
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
 
-``ital write`` writes build/liberty/CORNER/ital_sky130_fd_sc_hd__CORNER.lib
-through the project's one Liberty writer, then splits it per cell beside it.
-The split fails if any file would pass the limit that the page Liberty tools
-gives.
+   * - section
+     - what it tells you
+   * - Run
+     - the command, commit and date of the run, its wall time and its exit
+       status, or the commit alone when the build has no timed run
+   * - Cells
+     - for each cell its status, final grid, side states, points, passes,
+       refinements, transients, mean seconds a transient and model loads
+   * - Side states
+     - for each arc its side states and how many of its table entries have
+       another state within 1% of the slowest
+   * - Agreement with the kit
+     - sign-off's median error of every delay and slew against the kit's
+       tables, with its bound
 
-* The kit's header attributes, operating conditions and driver waveform are
-  written back unchanged.
-* There is one lu_table_template per grid size, and each table carries its own
-  index_1 and index_2.
-* Each cell has its area, pg_pins and pins. Input pins carry capacitance,
-  rise_capacitance and fall_capacitance, and output pins carry
-  max_capacitance.
-* Each arc is a timing group with cell_rise, cell_fall, rise_transition and
-  fall_transition.
+Points count every side state at every point of the final grid. Transients
+count the ngspice runs of this build, two a point plus any window retries, over
+the grid and the interval checks. A cached point costs no transient, so the
+count is complete only after a cold start. The mean time leaves out the model
+loads, one a deck.
 
-The library has no internal or leakage power yet. signoff/pending lists both.
+Window retries
+--------------
 
-The decks never use reset or alterparam. Every point sets the delvto of each
-PMOS, its own value on a fresh point, and the echo guard of the page Threshold
-shift fails a run whose transients ran with any other value.
+When the output has not come within its settling bound at the window's end,
+the window doubles and the edge runs again, at most three times. A retried
+edge gives the figures that a long enough first window would have given, which
+tests/timestep.test window-retry checks, and the CSV shows its last window and
+its tries. After the last doubling the run fails and the log
+holds a line ``ital: unsettled`` with the point's hash, the input edge, the
+last window and the output voltage.
 
-Failures and what you see
--------------------------
+Before each edge the output must also sit at the rail that the arc's sense
+expects. If it does not, the log holds a line ``ital: wrong level`` and the run
+fails. Both cases cache nothing for the deck.
 
-When a deck fails, ``ital run`` prints the deck's path, the problems it found
-and the last 15 lines of its log in build/run/DECK/. The other decks of the
-pass finish, then ``ital char`` stops and make stops. Nothing of the failed
-deck is cached. The points of the decks that passed stay cached, so the next
-run simulates only what failed.
+Failures
+--------
 
-When a cell still misses after refinement, ``ital char`` reports it as failed
-and ``ital write`` leaves it out of the library, while the other cells are
-written. Its reason, with the worst miss, is in build/char/CORNER/CELL.dict.
-The cell then needs a row in signoff/pending, of the form
-``ital:liberty:CELL/CORNER/present``, that gives the measured error.
+A run fails on a non-zero exit, any ngspice error or failed measurement, an
+aborted transient, an unsettled or wrong-level output, an echoed delvto off its
+target, or a point without its result. ``ital run`` then prints the deck's
+path, the problems it found and the last 15 lines of its log in
+build/run/DECK/. The other decks of the pass finish, then ``ital char`` stops
+and make stops. Nothing of the failed deck is cached and no default is written.
+The points of the decks that passed stay cached, so the next run simulates only
+what failed.
+
+When a cell still misses after the last refinement pass, or would need more
+points on an axis than the limit allows, ``ital char`` reports it as failed
+with its worst miss. The reason is in build/char/CORNER/CELL.dict. The cell
+needs a row in signoff/pending, of the form
+``ital:liberty:CELL/CORNER/present``, that gives the measured error. Without
+that row ``ital char`` fails and prints the row to add, so ``make`` stops.
+With it, ``ital write`` leaves the cell out of the library and writes the other
+cells.
+
+A figure that is not a finite number, such as nan or inf, fails the run like a
+failed measurement, and the choice of the slowest side state refuses one.
+
+Every ngspice and Magic run has a watchdog well above its expected time. A
+deck gets 120 s and 2 s a point, the shift calibration session and the
+threshold bench 120 s and 10 s a sweep, and a Magic extraction 300 s. When the
+watchdog ends a run, it fails with its deck or cell named and caches nothing.
+The watchdog only ends a run that hangs and never decides a figure.
 
 A missing kit, an unset ``PDK_ROOT``, an unknown corner or cell, a driver
 waveform that is not a ramp and a netlist that fails its check all stop the
 stage with a message that names the file or the net.
+
+Cache and keys
+--------------
+
+Each point has one result in build/points/HASH.txt. HASH is the SHA-256 of
+these parts.
+
+* The cell's content key, made of the netlist's content, the content of every
+  model file that the corner's .lib section loads, followed through its
+  includes, and the rendered deck header.
+* The digests of every template a deck is made from, other than the header.
+* Every value substituted into them, which covers the pin, the side levels,
+  the loads on all outputs, the ramp, the step, the thresholds, the
+  measurements, the retries, the requested shift and the OFFSET of every aged
+  PMOS.
+
+These parts fix the rendered text of the point. ITAL hashes them rather than
+the text itself, because tcllib's SHA-256 runs in plain Tcl and is slow on the
+whole text of every point. A changed model file, netlist, template or OFFSET therefore reruns
+exactly the points it touches, and nothing else.
+
+The window is not part of the key, because each edge starts from rest and ends
+settled. To simulate everything again, you delete build/ with ``make clean``,
+which ``make timed`` also does.
 
 Checks and their tests
 ----------------------
@@ -434,13 +487,24 @@ Checks and their tests
      - tests/arcs.test
    * - the cache key follows the model files, the netlist, the output pin, the
        other outputs' loads, the step rule, every template, the shift and its
-       OFFSETs
+       OFFSETs, and not the window estimate
      - tests/deck.test, key cases
    * - a cached point writes no deck, and a point listed twice runs once
      - tests/deck.test, write-cached and write-once
-   * - a failed deck names itself and caches nothing
+   * - a failed deck names itself and caches nothing, and a figure of nan or
+       inf fails it
      - tests/run.test
-   * - halving the step, a long window, a retried window and an unsettled
+   * - a deck that never ends, a calibration session that never answers and
+       a Magic run that never ends are each killed by their watchdog
+     - tests/watchdog.test
+   * - deck sizes, whole rows, a point alone against a large deck, and
+       identical figures with and without ``destroy all`` and ``.save``
+     - tests/chunk.test
+   * - a cell left out without its pending row fails ``ital char``
+     - tests/char.test, rows cases
+   * - .ci/run checks every Tcl package and program that the code uses
+     - tests/ci.test
+   * - half the step cap, a long window, a retried window and an unsettled
        output
      - tests/timestep.test
    * - bilinear interpolation and linear extrapolation
@@ -456,11 +520,3 @@ Checks and their tests
      - tests/write.test
    * - every unbuilt part and missing cell or corner has its pending row
      - tests/pending.test
-
-Results
--------
-
-This page gives no characterisation figures. The report Characterisation at
-tt_025C_1v80, which ``make timed`` writes to reports/, gives the grids, the
-transients and their time, the side states and the agreement with the kit's
-tables, each with the run that made it.

@@ -1,10 +1,12 @@
 Design review
 =============
 
-This page is the project's review table. It follows every finding R1 to R9 of
-the Design review of the ITAL architecture, the three problems found while
-planning, and the five cases of the second review of the plan (issue 6). Each
-row gives the failing case, the fix and the test or run that covers it.
+This page is the project's record of design decisions and review items. It
+follows every finding R1 to R9 of the Design review of the ITAL architecture,
+the three problems found while planning, and the five cases of the second
+review of the plan (issue 6). Each row gives the failing case, the fix and the
+test or run that covers it. The section Changes while building records where
+the fresh flow departs from the plan, and why.
 
 A row whose part is not built yet says so and names its row in
 signoff/pending, where the part stays listed until it is built and passes. The
@@ -25,7 +27,7 @@ Findings
      - covered by
    * - R1, split limit
      - The round trip splits the kit's tt corner. Even with all whitespace
-       removed the kit's mux4_1 stays over 50,000 bytes, so split stops and
+       removed the kit's mux4_1 stays over the split limit, so split stops and
        the round trip fails on every run.
      - high
      - Split writes number lists in their shortest exact form, values are
@@ -206,3 +208,142 @@ Findings
        transistor-level adder gives each PMOS the shift of its own gate's
        stress probability, and the SDF error is reported against that.
      - Held. Not built yet. Pending row unbuilt:adder:per-device-stress.
+
+Changes while building
+----------------------
+
+These changes were made while the fresh flow was built. Each row gives what
+the plan said, what ITAL does instead and why, and the test that covers it. The
+page Fresh characterisation describes the flow as it now stands. Development
+runs that left no record give no figures here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 36 26
+
+   * - change
+     - the plan
+     - ITAL now, and why
+     - covered by
+   * - extraction folder
+     - Magic ran a plain ``extract all``, which writes the .ext file next to
+       the kit's layout.
+     - Magic first sets ``extract path`` to a work folder under build/, and
+       the extraction fails if an .ext file appears in the kit, because ITAL
+       never writes into the kit.
+     - tests/extract.test kit-1 and kit-14
+   * - one transient per input edge
+     - One transient carried both input edges, and so did the first slice.
+     - Each input edge runs from its own DC operating point, because the
+       second edge of a shared transient started from internal nodes that had
+       not come to rest. This is the fix of case 4 of the second review.
+     - tests/timestep.test window-delays
+   * - settling check
+     - The window was sized from the previous point and doubled only when a
+       measurement failed.
+     - Every edge must end within the settling bound of its final rail, or
+       the window doubles. A measurement can succeed on an output that has
+       not settled, so a failed measurement is no sign of a short window.
+     - tests/timestep.test window-retry and window-unsettled
+   * - time step
+     - The step was capped at 5 ps or a tenth of the ramp, whichever is
+       smaller.
+     - ngspice's error control sets the step below a cap scaled by the longer
+       of the ramp and the load's time constant, which only keeps a long
+       settling tail under a heavy load from costing thousands of steps. The
+       ITAL architecture, section Decks and the threshold shift, now states
+       the same rule.
+     - tests/timestep.test timestep-delays and timestep-slews
+   * - simulator options
+     - The ITAL architecture names no simulator options.
+     - The arc decks run gear with a tighter trtol and chgtol and a looser
+       abstol than ngspice's defaults, chosen in development runs. Those runs
+       left no record. No test varies the tolerances, and tests/timestep.test
+       halves the step cap with these options in place.
+     - tests/timestep.test timestep-delays and timestep-slews
+   * - cache key from values
+     - The key hashed the template text and the point's own coordinates.
+     - The key hashes the digests of the templates and every value rendered
+       into them, which fix the point's text, because tcllib's SHA-256 is slow
+       on the whole text of every point. Case 3 of the second review gives the
+       failing case of the planned key.
+     - tests/deck.test, key cases
+   * - interval midpoints
+     - Refinement checked only the centre of each grid interval.
+     - ITAL also checks the midpoints on the grid lines, which show which axis
+       needs a new point. A missed centre adds points on both axes only when
+       neither edge beside it explains the miss.
+     - tests/char.test, refine cases
+
+Repairs to the first slice
+--------------------------
+
+A reading and a run of the first slice as a new user found the faults below.
+Each row gives the failing case, the fix at its cause and the test that covers
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 30 24
+
+   * - item
+     - failing case
+     - fix
+     - covered by
+   * - plot growth
+     - ngspice kept the plot of every transient of a deck, and each later
+       command slowed as the plots piled up.
+     - The decks run ``destroy all`` before every transient and save only
+       the vectors that the measurements read. Every printed figure stays
+       identical.
+     - tests/chunk.test chunk-plots-identical. The report Deck benchmark
+       gives the time saved.
+   * - deck chunks
+     - A pass ran as only a few large decks, so most of the cores stood idle.
+     - Each pass is shared among at least as many decks as make has jobs
+       while every deck keeps 120 points, in whole rows.
+     - tests/chunk.test chunk-size and chunks cases, and
+       chunk-alone-agrees for a point alone against a large deck.
+   * - non-finite figures
+     - ``string is double`` takes nan and inf, so such a figure could be
+       cached and picked as the slowest state.
+     - A figure must be a finite number in the log, in the cache and in the
+       choice of the slowest state. A deck that prints one fails, names
+       itself and caches nothing.
+     - tests/run.test parse-nan, parse-inf, run-nan, run-inf and result-nan.
+       tests/char.test slowest-nan and slowest-inf.
+   * - template keys
+     - The key left out the window, estimate and record templates, though
+       the charge is integrated over the window.
+     - Every template a deck is made from enters every key.
+     - tests/deck.test key-template cases, one for each template
+   * - exit status of ``ital char``
+     - A cell that failed left ``ital char`` at status 0, and make went on
+       with a smaller library.
+     - A cell left out without its row in signoff/pending fails
+       ``ital char``, and the message gives the row with the measured error.
+     - tests/char.test rows-missing, rows-present, rows-other-corner,
+       rows-garbled and rows-no-file
+   * - unbounded runs
+     - A hung ngspice or Magic run held CI until its outer limit.
+     - Every ngspice run, the calibration session among them, and every
+       Magic run has a watchdog from its count of points or sweeps. It fails
+       the run with its deck or cell named and caches nothing.
+     - tests/watchdog.test
+   * - packages of .ci/run
+     - .ci/run checked for math::statistics, which nothing used, and not for
+       json, which the report needs.
+     - .ci/run checks every Tcl package and program that the code uses.
+     - tests/ci.test
+   * - driver waveform
+     - The library carried the kit's normalized_driver_waveform table.
+     - The library describes ITAL's own ramp under its own template, and the
+       kit's waveform is only checked.
+     - tests/write.test write-driver cases
+   * - default_max_transition
+     - The header kept the kit's default_max_transition, a limit, while a
+       test claimed that no key carried one.
+     - The header keeps no limit, and the writer sets default_max_transition
+       to the largest slew of its tables.
+     - tests/header.test header-kit-9 and tests/write.test
+       write-max-transition

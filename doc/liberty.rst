@@ -13,7 +13,7 @@ type, its names, its statements in file order and its subgroups in file
 order. A statement is a simple attribute, a complex attribute or a define.
 Every value is kept as the text it was read as, so nothing is rounded on the
 way in. The tokenizer takes the whole file in one ``regexp -all -inline``
-pass, because a character loop in Tcl is too slow for a 12.8 MB corner.
+pass, because a character loop in Tcl is too slow for a whole corner of the kit.
 
 The writer has two number forms and two layouts.
 
@@ -120,6 +120,22 @@ listed name that is not a cell file fails the join.
 
 ``ital write`` splits the fresh library per cell beside it, so every build
 shows that its files keep to the limit.
+
+The driver waveform
+-------------------
+
+The fresh library that ``ital write`` produces describes the input ramp ITAL
+drove its cells with, and holds no table of the kit's. For a library slew S,
+the ramp runs from rail to rail in S times slew_derate_from_library, divided
+by the fraction of the swing between the lower and upper slew thresholds of
+its edge. At thresholds of 20 and 80 percent and a derate of 1, a slew of
+1.5 ns is a ramp of 2.5 ns. The waveform ital_ramp, under the template
+ital_driver_ramp, gives the times at which the ramp reaches the normalized
+voltages 0, 0.5 and 1 for the smallest and largest slew of the library's
+tables, which is all a straight ramp needs. When the rise and fall thresholds
+differ, the cells name ital_ramp_rise and ital_ramp_fall instead. A header
+dict that still holds the kit's waveform fails the write, and you rebuild it
+with ``bin/ital header``.
 
 The round trip
 --------------

@@ -23,8 +23,9 @@ BASE, and before every transient it sets
 OFFSET is not the requested shift itself, because delvto does not move the
 threshold one for one. ITAL therefore calibrates OFFSET for each PMOS geometry,
 corner temperature and requested shift so that the constant-current threshold
-moves by exactly the requested amount. That threshold is the |V_GS| at which
-|I_D| is 100 nA x W/L with |V_DS| at 50 mV, source and body at 0 V.
+moves by exactly the requested amount. That threshold is the magnitude of the
+gate-source voltage at which the drain current is 100 nA x W/L in magnitude,
+with the drain at -50 mV and the source and body at 0 V.
 
 Three parts do the work.
 
@@ -127,9 +128,9 @@ Calibration
 -----------
 
 The calibration deck, rendered from decks/vth_bench.sp, holds one device of
-each geometry with its own drain source at -50 mV and a common gate source.
-ITAL opens it with ``ngspice -p`` and sends one measurement at a time, so the
-models load once for the whole corner.
+each geometry with its own drain source and a common gate source. ITAL opens it
+with ``ngspice -p`` and sends one measurement at a time, so the models load
+once for the whole corner.
 
 A measurement sweeps the gate from 0 V to -VDD in steps of 0.5 mV, takes the
 base-10 logarithm of the drain current and finds by linear interpolation the
@@ -160,12 +161,12 @@ shifts its constant-current threshold exactly, because no current flows into
 the gate. The bench alters the source to each shift and measures that device
 too.
 
-Each shift must move the threshold by its amount within 1 mV, and the altered
-and the series-gate thresholds must agree within 1 mV. ``ital shift`` fails
-otherwise and lists every row that misses. It writes build/shift/CORNER.csv
-only after the bench has passed, and deletes the old table first, so no arc
-deck can use offsets that the bench has not proved. The bench table is written
-either way, for you to read.
+Each shift must move the threshold by its amount within the bench limit of
+1 mV, and the altered and the series-gate thresholds must agree within the
+same limit. ``ital shift`` fails otherwise and lists every row that misses. It
+writes build/shift/CORNER.csv only after the bench has passed, and deletes the
+old table first, so no arc deck can use offsets that the bench has not proved.
+The bench table is written either way, for you to read.
 
 Shifts in the arc decks
 -----------------------
@@ -231,10 +232,10 @@ Checks and their tests
    * - check
      - tested in
    * - every shift of every geometry moves the threshold by its amount within
-       1 mV, and the series-gate device agrees within 1 mV
+       the bench limit, and the series-gate device agrees within it
      - tests/vth_bench.test, bench-shifts and bench-series-gate
-   * - at each fresh threshold the drain draws 100 nA x W/L at -50 mV, by a
-       separate operating-point run
+   * - at each fresh threshold the drain draws the target current within
+       0.5%, by a separate operating-point run
      - tests/vth_bench.test, threshold-current
    * - a miss of 1.001 mV fails and one of 0.999 mV passes, above and below,
        for the shift and the series gate
@@ -249,11 +250,11 @@ Checks and their tests
    * - a PMOS that runs off its target fails a real run and caches nothing,
        and a deck that resets after its alters is caught
      - tests/aged_netlist.test, echo-guard-run and reset-hazard
-   * - one a2bb2oi_1 point at 60 mV agrees within 0.5% between the alter and
-       the aged netlist
+   * - one a2bb2oi_1 point at the shift of tt_025C_1v80_dvth060 agrees within
+       0.5% between the alter and the aged netlist
      - tests/aged_netlist.test, alter-against-netlist
-   * - at 60 mV the rising output is slower and the falling output is not
-       slower by more than 2%
+   * - at that shift the rising output is slower and the falling output is
+       not slower by more than 2%
      - tests/aged_netlist.test, sign cases
    * - the aged model and netlists change only what they must
      - tests/aged_netlist.test, model and netlist cases

@@ -9,30 +9,30 @@ namespace eval ital::arcs {}
 # because OpenSTA and Yosys both read "A ^ B & C" as "(A ^ B) & C".
 
 proc ital::arcs::parse {text} {
-    set tokens [Tokens $text]
+    set tokens [tokens $text]
     if {[llength $tokens] == 0} {
-        Garbled $text "it is empty"
+        garbled $text "it is empty"
     }
     set position 0
-    set tree [ParseOr $text $tokens position]
+    set tree [parse_or $text $tokens position]
 
     # Reject leftovers
     if {$position < [llength $tokens]} {
         lassign [lindex $tokens $position] kind value column
         if {$kind eq ")"} {
-            Garbled $text "unbalanced parenthesis at character $column"
+            garbled $text "unbalanced parenthesis at character $column"
         }
-        Garbled $text "unexpected '$value' at character $column"
+        garbled $text "unexpected '$value' at character $column"
     }
     return $tree
 }
 
-proc ital::arcs::Garbled {text reason} {
+proc ital::arcs::garbled {text reason} {
     ital::fail "cannot read function \"$text\": $reason"
 }
 
-# Split into {KIND VALUE COLUMN} triples, columns counted from 1
-proc ital::arcs::Tokens {text} {
+# Tokenise as {KIND VALUE COLUMN}
+proc ital::arcs::tokens {text} {
     set tokens {}
     set length [string length $text]
     set index 0
@@ -50,7 +50,7 @@ proc ital::arcs::Tokens {text} {
         }
         if {[regexp -start $index {\A[0-9]+} $text digits]} {
             if {$digits ni {0 1}} {
-                Garbled $text "constant $digits at character $column is neither 0 nor 1"
+                garbled $text "constant $digits at character $column is neither 0 nor 1"
             }
             lappend tokens [list const $digits $column]
             incr index [string length $digits]
@@ -67,7 +67,7 @@ proc ital::arcs::Tokens {text} {
                 lappend tokens [list or $character $column]
             }
             default {
-                Garbled $text "unknown character '$character' at character $column"
+                garbled $text "unknown character '$character' at character $column"
             }
         }
         incr index
@@ -75,20 +75,20 @@ proc ital::arcs::Tokens {text} {
     return $tokens
 }
 
-proc ital::arcs::ParseOr {text tokens positionName} {
-    upvar 1 $positionName position
-    set tree [ParseAnd $text $tokens position]
+proc ital::arcs::parse_or {text tokens position_variable} {
+    upvar 1 $position_variable position
+    set tree [parse_and $text $tokens position]
     while {[lindex $tokens $position 0] eq "or"} {
         incr position
-        set tree [list or $tree [ParseAnd $text $tokens position]]
+        set tree [list or $tree [parse_and $text $tokens position]]
     }
     return $tree
 }
 
 # Read juxtaposed operands as AND, as the Liberty syntax allows
-proc ital::arcs::ParseAnd {text tokens positionName} {
-    upvar 1 $positionName position
-    set tree [ParseXor $text $tokens position]
+proc ital::arcs::parse_and {text tokens position_variable} {
+    upvar 1 $position_variable position
+    set tree [parse_xor $text $tokens position]
     while {1} {
         set kind [lindex $tokens $position 0]
         if {$kind eq "and"} {
@@ -96,28 +96,28 @@ proc ital::arcs::ParseAnd {text tokens positionName} {
         } elseif {$kind ni {name const ( !}} {
             break
         }
-        set tree [list and $tree [ParseXor $text $tokens position]]
+        set tree [list and $tree [parse_xor $text $tokens position]]
     }
     return $tree
 }
 
-proc ital::arcs::ParseXor {text tokens positionName} {
-    upvar 1 $positionName position
-    set tree [ParseNot $text $tokens position]
+proc ital::arcs::parse_xor {text tokens position_variable} {
+    upvar 1 $position_variable position
+    set tree [parse_not $text $tokens position]
     while {[lindex $tokens $position 0] eq "^"} {
         incr position
-        set tree [list xor $tree [ParseNot $text $tokens position]]
+        set tree [list xor $tree [parse_not $text $tokens position]]
     }
     return $tree
 }
 
-proc ital::arcs::ParseNot {text tokens positionName} {
-    upvar 1 $positionName position
+proc ital::arcs::parse_not {text tokens position_variable} {
+    upvar 1 $position_variable position
     if {[lindex $tokens $position 0] eq "!"} {
         incr position
-        return [list not [ParseNot $text $tokens position]]
+        return [list not [parse_not $text $tokens position]]
     }
-    set tree [ParseOperand $text $tokens position]
+    set tree [parse_operand $text $tokens position]
     while {[lindex $tokens $position 0] eq "'"} {
         incr position
         set tree [list not $tree]
@@ -125,17 +125,17 @@ proc ital::arcs::ParseNot {text tokens positionName} {
     return $tree
 }
 
-proc ital::arcs::ParseOperand {text tokens positionName} {
-    upvar 1 $positionName position
+proc ital::arcs::parse_operand {text tokens position_variable} {
+    upvar 1 $position_variable position
     if {$position >= [llength $tokens]} {
         if {$position == 0} {
-            Garbled $text "it is empty"
+            garbled $text "it is empty"
         }
         lassign [lindex $tokens end] kind value column
         if {$kind eq "("} {
-            Garbled $text "unbalanced parenthesis at character $column"
+            garbled $text "unbalanced parenthesis at character $column"
         }
-        Garbled $text "operator '$value' at character $column has no right operand"
+        garbled $text "operator '$value' at character $column has no right operand"
     }
     lassign [lindex $tokens $position] kind value column
     incr position
@@ -147,15 +147,15 @@ proc ital::arcs::ParseOperand {text tokens positionName} {
             return [list const $value]
         }
         ( {
-            set tree [ParseOr $text $tokens position]
+            set tree [parse_or $text $tokens position]
             if {[lindex $tokens $position 0] ne ")"} {
-                Garbled $text "unbalanced parenthesis at character $column"
+                garbled $text "unbalanced parenthesis at character $column"
             }
             incr position
             return $tree
         }
         default {
-            Garbled $text "expected a pin, 0, 1, ! or ( at character $column, found '$value'"
+            garbled $text "expected a pin, 0, 1, ! or ( at character $column, found '$value'"
         }
     }
 }
@@ -200,12 +200,12 @@ proc ital::arcs::evaluate {tree values} {
 
 proc ital::arcs::variables {tree} {
     set names {}
-    Collect $tree names
+    collect $tree names
     return $names
 }
 
-proc ital::arcs::Collect {tree namesName} {
-    upvar 1 $namesName names
+proc ital::arcs::collect {tree names_variable} {
+    upvar 1 $names_variable names
     set operands [lassign $tree kind]
     switch -- $kind {
         pin {
@@ -217,7 +217,7 @@ proc ital::arcs::Collect {tree namesName} {
         const {}
         not - and - or - xor {
             foreach operand $operands {
-                Collect $operand names
+                collect $operand names
             }
         }
         default {
@@ -226,8 +226,9 @@ proc ital::arcs::Collect {tree namesName} {
     }
 }
 
-# Side states of INPUT on one output, each tagged with its output levels
-proc ital::arcs::SideStates {tree inputs input} {
+# Find the side states of INPUT
+# Each entry is {STATE LOW HIGH}, with the output levels
+proc ital::arcs::side_states {tree inputs input} {
     set used [variables $tree]
     set others {}
     foreach pin $inputs {
@@ -236,7 +237,7 @@ proc ital::arcs::SideStates {tree inputs input} {
         }
     }
 
-    # Count up with the first input as most significant bit
+    # Count up, first input as MSB
     set count [llength $others]
     set result {}
     for {set number 0} {$number < (1 << $count)} {incr number} {
@@ -267,7 +268,7 @@ proc ital::arcs::unate {tree input} {
         return none
     }
     set senses {}
-    foreach entry [SideStates $tree $used $input] {
+    foreach entry [side_states $tree $used $input] {
         lappend senses [expr {[lindex $entry 2] ? "positive" : "negative"}]
     }
     set senses [lsort -unique $senses]
@@ -308,7 +309,7 @@ proc ital::arcs::find {inputs functions} {
             # Split side states by sense
             set positive {}
             set negative {}
-            foreach entry [SideStates $tree $inputs $input] {
+            foreach entry [side_states $tree $inputs $input] {
                 lassign $entry state low high
                 if {$high} {
                     lappend positive $state
@@ -317,7 +318,7 @@ proc ital::arcs::find {inputs functions} {
                 }
             }
 
-            # List positive before negative, one arc per sense
+            # Add one arc per sense
             if {[llength $positive] > 0} {
                 lappend arcs [dict create output $output input $input sense positive_unate \
                     states $positive initial [lrepeat [llength $positive] 0]]

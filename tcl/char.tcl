@@ -1,19 +1,11 @@
-# ITAL characterisation: fresh grid, interval checks, refinement and tables
+# ITAL characterisation: fresh grid, tables and capacitance
 
 namespace eval ital::char {
-    # Interval check: a miss is outside both bounds, half the arc bound of sign-off
-    variable check_percent 2.5
-    variable check_seconds 1e-12
-
-    # Refinement limits, by count
-    variable max_passes 3
-    variable max_points 13
-
-    # Table order in results and libraries
+    # Order of the tables
     variable tables {cell_rise cell_fall rise_transition fall_transition}
 }
 
-# Pick the slowest of {STATE VALUE} pairs; a tie keeps the earlier state
+# Pick the slowest {STATE VALUE} pair
 proc ital::char::slowest {candidates} {
     if {[llength $candidates] == 0} {
         ital::fail "no side state to pick from"
@@ -22,8 +14,8 @@ proc ital::char::slowest {candidates} {
     set index 0
     foreach candidate $candidates {
         lassign $candidate state value
-        if {![string is double -strict $value]} {
-            ital::fail "side state $state has no number to compare: '$value'"
+        if {![ital::finite $value]} {
+            ital::fail "side state $state has no finite number to compare: '$value'"
         }
         if {$value > [lindex $candidates $best 1]} {
             set best $index
@@ -38,7 +30,7 @@ proc ital::char::hash {context point} {
     return [lindex [ital::deck::point $context $point] 0]
 }
 
-# One point of an arc; SHIFT is the requested PMOS threshold shift in mV
+# Build one point, SHIFT in mV
 proc ital::char::make_point {arc state_index slew load other_load {shift 0}} {
     return [dict create \
         input [dict get $arc input] output [dict get $arc output] sense [dict get $arc sense] \
@@ -47,7 +39,7 @@ proc ital::char::make_point {arc state_index slew load other_load {shift 0}} {
         slew $slew load $load other_load $other_load shift $shift]
 }
 
-# Light load held on the outputs that are not measured
+# Pick the idle outputs' load
 proc ital::char::other_load {cell output} {
     set others {}
     dict for {pin grid} [dict get $cell grid] {
@@ -58,26 +50,37 @@ proc ital::char::other_load {cell output} {
     return [expr {[llength $others] ? [lindex $others 0] : 0}]
 }
 
-# Simulate the points that have no result, one make job per deck
+# Simulate the uncached points
 proc ital::char::simulate {cells points_by_cell pass jobs} {
-    set decks {}
+    set hashes {}
+    set total 0
     dict for {name points} $points_by_cell {
         set context [dict get $cells $name context]
-        lappend decks {*}[ital::deck::write $context $points $pass]
+        ital::deck::prepare $context $points
+        dict set hashes $name [lmap point $points {hash $context $point}]
+        incr total [llength [ital::deck::pending $context $points]]
     }
-    if {[llength $decks] == 0} {
+    if {$total == 0} {
         ital::say "pass $pass: every point is cached"
-        return
+        return $hashes
+    }
+
+    # Write and run the decks
+    set size [ital::deck::chunk_size $total $jobs]
+    set decks {}
+    dict for {name points} $points_by_cell {
+        lappend decks {*}[ital::deck::write [dict get $cells $name context] $points $pass $size]
     }
     set makefile [ital::build decks jobs.mk]
     ital::deck::jobs $decks $makefile
-    ital::say "pass $pass: [llength $decks] decks, make -j $jobs"
+    ital::say "pass $pass: $total points in [llength $decks] decks, make -j $jobs"
     if {[catch {exec make -f $makefile -j $jobs -k >@ stdout 2>@ stderr} message]} {
         ital::fail "pass $pass: a deck failed, so nothing of it was cached ([lindex [split $message \n] 0])"
     }
+    return $hashes
 }
 
-# A point's table figures in the library's units
+# Convert results to library units
 proc ital::char::figures {context values} {
     set numbers [dict get $context numbers]
     set time_unit [dict get $numbers time_unit_s]
@@ -90,7 +93,7 @@ proc ital::char::figures {context values} {
     return $result
 }
 
-# Window estimate from the next heavier point of the last simulated grid
+# Estimate from the heavier neighbour
 proc ital::char::estimate {cell point} {
     set output [dict get $point output]
     if {![dict exists $cell simulated $output]} {
@@ -122,7 +125,7 @@ proc ital::char::estimate {cell point} {
     return $point
 }
 
-# Fresh points: every arc, every side state, every grid point
+# List the fresh grid points
 proc ital::char::grid_points {cell} {
     set points {}
     foreach arc [dict get $cell arcs] {
@@ -140,7 +143,7 @@ proc ital::char::grid_points {cell} {
     return $points
 }
 
-# Tables of the slowest state at every grid point of one arc
+# Tabulate the slowest side state
 proc ital::char::arc_tables {cell arc} {
     variable tables
     set context [dict get $cell context]
@@ -174,7 +177,7 @@ proc ital::char::arc_tables {cell arc} {
                 lappend row(cell_$edge) [dict get [lindex $results $best] cell_$edge]
                 lappend row(${edge}_transition) [dict get [lindex $results $best] ${edge}_transition]
 
-                # Count points where another state comes within 1%
+                # Count near ties within 1%
                 set top [dict get [lindex $results $best] cell_$edge]
                 foreach candidate $candidates {
                     lassign $candidate state value
@@ -198,238 +201,7 @@ proc ital::char::arc_tables {cell arc} {
     return $result
 }
 
-# States slowest at the grid points around a check point
-proc ital::char::check_states {arc_tables check} {
-    lassign $check kind i j
-    switch -- $kind {
-        slew { set corners [list $i $j [expr {$i + 1}] $j] }
-        load { set corners [list $i $j $i [expr {$j + 1}]] }
-        centre { set corners [list $i $j [expr {$i + 1}] $j $i [expr {$j + 1}] [expr {$i + 1}] [expr {$j + 1}]] }
-    }
-    set states {}
-    foreach {row column} $corners {
-        lappend states {*}[lindex [dict get $arc_tables picked] $row $column]
-    }
-    return [lsort -integer -unique $states]
-}
-
-# Check points: interval midpoints on each axis and interval centres
-proc ital::char::check_coordinates {grid} {
-    set slews [dict get $grid index_1]
-    set loads [dict get $grid index_2]
-    set slew_mids [ital::table::midpoints $slews]
-    set load_mids [ital::table::midpoints $loads]
-    set checks {}
-    for {set i 0} {$i < [llength $slew_mids]} {incr i} {
-        for {set j 0} {$j < [llength $loads]} {incr j} {
-            lappend checks [list slew $i $j [lindex $slew_mids $i] [lindex $loads $j]]
-        }
-    }
-    for {set i 0} {$i < [llength $slews]} {incr i} {
-        for {set j 0} {$j < [llength $load_mids]} {incr j} {
-            lappend checks [list load $i $j [lindex $slews $i] [lindex $load_mids $j]]
-        }
-    }
-    for {set i 0} {$i < [llength $slew_mids]} {incr i} {
-        for {set j 0} {$j < [llength $load_mids]} {incr j} {
-            lappend checks [list centre $i $j [lindex $slew_mids $i] [lindex $load_mids $j]]
-        }
-    }
-    return $checks
-}
-
-proc ital::char::check_points {cell} {
-    set points {}
-    foreach arc [dict get $cell arcs] key [dict get $cell arc_keys] {
-        set output [dict get $arc output]
-        set other [other_load $cell $output]
-        foreach check [check_coordinates [dict get $cell grid $output]] {
-            lassign $check kind i j slew load
-            foreach state [check_states [dict get $cell tables $key] $check] {
-                lappend points [estimate $cell [make_point $arc $state $slew $load $other]]
-            }
-        }
-    }
-    return $points
-}
-
-# Simulated bounds at one arc's check points
-#
-# A delay must match the slowest state, so both bounds are its value. A slew
-# may be that of any state simulated there, as side states can change places
-# between grid points, so its bounds span those states.
-proc ital::char::gather {cell arc key} {
-    set context [dict get $cell context]
-    set output [dict get $arc output]
-    set other [other_load $cell $output]
-    set arc_tables [dict get $cell tables $key]
-    set checks {}
-    foreach check [check_coordinates [dict get $cell grid $output]] {
-        lassign $check kind i j slew load
-        set states [check_states $arc_tables $check]
-        set results {}
-        foreach state $states {
-            lappend results [figures $context [ital::run::result [hash $context [make_point $arc $state $slew $load $other]]]]
-        }
-        set simulated {}
-        foreach edge {rise fall} {
-            set candidates {}
-            foreach state $states result $results {
-                lappend candidates [list $state [dict get $result cell_$edge]]
-            }
-            set delay [dict get [lindex $results [slowest $candidates]] cell_$edge]
-            set slews [lsort -real [lmap result $results {dict get $result ${edge}_transition}]]
-            dict set simulated cell_$edge [list $delay $delay]
-            dict set simulated ${edge}_transition [list [lindex $slews 0] [lindex $slews end]]
-        }
-        lappend checks [list $kind $i $j $slew $load $simulated]
-    }
-    return $checks
-}
-
-# Compare one arc's tables with its check points; BOUND is 1 ps in library units
-proc ital::char::compare {key grid tables checks bound} {
-    variable check_percent
-    set misses {}
-    foreach check $checks {
-        lassign $check kind i j slew load simulated
-        dict for {table range} $simulated {
-            lassign $range low high
-            set predicted [ital::table::interpolate \
-                [dict get $grid index_1] [dict get $grid index_2] \
-                [dict get $tables $table] $slew $load]
-            if {$predicted >= $low && $predicted <= $high} {
-                continue
-            }
-            set value [expr {$predicted < $low ? $low : $high}]
-            if {[ital::table::error_check $predicted $value $check_percent $bound]} {
-                set scale [expr {$value == 0 ? $bound : abs($value)}]
-                lappend misses [dict create arc $key table $table kind $kind i $i j $j \
-                    slew $slew load $load table_value $predicted simulated $value \
-                    error_percent [expr {100.0 * ($predicted - $value) / $scale}]]
-            }
-        }
-    }
-    return $misses
-}
-
-# Compare every arc of a cell with its simulated check points
-proc ital::char::judge {cell} {
-    variable check_seconds
-    set bound [expr {$check_seconds / [dict get $cell context numbers time_unit_s]}]
-    set misses {}
-    foreach arc [dict get $cell arcs] key [dict get $cell arc_keys] {
-        set grid [dict get $cell grid [dict get $arc output]]
-        lappend misses {*}[compare $key $grid [dict get $cell tables $key] [gather $cell $arc $key] $bound]
-    }
-    return $misses
-}
-
-# Turn misses into midpoints to add, axis by axis
-proc ital::char::refinements {misses} {
-    set slew {}
-    set load {}
-    set edges {}
-    foreach miss $misses {
-        set i [dict get $miss i]
-        set j [dict get $miss j]
-        switch -- [dict get $miss kind] {
-            slew { dict set edges slew,$i,$j 1; dict set slew $i 1 }
-            load { dict set edges load,$i,$j 1; dict set load $j 1 }
-        }
-    }
-
-    # Split both axes where only the centre misses
-    foreach miss $misses {
-        if {[dict get $miss kind] ne "centre"} {
-            continue
-        }
-        set i [dict get $miss i]
-        set j [dict get $miss j]
-        set nearby 0
-        foreach edge [list slew,$i,$j slew,$i,[expr {$j + 1}] load,$i,$j load,[expr {$i + 1}],$j] {
-            if {[dict exists $edges $edge]} {
-                set nearby 1
-            }
-        }
-        if {!$nearby} {
-            dict set slew $i 1
-            dict set load $j 1
-        }
-    }
-    return [dict create index_1 [lsort -integer [dict keys $slew]] index_2 [lsort -integer [dict keys $load]]]
-}
-
-# Insert the midpoints of the named intervals
-proc ital::char::refine_axis {values intervals} {
-    set result {}
-    for {set i 0} {$i < [llength $values]} {incr i} {
-        lappend result [lindex $values $i]
-        if {$i in $intervals} {
-            set low [lindex $values $i]
-            set high [lindex $values $i+1]
-            lappend result [format %.6g [expr {($low + $high) / 2.0}]]
-        }
-    }
-    return $result
-}
-
-proc ital::char::worst {misses} {
-    set worst [lindex $misses 0]
-    foreach miss $misses {
-        if {abs([dict get $miss error_percent]) > abs([dict get $worst error_percent])} {
-            set worst $miss
-        }
-    }
-    return $worst
-}
-
-proc ital::char::describe {miss} {
-    return [format "%s %s at slew %s, load %s: table %.6g, ngspice %.6g (%+.2f%%)" \
-        [dict get $miss arc] [dict get $miss table] [dict get $miss slew] [dict get $miss load] \
-        [dict get $miss table_value] [dict get $miss simulated] [dict get $miss error_percent]]
-}
-
-# Decide one cell after a pass: done, refined, or left out
-proc ital::char::decide {cell misses} {
-    variable max_passes
-    variable max_points
-    if {[llength $misses] == 0} {
-        dict set cell status done
-        return $cell
-    }
-    set worst [describe [worst $misses]]
-    if {[dict get $cell refinements] >= $max_passes} {
-        dict set cell status failed
-        dict set cell reason "still misses after $max_passes refinement passes, worst $worst"
-        return $cell
-    }
-
-    # Add midpoints output by output, only if every axis stays within the limit
-    set outputs [lsort -unique [lmap miss $misses {lindex [split [dict get $miss arc] /] 0}]]
-    set grids [dict get $cell grid]
-    foreach output $outputs {
-        set own [lmap miss $misses {
-            expr {[lindex [split [dict get $miss arc] /] 0] eq $output ? $miss : [continue]}
-        }]
-        set add [refinements $own]
-        foreach axis {index_1 index_2} {
-            set refined [refine_axis [dict get $grids $output $axis] [dict get $add $axis]]
-            if {[llength $refined] > $max_points} {
-                dict set cell status failed
-                dict set cell reason "$output $axis would need [llength $refined] points, more than $max_points; worst $worst"
-                return $cell
-            }
-            dict set grids $output $axis $refined
-        }
-    }
-    dict set cell grid $grids
-    dict incr cell refinements
-    dict set cell status running
-    return $cell
-}
-
-# Input capacitance: charge over swing, mean over side states at the first grid point
+# Measure the input capacitance
 proc ital::char::capacitance {cell} {
     set context [dict get $cell context]
     set vdd [dict get $context vdd]
@@ -465,7 +237,7 @@ proc ital::char::capacitance {cell} {
     return $result
 }
 
-# Prepare one cell: interface, arcs, grid and deck context
+# Prepare one cell
 proc ital::char::prepare {corner name header args} {
     set netlist [ital::build extracted $name.spice]
     set context [ital::deck::context $corner $name $header $netlist {*}$args]
@@ -493,12 +265,14 @@ proc ital::char::run {corner names args} {
     set jobs [dict get $options -jobs]
     set header [ital::header::load [ital::build header $corner.dict]]
 
-    # Keep only this run's decks and logs
-    file delete -force [ital::build decks] [ital::build run]
+    # Keep only this run's decks, and every run record, which the report reads
+    file delete -force [ital::build decks]
 
     set cells {}
+    set used {}
     foreach name $names {
         dict set cells $name [prepare $corner $name $header -kit [dict get $options -kit]]
+        dict set used $name {}
     }
 
     for {set pass 1} {1} {incr pass} {
@@ -509,14 +283,16 @@ proc ital::char::run {corner names args} {
             break
         }
 
-        # Simulate the grid, every side state
+        # Simulate the grid
         set batch {}
         foreach name $running {
             dict set batch $name [grid_points [dict get $cells $name]]
         }
-        simulate $cells $batch $pass.grid $jobs
+        dict for {name hashes} [simulate $cells $batch $pass.grid $jobs] {
+            dict lappend used $name {*}$hashes
+        }
 
-        # Build the tables and simulate the interval checks
+        # Tabulate and check intervals
         set batch {}
         foreach name $running {
             set cell [dict get $cells $name]
@@ -526,16 +302,18 @@ proc ital::char::run {corner names args} {
             dict set cell passes $pass
             dict set cell simulated [dict get $cell grid]
             dict set cells $name $cell
-            dict set batch $name [check_points $cell]
+            dict set batch $name [ital::refine::check_points $cell]
         }
-        simulate $cells $batch $pass.check $jobs
+        dict for {name hashes} [simulate $cells $batch $pass.check $jobs] {
+            dict lappend used $name {*}$hashes
+        }
 
         # Judge and refine
         foreach name $running {
             set cell [dict get $cells $name]
-            set misses [judge $cell]
+            set misses [ital::refine::judge $cell]
             dict set cell misses $misses
-            set cell [decide $cell $misses]
+            set cell [ital::refine::decide $cell $misses]
             ital::say "$name pass $pass: [llength $misses] interval misses, [dict get $cell status]"
             dict set cells $name $cell
         }
@@ -547,12 +325,13 @@ proc ital::char::run {corner names args} {
         if {[dict get $cell status] eq "done"} {
             dict set cell capacitance [capacitance $cell]
         }
+        dict set cell runs [ital::run::records [lsort -unique [dict get $used $name]]]
         save $corner $cell
     }
     return [lmap name $names {list $name [dict get $cells $name status] [dict get $cells $name reason]}]
 }
 
-# Write the cell's summary and every point
+# Save a cell's results
 proc ital::char::save {corner cell} {
     variable tables
     set name [dict get $cell name]
@@ -560,7 +339,7 @@ proc ital::char::save {corner cell} {
     set summary [dict create cell $name corner $corner status [dict get $cell status] \
         reason [dict get $cell reason] passes [dict get $cell passes] \
         refinements [dict get $cell refinements] grid [dict get $cell grid] \
-        misses [dict get $cell misses]]
+        misses [dict get $cell misses] runs [dict get $cell runs]]
     if {[dict exists $cell capacitance]} {
         dict set summary capacitance [dict get $cell capacitance]
     }
@@ -573,7 +352,7 @@ proc ital::char::save {corner cell} {
     dict set summary arcs $arcs
     ital::write_file [ital::build char $corner $name.dict] "$summary\n"
 
-    # List every grid point and state with its result, in the library's units
+    # List every point's result
     set numbers [dict get $context numbers]
     set time_unit [dict get $numbers time_unit_s]
     set swing [expr {[dict get $context vdd] * [dict get $numbers capacitance_unit_f]}]
@@ -603,6 +382,46 @@ proc ital::char::save {corner cell} {
         }
     }
     ital::write_file [ital::build char $corner $name.csv] "[join $lines \n]\n"
+}
+
+# Read signoff/pending as {KEY REASON}
+proc ital::char::pending_rows {path} {
+    set rows {}
+    set number 0
+    foreach line [split [ital::read_file $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string match "#*" $line]} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            ital::fail "$path line $number has no reason: $line"
+        }
+        lappend rows [list $key $reason]
+    }
+    return $rows
+}
+
+# Key an omitted cell's row
+proc ital::char::pending_key {cell corner} {
+    return ital:liberty:$cell/$corner/present
+}
+
+# Require rows for left-out cells
+# OUTCOME is what run returns
+proc ital::char::require_rows {corner outcome path} {
+    set keys [lmap row [pending_rows $path] {lindex $row 0}]
+    set missing {}
+    foreach entry $outcome {
+        lassign $entry name status reason
+        if {$status eq "done" || [pending_key $name $corner] in $keys} {
+            continue
+        }
+        lappend missing [format "%-50s left out of %s: %s" [pending_key $name $corner] $corner $reason]
+    }
+    if {[llength $missing] > 0} {
+        ital::fail "[llength $missing] cell(s) left out of $corner without a row in $path; add these rows or make the cells pass:\n[join $missing \n]"
+    }
 }
 
 proc ital::char::load {corner name} {

@@ -13,26 +13,29 @@ namespace eval ital::deck {
     # First edge start, seconds
     variable start 10e-12
 
-    # Largest time step as a share of the input ramp or of the load's time
-    # constant through the reference resistance, whichever is longer; the
-    # error control sets the step, and this cap only keeps long settling tails
-    # from costing thousands of steps
+    # Largest time step, as a share of the input ramp or of the load's time
+    # constant through the reference resistance, whichever is longer. The error
+    # control sets the step. This cap only keeps long settling tails from
+    # costing thousands of steps.
     variable step_share 0.1
     variable step_resistance 1000.0
 
-    # Transients in one deck
+    # Points in one deck. A pass is split into at least as many decks as make
+    # has jobs while each deck keeps minimum_points, so that the model load
+    # stays a small share of a deck, as reports/bench_decks.md measures.
+    variable minimum_points 120
     variable chunk_points 400
 
-    # Templates an arc deck is made from; the header's enters the cell's key
+    # Templates of an arc deck. The header's enters the cell's key.
     variable templates {arc_point.sp arc_edge.sp arc_window.sp arc_estimate.sp arc_record.sp age.sp age_echo.sp}
 
-    # Rendered points, template texts and template digests of this process
+    # Caches of this process
     variable rendered {}
     variable texts {}
     variable digests {}
 }
 
-# Read a template, once per process unless the file changes
+# Read and cache a template
 proc ital::deck::template {name} {
     variable texts
     set path [file join $ital::root decks $name]
@@ -46,7 +49,7 @@ proc ital::deck::template {name} {
     return [lindex [dict get $texts $path] 1]
 }
 
-# Digest a template text once per process
+# Digest a template once
 proc ital::deck::digest {text} {
     variable digests
     if {![dict exists $digests $text]} {
@@ -55,7 +58,7 @@ proc ital::deck::digest {text} {
     return [dict get $digests $text]
 }
 
-# List the model files that one .lib section loads
+# List a .lib section's files
 proc ital::deck::model_files {path section} {
     set files [list [file normalize $path]]
     set text [ital::read_file $path]
@@ -90,13 +93,12 @@ proc ital::deck::model_files {path section} {
     return [lsort -unique $files]
 }
 
-# Convert a Liberty threshold in percent to volts
+# Convert percent to volts
 proc ital::deck::volts {numbers name vdd} {
     return [expr {[dict get $numbers $name] / 100.0 * $vdd}]
 }
 
-# Split a subcircuit instance line into its words, the index of its model
-# and its parameters, or return nothing for any other line
+# Parse a subcircuit instance line
 proc ital::deck::instance_line {line} {
     if {![regexp -nocase {^\s*x\S+\s} $line]} {
         return {}
@@ -114,7 +116,7 @@ proc ital::deck::instance_line {line} {
     return [dict create words $words position $position parameters $parameters]
 }
 
-# List a netlist's subcircuit instances with their model, W and L
+# List a netlist's devices
 proc ital::deck::devices {netlist} {
     set text [regsub -all {\n\+} [ital::read_file $netlist] " "]
     set devices {}
@@ -137,12 +139,9 @@ proc ital::deck::devices {netlist} {
     return $devices
 }
 
-# List the devices to age at a requested shift in mV, each with the ngspice
-# path of its transistor, the vector that holds its netlist delvto (BASE)
-# and the OFFSET in volts that the alter subtracts from BASE
-#
-# Only the arc decks call this; every alter and every echo of an arc deck
-# comes from its list.
+# List the PMOS devices to age, SHIFT in mV
+# Each gives the transistor's ngspice path, the vector BASE holding its
+# netlist delvto and the OFFSET in volts that the alter subtracts from BASE
 proc ital::deck::aged_devices {context shift} {
     set devices {}
     foreach device [dict get $context devices] {
@@ -166,8 +165,7 @@ proc ital::deck::aged_devices {context shift} {
     return $devices
 }
 
-# Render the alter and echo lines of aged devices from the shared templates
-#
+# Render alter and echo lines
 # LABEL names the run in each echo, so that the parser can match it with
 # the offsets that the deck declares.
 proc ital::deck::age_lines {devices label} {
@@ -187,7 +185,7 @@ proc ital::deck::age_lines {devices label} {
     return [list [join $alters \n] [join $echoes \n] [join $declared \n]]
 }
 
-# Build everything a cell's decks share at one corner
+# Build a cell's deck context
 proc ital::deck::context {corner cell header netlist args} {
     set options [dict merge {-kit "" -include {}} $args]
     set settings [ital::corner $corner]
@@ -201,7 +199,7 @@ proc ital::deck::context {corner cell header netlist args} {
         ital::fail "netlist $netlist is missing; run the extraction first"
     }
 
-    # Read the port order and the devices from the netlist
+    # Read ports and devices
     set ports {}
     foreach line [split [ital::read_file $netlist] \n] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name rest]} {
@@ -217,7 +215,7 @@ proc ital::deck::context {corner cell header netlist args} {
     }
     set devices [devices $netlist]
 
-    # Sort ports into supplies, inputs and outputs
+    # Sort ports by kind
     set supplies {}
     foreach pg [dict get $interface pg_pins] {
         set name [ital::liberty::name $pg]
@@ -243,7 +241,7 @@ proc ital::deck::context {corner cell header netlist args} {
         }
     }
 
-    # Render the deck header with the paths left as placeholders
+    # Render the header without paths
     set lines {}
     dict for {name value} $supplies {
         lappend lines "vsupply_$name $name 0 $value"
@@ -259,6 +257,11 @@ proc ital::deck::context {corner cell header netlist args} {
         lappend lines "cload_$pin $pin 0 0"
     }
     set load_text [join $lines \n]
+
+    # Save only the measured vectors
+    set saves [lmap pin [concat $inputs $outputs] {string cat v( $pin )}]
+    lappend saves {*}[lmap pin $inputs {string cat i(v $pin )}]
+    set save_text ".save [join $saves { }]"
     set context [dict create cell $cell corner $corner temp [dict get $settings temp] devices $devices]
     set lines {}
     foreach device [aged_devices $context 0] {
@@ -278,11 +281,11 @@ proc ital::deck::context {corner cell header netlist args} {
         @CELL@ $cell @CORNER@ $corner @BASES@ $base_text \
         @PROCESS@ [dict get $settings process] @TEMP@ [dict get $settings temp] \
         @SUPPLIES@ $supply_text @INPUTS@ $input_text @LOADS@ $load_text \
-        @PORTS@ $ports \
+        @PORTS@ $ports @SAVES@ $save_text \
         @SETTLE@ [format %.6g [expr {$ital::deck::settle_fraction * $vdd}]] \
         @FLOOR@ [format %.6g $ital::deck::floor]] [template arc.sp]]
 
-    # Key the content that the paths stand for
+    # Key file contents, not paths
     set models [ital::kit_path models -kit [dict get $options -kit]]
     set files [concat [model_files $models [dict get $settings process]] $includes]
     set digests [ital::sha256_files [list $netlist {*}$files]]
@@ -298,25 +301,61 @@ proc ital::deck::context {corner cell header netlist args} {
         header [string map [list @INCLUDES@ $include_text] $header_text] key [ital::sha256_text $key]]
 }
 
-# Render one point and key it by its text and the cell's content key
-#
+# Render and key one point
 # The key hashes the templates and every value put into them, which fix the
-# rendered text, because hashing the whole text in Tcl took 7 ms a point.
+# rendered text, because a digest of every point's whole text is slow.
 proc ital::deck::point {context point} {
     variable rendered
+    lassign [memo $context $point] memo ages
+    if {[dict exists $rendered $memo]} {
+        return [dict get $rendered $memo]
+    }
+    lassign [render $context [dict remove $point estimate] $ages] key body
+    set hash [ital::sha256_text $key]
+    set result [list $hash [string map [list @HASH@ $hash] $body]]
+    dict set rendered $memo $result
+    return $result
+}
+
+# Render and key many points at once
+# tcllib's digest runs in plain Tcl, so one sha256sum call keys them all.
+proc ital::deck::prepare {context points} {
+    variable rendered
+    set waiting {}
+    foreach point $points {
+        lassign [memo $context $point] memo ages
+        if {![dict exists $rendered $memo] && ![dict exists $waiting $memo]} {
+            dict set waiting $memo [render $context [dict remove $point estimate] $ages]
+        }
+    }
+    if {[dict size $waiting] == 0} {
+        return
+    }
+    set hashes [ital::sha256_texts [lmap pair [dict values $waiting] {lindex $pair 0}]]
+    foreach memo [dict keys $waiting] hash $hashes {
+        set body [lindex [dict get $waiting $memo] 1]
+        dict set rendered $memo [list $hash [string map [list @HASH@ $hash] $body]]
+    }
+}
+
+# Memo key of a point and its age lines
+proc ital::deck::memo {context point} {
     set point [dict remove $point estimate]
     foreach name {input output sense state rest slew load other_load shift} {
         if {![dict exists $point $name]} {
             ital::fail "a point of [dict get $context cell] has no $name: $point"
         }
     }
-    set shift [dict get $point shift]
-    lassign [age_lines [aged_devices $context $shift] @HASH@] alters echoes declared
-    set memo [list [dict get $context key] $point $declared $ital::root \
+    set ages [age_lines [aged_devices $context [dict get $point shift]] @HASH@]
+    set memo [list [dict get $context key] $point [lindex $ages 2] $ital::root \
         $ital::deck::step_share $ital::deck::step_resistance $ital::deck::retries $ital::deck::start]
-    if {[dict exists $rendered $memo]} {
-        return [dict get $rendered $memo]
-    }
+    return [list $memo $ages]
+}
+
+# Render a point's key text and its body, with the hash left as @HASH@
+proc ital::deck::render {context point ages} {
+    lassign $ages alters echoes declared
+    set shift [dict get $point shift]
     set numbers [dict get $context numbers]
     set vdd [dict get $context vdd]
     set time_unit [dict get $numbers time_unit_s]
@@ -327,7 +366,7 @@ proc ital::deck::point {context point} {
     set state [dict get $point state]
     set rest [dict get $point rest]
 
-    # Time each input ramp from the library's driver waveform
+    # Time each input ramp
     foreach direction {rise fall} {
         set swing [expr {([dict get $numbers slew_upper_threshold_pct_$direction] - [dict get $numbers slew_lower_threshold_pct_$direction]) / 100.0}]
         set ramp($direction) [expr {[dict get $point slew] * $time_unit * [dict get $numbers slew_derate_from_library] / $swing}]
@@ -357,7 +396,7 @@ proc ital::deck::point {context point} {
     }
     set load_text [join $lines \n]
 
-    # Name the output edges by the arc's sense
+    # Name edges by sense
     if {$sense eq "positive_unate"} {
         lassign {rise fall} edge(1) edge(2)
     } else {
@@ -369,7 +408,7 @@ proc ital::deck::point {context point} {
         ital::fail "point for $input to $output: a $sense arc cannot rest at $rest with the input low"
     }
 
-    # Render the rising and the falling input edge
+    # Render both input edges
     foreach index {1 2} direction {rise fall} from [list 0 $vdd] to [list $vdd 0] \
         output_from [list $rest_volts $switched_volts] output_to [list $switched_volts $rest_volts] {
         set out $edge($index)
@@ -404,30 +443,20 @@ proc ital::deck::point {context point} {
     set edge_template [template arc_edge.sp]
     set body [string map [list @EDGE_RISE@ $edges(1) @EDGE_FALL@ $edges(2) {*}$point_map] $point_template]
 
-    # Key every template of a deck and the values, with the hash left out of them
+    # Key the templates and values
     set digests [lmap name $ital::deck::templates {digest [template $name]}]
-    set hash [ital::sha256_text [join [list [dict get $context key] \
-        {*}$digests $point_map $map(1) $map(2)] \n]]
-    set result [list $hash [string map [list @HASH@ $hash] $body]]
-    dict set rendered $memo $result
-    return $result
+    return [list [join [list [dict get $context key] {*}$digests $point_map $map(1) $map(2)] \n] $body]
 }
 
 proc ital::deck::cached {hash} {
     return [file exists [ital::build points $hash.txt]]
 }
 
-# Write decks for the points without a result, in chunks, and the job list
-#
-# A chunk holds whole arc and state groups in load order, so that each load's
-# first window can be scaled from a lighter load of the same deck. A point
-# that carries an estimate from a simulated neighbour uses that instead.
-proc ital::deck::write {context points pass} {
-    set cell [dict get $context cell]
-    set corner [dict get $context corner]
-
-    # Keep the uncached points, grouped by arc and state
-    set groups {}
+# List uncached points once each
+# Each is {HASH GROUP SLEW LOAD ESTIMATE TEXT}, GROUP the arc and side state
+proc ital::deck::pending {context points} {
+    prepare $context $points
+    set members {}
     set seen {}
     foreach point $points {
         lassign [point $context $point] hash text
@@ -437,30 +466,66 @@ proc ital::deck::write {context points pass} {
         dict set seen $hash 1
         set estimate [expr {[dict exists $point estimate] ? [dict get $point estimate] : ""}]
         set group [list [dict get $point output] [dict get $point input] [dict get $point sense] [dict get $point state]]
-        dict lappend groups $group [list [dict get $point slew] [dict get $point load] $estimate $text]
+        lappend members [list $hash $group [dict get $point slew] [dict get $point load] $estimate $text]
     }
+    return $members
+}
 
-    # Fill chunks with whole groups
-    set chunks {}
-    set current {}
-    dict for {group members} $groups {
-        if {[llength $current] > 0 && [llength $current] + [llength $members] > $ital::deck::chunk_points} {
-            lappend chunks $current
-            set current {}
-        }
-        lappend current {*}$members
+# Size the deck chunks
+proc ital::deck::chunk_size {total jobs} {
+    variable minimum_points
+    variable chunk_points
+    if {$jobs < 1} {
+        ital::fail "make needs at least one job, not $jobs"
     }
-    if {[llength $current] > 0} {
-        lappend chunks $current
-    }
+    set even [expr {($total + $jobs - 1) / $jobs}]
+    return [expr {min($chunk_points, max($minimum_points, $even))}]
+}
 
+# Split members into chunks of about SIZE points
+# Keep whole rows, one slew of one arc and state at every load, so that each
+# load's first window in a deck can be scaled from a lighter load of that deck.
+proc ital::deck::chunks {members size} {
+    variable minimum_points
+    set rows {}
+    foreach member $members {
+        lassign $member hash group slew
+        dict lappend rows [list $group $slew] $member
+    }
+    set total [llength $members]
+    if {$total == 0} {
+        return {}
+    }
+    set count [expr {($total + $size - 1) / $size}]
+    if {$count > 1 && $total / $count < $minimum_points} {
+        set count [expr {max(1, $total / $minimum_points)}]
+    }
+    set chunks [lrepeat $count {}]
+    set before 0
+    dict for {row members} $rows {
+        set index [expr {min($count - 1, $before * $count / $total)}]
+        lset chunks $index [concat [lindex $chunks $index] $members]
+        incr before [llength $members]
+    }
+    return [lmap chunk $chunks {expr {[llength $chunk] ? $chunk : [continue]}}]
+}
+
+# Write one cell's pending decks
+proc ital::deck::write {context points pass {size ""}} {
+    variable chunk_points
+    set cell [dict get $context cell]
+    set corner [dict get $context corner]
+    if {$size eq ""} {
+        set size $chunk_points
+    }
+    set chunks [chunks [pending $context $points] $size]
     set decks {}
     set count [llength $chunks]
     for {set chunk 0} {$chunk < $count} {incr chunk} {
-        set members [lsort -real -index 1 [lsort -real -index 0 [lindex $chunks $chunk]]]
+        set members [lsort -real -index 3 [lsort -real -index 2 [lindex $chunks $chunk]]]
 
-        # Give each load a slot for its window estimate
-        set loads [lsort -real -unique [lmap member $members {lindex $member 1}]]
+        # Slot each load's window estimate
+        set loads [lsort -real -unique [lmap member $members {lindex $member 3}]]
         set ranks [rank $loads]
         set slots {}
         dict for {load slot} $ranks {
@@ -468,7 +533,7 @@ proc ital::deck::write {context points pass} {
         }
         set body {}
         foreach member $members {
-            lassign $member slew load estimate text
+            lassign $member hash group slew load estimate text
             set slot [dict get $ranks $load]
             if {$estimate ne ""} {
                 lassign $estimate delay transition
@@ -482,7 +547,9 @@ proc ital::deck::write {context points pass} {
             lappend body [string map [list @SLOT@ $slot] [template arc_record.sp]]
         }
 
-        set name $cell.$corner.$pass.$chunk
+        # Name the deck by its points, so that run records of earlier builds stay apart
+        set digest [string range [ital::sha256_text [join [lmap member $members {lindex $member 0}] \n]] 0 7]
+        set name $cell.$corner.$pass.$chunk.$digest
         set text [string map [list \
             @TITLE@ "pass $pass, chunk [expr {$chunk + 1}] of $count, [llength $members] points" \
             @MODELS@ [dict get $context models] \
@@ -507,7 +574,7 @@ proc ital::deck::rank {values} {
     return $ranks
 }
 
-# Write the make file that runs one ngspice per deck
+# Write the make job list
 proc ital::deck::jobs {decks path} {
     set targets {}
     set rules {}

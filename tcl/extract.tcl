@@ -3,11 +3,14 @@
 namespace eval ital::extract {
     variable script [file join [file dirname [file dirname [file normalize [info script]]]] magic extract.tcl]
 
-    # Scale factors of the SPICE suffixes read here
+    # SPICE suffix scale factors
     variable scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
+
+    # Watchdog of one Magic run, seconds. A cell extracts in a few seconds.
+    variable watchdog_seconds 300
 }
 
-# Read -kit KIT from a trailing argument list
+# Read the -kit option
 proc ital::extract::kit_option {arguments} {
     if {[llength $arguments] % 2 != 0} {
         ital::fail "options must come in pairs, got: $arguments"
@@ -22,7 +25,7 @@ proc ital::extract::kit_option {arguments} {
     return $kit
 }
 
-# Convert a SPICE number such as 0.08686f, 1e+06u or 2meg
+# Convert a SPICE number
 proc ital::extract::spice_number {text} {
     variable scales
     set pattern {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?)(meg|[fpnumk])?$}
@@ -36,7 +39,7 @@ proc ital::extract::spice_number {text} {
     return $value
 }
 
-# Join continuation lines and drop comments, keeping line numbers
+# Join lines, drop comments
 proc ital::extract::logical_lines {text} {
     set result {}
     set number 0
@@ -65,7 +68,7 @@ proc ital::extract::logical_lines {text} {
     return $result
 }
 
-# Split an element line into its positional words and its parameters
+# Split an element line
 proc ital::extract::element_words {number line} {
     regsub -all {\s*=\s*} $line = line
     set positional {}
@@ -84,7 +87,7 @@ proc ital::extract::element_words {number line} {
     return [list $positional $params]
 }
 
-# Parse the text of a netlist holding one subcircuit
+# Parse a one-subcircuit netlist
 proc ital::extract::parse {text} {
     set subckt ""
     set ports {}
@@ -180,7 +183,7 @@ proc ital::extract::parse {text} {
     return [dict create subckt $subckt ports $ports devices $devices capacitors $capacitors]
 }
 
-# Cut the subcircuit of one cell out of the kit's SPICE library
+# Cut a cell's kit subcircuit
 proc ital::extract::kit_subckt {cell args} {
     set kit [kit_option $args]
     set library [ital::setting library]
@@ -251,8 +254,9 @@ proc ital::extract::sort_capacitors {text} {
     return [join [linsert $kept $place {*}$numbered] \n]
 }
 
-# Run Magic on one cell in a scratch folder and return the netlist path
+# Run Magic on one cell
 proc ital::extract::run_magic {script cell work args} {
+    variable watchdog_seconds
     set kit [kit_option $args]
     set layout [ital::kit_path mag -cell $cell -kit $kit]
     set magicrc [ital::kit_path magicrc -kit $kit]
@@ -272,7 +276,7 @@ proc ital::extract::run_magic {script cell work args} {
     set kit_ext [file rootname $layout].ext
     set ext_before [file exists $kit_ext]
 
-    # Run Magic with its inputs in the environment
+    # Run Magic
     set saved [array get ::env ITAL_*]
     set here [pwd]
     set ::env(ITAL_CELL) $cell
@@ -281,9 +285,9 @@ proc ital::extract::run_magic {script cell work args} {
     cd $work
     try {
         set status [catch {
-            exec {*}$magic -dnull -noconsole -rcfile $magicrc [file normalize $script] \
-                < /dev/null >& $log
-        }]
+            exec {*}[ital::watchdog $watchdog_seconds] {*}$magic -dnull -noconsole -rcfile $magicrc \
+                [file normalize $script] < /dev/null >& $log
+        } - options]
     } finally {
         cd $here
         foreach name {ITAL_CELL ITAL_MAG_DIR ITAL_OUT_DIR} {
@@ -296,6 +300,9 @@ proc ital::extract::run_magic {script cell work args} {
     if {!$ext_before && [file exists $kit_ext]} {
         ital::fail "Magic wrote $kit_ext into the kit"
     }
+    if {$status && [ital::watchdog_fired [dict get $options -errorcode]]} {
+        ital::fail "Magic ran past its watchdog of $watchdog_seconds s on $cell and was killed (log $log)"
+    }
     if {$status} {
         set tail [lrange [split [string trim [ital::read_file $log]] \n] end-5 end]
         ital::fail "Magic failed on $cell (log $log):\n[join $tail \n]"
@@ -307,7 +314,7 @@ proc ital::extract::run_magic {script cell work args} {
     return $netlist
 }
 
-# Extract one cell from the kit's layout into OUTFILE
+# Extract one cell
 proc ital::extract::cell {cell outfile args} {
     variable script
     set kit [kit_option $args]
@@ -331,7 +338,7 @@ proc ital::extract::cell {cell outfile args} {
     return $outfile
 }
 
-# Check an extracted netlist before it is simulated
+# Check an extracted netlist
 proc ital::extract::check {netlist cell ports args} {
     if {[llength $args] != 2 || [lindex $args 0] ne "-outputs"} {
         ital::fail "usage: ital::extract::check NETLIST CELL PORTS -outputs LIST"
@@ -340,7 +347,7 @@ proc ital::extract::check {netlist cell ports args} {
     set parsed [parse [ital::read_file $netlist]]
     set where "$cell ($netlist)"
 
-    # Compare the name and the ports
+    # Compare name and ports
     if {[dict get $parsed subckt] ne $cell} {
         ital::fail "$where: subcircuit is named [dict get $parsed subckt]"
     }
@@ -400,7 +407,7 @@ proc ital::extract::check {netlist cell ports args} {
         }
     }
 
-    # Require a capacitor on every output and internal net
+    # Fail on bare nets
     set nets $outputs
     foreach device $devices {
         foreach net [dict get $device nodes] {
@@ -425,7 +432,7 @@ proc ital::extract::check {netlist cell ports args} {
         capacitors [llength [dict get $parsed capacitors]] nets [llength $nets]]
 }
 
-# Extract and check each cell against its interface
+# Extract and check each cell
 proc ital::extract::run {cells interfaces args} {
     set kit [kit_option $args]
     set summaries {}
@@ -443,7 +450,7 @@ proc ital::extract::run {cells interfaces args} {
     return $summaries
 }
 
-# Extract the cells for one corner, taking ports and outputs from its header
+# Extract one corner's cells
 proc ital::extract::corner {corner cells args} {
     set kit [kit_option $args]
     set header [ital::header::load [ital::build header $corner.dict]]
@@ -465,7 +472,7 @@ proc ital::extract::corner {corner cells args} {
     }
     set summaries [run $cells $interfaces -kit $kit]
 
-    # The fresh corner simulates the extracted netlist itself
+    # Copy netlists into the corner
     foreach cell $cells {
         set copy [ital::build $corner $cell.spice]
         ital::write_file $copy [ital::read_file [ital::build extracted $cell.spice]]

@@ -8,8 +8,8 @@ namespace eval ital::header {
         slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
     }
 
-    # Library statements written back unchanged. Each is a unit, a threshold,
-    # a nominal condition or a limit, and none is a figure of a kit table.
+    # Library statements written back unchanged. Each is a unit, a threshold
+    # or a nominal condition, and none is a limit or a figure of a kit table.
     variable kept_statements {
         technology delay_model time_unit voltage_unit leakage_power_unit
         current_unit pulling_resistance_unit capacitive_load_unit
@@ -19,7 +19,7 @@ namespace eval ital::header {
         slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
         slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
         slew_derate_from_library nom_process nom_temperature nom_voltage
-        voltage_map default_max_transition in_place_swap_mode library_features
+        voltage_map in_place_swap_mode library_features
     }
 
     variable pg_pin_attributes {pg_type voltage_name related_bias_pin physical_connection}
@@ -118,21 +118,9 @@ proc ital::header::kept_attributes {tree} {
     return $result
 }
 
+# Keep the operating conditions, as ITAL writes its own driver waveform
 proc ital::header::kept_groups {tree} {
-    set waveform [driver_group $tree]
-    set template [ital::liberty::name $waveform]
-
-    # Look the template up first so that a missing one fails clearly
-    ital::liberty::child $tree lu_table_template $template
-    set result {}
-    foreach group [ital::liberty::groups $tree] {
-        set type [ital::liberty::type $group]
-        if {$type in {operating_conditions normalized_driver_waveform}
-                || ($type eq "lu_table_template" && [ital::liberty::name $group] eq $template)} {
-            lappend result $group
-        }
-    }
-    return $result
+    return [ital::liberty::groups $tree operating_conditions]
 }
 
 proc ital::header::driver_group {tree} {
@@ -144,7 +132,8 @@ proc ital::header::driver_group {tree} {
 }
 
 # Check the driver waveform
-
+# The kit's tables are compared with ITAL's, which holds only when the kit
+# drove its inputs with the same ramp. Its table is checked, never written.
 proc ital::header::read_driver {tree numbers} {
     variable ramp_tolerance
 
@@ -163,19 +152,13 @@ proc ital::header::read_driver {tree numbers} {
         ital::fail "driver waveform $name is not a straight ramp: its voltages run from [lindex $voltages 0] to [lindex $voltages end], not from 0 to 1"
     }
 
-    # Compare rows with a full-swing ramp
-    set derate [dict get $numbers slew_derate_from_library]
+    # Compare rows with ITAL's ramp
     foreach edge {rise fall} {
-        set fraction [expr {([dict get $numbers slew_upper_threshold_pct_$edge]
-            - [dict get $numbers slew_lower_threshold_pct_$edge]) / 100.0}]
-        if {$fraction <= 0} {
-            ital::fail "library [ital::liberty::name $tree]: slew thresholds for $edge do not rise from lower to upper"
-        }
         foreach slew $slews row $rows {
             if {[llength $row] != [llength $voltages]} {
                 ital::fail "driver waveform $name has [llength $row] times at slew $slew for [llength $voltages] voltages"
             }
-            set full [expr {$slew * $derate / $fraction}]
+            set full [ramp_duration $numbers $edge $slew]
             foreach voltage $voltages time $row {
                 set expected [expr {$voltage * $full}]
                 if {abs($time - $expected) > $ramp_tolerance * $full} {
@@ -185,6 +168,22 @@ proc ital::header::read_driver {tree numbers} {
         }
     }
     return [dict create name $name index_1 $slews index_2 $voltages values $rows]
+}
+
+# Time the full ramp, library units
+proc ital::header::ramp_duration {numbers edge slew} {
+    set lower slew_lower_threshold_pct_$edge
+    set upper slew_upper_threshold_pct_$edge
+    foreach name [list $lower $upper slew_derate_from_library] {
+        if {![dict exists $numbers $name]} {
+            ital::fail "header numbers have no $name, which the $edge ramp needs"
+        }
+    }
+    set swing [expr {([dict get $numbers $upper] - [dict get $numbers $lower]) / 100.0}]
+    if {$swing <= 0} {
+        ital::fail "slew thresholds for $edge do not rise from lower to upper: [dict get $numbers $lower] to [dict get $numbers $upper]"
+    }
+    return [expr {$slew * [dict get $numbers slew_derate_from_library] / $swing}]
 }
 
 # Read one quoted number list
@@ -244,7 +243,7 @@ proc ital::header::read_cell {cell} {
         pg_pins $pg_pins pins $pins grid $grid]
 }
 
-# Read a required attribute, raw or unquoted
+# Read a required attribute
 proc ital::header::required {group name where {form unquoted}} {
     foreach statement [ital::liberty::attributes $group] {
         if {[lindex $statement 0] eq "simple" && [lindex $statement 1] eq $name} {
@@ -291,7 +290,7 @@ proc ital::header::read_grid {pin where} {
     return $grid
 }
 
-# Save and load the header dict
+# Save and load headers
 
 proc ital::header::save {header path} {
     variable dict_keys

@@ -6,7 +6,7 @@ namespace eval ital {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable version 0.1
 
-    # Embedded default: the library, its corners and the cells built so far
+    # Default library, corners and cells
     variable defaults {
         kit sky130A
         library sky130_fd_sc_hd
@@ -136,6 +136,31 @@ proc ital::sha256_text {text} {
     return [sha2::sha256 -hex -- [encoding convertto utf-8 $text]]
 }
 
+# Hash many texts with sha256sum, each as sha256_text would
+proc ital::sha256_texts {texts} {
+    set folder [build digest.[pid]]
+    file delete -force $folder
+    file mkdir $folder
+    try {
+        set paths {}
+        set index 0
+        foreach text $texts {
+            set path [file join $folder [incr index]]
+            set channel [open $path wb]
+            puts -nonewline $channel [encoding convertto utf-8 $text]
+            close $channel
+            lappend paths $path
+        }
+        set digests {}
+        for {set first 0} {$first < [llength $paths]} {incr first 1000} {
+            set digests [dict merge $digests [sha256_files [lrange $paths $first [expr {$first + 999}]]]]
+        }
+        return [lmap path $paths {dict get $digests $path}]
+    } finally {
+        file delete -force $folder
+    }
+}
+
 # Hash files with sha256sum, which is far faster than the Tcl digest on model files
 proc ital::sha256_files {paths} {
     if {[llength $paths] == 0} {
@@ -151,7 +176,7 @@ proc ital::sha256_files {paths} {
     return $result
 }
 
-# True for a finite number; string is double also takes nan and inf
+# Test for a finite number, as string is double also takes nan and inf
 proc ital::finite {value} {
     if {![string is double -strict $value]} {
         return 0
@@ -159,7 +184,20 @@ proc ital::finite {value} {
     return [expr {$value == $value && abs($value) < Inf}]
 }
 
-# Format a number for Liberty and reports
+# Prefix a command with a watchdog
+# timeout sends TERM, then KILL ten seconds later, to the command and its
+# children. The watchdog only fails a run that hangs and never decides a figure.
+proc ital::watchdog {seconds} {
+    return [list timeout --kill-after=10 [expr {int(ceil($seconds))}]]
+}
+
+# Detect a watchdog kill
+proc ital::watchdog_fired {code} {
+    lassign $code kind - status
+    return [expr {$kind eq "CHILDSTATUS" && $status in {124 137}}]
+}
+
+# Format a number
 proc ital::number {value} {
     return [format %.6g $value]
 }

@@ -9,7 +9,7 @@ namespace eval ital::liberty {
     # Match comments and line continuations
     variable ignored_pattern {^(?:/\*|\\\s)}
 
-    # Match one number, alone or in a list
+    # Match one number
     variable number_text {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable number_pattern ^${number_text}$
 }
@@ -45,7 +45,7 @@ proc ital::liberty::parse {text {filename <text>}} {
         syntax_error $text $filename $tokens 0 "empty file, no library group"
     }
 
-    # Reject characters that start no token
+    # Reject stray characters
     foreach {stray message} {
         \" "unterminated string"
         / "unterminated comment"
@@ -57,7 +57,7 @@ proc ital::liberty::parse {text {filename <text>}} {
         }
     }
 
-    # Walk statements with a group stack
+    # Walk statements, stacking groups
     array set punctuation {"\{" 1 "\}" 1 ( 1 ) 1 ; 1 : 1 , 1}
     set stack {}
     set depth 0
@@ -142,7 +142,7 @@ proc ital::liberty::parse {text {filename <text>}} {
             }
         }
 
-        # Open a group on a brace
+        # Open a group
         set after [lindex $tokens $position]
         if {$after eq "\{"} {
             if {$depth > 0} {
@@ -180,7 +180,7 @@ proc ital::liberty::parse {text {filename <text>}} {
     return $top
 }
 
-# Report a syntax error at a kept token, or at the last one for an index past the end
+# Report a syntax error
 proc ital::liberty::syntax_error {text filename tokens index message} {
     variable token_pattern
     variable ignored_pattern
@@ -333,10 +333,9 @@ proc ital::liberty::numbers {raw} {
     return $result
 }
 
-# Write numbers in their shortest exact decimal form
+# Write shortest exact numbers
 
-# Rewrite the decimal text of a number without rounding: padding zeros and a
-# leading plus go, and the shorter of plain and exponent notation is kept
+# Shorten a number without rounding
 proc ital::liberty::shortest {text} {
     if {![regexp {^([-+]?)([0-9]*)(?:\.([0-9]*))?(?:[eE]([-+]?[0-9]+))?$} $text -> sign whole fraction exponent]
             || $whole eq "" && $fraction eq ""} {
@@ -358,7 +357,7 @@ proc ital::liberty::shortest {text} {
     set sign [expr {$sign eq "-" ? "-" : ""}]
     set count [string length $digits]
 
-    # Compare the lengths of both notations before building either
+    # Compare both notations' lengths
     if {$point <= 0} {
         set plain [expr {2 - $point + $count}]
     } elseif {$point >= $count} {
@@ -385,7 +384,7 @@ proc ital::liberty::shortest {text} {
     return $sign[string range $digits 0 $point-1].[string range $digits $point end]
 }
 
-# Shortest form of an unquoted number, or the raw text of anything else
+# Shorten an unquoted number
 proc ital::liberty::shortest_bare {raw} {
     variable number_pattern
     if {[regexp $number_pattern $raw]} {
@@ -394,7 +393,7 @@ proc ital::liberty::shortest_bare {raw} {
     return $raw
 }
 
-# Shortest form of a quoted number list, or the raw text of anything else
+# Shorten a quoted number list
 proc ital::liberty::shortest_list {raw} {
     variable number_pattern
     variable shortest_lists
@@ -402,7 +401,7 @@ proc ital::liberty::shortest_list {raw} {
         return [shortest_bare $raw]
     }
 
-    # Reuse the index lists that every table of a cell repeats
+    # Cache the repeated index lists
     if {[info exists shortest_lists($raw)]} {
         return $shortest_lists($raw)
     }
@@ -420,14 +419,11 @@ proc ital::liberty::shortest_list {raw} {
 # Write Liberty text
 
 namespace eval ital::liberty {
-    # Statements whose quoted arguments are number lists
+    # Number list statements
     variable table_statements {index_1 index_2 index_3 values}
 }
 
-# Options: -numbers keep writes every value as it was read, -numbers shortest
-# writes numbers in their shortest exact decimal form; -layout indented
-# indents by two spaces a level and breaks values rows onto lines of their
-# own, -layout compact writes each statement on one line with no indent
+# Format a group as text
 proc ital::liberty::format {group args} {
     set options [dict merge {-numbers keep -layout indented} $args]
     if {[dict size $options] != 2} {
@@ -500,7 +496,7 @@ namespace eval ital::liberty {
     variable list_pattern "^\\s*${number_text}(?:\\s*,\\s*${number_text})*\\s*\$"
 }
 
-# Two numbers are equal when their exact decimal values are
+# Compare exact decimal values
 proc ital::liberty::same_number {first second} {
     # Compare short plain decimals as doubles, which is exact below 16 digits
     if {[string length $first] <= 15 && [string length $second] <= 15
@@ -510,8 +506,7 @@ proc ital::liberty::same_number {first second} {
     return [expr {[shortest $first] eq [shortest $second]}]
 }
 
-# Compare raw values item by item: a quoted number list number by number, any
-# other value as one item, as a number where it is one
+# Compare values item by item
 proc ital::liberty::same_values {first second} {
     variable compared
     variable list_pattern
@@ -554,7 +549,7 @@ proc ital::liberty::differ {path message} {
     }
 }
 
-# Walk two groups in step; every group, statement and value must agree
+# Compare two groups in step
 proc ital::liberty::compare_group {first second path} {
     variable compared
     lassign $first type names attributes groups
@@ -606,8 +601,7 @@ proc ital::liberty::compare_group {first second path} {
     }
 }
 
-# Returns a dict of counts (cells, groups, attributes, values, differences)
-# and the first differences found
+# Count items and differences
 proc ital::liberty::compare {first second} {
     variable compared
     array unset compared
@@ -618,7 +612,7 @@ proc ital::liberty::compare {first second} {
         differences $compared(differences) first $compared(first)]
 }
 
-# Keep the header and some cells
+# Subset a library's cells
 
 proc ital::liberty::cell_names {tree} {
     return [lmap cell [groups $tree cell] {name $cell}]
@@ -641,10 +635,10 @@ proc ital::liberty::subset {tree names} {
     return [list $type $group_names $attributes $kept]
 }
 
-# Merge libraries under the first one's header
+# Merge libraries under one header
 
 namespace eval ital::liberty {
-    # Header statements that give a table its meaning; merged libraries must agree on them
+    # Statements merged libraries must share
     variable meaning {
         delay_model time_unit voltage_unit current_unit pulling_resistance_unit
         leakage_power_unit capacitive_load_unit nom_process nom_temperature nom_voltage
@@ -702,7 +696,7 @@ proc ital::liberty::merge {trees} {
     set cells {}
     set seen {}
     foreach tree $trees {
-        # Require the same units, nominal conditions and thresholds
+        # Require the same meaning
         set other_meaning [meaning_statements $tree]
         foreach key [lsort -unique [concat [dict keys $meaning] [dict keys $other_meaning]]] {
             set mine [expr {[dict exists $meaning $key] ? [lindex [dict get $meaning $key] 2] : "nothing"}]
@@ -713,7 +707,7 @@ proc ital::liberty::merge {trees} {
             }
         }
 
-        # Take each group once; a repeated one must have equal content
+        # Take each group once
         foreach group [groups $tree] {
             set key [list [type $group] [name $group]]
             if {[dict exists $seen $key]} {
@@ -738,9 +732,7 @@ proc ital::liberty::merge {trees} {
 
 # Set one simple attribute
 
-# PATH is TYPE/NAME pairs down to a group, then the attribute, for example
-# cell/NAME/pin/NAME/capacitance. The attribute must exist; a quoted value
-# stays quoted.
+# PATH runs TYPE/NAME pairs to the attribute, as cell/NAME/pin/NAME/capacitance
 proc ital::liberty::edit {tree path value} {
     set parts [split $path /]
     if {[llength $parts] % 2 != 1 || [lsearch -exact $parts ""] >= 0} {
@@ -781,7 +773,7 @@ proc ital::liberty::edit_group {group steps attribute value path} {
     ital::fail "$path: no $wanted_type $wanted_name in [describe $group]"
 }
 
-# Split a library into files of at most the limit, and join it again
+# Split and join libraries
 
 namespace eval ital::liberty {
     variable split_limit 50000
@@ -791,8 +783,7 @@ proc ital::liberty::bytes {text} {
     return [string length [encoding convertto utf-8 $text]]
 }
 
-# Cut a group's text into pieces that no cut may enter: the opening line with
-# the statements, each subgroup that fits the limit, and the closing line
+# Cut a group into pieces
 proc ital::liberty::pieces {group form limit} {
     set text [format_group $group "" "" $form]
     if {[bytes $text] <= $limit} {
@@ -808,7 +799,7 @@ proc ital::liberty::pieces {group form limit} {
     return $result
 }
 
-# Pack a cell's pieces into ordered parts of at most the limit
+# Pack pieces into parts
 proc ital::liberty::cell_parts {cell form limit} {
     set parts {}
     set part ""
@@ -826,9 +817,7 @@ proc ital::liberty::cell_parts {cell form limit} {
     return $parts
 }
 
-# Write DIR/header.lib, DIR/cells/CELL.lib (and CELL.1.lib and on for a cell
-# cut into parts) and DIR/cells.list, the cell files in library order. Files
-# are in the compact layout; FORM is the number form.
+# Split a library into files
 proc ital::liberty::split_library {tree directory {form shortest} {limit ""}} {
     variable split_limit
     if {$limit eq ""} {
@@ -839,7 +828,7 @@ proc ital::liberty::split_library {tree directory {form shortest} {limit ""}} {
         ital::fail "split needs a library group, found $type"
     }
 
-    # Clear the files of an earlier split
+    # Clear an earlier split
     file mkdir [file join $directory cells]
     file delete -force [file join $directory header.lib] [file join $directory cells.list] \
         {*}[glob -nocomplain -directory [file join $directory cells] *.lib]
@@ -876,7 +865,7 @@ proc ital::liberty::split_library {tree directory {form shortest} {limit ""}} {
     return [dict create files [expr {[llength $listed] + 1}] largest $largest cut $cut]
 }
 
-# Join a split directory into the text of one library
+# Join a split library
 proc ital::liberty::join_split {directory} {
     set header [ital::read_file [file join $directory header.lib]]
     if {![regexp {^(.*\n)\}\n$} $header -> opening]} {

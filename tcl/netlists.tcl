@@ -1,7 +1,7 @@
 # ITAL reference netlists: the aged PMOS model and each aged corner's cell netlists
 
 namespace eval ital::netlists {
-    # Prefix of the renamed copies of the kit's PMOS subcircuits
+    # Prefix of aged PMOS copies
     variable prefix ital_aged_
 }
 
@@ -9,14 +9,13 @@ proc ital::netlists::model_path {} {
     return [ital::build models aged_pfet.spice]
 }
 
-# Name of the aged copy of a kit PMOS model
+# Name a model's aged copy
 proc ital::netlists::aged_name {model} {
     variable prefix
     return $prefix[string map {sky130_fd_pr__ {}} $model]
 }
 
-# Copy one kit subcircuit with a dvto parameter subtracted from its delvto
-#
+# Copy a kit subcircuit with dvto
 # The copy keeps the transistor's instance name, so that an arc deck's
 # alter and echo paths reach it as they reach the kit's own.
 proc ital::netlists::aged_subcircuit {text model} {
@@ -41,7 +40,7 @@ proc ital::netlists::aged_subcircuit {text model} {
     lset lines 0 "$keyword$aged[string trimright $rest] dvto=0"
     lset lines end [regsub -nocase "^(\\.ends\\s+)$model" [lindex $lines end] "\\1$aged"]
 
-    # Subtract dvto in the one delvto expression
+    # Subtract dvto from delvto
     set found 0
     for {set index 0} {$index < [llength $lines]} {incr index} {
         set line [lindex $lines $index]
@@ -56,7 +55,7 @@ proc ital::netlists::aged_subcircuit {text model} {
     return [join $lines \n]
 }
 
-# Write build/models/aged_pfet.spice from the kit's model files of a corner
+# Write the aged PMOS models
 proc ital::netlists::model {corner models args} {
     set options [dict merge {-kit ""} $args]
     set settings [ital::corner $corner]
@@ -83,7 +82,7 @@ proc ital::netlists::model {corner models args} {
     return $path
 }
 
-# Switch every PMOS of a cell's netlist to its aged copy with its calibrated offset
+# Age a netlist's PMOS devices
 proc ital::netlists::aged_netlist {corner text} {
     set shift [dict get [ital::corner $corner] shift]
     set lines {}
@@ -111,14 +110,14 @@ proc ital::netlists::aged_netlist {corner text} {
     return [join $lines \n]
 }
 
-# Write the aged model and every aged corner's netlists of the cells
+# Write aged models and netlists
 proc ital::netlists::run {names args} {
     set options [dict merge {-kit ""} $args]
     set corners [lmap {name settings} [ital::setting corners] {
         expr {[dict get $settings shift] != 0 ? $name : [continue]}
     }]
 
-    # Collect the PMOS models of the cells
+    # Collect the cells' PMOS models
     set models {}
     foreach name $names {
         set netlist [ital::build extracted $name.spice]

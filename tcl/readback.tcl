@@ -1,7 +1,7 @@
 # ITAL readback of a library through OpenSTA
 
 namespace eval ital::readback {
-    # Table variables and the port each one sets
+    # Port set by each variable
     variable variables {
         input_net_transition slew_related
         related_pin_transition slew_related
@@ -11,7 +11,7 @@ namespace eval ital::readback {
     }
 }
 
-# Templates of the library: name to variables and default indices
+# Read the library's templates
 proc ital::readback::templates {tree} {
     set result {}
     foreach group [ital::liberty::groups $tree] {
@@ -34,7 +34,8 @@ proc ital::readback::templates {tree} {
     return $result
 }
 
-# The points of one table as lists of {kind port value} requirements
+# List one table's points
+# Each is a list of {KIND PORT VALUE} requirements
 proc ital::readback::table_points {table templates own related where} {
     variable variables
     set template [ital::liberty::name $table]
@@ -74,7 +75,7 @@ proc ital::readback::table_points {table templates own related where} {
     return $points
 }
 
-# Build the netlist with one instance of each cell, and the plan of what to read
+# Build the netlist and plan
 proc ital::readback::plan {tree directory} {
     set templates [templates $tree]
     set ports {}
@@ -95,7 +96,7 @@ proc ital::readback::plan {tree directory} {
             }
         }
 
-        # Give every signal pin a port of its own
+        # Give each pin a port
         set connections {}
         set cell_ports {}
         foreach pin [ital::liberty::groups $cell pin] {
@@ -110,7 +111,7 @@ proc ital::readback::plan {tree directory} {
         }
         append netlist "  $cell_name $instance ([join $connections {, }]);\n"
 
-        # Collect each table's points with the report that shows them
+        # Collect each table's probes
         set probes {}
         foreach pin [ital::liberty::groups $cell pin] {
             set pin_name [ital::liberty::name $pin]
@@ -170,7 +171,7 @@ proc ital::readback::plan {tree directory} {
         [string trimright $netlist] \
         endmodule] \n]\n
 
-    # Fix one activity, duty, pair of input slews and load for each port
+    # Fix settings for each port
     set fixed {}
     set count 0
     dict for {port direction} $ports {
@@ -197,7 +198,7 @@ proc ital::readback::plan {tree directory} {
         probes $probe_count rounds [llength $rounds] left_out $left_out]
 }
 
-# Pack probes first fit into rounds whose port settings agree
+# Pack probes first fit
 proc ital::readback::pack {probes} {
     set rounds {}
     foreach probe $probes {
@@ -234,7 +235,7 @@ proc ital::readback::pack {probes} {
     return $rounds
 }
 
-# Read LIBRARY back through OpenSTA with the plan in DIRECTORY into OUTPUT
+# Read back through OpenSTA
 proc ital::readback::run {library directory output} {
     foreach file [list $library [file join $directory top.v] [file join $directory plan.tcl]] {
         if {![file readable $file]} {
@@ -264,12 +265,12 @@ proc ital::readback::run {library directory output} {
     return $output
 }
 
-# Warnings and errors in an OpenSTA or Yosys log
+# Find warnings and errors
 proc ital::readback::problems {text} {
     return [regexp -all -inline -line {^.*(?:Warning|Error|ERROR|warning:|error:).*$} $text]
 }
 
-# Compare two readbacks line by line; give the count of differing lines and the first 20
+# Compare readbacks line by line
 proc ital::readback::compare {first second} {
     set left [open $first r]
     set right [open $second r]
@@ -305,7 +306,7 @@ proc ital::readback::compare {first second} {
     return [dict create lines $lines numbers $numbers differing $differing differences $differences]
 }
 
-# Read a library with OpenSTA and with Yosys alone, and return what each reported
+# Collect OpenSTA and Yosys messages
 proc ital::readback::reader_messages {library directory} {
     file mkdir $directory
     set script [file join $directory read_liberty.tcl]

@@ -2,22 +2,7 @@
 
 namespace eval ital::report {}
 
-# Sum the run records of one cell's decks
-proc ital::report::runs {cell corner} {
-    set totals [dict create decks 0 points 0 transients 0 load_seconds 0.0 transient_seconds 0.0]
-    foreach done [glob -nocomplain [ital::build run $cell.$corner.* done]] {
-        dict incr totals decks
-        foreach line [split [string trim [ital::read_file $done]] \n] {
-            if {![regexp {^(\S+) (\S+)$} $line -> name value] || ![string is double -strict $value]} {
-                ital::fail "run record $done has an unreadable line: $line"
-            }
-            dict set totals $name [expr {[dict get $totals $name] + $value}]
-        }
-    }
-    return $totals
-}
-
-# Read one figure of the sign-off report
+# Read one sign-off figure
 proc ital::report::figure {name} {
     package require json
     set path [ital::build signoff ital report.json]
@@ -31,7 +16,7 @@ proc ital::report::figure {name} {
     return [dict get $report figures $name]
 }
 
-# Read the timed make test record, if this build has one
+# Read the timed test record
 proc ital::report::timing {} {
     set path [ital::build timing make_test.txt]
     if {![file exists $path]} {
@@ -55,7 +40,7 @@ proc ital::report::table {header rows} {
     return [join $lines \n]
 }
 
-# Write the characterisation report of one corner
+# Write a corner's characterisation report
 proc ital::report::characterisation {corner names path} {
     if {$path eq ""} {
         ital::fail "report needs -out FILE"
@@ -69,7 +54,10 @@ proc ital::report::characterisation {corner names path} {
     set arc_rows {}
     foreach name $names {
         set summary [ital::char::load $corner $name]
-        set runs [runs $name $corner]
+        if {![dict exists $summary runs]} {
+            ital::fail "the characterisation of $name at $corner has no run records; run ital char again"
+        }
+        set runs [dict get $summary runs]
         set grid_text {}
         set points 0
         set states 0
@@ -103,7 +91,7 @@ proc ital::report::characterisation {corner names path} {
         append text "The figures come from the build at commit $commit. This build has no timed run of `make test`, so no wall time is given.\n\n"
     }
     append text "## Cells\n\n"
-    append text "Points count every side state at every point of the final grid. Transients are the ngspice runs of this build, two a point (the rising and the falling input edge) plus any window retries, over the fresh grid and the interval checks. The mean time excludes the model loads, one a deck.\n\n"
+    append text "Points count every side state at every point of the final grid. Transients are the ngspice runs behind the cached points, two a point (the rising and the falling input edge) plus any window retries, over the fresh grid and the interval checks. The mean time excludes the model loads, one a deck.\n\n"
     append text [table {cell status grid states points passes refinements transients "s a transient" "model loads"} $cell_rows]
     append text "\n\n## Side states\n\n"
     append text "The table holds at each point the slowest side state. The last column counts the table entries (both delays) where another state comes within 1% of the slowest.\n\n"
@@ -115,7 +103,7 @@ proc ital::report::characterisation {corner names path} {
     return $path
 }
 
-# Write the threshold bench report of one corner from its shift and bench tables
+# Write the threshold bench report
 proc ital::report::vth_bench {corner path command} {
     if {$path eq ""} {
         ital::fail "the bench report needs a file name"

@@ -6,7 +6,7 @@ proc ital::roundtrip::folder {corner} {
     return [ital::build roundtrip $corner]
 }
 
-# Join a split folder through the Makefile's pattern rule
+# Join a split with make
 proc ital::roundtrip::make_join {library} {
     file delete -force $library
     if {[catch {exec make --no-print-directory -C $ital::root [file normalize $library] 2>@1} message]} {
@@ -17,8 +17,7 @@ proc ital::roundtrip::make_join {library} {
     }
 }
 
-# Read, write, split, join by make and read again; then read both ends back
-# through OpenSTA. Returns the figures of each step.
+# Run the round trip
 proc ital::roundtrip::run {corner} {
     set kit [ital::kit_path liberty -corner $corner]
     set folder [folder $corner]
@@ -56,7 +55,7 @@ proc ital::roundtrip::run {corner} {
         split $split plan $plan readback $readback]
 }
 
-# Fail unless both compares found nothing
+# Require two clean compares
 proc ital::roundtrip::check {result} {
     set tree [dict get $result tree]
     if {[dict get $tree differences] > 0} {
@@ -68,7 +67,7 @@ proc ital::roundtrip::check {result} {
     }
 }
 
-# Peak resident memory of this process in kB
+# Read peak memory, kB
 proc ital::roundtrip::peak_memory {} {
     set text [ital::read_file /proc/self/status]
     if {![regexp -line {^VmHWM:\s+([0-9]+) kB} $text -> peak]} {
@@ -77,8 +76,7 @@ proc ital::roundtrip::peak_memory {} {
     return $peak
 }
 
-# Time ITAL's read and OpenSTA's read_liberty of one file, alternately in
-# fresh processes, and return the medians and peak memories
+# Time both readers
 proc ital::roundtrip::read_times {path repeats} {
     set folder [ital::build roundtrip bench]
     file mkdir $folder
@@ -112,7 +110,7 @@ proc ital::roundtrip::read_times {path repeats} {
     return [dict create ital [summarise [dict get $figures ital]] sta [summarise [dict get $figures sta]]]
 }
 
-# The median time and the largest peak of runs given as {seconds peak} pairs
+# Summarise {SECONDS PEAK} runs
 proc ital::roundtrip::summarise {runs} {
     if {[llength $runs] == 0} {
         ital::fail "no runs to summarise"

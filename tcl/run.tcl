@@ -1,20 +1,24 @@
 # ITAL runs: one ngspice per deck, its checks, and the point results
 
 namespace eval ital::run {
-    # Figures every point result must carry
+    # Required point figures
     variable fields {cell_rise cell_fall rise_transition fall_transition charge_rise charge_fall window tries}
 
-    # Log lines shown when a run fails
+    # Log lines shown on failure
     variable tail_lines 15
 
-    # An echoed delvto further than this from BASE - OFFSET is off its target, volts
+    # Tolerance of an echoed delvto around BASE - OFFSET, volts
     variable delvto_tolerance 1e-6
 
-    # Log lines that void a run
+    # Lines that void a run
     variable error_pattern {\merror\M|\mfailed\M|\mfatal\M|\mabort}
+
+    # Watchdog of a deck, seconds. A point takes well under a second.
+    variable watchdog_seconds 120
+    variable watchdog_seconds_per_point 2
 }
 
-# Read the point hashes a deck holds, in order
+# Read a deck's point hashes
 proc ital::run::deck_points {deck} {
     set hashes {}
     foreach {- hash} [regexp -all -inline -line {^\* point ([0-9a-f]{64})$} [ital::read_file $deck]] {
@@ -23,7 +27,7 @@ proc ital::run::deck_points {deck} {
     return $hashes
 }
 
-# Read the aged devices a deck declares: label, instance and offset
+# Read a deck's declared ages
 proc ital::run::deck_ages {deck} {
     set ages {}
     foreach {- label instance offset} [regexp -all -inline -line {^\* age (\S+) (\S+) (\S+)$} [ital::read_file $deck]] {
@@ -32,10 +36,7 @@ proc ital::run::deck_ages {deck} {
     return $ages
 }
 
-# Check the echoed delvto lines against the offsets a deck declares
-#
-# Every declared device must be echoed, every echo must be declared with
-# the same offset, and each echoed value must be BASE - OFFSET.
+# Check the delvto echoes
 proc ital::run::check_ages {log ages} {
     variable delvto_tolerance
     set problems {}
@@ -76,7 +77,7 @@ proc ital::run::check_ages {log ages} {
     return $problems
 }
 
-# Judge a log and return the results of every point, or fail
+# Parse a log's point results
 proc ital::run::parse {log hashes {ages {}}} {
     variable fields
     variable error_pattern
@@ -121,9 +122,11 @@ proc ital::run::parse {log hashes {ages {}}} {
     return $results
 }
 
-# Run one deck in its own folder and cache its points
+# Run and cache one deck
 proc ital::run::deck {deck} {
     variable tail_lines
+    variable watchdog_seconds
+    variable watchdog_seconds_per_point
     set deck [file normalize $deck]
     set name [file rootname [file tail $deck]]
     set folder [ital::build run $name]
@@ -134,13 +137,15 @@ proc ital::run::deck {deck} {
     if {[llength $hashes] == 0} {
         ital::fail "deck $deck holds no point"
     }
+    set limit [expr {$watchdog_seconds + $watchdog_seconds_per_point * [llength $hashes]}]
     ital::say "run $name: [llength $hashes] points"
 
-    # Run ngspice on one thread, timing the model load apart from the transients
+    # Run ngspice on one thread
     set ::env(OMP_NUM_THREADS) 1
     set started [clock milliseconds]
     set loaded ""
-    set channel [open |[list stdbuf -oL ngspice -b $deck < /dev/null 2>@1] r]
+    set command [list {*}[ital::watchdog $limit] stdbuf -oL ngspice -b $deck]
+    set channel [open |[list {*}$command < /dev/null 2>@1] r]
     set output [open $log w]
     while {[gets $channel line] >= 0} {
         puts $output $line
@@ -149,10 +154,13 @@ proc ital::run::deck {deck} {
         }
     }
     close $output
-    set status [catch {close $channel} message]
+    set status [catch {close $channel} message options]
     set finished [clock milliseconds]
     set text [ital::read_file $log]
     try {
+        if {$status && [ital::watchdog_fired [dict get $options -errorcode]]} {
+            ital::fail "ngspice ran past the watchdog of $limit s for [llength $hashes] points and was killed"
+        }
         if {$status} {
             ital::fail "ngspice exited with an error: [lindex [split $message \n] 0]"
         }
@@ -173,15 +181,65 @@ proc ital::run::deck {deck} {
         }
         ital::write_file [ital::build points $hash.txt] $text
     }
+
+    # Record the run
     set transients 0
     dict for {hash values} $results {
         incr transients [expr {int([dict get $values tries])}]
     }
+    ital::write_file [file join $folder points] "[join $hashes \n]\n"
     ital::write_file [file join $folder done] [join [list \
         "points [llength $hashes]" "transients $transients" \
         "load_seconds [format %.3f [expr {($loaded - $started) / 1000.0}]]" \
         "transient_seconds [format %.3f [expr {($finished - $loaded) / 1000.0}]]"] \n]\n
     return [llength $hashes]
+}
+
+# Read one run record
+proc ital::run::record {folder} {
+    set path [file join $folder done]
+    set record {}
+    foreach line [split [string trim [ital::read_file $path]] \n] {
+        if {![regexp {^(\S+) (\S+)$} $line -> name value] || ![ital::finite $value]} {
+            ital::fail "run record $path has an unreadable line: $line"
+        }
+        dict set record $name $value
+    }
+    foreach name {points transients load_seconds transient_seconds} {
+        if {![dict exists $record $name]} {
+            ital::fail "run record $path has no $name"
+        }
+    }
+    return $record
+}
+
+# Sum the runs behind HASHES
+proc ital::run::records {hashes} {
+    set made {}
+    foreach list [glob -nocomplain [ital::build run * points]] {
+        set folder [file dirname $list]
+        if {![file exists [file join $folder done]]} {
+            continue
+        }
+        foreach hash [split [string trim [ital::read_file $list]] \n] {
+            dict set made $hash $folder
+        }
+    }
+    set folders {}
+    foreach hash $hashes {
+        if {![dict exists $made $hash]} {
+            ital::fail "point $hash has no run record in [ital::build run]"
+        }
+        dict set folders [dict get $made $hash] 1
+    }
+    set totals [dict create decks 0 points 0 transients 0 load_seconds 0.0 transient_seconds 0.0]
+    foreach folder [lsort [dict keys $folders]] {
+        dict incr totals decks
+        dict for {name value} [record $folder] {
+            dict set totals $name [expr {[dict get $totals $name] + $value}]
+        }
+    }
+    return $totals
 }
 
 # Read one cached point result
@@ -192,7 +250,7 @@ proc ital::run::result {hash} {
     }
     set values {}
     foreach line [split [string trim [ital::read_file $path]] \n] {
-        if {![regexp {^(\S+) (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+        if {![regexp {^(\S+) (\S+)$} $line -> name value] || ![ital::finite $value]} {
             ital::fail "point result $path has an unreadable line: $line"
         }
         dict set values $name $value

@@ -15,19 +15,24 @@ namespace eval ital::shift {
     # Bench: each shift, and the series-gate threshold, within 1 mV
     variable bench_limit 1e-3
 
-    # Shift tables read by this process, by path, modification time and size
+    # Shift tables read so far
     variable tables {}
 
-    # The open calibration session: its channel, log and count of commands
+    # Open calibration session
     variable session {}
 
-    # Columns of the shift table and of the bench table
+    # Watchdog seconds of a session or bench, and for each sweep it runs.
+    # A sweep takes well under a second.
+    variable watchdog_seconds 120
+    variable watchdog_seconds_per_sweep 10
+
+    # Shift and bench table columns
     variable table_columns {model w l temp shift_mv offset_mv threshold_fresh_mv threshold_aged_mv steps}
     variable bench_columns {model w l temp shift_mv offset_mv threshold_fresh_mv threshold_aged_mv
         threshold_series_mv measured_shift_mv error_mv series_difference_mv}
 }
 
-# Shifts to calibrate at a corner: the training shifts and those of its aged corners, mV
+# List requested shifts, mV
 proc ital::shift::requested {corner} {
     set shifts [ital::setting training_shifts]
     dict for {name settings} [ital::setting corners] {
@@ -38,7 +43,8 @@ proc ital::shift::requested {corner} {
     return [lsort -real -unique $shifts]
 }
 
-# PMOS geometries of some netlists as {model W L}, W and L in um
+# List the netlists' PMOS geometries
+# Each is {MODEL W L}, W and L in um
 proc ital::shift::geometries {netlists} {
     set found {}
     foreach netlist $netlists {
@@ -61,7 +67,7 @@ proc ital::shift::geometries {netlists} {
     return [sort_geometries $found]
 }
 
-# Sort distinct geometries by model, then W, then L
+# Sort by model, W, L
 proc ital::shift::sort_geometries {geometries} {
     set geometries [lsort -unique $geometries]
     return [lsort -index 0 [lsort -real -index 2 [lsort -real -index 1 $geometries]]]
@@ -72,7 +78,7 @@ proc ital::shift::label {geometry} {
     return "[string map {sky130_fd_pr__ {}} $model] W=$w L=$l"
 }
 
-# Render the bench deck: one device to alter and one behind a series gate source per geometry
+# Render the bench deck
 proc ital::shift::deck_text {corner geometries steps {kit ""}} {
     variable drain_volts
     set settings [ital::corner $corner]
@@ -96,13 +102,13 @@ proc ital::shift::deck_text {corner geometries steps {kit ""}} {
         @STEPS@ $steps] [ital::deck::template vth_bench.sp]]
 }
 
-# The aged device of one geometry in the bench, as age_lines takes it
+# Describe a device for age_lines
 proc ital::shift::device {index model offset} {
     return [dict create instance xdevice$index model $model \
         path m.xdevice$index.m$model base base_device$index offset $offset]
 }
 
-# Lines that measure one device's threshold under LABEL
+# Render threshold measure lines
 proc ital::shift::measure_lines {corner geometry drain label} {
     variable unit_current
     variable sweep_step
@@ -114,10 +120,7 @@ proc ital::shift::measure_lines {corner geometry drain label} {
         @LOG_TARGET@ [format %.9g [expr {log10($current)}]]] [ital::deck::template vth_measure.sp]]
 }
 
-# Read the thresholds a log prints, by label, in volts as |V_GS|
-#
-# Each label is echoed first and its value printed on the next line that
-# names the threshold vector.
+# Read a log's thresholds, volts
 proc ital::shift::thresholds {log} {
     set result {}
     set problems {}
@@ -148,7 +151,7 @@ proc ital::shift::thresholds {log} {
     return $result
 }
 
-# Judge a log's errors and echoed delvto values, or fail
+# Check a log
 proc ital::shift::check_log {log ages} {
     set problems [ital::run::check_ages $log $ages]
     foreach line [split $log \n] {
@@ -161,11 +164,8 @@ proc ital::shift::check_log {log ages} {
     }
 }
 
-# Secant search for the offset that moves the threshold by REQUESTED volts
-#
-# MEASURE is a command prefix that takes an offset in volts and returns the
-# measured threshold shift in volts. The first step tries the requested
-# value itself and the second assumes a unit slope.
+# Search the offset by secant, in volts
+# MEASURE is a command prefix from an offset to its threshold shift
 proc ital::shift::search {measure requested label} {
     variable tolerance
     variable max_steps
@@ -198,29 +198,47 @@ proc ital::shift::search {measure requested label} {
     }
 }
 
-# Open an interactive ngspice session on one deck, logging what it prints
-proc ital::shift::open_session {deck log} {
+# Open an ngspice session
+proc ital::shift::open_session {deck log sweeps} {
     variable session
+    variable watchdog_seconds
+    variable watchdog_seconds_per_sweep
+    set limit [expr {$watchdog_seconds + $watchdog_seconds_per_sweep * $sweeps}]
     set ::env(OMP_NUM_THREADS) 1
-    set channel [open |[list stdbuf -oL ngspice -p $deck 2>@1] r+]
+    set channel [open |[list {*}[ital::watchdog $limit] stdbuf -oL ngspice -p $deck 2>@1] r+]
     fconfigure $channel -buffering line -translation lf
-    set session [dict create channel $channel log [open $log w] count 0]
+    set session [dict create channel $channel log [open $log w] count 0 limit $limit]
     send "echo ital: loaded"
 }
 
-# Send commands and return what the session prints up to a marker
+# Fail an ended session
+proc ital::shift::session_ended {lines} {
+    variable session
+    set status [catch {close [dict get $session channel]} - options]
+    dict set session channel ""
+    if {$status && [ital::watchdog_fired [dict get $options -errorcode]]} {
+        ital::fail "the calibration session ran past its watchdog of [dict get $session limit] s and was killed"
+    }
+    ital::fail "ngspice ended before it answered: [join [lrange $lines end-9 end] \n]"
+}
+
+# Send commands and read replies
 proc ital::shift::send {commands} {
     variable session
     set channel [dict get $session channel]
     dict incr session count
     set marker "ital: done [dict get $session count]"
-    puts $channel $commands
-    puts $channel "echo $marker"
-    flush $channel
     set lines {}
+    if {[catch {
+        puts $channel $commands
+        puts $channel "echo $marker"
+        flush $channel
+    }]} {
+        session_ended $lines
+    }
     while {1} {
         if {[gets $channel line] < 0} {
-            ital::fail "ngspice ended before it answered: [join [lrange $lines end-9 end] \n]"
+            session_ended $lines
         }
         puts [dict get $session log] $line
         if {$line eq $marker} {
@@ -234,6 +252,10 @@ proc ital::shift::send {commands} {
 proc ital::shift::close_session {} {
     variable session
     set channel [dict get $session channel]
+    if {$channel eq ""} {
+        catch {close [dict get $session log]}
+        return
+    }
     catch {
         puts $channel "quit"
         flush $channel
@@ -243,7 +265,7 @@ proc ital::shift::close_session {} {
     close [dict get $session log]
 }
 
-# Measure one geometry's threshold in the session with its device at OFFSET volts
+# Measure a threshold, OFFSET in volts
 proc ital::shift::session_threshold {corner index geometry offset} {
     set label device$index.[ital::number [expr {$offset * 1e3}]]
     lassign [ital::deck::age_lines [list [device $index [lindex $geometry 0] $offset]] $label] alters echoes
@@ -256,12 +278,12 @@ proc ital::shift::session_threshold {corner index geometry offset} {
     return [dict get $thresholds $label]
 }
 
-# Measured shift at an offset, for the secant search
+# Measure the shift at OFFSET
 proc ital::shift::session_shift {corner index geometry fresh offset} {
     return [expr {[session_threshold $corner $index $geometry $offset] - $fresh}]
 }
 
-# Calibrate the offset of every geometry at every requested shift in one session
+# Calibrate in one session
 proc ital::shift::calibrate {corner geometries shifts {kit ""}} {
     set folder [ital::build run shift.$corner]
     file delete -force $folder
@@ -271,7 +293,9 @@ proc ital::shift::calibrate {corner geometries shifts {kit ""}} {
     set temp [dict get [ital::corner $corner] temp]
 
     ital::say "calibrate [llength $geometries] geometries at $corner, shifts [join $shifts {, }] mV"
-    open_session $deck [file join $folder calibration.log]
+    variable max_steps
+    open_session $deck [file join $folder calibration.log] \
+        [expr {[llength $geometries] * (1 + [llength $shifts] * $max_steps)}]
     set rows {}
     try {
         set index 0
@@ -297,7 +321,7 @@ proc ital::shift::calibrate {corner geometries shifts {kit ""}} {
     return $rows
 }
 
-# Write rows as CSV in the order of COLUMNS
+# Write rows as CSV
 proc ital::shift::write_csv {path columns rows} {
     set lines [list [join $columns ,]]
     foreach row $rows {
@@ -306,7 +330,7 @@ proc ital::shift::write_csv {path columns rows} {
     ital::write_file $path "[join $lines \n]\n"
 }
 
-# Read a CSV written by write_csv, failing on a short or garbled line
+# Read a write_csv file
 proc ital::shift::read_csv {path columns} {
     set lines [split [string trim [ital::read_file $path]] \n]
     if {[lindex $lines 0] ne [join $columns ,]} {
@@ -334,7 +358,8 @@ proc ital::shift::table_path {corner} {
     return [ital::build shift $corner.csv]
 }
 
-# Calibrated offset in volts for a device at a corner and a requested shift in mV
+# Look up a calibrated offset, volts
+# SHIFT is the requested shift in mV
 proc ital::shift::offset {corner model w l shift} {
     variable tables
     variable table_columns
@@ -361,7 +386,7 @@ proc ital::shift::offset {corner model w l shift} {
     return [expr {[dict get $tables $memo $key] / 1e3}]
 }
 
-# Prove the calibrated offsets on the single-device bench, one batch run
+# Prove offsets on the bench
 proc ital::shift::bench {corner rows {kit ""}} {
     set geometries [sort_geometries [lmap row $rows {list [dict get $row model] [dict get $row w] [dict get $row l]}]]
     set steps {}
@@ -371,7 +396,7 @@ proc ital::shift::bench {corner rows {kit ""}} {
         incr index
         set model [lindex $geometry 0]
 
-        # Measure the device as its netlist gives it
+        # Measure the fresh device
         set label device$index.fresh
         lassign [ital::deck::age_lines [list [device $index $model 0.0]] $label] alters echoes declared
         lappend steps $declared $alters [measure_lines $corner $geometry vdrain$index $label] $echoes
@@ -383,14 +408,14 @@ proc ital::shift::bench {corner rows {kit ""}} {
             }
             set shift [dict get $row shift_mv]
 
-            # Age the device with the arc decks' alter lines
+            # Age via arc deck alters
             set offset [expr {[dict get $row offset_mv] / 1e3}]
             set label device$index.$shift
             lassign [ital::deck::age_lines [list [device $index $model $offset]] $label] alters echoes declared
             lappend steps $declared $alters [measure_lines $corner $geometry vdrain$index $label] $echoes
             dict set ages $label xdevice$index [format %.6g $offset]
 
-            # Shift a fresh device's gate by a series source instead
+            # Shift the series gate instead
             set label series$index.$shift
             lappend steps "alter vseries$index dc = [ital::number [expr {$shift / 1e3}]]" \
                 [measure_lines $corner $geometry vseriesdrain$index $label]
@@ -398,7 +423,7 @@ proc ital::shift::bench {corner rows {kit ""}} {
     }
     lappend steps "echo ital: deck end"
 
-    # Run the bench in its own folder
+    # Run the bench
     set folder [ital::build run vth_bench.$corner]
     file delete -force $folder
     file mkdir $folder
@@ -407,9 +432,15 @@ proc ital::shift::bench {corner rows {kit ""}} {
     ital::say "bench: [llength $rows] shifts on [llength $geometries] geometries"
     set ::env(OMP_NUM_THREADS) 1
     set log [file join $folder ngspice.log]
-    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    variable watchdog_seconds
+    variable watchdog_seconds_per_sweep
+    set limit [expr {$watchdog_seconds + $watchdog_seconds_per_sweep * 2 * [llength $rows]}]
+    set status [catch {exec {*}[ital::watchdog $limit] ngspice -b $deck > $log 2>@1} message options]
     set text [ital::read_file $log]
     try {
+        if {$status && [ital::watchdog_fired [dict get $options -errorcode]]} {
+            ital::fail "ngspice ran past the watchdog of $limit s and was killed"
+        }
         if {$status} {
             ital::fail "ngspice exited with an error: [lindex [split $message \n] 0]"
         }
@@ -454,7 +485,7 @@ proc ital::shift::bench {corner rows {kit ""}} {
     return $result
 }
 
-# Bench rows that miss: a shift or a series-gate threshold more than 1 mV off
+# List the bench misses
 proc ital::shift::judge {rows} {
     variable bench_limit
     set limit_mv [expr {$bench_limit * 1e3}]
@@ -473,7 +504,7 @@ proc ital::shift::judge {rows} {
     return $misses
 }
 
-# Calibrate, prove on the bench and write the tables of one corner
+# Calibrate and prove a corner
 proc ital::shift::run {corner names args} {
     variable table_columns
     variable bench_columns

@@ -1,6 +1,9 @@
 # ITAL fresh library writer
 
-namespace eval ital::write {}
+namespace eval ital::write {
+    variable driver_template ital_driver_ramp
+    variable driver_voltages {0 0.5 1}
+}
 
 proc ital::write::library_name {corner} {
     return ital_[ital::setting library]__$corner
@@ -10,17 +13,20 @@ proc ital::write::path {corner} {
     return [ital::build liberty $corner [library_name $corner].lib]
 }
 
-# Quote a list of numbers in the library's units
+# Quote a number list
 proc ital::write::numbers {values} {
     return [ital::liberty::quote [join [lmap value $values {ital::number $value}] ", "]]
 }
 
 proc ital::write::table {type template grid rows} {
-    set attributes [list \
+    return [ital::liberty::group $type [list $template] [index_statements $grid $rows] {}]
+}
+
+proc ital::write::index_statements {grid rows} {
+    return [list \
         [ital::liberty::complex index_1 [list [numbers [dict get $grid index_1]]]] \
         [ital::liberty::complex index_2 [list [numbers [dict get $grid index_2]]]] \
         [ital::liberty::complex values [lmap row $rows {numbers $row}]]]
-    return [ital::liberty::group $type [list $template] $attributes {}]
 }
 
 proc ital::write::template_name {grid} {
@@ -28,26 +34,61 @@ proc ital::write::template_name {grid} {
 }
 
 # Template with placeholder indices, as each table gives its own
-proc ital::write::template {grid} {
+proc ital::write::template {name second_variable grid} {
     set first [lmap value [dict get $grid index_1] {incr count1}]
     set second [lmap value [dict get $grid index_2] {incr count2}]
-    return [ital::liberty::group lu_table_template [list [template_name $grid]] [list \
+    return [ital::liberty::group lu_table_template [list $name] [list \
         [ital::liberty::simple variable_1 input_net_transition] \
-        [ital::liberty::simple variable_2 total_output_net_capacitance] \
+        [ital::liberty::simple variable_2 $second_variable] \
         [ital::liberty::complex index_1 [list [ital::liberty::quote [join $first ", "]]]] \
         [ital::liberty::complex index_2 [list [ital::liberty::quote [join $second ", "]]]]] {}]
 }
 
-# Build one cell group from the kit's interface and ITAL's results
-proc ital::write::cell {interface summary header} {
-    set name [dict get $summary cell]
-    set attributes [list [ital::liberty::simple area [dict get $interface area]]]
-    set driver [dict get $header driver name]
-    if {$driver ne ""} {
-        lappend attributes \
-            [ital::liberty::simple driver_waveform_fall [ital::liberty::quote $driver]] \
-            [ital::liberty::simple driver_waveform_rise [ital::liberty::quote $driver]]
+# Build the driver waveform
+# The ramp is linear in slew, so the smallest and largest slew give every
+# other one exactly.
+proc ital::write::driver {numbers slews} {
+    variable driver_template
+    variable driver_voltages
+
+    set sorted [lsort -real $slews]
+    set slews [lsort -real -unique [list [lindex $sorted 0] [lindex $sorted end]]]
+    set grid [dict create index_1 $slews index_2 $driver_voltages]
+
+    # Time each ramp voltage
+    set rows {}
+    foreach edge {rise fall} {
+        dict set rows $edge [lmap slew $slews {
+            set duration [ital::header::ramp_duration $numbers $edge $slew]
+            lmap voltage $driver_voltages {expr {$voltage * $duration}}
+        }]
     }
+
+    # Name one waveform or two
+    if {[dict get $rows rise] eq [dict get $rows fall]} {
+        set names {rise ital_ramp fall ital_ramp}
+        set edges rise
+    } else {
+        set names {rise ital_ramp_rise fall ital_ramp_fall}
+        set edges {rise fall}
+    }
+
+    set groups [list [template $driver_template normalized_voltage $grid]]
+    foreach edge $edges {
+        set attributes [linsert [index_statements $grid [dict get $rows $edge]] 0 \
+            [ital::liberty::simple driver_waveform_name [ital::liberty::quote [dict get $names $edge]]]]
+        lappend groups [ital::liberty::group normalized_driver_waveform [list $driver_template] $attributes {}]
+    }
+    return [dict create names $names groups $groups]
+}
+
+# Build one cell group
+proc ital::write::cell {interface summary drivers} {
+    set name [dict get $summary cell]
+    set attributes [list \
+        [ital::liberty::simple area [dict get $interface area]] \
+        [ital::liberty::simple driver_waveform_fall [ital::liberty::quote [dict get $drivers fall]]] \
+        [ital::liberty::simple driver_waveform_rise [ital::liberty::quote [dict get $drivers rise]]]]
     set groups [dict get $interface pg_pins]
 
     dict for {pin data} [dict get $interface pins] {
@@ -94,11 +135,20 @@ proc ital::write::cell {interface summary header} {
     return [ital::liberty::group cell [list [ital::liberty::quote $name]] $attributes $groups]
 }
 
-# Write the fresh library of the cells that passed characterisation
+# Write the fresh library
 proc ital::write::fresh {corner names} {
-    set header [ital::header::load [ital::build header $corner.dict]]
-    set cells {}
-    set templates {}
+    set header_path [ital::build header $corner.dict]
+    set header [ital::header::load $header_path]
+
+    # Refuse a header dict saved while the kit's driver waveform was kept
+    foreach group [dict get $header header_groups] {
+        if {[ital::liberty::type $group] ne "operating_conditions"} {
+            ital::fail "$header_path keeps the kit's [ital::liberty::type $group] [ital::liberty::name $group]; rebuild it with bin/ital header -corner $corner"
+        }
+    }
+
+    # Load the cells that passed
+    set summaries {}
     set left_out {}
     foreach name $names {
         set summary [ital::char::load $corner $name]
@@ -107,20 +157,37 @@ proc ital::write::fresh {corner names} {
             ital::say "leave $name out of $corner: [dict get $summary reason]"
             continue
         }
-        dict for {pin grid} [dict get $summary grid] {
-            dict set templates [template_name $grid] [template $grid]
-        }
-        lappend cells [cell [dict get $header cells $name] $summary $header]
+        lappend summaries $summary
     }
-    if {[llength $cells] == 0} {
+    if {[llength $summaries] == 0} {
         ital::fail "no cell of [join $names {, }] passed characterisation at $corner"
     }
+
+    # Collect templates and slews
+    set templates {}
+    set slews {}
+    foreach summary $summaries {
+        dict for {pin grid} [dict get $summary grid] {
+            dict set templates [template_name $grid] [template [template_name $grid] total_output_net_capacitance $grid]
+            lappend slews {*}[dict get $grid index_1]
+        }
+    }
+    set driver [driver [dict get $header numbers] $slews]
+
+    # Build the cells
+    set cells [lmap summary $summaries {
+        cell [dict get $header cells [dict get $summary cell]] $summary [dict get $driver names]
+    }]
 
     set attributes [list [ital::liberty::simple comment [ital::liberty::quote \
         "Generated by bin/ital write from ITAL's ngspice runs of the extracted cells at $corner"]]]
     lappend attributes {*}[dict get $header header_attributes]
+
+    # Cap slews at the tables' largest
+    lappend attributes [ital::liberty::simple default_max_transition \
+        [ital::number [tcl::mathfunc::max {*}$slews]]]
     set groups [dict get $header header_groups]
-    lappend groups {*}[dict values $templates] {*}$cells
+    lappend groups {*}[dict get $driver groups] {*}[dict values $templates] {*}$cells
     set library [ital::liberty::group library [list [library_name $corner]] $attributes $groups]
     set path [path $corner]
     ital::liberty::write $library $path

@@ -26,9 +26,25 @@ test capacitance-fall {fall capacitance is 2 fF within 1%} {
     expr {abs([dict get $capacitance A fall] - 0.002) < 0.00002}
 } 1
 
-test capacitance-mean {capacitance is the mean of rise and fall} {
-    expr {abs([dict get $capacitance A mean] - ([dict get $capacitance A rise] + [dict get $capacitance A fall]) / 2) < 1e-12}
+test capacitance-mean {the mean of rise and fall is 2 fF within 1%} {
+    expr {abs([dict get $capacitance A mean] - 0.002) < 0.00002}
 } 1
+
+# Write charges of -5.4 fC on the rise and 1.8 fC on the fall into the first
+# point's result. Over the 1.8 V swing they are 3 fF and 1 fF, 0.003 and 0.001
+# in the library's pF, and their mean is 0.002.
+test capacitance-unequal {rise, fall and mean from charges set by hand} -body {
+    set path [ital::build points [ital::char::hash [dict get $cell context] [ital::char::make_point $arc 0 0.06 0.001 0]].txt]
+    set saved [ital::read_file $path]
+    try {
+        set text [regsub -line {^charge_rise .*$} $saved {charge_rise -5.4e-15}]
+        ital::write_file $path [regsub -line {^charge_fall .*$} $text {charge_fall 1.8e-15}]
+        set unequal [dict get [ital::char::capacitance $cell] A]
+    } finally {
+        ital::write_file $path $saved
+    }
+    lmap key {rise fall mean} {format %.9g [dict get $unequal $key]}
+} -result {0.003 0.001 0.002}
 
 test slew-copies-input {every output slew equals its input slew within 0.5%} {
     set worst 0

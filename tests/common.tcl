@@ -16,10 +16,6 @@ proc case_path {name} {
     return [file join $::test_root tests cases $name]
 }
 
-proc fixture_path {name} {
-    return [file join $::test_root tests fixtures $name]
-}
-
 # Fresh scratch folder for one test
 proc scratch {name} {
     set path [file join $::test_build $name]

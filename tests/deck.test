@@ -320,4 +320,23 @@ test write-once {a point listed twice is simulated once} {
     llength [ital::run::deck_points $deck]
 } 1
 
+puts "deck: keys in a batch"
+
+test digest-batch {sha256sum in a batch gives tcllib's digest of each text} {
+    set texts [list "" "point\nkey" "sky130 \u00b5V" [string repeat x 5000]]
+    expr {[ital::sha256_texts $texts] eq [lmap text $texts {ital::sha256_text $text}]}
+} 1
+
+test key-batch {points keyed in a batch get the keys they get one by one} {
+    set ::env(ITAL_BUILD) [scratch deck-key-batch]
+    set context [pmos_context]
+    set points [list [buffer_point] [buffer_point shift 60] [buffer_point slew 0.5]]
+    set ital::deck::rendered {}
+    set single [lmap point $points {lindex [ital::deck::point $context $point] 0}]
+    set ital::deck::rendered {}
+    ital::deck::prepare $context $points
+    set batch [lmap point $points {lindex [ital::deck::point $context $point] 0}]
+    list [expr {$single eq $batch}] [llength [lsort -unique $batch]]
+} {1 3}
+
 cleanupTests

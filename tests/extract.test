@@ -240,12 +240,18 @@ test kit-2 {extract and check both cells} {
     dict keys $summaries
 } {sky130_fd_sc_hd__a2bb2oi_1 sky130_fd_sc_hd__buf_8}
 
+# Ports as the .subckt lines of the kit's sky130_fd_sc_hd.spice list them
+set kit_port_order {
+    sky130_fd_sc_hd__a2bb2oi_1 {A1_N A2_N B1 B2 VGND VNB VPB VPWR Y}
+    sky130_fd_sc_hd__buf_8 {A VGND VNB VPB VPWR X}
+}
+
 foreach cell {sky130_fd_sc_hd__a2bb2oi_1 sky130_fd_sc_hd__buf_8} {
     set netlist [ital::build extracted $cell.spice]
 
     test kit-3.$cell {ports in the kit's order} {
         dict get [ital::extract::parse [ital::read_file $netlist]] ports
-    } [ital::extract::kit_ports $cell]
+    } [dict get $kit_port_order $cell]
 
     test kit-4.$cell {devices match the kit's by model, width and length} {
         string equal [geometry [ital::extract::parse [ital::read_file $netlist]]] \

@@ -98,11 +98,11 @@ test header-kit-5 {a2bb2oi_1 pin details, area and pg_pins} -body {
 
 test header-kit-6 {header statements are the kept ones in file order} -body {
     lmap statement [dict get $::kit_header header_attributes] {lindex $statement 1}
-} -result {technology delay_model time_unit voltage_unit leakage_power_unit current_unit pulling_resistance_unit capacitive_load_unit default_max_transition default_operating_conditions library_features voltage_map voltage_map voltage_map voltage_map voltage_map voltage_map voltage_map voltage_map in_place_swap_mode input_threshold_pct_fall input_threshold_pct_rise nom_process nom_temperature nom_voltage output_threshold_pct_fall output_threshold_pct_rise slew_derate_from_library slew_lower_threshold_pct_fall slew_lower_threshold_pct_rise slew_upper_threshold_pct_fall slew_upper_threshold_pct_rise}
+} -result {technology delay_model time_unit voltage_unit leakage_power_unit current_unit pulling_resistance_unit capacitive_load_unit default_operating_conditions library_features voltage_map voltage_map voltage_map voltage_map voltage_map voltage_map voltage_map voltage_map in_place_swap_mode input_threshold_pct_fall input_threshold_pct_rise nom_process nom_temperature nom_voltage output_threshold_pct_fall output_threshold_pct_rise slew_derate_from_library slew_lower_threshold_pct_fall slew_lower_threshold_pct_rise slew_upper_threshold_pct_fall slew_upper_threshold_pct_rise}
 
-test header-kit-7 {header groups are the conditions, the waveform template and the waveform} -body {
+test header-kit-7 {the only header group kept is the operating conditions} -body {
     lmap group [dict get $::kit_header header_groups] {list [ital::liberty::type $group] [ital::liberty::name $group]}
-} -result {{operating_conditions tt_025C_1v80} {lu_table_template driver_waveform_template} {normalized_driver_waveform driver_waveform_template}}
+} -result {{operating_conditions tt_025C_1v80}}
 
 test header-kit-8 {kit driver waveform is the ramp} -body {
     set driver [dict get $::kit_header driver]
@@ -110,24 +110,67 @@ test header-kit-8 {kit driver waveform is the ramp} -body {
         [llength [dict get $driver values]] [lindex [dict get $driver values] end]
 } -result {ramp 8 {0.0 0.5 1.0} 8 {0.0 1.25 2.5}}
 
-test header-kit-9 {no key carries a capacitance, limit, power or table value} -body {
-    set forbidden {^(capacitance|rise_capacitance|fall_capacitance|min_capacitance|max_capacitance|max_transition|values|cell_rise|cell_fall|rise_transition|fall_transition|internal_power|leakage_power|cell_leakage_power)$|^default_.*(cap|power|density)$}
-    set found {}
-    foreach key [dict keys $::kit_header] {
-        if {[regexp $forbidden $key]} {lappend found $key}
+# Every key of the header dict and of its kept Liberty statements, as paths
+proc header_keys {header} {
+    set paths {}
+    foreach key [dict keys $header] {
+        lappend paths $key
     }
-    foreach key [dict keys [dict get $::kit_header numbers]] {
-        if {[regexp $forbidden $key]} {lappend found numbers/$key}
+    foreach key [dict keys [dict get $header numbers]] {
+        lappend paths numbers/$key
     }
-    dict for {cell data} [dict get $::kit_header cells] {
+    foreach key [dict keys [dict get $header driver]] {
+        lappend paths driver/$key
+    }
+    foreach statement [dict get $header header_attributes] {
+        lappend paths header/[lindex $statement 1]
+    }
+    foreach group [dict get $header header_groups] {
+        lappend paths {*}[group_keys $group header]
+    }
+    dict for {cell data} [dict get $header cells] {
         foreach key [dict keys $data] {
-            if {[regexp $forbidden $key]} {lappend found $cell/$key}
+            lappend paths $cell/$key
         }
         dict for {pin fields} [dict get $data pins] {
             foreach key [dict keys $fields] {
-                if {[regexp $forbidden $key]} {lappend found $cell/$pin/$key}
+                lappend paths $cell/$pin/$key
             }
         }
+        foreach pg_pin [dict get $data pg_pins] {
+            lappend paths {*}[group_keys $pg_pin $cell]
+        }
+    }
+    return $paths
+}
+
+proc group_keys {group parent} {
+    set where $parent/[ital::liberty::type $group]
+    set paths {}
+    foreach statement [ital::liberty::attributes $group] {
+        lappend paths $where/[lindex $statement 1]
+    }
+    foreach child [ital::liberty::groups $group] {
+        lappend paths {*}[group_keys $child $where]
+    }
+    return $paths
+}
+
+test header-kit-9 {no key carries a capacitance, limit, power or table value} -body {
+    set figures {^(capacitance|rise_capacitance|fall_capacitance|values|cell_rise|cell_fall|rise_transition|fall_transition|internal_power|leakage_power|cell_leakage_power)$|^default_.*(cap|power|density)$}
+    set limits {^(default_)?(max|min)_|fanout|limit}
+
+    # Allow the driver waveform's values, read only to check the input ramp
+    set ramp {driver/values}
+
+    set found {}
+    foreach path [header_keys $::kit_header] {
+        set key [file tail $path]
+        if {([regexp $figures $key] || [regexp $limits $key]) && $path ni $ramp} {
+            lappend found $path
+        }
+    }
+    dict for {cell data} [dict get $::kit_header cells] {
         dict for {pin grid} [dict get $data grid] {
             if {[dict keys $grid] ne {index_1 index_2}} {lappend found $cell/grid/$pin}
         }
@@ -138,9 +181,6 @@ test header-kit-9 {no key carries a capacitance, limit, power or table value} -b
                 }
             }
         }
-    }
-    foreach statement [dict get $::kit_header header_attributes] {
-        if {[regexp $forbidden [lindex $statement 1]]} {lappend found header/[lindex $statement 1]}
     }
     set found
 } -result {}
@@ -231,14 +271,14 @@ test header-small-7 {a missing nominal voltage fails naming it} -body {
     ital_error {small_header [small_variant nominal {{nom_voltage : 1.6000000000;} {}}]}
 } -result {library small has no attribute nom_voltage}
 
-test header-small-8 {kit figures among default statements are left out} -body {
+test header-small-8 {kit figures and limits among default statements are left out} -body {
     set names [lmap statement [dict get [small_header] header_attributes] {lindex $statement 1}]
     list [lsearch -all -inline -glob $names default_*] [lsearch -all -inline $names revision] [llength $names]
-} -result {{default_max_transition default_operating_conditions} {} 26}
+} -result {default_operating_conditions {} 25}
 
 test header-small-9 {both operating conditions are kept as groups} -body {
     lmap group [dict get [small_header] header_groups] {list [ital::liberty::type $group] [ital::liberty::name $group]}
-} -result {{operating_conditions typical} {operating_conditions cold} {lu_table_template waveform_template} {normalized_driver_waveform waveform_template}}
+} -result {{operating_conditions typical} {operating_conditions cold}}
 
 test header-small-10 {index lists equal as numbers but not as text make one grid} -body {
     dict get [small_header] cells small_inverter grid

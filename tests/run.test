@@ -80,6 +80,60 @@ test parse-unsettled {an unsettled point fails} -body {
     ital::run::parse "ital: unsettled $hash after 4 windows\n$line\nital: deck end\n" [list $hash]
 } -returnCodes error -match glob -result {*unsettled*}
 
+test run-nan {a deck that echoes a figure of nan fails, names the deck and caches nothing} {
+    lassign [run_case nan] status cached message deck
+    list $status $cached [string match "run of deck $deck failed:*unreadable figure 'cell_fall=nan'*" $message]
+} {1 0 1}
+
+test run-inf {a deck that echoes a figure of inf fails, names the deck and caches nothing} {
+    lassign [run_case inf] status cached message deck
+    list $status $cached [string match "run of deck $deck failed:*unreadable figure 'rise_transition=inf'*" $message]
+} {1 0 1}
+
+test result-nan {a cached result that holds nan fails} -body {
+    set ::env(ITAL_BUILD) [scratch run-result-nan]
+    ital::write_file [ital::build points $hash.txt] "cell_rise 1e-10\ncell_fall nan\n"
+    ital::run::result $hash
+} -returnCodes error -match glob -result {*unreadable line: cell_fall nan}
+
+puts "run records"
+
+# Write one run record with its points
+proc record_case {name hashes text} {
+    set folder [ital::build run $name]
+    ital::write_file [file join $folder points] "[join $hashes \n]\n"
+    ital::write_file [file join $folder done] $text
+}
+
+set ::env(ITAL_BUILD) [scratch run-records]
+set first [string repeat a 64]
+set second [string repeat b 64]
+set third [string repeat c 64]
+record_case one [list $first $second] "points 2\ntransients 5\nload_seconds 4.5\ntransient_seconds 1.25\n"
+record_case two [list $third] "points 1\ntransients 2\nload_seconds 5.0\ntransient_seconds 0.5\n"
+
+test records-sum {the records of the decks behind the points add up, each deck once} -body {
+    ital::run::records [list $first $third $second]
+} -result {decks 2 points 3 transients 7 load_seconds 9.5 transient_seconds 1.75}
+
+test records-one-deck {points of one deck count that deck once} -body {
+    dict get [ital::run::records [list $second $first]] decks
+} -result 1
+
+test records-missing {a point without a run record fails} -body {
+    ital::run::records [list $first [string repeat d 64]]
+} -returnCodes error -match glob -result {point dddd* has no run record*}
+
+test records-garbled {a record with a garbled line fails} -body {
+    record_case three [list [string repeat e 64]] "points 1\ntransients two\nload_seconds 4\ntransient_seconds 1\n"
+    ital::run::records [list [string repeat e 64]]
+} -returnCodes error -match glob -result {*unreadable line: transients two}
+
+test records-short {a record without its transient time fails} -body {
+    record_case four [list [string repeat f 64]] "points 1\ntransients 2\nload_seconds 4\n"
+    ital::run::records [list [string repeat f 64]]
+} -returnCodes error -match glob -result {*has no transient_seconds}
+
 test result-garbled {a cached result with a garbled line fails} -body {
     set ::env(ITAL_BUILD) [scratch run-garbled]
     ital::write_file [ital::build points $hash.txt] "cell_rise 1e-10\ncell_fall\n"

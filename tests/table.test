@@ -38,11 +38,25 @@ test grid-exact {every grid point returns its value exactly} {
     set misses
 } {}
 
-test grid-not-bilinear {the centre is not the mean of its four neighbours} {
-    expr {[lookup 0.05 0.01] == (0.060 + 0.030 + 0.230 + 0.120) / 4.0}
-} 0
-
 puts "table: inside the grid"
+
+# The first cell's corners are 0.020 and 0.060 on slew 0.01, 0.030 and 0.075
+# on slew 0.05. Its centre is slew 0.03 and load 0.0055, where bilinear
+# weighting gives the mean of all four, (0.020 + 0.060 + 0.030 + 0.075) / 4
+# = 0.04625. Splitting the cell into triangles would give the mean of one
+# diagonal instead, 0.0475 or 0.045.
+test cell-centre {the centre of a cell is the mean of its four corners, not of a diagonal} {
+    set value [lookup 0.03 0.0055]
+    list [near $value 0.04625] [expr {$value == 0.0475}] [expr {$value == 0.045}]
+} {near 0 0}
+
+# Slew 0.02 is a quarter into 0.01..0.05, load 0.0055 half into 0.001..0.01:
+# 0.75*0.5*0.020 + 0.75*0.5*0.060 + 0.25*0.5*0.030 + 0.25*0.5*0.075
+# = 0.0075 + 0.0225 + 0.00375 + 0.009375 = 0.043125, not the plain mean 0.04625
+test cell-weights {off the centre the corners are weighted, not averaged} {
+    set value [lookup 0.02 0.0055]
+    list [near $value 0.043125] [expr {$value == 0.04625}]
+} {near 0}
 
 # Slew 0.02 is a quarter into 0.01..0.05, load 0.00775 three quarters into
 # 0.001..0.01: 0.75*0.25*0.020 + 0.75*0.75*0.060 + 0.25*0.25*0.030

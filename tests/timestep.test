@@ -107,7 +107,7 @@ test window-retry {a first window far too short doubles until the output settles
     set saved $ital::deck::floor
     set ital::deck::floor 20e-12
     dict set cells sky130_fd_sc_hd__a2bb2oi_1 context [ital::deck::context $corner sky130_fd_sc_hd__a2bb2oi_1 $header [ital::build extracted sky130_fd_sc_hd__a2bb2oi_1.spice]]
-        try {
+    try {
         ital::char::simulate $cells [dict create sky130_fd_sc_hd__a2bb2oi_1 [list $short]] retry 2
         set values [ital::run::result [ital::char::hash [dict get $cells sky130_fd_sc_hd__a2bb2oi_1 context] $point]]
     } finally {
@@ -117,6 +117,9 @@ test window-retry {a first window far too short doubles until the output settles
     puts "  [dict get $values tries] windows, largest change [format %.3f [expr {100 * $change}]]%"
     list [expr {[dict get $values tries] > 1}] [expr {$change < 0.005}]
 } {1 1}
+
+puts "simulate a heavy load in a 20 ps window with no retry"
+puts "  the ngspice errors below are expected, as this test forces an unsettled window"
 
 test window-unsettled {a heavy load with a 20 ps window and no retry fails the run and caches nothing} {
     set saved_floor $ital::deck::floor
@@ -128,14 +131,20 @@ test window-unsettled {a heavy load with a 20 ps window and no retry fails the r
     set heavy [dict replace [ital::char::make_point $arc 0 [lindex [dict get $grid index_1] 0] \
         [lindex [dict get $grid index_2] end] 0] estimate {0 0}]
     dict set cells sky130_fd_sc_hd__a2bb2oi_1 context [ital::deck::context $corner sky130_fd_sc_hd__a2bb2oi_1 $header [ital::build extracted sky130_fd_sc_hd__a2bb2oi_1.spice]]
-        try {
+    try {
         set status [catch {ital::char::simulate $cells [dict create sky130_fd_sc_hd__a2bb2oi_1 [list $heavy]] unsettled 2} message]
         set hash [ital::char::hash [dict get $cells sky130_fd_sc_hd__a2bb2oi_1 context] $heavy]
     } finally {
         set ital::deck::floor $saved_floor
         set ital::deck::retries $saved_retries
     }
-    set log [ital::read_file [ital::build run sky130_fd_sc_hd__a2bb2oi_1.$corner.unsettled.0 ngspice.log]]
+
+    # Find the run by its pass, as a deck name may end in a digest of its points
+    set runs [glob -nocomplain -directory [ital::build run] sky130_fd_sc_hd__a2bb2oi_1.$corner.unsettled.0*]
+    if {[llength $runs] != 1} {
+        error "expected one run of pass unsettled, found [llength $runs]: $runs"
+    }
+    set log [ital::read_file [file join [lindex $runs 0] ngspice.log]]
     list $status [regexp {ital: unsettled} $log] [file exists [ital::build points $hash.txt]]
 } {1 1 0}
 

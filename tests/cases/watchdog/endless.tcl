@@ -1,0 +1,2 @@
+# Magic script that never ends, for the watchdog test
+while {1} {}

@@ -1,0 +1,163 @@
+# Deck chunks: their sizes, whole rows, and a point in a large chunk against the point alone
+
+source [file join [file dirname [info script]] common.tcl]
+
+set ::env(ITAL_BUILD) [scratch chunk]
+set minimum $ital::deck::minimum_points
+set largest $ital::deck::chunk_points
+
+# Members of N rows of LENGTH loads, one row a slew, all in one group
+proc rows {count length {group g}} {
+    set members {}
+    for {set row 0} {$row < $count} {incr row} {
+        for {set load 0} {$load < $length} {incr load} {
+            lappend members [list $group.$row.$load $group $row $load {} text]
+        }
+    }
+    return $members
+}
+
+# Check that no row is split between chunks
+proc rows_whole {chunks} {
+    set home {}
+    set index 0
+    foreach chunk $chunks {
+        foreach member $chunk {
+            set row [list [lindex $member 1] [lindex $member 2]]
+            if {[dict exists $home $row] && [dict get $home $row] != $index} {
+                return 0
+            }
+            dict set home $row $index
+        }
+        incr index
+    }
+    return 1
+}
+
+puts "chunk: sizes and rows"
+
+test chunk-size-even {a large pass is shared evenly among the jobs} {
+    ital::deck::chunk_size 1584 8
+} 198
+
+test chunk-size-minimum {just past the minimum, a deck gets one point more} {
+    list [ital::deck::chunk_size [expr {8 * $minimum}] 8] [ital::deck::chunk_size [expr {8 * $minimum + 1}] 8]
+} [list $minimum [expr {$minimum + 1}]]
+
+test chunk-size-small {a small pass keeps the minimum} {
+    ital::deck::chunk_size 300 8
+} $minimum
+
+test chunk-size-largest {a deck never holds more than chunk_points} {
+    list [ital::deck::chunk_size [expr {8 * $largest}] 8] [ital::deck::chunk_size [expr {8 * $largest + 8}] 8]
+} [list $largest $largest]
+
+test chunk-size-no-jobs {zero jobs fails} -body {
+    ital::deck::chunk_size 100 0
+} -returnCodes error -result {make needs at least one job, not 0}
+
+test chunks-as-many-as-jobs {1584 points of 12-point rows make 8 decks of whole rows, none under the minimum} {
+    set chunks [ital::deck::chunks [rows 132 12] [ital::deck::chunk_size 1584 8]]
+    set sizes [lmap chunk $chunks {llength $chunk}]
+    list [llength $chunks] [tcl::mathop::+ {*}$sizes] [expr {[tcl::mathfunc::min {*}$sizes] >= $minimum}] [rows_whole $chunks]
+} {8 1584 1 1}
+
+test chunks-order {chunks keep the rows in order} {
+    set chunks [ital::deck::chunks [rows 20 12] $minimum]
+    set order {}
+    foreach chunk $chunks {
+        foreach member $chunk {
+            lappend order [lindex $member 2]
+        }
+    }
+    expr {$order eq [lsort -integer $order]}
+} 1
+
+test chunks-below-minimum {a pass too small for two decks of the minimum stays in one} {
+    set members [rows [expr {(2 * $minimum - 12) / 12}] 12]
+    list [llength $members] [llength [ital::deck::chunks $members $minimum]]
+} [list [expr {2 * $minimum - 12}] 1]
+
+test chunks-at-minimum {a pass of twice the minimum makes two decks} {
+    llength [ital::deck::chunks [rows [expr {2 * $minimum / 12}] 12] $minimum]
+} 2
+
+test chunks-empty {no member makes no chunk} {
+    ital::deck::chunks {} $minimum
+} {}
+
+puts "chunk: inv_1 in one deck of its grid, then points alone"
+
+set corner tt_025C_1v80
+set name sky130_fd_sc_hd__inv_1
+ital::header::build $corner [list $name]
+ital::extract::corner $corner [list $name]
+set cell [ital::char::prepare $corner $name [ital::header::load [ital::build header $corner.dict]]]
+set context [dict get $cell context]
+set points [ital::char::grid_points $cell]
+set decks [ital::deck::write $context $points large [llength $points]]
+foreach deck $decks {
+    ital::run::deck $deck
+}
+set hashes [lmap point $points {ital::char::hash $context $point}]
+set first {}
+foreach hash $hashes {
+    dict set first $hash [ital::run::result $hash]
+}
+
+puts "chunk: the same deck keeping every plot and vector"
+set plain [file rootname [lindex $decks 0]].plain.sp
+ital::write_file $plain [join [lmap line [split [ital::read_file [lindex $decks 0]] \n] {
+    expr {[regexp {^\s*destroy all\s*$|^\.save\s} $line] ? [continue] : $line}
+}] \n]
+file delete -force [ital::build points]
+ital::run::deck $plain
+
+test chunk-plots-identical {destroy all and .save leave every figure of the deck identical} {
+    set differing 0
+    foreach hash $hashes {
+        if {[ital::run::result $hash] ne [dict get $first $hash]} {
+            incr differing
+        }
+    }
+    list [regexp -all -line {^\s*destroy all$} [ital::read_file [lindex $decks 0]]] \
+        [regexp -all -line {^\.save } [ital::read_file [lindex $decks 0]]] \
+        [regexp -all -line {^\s*destroy all$|^\.save } [ital::read_file $plain]] $differing
+} [list [expr {2 * [llength $points]}] 1 0 0]
+
+# Keep the chunk's results, then run three points alone: lightest, middle and heaviest load
+set alone {}
+foreach index [list 0 [expr {[llength $points] / 2}] [expr {[llength $points] - 1}]] {
+    lappend alone [lindex $points $index]
+}
+set large {}
+foreach point $alone {
+    set hash [ital::char::hash $context $point]
+    dict set large $hash [ital::run::result $hash]
+    file delete [ital::build points $hash.txt]
+}
+foreach point $alone {
+    foreach deck [ital::deck::write $context [list $point] alone 1] {
+        ital::run::deck $deck
+    }
+}
+
+test chunk-one-deck {the grid ran in one deck} {
+    llength $decks
+} 1
+
+test chunk-alone-agrees {each point alone agrees with the large chunk within the settle tolerance} {
+    set worst 0.0
+    dict for {hash values} $large {
+        set single [ital::run::result $hash]
+        foreach figure {cell_rise cell_fall rise_transition fall_transition charge_rise charge_fall} {
+            set a [dict get $values $figure]
+            set b [dict get $single $figure]
+            set worst [expr {max($worst, abs($a - $b) / max(abs($a), abs($b)))}]
+        }
+    }
+    puts "chunk: largest relative difference [format %.5f%% [expr {100 * $worst}]], bound [expr {100 * $ital::deck::settle_fraction}]%"
+    expr {$worst <= $ital::deck::settle_fraction}
+} 1
+
+cleanupTests

@@ -31,6 +31,8 @@ If a tool is missing, .ci/run calls apt-get, which needs root.
 
 Only a last line of SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the items on signoff/pending are open. A row leaves signoff/pending when its part is built and passes.
 
+signoff writes its full report to build/signoff/ital/report.json. `make report` reads its figures from there.
+
 ## Make targets
 
 | target | action |
@@ -48,7 +50,7 @@ Only a last line of SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN,
 | `signoff` | runs `signoff run signoff/ital.toml` |
 | `test` | unit tests, library, sign-off, then prints signoff/pending |
 | `timed` | deletes build/, times `make test` on cores 0 and 1 with taskset, then writes the report |
-| `bench` | runs the Liberty round trip of the kit's corner, times ITAL's reader against OpenSTA's in one run and writes reports/liberty_roundtrip.md |
+| `bench` | runs the Liberty round trip of the kit's corner and times ITAL's reader against OpenSTA's in one run into reports/liberty_roundtrip.md, then runs one deck of many points against a deck a point into reports/bench_decks.md |
 | `DIR/LIB.lib` | joins the split folder DIR/LIB.split into one library |
 | `clean` | deletes build/ |
 
@@ -72,7 +74,7 @@ Because `timed` starts from an empty build/, it also clears the point cache and 
 
 | path | holds |
 |---|---|
-| bin/ | `ital`, the command line. Run it without arguments for its commands and options. |
+| bin/ | `ital`, the command line. Run it without arguments for its commands, its options and the default cells. |
 | tcl/ | the ital package, one file per stage |
 | sta/ | the OpenSTA script of the readback |
 | decks/ | the ngspice deck templates |
