@@ -33,7 +33,7 @@ test capacitance-mean {the mean of rise and fall is 2 fF within 1%} {
 # Write charges of -5.4 fC on the rise and 1.8 fC on the fall into the first
 # point's result. Over the 1.8 V swing they are 3 fF and 1 fF, 0.003 and 0.001
 # in the library's pF, and their mean is 0.002.
-test capacitance-unequal {rise, fall and mean from charges set by hand} -body {
+test capacitance-unequal {rise, fall and mean from unequal charges written into a cached result} -body {
     set path [ital::build points [ital::char::hash [dict get $cell context] [ital::char::make_point $arc 0 0.06 0.001 0]].txt]
     set saved [ital::read_file $path]
     try {
