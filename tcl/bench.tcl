@@ -124,8 +124,14 @@ proc ital::bench::decks {corner report command} {
         # Run one deck per point
         file delete -force [ital::build points]
         ital::say "bench: $count decks of one point"
+        # Start each window from ITAL's result for its point, as a point alone
+        # has no lighter load to scale from and would run out of retries
         set decks {}
-        foreach point $points {
+        foreach point $points hash $hashes {
+            set values [dict get $ital_results $hash]
+            dict set point estimate [list \
+                [expr {max([dict get $values cell_rise], [dict get $values cell_fall])}] \
+                [expr {max([dict get $values rise_transition], [dict get $values fall_transition])}]]
             lappend decks {*}[ital::deck::write $context [list $point] single 1]
         }
         set single [run_decks $decks]
@@ -159,7 +165,7 @@ proc ital::bench::decks {corner report command} {
         "## Run" "" \
         "The figures come from one run of `$command` at commit $commit on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], on a machine with [exec nproc] cores. The three runs went one after the other, each deck on one ngspice thread." "" \
         "## Points" "" \
-        "The points are every side state of $cell arc $arc at every point of the kit's grid, $count points in all. ITAL's run puts them in one deck. The second run is the same deck with its `destroy all` lines and its `.save` line taken out, so that ngspice keeps every plot and every vector. The third gives each point a deck of its own, so that ngspice loads the models for every point, the way a characteriser that runs a point at a time works." "" \
+        "The points are every side state of $cell arc $arc at every point of the kit's grid, $count points in all. ITAL's run puts them in one deck. The second run is the same deck with its `destroy all` lines and its `.save` line taken out, so that ngspice keeps every plot and every vector. The third gives each point a deck of its own, so that ngspice loads the models for every point, the way a characteriser that runs a point at a time works. Each of those decks starts its window from ITAL's result for its point, so that it needs no retry." "" \
         "## Result" "" \
         [ital::report::table {run decks points seconds {seconds a point} {model load share}} $rows] "" \
         "A deck of its own for each point takes [format %.1f $ratio] times as long a point as ITAL's deck. The model load is [format %.1f%%  [expr {100.0 * $share}]] of ITAL's run. Keeping every plot and vector makes the deck take [format %.2f $kept_ratio] times as long, and $same of its $count points print figures identical to ITAL's." "" \
