@@ -264,9 +264,11 @@ A deck is an ngspice control script rendered from the templates in decks/.
 ``ital char`` writes decks only for points without a result and lists them in
 build/decks/jobs.mk. Loading the kit's models costs as much as many points,
 as the report Deck benchmark measures, so a deck holds many points of one cell
-and one pass. ITAL shares each pass
-among at least as many decks as make has jobs, as long as every deck keeps at
-least 120 points, and puts at most 400 points in one deck. A deck takes whole
+and one pass. ITAL splits each cell's points of a pass into as many decks as
+keep at least 120 points each, so a deck holds about 120 to 240 points unless the
+whole pass has fewer. A pass with 120 points for each of make's jobs therefore
+gives every job a deck. The split depends on the points alone and not on the
+number of jobs, so the library comes out the same on any machine. A deck takes whole
 rows, one slew of one arc and side state at every load, so that each load's
 first window can come from a lighter load of the same deck. Where a point
 lands changes its first window only, and tests/chunk.test requires a point run

@@ -300,10 +300,12 @@ it.
        gives the time saved.
    * - deck chunks
      - A pass ran as only a few large decks, so most of the cores stood idle.
-     - Each pass is shared among at least as many decks as make has jobs
-       while every deck keeps 120 points, in whole rows.
-     - tests/chunk.test chunk-size and chunks cases, and
-       chunk-alone-agrees for a point alone against a large deck.
+     - Each cell's points of a pass go into as many decks as keep 120
+       points each, in whole rows, which gives every job a deck once a pass
+       has 120 points a job. The split does not depend on the count of jobs,
+       so the library is the same on any machine.
+     - tests/chunk.test chunks cases, and chunk-alone-agrees for a point
+       alone against a large deck.
    * - non-finite figures
      - ``string is double`` takes nan and inf, so such a figure could be
        cached and picked as the slowest state.

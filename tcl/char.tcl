@@ -66,10 +66,9 @@ proc ital::char::simulate {cells points_by_cell pass jobs} {
     }
 
     # Write and run the decks
-    set size [ital::deck::chunk_size $total $jobs]
     set decks {}
     dict for {name points} $points_by_cell {
-        lappend decks {*}[ital::deck::write [dict get $cells $name context] $points $pass $size]
+        lappend decks {*}[ital::deck::write [dict get $cells $name context] $points $pass]
     }
     set makefile [ital::build decks jobs.mk]
     ital::deck::jobs $decks $makefile

@@ -20,11 +20,11 @@ namespace eval ital::deck {
     variable step_share 0.1
     variable step_resistance 1000.0
 
-    # Points in one deck. A pass is split into at least as many decks as make
-    # has jobs while each deck keeps minimum_points, so that the model load
-    # stays a small share of a deck, as reports/bench_decks.md measures.
+    # Fewest points in a deck of a pass, so that the model load stays a small
+    # share of a deck, as reports/bench_decks.md measures. The count of decks
+    # depends on the points alone and not on make's jobs, so that a library
+    # comes out the same on any machine.
     variable minimum_points 120
-    variable chunk_points 400
 
     # Templates of an arc deck. The header's enters the cell's key.
     variable templates {arc_point.sp arc_edge.sp arc_window.sp arc_estimate.sp arc_record.sp age.sp age_echo.sp}
@@ -471,21 +471,10 @@ proc ital::deck::pending {context points} {
     return $members
 }
 
-# Size the deck chunks
-proc ital::deck::chunk_size {total jobs} {
-    variable minimum_points
-    variable chunk_points
-    if {$jobs < 1} {
-        ital::fail "make needs at least one job, not $jobs"
-    }
-    set even [expr {($total + $jobs - 1) / $jobs}]
-    return [expr {min($chunk_points, max($minimum_points, $even))}]
-}
-
-# Split members into chunks of about SIZE points
+# Split members into chunks, by default as many as keep minimum_points each
 # Keep whole rows, one slew of one arc and state at every load, so that each
 # load's first window in a deck can be scaled from a lighter load of that deck.
-proc ital::deck::chunks {members size} {
+proc ital::deck::chunks {members {size ""}} {
     variable minimum_points
     set rows {}
     foreach member $members {
@@ -496,9 +485,10 @@ proc ital::deck::chunks {members size} {
     if {$total == 0} {
         return {}
     }
-    set count [expr {($total + $size - 1) / $size}]
-    if {$count > 1 && $total / $count < $minimum_points} {
+    if {$size eq ""} {
         set count [expr {max(1, $total / $minimum_points)}]
+    } else {
+        set count [expr {($total + $size - 1) / $size}]
     }
     set chunks [lrepeat $count {}]
     set before 0
@@ -512,12 +502,8 @@ proc ital::deck::chunks {members size} {
 
 # Write one cell's pending decks
 proc ital::deck::write {context points pass {size ""}} {
-    variable chunk_points
     set cell [dict get $context cell]
     set corner [dict get $context corner]
-    if {$size eq ""} {
-        set size $chunk_points
-    }
     set chunks [chunks [pending $context $points] $size]
     set decks {}
     set count [llength $chunks]

@@ -4,7 +4,6 @@ source [file join [file dirname [info script]] common.tcl]
 
 set ::env(ITAL_BUILD) [scratch chunk]
 set minimum $ital::deck::minimum_points
-set largest $ital::deck::chunk_points
 
 # Members of N rows of LENGTH loads, one row a slew, all in one group
 proc rows {count length {group g}} {
@@ -36,34 +35,23 @@ proc rows_whole {chunks} {
 
 puts "chunk: sizes and rows"
 
-test chunk-size-even {a large pass is shared evenly among the jobs} {
-    ital::deck::chunk_size 1584 8
-} 198
-
-test chunk-size-minimum {just past the minimum, a deck gets one point more} {
-    list [ital::deck::chunk_size [expr {8 * $minimum}] 8] [ital::deck::chunk_size [expr {8 * $minimum + 1}] 8]
-} [list $minimum [expr {$minimum + 1}]]
-
-test chunk-size-small {a small pass keeps the minimum} {
-    ital::deck::chunk_size 300 8
-} $minimum
-
-test chunk-size-largest {a deck never holds more than chunk_points} {
-    list [ital::deck::chunk_size [expr {8 * $largest}] 8] [ital::deck::chunk_size [expr {8 * $largest + 8}] 8]
-} [list $largest $largest]
-
-test chunk-size-no-jobs {zero jobs fails} -body {
-    ital::deck::chunk_size 100 0
-} -returnCodes error -result {make needs at least one job, not 0}
-
-test chunks-as-many-as-jobs {1584 points of 12-point rows make 8 decks of whole rows, none under the minimum} {
-    set chunks [ital::deck::chunks [rows 132 12] [ital::deck::chunk_size 1584 8]]
+test chunks-even {1584 points of 12-point rows make 13 decks of whole rows, each of 120 to 240 points} {
+    set chunks [ital::deck::chunks [rows 132 12]]
     set sizes [lmap chunk $chunks {llength $chunk}]
-    list [llength $chunks] [tcl::mathop::+ {*}$sizes] [expr {[tcl::mathfunc::min {*}$sizes] >= $minimum}] [rows_whole $chunks]
-} {8 1584 1 1}
+    list [llength $chunks] [tcl::mathop::+ {*}$sizes] \
+        [expr {[tcl::mathfunc::min {*}$sizes] >= $minimum && [tcl::mathfunc::max {*}$sizes] < 2 * $minimum}] [rows_whole $chunks]
+} {13 1584 1 1}
+
+test chunks-as-many-as-jobs {eight times the minimum makes eight decks, enough for eight jobs} {
+    llength [ital::deck::chunks [rows [expr {8 * $minimum / 12}] 12]]
+} 8
+
+test chunks-size {a given size overrides the minimum, and a row is never split} {
+    list [llength [ital::deck::chunks [rows 12 12] 1]] [llength [ital::deck::chunks [rows 20 12] 240]]
+} {12 1}
 
 test chunks-order {chunks keep the rows in order} {
-    set chunks [ital::deck::chunks [rows 20 12] $minimum]
+    set chunks [ital::deck::chunks [rows 20 12]]
     set order {}
     foreach chunk $chunks {
         foreach member $chunk {
@@ -75,15 +63,15 @@ test chunks-order {chunks keep the rows in order} {
 
 test chunks-below-minimum {a pass too small for two decks of the minimum stays in one} {
     set members [rows [expr {(2 * $minimum - 12) / 12}] 12]
-    list [llength $members] [llength [ital::deck::chunks $members $minimum]]
+    list [llength $members] [llength [ital::deck::chunks $members]]
 } [list [expr {2 * $minimum - 12}] 1]
 
 test chunks-at-minimum {a pass of twice the minimum makes two decks} {
-    llength [ital::deck::chunks [rows [expr {2 * $minimum / 12}] 12] $minimum]
+    llength [ital::deck::chunks [rows [expr {2 * $minimum / 12}] 12]]
 } 2
 
 test chunks-empty {no member makes no chunk} {
-    ital::deck::chunks {} $minimum
+    ital::deck::chunks {}
 } {}
 
 puts "chunk: inv_1 in one deck of its grid, then points alone"
