@@ -363,7 +363,7 @@ tt_025C_1v80 in reports/ gives them, with the run that made them. ``make
 report`` writes it from the build and sign-off's report, so you run it after
 ``make signoff``. ``make timed`` deletes build/, times ``make test`` on two
 cores from that cold start and then writes the report, so only that run gives
-a wall time and a full count of transients.
+a wall time.
 
 .. list-table::
    :header-rows: 1
@@ -385,10 +385,11 @@ a wall time and a full count of transients.
        tables, with its bound
 
 Points count every side state at every point of the final grid. Transients
-count the ngspice runs of this build, two a point plus any window retries, over
-the grid and the interval checks. A cached point costs no transient, so the
-count is complete only after a cold start. The mean time leaves out the model
-loads, one a deck.
+count the ngspice runs behind the points of the last characterisation, two a
+point plus any window retries, over the grid and the interval checks. They come
+from the run records in build/run, which ``ital char`` keeps, so a fully cached
+build reports the runs that made its points. The mean time leaves out the
+model loads, one a deck.
 
 Window retries
 --------------

@@ -21,7 +21,9 @@ On a fresh machine you need the kit and PDK_ROOT, as Environment describes. Two 
 | `make` | Extracts the eight cells, characterises buf_8 and a2bb2oi_1 at tt_025C_1v80 and writes build/liberty/tt_025C_1v80/ital_sky130_fd_sc_hd__tt_025C_1v80.lib. It also calibrates the threshold shift and writes the aged reference netlists. |
 | `bash .ci/run` | Installs what is missing with apt-get, then runs `make test` with an empty HOME. That runs the unit tests, the Liberty round trip among them, builds the library, runs `signoff run signoff/ital.toml` and prints signoff/pending. |
 
-A second `make` runs every stage again but simulates only the points that have no cached result. Every simulated point is cached under build/points, so after a change to one netlist or one template ngspice reruns exactly the points it touches. `make test` runs every step even when one fails, and fails at the end if any step failed.
+On a fresh clone of commit ce5a1b3, `bash .ci/run` took 522 s on this 8-core machine with nothing else running. `taskset -c 2,3 bash .ci/run` on another fresh clone of that commit, which limits it to two cores, took 739 s while `make timed` ran on two other cores and the deck benchmark on a fifth.
+
+A second `make` runs every stage again but simulates only the points that have no cached result. With every point cached it still took 57 s on the 8-core machine at commit ce5a1b3, most of it in the threshold calibration, which runs again each time, and in the Tcl work of the refinement passes. Every simulated point is cached under build/points, so after a change to one netlist or one template ngspice reruns exactly the points it touches. `make test` runs every step even when one fails, and fails at the end if any step failed.
 
 If a tool is missing, .ci/run calls apt-get, which needs root.
 
