@@ -143,7 +143,7 @@ proc ital::roundtrip::report {result times peak path} {
         "" \
         "## Run" \
         "" \
-        "The figures come from `make bench` at commit $commit$dirty, run on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] on a machine with [exec nproc --all] processors, of which the run could use [exec nproc]. The kit's file is [file tail [dict get $result kit]]." \
+        "The figures come from one run of `bin/ital roundtrip -corner [dict get $result corner] -report [file tail [file dirname $path]]/[file tail $path]` at commit $commit$dirty on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] on a machine with [exec nproc --all] processors, of which the run could use [exec nproc]. The kit's file is [file tail [dict get $result kit]]." \
         "" \
         "## Tree compare" \
         "" \
