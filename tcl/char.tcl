@@ -53,22 +53,22 @@ proc ital::char::other_load {cell output} {
 # Simulate the uncached points
 proc ital::char::simulate {cells points_by_cell pass jobs} {
     set hashes {}
-    set total 0
+    set decks {}
     dict for {name points} $points_by_cell {
         set context [dict get $cells $name context]
         ital::deck::prepare $context $points
         dict set hashes $name [lmap point $points {hash $context $point}]
-        incr total [llength [ital::deck::pending $context $points]]
+        lappend decks {*}[ital::deck::write $context $points $pass]
     }
-    if {$total == 0} {
+    if {[llength $decks] == 0} {
         ital::say "pass $pass: every point is cached"
         return $hashes
     }
 
-    # Write and run the decks
-    set decks {}
-    dict for {name points} $points_by_cell {
-        lappend decks {*}[ital::deck::write [dict get $cells $name context] $points $pass]
+    # Run the decks
+    set total 0
+    foreach deck $decks {
+        incr total [llength [ital::run::deck_points $deck]]
     }
     set makefile [ital::build decks jobs.mk]
     ital::deck::jobs $decks $makefile

@@ -440,7 +440,6 @@ proc ital::deck::render {context point ages} {
         @NAME_D1@ [lindex $names(1) 0] @NAME_S1@ [lindex $names(1) 1] \
         @NAME_D2@ [lindex $names(2) 0] @NAME_S2@ [lindex $names(2) 1]]
     set point_template [template arc_point.sp]
-    set edge_template [template arc_edge.sp]
     set body [string map [list @EDGE_RISE@ $edges(1) @EDGE_FALL@ $edges(2) {*}$point_map] $point_template]
 
     # Key the templates and values

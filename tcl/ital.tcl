@@ -197,6 +197,17 @@ proc ital::watchdog_fired {code} {
     return [expr {$kind eq "CHILDSTATUS" && $status in {124 137}}]
 }
 
+# Fail a child that exited with an error, naming the watchdog if it ended it
+proc ital::check_exit {program status message options limit} {
+    if {!$status} {
+        return
+    }
+    if {[watchdog_fired [dict get $options -errorcode]]} {
+        fail "$program ran past the watchdog of $limit s and was killed"
+    }
+    fail "$program exited with an error: [lindex [split $message \n] 0]"
+}
+
 # Format a number
 proc ital::number {value} {
     return [format %.6g $value]

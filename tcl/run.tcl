@@ -158,12 +158,7 @@ proc ital::run::deck {deck} {
     set finished [clock milliseconds]
     set text [ital::read_file $log]
     try {
-        if {$status && [ital::watchdog_fired [dict get $options -errorcode]]} {
-            ital::fail "ngspice ran past the watchdog of $limit s for [llength $hashes] points and was killed"
-        }
-        if {$status} {
-            ital::fail "ngspice exited with an error: [lindex [split $message \n] 0]"
-        }
+        ital::check_exit ngspice $status $message $options $limit
         set results [parse $text $hashes [deck_ages $deck]]
     } on error {problem} {
         set tail [lrange [split [string trimright $text] \n] end-[expr {$tail_lines - 1}] end]

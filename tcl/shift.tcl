@@ -438,12 +438,7 @@ proc ital::shift::bench {corner rows {kit ""}} {
     set status [catch {exec {*}[ital::watchdog $limit] ngspice -b $deck > $log 2>@1} message options]
     set text [ital::read_file $log]
     try {
-        if {$status && [ital::watchdog_fired [dict get $options -errorcode]]} {
-            ital::fail "ngspice ran past the watchdog of $limit s and was killed"
-        }
-        if {$status} {
-            ital::fail "ngspice exited with an error: [lindex [split $message \n] 0]"
-        }
+        ital::check_exit ngspice $status $message $options $limit
         if {![regexp -line {^ital: deck end$} $text]} {
             ital::fail "the bench did not reach its end"
         }
