@@ -349,3 +349,130 @@ it.
        to the largest slew of its tables.
      - tests/header.test header-kit-9 and tests/write.test
        write-max-transition
+
+Repairs to the Liberty tools
+----------------------------
+
+The Liberty tools were tried on every library under the kit's libs.ref and on
+inputs the tests had not tried. Each row gives the failing case, the fix at
+its cause and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 30 24
+
+   * - item
+     - failing case
+     - fix
+     - covered by
+   * - bus names
+     - The ten libraries of sky130_sram_macros were refused at their first
+       bus pin, ``pin(din0[31:0])``, because the colon inside the brackets was
+       taken for a separator.
+     - A bracket in a bare word holds a bit or a range, so the name is one
+       token, kept and written as read.
+     - tests/liberty.test liberty-bus cases. tests/liberty_kit.test reads an
+       SRAM library back through OpenSTA.
+   * - lines without ``;``
+     - 54 of the 627 libraries of sky130_fd_io were refused at
+       ``default_operating_conditions : "Min_pvt14"`` with no ``;``.
+     - A line end stands for the ``;`` of a simple attribute. The reader
+       counts such lines, warns with the count and the first line, and the
+       writer adds the ``;``. A ``;`` missing anywhere else still fails, and
+       so do the pwrdetv2 and sio_macro libraries, whose stray ``*`` lines
+       OpenSTA and Yosys refuse too.
+     - tests/liberty.test liberty-line-end cases, liberty-garbled-4, -12 and
+       -13. tests/liberty_kit.test reads such an IO library back through
+       OpenSTA.
+   * - values that are not numbers
+     - ``values("0.1, abc")`` was read, written and split with exit 0.
+     - Every entry of values, index_1, index_2 and index_3 must be a number,
+       or the read fails with the file, line and entry, and nothing is
+       written. A line continuation inside a quoted list is a gap, as OpenSTA
+       reads it.
+     - tests/liberty.test liberty-table-numbers cases, -write among them for
+       the commands
+   * - cells named twice
+     - A library with one cell name twice was read, and split kept only one
+       of the two copies.
+     - The reader fails on a second cell of one name and gives both lines.
+     - tests/liberty.test liberty-cell-twice cases
+   * - edit of a number
+     - ``liberty edit -set cell/X/pin/A/capacitance abc`` was accepted.
+     - An attribute that holds a number takes only a number.
+     - tests/liberty.test liberty-edit-8
+   * - merge message
+     - A failed merge of the tt and ff corners named only nom_temperature,
+       and gave 85.000000000 as 85.0, because ``expr`` had turned it into a
+       double.
+     - The merge names every header statement that differs, each value as
+       written.
+     - tests/liberty.test liberty-merge-4, -9 and -10
+   * - statement count of the compare
+     - With the count check's ``!=`` turned into ``>``, every test still
+       passed, and a group with one statement more at its end compared equal
+       one way.
+     - A test compares the snippet with a copy that has one statement more,
+       in both orders.
+     - tests/liberty.test liberty-compare-10
+   * - split at the limit
+     - With the split's ``<= $limit`` turned into ``< $limit``, every test
+       still passed, because a cell of exactly the limit was cut and packed
+       back into one part.
+     - A test splits a cell whose one pin is exactly 50,000 bytes and holds
+       two timing groups. The pin stays one file of 50,000 bytes.
+     - tests/liberty_split.test split-pin-exact and split-pin-over
+   * - order as read
+     - The writer put a group's statements before its subgroups, so 16,436
+       statements of the rewritten ff_n40C_1v95 corner moved, fa_1's area
+       behind its leakage_power groups among them.
+     - A group where a statement follows a subgroup keeps the count of
+       statements before each subgroup, and the writer, subset, edit and split
+       keep that order. A library item after a cell goes into that cell's
+       split file. The tree compare still ignores where statements stand
+       among subgroups.
+     - tests/liberty.test liberty-order cases, tests/liberty_split.test
+       split-library-order
+   * - CCS noise readback
+     - ``bin/ital roundtrip -corner ss_n40C_1v60_ccsnoise`` failed after 3
+       minutes, because the readback plan took the unnamed
+       ``ccsn_first_stage ()`` groups for tables.
+     - A table is a group that holds values, index statements at most and no
+       subgroup. The plan counts any other group by type and reason, and the
+       report names them.
+     - tests/readback.test table cases and ccsn-sta-copy. tests/liberty_kit.test
+       reads a two-cell subset of the corner back, and the survey of
+       ``make bench`` the whole corner.
+   * - buses and pads in the readback
+     - The readback refused any cell with a bus, so no SRAM library could be
+       read back, and it had no port for an inout pad.
+     - A bus is a vector port from its bus type, read back bit by bit, and an
+       inout pin is an inout port. The points on inout pins are counted
+       apart, and the warning that OpenSTA gives on a default_fanout_load of
+       0 is accepted by name for such a library only.
+     - tests/readback.test bus, pad and accepted cases. tests/liberty_kit.test
+       reads an SRAM library and two IO libraries back.
+   * - ``roundtrip -lib``
+     - ``roundtrip`` took only a corner of sky130_fd_sc_hd.
+     - ``-lib FILE`` takes any library through the same read, write, split,
+       join, tree compare and readback, in a folder of its own.
+     - tests/roundtrip_lib.test
+   * - every library of the kit
+     - Only the tt corner was tried, so the refusals above went unseen.
+     - ``make bench`` reads, writes and compares every library under the
+       kit's libs.ref, names each refusal, and reads four of them back
+       through OpenSTA.
+     - tests/survey.test. The report Liberty round trip of tt_025C_1v80.
+   * - the command line
+     - bin/ital held the bodies of ``liberty`` and ``roundtrip``.
+     - The bodies are procedures of the ital package in tcl/command.tcl, and
+       bin/ital holds the usage, the option parser and one table from each
+       command and verb to its options, its words and its procedure.
+     - tests/command.test
+   * - README for a fresh machine
+     - The README did not give the versions the project runs with, what the
+       readback needs of OpenSTA, where the kit comes from, or that .ci/run
+       needs root to install a package.
+     - The README's section Environment gives all four, and that signoff
+       comes installed on the machine.
+     - A reading of the README

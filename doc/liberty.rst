@@ -9,11 +9,40 @@ Design
 ------
 
 tcl/liberty.tcl parses a file into a tree of groups. Each group keeps its
-type, its names, its statements in file order and its subgroups in file
-order. A statement is a simple attribute, a complex attribute or a define.
+type, its names, its statements and its subgroups, all in file order. A
+statement is a simple attribute, a complex attribute or a define. Where a
+statement follows a subgroup, as the kit writes fa_1's area after its
+leakage_power groups, the group also keeps the count of statements before
+each subgroup, so the writer puts every statement back where it was read.
 Every value is kept as the text it was read as, so nothing is rounded on the
-way in. The tokenizer takes the whole file in one ``regexp -all -inline``
+way in, and a library you rewrite differs from its source only in layout and
+number form. The tokenizer takes the whole file in one ``regexp -all -inline``
 pass, because a character loop in Tcl is too slow for a whole corner of the kit.
+
+The reader takes what OpenSTA and Yosys take in the kit's libraries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - input
+     - what the reader does
+   * - a bus or bit-range name without quotes, such as ``pin(din0[31:0])``
+     - reads it as one name and writes it back as read
+   * - a simple attribute whose line ends without its ``;``
+     - reads it, prints a warning with the count of such lines and the first
+       line number, and writes the ``;``
+   * - a ``;`` missing anywhere else, such as between two attributes on one
+       line or after a complex attribute
+     - fails with the file and line
+   * - an entry of values, index_1, index_2 or index_3 that is not a number
+     - fails with the file, the line and the entry, so nothing is written
+   * - a cell named twice
+     - fails with the lines of both cells, whether or not their content
+       differs
+   * - a stray character after a comment, as in the kit's pwrdetv2 IO
+       libraries
+     - fails with the file and line, as OpenSTA and Yosys do
 
 The writer has two number forms and two layouts.
 
@@ -76,12 +105,14 @@ You run each command as ``bin/ital liberty VERB``.
        every input, header groups before cells. A cell or header group
        defined twice, in one input or in two, must have equal content, or the
        merge fails and names it. The inputs must agree on units, nominal
-       conditions, thresholds and slew derate.
+       conditions, thresholds and slew derate, and a merge that fails names
+       every one of these statements that differs.
    * - ``edit IN OUT -set PATH VALUE``
      - sets simple attributes. PATH is type and name pairs down to a group,
        then the attribute, for example
        ``cell/sky130_fd_sc_hd__inv_1/pin/A/capacitance``. The attribute must
-       exist already. A quoted value stays quoted.
+       exist already. A quoted value stays quoted, and an attribute that holds
+       a number takes only a number.
    * - ``split ?-numbers F? IN DIR``
      - writes DIR/header.lib, one file per cell in DIR/cells/ and
        DIR/cells.list, each file at most 50,000 bytes
@@ -92,14 +123,18 @@ You run each command as ``bin/ital liberty VERB``.
        value by value, and fails on any difference
 
 Two libraries compare equal when every group, every statement and every
-value agrees, in order. Numbers agree when their exact decimal values do, so
-0.0100000000 equals 0.01 and 0.5 differs from 0.50000000000000000001.
+value agrees, statements in order and subgroups in order. Where statements
+stand among subgroups is not compared, because OpenSTA reads both orders
+alike. Numbers agree when their exact decimal values do, so 0.0100000000
+equals 0.01 and 0.5 differs from 0.50000000000000000001.
 
 Split and join
 --------------
 
-The split writes the header, with every group that is not a cell, to
-header.lib, and each cell to cells/CELL.lib. In the compact layout with the
+The split writes the header, everything in the library before its first
+cell, to header.lib, and each cell to cells/CELL.lib. A library statement or
+group that follows a cell is written after that cell in its file, so the join
+keeps it in place. In the compact layout with the
 shortest numbers the largest cell of the kit's tt corner fits. A cell that is
 still over the limit is cut into ordered parts, CELL.lib, CELL.1.lib and so
 on. The cuts fall between groups, at pin groups where a pin fits whole, and
@@ -149,6 +184,10 @@ find nothing.
 * OpenSTA reads the kit's file and the joined file back, and the two
   readbacks must be equal line by line.
 
+``bin/ital roundtrip -lib FILE`` takes any library through the same steps,
+in a folder of its own under build/roundtrip/lib. You give either
+``-corner`` or ``-lib``, and ``-report FILE`` writes the report of either.
+
 The readback is needed because ``sta::write_liberty`` rounds values and
 leaves power out, so a copy through it would pass a round trip that swaps
 rise and fall capacitance or power. tcl/readback.tcl writes a netlist with
@@ -188,22 +227,56 @@ Cells share no port, so round k of every cell runs in the same OpenSTA round.
 The report Liberty round trip of tt_025C_1v80 gives how many points and
 rounds that takes on the kit's corner.
 
+A table is a group that holds a values statement, index statements at most,
+and no subgroup. A timing or internal_power group may hold other groups, such
+as the kit's ccsn_first_stage CCS noise models, which OpenSTA does not read.
+The plan reads none of them and counts them by type and reason, and the
+report names them.
+
+A bus becomes a vector port of the netlist, its range taken from the bus
+type's bit_from, bit_to, bit_width and downto, and each bit is read back on
+its own. A pin group of a bus may name the bus, one bit or a range of bits, and
+a timing group inside it is read on every bit it covers. A related bus pairs
+bit by bit with a bus of its width. An inout pin becomes an inout port. OpenSTA
+adds an inout pin's own capacitance to its load and reads its tables off the
+grid, so those points are read back and compared but counted apart.
+
+Every IO library of the kit sets default_fanout_load to 0, which OpenSTA
+reads with warning 1171. The plan lists that warning as accepted for such a
+library. Any other warning from OpenSTA fails the readback, and so does a
+timing table for which OpenSTA finds no arc.
+
 A table variable other than input_net_transition, related_pin_transition,
 constrained_pin_transition, input_transition_time and
-total_output_net_capacitance fails the plan, and so does a cell with a bus
-or bundle. Tables of pins that have no port, such as internal pins, are
-counted and named in the report.
+total_output_net_capacitance fails the plan, and so does a cell with a bundle.
+Tables of pins that have no port, such as internal pins, are counted and
+named in the report.
 
 Bench
 -----
 
-``make bench`` runs the round trip and then times ITAL's reader and
-OpenSTA's read_liberty on the kit's file, three times each, alternately and
-in fresh processes. It writes reports/liberty_roundtrip.md with the counts,
-the largest split file, the cells cut into parts, the ratio of the median
-read times and the peak memory. The architecture bounds the ratio at 20, and
-the bench fails above it. Time is measured only here and never in a test,
-because the machines are shared.
+``make bench`` runs ``bin/ital survey``. It makes the round trip of the
+kit's tt corner and then times ITAL's reader and OpenSTA's read_liberty on
+the kit's file, three times each, alternately and in fresh processes. The
+architecture bounds the ratio of the median read times at 20, and the bench
+fails above it. Time is measured only here and never in a test, because the
+machines are shared.
+
+The survey then reads every library under the kit's libs.ref, writes it with
+its numbers as read, reads it again and compares the two trees. Libraries run
+in batches in child processes, two at a time, so that memory stays bounded.
+Four more libraries make the whole round trip with the OpenSTA readback. They
+are the ss_n40C_1v60_ccsnoise corner, the first SRAM macro library, the first
+IO library with lines that end without ``;`` and the tt GPIO pad library
+gpiov2, which has inout and three-state pins.
+
+reports/liberty_roundtrip.md gives the round trip's counts, the largest split
+file, the cells cut into parts, the read times and the peak memory, then a
+row for every library of the survey with its result, or the reader's message
+where it refused the library. A refusal is written down and is no failure of
+the bench. A library that reads but differs after the round trip, a library
+that could not be surveyed and a readback that differs or cannot run each
+fail ``make bench`` once the report is written.
 
 Tests
 -----
@@ -215,19 +288,42 @@ Tests
    * - file
      - what it covers
    * - tests/liberty.test
-     - the parser, garbled inputs with their lines, the shortest form, the
-       writer's forms, compare, subset, merge and edit
+     - the parser, bus and bit-range names, lines that end without ``;``,
+       table entries that are not numbers, cells named twice, garbled inputs
+       with their lines, the shortest form, the writer's forms, the order of
+       statements among subgroups, compare, subset, merge and edit
    * - tests/liberty_split.test
      - a cell of exactly 50,000 bytes is one file and one byte more is cut
-       into parts, the kit's mux4_1 with its numbers as read becomes parts,
+       into parts, a pin of exactly 50,000 bytes stays whole, library items
+       after a cell stay after it, the kit's mux4_1 with its numbers as read becomes parts,
        the kit's fa_1 padded to both sides of the limit, the join's failures
        and the make rule
    * - tests/readback.test
      - the plan and its rounds, figures read back at grid points against the
        table entries, rise and fall capacitance against their attributes, and
-       the compare
+       the compare. Small libraries of the project's own cover CCS noise
+       groups, buses with their types, bits and ranges, an inout pad and the
+       accepted warning.
+   * - tests/liberty_kit.test
+     - the kit's files read at test time and never committed. An SRAM macro
+       library with bus pins, an IO library whose lines end without ``;``,
+       an ordinary IO library and a two-cell subset of the
+       ss_n40C_1v60_ccsnoise corner are each read, written, compared equal
+       and read back through OpenSTA with no difference.
+   * - tests/roundtrip_lib.test
+     - ``roundtrip -lib`` on a small library, its folder and report, two
+       files of one name kept apart, a missing and a refused library, and a
+       planted difference that the check catches
+   * - tests/survey.test
+     - the survey's batches, its child processes and their garbled or
+       missing output, the choice of libraries to read back, its totals and
+       report rows, on small libraries of the test's own
+   * - tests/command.test
+     - every command and liberty verb of bin/ital's table with a missing
+       word, a leftover word and an unknown option, and verbs run end to end
    * - tests/liberty_roundtrip.test
-     - the whole round trip of the kit's tt corner, OpenSTA and Yosys reading
+     - the whole round trip of the kit's tt corner, the written corner
+       holding the kit's tokens in the kit's order, OpenSTA and Yosys reading
        ITAL's files with no warning, and swapped rise and fall capacitance,
        swapped rise and fall power, a changed delay entry and a changed
        leakage value, each caught by the readback

@@ -15,14 +15,20 @@ proc section {title} {
 }
 
 # Keep the lines of report_dcalc that give the arc and the figures at the point
+# A probe that finds no arc says so, as its table was not read
 proc dcalc {from to} {
     sta::redirect_string_begin
     report_dcalc -from $from -to $to -digits 10
     set text [sta::redirect_string_end]
+    set arcs 0
     foreach line [split $text \n] {
         if {[regexp {^(Cell|Arc sense|Arc type):|->| = } $line]} {
             puts $::channel $line
         }
+        incr arcs [regexp -- {->} $line]
+    }
+    if {$arcs == 0} {
+        puts $::channel "no arc from $from to $to"
     }
 }
 
@@ -41,20 +47,37 @@ foreach {instance cell_name} $instances {
     set iterator [$cell liberty_port_iterator]
     while {[$iterator has_next]} {
         set port [$iterator next]
-        puts $channel [list pin [$port name] [$port function] [$port tristate_enable] [$port is_pwr_gnd] \
-            [$port capacitance $scene min] [$port capacitance $scene max] \
-            {*}[lmap property {direction capacitance is_register_clock is_clock drive_resistance} {
-                get_property $port $property}]]
+        set members [list $port]
+        if {[$port is_bus]} {
+            puts $channel [list bus [$port name] [get_property $port direction]]
+            set members {}
+            set member_iterator [$port member_iterator]
+            while {[$member_iterator has_next]} {
+                lappend members [$member_iterator next]
+            }
+            $member_iterator finish
+        }
+        foreach member $members {
+            puts $channel [list pin [$member name] [$member function] [$member tristate_enable] [$member is_pwr_gnd] \
+                [$member capacitance $scene min] [$member capacitance $scene max] \
+                {*}[lmap property {direction capacitance is_register_clock is_clock drive_resistance} {
+                    get_property $member $property}]]
+        }
     }
     $iterator finish
 }
 
 # Read the slew and capacitance limits, with every pin far past them
 section limits
-set inputs [dict keys [dict filter $ports value input]]
-set outputs [dict keys [dict filter $ports value output]]
-set_input_transition 1000 [get_ports $inputs]
-set_load 1000 [get_ports $outputs]
+# An inout port takes an input slew and a load, as either pin of an arc
+set inputs [dict keys [dict filter $ports script {port direction} {expr {$direction in {input inout}}}]]
+set outputs [dict keys [dict filter $ports script {port direction} {expr {$direction in {output inout}}}]]
+if {[llength $inputs] > 0} {
+    set_input_transition 1000 [get_ports $inputs]
+}
+if {[llength $outputs] > 0} {
+    set_load 1000 [get_ports $outputs]
+}
 captured {report_check_types -max_slew -max_capacitance -violators -verbose -digits 10}
 
 # Read internal, switching and leakage power under a fixed activity
@@ -66,7 +89,8 @@ foreach {port setting} $fixed {
         set_power_activity -input_ports [get_ports $port] -activity $activity -duty $duty
         set_input_transition -rise $rise [get_ports $port]
         set_input_transition -fall $fall [get_ports $port]
-    } else {
+    }
+    if {$port in $outputs} {
         set_load $load [get_ports $port]
     }
 }
@@ -102,7 +126,9 @@ foreach round $rounds {
 
 # Read rise and fall pin capacitance as the slews of a 1 kOhm drive
 section capacitance
-set_drive 1 [get_ports $inputs]
+if {[llength $inputs] > 0} {
+    set_drive 1 [get_ports $inputs]
+}
 foreach port $inputs {
     captured {report_slews -digits 10 [get_ports $port]}
 }

@@ -42,6 +42,11 @@ proc ital::say {message} {
     flush stdout
 }
 
+proc ital::warn {message} {
+    puts stderr "ital: warning: $message"
+    flush stderr
+}
+
 proc ital::build {args} {
     variable root
     set base [expr {[info exists ::env(ITAL_BUILD)] ? $::env(ITAL_BUILD) : [file join $root build]}]

@@ -3,8 +3,10 @@
 namespace eval ital::liberty {
     # The last alternative takes any other single character, so that no
     # text is skipped unseen. A string may not hold a raw newline, which
-    # puts an unclosed quote on its own line in the error.
-    variable token_pattern {"(?:[^"\\\n]|\\.)*"|/\*(?:[^*]|\*+[^*/])*\*+/|\\[ \t]*\r?\n|[{}();:,]|(?:[^\s{}();:,"\\/]|/(?!\*))+|\S}
+    # puts an unclosed quote on its own line in the error. A bracket in a
+    # bare word holds a bit or a bit range, so that pin(din0[31:0]) is one
+    # name and its colon no separator.
+    variable token_pattern {"(?:[^"\\\n]|\\.)*"|/\*(?:[^*]|\*+[^*/])*\*+/|\\[ \t]*\r?\n|[{}();:,]|(?:[^\s{}();:,"\\/\[]|/(?!\*)|\[[^]\s{}();,"\\]*\])+|\S}
 
     # Match comments and line continuations
     variable ignored_pattern {^(?:/\*|\\\s)}
@@ -12,12 +14,26 @@ namespace eval ital::liberty {
     # Match one number
     variable number_text {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable number_pattern ^${number_text}$
+
+    # Match a number list, bare or quoted
+    # A gap may hold a line continuation, which OpenSTA takes inside a string.
+    variable gap {(?:\s|\\[ \t]*\r?\n)*}
+    variable list_pattern "^${gap}${number_text}(?:${gap},${gap}${number_text})*${gap}\$"
+    variable argument_pattern "^\"?${gap}${number_text}(?:${gap},${gap}${number_text})*${gap}\"?\$"
+
+    # Name the number list statements
+    variable table_statements {index_1 index_2 index_3 values}
 }
 
 # Build groups and statements
 
-proc ital::liberty::group {type names attributes groups} {
-    return [list $type $names $attributes $groups]
+# ORDER gives, for each subgroup, the count of statements before it. A group
+# without one writes its statements first.
+proc ital::liberty::group {type names attributes groups {order {}}} {
+    if {[llength $order] == 0} {
+        return [list $type $names $attributes $groups]
+    }
+    return [list $type $names $attributes $groups $order]
 }
 
 proc ital::liberty::simple {name raw} {
@@ -37,7 +53,12 @@ proc ital::liberty::read {path} {
 proc ital::liberty::parse {text {filename <text>}} {
     variable token_pattern
     variable ignored_pattern
+    variable table_statements
+    variable argument_pattern
+    variable number_pattern
+    variable notes
 
+    set notes {}
     set tokens [lsearch -all -inline -not -regexp \
         [regexp -all -inline -- $token_pattern $text] $ignored_pattern]
     set count [llength $tokens]
@@ -58,10 +79,17 @@ proc ital::liberty::parse {text {filename <text>}} {
     }
 
     # Walk statements, stacking groups
+    # A group in the making is type, names, statements, subgroups and the
+    # count of statements before each subgroup
     array set punctuation {"\{" 1 "\}" 1 ( 1 ) 1 ; 1 : 1 , 1}
     set stack {}
     set depth 0
     set top {}
+    set cells {}
+    set unended {}
+    set offsets {}
+    set numbers {}
+    set number_tokens {}
     set index 0
     while {$index < $count} {
         set word [lindex $tokens $index]
@@ -70,7 +98,13 @@ proc ital::liberty::parse {text {filename <text>}} {
             if {$depth == 0} {
                 syntax_error $text $filename $tokens $index "unbalanced '\}'"
             }
-            set finished [list $type $names $attributes $groups]
+
+            # Keep the order only where a statement follows a subgroup
+            if {[llength $groups] > 0 && [lindex $positions 0] != [llength $attributes]} {
+                set finished [list $type $names $attributes $groups $positions]
+            } else {
+                set finished [list $type $names $attributes $groups]
+            }
             incr depth -1
             incr index
             if {$depth == 0} {
@@ -84,9 +118,10 @@ proc ital::liberty::parse {text {filename <text>}} {
                 }
                 break
             }
-            lassign [lindex $stack end] type names attributes groups
+            lassign [lindex $stack end] type names attributes groups positions
             set stack [lreplace $stack[set stack {}] end end]
             lappend groups $finished
+            lappend positions [llength $attributes]
             continue
         }
 
@@ -107,11 +142,22 @@ proc ital::liberty::parse {text {filename <text>}} {
             if {$index + 2 >= $count || [info exists punctuation($value)]} {
                 syntax_error $text $filename $tokens [expr {$index + 2}] "expected a value for $word"
             }
-            if {[lindex $tokens $index+3] ne ";"} {
+            lappend attributes [list simple $word $value]
+            if {[lindex $tokens $index+3] eq ";"} {
+                incr index 4
+                continue
+            }
+
+            # Take a line end for the ';', as OpenSTA and Yosys do
+            if {[llength $offsets] == 0} {
+                set offsets [token_offsets $text]
+            }
+            set between [string range $text [lindex $offsets $index+2 1]+1 [lindex $offsets $index+3 0]-1]
+            if {$index + 3 < $count && ![regexp {\n} [regsub -all {\\[ \t]*\r?\n} $between ""]]} {
                 syntax_error $text $filename $tokens [expr {$index + 2}] "missing ';' after $word"
             }
-            lappend attributes [list simple $word $value]
-            incr index 4
+            lappend unended [expr {$index + 2}]
+            incr index 3
             continue
         }
 
@@ -146,12 +192,23 @@ proc ital::liberty::parse {text {filename <text>}} {
         set after [lindex $tokens $position]
         if {$after eq "\{"} {
             if {$depth > 0} {
-                lappend stack [list $type $names $attributes $groups]
+                lappend stack [list $type $names $attributes $groups $positions]
+            }
+
+            # Refuse a second cell of one name
+            if {$depth == 1 && $word eq "cell"} {
+                set cell [unquote [lindex $arguments 0]]
+                if {[dict exists $cells $cell]} {
+                    set first [token_line $text [dict get $cells $cell]]
+                    syntax_error $text $filename $tokens $index "cell $cell is named twice, first at line $first"
+                }
+                dict set cells $cell $index
             }
             set type $word
             set names $arguments
             set attributes {}
             set groups {}
+            set positions {}
             incr depth
             set index [expr {$position + 1}]
             continue
@@ -169,6 +226,10 @@ proc ital::liberty::parse {text {filename <text>}} {
             lappend attributes [list define [lindex $arguments 0] [lrange $arguments 1 end]]
         } else {
             lappend attributes [list complex $word $arguments]
+            if {$word in $table_statements} {
+                lappend numbers {*}$arguments
+                lappend number_tokens {*}[lrepeat [llength $arguments] $index]
+            }
         }
         set index [expr {$position + 1}]
     }
@@ -177,38 +238,76 @@ proc ital::liberty::parse {text {filename <text>}} {
         set open [describe [list $type $names {} {}]]
         syntax_error $text $filename $tokens $count "unexpected end of file inside $open, $depth '\}' missing"
     }
+
+    # Refuse a table entry that is not a number
+    set bad [lsearch -not -regexp $numbers $argument_pattern]
+    if {$bad >= 0} {
+        set item ""
+        foreach item [list_items [unquote [lindex $numbers $bad]]] {
+            if {![regexp $number_pattern $item]} {
+                break
+            }
+        }
+        set statement [lindex $tokens [lindex $number_tokens $bad]]
+        syntax_error $text $filename $tokens [lindex $number_tokens $bad] \
+            "$statement holds '$item', which is not a number"
+    }
+
+    # Warn of attributes ended by their line
+    set notes [dict create missing_semicolons [llength $unended] first_line ""]
+    if {[llength $unended] > 0} {
+        dict set notes first_line [token_line $text [lindex $offsets [lindex $unended 0] 0] offset]
+        set count [llength $unended]
+        set what [expr {$count == 1 ? "1 simple attribute ends its line" : "$count simple attributes end their line"}]
+        ital::warn "$filename: $what without ';', the first at line [dict get $notes first_line]; ITAL writes the ';'"
+    }
     return $top
+}
+
+# Give the notes of the last text parsed, none after a failure
+proc ital::liberty::notes {} {
+    variable notes
+    return $notes
+}
+
+# Find the offsets of the kept tokens
+proc ital::liberty::token_offsets {text} {
+    variable token_pattern
+    variable ignored_pattern
+    set result {}
+    foreach span [regexp -all -indices -inline -- $token_pattern $text] {
+        lassign $span first last
+        if {![regexp $ignored_pattern [string range $text $first [expr {min($last, $first + 1)}]]]} {
+            lappend result $span
+        }
+    }
+    return $result
+}
+
+# Give the line of a token, or of an offset
+proc ital::liberty::token_line {text where {kind token}} {
+    if {$kind eq "token"} {
+        set where [lindex [token_offsets $text] $where 0]
+    }
+    return [expr {[regexp -all {\n} [string range $text 0 $where-1]] + 1}]
 }
 
 # Report a syntax error
 proc ital::liberty::syntax_error {text filename tokens index message} {
-    variable token_pattern
-    variable ignored_pattern
-
-    # Find the token's offset again
     set offset 0
     set near "end of file"
     set wanted [expr {min($index, [llength $tokens] - 1)}]
     if {$wanted >= 0} {
-        set kept 0
-        foreach span [regexp -all -indices -inline -- $token_pattern $text] {
-            lassign $span first last
-            if {[regexp $ignored_pattern [string range $text $first $last]]} {
-                continue
-            }
-            if {$kept == $wanted} {
-                set offset $first
-                set near [string range $text $first $last]
-                break
-            }
-            incr kept
+        lassign [lindex [token_offsets $text] $wanted] first last
+        if {$first ne ""} {
+            set offset $first
+            set near [string range $text $first $last]
         }
     }
     if {[string length $near] > 40} {
         set near [string range $near 0 36]...
     }
-
-    set line [expr {[regexp -all {\n} [string range $text 0 $offset-1]] + 1}]
+    set line [token_line $text $offset offset]
     ital::fail "$filename:$line: $message near '$near'"
 }
 
@@ -316,6 +415,14 @@ proc ital::liberty::quote {text} {
     return "\"[string map {\\ \\\\ \" \\\"} $text]\""
 }
 
+# Split a list's text into trimmed items, dropping line continuations
+proc ital::liberty::list_items {text} {
+    if {[string first \\ $text] >= 0} {
+        regsub -all {\\[ \t]*\r?\n} $text " " text
+    }
+    return [lmap item [split $text ,] {string trim $item}]
+}
+
 proc ital::liberty::numbers {raw} {
     variable number_pattern
     set text [string trim [unquote $raw]]
@@ -323,8 +430,7 @@ proc ital::liberty::numbers {raw} {
         ital::fail "empty number list $raw"
     }
     set result {}
-    foreach item [split $text ,] {
-        set item [string trim $item]
+    foreach item [list_items $text] {
         if {![regexp $number_pattern $item]} {
             ital::fail "not a number: '$item' in list $raw"
         }
@@ -406,8 +512,7 @@ proc ital::liberty::shortest_list {raw} {
         return $shortest_lists($raw)
     }
     set items {}
-    foreach item [split [unquote $raw] ,] {
-        set item [string trim $item]
+    foreach item [list_items [unquote $raw]] {
         if {![regexp $number_pattern $item]} {
             return $raw
         }
@@ -418,10 +523,6 @@ proc ital::liberty::shortest_list {raw} {
 
 # Write Liberty text
 
-namespace eval ital::liberty {
-    # Number list statements
-    variable table_statements {index_1 index_2 index_3 values}
-}
 
 # Format a group as text
 proc ital::liberty::format {group args} {
@@ -442,12 +543,31 @@ proc ital::liberty::format {group args} {
 }
 
 proc ital::liberty::format_group {group indent step form} {
-    variable table_statements
-    lassign $group type names attributes groups
+    lassign $group type names attributes groups order
     set inner "$indent$step"
     set text "$indent$type ([join $names {, }]) \{\n"
+    if {[llength $order] == 0} {
+        append text [format_statements $attributes $group $inner $step $form]
+        foreach child $groups {
+            append text [format_group $child $inner $step $form]
+        }
+    } else {
+        foreach {kind item} [runs $group] {
+            if {$kind eq "statements"} {
+                append text [format_statements $item $group $inner $step $form]
+            } else {
+                append text [format_group $item $inner $step $form]
+            }
+        }
+    }
+    append text "$indent\}\n"
+    return $text
+}
 
-    foreach statement $attributes {
+proc ital::liberty::format_statements {statements group inner step form} {
+    variable table_statements
+    set text ""
+    foreach statement $statements {
         lassign $statement kind name value
         switch -- $kind {
             simple {
@@ -478,12 +598,68 @@ proc ital::liberty::format_group {group indent step form} {
             }
         }
     }
-
-    foreach child $groups {
-        append text [format_group $child $inner $step $form]
-    }
-    append text "$indent\}\n"
     return $text
+}
+
+# List a group's runs of statements and its subgroups in file order
+# The result alternates the kind, statements or group, and the item.
+proc ital::liberty::runs {group} {
+    lassign $group type names attributes groups order
+    if {[llength $order] == 0} {
+        set order [lrepeat [llength $groups] [llength $attributes]]
+    }
+    check_order $group $order
+    set result {}
+    set written 0
+    foreach child $groups position $order {
+        if {$position > $written} {
+            lappend result statements [lrange $attributes $written $position-1]
+            set written $position
+        }
+        lappend result group $child
+    }
+    if {$written < [llength $attributes]} {
+        lappend result statements [lrange $attributes $written end]
+    }
+    return $result
+}
+
+# Require an order that fits the group
+proc ital::liberty::check_order {group order} {
+    set count [llength [lindex $group 2]]
+    if {[llength $order] != [llength [lindex $group 3]]} {
+        ital::fail "[describe $group]: the order names [llength $order] subgroups, but the group has [llength [lindex $group 3]]"
+    }
+    set last 0
+    foreach position $order {
+        if {![string is entier -strict $position] || $position < $last || $position > $count} {
+            ital::fail "[describe $group]: the order ([join $order { }]) does not fit its $count statements"
+        }
+        set last $position
+    }
+}
+
+# Give a group's order, one statement count for each subgroup
+proc ital::liberty::order {group} {
+    lassign $group type names attributes groups order
+    if {[llength $order] == 0} {
+        return [lrepeat [llength $groups] [llength $attributes]]
+    }
+    return $order
+}
+
+# Replace a group's subgroups, keeping each one's place
+# KEPT lists the indices of the old subgroups that stay, in order. Subgroups
+# past them in NEW come after every statement.
+proc ital::liberty::with_groups {group kept new} {
+    lassign $group type names attributes
+    set old [order $group]
+    set positions [lmap index $kept {lindex $old $index}]
+    lappend positions {*}[lrepeat [expr {[llength $new] - [llength $kept]}] [llength $attributes]]
+    if {[llength $positions] > 0 && [lindex $positions 0] == [llength $attributes]} {
+        return [list $type $names $attributes $new]
+    }
+    return [list $type $names $attributes $new $positions]
 }
 
 proc ital::liberty::write {group path args} {
@@ -492,9 +668,6 @@ proc ital::liberty::write {group path args} {
 
 # Compare two trees
 
-namespace eval ital::liberty {
-    variable list_pattern "^\\s*${number_text}(?:\\s*,\\s*${number_text})*\\s*\$"
-}
 
 # Compare exact decimal values
 proc ital::liberty::same_number {first second} {
@@ -516,7 +689,7 @@ proc ital::liberty::same_values {first second} {
         incr compared(values)
         return [expr {$left eq $right}]
     }
-    set left [split $left ,]
+    set left [list_items $left]
     incr compared(values) [llength $left]
     if {$first eq $second} {
         return 1
@@ -524,13 +697,11 @@ proc ital::liberty::same_values {first second} {
     if {![regexp $list_pattern $right]} {
         return 0
     }
-    set right [split $right ,]
+    set right [list_items $right]
     if {[llength $left] != [llength $right]} {
         return 0
     }
     foreach a $left b $right {
-        set a [string trim $a]
-        set b [string trim $b]
         if {$a ne $b && ![same_number $a $b]} {
             return 0
         }
@@ -625,14 +796,15 @@ proc ital::liberty::subset {tree names} {
             ital::fail "cell $name not in library [name $tree]"
         }
     }
-    lassign $tree type group_names attributes groups
     set kept {}
-    foreach group $groups {
+    set index 0
+    foreach group [groups $tree] {
         if {[type $group] ne "cell" || [name $group] in $names} {
-            lappend kept $group
+            lappend kept $index
         }
+        incr index
     }
-    return [list $type $group_names $attributes $kept]
+    return [with_groups $tree $kept [lmap index $kept {lindex $tree 3 $index}]]
 }
 
 # Merge libraries under one header
@@ -698,13 +870,27 @@ proc ital::liberty::merge {trees} {
     foreach tree $trees {
         # Require the same meaning
         set other_meaning [meaning_statements $tree]
+        set differing {}
         foreach key [lsort -unique [concat [dict keys $meaning] [dict keys $other_meaning]]] {
-            set mine [expr {[dict exists $meaning $key] ? [lindex [dict get $meaning $key] 2] : "nothing"}]
-            set theirs [expr {[dict exists $other_meaning $key] ? [lindex [dict get $other_meaning $key] 2] : "nothing"}]
-            if {![dict exists $meaning $key] || ![dict exists $other_meaning $key]
-                    || ![same_statement [dict get $meaning $key] [dict get $other_meaning $key]]} {
-                ital::fail "library [name $tree] differs from [name $first] in $key: $theirs against $mine"
+            if {[dict exists $meaning $key] && [dict exists $other_meaning $key]
+                    && [same_statement [dict get $meaning $key] [dict get $other_meaning $key]]} {
+                continue
             }
+
+            # Give each value as written, since expr would turn 85.000 into 85.0
+            set mine nothing
+            set theirs nothing
+            if {[dict exists $meaning $key]} {
+                set mine [lindex [dict get $meaning $key] 2]
+            }
+            if {[dict exists $other_meaning $key]} {
+                set theirs [lindex [dict get $other_meaning $key] 2]
+            }
+            lappend differing "$key ($theirs against $mine)"
+        }
+        if {[llength $differing] > 0} {
+            set what [expr {[llength $differing] == 1 ? "1 statement" : "[llength $differing] statements"}]
+            ital::fail "library [name $tree] differs from [name $first] in $what: [join $differing {, }]"
         }
 
         # Take each group once
@@ -742,19 +928,22 @@ proc ital::liberty::edit {tree path value} {
 }
 
 proc ital::liberty::edit_group {group steps attribute value path} {
-    lassign $group type names attributes groups
+    variable number_pattern
     if {[llength $steps] == 0} {
         set index 0
-        foreach statement $attributes {
+        foreach statement [attributes $group] {
             if {[lindex $statement 0] eq "simple" && [lindex $statement 1] eq $attribute} {
                 set old [lindex $statement 2]
+                if {[regexp $number_pattern $old] && ![regexp $number_pattern $value]} {
+                    ital::fail "$path: value '$value' is not a number, but the attribute holds the number $old"
+                }
                 if {[string index $old 0] eq "\""} {
                     set value [quote $value]
                 } elseif {[regexp {[\s;:{}()",]} $value]} {
                     ital::fail "$path: value '$value' needs quotes, but the attribute is written bare"
                 }
-                lset attributes $index 2 $value
-                return [list $type $names $attributes $groups]
+                lset group 2 $index 2 $value
+                return $group
             }
             incr index
         }
@@ -763,10 +952,10 @@ proc ital::liberty::edit_group {group steps attribute value path} {
 
     lassign $steps wanted_type wanted_name
     set index 0
-    foreach child $groups {
+    foreach child [groups $group] {
         if {[type $child] eq $wanted_type && [name $child] eq $wanted_name} {
-            lset groups $index [edit_group $child [lrange $steps 2 end] $attribute $value $path]
-            return [list $type $names $attributes $groups]
+            lset group 3 $index [edit_group $child [lrange $steps 2 end] $attribute $value $path]
+            return $group
         }
         incr index
     }
@@ -789,21 +978,34 @@ proc ital::liberty::pieces {group form limit} {
     if {[bytes $text] <= $limit} {
         return [list $text]
     }
-    lassign $group type names attributes groups
-    set opening [format_group [list $type $names $attributes {}] "" "" $form]
-    set result [list [string range $opening 0 end-2]]
-    foreach child $groups {
-        lappend result {*}[pieces $child $form $limit]
+    set result [list "[type $group] ([join [names $group] {, }]) \{\n"]
+    foreach {kind item} [runs $group] {
+        if {$kind eq "statements"} {
+            lappend result [format_statements $item $group "" "" $form]
+        } else {
+            lappend result {*}[pieces $item $form $limit]
+        }
     }
     lappend result "\}\n"
     return $result
 }
 
 # Pack pieces into parts
-proc ital::liberty::cell_parts {cell form limit} {
+# TRAILING holds the library's runs that follow the cell before the next one,
+# which go into the cell's last part so that a join keeps them in place.
+proc ital::liberty::cell_parts {cell form limit {trailing {}}} {
+    set all [pieces $cell $form $limit]
+    foreach {kind item} $trailing {
+        if {$kind eq "statements"} {
+            lappend all [format_statements $item $cell "" "" $form]
+        } else {
+            lappend all {*}[pieces $item $form $limit]
+        }
+    }
+
     set parts {}
     set part ""
-    foreach piece [pieces $cell $form $limit] {
+    foreach piece $all {
         if {[bytes $piece] > $limit} {
             ital::fail "cell [name $cell]: a statement block of [bytes $piece] bytes is over the $limit-byte limit and cannot be cut"
         }
@@ -833,22 +1035,47 @@ proc ital::liberty::split_library {tree directory {form shortest} {limit ""}} {
     file delete -force [file join $directory header.lib] [file join $directory cells.list] \
         {*}[glob -nocomplain -directory [file join $directory cells] *.lib]
 
-    set header [format [list $type $names $attributes [lsearch -all -inline -not -exact -index 0 $groups cell]] \
-        -numbers $form -layout compact]
+    # Write what comes before the first cell as the header
+    set first [lsearch -exact -index 0 $groups cell]
+    if {$first < 0} {
+        set head $tree
+    } else {
+        set before [lindex [order $tree] $first]
+        set head [lreplace $tree 2 2 [lrange $attributes 0 $before-1]]
+        set kept {}
+        for {set index 0} {$index < $first} {incr index} {
+            lappend kept $index
+        }
+        set head [with_groups $head $kept [lrange $groups 0 $first-1]]
+    }
+    set header [format $head -numbers $form -layout compact]
     if {[bytes $header] > $limit} {
         ital::fail "the header of library [name $tree] is [bytes $header] bytes, over the $limit-byte limit"
     }
     ital::write_file [file join $directory header.lib] $header
 
+    # Gather each cell with the library runs that follow it
+    set cells {}
+    set started 0
+    foreach {kind item} [runs $tree] {
+        if {$kind eq "group" && [type $item] eq "cell"} {
+            lappend cells [list $item {}]
+            set started 1
+        } elseif {$started} {
+            lset cells end 1 [concat [lindex $cells end 1] [list $kind $item]]
+        }
+    }
+
     set listed {}
     set largest [bytes $header]
     set cut {}
-    foreach cell [groups $tree cell] {
+    foreach entry $cells {
+        lassign $entry cell trailing
         set name [name $cell]
         if {![regexp {^[A-Za-z0-9_]+$} $name]} {
             ital::fail "cell name '$name' cannot be a file name"
         }
-        set parts [cell_parts $cell $form $limit]
+        set parts [cell_parts $cell $form $limit $trailing]
         if {[llength $parts] > 1} {
             lappend cut $name
         }

@@ -9,6 +9,12 @@ namespace eval ital::readback {
         constrained_pin_transition slew_own
         total_output_net_capacitance load_own
     }
+
+    # Why the plan leaves out a group it knows
+    variable reasons {
+        ccsn_first_stage "CCS noise models, which OpenSTA does not read"
+        ccsn_last_stage "CCS noise models, which OpenSTA does not read"
+    }
 }
 
 # Read the library's templates
@@ -75,14 +81,259 @@ proc ital::readback::table_points {table templates own related where} {
     return $points
 }
 
+# Tell a table from any other group
+# A table holds a values statement, index statements at most, and no group.
+# Any other group, such as a CCS noise stage, holds no values statement.
+proc ital::readback::is_table {group where} {
+    set names [lmap statement [ital::liberty::attributes $group] {lindex $statement 1}]
+    if {"values" ni $names} {
+        return 0
+    }
+    set others [lsort -unique [lsearch -all -inline -not -regexp $names {^(values|index_[1-3])$}]]
+    if {[llength $others] > 0 || [llength [ital::liberty::groups $group]] > 0} {
+        set held [concat $others [lmap child [ital::liberty::groups $group] {string cat [ital::liberty::type $child] " group"}]]
+        ital::fail "$where: [ital::liberty::type $group] holds values and also [join $held {, }], which the readback does not read"
+    }
+    return 1
+}
+
+# Read the bus types
+# Each becomes the list of its bit numbers, from bit_from to bit_to
+proc ital::readback::bus_types {group} {
+    set result {}
+    foreach type [ital::liberty::groups $group type] {
+        set name [ital::liberty::name $type]
+        set width [ital::liberty::attribute_or $type bit_width ""]
+        set from [ital::liberty::attribute_or $type bit_from ""]
+        set to [ital::liberty::attribute_or $type bit_to ""]
+        set downto [ital::liberty::attribute_or $type downto ""]
+        foreach {attribute value} [list bit_width $width bit_from $from bit_to $to] {
+            if {![string is digit -strict $value]} {
+                ital::fail "type $name: $attribute '$value' is not a bit number"
+            }
+        }
+        lassign [lmap value [list $width $from $to] {scan $value %d}] width from to
+        if {abs($from - $to) + 1 != $width} {
+            ital::fail "type $name: bit_width $width does not span bit_from $from to bit_to $to"
+        }
+        if {$width > 1 && $downto ne "" && $downto ne [expr {$from > $to ? "true" : "false"}]} {
+            ital::fail "type $name: downto $downto does not agree with bit_from $from and bit_to $to"
+        }
+        set step [expr {$from > $to ? -1 : 1}]
+        set bits {}
+        for {set bit $from} {$bit != $to + $step} {incr bit $step} {
+            lappend bits $bit
+        }
+        dict set result $name $bits
+    }
+    return $result
+}
+
+# Name the bits a bus pin group covers
+# NAME is the bus's own name, a bit such as D[3], or a range such as D[31:0]
+proc ital::readback::bus_pin_bits {bus bits name where} {
+    if {$name eq $bus} {
+        return [lmap bit $bits {string cat $bus \[ $bit \]}]
+    }
+    if {![regexp {^(.+)\[([0-9]+)(?::([0-9]+))?\]$} $name -> base first last] || $base ne $bus} {
+        ital::fail "$where: pin $name is not a bit or range of bus $bus"
+    }
+    if {$last eq ""} {
+        set last $first
+    }
+    lassign [lmap value [list $first $last] {scan $value %d}] first last
+    set step [expr {$first > $last ? -1 : 1}]
+    set result {}
+    for {set bit $first} {$bit != $last + $step} {incr bit $step} {
+        if {$bit ni $bits} {
+            ital::fail "$where: pin $name has bit $bit, outside bus $bus"
+        }
+        lappend result $bus\[$bit\]
+    }
+    return $result
+}
+
+# Name the related pins of one pin
+# A related bus pairs bit by bit with a bus of its width, else each of its bits
+proc ital::readback::related_pins {names pin_name layout} {
+    if {$names eq ""} {
+        return [list $pin_name]
+    }
+    set buses [dict get $layout buses]
+    set result {}
+    foreach name $names {
+        if {[dict exists $layout pins $name] || ![dict exists $buses $name]} {
+            lappend result $name
+            continue
+        }
+        set bits [dict get $buses $name]
+        if {[dict exists $layout places $pin_name]} {
+            lassign [dict get $layout places $pin_name] bus place
+            if {[llength [dict get $buses $bus]] == [llength $bits]} {
+                lappend result [lindex $bits $place]
+                continue
+            }
+        }
+        lappend result {*}$bits
+    }
+    return $result
+}
+
+# Name a group the plan leaves out, with the reason
+proc ital::readback::unread {type parent} {
+    variable reasons
+    set reason "which hold no table the readback reads"
+    if {[dict exists $reasons $type]} {
+        set reason [dict get $reasons $type]
+    }
+    return "$type groups in $parent groups, $reason"
+}
+
+# Give each pin and bus of one cell a port
+# Returns the netlist's connections and declarations, each port's direction,
+# each library pin's port, each bus's bit pins, and the sites: each pin or
+# bus group with the pins its timing and power groups cover.
+proc ital::readback::cell_ports {cell instance types} {
+    set cell_name [ital::liberty::name $cell]
+    set layout [dict create connections {} declarations {} module_ports {} ports {} pins {} buses {} places {} sites {}]
+    foreach group [ital::liberty::groups $cell] {
+        set kind [ital::liberty::type $group]
+        if {$kind ni {pin bus}} {
+            continue
+        }
+        set group_name [ital::liberty::name $group]
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $group_name]} {
+            ital::fail "cell $cell_name $kind $group_name: the name is not a plain netlist name"
+        }
+        set direction [ital::liberty::attribute_or $group direction ""]
+        set port ${instance}_$group_name
+        if {$kind eq "pin"} {
+            dict lappend layout sites [list $group [list $group_name]]
+            if {$direction in {input output inout}} {
+                dict lappend layout module_ports $port
+                dict lappend layout declarations "  $direction $port;"
+                dict lappend layout connections ".$group_name\($port\)"
+                dict set layout ports $port $direction
+                dict set layout pins $group_name $port
+            }
+            continue
+        }
+
+        # Lay out the bus from its type
+        set where "$cell_name bus $group_name"
+        set type_name [ital::liberty::attribute_or $group bus_type ""]
+        if {![dict exists $types $type_name]} {
+            ital::fail "$where: bus_type '$type_name' names no type group"
+        }
+        set bits [dict get $types $type_name]
+        set bit_pins [lmap bit $bits {string cat $group_name \[ $bit \]}]
+        dict lappend layout sites [list $group $bit_pins]
+        foreach pin [ital::liberty::groups $group pin] {
+            set covered [bus_pin_bits $group_name $bits [ital::liberty::name $pin] $where]
+            set pin_direction [ital::liberty::attribute_or $pin direction $direction]
+            if {$direction eq ""} {
+                set direction $pin_direction
+            }
+            if {$pin_direction ne $direction} {
+                ital::fail "$where: pin [ital::liberty::name $pin] is $pin_direction and the bus $direction, but a netlist bus has one direction"
+            }
+            dict lappend layout sites [list $pin $covered]
+        }
+        dict set layout buses $group_name $bit_pins
+        set place 0
+        foreach bit_pin $bit_pins {
+            dict set layout places $bit_pin [list $group_name $place]
+            incr place
+        }
+        if {$direction in {input output inout}} {
+            dict lappend layout module_ports $port
+            dict lappend layout declarations "  $direction \[[lindex $bits 0]:[lindex $bits end]\] $port;"
+            dict lappend layout connections ".$group_name\($port\)"
+            foreach bit $bits bit_pin $bit_pins {
+                dict set layout ports $port\[$bit\] $direction
+                dict set layout pins $bit_pin $port\[$bit\]
+            }
+        }
+    }
+    return $layout
+}
+
+# Collect one cell's probes
+# Returns the probes, those on inout pins, and the groups left out with their counts
+proc ital::readback::cell_probes {cell instance layout templates} {
+    set cell_name [ital::liberty::name $cell]
+    set pins [dict get $layout pins]
+    set ports [dict get $layout ports]
+    set probes {}
+    set off_grid {}
+    set left_out {}
+    foreach site [dict get $layout sites] {
+        lassign $site holder owners
+        set holder_type [ital::liberty::type $holder]
+        foreach group [ital::liberty::groups $holder] {
+            set type [ital::liberty::type $group]
+            if {$type ni {timing internal_power}} {
+                if {$type ne "pin"} {
+                    dict incr left_out [unread $type $holder_type]
+                }
+                continue
+            }
+
+            # Sort tables from other groups
+            set where "$cell_name $holder_type [ital::liberty::name $holder] $type"
+            set tables {}
+            foreach child [ital::liberty::groups $group] {
+                if {[is_table $child $where]} {
+                    lappend tables $child
+                } else {
+                    dict incr left_out [unread [ital::liberty::type $child] $type]
+                }
+            }
+
+            set related_names [ital::liberty::attribute_or $group related_pin ""]
+            foreach pin_name $owners {
+                foreach related [related_pins $related_names $pin_name $layout] {
+                    set where "$cell_name pin $pin_name $type from $related"
+                    if {![dict exists $pins $pin_name] || ![dict exists $pins $related]} {
+                        dict incr left_out "$type groups of pins that are not ports ([ital::liberty::attribute_or $holder direction none])"
+                        continue
+                    }
+                    set own [dict get $pins $pin_name]
+                    set from [dict get $pins $related]
+                    if {$type eq "timing"} {
+                        set report [list dcalc $instance/$related $instance/$pin_name]
+                    } else {
+                        set report [list power $instance]
+                    }
+                    set inout [expr {"inout" in [list [dict get $ports $own] [dict get $ports $from]]}]
+                    foreach table $tables {
+                        foreach point [table_points $table $templates $own $from $where] {
+                            set probe [list $report [lsort $point]]
+                            dict set probes $probe 1
+                            if {$inout} {
+                                dict set off_grid $probe 1
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return [dict create probes [dict keys $probes] left_out $left_out off_grid [dict size $off_grid]]
+}
+
 # Build the netlist and plan
 proc ital::readback::plan {tree directory} {
     set templates [templates $tree]
+    set library_types [bus_types $tree]
     set ports {}
+    set module_ports {}
+    set declarations {}
     set instances {}
     set netlist ""
     set probe_count 0
     set left_out {}
+    set off_grid 0
     set number 0
 
     foreach cell [ital::liberty::groups $tree cell] {
@@ -90,67 +341,28 @@ proc ital::readback::plan {tree directory} {
         set instance u$number
         incr number
         lappend instances $instance $cell_name
-        foreach kind {bus bundle} {
-            if {[llength [ital::liberty::groups $cell $kind]] > 0} {
-                ital::fail "cell $cell_name has $kind groups, which the readback does not cover"
-            }
+        if {[llength [ital::liberty::groups $cell bundle]] > 0} {
+            ital::fail "cell $cell_name has bundle groups, which the readback does not cover"
         }
 
-        # Give each pin a port
-        set connections {}
-        set cell_ports {}
-        foreach pin [ital::liberty::groups $cell pin] {
-            set pin_name [ital::liberty::name $pin]
-            set direction [ital::liberty::attribute_or $pin direction ""]
-            if {$direction in {input output inout}} {
-                set port ${instance}_$pin_name
-                lappend ports $port $direction
-                lappend connections ".$pin_name\($port\)"
-                dict set cell_ports $pin_name $port
-            }
-        }
-        append netlist "  $cell_name $instance ([join $connections {, }]);\n"
+        set layout [cell_ports $cell $instance [dict merge $library_types [bus_types $cell]]]
+        set ports [dict merge $ports [dict get $layout ports]]
+        lappend module_ports {*}[dict get $layout module_ports]
+        lappend declarations {*}[dict get $layout declarations]
+        append netlist "  $cell_name $instance ([join [dict get $layout connections] {, }]);\n"
 
-        # Collect each table's probes
-        set probes {}
-        foreach pin [ital::liberty::groups $cell pin] {
-            set pin_name [ital::liberty::name $pin]
-            foreach group [ital::liberty::groups $pin] {
-                set type [ital::liberty::type $group]
-                if {$type ni {timing internal_power}} {
-                    continue
-                }
-                set related_pins [ital::liberty::attribute_or $group related_pin ""]
-                if {$related_pins eq ""} {
-                    set related_pins [list $pin_name]
-                }
-                foreach related $related_pins {
-                    set where "$cell_name pin $pin_name $type from $related"
-                    if {![dict exists $cell_ports $pin_name] || ![dict exists $cell_ports $related]} {
-                        dict incr left_out "$type groups of pins that are not ports ([ital::liberty::attribute_or $pin direction none])"
-                        continue
-                    }
-                    set own [dict get $cell_ports $pin_name]
-                    set from [dict get $cell_ports $related]
-                    if {$type eq "timing"} {
-                        set report [list dcalc $instance/$related $instance/$pin_name]
-                    } else {
-                        set report [list power $instance]
-                    }
-                    foreach table [ital::liberty::groups $group] {
-                        foreach point [table_points $table $templates $own $from $where] {
-                            dict set probes [list $report [lsort $point]] 1
-                        }
-                    }
-                }
-            }
+        set found [cell_probes $cell $instance $layout $templates]
+        set probes [dict get $found probes]
+        incr probe_count [llength $probes]
+        dict for {what count} [dict get $found left_out] {
+            dict incr left_out $what $count
         }
-        incr probe_count [dict size $probes]
+        incr off_grid [dict get $found off_grid]
 
         # Pack the cell's probes into rounds; cells share no port, so round k
         # of every cell goes into round k of the plan
         set index 0
-        foreach round [pack [dict keys $probes]] {
+        foreach round [pack $probes] {
             lappend round_settings($index) {*}[lindex $round 0]
             lappend round_reports($index) {*}[lindex $round 1]
             incr index
@@ -161,12 +373,18 @@ proc ital::readback::plan {tree directory} {
         lappend rounds [list $round_settings($index) $round_reports($index)]
     }
 
+    # Accept the warnings the kit's libraries give on purpose
+    set accepted {}
+    set fanout_load [ital::liberty::attribute_or $tree default_fanout_load ""]
+    if {$fanout_load ne "" && [string is double -strict $fanout_load] && $fanout_load == 0} {
+        lappend accepted {1171 {default_fanout_load is 0.0.}}
+    }
+
     # Write the netlist
     file mkdir $directory
-    set declarations [lmap {port direction} $ports {string cat "  $direction $port;"}]
     ital::write_file [file join $directory top.v] [join [list \
-        "// Generated by ital::readback::plan: one instance of each cell, each pin on a port of its own" \
-        "module top ([join [dict keys $ports] {, }]);" \
+        "// Generated by ital::readback::plan: one instance of each cell, each pin and bus on a port of its own" \
+        "module top ([join $module_ports {, }]);" \
         {*}$declarations \
         [string trimright $netlist] \
         endmodule] \n]\n
@@ -186,7 +404,7 @@ proc ital::readback::plan {tree directory} {
 
     # Write the plan for sta/readback.tcl
     set lines [list "# Generated by ital::readback::plan from library [ital::liberty::name $tree]"]
-    lappend lines [list set instances $instances] [list set ports $ports] [list set fixed $fixed]
+    lappend lines [list set accepted $accepted] [list set instances $instances] [list set ports $ports] [list set fixed $fixed]
     lappend lines "set rounds \{"
     foreach round $rounds {
         lappend lines "  [list $round]"
@@ -195,7 +413,7 @@ proc ital::readback::plan {tree directory} {
     ital::write_file [file join $directory plan.tcl] [join $lines \n]\n
 
     return [dict create instances [expr {[llength $instances] / 2}] ports [dict size $ports] \
-        probes $probe_count rounds [llength $rounds] left_out $left_out]
+        probes $probe_count rounds [llength $rounds] left_out $left_out off_grid $off_grid accepted $accepted]
 }
 
 # Pack probes first fit
@@ -255,19 +473,57 @@ proc ital::readback::run {library directory output} {
     if {[catch {exec sta -no_init -no_splash -exit $driver >& $log} message]} {
         ital::fail "OpenSTA stopped reading back $library: $message; see $log"
     }
-    set problems [problems [ital::read_file $log]]
+    set problems [problems [ital::read_file $log] [accepted_warnings [file join $directory plan.tcl]]]
     if {[llength $problems] > 0} {
         ital::fail "OpenSTA reported on $library: [lindex $problems 0]; see $log"
     }
-    if {![file exists $output] || ![regexp {\nend of readback\n$} [ital::read_file $output]]} {
+    if {![file exists $output]} {
         ital::fail "the readback of $library did not finish; see $log"
+    }
+    set text [ital::read_file $output]
+    if {![regexp {\nend of readback\n$} $text]} {
+        ital::fail "the readback of $library did not finish; see $log"
+    }
+    set missing [regexp -all -inline -line {^no arc from .*$} $text]
+    if {[llength $missing] > 0} {
+        ital::fail "OpenSTA found no arc for [llength $missing] timing probes of $library, the first: [lindex $missing 0]"
     }
     return $output
 }
 
+# Read the plan's accepted warnings
+proc ital::readback::accepted_warnings {plan} {
+    set channel [open $plan r]
+    try {
+        while {[gets $channel line] >= 0 && $line ne "set rounds \{"} {
+            if {[string match "set accepted *" $line]} {
+                return [lindex $line 2]
+            }
+        }
+    } finally {
+        close $channel
+    }
+    ital::fail "$plan has no list of accepted warnings"
+}
+
 # Find warnings and errors
-proc ital::readback::problems {text} {
-    return [regexp -all -inline -line {^.*(?:Warning|Error|ERROR|warning:|error:).*$} $text]
+# ACCEPTED lists {NUMBER TEXT} pairs, each an OpenSTA warning that ends in TEXT
+proc ital::readback::problems {text {accepted {}}} {
+    set found {}
+    foreach line [regexp -all -inline -line {^.*(?:Warning|Error|ERROR|warning:|error:).*$} $text] {
+        set known 0
+        foreach warning $accepted {
+            lassign $warning number ending
+            if {[string first "Warning $number: " $line] == 0
+                    && [string range $line end-[expr {[string length $ending] - 1}] end] eq $ending} {
+                set known 1
+            }
+        }
+        if {!$known} {
+            lappend found $line
+        }
+    }
+    return $found
 }
 
 # Compare readbacks line by line

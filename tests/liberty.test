@@ -452,7 +452,13 @@ test liberty-merge-3 {the same cell with different content fails naming it} -bod
 
 test liberty-merge-4 {libraries with different units fail} -body {
     ital_error {ital::liberty::merge [list [small] [renamed other {{time_unit : "1ns"} {time_unit : "1ps"}}]]}
-} -result {library small differs from small in time_unit: "1ps" against "1ns"}
+} -result {library small differs from small in 1 statement: time_unit ("1ps" against "1ns")}
+
+test liberty-merge-10 {every header statement that differs is named} -body {
+    set changes {{time_unit : "1ns"} {time_unit : "1ps"} {nom_voltage : 1.6000000000} {nom_voltage : 1.95}
+        {nom_temperature : 85.000000000} {nom_temperature : -40}}
+    ital_error {ital::liberty::merge [list [small] [renamed other $changes]]}
+} -result {library small differs from small in 3 statements: nom_temperature (-40 against 85.000000000), nom_voltage (1.95 against 1.6000000000), time_unit ("1ps" against "1ns")}
 
 test liberty-merge-5 {a template defined twice with different content fails} -body {
     ital_error {ital::liberty::merge [list [small] [renamed other {{index_1("1, 2");} {index_1("1, 3");}}]]}
@@ -476,7 +482,7 @@ test liberty-merge-9 {a library without one of the units fails} -body {
     set tree [small]
     lset tree 2 [lsearch -all -inline -not -index 1 [ital::liberty::attributes $tree] time_unit]
     ital_error {ital::liberty::merge [list [small] $tree]}
-} -result {library small differs from small in time_unit: nothing against "1ns"}
+} -result {library small differs from small in 1 statement: time_unit (nothing against "1ns")}
 
 test liberty-merge-7 {merge of nothing fails} -body {
     ital_error {ital::liberty::merge {}}
@@ -514,8 +520,21 @@ test liberty-edit-6 {a path without an attribute fails} -body {
 } -result {attribute path cell/small_inverter is not TYPE/NAME/.../ATTRIBUTE}
 
 test liberty-edit-7 {a bare attribute refuses a value that needs quotes} -body {
-    ital_error {ital::liberty::edit [small] cell/small_inverter/area {3 4}}
-} -result {cell/small_inverter/area: value '3 4' needs quotes, but the attribute is written bare}
+    set tree [ital::liberty::read [case_path liberty/bus_names.lib]]
+    ital_error {ital::liberty::edit $tree cell/memory/bus/din0/bus_type {data 2}}
+} -result {cell/memory/bus/din0/bus_type: value 'data 2' needs quotes, but the attribute is written bare}
+
+test liberty-edit-8 {an attribute that holds a number takes only a number} -body {
+    list [ital_error {ital::liberty::edit [small] cell/small_inverter/pin/A/capacitance abc}] \
+        [ital_error {ital::liberty::edit [small] cell/small_inverter/area {3 4}}] \
+        [ital::liberty::attribute [ital::liberty::cell [ital::liberty::edit [small] cell/small_inverter/area 4e1] small_inverter] area]
+} -result {{cell/small_inverter/pin/A/capacitance: value 'abc' is not a number, but the attribute holds the number 0.0023000000} {cell/small_inverter/area: value '3 4' is not a number, but the attribute holds the number 3.7536000000} 4e1}
+
+test liberty-edit-9 {a bare text attribute takes bare text} -body {
+    set tree [ital::liberty::read [case_path liberty/bus_names.lib]]
+    set edited [ital::liberty::edit $tree cell/memory/bus/din0/bus_type wide]
+    lindex [ital::liberty::attributes [ital::liberty::child [ital::liberty::cell $edited memory] bus din0]] 0
+} -result {simple bus_type wide}
 
 puts "liberty: garbled inputs"
 
@@ -528,6 +547,8 @@ foreach {name file expected} {
     6 empty.lib {empty.lib:1: empty file, no library group near 'end of file'}
     7 unterminated_comment.lib {unterminated_comment.lib:3: unterminated comment near '/'}
     8 stray_token.lib {stray_token.lib:4: expected a statement name, found a string near '"loose"'}
+    12 continued_value.lib {continued_value.lib:3: missing ';' after area near '1.0'}
+    13 stray_star.lib {stray_star.lib:5: expected ':' or '(' after * near 'library'}
 } {
     test liberty-garbled-$name "$file fails with its line" -body {
         set message [ital_error [list ital::liberty::read [case_path liberty/$file]]]
@@ -546,6 +567,193 @@ test liberty-garbled-10 {a comment alone is an empty file} -body {
 test liberty-garbled-11 {a missing file fails} -body {
     ital_error {ital::liberty::read [file join [scratch liberty_missing] none.lib]}
 } -match glob -result {cannot read */none.lib}
+
+puts "liberty: bus and bit-range names"
+
+test liberty-bus-1 {bus and bit-range names read as one name each} -body {
+    set cell [ital::liberty::cell [ital::liberty::read [case_path liberty/bus_names.lib]] memory]
+    set bus [ital::liberty::child $cell bus din0]
+    list [ital::liberty::names [ital::liberty::child $cell pin]] \
+        [lmap pin [ital::liberty::groups $bus pin] {ital::liberty::names $pin}] \
+        [ital::liberty::attribute $bus bus_type]
+} -result {clk0 {{{din0[3:0]}} {{din0[2]}}} data}
+
+test liberty-bus-2 {bus names are written back as read} -body {
+    set text [ital::liberty::format [ital::liberty::read [case_path liberty/bus_names.lib]]]
+    list [regexp -all -line {^\s*pin \(din0\[3:0\]\) \{$} $text] [regexp -all -line {^\s*pin \(din0\[2\]\) \{$} $text]
+} -result {1 1}
+
+test liberty-bus-3 {a bus library round-trips through a file} -body {
+    set tree [ital::liberty::read [case_path liberty/bus_names.lib]]
+    set path [file join [scratch liberty_bus] bus.lib]
+    ital::liberty::write $tree $path
+    list [expr {[ital::liberty::read $path] eq $tree}] [dict get [ital::liberty::compare $tree [ital::liberty::read $path]] differences]
+} -result {1 0}
+
+test liberty-bus-4 {an unclosed bracket is not a name} -body {
+    ital_error {ital::liberty::parse "library (a) \{\n  pin (din0\[3:0) \{\n  \}\n\}\n" bracket.lib}
+} -result {bracket.lib:2: expected ',' or ')' in pin near '['}
+
+puts "liberty: simple attributes that end their line without ';'"
+
+test liberty-line-end-1 {line ends stand for the ';', counted with the first line} -body {
+    set tree [ital::liberty::read [case_path liberty/line_ends.lib]]
+    set notes [ital::liberty::notes]
+    set typical [ital::liberty::child $tree operating_conditions typical]
+    list $notes [ital::liberty::attribute $tree default_operating_conditions] \
+        [ital::liberty::attribute $typical voltage] [ital::liberty::attribute $typical process] \
+        [ital::liberty::attribute [ital::liberty::cell $tree a] area]
+} -result {{missing_semicolons 3 first_line 4} typical 1.8 1.0 1.0}
+
+test liberty-line-end-2 {the writer adds the ';', and the rewrite reads without a note} -body {
+    set tree [ital::liberty::read [case_path liberty/line_ends.lib]]
+    set path [file join [scratch liberty_line_end] rewritten.lib]
+    ital::liberty::write $tree $path
+    set again [ital::liberty::read $path]
+    list [ital::liberty::notes] [dict get [ital::liberty::compare $tree $again] differences] \
+        [regexp -all -line {^\s*default_operating_conditions : "typical";$} [ital::read_file $path]]
+} -result {{missing_semicolons 0 first_line {}} 0 1}
+
+test liberty-line-end-3 {the command warns with the count and the first line} -body {
+    set status [catch {exec tclsh [file join $::test_root bin ital] liberty read [case_path liberty/line_ends.lib]} output]
+    list $status [regexp {ital: warning: .*line_ends\.lib: 3 simple attributes end their line without ';', the first at line 4} $output]
+} -result {1 1}
+
+test liberty-line-end-4 {a value at the end of the file still fails} -body {
+    ital_error {ital::liberty::parse "library (a) \{\n  area : 1" end.lib}
+} -result "end.lib:2: unexpected end of file inside library a, 1 '\}' missing near '1'"
+
+test liberty-line-end-5 {a read that fails leaves no notes} -body {
+    ital::liberty::read [case_path liberty/line_ends.lib]
+    ital_error {ital::liberty::read [case_path liberty/missing_semicolon.lib]}
+    ital::liberty::notes
+} -result {}
+
+puts "liberty: table entries that are not numbers"
+
+test liberty-table-numbers-1 {a word in a values list fails with the file and line} -body {
+    set message [ital_error {ital::liberty::read [case_path liberty/not_numbers.lib]}]
+    string range $message [string first not_numbers.lib $message] end
+} -result {not_numbers.lib:16: values holds 'abc', which is not a number near 'values'}
+
+foreach {name statement item} {
+    index_1 {index_1("0.01, x1")} x1
+    index_2 {index_2("0.01, 0.1,")} {}
+    index_3 {index_3(1e)} 1e
+    values-empty {values("")} {}
+    values-row {values("0.1, 0.2", "0.3, 0..4")} 0..4
+} {
+    test liberty-table-numbers-$name "$statement fails" -body {
+        ital_error [list ital::liberty::parse "library (a) \{\n  cell (b) \{\n    $statement;\n  \}\n\}\n" table.lib]
+    } -result "table.lib:3: [lindex [split $statement (] 0] holds '$item', which is not a number near '[lindex [split $statement (] 0]'"
+}
+
+test liberty-table-numbers-bare {bare numbers and signed exponents are numbers} -body {
+    set tree [ital::liberty::parse "library (a) \{\n  index_1(0.5);\n  values(\"-1.5e-3, +.25\", \"3., 4\");\n\}\n" bare.lib]
+    llength [ital::liberty::attributes $tree]
+} -result 2
+
+test liberty-table-numbers-continued {a line continuation inside a quoted list is a gap} -body {
+    set text "library (a) \{\n  index_1(\"0.1, \\\n  0.585\");\n  index_2(\"0.1, 0.585\");\n\}\n"
+    set tree [ital::liberty::parse $text continued.lib]
+    lassign [ital::liberty::attributes $tree] continued plain
+    set first [ital::liberty::group library {} [list $continued] {}]
+    set second [ital::liberty::group library {} [list [lreplace $plain 1 1 index_1]] {}]
+    list [ital::liberty::numbers [lindex $continued 2 0]] [dict get [ital::liberty::compare $first $second] differences] \
+        [string trim [ital::liberty::format $first -numbers shortest -layout compact]]
+} -result [list {0.1 0.585} 0 "library () \{\nindex_1(\"0.1,0.585\");\n\}"]
+
+test liberty-table-numbers-write {the command writes nothing for a library it refuses} -body {
+    set folder [scratch liberty_refused]
+    set status [catch {exec tclsh [file join $::test_root bin ital] liberty write [case_path liberty/not_numbers.lib] [file join $folder out.lib] 2>@1} output]
+    set split_status [catch {exec tclsh [file join $::test_root bin ital] liberty split [case_path liberty/not_numbers.lib] [file join $folder out.split] 2>@1}]
+    list $status [file exists [file join $folder out.lib]] $split_status [file exists [file join $folder out.split]] \
+        [regexp {not_numbers\.lib:16: values holds 'abc'} $output]
+} -result {1 0 1 0 1}
+
+puts "liberty: cells named twice"
+
+test liberty-cell-twice-1 {a cell named twice fails naming both lines} -body {
+    set message [ital_error {ital::liberty::read [case_path liberty/cell_twice.lib]}]
+    string range $message [string first cell_twice.lib $message] end
+} -result {cell_twice.lib:9: cell a is named twice, first at line 3 near 'cell'}
+
+test liberty-cell-twice-2 {two equal copies fail too} -body {
+    set cell "  cell (a) \{\n    area : 1;\n  \}\n"
+    ital_error [list ital::liberty::parse "library (l) \{\n$cell$cell\}\n" same.lib]
+} -result {same.lib:5: cell a is named twice, first at line 2 near 'cell'}
+
+test liberty-cell-twice-3 {a test_cell inside a cell and other groups of one name are no second cell} -body {
+    set text "library (l) \{\n  cell (a) \{\n    test_cell () \{\n    \}\n    pin (a) \{\n    \}\n  \}\n  cell (b) \{\n    test_cell () \{\n    \}\n  \}\n\}\n"
+    ital::liberty::cell_names [ital::liberty::parse $text groups.lib]
+} -result {a b}
+
+puts "liberty: order as read"
+
+proc order_case {} {
+    return [ital::liberty::read [case_path liberty/order.lib]]
+}
+
+# Statement names and group types of a text, in the order written
+proc written_order {text} {
+    regexp -all -inline -line {^\s*[a-z_]+(?= [:(])} $text
+}
+
+test liberty-order-1 {statements that follow subgroups are written where they were read} -body {
+    lmap word [written_order [ital::liberty::format [order_case]]] {string trim $word}
+} -result {library delay_model cell leakage_power value when leakage_power value when area cell_leakage_power pin direction cell_footprint pin direction function}
+
+test liberty-order-2 {the group keeps the count of statements before each subgroup} -body {
+    set cell [ital::liberty::cell [order_case] adder]
+    list [ital::liberty::order $cell] [ital::liberty::order [order_case]] [llength $cell] [llength [order_case]]
+} -result {{0 0 2 3} 1 5 4}
+
+test liberty-order-3 {the compare finds a reordered copy equal, in both orders} -body {
+    set cell [ital::liberty::cell [order_case] adder]
+    set plain [ital::liberty::group library {{"order"}} [ital::liberty::attributes [order_case]] \
+        [list [lrange $cell 0 3]]]
+    list [dict get [ital::liberty::compare [order_case] $plain] differences] \
+        [dict get [ital::liberty::compare $plain [order_case]] differences] \
+        [expr {[ital::liberty::format $plain] eq [ital::liberty::format [order_case]]}]
+} -result {0 0 0}
+
+test liberty-order-4 {write and read keep the order, in both layouts} -body {
+    lmap options {{-numbers keep -layout indented} {-numbers shortest -layout compact}} {
+        expr {[ital::liberty::parse [ital::liberty::format [order_case] {*}$options]] eq [order_case]}
+    }
+} -result {1 1}
+
+test liberty-order-5 {subset and split with join keep the order} -body {
+    set folder [scratch liberty_order_split]
+    ital::liberty::split_library [order_case] $folder keep 120
+    set joined [ital::liberty::parse [ital::liberty::join_split $folder] joined.lib]
+    list [expr {[ital::liberty::subset [order_case] adder] eq [order_case]}] \
+        [expr {[ital::liberty::format $joined] eq [ital::liberty::format [order_case]]}] \
+        [llength [split [string trim [ital::read_file [file join $folder cells.list]]] \n]]
+} -result {1 1 3}
+
+test liberty-order-6 {an order that does not fit its group fails} -body {
+    set cell [ital::liberty::cell [order_case] adder]
+    list [ital_error [list ital::liberty::format [lreplace $cell 4 4 {0 0 2}]]] \
+        [ital_error [list ital::liberty::format [lreplace $cell 4 4 {0 2 1 3}]]] \
+        [ital_error [list ital::liberty::format [lreplace $cell 4 4 {0 0 2 4}]]]
+} -result {{cell adder: the order names 3 subgroups, but the group has 4} {cell adder: the order (0 2 1 3) does not fit its 3 statements} {cell adder: the order (0 0 2 4) does not fit its 3 statements}}
+
+test liberty-order-7 {an edit keeps the order} -body {
+    set edited [ital::liberty::edit [order_case] cell/adder/area 21]
+    lmap word [written_order [ital::liberty::format $edited]] {string trim $word}
+} -result {library delay_model cell leakage_power value when leakage_power value when area cell_leakage_power pin direction cell_footprint pin direction function}
+
+puts "liberty: compare counts"
+
+test liberty-compare-10 {one statement more at the end of a group is one difference, in both orders} -body {
+    set text [string map {{function : "(!A)";} {function : "(!A)";
+            max_capacitance : 0.1;}} [ital::read_file [case_path liberty/snippet.lib]]]
+    set longer [ital::liberty::parse $text longer.lib]
+    set one [ital::liberty::compare [snippet] $longer]
+    set other [ital::liberty::compare $longer [snippet]]
+    list [dict get $one differences] [dict get $other differences] [lindex [dict get $one first] 0] [lindex [dict get $other first] 0]
+} -result {1 1 {/library(snippet)/cell(inverter)/pin(Y): 2 statements against 3} {/library(snippet)/cell(inverter)/pin(Y): 3 statements against 2}}
 
 puts "liberty: the kit's tt_025C_1v80 corner"
 

@@ -139,6 +139,19 @@ test kit-tree {the tree compare finds every group, statement and value equal} -b
     list [dict get $tree differences] [dict get $tree first] [expr {[dict get $tree values] > 500000}]
 } -result {0 {} 1}
 
+# Tokens of a file, comments and line continuations dropped
+proc tokens_of {path} {
+    set text [ital::read_file $path]
+    return [lsearch -all -inline -not -regexp [regexp -all -inline -- $ital::liberty::token_pattern $text] \
+        $ital::liberty::ignored_pattern]
+}
+
+test kit-order {the written corner holds the kit's tokens in the kit's order, so a diff shows only layout} -body {
+    set kit_tokens [tokens_of $kit_path]
+    set written_tokens [tokens_of [file join [ital::roundtrip::folder tt_025C_1v80] written.lib]]
+    list [expr {[llength $kit_tokens] > 500000}] [expr {$kit_tokens eq $written_tokens}]
+} -result {1 1}
+
 test kit-split {every split file is at most the limit} -body {
     expr {[dict get $result split largest] <= $ital::liberty::split_limit}
 } -result 1

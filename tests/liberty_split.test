@@ -69,6 +69,39 @@ test split-over {one byte more is cut into ordered parts that join back equal} -
         [dict get $split cut] [dict get [ital::liberty::compare $library [joined_tree $folder]] differences]
 } -result [list {over.lib over.1.lib} 1 [expr {$limit + 1}] over 0]
 
+# A pin of two timing groups, padded to an exact size in the compact layout
+proc pin_of_size {bytes} {
+    set timings {}
+    foreach related {A B} {
+        lappend timings [ital::liberty::group timing {} [list [ital::liberty::simple related_pin "\"$related\""] \
+            [ital::liberty::simple comment {""}]] {}]
+    }
+    set pin [ital::liberty::group pin {{"Y"}} {} $timings]
+    lset pin 3 end 2 1 2 "\"[string repeat x [expr {$bytes - [compact_size $pin]}]]\""
+    if {[compact_size $pin] != $bytes} {
+        error "pin came out [compact_size $pin] bytes, not $bytes"
+    }
+    return $pin
+}
+
+test split-pin-exact {a pin of exactly the limit, holding two timing groups, stays one file} -body {
+    set folder [scratch split_pin_exact]
+    set library [library_of [list [ital::liberty::group cell {{"wide"}} {} [list [pin_of_size $limit]]]]]
+    set split [ital::liberty::split_library $library $folder keep]
+    set pin_file [lindex [files_of $folder] 1]
+    list [files_of $folder] [lindex [sizes_of $folder] 1] \
+        [regexp -all -line {^timing \(\) \{$} [ital::read_file [file join $folder cells $pin_file]]] \
+        [dict get [ital::liberty::compare $library [joined_tree $folder]] differences]
+} -result [list {wide.lib wide.1.lib wide.2.lib} $limit 2 0]
+
+test split-pin-over {a pin one byte past the limit is cut between its timing groups} -body {
+    set folder [scratch split_pin_over]
+    set library [library_of [list [ital::liberty::group cell {{"wide"}} {} [list [pin_of_size [expr {$limit + 1}]]]]]]
+    ital::liberty::split_library $library $folder keep
+    list [expr {[tcl::mathfunc::max {*}[sizes_of $folder]] <= $limit}] [llength [files_of $folder]] \
+        [dict get [ital::liberty::compare $library [joined_tree $folder]] differences]
+} -result {1 2 0}
+
 test split-largest {the largest file is found in either cell order} -body {
     set small [cell_of_size small 20000]
     set large [cell_of_size large 30000]
@@ -97,6 +130,17 @@ test split-stale {a second split clears the files of the first} -body {
 test split-name {a cell name that cannot be a file name fails} -body {
     ital_error {ital::liberty::split_library [library_of [list [ital::liberty::group cell {{"../x"}} {} {}]]] [scratch split_name]}
 } -result {cell name '../x' cannot be a file name}
+
+test split-library-order {library items after a cell stay after it} -body {
+    set text "library (late) \{\n  time_unit : \"1ns\";\n  cell (a) \{\n    area : 1;\n  \}\n  revision : 2;\n  type (t) \{\n  \}\n  cell (b) \{\n    area : 2;\n  \}\n\}\n"
+    set library [ital::liberty::parse $text late.lib]
+    set folder [scratch split_library_order]
+    ital::liberty::split_library $library $folder keep
+    set joined [ital::liberty::join_split $folder]
+    list [expr {[ital::liberty::parse $joined joined.lib] eq $library}] [files_of $folder] \
+        [ital::read_file [file join $folder header.lib]] [ital::read_file [file join $folder cells a.lib]]
+} -result [list 1 {a.lib b.lib} "library (late) \{\ntime_unit : \"1ns\";\n\}\n" \
+    "cell (a) \{\narea : 1;\n\}\nrevision : 2;\ntype (t) \{\n\}\n"]
 
 puts "split: join"
 
@@ -169,7 +213,8 @@ test kit-mux4-short {in the shortest form mux4_1 fits one file} -body {
 proc padded_fa {bytes} {
     set cell [ital::liberty::cell $::kit sky130_fd_sc_hd__fa_1]
     lassign $cell type names attributes groups
-    set cell [list $type $names [linsert $attributes 0 [ital::liberty::simple comment {""}]] $groups]
+    set order [lmap position [ital::liberty::order $cell] {expr {$position + 1}}]
+    set cell [ital::liberty::group $type $names [linsert $attributes 0 [ital::liberty::simple comment {""}]] $groups $order]
     set pad [expr {$bytes - [compact_size $cell]}]
     lset cell 2 0 2 "\"[string repeat x $pad]\""
     return [list library {{"fa"}} {} [list $cell]]

@@ -1,4 +1,4 @@
-# OpenSTA readback: the plan, its rounds, the readback of a small library, and the compare
+# OpenSTA readback: the plan, its rounds, buses, pad cells, CCS noise groups, accepted warnings and the compare
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -51,10 +51,152 @@ test plan-variable {a table variable the readback cannot set fails} -body {
     ital_error {ital::readback::plan [ital::liberty::parse $text] [scratch readback_variable]}
 } -result {small_inverter pin Y timing from A: table variable output_net_length is not read back}
 
-test plan-bus {a cell with a bus fails} -body {
-    set text [string map {{pin ("A") } {bus ("D") } } [small_text]]
-    ital_error {ital::readback::plan [ital::liberty::parse $text] [scratch readback_bus]}
-} -result {cell small_inverter has bus groups, which the readback does not cover}
+test plan-bundle {a cell with a bundle fails} -body {
+    set text [string map {{pin ("A") } {bundle ("A") } } [small_text]]
+    ital_error {ital::readback::plan [ital::liberty::parse $text] [scratch readback_bundle]}
+} -result {cell small_inverter has bundle groups, which the readback does not cover}
+
+test plan-name {a pin whose name is no plain netlist name fails} -body {
+    set text [string map {{pin ("A") } {pin ("A.1") } {related_pin : "A"} {related_pin : "A.1"}} [small_text]]
+    ital_error {ital::readback::plan [ital::liberty::parse $text] [scratch readback_name]}
+} -result {cell small_inverter pin A.1: the name is not a plain netlist name}
+
+puts "readback: tables and other groups"
+
+proc readback_case {name} {
+    return [case_path readback/$name.lib]
+}
+
+proc readback_text {name} {
+    return [ital::read_file [readback_case $name]]
+}
+
+# Plan a changed copy of a readback case
+proc plan_changed {name changes folder} {
+    set text [string map $changes [readback_text $name]]
+    return [ital::readback::plan [ital::liberty::parse $text $name.lib] [scratch $folder]]
+}
+
+set ccsn_note {CCS noise models, which OpenSTA does not read}
+
+test table-ccsn {a CCS noise stage in a timing group is left out, and its tables are not probed} -body {
+    set plan [ital::readback::plan [ital::liberty::read [readback_case ccsn_timing]] [scratch readback_ccsn]]
+    list [dict get $plan probes] [dict get $plan left_out]
+} -result [list 4 [list "ccsn_first_stage groups in pin groups, $ccsn_note" 1 "ccsn_first_stage groups in timing groups, $ccsn_note" 1]]
+
+test table-other {a group in a timing group that holds no values statement is left out with the general reason} -body {
+    set plan [plan_changed ccsn_timing {ccsn_first_stage {output_current_rise}} readback_other]
+    dict get $plan left_out
+} -result {{output_current_rise groups in pin groups, which hold no table the readback reads} 1 {output_current_rise groups in timing groups, which hold no table the readback reads} 1}
+
+test table-kinds {values alone, or indices and values, make a table, and a group without values is none} -body {
+    lmap text {
+        {rise_power (scalar) { values("0.5"); }}
+        {dc_current (ccsn_dc) { index_1("1, 2"); index_2("1, 2"); values("1, 2", "3, 4"); }}
+        {ccsn_first_stage () { is_needed : true; }}
+    } {ital::readback::is_table [ital::liberty::parse $text] here}
+} -result {1 1 0}
+
+test table-statement {a table that holds a statement besides its indices and values fails} -body {
+    set changes {{values("0.0210000000, 0.0310000000",} {index_4("1, 2");
+                    values("0.0210000000, 0.0310000000",}}
+    ital_error {plan_changed ccsn_timing $changes readback_statement}
+} -result {ccsn_inverter pin Y timing: cell_rise holds values and also index_4, which the readback does not read}
+
+test table-group {a table that holds a group fails} -body {
+    set changes {{values("0.0210000000, 0.0310000000",} {domain (d) {
+                        calc_mode : fast;
+                    }
+                    values("0.0210000000, 0.0310000000",}}
+    ital_error {plan_changed ccsn_timing $changes readback_table_group}
+} -result {ccsn_inverter pin Y timing: cell_rise holds values and also domain group, which the readback does not read}
+
+puts "readback: buses"
+
+test bus-netlist {a bus becomes a vector port of its type's range, connected whole} -body {
+    set folder [scratch readback_bus]
+    ital::readback::plan [ital::liberty::read [readback_case bus_register]] $folder
+    lrange [split [ital::read_file [file join $folder top.v]] \n] 1 end-1
+} -result {{module top (u0_CLK, u0_D, u0_Q);} {  input u0_CLK;} {  input [3:0] u0_D;} {  output [3:0] u0_Q;} {  bus_register u0 (.CLK(u0_CLK), .D(u0_D), .Q(u0_Q));} endmodule}
+
+test bus-ports {each bit is a port of the plan, in the type's order} -body {
+    set folder [scratch readback_bus_ports]
+    ital::readback::plan [ital::liberty::read [readback_case bus_register]] $folder
+    source [file join $folder plan.tcl]
+    set ports
+} -result {u0_CLK input {u0_D[3]} input {u0_D[2]} input {u0_D[1]} input {u0_D[0]} input {u0_Q[3]} output {u0_Q[2]} output {u0_Q[1]} output {u0_Q[0]} output}
+
+test bus-probes {the timing of a bus pin range and of the bus itself is probed on every bit} -body {
+    set folder [scratch readback_bus_probes]
+    set plan [ital::readback::plan [ital::liberty::read [readback_case bus_register]] $folder]
+    set reports {}
+    foreach round [plan_rounds $folder] {
+        lappend reports {*}[lindex $round 1]
+    }
+    list [dict get $plan ports] [dict get $plan probes] [lsort -unique $reports]
+} -result {9 40 {{dcalc u0/CLK {u0/D[0]}} {dcalc u0/CLK {u0/D[1]}} {dcalc u0/CLK {u0/D[2]}} {dcalc u0/CLK {u0/D[3]}} {dcalc u0/CLK {u0/Q[0]}} {dcalc u0/CLK {u0/Q[1]}} {dcalc u0/CLK {u0/Q[2]}} {dcalc u0/CLK {u0/Q[3]}} {power u0}}}
+
+test bus-ascending {a type from bit 0 up to bit 3 gives an ascending range, and one from 3 down to 0 a descending one} -body {
+    set up {{bit_from : 3;} {bit_from : 0;} {bit_to : 0;} {bit_to : 3;} {downto : "true";} {downto : "false";}}
+    set results {}
+    foreach changes [list $up {}] {
+        plan_changed bus_register $changes readback_bus_order
+        lappend results [lindex [split [ital::read_file [file join $::test_build readback_bus_order top.v]] \n] 3]
+    }
+    set results
+} -result {{  input [0:3] u0_D;} {  input [3:0] u0_D;}}
+
+test bus-type-missing {a bus whose bus_type names no type group fails} -body {
+    ital_error {plan_changed bus_register {{bus_type : "nibble";
+            direction : "input";} {bus_type : "byte";
+            direction : "input";}} readback_bus_type}
+} -result {bus_register bus D: bus_type 'byte' names no type group}
+
+test bus-type-width {a bit_width one more or one less than the range spans fails} -body {
+    lmap width {5 3} {
+        ital_error {plan_changed bus_register [list {bit_width : 4;} "bit_width : $width;"] readback_bus_width}
+    }
+} -result {{type nibble: bit_width 5 does not span bit_from 3 to bit_to 0} {type nibble: bit_width 3 does not span bit_from 3 to bit_to 0}}
+
+test bus-type-downto {a downto that disagrees with the range fails} -body {
+    ital_error {plan_changed bus_register {{downto : "true";} {downto : "false";}} readback_bus_downto}
+} -result {type nibble: downto false does not agree with bit_from 3 and bit_to 0}
+
+test bus-type-garbled {a bit number that is not a number fails} -body {
+    ital_error {plan_changed bus_register {{bit_to : 0;} {bit_to : zero;}} readback_bus_garbled}
+} -result {type nibble: bit_to 'zero' is not a bit number}
+
+test bus-pin-range {a pin range one bit past the bus fails, at either end} -body {
+    set above {{pin ("D[3:0]")} {pin ("D[4:0]")}}
+    set below {{bit_from : 3;} {bit_from : 4;} {bit_to : 0;} {bit_to : 1;} {pin ("D[3:0]")} {pin ("D[4:0]")}}
+    set single {{pin ("D[1]")} {pin ("D[4]")}}
+    lmap changes [list $above $below $single] {
+        ital_error {plan_changed bus_register $changes readback_bus_range}
+    }
+} -result {{bus_register bus D: pin D[4:0] has bit 4, outside bus D} {bus_register bus D: pin D[4:0] has bit 0, outside bus D} {bus_register bus D: pin D[4] has bit 4, outside bus D}}
+
+test bus-pin-garbled {a pin name with a negative or missing bit fails} -body {
+    lmap name {{D[3:-1]} {D[]}} {
+        ital_error {plan_changed bus_register [list {pin ("D[3:0]")} "pin (\"$name\")"] readback_bus_garbled}
+    }
+} -result {{bus_register bus D: pin D[3:-1] is not a bit or range of bus D} {bus_register bus D: pin D[] is not a bit or range of bus D}}
+
+test bus-pin-other {a pin of another bus inside a bus fails} -body {
+    ital_error {plan_changed bus_register {{pin ("D[1]")} {pin ("E[1]")}} readback_bus_other}
+} -result {bus_register bus D: pin E[1] is not a bit or range of bus D}
+
+test bus-pin-direction {a bus pin whose direction differs from its bus fails} -body {
+    ital_error {plan_changed bus_register {{capacitance : 0.0030000000;} {direction : "output";}} readback_bus_direction}
+} -result {bus_register bus D: pin D[1] is output and the bus input, but a netlist bus has one direction}
+
+test bus-related {a related bus pairs bit by bit with a bus of its width, else gives every bit} -body {
+    set layout [dict create pins {CLK u0_CLK {D[1]} {u0_D[1]}} \
+        buses {D {{D[1]} {D[0]}} Q {{Q[1]} {Q[0]}} W {{W[2]} {W[1]} {W[0]}}} \
+        places {{D[1]} {D 0} {D[0]} {D 1} {Q[1]} {Q 0} {Q[0]} {Q 1} {W[2]} {W 0} {W[1]} {W 1} {W[0]} {W 2}}]
+    list [ital::readback::related_pins D {Q[0]} $layout] [ital::readback::related_pins Q {D[1]} $layout] \
+        [ital::readback::related_pins D {W[0]} $layout] [ital::readback::related_pins W {D[0]} $layout] \
+        [ital::readback::related_pins {CLK D[1]} {Q[0]} $layout] [ital::readback::related_pins {} {Q[0]} $layout]
+} -result {{{D[0]}} {{Q[1]}} {{D[1]} {D[0]}} {{W[2]} {W[1]} {W[0]}} {CLK {D[1]}} {{Q[0]}}}
 
 puts "readback: packing into rounds"
 
@@ -145,6 +287,204 @@ test run-warning {a library OpenSTA warns about fails} -body {
     ital::write_file $copy [string map [list "timing () \{" $stray] [small_text]]
     ital_error {ital::readback::run $copy $folder [file join $folder warned.txt]}
 } -match glob -result {OpenSTA reported on *warned.lib: Warning *}
+
+# The figure a report line gives for one arc at the given table variables
+proc arc_figure {lines arc settings label} {
+    set current ""
+    set at {}
+    foreach line $lines {
+        if {[string match "* -> *" $line]} {
+            set current $line
+            set at {}
+        }
+        if {[regexp {^[-| ]+([a-z_]+) = ([-0-9.]+)$} $line -> variable value]} {
+            dict set at $variable $value
+        }
+        if {$current ne $arc || ![regexp "^$label = (\[-0-9.\]+)$" $line -> value]} {
+            continue
+        }
+        set matched 1
+        dict for {variable wanted} $settings {
+            if {![dict exists $at $variable] || abs([dict get $at $variable] - $wanted) > 1e-6} {
+                set matched 0
+            }
+        }
+        if {$matched} {
+            return $value
+        }
+    }
+    return none
+}
+
+# Read a changed copy of a readback case back against its plan
+proc readback_changed {name folder changes} {
+    set copy [file join $folder changed.lib]
+    ital::write_file $copy [string map $changes [readback_text $name]]
+    return [ital::readback::compare [file join $folder $name.txt] \
+        [ital::readback::run $copy $folder [file join $folder changed.txt]]]
+}
+
+puts "readback: a bus register through OpenSTA"
+
+set bus_folder [scratch readback_bus_sta]
+ital::readback::plan [ital::liberty::read [readback_case bus_register]] $bus_folder
+set bus_lines [split [ital::read_file [ital::readback::run [readback_case bus_register] $bus_folder \
+    [file join $bus_folder bus_register.txt]]] \n]
+
+test bus-sta-properties {each bit of a bus has its own property line, with the bit pin's own capacitance} -body {
+    lmap line [lsearch -all -inline -regexp $bus_lines {^(bus|pin \{D)}] {lrange $line 0 1}
+} -result {{bus D} {pin {D[3]}} {pin {D[2]}} {pin {D[1]}} {pin {D[0]}} {bus Q}}
+
+test bus-sta-bit-capacitance {the bit pin's own capacitance overrides the bus's} -body {
+    lmap line [lsearch -all -inline -regexp $bus_lines {^pin \{D}] {lindex $line 8}
+} -result {0.002000 0.002000 0.003000 0.002000}
+
+test bus-sta-setup {the setup check of a bus pin range at a grid point is the table's entry there, rise and fall} -body {
+    set settings {related_pin_transition 0.04 constrained_pin_transition 0.03}
+    list [arc_figure $bus_lines {CLK ^ -> D[2] ^} $settings Check] [arc_figure $bus_lines {CLK ^ -> D[0] v} $settings Check]
+} -result {0.1700000018 0.2700000107}
+
+test bus-sta-delay {the delay and slew of the bus's own timing group on one bit are the tables' entries} -body {
+    set settings {input_net_transition 0.04 total_output_net_capacitance 0.002}
+    list [arc_figure $bus_lines {CLK ^ -> Q[1] ^} $settings Delay] [arc_figure $bus_lines {CLK ^ -> Q[3] v} $settings Slew]
+} -result {0.3300000131 0.0329999998}
+
+test bus-sta-capacitance {an input bus's bits are measured one by one} -body {
+    lsearch -all -inline -regexp $bus_lines {^u0_D}
+} -result {{u0_D[3] ^ 0.0020000001:0.0020000001 v 0.0020000001:0.0020000001} {u0_D[2] ^ 0.0020000001:0.0020000001 v 0.0020000001:0.0020000001} {u0_D[1] ^ 0.0030000003:0.0030000003 v 0.0030000003:0.0030000003} {u0_D[0] ^ 0.0020000001:0.0020000001 v 0.0020000001:0.0020000001}}
+
+test bus-sta-copy {a copy written by ITAL reads back the same} -body {
+    set copy [file join $bus_folder copy.lib]
+    ital::liberty::write [ital::liberty::read [readback_case bus_register]] $copy -numbers shortest -layout compact
+    dict get [ital::readback::compare [file join $bus_folder bus_register.txt] \
+        [ital::readback::run $copy $bus_folder [file join $bus_folder copy.txt]]] differing
+} -result 0
+
+test bus-sta-changes {a changed bit capacitance and a changed entry of the bus's delay table are each a difference} -body {
+    list [dict get [readback_changed bus_register $bus_folder {{capacitance : 0.0030000000;} {capacitance : 0.0031000000;}}] differing] \
+        [dict get [readback_changed bus_register $bus_folder {{"0.3300000000, 0.3700000000"} {"0.3300000000, 0.3800000000"}}] differing]
+} -result {2 8}
+
+test run-no-arc {a timing probe that finds no arc fails} -body {
+    set changes {{related_pin : "CLK";
+                timing_type : "rising_edge";} {related_pin : "D";
+                timing_type : "rising_edge";}}
+    ital_error {readback_changed bus_register $bus_folder $changes}
+} -match regexp -result {^OpenSTA found no arc for 16 timing probes of .*/changed\.lib, the first: no arc from u0/CLK to u0/Q\[[0-3]\]$}
+
+puts "readback: a pad cell through OpenSTA"
+
+set pad_folder [scratch readback_pad]
+set pad_plan [ital::readback::plan [ital::liberty::read [readback_case pad]] $pad_folder]
+set pad_lines [split [ital::read_file [ital::readback::run [readback_case pad] $pad_folder [file join $pad_folder pad.txt]]] \n]
+
+test pad-plan {the pad's CCS noise stages, its points on the inout pin and OpenSTA's fanout warning are named} -body {
+    list [dict get $pad_plan probes] [dict keys [dict get $pad_plan left_out]] [dict values [dict get $pad_plan left_out]] \
+        [dict get $pad_plan off_grid] [dict get $pad_plan accepted]
+} -result [list 12 [list "ccsn_first_stage groups in pin groups, $ccsn_note" "ccsn_last_stage groups in pin groups, $ccsn_note"] \
+    {1 1} 12 {{1171 {default_fanout_load is 0.0.}}}]
+
+test pad-netlist {the pad is an inout port} -body {
+    lsearch -all -inline -glob [split [ital::read_file [file join $pad_folder top.v]] \n] {*PAD*}
+} -result {{module top (u0_A, u0_OE_N, u0_PAD, u0_Y);} {  inout u0_PAD;} {  small_pad u0 (.A(u0_A), .OE_N(u0_OE_N), .PAD(u0_PAD), .Y(u0_Y));}}
+
+# OpenSTA reports the arc out of the pad twice a round, at the port's slew and
+# at the slew the cell drives on the pad
+test pad-sta-arcs {the three-state enable arc into the pad is read once a round, the arc out of it twice} -body {
+    list [llength [lsearch -all $pad_lines {OE_N v -> PAD Z1}]] [llength [lsearch -all $pad_lines {PAD ^ -> Y ^}]] \
+        [arc_figure $pad_lines {PAD ^ -> Y ^} {input_net_transition 0.1 total_output_net_capacitance 0.01} Delay]
+} -result {4 8 0.2099999934}
+
+test pad-sta-properties {the pad's function, three-state enable and direction come back} -body {
+    lsearch -inline -glob $pad_lines {pin PAD *}
+} -match glob -result {pin PAD A !OE_N 0 * * bidirect 1.200000 0 0 *}
+
+test pad-sta-copy {a copy written by ITAL reads back the same} -body {
+    set copy [file join $pad_folder copy.lib]
+    ital::liberty::write [ital::liberty::read [readback_case pad]] $copy -numbers shortest -layout compact
+    dict get [ital::readback::compare [file join $pad_folder pad.txt] \
+        [ital::readback::run $copy $pad_folder [file join $pad_folder copy.txt]]] differing
+} -result 0
+
+test pad-sta-pad-capacitance {a changed capacitance of the inout pad is a difference, first in its property line} -body {
+    set result [readback_changed pad $pad_folder {{capacitance : 1.2000000000;} {capacitance : 1.2100000000;}}]
+    list [expr {[dict get $result differing] > 0}] [lrange [lindex [dict get $result differences] 0] 2 3]
+} -result {1 {pin PAD}}
+
+puts "readback: accepted warnings"
+
+test accepted-fanout-load {a default_fanout_load of 0 is accepted, and one just above 0 is not} -body {
+    lmap value {0 0.0 0.0001} {
+        dict get [plan_changed pad [list {default_fanout_load : 0.0000000000;} "default_fanout_load : $value;"] readback_fanout] accepted
+    }
+} -result {{{1171 {default_fanout_load is 0.0.}}} {{1171 {default_fanout_load is 0.0.}}} {}}
+
+test accepted-not-listed {the fanout warning fails a run whose plan does not accept it} -body {
+    set folder [scratch readback_not_listed]
+    ital::readback::plan [ital::liberty::read [readback_case pad]] $folder
+    set plan [file join $folder plan.tcl]
+    ital::write_file $plan [string map [list "set accepted {{1171 {default_fanout_load is 0.0.}}}" "set accepted {}"] [ital::read_file $plan]]
+    ital_error {ital::readback::run [readback_case pad] $folder [file join $folder pad.txt]}
+} -match glob -result {OpenSTA reported on *pad.lib: Warning 1171: *default_fanout_load is 0.0.; see *}
+
+test accepted-missing {a plan without its list of accepted warnings fails} -body {
+    set folder [scratch readback_no_list]
+    ital::readback::plan [ital::liberty::read [readback_case pad]] $folder
+    set plan [file join $folder plan.tcl]
+    ital::write_file $plan [regsub -line {^set accepted .*\n} [ital::read_file $plan] ""]
+    ital_error {ital::readback::run [readback_case pad] $folder [file join $folder pad.txt]}
+} -match glob -result {*plan.tcl has no list of accepted warnings}
+
+test accepted-other {another warning still fails a run that accepts the fanout warning} -body {
+    set changes {{related_pin : "OE_N";} {related_pin : "B";}}
+    ital_error {readback_changed pad $pad_folder $changes}
+} -match glob -result {OpenSTA reported on *changed.lib: Warning 1294:*}
+
+test problems-accepted {only a warning of the accepted number with the accepted ending is dropped} -body {
+    set text [join {
+        {Warning 1171: a.lib line 3, default_fanout_load is 0.0.}
+        {Warning 1172: a.lib line 3, default_fanout_load is 0.0.}
+        {Warning 1171: a.lib line 3, default_fanout_load is 0.5.}
+        {Error: 164 a.lib line 9, syntax error}
+    } \n]
+    ital::readback::problems $text {{1171 {default_fanout_load is 0.0.}}}
+} -result {{Warning 1172: a.lib line 3, default_fanout_load is 0.0.} {Warning 1171: a.lib line 3, default_fanout_load is 0.5.} {Error: 164 a.lib line 9, syntax error}}
+
+puts "readback: a CCS noise library through OpenSTA"
+
+# Drop each group of one type from library text, indented as written
+proc without_groups {text type} {
+    set kept {}
+    set closing ""
+    foreach line [split $text \n] {
+        if {$closing eq "" && [regexp "^( *)$type \\(" $line -> indent]} {
+            set closing "$indent\}"
+            continue
+        }
+        if {$closing ne ""} {
+            if {$line eq $closing} {
+                set closing ""
+            }
+            continue
+        }
+        lappend kept $line
+    }
+    return [join $kept \n]
+}
+
+test ccsn-sta-copy {a library with CCS noise stages reads back the same as ITAL's copy and as a copy without the stages} -body {
+    set folder [scratch readback_ccsn_sta]
+    set tree [ital::liberty::read [readback_case ccsn_timing]]
+    ital::readback::plan $tree $folder
+    set original [ital::readback::run [readback_case ccsn_timing] $folder [file join $folder ccsn_timing.txt]]
+    set copy [file join $folder copy.lib]
+    ital::liberty::write $tree $copy -numbers shortest -layout compact
+    set stripped [file join $folder stripped.lib]
+    ital::write_file $stripped [without_groups [readback_text ccsn_timing] ccsn_first_stage]
+    list [regexp -all ccsn_first_stage [ital::read_file $stripped]] \
+        [dict get [ital::readback::compare $original [ital::readback::run $copy $folder [file join $folder copy.txt]]] differing] \
+        [dict get [ital::readback::compare $original [ital::readback::run $stripped $folder [file join $folder stripped.txt]]] differing]
+} -result {0 0 0}
 
 puts "readback: compare"
 

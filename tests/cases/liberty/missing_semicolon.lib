@@ -1,8 +1,7 @@
 library ("semicolon") {
     cell ("a") {
         area : 1.0;
-        cell_footprint : "a"
-        pin ("A") {
+        cell_footprint : "a" pin ("A") {
             direction : "input";
         }
     }

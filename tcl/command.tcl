@@ -1,0 +1,217 @@
+# ITAL commands
+
+namespace eval ital::command {}
+
+# Count the processors a run may use
+proc ital::command::jobs {} {
+    if {[info exists ::env(ITAL_JOBS)]} {
+        return $::env(ITAL_JOBS)
+    }
+    return [exec nproc]
+}
+
+proc ital::command::header {settings} {
+    ital::header::build [dict get $settings -corner] [dict get $settings -cells] -kit [dict get $settings -kit]
+}
+
+proc ital::command::extract {settings} {
+    ital::extract::corner [dict get $settings -corner] [dict get $settings -cells] -kit [dict get $settings -kit]
+}
+
+proc ital::command::char {settings} {
+    set outcome [ital::char::run [dict get $settings -corner] [dict get $settings -cells] \
+        -jobs [dict get $settings -jobs] -kit [dict get $settings -kit]]
+    foreach entry $outcome {
+        lassign $entry name status reason
+        ital::say "$name: $status[expr {$reason eq "" ? "" : " ($reason)"}]"
+    }
+    ital::char::require_rows [dict get $settings -corner] $outcome [file join $ital::root signoff pending]
+}
+
+proc ital::command::run {settings deck} {
+    ital::run::deck $deck
+}
+
+proc ital::command::shift {settings} {
+    set corner [dict get $settings -corner]
+    set cells [dict get $settings -cells]
+    set report [dict get $settings -report]
+    ital::shift::run $corner $cells -kit [dict get $settings -kit]
+    if {$report ne ""} {
+        set words [list bin/ital shift -corner $corner -cells "\"[lrange $cells 0 end]\"" -report $report]
+        ital::report::vth_bench $corner $report [join $words " "]
+        ital::say "wrote $report"
+    }
+}
+
+proc ital::command::netlists {settings} {
+    ital::netlists::run [dict get $settings -cells] -kit [dict get $settings -kit]
+}
+
+proc ital::command::write {settings} {
+    ital::write::fresh [dict get $settings -corner] [dict get $settings -cells]
+}
+
+proc ital::command::report {settings} {
+    ital::report::characterisation [dict get $settings -corner] [dict get $settings -cells] [dict get $settings -out]
+}
+
+proc ital::command::bench {settings} {
+    set corner [dict get $settings -corner]
+    set report [dict get $settings -report]
+    set result [ital::bench::decks $corner $report "bin/ital bench -corner $corner -report $report"]
+    ital::say "wrote $report: a deck a point takes [::format %.1f [dict get $result ratio]] times as long a point, model load [::format %.1f%% [expr {100 * [dict get $result share]}]] of ITAL's deck"
+}
+
+# Round trip of a kit corner or of any library
+proc ital::command::roundtrip {settings} {
+    set report [dict get $settings -report]
+    if {[dict get $settings -lib] ne ""} {
+        set result [ital::roundtrip::run_library [dict get $settings -lib]]
+        set words [list bin/ital roundtrip -lib [dict get $settings -lib]]
+    } else {
+        set result [ital::roundtrip::run [dict get $settings -corner]]
+        set words [list bin/ital roundtrip -corner [dict get $settings -corner]]
+    }
+    set peak [ital::roundtrip::peak_memory]
+    roundtrip_summary $result
+    ital::roundtrip::check $result
+    if {$report ne ""} {
+        lappend words -report $report
+        set times [ital::roundtrip::read_times [dict get $result library] 3]
+        set ratio [ital::roundtrip::report $result $times $peak $report [join $words " "]]
+        roundtrip_ratio $report $ratio $peak
+    }
+}
+
+proc ital::command::roundtrip_summary {result} {
+    set tree [dict get $result tree]
+    set readback [dict get $result readback]
+    ital::say "round trip: [dict get $tree groups] groups, [dict get $tree values] values, [dict get $tree differences] differences"
+    ital::say "round trip: OpenSTA readback of [dict get $readback lines] lines, [dict get $readback differing] differing lines"
+}
+
+# Hold ITAL's read time to the architecture's bound
+proc ital::command::roundtrip_ratio {report ratio peak} {
+    ital::say "wrote $report: read time ratio [::format %.1f $ratio], peak [expr {$peak / 1024}] MB"
+    if {$ratio > 20} {
+        ital::fail "ITAL's read took [::format %.1f $ratio] times as long as OpenSTA's, over the bound of 20"
+    }
+}
+
+# Round trip of a kit corner, then every library of the kit
+# The report is written before any check fails the run, so that it shows
+# every library that differs.
+proc ital::command::survey {settings} {
+    set corner [dict get $settings -corner]
+    set report [dict get $settings -report]
+    set jobs [dict get $settings -jobs]
+    set words [list bin/ital survey -corner $corner {*}[expr {$jobs == 2 ? "" : "-jobs $jobs"}] -report $report]
+
+    set result [ital::roundtrip::run $corner]
+    set peak [ital::roundtrip::peak_memory]
+    roundtrip_summary $result
+    set times [ital::roundtrip::read_times [dict get $result library] 3]
+
+    set survey [ital::roundtrip::survey [ital::roundtrip::kit_libraries] [ital::build roundtrip survey] \
+        -jobs $jobs -base [file join [ital::kit_root] libs.ref]]
+    dict set result title "$corner and every library of the kit"
+    set ratio [ital::roundtrip::report $result $times $peak $report [join $words " "] \
+        [ital::roundtrip::survey_lines $survey]]
+
+    all_checks {
+        {ital::roundtrip::check $result}
+        {ital::roundtrip::survey_check $survey}
+        {roundtrip_ratio $report $ratio $peak}
+    }
+}
+
+# Run every check, then fail with the messages of all that failed
+# An error that is not ITAL's stops at once.
+proc ital::command::all_checks {checks} {
+    set failures {}
+    foreach check $checks {
+        if {[catch {uplevel 1 $check} message options]} {
+            if {[lindex [dict get $options -errorcode] 0] ne "ITAL"} {
+                return -options $options $message
+            }
+            lappend failures $message
+        }
+    }
+    if {[llength $failures] > 0} {
+        ital::fail [join $failures "\nital: "]
+    }
+}
+
+# Liberty tools
+
+# Count groups by type
+proc ital::command::describe_tree {tree} {
+    set counts {}
+    set stack [list $tree]
+    while {[llength $stack] > 0} {
+        set group [lindex $stack end]
+        set stack [lrange $stack 0 end-1]
+        dict incr counts [ital::liberty::type $group]
+        lappend stack {*}[ital::liberty::groups $group]
+    }
+    return $counts
+}
+
+proc ital::command::liberty_read {settings path} {
+    set tree [ital::liberty::read $path]
+    set counts [describe_tree $tree]
+    set cells [expr {[dict exists $counts cell] ? [dict get $counts cell] : 0}]
+    ital::say "$path: library [ital::liberty::name $tree], $cells cells, [tcl::mathop::+ {*}[dict values $counts]] groups"
+}
+
+proc ital::command::liberty_write {settings input output} {
+    ital::liberty::write [ital::liberty::read $input] $output {*}$settings
+    ital::say "wrote $output"
+}
+
+proc ital::command::liberty_subset {settings input output} {
+    set cells [dict get $settings -cells]
+    ital::liberty::write [ital::liberty::subset [ital::liberty::read $input] $cells] $output
+    ital::say "wrote $output: [llength $cells] cells"
+}
+
+proc ital::command::liberty_merge {settings output args} {
+    set merged [ital::liberty::merge [lmap path $args {ital::liberty::read $path}]]
+    ital::liberty::write $merged $output
+    ital::say "wrote $output: [llength [ital::liberty::groups $merged cell]] cells"
+}
+
+# Edit with -set PATH VALUE triples
+proc ital::command::liberty_edit {settings input output args} {
+    set tree [ital::liberty::read $input]
+    foreach {flag path value} $args {
+        set tree [ital::liberty::edit $tree $path $value]
+    }
+    ital::liberty::write $tree $output
+    ital::say "wrote $output"
+}
+
+proc ital::command::liberty_split {settings input folder} {
+    set split [ital::liberty::split_library [ital::liberty::read $input] $folder [dict get $settings -numbers]]
+    ital::say "wrote [dict get $split files] files to $folder, the largest [dict get $split largest] bytes, [llength [dict get $split cut]] cells in parts"
+}
+
+# Join a split folder, reading the text before it is written
+proc ital::command::liberty_join {settings folder output} {
+    set text [ital::liberty::join_split $folder]
+    set tree [ital::liberty::parse $text $output]
+    ital::write_file $output $text
+    ital::say "wrote $output: [llength [ital::liberty::groups $tree cell]] cells"
+}
+
+proc ital::command::liberty_compare {settings first second} {
+    set result [ital::liberty::compare [ital::liberty::read $first] [ital::liberty::read $second]]
+    ital::say "compared [dict get $result groups] groups, [dict get $result attributes] statements and [dict get $result values] values"
+    foreach line [dict get $result first] {
+        ital::say "differs at $line"
+    }
+    if {[dict get $result differences] > 0} {
+        ital::fail "the libraries differ in [dict get $result differences] places"
+    }
+}

@@ -1,0 +1,6 @@
+library ("continued") {
+    cell ("a") {
+        area : 1.0 \
+        cell_footprint : "a";
+    }
+}

@@ -4,7 +4,7 @@ ITAL (Instance Threshold Ageing for Liberty) characterises sky130_fd_sc_hd stand
 
 The fresh flow is built. It reads the interface and grids of each cell from the kit's Liberty, extracts the cell from the kit's layout with Magic, finds the timing arcs and side states from the cell's function, simulates every point with ngspice, refines the grid where interpolation misses, and writes the library. Today it builds sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__a2bb2oi_1 at tt_025C_1v80.
 
-The Liberty tools are built too. ITAL reads and writes any corner the kit ships, keeps every value exact, and can subset, merge, edit, split and join libraries. The kit's tt corner makes a round trip through them that a tree compare and a full-precision readback through OpenSTA both find unchanged.
+The Liberty tools are built too. ITAL reads and writes the kit's standard-cell corners, its SRAM macro libraries and its IO libraries, keeps every value exact and every statement in the order it was read, and can subset, merge, edit, split and join libraries. Of the kit's libraries it refuses only the IO libraries that OpenSTA and Yosys refuse too. The kit's tt corner makes a round trip through them that a tree compare and a full-precision readback through OpenSTA both find unchanged, and the report Liberty round trip of tt_025C_1v80 gives the result for every library under the kit's libs.ref.
 
 The PMOS threshold shift is built. ITAL calibrates the delvto offset that moves the constant-current threshold of each PMOS geometry by each requested shift, proves every offset on a single-device bench, applies the shifts inside the arc decks with a guard on every altered device, and writes the aged reference netlists that sign-off simulates.
 
@@ -14,7 +14,7 @@ The user guide in doc/ describes the parts as built. Its page Fresh characterisa
 
 ## Getting started
 
-On a fresh machine you need the kit and PDK_ROOT, as Environment describes. Two commands then cover the normal work.
+On a fresh machine you need the kit, PDK_ROOT and the tools that Environment lists. Two commands then cover the normal work.
 
 | command | what it does |
 |---|---|
@@ -24,8 +24,6 @@ On a fresh machine you need the kit and PDK_ROOT, as Environment describes. Two 
 On a fresh clone of commit ce5a1b3, `bash .ci/run` took 522 s on this 8-core machine with nothing else running. `taskset -c 2,3 bash .ci/run` on another fresh clone of that commit, which limits it to two cores, took 739 s while `make timed` ran on two other cores and the deck benchmark on a fifth.
 
 A second `make` runs every stage again but simulates only the points that have no cached result. With every point cached it still took 57 s on the 8-core machine at commit ce5a1b3, most of it in the threshold calibration, which runs again each time, and in the Tcl work of the refinement passes. Every simulated point is cached under build/points, so after a change to one netlist or one template ngspice reruns exactly the points it touches. `make test` runs every step even when one fails, and fails at the end if any step failed.
-
-If a tool is missing, .ci/run calls apt-get, which needs root.
 
 ## Sign-off
 
@@ -52,7 +50,7 @@ signoff writes its full report to build/signoff/ital/report.json. `make report` 
 | `signoff` | runs `signoff run signoff/ital.toml` |
 | `test` | unit tests, library, sign-off, then prints signoff/pending |
 | `timed` | deletes build/, times `make test` on cores 0 and 1 with taskset, then writes the report |
-| `bench` | runs the Liberty round trip of the kit's corner and times ITAL's reader against OpenSTA's in one run into reports/liberty_roundtrip.md, then runs one deck of many points against a deck a point into reports/bench_decks.md |
+| `bench` | runs `bin/ital survey`, which makes the Liberty round trip of the kit's corner, times ITAL's reader against OpenSTA's in one run, and reads, writes and compares every library under the kit's libs.ref into reports/liberty_roundtrip.md. It then runs one deck of many points against a deck a point into reports/bench_decks.md. |
 | `DIR/LIB.lib` | joins the split folder DIR/LIB.split into one library |
 | `clean` | deletes build/ |
 
@@ -62,15 +60,27 @@ Because `timed` starts from an empty build/, it also clears the point cache and 
 
 ## Environment
 
-| item | where it comes from |
+ITAL runs on a Debian machine with these tools on the PATH. The versions are the ones the project runs and tests with.
+
+| item | version | where it comes from |
+|---|---|---|
+| the kit | sky130A from open_pdks 1.0.493, with sky130_fd_sc_hd at commit 2a8fc29 | a build of the SkyWater SKY130 kit by open_pdks under `PDK_ROOT`, which you export, for example `export PDK_ROOT=/opt/pdk`. ITAL reads the kit's Liberty, layouts and models and never writes into the kit. |
+| ngspice | ngspice-45 | installed on the machine. .ci/run installs Debian's package if it is missing. |
+| Magic | 8.3.629 | installed on the machine, or Debian's package |
+| Yosys | 0.69 | installed on the machine, or Debian's package |
+| OpenSTA | 3.1.0 | the `sta` command, installed on the machine. Debian ships a far older version, so .ci/run stops with a message if `sta` is missing. |
+| Tcl | 8.6.16 with tcllib 2.0 | installed on the machine, or Debian's tcl and tcllib. ITAL uses tcllib's sha256 and json packages. |
+| make and coreutils | GNU Make 4.4 | installed on the machine, or Debian's packages |
+| signoff | the project's sign-off command | installed on the machine and not part of this repository, see Sign-off |
+
+The round trip reads libraries back through OpenSTA. It runs `sta -no_init -no_splash -exit` on a script that needs `read_liberty`, `read_verilog` and `link_design`, `report_dcalc -digits`, `report_power -digits` with `set_power_activity`, `report_check_types`, `report_slews`, `get_property` on library cells and pins, and the `sta::redirect_string_begin`, `sta::cmd_scene` and `liberty_port_iterator` commands of OpenSTA's Tcl layer. The project has run the readback with OpenSTA 3.1.0 only.
+
+.ci/run installs a missing Debian package with apt-get, which needs root. On a machine that already has every tool it needs no root.
+
+| setting | what it does |
 |---|---|
-| the kit | sky130A under `PDK_ROOT`, which you export, for example `export PDK_ROOT=/opt/pdk`. ITAL reads the kit and never writes into it. |
-| ngspice, Magic, Yosys, make, coreutils | installed on the machine. .ci/run installs the Debian package of any that is missing. |
-| OpenSTA | the `sta` command, installed on the machine. The round trip reads libraries back through it. Debian's package is far older, so .ci/run stops with a message if `sta` is missing. |
-| Tcl 8.6 with tcllib | installed on the machine. ITAL uses the sha256 and json packages of tcllib. |
-| signoff | installed on the machine, see Sign-off |
-| parallel ngspice runs | `JOBS` for make, `ITAL_JOBS` for `bin/ital char` called without `-jobs`. Both default to the number of processors. Each ngspice run uses one thread. |
-| build folder | build/ in the repository, or the folder named by `ITAL_BUILD` |
+| `JOBS` for make, `ITAL_JOBS` for `bin/ital char` called without `-jobs` | the count of parallel ngspice runs, by default the number of processors. Each ngspice run uses one thread. |
+| `ITAL_BUILD` | the build folder, by default build/ in the repository |
 
 ## Layout
 
