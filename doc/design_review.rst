@@ -427,12 +427,13 @@ its cause and the test or run that covers it.
        statements of the rewritten ff_n40C_1v95 corner moved, fa_1's area
        behind its leakage_power groups among them.
      - A group where a statement follows a subgroup keeps the count of
-       statements before each subgroup, and the writer, subset, edit and split
-       keep that order. A library item after a cell goes into that cell's
+       statements before each subgroup, and the writer, subset, merge, edit
+       and split keep that order. A library item after a cell goes into that cell's
        split file. The tree compare still ignores where statements stand
        among subgroups.
-     - tests/liberty.test liberty-order cases, tests/liberty_split.test
-       split-library-order
+     - tests/liberty.test liberty-order cases and liberty-merge-order,
+       tests/liberty_split.test split-library-order, tests/liberty_roundtrip.test
+       kit-order for the token order of the rewritten tt corner
    * - CCS noise readback
      - ``bin/ital roundtrip -corner ss_n40C_1v60_ccsnoise`` failed after 3
        minutes, because the readback plan took the unnamed

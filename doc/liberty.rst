@@ -101,8 +101,9 @@ You run each command as ``bin/ital liberty VERB``.
      - keeps the header and the named cells in library order. A name that is
        not in the library fails.
    * - ``merge OUT IN...``
-     - keeps the first input's header statements and takes the groups of
-       every input, header groups before cells. A cell or header group
+     - keeps the first input's header statements, in their places among its
+       groups, and takes the groups of every input, header groups before
+       cells. A cell or header group
        defined twice, in one input or in two, must have equal content, or the
        merge fails and names it. The inputs must agree on units, nominal
        conditions, thresholds and slew derate, and a merge that fails names

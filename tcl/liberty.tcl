@@ -604,10 +604,8 @@ proc ital::liberty::format_statements {statements group inner step form} {
 # List a group's runs of statements and its subgroups in file order
 # The result alternates the kind, statements or group, and the item.
 proc ital::liberty::runs {group} {
-    lassign $group type names attributes groups order
-    if {[llength $order] == 0} {
-        set order [lrepeat [llength $groups] [llength $attributes]]
-    }
+    lassign $group type names attributes groups
+    set order [order $group]
     check_order $group $order
     set result {}
     set written 0
@@ -867,6 +865,10 @@ proc ital::liberty::merge {trees} {
     set header_groups {}
     set cells {}
     set seen {}
+    set places {}
+    foreach group [groups $first] position [order $first] {
+        dict set places [list [type $group] [name $group]] $position
+    }
     foreach tree $trees {
         # Require the same meaning
         set other_meaning [meaning_statements $tree]
@@ -912,8 +914,23 @@ proc ital::liberty::merge {trees} {
     }
 
     # Put every header group before the cells, as templates must precede their tables
+    # The first library's groups keep their places among its statements, and
+    # every other group follows the group before it.
     lassign $first type names attributes
-    return [list $type $names $attributes [concat $header_groups $cells]]
+    set merged [concat $header_groups $cells]
+    set order {}
+    set last 0
+    foreach group $merged {
+        set key [list [type $group] [name $group]]
+        if {[dict exists $places $key]} {
+            set last [expr {max($last, [dict get $places $key])}]
+        }
+        lappend order $last
+    }
+    if {[llength $order] > 0 && [lindex $order 0] == [llength $attributes]} {
+        set order {}
+    }
+    return [group $type $names $attributes $merged $order]
 }
 
 # Set one simple attribute

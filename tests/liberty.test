@@ -484,6 +484,13 @@ test liberty-merge-9 {a library without one of the units fails} -body {
     ital_error {ital::liberty::merge [list [small] $tree]}
 } -result {library small differs from small in 1 statement: time_unit (nothing against "1ns")}
 
+test liberty-merge-order {the first library's statements keep their places among its groups} -body {
+    set merged [ital::liberty::merge [list [small] [renamed other]]]
+    set cell [ital::liberty::format_group [ital::liberty::cell [renamed other] other] "  " "  " keep]
+    set expected "[string range [ital::liberty::format [small]] 0 end-2]$cell\}\n"
+    list [llength [small]] [expr {[ital::liberty::format $merged] eq $expected}]
+} -result {5 1}
+
 test liberty-merge-7 {merge of nothing fails} -body {
     ital_error {ital::liberty::merge {}}
 } -result {merge needs at least one library}
