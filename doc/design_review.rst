@@ -461,8 +461,8 @@ its cause and the test or run that covers it.
    * - every library of the kit
      - Only the tt corner was tried, so the refusals above went unseen.
      - ``make bench`` reads, writes and compares every library under the
-       kit's libs.ref, names each refusal, and reads four of them back
-       through OpenSTA.
+       kit's libs.ref in child processes that make runs, names each
+       refusal, and reads four of them back through OpenSTA.
      - tests/survey.test. The report Liberty round trip of tt_025C_1v80.
    * - the command line
      - bin/ital held the bodies of ``liberty`` and ``roundtrip``.

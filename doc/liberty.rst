@@ -265,7 +265,8 @@ machines are shared.
 
 The survey then reads every library under the kit's libs.ref, writes it with
 its numbers as read, reads it again and compares the two trees. Libraries run
-in batches in child processes, two at a time, so that memory stays bounded.
+in batches in child processes, which make runs two at a time as it runs the
+decks, so that memory stays bounded.
 Four more libraries make the whole round trip with the OpenSTA readback. They
 are the ss_n40C_1v60_ccsnoise corner, the first SRAM macro library, the first
 IO library with lines that end without ``;`` and the tt GPIO pad library

@@ -260,8 +260,6 @@ namespace eval ital::roundtrip {
         {an IO pad with inout and three-state pins} sky130_fd_io/lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib 0
     }
 
-    # Children of the running pool
-    variable pool
 }
 
 # List the kit's libraries
@@ -502,59 +500,54 @@ proc ital::roundtrip::child_script {folder setup} {
     return $path
 }
 
-# Run commands, at most JOBS at once, echoing their output
-# Returns for each command, in order, "" when it exited with status 0 or else
-# how it ended, and the most that ran at once.
-proc ital::roundtrip::pool {commands jobs} {
-    variable pool
-    array unset pool
-    array set pool {running 0 most 0 finished 0}
-    set count [llength $commands]
-    set next 0
-    while {$pool(finished) < $count} {
-        while {$pool(running) < $jobs && $next < $count} {
-            set channel [open |[list {*}[lindex $commands $next] 2>@1] r]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list ital::roundtrip::pool_read $channel $next]
-            incr pool(running)
-            set pool(most) [expr {max($pool(most), $pool(running))}]
-            incr next
-        }
-        vwait ::ital::roundtrip::pool(finished)
+# Quote a word for the shell of a make recipe
+proc ital::roundtrip::recipe_word {word} {
+    return "'[string map [list ' '\\'' \$ \$\$] $word]'"
+}
+
+# Run commands under make, at most JOBS at once
+# Each recipe writes its command's exit status to a file, so that a child that
+# fails neither stops make nor loses how it ended. Returns for each command, in
+# order, "" when it exited with status 0 or else how it ended.
+proc ital::roundtrip::run_children {commands jobs folder name} {
+    set targets {}
+    set rules ""
+    set index 0
+    foreach command $commands {
+        set status [file join $folder $name.$index.status]
+        file delete -force $status
+        lappend targets $status
+        append rules "$status:\n\t[join [lmap word $command {recipe_word $word}] { }]; echo \$\$? > [recipe_word $status]\n\n"
+        incr index
     }
+    if {[llength $commands] == 0} {
+        return {}
+    }
+    set makefile [file join $folder $name.mk]
+    ital::write_file $makefile "# Survey children, written by ital::roundtrip::survey\n\nall: [join $targets { }]\n\n$rules"
+    # Judge each child by its status file alone, as one whose recipe shell died
+    # leaves none and fails make
+    if {[catch {exec make --no-print-directory -k -f $makefile -j $jobs >@ stdout 2>@ stderr} message]} {
+        ital::say "survey: make ended with an error, and every child without an exit status fails: [first_line $message]"
+    }
+
     set ends {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend ends $pool(end,$index)
-    }
-    return [list $ends $pool(most)]
-}
-
-# Echo a child's lines and note how it ended
-proc ital::roundtrip::pool_read {channel index} {
-    variable pool
-    while {[gets $channel line] >= 0} {
-        puts $line
-    }
-    flush stdout
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set end ""
-    if {[catch {close $channel} message options]} {
-        lassign [dict get $options -errorcode] kind - detail
-        switch -- $kind {
-            CHILDSTATUS {set end "exited with status $detail"}
-            CHILDKILLED {set end "was killed by $detail"}
-            default {set end "failed: [first_line $message]"}
+    foreach status $targets {
+        set text [expr {[file exists $status] ? [string trim [ital::read_file $status]] : ""}]
+        if {![string is entier -strict $text]} {
+            lappend ends "left no exit status"
+        } elseif {$text == 0} {
+            lappend ends ""
+        } elseif {$text > 128} {
+            lappend ends "was killed by signal [expr {$text - 128}]"
+        } else {
+            lappend ends "exited with status $text"
         }
     }
-    set pool(end,$index) $end
-    incr pool(running) -1
-    incr pool(finished)
+    return $ends
 }
 
-# Survey libraries in child processes, then read three back through OpenSTA
+# Survey libraries in child processes, then read some back through OpenSTA
 # Options: -jobs, children at once; -base, the folder that names are given
 # under; -batch, bytes a child; -setup, a script each child sources after the
 # package; -choices, the libraries to read back as in readback_choices.
@@ -621,7 +614,7 @@ proc ital::roundtrip::survey {paths folder args} {
         lappend commands [list [info nameofexecutable] $script survey_batch [file join $folder batch$index.txt] \
             $folder {*}[lindex $batches $index]]
     }
-    lassign [pool $commands $jobs] ends most
+    set ends [run_children $commands $jobs $folder first]
     set readback_ends [lrange $ends 0 [llength $early]-1]
     set ends [lrange $ends [llength $early] end]
 
@@ -649,8 +642,7 @@ proc ital::roundtrip::survey {paths folder args} {
             lappend commands [readback_command $script $folder $index [lindex $picks $index]]
         }
     }
-    lassign [pool $commands $jobs] late_ends late_most
-    lappend readback_ends {*}$late_ends
+    lappend readback_ends {*}[run_children $commands $jobs $folder late]
 
     set readbacks {}
     set index 0
@@ -670,7 +662,7 @@ proc ital::roundtrip::survey {paths folder args} {
 
     return [dict create rows $rows readbacks $readbacks children $children base [dict get $options -base] \
         jobs $jobs batch [dict get $options -batch] batches [llength $batches] \
-        most [expr {max($most, $late_most)}] seconds [expr {([clock milliseconds] - $start) / 1000.0}]]
+        seconds [expr {([clock milliseconds] - $start) / 1000.0}]]
 }
 
 # Take the line and the near part out of a refusal

@@ -182,7 +182,7 @@ puts "survey: totals, the largest peak and the check"
 
 proc survey_of {rows {children {}} {readbacks {}}} {
     return [dict create rows $rows readbacks $readbacks children $children base /kit \
-        jobs 2 batch 100 batches 1 most 1 seconds 1.0]
+        jobs 2 batch 100 batches 1 seconds 1.0]
 }
 
 set refusals [list \
@@ -305,12 +305,12 @@ test survey-planted {the planted change is found by the compare} -body {
     string match "1 differences, the first at */area: *" [dict get [lindex [dict get $survey rows] 4] note]
 } -result 1
 
-test survey-children {the children ran at most two at once, one a batch and one a readback} -body {
-    list [dict get $survey most] [dict get $survey batches] \
+test survey-children {every batch and readback ran in a child, and each child's end is noted} -body {
+    list [dict get $survey batches] \
         [llength [lsearch -all -index 1 [dict get $survey children] survey]] \
         [llength [lsearch -all -index 1 [dict get $survey children] readback]] \
         [lsort [lmap child [dict get $survey children] {expr {[dict get $child end] eq "" ? "ok" : [dict get $child end]}}]]
-} -result {2 6 6 3 {{exited with status 3} ok ok ok ok ok ok ok ok}}
+} -result {6 6 3 {{exited with status 3} ok ok ok ok ok ok ok ok}}
 
 test survey-readbacks {the good library reads back equal, the planted one differs, the missing choice fails} -body {
     lmap row [dict get $survey readbacks] {
@@ -330,10 +330,24 @@ test survey-check {the check fails on the survey, naming each kind of failure} -
     lmap line [split $message \n] pattern $patterns {string match $pattern $line}
 } -result {1 1 1 1 1}
 
-test survey-one-job {with one job at once no two children overlap} -body {
+test survey-one-job {one job at once surveys every batch} -body {
     set one [ital::roundtrip::survey [list $good $refused] [file join $folder one] -jobs 1 -batch 1000 -choices {}]
-    list [dict get $one most] [dict get $one batches] [lmap row [dict get $one rows] {dict get $row result}]
-} -result {1 2 {equal refused}}
+    list [dict get $one batches] [lmap row [dict get $one rows] {dict get $row result}]
+} -result {2 {equal refused}}
+
+puts "survey: children under make"
+
+test children-ends {each child's exit status, a kill and a missing status are told apart, in order} -body {
+    set children [scratch survey_children]
+    set ends [ital::roundtrip::run_children [list \
+        [list sh -c {exit 0}] [list sh -c {exit 3}] [list sh -c {kill -9 $$}] [list sh -c {echo "it's $HOME"}]] 2 $children probe]
+    set lost [ital::roundtrip::run_children [list [list sh -c {kill -9 $PPID}] [list sh -c {exit 0}]] 1 $children lost]
+    list $ends $lost
+} -result {{{} {exited with status 3} {was killed by signal 9} {}} {{left no exit status} {}}}
+
+test children-none {no commands run nothing} -body {
+    ital::roundtrip::run_children {} 2 [scratch survey_children_none] none
+} -result {}
 
 test survey-no-jobs {a count of jobs under one fails} -body {
     ital::roundtrip::survey [list $good] [file join $folder none] -jobs 0 -choices {}
