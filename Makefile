@@ -46,7 +46,7 @@ report:
 	$(ITAL) shift -corner $(CORNER) -cells "$(SHIFT_CELLS)" -report reports/vth_bench.md
 
 unit:
-	tclsh tests/all.tcl
+	$(MAKE) --no-print-directory -f tests/unit.mk -j $(JOBS)
 
 signoff:
 	signoff run signoff/ital.toml

@@ -46,7 +46,7 @@ signoff writes its full report to build/signoff/ital/report.json. `make report` 
 | `library` | writes the fresh library |
 | `sample` | copies the library just built to samples/. Sign-off requires the committed copy to equal the library it judges. |
 | `report` | writes reports/char_tt_025C_1v80.md from the build and sign-off's report, so run it after `signoff`, and runs the threshold bench again to write reports/vth_bench.md |
-| `unit` | runs the unit tests, tests/all.tcl |
+| `unit` | runs the unit tests, `JOBS` test files at once, see Unit tests |
 | `signoff` | runs `signoff run signoff/ital.toml` |
 | `test` | unit tests, library, sign-off, then prints signoff/pending |
 | `timed` | deletes build/, times `make test` on cores 0 and 1 with taskset, then writes the report |
@@ -57,6 +57,14 @@ signoff writes its full report to build/signoff/ital/report.json. `make report` 
 Each stage target runs the ones before it. You choose the corner and the cells with `CORNER` and `CELLS`, for example `make char CELLS=sky130_fd_sc_hd__buf_8`. The defaults are the embedded ones, tt_025C_1v80 with buf_8 and a2bb2oi_1. `SHIFT_CELLS` names the cells whose PMOS geometries the shift calibrates, by default all eight.
 
 Because `timed` starts from an empty build/, it also clears the point cache and simulates everything again. The characterisation figures of the report Characterisation at tt_025C_1v80 come from that run.
+
+## Unit tests
+
+`make unit` runs every tests/*.test file in a tclsh of its own, `JOBS` files at once, through the make file tests/unit.mk. A file writes its output to build/tests/FILE.log and builds in build/tests/FILE, where its scratch folders live too, so files that run at the same time share no folder. As each file ends you see one line with its counts of passed, failed and skipped tests, followed by its whole log if it did not pass. The last line is the total, in the form "N passed, N failed".
+
+The target fails when a test fails or is skipped, and when a file stops before its summary, runs no test, exits with an error after its summary or leaves no log. The total counts a skipped test, and each such file, as one failed test.
+
+To run one file or a pattern of files, give it to tests/all.tcl, which runs the same make file, for example `tclsh tests/all.tcl shift.test` or `JOBS=2 tclsh tests/all.tcl 'liberty*.test'`.
 
 ## Environment
 
