@@ -60,7 +60,7 @@ Because `timed` starts from an empty build/, it also clears the point cache and 
 
 ## Unit tests
 
-`make unit` runs every tests/*.test file in a tclsh of its own, `JOBS` files at once, through the make file tests/unit.mk. A file writes its output to build/tests/FILE.log and builds in build/tests/FILE, where its scratch folders live too, so files that run at the same time share no folder. As each file ends you see one line with its counts of passed, failed and skipped tests, followed by its whole log if it did not pass. The last line is the total, in the form "N passed, N failed".
+`make unit` runs every tests/*.test file in a tclsh of its own, `JOBS` files at once, through the make file tests/unit.mk. A file writes its output to build/tests/FILE.log and builds in build/tests/FILE, where its scratch folders live too, so files that run at the same time keep their products apart. As each file ends you see one line with its counts of passed, failed and skipped tests, followed by its whole log if it did not pass. The last line is the total, in the form "N passed, N failed".
 
 The target fails when a test fails or is skipped, and when a file stops before its summary, runs no test, exits with an error after its summary or leaves no log. The total counts a skipped test, and each such file, as one failed test.
 
