@@ -76,8 +76,9 @@ timed:
 	$(ITAL) liberty join $*.split $@
 
 # Benchmarks into reports/: the Liberty round trip of the kit's corner with its
-# read time and memory and the survey of every library of the kit, and one deck
-# of many points against a deck a point
+# read time and memory and the survey of every library of the kit, then the
+# deck benchmark: the transient settings, the deck size, a cached make against
+# a cold build, and one deck of many points against a deck a point
 bench: extract
 	$(ITAL) survey -corner $(CORNER) -report reports/liberty_roundtrip.md
 	$(ITAL) bench -corner $(CORNER) -report reports/bench_decks.md

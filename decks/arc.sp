@@ -4,7 +4,7 @@
 .include "@NETLIST@"
 .temp @TEMP@
 * Set integration and tolerances
-.option method=gear trtol=0.15 chgtol=1e-16 abstol=1e-9
+.option method=@METHOD@ trtol=@TRTOL@ reltol=@RELTOL@ chgtol=1e-16 abstol=1e-9
 @SUPPLIES@
 @INPUTS@
 @LOADS@
@@ -15,6 +15,7 @@ xdut @PORTS@ @CELL@
 
 .control
 set num_threads=1
+@STEP_LIMIT@
 echo "ital: loaded"
 
 * Create the vectors that outlive a transient in the constant plot,
@@ -51,6 +52,9 @@ let delvto_now = 0
 @SLOTS@
 
 @POINTS@
+
+* Count the Newton iterations and time points of every transient
+rusage traniter tranpoints accept rejected
 echo "ital: deck end"
 .endc
 .end

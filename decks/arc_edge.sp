@@ -13,7 +13,7 @@ while settled = 0
   alter @@SOURCE@[pwl] = [ 0 @FROM@ $&t1 @FROM@ $&t2 @TO@ ]
   * Drop every earlier plot first, as ngspice slows with each plot it keeps
   destroy all
-  tran @STEP@ $&tstop 0 @STEP@
+  tran @STEP@ $&tstop@LIMIT@
   meas tran start find v(@OUTPUT@) at=$&t1
   let vstart = start
   let vend = v(@OUTPUT@)[length(v(@OUTPUT@)) - 1]

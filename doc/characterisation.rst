@@ -110,7 +110,8 @@ their products apart.
 While it runs, ``ital char`` prints the points and decks of each pass, then
 each cell's interval misses and status after the pass, and at the end each
 cell's final status with its reason. A second run simulates only the points
-that have no cached result. A command that fails prints ``ital:`` and the
+that have no cached result, and keeps the whole stage when nothing it reads
+has changed, as the section Cache and keys describes. A command that fails prints ``ital:`` and the
 reason, and exits with status 1.
 
 What you get
@@ -264,11 +265,13 @@ A deck is an ngspice control script rendered from the templates in decks/.
 ``ital char`` writes decks only for points without a result and lists them in
 build/decks/jobs.mk. Loading the kit's models costs as much as many points,
 as the report Deck benchmark measures, so a deck holds many points of one cell
-and one pass. ITAL splits each cell's points of a pass into as many decks as
-keep at least 120 points each, so a deck holds about 120 to 240 points unless the
-whole pass has fewer. A pass with 120 points for each of make's jobs therefore
-gives every job a deck. The split depends on the points alone and not on the
-number of jobs, so the library comes out the same on any machine. A deck takes whole
+and one pass. ITAL splits each cell's points of a pass into the fewest decks
+that hold at most 250 points each, give or take part of a row. At 250 points
+the model load is about a fifth of a deck in the benchmark's deck size sweep,
+against two fifths at 120, and a pass of 2,000 points still gives each of eight
+jobs a deck, which decks of 500 would not. The split depends on the points
+alone and not on the number of jobs, so the library comes out the same on any
+machine. A deck takes whole
 rows, one slew of one arc and side state at every load, so that each load's
 first window can come from a lighter load of the same deck. Where a point
 lands changes its first window only, and tests/chunk.test requires a point run
@@ -303,19 +306,27 @@ input sources. Both leave every printed figure identical, which
 tests/chunk.test checks on a deck of 49 points, and ``make bench`` measures
 what they save in the report Deck benchmark.
 
-The largest time step is a tenth of the longer of the input ramp and the load
-times 1 kOhm. ngspice's error control sets the step below that cap, and the cap
-only keeps a long settling tail under a heavy load from costing thousands of
-steps. ngspice integrates with gear, trtol 0.15, chgtol 1e-16 and abstol
-1 nA. Each stop time is rounded up to a whole step, because an arbitrary stop
-time can abort the transient with a time step too small.
+ngspice integrates with gear, trtol 0.04, reltol 1e-4, chgtol 1e-16 and
+abstol 1 nA. The largest time step is the longer of the input ramp and the load
+times 1 kOhm, and the print step a tenth of it. Each stop time is rounded up to
+a whole print step, because an arbitrary stop time can abort the transient with
+a time step too small. The settings come from the settings study of the report
+Deck benchmark, which runs a sample of inv_1, nand2_1, a2bb2oi_1 and buf_8
+arcs at the fastest and slowest ramps and the lightest and heaviest loads under
+several settings and against a converged run. The former settings, trtol 0.15,
+reltol 1e-3 and a step cap of a tenth of that time, spent most of their time
+points in the settled tails under the cap and missed the converged run by
+about half a percent on the slews. The chosen ones take fewer Newton
+iterations and come within 0.1%. Each deck ends with ngspice's counts of
+iterations, time points and rejected time points, which the run record keeps.
 
-tests/timestep.test shows how much the step and the window matter. It takes a
-fixed sample, the four grid corners and the centre of the first side state of
-buf_8 A, a2bb2oi_1 A1_N and a2bb2oi_1 B1. It runs the sample again with half
-the step cap, and again with every window at least 40 ns, and requires every
-delay and slew to stay within 0.5% of the sample as characterised. It prints
-the largest change of each run.
+tests/timestep.test shows how much the settings and the window matter. It
+takes the study's sample, every side state of its arcs at the four grid corners
+and the centre, and runs it again with the study's tightest settings, trtol
+0.01, reltol 1e-6 and an eighth of the former step cap. Every delay and slew
+must be within 0.1% of that converged run. It also runs the sample with every
+window at least 40 ns and requires every figure to stay within 0.5%. It prints
+the largest difference of each run.
 
 Measurement
 -----------
@@ -464,6 +475,36 @@ The window is not part of the key, because each edge starts from rest and ends
 settled. To simulate everything again, you delete build/ with ``make clean``,
 which ``make timed`` also does.
 
+The stages before and after the points keep their results the same way, so
+that a second ``make`` with nothing changed simulates nothing and reads no
+kit Liberty. Each stage keeps a stamp in build/stamps with a key of every
+input it reads, by content, and of the project's code, which is every file of
+tcl/, decks/ and magic/. A stage whose stamp holds the same key and whose
+outputs exist says that it kept them and stops.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - stage
+     - key
+   * - header
+     - the kit's Liberty of the corner and the cells
+   * - extract
+     - each cell's layout, Magic's set-up file and technology file, the kit's
+       set-up Tcl, the kit's SPICE file and magic/extract.tcl
+   * - char
+     - the corner, the cells, each cell's content key and the header
+   * - shift
+     - for each PMOS geometry its calibration deck text, the shifts and the
+       model files, and for the bench its whole deck text and the model files,
+       kept in build/calibration
+   * - write and netlists
+     - none, as they run in well under a second
+
+The keys hold no tool's binary. After you install another version of ngspice
+or Magic, delete build/ with ``make clean``.
+
 Checks and their tests
 ----------------------
 
@@ -489,8 +530,8 @@ Checks and their tests
    * - function precedence, side states and senses
      - tests/arcs.test
    * - the cache key follows the model files, the netlist, the output pin, the
-       other outputs' loads, the step rule, every template, the shift and its
-       OFFSETs, and not the window estimate
+       other outputs' loads, the step rule, the transient settings, every
+       template, the shift and its OFFSETs, and not the window estimate
      - tests/deck.test, key cases
    * - a cached point writes no deck, and a point listed twice runs once
      - tests/deck.test, write-cached and write-once
@@ -507,9 +548,16 @@ Checks and their tests
      - tests/char.test, rows cases
    * - .ci/run checks every Tcl package and program that the code uses
      - tests/ci.test
-   * - half the step cap, a long window, a retried window and an unsettled
-       output
+   * - the settings against a converged run, a long window, a retried window
+       and an unsettled output
      - tests/timestep.test
+   * - the settings study, the deck size sweep and their tables against hand
+       calculations
+     - tests/bench.test
+   * - the stamps of the stages and the kept calibration and bench
+     - tests/stamp.test and tests/shift_cache.test
+   * - the iterations and time points of a run record
+     - tests/run.test
    * - bilinear interpolation and linear extrapolation
      - tests/table.test
    * - the interval check bounds, refinement and its limits, and the slowest

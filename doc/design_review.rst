@@ -249,18 +249,16 @@ runs that left no record give no figures here.
      - The step was capped at 5 ps or a tenth of the ramp, whichever is
        smaller.
      - ngspice's error control sets the step below a cap scaled by the longer
-       of the ramp and the load's time constant, which only keeps a long
-       settling tail under a heavy load from costing thousands of steps. The
-       ITAL architecture, section Decks and the threshold shift, now states
-       the same rule.
-     - tests/timestep.test timestep-delays and timestep-slews
+       of the ramp and the load's time constant. The ITAL architecture,
+       section Decks and the threshold shift, states the same rule. The
+       section Repairs to the cost of a run below gives the study that set the
+       cap.
+     - tests/timestep.test settings-delays and settings-slews
    * - simulator options
      - The ITAL architecture names no simulator options.
-     - The arc decks run gear with a tighter trtol and chgtol and a looser
-       abstol than ngspice's defaults, chosen in development runs. Those runs
-       left no record. No test varies the tolerances, and tests/timestep.test
-       halves the step cap with these options in place.
-     - tests/timestep.test timestep-delays and timestep-slews
+     - The arc decks run gear with trtol, reltol, chgtol and abstol set by the
+       settings study of the report Deck benchmark, against a converged run.
+     - tests/timestep.test settings-delays and settings-slews
    * - cache key from values
      - The key hashed the template text and the point's own coordinates.
      - The key hashes the digests of the templates and every value rendered
@@ -477,3 +475,59 @@ its cause and the test or run that covers it.
      - The README's section Environment gives all four, and that signoff
        comes installed on the machine.
      - A reading of the README
+
+Repairs to the cost of a run
+----------------------------
+
+The next steps multiply the points by six cells and four shifts, so the cost
+of a point, of a deck and of a run with nothing to do was measured and cut.
+Each row gives the failing case, the fix at its cause and the test or run that
+covers it. The report Deck benchmark gives every figure of the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 30 24
+
+   * - item
+     - failing case
+     - fix
+     - covered by
+   * - transient settings
+     - Most accepted time points were forced by the step cap in the settled
+       tail of each window, and the decks missed a converged run by about
+       half a percent on the slews of a2bb2oi_1 B1.
+     - A settings study runs a sample of four cells at the fastest and
+       slowest ramps and the lightest and heaviest loads under several
+       settings and two tight runs. The decks run trtol 0.04 and reltol 1e-4
+       with ten times the former step cap, which takes fewer iterations and
+       comes within 0.1% of the converged run. Each deck reports ngspice's
+       iterations and time points into its run record.
+     - tests/timestep.test settings-delays and settings-slews. The report
+       Deck benchmark, sections Transient settings and Library figures under
+       the former settings. tests/run.test, count cases.
+   * - deck size
+     - The model load was two fifths of a deck of 147 points, and the split
+       kept at least 120 points a deck.
+     - A pass is split into the fewest decks of at most 250 points, chosen
+       from a sweep of decks of 120, 250 and 500 points.
+     - tests/chunk.test chunks-at-size and chunks-past-size. The report Deck
+       benchmark, section Deck size.
+   * - a cached make
+     - A make with every point cached ran the threshold calibration again,
+       read the kit's Liberty and extracted every cell with Magic, and redid
+       the Tcl work of every refinement pass. It took 52 s on the 8-core
+       machine at commit 5f76fc0.
+     - Each stage keeps a stamp with a key of its inputs by content and of
+       the code, and the calibration of each geometry and the bench are kept
+       like points, under a key of their deck text and the model files.
+     - tests/stamp.test and tests/shift_cache.test. The report Deck
+       benchmark, section Cached make.
+   * - unit tests in parallel
+     - tests/all.tcl ran the test files one after another while most cores
+       stood idle.
+     - tests/unit.mk runs each file in a tclsh and a build folder of its own,
+       ``JOBS`` at once, prints each file's summary as it ends and keeps one
+       total that fails when a file fails, skips a test or does not report.
+       ``make unit JOBS=4`` took 176 s at commit 0608653, and the same make
+       file with one job 425 s.
+     - tests/unit.test

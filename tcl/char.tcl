@@ -264,15 +264,29 @@ proc ital::char::run {corner names args} {
     set jobs [dict get $options -jobs]
     set header [ital::header::load [ital::build header $corner.dict]]
 
-    # Keep only this run's decks, and every run record, which the report reads
-    file delete -force [ital::build decks]
-
     set cells {}
     set used {}
     foreach name $names {
         dict set cells $name [prepare $corner $name $header -kit [dict get $options -kit]]
         dict set used $name {}
     }
+
+    # Keep the results when no deck, netlist, model or line of code changed
+    set run_key [ital::sha256_text [list char $corner $names \
+        [lmap name $names {dict get $cells $name context key}] \
+        [dict values [ital::sha256_files [list [ital::build header $corner.dict]]]] [ital::code_digest]]]
+    set outputs [concat {*}[lmap name $names {list [ital::build char $corner $name.dict] [ital::build char $corner $name.csv]}]]
+    if {[ital::unchanged char.$corner $run_key $outputs]} {
+        ital::say "char $corner: decks, netlists and models unchanged, kept [ital::build char $corner]"
+        return [lmap name $names {
+            set saved [load $corner $name]
+            list $name [dict get $saved status] [dict get $saved reason]
+        }]
+    }
+    ital::unstamp char.$corner
+
+    # Keep only this run's decks, and every run record, which the report reads
+    file delete -force [ital::build decks]
 
     for {set pass 1} {1} {incr pass} {
         set running [lmap name $names {
@@ -327,6 +341,7 @@ proc ital::char::run {corner names args} {
         dict set cell runs [ital::run::records [lsort -unique [dict get $used $name]]]
         save $corner $cell
     }
+    ital::stamp char.$corner $run_key
     return [lmap name $names {list $name [dict get $cells $name status] [dict get $cells $name reason]}]
 }
 

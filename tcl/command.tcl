@@ -59,8 +59,8 @@ proc ital::command::report {settings} {
 proc ital::command::bench {settings} {
     set corner [dict get $settings -corner]
     set report [dict get $settings -report]
-    set result [ital::bench::decks $corner $report "bin/ital bench -corner $corner -report $report"]
-    ital::say "wrote $report: a deck a point takes [::format %.1f [dict get $result ratio]] times as long a point, model load [::format %.1f%% [expr {100 * [dict get $result share]}]] of ITAL's deck"
+    set result [ital::bench::run $corner $report "bin/ital bench -corner $corner -report $report" [jobs]]
+    ital::say "wrote $report: the cached make took [::format %.3f [dict get $result make ratio]] of a cold build"
 }
 
 # Round trip of a kit corner or of any library

@@ -13,23 +13,34 @@ namespace eval ital::deck {
     # First edge start, seconds
     variable start 10e-12
 
-    # Largest time step, as a share of the input ramp or of the load's time
-    # constant through the reference resistance, whichever is longer. The error
-    # control sets the step. This cap only keeps long settling tails from
-    # costing thousands of steps.
+    # Integration and tolerances, chosen by the settings study of make bench,
+    # which reports its run in the Deck benchmark
+    variable method gear
+    variable trtol 0.04
+    variable reltol 1e-4
+
+    # Print step, as a share of the input ramp or of the load's time constant
+    # through the reference resistance, whichever is longer
     variable step_share 0.1
     variable step_resistance 1000.0
 
-    # Fewest points in a deck of a pass, so that the model load stays a small
-    # share of a deck, as reports/bench_decks.md measures. The count of decks
-    # depends on the points alone and not on make's jobs, so that a library
-    # comes out the same on any machine.
-    variable minimum_points 120
+    # Largest time step as a share of the same time, or empty to leave the
+    # step to the error control. ngspice then caps it at a fiftieth of the
+    # transient, as nostepsizelimit is set, which ties the step to the window.
+    variable cap_share 1.0
+
+    # Most points in a deck of a pass. The Deck size section of the Deck
+    # benchmark runs decks of 120, 250 and 500 points: at 250 the model load is
+    # about a fifth of a deck, and a pass of a few thousand points still fills
+    # eight cores. The count of decks depends on the points alone and not on
+    # make's jobs, so that a library comes out the same on any machine.
+    variable deck_points 250
 
     # Templates of an arc deck. The header's enters the cell's key.
     variable templates {arc_point.sp arc_edge.sp arc_window.sp arc_estimate.sp arc_record.sp age.sp age_echo.sp}
 
     # Caches of this process
+    variable fresh_ages {}
     variable rendered {}
     variable texts {}
     variable digests {}
@@ -63,7 +74,9 @@ proc ital::deck::model_files {path section} {
     set files [list [file normalize $path]]
     set text [ital::read_file $path]
     set inside [expr {$section eq ""}]
-    foreach line [split $text \n] {
+
+    # Read only the directive lines, as the model cards are most of the text
+    foreach line [regexp -all -inline -line -nocase {^[ \t]*\.(?:lib|endl|include)\M.*$} $text] {
         set line [string trim $line]
         if {$section ne "" && [regexp -nocase {^\.lib\s+(\S+)\s*$} $line -> name]} {
             set inside [expr {[string equal -nocase $name $section]}]
@@ -283,7 +296,10 @@ proc ital::deck::context {corner cell header netlist args} {
         @SUPPLIES@ $supply_text @INPUTS@ $input_text @LOADS@ $load_text \
         @PORTS@ $ports @SAVES@ $save_text \
         @SETTLE@ [format %.6g [expr {$ital::deck::settle_fraction * $vdd}]] \
-        @FLOOR@ [format %.6g $ital::deck::floor]] [template arc.sp]]
+        @FLOOR@ [format %.6g $ital::deck::floor] \
+        @METHOD@ $ital::deck::method @TRTOL@ [format %.6g $ital::deck::trtol] \
+        @RELTOL@ [format %.6g $ital::deck::reltol] \
+        @STEP_LIMIT@ [expr {$ital::deck::cap_share eq "" ? "set nostepsizelimit" : ""}]] [template arc.sp]]
 
     # Key file contents, not paths
     set models [ital::kit_path models -kit [dict get $options -kit]]
@@ -346,10 +362,26 @@ proc ital::deck::memo {context point} {
             ital::fail "a point of [dict get $context cell] has no $name: $point"
         }
     }
-    set ages [age_lines [aged_devices $context [dict get $point shift]] @HASH@]
+    set ages [ages $context [dict get $point shift]]
     set memo [list [dict get $context key] $point [lindex $ages 2] $ital::root \
-        $ital::deck::step_share $ital::deck::step_resistance $ital::deck::retries $ital::deck::start]
+        $ital::deck::step_share $ital::deck::cap_share $ital::deck::step_resistance \
+        $ital::deck::retries $ital::deck::start]
     return [list $memo $ages]
+}
+
+# Render a point's age lines, those of a fresh point once a context
+# An aged point reads the shift table each time, which may change between calls.
+proc ital::deck::ages {context shift} {
+    variable fresh_ages
+    if {$shift != 0} {
+        return [age_lines [aged_devices $context $shift] @HASH@]
+    }
+    set memo [list [dict get $context key] [dict get $context devices] $ital::root \
+        [template age.sp] [template age_echo.sp]]
+    if {![dict exists $fresh_ages $memo]} {
+        dict set fresh_ages $memo [age_lines [aged_devices $context 0] @HASH@]
+    }
+    return [dict get $fresh_ages $memo]
 }
 
 # Render a point's key text and its body, with the hash left as @HASH@
@@ -372,6 +404,11 @@ proc ital::deck::render {context point ages} {
         set ramp($direction) [expr {[dict get $point slew] * $time_unit * [dict get $numbers slew_derate_from_library] / $swing}]
         set settle_time [expr {[dict get $point load] * $cap_unit * $ital::deck::step_resistance}]
         set step($direction) [expr {$ital::deck::step_share * max($ramp($direction), $settle_time)}]
+        if {$ital::deck::cap_share eq ""} {
+            set limit($direction) ""
+        } else {
+            set limit($direction) " 0 [format %.6g [expr {$ital::deck::cap_share * max($ramp($direction), $settle_time)}]]"
+        }
     }
 
     # Hold the side inputs
@@ -425,6 +462,7 @@ proc ital::deck::render {context point ages} {
             @N@ $index @DIRECTION@ $direction \
             @RAMP@ [format %.6g $ramp($direction)] \
             @START@ [format %.6g $ital::deck::start] @STEP@ [format %.6g $step($direction)] \
+            @LIMIT@ $limit($direction) \
             @RETRIES@ $ital::deck::retries @SOURCE@ v$input @INPUT@ $input @OUTPUT@ $output \
             @FROM@ $from @TO@ $to @OUTPUT_FROM@ $output_from @OUTPUT_TO@ $output_to \
             @INPUT_THRESHOLD@ [format %.6g [volts $numbers input_threshold_pct_$direction $vdd]] \
@@ -470,11 +508,12 @@ proc ital::deck::pending {context points} {
     return $members
 }
 
-# Split members into chunks, by default as many as keep minimum_points each
+# Split members into as few chunks as hold SIZE points each, by default deck_points
 # Keep whole rows, one slew of one arc and state at every load, so that each
 # load's first window in a deck can be scaled from a lighter load of that deck.
+# A chunk may so exceed SIZE by less than a row.
 proc ital::deck::chunks {members {size ""}} {
-    variable minimum_points
+    variable deck_points
     set rows {}
     foreach member $members {
         lassign $member hash group slew
@@ -485,10 +524,9 @@ proc ital::deck::chunks {members {size ""}} {
         return {}
     }
     if {$size eq ""} {
-        set count [expr {max(1, $total / $minimum_points)}]
-    } else {
-        set count [expr {($total + $size - 1) / $size}]
+        set size $deck_points
     }
+    set count [expr {($total + $size - 1) / $size}]
     set chunks [lrepeat $count {}]
     set before 0
     dict for {row members} $rows {

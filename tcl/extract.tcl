@@ -432,6 +432,25 @@ proc ital::extract::check {netlist cell ports args} {
         capacitors [llength [dict get $parsed capacitors]] nets [llength $nets]]
 }
 
+# Key an extraction by what Magic and the port check read
+proc ital::extract::inputs_key {cell args} {
+    variable script
+    set kit [kit_option $args]
+    set root [ital::kit_root $kit]
+    set magicrc [ital::kit_path magicrc -kit $kit]
+    set name [file tail $root]
+    set paths [list [ital::kit_path mag -cell $cell -kit $kit] $magicrc \
+        [file join [file dirname $magicrc] $name.tech] [file join [file dirname $magicrc] $name.tcl] \
+        [file join $root libs.ref [ital::setting library] spice [ital::setting library].spice] $script]
+    foreach path $paths {
+        if {![file exists $path]} {
+            ital::fail "kit file missing: $path"
+        }
+    }
+    set digests [ital::sha256_files $paths]
+    return [ital::sha256_text [list extract $cell $kit [lmap path $paths {dict get $digests $path}] [ital::code_digest]]]
+}
+
 # Extract and check each cell
 proc ital::extract::run {cells interfaces args} {
     set kit [kit_option $args]
@@ -440,7 +459,17 @@ proc ital::extract::run {cells interfaces args} {
         if {![dict exists $interfaces $cell ports] || ![dict exists $interfaces $cell outputs]} {
             ital::fail "no ports and outputs given for $cell"
         }
-        set netlist [cell $cell [ital::build extracted $cell.spice] -kit $kit]
+        set netlist [ital::build extracted $cell.spice]
+
+        # Extract again only when the layout, the kit's set-up or the code changed
+        set key [inputs_key $cell -kit $kit]
+        if {[ital::unchanged extract.$cell $key [list $netlist]]} {
+            ital::say "extract $cell: layout and set-up unchanged, kept $netlist"
+        } else {
+            ital::unstamp extract.$cell
+            cell $cell $netlist -kit $kit
+            ital::stamp extract.$cell $key
+        }
         set summary [check $netlist $cell [dict get $interfaces $cell ports] \
             -outputs [dict get $interfaces $cell outputs]]
         ital::say "checked $cell: [dict get $summary pmos] pfet, [dict get $summary nmos] nfet,\

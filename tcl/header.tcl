@@ -348,11 +348,20 @@ proc ital::header::build {corner cells args} {
     }
     set options [dict merge {-kit ""} $args]
     set path [ital::kit_path liberty -corner $corner -kit [dict get $options -kit]]
+    set output [ital::build header $corner.dict]
+
+    # Keep the header when neither the kit's Liberty, the cells nor the code changed
+    set key [ital::sha256_text [list header $corner $cells [dict values [ital::sha256_files [list $path]]] [ital::code_digest]]]
+    if {[ital::unchanged header.$corner $key [list $output]]} {
+        ital::say "header $corner: $path and the cells are unchanged, kept $output"
+        return $output
+    }
+    ital::unstamp header.$corner
+
     ital::say "header $corner: reading $path"
     set header [read $path $cells]
-
-    set output [ital::build header $corner.dict]
     save $header $output
+    ital::stamp header.$corner $key
     ital::say "header $corner: [llength $cells] cells, wrote $output"
     return $output
 }

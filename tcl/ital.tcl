@@ -181,6 +181,49 @@ proc ital::sha256_files {paths} {
     return $result
 }
 
+# Digest the project's code and deck templates
+proc ital::code_digest {} {
+    variable root
+    set paths {}
+    foreach {folder pattern} {tcl *.tcl decks *.sp magic *.tcl} {
+        set found [glob -nocomplain -directory [file join $root $folder] $pattern]
+        if {[llength $found] == 0} {
+            fail "no $pattern file in [file join $root $folder] to digest"
+        }
+        lappend paths {*}$found
+    }
+    set paths [lsort $paths]
+    set digests [sha256_files $paths]
+    set lines [lmap path $paths {string cat [file tail [file dirname $path]]/[file tail $path] " " [dict get $digests $path]}]
+    return [sha256_text [join $lines \n]]
+}
+
+# Test a step's stamp
+# KEY names every input of the step by content, the code among them. The step
+# may be skipped when its stamp holds the same key and all of OUTPUTS exist.
+proc ital::unchanged {name key outputs} {
+    set path [build stamps $name]
+    if {![file exists $path] || [read_file $path] ne "$key\n"} {
+        return 0
+    }
+    foreach output $outputs {
+        if {![file exists $output]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Record a step's stamp once it has succeeded
+proc ital::stamp {name key} {
+    write_file [build stamps $name] "$key\n"
+}
+
+# Clear a stamp before a step runs, so that a failed run leaves none
+proc ital::unstamp {name} {
+    file delete [build stamps $name]
+}
+
 # Test for a finite number, as string is double also takes nan and inf
 proc ital::finite {value} {
     if {![string is double -strict $value]} {

@@ -77,6 +77,18 @@ proc ital::run::check_ages {log ages} {
     return $problems
 }
 
+# Read the deck's transient counts from its rusage lines
+proc ital::run::counts {log} {
+    set counts {}
+    foreach {name label} {iterations {Transient iterations} timepoints {Transient timepoints} rejected {Rejected timepoints}} {
+        if {![regexp -line "^$label = (\\d+)\\s*\$" $log -> value]} {
+            ital::fail "the log has no line '$label = N'"
+        }
+        dict set counts $name $value
+    }
+    return $counts
+}
+
 # Parse a log's point results
 proc ital::run::parse {log hashes {ages {}}} {
     variable fields
@@ -160,6 +172,7 @@ proc ital::run::deck {deck} {
     try {
         ital::check_exit ngspice $status $message $options $limit
         set results [parse $text $hashes [deck_ages $deck]]
+        set counts [counts $text]
     } on error {problem} {
         set tail [lrange [split [string trimright $text] \n] end-[expr {$tail_lines - 1}] end]
         ital::fail "run of deck $deck failed:\n$problem\nlast lines of $log:\n[join $tail \n]"
@@ -185,6 +198,8 @@ proc ital::run::deck {deck} {
     ital::write_file [file join $folder points] "[join $hashes \n]\n"
     ital::write_file [file join $folder done] [join [list \
         "points [llength $hashes]" "transients $transients" \
+        "iterations [dict get $counts iterations]" "timepoints [dict get $counts timepoints]" \
+        "rejected [dict get $counts rejected]" \
         "load_seconds [format %.3f [expr {($loaded - $started) / 1000.0}]]" \
         "transient_seconds [format %.3f [expr {($finished - $loaded) / 1000.0}]]"] \n]\n
     return [llength $hashes]
@@ -200,7 +215,7 @@ proc ital::run::record {folder} {
         }
         dict set record $name $value
     }
-    foreach name {points transients load_seconds transient_seconds} {
+    foreach name {points transients iterations timepoints rejected load_seconds transient_seconds} {
         if {![dict exists $record $name]} {
             ital::fail "run record $path has no $name"
         }
@@ -227,7 +242,8 @@ proc ital::run::records {hashes} {
         }
         dict set folders [dict get $made $hash] 1
     }
-    set totals [dict create decks 0 points 0 transients 0 load_seconds 0.0 transient_seconds 0.0]
+    set totals [dict create decks 0 points 0 transients 0 iterations 0 timepoints 0 rejected 0 \
+        load_seconds 0.0 transient_seconds 0.0]
     foreach folder [lsort [dict keys $folders]] {
         dict incr totals decks
         dict for {name value} [record $folder] {

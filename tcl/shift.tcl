@@ -283,6 +283,54 @@ proc ital::shift::session_shift {corner index geometry fresh offset} {
     return [expr {[session_threshold $corner $index $geometry $offset] - $fresh}]
 }
 
+# Key the kit's model files by content
+proc ital::shift::models_key {corner kit} {
+    set models [ital::kit_path models -kit $kit]
+    set files [ital::deck::model_files $models [dict get [ital::corner $corner] process]]
+    set digests [ital::sha256_files $files]
+    return [lmap path $files {string cat [file tail $path] " " [dict get $digests $path]}]
+}
+
+# Calibrate each geometry once
+# A geometry's rows are kept under a key of its deck text, the shifts, the
+# model files and the code, as a point's result is, so that only new
+# geometries and changed inputs run.
+proc ital::shift::calibrate_cached {corner geometries shifts {kit ""}} {
+    set models [models_key $corner $kit]
+    set code [ital::code_digest]
+    set rows {}
+    set missing {}
+    foreach geometry $geometries {
+        set key [ital::sha256_text [list calibration [deck_text $corner [list $geometry] "" $kit] \
+            $shifts $models $code]]
+        set path [ital::build calibration $key.csv]
+        dict set paths $geometry $path
+        if {![file exists $path]} {
+            lappend missing $geometry
+        }
+    }
+    if {[llength $missing]} {
+        set made {}
+        foreach row [calibrate $corner $missing $shifts $kit] {
+            dict lappend made [list [dict get $row model] [dict get $row w] [dict get $row l]] $row
+        }
+        foreach geometry $missing {
+            if {![dict exists $made $geometry]} {
+                ital::fail "the calibration at $corner gave no offset for [label $geometry]"
+            }
+            write_csv [dict get $paths $geometry] $ital::shift::table_columns [dict get $made $geometry]
+        }
+    }
+    set kept [expr {[llength $geometries] - [llength $missing]}]
+    if {$kept} {
+        ital::say "calibration of $kept of [llength $geometries] geometries at $corner unchanged, kept"
+    }
+    foreach geometry $geometries {
+        lappend rows {*}[read_csv [dict get $paths $geometry] $ital::shift::table_columns]
+    }
+    return $rows
+}
+
 # Calibrate in one session
 proc ital::shift::calibrate {corner geometries shifts {kit ""}} {
     set folder [ital::build run shift.$corner]
@@ -423,29 +471,16 @@ proc ital::shift::bench {corner rows {kit ""}} {
     }
     lappend steps "echo ital: deck end"
 
-    # Run the bench
-    set folder [ital::build run vth_bench.$corner]
-    file delete -force $folder
-    file mkdir $folder
-    set deck [file join $folder vth_bench.sp]
-    ital::write_file $deck [deck_text $corner $geometries [join $steps \n] $kit]
-    ital::say "bench: [llength $rows] shifts on [llength $geometries] geometries"
-    set ::env(OMP_NUM_THREADS) 1
-    set log [file join $folder ngspice.log]
-    variable watchdog_seconds
-    variable watchdog_seconds_per_sweep
-    set limit [expr {$watchdog_seconds + $watchdog_seconds_per_sweep * 2 * [llength $rows]}]
-    set status [catch {exec {*}[ital::watchdog $limit] ngspice -b $deck > $log 2>@1} message options]
-    set text [ital::read_file $log]
-    try {
-        ital::check_exit ngspice $status $message $options $limit
-        if {![regexp -line {^ital: deck end$} $text]} {
-            ital::fail "the bench did not reach its end"
-        }
-        check_log $text $ages
-        set thresholds [thresholds $text]
-    } on error {problem} {
-        ital::fail "bench $deck failed:\n$problem\nsee $log"
+    # Run the bench, or keep the thresholds of the same deck text and models
+    set text [deck_text $corner $geometries [join $steps \n] $kit]
+    set key [ital::sha256_text [list bench $text [models_key $corner $kit] [ital::code_digest]]]
+    set kept [ital::build calibration bench-$key.txt]
+    if {[file exists $kept]} {
+        ital::say "bench: [llength $rows] shifts on [llength $geometries] geometries unchanged, kept"
+        set thresholds [read_thresholds $kept]
+    } else {
+        set thresholds [run_bench $corner $text [llength $rows] $ages]
+        write_thresholds $kept $thresholds
     }
 
     # Tabulate each shift
@@ -461,7 +496,7 @@ proc ital::shift::bench {corner rows {kit ""}} {
             set shift [dict get $row shift_mv]
             foreach label [list device$index.fresh device$index.$shift series$index.$shift] {
                 if {![dict exists $thresholds $label]} {
-                    ital::fail "bench $deck measured no threshold for $label"
+                    ital::fail "the bench at $corner measured no threshold for $label"
                 }
             }
             set fresh [expr {[dict get $thresholds device$index.fresh] * 1e3}]
@@ -478,6 +513,53 @@ proc ital::shift::bench {corner rows {kit ""}} {
         }
     }
     return $result
+}
+
+# Run the bench deck and read its thresholds
+proc ital::shift::run_bench {corner text count ages} {
+    variable watchdog_seconds
+    variable watchdog_seconds_per_sweep
+    set folder [ital::build run vth_bench.$corner]
+    file delete -force $folder
+    file mkdir $folder
+    set deck [file join $folder vth_bench.sp]
+    ital::write_file $deck $text
+    ital::say "bench: $count shifts"
+    set ::env(OMP_NUM_THREADS) 1
+    set log [file join $folder ngspice.log]
+    set limit [expr {$watchdog_seconds + $watchdog_seconds_per_sweep * 2 * $count}]
+    set status [catch {exec {*}[ital::watchdog $limit] ngspice -b $deck > $log 2>@1} message options]
+    set text [ital::read_file $log]
+    try {
+        ital::check_exit ngspice $status $message $options $limit
+        if {![regexp -line {^ital: deck end$} $text]} {
+            ital::fail "the bench did not reach its end"
+        }
+        check_log $text $ages
+        return [thresholds $text]
+    } on error {problem} {
+        ital::fail "bench $deck failed:\n$problem\nsee $log"
+    }
+}
+
+# Keep thresholds as label and value lines
+proc ital::shift::write_thresholds {path thresholds} {
+    set lines {}
+    dict for {label value} $thresholds {
+        lappend lines "$label [format %.17g $value]"
+    }
+    ital::write_file $path "[join $lines \n]\n"
+}
+
+proc ital::shift::read_thresholds {path} {
+    set thresholds {}
+    foreach line [split [string trim [ital::read_file $path]] \n] {
+        if {![regexp {^(\S+) (\S+)$} $line -> label value] || ![ital::finite $value]} {
+            ital::fail "kept bench thresholds $path have an unreadable line: $line"
+        }
+        dict set thresholds $label $value
+    }
+    return $thresholds
 }
 
 # List the bench misses
@@ -515,7 +597,7 @@ proc ital::shift::run {corner names args} {
 
     # Write the shift table only once the bench has proved it
     file delete [table_path $corner]
-    set rows [calibrate $corner $geometries [requested $corner] $kit]
+    set rows [calibrate_cached $corner $geometries [requested $corner] $kit]
     set bench [bench $corner $rows $kit]
     write_csv [ital::build shift $corner.bench.csv] $bench_columns $bench
     set misses [judge $bench]

@@ -42,4 +42,68 @@ test bench-difference-missing {a point missing from the second run fails} -body 
     ital::bench::difference [dict create a $low b $low] [dict create a $low]
 } -returnCodes error -match glob -result {*b*}
 
+puts "bench: the settings study's largest errors"
+
+proc point_at {slew load} {
+    dict create input A output Y slew $slew load $load
+}
+set base {cell_rise 1.0e-10 cell_fall 2.0e-10 rise_transition 3.0e-10 fall_transition 4.0e-10}
+set reference [list [list inv A $base] [list inv B $base]]
+set early [list [list inv [point_at 0.01 0.0005] [dict replace $base cell_rise 1.03e-10]] [list inv [point_at 1.5 0.18] [dict replace $base cell_rise 1.01e-10]]]
+set late [list [list inv [point_at 0.01 0.0005] [dict replace $base cell_rise 1.01e-10]] [list inv [point_at 1.5 0.18] [dict replace $base cell_rise 1.03e-10]]]
+
+test study-worst-first {the larger error in the first point is found, with its place} {
+    lassign [dict get [ital::bench::compare_runs $early $reference] cell_rise] worst where
+    list [format %.6f $worst] $where
+} {0.030000 {inv A to Y, slew 0.01, load 0.0005}}
+
+test study-worst-last {the larger error in the last point is found, with its place} {
+    lassign [dict get [ital::bench::compare_runs $late $reference] cell_rise] worst where
+    list [format %.6f $worst] $where
+} {0.030000 {inv A to Y, slew 1.5, load 0.18}}
+
+test study-untouched {a figure that agrees everywhere has no error and no place} {
+    dict get [ital::bench::compare_runs $early $reference] fall_transition
+} {0.0 {}}
+
+test study-zero-reference {a zero in the reference run fails} -body {
+    ital::bench::compare_runs $early [list [list inv A [dict replace $base cell_rise 0]] [list inv B $base]]
+} -returnCodes error -match glob -result {*zero cell_rise*}
+
+test study-missing-figure {a result without its slew fails} -body {
+    ital::bench::compare_runs [list [list inv [point_at 0.01 0.0005] [dict remove $base fall_transition]]] [lrange $reference 0 0]
+} -returnCodes error -match glob -result {*fall_transition*}
+
+puts "bench: the sweep's centres and table"
+
+test sweep-centres {the centres of an axis are the geometric means of its neighbours} {
+    ital::bench::centres {0.01 0.04 0.16 1.0}
+} {0.02 0.08 0.4}
+
+test sweep-table {seconds a point, points a deck and the load share against a hand calculation} {
+    set lines [ital::bench::sweep_lines [dict create \
+        120 {decks 9 points 1000 seconds 250.0 load_seconds 90.0 transient_seconds 150.0} \
+        500 {decks 2 points 1000 seconds 130.0 load_seconds 20.0 transient_seconds 100.0}]]
+    lrange [split [lindex $lines 4] \n] 2 end
+} [list "| 120 | 9 | 111 | 250.0 | 0.2500 | 37.5% |" "| 500 | 2 | 500 | 130.0 | 0.1300 | 16.7% |"]
+
+puts "bench: the settings table"
+
+# Former settings at 3000 iterations a point, every other run at 1500, and
+# the chosen run 0.05% off on its cell_fall
+set runs {}
+set flat {cell_rise {0.0 {}} cell_fall {0.0 {}} rise_transition {0.0 {}} fall_transition {0.0 {}}}
+foreach name [concat [dict keys $ital::bench::candidates] tight tightest] {
+    set iterations [expr {$name eq "former" ? 135000 : 67500}]
+    set worst [expr {$name eq "chosen" ? [dict replace $flat cell_fall {0.0005 here}] : $flat}]
+    dict set runs $name [dict create variant [dict get [dict merge $ital::bench::candidates $ital::bench::converged] $name] \
+        totals [dict create points 45 iterations $iterations transient_seconds 4.5] worst $worst]
+}
+
+test settings-row {the chosen row gives iterations a point, the ratio to the former settings and its errors} {
+    set lines [ital::bench::study_lines $runs 8]
+    set row [lsearch -inline [split [lindex $lines 4] \n] "| chosen |*"]
+    lrange [split $row |] 5 12
+} [list " 1500 " " 0.50 " " 0.1000 " " 0.000% " " 0.050% " " 0.000% " " 0.000% " ""]
+
 cleanupTests

@@ -195,4 +195,146 @@ test worst-both-orders {the worst miss is found in either order} {
          [dict get [ital::refine::worst [list $large $small]] error_percent]
 } {-8.0 -8.0}
 
+puts "char: the whole run kept when nothing changed"
+
+# Record what ital::say prints, without changing it
+proc record_say {command operation} {
+    lappend ::said [lindex $command 1]
+}
+trace add execution ::ital::say enter record_say
+
+proc sayings {script} {
+    set ::said {}
+    uplevel 1 $script
+    return $::said
+}
+
+# Count the runs that kept the characterisation and the first passes that ran
+proc char_kind {messages} {
+    set kept [llength [lsearch -all $messages "char *: decks, netlists and models unchanged, kept *"]]
+    set passes [llength [lsearch -all -regexp $messages {^pass 1\.grid: }]]
+    return [list kept $kept passes $passes]
+}
+
+proc char_run {} {
+    sayings {set ::outcome [ital::char::run $::corner $::cells -jobs 2]}
+}
+
+# Two ideal buffers, the second a renamed copy of the first, so that a run
+# simulates a few points of each
+set ::env(ITAL_BUILD) [scratch char-kept]
+set corner tt_025C_1v80
+set cells {ideal_buffer ideal_twin}
+set header [ital::header::read [case_path deck/ideal_cells.lib] {ideal_buffer}]
+dict set header cells ideal_twin [dict get $header cells ideal_buffer]
+ital::header::save $header [ital::build header $corner.dict]
+set buffer_text [ital::read_file [case_path deck/ideal_buffer.spice]]
+ital::write_file [ital::build extracted ideal_buffer.spice] $buffer_text
+ital::write_file [ital::build extracted ideal_twin.spice] [string map {ideal_buffer ideal_twin} $buffer_text]
+set stamp [ital::build stamps char.$corner]
+set done {{ideal_buffer done {}} {ideal_twin done {}}}
+
+test kept-first {a first run characterises both cells and stamps the run} {
+    list [char_kind [char_run]] $::outcome [file exists $stamp]
+} [list {kept 0 passes 1} $done 1]
+
+test kept-again {a second run keeps every file, runs no pass and leaves the decks} {
+    set marker [ital::build decks marker]
+    ital::write_file $marker "left by the test\n"
+    set files [lmap name $cells {ital::build char $corner $name.csv}]
+    set texts [lmap path $files {ital::read_file $path}]
+    set times [lmap path $files {file mtime $path}]
+    after 1100
+    list [char_kind [char_run]] $::outcome [file exists $marker] \
+        [expr {[lmap path $files {ital::read_file $path}] eq $texts}] \
+        [expr {[lmap path $files {file mtime $path}] eq $times}]
+} [list {kept 1 passes 0} $done 1 1 1]
+
+test kept-outcome {a kept run gives each cell's status and reason from its saved dict} {
+    set saved {}
+    foreach name $cells reason {{first planted reason} {second planted reason}} {
+        set path [ital::build char $corner $name.dict]
+        dict set saved $path [ital::read_file $path]
+        set summary [ital::char::load $corner $name]
+        dict set summary status failed
+        dict set summary reason $reason
+        ital::write_file $path "$summary\n"
+    }
+    try {
+        list [char_kind [char_run]] $::outcome
+    } finally {
+        dict for {path bytes} $saved {
+            ital::write_file $path $bytes
+        }
+    }
+} {{kept 1 passes 0} {{ideal_buffer failed {first planted reason}} {ideal_twin failed {second planted reason}}}}
+
+test kept-missing-csv {a missing csv runs again and stamps again} {
+    file delete [ital::build char $corner ideal_twin.csv]
+    list [char_kind [char_run]] $::outcome [file exists [ital::build char $corner ideal_twin.csv]] \
+        [file exists $stamp] [char_kind [char_run]]
+} [list {kept 0 passes 1} $done 1 1 {kept 1 passes 0}]
+
+test kept-missing-dict {a missing dict runs again} {
+    file delete [ital::build char $corner ideal_buffer.dict]
+    list [char_kind [char_run]] [file exists [ital::build char $corner ideal_buffer.dict]] [char_kind [char_run]]
+} {{kept 0 passes 1} 1 {kept 1 passes 0}}
+
+test kept-cells {another cell list runs again, and so does the first list after it} {
+    set one [char_kind [sayings {set single [ital::char::run $corner ideal_buffer -jobs 2]}]]
+    list $one $single [char_kind [char_run]]
+} {{kept 0 passes 1} {{ideal_buffer done {}}} {kept 0 passes 1}}
+
+test kept-header {a header dict of other bytes runs again} {
+    set path [ital::build header $corner.dict]
+    set bytes [ital::read_file $path]
+    try {
+        ital::write_file $path "$bytes\n"
+        list [char_kind [char_run]] [char_kind [char_run]]
+    } finally {
+        ital::write_file $path $bytes
+    }
+} {{kept 0 passes 1} {kept 1 passes 0}}
+
+test kept-code {a change to the code runs again, and the code restored runs again} {
+    char_run
+    set copy [ital::build root]
+    file mkdir $copy
+    foreach folder {bin tcl decks magic} {
+        file copy [file join $ital::root $folder] $copy
+    }
+    ital::write_file [file join $copy tcl char.tcl] "[ital::read_file [file join $copy tcl char.tcl]]# changed\n"
+    set saved $ital::root
+    set ital::root $copy
+    try {
+        set changed [char_kind [char_run]]
+    } finally {
+        set ital::root $saved
+    }
+    list $changed [char_kind [char_run]] [char_kind [char_run]]
+} {{kept 0 passes 1} {kept 0 passes 1} {kept 1 passes 0}}
+
+test kept-context {a changed netlist, so a changed context key, characterises again} {
+    char_run
+    set before [ital::read_file [ital::build char $corner ideal_twin.csv]]
+    set netlist [ital::build extracted ideal_twin.spice]
+    ital::write_file $netlist "[ital::read_file $netlist]* changed\n"
+    list [char_kind [char_run]] $::outcome [expr {[ital::read_file [ital::build char $corner ideal_twin.csv]] ne $before}] \
+        [char_kind [char_run]]
+} [list {kept 0 passes 1} $done 1 {kept 1 passes 0}]
+
+test kept-failed {a failed run leaves no stamp, so its old files are not kept} {
+    set netlist [ital::build extracted ideal_twin.spice]
+    set good [ital::read_file $netlist]
+    ital::write_file $netlist [string map {{E1 X VGND A VGND 1} {E1 X VGND A VGND 1
+X1 A X no_such_subcircuit}} $good]
+    set status [catch {char_run} message]
+    set left [list [file exists $stamp] [file exists [ital::build char $corner ideal_twin.csv]] \
+        [file exists [ital::build char $corner ideal_twin.dict]]]
+    ital::write_file $netlist $good
+    list $status [string match "*a deck failed*" $message] $left [char_kind [char_run]] $::outcome
+} [list 1 1 {0 1 1} {kept 0 passes 1} $done]
+
+trace remove execution ::ital::say enter record_say
+
 cleanupTests

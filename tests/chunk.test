@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set ::env(ITAL_BUILD) [scratch chunk]
-set minimum $ital::deck::minimum_points
+set size $ital::deck::deck_points
 
 # Members of N rows of LENGTH loads, one row a slew, all in one group
 proc rows {count length {group g}} {
@@ -35,15 +35,15 @@ proc rows_whole {chunks} {
 
 puts "chunk: sizes and rows"
 
-test chunks-even {1584 points of 12-point rows make 13 decks of whole rows, each of 120 to 240 points} {
+test chunks-even {1584 points of 12-point rows make the fewest decks of whole rows that hold the deck size} {
     set chunks [ital::deck::chunks [rows 132 12]]
     set sizes [lmap chunk $chunks {llength $chunk}]
     list [llength $chunks] [tcl::mathop::+ {*}$sizes] \
-        [expr {[tcl::mathfunc::min {*}$sizes] >= $minimum && [tcl::mathfunc::max {*}$sizes] < 2 * $minimum}] [rows_whole $chunks]
-} {13 1584 1 1}
+        [expr {[tcl::mathfunc::max {*}$sizes] < $size + 12 && [tcl::mathfunc::min {*}$sizes] > $size / 2}] [rows_whole $chunks]
+} [list [expr {(1584 + $size - 1) / $size}] 1584 1 1]
 
-test chunks-as-many-as-jobs {eight times the minimum makes eight decks, enough for eight jobs} {
-    llength [ital::deck::chunks [rows [expr {8 * $minimum / 12}] 12]]
+test chunks-as-many-as-jobs {eight times the deck size makes eight decks, enough for eight jobs} {
+    llength [ital::deck::chunks [rows [expr {8 * $size / 10}] 10]]
 } 8
 
 test chunks-size {a given size overrides the minimum, and a row is never split} {
@@ -61,13 +61,13 @@ test chunks-order {chunks keep the rows in order} {
     expr {$order eq [lsort -integer $order]}
 } 1
 
-test chunks-below-minimum {a pass too small for two decks of the minimum stays in one} {
-    set members [rows [expr {(2 * $minimum - 12) / 12}] 12]
+test chunks-at-size {a pass of the deck size stays in one deck} {
+    set members [rows $size 1]
     list [llength $members] [llength [ital::deck::chunks $members]]
-} [list [expr {2 * $minimum - 12}] 1]
+} [list $size 1]
 
-test chunks-at-minimum {a pass of twice the minimum makes two decks} {
-    llength [ital::deck::chunks [rows [expr {2 * $minimum / 12}] 12]]
+test chunks-past-size {one point more than the deck size makes two decks} {
+    llength [ital::deck::chunks [rows [expr {$size + 1}] 1]]
 } 2
 
 test chunks-empty {no member makes no chunk} {

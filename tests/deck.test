@@ -69,6 +69,47 @@ test model-files-missing {a missing included file fails} -body {
     ital::deck::model_files [file join $combined sky130.lib.spice] tt
 } -returnCodes error -match glob -result {*nested.spice*missing*}
 
+test model-files-directives {indented and upper-case directives are read, a comment naming one is not} {
+    set ::env(ITAL_BUILD) [scratch deck-models-directives]
+    set combined [file join [ital::build pdk] nokit libs.tech combined]
+    file mkdir [file join $combined continuous]
+    ital::write_file [file join $combined sky130.lib.spice] [join {
+        "* kit, see .include continuous/commented.spice"
+        "  .LIB tt"
+        "\t.INCLUDE \"continuous/models.spice\""
+        ".model nfet_card nmos level=54"
+        "+ .include continuous/continued.spice"
+        "  .ENDL tt"
+        ".include continuous/outside.spice"} \n]\n
+    ital::write_file [file join $combined continuous models.spice] "* models\n"
+    lmap path [ital::deck::model_files [file join $combined sky130.lib.spice] tt] {file tail $path}
+} {models.spice sky130.lib.spice}
+
+# List a section's files from every line of the text, as a second reading of model_files
+proc model_files_every_line {path section} {
+    set files [list [file normalize $path]]
+    set inside [expr {$section eq ""}]
+    foreach line [split [ital::read_file $path] \n] {
+        set line [string trim $line]
+        if {$section ne "" && [regexp -nocase {^\.lib\s+(\S+)\s*$} $line -> name]} {
+            set inside [string equal -nocase $name $section]
+        } elseif {$section ne "" && [regexp -nocase {^\.endl} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp -nocase {^\.include\s+"?([^"\s]+)"?} $line -> included]} {
+            lappend files {*}[model_files_every_line [file join [file dirname $path] $included] ""]
+        } elseif {$inside && [regexp -nocase {^\.lib\s+"?([^"\s]+)"?\s+(\S+)} $line -> included part]} {
+            lappend files {*}[model_files_every_line [file join [file dirname $path] $included] $part]
+        }
+    }
+    return [lsort -unique $files]
+}
+
+test model-files-kit {the kit's tt section lists the files that a reading of every line finds} {
+    set models [ital::kit_path models]
+    set files [ital::deck::model_files $models tt]
+    list [expr {$files eq [model_files_every_line $models tt]}] [expr {[llength $files] > 1}]
+} {1 1}
+
 puts "cache keys"
 
 test key-model-content {changing a model file's content changes every key} {
@@ -135,6 +176,27 @@ test key-step-rule {changing the time-step rule changes the key} {
     }
     expr {$before ne $after}
 } 1
+
+# Key of one point with a deck setting changed, its context built afresh
+proc key_with {name value} {
+    set saved [set ital::deck::$name]
+    set ital::deck::$name $value
+    try {
+        return [lindex [ital::deck::point [context_for ideal_half_adder] [adder_point SUM]] 0]
+    } finally {
+        set ital::deck::$name $saved
+    }
+}
+
+foreach {name value} {trtol 0.15 reltol 1e-3 cap_share 0.5 cap_share {} method trap} {
+    test key-setting-$name-[expr {$value eq "" ? "none" : $value}] "setting $name to '$value' changes the key, and setting it back restores it" {
+        set ::env(ITAL_BUILD) [scratch deck-setting]
+        set before [lindex [ital::deck::point [context_for ideal_half_adder] [adder_point SUM]] 0]
+        set changed [key_with $name $value]
+        set after [lindex [ital::deck::point [context_for ideal_half_adder] [adder_point SUM]] 0]
+        list [expr {$changed ne $before}] [expr {$after eq $before}]
+    } {1 1}
+}
 
 # Keys of a fresh and an aged point after one template file gains a comment
 proc keys_with_changed {name} {
@@ -206,6 +268,54 @@ test render-ramp {a 60 ps slew at 20 to 80% is a 100 ps ramp with a 10 ps step, 
     list [llength [regexp -all -line -inline {^let ramp = 1e-10$} $text]] [llength [regexp -all -line -inline {^  tran 1e-11 } $text]]
 } {2 2}
 
+# Context and point text of the ideal buffer under other deck settings
+proc render_with {settings point} {
+    set saved {}
+    foreach {name value} $settings {
+        dict set saved $name [set ital::deck::$name]
+        set ital::deck::$name $value
+    }
+    try {
+        set context [context_for ideal_buffer]
+        return [list [dict get $context header] [lindex [ital::deck::point $context $point] 1]]
+    } finally {
+        dict for {name value} $saved {
+            set ital::deck::$name $value
+        }
+    }
+}
+
+test render-no-cap {no cap sets nostepsizelimit and gives tran two arguments on both edges} {
+    set ::env(ITAL_BUILD) [scratch deck-no-cap]
+    lassign [render_with {cap_share {}} [buffer_point]] control text
+    list [regexp -all -line {^set nostepsizelimit$} $control] \
+        [llength [regexp -all -line -inline {^  tran \S+ \S+$} $text]] \
+        [llength [regexp -all -line -inline {^  tran } $text]]
+} {1 2 2}
+
+test render-cap-settings {the tolerances and method enter the options line, and a cap leaves out nostepsizelimit} {
+    set ::env(ITAL_BUILD) [scratch deck-cap-settings]
+    lassign [render_with {cap_share 0.5 trtol 0.07 reltol 2e-4 method trap} [buffer_point]] control
+    list [regexp -all -line {^\.option method=trap trtol=0\.07 reltol=0\.0002 } $control] \
+        [regexp -all -line {nostepsizelimit} $control]
+} {1 0}
+
+# A 60 ps slew over 20 to 80% of the swing is a 100 ps ramp. A load of
+# 0.001 pF through 1 kOhm is 1 ps, so the ramp sets the step and the cap,
+# 0.1 and 0.5 of 100 ps. A load of 0.5 pF is 500 ps, which sets them instead,
+# 0.1 and 0.5 of 500 ps.
+test render-cap-ramp {a cap of half the ramp, when the ramp is the longer, on both edges} {
+    set ::env(ITAL_BUILD) [scratch deck-cap-ramp]
+    lassign [render_with {cap_share 0.5 step_share 0.1} [buffer_point slew 0.06 load 0.001]] control text
+    regexp -all -inline -line {^  tran .*$} $text
+} [lrepeat 2 {  tran 1e-11 $&tstop 0 5e-11}]
+
+test render-cap-load {a cap of half the load's time, when the load's time is the longer} {
+    set ::env(ITAL_BUILD) [scratch deck-cap-load]
+    lassign [render_with {cap_share 0.5 step_share 0.1} [buffer_point slew 0.06 load 0.5]] control text
+    regexp -all -inline -line {^  tran .*$} $text
+} [lrepeat 2 {  tran 5e-11 $&tstop 0 2.5e-10}]
+
 test render-thresholds {delays at 0.9 V, slews from 0.36 to 1.44 V, in the arc's sense} {
     set ::env(ITAL_BUILD) [scratch deck-thresholds]
     set text [lindex [ital::deck::point [context_for ideal_half_adder] [adder_point SUM]] 1]
@@ -272,6 +382,64 @@ test point-no-shift {a point without a shift fails} -body {
     set ::env(ITAL_BUILD) [scratch deck-no-shift]
     ital::deck::point [context_for ideal_half_adder] [dict remove [adder_point SUM] shift]
 } -returnCodes error -match glob -result {*has no shift*}
+
+proc count_aged {command operation} {
+    lappend ::aged_shifts [lindex $command 2]
+}
+
+test ages-fresh-once {a context renders a fresh point's age lines once, an aged point's each time} {
+    set ::env(ITAL_BUILD) [scratch deck-ages-once]
+    set context [pmos_context]
+    set ital::deck::fresh_ages {}
+    set ital::deck::rendered {}
+    set ::aged_shifts {}
+    trace add execution ital::deck::aged_devices enter count_aged
+    try {
+        foreach point [list [buffer_point] [buffer_point slew 0.5] [buffer_point shift 60] [buffer_point shift 60 slew 0.5]] {
+            ital::deck::point $context $point
+        }
+    } finally {
+        trace remove execution ital::deck::aged_devices enter count_aged
+    }
+    list [llength [lsearch -all $::aged_shifts 0]] [llength [lsearch -all $::aged_shifts 60]]
+} {1 2}
+
+test ages-fresh-same {the kept fresh age lines are those rendered afresh, each context its own} {
+    set ::env(ITAL_BUILD) [scratch deck-ages-same]
+    set pmos [pmos_context]
+    set plain [context_for ideal_half_adder]
+    set kept [list [ital::deck::ages $pmos 0] [ital::deck::ages $plain 0]]
+    set afresh [list [ital::deck::age_lines [ital::deck::aged_devices $pmos 0] @HASH@] \
+        [ital::deck::age_lines [ital::deck::aged_devices $plain 0] @HASH@]]
+    list [expr {$kept eq $afresh}] [expr {[lindex $kept 0] ne [lindex $kept 1]}] [regexp -all {alter } [lindex $kept 0 0]]
+} {1 1 2}
+
+# Text of a fresh and an aged point after one age template gains a comment
+proc texts_with_changed {name} {
+    set copy [ital::build root.$name]
+    file mkdir $copy
+    file copy [file join $ital::root decks] $copy
+    ital::write_file [file join $copy decks $name] "[ital::read_file [file join $copy decks $name]]* changed $name\n"
+    set saved $ital::root
+    set ital::root $copy
+    try {
+        set context [pmos_context]
+        return [list [lindex [ital::deck::point $context [buffer_point]] 1] \
+            [lindex [ital::deck::point $context [buffer_point shift 60]] 1]]
+    } finally {
+        set ital::root $saved
+    }
+}
+
+foreach name {age.sp age_echo.sp} {
+    test ages-template-$name "a changed $name reaches the text of a fresh point and of an aged one" {
+        set ::env(ITAL_BUILD) [scratch deck-ages-template]
+        set context [pmos_context]
+        ital::deck::point $context [buffer_point]
+        ital::deck::point $context [buffer_point shift 60]
+        lmap text [texts_with_changed $name] {expr {[regexp -all -line "^\\* changed $name\$" $text] > 0}}
+    } {1 1}
+}
 
 test render-bases {the deck reads each PMOS's own delvto once, before any point} {
     set ::env(ITAL_BUILD) [scratch deck-bases]

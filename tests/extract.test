@@ -235,6 +235,11 @@ test kit-1 {no .ext file under PDK_ROOT before extraction} {
     set ext_before
 } {}
 
+# Extract afresh, as the stamps of an earlier run in this build folder would keep the netlists
+foreach cell {sky130_fd_sc_hd__a2bb2oi_1 sky130_fd_sc_hd__buf_8} {
+    ital::unstamp extract.$cell
+}
+
 test kit-2 {extract and check both cells} {
     set summaries [ital::extract::run {sky130_fd_sc_hd__a2bb2oi_1 sky130_fd_sc_hd__buf_8} $interfaces]
     dict keys $summaries
@@ -302,6 +307,189 @@ test kit-12 {a cell without interface fails} -body {
 test kit-13 {an unknown option fails} -body {
     ital::extract::run {sky130_fd_sc_hd__buf_8} $interfaces -corner tt
 } -returnCodes error -result {unknown option -corner; the only option is -kit}
+
+puts "extraction kept when its inputs are unchanged"
+
+# Record what ital::say prints, without changing it
+proc record_say {command operation} {
+    lappend ::said [lindex $command 1]
+}
+trace add execution ::ital::say enter record_say
+
+proc sayings {script} {
+    set ::said {}
+    uplevel 1 $script
+    return $::said
+}
+
+# Count the extractions that ran Magic and those that kept the netlist
+proc extract_kind {messages} {
+    set ran [llength [lsearch -all -regexp $messages {^extract \S+$}]]
+    set kept [llength [lsearch -all $messages "extract *: layout and set-up unchanged, kept *"]]
+    return [list ran $ran kept $kept]
+}
+
+# A kit nokit under ROOT with each file an extraction reads, by name
+proc extract_kit {root} {
+    set kit [file join $root nokit]
+    set files [dict create \
+        mag [file join $kit libs.ref sky130_fd_sc_hd mag nokit_cell.mag] \
+        magicrc [file join $kit libs.tech magic nokit.magicrc] \
+        tech [file join $kit libs.tech magic nokit.tech] \
+        setup [file join $kit libs.tech magic nokit.tcl] \
+        spice [file join $kit libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]]
+    dict for {name path} $files {
+        ital::write_file $path "* $name of nokit, first version\n"
+    }
+    return $files
+}
+
+# Run a script with PDK_ROOT at a fresh kit nokit, whose files are in ::kit_files
+proc with_kit {name script} {
+    set ::env(ITAL_BUILD) [scratch extract_key_$name]
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [ital::build pdk]
+    try {
+        set ::kit_files [extract_kit $::env(PDK_ROOT)]
+        return [uplevel 1 $script]
+    } finally {
+        set ::env(PDK_ROOT) $saved
+    }
+}
+
+# Run a script with another Magic script, a copy of the product one with PATCH applied
+proc with_script {name patch script} {
+    set saved $ital::extract::script
+    set copy [file join [scratch extract_script_$name] extract.tcl]
+    ital::write_file $copy [{*}$patch [ital::read_file $saved]]
+    set ital::extract::script $copy
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        set ital::extract::script $saved
+    }
+}
+
+proc add_comment {text} {
+    return "$text# changed\n"
+}
+
+proc fail_at_once {text} {
+    return "puts stderr {deliberate failure}\nexit 1\n"
+}
+
+test key-1 {the key is a digest, the same twice} {
+    with_kit same {
+        set first [ital::extract::inputs_key nokit_cell -kit nokit]
+        list [regexp {^[0-9a-f]{64}$} $first] [expr {$first eq [ital::extract::inputs_key nokit_cell -kit nokit]}]
+    }
+} {1 1}
+
+foreach name {mag magicrc tech setup spice} {
+    test key-changed-$name "a change to the $name file changes the key" {
+        with_kit changed_$name {
+            set before [ital::extract::inputs_key nokit_cell -kit nokit]
+            set path [dict get $::kit_files $name]
+            ital::write_file $path "* $name of nokit, second version\n"
+            expr {$before ne [ital::extract::inputs_key nokit_cell -kit nokit]}
+        }
+    } 1
+
+    test key-missing-$name "a missing $name file fails naming it" -body {
+        with_kit missing_$name {
+            file delete [dict get $::kit_files $name]
+            list [catch {ital::extract::inputs_key nokit_cell -kit nokit} message] \
+                [string match "*kit file missing: [dict get $::kit_files $name]" $message]
+        }
+    } -result {1 1}
+}
+
+test key-script {a change to the Magic script changes the key} {
+    with_kit script {
+        set before [ital::extract::inputs_key nokit_cell -kit nokit]
+        with_script comment add_comment {
+            set after [ital::extract::inputs_key nokit_cell -kit nokit]
+        }
+        list [expr {$before ne $after}] [expr {$before eq [ital::extract::inputs_key nokit_cell -kit nokit]}]
+    }
+} {1 1}
+
+test key-cell {two cells with the same layout text have two keys} {
+    with_kit cell {
+        set other [file join [file dirname [dict get $::kit_files mag]] nokit_other.mag]
+        file copy [dict get $::kit_files mag] $other
+        expr {[ital::extract::inputs_key nokit_cell -kit nokit] ne [ital::extract::inputs_key nokit_other -kit nokit]}
+    }
+} 1
+
+test key-code {a change to the code changes the key} {
+    with_kit code {
+        set before [ital::extract::inputs_key nokit_cell -kit nokit]
+        set copy [ital::build root]
+        file mkdir $copy
+        foreach folder {tcl decks magic} {
+            file copy [file join $ital::root $folder] $copy
+        }
+        ital::write_file [file join $copy tcl extract.tcl] [add_comment [ital::read_file [file join $copy tcl extract.tcl]]]
+        set saved $ital::root
+        set ital::root $copy
+        try {
+            set after [ital::extract::inputs_key nokit_cell -kit nokit]
+        } finally {
+            set ital::root $saved
+        }
+        expr {$before ne $after}
+    }
+} 1
+
+# One small cell of the kit in a fresh build folder
+set ::env(ITAL_BUILD) [scratch extract_kept]
+set small_cell sky130_fd_sc_hd__inv_1
+ital::header::build tt_025C_1v80 [list $small_cell]
+set small_netlist [ital::build extracted $small_cell.spice]
+set small_work [ital::build extract work $small_cell]
+
+test kept-1 {a second extraction of an unchanged cell keeps the netlist and runs no Magic} {
+    set first [extract_kind [sayings {set summary [ital::extract::corner tt_025C_1v80 [list $small_cell]]}]]
+    ital::write_file [file join $small_work marker] "left by the test\n"
+    set time [file mtime $small_netlist]
+    set ::small_text [ital::read_file $small_netlist]
+    file delete [ital::build tt_025C_1v80 $small_cell.spice]
+    after 1100
+    set second [extract_kind [sayings {set again [ital::extract::corner tt_025C_1v80 [list $small_cell]]}]]
+    list $first $second [file exists [file join $small_work marker]] [expr {[file mtime $small_netlist] == $time}] \
+        [expr {$again eq $summary}] [file exists [ital::build tt_025C_1v80 $small_cell.spice]]
+} {{ran 1 kept 0} {ran 0 kept 1} 1 1 1 1}
+
+test kept-2 {a changed Magic script extracts again, to the same text} {
+    with_script again add_comment {
+        set messages [sayings {ital::extract::corner tt_025C_1v80 [list $small_cell]}]
+    }
+    list [extract_kind $messages] [file exists [file join $small_work marker]] \
+        [expr {[ital::read_file $small_netlist] eq $::small_text}]
+} {{ran 1 kept 0} 0 1}
+
+test kept-3 {the product script again extracts again, and then keeps} {
+    set again [extract_kind [sayings {ital::extract::corner tt_025C_1v80 [list $small_cell]}]]
+    list $again [extract_kind [sayings {ital::extract::corner tt_025C_1v80 [list $small_cell]}]]
+} {{ran 1 kept 0} {ran 0 kept 1}}
+
+test kept-4 {a deleted netlist is extracted again} {
+    file delete $small_netlist
+    list [extract_kind [sayings {ital::extract::corner tt_025C_1v80 [list $small_cell]}]] \
+        [expr {[ital::read_file $small_netlist] eq $::small_text}]
+} {{ran 1 kept 0} 1}
+
+test kept-5 {a failed extraction leaves no stamp, so the netlist it left is not kept} {
+    set status [with_script failing fail_at_once {
+        catch {ital::extract::corner tt_025C_1v80 [list $small_cell]} message
+    }]
+    set stamp [file exists [ital::build stamps extract.$small_cell]]
+    list $status [string match "*deliberate failure*" $message] $stamp [file exists $small_netlist] \
+        [extract_kind [sayings {ital::extract::corner tt_025C_1v80 [list $small_cell]}]]
+} {1 1 0 1 {ran 1 kept 0}}
+
+trace remove execution ::ital::say enter record_say
 
 puts "Magic script failures and the order hazard"
 

@@ -409,4 +409,134 @@ test header-build-1 {build saves the kit header where load finds it equal} -body
     list [expr {$path eq [ital::build header tt_025C_1v80.dict]}] [expr {[ital::header::load $path] eq $::kit_header}]
 } -result {1 1}
 
+puts "header: kept when the kit's Liberty, the cells and the code are unchanged"
+
+# Record what ital::say prints, without changing it
+proc record_say {command operation} {
+    lappend ::said [lindex $command 1]
+}
+trace add execution ::ital::say enter record_say
+
+# Run a script and return the messages it said
+proc sayings {script} {
+    set ::said {}
+    uplevel 1 $script
+    return $::said
+}
+
+# Tell a build that kept the header from one that read the kit
+proc build_kind {messages} {
+    set kept [llength [lsearch -all $messages "header *: * and the cells are unchanged, kept *"]]
+    set read [llength [lsearch -all $messages "header *: reading *"]]
+    return [list kept $kept read $read]
+}
+
+# A kit nokit under a scratch PDK_ROOT whose tt_025C_1v80 Liberty is the small library
+proc small_kit {root} {
+    set lib [file join $root nokit libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+    file mkdir [file dirname $lib]
+    file copy -force [case_path liberty/small_library.lib] $lib
+    return $lib
+}
+
+test header-kept-1 {a second build keeps the dict byte for byte and says so} -body {
+    set ::env(ITAL_BUILD) [scratch header_kept]
+    set first [build_kind [sayings {set path [ital::header::build tt_025C_1v80 [list $::buf $::a2bb]]}]]
+    set bytes [ital::read_file $path]
+    set time [file mtime $path]
+    after 1100
+    set second [build_kind [sayings {set again [ital::header::build tt_025C_1v80 [list $::buf $::a2bb]]}]]
+    list $first $second [expr {$again eq $path}] [expr {[ital::read_file $path] eq $bytes}] \
+        [expr {[file mtime $path] == $time}] [file exists [ital::build stamps header.tt_025C_1v80]]
+} -result {{kept 0 read 1} {kept 1 read 0} 1 1 1 1}
+
+test header-kept-2 {another cell list rereads, and the first list again rereads} -body {
+    set one [build_kind [sayings {set path [ital::header::build tt_025C_1v80 [list $::buf]]}]]
+    set cells [dict keys [dict get [ital::header::load $path] cells]]
+    set both [build_kind [sayings {ital::header::build tt_025C_1v80 [list $::buf $::a2bb]}]]
+    list $one $cells $both [expr {[ital::header::load $path] eq $::kit_header}]
+} -result {{kept 0 read 1} sky130_fd_sc_hd__buf_8 {kept 0 read 1} 1}
+
+test header-kept-3 {the same cells in another order reread} -body {
+    build_kind [sayings {ital::header::build tt_025C_1v80 [list $::a2bb $::buf]}]
+} -result {kept 0 read 1}
+
+test header-kept-4 {a deleted dict is read again} -body {
+    ital::header::build tt_025C_1v80 [list $::buf $::a2bb]
+    file delete [ital::build header tt_025C_1v80.dict]
+    set messages [sayings {set path [ital::header::build tt_025C_1v80 [list $::buf $::a2bb]]}]
+    list [build_kind $messages] [expr {[ital::header::load $path] eq $::kit_header}]
+} -result {{kept 0 read 1} 1}
+
+test header-kept-5 {a stamped build with the kit nokit fails and keeps nothing} -body {
+    ital::header::build tt_025C_1v80 [list $::buf $::a2bb]
+    set ::said {}
+    list [ital_error {ital::header::build tt_025C_1v80 [list $::buf $::a2bb] -kit nokit}] [build_kind $::said]
+} -match glob -result {{kit nokit not found: no folder */nokit} {kept 0 read 0}}
+
+test header-kept-6 {a change to the Liberty of the kit nokit rereads it} -body {
+    set ::env(ITAL_BUILD) [scratch header_kept_kit]
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [ital::build pdk]
+    try {
+        set lib [small_kit $::env(PDK_ROOT)]
+        set first [build_kind [sayings {set path [ital::header::build tt_025C_1v80 small_inverter -kit nokit]}]]
+        set second [build_kind [sayings {ital::header::build tt_025C_1v80 small_inverter -kit nokit}]]
+        set before [dict get [ital::header::load $path] numbers input_threshold_pct_rise]
+        ital::write_file $lib [string map {{input_threshold_pct_rise : 55.000000000;} {input_threshold_pct_rise : 52.000000000;}} \
+            [ital::read_file $lib]]
+        set third [build_kind [sayings {ital::header::build tt_025C_1v80 small_inverter -kit nokit}]]
+        set after [dict get [ital::header::load $path] numbers input_threshold_pct_rise]
+    } finally {
+        set ::env(PDK_ROOT) $saved
+    }
+    list $first $second $third $before $after
+} -result {{kept 0 read 1} {kept 1 read 0} {kept 0 read 1} 55.0 52.0}
+
+test header-kept-7 {a failed read leaves no stamp, so the next build reads again} -body {
+    set ::env(ITAL_BUILD) [scratch header_kept_failed]
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [ital::build pdk]
+    try {
+        set lib [small_kit $::env(PDK_ROOT)]
+        set text [ital::read_file $lib]
+        ital::header::build tt_025C_1v80 small_inverter -kit nokit
+        ital::write_file $lib [string map {{nom_voltage : 1.6000000000;} {}} $text]
+        set message [ital_error {ital::header::build tt_025C_1v80 small_inverter -kit nokit}]
+        set stamp [file exists [ital::build stamps header.tt_025C_1v80]]
+        ital::write_file $lib $text
+        set again [build_kind [sayings {ital::header::build tt_025C_1v80 small_inverter -kit nokit}]]
+    } finally {
+        set ::env(PDK_ROOT) $saved
+    }
+    list $message $stamp $again
+} -result {{library small has no attribute nom_voltage} 0 {kept 0 read 1}}
+
+test header-kept-8 {a change to the code rereads} -body {
+    set ::env(ITAL_BUILD) [scratch header_kept_code]
+    set saved_kit $::env(PDK_ROOT)
+    set saved_root $ital::root
+    set ::env(PDK_ROOT) [ital::build pdk]
+    try {
+        small_kit $::env(PDK_ROOT)
+        ital::header::build tt_025C_1v80 small_inverter -kit nokit
+        set copy [ital::build root]
+        file mkdir $copy
+        foreach folder {tcl decks magic} {
+            file copy [file join $ital::root $folder] $copy
+        }
+        ital::write_file [file join $copy tcl header.tcl] "[ital::read_file [file join $copy tcl header.tcl]]# changed\n"
+        set ital::root $copy
+        set changed [build_kind [sayings {ital::header::build tt_025C_1v80 small_inverter -kit nokit}]]
+        set ital::root $saved_root
+        set restored [build_kind [sayings {ital::header::build tt_025C_1v80 small_inverter -kit nokit}]]
+    } finally {
+        set ital::root $saved_root
+        set ::env(PDK_ROOT) $saved_kit
+    }
+    list $changed $restored
+} -result {{kept 0 read 1} {kept 0 read 1}}
+
+trace remove execution ::ital::say enter record_say
+
 cleanupTests

@@ -26,6 +26,59 @@ test run-good-result {a cached result reads back with every figure} {
     list [dict get $values tries] [expr {[dict get $values cell_rise] > 0}]
 } {2 1}
 
+puts "transient counts"
+
+# Read a count from a run's ngspice log, apart from the run's own reader
+proc log_count {name label} {
+    set log [ital::read_file [ital::build run $name ngspice.log]]
+    if {![regexp -line "^$label = (\\d+)\\s*\$" $log -> value]} {
+        error "the log of $name has no line '$label = N'"
+    }
+    return $value
+}
+
+test run-good-counts {the run record holds the counts that the log prints, and they are not zero} {
+    run_case good
+    set record [ital::run::record [ital::build run good]]
+    set logged [list [log_count good {Transient iterations}] [log_count good {Transient timepoints}] \
+        [log_count good {Rejected timepoints}]]
+    list [expr {[list [dict get $record iterations] [dict get $record timepoints] [dict get $record rejected]] eq $logged}] \
+        [expr {[lindex $logged 0] > 0 && [lindex $logged 1] > 0}]
+} {1 1}
+
+test run-twice-counts {a deck that runs the same transient twice counts twice the time points} {
+    run_case good
+    set once [ital::run::record [ital::build run good]]
+    lassign [run_case twice] status
+    set twice [ital::run::record [ital::build run twice]]
+    list $status [expr {[dict get $twice timepoints] == 2 * [dict get $once timepoints]}] \
+        [expr {[dict get $twice iterations] == 2 * [dict get $once iterations]}]
+} {0 1 1}
+
+test run-no-counts {a deck that prints no counts fails, names the deck and the line, and caches nothing} {
+    lassign [run_case no_counts] status cached message deck
+    list $status $cached [string match "run of deck $deck failed:\nthe log has no line 'Transient iterations = N'*" $message] \
+        [file exists [ital::build run no_counts done]]
+} {1 0 1 0}
+
+set counts_log "Transient iterations = 1020\n\nTransient timepoints = 511\n\nAccepted timepoints = 511\n\nRejected timepoints = 3\n"
+
+test counts-read {the three counts read as numbers} {
+    ital::run::counts $counts_log
+} {iterations 1020 timepoints 511 rejected 3}
+
+foreach label {{Transient iterations} {Transient timepoints} {Rejected timepoints}} {
+    test counts-missing-[string map {{ } -} [string tolower $label]] "a log without '$label' fails naming it" -body {
+        ital::run::counts [regsub -line "^$label = .*\$" $counts_log ""]
+    } -returnCodes error -result "the log has no line '$label = N'"
+}
+
+foreach {name count} {letter 10x0 decimal 1020.5 negative -1020 empty {} exponent 1.02e3} {
+    test counts-garbled-$name "a count of '$count' fails" -body {
+        ital::run::counts [string map [list {iterations = 1020} "iterations = $count"] $counts_log]
+    } -returnCodes error -result {the log has no line 'Transient iterations = N'}
+}
+
 puts "failing decks"
 
 foreach {name words} {
@@ -109,12 +162,16 @@ set ::env(ITAL_BUILD) [scratch run-records]
 set first [string repeat a 64]
 set second [string repeat b 64]
 set third [string repeat c 64]
-record_case one [list $first $second] "points 2\ntransients 5\nload_seconds 4.5\ntransient_seconds 1.25\n"
-record_case two [list $third] "points 1\ntransients 2\nload_seconds 5.0\ntransient_seconds 0.5\n"
+record_case one [list $first $second] "points 2\ntransients 5\niterations 1020\ntimepoints 511\nrejected 0\nload_seconds 4.5\ntransient_seconds 1.25\n"
+record_case two [list $third] "points 1\ntransients 2\niterations 340\ntimepoints 170\nrejected 4\nload_seconds 5.0\ntransient_seconds 0.5\n"
 
 test records-sum {the records of the decks behind the points add up, each deck once} -body {
     ital::run::records [list $first $third $second]
-} -result {decks 2 points 3 transients 7 load_seconds 9.5 transient_seconds 1.75}
+} -result {decks 2 points 3 transients 7 iterations 1360 timepoints 681 rejected 4 load_seconds 9.5 transient_seconds 1.75}
+
+test records-sum-order {the sums are the same whichever deck's point comes first} -body {
+    expr {[ital::run::records [list $third $first]] eq [ital::run::records [list $second $third]]}
+} -result 1
 
 test records-one-deck {points of one deck count that deck once} -body {
     dict get [ital::run::records [list $second $first]] decks
@@ -125,14 +182,29 @@ test records-missing {a point without a run record fails} -body {
 } -returnCodes error -match glob -result {point dddd* has no run record*}
 
 test records-garbled {a record with a garbled line fails} -body {
-    record_case three [list [string repeat e 64]] "points 1\ntransients two\nload_seconds 4\ntransient_seconds 1\n"
+    record_case three [list [string repeat e 64]] "points 1\ntransients two\niterations 10\ntimepoints 5\nrejected 0\nload_seconds 4\ntransient_seconds 1\n"
     ital::run::records [list [string repeat e 64]]
 } -returnCodes error -match glob -result {*unreadable line: transients two}
 
+test records-garbled-count {a record with a garbled iteration count fails} -body {
+    record_case five [list [string repeat 5 64]] "points 1\ntransients 2\niterations 1O20\ntimepoints 5\nrejected 0\nload_seconds 4\ntransient_seconds 1\n"
+    ital::run::records [list [string repeat 5 64]]
+} -returnCodes error -match glob -result {*unreadable line: iterations 1O20}
+
 test records-short {a record without its transient time fails} -body {
-    record_case four [list [string repeat f 64]] "points 1\ntransients 2\nload_seconds 4\n"
+    record_case four [list [string repeat f 64]] "points 1\ntransients 2\niterations 10\ntimepoints 5\nrejected 0\nload_seconds 4\n"
     ital::run::records [list [string repeat f 64]]
 } -returnCodes error -match glob -result {*has no transient_seconds}
+
+foreach {name digit} {iterations 7 timepoints 8 rejected 9} {
+    test records-no-$name "a record without its $name fails" -body {
+        set hash [string repeat $digit 64]
+        set lines [lsearch -all -inline -not -glob {{points 1} {transients 2} {iterations 10} {timepoints 5} {rejected 0}
+            {load_seconds 4} {transient_seconds 1}} "$name *"]
+        record_case no_$name [list $hash] "[join $lines \n]\n"
+        ital::run::records [list $hash]
+    } -returnCodes error -match glob -result "*/no_$name/done has no $name"
+}
 
 test result-garbled {a cached result with a garbled line fails} -body {
     set ::env(ITAL_BUILD) [scratch run-garbled]

@@ -1,31 +1,25 @@
-# Time step and window: halving the step or lengthening the window moves delays by under 0.5%
+# Transient settings and window: the sample against a converged run, and a longer window
 
 source [file join [file dirname [info script]] common.tcl]
 
 set ::env(ITAL_BUILD) [scratch timestep]
 set corner tt_025C_1v80
-set names {sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__a2bb2oi_1}
+set names [dict keys $ital::bench::study_arcs]
 
 puts "extract the cells"
 ital::header::build $corner $names
 ital::extract::corner $corner $names
 set header [ital::header::load [ital::build header $corner.dict]]
 
-# Fixed sample: the four grid corners and the centre, first state of each sampled arc
+# Fixed sample of the settings study: every side state of its arcs at the
+# four grid corners and the centre
 set cells {}
 set sample {}
-foreach {name inputs} {sky130_fd_sc_hd__buf_8 A sky130_fd_sc_hd__a2bb2oi_1 {A1_N B1}} {
+dict for {name inputs} $ital::bench::study_arcs {
     set cell [ital::char::prepare $corner $name $header]
     dict set cells $name $cell
-    foreach arc [dict get $cell arcs] {
-        if {[dict get $arc input] ni $inputs} {
-            continue
-        }
-        set grid [dict get $cell grid [dict get $arc output]]
-        foreach {row column} {0 0 0 6 6 0 6 6 3 3} {
-            lappend sample [list $name [ital::char::make_point $arc 0 \
-                [lindex [dict get $grid index_1] $row] [lindex [dict get $grid index_2] $column] 0]]
-        }
+    foreach point [ital::bench::study_points $cell $inputs] {
+        lappend sample [list $name $point]
     }
 }
 
@@ -55,38 +49,42 @@ proc worst_change {reference other fields} {
     return $worst
 }
 
-puts "simulate the sample as characterised"
+# Rebuild the contexts, whose deck header holds the settings
+proc refresh {} {
+    foreach name [dict keys $::cells] {
+        dict set ::cells $name context [ital::deck::context $::corner $name $::header [ital::build extracted $name.spice]]
+    }
+}
+
+puts "simulate the sample of [llength $sample] points as characterised"
 set reference [run_sample sample]
 
-puts "simulate the sample with half the time step"
-set saved $ital::deck::step_share
-set ital::deck::step_share [expr {$saved / 2}]
-set halved [run_sample halved]
-set ital::deck::step_share $saved
+puts "simulate the sample converged: trtol, reltol and step cap of the settings study's run tightest"
+ital::bench::with_settings [dict get $ital::bench::converged tightest] {
+    refresh
+    set converged [run_sample converged]
+}
+refresh
 
-test timestep-delays {halving the step moves delays by under 0.5%} {
-    set change [worst_change $reference $halved {cell_rise cell_fall}]
-    puts "  largest delay change [format %.3f [expr {100 * $change}]]%"
-    expr {$change < 0.005}
+test settings-delays {every delay of the sample is within 0.1% of the converged run} {
+    set change [worst_change $converged $reference {cell_rise cell_fall}]
+    puts "  largest delay difference [format %.4f [expr {100 * $change}]]%"
+    expr {$change < 0.001}
 } 1
 
-test timestep-slews {halving the step moves slews by under 0.5%} {
-    set change [worst_change $reference $halved {rise_transition fall_transition}]
-    puts "  largest slew change [format %.3f [expr {100 * $change}]]%"
-    expr {$change < 0.005}
+test settings-slews {every slew of the sample is within 0.1% of the converged run} {
+    set change [worst_change $converged $reference {rise_transition fall_transition}]
+    puts "  largest slew difference [format %.4f [expr {100 * $change}]]%"
+    expr {$change < 0.001}
 } 1
 
 puts "simulate the sample with every window at least 40 ns"
 set saved $ital::deck::floor
 set ital::deck::floor 40e-9
-foreach name [dict keys $cells] {
-    dict set cells $name context [ital::deck::context $corner $name $header [ital::build extracted $name.spice]]
-}
+refresh
 set long [run_sample long]
 set ital::deck::floor $saved
-foreach name [dict keys $cells] {
-    dict set cells $name context [ital::deck::context $corner $name $header [ital::build extracted $name.spice]]
-}
+refresh
 
 test window-delays {a window of at least 40 ns moves delays and slews by under 0.5%} {
     set change [worst_change $reference $long {cell_rise cell_fall rise_transition fall_transition}]
@@ -99,8 +97,17 @@ test window-was-long {every point of the long run had a window of at least 40 ns
 } 0
 
 puts "simulate one point from a window far too short"
-set cell [dict get $cells sky130_fd_sc_hd__a2bb2oi_1]
-set point [lindex $sample 9 1]
+# Take the centre of the first side state of a2bb2oi_1 B1, its fifth point
+set index -1
+set found 0
+foreach entry $sample {
+    incr index
+    lassign $entry name point
+    if {$name eq "sky130_fd_sc_hd__a2bb2oi_1" && [dict get $point input] eq "B1" && [incr found] == 5} {
+        break
+    }
+}
+set point [lindex $sample $index 1]
 set short [dict replace $point estimate {0 0}]
 
 test window-retry {a first window far too short doubles until the output settles, to the same figures} {
@@ -113,7 +120,7 @@ test window-retry {a first window far too short doubles until the output settles
     } finally {
         set ital::deck::floor $saved
     }
-    set change [worst_change [list [lindex $reference 9]] [list $values] {cell_rise cell_fall rise_transition fall_transition}]
+    set change [worst_change [list [lindex $reference $index]] [list $values] {cell_rise cell_fall rise_transition fall_transition}]
     puts "  [dict get $values tries] windows, largest change [format %.3f [expr {100 * $change}]]%"
     list [expr {[dict get $values tries] > 1}] [expr {$change < 0.005}]
 } {1 1}

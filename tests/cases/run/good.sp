@@ -11,6 +11,8 @@ echo "ital: point aaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaaa
 * point bbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbb
 
 echo "ital: point bbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbbb cell_rise=$&d1 cell_fall=$&d1 rise_transition=$&d1 fall_transition=$&d1 charge_rise=-1e-15 charge_fall=1e-15 window=1e-9 tries=2"
+* Count the Newton iterations and time points of every transient
+rusage traniter tranpoints accept rejected
 echo "ital: deck end"
 .endc
 .end
