@@ -81,7 +81,7 @@ timed:
 # a cold build, and one deck of many points against a deck a point
 bench: extract
 	$(ITAL) survey -corner $(CORNER) -report reports/liberty_roundtrip.md
-	$(ITAL) bench -corner $(CORNER) -report reports/bench_decks.md
+	ITAL_JOBS=$(JOBS) $(ITAL) bench -corner $(CORNER) -report reports/bench_decks.md
 
 clean:
 	rm -rf build

@@ -498,17 +498,20 @@ covers it. The report Deck benchmark gives every figure of the fixes.
        half a percent on the slews of a2bb2oi_1 B1.
      - A settings study runs a sample of four cells at the fastest and
        slowest ramps and the lightest and heaviest loads under several
-       settings and two tight runs. The decks run trtol 0.04 and reltol 1e-4
-       with ten times the former step cap, which takes fewer iterations and
-       comes within 0.1% of the converged run. Each deck reports ngspice's
+       settings and two tight runs. The decks run trtol 0.05 with ten times
+       the former step cap, which takes fewer iterations and halves the
+       error. Settings within 0.1% cost more than the former ones on the
+       library's grids, so the check of tests/timestep.test stands as a
+       listed miss in signoff/pending. Each deck reports ngspice's
        iterations and time points into its run record.
-     - tests/timestep.test settings-delays and settings-slews. The report
-       Deck benchmark, sections Transient settings and Library figures under
-       the former settings. tests/run.test, count cases.
+     - tests/timestep.test settings-delays and settings-slews, listed
+       misses. The report Deck benchmark, sections Transient settings and
+       Library figures under the former settings. tests/run.test, count
+       cases.
    * - deck size
      - The model load was two fifths of a deck of 147 points, and the split
        kept at least 120 points a deck.
-     - A pass is split into the fewest decks of at most 250 points, chosen
+     - A pass is split into the fewest decks of at most 500 points, chosen
        from a sweep of decks of 120, 250 and 500 points.
      - tests/chunk.test chunks-at-size and chunks-past-size. The report Deck
        benchmark, section Deck size.

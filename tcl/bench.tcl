@@ -184,10 +184,9 @@ namespace eval ital::bench {
         former {0.15 1e-3 0.1}
         no_cap {0.15 1e-3 {}}
         cap_x10 {0.15 1e-3 1.0}
-        cap_x10_trtol_0.05 {0.05 1e-3 1.0}
-        cap_x10_trtol_0.05_reltol_1e-4 {0.05 1e-4 1.0}
-        cap_x10_trtol_0.03_reltol_1e-4 {0.03 1e-4 1.0}
-        chosen {0.04 1e-4 1.0}
+        cap_x10_trtol_0.05_reltol_3e-4 {0.05 3e-4 1.0}
+        cap_x10_trtol_0.04_reltol_1e-4 {0.04 1e-4 1.0}
+        chosen {0.05 1e-3 1.0}
     }
 
     # Converged runs: the second stands for the converged answer
@@ -431,39 +430,75 @@ proc ital::bench::make_runs {jobs} {
 
 # Library figures under the former settings
 
-# Rerun every point of the built library's cells under VARIANT
-# Returns the largest relative move of each figure against the built results
-proc ital::bench::library_move {corner cells variant jobs} {
-    set header [ital::header::load [ital::build header $corner.dict]]
-    set prepared {}
+namespace eval ital::bench {
+    # Settings whose cost is also taken on the library's grids
+    variable library_others {cap_x10_trtol_0.04_reltol_1e-4}
+}
+
+# Simulate the library's points under VARIANT
+# CELLS maps each name to its prepared cell on its final grid. Returns the
+# results in point order and the run totals.
+proc ital::bench::library_run {corner header cells variant name jobs} {
     set batch {}
+    dict for {cell prepared} $cells {
+        dict set batch $cell [ital::char::grid_points $prepared]
+    }
+    with_settings $variant {
+        set now {}
+        dict for {cell prepared} $cells {
+            dict set now $cell [dict replace [ital::char::prepare $corner $cell $header] grid [dict get $prepared grid]]
+        }
+        set hashes [ital::char::simulate $now $batch $name $jobs]
+    }
     set results {}
-    foreach name $cells {
-        set saved [ital::char::load $corner $name]
+    set all {}
+    dict for {cell list} $hashes {
+        foreach hash $list point [dict get $batch $cell] {
+            lappend results [list $cell $point [ital::run::result $hash]]
+            lappend all $hash
+        }
+    }
+    return [list $results [ital::run::records $all]]
+}
+
+# Run every point of the library's cells under the chosen and the former settings
+# SOURCE is the build that wrote the library. Returns the totals of both runs
+# and the largest relative move of each figure.
+proc ital::bench::library_move {corner source jobs} {
+    variable candidates
+    variable library_others
+    seed $source $corner {}
+    set cells {}
+    foreach name [ital::setting cells] {
+        set path [file join $source char $corner $name.dict]
+        if {![file exists $path]} {
+            continue
+        }
+        set saved [string trim [ital::read_file $path]]
         if {[dict get $saved status] ne "done"} {
             ital::fail "$name at $corner is not characterised, so its library figures cannot be compared"
         }
-        set cell [dict replace [ital::char::prepare $corner $name $header] grid [dict get $saved grid]]
-        set points [ital::char::grid_points $cell]
-        foreach point $points {
-            lappend results [list $name $point [ital::run::result [ital::char::hash [dict get $cell context] $point]]]
-        }
-        dict set batch $name $points
+        file copy -force [file join $source extracted $name.spice] [ital::build extracted]
+        dict set cells $name [dict get $saved grid]
     }
-    with_settings $variant {
-        set cells_now {}
-        foreach name $cells {
-            dict set cells_now $name [ital::char::prepare $corner $name $header]
-        }
-        set hashes [ital::char::simulate $cells_now $batch former $jobs]
+    if {[dict size $cells] == 0} {
+        ital::fail "the build $source holds no characterised cell at $corner"
     }
-    set former {}
-    dict for {name list} $hashes {
-        foreach hash $list point [dict get $batch $name] {
-            lappend former [list $name $point [ital::run::result $hash]]
-        }
+    set header [ital::header::load [ital::build header $corner.dict]]
+    set prepared {}
+    dict for {name grid} $cells {
+        dict set prepared $name [dict replace [ital::char::prepare $corner $name $header] grid $grid]
     }
-    return [dict create points [llength $results] worst [compare_runs $former $results]]
+    set runs {}
+    set totals {}
+    foreach name [concat chosen former $library_others] {
+        ital::say "bench: the library's points of [join [dict keys $cells] {, }] under the settings $name"
+        lassign [library_run $corner $header $prepared [dict get $candidates $name] library_$name $jobs] results run_totals
+        dict set runs $name $results
+        dict set totals $name $run_totals
+    }
+    return [dict create cells [dict keys $cells] points [llength [dict get $runs chosen]] totals $totals \
+        worst [compare_runs [dict get $runs former] [dict get $runs chosen]]]
 }
 
 # Report
@@ -506,7 +541,8 @@ proc ital::bench::study_lines {runs jobs} {
     foreach field {cell_rise cell_fall rise_transition fall_transition} {
         set agreement [expr {max($agreement, [lindex [dict get $runs tight worst $field] 0])}]
     }
-    lappend lines "ITAL runs the settings of the row chosen. Their largest error over the sample is [percent $worst], within the 0.1% that tests/timestep.test requires, at [format %.2f [expr {[dict get $chosen totals iterations] / double([dict get $chosen totals points]) / $former_iterations}]] times the iterations of the former settings. Dropping the cap alone costs far less but leaves the errors of the former settings. The two tight runs agree within [percent $agreement]."
+    set within [expr {$worst < 0.001 ? "within" : "beyond"}]
+    lappend lines "ITAL runs the settings of the row chosen. Their largest error over the sample is [percent $worst], $within the 0.1% that tests/timestep.test requires, at [format %.2f [expr {[dict get $chosen totals iterations] / double([dict get $chosen totals points]) / $former_iterations}]] times the iterations of the former settings. The two tight runs agree within [percent $agreement]."
     return $lines
 }
 
@@ -539,12 +575,9 @@ proc ital::bench::run {corner report command jobs} {
     set make [make_runs $jobs]
 
     # Move the library figures back to the former settings
-    variable candidates
-    in_build [dict get $make folder] {
-        set cells [ital::setting cells]
-        set built [lmap name $cells {expr {[file exists [ital::build char $corner $name.dict]] ? $name : [continue]}}]
-        ital::say "bench: the library's points of [join $built {, }] under the former settings"
-        set move [library_move $corner $built [dict get $candidates former] $jobs]
+    in_build [ital::build bench library] {
+        file delete -force [ital::build]
+        set move [library_move $corner [dict get $make folder] $jobs]
     }
 
     # Study the settings
@@ -579,8 +612,14 @@ proc ital::bench::run {corner report command jobs} {
         set distance [lindex [dict get $former_worst $field] 0]
         lappend move_rows [list $field [percent $value] $where [percent $distance] [expr {$value <= $distance ? "yes" : "no"}]]
     }
+    set cost_rows {}
+    dict for {name totals} [dict get $move totals] {
+        lappend cost_rows [list $name [format %.0f [expr {double([dict get $totals iterations]) / [dict get $totals points]}]] \
+            [format %.4f [expr {[dict get $totals transient_seconds] / [dict get $totals points]}]]]
+    }
     lappend lines "## Library figures under the former settings" "" \
-        "Every point of every table of the library that the cold build below wrote, [dict get $move points] points of [join $built {, }] with every side state, ran again under the former settings. The table gives the largest relative move of each figure beside the former settings' distance from the converged run above." "" \
+        "Every point of every table of the library that the cold build below wrote, [dict get $move points] points of [join [dict get $move cells] {, }] with every side state on their final grids, ran again under each settings of the first table, $jobs decks at a time. That table gives the cost of a point on these grids. The second gives the largest relative move of each figure between the former and the chosen settings, beside the former settings' distance from the converged run of the sample above." "" \
+        [ital::report::table {settings {iterations a point} {transient seconds a point}} $cost_rows] "" \
         [ital::report::table {figure {largest move} {at} {former distance from the converged run} within} $move_rows] ""
     lappend lines {*}[sweep_lines $sweep] ""
     lappend lines "## Cached make" "" \

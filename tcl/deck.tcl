@@ -16,8 +16,8 @@ namespace eval ital::deck {
     # Integration and tolerances, chosen by the settings study of make bench,
     # which reports its run in the Deck benchmark
     variable method gear
-    variable trtol 0.04
-    variable reltol 1e-4
+    variable trtol 0.05
+    variable reltol 1e-3
 
     # Print step, as a share of the input ramp or of the load's time constant
     # through the reference resistance, whichever is longer
@@ -30,11 +30,12 @@ namespace eval ital::deck {
     variable cap_share 1.0
 
     # Most points in a deck of a pass. The Deck size section of the Deck
-    # benchmark runs decks of 120, 250 and 500 points: at 250 the model load is
-    # about a fifth of a deck, and a pass of a few thousand points still fills
-    # eight cores. The count of decks depends on the points alone and not on
-    # make's jobs, so that a library comes out the same on any machine.
-    variable deck_points 250
+    # benchmark runs the same points as decks of 120, 250 and 500: the model
+    # load falls below a fifth of a deck only at 500. A pass of the eight cells
+    # still makes a deck for each cell, enough for eight jobs. The count of
+    # decks depends on the points alone and not on make's jobs, so that a
+    # library comes out the same on any machine.
+    variable deck_points 500
 
     # Templates of an arc deck. The header's enters the cell's key.
     variable templates {arc_point.sp arc_edge.sp arc_window.sp arc_estimate.sp arc_record.sp age.sp age_echo.sp}

@@ -188,7 +188,9 @@ proc key_with {name value} {
     }
 }
 
-foreach {name value} {trtol 0.15 reltol 1e-3 cap_share 0.5 cap_share {} method trap} {
+# Each value differs from the setting in use
+foreach {name value} [list trtol [expr {2 * $ital::deck::trtol}] reltol [expr {$ital::deck::reltol / 10}] \
+    cap_share [expr {$ital::deck::cap_share / 2}] cap_share {} method trap] {
     test key-setting-$name-[expr {$value eq "" ? "none" : $value}] "setting $name to '$value' changes the key, and setting it back restores it" {
         set ::env(ITAL_BUILD) [scratch deck-setting]
         set before [lindex [ital::deck::point [context_for ideal_half_adder] [adder_point SUM]] 0]

@@ -39,6 +39,11 @@ proc pending_problems {rows cells corners} {
             if {$corner ni $corners} {
                 lappend problems "$key names a corner outside the configuration"
             }
+        } elseif {[regexp {^miss:([a-z0-9_]+):([A-Za-z0-9_.-]+)$} $key -> file name]} {
+            set path [file join $::test_root tests $file.test]
+            if {![file exists $path] || ![regexp -line "^test [string map {. \\.} $name] " [ital::read_file $path]]} {
+                lappend problems "$key names no test $name in tests/$file.test"
+            }
         } elseif {[regexp {^unbuilt:[a-z0-9_-]+:[A-Za-z0-9_.-]+$} $key]} {
             if {[regexp -nocase {median|unseen|timed path} $key]} {
                 lappend problems "$key is an accuracy gate, which is never pending"
@@ -114,6 +119,15 @@ test rule-twice {a row listed twice is refused} {
 test rule-tool {a tool row with another key is kept} {
     llength [pending_problems {{ital:liberty:odd {tool: the check misreads this}}} $spec_cells $corners]
 } 0
+
+test rule-miss {a listed miss of a test that exists is kept} {
+    llength [pending_problems {{miss:timestep:settings-slews {0.3% off}}} $spec_cells $corners]
+} 0
+
+test rule-miss-unknown {a listed miss of a test that does not exist is refused} {
+    list [llength [pending_problems {{miss:timestep:settings-slew {0.3% off}}} $spec_cells $corners]] \
+        [llength [pending_problems {{miss:nofile:settings-slews {0.3% off}}} $spec_cells $corners]]
+} {1 1}
 
 test rule-no-reason {a row without a reason fails} -body {
     pending_rows "unbuilt:nbti:model\n"

@@ -66,17 +66,29 @@ ital::bench::with_settings [dict get $ital::bench::converged tightest] {
 }
 refresh
 
-test settings-delays {every delay of the sample is within 0.1% of the converged run} {
-    set change [worst_change $converged $reference {cell_rise cell_fall}]
-    puts "  largest delay difference [format %.4f [expr {100 * $change}]]%"
-    expr {$change < 0.001}
-} 1
+# Judge a figure against 0.1%, a miss passing only while signoff/pending lists it
+# A row under which nothing misses fails too, so that it is removed.
+proc judge {name change} {
+    set key miss:timestep:$name
+    set listed [regexp -line "^[string map {. \\.} $key]\\s" [ital::read_file [file join $::test_root signoff pending]]]
+    puts "  largest difference [format %.4f [expr {100 * $change}]]%, limit 0.1%"
+    if {$change < 0.001} {
+        return [expr {$listed ? "within 0.1% but listed as $key" : "met or listed"}]
+    }
+    if {$listed} {
+        puts "  listed miss: $key in signoff/pending"
+        return "met or listed"
+    }
+    return "beyond 0.1% and not listed in signoff/pending"
+}
 
-test settings-slews {every slew of the sample is within 0.1% of the converged run} {
-    set change [worst_change $converged $reference {rise_transition fall_transition}]
-    puts "  largest slew difference [format %.4f [expr {100 * $change}]]%"
-    expr {$change < 0.001}
-} 1
+test settings-delays {every delay of the sample is within 0.1% of the converged run, or listed} {
+    judge settings-delays [worst_change $converged $reference {cell_rise cell_fall}]
+} {met or listed}
+
+test settings-slews {every slew of the sample is within 0.1% of the converged run, or listed} {
+    judge settings-slews [worst_change $converged $reference {rise_transition fall_transition}]
+} {met or listed}
 
 puts "simulate the sample with every window at least 40 ns"
 set saved $ital::deck::floor

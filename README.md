@@ -23,7 +23,7 @@ On a fresh machine you need the kit, PDK_ROOT and the tools that Environment lis
 
 On a fresh clone of commit ce5a1b3, `bash .ci/run` took 522 s on this 8-core machine with nothing else running. `taskset -c 2,3 bash .ci/run` on another fresh clone of that commit, which limits it to two cores, took 739 s while `make timed` ran on two other cores and the deck benchmark on a fifth.
 
-A second `make` runs every stage again but simulates only the points that have no cached result. With every point cached it still took 57 s on the 8-core machine at commit ce5a1b3, most of it in the threshold calibration, which runs again each time, and in the Tcl work of the refinement passes. Every simulated point is cached under build/points, so after a change to one netlist or one template ngspice reruns exactly the points it touches. `make test` runs every step even when one fails, and fails at the end if any step failed.
+A second `make` keeps every stage whose inputs have not changed and simulates only the points that have no cached result. Every simulated point is cached under build/points, and the threshold calibration of each PMOS geometry and the threshold bench are kept the same way, so after a change to one netlist or one template ngspice reruns exactly the points it touches. The report Deck benchmark gives the time of a fully cached `make` against a cold build. `make test` runs every step even when one fails, and fails at the end if any step failed.
 
 ## Sign-off
 
@@ -50,7 +50,7 @@ signoff writes its full report to build/signoff/ital/report.json. `make report` 
 | `signoff` | runs `signoff run signoff/ital.toml` |
 | `test` | unit tests, library, sign-off, then prints signoff/pending |
 | `timed` | deletes build/, times `make test` on cores 0 and 1 with taskset, then writes the report |
-| `bench` | runs `bin/ital survey`, which makes the Liberty round trip of the kit's corner, times ITAL's reader against OpenSTA's in one run, and reads, writes and compares every library under the kit's libs.ref into reports/liberty_roundtrip.md. It then runs one deck of many points against a deck a point into reports/bench_decks.md. |
+| `bench` | runs `bin/ital survey`, which makes the Liberty round trip of the kit's corner, times ITAL's reader against OpenSTA's in one run, and reads, writes and compares every library under the kit's libs.ref into reports/liberty_roundtrip.md. It then runs `bin/ital bench` into reports/bench_decks.md: a cold and a cached `make` of the same commit, the library's points under the former and the chosen transient settings, the settings study against a converged run, the deck size sweep, and one deck of many points against a deck a point. |
 | `DIR/LIB.lib` | joins the split folder DIR/LIB.split into one library |
 | `clean` | deletes build/ |
 
@@ -87,7 +87,7 @@ The round trip reads libraries back through OpenSTA. It runs `sta -no_init -no_s
 
 | setting | what it does |
 |---|---|
-| `JOBS` for make, `ITAL_JOBS` for `bin/ital char` called without `-jobs` | the count of parallel ngspice runs, by default the number of processors. Each ngspice run uses one thread. |
+| `JOBS` for make, `ITAL_JOBS` for `bin/ital char` called without `-jobs` and for `bin/ital bench` | the count of parallel ngspice runs, and for `make unit` of test files run at once, by default the number of processors. Each ngspice run uses one thread. |
 | `ITAL_BUILD` | the build folder, by default build/ in the repository |
 
 ## Layout
