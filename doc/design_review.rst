@@ -516,10 +516,11 @@ covers it. The report Deck benchmark gives every figure of the fixes.
      - tests/chunk.test chunks-at-size and chunks-past-size. The report Deck
        benchmark, section Deck size.
    * - a cached make
-     - A make with every point cached ran the threshold calibration again,
-       read the kit's Liberty and extracted every cell with Magic, and redid
-       the Tcl work of every refinement pass. It took 52 s on the 8-core
-       machine at commit 5f76fc0.
+     - A make with every point cached took 52 s on the 8-core machine at
+       commit 5f76fc0. Run one stage at a time on the same build, the
+       threshold calibration took 28 s, the refinement passes redoing their
+       Tcl work 13 s, the extraction of every cell with Magic 5 s and the
+       reading of the kit's Liberty 3 s.
      - Each stage keeps a stamp with a key of its inputs by content and of
        the code, and the calibration of each geometry and the bench are kept
        like points, under a key of their deck text and the model files.

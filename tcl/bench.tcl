@@ -248,6 +248,11 @@ proc ital::bench::study_run {corner header name variant jobs} {
         }
         set hashes [ital::char::simulate $cells $batch settings.$name $jobs]
     }
+    return [collect $batch $hashes]
+}
+
+# Read the results of a simulated batch in point order, and the run totals
+proc ital::bench::collect {batch hashes} {
     set results {}
     set all {}
     dict for {cell list} $hashes {
@@ -307,17 +312,7 @@ proc ital::bench::study {corner header jobs} {
 
 # Run CODE with ITAL_BUILD set to FOLDER
 proc ital::bench::in_build {folder code} {
-    set saved [expr {[info exists ::env(ITAL_BUILD)] ? $::env(ITAL_BUILD) : ""}]
-    set ::env(ITAL_BUILD) [file normalize $folder]
-    try {
-        uplevel 1 $code
-    } finally {
-        if {$saved eq ""} {
-            unset ::env(ITAL_BUILD)
-        } else {
-            set ::env(ITAL_BUILD) $saved
-        }
-    }
+    uplevel 1 [list ital::bench::with_environment [dict create ITAL_BUILD [file normalize $folder]] $code]
 }
 
 # Copy the header and the netlists of the main build into the current one
@@ -394,19 +389,37 @@ proc ital::bench::sweep {corner header} {
 
 # Cached make against a cold build
 
+# Run CODE with environment variables set or, for an empty value, unset
+# Each is set and restored on its own, as unsetting the whole env array cuts it
+# off from the environment that child processes get.
+proc ital::bench::with_environment {settings code} {
+    set saved {}
+    dict for {name value} $settings {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+        }
+        unset -nocomplain ::env($name)
+        if {$value ne ""} {
+            set ::env($name) $value
+        }
+    }
+    try {
+        uplevel 1 $code
+    } finally {
+        dict for {name value} $settings {
+            unset -nocomplain ::env($name)
+            if {[dict exists $saved $name]} {
+                set ::env($name) [dict get $saved $name]
+            }
+        }
+    }
+}
+
 # Run make all in FOLDER with JOBS and return its seconds
 proc ital::bench::time_make {folder jobs log} {
-    set saved [array get ::env]
-    foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
-        unset -nocomplain ::env($name)
-    }
-    set ::env(ITAL_BUILD) $folder
     set started [clock milliseconds]
-    try {
+    with_environment [dict create MAKEFLAGS "" MFLAGS "" MAKELEVEL "" ITAL_BUILD $folder] {
         set status [catch {exec make -C $ital::root --no-print-directory all JOBS=$jobs > $log 2>@1} message]
-    } finally {
-        array unset ::env
-        array set ::env $saved
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     if {$status} {
@@ -450,15 +463,7 @@ proc ital::bench::library_run {corner header cells variant name jobs} {
         }
         set hashes [ital::char::simulate $now $batch $name $jobs]
     }
-    set results {}
-    set all {}
-    dict for {cell list} $hashes {
-        foreach hash $list point [dict get $batch $cell] {
-            lappend results [list $cell $point [ital::run::result $hash]]
-            lappend all $hash
-        }
-    }
-    return [list $results [ital::run::records $all]]
+    return [collect $batch $hashes]
 }
 
 # Run every point of the library's cells under the chosen and the former settings

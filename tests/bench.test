@@ -106,4 +106,32 @@ test settings-row {the chosen row gives iterations a point, the ratio to the for
     lrange [split $row |] 5 12
 } [list " 1500 " " 0.50 " " 0.1000 " " 0.000% " " 0.050% " " 0.000% " " 0.000% " ""]
 
+puts "bench: the environment of child processes"
+
+test environment-child {a child sees a variable set and not one unset, and then the values before} {
+    set ::env(ITAL_BENCH_KEPT) before
+    set ::env(ITAL_BENCH_GONE) before
+    ital::bench::with_environment {ITAL_BENCH_KEPT inside ITAL_BENCH_GONE {}} {
+        set inside [exec sh -c {echo "$ITAL_BENCH_KEPT ${ITAL_BENCH_GONE:-unset}"}]
+    }
+    set after [exec sh -c {echo "$ITAL_BENCH_KEPT ${ITAL_BENCH_GONE:-unset}"}]
+    unset ::env(ITAL_BENCH_KEPT) ::env(ITAL_BENCH_GONE)
+    list $inside $after
+} {{inside unset} {before before}}
+
+test environment-absent {a variable absent before is absent after} {
+    ital::bench::with_environment {ITAL_BENCH_NEW set} {
+        set inside [exec sh -c {echo "${ITAL_BENCH_NEW:-unset}"}]
+    }
+    list $inside [exec sh -c {echo "${ITAL_BENCH_NEW:-unset}"}]
+} {set unset}
+
+test environment-error {the variables are restored when the code fails} {
+    set ::env(ITAL_BENCH_KEPT) before
+    catch {ital::bench::with_environment {ITAL_BENCH_KEPT inside} {error failed}}
+    set after [exec sh -c {echo "$ITAL_BENCH_KEPT"}]
+    unset ::env(ITAL_BENCH_KEPT)
+    set after
+} before
+
 cleanupTests
