@@ -153,10 +153,9 @@ proc ital::run::deck {deck} {
     ital::say "run $name: [llength $hashes] points"
 
     # Run ngspice on one thread
-    set ::env(OMP_NUM_THREADS) 1
     set started [clock milliseconds]
     set loaded ""
-    set command [list {*}[ital::watchdog $limit] stdbuf -oL ngspice -b $deck]
+    set command [list {*}[ital::watchdog $limit] env OMP_NUM_THREADS=1 stdbuf -oL ngspice -b $deck]
     set channel [open |[list {*}$command < /dev/null 2>@1] r]
     set output [open $log w]
     while {[gets $channel line] >= 0} {

@@ -204,8 +204,7 @@ proc ital::shift::open_session {deck log sweeps} {
     variable watchdog_seconds
     variable watchdog_seconds_per_sweep
     set limit [expr {$watchdog_seconds + $watchdog_seconds_per_sweep * $sweeps}]
-    set ::env(OMP_NUM_THREADS) 1
-    set channel [open |[list {*}[ital::watchdog $limit] stdbuf -oL ngspice -p $deck 2>@1] r+]
+    set channel [open |[list {*}[ital::watchdog $limit] env OMP_NUM_THREADS=1 stdbuf -oL ngspice -p $deck 2>@1] r+]
     fconfigure $channel -buffering line -translation lf
     set session [dict create channel $channel log [open $log w] count 0 limit $limit]
     send "echo ital: loaded"
@@ -525,10 +524,9 @@ proc ital::shift::run_bench {corner text count ages} {
     set deck [file join $folder vth_bench.sp]
     ital::write_file $deck $text
     ital::say "bench: $count shifts"
-    set ::env(OMP_NUM_THREADS) 1
     set log [file join $folder ngspice.log]
     set limit [expr {$watchdog_seconds + $watchdog_seconds_per_sweep * 2 * $count}]
-    set status [catch {exec {*}[ital::watchdog $limit] ngspice -b $deck > $log 2>@1} message options]
+    set status [catch {exec {*}[ital::watchdog $limit] env OMP_NUM_THREADS=1 ngspice -b $deck > $log 2>@1} message options]
     set text [ital::read_file $log]
     try {
         ital::check_exit ngspice $status $message $options $limit

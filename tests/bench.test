@@ -108,28 +108,35 @@ test settings-row {the chosen row gives iterations a point, the ratio to the for
 
 puts "bench: the environment of child processes"
 
+# Read variables as a child process sees them
+proc child_sees {names} {
+    exec [info nameofexecutable] << [string map [list @NAMES@ $names] {
+        puts [lmap name {@NAMES@} {expr {[info exists ::env($name)] ? $::env($name) : "unset"}}]
+    }]
+}
+
 test environment-child {a child sees a variable set and not one unset, and then the values before} {
     set ::env(ITAL_BENCH_KEPT) before
     set ::env(ITAL_BENCH_GONE) before
     ital::bench::with_environment {ITAL_BENCH_KEPT inside ITAL_BENCH_GONE {}} {
-        set inside [exec sh -c {echo "$ITAL_BENCH_KEPT ${ITAL_BENCH_GONE:-unset}"}]
+        set inside [child_sees {ITAL_BENCH_KEPT ITAL_BENCH_GONE}]
     }
-    set after [exec sh -c {echo "$ITAL_BENCH_KEPT ${ITAL_BENCH_GONE:-unset}"}]
+    set after [child_sees {ITAL_BENCH_KEPT ITAL_BENCH_GONE}]
     unset ::env(ITAL_BENCH_KEPT) ::env(ITAL_BENCH_GONE)
     list $inside $after
 } {{inside unset} {before before}}
 
 test environment-absent {a variable absent before is absent after} {
     ital::bench::with_environment {ITAL_BENCH_NEW set} {
-        set inside [exec sh -c {echo "${ITAL_BENCH_NEW:-unset}"}]
+        set inside [child_sees ITAL_BENCH_NEW]
     }
-    list $inside [exec sh -c {echo "${ITAL_BENCH_NEW:-unset}"}]
+    list $inside [child_sees ITAL_BENCH_NEW]
 } {set unset}
 
 test environment-error {the variables are restored when the code fails} {
     set ::env(ITAL_BENCH_KEPT) before
     catch {ital::bench::with_environment {ITAL_BENCH_KEPT inside} {error failed}}
-    set after [exec sh -c {echo "$ITAL_BENCH_KEPT"}]
+    set after [child_sees ITAL_BENCH_KEPT]
     unset ::env(ITAL_BENCH_KEPT)
     set after
 } before

@@ -20,6 +20,12 @@ test run-good {a clean deck caches both points} {
     list $status $cached
 } {0 2}
 
+test run-environment {a run sets OMP_NUM_THREADS for ngspice only, not for the process} {
+    set before [array get ::env OMP_NUM_THREADS]
+    run_case good
+    expr {[array get ::env OMP_NUM_THREADS] eq $before}
+} 1
+
 test run-good-result {a cached result reads back with every figure} {
     run_case good
     set values [ital::run::result [string repeat b 64]]
