@@ -268,9 +268,9 @@ as the report Deck benchmark measures, so a deck holds many points of one cell
 and one pass. ITAL splits each cell's points of a pass into the fewest decks
 that hold at most 500 points each, give or take part of a row. In the deck
 size sweep of the report Deck benchmark the seconds a point fall as the model
-load's share of a deck falls, from about half at 120 points to about a fifth at
-500, and a pass of the eight cells still gives each of eight jobs a deck, one a
-cell. The split depends on the points
+load's share of a deck falls by more than half from 120 to 500 points, and a
+pass of the eight cells still gives each of eight jobs a deck, one a cell. The
+split depends on the points
 alone and not on the number of jobs, so the library comes out the same on any
 machine. A deck takes whole
 rows, one slew of one arc and side state at every load, so that each load's

@@ -31,8 +31,8 @@ namespace eval ital::deck {
 
     # Most points in a deck of a pass. The Deck size section of the Deck
     # benchmark runs the same points as decks of 120, 250 and 500, and the
-    # seconds a point fall as the model load's share of a deck falls, from
-    # about half at 120 to about a fifth at 500. A pass of the eight cells
+    # seconds a point fall as the model load's share of a deck falls by more
+    # than half from 120 to 500. A pass of the eight cells
     # still makes a deck for each cell, enough for eight jobs. The count of
     # decks depends on the points alone and not on make's jobs, so that a
     # library comes out the same on any machine.

@@ -23,7 +23,7 @@ On a fresh machine you need the kit, PDK_ROOT and the tools that Environment lis
 
 On a fresh clone of commit ce5a1b3, `bash .ci/run` took 522 s on this 8-core machine with nothing else running. `taskset -c 2,3 bash .ci/run` on another fresh clone of that commit, which limits it to two cores, took 739 s while `make timed` ran on two other cores and the deck benchmark on a fifth.
 
-A second `make` keeps every stage whose inputs have not changed and simulates only the points that have no cached result. Every simulated point is cached under build/points, and the threshold calibration of each PMOS geometry and the threshold bench are kept the same way, so after a change to one netlist or one template ngspice reruns exactly the points it touches. The report Deck benchmark gives the time of a fully cached `make` against a cold build. `make test` runs every step even when one fails, and fails at the end if any step failed.
+A second `make` keeps every stage whose inputs have not changed and simulates only the points that have no cached result. Every simulated point is cached under build/points, and the threshold calibration of each PMOS geometry and the threshold bench are kept the same way, so after a change to one netlist or one template ngspice reruns exactly the points it touches. In the run of the report Deck benchmark at commit 6fec736, a fully cached `make` took 3.3 s with 8 jobs against 306.5 s for a cold build of the same commit, and simulated nothing. `make test` runs every step even when one fails, and fails at the end if any step failed.
 
 ## Sign-off
 
