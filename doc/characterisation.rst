@@ -315,10 +315,11 @@ can abort the transient with a time step too small. The settings come from the
 settings study of the report Deck benchmark, which runs a sample of inv_1,
 nand2_1, a2bb2oi_1 and buf_8 arcs at the fastest and slowest ramps and the
 lightest and heaviest loads under several settings and against a converged
-run. The former settings, trtol 0.15 and a step cap of a tenth of that time,
-spent most of their time points in the settled tails under the cap. The
-chosen ones lift the cap tenfold, which costs nothing in accuracy, and spend
-part of the saving on a tighter trtol. Settings that meet 0.1% on the whole
+run. The former settings were trtol 0.15 and a step cap of a tenth of that
+time. Lifting the cap tenfold alone cuts the sample's iterations by almost two
+thirds and leaves its worst error where it was, as the settled tails under the
+cap cost most of the steps. The chosen settings spend part of that saving on a
+tighter trtol. Settings that meet 0.1% on the whole
 sample take more iterations than the former ones on the library's grids, so
 ITAL keeps the cheaper settings and lists the miss. Each deck ends with
 ngspice's counts of iterations, time points and rejected time points, which

@@ -108,6 +108,12 @@ proc ital::deck::model_files {path section} {
     return [lsort -unique $files]
 }
 
+# Name files by folder, name and content digest, one line each
+proc ital::deck::file_lines {files} {
+    set digests [ital::sha256_files $files]
+    return [lmap path $files {string cat [file tail [file dirname $path]]/[file tail $path] " " [dict get $digests $path]}]
+}
+
 # Convert percent to volts
 proc ital::deck::volts {numbers name vdd} {
     return [expr {[dict get $numbers $name] / 100.0 * $vdd}]
@@ -305,11 +311,9 @@ proc ital::deck::context {corner cell header netlist args} {
 
     # Key file contents, not paths
     set models [ital::kit_path models -kit [dict get $options -kit]]
-    set files [concat [model_files $models [dict get $settings process]] $includes]
-    set digests [ital::sha256_files [list $netlist {*}$files]]
-    set key "netlist [dict get $digests $netlist]\n"
-    foreach path $files {
-        append key "model [file tail [file dirname $path]]/[file tail $path] [dict get $digests $path]\n"
+    set key "netlist [dict get [ital::sha256_files [list $netlist]] $netlist]\n"
+    foreach line [file_lines [concat [model_files $models [dict get $settings process]] $includes]] {
+        append key "model $line\n"
     }
     append key "header\n" [regsub {^[^\n]*\n} $header_text ""]
 

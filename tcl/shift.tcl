@@ -285,9 +285,7 @@ proc ital::shift::session_shift {corner index geometry fresh offset} {
 # Key the kit's model files by content
 proc ital::shift::models_key {corner kit} {
     set models [ital::kit_path models -kit $kit]
-    set files [ital::deck::model_files $models [dict get [ital::corner $corner] process]]
-    set digests [ital::sha256_files $files]
-    return [lmap path $files {string cat [file tail $path] " " [dict get $digests $path]}]
+    return [ital::deck::file_lines [ital::deck::model_files $models [dict get [ital::corner $corner] process]]]
 }
 
 # Calibrate each geometry once

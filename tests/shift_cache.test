@@ -153,7 +153,7 @@ test models-key-same {the models key is the same twice and names each file of th
     fresh models-key
     set first [ital::shift::models_key $corner nokit]
     list [expr {$first eq [ital::shift::models_key $corner nokit]}] [lmap entry $first {lindex $entry 0}]
-} {1 {models.spice nested.spice sky130.lib.spice}}
+} {1 {continuous/models.spice continuous/nested.spice combined/sky130.lib.spice}}
 
 test models-key-content {a changed model file changes the key, its name and path the same} {
     set combined [fresh models-key-content]
