@@ -13,7 +13,7 @@ ITAL := bin/ital
 LIBRARY := build/liberty/$(CORNER)/ital_sky130_fd_sc_hd__$(CORNER).lib
 export TMPDIR ?= /tmp
 
-.PHONY: all header extract shift netlists char library sample report unit signoff test timed bench clean
+.PHONY: all header extract shift netlists char library mapping sample report unit signoff test timed bench clean
 
 # Main job on the embedded default: extract, calibrate the shift, characterise, write
 all: library netlists
@@ -36,6 +36,10 @@ char: extract
 library: char
 	$(ITAL) write -corner $(CORNER) -cells "$(CELLS)"
 
+# Map the adder to every library ITAL wrote, prove it and time it
+mapping:
+	$(ITAL) map
+
 # Refresh the committed sample from the library just built
 sample:
 	mkdir -p samples
@@ -56,6 +60,7 @@ test:
 	@status=0; \
 	echo "== unit tests"; $(MAKE) --no-print-directory unit || status=1; \
 	echo "== library"; $(MAKE) --no-print-directory all || status=1; \
+	echo "== mapping"; $(MAKE) --no-print-directory mapping || status=1; \
 	echo "== signoff"; $(MAKE) --no-print-directory signoff || status=1; \
 	echo "== signoff/pending"; cat signoff/pending || status=1; \
 	exit $$status

@@ -63,6 +63,12 @@ proc ital::command::bench {settings} {
     ital::say "wrote $report: the cached make took [::format %.3f [dict get $result make ratio]] of a cold build"
 }
 
+# Map the adder to one library, or to every library ITAL wrote
+proc ital::command::map {settings} {
+    set library [dict get $settings -lib]
+    ital::mapping::run [expr {$library ne "" ? [list $library] : [ital::mapping::libraries]}]
+}
+
 # Round trip of a kit corner or of any library
 proc ital::command::roundtrip {settings} {
     set report [dict get $settings -report]
