@@ -56,6 +56,21 @@ proc ital::command::report {settings} {
     ital::report::characterisation [dict get $settings -corner] [dict get $settings -cells] [dict get $settings -out]
 }
 
+proc ital::command::histograms {settings} {
+    set corner [dict get $settings -corner]
+    set words [list bin/ital histograms -corner $corner]
+    foreach option {-report -json -csv -run} {
+        if {[dict get $settings $option] ne ""} {
+            lappend words $option [dict get $settings $option]
+        }
+    }
+    set result [ital::histograms::run $corner -report [dict get $settings -report] -json [dict get $settings -json] \
+        -csv [dict get $settings -csv] -run [dict get $settings -run] -command [join [lmap word $words {
+            expr {[regexp {^[-\w./]+$} $word] ? $word : "\"$word\""}
+        }] " "]]
+    ital::say "wrote [ital::histograms::shown [dict get $result report]] and [ital::histograms::shown [dict get $result svg]]: [dict get $result arcs] arcs items, [dict get $result kit] kit rows"
+}
+
 proc ital::command::bench {settings} {
     set corner [dict get $settings -corner]
     set report [dict get $settings -report]
