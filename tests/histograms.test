@@ -214,6 +214,44 @@ puts "histograms: timing senses from the library"
 
 set library [ital::histograms::read_library [case_path histograms/tiny.lib]]
 
+# A when condition is written as signoff names it, spaces about its operators
+# dropped and * as &, and a group of two related pins gives an arc for each
+test arc-names {the library's arcs are named as signoff names them} -body {
+    set path [file join $folder conditions.lib]
+    ital::write_file $path [string map [list @TABLE@ {
+                cell_rise ("tiny_2_2") {
+                    index_1("0.01, 0.1");
+                    index_2("0.001, 0.01");
+                    values("0.1, 0.2", "0.3, 0.4");
+                }}] {
+library ("conditions") {
+    time_unit : "1ns";
+    capacitive_load_unit(1, "pf");
+    lu_table_template ("tiny_2_2") {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1("1, 2");
+        index_2("1, 2");
+    }
+    cell ("tiny_and") {
+        pin ("Y") {
+            direction : output;
+            timing () {
+                related_pin : "A";
+                timing_sense : positive_unate;
+                when : "B * !C";@TABLE@
+            }
+            timing () {
+                related_pin : "B C";
+                timing_sense : positive_unate;@TABLE@
+            }
+        }
+    }
+}
+}]
+    lmap group [dict get [ital::histograms::read_library $path] tiny_and] {dict get $group name}
+} -result {A-Y@B&!C B-Y C-Y}
+
 test sense-suffix {a ~pos or ~neg name picks the group of that sense} -body {
     list [dict get [ital::histograms::find_group $library tiny_xor A-Y~pos cell_rise item] sense] \
         [dict get [ital::histograms::find_group $library tiny_xor A-Y~neg cell_rise item] sense] \
