@@ -270,7 +270,10 @@ proc ital::histograms::read_table {cell table templates time_ps load_ff} {
 # Find the one timing group that an arc's name and table settle
 # An arc with both senses has two groups of the same name. Signoff's arcs
 # check then adds ~pos or ~neg to the name, and the reference file does not,
-# so there the value decides, which must match one group's alone.
+# so there the value at the row's index decides. Where both groups hold the
+# same value, OCCURRENCE decides, as signoff writes the rows of the groups in
+# the library's order: the second row of one table and index is the second
+# group's.
 proc ital::histograms::find_group {library cell arc table item {value ""}} {
     if {![dict exists $library $cell]} {
         ital::fail "$item: the library has no cell $cell"
@@ -289,16 +292,21 @@ proc ital::histograms::find_group {library cell arc table item {value ""}} {
         ital::fail "$item: the library has no arc $arc of $cell with a $table table"
     }
     if {[llength $found] > 1 && $value ne ""} {
-        lassign $value index ps
-        set found [lmap group $found {
+        lassign $value index ps occurrence
+        set matching [lmap group $found {
             if {![same_value [table_value [dict get $group tables $table] $index $item] $ps]} {
                 continue
             }
             set group
         }]
-        if {[llength $found] != 1} {
-            ital::fail "$item: the arc $arc of $cell has timing groups of both senses, and [llength $found] of them give $ps ps at index $index, not one"
+        set ordered [lindex $found $occurrence-1]
+        if {[llength $matching] > 1 && $ordered in $matching} {
+            set matching [list $ordered]
         }
+        if {[llength $matching] != 1} {
+            ital::fail "$item: the arc $arc of $cell has timing groups of both senses, and [llength $matching] of them give $ps ps at index $index, not one"
+        }
+        set found $matching
     }
     if {[llength $found] > 1} {
         set list [join [lmap group $found {dict get $group sense}] " and "]
@@ -527,10 +535,13 @@ proc ital::histograms::csv_fields {line where} {
 # Class each reference row by the library's timing sense
 proc ital::histograms::kit_errors {rows library} {
     set records {}
+    set seen {}
     foreach row $rows {
         dict with row {}
         set item "reference row $line ($cell $arc $table $index)"
-        set group [find_group $library $cell $arc $table $item [list $index $own_ps]]
+        dict incr seen [list $cell $arc $table $index]
+        set occurrence [dict get $seen [list $cell $arc $table $index]]
+        set group [find_group $library $cell $arc $table $item [list $index $own_ps $occurrence]]
         lappend records [dict create source kit quantity $quantity edge $edge sense [dict get $group sense] \
             error $error where "$cell $arc $table, [grid_point [dict get $group tables $table] $index $item]"]
     }

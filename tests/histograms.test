@@ -263,12 +263,12 @@ test sense-unsettled {a both-sense arc without a suffix fails, naming the item} 
 } -returnCodes error -match glob -result "arcs item tiny_xor/tt_025C_1v80/delay/A-Y/rise: the name does not settle the timing sense, as tiny_xor has 2 timing groups for A-Y*"
 
 test sense-by-value {a reference row of a both-sense arc takes the group whose table holds its value} -body {
-    list [dict get [ital::histograms::find_group $library tiny_xor A-Y cell_rise row {{0 1} 220}] sense] \
-        [dict get [ital::histograms::find_group $library tiny_xor A-Y cell_rise row {{0 1} 230}] sense]
+    list [dict get [ital::histograms::find_group $library tiny_xor A-Y cell_rise row {{0 1} 220 2}] sense] \
+        [dict get [ital::histograms::find_group $library tiny_xor A-Y cell_rise row {{0 1} 230 1}] sense]
 } -result {positive_unate negative_unate}
 
 test sense-by-value-none {a row whose value is in neither group fails} -body {
-    ital::histograms::find_group $library tiny_xor A-Y cell_rise "reference row 9" {{0 1} 225}
+    ital::histograms::find_group $library tiny_xor A-Y cell_rise "reference row 9" {{0 1} 225 1}
 } -returnCodes error -match glob -result "reference row 9: the arc A-Y of tiny_xor has timing groups of both senses, and 0 of them give 225 ps*"
 
 # The reference file rounds to six digits, half a unit in the sixth at most
@@ -276,6 +276,19 @@ test same-value-limit {a value within 1e-5 of the table matches, one just past d
     list [ital::histograms::same_value 220 220.0021] [ital::histograms::same_value 220 220.0023] \
         [ital::histograms::same_value 220.0023 220]
 } -result {1 0 0}
+
+# Both groups hold 100 ps at 0 0, so the first row of that index is the first
+# group's and the second the second's, in the library's order
+test sense-by-order {where both groups hold the value, the order of the rows decides} -body {
+    set table [dict create axes {{slew ps {10 100}} {load fF {1 10}}} values {{100 200} {150 250}}]
+    set other [dict create axes {{slew ps {10 100}} {load fF {1 10}}} values {{100 210} {160 260}}]
+    set twins [dict create tiny_xnor [list [dict create name A-Y sense negative_unate tables [list cell_rise $table]] \
+        [dict create name A-Y sense positive_unate tables [list cell_rise $other]]]]
+    list [dict get [ital::histograms::find_group $twins tiny_xnor A-Y cell_rise row {{0 0} 100 1}] sense] \
+        [dict get [ital::histograms::find_group $twins tiny_xnor A-Y cell_rise row {{0 0} 100 2}] sense] \
+        [dict get [ital::histograms::find_group $twins tiny_xnor A-Y cell_rise row {{0 1} 210 1}] sense] \
+        [catch {ital::histograms::find_group $twins tiny_xnor A-Y cell_rise row {{0 0} 100 3}}]
+} -result {negative_unate positive_unate positive_unate 1}
 
 test sense-non-unate {an arc outside the two senses fails} -body {
     set other [dict create tiny_mux [list [dict create name S-Y sense non_unate tables {cell_rise {}}]]]
