@@ -294,7 +294,8 @@ proc ital::histograms::find_group {library cell arc table item {value ""}} {
     if {[llength $found] > 1 && $value ne ""} {
         lassign $value index ps occurrence
         set matching [lmap group $found {
-            if {![same_value [table_value [dict get $group tables $table] $index $item] $ps]} {
+            set values [dict get $group tables $table values]
+            if {[llength [lindex $values {*}$index]] != 1 || ![same_value [lindex $values {*}$index] $ps]} {
                 continue
             }
             set group

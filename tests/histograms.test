@@ -290,6 +290,17 @@ test sense-by-order {where both groups hold the value, the order of the rows dec
         [catch {ital::histograms::find_group $twins tiny_xnor A-Y cell_rise row {{0 0} 100 3}}]
 } -result {negative_unate positive_unate positive_unate 1}
 
+# The groups of a both-sense arc may have grids of their own, so an index may
+# lie in one group's table alone
+test sense-by-value-grids {an index outside one group's table picks the other} -body {
+    set small [dict create axes {{slew ps {10 100}} {load fF {1 10}}} values {{100 200} {150 250}}]
+    set large [dict create axes {{slew ps {10 50 100}} {load fF {1 10}}} values {{100 210} {120 220} {160 260}}]
+    set grids [dict create tiny_xnor [list [dict create name A-Y sense negative_unate tables [list cell_rise $small]] \
+        [dict create name A-Y sense positive_unate tables [list cell_rise $large]]]]
+    list [dict get [ital::histograms::find_group $grids tiny_xnor A-Y cell_rise row {{2 1} 260 1}] sense] \
+        [catch {ital::histograms::find_group $grids tiny_xnor A-Y cell_rise row {{2 1} 250 1}}]
+} -result {positive_unate 1}
+
 test sense-non-unate {an arc outside the two senses fails} -body {
     set other [dict create tiny_mux [list [dict create name S-Y sense non_unate tables {cell_rise {}}]]]
     ital::histograms::find_group $other tiny_mux S-Y cell_rise "arcs item S"
