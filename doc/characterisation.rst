@@ -348,7 +348,7 @@ Input pin charge is the integral of the input source's current over the edge
 and its settling. rise_capacitance and fall_capacitance are the mean, over the
 pin's side states, of charge over swing at the first grid point, the smallest
 slew and load. capacitance is their mean. max_capacitance of an output is the
-largest index_2 of its final grid.
+largest load of its tables, which refinement never extends.
 
 Tables and refinement
 ---------------------
@@ -368,10 +368,22 @@ slowest at the surrounding grid points.
   by as much, because side states trade places between grid points.
 
 A missed slew or load midpoint adds that midpoint to its axis. A missed centre
-with no missed midpoint beside it adds both, because then neither edge beside
-it shows which axis needs the point. The new points go into the grid of that
-output, which all its arcs share, and the next pass simulates them. ITAL allows
-at most three refinement passes and 13 points an axis.
+with no missed midpoint beside it adds the midpoint of the axis whose two
+midpoints beside it err more, on average, and of both axes when they err
+alike. Bilinear interpolation is exact for the product of slew and load, so a
+centre's error is about the sum of the two axes' bends, and the midpoints
+measure each bend alone. The new points go only into the grid of
+the table that missed, so a cell_fall that misses at light loads gains load
+points while the arc's other tables and the cell's other arcs keep theirs.
+Each table writes its own index_1 and index_2, as Liberty allows. One
+transient gives all four figures of a point, so an arc simulates the union of
+its tables' points, and the next pass simulates only the new ones. ITAL
+allows at most three refinement passes and 16 points on each axis of a table.
+Liberty and OpenSTA set no bound on a table's size, so the point limit only
+bounds the cost of a table that keeps missing, at 256 grid points, about five
+times the kit's 49. The largest table of the eight cells is inv_1's cell_fall,
+whose delay crosses zero at the slowest slews and lightest loads. It needs 15
+load points, as the report Characterisation at tt_025C_1v80 shows.
 
 Reading the report
 ------------------

@@ -361,6 +361,7 @@ proc ital::bench::sweep_points {cell} {
         dict set centred grid $pin [dict create index_1 [centres [dict get $grid index_1]] \
             index_2 [centres [dict get $grid index_2]]]
     }
+    dict set centred grids [ital::char::table_grids $centred]
     lappend points {*}[ital::char::grid_points $centred]
     if {[llength $points] < $sweep_count} {
         ital::fail "[dict get $cell name] gives [llength $points] points, fewer than the sweep's $sweep_count"
@@ -459,7 +460,7 @@ proc ital::bench::library_run {corner header cells variant name jobs} {
     with_settings $variant {
         set now {}
         dict for {cell prepared} $cells {
-            dict set now $cell [dict replace [ital::char::prepare $corner $cell $header] grid [dict get $prepared grid]]
+            dict set now $cell [dict replace [ital::char::prepare $corner $cell $header] grids [dict get $prepared grids]]
         }
         set hashes [ital::char::simulate $now $batch $name $jobs]
     }
@@ -484,15 +485,15 @@ proc ital::bench::library_move {corner source jobs} {
             ital::fail "$name at $corner is not characterised, so its library figures cannot be compared"
         }
         file copy -force [file join $source extracted $name.spice] [ital::build extracted]
-        dict set cells $name [dict get $saved grid]
+        dict set cells $name [ital::char::saved_grids $saved]
     }
     if {[dict size $cells] == 0} {
         ital::fail "the build $source holds no characterised cell at $corner"
     }
     set header [ital::header::load [ital::build header $corner.dict]]
     set prepared {}
-    dict for {name grid} $cells {
-        dict set prepared $name [dict replace [ital::char::prepare $corner $name $header] grid $grid]
+    dict for {name grids} $cells {
+        dict set prepared $name [dict replace [ital::char::prepare $corner $name $header] grids $grids]
     }
     set runs {}
     set totals {}

@@ -124,78 +124,115 @@ proc ital::char::estimate {cell point} {
     return $point
 }
 
+# List an arc's grid points as {SLEW LOAD}, each once
+# Each table of the arc has its own grid, and one transient gives all four
+# figures, so the arc simulates the union of its tables' points.
+proc ital::char::arc_pairs {cell key} {
+    variable tables
+    set seen {}
+    foreach table $tables {
+        set grid [dict get $cell grids $key $table]
+        foreach slew [dict get $grid index_1] {
+            foreach load [dict get $grid index_2] {
+                dict set seen [list $slew $load] 1
+            }
+        }
+    }
+    return [lsort -real -index 0 [lsort -real -index 1 [dict keys $seen]]]
+}
+
 # List the fresh grid points
 proc ital::char::grid_points {cell} {
     set points {}
-    foreach arc [dict get $cell arcs] {
-        set output [dict get $arc output]
-        set grid [dict get $cell grid $output]
-        set other [other_load $cell $output]
+    foreach arc [dict get $cell arcs] key [dict get $cell arc_keys] {
+        set other [other_load $cell [dict get $arc output]]
+        set pairs [arc_pairs $cell $key]
         for {set state 0} {$state < [llength [dict get $arc states]]} {incr state} {
-            foreach slew [dict get $grid index_1] {
-                foreach load [dict get $grid index_2] {
-                    lappend points [estimate $cell [make_point $arc $state $slew $load $other]]
-                }
+            foreach pair $pairs {
+                lassign $pair slew load
+                lappend points [estimate $cell [make_point $arc $state $slew $load $other]]
             }
         }
     }
     return $points
 }
 
+# Start every table on its output's grid
+proc ital::char::table_grids {cell} {
+    variable tables
+    set grids {}
+    foreach arc [dict get $cell arcs] key [dict get $cell arc_keys] {
+        foreach table $tables {
+            dict set grids $key $table [dict get $cell grid [dict get $arc output]]
+        }
+    }
+    return $grids
+}
+
+# Take the table grids of a saved run
+proc ital::char::saved_grids {summary} {
+    set grids {}
+    foreach arc [dict get $summary arcs] {
+        dict set grids [dict get $arc key] [dict get $arc grids]
+    }
+    return $grids
+}
+
 # Tabulate the slowest side state
-proc ital::char::arc_tables {cell arc} {
+# Each table is read on its own grid. PICKED holds, per table and grid
+# point, the slowest state of each edge, which the interval checks simulate.
+proc ital::char::arc_tables {cell arc key} {
     variable tables
     set context [dict get $cell context]
-    set output [dict get $arc output]
-    set grid [dict get $cell grid $output]
-    set other [other_load $cell $output]
+    set other [other_load $cell [dict get $arc output]]
     set states [llength [dict get $arc states]]
+    set result [dict create shared 0 picked {}]
     foreach table $tables {
-        set rows($table) {}
-    }
-    set picked {}
-    set shared 0
-    foreach slew [dict get $grid index_1] {
-        foreach table $tables {
-            set row($table) {}
-        }
-        set picked_row {}
-        foreach load [dict get $grid index_2] {
-            set results {}
-            for {set state 0} {$state < $states} {incr state} {
-                lappend results [figures $context [ital::run::result [hash $context [make_point $arc $state $slew $load $other]]]]
-            }
-            set pair {}
-            foreach edge {rise fall} {
-                set candidates {}
+        set grid [dict get $cell grids $key $table]
+        set delay cell_[expr {[string match *rise* $table] ? "rise" : "fall"}]
+        set rows {}
+        set picked {}
+        foreach slew [dict get $grid index_1] {
+            set row {}
+            set picked_row {}
+            foreach load [dict get $grid index_2] {
+                set results {}
                 for {set state 0} {$state < $states} {incr state} {
-                    lappend candidates [list $state [dict get [lindex $results $state] cell_$edge]]
+                    lappend results [figures $context [ital::run::result [hash $context [make_point $arc $state $slew $load $other]]]]
                 }
-                set best [slowest $candidates]
-                lappend pair $best
-                lappend row(cell_$edge) [dict get [lindex $results $best] cell_$edge]
-                lappend row(${edge}_transition) [dict get [lindex $results $best] ${edge}_transition]
+                set pair {}
+                foreach edge {rise fall} {
+                    set candidates {}
+                    for {set state 0} {$state < $states} {incr state} {
+                        lappend candidates [list $state [dict get [lindex $results $state] cell_$edge]]
+                    }
+                    set best [slowest $candidates]
+                    lappend pair $best
+                    if {"cell_$edge" ne $delay} {
+                        continue
+                    }
+                    lappend row [dict get [lindex $results $best] $table]
 
-                # Count near ties within 1%
-                set top [dict get [lindex $results $best] cell_$edge]
-                foreach candidate $candidates {
-                    lassign $candidate state value
-                    if {$state != $best && abs($top - $value) <= 0.01 * abs($top)} {
-                        incr shared
-                        break
+                    # Count near ties within 1%
+                    if {$table ne $delay} {
+                        continue
+                    }
+                    set top [dict get [lindex $results $best] $delay]
+                    foreach candidate $candidates {
+                        lassign $candidate state value
+                        if {$state != $best && abs($top - $value) <= 0.01 * abs($top)} {
+                            dict incr result shared
+                            break
+                        }
                     }
                 }
+                lappend picked_row $pair
             }
-            lappend picked_row $pair
+            lappend rows $row
+            lappend picked $picked_row
         }
-        foreach table $tables {
-            lappend rows($table) $row($table)
-        }
-        lappend picked $picked_row
-    }
-    set result [dict create shared $shared picked $picked]
-    foreach table $tables {
-        dict set result $table $rows($table)
+        dict set result $table $rows
+        dict set result picked $table $picked
     }
     return $result
 }
@@ -254,8 +291,10 @@ proc ital::char::prepare {corner name header args} {
     set keys [lmap arc $arcs {
         string cat [dict get $arc output] / [dict get $arc input] / [dict get $arc sense]
     }]
-    return [dict create name $name context $context arcs $arcs arc_keys $keys \
+    set cell [dict create name $name context $context arcs $arcs arc_keys $keys \
         grid [dict get $interface grid] refinements 0 passes 0 status running reason "" tables {}]
+    dict set cell grids [table_grids $cell]
+    return $cell
 }
 
 # Characterise cells at one corner
@@ -310,7 +349,7 @@ proc ital::char::run {corner names args} {
         foreach name $running {
             set cell [dict get $cells $name]
             foreach arc [dict get $cell arcs] key [dict get $cell arc_keys] {
-                dict set cell tables $key [arc_tables $cell $arc]
+                dict set cell tables $key [arc_tables $cell $arc $key]
             }
             dict set cell passes $pass
             dict set cell simulated [dict get $cell grid]
@@ -360,6 +399,7 @@ proc ital::char::save {corner cell} {
     set arcs {}
     foreach arc [dict get $cell arcs] key [dict get $cell arc_keys] {
         dict set arc key $key
+        dict set arc grids [dict get $cell grids $key]
         dict set arc tables [dict get $cell tables $key]
         lappend arcs $arc
     }
@@ -371,27 +411,26 @@ proc ital::char::save {corner cell} {
     set time_unit [dict get $numbers time_unit_s]
     set swing [expr {[dict get $context vdd] * [dict get $numbers capacitance_unit_f]}]
     set lines [list "output,input,sense,state,slew,load,shift,[join $tables ,],rise_capacitance,fall_capacitance,window,tries,hash"]
-    foreach arc [dict get $cell arcs] {
+    foreach arc [dict get $cell arcs] key [dict get $cell arc_keys] {
         set output [dict get $arc output]
-        set grid [dict get $cell grid $output]
         set other [other_load $cell $output]
+        set pairs [arc_pairs $cell $key]
         for {set state 0} {$state < [llength [dict get $arc states]]} {incr state} {
             set label [join [lmap {pin level} [lindex [dict get $arc states] $state] {string cat $pin = $level}] " "]
-            foreach slew [dict get $grid index_1] {
-                foreach load [dict get $grid index_2] {
-                    set hash [hash $context [make_point $arc $state $slew $load $other]]
-                    set values [ital::run::result $hash]
-                    set row [list $output [dict get $arc input] [dict get $arc sense] $label $slew $load 0]
-                    set converted [figures $context $values]
-                    foreach table $tables {
-                        lappend row [ital::number [dict get $converted $table]]
-                    }
-                    lappend row [ital::number [expr {-[dict get $values charge_rise] / $swing}]] \
-                        [ital::number [expr {[dict get $values charge_fall] / $swing}]] \
-                        [ital::number [expr {[dict get $values window] / $time_unit}]] \
-                        [dict get $values tries] $hash
-                    lappend lines [join $row ,]
+            foreach pair $pairs {
+                lassign $pair slew load
+                set hash [hash $context [make_point $arc $state $slew $load $other]]
+                set values [ital::run::result $hash]
+                set row [list $output [dict get $arc input] [dict get $arc sense] $label $slew $load 0]
+                set converted [figures $context $values]
+                foreach table $tables {
+                    lappend row [ital::number [dict get $converted $table]]
                 }
+                lappend row [ital::number [expr {-[dict get $values charge_rise] / $swing}]] \
+                    [ital::number [expr {[dict get $values charge_fall] / $swing}]] \
+                    [ital::number [expr {[dict get $values window] / $time_unit}]] \
+                    [dict get $values tries] $hash
+                lappend lines [join $row ,]
             }
         }
     }

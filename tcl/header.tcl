@@ -220,6 +220,7 @@ proc ital::header::read_cell {cell} {
 
     set pins {}
     set grid {}
+    set senses {}
     foreach pin [ital::liberty::groups $cell pin] {
         set pin_name [ital::liberty::name $pin]
         set where "cell $name pin $pin_name"
@@ -233,6 +234,9 @@ proc ital::header::read_cell {cell} {
             clock [ital::liberty::attribute_or $pin clock ""]]
         if {$direction eq "output"} {
             dict set grid $pin_name [read_grid $pin $where]
+            dict set senses $pin_name [lmap timing [ital::liberty::groups $pin timing] {
+                list [ital::liberty::attribute_or $timing related_pin ""] [ital::liberty::attribute_or $timing timing_sense ""]
+            }]
         }
     }
     if {[dict size $pins] == 0} {
@@ -240,7 +244,7 @@ proc ital::header::read_cell {cell} {
     }
 
     return [dict create area [required $cell area "cell $name" raw] \
-        pg_pins $pg_pins pins $pins grid $grid]
+        pg_pins $pg_pins pins $pins grid $grid senses $senses]
 }
 
 # Read a required attribute

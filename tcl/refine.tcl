@@ -6,12 +6,17 @@ namespace eval ital::refine {
     variable check_seconds 1e-12
 
     # Refinement limits, by count
+    # Liberty and OpenSTA set no bound on a table's size. The point limit
+    # bounds the cost of a table that keeps missing, 256 grid points at most,
+    # about five times the kit's 49. inv_1's cell_fall, whose delay crosses
+    # zero at the slowest slews and lightest loads, needs 13 x 15.
     variable max_passes 3
-    variable max_points 13
+    variable max_points 16
 }
 
 # Gather the neighbours' slowest states
-proc ital::refine::check_states {arc_tables check} {
+# PICKED is one table's matrix of {RISE FALL} slowest states.
+proc ital::refine::check_states {picked check} {
     lassign $check kind i j
     switch -- $kind {
         slew { set corners [list $i $j [expr {$i + 1}] $j] }
@@ -20,7 +25,7 @@ proc ital::refine::check_states {arc_tables check} {
     }
     set states {}
     foreach {row column} $corners {
-        lappend states {*}[lindex [dict get $arc_tables picked] $row $column]
+        lappend states {*}[lindex $picked $row $column]
     }
     return [lsort -integer -unique $states]
 }
@@ -52,56 +57,66 @@ proc ital::refine::check_coordinates {grid} {
 
 proc ital::refine::check_points {cell} {
     set points {}
+    set seen {}
     foreach arc [dict get $cell arcs] key [dict get $cell arc_keys] {
-        set output [dict get $arc output]
-        set other [ital::char::other_load $cell $output]
-        foreach check [check_coordinates [dict get $cell grid $output]] {
-            lassign $check kind i j slew load
-            foreach state [check_states [dict get $cell tables $key] $check] {
-                lappend points [ital::char::estimate $cell [ital::char::make_point $arc $state $slew $load $other]]
+        set other [ital::char::other_load $cell [dict get $arc output]]
+        dict for {table grid} [dict get $cell grids $key] {
+            set picked [dict get $cell tables $key picked $table]
+            foreach check [check_coordinates $grid] {
+                lassign $check kind i j slew load
+                foreach state [check_states $picked $check] {
+                    if {[dict exists $seen $key $state $slew $load]} {
+                        continue
+                    }
+                    dict set seen $key $state $slew $load 1
+                    lappend points [ital::char::estimate $cell [ital::char::make_point $arc $state $slew $load $other]]
+                }
             }
         }
     }
     return $points
 }
 
-# Gather simulated bounds at check points
+# Gather simulated bounds at one table's check points
 # A delay must match the slowest state, so both bounds are its value. A slew
 # may be that of any state simulated there, as side states can change places
 # between grid points, so its bounds span those states.
-proc ital::refine::gather {cell arc key} {
+proc ital::refine::gather {cell arc key table} {
     set context [dict get $cell context]
-    set output [dict get $arc output]
-    set other [ital::char::other_load $cell $output]
-    set arc_tables [dict get $cell tables $key]
+    set other [ital::char::other_load $cell [dict get $arc output]]
+    set picked [dict get $cell tables $key picked $table]
+    set edge [expr {[string match *rise* $table] ? "rise" : "fall"}]
     set checks {}
-    foreach check [check_coordinates [dict get $cell grid $output]] {
+    foreach check [check_coordinates [dict get $cell grids $key $table]] {
         lassign $check kind i j slew load
-        set states [check_states $arc_tables $check]
+        set states [check_states $picked $check]
         set results {}
         foreach state $states {
             lappend results [ital::char::figures $context [ital::run::result [ital::char::hash $context [ital::char::make_point $arc $state $slew $load $other]]]]
         }
-        set simulated {}
-        foreach edge {rise fall} {
+        if {$table eq "cell_$edge"} {
             set candidates {}
             foreach state $states result $results {
-                lappend candidates [list $state [dict get $result cell_$edge]]
+                lappend candidates [list $state [dict get $result $table]]
             }
-            set delay [dict get [lindex $results [ital::char::slowest $candidates]] cell_$edge]
-            set slews [lsort -real [lmap result $results {dict get $result ${edge}_transition}]]
-            dict set simulated cell_$edge [list $delay $delay]
-            dict set simulated ${edge}_transition [list [lindex $slews 0] [lindex $slews end]]
+            set delay [dict get [lindex $results [ital::char::slowest $candidates]] $table]
+            set range [list $delay $delay]
+        } else {
+            set slews [lsort -real [lmap result $results {dict get $result $table}]]
+            set range [list [lindex $slews 0] [lindex $slews end]]
         }
-        lappend checks [list $kind $i $j $slew $load $simulated]
+        lappend checks [list $kind $i $j $slew $load [dict create $table $range]]
     }
     return $checks
 }
 
 # Compare tables with check points
-# BOUND is 1 ps in library units
+# BOUND is 1 ps in library units. A centre that misses also carries the mean
+# error of the two slew midpoints and of the two load midpoints beside it,
+# which tells the refinement which axis bends.
 proc ital::refine::compare {key grid tables checks bound} {
     variable check_percent
+    set errors {}
     set misses {}
     foreach check $checks {
         lassign $check kind i j slew load simulated
@@ -111,28 +126,51 @@ proc ital::refine::compare {key grid tables checks bound} {
                 [dict get $grid index_1] [dict get $grid index_2] \
                 [dict get $tables $table] $slew $load]
             if {$predicted >= $low && $predicted <= $high} {
+                dict set errors $table $kind,$i,$j 0.0
                 continue
             }
             set value [expr {$predicted < $low ? $low : $high}]
+            set scale [expr {$value == 0 ? $bound : abs($value)}]
+            set error [expr {100.0 * ($predicted - $value) / $scale}]
+            dict set errors $table $kind,$i,$j $error
             if {[ital::table::error_check $predicted $value $check_percent $bound]} {
-                set scale [expr {$value == 0 ? $bound : abs($value)}]
                 lappend misses [dict create arc $key table $table kind $kind i $i j $j \
                     slew $slew load $load table_value $predicted simulated $value \
-                    error_percent [expr {100.0 * ($predicted - $value) / $scale}]]
+                    error_percent $error]
             }
         }
     }
-    return $misses
+
+    # Weigh the edges beside each missed centre
+    set weighed {}
+    foreach miss $misses {
+        if {[dict get $miss kind] eq "centre"} {
+            set own [dict get $errors [dict get $miss table]]
+            set i [dict get $miss i]
+            set j [dict get $miss j]
+            foreach {axis first second} [list slew slew,$i,$j slew,$i,[expr {$j + 1}] \
+                    load load,$i,$j load,[expr {$i + 1}],$j] {
+                if {![dict exists $own $first] || ![dict exists $own $second]} {
+                    ital::fail "$key [dict get $miss table]: the centre $i,$j has no $axis midpoint beside it"
+                }
+                dict set miss ${axis}_error [expr {([dict get $own $first] + [dict get $own $second]) / 2.0}]
+            }
+        }
+        lappend weighed $miss
+    }
+    return $weighed
 }
 
-# Judge each arc
+# Judge each table of each arc on its own grid
 proc ital::refine::judge {cell} {
     variable check_seconds
     set bound [expr {$check_seconds / [dict get $cell context numbers time_unit_s]}]
     set misses {}
     foreach arc [dict get $cell arcs] key [dict get $cell arc_keys] {
-        set grid [dict get $cell grid [dict get $arc output]]
-        lappend misses {*}[compare $key $grid [dict get $cell tables $key] [gather $cell $arc $key] $bound]
+        dict for {table grid} [dict get $cell grids $key] {
+            set rows [dict create $table [dict get $cell tables $key $table]]
+            lappend misses {*}[compare $key $grid $rows [gather $cell $arc $key $table] $bound]
+        }
     }
     return $misses
 }
@@ -151,7 +189,10 @@ proc ital::refine::refinements {misses} {
         }
     }
 
-    # Split both axes at lone centres
+    # Split the more bent axis at lone centres
+    # Bilinear interpolation is exact for the cross term, so a centre's error
+    # is about the sum of the two axes' curvature, which the edge midpoints
+    # beside it measure one axis at a time. Equal errors split both axes.
     foreach miss $misses {
         if {[dict get $miss kind] ne "centre"} {
             continue
@@ -164,8 +205,18 @@ proc ital::refine::refinements {misses} {
                 set nearby 1
             }
         }
-        if {!$nearby} {
+        if {$nearby} {
+            continue
+        }
+        if {![dict exists $miss slew_error] || ![dict exists $miss load_error]} {
+            ital::fail "the centre $i,$j of [dict get $miss arc] [dict get $miss table] carries no edge errors"
+        }
+        set along_slew [expr {abs([dict get $miss slew_error])}]
+        set along_load [expr {abs([dict get $miss load_error])}]
+        if {$along_slew >= $along_load} {
             dict set slew $i 1
+        }
+        if {$along_load >= $along_slew} {
             dict set load $j 1
         }
     }
@@ -217,25 +268,26 @@ proc ital::refine::decide {cell misses} {
         return $cell
     }
 
-    # Add midpoints per output
-    set outputs [lsort -unique [lmap miss $misses {lindex [split [dict get $miss arc] /] 0}]]
-    set grids [dict get $cell grid]
-    foreach output $outputs {
+    # Add midpoints to the tables that miss
+    set grids [dict get $cell grids]
+    set tables [lsort -unique [lmap miss $misses {list [dict get $miss arc] [dict get $miss table]}]]
+    foreach pair $tables {
+        lassign $pair key table
         set own [lmap miss $misses {
-            expr {[lindex [split [dict get $miss arc] /] 0] eq $output ? $miss : [continue]}
+            expr {[dict get $miss arc] eq $key && [dict get $miss table] eq $table ? $miss : [continue]}
         }]
         set add [refinements $own]
         foreach axis {index_1 index_2} {
-            set refined [refine_axis [dict get $grids $output $axis] [dict get $add $axis]]
+            set refined [refine_axis [dict get $grids $key $table $axis] [dict get $add $axis]]
             if {[llength $refined] > $max_points} {
                 dict set cell status failed
-                dict set cell reason "$output $axis would need [llength $refined] points, more than $max_points; worst $worst"
+                dict set cell reason "$key $table $axis would need [llength $refined] points, more than $max_points; worst $worst"
                 return $cell
             }
-            dict set grids $output $axis $refined
+            dict set grids $key $table $axis $refined
         }
     }
-    dict set cell grid $grids
+    dict set cell grids $grids
     dict incr cell refinements
     dict set cell status running
     return $cell

@@ -82,6 +82,29 @@ proc ital::write::driver {numbers slews} {
     return [dict create names $names groups $groups]
 }
 
+# Order an output's arcs as the kit's timing groups
+# An arc the kit does not have follows, in the order of the function.
+proc ital::write::kit_order {interface output arcs} {
+    set order {}
+    if {[dict exists $interface senses $output]} {
+        set order [dict get $interface senses $output]
+    }
+    set ranked {}
+    set position 0
+    foreach arc $arcs {
+        if {[dict get $arc output] ne $output} {
+            continue
+        }
+        set rank [lsearch -exact $order [list [dict get $arc input] [dict get $arc sense]]]
+        if {$rank < 0} {
+            set rank [expr {[llength $order] + $position}]
+        }
+        lappend ranked [list $rank $arc]
+        incr position
+    }
+    return [lmap entry [lsort -integer -index 0 $ranked] {lindex $entry 1}]
+}
+
 # Build one cell group
 proc ital::write::cell {interface summary drivers} {
     set name [dict get $summary cell]
@@ -114,17 +137,15 @@ proc ital::write::cell {interface summary drivers} {
                 set grid [dict get $summary grid $pin]
                 lappend pin_attributes [ital::liberty::simple max_capacitance \
                     [ital::number [lindex [dict get $grid index_2] end]]]
-                foreach arc [dict get $summary arcs] {
-                    if {[dict get $arc output] ne $pin} {
-                        continue
-                    }
+                foreach arc [kit_order $interface $pin [dict get $summary arcs]] {
                     set timing_attributes [list \
                         [ital::liberty::simple related_pin [ital::liberty::quote [dict get $arc input]]] \
                         [ital::liberty::simple timing_sense [dict get $arc sense]] \
                         [ital::liberty::simple timing_type combinational]]
                     set tables {}
                     foreach type $ital::char::tables {
-                        lappend tables [table $type [template_name $grid] $grid [dict get $arc tables $type]]
+                        set own [dict get $arc grids $type]
+                        lappend tables [table $type [template_name $own] $own [dict get $arc tables $type]]
                     }
                     lappend pin_groups [ital::liberty::group timing {} $timing_attributes $tables]
                 }
@@ -167,9 +188,11 @@ proc ital::write::fresh {corner names} {
     set templates {}
     set slews {}
     foreach summary $summaries {
-        dict for {pin grid} [dict get $summary grid] {
-            dict set templates [template_name $grid] [template [template_name $grid] total_output_net_capacitance $grid]
-            lappend slews {*}[dict get $grid index_1]
+        foreach arc [dict get $summary arcs] {
+            dict for {type grid} [dict get $arc grids] {
+                dict set templates [template_name $grid] [template [template_name $grid] total_output_net_capacitance $grid]
+                lappend slews {*}[dict get $grid index_1]
+            }
         }
     }
     set driver [driver [dict get $header numbers] $slews]
@@ -187,7 +210,11 @@ proc ital::write::fresh {corner names} {
     lappend attributes [ital::liberty::simple default_max_transition \
         [ital::number [tcl::mathfunc::max {*}$slews]]]
     set groups [dict get $header header_groups]
-    lappend groups {*}[dict get $driver groups] {*}[dict values $templates] {*}$cells
+    lappend groups {*}[dict get $driver groups]
+    foreach name [lsort -dictionary [dict keys $templates]] {
+        lappend groups [dict get $templates $name]
+    }
+    lappend groups {*}$cells
     set library [ital::liberty::group library [list [library_name $corner]] $attributes $groups]
     set path [path $corner]
     ital::liberty::write $library $path

@@ -14,7 +14,7 @@ set cell [ital::char::prepare tt_025C_1v80 ideal_buffer $header]
 ital::char::simulate [dict create ideal_buffer $cell] \
     [dict create ideal_buffer [ital::char::grid_points $cell]] 1.grid 2
 set arc [lindex [dict get $cell arcs] 0]
-dict set cell tables [dict get $cell arc_keys] [ital::char::arc_tables $cell $arc]
+dict set cell tables [dict get $cell arc_keys] [ital::char::arc_tables $cell $arc [dict get $cell arc_keys]]
 set tables [dict get $cell tables [dict get $cell arc_keys]]
 set capacitance [ital::char::capacitance $cell]
 

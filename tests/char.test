@@ -80,9 +80,23 @@ set grid {index_1 {0.01 0.03} index_2 {0.001 0.003}}
 set tables {cell_rise {{0.100 0.200} {0.140 0.260}}}
 set bound 0.001
 
+# Checks of a 2x2 table: the centre given as RANGE, and the four edge
+# midpoints beside it simulated exactly as the table interpolates them
+proc with_edges {table rows range} {
+    set checks {}
+    foreach {kind i j slew load} {slew 0 0 0.02 0.001 slew 0 1 0.02 0.003 load 0 0 0.01 0.002 load 1 0 0.03 0.002} {
+        set value [ital::table::interpolate {0.01 0.03} {0.001 0.003} $rows $slew $load]
+        lappend checks [list $kind $i $j $slew $load [dict create $table [list $value $value]]]
+    }
+    lappend checks [list centre 0 0 0.02 0.002 [dict create $table $range]]
+}
+
 # Centre of the table is the mean of its corners: 0.175 ns
-proc centre_check {simulated} {
-    list [list centre 0 0 0.02 0.002 [dict create cell_rise [list $simulated $simulated]]]
+proc centre_check {simulated {tables ""}} {
+    if {$tables eq ""} {
+        set tables $::tables
+    }
+    with_edges cell_rise [dict get $tables cell_rise] [list $simulated $simulated]
 }
 
 test check-just-past {a centre 2.6% off the table misses} {
@@ -95,7 +109,7 @@ test check-just-under {a centre 2.4% off the table does not miss} {
 
 test check-below-absolute {3% but under 1 ps does not miss} {
     set small {cell_rise {{0.010 0.020} {0.014 0.026}}}
-    llength [ital::refine::compare A $grid $small [centre_check [expr {0.0175 / 1.03}]] 0.001]
+    llength [ital::refine::compare A $grid $small [centre_check [expr {0.0175 / 1.03}] $small] 0.001]
 } 0
 
 test check-both-signs {a table too fast and one too slow both miss} {
@@ -110,20 +124,20 @@ test check-error-sign {the error is table minus ngspice, over ngspice} {
 
 test check-slew-inside-range {a slew between two states' slews does not miss} {
     set slews {rise_transition {{0.050 0.060} {0.070 0.090}}}
-    set check [list [list centre 0 0 0.02 0.002 [dict create rise_transition {0.060 0.075}]]]
+    set check [with_edges rise_transition [dict get $slews rise_transition] {0.060 0.075}]
     llength [ital::refine::compare A $grid $slews $check $bound]
 } 0
 
 test check-slew-above-range {a slew 3% above the slowest state's range misses} {
     set slews {rise_transition {{0.050 0.060} {0.070 0.090}}}
-    set check [list [list centre 0 0 0.02 0.002 [dict create rise_transition [list 0.060 [expr {0.0675 / 1.03}]]]]]
+    set check [with_edges rise_transition [dict get $slews rise_transition] [list 0.060 [expr {0.0675 / 1.03}]]]
     llength [ital::refine::compare A $grid $slews $check $bound]
 } 1
 
 test check-slew-below-range {a slew 3% below the range misses against its low end} {
     set slews {rise_transition {{0.050 0.060} {0.070 0.090}}}
     set low [expr {0.0675 / 0.97}]
-    set miss [lindex [ital::refine::compare A $grid $slews [list [list centre 0 0 0.02 0.002 [dict create rise_transition [list $low 0.09]]]] $bound] 0]
+    set miss [lindex [ital::refine::compare A $grid $slews [with_edges rise_transition [dict get $slews rise_transition] [list $low 0.09]] $bound] 0]
     format %.6f [dict get $miss simulated]
 } [format %.6f [expr {0.0675 / 0.97}]]
 
@@ -137,26 +151,68 @@ test refine-load-axis {a missed load midpoint adds that load interval only} {
     ital::refine::refinements [list [dict create kind load i 0 j 4]]
 } {index_1 {} index_2 4}
 
-test refine-centre-alone {a centre that misses alone splits both axes} {
-    ital::refine::refinements [list [dict create kind centre i 1 j 3]]
+test refine-centre-alone {a centre that misses alone, its edges bent alike, splits both axes} {
+    ital::refine::refinements [list [dict create kind centre i 1 j 3 slew_error -1.5 load_error 1.5]]
 } {index_1 1 index_2 3}
+
+test refine-centre-slew-bent {a lone centre whose slew midpoints err more splits the slew axis only} {
+    ital::refine::refinements [list [dict create kind centre i 1 j 3 slew_error -2.0 load_error 0.5]]
+} {index_1 1 index_2 {}}
+
+test refine-centre-load-bent {a lone centre whose load midpoints err more splits the load axis only} {
+    ital::refine::refinements [list [dict create kind centre i 1 j 3 slew_error 0.5 load_error -2.0]]
+} {index_1 {} index_2 3}
+
+test refine-centre-unweighed {a lone centre without its edge errors is an error} -body {
+    ital::refine::refinements [list [dict create arc Y/A/positive_unate table cell_rise kind centre i 1 j 3]]
+} -returnCodes error -result {the centre 1,3 of Y/A/positive_unate cell_rise carries no edge errors}
 
 test refine-centre-explained {a centre beside a missed edge adds only that edge's axis} {
     ital::refine::refinements [list [dict create kind centre i 1 j 3] [dict create kind slew i 1 j 4]]
 } {index_1 1 index_2 {}}
 
+# Edges of the 2x2 table: slew midpoints 0.12 and 0.23, load midpoints 0.15 and 0.20
+proc square_checks {slew_scale load_scale centre} {
+    list \
+        [list slew 0 0 0.02 0.001 [dict create cell_rise [lrepeat 2 [expr {0.12 / $slew_scale}]]]] \
+        [list slew 0 1 0.02 0.003 [dict create cell_rise [lrepeat 2 [expr {0.23 / $slew_scale}]]]] \
+        [list load 0 0 0.01 0.002 [dict create cell_rise [lrepeat 2 [expr {0.15 / $load_scale}]]]] \
+        [list load 1 0 0.03 0.002 [dict create cell_rise [lrepeat 2 [expr {0.20 / $load_scale}]]]] \
+        [list centre 0 0 0.02 0.002 [dict create cell_rise [lrepeat 2 $centre]]]
+}
+
+test check-centre-edges {a missed centre carries the mean error of its slew and of its load midpoints} {
+    set misses [ital::refine::compare A $grid $tables [square_checks 1.02 0.99 [expr {0.175 / 1.03}]] $bound]
+    set miss [lindex $misses 0]
+    list [llength $misses] [dict get $miss kind] [format %.3f [dict get $miss slew_error]] [format %.3f [dict get $miss load_error]] \
+        [ital::refine::refinements $misses]
+} {1 centre 2.000 -1.000 {index_1 0 index_2 {}}}
+
+test check-centre-edges-other-order {the load axis wins when its midpoints err more} {
+    set misses [ital::refine::compare A $grid $tables [lreverse [square_checks 0.99 1.02 [expr {0.175 / 1.03}]]] $bound]
+    ital::refine::refinements $misses
+} {index_1 {} index_2 0}
+
+test check-centre-no-edge {a missed centre without its edge midpoints is an error} -body {
+    ital::refine::compare A $grid $tables [lrange [centre_check 0.2] 1 end] $bound
+} -returnCodes error -result {A cell_rise: the centre 0,0 has no slew midpoint beside it}
+
 test refine-midpoint {the midpoint goes between its neighbours} {
     ital::refine::refine_axis {0.01 0.03 0.07} {1}
 } {0.01 0.03 0.05 0.07}
 
-# A cell with one output whose grid has N points on each axis
+# A cell with two arcs into Y whose tables start on a grid of N points on each axis
 proc fake_cell {points refinements} {
     set axis {}
     for {set i 0} {$i < $points} {incr i} {
         lappend axis [expr {0.01 * (2 ** $i)}]
     }
-    dict create name fake grid [dict create Y [dict create index_1 $axis index_2 $axis]] \
-        refinements $refinements status running reason ""
+    set grid [dict create index_1 $axis index_2 $axis]
+    set cell [dict create name fake grid [dict create Y $grid] \
+        arcs {{output Y input A} {output Y input B}} arc_keys {Y/A/positive_unate Y/B/positive_unate} \
+        refinements $refinements status running reason ""]
+    dict set cell grids [ital::char::table_grids $cell]
+    return $cell
 }
 set miss [dict create arc Y/A/positive_unate table cell_rise kind slew i 0 j 0 \
     slew 0.015 load 0.01 table_value 0.11 simulated 0.1 error_percent 10.0]
@@ -167,16 +223,39 @@ test decide-done {no miss finishes the cell} {
 
 test decide-refines {a miss under the limits refines the grid} {
     set cell [ital::refine::decide [fake_cell 7 0] [list $miss]]
-    list [dict get $cell status] [dict get $cell refinements] [llength [dict get $cell grid Y index_1]]
+    list [dict get $cell status] [dict get $cell refinements] [llength [dict get $cell grids Y/A/positive_unate cell_rise index_1]]
 } {running 1 8}
 
-test decide-point-limit-inside {twelve points plus one is allowed} {
-    dict get [ital::refine::decide [fake_cell 12 0] [list $miss]] status
+test decide-one-table {a miss on one table of one arc adds its point to that table only} {
+    set before [fake_cell 7 0]
+    set after [ital::refine::decide $before [list $miss]]
+    set changed {}
+    dict for {key tables} [dict get $after grids] {
+        dict for {table grid} $tables {
+            if {$grid ne [dict get $before grids $key $table]} {
+                lappend changed $key $table [llength [dict get $grid index_1]] [llength [dict get $grid index_2]]
+            }
+        }
+    }
+    set changed
+} {Y/A/positive_unate cell_rise 8 7}
+
+test decide-two-tables {misses on two tables refine each on its own axis} {
+    set other [dict replace $miss arc Y/B/positive_unate table fall_transition kind load i 2 j 3]
+    set cell [ital::refine::decide [fake_cell 7 0] [list $miss $other]]
+    list [llength [dict get $cell grids Y/A/positive_unate cell_rise index_2]] \
+        [llength [dict get $cell grids Y/B/positive_unate fall_transition index_1]] \
+        [llength [dict get $cell grids Y/B/positive_unate fall_transition index_2]] \
+        [llength [dict get $cell grids Y/B/positive_unate cell_rise index_1]]
+} {7 7 8 7}
+
+test decide-point-limit-inside {fifteen points plus one is allowed} {
+    dict get [ital::refine::decide [fake_cell 15 0] [list $miss]] status
 } running
 
-test decide-point-limit {thirteen points plus one leaves the cell out with its error} {
-    set cell [ital::refine::decide [fake_cell 13 0] [list $miss]]
-    list [dict get $cell status] [string match "*14 points, more than 13*+10.00%*" [dict get $cell reason]]
+test decide-point-limit {sixteen points plus one leaves the cell out with its table and error} {
+    set cell [ital::refine::decide [fake_cell 16 0] [list $miss]]
+    list [dict get $cell status] [string match "Y/A/positive_unate cell_rise index_1 would need 17 points, more than 16*+10.00%*" [dict get $cell reason]]
 } {failed 1}
 
 test decide-pass-limit-inside {a miss after two refinement passes refines once more} {
@@ -187,6 +266,17 @@ test decide-pass-limit {a miss after three refinement passes leaves the cell out
     set cell [ital::refine::decide [fake_cell 7 3] [list $miss]]
     list [dict get $cell status] [string match "*after 3 refinement passes*+10.00%*" [dict get $cell reason]]
 } {failed 1}
+
+test decide-never-converges {a table that misses on every pass stops at the pass limit, out with its error} {
+    set cell [fake_cell 7 0]
+    set passes 0
+    while {[dict get $cell status] eq "running" && $passes < 10} {
+        set cell [ital::refine::decide $cell [list $miss]]
+        incr passes
+    }
+    list $passes [dict get $cell status] [llength [dict get $cell grids Y/A/positive_unate cell_rise index_1]] \
+        [string match "*after 3 refinement passes, worst Y/A/positive_unate cell_rise*+10.00%*" [dict get $cell reason]]
+} {4 failed 10 1}
 
 test worst-both-orders {the worst miss is found in either order} {
     set small [dict replace $miss error_percent 3.0]

@@ -8,15 +8,20 @@ set header [ital::header::read [case_path deck/ideal_cells.lib] {ideal_buffer id
 ital::header::save $header [ital::build header $corner.dict]
 
 # Summaries as ital char leaves them, with tables whose entries all differ
+# cell_rise was refined to a slew midpoint, so it has a grid of its own
 set grid {index_1 {0.06 1.5} index_2 {0.001 0.01}}
+set refined {index_1 {0.06 0.78 1.5} index_2 {0.001 0.01}}
 set tables [dict create \
-    cell_rise {{0.011 0.012} {0.013 0.014}} cell_fall {{0.021 0.022} {0.023 0.024}} \
+    cell_rise {{0.011 0.012} {0.0125 0.0135} {0.013 0.014}} cell_fall {{0.021 0.022} {0.023 0.024}} \
     rise_transition {{0.031 0.032} {0.033 0.034}} fall_transition {{0.041 0.042} {0.043 0.044}} \
-    shared 0 picked {{{0 0} {0 0}} {{0 0} {0 0}}}]
-set buffer [dict create cell ideal_buffer corner $corner status done reason "" passes 1 refinements 0 \
+    shared 0 picked [dict create cell_rise {{{0 0} {0 0}} {{0 0} {0 0}} {{0 0} {0 0}}} \
+        cell_fall {{{0 0} {0 0}} {{0 0} {0 0}}} rise_transition {{{0 0} {0 0}} {{0 0} {0 0}}} \
+        fall_transition {{{0 0} {0 0}} {{0 0} {0 0}}}]]
+set grids [dict create cell_rise $refined cell_fall $grid rise_transition $grid fall_transition $grid]
+set buffer [dict create cell ideal_buffer corner $corner status done reason "" passes 2 refinements 1 \
     grid [dict create X $grid] misses {} capacitance {A {rise 0.0021 fall 0.0019 mean 0.002}} \
     arcs [list [dict create output X input A sense positive_unate states {{}} initial 0 \
-        key X/A/positive_unate tables $tables]]]
+        key X/A/positive_unate grids $grids tables $tables]]]
 set adder [dict create cell ideal_half_adder corner $corner status failed \
     reason "still misses after 3 refinement passes, worst SUM/A/positive_unate cell_rise (+4.00%)" \
     passes 4 refinements 3 grid [dict create COUT $grid SUM $grid] misses {} arcs {}]
@@ -38,7 +43,17 @@ test write-tables {each table keeps its own rows in order, in the library's unit
     lmap type {cell_rise cell_fall rise_transition fall_transition} {
         ital::liberty::complex_args [ital::liberty::child $timing $type] values
     }
-} {{{"0.011, 0.012"} {"0.013, 0.014"}} {{"0.021, 0.022"} {"0.023, 0.024"}} {{"0.031, 0.032"} {"0.033, 0.034"}} {{"0.041, 0.042"} {"0.043, 0.044"}}}
+} {{{"0.011, 0.012"} {"0.0125, 0.0135"} {"0.013, 0.014"}} {{"0.021, 0.022"} {"0.023, 0.024"}} {{"0.031, 0.032"} {"0.033, 0.034"}} {{"0.041, 0.042"} {"0.043, 0.044"}}}
+
+test write-table-grids {a refined table carries its own index and template, the others the output's} {
+    set timing [ital::liberty::child [ital::liberty::child [ital::liberty::cell $library ideal_buffer] pin X] timing]
+    set result {}
+    foreach type {cell_rise cell_fall} {
+        set table [ital::liberty::child $timing $type]
+        lappend result [ital::liberty::name $table] [ital::liberty::complex_args $table index_1]
+    }
+    lappend result [lsort [lmap template [ital::liberty::groups $library lu_table_template] {ital::liberty::name $template}]]
+} {ital_delay_3_2 {{"0.06, 0.78, 1.5"}} ital_delay_2_2 {{"0.06, 1.5"}} {ital_delay_2_2 ital_delay_3_2 ital_driver_ramp}}
 
 test write-capacitance {rise, fall and mean capacitance land on their own attributes} {
     set pin [ital::liberty::child [ital::liberty::cell $library ideal_buffer] pin A]
@@ -66,6 +81,29 @@ test write-split {the library is also split per cell under the limit, and joins 
 test write-max-transition {default_max_transition is the largest slew of the tables, not the kit's limit} {
     ital::liberty::attribute $library default_max_transition
 } 1.5
+
+puts "order of timing groups"
+
+set both {{output X input A sense positive_unate} {output X input A sense negative_unate} {output X input B sense positive_unate}}
+
+test order-kit-negative-first {the kit's order of senses wins over the function's} {
+    set interface {senses {X {{A negative_unate} {A positive_unate} {B positive_unate}}}}
+    lmap arc [ital::write::kit_order $interface X $both] {dict get $arc sense}
+} {negative_unate positive_unate positive_unate}
+
+test order-kit-positive-first {the same arcs follow the kit in the other order too} {
+    set interface {senses {X {{A positive_unate} {A negative_unate} {B positive_unate}}}}
+    lmap arc [ital::write::kit_order $interface X [lreverse $both]] {list [dict get $arc input] [dict get $arc sense]}
+} {{A positive_unate} {A negative_unate} {B positive_unate}}
+
+test order-not-in-kit {an arc the kit lacks follows the kit's, in the function's order} {
+    set interface {senses {X {{B positive_unate}}}}
+    lmap arc [ital::write::kit_order $interface X $both] {list [dict get $arc input] [dict get $arc sense]}
+} {{B positive_unate} {A positive_unate} {A negative_unate}}
+
+test order-other-output {only the output's own arcs are written under it} {
+    llength [ital::write::kit_order {} Y $both]
+} 0
 
 puts "write the driver waveform"
 
