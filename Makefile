@@ -2,18 +2,19 @@
 
 SHELL := /bin/bash
 CORNER ?= tt_025C_1v80
-CELLS ?= sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__a2bb2oi_1
-# The shift is calibrated for every PMOS geometry of the eight cells, characterised or not yet
-SHIFT_CELLS ?= sky130_fd_sc_hd__a2bb2oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_1 \
+CELLS ?= sky130_fd_sc_hd__a2bb2oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_1 \
 	sky130_fd_sc_hd__xnor3_1 sky130_fd_sc_hd__nor4b_4 sky130_fd_sc_hd__buf_8 \
 	sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1
+# The shift is calibrated for every PMOS geometry of the eight cells
+SHIFT_CELLS ?= $(CELLS)
 EXTRACTED := $(sort $(CELLS) $(SHIFT_CELLS))
 JOBS ?= $(shell nproc)
 ITAL := bin/ital
 LIBRARY := build/liberty/$(CORNER)/ital_sky130_fd_sc_hd__$(CORNER).lib
+SAMPLE := samples/ital_sky130_fd_sc_hd__$(CORNER)
 export TMPDIR ?= /tmp
 
-.PHONY: all header extract shift netlists char library mapping sample report unit signoff test timed bench clean
+.PHONY: all header extract shift netlists char library mapping sample histograms report unit signoff test timed bench clean
 
 # Main job on the embedded default: extract, calibrate the shift, characterise, write
 all: library netlists
@@ -40,19 +41,28 @@ library: char
 mapping:
 	$(ITAL) map
 
-# Refresh the committed sample from the library just built
+# Refresh the committed sample, the per-cell split of the library just built
 sample:
 	mkdir -p samples
-	cp $(LIBRARY) samples/
+	rm -rf $(SAMPLE).split $(SAMPLE).lib
+	cp -r $(basename $(LIBRARY)).split $(SAMPLE).split
+
+# Error histograms from the last signoff run, kept in build/ by make test
+histograms:
+	$(ITAL) histograms -corner $(CORNER) -report build/reports/errors_$(CORNER).md
 
 report:
 	$(ITAL) report -corner $(CORNER) -cells "$(CELLS)" -out reports/char_$(CORNER).md
+	$(ITAL) histograms -corner $(CORNER) -report reports/errors_$(CORNER).md \
+		-run "signoff run of the build at commit $$(git rev-parse --short HEAD)"
 	$(ITAL) shift -corner $(CORNER) -cells "$(SHIFT_CELLS)" -report reports/vth_bench.md
 
 unit:
 	$(MAKE) --no-print-directory -f tests/unit.mk -j $(JOBS)
 
+# Join the committed sample first, which sign-off compares with the library
 signoff:
+	$(ITAL) liberty join $(SAMPLE).split $(SAMPLE).lib
 	signoff run signoff/ital.toml
 
 # Every step runs, and the target fails if any step failed
@@ -62,6 +72,7 @@ test:
 	echo "== library"; $(MAKE) --no-print-directory all || status=1; \
 	echo "== mapping"; $(MAKE) --no-print-directory mapping || status=1; \
 	echo "== signoff"; $(MAKE) --no-print-directory signoff || status=1; \
+	echo "== histograms"; $(MAKE) --no-print-directory histograms || status=1; \
 	echo "== signoff/pending"; cat signoff/pending || status=1; \
 	exit $$status
 

@@ -16,10 +16,6 @@ namespace eval ital {
             tt_025C_1v80_dvth150 {process tt vdd 1.8 temp 25 shift 150 base tt_025C_1v80}
         }
         cells {
-            sky130_fd_sc_hd__buf_8
-            sky130_fd_sc_hd__a2bb2oi_1
-        }
-        brief_cells {
             sky130_fd_sc_hd__a2bb2oi_1
             sky130_fd_sc_hd__mux2i_2
             sky130_fd_sc_hd__fa_1

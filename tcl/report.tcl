@@ -16,9 +16,9 @@ proc ital::report::figure {name} {
     return [dict get $report figures $name]
 }
 
-# Read the timed test record
-proc ital::report::timing {} {
-    set path [ital::build timing make_test.txt]
+# Read a timing record, make_test or ci
+proc ital::report::timing {{name make_test}} {
+    set path [ital::build timing $name.txt]
     if {![file exists $path]} {
         return {}
     }
@@ -30,6 +30,14 @@ proc ital::report::timing {} {
         dict set record $name $value
     }
     return $record
+}
+
+# Format a percentage, a dash where there is none
+proc ital::report::percent {value {sign ""}} {
+    if {$value eq ""} {
+        return -
+    }
+    return [format %${sign}.2f%% $value]
 }
 
 proc ital::report::table {header rows} {
@@ -58,26 +66,46 @@ proc ital::report::characterisation {corner names path} {
             ital::fail "the characterisation of $name at $corner has no run records; run ital char again"
         }
         set runs [dict get $summary runs]
-        set grid_text {}
         set points 0
         set states 0
+        set sizes {}
+        set refined 0
         foreach arc [dict get $summary arcs] {
-            set grid [dict get $summary grid [dict get $arc output]]
-            set size [expr {[llength [dict get $grid index_1]] * [llength [dict get $grid index_2]]}]
+            set start [dict get $summary grid [dict get $arc output]]
+            set pairs {}
+            set entries 0
+            dict for {table grid} [dict get $arc grids] {
+                set rows [llength [dict get $grid index_1]]
+                set columns [llength [dict get $grid index_2]]
+                lappend sizes [list $rows $columns]
+                if {$grid ne $start} {
+                    incr refined
+                }
+                if {[string match cell_* $table]} {
+                    incr entries [expr {$rows * $columns}]
+                }
+                foreach slew [dict get $grid index_1] {
+                    foreach load [dict get $grid index_2] {
+                        dict set pairs [list $slew $load] 1
+                    }
+                }
+            }
             incr states [llength [dict get $arc states]]
-            incr points [expr {$size * [llength [dict get $arc states]]}]
+            incr points [expr {[dict size $pairs] * [llength [dict get $arc states]]}]
             lappend arc_rows [list $name [dict get $arc key] [llength [dict get $arc states]] \
-                [dict get $arc tables shared] [expr {2 * $size}]]
+                [dict get $arc tables shared] $entries]
         }
-        dict for {output grid} [dict get $summary grid] {
-            lappend grid_text "$output [llength [dict get $grid index_1]] x [llength [dict get $grid index_2]]"
+        set labels {}
+        foreach size [lsort -integer -index 0 [lsort -integer -index 1 $sizes]] {
+            dict set labels [join $size " x "] 1
         }
+        set grid_text "[join [dict keys $labels] {, }]; $refined of [llength $sizes] tables refined"
         set transients [dict get $runs transients]
         set mean "none run"
         if {$transients > 0} {
             set mean [format %.3f [expr {[dict get $runs transient_seconds] / $transients}]]
         }
-        lappend cell_rows [list $name [dict get $summary status] [join $grid_text ", "] $states $points \
+        lappend cell_rows [list $name [dict get $summary status] $grid_text $states $points \
             [dict get $summary passes] [dict get $summary refinements] $transients $mean [dict get $runs decks]]
     }
 
@@ -90,14 +118,36 @@ proc ital::report::characterisation {corner names path} {
     } else {
         append text "The figures come from the build at commit $commit. This build has no timed run of `make test`, so no wall time is given.\n\n"
     }
+    set ci [timing ci]
+    if {[dict size $ci] > 0} {
+        append text "`[dict get $ci command]` on a clean clone of commit [dict get $ci commit], run on [dict get $ci date], took [dict get $ci seconds] s and ended with status [dict get $ci status].\n\n"
+    } else {
+        append text "This build holds no record of a run of .ci/run, so its time is not given.\n\n"
+    }
     append text "## Cells\n\n"
-    append text "Points count every side state at every point of the final grid. Transients are the ngspice runs behind the cached points, two a point (the rising and the falling input edge) plus any window retries, over the fresh grid and the interval checks. The mean time excludes the model loads, one a deck.\n\n"
+    append text "Each table has its own grid, and the grid column lists the table sizes as slews x loads with the count of tables refined beyond the kit's grid. Points count every side state at every point of an arc's tables, a point shared by its tables once. Transients are the ngspice runs behind the cached points, two a point (the rising and the falling input edge) plus any window retries, over the fresh grid and the interval checks. The mean time excludes the model loads, one a deck.\n\n"
     append text [table {cell status grid states points passes refinements transients "s a transient" "model loads"} $cell_rows]
     append text "\n\n## Side states\n\n"
     append text "The table holds at each point the slowest side state. The last column counts the table entries (both delays) where another state comes within 1% of the slowest.\n\n"
     append text [table {cell arc states "entries within 1%" entries} $arc_rows]
     append text "\n\n## Agreement with the kit\n\n"
-    append text "signoff gives kit_median_error_${corner}_extracted_pct = [format %.2f $median], the median error of every delay and slew against the kit's tables at $corner. Its bound is 10%.\n"
+    append text "signoff gives kit_median_error_${corner}_extracted_pct = [format %.2f $median], the median error of every delay and slew against the kit's tables at $corner. Its bound is 10%.\n\n"
+    append text "The table splits that median by cell and by the output's edge, from signoff's comparison file models/reference.$corner.csv. Each error is ITAL's value less the kit's, over the kit's. The signed median shows the direction of each edge's bias.\n\n"
+    set medians [ital::histograms::kit_medians [ital::build signoff ital models reference.$corner.csv]]
+    set median_rows {}
+    foreach name $names {
+        if {![dict exists $medians $name]} {
+            ital::fail "signoff's comparison with the kit has no row of $name"
+        }
+        set entry [dict get $medians $name]
+        set row [list $name [dict get $entry rows] [percent [dict get $entry absolute]]]
+        foreach edge {rise fall} {
+            lappend row [percent [dict get $entry $edge absolute]] [percent [dict get $entry $edge signed] +]
+        }
+        lappend median_rows $row
+    }
+    append text [table {cell entries "median, all" "median, rise" "signed, rise" "median, fall" "signed, fall"} $median_rows]
+    append text "\n"
     ital::write_file $path $text
     ital::say "wrote $path"
     return $path

@@ -180,8 +180,10 @@ test readers-joined {the joined kit corner reads with no warning} -body {
     ital::readback::reader_messages [file join [ital::roundtrip::folder tt_025C_1v80] joined.lib] [scratch roundtrip_readers]
 } -result {}
 
-test readers-fresh {the fresh library reads with no warning} -body {
-    ital::readback::reader_messages [file join $::test_root samples ital_sky130_fd_sc_hd__tt_025C_1v80.lib] [scratch roundtrip_readers]
+test readers-fresh {the fresh library, joined from the committed sample, reads with no warning} -body {
+    set joined [file join [scratch roundtrip_fresh] ital_sky130_fd_sc_hd__tt_025C_1v80.lib]
+    ital::write_file $joined [ital::liberty::join_split [file join $::test_root samples ital_sky130_fd_sc_hd__tt_025C_1v80.split]]
+    ital::readback::reader_messages $joined [scratch roundtrip_readers]
 } -result {}
 
 cleanupTests

@@ -237,12 +237,23 @@ test kit-fa-over {the kit's fa_1 one byte past the limit becomes parts and joins
 
 puts "split: ITAL's fresh library"
 
-test fresh-sample {the committed fresh library, split per cell, stays under the limit and joins back equal} -body {
-    set library [ital::liberty::read [file join $::test_root samples ital_sky130_fd_sc_hd__tt_025C_1v80.lib]]
+set sample [file join $::test_root samples ital_sky130_fd_sc_hd__tt_025C_1v80.split]
+
+test fresh-sample-files {every file of the committed split of the fresh library is under the limit} -body {
+    lmap file [concat [glob [file join $sample *.lib]] [glob [file join $sample cells *.lib]]] {
+        expr {[file size $file] <= $limit ? [continue] : "[file tail $file] [file size $file]"}
+    }
+} -result {}
+
+test fresh-sample {the committed split joins, and splits again into the same files} -body {
+    set library [joined_tree $sample]
     set folder [scratch split_sample]
     set split [ital::liberty::split_library $library $folder]
-    list [expr {[dict get $split largest] <= $limit}] [dict get $split cut] \
-        [dict get [ital::liberty::compare $library [joined_tree $folder]] differences]
-} -result {1 {} 0}
+    set differing [lmap file [ital::read_file [file join $sample cells.list]] {
+        expr {[ital::read_file [file join $sample cells $file]] eq [ital::read_file [file join $folder cells $file]] ? [continue] : $file}
+    }]
+    list [llength [ital::liberty::groups $library cell]] [dict get $split cut] $differing \
+        [expr {[ital::read_file [file join $sample header.lib]] eq [ital::read_file [file join $folder header.lib]]}]
+} -result {8 {} {} 1}
 
 cleanupTests

@@ -2,7 +2,7 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-set eight [ital::setting brief_cells]
+set eight [ital::setting cells]
 set folder [scratch libraries]
 
 # Write a subset of the kit's tt library into the scratch folder

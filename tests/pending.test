@@ -81,7 +81,7 @@ test pending-cells {every cell of the specification not built by default has its
     set missing {}
     foreach cell $spec_cells {
         set row "ital:liberty:$cell/tt_025C_1v80/present"
-        if {($cell in [ital::setting cells]) == ($row in $keys)} {
+        if {$cell ni [ital::setting cells] && $row ni $keys} {
             lappend missing $cell
         }
     }

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] common.tcl]
 
 set ::env(ITAL_BUILD) [scratch vth_bench]
 set corner tt_025C_1v80
-set names [ital::setting brief_cells]
+set names [ital::setting cells]
 
 puts "extract the eight cells"
 ital::header::build $corner $names

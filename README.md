@@ -2,13 +2,13 @@
 
 ITAL (Instance Threshold Ageing for Liberty) characterises sky130_fd_sc_hd standard cells with ngspice and writes Liberty that OpenSTA and Yosys read. It follows the gate-level degradation flow of the ageing-abstraction thesis, Conclusion. The full design, fresh and aged, is in the ITAL architecture.
 
-The fresh flow is built. It reads the interface and grids of each cell from the kit's Liberty, extracts the cell from the kit's layout with Magic, finds the timing arcs and side states from the cell's function, simulates every point with ngspice, refines the grid where interpolation misses, and writes the library. Today it builds sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__a2bb2oi_1 at tt_025C_1v80.
+The fresh flow is built. It reads the interface and grids of each cell from the kit's Liberty, extracts the cell from the kit's layout with Magic, finds the timing arcs and side states from the cell's function, simulates every point with ngspice, refines each table's grid where interpolation misses, and writes the library. It builds all eight cells of the specification at tt_025C_1v80: sky130_fd_sc_hd__a2bb2oi_1, __mux2i_2, __fa_1, __xnor3_1, __nor4b_4, __buf_8, __inv_1 and __nand2_1. Yosys maps a 4-bit adder to every library that ITAL writes, proves the result equal to the design and OpenSTA times it, and `ital histograms` sorts the library's errors against ngspice and against the kit's tables by class of arcs.
 
 The Liberty tools are built too. ITAL reads and writes the kit's standard-cell corners, its SRAM macro libraries and its IO libraries, keeps every value exact and every statement in the order it was read, and can subset, merge, edit, split and join libraries. Of the kit's libraries it refuses only the IO libraries that OpenSTA and Yosys refuse too. The kit's tt corner makes a round trip through them that a tree compare and a full-precision readback through OpenSTA both find unchanged, and the report Liberty round trip of tt_025C_1v80 gives the result for every library under the kit's libs.ref.
 
 The PMOS threshold shift is built. ITAL calibrates the delvto offset that moves the constant-current threshold of each PMOS geometry by each requested shift, proves every offset on a single-device bench, applies the shifts inside the arc decks with a guard on every altered device, and writes the aged reference netlists that sign-off simulates.
 
-The regression, the aged libraries, the NBTI model and its missions, power, the other cells and the adder release are not built yet. Each of them has a row with its reason in signoff/pending.
+The regression, the aged libraries, the NBTI model and its missions, power and the adder release are not built yet. Each of them has a row with its reason in signoff/pending.
 
 The user guide in doc/ describes the parts as built. Its page Fresh characterisation covers the flow, its page Threshold shift covers the calibration, the bench and the aged netlists, its page Liberty tools covers the reader, the writer and the round trip, and its page Design review lists each finding with the test or run that covers it.
 
@@ -18,8 +18,8 @@ On a fresh machine you need the kit, PDK_ROOT and the tools that Environment lis
 
 | command | what it does |
 |---|---|
-| `make` | Extracts the eight cells, characterises buf_8 and a2bb2oi_1 at tt_025C_1v80 and writes build/liberty/tt_025C_1v80/ital_sky130_fd_sc_hd__tt_025C_1v80.lib. It also calibrates the threshold shift and writes the aged reference netlists. |
-| `bash .ci/run` | Installs what is missing with apt-get, then runs `make test` with an empty HOME. That runs the unit tests, the Liberty round trip among them, builds the library, runs `signoff run signoff/ital.toml` and prints signoff/pending. |
+| `make` | Extracts and characterises the eight cells at tt_025C_1v80 and writes build/liberty/tt_025C_1v80/ital_sky130_fd_sc_hd__tt_025C_1v80.lib. It also calibrates the threshold shift and writes the aged reference netlists. |
+| `bash .ci/run` | Installs what is missing with apt-get, then runs `make test` with an empty HOME. That runs the unit tests, the Liberty round trip among them, builds the library, maps the adder to it, runs `signoff run signoff/ital.toml`, sorts its errors into histograms and prints signoff/pending. |
 
 On a fresh clone of commit cc0426d, `taskset -c 2-7 bash .ci/run`, which limits it to six of this machine's eight cores, took 540 s while `make timed` ran on the other two. The report Characterisation at tt_025C_1v80 gives the two-core time of that `make timed`.
 
@@ -44,17 +44,18 @@ signoff writes its full report to build/signoff/ital/report.json. `make report` 
 | `netlists` | writes build/models/aged_pfet.spice and the aged corners' netlists of the cells |
 | `char` | characterises the cells with ngspice |
 | `library` | writes the fresh library |
+| `mapping` | maps tests/cases/adder4.v to every library under build/liberty with Yosys and ABC, proves the mapped netlist equal to the design, and reports its longest path with OpenSTA. It fails on a cell outside the library, a Yosys or OpenSTA warning, or a proof that is not complete. |
 | `sample` | copies the library just built to samples/. Sign-off requires the committed copy to equal the library it judges. |
 | `report` | writes reports/char_tt_025C_1v80.md from the build and sign-off's report, so run it after `signoff`, and runs the threshold bench again to write reports/vth_bench.md |
 | `unit` | runs the unit tests, `JOBS` test files at once, see Unit tests |
 | `signoff` | runs `signoff run signoff/ital.toml` |
-| `test` | unit tests, library, sign-off, then prints signoff/pending |
+| `test` | unit tests, library, mapping, sign-off, error histograms into build/reports, then prints signoff/pending |
 | `timed` | deletes build/, times `make test` on cores 0 and 1 with taskset, then writes the report |
 | `bench` | runs `bin/ital survey`, which makes the Liberty round trip of the kit's corner, times ITAL's reader against OpenSTA's in one run, and reads, writes and compares every library under the kit's libs.ref into reports/liberty_roundtrip.md. It then runs `bin/ital bench` into reports/bench_decks.md: a cold and a cached `make` of the same commit, the library's points under the former and the chosen transient settings, the settings study against a converged run, the deck size sweep, and one deck of many points against a deck a point. |
 | `DIR/LIB.lib` | joins the split folder DIR/LIB.split into one library |
 | `clean` | deletes build/ |
 
-Each stage target runs the ones before it. You choose the corner and the cells with `CORNER` and `CELLS`, for example `make char CELLS=sky130_fd_sc_hd__buf_8`. The defaults are the embedded ones, tt_025C_1v80 with buf_8 and a2bb2oi_1. `SHIFT_CELLS` names the cells whose PMOS geometries the shift calibrates, by default all eight.
+Each stage target runs the ones before it. You choose the corner and the cells with `CORNER` and `CELLS`, for example `make char CELLS=sky130_fd_sc_hd__buf_8`. The defaults are the embedded ones, tt_025C_1v80 with the eight cells. `SHIFT_CELLS` names the cells whose PMOS geometries the shift calibrates, by default the same eight.
 
 Because `timed` starts from an empty build/, it also clears the point cache and simulates everything again. The characterisation figures of the report Characterisation at tt_025C_1v80 come from that run.
 
@@ -96,7 +97,8 @@ The round trip reads libraries back through OpenSTA. It runs `sta -no_init -no_s
 |---|---|
 | bin/ | `ital`, the command line. Run it without arguments for its commands, its options and the default cells. |
 | tcl/ | the ital package, one file per stage |
-| sta/ | the OpenSTA script of the readback |
+| sta/ | the OpenSTA scripts of the readback and of the mapped adder |
+| yosys/ | the Yosys scripts that map the adder and prove it, and the ABC script they use |
 | decks/ | the ngspice deck templates |
 | magic/ | the Magic extraction script |
 | signoff/ | ital.toml, the locked ital.limits.toml and pending |
