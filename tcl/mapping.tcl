@@ -152,8 +152,17 @@ proc ital::mapping::require {name kinds} {
 }
 
 # Tabulate a cell's function
-# The value at index i has input k at bit k of i.
+# The value at index i has input k at bit k of i. The function is read by the
+# arcs stage's parser, which reads every function the characterisation does.
 proc ital::mapping::truth_table {function inputs cell} {
+    if {[catch {ital::arcs::parse $function} tree]} {
+        ital::fail "$cell: $tree"
+    }
+    foreach pin [ital::arcs::variables $tree] {
+        if {$pin ni $inputs} {
+            ital::fail "$cell: the function \"$function\" uses $pin, which is not an input pin"
+        }
+    }
     set table {}
     for {set index 0} {$index < (1 << [llength $inputs])} {incr index} {
         set values {}
@@ -162,102 +171,9 @@ proc ital::mapping::truth_table {function inputs cell} {
             dict set values $input [expr {($index >> $bit) & 1}]
             incr bit
         }
-        lappend table [evaluate $function $values $cell]
+        lappend table [ital::arcs::evaluate $tree $values]
     }
     return $table
-}
-
-# Evaluate a Liberty function at the given input values
-# Inversion, ! before or ' after, binds first, then ^, then AND as & or * or
-# two operands side by side, then OR as | or +.
-proc ital::mapping::evaluate {function values {cell ""}} {
-    set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()]|[^\sA-Za-z0-9_!'&*|+^()]+} $function]
-    set position 0
-    try {
-        set value [or_term $tokens position $values]
-        if {$position < [llength $tokens]} {
-            ital::fail "unexpected [lindex $tokens $position]"
-        }
-    } trap {ITAL} {message} {
-        ital::fail "cannot read the function \"$function\" of $cell: $message"
-    }
-    return $value
-}
-
-proc ital::mapping::or_term {tokens positionName values} {
-    upvar 1 $positionName position
-    set value [and_term $tokens position $values]
-    while {[lindex $tokens $position] in {| +}} {
-        incr position
-        set value [expr {$value | [and_term $tokens position $values]}]
-    }
-    return $value
-}
-
-proc ital::mapping::and_term {tokens positionName values} {
-    upvar 1 $positionName position
-    set value [xor_term $tokens position $values]
-    while 1 {
-        set token [lindex $tokens $position]
-        if {$token in {& *}} {
-            incr position
-        } elseif {!($token in {! ( 0 1} || [regexp {^[A-Za-z_]} $token])} {
-            break
-        }
-        set value [expr {$value & [xor_term $tokens position $values]}]
-    }
-    return $value
-}
-
-proc ital::mapping::xor_term {tokens positionName values} {
-    upvar 1 $positionName position
-    set value [inversion $tokens position $values]
-    while {[lindex $tokens $position] eq "^"} {
-        incr position
-        set value [expr {$value ^ [inversion $tokens position $values]}]
-    }
-    return $value
-}
-
-proc ital::mapping::inversion {tokens positionName values} {
-    upvar 1 $positionName position
-    if {[lindex $tokens $position] eq "!"} {
-        incr position
-        return [expr {1 - [inversion $tokens position $values]}]
-    }
-    set value [operand $tokens position $values]
-    while {[lindex $tokens $position] eq "'"} {
-        incr position
-        set value [expr {1 - $value}]
-    }
-    return $value
-}
-
-proc ital::mapping::operand {tokens positionName values} {
-    upvar 1 $positionName position
-    set token [lindex $tokens $position]
-    incr position
-    if {$token eq "("} {
-        set value [or_term $tokens position $values]
-        if {[lindex $tokens $position] ne ")"} {
-            ital::fail "no closing parenthesis"
-        }
-        incr position
-        return $value
-    }
-    if {$token in {0 1}} {
-        return $token
-    }
-    if {[dict exists $values $token]} {
-        return [dict get $values $token]
-    }
-    if {[regexp {^[A-Za-z_]} $token]} {
-        ital::fail "$token is not an input pin"
-    }
-    if {$token eq ""} {
-        ital::fail "it ends early"
-    }
-    ital::fail "unexpected $token"
 }
 
 # Fill a template of yosys/ into the library's folder

@@ -47,25 +47,25 @@ test function-order {the table's first input changes fastest} -body {
 # A | B & C at A=1, B=0, C=0 is 1 with AND first and 0 read left to right;
 # A ^ B & C at the same point is 0 with ^ first and 1 with AND first
 test function-precedence {inversion, then ^, then AND, then OR} -body {
-    set values {A 1 B 0 C 0}
-    list [ital::mapping::evaluate "A | B & C" $values] [ital::mapping::evaluate "A + B C" $values] \
-        [ital::mapping::evaluate "A ^ B & C" $values] [ital::mapping::evaluate "!B & A" $values] \
-        [ital::mapping::evaluate "(A | B) & C" $values] [ital::mapping::evaluate "1 & !0" $values]
+    set index [expr {1 | 0 << 1 | 0 << 2}]
+    lmap function {"A | B & C" "A + B C" "A ^ B & C" "!B & A" "(A | B) & C" "1 & !0"} {
+        lindex [table $function {A B C}] $index
+    }
 } -result {1 1 0 1 0 1}
 
 test function-unclosed {an unclosed parenthesis fails} -body {
     table "(A&B" {A B}
-} -returnCodes error -match glob -result {cannot read the function "(A&B" of cell: no closing parenthesis}
+} -returnCodes error -match glob -result {cell: cannot read function "(A&B": *}
 
 test function-unknown-pin {a name that is no input pin fails} -body {
     table "A&Z" {A B}
-} -returnCodes error -result {cannot read the function "A&Z" of cell: Z is not an input pin}
+} -returnCodes error -result {cell: the function "A&Z" uses Z, which is not an input pin}
 
 test function-garbled {a stray character, a dangling operator or a stray parenthesis fails} -body {
-    list [catch {table "A # B" {A B}} first] $first \
-        [catch {table "A &" {A B}} second] $second \
-        [catch {table "A B)" {A B}} third] $third
-} -result {1 {cannot read the function "A # B" of cell: unexpected #} 1 {cannot read the function "A &" of cell: it ends early} 1 {cannot read the function "A B)" of cell: unexpected )}}
+    lmap function {"A # B" "A &" "A B)"} {
+        list [catch {table $function {A B}} message] [string match "cell: cannot read function \"$function\": *" $message]
+    }
+} -result {{1 1} {1 1} {1 1}}
 
 puts "mapping: the cells ABC needs"
 
@@ -80,7 +80,7 @@ test kinds-other-gates {AND, OR and NOR count as gates, XOR and three inputs do 
 
 test kinds-garbled {a garbled function of a small cell fails and names the cell} -body {
     ital::mapping::kinds [ital::liberty::edit $full_tree cell/sky130_fd_sc_hd__inv_1/pin/Y/function "(!A"]
-} -returnCodes error -result {cannot read the function "(!A" of sky130_fd_sc_hd__inv_1: no closing parenthesis}
+} -returnCodes error -result {sky130_fd_sc_hd__inv_1: cannot read function "(!A": unbalanced parenthesis at character 1}
 
 test require-all {a library with all three passes} -body {
     ital::mapping::require eight {inverter i buffer b gate g multiple {}}
