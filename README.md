@@ -10,7 +10,7 @@ The PMOS threshold shift is built. ITAL calibrates the delvto offset that moves 
 
 The regression, the aged libraries, the NBTI model and its missions, power and the adder release are not built yet. Each of them has a row with its reason in signoff/pending.
 
-The user guide in doc/ describes the parts as built. Its page Fresh characterisation covers the flow, its page Threshold shift covers the calibration, the bench and the aged netlists, its page Liberty tools covers the reader, the writer and the round trip, and its page Design review lists each finding with the test or run that covers it.
+The user guide in doc/ describes the parts as built. Its page Fresh characterisation covers the flow, its page Threshold shift covers the calibration, the bench and the aged netlists, its page Liberty tools covers the reader, the writer and the round trip, its page Mapping and error histograms covers the two checks that follow sign-off, and its page Design review lists each finding with the test or run that covers it.
 
 ## Getting started
 
