@@ -54,7 +54,7 @@ histograms:
 report:
 	$(ITAL) report -corner $(CORNER) -cells "$(CELLS)" -out reports/char_$(CORNER).md
 	$(ITAL) histograms -corner $(CORNER) -report reports/errors_$(CORNER).md \
-		-run "signoff run of the build at commit $$(git rev-parse --short HEAD)"
+		-run "the signoff run of the build at commit $$(git rev-parse --short HEAD)"
 	$(ITAL) shift -corner $(CORNER) -cells "$(SHIFT_CELLS)" -report reports/vth_bench.md
 
 unit:

@@ -154,10 +154,11 @@ test report-kit-median {the kit median over all rows and per cell} -body {
         [string match "*| tiny_inv | 2 | 10.00% | +0.00% | - | - | 10.00% | +0.00% |*" $text]
 } -result {1 1}
 
-test report-run {a -run text names the signoff run} -body {
-    histograms -run "make test at commit abc1234" -report [file join $folder run.md]
-    string match "*The signoff run is make test at commit abc1234.*" [ital::read_file [file join $folder run.md]]
-} -result 1
+test report-run {a -run text names the signoff run in the report and in the SVG's title} -body {
+    histograms -run "the signoff run of make test at commit abc1234" -report [file join $folder run.md]
+    list [string match "*The inputs come from the signoff run of make test at commit abc1234.*" [ital::read_file [file join $folder run.md]]] \
+        [string match "*Error histograms of tt_025C_1v80 by class, from the signoff run of make test at commit abc1234*" [ital::read_file [file join $folder run.svg]]]
+} -result {1 1}
 
 test svg {gnuplot drew the SVG beside the report from a data file in the build folder} -body {
     set svg [ital::read_file [file join $folder errors.svg]]
