@@ -135,10 +135,10 @@ proc ital::mapping::kinds {tree} {
 
 # Fail a library that ABC cannot map to
 # The needs come from mapping the adder with Yosys 0.69 to subsets of the
-# kit's tt cells. The eight cells less inv_1 or less buf_8 stop ABC with status
-# B, and less nand2_1 they make it abort. With and2_1, or2_1 or nor2_1 in place
-# of nand2_1 the adder maps, and with xor2_1, nand3_1, a21oi_1 or mux2_1 ABC
-# aborts.
+# kit's tt cells. ABC crashes on the eight cells less inv_1 or less buf_8 and
+# aborts less nand2_1, with only a warning from its library reader before.
+# With and2_1, or2_1 or nor2_1 in place of nand2_1 the adder maps, and with
+# xor2_1, nand3_1, a21oi_1 or mux2_1 ABC aborts.
 proc ital::mapping::require {name kinds} {
     set missing {}
     foreach {kind text} {inverter "no inverter" buffer "no buffer" gate "no two-input AND, NAND, OR or NOR gate"} {
@@ -239,7 +239,12 @@ proc ital::mapping::warnings {log program what} {
 proc ital::mapping::map {library design top folder excluded} {
     set netlist [file join $folder $top.v]
     set statistics [file join $folder statistics.json]
+    set abc [auto_execok yosys-abc]
+    if {$abc eq ""} {
+        ital::fail "yosys-abc is not installed or not on PATH"
+    }
     set script [script map.ys $folder [list \
+        @ABC@ [quoted [lindex $abc 0]] \
         @DESIGN@ [quoted $design] @TOP@ $top @LIBERTY@ [quoted $library] \
         @DONT_USE@ [join [lmap cell $excluded {string cat "-dont_use $cell"}] " "] \
         @ABC_SCRIPT@ [quoted [file join $ital::root yosys combinational.abc]] \

@@ -178,7 +178,7 @@ test map-no-buffer-gate {libraries without buf_8 or without nand2_1 fail, naming
 test abc-no-inverter {Yosys run past the check on the library without inv_1 stops in ABC} -body {
     set work [scratch abc_no_inverter]
     catch {ital::mapping::map $no_inverter $ital::mapping::design adder4 $work sky130_fd_sc_hd__fa_1} message
-    string match {Yosys stopped mapping adder4 to no_inverter: ERROR: ABC failed with status *; see *map.log} $message
+    string match {Yosys stopped mapping adder4 to no_inverter: ERROR: ABC: execution of script * failed: return code *; see *map.log} $message
 } -result 1
 
 test map-missing-library {a missing library fails} -body {
