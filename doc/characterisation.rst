@@ -403,18 +403,25 @@ a wall time.
      - what it tells you
    * - Run
      - the command, commit and date of the run, its wall time and its exit
-       status, or the commit alone when the build has no timed run
+       status, or the commit alone when the build has no timed run, and the
+       wall time of .ci/run when build/timing/ci.txt holds one
    * - Cells
-     - for each cell its status, final grid, side states, points, passes,
+     - for each cell its status, the sizes of its tables with the count
+       refined beyond the kit's grid, side states, points, passes,
        refinements, transients, mean seconds a transient and model loads
    * - Side states
      - for each arc its side states and how many of its table entries have
        another state within 1% of the slowest
    * - Agreement with the kit
      - sign-off's median error of every delay and slew against the kit's
-       tables, with its bound
+       tables, with its bound, and the same median for each cell and each
+       output edge, absolute and signed
 
-Points count every side state at every point of the final grid. Transients
+.ci/run writes build/timing/ci.txt in the clone it runs in. To report that
+time, copy the file into your build/timing before ``make report``.
+
+Points count every side state at every point of an arc's tables, once for a
+point that several of its tables share. Transients
 count the ngspice runs behind the points of the last characterisation, two a
 point plus any window retries, over the grid and the interval checks. They come
 from the run records in build/run, which ``ital char`` keeps, so a fully cached

@@ -21,7 +21,7 @@ On a fresh machine you need the kit, PDK_ROOT and the tools that Environment lis
 | `make` | Extracts and characterises the eight cells at tt_025C_1v80 and writes build/liberty/tt_025C_1v80/ital_sky130_fd_sc_hd__tt_025C_1v80.lib. It also calibrates the threshold shift and writes the aged reference netlists. |
 | `bash .ci/run` | Installs what is missing with apt-get, then runs `make test` with an empty HOME. That runs the unit tests, the Liberty round trip among them, builds the library, maps the adder to it, runs `signoff run signoff/ital.toml`, sorts its errors into histograms and prints signoff/pending. |
 
-On a fresh clone of commit cc0426d, `taskset -c 2-7 bash .ci/run`, which limits it to six of this machine's eight cores, took 540 s while `make timed` ran on the other two. The report Characterisation at tt_025C_1v80 gives the two-core time of that `make timed`.
+On a fresh clone of commit a8688b4, `taskset -c 2-7 bash .ci/run`, which limits it to six of this machine's eight cores, took 923 s while `make timed` ran on the other two. The report Characterisation at tt_025C_1v80 gives both times.
 
 A second `make` keeps every stage whose inputs have not changed and simulates only the points that have no cached result. Every simulated point is cached under build/points, and the threshold calibration of each PMOS geometry and the threshold bench are kept the same way, so after a change to one netlist or one template ngspice reruns exactly the points it touches. In the run of the report Deck benchmark at commit 6fec736, a fully cached `make` took 3.3 s with 8 jobs against 306.5 s for a cold build of the same commit, and simulated nothing. `make test` runs every step even when one fails, and fails at the end if any step failed.
 
