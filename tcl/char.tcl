@@ -187,6 +187,9 @@ proc ital::char::arc_tables {cell arc key} {
     set other [other_load $cell [dict get $arc output]]
     set states [llength [dict get $arc states]]
     set result [dict create shared 0 picked {}]
+
+    # Read each point once, as the four tables share most of their points
+    set read {}
     foreach table $tables {
         set grid [dict get $cell grids $key $table]
         set delay cell_[expr {[string match *rise* $table] ? "rise" : "fall"}]
@@ -196,10 +199,14 @@ proc ital::char::arc_tables {cell arc key} {
             set row {}
             set picked_row {}
             foreach load [dict get $grid index_2] {
-                set results {}
-                for {set state 0} {$state < $states} {incr state} {
-                    lappend results [figures $context [ital::run::result [hash $context [make_point $arc $state $slew $load $other]]]]
+                if {![dict exists $read $slew $load]} {
+                    set results {}
+                    for {set state 0} {$state < $states} {incr state} {
+                        lappend results [figures $context [ital::run::result [hash $context [make_point $arc $state $slew $load $other]]]]
+                    }
+                    dict set read $slew $load $results
                 }
+                set results [dict get $read $slew $load]
                 set pair {}
                 foreach edge {rise fall} {
                     set candidates {}

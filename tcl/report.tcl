@@ -32,14 +32,6 @@ proc ital::report::timing {{name make_test}} {
     return $record
 }
 
-# Format a percentage, a dash where there is none
-proc ital::report::percent {value {sign ""}} {
-    if {$value eq ""} {
-        return -
-    }
-    return [format %${sign}.2f%% $value]
-}
-
 proc ital::report::table {header rows} {
     set lines [list "| [join $header { | }] |" "|[string repeat {---|} [llength $header]]"]
     foreach row $rows {
@@ -140,9 +132,9 @@ proc ital::report::characterisation {corner names path} {
             ital::fail "signoff's comparison with the kit has no row of $name"
         }
         set entry [dict get $medians $name]
-        set row [list $name [dict get $entry rows] [percent [dict get $entry absolute]]]
+        set row [list $name [dict get $entry rows] [ital::histograms::percent [dict get $entry absolute]]]
         foreach edge {rise fall} {
-            lappend row [percent [dict get $entry $edge absolute]] [percent [dict get $entry $edge signed] +]
+            lappend row [ital::histograms::percent [dict get $entry $edge absolute]] [ital::histograms::signed [dict get $entry $edge signed]]
         }
         lappend median_rows $row
     }
