@@ -66,13 +66,16 @@ signoff:
 	signoff run signoff/ital.toml
 
 # Every step runs, and the target fails if any step failed
+# Each step's wall seconds go to build/timing/phases.txt, which make report reads.
 test:
-	@status=0; \
-	echo "== unit tests"; $(MAKE) --no-print-directory unit || status=1; \
-	echo "== library"; $(MAKE) --no-print-directory all || status=1; \
-	echo "== mapping"; $(MAKE) --no-print-directory mapping || status=1; \
-	echo "== signoff"; $(MAKE) --no-print-directory signoff || status=1; \
-	echo "== histograms"; $(MAKE) --no-print-directory histograms || status=1; \
+	@status=0; mkdir -p build/timing; rm -f build/timing/phases.txt; \
+	phase() { local name=$$1 start=$$(date +%s); shift; echo "== $$name"; "$$@" || status=1; \
+		echo "$$name $$(( $$(date +%s) - start ))" >> build/timing/phases.txt; }; \
+	phase "unit tests" $(MAKE) --no-print-directory unit; \
+	phase "library" $(MAKE) --no-print-directory all; \
+	phase "mapping" $(MAKE) --no-print-directory mapping; \
+	phase "signoff" $(MAKE) --no-print-directory signoff; \
+	phase "histograms" $(MAKE) --no-print-directory histograms; \
 	echo "== signoff/pending"; cat signoff/pending || status=1; \
 	exit $$status
 

@@ -1,10 +1,11 @@
 * ITAL arc deck: @CELL@ at @CORNER@, @TITLE@
-.lib "@MODELS@" @PROCESS@
+@MODELS@
 @INCLUDES@
 .include "@NETLIST@"
 .temp @TEMP@
 * Set integration and tolerances
 .option method=@METHOD@ trtol=@TRTOL@ reltol=@RELTOL@ chgtol=1e-16 abstol=1e-9
+* step cap @CAP@
 @SUPPLIES@
 @INPUTS@
 @LOADS@

@@ -36,9 +36,17 @@ while settled = 0
   end
 end
 @ECHOES@
-meas tran delay trig v(@INPUT@) val=@INPUT_THRESHOLD@ @INPUT_EDGE@=1 targ v(@OUTPUT@) val=@OUTPUT_THRESHOLD@ @OUTPUT_EDGE@=1
-meas tran slew trig v(@OUTPUT@) val=@SLEW_FROM@ @OUTPUT_EDGE@=1 targ v(@OUTPUT@) val=@SLEW_TO@ @OUTPUT_EDGE@=1
+meas tran tin when v(@INPUT@)=@INPUT_THRESHOLD@ @INPUT_EDGE@=1
+meas tran tout when v(@OUTPUT@)=@OUTPUT_THRESHOLD@ @OUTPUT_EDGE@=1
+meas tran tfrom when v(@OUTPUT@)=@SLEW_FROM@ @OUTPUT_EDGE@=1
+meas tran tto when v(@OUTPUT@)=@SLEW_TO@ @OUTPUT_EDGE@=1
+@CROSSINGS@
+let delay = tout - tin
+let slew = tto - tfrom
+* End the charge on a time point, as trapezoidal steps make a capacitive
+* current alternate between time points and its interpolation moves the sum
 let tcharge = t2 + 0.99 * w
+let tcharge = time[floor(mean(time lt tcharge) * length(time) + 0.5) - 1]
 meas tran charge integ i(@SOURCE@) from=$&t1 to=$&tcharge
 
 * Copy the figures into the constant plot, as the next tran starts a new plot

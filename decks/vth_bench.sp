@@ -1,5 +1,5 @@
 * ITAL single-device threshold bench at @CORNER@
-.lib "@MODELS@" @PROCESS@
+@MODELS@
 .temp @TEMP@
 vgate gate 0 0
 @DEVICES@

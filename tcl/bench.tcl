@@ -167,46 +167,80 @@ proc ital::bench::decks {corner} {
 # Transient settings study
 
 namespace eval ital::bench {
-    # Sampled arcs, as cell and inputs
+    # Sampled inputs, one of each cell, every timing group of each
     variable study_arcs {
         sky130_fd_sc_hd__inv_1 A
         sky130_fd_sc_hd__nand2_1 B
-        sky130_fd_sc_hd__a2bb2oi_1 {A1_N B1}
+        sky130_fd_sc_hd__a2bb2oi_1 B1
         sky130_fd_sc_hd__buf_8 A
+        sky130_fd_sc_hd__nor4b_4 A
+        sky130_fd_sc_hd__mux2i_2 A0
+        sky130_fd_sc_hd__xnor3_1 B
+        sky130_fd_sc_hd__fa_1 CIN
+    }
+
+    # Second sample, which confirms the choice and takes no part in it:
+    # every other input of the cells with the most side states and groups
+    variable confirm_arcs {
+        sky130_fd_sc_hd__fa_1 {A B}
+        sky130_fd_sc_hd__xnor3_1 {A C}
+        sky130_fd_sc_hd__nor4b_4 {B C D_N}
+        sky130_fd_sc_hd__mux2i_2 {A1 S}
     }
 
     # Sampled grid points, as slew and load positions: the four corners and the centre
     variable study_positions {0 0 0 end end 0 end end 3 3}
 
-    # Settings compared, each NAME {TRTOL RELTOL CAP}, CAP empty for none.
-    # The first are the settings before the study, the last the chosen ones.
+    # Settings compared, each NAME {METHOD TRTOL RELTOL CAP CROSSING}, CAP
+    # empty for none. The first are the settings before the cost repairs, the
+    # second those before this study, the last the chosen ones.
     variable candidates {
-        former {0.15 1e-3 0.1}
-        no_cap {0.15 1e-3 {}}
-        cap_x10 {0.15 1e-3 1.0}
-        cap_x10_trtol_0.05_reltol_3e-4 {0.05 3e-4 1.0}
-        cap_x10_trtol_0.04_reltol_1e-4 {0.04 1e-4 1.0}
-        chosen {0.05 1e-3 1.0}
+        former {gear 0.15 1e-3 0.1 linear}
+        earlier {gear 0.05 1e-3 1.0 linear}
+        gear_0.1_2e-4 {gear 0.1 2e-4 1.0 linear}
+        gear_0.05_2e-4 {gear 0.05 2e-4 1.0 linear}
+        gear_0.1_1e-4 {gear 0.1 1e-4 1.0 linear}
+        gear_0.07_1e-4 {gear 0.07 1e-4 1.0 linear}
+        gear_0.05_1e-4_none {gear 0.05 1e-4 {} linear}
+        gear_0.04_1e-4 {gear 0.04 1e-4 1.0 linear}
+        gear_0.04_1e-4_cubic {gear 0.04 1e-4 1.0 cubic}
+        trap_0.1_1e-4_linear {trap 0.1 1e-4 3.0 linear}
+        trap_0.1_1e-3 {trap 0.1 1e-3 3.0 cubic}
+        trap_0.07_3e-4 {trap 0.07 3e-4 3.0 cubic}
+        trap_0.1_2e-4 {trap 0.1 2e-4 3.0 cubic}
+        trap_0.12_1e-4 {trap 0.12 1e-4 3.0 cubic}
+        trap_0.1_1e-4_none {trap 0.1 1e-4 {} cubic}
+        trap_0.1_1e-4_cap_1 {trap 0.1 1e-4 1.0 cubic}
+        trap_0.07_1e-4 {trap 0.07 1e-4 3.0 cubic}
+        chosen {trap 0.1 1e-4 3.0 cubic}
     }
 
-    # Converged runs: the second stands for the converged answer
+    # Converged runs: the first stands for the converged answer, and the
+    # others show how far it may be from it
     variable converged {
-        tight {0.02 1e-5 0.025}
-        tightest {0.01 1e-6 0.0125}
+        converged {trap 0.02 1e-5 0.25 cubic}
+        converged_finer {trap 0.01 1e-5 0.25 cubic}
+        gear_tightest {gear 0.01 1e-6 0.0125 linear}
     }
+
+    # Bound of every figure of the sample against the converged run, as a fraction
+    variable bound 0.001
 }
 
 # Run CODE with the deck settings of VARIANT
 proc ital::bench::with_settings {variant code} {
-    lassign $variant trtol reltol cap
-    set saved [list $ital::deck::trtol $ital::deck::reltol $ital::deck::cap_share]
-    set ital::deck::trtol $trtol
-    set ital::deck::reltol $reltol
-    set ital::deck::cap_share $cap
+    lassign $variant method trtol reltol cap crossing
+    set names {method trtol reltol cap_share crossing}
+    set saved [lmap name $names {set ital::deck::$name}]
+    foreach name $names value [list $method $trtol $reltol $cap $crossing] {
+        set ital::deck::$name $value
+    }
     try {
         uplevel 1 $code
     } finally {
-        lassign $saved ital::deck::trtol ital::deck::reltol ital::deck::cap_share
+        foreach name $names value $saved {
+            set ital::deck::$name $value
+        }
     }
 }
 
@@ -236,12 +270,15 @@ proc ital::bench::study_points {cell inputs} {
 
 # Simulate the sample under VARIANT
 # Returns the results in sample order and the run totals
-proc ital::bench::study_run {corner header name variant jobs} {
+proc ital::bench::study_run {corner header name variant jobs {arcs ""}} {
     variable study_arcs
+    if {$arcs eq ""} {
+        set arcs $study_arcs
+    }
     with_settings $variant {
         set cells {}
         set batch {}
-        foreach {cell inputs} $study_arcs {
+        foreach {cell inputs} $arcs {
             set prepared [ital::char::prepare $corner $cell $header]
             dict set cells $cell $prepared
             dict set batch $cell [study_points $prepared $inputs]
@@ -275,6 +312,10 @@ proc ital::bench::compare_runs {results reference} {
         lassign $entry cell point values
         set expected [lindex $base 2]
         dict for {field pair} $worst {
+            # Compare the edges a point ran, as a grid point may run one
+            if {![dict exists $values $field] && ![dict exists $expected $field]} {
+                continue
+            }
             set a [dict get $values $field]
             set b [dict get $expected $field]
             if {$b == 0} {
@@ -291,23 +332,80 @@ proc ital::bench::compare_runs {results reference} {
     return $worst
 }
 
-# Run the settings study
-# Returns NAME {totals TOTALS worst WORST} for each candidate and converged run
-proc ital::bench::study {corner header jobs} {
+# Describe a variant
+proc ital::bench::describe {variant} {
+    lassign $variant method trtol reltol cap crossing
+    return "$method, trtol $trtol, reltol $reltol, cap [expr {$cap eq {} ? {none} : $cap}], $crossing crossings"
+}
+
+# Run the settings study on the sample ARCS, by default study_arcs
+# Returns NAME {variant VARIANT totals TOTALS worst WORST} for each run of
+# NAMES, by default every candidate and converged run, each error against
+# the run converged.
+proc ital::bench::study {corner header jobs {names ""} {arcs ""} {label settings}} {
     variable candidates
     variable converged
+    set variants [dict merge $candidates $converged]
+    if {$names eq ""} {
+        set names [concat [dict keys $converged] [dict keys $candidates]]
+    }
+    if {"converged" ni $names} {
+        set names [concat converged $names]
+    }
     set runs {}
-    foreach {name variant} [concat $converged $candidates] {
-        ital::say "bench: settings $name, trtol [lindex $variant 0], reltol [lindex $variant 1], cap [expr {[lindex $variant 2] eq {} ? {none} : [lindex $variant 2]}]"
-        lassign [study_run $corner $header $name $variant $jobs] results totals
+    foreach name $names {
+        set variant [dict get $variants $name]
+        ital::say "bench: $label $name, [describe $variant]"
+        lassign [study_run $corner $header $label.$name $variant $jobs $arcs] results totals
         dict set runs $name [dict create variant $variant results $results totals $totals]
     }
-    set reference [dict get $runs tightest results]
+    set reference [dict get $runs converged results]
     dict for {name run} $runs {
         dict set runs $name worst [compare_runs [dict get $run results] $reference]
         dict unset runs $name results
     }
     return $runs
+}
+
+# Take a run's largest error over its four figures
+proc ital::bench::largest {run} {
+    set worst 0.0
+    foreach field {cell_rise cell_fall rise_transition fall_transition} {
+        set worst [expr {max($worst, [lindex [dict get $run worst $field] 0])}]
+    }
+    return $worst
+}
+
+# Measure how far the converged run may stand from the converged answer
+# It is the largest distance of the other converged runs from it.
+proc ital::bench::spread {runs} {
+    variable converged
+    set spread 0.0
+    foreach name [dict keys $converged] {
+        if {$name ne "converged" && [dict exists $runs $name]} {
+            set spread [expr {max($spread, [largest [dict get $runs $name]])}]
+        }
+    }
+    return $spread
+}
+
+# Name the candidate with the fewest iterations a point that meets the bound
+# with the spread of the converged runs added, or nothing when none does
+proc ital::bench::cheapest {runs} {
+    variable candidates
+    variable bound
+    set spread [spread $runs]
+    set best ""
+    set fewest Inf
+    foreach name [dict keys $candidates] {
+        set run [dict get $runs $name]
+        set iterations [expr {double([dict get $run totals iterations]) / [dict get $run totals points]}]
+        if {[largest $run] + $spread <= $bound && $iterations < $fewest} {
+            set best $name
+            set fewest $iterations
+        }
+    }
+    return $best
 }
 
 # Run CODE with ITAL_BUILD set to FOLDER
@@ -439,14 +537,52 @@ proc ital::bench::make_runs {jobs} {
     ital::say "bench: make all again, every step cached"
     set cached [time_make $folder $jobs [file join $folder cached.txt]]
     set simulated [regexp -all -line {^/\S+/bin/ital run } [ital::read_file [file join $folder cached.txt]]]
-    return [dict create folder $folder cold $cold cached $cached ratio [expr {$cached / $cold}] decks $simulated]
+    set kinds [kinds $folder]
+    set busy 0.0
+    foreach done [glob -nocomplain [file join $folder run * done]] {
+        set record [ital::run::record [file dirname $done]]
+        set busy [expr {$busy + [dict get $record load_seconds] + [dict get $record transient_seconds]}]
+    }
+    return [dict create folder $folder cold $cold cached $cached ratio [expr {$cached / $cold}] decks $simulated \
+        kinds $kinds core_use [expr {$busy / ($cold * $jobs)}]]
 }
 
-# Library figures under the former settings
+# Count a build's points and transients by kind, cell by cell
+proc ital::bench::kinds {folder} {
+    set kinds {}
+    foreach path [lsort [glob -nocomplain [file join $folder char * *.dict]]] {
+        set saved [string trim [ital::read_file $path]]
+        if {![dict exists $saved runs_by_kind]} {
+            ital::fail "$path holds no transients by kind; it comes from an older ital char"
+        }
+        set points 0
+        foreach arc [dict get $saved arcs] {
+            set pairs {}
+            dict for {table grid} [dict get $arc grids] {
+                foreach slew [dict get $grid index_1] {
+                    foreach load [dict get $grid index_2] {
+                        dict set pairs [list $slew $load] 1
+                    }
+                }
+            }
+            incr points [expr {[dict size $pairs] * [llength [dict get $arc states]]}]
+        }
+        dict set kinds [dict get $saved cell] [dict create points $points \
+            grid [dict get $saved runs_by_kind grid transients] check [dict get $saved runs_by_kind check transients]]
+    }
+    if {[dict size $kinds] == 0} {
+        ital::fail "the build $folder holds no characterised cell"
+    }
+    return $kinds
+}
+
+# Library figures under earlier settings
 
 namespace eval ital::bench {
-    # Settings whose cost is also taken on the library's grids
-    variable library_others {cap_x10_trtol_0.04_reltol_1e-4}
+    # Earlier settings whose figures are compared with the chosen ones on the
+    # library's grids, and settings whose cost is also taken there
+    variable library_earlier {earlier former}
+    variable library_others {gear_0.04_1e-4}
 }
 
 # Simulate the library's points under VARIANT
@@ -472,6 +608,7 @@ proc ital::bench::library_run {corner header cells variant name jobs} {
 # and the largest relative move of each figure.
 proc ital::bench::library_move {corner source jobs} {
     variable candidates
+    variable library_earlier
     variable library_others
     seed $source $corner {}
     set cells {}
@@ -497,14 +634,17 @@ proc ital::bench::library_move {corner source jobs} {
     }
     set runs {}
     set totals {}
-    foreach name [concat chosen former $library_others] {
+    foreach name [concat chosen $library_earlier $library_others] {
         ital::say "bench: the library's points of [join [dict keys $cells] {, }] under the settings $name"
         lassign [library_run $corner $header $prepared [dict get $candidates $name] library_$name $jobs] results run_totals
         dict set runs $name $results
         dict set totals $name $run_totals
     }
-    return [dict create cells [dict keys $cells] points [llength [dict get $runs chosen]] totals $totals \
-        worst [compare_runs [dict get $runs former] [dict get $runs chosen]]]
+    set worst {}
+    foreach name $library_earlier {
+        dict set worst $name [compare_runs [dict get $runs $name] [dict get $runs chosen]]
+    }
+    return [dict create cells [dict keys $cells] points [llength [dict get $runs chosen]] totals $totals worst $worst]
 }
 
 # Report
@@ -518,15 +658,17 @@ proc ital::bench::percent {value {digits 3}} {
 proc ital::bench::study_lines {runs jobs} {
     variable study_arcs
     variable candidates
+    variable converged
+    variable bound
     set former [dict get $runs former totals]
     set former_iterations [expr {double([dict get $former iterations]) / [dict get $former points]}]
     set rows {}
-    foreach name [concat [dict keys $candidates] tight tightest] {
+    foreach name [concat [dict keys $candidates] [dict keys $converged]] {
         set run [dict get $runs $name]
-        lassign [dict get $run variant] trtol reltol cap
+        lassign [dict get $run variant] method trtol reltol cap crossing
         set totals [dict get $run totals]
         set iterations [expr {double([dict get $totals iterations]) / [dict get $totals points]}]
-        set row [list $name $trtol $reltol [expr {$cap eq "" ? "none" : $cap}] \
+        set row [list $name $method $trtol $reltol [expr {$cap eq "" ? "none" : $cap}] $crossing \
             [format %.0f $iterations] [format %.2f [expr {$iterations / $former_iterations}]] \
             [format %.4f [expr {[dict get $totals transient_seconds] / [dict get $totals points]}]]]
         foreach field {cell_rise cell_fall rise_transition fall_transition} {
@@ -536,20 +678,33 @@ proc ital::bench::study_lines {runs jobs} {
     }
     set sampled [join [lmap {cell inputs} $study_arcs {string cat [string map {sky130_fd_sc_hd__ {}} $cell] " " [join $inputs ", "]}] "; "]
     set chosen [dict get $runs chosen]
+    set worst [largest $chosen]
+    set spread [spread $runs]
+    set cheapest [cheapest $runs]
+    set within [expr {$worst <= $bound ? "within" : "beyond"}]
     set lines [list "## Transient settings" "" \
-        "Each row runs the same sample, every side state of the arcs from $sampled at the four corners and the centre of the kit's grid, [dict get $former points] points, with integration by gear, chgtol 1e-16 and abstol 1 nA. The step cap is a share of the longer of the input ramp and the load times 1 kOhm, and a cap of none sets nostepsizelimit. The print step stays a tenth of that time. The decks ran $jobs at a time, each on one ngspice thread, so the seconds are a rough guide and the iterations are the figure to trust. Each error is the largest relative difference from the run tightest over the sample. The run tight stands beside it to show that tightest has converged." "" \
-        [ital::report::table {run trtol reltol {step cap} {iterations a point} {against former} {transient seconds a point} cell_rise cell_fall rise_transition fall_transition} $rows] ""]
-    set worst 0.0
-    foreach field {cell_rise cell_fall rise_transition fall_transition} {
-        set worst [expr {max($worst, [lindex [dict get $chosen worst $field] 0])}]
-    }
-    set agreement 0.0
-    foreach field {cell_rise cell_fall rise_transition fall_transition} {
-        set agreement [expr {max($agreement, [lindex [dict get $runs tight worst $field] 0])}]
-    }
-    set within [expr {$worst < 0.001 ? "within" : "beyond"}]
-    lappend lines "ITAL runs the settings of the row chosen. Their largest error over the sample is [percent $worst], $within the 0.1% that tests/timestep.test requires, at [format %.2f [expr {[dict get $chosen totals iterations] / double([dict get $chosen totals points]) / $former_iterations}]] times the iterations of the former settings. The two tight runs agree within [percent $agreement]."
+        "Each row runs the same sample, every side state and timing group of the inputs $sampled at the four corners and the centre of the kit's grid, [dict get $former points] points, with chgtol 1e-16 and abstol 1 nA. The step cap is a share of the longer of the input ramp and the load times 1 kOhm, and a cap of none sets nostepsizelimit. The print step stays a tenth of that time. A linear crossing is the one that meas interpolates between time points, and a cubic one is refined through two time points on each side. The decks ran $jobs at a time, each on one ngspice thread, so the seconds are a rough guide and the iterations are the figure to trust. Each error is the largest relative difference from the run converged over the sample, and the other converged runs show how far that run may stand from the converged answer." "" \
+        [ital::report::table {run method trtol reltol {step cap} crossing {iterations a point} {against former} {transient seconds a point} cell_rise cell_fall rise_transition fall_transition} $rows] "" \
+        "ITAL runs the settings of the row chosen, [describe [dict get $chosen variant]]. Their largest error over the sample is [percent $worst], $within the [percent $bound 1] that tests/timestep.test requires, at [format %.2f [expr {[dict get $chosen totals iterations] / double([dict get $chosen totals points]) / $former_iterations}]] times the iterations of the former settings. The converged runs stand within [percent $spread] of one another. [expr {$cheapest eq "" ? "No candidate meets [percent $bound 1] with that spread added." : "The candidate with the fewest iterations a point that meets [percent $bound 1] with that spread added is $cheapest."}]"]
     return $lines
+}
+
+# Write the second sample's section
+proc ital::bench::confirm_lines {runs} {
+    variable confirm_arcs
+    variable bound
+    set sampled [join [lmap {cell inputs} $confirm_arcs {string cat [string map {sky130_fd_sc_hd__ {}} $cell] " " [join $inputs ", "]}] "; "]
+    set chosen [dict get $runs chosen]
+    set rows {}
+    foreach field {cell_rise cell_fall rise_transition fall_transition} {
+        lassign [dict get $chosen worst $field] value where
+        lappend rows [list $field [percent $value] $where]
+    }
+    set worst [largest $chosen]
+    return [list "## Second sample" "" \
+        "The chosen settings ran again on a sample that took no part in the choice, every side state and timing group of the inputs $sampled at the four corners and the centre of the kit's grid, [dict get $chosen totals points] points, against a converged run of the same sample." "" \
+        [ital::report::table {figure {largest error} at} $rows] "" \
+        "The largest error is [percent $worst], [expr {$worst <= $bound ? "within" : "beyond"}] [percent $bound 1]."]
 }
 
 # Write the deck size section
@@ -567,6 +722,49 @@ proc ital::bench::sweep_lines {rows} {
     return [list "## Deck size" "" \
         "The same $sweep_count points of $cell, every arc and side state on the kit's grid and on the grid of its interval centres, ran as decks of at most each size, one deck after another on one ngspice thread. A pass is split into as many decks of whole rows as that size needs." "" \
         [ital::report::table {{largest deck} decks {points a deck} seconds {seconds a point} {model load share}} $table]]
+}
+
+# Write the section of the library's figures under earlier settings
+proc ital::bench::move_lines {move runs jobs} {
+    set cost_rows {}
+    dict for {name totals} [dict get $move totals] {
+        lappend cost_rows [list $name [format %.0f [expr {double([dict get $totals iterations]) / [dict get $totals points]}]] \
+            [format %.4f [expr {[dict get $totals transient_seconds] / [dict get $totals points]}]]]
+    }
+    set move_rows {}
+    dict for {name worst} [dict get $move worst] {
+        foreach field {cell_rise cell_fall rise_transition fall_transition} {
+            lassign [dict get $worst $field] value where
+            set distance [lindex [dict get $runs $name worst $field] 0]
+            lappend move_rows [list $name $field [percent $value] $where [percent $distance] [expr {$value <= $distance ? "yes" : "no"}]]
+        }
+    }
+    return [list "## Library figures under earlier settings" "" \
+        "Every point of every table of the library that the cold build below wrote, [dict get $move points] points of [join [dict get $move cells] {, }] with every side state on their final grids, ran again under the chosen settings and under earlier ones of the first table, $jobs decks at a time. The first table gives the cost of a point on these grids. The second gives the largest relative move of each figure between each earlier settings and the chosen ones, beside that earlier settings' distance from the converged run of the sample." "" \
+        [ital::report::table {settings {iterations a point} {transient seconds a point}} $cost_rows] "" \
+        [ital::report::table {settings figure {largest move} {at} {distance from the converged run} within} $move_rows]]
+}
+
+# Write the cached make's section, with the cold build's transients by kind and core use
+proc ital::bench::make_lines {make jobs} {
+    set rows {}
+    set totals {points 0 grid 0 check 0}
+    dict for {cell counts} [dict get $make kinds] {
+        lappend rows [list $cell [dict get $counts points] [dict get $counts grid] [dict get $counts check] \
+            [format %.2f [expr {double([dict get $counts grid] + [dict get $counts check]) / [dict get $counts points]}]]]
+        foreach name {points grid check} {
+            dict incr totals $name [dict get $counts $name]
+        }
+    }
+    lappend rows [list all [dict get $totals points] [dict get $totals grid] [dict get $totals check] \
+        [format %.2f [expr {double([dict get $totals grid] + [dict get $totals check]) / [dict get $totals points]}]]]
+    return [list "## Cached make" "" \
+        "`make all` ran from an empty build folder with $jobs jobs and then again with every step cached, on the same commit." "" \
+        [ital::report::table {run seconds} [list [list cold [format %.1f [dict get $make cold]]] [list cached [format %.1f [dict get $make cached]]]]] "" \
+        "The cached make took [format %.3f [dict get $make ratio]] of the cold build's time and ran [dict get $make decks] decks." "" \
+        "The cold build's transients came from the grid and from the centre checks. A retried window counts as a transient of its own." "" \
+        [ital::report::table {cell points {grid transients} {check transients} {transients a point}} $rows] "" \
+        "Its ngspice decks kept [percent [dict get $make core_use] 0] of its $jobs processors busy over the [format %.0f [dict get $make cold]] s of the cold build, model loads included."]
 }
 
 # Benchmark and write REPORT
@@ -593,6 +791,14 @@ proc ital::bench::run {corner report command jobs} {
         set runs [study $corner $header $jobs]
     }
 
+    # Confirm the chosen settings on the second sample
+    variable confirm_arcs
+    in_build [ital::build bench confirm] {
+        file delete -force [ital::build]
+        seed $main $corner [dict keys $confirm_arcs]
+        set confirm [study $corner $header $jobs {chosen} $confirm_arcs confirm]
+    }
+
     # Sweep the deck size
     in_build [ital::build bench sweep] {
         file delete -force [ital::build]
@@ -611,28 +817,24 @@ proc ital::bench::run {corner report command jobs} {
         "## Run" "" \
         "The figures come from one run of `$command` at commit $commit on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], on a machine with [exec nproc --all] processors, of which the run could use [exec nproc]. The parts ran one after the other." ""]
     lappend lines {*}[study_lines $runs $jobs] ""
-    set move_rows {}
-    set former_worst [dict get $runs former worst]
-    foreach field {cell_rise cell_fall rise_transition fall_transition} {
-        lassign [dict get $move worst $field] value where
-        set distance [lindex [dict get $former_worst $field] 0]
-        lappend move_rows [list $field [percent $value] $where [percent $distance] [expr {$value <= $distance ? "yes" : "no"}]]
-    }
-    set cost_rows {}
-    dict for {name totals} [dict get $move totals] {
-        lappend cost_rows [list $name [format %.0f [expr {double([dict get $totals iterations]) / [dict get $totals points]}]] \
-            [format %.4f [expr {[dict get $totals transient_seconds] / [dict get $totals points]}]]]
-    }
-    lappend lines "## Library figures under the former settings" "" \
-        "Every point of every table of the library that the cold build below wrote, [dict get $move points] points of [join [dict get $move cells] {, }] with every side state on their final grids, ran again under each settings of the first table, $jobs decks at a time. That table gives the cost of a point on these grids. The second gives the largest relative move of each figure between the former and the chosen settings, beside the former settings' distance from the converged run of the sample above." "" \
-        [ital::report::table {settings {iterations a point} {transient seconds a point}} $cost_rows] "" \
-        [ital::report::table {figure {largest move} {at} {former distance from the converged run} within} $move_rows] ""
+    lappend lines {*}[confirm_lines $confirm] ""
+    lappend lines {*}[move_lines $move $runs $jobs] ""
     lappend lines {*}[sweep_lines $sweep] ""
-    lappend lines "## Cached make" "" \
-        "`make all` ran from an empty build folder with $jobs jobs and then again with every step cached, on the same commit." "" \
-        [ital::report::table {run seconds} [list [list cold [format %.1f [dict get $make cold]]] [list cached [format %.1f [dict get $make cached]]]]] "" \
-        "The cached make took [format %.3f [dict get $make ratio]] of the cold build's time and ran [dict get $make decks] decks." ""
+    lappend lines {*}[make_lines $make $jobs] ""
     lappend lines {*}[dict get $decks lines]
     ital::write_file $report "[join $lines \n]\n"
-    return [dict create make $make move $move runs $runs sweep $sweep decks $decks]
+
+    # Fail on settings that miss the bound, once the report shows them
+    variable bound
+    set failures {}
+    if {[largest [dict get $runs chosen]] > $bound} {
+        lappend failures "the chosen settings are [percent [largest [dict get $runs chosen]]] off the converged run on the sample, beyond [percent $bound 1]"
+    }
+    if {[largest [dict get $confirm chosen]] > $bound} {
+        lappend failures "the chosen settings are [percent [largest [dict get $confirm chosen]]] off the converged run on the second sample, beyond [percent $bound 1]; choose again over both samples"
+    }
+    if {[llength $failures] > 0} {
+        ital::fail [join $failures "\nital: "]
+    }
+    return [dict create make $make move $move runs $runs confirm $confirm sweep $sweep decks $decks]
 }

@@ -30,13 +30,18 @@ proc ital::char::hash {context point} {
     return [lindex [ital::deck::point $context $point] 0]
 }
 
-# Build one point, SHIFT in mV
-proc ital::char::make_point {arc state_index slew load other_load {shift 0}} {
-    return [dict create \
+# Build one point, SHIFT in mV, EDGES the output edges it runs
+# A point of both edges carries no edges key, so that it keys as a grid point.
+proc ital::char::make_point {arc state_index slew load other_load {shift 0} {edges {rise fall}}} {
+    set point [dict create \
         input [dict get $arc input] output [dict get $arc output] sense [dict get $arc sense] \
         state [lindex [dict get $arc states] $state_index] \
         rest [lindex [dict get $arc initial] $state_index] \
         slew $slew load $load other_load $other_load shift $shift]
+    if {$edges ne {rise fall}} {
+        dict set point edges $edges
+    }
+    return $point
 }
 
 # Pick the idle outputs' load
@@ -70,13 +75,25 @@ proc ital::char::simulate {cells points_by_cell pass jobs} {
     foreach deck $decks {
         incr total [llength [ital::run::deck_points $deck]]
     }
-    set makefile [ital::build decks jobs.mk]
+    set label [string range [ital::sha256_text [list [dict keys $points_by_cell] $pass]] 0 7]
+    set makefile [ital::build decks jobs.$label.mk]
     ital::deck::jobs $decks $makefile
-    ital::say "pass $pass: $total points in [llength $decks] decks, make -j $jobs"
-    if {[catch {exec make -f $makefile -j $jobs -k >@ stdout 2>@ stderr} message]} {
+    set parallel [parallel $jobs]
+    ital::say "pass $pass: $total points in [llength $decks] decks, make [expr {$parallel eq "" ? "under the job server of ital char" : $parallel}]"
+    if {[catch {exec make -f $makefile {*}$parallel -k >@ stdout 2>@ stderr} message]} {
         ital::fail "pass $pass: a deck failed, so nothing of it was cached ([lindex [split $message \n] 0])"
     }
     return $hashes
+}
+
+# Choose make's parallel option
+# Under the job server of a make that runs several cells at once, the decks
+# take their slots from it and make gets no -j of its own.
+proc ital::char::parallel {jobs} {
+    if {[info exists ::env(MAKEFLAGS)] && [string match *--jobserver-auth=* $::env(MAKEFLAGS)]} {
+        return {}
+    }
+    return [list -j $jobs]
 }
 
 # Convert results to library units
@@ -86,6 +103,9 @@ proc ital::char::figures {context values} {
     set derate [dict get $numbers slew_derate_from_library]
     set result {}
     foreach edge {rise fall} {
+        if {![dict exists $values cell_$edge]} {
+            continue
+        }
         dict set result cell_$edge [expr {[dict get $values cell_$edge] / $time_unit}]
         dict set result ${edge}_transition [expr {[dict get $values ${edge}_transition] / $time_unit / $derate}]
     }
@@ -115,7 +135,7 @@ proc ital::char::estimate {cell point} {
             set upper_load $value
         }
     }
-    set neighbour [dict replace $point slew $upper_slew load $upper_load]
+    set neighbour [dict remove [dict replace $point slew $upper_slew load $upper_load] edges]
     set values [ital::run::result [hash [dict get $cell context] $neighbour]]
     set scale [expr {max(1.0, double($load) / $upper_load)}]
     set delay [expr {$scale * max([dict get $values cell_rise], [dict get $values cell_fall])}]
@@ -125,32 +145,42 @@ proc ital::char::estimate {cell point} {
 }
 
 # List an arc's grid points as {SLEW LOAD}, each once
-# Each table of the arc has its own grid, and one transient gives all four
-# figures, so the arc simulates the union of its tables' points.
+# Each table of the arc has its own grid, and one transient gives both
+# figures of an output edge, so the arc simulates the union of its tables' points.
 proc ital::char::arc_pairs {cell key} {
+    return [lsort -real -index 0 [lsort -real -index 1 [dict keys [grid_edges $cell $key]]]]
+}
+
+# Map each grid point of an arc to the output edges whose tables hold it
+proc ital::char::grid_edges {cell key} {
     variable tables
-    set seen {}
+    set edges {}
     foreach table $tables {
+        set edge [ital::refine::edge $table]
         set grid [dict get $cell grids $key $table]
         foreach slew [dict get $grid index_1] {
             foreach load [dict get $grid index_2] {
-                dict set seen [list $slew $load] 1
+                dict set edges [list $slew $load] $edge 1
             }
         }
     }
-    return [lsort -real -index 0 [lsort -real -index 1 [dict keys $seen]]]
+    return [dict map {pair found} $edges {
+        lmap edge {rise fall} {expr {[dict exists $found $edge] ? $edge : [continue]}}
+    }]
 }
 
 # List the fresh grid points
+# A point that only one edge's tables hold runs that edge alone.
 proc ital::char::grid_points {cell} {
     set points {}
     foreach arc [dict get $cell arcs] key [dict get $cell arc_keys] {
         set other [other_load $cell [dict get $arc output]]
+        set edges [grid_edges $cell $key]
         set pairs [arc_pairs $cell $key]
         for {set state 0} {$state < [llength [dict get $arc states]]} {incr state} {
             foreach pair $pairs {
                 lassign $pair slew load
-                lappend points [estimate $cell [make_point $arc $state $slew $load $other]]
+                lappend points [estimate $cell [make_point $arc $state $slew $load $other 0 [dict get $edges $pair]]]
             }
         }
     }
@@ -180,50 +210,48 @@ proc ital::char::saved_grids {summary} {
 
 # Tabulate the slowest side state
 # Each table is read on its own grid. PICKED holds, per table and grid
-# point, the slowest state of each edge, which the interval checks simulate.
+# point, the slowest state of the table's edge, which the centre checks
+# simulate.
 proc ital::char::arc_tables {cell arc key} {
     variable tables
     set context [dict get $cell context]
     set other [other_load $cell [dict get $arc output]]
     set states [llength [dict get $arc states]]
+    set edges [grid_edges $cell $key]
     set result [dict create shared 0 picked {}]
 
-    # Read each point once, as the four tables share most of their points
+    # Read each point once, as the tables of an edge share their points
     set read {}
     foreach table $tables {
         set grid [dict get $cell grids $key $table]
-        set delay cell_[expr {[string match *rise* $table] ? "rise" : "fall"}]
+        set edge [ital::refine::edge $table]
+        set delay cell_$edge
         set rows {}
         set picked {}
         foreach slew [dict get $grid index_1] {
             set row {}
             set picked_row {}
             foreach load [dict get $grid index_2] {
-                if {![dict exists $read $slew $load]} {
+                set pair [list $slew $load]
+                if {![dict exists $read $pair]} {
                     set results {}
                     for {set state 0} {$state < $states} {incr state} {
-                        lappend results [figures $context [ital::run::result [hash $context [make_point $arc $state $slew $load $other]]]]
+                        lappend results [figures $context [ital::run::result [hash $context \
+                            [make_point $arc $state $slew $load $other 0 [dict get $edges $pair]]]]]
                     }
-                    dict set read $slew $load $results
+                    dict set read $pair $results
                 }
-                set results [dict get $read $slew $load]
-                set pair {}
-                foreach edge {rise fall} {
-                    set candidates {}
-                    for {set state 0} {$state < $states} {incr state} {
-                        lappend candidates [list $state [dict get [lindex $results $state] cell_$edge]]
-                    }
-                    set best [slowest $candidates]
-                    lappend pair $best
-                    if {"cell_$edge" ne $delay} {
-                        continue
-                    }
-                    lappend row [dict get [lindex $results $best] $table]
+                set results [dict get $read $pair]
+                set candidates {}
+                for {set state 0} {$state < $states} {incr state} {
+                    lappend candidates [list $state [dict get [lindex $results $state] $delay]]
+                }
+                set best [slowest $candidates]
+                lappend row [dict get [lindex $results $best] $table]
+                lappend picked_row $best
 
-                    # Count near ties within 1%
-                    if {$table ne $delay} {
-                        continue
-                    }
+                # Count near ties within 1%
+                if {$table eq $delay} {
                     set top [dict get [lindex $results $best] $delay]
                     foreach candidate $candidates {
                         lassign $candidate state value
@@ -233,7 +261,6 @@ proc ital::char::arc_tables {cell arc key} {
                         }
                     }
                 }
-                lappend picked_row $pair
             }
             lappend rows $row
             lappend picked $picked_row
@@ -305,90 +332,113 @@ proc ital::char::prepare {corner name header args} {
 }
 
 # Characterise cells at one corner
+# Returns {NAME STATUS REASON} for each cell.
 proc ital::char::run {corner names args} {
     set options [dict merge {-jobs 2 -kit ""} $args]
+    if {[llength $names] == 1} {
+        return [list [run_cell $corner [lindex $names 0] $options]]
+    }
+    return [dispatch $corner $names $options]
+}
+
+# Characterise each cell in a process of its own, all under one make
+# Every cell's decks take their slots from that make's job server, so the
+# processors that one cell leaves idle between its passes serve the others.
+proc ital::char::dispatch {corner names options} {
+    set jobs [dict get $options -jobs]
+    set kit [dict get $options -kit]
+    set makefile [ital::build char $corner cells.mk]
+    set targets [lmap name $names {string cat cell. $name}]
+    set text "# ITAL cell jobs, written by ital char\n\nall: [join $targets { }]\n\n"
+    foreach name $names target $targets {
+        set command [list [file join $ital::root bin ital] cell -corner $corner -cell $name -jobs $jobs]
+        if {$kit ne ""} {
+            lappend command -kit $kit
+        }
+        append text "$target:\n\t+@[join $command { }]\n\n"
+    }
+    ital::write_file $makefile $text
+
+    # Relay the cells' messages as this process's own
+    set channel [open |[list make -f $makefile -j $jobs -k 2>@1] r]
+    while {[gets $channel line] >= 0} {
+        if {[regexp {^ital: (.*)$} $line -> message]} {
+            ital::say $message
+        } else {
+            puts $line
+        }
+    }
+    if {[catch {close $channel} message]} {
+        ital::fail "the characterisation of a cell at $corner failed, see its messages above ([lindex [split $message \n] 0])"
+    }
+    return [lmap name $names {
+        set saved [load $corner $name]
+        list $name [dict get $saved status] [dict get $saved reason]
+    }]
+}
+
+# Characterise one cell
+proc ital::char::run_cell {corner name options} {
     set jobs [dict get $options -jobs]
     set header [ital::header::load [ital::build header $corner.dict]]
-
-    set cells {}
-    set used {}
-    foreach name $names {
-        dict set cells $name [prepare $corner $name $header -kit [dict get $options -kit]]
-        dict set used $name {}
-    }
+    set cell [prepare $corner $name $header -kit [dict get $options -kit]]
+    set cells [dict create $name $cell]
 
     # Keep the results when no deck, netlist, model or line of code changed
-    set run_key [ital::sha256_text [list char $corner $names \
-        [lmap name $names {dict get $cells $name context key}] \
+    set run_key [ital::sha256_text [list char $corner $name [dict get $cell context key] \
         [dict values [ital::sha256_files [list [ital::build header $corner.dict]]]] [ital::code_digest]]]
-    set outputs [concat {*}[lmap name $names {list [ital::build char $corner $name.dict] [ital::build char $corner $name.csv]}]]
-    if {[ital::unchanged char.$corner $run_key $outputs]} {
-        ital::say "char $corner: decks, netlists and models unchanged, kept [ital::build char $corner]"
-        return [lmap name $names {
-            set saved [load $corner $name]
-            list $name [dict get $saved status] [dict get $saved reason]
-        }]
+    set stamp char.$corner.$name
+    set outputs [list [ital::build char $corner $name.dict] [ital::build char $corner $name.csv]]
+    if {[ital::unchanged $stamp $run_key $outputs]} {
+        ital::say "char $corner $name: decks, netlists and models unchanged, kept [ital::build char $corner]"
+        set saved [load $corner $name]
+        return [list $name [dict get $saved status] [dict get $saved reason]]
     }
-    ital::unstamp char.$corner
+    ital::unstamp $stamp
 
-    # Keep only this run's decks, and every run record, which the report reads
-    file delete -force [ital::build decks]
+    # Keep only this run's decks of the cell, and every run record, which the report reads
+    foreach path [glob -nocomplain -directory [ital::build decks] $name.$corner.*] {
+        file delete $path
+    }
 
-    for {set pass 1} {1} {incr pass} {
-        set running [lmap name $names {
-            expr {[dict get $cells $name status] eq "running" ? $name : [continue]}
-        }]
-        if {[llength $running] == 0} {
-            break
-        }
-
+    set used {grid {} check {}}
+    for {set pass 1} {[dict get $cells $name status] eq "running"} {incr pass} {
         # Simulate the grid
-        set batch {}
-        foreach name $running {
-            dict set batch $name [grid_points [dict get $cells $name]]
-        }
-        dict for {name hashes} [simulate $cells $batch $pass.grid $jobs] {
-            dict lappend used $name {*}$hashes
+        dict for {- hashes} [simulate $cells [dict create $name [grid_points [dict get $cells $name]]] $pass.grid $jobs] {
+            dict lappend used grid {*}$hashes
         }
 
-        # Tabulate and check intervals
-        set batch {}
-        foreach name $running {
-            set cell [dict get $cells $name]
-            foreach arc [dict get $cell arcs] key [dict get $cell arc_keys] {
-                dict set cell tables $key [arc_tables $cell $arc $key]
-            }
-            dict set cell passes $pass
-            dict set cell simulated [dict get $cell grid]
-            dict set cells $name $cell
-            dict set batch $name [ital::refine::check_points $cell]
+        # Tabulate and check the centres
+        set cell [dict get $cells $name]
+        foreach arc [dict get $cell arcs] key [dict get $cell arc_keys] {
+            dict set cell tables $key [arc_tables $cell $arc $key]
         }
-        dict for {name hashes} [simulate $cells $batch $pass.check $jobs] {
-            dict lappend used $name {*}$hashes
+        dict set cell passes $pass
+        dict set cell simulated [dict get $cell grid]
+        dict set cells $name $cell
+        dict for {- hashes} [simulate $cells [dict create $name [ital::refine::check_points $cell]] $pass.check $jobs] {
+            dict lappend used check {*}$hashes
         }
 
         # Judge and refine
-        foreach name $running {
-            set cell [dict get $cells $name]
-            set misses [ital::refine::judge $cell]
-            dict set cell misses $misses
-            set cell [ital::refine::decide $cell $misses]
-            ital::say "$name pass $pass: [llength $misses] interval misses, [dict get $cell status]"
-            dict set cells $name $cell
-        }
+        set misses [ital::refine::judge $cell]
+        dict set cell misses $misses
+        set cell [ital::refine::decide $cell $misses]
+        ital::say "$name pass $pass: [llength $misses] interval misses, [dict get $cell status]"
+        dict set cells $name $cell
     }
 
-    # Record each cell
-    foreach name $names {
-        set cell [dict get $cells $name]
-        if {[dict get $cell status] eq "done"} {
-            dict set cell capacitance [capacitance $cell]
-        }
-        dict set cell runs [ital::run::records [lsort -unique [dict get $used $name]]]
-        save $corner $cell
+    # Record the cell
+    set cell [dict get $cells $name]
+    if {[dict get $cell status] eq "done"} {
+        dict set cell capacitance [capacitance $cell]
     }
-    ital::stamp char.$corner $run_key
-    return [lmap name $names {list $name [dict get $cells $name status] [dict get $cells $name reason]}]
+    set hashes [lsort -unique [concat [dict get $used grid] [dict get $used check]]]
+    dict set cell runs [ital::run::records $hashes]
+    dict set cell runs_by_kind [ital::run::records_by_kind $hashes]
+    save $corner $cell
+    ital::stamp $stamp $run_key
+    return [list $name [dict get $cell status] [dict get $cell reason]]
 }
 
 # Save a cell's results
@@ -399,7 +449,7 @@ proc ital::char::save {corner cell} {
     set summary [dict create cell $name corner $corner status [dict get $cell status] \
         reason [dict get $cell reason] passes [dict get $cell passes] \
         refinements [dict get $cell refinements] grid [dict get $cell grid] \
-        misses [dict get $cell misses] runs [dict get $cell runs]]
+        misses [dict get $cell misses] runs [dict get $cell runs] runs_by_kind [dict get $cell runs_by_kind]]
     if {[dict exists $cell capacitance]} {
         dict set summary capacitance [dict get $cell capacitance]
     }
@@ -421,22 +471,23 @@ proc ital::char::save {corner cell} {
     foreach arc [dict get $cell arcs] key [dict get $cell arc_keys] {
         set output [dict get $arc output]
         set other [other_load $cell $output]
+        set edges [grid_edges $cell $key]
         set pairs [arc_pairs $cell $key]
         for {set state 0} {$state < [llength [dict get $arc states]]} {incr state} {
             set label [join [lmap {pin level} [lindex [dict get $arc states] $state] {string cat $pin = $level}] " "]
             foreach pair $pairs {
                 lassign $pair slew load
-                set hash [hash $context [make_point $arc $state $slew $load $other]]
+                set hash [hash $context [make_point $arc $state $slew $load $other 0 [dict get $edges $pair]]]
                 set values [ital::run::result $hash]
                 set row [list $output [dict get $arc input] [dict get $arc sense] $label $slew $load 0]
                 set converted [figures $context $values]
                 foreach table $tables {
-                    lappend row [ital::number [dict get $converted $table]]
+                    lappend row [expr {[dict exists $converted $table] ? [ital::number [dict get $converted $table]] : ""}]
                 }
-                lappend row [ital::number [expr {-[dict get $values charge_rise] / $swing}]] \
-                    [ital::number [expr {[dict get $values charge_fall] / $swing}]] \
-                    [ital::number [expr {[dict get $values window] / $time_unit}]] \
-                    [dict get $values tries] $hash
+                foreach edge {rise fall} sign {-1 1} {
+                    lappend row [expr {[dict exists $values charge_$edge] ? [ital::number [expr {$sign * [dict get $values charge_$edge] / $swing}]] : ""}]
+                }
+                lappend row [ital::number [expr {[dict get $values window] / $time_unit}]] [dict get $values tries] $hash
                 lappend lines [join $row ,]
             }
         }

@@ -28,6 +28,12 @@ proc ital::command::char {settings} {
     ital::char::require_rows [dict get $settings -corner] $outcome [file join $ital::root signoff pending]
 }
 
+proc ital::command::cell {settings} {
+    lassign [ital::char::run_cell [dict get $settings -corner] [dict get $settings -cell] \
+        [dict create -jobs [dict get $settings -jobs] -kit [dict get $settings -kit]]] name status reason
+    ital::say "$name: $status[expr {$reason eq "" ? "" : " ($reason)"}]"
+}
+
 proc ital::command::run {settings deck} {
     ital::run::deck $deck
 }

@@ -13,11 +13,12 @@ namespace eval ital::deck {
     # First edge start, seconds
     variable start 10e-12
 
-    # Integration and tolerances, chosen by the settings study of make bench,
-    # which reports its run in the Deck benchmark
-    variable method gear
-    variable trtol 0.05
-    variable reltol 1e-3
+    # Integration, tolerances and the crossing measurement, chosen by the
+    # settings study of make bench, which reports its run in the Deck benchmark
+    variable method trap
+    variable trtol 0.1
+    variable reltol 1e-4
+    variable crossing cubic
 
     # Print step, as a share of the input ramp or of the load's time constant
     # through the reference resistance, whichever is longer
@@ -27,7 +28,7 @@ namespace eval ital::deck {
     # Largest time step as a share of the same time, or empty to leave the
     # step to the error control. ngspice then caps it at a fiftieth of the
     # transient, as nostepsizelimit is set, which ties the step to the window.
-    variable cap_share 1.0
+    variable cap_share 3.0
 
     # Most points in a deck of a pass. The Deck size section of the Deck
     # benchmark runs the same points as decks of 120, 250 and 500, and the
@@ -39,7 +40,7 @@ namespace eval ital::deck {
     variable deck_points 500
 
     # Templates of an arc deck. The header's enters the cell's key.
-    variable templates {arc_point.sp arc_edge.sp arc_window.sp arc_estimate.sp arc_record.sp age.sp age_echo.sp}
+    variable templates {arc_point.sp arc_edge.sp arc_cross.sp arc_window.sp arc_estimate.sp arc_record.sp age.sp age_echo.sp}
 
     # Caches of this process
     variable fresh_ages {}
@@ -106,6 +107,50 @@ proc ital::deck::model_files {path section} {
         }
     }
     return [lsort -unique $files]
+}
+
+# Write out a .lib section's lines, their paths made absolute
+# A deck takes these lines in place of '.lib FILE SECTION', which loads the
+# same files but made ngspice spend about 8 s a deck on the kit's file
+# against under 1 s for its tt section written out.
+proc ital::deck::model_section {path section} {
+    variable sections
+    set path [file normalize $path]
+    if {[info exists sections] && [dict exists $sections $path $section]} {
+        return [dict get $sections $path $section]
+    }
+    set lines {}
+    set inside 0
+    set found 0
+    foreach line [split [ital::read_file $path] \n] {
+        set trimmed [string trim $line]
+        if {[regexp -nocase {^\.lib\s+(\S+)\s*$} $trimmed -> name]} {
+            set inside [string equal -nocase $name $section]
+            set found [expr {$found || $inside}]
+            continue
+        }
+        if {[regexp -nocase {^\.endl\M} $trimmed]} {
+            set inside 0
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?\s*$} $trimmed -> included]} {
+            set line ".include \"[file normalize [file join [file dirname $path] $included]]\""
+        } elseif {[regexp -nocase {^\.lib\s+"?([^"\s]+)"?\s+(\S+)\s*$} $trimmed -> included part]} {
+            set line ".lib \"[file normalize [file join [file dirname $path] $included]]\" $part"
+        } elseif {[regexp -nocase {^\.(include|lib)\M} $trimmed]} {
+            ital::fail "model file $path section $section has a line ITAL cannot write out: $trimmed"
+        }
+        lappend lines $line
+    }
+    if {!$found} {
+        ital::fail "model file $path has no section $section"
+    }
+    set text [join $lines \n]
+    dict set sections $path $section $text
+    return $text
 }
 
 # Name files by folder, name and content digest, one line each
@@ -300,14 +345,15 @@ proc ital::deck::context {corner cell header netlist args} {
     set include_text [join $lines \n]
     set header_text [string map [list \
         @CELL@ $cell @CORNER@ $corner @BASES@ $base_text \
-        @PROCESS@ [dict get $settings process] @TEMP@ [dict get $settings temp] \
+        @TEMP@ [dict get $settings temp] \
         @SUPPLIES@ $supply_text @INPUTS@ $input_text @LOADS@ $load_text \
         @PORTS@ $ports @SAVES@ $save_text \
         @SETTLE@ [format %.6g [expr {$ital::deck::settle_fraction * $vdd}]] \
         @FLOOR@ [format %.6g $ital::deck::floor] \
         @METHOD@ $ital::deck::method @TRTOL@ [format %.6g $ital::deck::trtol] \
         @RELTOL@ [format %.6g $ital::deck::reltol] \
-        @STEP_LIMIT@ [expr {$ital::deck::cap_share eq "" ? "set nostepsizelimit" : ""}]] [template arc.sp]]
+        @STEP_LIMIT@ [expr {$ital::deck::cap_share eq "" ? "set nostepsizelimit" : ""}] \
+        @CAP@ [expr {$ital::deck::cap_share eq "" ? "none" : "[format %.6g $ital::deck::cap_share] x the longer of the input ramp and the load time through [format %.6g $ital::deck::step_resistance] Ohm"}]] [template arc.sp]]
 
     # Key file contents, not paths
     set models [ital::kit_path models -kit [dict get $options -kit]]
@@ -319,7 +365,7 @@ proc ital::deck::context {corner cell header netlist args} {
 
     return [dict create cell $cell corner $corner temp [dict get $settings temp] vdd $vdd numbers $numbers \
         inputs $inputs outputs $outputs interface $interface devices $devices \
-        netlist [file normalize $netlist] models $models \
+        netlist [file normalize $netlist] models $models process [dict get $settings process] \
         header [string map [list @INCLUDES@ $include_text] $header_text] key [ital::sha256_text $key]]
 }
 
@@ -371,7 +417,7 @@ proc ital::deck::memo {context point} {
     set ages [ages $context [dict get $point shift]]
     set memo [list [dict get $context key] $point [lindex $ages 2] $ital::root \
         $ital::deck::step_share $ital::deck::cap_share $ital::deck::step_resistance \
-        $ital::deck::retries $ital::deck::start]
+        $ital::deck::retries $ital::deck::start $ital::deck::crossing]
     return [list $memo $ages]
 }
 
@@ -445,6 +491,10 @@ proc ital::deck::render {context point ages} {
     } else {
         lassign {fall rise} edge(1) edge(2)
     }
+    set wanted [expr {[dict exists $point edges] ? [dict get $point edges] : {rise fall}}]
+    if {[lsearch -exact {{rise fall} rise fall} $wanted] < 0} {
+        ital::fail "point for $input to $output asks for output edges '$wanted', not rise, fall or both"
+    }
     set rest_volts [expr {$rest ? $vdd : 0}]
     set switched_volts [expr {$rest ? 0 : $vdd}]
     if {($sense eq "positive_unate") != ($rest == 0)} {
@@ -463,7 +513,16 @@ proc ital::deck::render {context point ages} {
             set slew_to [volts $numbers slew_lower_threshold_pct_fall $vdd]
         }
         set names($index) [list cell_$out ${out}_transition]
-        set map($index) [list \
+        set crossings {}
+        if {$ital::deck::crossing eq "cubic"} {
+            foreach name {tout tfrom tto} threshold [list [volts $numbers output_threshold_pct_$out $vdd] $slew_from $slew_to] {
+                lappend crossings [string map [list @CROSSING@ $name @THRESHOLD@ [format %.6g $threshold] \
+                    @OUTPUT@ $output] [string trimright [template arc_cross.sp] \n]]
+            }
+        } elseif {$ital::deck::crossing ne "linear"} {
+            ital::fail "unknown crossing measurement '$ital::deck::crossing'; it is linear or cubic"
+        }
+        set map($index) [list @CROSSINGS@ [join $crossings \n] \
             @LEVELS@ $level_text @LOADS@ $load_text @AGES@ $alters @ECHOES@ $echoes \
             @N@ $index @DIRECTION@ $direction \
             @RAMP@ [format %.6g $ramp($direction)] \
@@ -478,17 +537,29 @@ proc ital::deck::render {context point ages} {
         set edges($index) [string map $map($index) [template arc_edge.sp]]
     }
 
+    # Run and report the wanted edges only
+    set figures {}
+    set charges {}
+    set maps {}
+    foreach index {1 2} direction {rise fall} {
+        if {$edge($index) ni $wanted} {
+            set edges($index) ""
+            continue
+        }
+        lappend figures "[lindex $names($index) 0]=\$&d$index" "[lindex $names($index) 1]=\$&s$index"
+        lappend charges "charge_$direction=\$&q$index"
+        lappend maps $map($index)
+    }
     set point_map [list \
         @SHIFT@ $shift @AGE_LIST@ $declared \
         @RAMP@ [format %.6g $ramp(rise)] \
-        @NAME_D1@ [lindex $names(1) 0] @NAME_S1@ [lindex $names(1) 1] \
-        @NAME_D2@ [lindex $names(2) 0] @NAME_S2@ [lindex $names(2) 1]]
+        @FIGURES@ [join [concat $figures $charges] " "]]
     set point_template [template arc_point.sp]
     set body [string map [list @EDGE_RISE@ $edges(1) @EDGE_FALL@ $edges(2) {*}$point_map] $point_template]
 
     # Key the templates and values
     set digests [lmap name $ital::deck::templates {digest [template $name]}]
-    return [list [join [list [dict get $context key] {*}$digests $point_map $map(1) $map(2)] \n] $body]
+    return [list [join [list [dict get $context key] {*}$digests $point_map {*}$maps] \n] $body]
 }
 
 proc ital::deck::cached {hash} {
@@ -581,7 +652,7 @@ proc ital::deck::write {context points pass {size ""}} {
         set name $cell.$corner.$pass.$chunk.$digest
         set text [string map [list \
             @TITLE@ "pass $pass, chunk [expr {$chunk + 1}] of $count, [llength $members] points" \
-            @MODELS@ [dict get $context models] \
+            @MODELS@ [model_section [dict get $context models] [dict get $context process]] \
             @NETLIST@ [dict get $context netlist] \
             @SLOTS@ [join $slots \n] \
             @POINTS@ [join $body \n]] [dict get $context header]]

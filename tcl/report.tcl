@@ -32,6 +32,22 @@ proc ital::report::timing {{name make_test}} {
     return $record
 }
 
+# Read the step times of the last make test, as NAME SECONDS pairs
+proc ital::report::phases {} {
+    set path [ital::build timing phases.txt]
+    if {![file exists $path]} {
+        return {}
+    }
+    set phases {}
+    foreach line [split [string trim [ital::read_file $path]] \n] {
+        if {![regexp {^(.+) (\d+)$} $line -> name seconds]} {
+            ital::fail "step times $path have an unreadable line: $line"
+        }
+        lappend phases $name $seconds
+    }
+    return $phases
+}
+
 proc ital::report::table {header rows} {
     set lines [list "| [join $header { | }] |" "|[string repeat {---|} [llength $header]]"]
     foreach row $rows {
@@ -50,6 +66,7 @@ proc ital::report::characterisation {corner names path} {
     set median [figure kit_median_error_${corner}_extracted_pct]
 
     # Summarise each cell
+    set library {points 0 transients 0}
     set cell_rows {}
     set arc_rows {}
     foreach name $names {
@@ -97,8 +114,16 @@ proc ital::report::characterisation {corner names path} {
         if {$transients > 0} {
             set mean [format %.3f [expr {[dict get $runs transient_seconds] / $transients}]]
         }
+        if {![dict exists $summary runs_by_kind]} {
+            ital::fail "the characterisation of $name at $corner has no transients by kind; run ital char again"
+        }
+        set grid [dict get $summary runs_by_kind grid transients]
+        set check [dict get $summary runs_by_kind check transients]
         lappend cell_rows [list $name [dict get $summary status] $grid_text $states $points \
-            [dict get $summary passes] [dict get $summary refinements] $transients $mean [dict get $runs decks]]
+            [dict get $summary passes] [dict get $summary refinements] $grid $check \
+            [format %.2f [expr {double($transients) / $points}]] $mean [dict get $runs decks]]
+        dict incr library points $points
+        dict incr library transients $transients
     }
 
     set text "# Characterisation at $corner\n\n"
@@ -107,6 +132,14 @@ proc ital::report::characterisation {corner names path} {
     if {[dict size $timing] > 0} {
         append text "The figures come from `[dict get $timing command]` on a cold build/ at commit [dict get $timing commit], run on [dict get $timing date].\n"
         append text "It took [dict get $timing seconds] s of wall time and ended with status [dict get $timing status].\n\n"
+        set phases [phases]
+        if {[llength $phases] > 0} {
+            append text "Its steps took these wall times.\n\n"
+            append text [table {step seconds minutes} [lmap {name seconds} $phases {
+                list $name $seconds [format %.1f [expr {$seconds / 60.0}]]
+            }]]
+            append text "\n\n"
+        }
     } else {
         append text "The figures come from the build at commit $commit. This build has no timed run of `make test`, so no wall time is given.\n\n"
     }
@@ -117,8 +150,9 @@ proc ital::report::characterisation {corner names path} {
         append text "This build holds no record of a run of .ci/run, so its time is not given.\n\n"
     }
     append text "## Cells\n\n"
-    append text "Each table has its own grid, and the grid column lists the table sizes as slews x loads with the count of tables refined beyond the kit's grid. Points count every side state at every point of an arc's tables, a point shared by its tables once. Transients are the ngspice runs behind the cached points, two a point (the rising and the falling input edge) plus any window retries, over the fresh grid and the interval checks. The mean time excludes the model loads, one a deck.\n\n"
-    append text [table {cell status grid states points passes refinements transients "s a transient" "model loads"} $cell_rows]
+    append text "Each table has its own grid, shared by the delay and the slew of one output edge, and the grid column lists the table sizes as slews x loads with the count of tables refined beyond the kit's grid. Points count every side state at every point of an arc's tables, a point shared by its tables once. Transients are the ngspice runs behind the cached points, one for each output edge whose tables hold the point, plus any window retries, on the grid and at the interval centres that check it. The mean time excludes the model loads, one a deck.\n\n"
+    append text [table {cell status grid states points passes refinements "grid transients" "check transients" "transients a point" "s a transient" "model loads"} $cell_rows]
+    append text "\n\nThe library's [dict get $library points] points took [dict get $library transients] transients, [format %.2f [expr {double([dict get $library transients]) / max(1, [dict get $library points])}]] a point.
     append text "\n\n## Side states\n\n"
     append text "The table holds at each point the slowest side state. The last column counts the table entries (both delays) where another state comes within 1% of the slowest.\n\n"
     append text [table {cell arc states "entries within 1%" entries} $arc_rows]

@@ -1,8 +1,9 @@
 # ITAL runs: one ngspice per deck, its checks, and the point results
 
 namespace eval ital::run {
-    # Required point figures
-    variable fields {cell_rise cell_fall rise_transition fall_transition charge_rise charge_fall window tries}
+    # Figures of every point, and of each output edge it ran
+    variable fields {window tries}
+    variable edge_fields {cell_@ @_transition}
 
     # Log lines shown on failure
     variable tail_lines 15
@@ -13,9 +14,48 @@ namespace eval ital::run {
     # Lines that void a run
     variable error_pattern {\merror\M|\mfailed\M|\mfatal\M|\mabort}
 
-    # Watchdog of a deck, seconds. A point takes well under a second.
+    # Watchdog of a deck, seconds. A point under the settings below takes
+    # well under a second.
     variable watchdog_seconds 120
     variable watchdog_seconds_per_point 2
+    variable watchdog_settings {trtol 0.1 reltol 1e-4 cap 3.0}
+}
+
+# Size a deck's watchdog from its transient settings
+# Tighter tolerances and a smaller step cap take more time points. The
+# allowance a point grows with the cube root of the tolerance product, as the
+# local error of the integration goes with the cube of the step, and with the
+# square root of the cap's ratio. Both err on the long side, so that the
+# watchdog still kills only a deck that hangs. A deck without an option line
+# runs at ngspice's own, looser tolerances.
+proc ital::run::watchdog_limit {text points} {
+    variable watchdog_seconds
+    variable watchdog_seconds_per_point
+    variable watchdog_settings
+    set settings {trtol 7 reltol 1e-3 cap ""}
+    foreach line [regexp -all -inline -line -nocase {^\.options?\s.*$} $text] {
+        foreach name {trtol reltol} {
+            if {[regexp -nocase "\\m$name=(\\S+)" $line -> value]} {
+                if {![ital::finite $value] || $value <= 0} {
+                    ital::fail "the deck sets $name to '$value', not a positive number"
+                }
+                dict set settings $name $value
+            }
+        }
+    }
+    if {[regexp -line {^\* step cap (\S+)} $text -> cap]} {
+        if {$cap ne "none" && (![ital::finite $cap] || $cap <= 0)} {
+            ital::fail "the deck gives a step cap of '$cap', not a positive number or none"
+        }
+        dict set settings cap [expr {$cap eq "none" ? "" : $cap}]
+    }
+    set tolerance [expr {[dict get $watchdog_settings trtol] * [dict get $watchdog_settings reltol] \
+        / ([dict get $settings trtol] * [dict get $settings reltol])}]
+    set factor [expr {max(1.0, pow($tolerance, 1.0 / 3))}]
+    if {[dict get $settings cap] ne ""} {
+        set factor [expr {$factor * max(1.0, sqrt([dict get $watchdog_settings cap] / [dict get $settings cap]))}]
+    }
+    return [expr {int(ceil($watchdog_seconds + $watchdog_seconds_per_point * $factor * $points))}]
 }
 
 # Read a deck's point hashes
@@ -89,6 +129,39 @@ proc ital::run::counts {log} {
     return $counts
 }
 
+# Name the figures a point's result lacks
+# A point runs both output edges or one, and reports a delay, a slew and an
+# input charge for each.
+proc ital::run::missing_figures {values} {
+    variable fields
+    variable edge_fields
+    set problems {}
+    foreach name $fields {
+        if {![dict exists $values $name]} {
+            lappend problems "has no $name"
+        }
+    }
+    set edges 0
+    foreach edge {rise fall} {
+        set present [lmap field $edge_fields {dict exists $values [string map [list @ $edge] $field]}]
+        if {"1" in $present} {
+            incr edges
+            foreach field $edge_fields flag $present {
+                if {!$flag} {
+                    lappend problems "has no [string map [list @ $edge] $field]"
+                }
+            }
+        }
+    }
+    set charges [llength [lmap edge {rise fall} {expr {[dict exists $values charge_$edge] ? 1 : [continue]}}]]
+    if {$edges == 0} {
+        lappend problems "has no delay"
+    } elseif {$charges != $edges} {
+        lappend problems "has $charges input charges for $edges output edges"
+    }
+    return $problems
+}
+
 # Parse a log's point results
 proc ital::run::parse {log hashes {ages {}}} {
     variable fields
@@ -106,10 +179,8 @@ proc ital::run::parse {log hashes {ages {}}} {
                 }
                 dict set values $name $value
             }
-            foreach name $fields {
-                if {![dict exists $values $name]} {
-                    lappend problems "point $hash has no $name"
-                }
+            foreach problem [missing_figures $values] {
+                lappend problems "point $hash $problem"
             }
             dict set results $hash $values
         } elseif {[regexp {^ital: deck end} $line]} {
@@ -149,7 +220,7 @@ proc ital::run::deck {deck} {
     if {[llength $hashes] == 0} {
         ital::fail "deck $deck holds no point"
     }
-    set limit [expr {$watchdog_seconds + $watchdog_seconds_per_point * [llength $hashes]}]
+    set limit [watchdog_limit [ital::read_file $deck] [llength $hashes]]
     ital::say "run $name: [llength $hashes] points"
 
     # Run ngspice on one thread
@@ -222,8 +293,8 @@ proc ital::run::record {folder} {
     return $record
 }
 
-# Sum the runs behind HASHES
-proc ital::run::records {hashes} {
+# Find the run folders behind HASHES, each once
+proc ital::run::folders {hashes} {
     set made {}
     foreach list [glob -nocomplain [ital::build run * points]] {
         set folder [file dirname $list]
@@ -241,15 +312,37 @@ proc ital::run::records {hashes} {
         }
         dict set folders [dict get $made $hash] 1
     }
+    return [lsort [dict keys $folders]]
+}
+
+# Add up run records
+proc ital::run::total {folders} {
     set totals [dict create decks 0 points 0 transients 0 iterations 0 timepoints 0 rejected 0 \
         load_seconds 0.0 transient_seconds 0.0]
-    foreach folder [lsort [dict keys $folders]] {
+    foreach folder $folders {
         dict incr totals decks
         dict for {name value} [record $folder] {
             dict set totals $name [expr {[dict get $totals $name] + $value}]
         }
     }
     return $totals
+}
+
+# Sum the runs behind HASHES
+proc ital::run::records {hashes} {
+    return [total [folders $hashes]]
+}
+
+# Sum the runs behind HASHES by the kind of pass that ran them, grid or check
+proc ital::run::records_by_kind {hashes} {
+    set kinds {grid {} check {}}
+    foreach folder [folders $hashes] {
+        if {![regexp {\.\d+\.(grid|check)\.\d+\.[0-9a-f]+$} [file tail $folder] -> kind]} {
+            ital::fail "run folder $folder is not named as a grid or check deck"
+        }
+        dict lappend kinds $kind $folder
+    }
+    return [dict map {kind list} $kinds {total $list}]
 }
 
 # Read one cached point result

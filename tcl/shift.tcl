@@ -97,7 +97,7 @@ proc ital::shift::deck_text {corner geometries steps {kit ""}} {
         lappend bases "let base_device$index = @[dict get [device $index $model 0] path]\[delvto\]"
     }
     return [string map [list \
-        @CORNER@ $corner @MODELS@ [ital::kit_path models -kit $kit] @PROCESS@ [dict get $settings process] \
+        @CORNER@ $corner @MODELS@ [ital::deck::model_section [ital::kit_path models -kit $kit] [dict get $settings process]] \
         @TEMP@ [dict get $settings temp] @DEVICES@ [join $lines \n] @BASES@ [join $bases \n] \
         @STEPS@ $steps] [ital::deck::template vth_bench.sp]]
 }

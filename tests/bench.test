@@ -91,20 +91,59 @@ puts "bench: the settings table"
 
 # Former settings at 3000 iterations a point, every other run at 1500, and
 # the chosen run 0.05% off on its cell_fall
-set runs {}
 set flat {cell_rise {0.0 {}} cell_fall {0.0 {}} rise_transition {0.0 {}} fall_transition {0.0 {}}}
-foreach name [concat [dict keys $ital::bench::candidates] tight tightest] {
-    set iterations [expr {$name eq "former" ? 135000 : 67500}]
-    set worst [expr {$name eq "chosen" ? [dict replace $flat cell_fall {0.0005 here}] : $flat}]
-    dict set runs $name [dict create variant [dict get [dict merge $ital::bench::candidates $ital::bench::converged] $name] \
-        totals [dict create points 45 iterations $iterations transient_seconds 4.5] worst $worst]
+proc study_runs {worsts {iterations {}}} {
+    set runs {}
+    set variants [dict merge $ital::bench::candidates $ital::bench::converged]
+    foreach name [dict keys $variants] {
+        set count [expr {[dict exists $iterations $name] ? [dict get $iterations $name] : ($name eq "former" ? 135000 : 67500)}]
+        set worst $::flat
+        if {[dict exists $worsts $name]} {
+            dict set worst cell_fall [list [dict get $worsts $name] here]
+        }
+        dict set runs $name [dict create variant [dict get $variants $name] \
+            totals [dict create points 45 iterations $count transient_seconds 4.5] worst $worst]
+    }
+    return $runs
 }
 
-test settings-row {the chosen row gives iterations a point, the ratio to the former settings and its errors} {
-    set lines [ital::bench::study_lines $runs 8]
+test settings-row {the chosen row gives its settings, iterations a point, the ratio to the former settings and its errors} {
+    set lines [ital::bench::study_lines [study_runs {chosen 0.0005}] 8]
     set row [lsearch -inline [split [lindex $lines 4] \n] "| chosen |*"]
-    lrange [split $row |] 5 12
-} [list " 1500 " " 0.50 " " 0.1000 " " 0.000% " " 0.050% " " 0.000% " " 0.000% " ""]
+    lrange [split $row |] 2 end
+} [list " trap " " 0.1 " " 1e-4 " " 3.0 " " cubic " " 1500 " " 0.50 " " 0.1000 " " 0.000% " " 0.050% " " 0.000% " " 0.000% " ""]
+
+# Every candidate at 1500 iterations a point unless given, the run
+# converged_finer 0.01% from the converged one, so that a candidate meets
+# the bound of 0.1% at 0.09% and not at 0.0901%
+test cheapest-fewer {the candidate with fewer iterations wins when it meets the bound, and not when it misses} {
+    list [ital::bench::cheapest [study_runs {former 0.004 converged_finer 0.0001} {earlier 900 chosen 1000}]] \
+        [ital::bench::cheapest [study_runs {former 0.004 earlier 0.0035 converged_finer 0.0001} {earlier 900 chosen 1000}]]
+} {earlier chosen}
+
+test cheapest-order {the cheaper candidate wins in either order of iterations} {
+    list [ital::bench::cheapest [study_runs {converged_finer 0.0001} {chosen 1200 trap_0.07_1e-4 1100}]] \
+        [ital::bench::cheapest [study_runs {converged_finer 0.0001} {chosen 1100 trap_0.07_1e-4 1200}]]
+} {trap_0.07_1e-4 chosen}
+
+test cheapest-spread {a candidate just past the bound once the spread is added does not count} {
+    set worsts {converged_finer 0.0001 former 0.01 earlier 0.01 gear_0.1_2e-4 0.01 gear_0.05_2e-4 0.01
+        gear_0.1_1e-4 0.01 gear_0.07_1e-4 0.01 gear_0.05_1e-4_none 0.01 gear_0.04_1e-4 0.01
+        gear_0.04_1e-4_cubic 0.01 trap_0.1_1e-4_linear 0.01 trap_0.1_1e-3 0.01 trap_0.07_3e-4 0.01
+        trap_0.1_2e-4 0.01 trap_0.12_1e-4 0.01 trap_0.1_1e-4_none 0.01 trap_0.1_1e-4_cap_1 0.01 trap_0.07_1e-4 0.01}
+    list [ital::bench::cheapest [study_runs [dict merge $worsts {chosen 0.0009}]]] \
+        [ital::bench::cheapest [study_runs [dict merge $worsts {chosen 0.000901}]]]
+} {chosen {}}
+
+test spread-largest {the spread is the largest distance of the other converged runs, in either order} {
+    list [ital::bench::spread [study_runs {converged_finer 0.0001 gear_tightest 0.0002}]] \
+        [ital::bench::spread [study_runs {converged_finer 0.0002 gear_tightest 0.0001}]]
+} {0.0002 0.0002}
+
+test confirm-row {the second sample's section gives the chosen settings' largest error per figure} {
+    set lines [ital::bench::confirm_lines [study_runs {chosen 0.0007}]]
+    list [lsearch -inline [split [lindex $lines 4] \n] "| cell_fall |*"] [lindex $lines end]
+} {{| cell_fall | 0.070% | here |} {The largest error is 0.070%, within 0.1%.}}
 
 puts "bench: the environment of child processes"
 

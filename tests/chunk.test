@@ -113,6 +113,28 @@ test chunk-plots-identical {destroy all and .save leave every figure of the deck
         [regexp -all -line {^\s*destroy all$|^\.save } [ital::read_file $plain]] $differing
 } [list [expr {2 * [llength $points]}] 1 0 0]
 
+puts "chunk: the same deck loading the kit's models with .lib"
+set models [ital::kit_path models]
+set section [ital::deck::model_section $models tt]
+set library [file rootname [lindex $decks 0]].library.sp
+set text [ital::read_file [lindex $decks 0]]
+if {[string first $section $text] < 0} {
+    error "the deck does not hold the kit's tt section written out"
+}
+ital::write_file $library [string map [list $section ".lib \"$models\" tt"] $text]
+file delete -force [ital::build points]
+ital::run::deck $library
+
+test chunk-section-identical {the tt section written out gives every figure that .lib of the kit's file gives} {
+    set differing 0
+    foreach hash $hashes {
+        if {[ital::run::result $hash] ne [dict get $first $hash]} {
+            incr differing
+        }
+    }
+    list [regexp -all -line {^\.lib } $text] [regexp -all -line {^\.lib } [ital::read_file $library]] $differing
+} {0 1 0}
+
 # Keep the chunk's results, then run three points alone: lightest, middle and heaviest load
 set alone {}
 foreach index [list 0 [expr {[llength $points] / 2}] [expr {[llength $points] - 1}]] {

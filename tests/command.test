@@ -183,6 +183,17 @@ test checks-all-fail {every failing check is named, in order} -body {
     ital::command::all_checks {{ital::fail $first} {set first} {ital::fail two}}
 } -returnCodes error -result "one\nital: two"
 
+test checks-one-fails {one failing check among passing ones fails with that check's message} -body {
+    set ran 0
+    ital::command::all_checks {{incr ran} {ital::fail "read time ratio 21.0, over the bound of 20"} {incr ran}}
+} -returnCodes error -result {read time ratio 21.0, over the bound of 20}
+
+test checks-one-fails-all-ran {the checks after the one that fails still run} -body {
+    set ran 0
+    catch {ital::command::all_checks {{incr ran} {ital::fail broken} {incr ran}}}
+    set ran
+} -result 2
+
 test checks-not-ital {an error that is not ITAL's stops at once} -body {
     set ran 0
     catch {ital::command::all_checks {{error broken} {incr ran}}} message

@@ -62,6 +62,30 @@ test model-files-section {a section lists its own includes, nested ones too, and
     lmap path [ital::deck::model_files [file join $combined sky130.lib.spice] tt] {file tail $path}
 } {models.spice nested.spice sky130.lib.spice}
 
+test model-section-lines {a section is written out line by line, its paths made absolute, and no other section} {
+    set ::env(ITAL_BUILD) [scratch deck-section]
+    set combined [small_kit [ital::build pdk]]
+    ital::write_file [file join $combined sky130.lib.spice] \
+        "* kit\n.lib tt\n.param corner_factor=1\n.include continuous/models.spice\n.lib ../other.spice part\n.endl tt\n.lib ss\n.include continuous/slow.spice\n.endl ss\n"
+    set text [ital::deck::model_section [file join $combined sky130.lib.spice] tt]
+    string map [list [file normalize $combined] KIT [file normalize [file dirname $combined]] TECH] $text
+} {.param corner_factor=1
+.include "KIT/continuous/models.spice"
+.lib "TECH/other.spice" part}
+
+test model-section-missing {a section the file does not hold fails} -body {
+    set ::env(ITAL_BUILD) [scratch deck-section-missing]
+    set combined [small_kit [ital::build pdk]]
+    ital::deck::model_section [file join $combined sky130.lib.spice] ff
+} -returnCodes error -match glob -result {model file *sky130.lib.spice has no section ff}
+
+test model-section-garbled {an include without a file fails} -body {
+    set ::env(ITAL_BUILD) [scratch deck-section-garbled]
+    set combined [small_kit [ital::build pdk]]
+    ital::write_file [file join $combined sky130.lib.spice] "* kit\n.lib tt\n.include\n.endl tt\n"
+    ital::deck::model_section [file join $combined sky130.lib.spice] tt
+} -returnCodes error -match glob -result {*section tt has a line ITAL cannot write out: .include}
+
 test model-files-missing {a missing included file fails} -body {
     set ::env(ITAL_BUILD) [scratch deck-models-missing]
     set combined [small_kit [ital::build pdk]]
@@ -190,7 +214,7 @@ proc key_with {name value} {
 
 # Each value differs from the setting in use
 foreach {name value} [list trtol [expr {2 * $ital::deck::trtol}] reltol [expr {$ital::deck::reltol / 10}] \
-    cap_share [expr {$ital::deck::cap_share / 2}] cap_share {} method trap] {
+    cap_share [expr {$ital::deck::cap_share / 2}] cap_share {} method gear crossing linear] {
     test key-setting-$name-[expr {$value eq "" ? "none" : $value}] "setting $name to '$value' changes the key, and setting it back restores it" {
         set ::env(ITAL_BUILD) [scratch deck-setting]
         set before [lindex [ital::deck::point [context_for ideal_half_adder] [adder_point SUM]] 0]
@@ -321,10 +345,56 @@ test render-cap-load {a cap of half the load's time, when the load's time is the
 test render-thresholds {delays at 0.9 V, slews from 0.36 to 1.44 V, in the arc's sense} {
     set ::env(ITAL_BUILD) [scratch deck-thresholds]
     set text [lindex [ital::deck::point [context_for ideal_half_adder] [adder_point SUM]] 1]
-    list [regexp {meas tran delay trig v\(A\) val=0.9 rise=1 targ v\(SUM\) val=0.9 rise=1} $text] \
-         [regexp {meas tran slew trig v\(SUM\) val=1.44 fall=1 targ v\(SUM\) val=0.36 fall=1} $text] \
-         [regexp {cell_rise=\$&d1 rise_transition=\$&s1 cell_fall=\$&d2 fall_transition=\$&s2} $text]
+    list [regexp {meas tran tin when v\(A\)=0.9 rise=1\nmeas tran tout when v\(SUM\)=0.9 rise=1} $text] \
+         [regexp {meas tran tfrom when v\(SUM\)=1.44 fall=1\nmeas tran tto when v\(SUM\)=0.36 fall=1} $text] \
+         [regexp {cell_rise=\$&d1 rise_transition=\$&s1 cell_fall=\$&d2 fall_transition=\$&s2 charge_rise=\$&q1 charge_fall=\$&q2} $text]
 } {1 1 1}
+
+test render-crossings {each output crossing of each edge is refined at its own threshold, and linear keeps meas alone} {
+    set ::env(ITAL_BUILD) [scratch deck-crossings]
+    set text [lindex [ital::deck::point [context_for ideal_half_adder] [adder_point SUM]] 1]
+    set refined [regexp -all -inline -line {^  let cross_y = \S+$} $text]
+    set assigned [regexp -all -inline -line {^      let t\S+ = cross_t$} $text]
+    lassign [render_with {crossing linear} [adder_point SUM]] - linear
+    list $refined $assigned [regexp -all {cross_} $linear]
+} [list {{  let cross_y = 0.9} {  let cross_y = 0.36} {  let cross_y = 1.44} {  let cross_y = 0.9} {  let cross_y = 1.44} {  let cross_y = 0.36}} \
+    [lrepeat 2 {      let tout = cross_t} {      let tfrom = cross_t} {      let tto = cross_t}] 0]
+
+test render-crossing-unknown {an unknown crossing measurement fails} -body {
+    set ::env(ITAL_BUILD) [scratch deck-crossing-unknown]
+    render_with {crossing quadratic} [adder_point SUM]
+} -returnCodes error -result {unknown crossing measurement 'quadratic'; it is linear or cubic}
+
+test render-one-edge {a point of one output edge runs that edge's input ramp alone and reports its figures} {
+    set ::env(ITAL_BUILD) [scratch deck-one-edge]
+    set context [context_for ideal_half_adder]
+    set rise [lindex [ital::deck::point $context [adder_point SUM edges rise]] 1]
+    set fall [lindex [ital::deck::point $context [adder_point SUM sense negative_unate rest 1 edges fall]] 1]
+    list [llength [regexp -all -line -inline {^  tran } $rise]] [lindex [regexp -inline {ital: point \S+ ([^"]*)} $rise] 1] \
+        [llength [regexp -all -line -inline {^  tran } $fall]] [lindex [regexp -inline {ital: point \S+ ([^"]*)} $fall] 1]
+} [list 1 {cell_rise=$&d1 rise_transition=$&s1 charge_rise=$&q1 window=$&w tries=$&tries} \
+    1 {cell_fall=$&d1 fall_transition=$&s1 charge_rise=$&q1 window=$&w tries=$&tries}]
+
+test render-one-edge-fall {a falling output of a positive arc runs the falling input ramp} {
+    set ::env(ITAL_BUILD) [scratch deck-one-edge-fall]
+    set text [lindex [ital::deck::point [context_for ideal_half_adder] [adder_point SUM edges fall]] 1]
+    list [regexp {alter @vA\[pwl\] = \[ 0 1.8 \$&t1 1.8 \$&t2 0 \]} $text] \
+        [regexp {alter @vA\[pwl\] = \[ 0 0 \$&t1 0 \$&t2 1.8 \]} $text] [lindex [regexp -inline {charge_\S+} $text] 0]
+} {1 0 {charge_fall=$&q2}}
+
+test key-edges {a point of one edge, of the other and of both have three keys, and both edges key as no edges key} {
+    set ::env(ITAL_BUILD) [scratch deck-key-edges]
+    set context [context_for ideal_half_adder]
+    set keys [lmap edges {rise fall {rise fall}} {lindex [ital::deck::point $context [adder_point SUM edges $edges]] 0}]
+    list [llength [lsort -unique $keys]] [expr {[lindex $keys 2] eq [lindex [ital::deck::point $context [adder_point SUM]] 0]}]
+} {3 1}
+
+test render-edges-garbled {a point that asks for no edge, or an unknown one, fails} -body {
+    set ::env(ITAL_BUILD) [scratch deck-edges-garbled]
+    set context [context_for ideal_half_adder]
+    list [catch {ital::deck::point $context [adder_point SUM edges {}]} first] $first \
+        [catch {ital::deck::point $context [adder_point SUM edges {fall rise}]} second] $second
+} -result {1 {point for A to SUM asks for output edges '', not rise, fall or both} 1 {point for A to SUM asks for output edges 'fall rise', not rise, fall or both}}
 
 test render-edges {the rising input ramps 0 to 1.8 V and the falling one 1.8 to 0 V, each in its own transient} {
     set ::env(ITAL_BUILD) [scratch deck-edges]

@@ -131,6 +131,37 @@ test parse-missing-field {a result without its slew fails} -body {
     ital::run::parse "[string map {{ fall_transition=4e-11} {}} $line]\nital: deck end\n" [list $hash]
 } -returnCodes error -match glob -result {*has no fall_transition*}
 
+# A point of one output edge, the falling input's
+set one "ital: point $hash cell_fall=2e-10 fall_transition=4e-11 charge_fall=4e-15 window=1e-9 tries=1"
+
+test parse-one-edge {a point of one edge with its delay, slew and charge parses} {
+    lsort [dict keys [dict get [ital::run::parse "$one\nital: deck end\n" [list $hash]] $hash]]
+} {cell_fall charge_fall fall_transition tries window}
+
+test parse-one-edge-no-slew {a point of one edge without its slew fails} -body {
+    ital::run::parse "[string map {{ fall_transition=4e-11} {}} $one]\nital: deck end\n" [list $hash]
+} -returnCodes error -match glob -result {*has no fall_transition*}
+
+test parse-one-edge-no-delay {a point of one edge without its delay fails} -body {
+    ital::run::parse "[string map {{ cell_fall=2e-10} {}} $one]\nital: deck end\n" [list $hash]
+} -returnCodes error -match glob -result {*has no cell_fall*}
+
+test parse-one-edge-no-charge {a point of one edge without its charge fails} -body {
+    ital::run::parse "[string map {{ charge_fall=4e-15} {}} $one]\nital: deck end\n" [list $hash]
+} -returnCodes error -match glob -result {*has 0 input charges for 1 output edges*}
+
+test parse-two-edges-one-charge {a point of both edges with one charge fails} -body {
+    ital::run::parse "[string map {{ charge_rise=-4e-15} {}} $line]\nital: deck end\n" [list $hash]
+} -returnCodes error -match glob -result {*has 1 input charges for 2 output edges*}
+
+test parse-no-edge {a point with no delay at all fails} -body {
+    ital::run::parse "ital: point $hash window=1e-9 tries=1\nital: deck end\n" [list $hash]
+} -returnCodes error -match glob -result {*has no delay*}
+
+test parse-no-window {a point without its window fails} -body {
+    ital::run::parse "[string map {{ window=1e-9} {}} $one]\nital: deck end\n" [list $hash]
+} -returnCodes error -match glob -result {*has no window*}
+
 test parse-no-end {a log that stops before the deck's end fails} -body {
     ital::run::parse "$line\n" [list $hash]
 } -returnCodes error -match glob -result {*did not reach its end*}

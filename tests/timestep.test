@@ -5,14 +5,15 @@ source [file join [file dirname [info script]] common.tcl]
 set ::env(ITAL_BUILD) [scratch timestep]
 set corner tt_025C_1v80
 set names [dict keys $ital::bench::study_arcs]
+set bound $ital::bench::bound
 
 puts "extract the cells"
 ital::header::build $corner $names
 ital::extract::corner $corner $names
 set header [ital::header::load [ital::build header $corner.dict]]
 
-# Fixed sample of the settings study: every side state of its arcs at the
-# four grid corners and the centre
+# Fixed sample of the settings study: every side state and timing group of
+# one input of each cell at the four grid corners and the centre
 set cells {}
 set sample {}
 dict for {name inputs} $ital::bench::study_arcs {
@@ -37,16 +38,33 @@ proc run_sample {pass} {
     }
 }
 
-proc worst_change {reference other fields} {
+# Find the largest relative difference of FIELDS and where it is
+proc worst_change {reference other fields {entries ""}} {
+    if {$entries eq ""} {
+        set entries $::sample
+    }
     set worst 0
-    foreach first $reference second $other {
+    set where ""
+    foreach first $reference second $other entry $entries {
         foreach field $fields {
             set a [dict get $first $field]
             set b [dict get $second $field]
-            set worst [expr {max($worst, abs($b - $a) / abs($a))}]
+            set change [expr {abs($b - $a) / abs($a)}]
+            if {$change > $worst} {
+                set worst $change
+                lassign $entry name point
+                set where "$field of $name [dict get $point input] to [dict get $point output], slew [dict get $point slew], load [dict get $point load]"
+            }
         }
     }
-    return $worst
+    return [list $worst $where]
+}
+
+# Judge a change against the bound, printing it
+proc judge {change} {
+    lassign $change worst where
+    puts "  largest difference [format %.4f [expr {100 * $worst}]]% at $where, limit [expr {100 * $::bound}]%"
+    return [expr {$worst <= $::bound ? "within" : "beyond"}]
 }
 
 # Rebuild the contexts, whose deck header holds the settings
@@ -59,36 +77,46 @@ proc refresh {} {
 puts "simulate the sample of [llength $sample] points as characterised"
 set reference [run_sample sample]
 
-puts "simulate the sample converged: trtol, reltol and step cap of the settings study's run tightest"
-ital::bench::with_settings [dict get $ital::bench::converged tightest] {
+puts "simulate the sample converged: [ital::bench::describe [dict get $ital::bench::converged converged]]"
+ital::bench::with_settings [dict get $ital::bench::converged converged] {
     refresh
     set converged [run_sample converged]
 }
 refresh
 
-# Judge a figure against 0.1%, a miss passing only while signoff/pending lists it
-# A row under which nothing misses fails too, so that it is removed.
-proc judge {name change} {
-    set key miss:timestep:$name
-    set listed [regexp -line "^[string map {. \\.} $key]\\s" [ital::read_file [file join $::test_root signoff pending]]]
-    puts "  largest difference [format %.4f [expr {100 * $change}]]%, limit 0.1%"
-    if {$change < 0.001} {
-        return [expr {$listed ? "within 0.1% but listed as $key" : "met or listed"}]
+test settings-delays {every delay of the sample is within 0.1% of the converged run} {
+    judge [worst_change $converged $reference {cell_rise cell_fall}]
+} within
+
+test settings-slews {every slew of the sample is within 0.1% of the converged run} {
+    judge [worst_change $converged $reference {rise_transition fall_transition}]
+} within
+
+test converged-watchdog {every converged deck ran well inside its watchdog, at most half of it} {
+    set tight {}
+    foreach folder [glob -directory [ital::build run] *.converged.*] {
+        set deck [ital::build decks [file tail $folder].sp]
+        set limit [ital::run::watchdog_limit [ital::read_file $deck] [llength [ital::run::deck_points $deck]]]
+        set record [ital::run::record $folder]
+        set seconds [expr {[dict get $record load_seconds] + [dict get $record transient_seconds]}]
+        puts "  [file tail $folder]: [format %.1f $seconds] s of a watchdog of $limit s"
+        if {$seconds > $limit / 2.0} {
+            lappend tight [file tail $folder]
+        }
     }
-    if {$listed} {
-        puts "  listed miss: $key in signoff/pending"
-        return "met or listed"
-    }
-    return "beyond 0.1% and not listed in signoff/pending"
+    set tight
+} {}
+
+puts "simulate the sample under the settings before the study: [ital::bench::describe [dict get $ital::bench::candidates earlier]]"
+ital::bench::with_settings [dict get $ital::bench::candidates earlier] {
+    refresh
+    set earlier [run_sample earlier]
 }
+refresh
 
-test settings-delays {every delay of the sample is within 0.1% of the converged run, or listed} {
-    judge settings-delays [worst_change $converged $reference {cell_rise cell_fall}]
-} {met or listed}
-
-test settings-slews {every slew of the sample is within 0.1% of the converged run, or listed} {
-    judge settings-slews [worst_change $converged $reference {rise_transition fall_transition}]
-} {met or listed}
+test settings-earlier-fail {the settings before the study, about 0.35% off the converged run, miss the bound} {
+    judge [worst_change $converged $earlier {cell_rise cell_fall rise_transition fall_transition}]
+} beyond
 
 puts "simulate the sample with every window at least 40 ns"
 set saved $ital::deck::floor
@@ -98,11 +126,13 @@ set long [run_sample long]
 set ital::deck::floor $saved
 refresh
 
-test window-delays {a window of at least 40 ns moves delays and slews by under 0.5%} {
-    set change [worst_change $reference $long {cell_rise cell_fall rise_transition fall_transition}]
-    puts "  largest change [format %.3f [expr {100 * $change}]]%"
-    expr {$change < 0.005}
-} 1
+test window-delays {with every window at least 40 ns, every delay stays within 0.1% of the converged run} {
+    judge [worst_change $converged $long {cell_rise cell_fall}]
+} within
+
+test window-slews {with every window at least 40 ns, every slew stays within 0.1% of the converged run} {
+    judge [worst_change $converged $long {rise_transition fall_transition}]
+} within
 
 test window-was-long {every point of the long run had a window of at least 40 ns} {
     llength [lmap values $long {expr {[dict get $values window] >= 40e-9 ? [continue] : 1}}]
@@ -132,9 +162,10 @@ test window-retry {a first window far too short doubles until the output settles
     } finally {
         set ital::deck::floor $saved
     }
-    set change [worst_change [list [lindex $reference $index]] [list $values] {cell_rise cell_fall rise_transition fall_transition}]
+    set change [lindex [worst_change [list [lindex $reference $index]] [list $values] \
+        {cell_rise cell_fall rise_transition fall_transition} [list [lindex $sample $index]]] 0]
     puts "  [dict get $values tries] windows, largest change [format %.3f [expr {100 * $change}]]%"
-    list [expr {[dict get $values tries] > 1}] [expr {$change < 0.005}]
+    list [expr {[dict get $values tries] > 2}] [expr {$change <= $bound}]
 } {1 1}
 
 puts "simulate a heavy load in a 20 ps window with no retry"
