@@ -46,8 +46,34 @@ proc ital::liberty::complex {name arguments} {
 
 # Read Liberty text
 
+# A name that ends in .gz is read through gunzip
 proc ital::liberty::read {path} {
+    if {[string match *.gz $path]} {
+        return [parse [read_compressed $path] $path]
+    }
     return [parse [ital::read_file $path] $path]
+}
+
+# Take the whole file at once, as zlib gunzip checks the length and checksum
+# at its end and so refuses a cut file, which a gunzip channel reads short
+proc ital::liberty::read_compressed {path} {
+    if {![file readable $path]} {
+        ital::fail "cannot read $path"
+    }
+    set channel [open $path rb]
+    try {
+        set data [::read $channel]
+    } finally {
+        close $channel
+    }
+    if {[catch {zlib gunzip $data} data]} {
+        ital::fail "$path is not a whole gzip file: $data"
+    }
+    set text [encoding convertfrom [encoding system] $data]
+    if {[string first \r $text] >= 0} {
+        set text [regsub -all {\r\n?} $text \n]
+    }
+    return $text
 }
 
 proc ital::liberty::parse {text {filename <text>}} {

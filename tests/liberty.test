@@ -575,6 +575,31 @@ test liberty-garbled-11 {a missing file fails} -body {
     ital_error {ital::liberty::read [file join [scratch liberty_missing] none.lib]}
 } -match glob -result {cannot read */none.lib}
 
+puts "liberty: compressed libraries"
+
+test liberty-gzip-read {a library whose name ends in .gz is read through gunzip to the same tree} -body {
+    set folder [scratch liberty_gzip]
+    set path [file join $folder small.lib.gz]
+    set channel [open $path wb]
+    puts -nonewline $channel [zlib gzip [encoding convertto utf-8 [ital::read_file [case_path liberty/small_library.lib]]]]
+    close $channel
+    expr {[ital::liberty::read $path] eq [ital::liberty::read [case_path liberty/small_library.lib]]}
+} -result 1
+
+test liberty-gzip-garbled {a cut or garbled compressed file fails, and a missing one too} -body {
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    foreach {name bytes} [list cut.lib.gz [string range $data 0 end-9] garbled.lib.gz "library (a) \{\n\}\n"] {
+        set channel [open [file join $folder $name] wb]
+        puts -nonewline $channel $bytes
+        close $channel
+    }
+    lmap name {cut.lib.gz garbled.lib.gz none.lib.gz} {
+        string map [list $folder/ ""] [ital_error {ital::liberty::read [file join $folder $name]}]
+    }
+} -result {{cut.lib.gz is not a whole gzip file: stream error} {garbled.lib.gz is not a whole gzip file: data error} {cannot read none.lib.gz}}
+
 puts "liberty: bus and bit-range names"
 
 test liberty-bus-1 {bus and bit-range names read as one name each} -body {
