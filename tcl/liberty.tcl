@@ -93,8 +93,11 @@ proc ital::liberty::parse {text {filename <text>}} {
     }
 
     # Reject stray characters
+    set index [lsearch -exact $tokens \"]
+    if {$index >= 0} {
+        unterminated_string $text $filename $tokens $index
+    }
     foreach {stray message} {
-        \" "unterminated string"
         / "unterminated comment"
         \\ "stray backslash"
     } {
@@ -318,17 +321,39 @@ proc ital::liberty::token_line {text where {kind token}} {
     return [expr {[regexp -all {\n} [string range $text 0 $where-1]] + 1}]
 }
 
+# Report an unclosed quote
+# A string may not hold a raw newline, so it ends with its line at the latest.
+# Where only blank lines follow, the file ends inside it.
+proc ital::liberty::unterminated_string {text filename tokens index} {
+    set offset [lindex [token_offsets $text] $index 0]
+    set end [string first \n $text $offset]
+    if {$end < 0} {
+        set end [string length $text]
+    }
+    set opening [string trimright [string range $text $offset $end-1]]
+    if {[string trim [string range $text $end end]] eq ""} {
+        syntax_error $text $filename $tokens $index \
+            "unterminated string, the file ends inside the string that opens on this line" $opening
+    }
+    syntax_error $text $filename $tokens $index \
+        "unterminated string, the line ends inside the string that opens on it" $opening
+}
+
 # Report a syntax error
-proc ital::liberty::syntax_error {text filename tokens index message} {
+# NEAR replaces the token's text in the message.
+proc ital::liberty::syntax_error {text filename tokens index message {near ""}} {
     set offset 0
-    set near "end of file"
     set wanted [expr {min($index, [llength $tokens] - 1)}]
+    set token "end of file"
     if {$wanted >= 0} {
         lassign [lindex [token_offsets $text] $wanted] first last
         if {$first ne ""} {
             set offset $first
-            set near [string range $text $first $last]
+            set token [string range $text $first $last]
         }
+    }
+    if {$near eq ""} {
+        set near $token
     }
     if {[string length $near] > 40} {
         set near [string range $near 0 36]...

@@ -548,7 +548,7 @@ puts "liberty: garbled inputs"
 foreach {name file expected} {
     1 unbalanced_brace.lib "unbalanced_brace.lib:6: unbalanced '\}' above closes the library group early near 'cell'"
     2 truncated.lib "truncated.lib:5: unexpected end of file inside pin A, 3 '\}' missing near ';'"
-    3 unterminated_string.lib {unterminated_string.lib:4: unterminated string near '"'}
+    3 unterminated_string.lib {unterminated_string.lib:4: unterminated string, the line ends inside the string that opens on it near '"a;'}
     4 missing_semicolon.lib {missing_semicolon.lib:4: missing ';' after cell_footprint near '"a"'}
     5 missing_semicolon_complex.lib {missing_semicolon_complex.lib:2: missing ';' after technology(...) near ')'}
     6 empty.lib {empty.lib:1: empty file, no library group near 'end of file'}
@@ -556,6 +556,7 @@ foreach {name file expected} {
     8 stray_token.lib {stray_token.lib:4: expected a statement name, found a string near '"loose"'}
     12 continued_value.lib {continued_value.lib:3: missing ';' after area near '1.0'}
     13 stray_star.lib {stray_star.lib:5: expected ':' or '(' after * near 'library'}
+    14 string_end.lib {string_end.lib:5: unterminated string, the file ends inside the string that opens on this line near '"a'}
 } {
     test liberty-garbled-$name "$file fails with its line" -body {
         set message [ital_error [list ital::liberty::read [case_path liberty/$file]]]
@@ -570,6 +571,13 @@ test liberty-garbled-9 {a closing brace with nothing open fails} -body {
 test liberty-garbled-10 {a comment alone is an empty file} -body {
     ital_error {ital::liberty::parse "/* nothing */\n" comment.lib}
 } -result {comment.lib:1: empty file, no library group near 'end of file'}
+
+test liberty-garbled-string-end {a string open at the end of the file is told from one open at the end of a line} -body {
+    lmap text [list "library (a) \{\n  comment : \"cut" "library (a) \{\n  comment : \"cut\n\n  \n" \
+            "library (a) \{\n  comment : \"cut\n\}\n"] {
+        ital_error {ital::liberty::parse $text cut.lib}
+    }
+} -result {{cut.lib:2: unterminated string, the file ends inside the string that opens on this line near '"cut'} {cut.lib:2: unterminated string, the file ends inside the string that opens on this line near '"cut'} {cut.lib:2: unterminated string, the line ends inside the string that opens on it near '"cut'}}
 
 test liberty-garbled-11 {a missing file fails} -body {
     ital_error {ital::liberty::read [file join [scratch liberty_missing] none.lib]}
