@@ -108,8 +108,9 @@ proc ital::liberty::parse {text {filename <text>}} {
     }
 
     # Walk statements, stacking groups
-    # A group in the making is type, names, statements, subgroups and the
-    # count of statements before each subgroup
+    # A group in the making is type, names, statements, subgroups, the count
+    # of statements before each subgroup, and the tokens that open the group
+    # and its values statement
     array set punctuation {"\{" 1 "\}" 1 ( 1 ) 1 ; 1 : 1 , 1}
     set stack {}
     set depth 0
@@ -119,6 +120,7 @@ proc ital::liberty::parse {text {filename <text>}} {
     set offsets {}
     set numbers {}
     set number_tokens {}
+    set tables {}
     set index 0
     while {$index < $count} {
         set word [lindex $tokens $index]
@@ -134,6 +136,9 @@ proc ital::liberty::parse {text {filename <text>}} {
             } else {
                 set finished [list $type $names $attributes $groups]
             }
+            if {$values_at ne "" && $depth > 1} {
+                lappend tables [list $finished $start $values_at]
+            }
             incr depth -1
             incr index
             if {$depth == 0} {
@@ -147,7 +152,7 @@ proc ital::liberty::parse {text {filename <text>}} {
                 }
                 break
             }
-            lassign [lindex $stack end] type names attributes groups positions
+            lassign [lindex $stack end] type names attributes groups positions start values_at
             set stack [lreplace $stack[set stack {}] end end]
             lappend groups $finished
             lappend positions [llength $attributes]
@@ -221,7 +226,7 @@ proc ital::liberty::parse {text {filename <text>}} {
         set after [lindex $tokens $position]
         if {$after eq "\{"} {
             if {$depth > 0} {
-                lappend stack [list $type $names $attributes $groups $positions]
+                lappend stack [list $type $names $attributes $groups $positions $start $values_at]
             }
 
             # Refuse a second cell of one name
@@ -238,6 +243,8 @@ proc ital::liberty::parse {text {filename <text>}} {
             set attributes {}
             set groups {}
             set positions {}
+            set start $index
+            set values_at ""
             incr depth
             set index [expr {$position + 1}]
             continue
@@ -258,6 +265,9 @@ proc ital::liberty::parse {text {filename <text>}} {
             if {$word in $table_statements} {
                 lappend numbers {*}$arguments
                 lappend number_tokens {*}[lrepeat [llength $arguments] $index]
+                if {$word eq "values"} {
+                    set values_at $index
+                }
             }
         }
         set index [expr {$position + 1}]
@@ -282,6 +292,10 @@ proc ital::liberty::parse {text {filename <text>}} {
             "$statement holds '$item', which is not a number"
     }
 
+    if {[lindex $top 0] eq "library"} {
+        check_tables $text $filename $tokens $top $tables
+    }
+
     # Warn of attributes ended by their line
     set notes [dict create missing_semicolons [llength $unended] first_line ""]
     if {[llength $unended] > 0} {
@@ -297,6 +311,141 @@ proc ital::liberty::parse {text {filename <text>}} {
 proc ital::liberty::notes {} {
     variable notes
     return $notes
+}
+
+# Read the library's table templates
+# Each name gives the shapes of the templates of that name, each the list of
+# its variables' numbers and its index lists by number
+proc ital::liberty::table_templates {library} {
+    set result {}
+    foreach group [lindex $library 3] {
+        if {![string match *_template [lindex $group 0]]} {
+            continue
+        }
+        set variables {}
+        set indices {}
+        foreach statement [lindex $group 2] {
+            lassign $statement kind name value
+            if {$kind eq "simple" && [regexp {^variable_([0-9]+)$} $name -> number]} {
+                lappend variables $number
+            } elseif {$kind eq "complex" && [regexp {^index_([0-9]+)$} $name -> number]} {
+                dict set indices $number [lindex $value 0]
+            }
+        }
+        dict lappend result [name $group] [list [lsort -integer $variables] $indices]
+    }
+    return $result
+}
+
+# Count the entries of a number list
+# The reader has checked the list, so its commas count the entries.
+proc ital::liberty::entries {raw} {
+    return [llength [split $raw ,]]
+}
+
+# Refuse a table that names no template or does not fit it
+# TABLES holds each group that has a values statement, with the tokens that
+# open it and its values. An index of the table's own sets its axis, and an
+# axis without one takes its size from the template. Values hold one row for
+# each point of every axis but the last, and each row an entry for each point
+# of the last, as OpenSTA reads them. A template name defined twice, as by a
+# lu_table_template and a power_lut_template, fits if either shape fits.
+proc ital::liberty::check_tables {text filename tokens library tables} {
+    set templates [table_templates $library]
+    foreach table $tables {
+        lassign $table group start values_at
+        set template [name $group]
+        set type [lindex $group 0]
+        if {$template eq "scalar"} {
+            continue
+        }
+        if {$template eq ""} {
+            syntax_error $text $filename $tokens $start "$type holds values but names no template"
+        }
+        if {![dict exists $templates $template]} {
+            syntax_error $text $filename $tokens $start "$type names template $template, which the library does not define"
+        }
+        set own {}
+        set rows {}
+        foreach statement [lindex $group 2] {
+            lassign $statement kind name value
+            if {$kind ne "complex"} {
+                continue
+            }
+            if {$name eq "values"} {
+                set rows $value
+            } elseif {[regexp {^index_([0-9]+)$} $name -> number]} {
+                dict set own $number [lindex $value 0]
+            }
+        }
+        set problem ""
+        foreach shape [dict get $templates $template] {
+            set problem [table_misfit $type $template $shape $own $rows]
+            if {$problem eq ""} {
+                break
+            }
+        }
+        if {$problem ne ""} {
+            lassign $problem row message
+            set at [expr {$row eq "" ? $values_at : $values_at + 2 + 2 * $row}]
+            syntax_error $text $filename $tokens $at $message
+        }
+    }
+}
+
+proc ital::liberty::points {count} {
+    return [expr {$count == 1 ? "1 point" : "$count points"}]
+}
+
+# Tell how a table's values miss one template shape
+# Returns "" when they fit, or the row that misses, "" for the count of rows,
+# and the message.
+proc ital::liberty::table_misfit {type template shape own rows} {
+    lassign $shape variables indices
+    set sizes {}
+    set sources {}
+    foreach number $variables {
+        if {[dict exists $own $number]} {
+            lappend sizes [entries [dict get $own $number]]
+            lappend sources "index_$number"
+        } elseif {[dict exists $indices $number]} {
+            lappend sizes [entries [dict get $indices $number]]
+            lappend sources "index_$number of template $template"
+        } else {
+            lappend sizes 0
+            lappend sources "index_$number, which neither the table nor template $template gives,"
+        }
+    }
+    if {[llength $sizes] == 0} {
+        return ""
+    }
+
+    set expected 1
+    foreach size [lrange $sizes 0 end-1] {
+        set expected [expr {$expected * $size}]
+    }
+    if {[llength $rows] != $expected} {
+        set count [expr {[llength $rows] == 1 ? "1 row" : "[llength $rows] rows"}]
+        if {[llength $sizes] == 1} {
+            return [list "" "$type has $count of values, but a table of one axis has 1 row"]
+        }
+        if {[llength $sizes] == 2} {
+            return [list "" "$type has $count of values, but [lindex $sources 0] has [points $expected]"]
+        }
+        set axes [join [lrange $sources 0 end-1] " times "]
+        return [list "" "$type has $count of values, but $axes give $expected"]
+    }
+    set columns [lindex $sizes end]
+    set index 0
+    foreach row $rows {
+        set count [llength [split $row ,]]
+        if {$count != $columns} {
+            set what [expr {$count == 1 ? "1 entry" : "$count entries"}]
+            return [list $index "$type row [expr {$index + 1}] has $what, but [lindex $sources end] has [points $columns]"]
+        }
+        incr index
+    }
+    return ""
 }
 
 # Find the offsets of the kept tokens

@@ -49,7 +49,7 @@ proc ital::readback::table_points {table templates own related where} {
         return [list {}]
     }
     if {![dict exists $templates $template]} {
-        ital::fail "$where: table template $template is not defined in the library"
+        ital::fail "$where: table template $template is no lu_table_template or power_lut_template of the library"
     }
     set points [list {}]
     dict for {number variable} [dict get $templates $template variables] {

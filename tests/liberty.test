@@ -387,8 +387,12 @@ test liberty-compare-4 {numbers past sixteen digits compare exactly} -body {
     list [dict get $left differences] [dict get $right differences]
 } -result {1 0}
 
+# The reader refuses a table with a row missing, so the row goes from the tree
 test liberty-compare-5 {a missing row is a difference} -body {
-    dict get [ital::liberty::compare [snippet] [snippet_with {values("0.02, 0.03");}]] differences
+    set tree [snippet]
+    set path {3 1 3 1 3 0 3 0 2 2 2}
+    lset tree {*}$path [lrange [lindex $tree {*}$path] 0 0]
+    dict get [ital::liberty::compare [snippet] $tree] differences
 } -result 1
 
 test liberty-compare-6 {statements out of order differ} -body {
@@ -710,6 +714,88 @@ test liberty-table-numbers-write {the command writes nothing for a library it re
     list $status [file exists [file join $folder out.lib]] $split_status [file exists [file join $folder out.split]] \
         [regexp {not_numbers\.lib:16: values holds 'abc'} $output]
 } -result {1 0 1 0 1}
+
+puts "liberty: tables against their templates"
+
+# A library of one template and one table, with the template's and the table's statements
+proc table_library {template table {name cell_rise} {table_template del}} {
+    set lines [list "library (shapes) \{" "  lu_table_template (del) \{"]
+    lappend lines {*}[lmap statement $template {string cat "    " $statement}] "  \}" \
+        "  cell (a) \{" "    pin (Y) \{" "      timing () \{" "        related_pin : \"A\";" "        $name ($table_template) \{"
+    lappend lines {*}[lmap statement $table {string cat "          " $statement}] "        \}" "      \}" "    \}" "  \}" "\}"
+    return [join $lines \n]\n
+}
+
+set axes_2_3 {{variable_1 : input_net_transition;} {variable_2 : total_output_net_capacitance;}
+    {index_1("0.01, 0.1");} {index_2("0.001, 0.01, 0.1");}}
+
+test liberty-table-shape-row {a values row with two entries where index_2 has three points fails with the file and the row's line} -body {
+    set message [ital_error {ital::liberty::read [case_path liberty/table_shape.lib]}]
+    string range $message [string first table_shape.lib $message] end
+} -result {table_shape.lib:23: cell_rise row 2 has 2 entries, but index_2 has 3 points near '"0.4, 0.5"'}
+
+test liberty-table-shape-columns {rows of three entries fit three points, and rows of four do not} -body {
+    list [llength [ital::liberty::groups [ital::liberty::parse [table_library $axes_2_3 {{values("1, 2, 3", "4, 5, 6");}}] fits.lib]]] \
+        [ital_error {ital::liberty::parse [table_library $axes_2_3 {{values("1, 2, 3", "4, 5, 6, 7");}}] over.lib}]
+} -result {2 {over.lib:13: cell_rise row 2 has 4 entries, but index_2 of template del has 3 points near '"4, 5, 6, 7"'}}
+
+test liberty-table-shape-rows {two rows fit two points of index_1, and one or three rows do not} -body {
+    lmap values {{"1, 2, 3", "4, 5, 6"} {"1, 2, 3"} {"1, 2, 3", "4, 5, 6", "7, 8, 9"}} {
+        ital_error {ital::liberty::parse [table_library $axes_2_3 [list "values($values);"]] rows.lib}
+    }
+} -result {{no error} {rows.lib:13: cell_rise has 1 row of values, but index_1 of template del has 2 points near 'values'} {rows.lib:13: cell_rise has 3 rows of values, but index_1 of template del has 2 points near 'values'}}
+
+test liberty-table-shape-own {an index of the table's own sets the size of its axis} -body {
+    list [ital_error {ital::liberty::parse [table_library $axes_2_3 {{index_2("0.001, 0.1");} {values("1, 2", "3, 4");}}] own.lib}] \
+        [ital_error {ital::liberty::parse [table_library $axes_2_3 {{index_1("0.01");} {values("1, 2, 3", "4, 5, 6");}}] own.lib}]
+} -result {{no error} {own.lib:14: cell_rise has 2 rows of values, but index_1 has 1 point near 'values'}}
+
+test liberty-table-shape-no-index {an axis that neither the table nor its template gives has no points} -body {
+    set template [lrange $axes_2_3 0 2]
+    list [ital_error {ital::liberty::parse [table_library $template {{index_2("0.001, 0.1");} {values("1, 2", "3, 4");}}] index.lib}] \
+        [ital_error {ital::liberty::parse [table_library $template {{values("1, 2", "3, 4");}}] index.lib}]
+} -result {{no error} {index.lib:12: cell_rise row 1 has 2 entries, but index_2, which neither the table nor template del gives, has 0 points near '"1, 2"'}}
+
+test liberty-table-shape-one-axis {a table of one axis has one row of its points} -body {
+    set template {{variable_1 : input_net_transition;} {index_1("0.01, 0.1");}}
+    lmap values {{"1, 2"} {"1, 2", "3, 4"} {"1, 2, 3"}} {
+        ital_error {ital::liberty::parse [table_library $template [list "values($values);"] rise_power] one.lib}
+    }
+} -result {{no error} {one.lib:11: rise_power has 2 rows of values, but a table of one axis has 1 row near 'values'} {one.lib:11: rise_power row 1 has 3 entries, but index_1 of template del has 2 points near '"1, 2, 3"'}}
+
+test liberty-table-shape-three-axes {a table of three axes has a row for each pair of the first two axes' points} -body {
+    set template {{variable_1 : input_net_transition;} {variable_2 : total_output_net_capacitance;} {variable_3 : time;}
+        {index_1("1, 2");} {index_2("1, 2");} {index_3("1, 2, 3");}}
+    lmap values {{"1, 2, 3", "1, 2, 3", "1, 2, 3", "1, 2, 3"} {"1, 2, 3", "1, 2, 3", "1, 2, 3"}} {
+        ital_error {ital::liberty::parse [table_library $template [list "values($values);"] vector] three.lib}
+    }
+} -result {{no error} {three.lib:15: vector has 3 rows of values, but index_1 of template del times index_2 of template del give 4 near 'values'}}
+
+test liberty-table-template-missing {a table naming a template the library does not define fails with the file and line} -body {
+    set message [ital_error {ital::liberty::read [case_path liberty/table_template.lib]}]
+    list [string range $message [string first table_template.lib $message] end] \
+        [ital_error {ital::liberty::parse [table_library $axes_2_3 {{values("1, 2, 3", "4, 5, 6");}} cell_rise dell] typo.lib}]
+} -result {{table_template.lib:20: cell_rise names template del_9_9, which the library does not define near 'cell_rise'} {typo.lib:12: cell_rise names template dell, which the library does not define near 'cell_rise'}}
+
+test liberty-table-template-none {a table that names no template fails, and a scalar one needs none} -body {
+    list [ital_error {ital::liberty::parse [table_library $axes_2_3 {{values("1, 2, 3", "4, 5, 6");}} cell_rise ""] none.lib}] \
+        [ital_error {ital::liberty::parse [table_library $axes_2_3 {{values("0.5");}} cell_rise scalar] scalar.lib}]
+} -result {{none.lib:12: cell_rise holds values but names no template near 'cell_rise'} {no error}}
+
+test liberty-table-template-twice {a template name defined twice fits a table of either shape} -body {
+    set text [table_library $axes_2_3 {{values("1, 2", "3, 4");}}]
+    set second "  power_lut_template (del) \{\n    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;\n    index_1(\"1, 2\");\n    index_2(\"1, 2\");\n  \}\n"
+    ital_error {ital::liberty::parse [string map [list "  cell (a)" "$second  cell (a)"] $text] twice.lib}
+} -result {no error}
+
+test liberty-table-shape-write {the command writes nothing for a table that misses its template} -body {
+    set folder [scratch liberty_table_refused]
+    lmap case {table_shape table_template} {
+        set status [catch {exec tclsh [file join $::test_root bin ital] liberty write [case_path liberty/$case.lib] \
+            [file join $folder $case.lib] 2>@1} output]
+        list $status [file exists [file join $folder $case.lib]] [regexp "$case\\.lib:\[0-9\]+: cell_rise" $output]
+    }
+} -result {{1 0 1} {1 0 1}}
 
 puts "liberty: cells named twice"
 

@@ -41,10 +41,11 @@ test plan-netlist {the netlist puts each pin of each cell on a port of its own} 
     lrange [split [ital::read_file [file join $folder top.v]] \n] 1 end-1
 } -result {{module top (u0_A, u0_Y);} {  input u0_A;} {  output u0_Y;} {  small_inverter u0 (.A(u0_A), .Y(u0_Y));} endmodule}
 
-test plan-template {a table whose template is not defined fails} -body {
-    set text [string map {{cell_rise ("del_2_2")} {cell_rise ("del_9_9")}} [small_text]]
+# The reader refuses a template that is not defined at all
+test plan-template {a table whose template is of another kind fails} -body {
+    set text [string map {{lu_table_template ("del_2_2")} {output_current_template ("del_2_2")}} [small_text]]
     ital_error {ital::readback::plan [ital::liberty::parse $text] [scratch readback_template]}
-} -result {small_inverter pin Y timing from A: table template del_9_9 is not defined in the library}
+} -result {small_inverter pin Y timing from A: table template del_2_2 is no lu_table_template or power_lut_template of the library}
 
 test plan-variable {a table variable the readback cannot set fails} -body {
     set text [string map {{variable_2 : "total_output_net_capacitance";} {variable_2 : "output_net_length";}} [small_text]]
