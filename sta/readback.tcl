@@ -67,6 +67,27 @@ foreach {instance cell_name} $instances {
     $iterator finish
 }
 
+# List the timing arcs OpenSTA built, and name each that no probe reads
+# A width or period arc may come from an attribute rather than a table, and
+# an arc of an internal pin has no port, so neither needs a probe.
+section arcs
+foreach pair $probed {
+    set probed_arc($pair) 1
+}
+foreach {instance cell_name} $instances {
+    foreach arc_set [[get_lib_cells $cell_name] timing_arc_sets] {
+        set from [$arc_set from]
+        set to [$arc_set to]
+        set role [$arc_set role]
+        set pair [list $instance/[$from name] $instance/[$to name]]
+        puts $channel [list arc {*}$pair $role]
+        if {![info exists probed_arc($pair)] && $role ni {width period}
+                && [get_property $from direction] ne "internal" && [get_property $to direction] ne "internal"} {
+            puts $channel "no probe for arc from [lindex $pair 0] to [lindex $pair 1] ($role)"
+        }
+    }
+}
+
 # Read the slew and capacitance limits, with every pin far past them
 section limits
 # An inout port takes an input slew and a load, as either pin of an arc
@@ -135,3 +156,10 @@ foreach port $inputs {
 
 puts $channel "end of readback"
 close $channel
+
+# Give the peak memory in the log, which the round trip reports
+set status [open /proc/self/status r]
+if {[regexp -line {^VmHWM:\s+([0-9]+) kB} [read $status] -> peak]} {
+    puts "readback peak memory $peak kB"
+}
+close $status

@@ -1,8 +1,8 @@
-# Liberty tools on the kit's SRAM macro, IO and CCS noise libraries
+# Liberty tools on the kit's SRAM macro, IO and CCS noise libraries, and on the mux cells of sky130_fd_sc_hdll
 #
-# Each library is read from the kit at test time, written by ITAL, compared
-# with the kit's tree, and read back through OpenSTA against the kit's file.
-# A kit file that is missing fails its tests.
+# Each library is read from the machine at test time, written by ITAL, compared
+# with the source's tree, and read back through OpenSTA against the source's
+# file. A file that is missing fails its tests.
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -143,6 +143,47 @@ test kit-ccsnoise-plan {the CCS noise stages of pins and timing groups are named
 
 test kit-ccsnoise-readback {OpenSTA reads the subset and ITAL's copy back the same} -body {
     readback_counts $ccsnoise
+} -result {lines 1 differing 0 first {}}
+
+puts "kit: the mux cells of sky130_fd_sc_hdll at tt"
+
+set hdll_cells {sky130_fd_sc_hdll__muxb16to1_1 sky130_fd_sc_hdll__muxb16to1_2 sky130_fd_sc_hdll__muxb16to1_4}
+
+# Find the compressed tt corner where the survey of make bench finds it
+proc hdll_library {} {
+    set pick [lindex [ital::roundtrip::other_picks [lrange $ital::roundtrip::other_libraries 0 2]] 0]
+    if {[dict get $pick path] eq ""} {
+        ital::fail "hdll library missing: [dict get $pick note]"
+    }
+    return [dict get $pick path]
+}
+
+test kit-hdll-subset {bin/ital liberty subset takes the muxb16to1 cells out of the compressed corner} -body {
+    set hdll_path [file join [scratch kit_hdll_subset] muxb16to1.lib]
+    puts "kit: subset [hdll_library]"
+    set output [exec [info nameofexecutable] [file join $::test_root bin ital] liberty subset -cells $hdll_cells \
+        [hdll_library] $hdll_path 2>@1]
+    list $output [ital::liberty::cell_names [ital::liberty::read $hdll_path]]
+} -result [list "ital: wrote [file join $::test_build kit_hdll_subset muxb16to1.lib]: 3 cells" $hdll_cells]
+
+test kit-hdll-tree {the three cells make the round trip with no difference} -body {
+    set hdll [kit_trip hdll $hdll_path [ital::liberty::read $hdll_path]]
+    dict get [tree_counts $hdll] differences
+} -result 0
+
+test kit-hdll-plan {each bit of D and S is a port, and every bit is probed} -body {
+    plan_counts $hdll
+} -result {instances 3 ports 99 probes 7440 left_out {} off_grid 0 accepted {}}
+
+test kit-hdll-arcs {OpenSTA builds 48 arcs in each cell, from D[15] to Z first, and the plan probes every one} -body {
+    set lines [split [ital::read_file [file join $::test_build kit_hdll readback kit.txt]] \n]
+    set arcs [lsearch -all -inline -glob $lines {arc *}]
+    list [llength $arcs] [lindex $arcs 0] [llength [lmap arc $arcs {if {![string match u0/* [lindex $arc 1]]} continue; set arc}]] \
+        [llength [lsearch -all -glob $lines {no *}]]
+} -result {144 {arc {u0/D[15]} u0/Z combinational} 48 0}
+
+test kit-hdll-readback {OpenSTA reads the subset and ITAL's copy back the same} -body {
+    readback_counts $hdll
 } -result {lines 1 differing 0 first {}}
 
 test kit-missing {a kit file that is missing fails} -body {

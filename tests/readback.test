@@ -199,6 +199,35 @@ test bus-related {a related bus pairs bit by bit with a bus of its width, else g
         [ital::readback::related_pins {CLK D[1]} {Q[0]} $layout] [ital::readback::related_pins {} {Q[0]} $layout]
 } -result {{{D[0]}} {{Q[1]}} {{D[1]} {D[0]}} {{W[2]} {W[1]} {W[0]}} {CLK {D[1]}} {{Q[0]}}}
 
+puts "readback: related_bus_pins"
+
+# A group of one statement and no table
+proc related_group {type statements} {
+    return [ital::liberty::group $type {} [lmap statement $statements {ital::liberty::simple {*}$statement}] {}]
+}
+
+test related-names {related_bus_pins takes every bit, related_pin pairs bits, and no name relates a power group to its own pin} -body {
+    list [ital::readback::related_names [related_group timing {{related_bus_pins {"D S"}}}] here] \
+        [ital::readback::related_names [related_group timing {{related_pin {"D"}}}] here] \
+        [ital::readback::related_names [related_group internal_power {}] here]
+} -result {{every {D S}} {bitwise D} {bitwise {}}}
+
+test related-names-both {a group that names both related_pin and related_bus_pins fails} -body {
+    ital_error {ital::readback::related_names [related_group timing {{related_pin {"D"}} {related_bus_pins {"D"}}}] {mux4 pin Z timing}}
+} -result {mux4 pin Z timing: the group holds both related_pin and related_bus_pins}
+
+test related-names-none {a timing group that names no related pin fails} -body {
+    ital_error {ital::readback::related_names [related_group timing {{timing_type combinational}}] {mux4 pin Z timing}}
+} -result {mux4 pin Z timing: the timing group names no related_pin or related_bus_pins}
+
+test related-every {with related_bus_pins a bus gives every bit, to a pin and to each bit of a bus of its width} -body {
+    set layout [dict create pins {Z u0_Z {D[1]} {u0_D[1]} {D[0]} {u0_D[0]}} \
+        buses {D {{D[1]} {D[0]}} Q {{Q[1]} {Q[0]}}} \
+        places {{D[1]} {D 0} {D[0]} {D 1} {Q[1]} {Q 0} {Q[0]} {Q 1}}]
+    list [ital::readback::related_pins D Z $layout every] [ital::readback::related_pins D {Q[0]} $layout every] \
+        [ital::readback::related_pins D {Q[0]} $layout bitwise] [ital::readback::related_pins {Z D} {Q[1]} $layout every]
+} -result {{{D[1]} {D[0]}} {{D[1]} {D[0]}} {{D[0]}} {Z {D[1]} {D[0]}}}
+
 puts "readback: packing into rounds"
 
 test pack-conflict {two probes that set one port to different values take two rounds, in either order} -body {
@@ -253,7 +282,7 @@ proc figure_at {lines edge slew load label} {
 
 test small-sections {the readback holds every section and its end} -body {
     lsearch -all -inline -regexp $lines {^(== |end of)}
-} -result {{== properties} {== limits} {== power} {== tables} {== capacitance} {end of readback}}
+} -result {{== properties} {== arcs} {== limits} {== power} {== tables} {== capacitance} {end of readback}}
 
 test small-cell-rise {the rising delay at slew 1.5 and load 0.0005 is the table's entry there} -body {
     expr {abs([figure_at $lines {A v -> Y ^} 1.5 0.0005 {Table value}] - 0.41) < 1e-6}
@@ -372,6 +401,70 @@ test run-no-arc {a timing probe that finds no arc fails} -body {
                 timing_type : "rising_edge";}}
     ital_error {readback_changed bus_register $bus_folder $changes}
 } -match regexp -result {^OpenSTA found no arc for 16 timing probes of .*/changed\.lib, the first: no arc from u0/CLK to u0/Q\[[0-3]\]$}
+
+puts "readback: related_bus_pins through OpenSTA"
+
+set mux_folder [scratch readback_bus_mux]
+set mux_plan [ital::readback::plan [ital::liberty::read [readback_case bus_mux]] $mux_folder]
+set mux_output [ital::readback::run [readback_case bus_mux] $mux_folder [file join $mux_folder bus_mux.txt]]
+set mux_lines [split [ital::read_file $mux_output] \n]
+
+test mux-plan {the plan probes every bit of D and S to Z, and every bit of A to every bit of Y} -body {
+    set reports {}
+    foreach round [plan_rounds $mux_folder] {
+        lappend reports {*}[lindex $round 1]
+    }
+    list [dict get $mux_plan probes] [lsort -unique $reports]
+} -result {64 {{dcalc {u0/D[0]} u0/Z} {dcalc {u0/D[1]} u0/Z} {dcalc {u0/D[2]} u0/Z} {dcalc {u0/D[3]} u0/Z} {dcalc {u0/S[0]} u0/Z} {dcalc {u0/S[1]} u0/Z} {dcalc {u0/S[2]} u0/Z} {dcalc {u0/S[3]} u0/Z} {dcalc {u1/A[0]} {u1/Y[0]}} {dcalc {u1/A[0]} {u1/Y[1]}} {dcalc {u1/A[1]} {u1/Y[0]}} {dcalc {u1/A[1]} {u1/Y[1]}} {power u0}}}
+
+test mux-sta-arcs {every arc OpenSTA builds is probed but the width of CLK, which an attribute gives} -body {
+    set arcs [lmap line [lsearch -all -inline -glob $mux_lines {arc *}] {lrange $line 1 end}]
+    set probed {}
+    foreach round [plan_rounds $mux_folder] {
+        foreach report [lindex $round 1] {
+            if {[lindex $report 0] eq "dcalc"} {
+                dict set probed [lrange $report 1 2] 1
+            }
+        }
+    }
+    list [llength $arcs] [lmap arc $arcs {if {[dict exists $probed [lrange $arc 0 1]]} continue; set arc}] \
+        [lsearch -all -inline -glob $mux_lines {no *}]
+} -result {13 {{u1/CLK u1/CLK width}} {}}
+
+test mux-sta-delay {the delay from one bit of A to each bit of Y is the table's entry} -body {
+    set settings {input_net_transition 0.04 total_output_net_capacitance 0.002}
+    list [arc_figure $mux_lines {A[0] ^ -> Y[1] ^} $settings Delay] [arc_figure $mux_lines {A[1] ^ -> Y[0] ^} $settings Delay] \
+        [arc_figure $mux_lines {S[2] v -> Z v} $settings Delay]
+} -result {0.3300000131 0.3300000131 0.2399999946}
+
+test mux-sta-copy {a copy written by ITAL reads back the same} -body {
+    set copy [file join $mux_folder copy.lib]
+    ital::liberty::write [ital::liberty::read [readback_case bus_mux]] $copy -numbers shortest -layout compact
+    dict get [ital::readback::compare $mux_output [ital::readback::run $copy $mux_folder [file join $mux_folder copy.txt]]] differing
+} -result 0
+
+# Each of the four arcs is non-unate, so its report gives the rising delay
+# from either edge of A, each as the table value and the delay
+test mux-sta-change {a changed entry of the table from A to Y is a difference on each of its four arcs} -body {
+    set result [readback_changed bus_mux $mux_folder {{"0.3300000000, 0.3700000000"} {"0.3300000000, 0.3800000000"}}]
+    list [dict get $result differing] [lsort -unique [lmap line [dict get $result differences] {lindex [split $line :] 1}]]
+} -result {16 {{ Delay = 0.3700000048 | Delay = 0.3799999952} { Table value = 0.3700000048 | Table value = 0.3799999952}}}
+
+test run-unprobed {an arc that OpenSTA builds and no probe reads fails the readback} -body {
+    set folder [scratch readback_unprobed]
+    ital::readback::plan [ital::liberty::read [readback_case bus_mux]] $folder
+    set plan [file join $folder plan.tcl]
+    ital::write_file $plan [string map [list "\{\{u1/A\[0\]\} \{u1/Y\[1\]\}\} " ""] [ital::read_file $plan]]
+    ital_error {ital::readback::run [readback_case bus_mux] $folder [file join $folder bus_mux.txt]}
+} -match glob -result {the plan probes none of 1 timing arcs that OpenSTA built from *bus_mux.lib, the first: no probe for arc from u1/A\[0\] to u1/Y\[1\] (combinational)}
+
+test run-no-probed-list {a plan without its list of probed arcs fails} -body {
+    set folder [scratch readback_no_probed]
+    ital::readback::plan [ital::liberty::read [readback_case bus_mux]] $folder
+    set plan [file join $folder plan.tcl]
+    ital::write_file $plan [regsub -line {^set probed .*\n} [ital::read_file $plan] ""]
+    ital_error {ital::readback::run [readback_case bus_mux] $folder [file join $folder bus_mux.txt]}
+} -match glob -result {OpenSTA stopped reading back *bus_mux.lib*}
 
 puts "readback: a pad cell through OpenSTA"
 
@@ -524,6 +617,57 @@ test compare-missing {a missing readback fails} -body {
     catch {ital::readback::compare [file join $folder none.txt] [file join $folder a.txt]} message
     string match {couldn't open*none.txt*} $message
 } -result 1
+
+# Run SCRIPT with the readback's chunks cut to BYTES
+proc with_chunks {bytes script} {
+    set kept $ital::readback::chunk_bytes
+    set ital::readback::chunk_bytes $bytes
+    try {
+        uplevel 1 $script
+    } finally {
+        set ital::readback::chunk_bytes $kept
+    }
+}
+
+test compare-chunks {chunks of a few bytes, cut at different lines in the two files, give the whole compare} -body {
+    set a [lines_file a.txt {{== tables} {Table value = 0.4100000000} x {Delay = 1.5} {} {Slew = 0.25} end}]
+    set b [lines_file b.txt {{== tables} {Table value = 0.4100000000} x {Delay = 1.6} {} {Slew = 0.25} end}]
+    set whole [ital::readback::compare $a $b]
+    lmap bytes {1 7 13 1000} {
+        expr {[with_chunks $bytes {ital::readback::compare $a $b}] eq $whole}
+    }
+} -result {1 1 1 1}
+
+test compare-chunks-short {a readback that ends early is found across chunks, in either order} -body {
+    set a [lines_file a.txt [lrepeat 9 "Delay = 0.1"]]
+    set b [lines_file b.txt [lrepeat 8 "Delay = 0.1"]]
+    with_chunks 5 {
+        list [dict get [ital::readback::compare $a $b] differences] [dict get [ital::readback::compare $b $a] differences]
+    }
+} -result {{{line 9: one readback ends early}} {{line 9: one readback ends early}}}
+
+test compare-last-line {a last line without its line end is a line} -body {
+    set a [file join $folder last_a.txt]
+    set b [file join $folder last_b.txt]
+    ital::write_file $a "Delay = 0.1\nDelay = 0.2"
+    ital::write_file $b "Delay = 0.1\nDelay = 0.3"
+    with_chunks 4 {
+        dict get [ital::readback::compare $a $b] differences
+    }
+} -result {{line 2: Delay = 0.2 | Delay = 0.3}}
+
+test scan-chunks {probes that found no arc are counted across chunks, and the last line ends the readback} -body {
+    set text [join {{== tables} {no arc from u0/A to u0/Y} {Delay = 0.1} {no arc from u0/B to u0/Y} {no probe for arc from u0/C to u0/Y (combinational)} {end of readback}} \n]\n
+    set path [file join $folder scan.txt]
+    ital::write_file $path $text
+    set cut [file join $folder scan_cut.txt]
+    ital::write_file $cut [string range $text 0 end-5]
+    lmap bytes {3 1000} {
+        with_chunks $bytes {
+            list [ital::readback::scan_output $path] [dict get [ital::readback::scan_output $cut] finished]
+        }
+    }
+} -result [lrepeat 2 {{missing 2 first {no arc from u0/A to u0/Y} unprobed 1 first_unprobed {no probe for arc from u0/C to u0/Y (combinational)} finished 1} 0}]
 
 puts "readback: what OpenSTA and Yosys report"
 
