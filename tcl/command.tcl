@@ -106,9 +106,7 @@ proc ital::command::roundtrip {settings} {
 }
 
 proc ital::command::roundtrip_summary {result} {
-    set tree [dict get $result tree]
     set readback [dict get $result readback]
-    ital::say "round trip: [dict get $tree groups] groups, [dict get $tree values] values, [dict get $tree differences] differences"
     ital::say "round trip: OpenSTA readback of [dict get $readback lines] lines, [dict get $readback differing] differing lines"
 }
 

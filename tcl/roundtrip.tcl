@@ -61,21 +61,30 @@ proc ital::roundtrip::trip {library folder} {
     make_join $joined
 
     ital::say "round trip: read $joined and compare the trees"
-    set again [ital::liberty::read $joined]
-    set tree [ital::liberty::compare $original $again]
+    set tree [ital::liberty::compare $original [ital::liberty::read $joined]]
+    say_tree $tree
 
     ital::say "round trip: read both back through OpenSTA"
     set plan [ital::readback::plan $original [file join $folder readback]]
     set before [ital::readback::run $library [file join $folder readback] [file join $folder readback original.txt]]
     set after [ital::readback::run $joined [file join $folder readback] [file join $folder readback joined.txt]]
     set readback [ital::readback::compare $before $after]
+    set sta_peak [expr {max([ital::readback::sta_peak $before], [ital::readback::sta_peak $after])}]
 
     set test_cells 0
     foreach cell [ital::liberty::groups $original cell] {
         incr test_cells [llength [ital::liberty::groups $cell test_cell]]
     }
     return [dict create library $library name [ital::liberty::name $original] folder $folder \
-        tree $tree test_cells $test_cells split $split plan $plan readback $readback]
+        tree $tree test_cells $test_cells split $split plan $plan readback $readback sta_peak $sta_peak]
+}
+
+# Give the tree compare's result before the readback, which may fail
+proc ital::roundtrip::say_tree {tree} {
+    ital::say "round trip: [dict get $tree groups] groups, [dict get $tree values] values, [dict get $tree differences] differences"
+    foreach place [lrange [dict get $tree first] 0 4] {
+        ital::say "round trip: the trees differ at $place"
+    }
 }
 
 # Require two clean compares
@@ -237,7 +246,7 @@ proc ital::roundtrip::report {result times peak path command {more {}}} {
         "| ITAL | [::format %.2f [dict get $times ital seconds]] | [expr {[dict get $times ital peak] / 1024}] MB |" \
         "| OpenSTA | [::format %.2f [dict get $times sta seconds]] | [expr {[dict get $times sta peak] / 1024}] MB |" \
         "" \
-        "ITAL's read took [::format %.1f $ratio] times as long as OpenSTA's. The architecture's bound is 20. The whole round trip, two trees held at once, peaked at [expr {$peak / 1024}] MB in ITAL's process, against the architecture's bound of 4 GB."
+        "ITAL's read took [::format %.1f $ratio] times as long as OpenSTA's. The architecture's bound is 20. The whole round trip, two trees held at once, peaked at [expr {$peak / 1024}] MB in ITAL's process, against the architecture's bound of 4 GB. OpenSTA's larger readback peaked at [expr {[dict get $result sta_peak] / 1024}] MB in a process of its own."
     lappend lines {*}$more
     ital::write_file $path [join $lines \n]\n
     return $ratio

@@ -90,4 +90,23 @@ test lib-differs {a round trip whose written file differs fails after naming the
     string match "*round trip: the trees differ in 1 places, first */area: *" $text
 } -result 1
 
+puts "roundtrip -lib: related_bus_pins and a readback that fails"
+
+test lib-related-bus-pins {a library whose timing groups name related_bus_pins reads back with no difference} -body {
+    lassign [ital_run roundtrip -lib [case_path readback/bus_mux.lib]] status text
+    list $status [regexp {round trip: [0-9]+ groups, [0-9]+ values, 0 differences} $text] \
+        [regexp {OpenSTA readback of [0-9]+ lines, 0 differing lines} $text]
+} -result {0 1 1}
+
+test lib-readback-fails {a readback that fails still shows the tree compare's result first} -body {
+    set stray "timing () \{\nrelated_pin : \"B\";\ncell_rise (\"scalar\") \{\nvalues(\"0.1\");\n\}\n\}\ntiming () \{"
+    set warned [file join $folder warned.lib]
+    ital::write_file $warned [string map [list "timing () \{" $stray] [ital::read_file $small]]
+    lassign [ital_run roundtrip -lib $warned] status text
+    set lines [split $text \n]
+    set tree [lsearch -regexp $lines {^ital: round trip: [0-9]+ groups, [0-9]+ values, 0 differences$}]
+    set failure [lsearch -glob $lines {ital: OpenSTA reported on *warned.lib: Warning *}]
+    list $status [expr {$tree >= 0 && $failure > $tree}]
+} -result {1 1}
+
 cleanupTests
