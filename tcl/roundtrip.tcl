@@ -269,6 +269,16 @@ namespace eval ital::roundtrip {
         {an IO pad with inout and three-state pins} sky130_fd_io/lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib 0
     }
 
+    # Libraries of other kits on the machine that the survey reads back too:
+    # what each stands for, the environment variable that names its root, and
+    # its path below that root
+    variable other_libraries {
+        {sky130_fd_sc_hdll at tt, whose mux cells name related_bus_pins} PDK_ROOT
+            sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz
+        {sky130_fd_sc_hs at tt, the largest library on the machine} FLOW_HOME
+            platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
+    }
+
 }
 
 # List the kit's libraries
@@ -385,6 +395,7 @@ proc ital::roundtrip::survey_batch {output folder args} {
 
 # Run the round trip of one library in a child, its figures into OUTPUT
 proc ital::roundtrip::readback_child {output path} {
+    set start [clock milliseconds]
     if {[catch {run_library $path} result]} {
         set line [list failed [first_line $result]]
     } else {
@@ -392,9 +403,11 @@ proc ital::roundtrip::readback_child {output path} {
             tree_differences [dict get $result tree differences] \
             lines [dict get $result readback lines] \
             differing [dict get $result readback differing] \
+            sta_peak [dict get $result sta_peak] \
             first [lindex [concat [dict get $result tree first] [dict get $result readback differences]] 0]]]
     }
-    ital::write_file $output "$line\n[list peak [peak_memory]]\n"
+    set seconds [::format %.0f [expr {([clock milliseconds] - $start) / 1000.0}]]
+    ital::write_file $output "$line\n[list peak [peak_memory]]\n[list seconds $seconds]\n"
 }
 
 # Read a survey child's rows
@@ -434,26 +447,31 @@ proc ital::roundtrip::batch_rows {output paths reason} {
 }
 
 # Read a readback child's figures into a row
+# The child writes its result, its peak memory in kB and its seconds, one line each.
 proc ital::roundtrip::readback_row {output pick reason} {
-    set row [dict merge $pick [dict create result failed tree_differences "" lines "" differing "" note $reason peak ""]]
+    set row [dict merge $pick [dict create result failed tree_differences "" lines "" differing "" note $reason \
+        peak "" sta_peak "" seconds ""]]
     if {![file exists $output]} {
         return $row
     }
     set lines [split [string trimright [ital::read_file $output] \n] \n]
-    if {[catch {lindex $lines 0 0} kind] || [catch {lindex $lines 1 1} peak]
-            || [llength $lines] != 2 || [lindex $lines 1 0] ne "peak" || ![string is entier -strict $peak]} {
-        return [dict replace $row note "the readback child wrote garbled figures: [string range [lindex $lines 0] 0 80]"]
+    set garbled [dict replace $row note "the readback child wrote garbled figures: [string range [lindex $lines 0] 0 80]"]
+    if {[llength $lines] != 3 || [catch {lindex $lines 0 0} kind]
+            || [catch {lindex $lines 1 1} peak] || [lindex $lines 1 0] ne "peak" || ![string is entier -strict $peak]
+            || [catch {lindex $lines 2 1} seconds] || [lindex $lines 2 0] ne "seconds" || ![string is entier -strict $seconds]} {
+        return $garbled
     }
     dict set row peak $peak
+    dict set row seconds $seconds
     set value [lindex $lines 0 1]
     if {$kind eq "failed"} {
         return [dict replace $row note $value]
     }
     if {$kind ne "result" || [catch {dict size $value}]
-            || [lsort [dict keys $value]] ne {differing first lines tree_differences}} {
-        return [dict replace $row note "the readback child wrote garbled figures: [string range [lindex $lines 0] 0 80]"]
+            || [lsort [dict keys $value]] ne {differing first lines sta_peak tree_differences}} {
+        return $garbled
     }
-    foreach key {tree_differences lines differing} {
+    foreach key {tree_differences lines differing sta_peak} {
         if {![string is entier -strict [dict get $value $key]]} {
             return [dict replace $row note "the readback child gave $key as '[dict get $value $key]'"]
         }
@@ -466,6 +484,27 @@ proc ital::roundtrip::readback_row {output pick reason} {
         return $row
     }
     return [dict replace $row result equal note ""]
+}
+
+# Find the libraries of other kits
+# OTHERS gives what each stands for, the variable that names its root and its
+# path below it. A library whose root is not set or whose file is missing has
+# no path and says why, and its readback fails.
+proc ital::roundtrip::other_picks {others} {
+    set picks {}
+    foreach {why variable below} $others {
+        if {![info exists ::env($variable)] || $::env($variable) eq ""} {
+            lappend picks [dict create why $why path "" note "$variable is not set, so $below cannot be found"]
+            continue
+        }
+        set path [file join $::env($variable) $below]
+        if {![file isfile $path]} {
+            lappend picks [dict create why $why path "" note "no library file $path"]
+            continue
+        }
+        lappend picks [dict create why $why path $path note ""]
+    }
+    return $picks
 }
 
 # Choose the libraries to read back
@@ -559,11 +598,14 @@ proc ital::roundtrip::run_children {commands jobs folder name} {
 # Survey libraries in child processes, then read some back through OpenSTA
 # Options: -jobs, children at once; -base, the folder that names are given
 # under; -batch, bytes a child; -setup, a script each child sources after the
-# package; -choices, the libraries to read back as in readback_choices.
+# package; -choices, the libraries to read back as in readback_choices;
+# -others, the libraries of other kits to read back as in other_libraries.
 proc ital::roundtrip::survey {paths folder args} {
     variable batch_bytes
     variable readback_choices
-    set defaults [dict create -jobs 2 -base "" -batch $batch_bytes -setup "" -choices $readback_choices]
+    variable other_libraries
+    set defaults [dict create -jobs 2 -base "" -batch $batch_bytes -setup "" -choices $readback_choices \
+        -others $other_libraries]
     foreach name [dict keys $args] {
         if {![dict exists $defaults $name]} {
             ital::fail "unknown survey option $name"
@@ -599,12 +641,20 @@ proc ital::roundtrip::survey {paths folder args} {
     ital::say "survey: [llength $paths] libraries in [llength $batches] batches, $jobs at once"
 
     # Pick the readbacks chosen by path alone, which start before the batches
-    # as they take the longest; the rest wait for the survey's rows
+    # as they take the longest, those of other kits first; the rest wait for
+    # the survey's rows
     set base [dict get $options -base]
     set choices [dict get $options -choices]
     set picks [readback_picks [lmap path $paths {dict create path $path missing ""}] $base $choices]
+    set kit_picks [llength $picks]
+    lappend picks {*}[other_picks [dict get $options -others]]
     set early {}
     set late {}
+    for {set index $kit_picks} {$index < [llength $picks]} {incr index} {
+        if {[dict get [lindex $picks $index] path] ne ""} {
+            lappend early $index
+        }
+    }
     set index 0
     foreach {why pattern needs_missing} $choices {
         if {$needs_missing} {
@@ -658,7 +708,8 @@ proc ital::roundtrip::survey {paths folder args} {
     foreach pick $picks {
         set run [lsearch -exact $runs $index]
         if {$run < 0} {
-            lappend readbacks [dict merge $pick [dict create result failed tree_differences "" lines "" differing "" peak ""]]
+            lappend readbacks [dict merge $pick [dict create result failed tree_differences "" lines "" differing "" \
+                peak "" sta_peak "" seconds ""]]
         } else {
             set end [lindex $readback_ends $run]
             set reason [expr {$end eq "" ? "" : "the readback child $end"}]
@@ -742,17 +793,23 @@ proc ital::roundtrip::survey_lines {survey} {
         "" \
         "## OpenSTA readback of further libraries" \
         "" \
-        "Each of these libraries made the round trip of `bin/ital roundtrip -lib` in a child process: read, written, split, joined by make, read again and compared as a tree, then read back through OpenSTA beside the joined file and compared line by line. A readback that differs or cannot run fails the run after this report is written." \
+        "Each of these libraries made the round trip of `bin/ital roundtrip -lib` in a child process: read, written, split, joined by make, read again and compared as a tree, then read back through OpenSTA beside the joined file and compared line by line. The first are libraries of the kit, the last libraries of other kits on the machine. The time is the child's whole round trip. The peak memory is that of the child's own process, and OpenSTA's peak that of the larger of its two readbacks. A readback that differs or cannot run fails the run after this report is written." \
         "" \
-        "| library | chosen as | tree differences | lines compared | differing lines | result |" \
-        "|---|---|---|---|---|---|"
+        "| library | chosen as | tree differences | lines compared | differing lines | seconds | peak memory | OpenSTA's peak | result |" \
+        "|---|---|---|---|---|---|---|---|---|"
     foreach row [dict get $survey readbacks] {
         set library [expr {[dict get $row path] eq "" ? "none" : [relative [dict get $row path] $base]}]
         set result [dict get $row result]
         if {[dict get $row note] ne ""} {
             append result ": [dict get $row note]"
         }
-        lappend lines "| $library | [dict get $row why] | [dict get $row tree_differences] | [dict get $row lines] | [dict get $row differing] | [cell $result] |"
+        set figures [lmap key {tree_differences lines differing seconds} {
+            expr {[dict get $row $key] eq "" ? "-" : [dict get $row $key]}
+        }]
+        foreach key {peak sta_peak} {
+            lappend figures [expr {[dict get $row $key] eq "" ? "-" : "[expr {[dict get $row $key] / 1024}] MB"}]
+        }
+        lappend lines "| $library | [dict get $row why] | [join $figures { | }] | [cell $result] |"
     }
 
     lappend lines \

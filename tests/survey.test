@@ -149,34 +149,61 @@ set pick [dict create why {a test library} path /kit/lib/a.lib note ""]
 proc readback_result {text {reason ""}} {
     ital::write_file $::output $text
     set row [ital::roundtrip::readback_row $::output $::pick $reason]
-    return [list [dict get $row result] [dict get $row lines] [dict get $row differing] [dict get $row note]]
+    return [lmap key {result lines differing seconds peak sta_peak note} {dict get $row $key}]
 }
 
-test readback-equal {a readback of no differences is equal} -body {
-    readback_result "[list result {tree_differences 0 lines 157 differing 0 first {}}]\npeak 100\n"
-} -result {equal 157 0 {}}
+# A readback child's three lines: its result, its peak and its seconds
+proc child_lines {kind value {peak 100} {seconds 12}} {
+    return "[list $kind $value]\n[list peak $peak]\n[list seconds $seconds]\n"
+}
+
+set figures {tree_differences 0 lines 157 differing 0 sta_peak 2048 first {}}
+
+test readback-equal {a readback of no differences is equal, with its time and both peaks} -body {
+    readback_result [child_lines result $figures]
+} -result {equal 157 0 12 100 2048 {}}
 
 test readback-differs-lines {differing lines make the readback differ} -body {
-    readback_result "[list result {tree_differences 0 lines 157 differing 2 first {line 9: a | b}}]\npeak 100\n"
-} -result {differs 157 2 {line 9: a | b}}
+    readback_result [child_lines result [dict replace $figures differing 2 first {line 9: a | b}]]
+} -result {differs 157 2 12 100 2048 {line 9: a | b}}
 
 test readback-differs-tree {a tree difference makes the readback differ} -body {
-    lindex [readback_result "[list result {tree_differences 1 lines 157 differing 0 first {/library: planted}}]\npeak 100\n"] 0
+    lindex [readback_result [child_lines result [dict replace $figures tree_differences 1 first {/library: planted}]]] 0
 } -result differs
 
-test readback-failed {a readback that could not run fails with its message} -body {
-    readback_result "[list failed {OpenSTA stopped}]\npeak 100\n"
-} -result {failed {} {} {OpenSTA stopped}}
+test readback-failed {a readback that could not run fails with its message, its time and its peak} -body {
+    readback_result [child_lines failed {OpenSTA stopped}]
+} -result {failed {} {} 12 100 {} {OpenSTA stopped}}
 
 test readback-garbled {garbled figures fail} -body {
-    list [lindex [readback_result "[list result {tree_differences 0 lines many differing 0 first {}}]\npeak 100\n"] 0] \
-        [lindex [readback_result "[list result {tree_differences 0 lines 157 differing 0 first {}}]\n"] 0] \
-        [lindex [readback_result "result \{lines\npeak 100\n"] 0]
-} -result {failed failed failed}
+    lmap text [list [child_lines result [dict replace $figures lines many]] [child_lines result [dict remove $figures sta_peak]] \
+            [child_lines result $figures 100 twelve] [child_lines result $figures 1e3] \
+            [lindex [split [child_lines result $figures] \n] 0]\npeak\ 100\n "result \{lines\npeak 100\nseconds 12\n"] {
+        lindex [readback_result $text] 0
+    }
+} -result {failed failed failed failed failed failed}
 
 test readback-child-status {figures of a child that then exited with an error fail} -body {
-    lindex [readback_result "[list result {tree_differences 0 lines 157 differing 0 first {}}]\npeak 100\n" "the readback child exited with status 1"] 0
+    lindex [readback_result [child_lines result $figures] "the readback child exited with status 1"] 0
 } -result failed
+
+puts "survey: libraries of other kits"
+
+test others-found {a library of another kit is found below the root its variable names} -body {
+    set root [file dirname $hundred_a]
+    set ::env(ITAL_SURVEY_ROOT) $root
+    set others [list {a library of its own} ITAL_SURVEY_ROOT a.lib {a missing one} ITAL_SURVEY_ROOT none.lib \
+        {one whose root is not set} ITAL_SURVEY_NOT_SET b.lib]
+    unset -nocomplain ::env(ITAL_SURVEY_NOT_SET)
+    lmap pick [ital::roundtrip::other_picks $others] {
+        list [file tail [dict get $pick path]] [string map [list $root/ ""] [dict get $pick note]]
+    }
+} -result {{a.lib {}} {{} {no library file none.lib}} {{} {ITAL_SURVEY_NOT_SET is not set, so b.lib cannot be found}}}
+
+test others-empty {a root variable set to nothing is not set} -body {
+    set ::env(ITAL_SURVEY_ROOT) ""
+    dict get [lindex [ital::roundtrip::other_picks {{a library} ITAL_SURVEY_ROOT a.lib}] 0] note
+} -result {ITAL_SURVEY_ROOT is not set, so a.lib cannot be found}
 
 puts "survey: totals, the largest peak and the check"
 
@@ -206,7 +233,8 @@ test totals-no-peak {with no child's peak the peak is unknown, not zero} -body {
     dict get [ital::roundtrip::survey_totals [survey_of $rows [list {kind survey libraries 1 end {} peak {}}]]] peak
 } -result {}
 
-set equal_readback [dict create why any path /kit/lib/a.lib note "" result equal tree_differences 0 lines 157 differing 0 peak 1]
+set equal_readback [dict create why any path /kit/lib/a.lib note "" result equal tree_differences 0 lines 157 differing 0 \
+    seconds 12 peak 3072 sta_peak 2048]
 
 test check-refusals {libraries that are equal or refused pass the check} -body {
     ital::roundtrip::survey_check [survey_of [concat $rows $refusals] {} [list $equal_readback]]
@@ -237,7 +265,7 @@ test lines-rows {the report has a row for every library, with counts or dashes} 
     list [llength [lsearch -all -regexp $table {^\| (lib|other)/}]] \
         [lsearch -inline $lines {| lib/c.lib |*}] [lsearch -inline $lines {| unterminated string |*}] \
         [lsearch -inline $lines {| lib/a.lib | any |*}]
-} -result {7 {| lib/c.lib | refused | - | - | - |  |} {| unterminated string | 2 | lib/e.lib |} {| lib/a.lib | any | 0 | 157 | 0 | equal |}}
+} -result {7 {| lib/c.lib | refused | - | - | - |  |} {| unterminated string | 2 | lib/e.lib |} {| lib/a.lib | any | 0 | 157 | 0 | 12 | 3 MB | 2 MB | equal |}}
 
 puts "survey: a folder of small libraries through child processes"
 
@@ -277,8 +305,14 @@ set choices {
     {the good library} a_good.lib 0 {the planted library} e_planted.lib 0
     {one with lines missing ';'} *.lib 1 {an SRAM macro} sram/*.lib 0
 }
+# One library of another kit is found, and one is not
+file mkdir [file join $folder other]
+ital::write_file [file join $folder other kit.lib] $small_text
+set ::env(ITAL_SURVEY_ROOT) $folder
+unset -nocomplain ::env(ITAL_SURVEY_NOT_SET)
+set others {{a library of another kit} ITAL_SURVEY_ROOT other/kit.lib {a kit that is not set} ITAL_SURVEY_NOT_SET other/kit.lib}
 set survey [ital::roundtrip::survey $paths [file join $folder survey] -jobs 2 -base $folder -batch 1000 \
-    -setup $setup -choices $choices]
+    -setup $setup -choices $choices -others $others]
 set results [lmap row [dict get $survey rows] {list [file tail [dict get $row path]] [dict get $row result]}]
 puts "survey: [join $results {, }]"
 
@@ -299,7 +333,7 @@ test survey-crash {the libraries of a child that stopped fail with how it stoppe
 test survey-refused {a refusal keeps the reader's message without the path} -body {
     list [string match "line 2: *" [dict get [lindex [dict get $survey rows] 1] note]] \
         [dict get [ital::roundtrip::survey_totals $survey] kinds]
-} -result [list 1 [list {unterminated string} [list 2 $refused]]]
+} -result [list 1 [list {unterminated string, the line ends inside the string that opens on it} [list 2 $refused]]]
 
 test survey-planted {the planted change is found by the compare} -body {
     string match "1 differences, the first at */area: *" [dict get [lindex [dict get $survey rows] 4] note]
@@ -310,14 +344,26 @@ test survey-children {every batch and readback ran in a child, and each child's 
         [llength [lsearch -all -index 1 [dict get $survey children] survey]] \
         [llength [lsearch -all -index 1 [dict get $survey children] readback]] \
         [lsort [lmap child [dict get $survey children] {expr {[dict get $child end] eq "" ? "ok" : [dict get $child end]}}]]
-} -result {6 6 3 {{exited with status 3} ok ok ok ok ok ok ok ok}}
+} -result {6 6 4 {{exited with status 3} ok ok ok ok ok ok ok ok ok}}
 
-test survey-readbacks {the good library reads back equal, the planted one differs, the missing choice fails} -body {
+test survey-readbacks {the good library and the other kit's read back equal, the planted one differs, the missing ones fail} -body {
     lmap row [dict get $survey readbacks] {
         list [file tail [dict get $row path]] [dict get $row result] \
             [expr {[dict get $row lines] ne "" && [dict get $row lines] > 100}] [dict get $row tree_differences]
     }
-} -result {{a_good.lib equal 1 0} {e_planted.lib differs 1 1} {g_semicolons.lib equal 1 0} {{} failed 0 {}}}
+} -result {{a_good.lib equal 1 0} {e_planted.lib differs 1 1} {g_semicolons.lib equal 1 0} {{} failed 0 {}} {kit.lib equal 1 0} {{} failed 0 {}}}
+
+test survey-readback-figures {a readback gives its time and both peaks, and one that did not run gives none} -body {
+    lmap row [lrange [dict get $survey readbacks] end-1 end] {
+        lmap key {seconds peak sta_peak} {string is entier -strict [dict get $row $key]}
+    }
+} -result {{1 1 1} {0 0 0}}
+
+test survey-readback-lines {the report gives each readback's time and peaks, and a dash where there are none} -body {
+    set lines [ital::roundtrip::survey_lines $survey]
+    list [regexp {^\| other/kit.lib \| a library of another kit \| 0 \| [0-9]+ \| 0 \| [0-9]+ \| [0-9]+ MB \| [0-9]+ MB \| equal \|$} \
+        [lsearch -inline $lines {| other/kit.lib |*}]] [lsearch -inline $lines {| none | a kit that is not set |*}]
+} -result {1 {| none | a kit that is not set | - | - | - | - | - | - | failed: ITAL_SURVEY_NOT_SET is not set, so other/kit.lib cannot be found |}}
 
 test survey-check {the check fails on the survey, naming each kind of failure} -body {
     catch {ital::roundtrip::survey_check $survey} message
@@ -326,12 +372,13 @@ test survey-check {the check fails on the survey, naming each kind of failure} -
         "ital: survey: 3 libraries could not be surveyed, the first $crash: the survey child exited with status 3 *" \
         "ital: survey: a survey child exited with status 3" \
         "ital: survey: the readback of $planted differs in 1 tree places and * lines, the first *" \
-        "ital: survey: the readback of an SRAM macro could not run: no surveyed library matches sram/*.lib"]
+        "ital: survey: the readback of an SRAM macro could not run: no surveyed library matches sram/*.lib" \
+        "ital: survey: the readback of a kit that is not set could not run: ITAL_SURVEY_NOT_SET is not set, *"]
     lmap line [split $message \n] pattern $patterns {string match $pattern $line}
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test survey-one-job {one job at once surveys every batch} -body {
-    set one [ital::roundtrip::survey [list $good $refused] [file join $folder one] -jobs 1 -batch 1000 -choices {}]
+    set one [ital::roundtrip::survey [list $good $refused] [file join $folder one] -jobs 1 -batch 1000 -choices {} -others {}]
     list [dict get $one batches] [lmap row [dict get $one rows] {dict get $row result}]
 } -result {2 {equal refused}}
 
@@ -350,7 +397,7 @@ test children-none {no commands run nothing} -body {
 } -result {}
 
 test survey-no-jobs {a count of jobs under one fails} -body {
-    ital::roundtrip::survey [list $good] [file join $folder none] -jobs 0 -choices {}
+    ital::roundtrip::survey [list $good] [file join $folder none] -jobs 0 -choices {} -others {}
 } -returnCodes error -result {the count of jobs must be a whole number of at least 1, not '0'}
 
 test survey-empty {a survey of no libraries fails} -body {
