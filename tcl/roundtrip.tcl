@@ -10,7 +10,7 @@ proc ital::roundtrip::folder {corner} {
 # Two files of one name in different folders get different folders, by a
 # digest of the normalised path.
 proc ital::roundtrip::library_folder {path} {
-    set name [regsub -all {[^A-Za-z0-9_.-]} [file rootname [file tail $path]] _]
+    set name [regsub -all {[^A-Za-z0-9_.-]} [file rootname [regsub {\.gz$} [file tail $path] ""]] _]
     set digest [string range [ital::sha256_text [file normalize $path]] 0 11]
     return [ital::build roundtrip lib $name.$digest]
 }
@@ -64,18 +64,22 @@ proc ital::roundtrip::trip {library folder} {
     set tree [ital::liberty::compare $original [ital::liberty::read $joined]]
     say_tree $tree
 
+    set test_cells 0
+    foreach cell [ital::liberty::groups $original cell] {
+        incr test_cells [llength [ital::liberty::groups $cell test_cell]]
+    }
+    set name [ital::liberty::name $original]
+
+    # Free the tree once planned, as OpenSTA runs beside this process
     ital::say "round trip: read both back through OpenSTA"
     set plan [ital::readback::plan $original [file join $folder readback]]
+    unset original
     set before [ital::readback::run $library [file join $folder readback] [file join $folder readback original.txt]]
     set after [ital::readback::run $joined [file join $folder readback] [file join $folder readback joined.txt]]
     set readback [ital::readback::compare $before $after]
     set sta_peak [expr {max([ital::readback::sta_peak $before], [ital::readback::sta_peak $after])}]
 
-    set test_cells 0
-    foreach cell [ital::liberty::groups $original cell] {
-        incr test_cells [llength [ital::liberty::groups $cell test_cell]]
-    }
-    return [dict create library $library name [ital::liberty::name $original] folder $folder \
+    return [dict create library $library name $name folder $folder \
         tree $tree test_cells $test_cells split $split plan $plan readback $readback sta_peak $sta_peak]
 }
 

@@ -41,6 +41,10 @@ test folder-name {characters that make would misread are replaced in the folder 
     regexp {^a_b_c\.[0-9a-f]{12}$} [file tail [ital::roundtrip::library_folder [file join $folder {a b:c.lib}]]]
 } -result 1
 
+test folder-name-gzip {a compressed library's folder is named without .lib.gz} -body {
+    regexp {^tt\.[0-9a-f]{12}$} [file tail [ital::roundtrip::library_folder [file join $folder tt.lib.gz]]]
+} -result 1
+
 puts "roundtrip -lib: the small library end to end through bin/ital"
 
 test lib-report {roundtrip -lib runs the whole round trip and names the library in its report} -body {
