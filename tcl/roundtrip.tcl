@@ -279,7 +279,7 @@ namespace eval ital::roundtrip {
     variable other_libraries {
         {sky130_fd_sc_hdll at tt, whose mux cells name related_bus_pins} PDK_ROOT
             sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz
-        {sky130_fd_sc_hs at tt, the largest library on the machine} FLOW_HOME
+        {sky130_fd_sc_hs at tt, a library of 72 MB} FLOW_HOME
             platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
     }
 
