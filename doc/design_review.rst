@@ -535,3 +535,81 @@ covers it. The report Deck benchmark gives every figure of the fixes.
        ``make unit JOBS=4`` took 176 s at commit 0608653, and the same make
        file with one job 425 s.
      - tests/unit.test
+
+Repairs to the Liberty readback and reader
+------------------------------------------
+
+``bin/ital roundtrip -lib`` was tried on seven libraries of other kits on the
+machine, and on three bad inputs. Each row gives the failing case, the fix at
+its cause and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 30 24
+
+   * - item
+     - failing case
+     - fix
+     - covered by
+   * - related_bus_pins
+     - The round trip of the sky130_fd_sc_hdll tt corner failed on 450 timing
+       probes, the first from u165/Z to u165/Z. Its muxb4to1, muxb8to1 and
+       muxb16to1 cells name their inputs with related_bus_pins, which the
+       plan did not read, so it fell back to the output pin itself.
+     - The plan reads related_bus_pins as OpenSTA does, every bit of the
+       related bus to every bit of the group's own pin. A timing group that
+       names no related pin, or both statements, fails the plan.
+     - tests/readback.test related-names cases, related-every and the mux
+       cases on tests/cases/readback/bus_mux.lib. tests/roundtrip_lib.test
+       lib-related-bus-pins. tests/liberty_kit.test kit-hdll cases on the
+       muxb16to1 cells that ``liberty subset`` takes from the corner at test
+       time.
+   * - arcs that no probe reads
+     - The readback failed on a probe that found no arc, but an arc that
+       OpenSTA built and no probe read passed unseen.
+     - The readback lists every arc OpenSTA built and fails on one that no
+       probe reads, but for width and period arcs that an attribute gives and
+       arcs of internal pins.
+     - tests/readback.test mux-sta-arcs, run-unprobed and
+       run-no-probed-list. tests/liberty_kit.test kit-hdll-arcs.
+   * - a failed readback hid the tree compare
+     - The hdll round trip's tree compare found no difference, but the
+       failed readback stopped the run before it printed that.
+     - The round trip prints the tree compare's result before the readback.
+     - tests/roundtrip_lib.test lib-readback-fails
+   * - compressed libraries
+     - The hdll corners on the machine are compressed with gzip, and the
+       reader took only plain text.
+     - A name that ends in ``.gz`` is read through gunzip, and a cut or
+       garbled file fails.
+     - tests/liberty.test liberty-gzip cases
+   * - tables that do not fit their template
+     - ``bin/ital liberty write`` wrote, with exit 0, a values row of two
+       entries where index_2 has three points, and a cell_rise naming a
+       template the library does not define. OpenSTA warns of both.
+     - The reader fails on a table that names no template of the library or
+       whose rows or entries miss its axes, with the file and line, so
+       nothing is written. An axis without an index of the table's own takes
+       its template's.
+     - tests/liberty.test liberty-table-shape and liberty-table-template
+       cases, -write among them for the command. The survey of
+       ``make bench`` names any library of the kit that the reader refuses,
+       in the report Liberty round trip of tt_025C_1v80.
+   * - a string that never closes
+     - A file that ends inside a string failed with "unterminated string
+       near '"'".
+     - The reader names the line where the string opens, shows its text and
+       says whether the file or only the line ends inside it.
+     - tests/liberty.test liberty-garbled-3, -14 and
+       liberty-garbled-string-end
+   * - memory of a large readback
+     - The round trip of the sky130_fd_sc_hs tt corner, 72 MB, took 22 min
+       48 s and peaked at 3.3 GB against the architecture's 4 GB, as ITAL
+       read each 785 MB readback whole before it scanned it.
+     - The readbacks are scanned and compared as streams, a chunk of lines
+       at a time, and the library's tree is freed before OpenSTA starts.
+     - tests/readback.test compare-chunks, compare-chunks-short,
+       compare-last-line and scan-chunks. The survey of ``make bench`` reads
+       the hdll and hs tt corners back, and the report Liberty round trip of
+       tt_025C_1v80, section OpenSTA readback of further libraries, gives
+       the time and peak memory of each.

@@ -37,12 +37,35 @@ The reader takes what OpenSTA and Yosys take in the kit's libraries.
      - fails with the file and line
    * - an entry of values, index_1, index_2 or index_3 that is not a number
      - fails with the file, the line and the entry, so nothing is written
+   * - a table that names a template the library does not define, or no
+       template
+     - fails with the file and the line of the table, as OpenSTA warns of it
+   * - a table whose values do not fit its template, such as a row of two
+       entries where index_2 has three points
+     - fails with the file, the line of the row and the axis it misses
+   * - a string that does not close on its line
+     - fails at the line where the string opens, and says whether the file
+       or only the line ends inside it
+   * - a file whose name ends in ``.gz``
+     - reads it through gunzip, and fails on a file that is cut or not
+       compressed with gzip
    * - a cell named twice
      - fails with the lines of both cells, whether or not their content
        differs
    * - a stray character after a comment, as in the kit's pwrdetv2 IO
        libraries
      - fails with the file and line, as OpenSTA and Yosys do
+
+A table is a group that holds a values statement and names a template
+defined in the library, or the built-in ``scalar``. The template's
+variables give its axes. An axis takes its points from the table's own
+index statement, or else from the template's, and has none where neither
+gives one. As OpenSTA reads it, a table holds a row of values for each point
+of every axis but the last, and each row an entry for each point of the last
+axis. So a cell_rise on a template of input_net_transition and
+total_output_net_capacitance, with 7 points on each index, holds 7 rows of
+7 entries. A template name defined twice, once for delays and once for
+power, fits a table that fits either.
 
 The writer has two number forms and two layouts.
 
@@ -188,6 +211,8 @@ find nothing.
 ``bin/ital roundtrip -lib FILE`` takes any library through the same steps,
 in a folder of its own under build/roundtrip/lib. You give either
 ``-corner`` or ``-lib``, and ``-report FILE`` writes the report of either.
+The round trip prints the tree compare's result before the readback starts,
+so you see it even when the readback fails.
 
 The readback is needed because ``sta::write_liberty`` rounds values and
 leaves power out, so a copy through it would pass a round trip that swaps
@@ -206,6 +231,8 @@ digits.
      - each library cell's area and flags, and each library pin's direction,
        function, three-state enable and capacitance, the smallest and largest
        at full precision
+   * - arcs
+     - every timing arc OpenSTA built, from pin, to pin and role
    * - limits
      - max_transition and max_capacitance, with every pin driven far past
        them
@@ -237,10 +264,35 @@ report names them.
 A bus becomes a vector port of the netlist, its range taken from the bus
 type's bit_from, bit_to, bit_width and downto, and each bit is read back on
 its own. A pin group of a bus may name the bus, one bit or a range of bits, and
-a timing group inside it is read on every bit it covers. A related bus pairs
-bit by bit with a bus of its width. An inout pin becomes an inout port. OpenSTA
-adds an inout pin's own capacitance to its load and reads its tables off the
-grid, so those points are read back and compared but counted apart.
+a timing group inside it is read on every bit it covers. An inout pin becomes
+an inout port. OpenSTA adds an inout pin's own capacitance to its load and
+reads its tables off the grid, so those points are read back and compared but
+counted apart.
+
+A timing or internal_power group names the pins it relates to with
+related_pin or related_bus_pins, and the plan reads both as OpenSTA does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - statement
+     - arcs the plan probes
+   * - ``related_pin``
+     - from each named pin. A related bus pairs bit by bit with a bus of its
+       width, and gives every bit to a single pin.
+   * - ``related_bus_pins``
+     - from every bit of each named bus to every bit of the group's own pin.
+       The muxb16to1 cells of sky130_fd_sc_hdll name their inputs this way,
+       and OpenSTA builds 48 arcs in each, from D[15] to Z first.
+   * - neither
+     - from the group's own pin, for an internal_power group. A timing group
+       that names neither fails the plan, and so does a group that names both.
+
+The arcs section lists every timing arc that OpenSTA built, and the readback
+fails on an arc that no probe reads. A width or period arc that an attribute
+such as min_pulse_width_high gives has no table, and an arc of an internal pin
+has no port, so these two need no probe.
 
 Every IO library of the kit sets default_fanout_load to 0, which OpenSTA
 reads with warning 1171. The plan lists that warning as accepted for such a
@@ -252,6 +304,14 @@ constrained_pin_transition, input_transition_time and
 total_output_net_capacitance fails the plan, and so does a cell with a bundle.
 Tables of pins that have no port, such as internal pins, are counted and
 named in the report.
+
+A readback is many times the size of its library, as it gives every table
+at every point of its grid. ITAL therefore scans each readback and compares
+the two a chunk of lines at a time, 4 MiB from each file a read, so the
+memory this takes does not grow with the library. Runs of lines that agree
+are compared whole, and a run that differs line by line. The library's tree
+is freed before OpenSTA starts, so the trees of the tree compare set the
+round trip's peak.
 
 Bench
 -----
@@ -272,10 +332,30 @@ are the ss_n40C_1v60_ccsnoise corner, the first SRAM macro library, the first
 IO library with lines that end without ``;`` and the tt GPIO pad library
 gpiov2, which has inout and three-state pins.
 
+Two libraries of other kits on the machine make the same round trip, each in
+a child process of its own. They start first, as they take the longest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - library
+     - where the survey finds it
+   * - sky130_fd_sc_hdll at tt, whose mux cells name related_bus_pins
+     - sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz under
+       ``PDK_ROOT``, read through gunzip
+   * - sky130_fd_sc_hs at tt, a library of 72 MB
+     - platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib under
+       ``FLOW_HOME``
+
+A library whose variable is not set or whose file is missing fails its row,
+and with it ``make bench``. Every readback row gives the child's time, the
+peak memory of its own process and that of OpenSTA's larger readback.
+
 reports/liberty_roundtrip.md gives the round trip's counts, the largest split
-file, the cells cut into parts, the read times and the peak memory, then a
-row for every library of the survey with its result, or the reader's message
-where it refused the library. A refusal is written down and is no failure of
+file, the cells cut into parts, the read times and the peak memory, a row
+for each readback, then a row for every library of the survey with its
+result, or the reader's message where it refused the library. A refusal is written down and is no failure of
 the bench. A library that reads but differs after the round trip, a library
 that could not be surveyed and a readback that differs or cannot run each
 fail ``make bench`` once the report is written.
@@ -291,8 +371,10 @@ Tests
      - what it covers
    * - tests/liberty.test
      - the parser, bus and bit-range names, lines that end without ``;``,
-       table entries that are not numbers, cells named twice, garbled inputs
-       with their lines, the shortest form, the writer's forms, the order of
+       table entries that are not numbers, tables against their templates
+       with a row or an entry just past each size, cells named twice, garbled
+       inputs with their lines, a string open at the end of the file,
+       compressed files, the shortest form, the writer's forms, the order of
        statements among subgroups, compare, subset, merge and edit
    * - tests/liberty_split.test
      - a cell of exactly 50,000 bytes is one file and one byte more is cut
@@ -303,23 +385,29 @@ Tests
    * - tests/readback.test
      - the plan and its rounds, figures read back at grid points against the
        table entries, rise and fall capacitance against their attributes, and
-       the compare. Small libraries of the project's own cover CCS noise
-       groups, buses with their types, bits and ranges, an inout pad and the
-       accepted warning.
+       the compare, also in chunks of a few bytes. Small libraries of the
+       project's own cover CCS noise groups, buses with their types, bits and
+       ranges, related_bus_pins to a pin and to a bus, an arc that no probe
+       reads, an inout pad and the accepted warning.
    * - tests/liberty_kit.test
      - the kit's files read at test time and never committed. An SRAM macro
        library with bus pins, an IO library whose lines end without ``;``,
-       an ordinary IO library and a two-cell subset of the
-       ss_n40C_1v60_ccsnoise corner are each read, written, compared equal
-       and read back through OpenSTA with no difference.
+       an ordinary IO library, a two-cell subset of the
+       ss_n40C_1v60_ccsnoise corner and the three muxb16to1 cells that
+       ``liberty subset`` takes out of the compressed sky130_fd_sc_hdll tt
+       corner are each read, written, compared equal and read back through
+       OpenSTA with no difference.
    * - tests/roundtrip_lib.test
      - ``roundtrip -lib`` on a small library, its folder and report, two
-       files of one name kept apart, a missing and a refused library, and a
-       planted difference that the check catches
+       files of one name kept apart, a missing and a refused library, a
+       planted difference that the check catches, a library with
+       related_bus_pins, and a readback that fails after the tree compare's
+       result
    * - tests/survey.test
      - the survey's batches, its child processes and their garbled or
-       missing output, the choice of libraries to read back, its totals and
-       report rows, on small libraries of the test's own
+       missing output, the choice of libraries to read back, libraries of
+       other kits found or missing, its totals and report rows with times and
+       peaks, on small libraries of the test's own
    * - tests/command.test
      - every command and liberty verb of bin/ital's table with a missing
        word, a leftover word and an unknown option, and verbs run end to end

@@ -4,7 +4,7 @@ ITAL (Instance Threshold Ageing for Liberty) characterises sky130_fd_sc_hd stand
 
 The fresh flow is built. It reads the interface and grids of each cell from the kit's Liberty, extracts the cell from the kit's layout with Magic, finds the timing arcs and side states from the cell's function, simulates every point with ngspice, refines each table's grid where interpolation misses, and writes the library. It builds all eight cells of the specification at tt_025C_1v80: sky130_fd_sc_hd__a2bb2oi_1, __mux2i_2, __fa_1, __xnor3_1, __nor4b_4, __buf_8, __inv_1 and __nand2_1. Yosys maps a 4-bit adder to every library that ITAL writes, proves the result equal to the design and OpenSTA times it, and `ital histograms` sorts the library's errors against ngspice and against the kit's tables by class of arcs.
 
-The Liberty tools are built too. ITAL reads and writes the kit's standard-cell corners, its SRAM macro libraries and its IO libraries, keeps every value exact and every statement in the order it was read, and can subset, merge, edit, split and join libraries. Of the kit's libraries it refuses only the IO libraries that OpenSTA and Yosys refuse too. The kit's tt corner makes a round trip through them that a tree compare and a full-precision readback through OpenSTA both find unchanged, and the report Liberty round trip of tt_025C_1v80 gives the result for every library under the kit's libs.ref.
+The Liberty tools are built too. ITAL reads and writes the kit's standard-cell corners, its SRAM macro libraries and its IO libraries, plain or compressed with gzip, keeps every value exact and every statement in the order it was read, and can subset, merge, edit, split and join libraries. Of the kit's libraries it refuses only the IO libraries that OpenSTA and Yosys refuse too. The kit's tt corner makes a round trip through them that a tree compare and a full-precision readback through OpenSTA both find unchanged, and the report Liberty round trip of tt_025C_1v80 gives the result for every library under the kit's libs.ref.
 
 The PMOS threshold shift is built. ITAL calibrates the delvto offset that moves the constant-current threshold of each PMOS geometry by each requested shift, proves every offset on a single-device bench, applies the shifts inside the arc decks with a guard on every altered device, and writes the aged reference netlists that sign-off simulates.
 
@@ -51,7 +51,7 @@ signoff writes its full report to build/signoff/ital/report.json. `make report` 
 | `signoff` | runs `signoff run signoff/ital.toml` |
 | `test` | unit tests, library, mapping, sign-off, error histograms into build/reports, then prints signoff/pending |
 | `timed` | deletes build/, times `make test` on cores 0 and 1 with taskset, then writes the report |
-| `bench` | runs `bin/ital survey`, which makes the Liberty round trip of the kit's corner, times ITAL's reader against OpenSTA's in one run, and reads, writes and compares every library under the kit's libs.ref into reports/liberty_roundtrip.md. It then runs `bin/ital bench` into reports/bench_decks.md: a cold and a cached `make` of the same commit, the library's points under the former and the chosen transient settings, the settings study against a converged run, the deck size sweep, and one deck of many points against a deck a point. |
+| `bench` | runs `bin/ital survey`, which makes the Liberty round trip of the kit's corner, times ITAL's reader against OpenSTA's in one run, reads, writes and compares every library under the kit's libs.ref, and reads four of them and the tt corners of sky130_fd_sc_hdll and sky130_fd_sc_hs back through OpenSTA into reports/liberty_roundtrip.md. It then runs `bin/ital bench` into reports/bench_decks.md: a cold and a cached `make` of the same commit, the library's points under the former and the chosen transient settings, the settings study against a converged run, the deck size sweep, and one deck of many points against a deck a point. |
 | `DIR/LIB.lib` | joins the split folder DIR/LIB.split into one library |
 | `clean` | deletes build/ |
 
@@ -82,7 +82,7 @@ ITAL runs on a Debian machine with these tools on the PATH. The versions are the
 | make and coreutils | GNU Make 4.4 | installed on the machine, or Debian's packages |
 | signoff | the project's sign-off command | installed on the machine and not part of this repository, see Sign-off |
 
-The round trip reads libraries back through OpenSTA. It runs `sta -no_init -no_splash -exit` on a script that needs `read_liberty`, `read_verilog` and `link_design`, `report_dcalc -digits`, `report_power -digits` with `set_power_activity`, `report_check_types`, `report_slews`, `get_property` on library cells and pins, and the `sta::redirect_string_begin`, `sta::cmd_scene` and `liberty_port_iterator` commands of OpenSTA's Tcl layer. The project has run the readback with OpenSTA 3.1.0 only.
+The round trip reads libraries back through OpenSTA. It runs `sta -no_init -no_splash -exit` on a script that needs `read_liberty`, `read_verilog` and `link_design`, `report_dcalc -digits`, `report_power -digits` with `set_power_activity`, `report_check_types`, `report_slews`, `get_property` on library cells and pins, and the `sta::redirect_string_begin`, `sta::cmd_scene`, `liberty_port_iterator` and `timing_arc_sets` commands of OpenSTA's Tcl layer. The project has run the readback with OpenSTA 3.1.0 only.
 
 .ci/run installs a missing Debian package with apt-get, which needs root. On a machine that already has every tool it needs no root.
 
@@ -90,6 +90,7 @@ The round trip reads libraries back through OpenSTA. It runs `sta -no_init -no_s
 |---|---|
 | `JOBS` for make, `ITAL_JOBS` for `bin/ital char` called without `-jobs` and for `bin/ital bench` | the count of parallel ngspice runs, and for `make unit` of test files run at once, by default the number of processors. Each ngspice run uses one thread. |
 | `ITAL_BUILD` | the build folder, by default build/ in the repository |
+| `FLOW_HOME` | the flow folder of the OpenROAD flow scripts on the machine. `make bench` reads the sky130_fd_sc_hs tt corner from its platforms/sky130hs/lib and the sky130_fd_sc_hdll tt corner from sky130_fd_sc_hdll/nldm under `PDK_ROOT`, and fails when either is missing. |
 
 ## Layout
 
