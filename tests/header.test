@@ -357,11 +357,13 @@ test header-ramp-6 {voltages that do not end at 1 fail} -body {
     }]}
 } -result {driver waveform ramp is not a straight ramp: its voltages run from 0.0 to 0.9, not from 0 to 1}
 
+# The reader refuses a table that misses its axes before the header reads it
 test header-ramp-7 {a missing row fails} -body {
-    ital_error {small_header [small_variant three_slews {
+    set message [ital_error {small_header [small_variant three_slews {
         {index_1("0.0600000000, 1.2000000000");} {index_1("0.0600000000, 1.2000000000, 1.5000000000");}
-    }]}
-} -result {driver waveform ramp has 2 rows of values for 3 slews}
+    }]}]
+    string range $message [string first three_slews.lib $message] end
+} -result {three_slews.lib:44: normalized_driver_waveform has 2 rows of values, but index_1 has 3 points near 'values'}
 
 test header-ramp-8 {a second waveform group fails} -body {
     ital_error {small_header [small_variant two_waveforms {

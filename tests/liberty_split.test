@@ -217,7 +217,13 @@ proc padded_fa {bytes} {
     set cell [ital::liberty::group $type $names [linsert $attributes 0 [ital::liberty::simple comment {""}]] $groups $order]
     set pad [expr {$bytes - [compact_size $cell]}]
     lset cell 2 0 2 "\"[string repeat x $pad]\""
-    return [list library {{"fa"}} {} [list $cell]]
+
+    # Keep the kit's templates, which the reader requires of the joined tables
+    set templates [lmap group [ital::liberty::groups $::kit] {
+        if {![string match *_template [ital::liberty::type $group]]} continue
+        set group
+    }]
+    return [list library {{"fa"}} {} [concat $templates [list $cell]]]
 }
 
 test kit-fa-exact {the kit's fa_1 padded to the limit is one file} -body {
