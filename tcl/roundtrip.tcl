@@ -64,6 +64,7 @@ proc ital::roundtrip::trip {library folder} {
     set tree [ital::liberty::compare $original [ital::liberty::read $joined]]
     say_tree $tree
 
+    # Count the test cells
     set test_cells 0
     foreach cell [ital::liberty::groups $original cell] {
         incr test_cells [llength [ital::liberty::groups $cell test_cell]]
