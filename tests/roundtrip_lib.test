@@ -41,6 +41,10 @@ test folder-name {characters that make would misread are replaced in the folder 
     regexp {^a_b_c\.[0-9a-f]{12}$} [file tail [ital::roundtrip::library_folder [file join $folder {a b:c.lib}]]]
 } -result 1
 
+test folder-name-gzip {a compressed library's folder is named without .lib.gz} -body {
+    regexp {^tt\.[0-9a-f]{12}$} [file tail [ital::roundtrip::library_folder [file join $folder tt.lib.gz]]]
+} -result 1
+
 puts "roundtrip -lib: the small library end to end through bin/ital"
 
 test lib-report {roundtrip -lib runs the whole round trip and names the library in its report} -body {
@@ -89,5 +93,24 @@ test lib-differs {a round trip whose written file differs fails after naming the
     catch {exec [info nameofexecutable] $driver 2>@1} text
     string match "*round trip: the trees differ in 1 places, first */area: *" $text
 } -result 1
+
+puts "roundtrip -lib: related_bus_pins and a readback that fails"
+
+test lib-related-bus-pins {a library whose timing groups name related_bus_pins reads back with no difference} -body {
+    lassign [ital_run roundtrip -lib [case_path readback/bus_mux.lib]] status text
+    list $status [regexp {round trip: [0-9]+ groups, [0-9]+ values, 0 differences} $text] \
+        [regexp {OpenSTA readback of [0-9]+ lines, 0 differing lines} $text]
+} -result {0 1 1}
+
+test lib-readback-fails {a readback that fails still shows the tree compare's result first} -body {
+    set stray "timing () \{\nrelated_pin : \"B\";\ncell_rise (\"scalar\") \{\nvalues(\"0.1\");\n\}\n\}\ntiming () \{"
+    set warned [file join $folder warned.lib]
+    ital::write_file $warned [string map [list "timing () \{" $stray] [ital::read_file $small]]
+    lassign [ital_run roundtrip -lib $warned] status text
+    set lines [split $text \n]
+    set tree [lsearch -regexp $lines {^ital: round trip: [0-9]+ groups, [0-9]+ values, 0 differences$}]
+    set failure [lsearch -glob $lines {ital: OpenSTA reported on *warned.lib: Warning *}]
+    list $status [expr {$tree >= 0 && $failure > $tree}]
+} -result {1 1}
 
 cleanupTests
