@@ -59,9 +59,8 @@ Running a characterisation
 --------------------------
 
 ``make`` runs the whole flow on the embedded default, which is the corner
-tt_025C_1v80 with sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__a2bb2oi_1. It
-also extracts the other cells of the eight and runs the stages of the page
-Threshold shift. You can run the fresh stages yourself, in this order.
+tt_025C_1v80 with the eight cells of the specification. It also runs the
+stages of the page Threshold shift. You can run the fresh stages yourself, in this order.
 
 .. code-block:: sh
 
@@ -87,7 +86,7 @@ see them.
      - header, extract, char, write, report
    * - ``-cells LIST``
      - full cell names as one Tcl list
-     - buf_8 and a2bb2oi_1
+     - the eight cells
      - header, extract, char, write, report
    * - ``-jobs N``
      - how many ngspice runs go at once
@@ -107,9 +106,13 @@ Through make you set the same things with ``CORNER``, ``CELLS`` and
 ``ITAL_BUILD`` moves the whole build folder, which the tests use to keep
 their products apart.
 
-While it runs, ``ital char`` prints the points and decks of each pass, then
-each cell's interval misses and status after the pass, and at the end each
-cell's final status with its reason. A second run simulates only the points
+``ital char`` characterises each cell in a process of its own, ``ital cell``,
+and runs them all under one make with ``-j N``. Each cell's decks take their
+slots from that make's job server, so while one cell tabulates or waits for
+its last deck, the others keep the processors busy. While it runs, ``ital
+char`` prints the points and decks of each pass, then each cell's interval
+misses and status after the pass, and at the end each cell's final status
+with its reason. A second run simulates only the points
 that have no cached result, and keeps the whole stage when nothing it reads
 has changed, as the section Cache and keys describes. A command that fails prints ``ital:`` and the
 reason, and exits with status 1.
@@ -133,9 +136,11 @@ The stages leave these files.
      - the checked netlist with its capacitors sorted
    * - CORNER/CELL.spice
      - a copy of that netlist, which sign-off simulates at the fresh corner
-   * - decks/CELL.CORNER.PASS.CHUNK.DIGEST.sp and decks/jobs.mk
-     - the decks of this run and the make file that runs them. DIGEST is
-       taken from the deck's point hashes.
+   * - decks/CELL.CORNER.PASS.CHUNK.DIGEST.sp and decks/jobs.LABEL.mk
+     - the decks of this run and the make files that run them. DIGEST is
+       taken from the deck's point hashes and LABEL from the cells and the pass.
+   * - char/CORNER/cells.mk
+     - the make file that runs one ``ital cell`` for each cell
    * - run/DECK/
      - the ngspice log of one deck, the hashes of its points and the record
        of its run
@@ -151,12 +156,13 @@ The stages leave these files.
    * - liberty/CORNER/ital_sky130_fd_sc_hd__CORNER.split/
      - the same library split per cell, as the page Liberty tools describes
 
-``ital char`` clears build/decks when it starts, so it holds only the latest
-run. It keeps build/run, because the report counts the runs behind every
+Each cell's run removes its old decks when it starts, so build/decks holds
+only the latest run of each cell. It keeps build/run, because the report counts the runs behind every
 cached point, and it saves the sum of those records with each cell. The CSV
 gives, for each side state at each point, the
 delays, the slews, the input charge over swing, the last window and the
-number of tries, all in the library's units.
+number of tries, all in the library's units. A point that only one output
+edge's tables hold has that edge's figures and leaves the other edge's blank.
 
 ``ital write`` writes the library through the project's one Liberty writer
 and splits it per cell beside it. The split fails if any file would pass the
@@ -251,9 +257,11 @@ A deck is an ngspice control script rendered from the templates in decks/.
      - the deck header with the models, the netlist, the simulator options,
        the sources, the loads and the cell instance
    * - decks/arc_point.sp
-     - one point, with its two input edges and its result line
+     - one point, with its input edges and its result line
    * - decks/arc_edge.sp
      - one input edge, with its window loop and its measurements
+   * - decks/arc_cross.sp
+     - the refinement of one output crossing between time points
    * - decks/arc_window.sp and decks/arc_estimate.sp
      - the first window of a point
    * - decks/arc_record.sp
@@ -262,10 +270,16 @@ A deck is an ngspice control script rendered from the templates in decks/.
      - the alter of one PMOS's delvto and its echo, as the page Threshold
        shift describes
 
+The deck loads the kit's models by the lines of the corner's section of
+libs.tech/combined/sky130.lib.spice, written out with their paths made
+absolute, in place of ``.lib FILE tt``. Both load the very same files, and
+tests/chunk.test requires every figure of a deck to be identical either way,
+but ngspice took about 8 s to load the kit's file by ``.lib`` against under a
+second for its tt section written out.
+
 ``ital char`` writes decks only for points without a result and lists them in
-build/decks/jobs.mk. Loading the kit's models costs as much as many points,
-as the report Deck benchmark measures, so a deck holds many points of one cell
-and one pass. ITAL splits each cell's points of a pass into the fewest decks
+a make file under build/decks. Loading the models still costs as much as a
+few points, so a deck holds many points of one cell and one pass. ITAL splits each cell's points of a pass into the fewest decks
 that hold at most 500 points each, give or take part of a row. In the deck
 size sweep of the report Deck benchmark the seconds a point fall as the model
 load's share of a deck falls by more than half from 120 to 500 points, and a
@@ -277,14 +291,16 @@ rows, one slew of one arc and side state at every load, so that each load's
 first window can come from a lighter load of the same deck. Where a point
 lands changes its first window only, and tests/chunk.test requires a point run
 alone to agree with the same point in a deck of 49 within the settling bound of
-0.1%. It then runs
-``make -f build/decks/jobs.mk -j N -k``. Each rule calls ``ital run DECK``,
+0.1%. It then runs that make file with ``-k``, under the job server of
+``ital char``. Each rule calls ``ital run DECK``,
 which runs one ngspice in batch with one thread and writes the log and a
 record of the run to build/run/DECK/. When the log passes every check, the
 result of each point goes to build/points.
 
-Each point runs two transients, one for the rising and one for the falling
-input edge, and each starts from the DC operating point. The side inputs sit
+Each point runs a transient for each output edge whose tables hold it, the
+rising and the falling edge on the grid points that all four tables share,
+and one edge on the points that only one edge's tables hold. Each transient
+starts from the DC operating point. The side inputs sit
 at their state's levels throughout. Before every transient the deck sets the
 delvto of each PMOS, to its own netlist value on a fresh point. The decks
 never use reset or alterparam, and the echo guard of the page Threshold shift
@@ -307,33 +323,33 @@ input sources. Both leave every printed figure identical, which
 tests/chunk.test checks on a deck of 49 points, and ``make bench`` measures
 what they save in the report Deck benchmark.
 
-ngspice integrates with gear, trtol 0.05, chgtol 1e-16 and abstol 1 nA, and
-ngspice's default reltol of 1e-3. The largest time step is the longer of the
-input ramp and the load times 1 kOhm, and the print step a tenth of it. Each
-stop time is rounded up to a whole print step, because an arbitrary stop time
-can abort the transient with a time step too small. The settings come from the
-settings study of the report Deck benchmark, which runs a sample of inv_1,
-nand2_1, a2bb2oi_1 and buf_8 arcs at the fastest and slowest ramps and the
-lightest and heaviest loads under several settings and against a converged
-run. The former settings were trtol 0.15 and a step cap of a tenth of that
-time. Lifting the cap tenfold alone cuts the sample's iterations by almost two
-thirds and leaves its worst error where it was, as the settled tails under the
-cap cost most of the steps. The chosen settings spend part of that saving on a
-tighter trtol. Settings that meet 0.1% on the whole
-sample take more iterations than the former ones on the library's grids, so
-ITAL keeps the cheaper settings and lists the miss. Each deck ends with
-ngspice's counts of iterations, time points and rejected time points, which
-the run record keeps.
+ngspice integrates with the trapezoidal rule, trtol 0.1, reltol 1e-4, chgtol
+1e-16 and abstol 1 nA. The largest time step is three times the longer of the
+input ramp and the load times 1 kOhm, and the print step a tenth of that time.
+The cap never depends on the window, so a retried or longer window leaves the
+figures alone. Each stop time is rounded up to a whole print step, because an
+arbitrary stop time can abort the transient with a time step too small. Each
+output crossing is refined between time points, as the section Measurement
+describes. The settings come from the settings study of the report Deck
+benchmark. It runs one input of each of the eight cells, every side state and
+timing group of it at the four corners and the centre of the kit's grid,
+under each candidate setting and against a converged run, and ITAL takes the
+candidate with the fewest Newton iterations a point whose every figure stays
+within 0.1% of the converged run once the converged runs' own spread is
+added. A second sample of other inputs of fa_1, xnor3_1, nor4b_4 and mux2i_2,
+which takes no part in the choice, confirms it. Each deck ends with ngspice's
+counts of iterations, time points and rejected time points, which the run
+record keeps.
 
-tests/timestep.test shows how much the settings and the window matter. It
-takes the study's sample, every side state of its arcs at the four grid corners
-and the centre, and runs it again with the study's tightest settings, trtol
-0.01, reltol 1e-6 and an eighth of the former step cap. Every delay and slew
-must be within 0.1% of that converged run, or the miss must stand in
-signoff/pending under miss:timestep and the name of the case, which it does
-today. It also runs the sample with every
-window at least 40 ns and requires every figure to stay within 0.5%. It prints
-the largest difference of each run.
+tests/timestep.test holds the settings to that bound. It takes the study's
+sample and runs it again with the study's converged settings, the trapezoidal
+rule with trtol 0.02, reltol 1e-5 and a step cap of a quarter of that time.
+Every delay and slew must be within 0.1% of that converged run. The same
+holds with every window at least 40 ns. The settings before the study, gear
+with trtol 0.05 and reltol 1e-3, must miss the bound on the same sample, which
+shows that the check can fail. The test prints the largest difference of each
+run and where it lies, and it shows that every converged deck ran in at most
+half of its watchdog.
 
 Measurement
 -----------
@@ -344,8 +360,19 @@ crossings and is divided by the slew derate. All thresholds and the derate
 come from the header, and the tables hold the figures in the library's time
 unit.
 
+ngspice's ``meas`` joins time points by straight lines, and trapezoidal steps
+lie far apart around a threshold. The deck therefore takes each output
+crossing that ``meas`` finds and refines it by inverse cubic interpolation
+through the two time points on each side. Where those four points do not
+rise or fall together, or the cubic lands outside the interval that ``meas``
+found, the straight-line crossing stands. The input ramp is straight between
+its time points, so its crossing needs no refinement.
+
 Input pin charge is the integral of the input source's current over the edge
-and its settling. rise_capacitance and fall_capacitance are the mean, over the
+and its settling. The integral ends on the last time point before the end of
+the window, because trapezoidal steps make a capacitive current alternate
+from one time point to the next, and a sum that ends between two of them
+moves with the window. rise_capacitance and fall_capacitance are the mean, over the
 pin's side states, of charge over swing at the first grid point, the smallest
 slew and load. capacitance is their mean. max_capacitance of an output is the
 largest load of its tables, which refinement never extends.
@@ -356,10 +383,11 @@ Tables and refinement
 Each delay table holds at every grid point the slowest side state, and each
 slew table holds that state's slew.
 
-After each grid pass ITAL simulates the interval checks. These are the
-midpoint of every slew interval at every load, the midpoint of every load
-interval at every slew, and every interval centre, each on the states that are
-slowest at the surrounding grid points.
+The delay and the slew of one output edge share a grid, and the two edges may
+have grids of their own. After each grid pass ITAL simulates the centre of
+every interval of each edge's grid, on the states that the edge's table picks
+at the four grid points around it. A state whose centre both edges check runs
+both edges in one point, and any other runs its one edge.
 
 * A delay misses when bilinear interpolation is off the simulated slowest
   delay by more than both 2.5% and 1 ps, which is half of sign-off's arc bound
@@ -367,23 +395,21 @@ slowest at the surrounding grid points.
 * A slew misses when it lies outside the range of the simulated states' slews
   by as much, because side states trade places between grid points.
 
-A missed slew or load midpoint adds that midpoint to its axis. A missed centre
-with no missed midpoint beside it adds the midpoint of the axis whose two
-midpoints beside it err more, on average, and of both axes when they err
-alike. Bilinear interpolation is exact for the product of slew and load, so a
-centre's error is about the sum of the two axes' bends, and the midpoints
-measure each bend alone. The new points go only into the grid of
-the table that missed, so a cell_fall that misses at light loads gains load
-points while the arc's other tables and the cell's other arcs keep theirs.
-Each table writes its own index_1 and index_2, as Liberty allows. One
-transient gives all four figures of a point, so an arc simulates the union of
-its tables' points, and the next pass simulates only the new ones. ITAL
-allows at most three refinement passes and 16 points on each axis of a table.
-Liberty and OpenSTA set no bound on a table's size, so the point limit only
-bounds the cost of a table that keeps missing, at 256 grid points, about five
-times the kit's 49. The largest table of the eight cells is inv_1's cell_fall,
-whose delay crosses zero at the slowest slews and lightest loads. It needs 15
-load points, as the report Characterisation at tt_025C_1v80 shows.
+A missed centre adds the midpoint of one axis, or of both, to both tables of
+its edge. Bilinear interpolation is exact for the product of slew and load, so
+a centre's error is about the sum of the two axes' bends. ITAL estimates each
+bend from the table itself, as the departure from the straight line at the
+interval's midpoint of the quadratic through three neighbouring grid points,
+averaged over the two rows or columns beside the centre. The more bent axis is
+split, and both axes when they bend alike. The new points go only into the
+grid of the edge that missed, so a cell_fall that misses at light loads gains
+load points while the arc's rising tables and the cell's other arcs keep
+theirs. Each table writes its own index_1 and index_2, as Liberty allows. An
+arc simulates the union of its tables' points, and the next pass simulates
+only the new ones. ITAL allows at most three refinement passes and 16 points on
+each axis of a table. Liberty and OpenSTA set no bound on a table's size, so
+the point limit only bounds the cost of a table that keeps missing, at 256 grid
+points, about five times the kit's 49.
 
 Reading the report
 ------------------
@@ -403,12 +429,15 @@ a wall time.
      - what it tells you
    * - Run
      - the command, commit and date of the run, its wall time and its exit
-       status, or the commit alone when the build has no timed run, and the
-       wall time of .ci/run when build/timing/ci.txt holds one
+       status with the wall time of each step of ``make test``, or the commit
+       alone when the build has no timed run, and the wall time of .ci/run
+       when build/timing/ci.txt holds one
    * - Cells
      - for each cell its status, the sizes of its tables with the count
        refined beyond the kit's grid, side states, points, passes,
-       refinements, transients, mean seconds a transient and model loads
+       refinements, the transients of the grid and of the centre checks, the
+       transients a point, mean seconds a transient and model loads, then the
+       transients a point of the whole library
    * - Side states
      - for each arc its side states and how many of its table entries have
        another state within 1% of the slowest
@@ -422,8 +451,9 @@ time, copy the file into your build/timing before ``make report``.
 
 Points count every side state at every point of an arc's tables, once for a
 point that several of its tables share. Transients
-count the ngspice runs behind the points of the last characterisation, two a
-point plus any window retries, over the grid and the interval checks. They come
+count the ngspice runs behind the points of the last characterisation, one for
+each output edge a point runs plus any window retries, over the grid and the
+centre checks. They come
 from the run records in build/run, which ``ital char`` keeps, so a fully cached
 build reports the runs that made its points. The mean time leaves out the
 model loads, one a deck.
@@ -468,8 +498,12 @@ A figure that is not a finite number, such as nan or inf, fails the run like a
 failed measurement, and the choice of the slowest side state refuses one.
 
 Every ngspice and Magic run has a watchdog well above its expected time. A
-deck gets 120 s and 2 s a point, the shift calibration session and the
-threshold bench 120 s and 10 s a sweep, and a Magic extraction 300 s. When the
+deck gets 120 s and 2 s a point at the chosen settings. Its allowance a point
+grows with the cube root of how much smaller its tolerance product trtol times
+reltol is, and with the square root of how much smaller its step cap is, both
+read from the deck itself, so that a converged deck of the settings study
+still ends well inside its watchdog. The shift calibration session and the
+threshold bench get 120 s and 10 s a sweep, and a Magic extraction 300 s. When the
 watchdog ends a run, it fails with its deck or cell named and caches nothing.
 The watchdog only ends a run that hangs and never decides a figure.
 
@@ -565,8 +599,17 @@ Checks and their tests
        inf fails it
      - tests/run.test
    * - a deck that never ends, a calibration session that never answers and
-       a Magic run that never ends are each killed by their watchdog
+       a Magic run that never ends are each killed by their watchdog, and a
+       deck's allowance follows its settings
      - tests/watchdog.test
+   * - a point of one output edge runs that edge alone, its result must hold
+       that edge's delay, slew and charge, and each output crossing is refined
+       at its own threshold
+     - tests/deck.test, render-one-edge, render-crossings and key-edges, and
+       tests/run.test, parse-one-edge cases
+   * - the kit's tt section written out gives every figure that ``.lib`` of
+       the kit's file gives
+     - tests/chunk.test, chunk-section-identical
    * - deck sizes, whole rows, a point alone against a large deck, and
        identical figures with and without ``destroy all`` and ``.save``
      - tests/chunk.test
@@ -574,11 +617,13 @@ Checks and their tests
      - tests/char.test, rows cases
    * - .ci/run checks every Tcl package and program that the code uses
      - tests/ci.test
-   * - the settings against a converged run, a long window, a retried window
-       and an unsettled output
+   * - the settings against a converged run within 0.1%, the settings before
+       the study beyond it, a long window, a retried window and an unsettled
+       output
      - tests/timestep.test
-   * - the settings study, the deck size sweep and their tables against hand
-       calculations
+   * - the settings study, the choice of the cheapest settings that meet the
+       bound, the second sample, the deck size sweep and their tables against
+       hand calculations
      - tests/bench.test
    * - the stamps of the stages and the kept calibration and bench
      - tests/stamp.test and tests/shift_cache.test
@@ -586,9 +631,13 @@ Checks and their tests
      - tests/run.test
    * - bilinear interpolation and linear extrapolation
      - tests/table.test
-   * - the interval check bounds, refinement and its limits, and the slowest
-       state in either order
+   * - the interval check bounds, the bend estimates against hand
+       calculations, the plan of centre checks, refinement of both tables of
+       an edge and its limits, and the slowest state in either order
      - tests/char.test
+   * - each cell in a process of its own under one job server, kept when
+       nothing it reads has changed
+     - tests/char.test, kept and dispatch cases
    * - input capacitance, slew and delay of an ideal buffer, whose figures
        are known in closed form
      - tests/capacitance.test

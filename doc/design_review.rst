@@ -3,15 +3,16 @@ Design review
 
 This page is the project's record of design decisions and review items. It
 follows every finding R1 to R9 of the Design review of the ITAL architecture,
-the three problems found while planning, and the five cases of the second
-review of the plan (issue 6). Each row gives the failing case, the fix and the
+R10 to R14 of its review of the time-step gate, the build budget and the
+adder release, the three problems found while planning, and the five cases of
+the second review of the plan (issue 6). Each row gives the failing case, the fix and the
 test or run that covers it. The section Changes while building records where
 the fresh flow departs from the plan, and why.
 
 A row whose part is not built yet says so and names its row in
 signoff/pending, where the part stays listed until it is built and passes. The
-design review rated R1 to R9. The problems found while planning and the cases
-of the second review carry no rating, and their rows say so.
+design review rated R1 to R9. R10 to R14, the problems found while planning
+and the cases of the second review carry no rating, and their rows say so.
 
 Findings
 --------
@@ -131,6 +132,52 @@ Findings
        through its includes, and the netlist's content.
      - tests/deck.test key-model-content, where a changed model file under a
        small kit changes every key, and key-netlist-content.
+   * - R10, budget of the training shifts
+     - The budget counted one transient a training point, but a point runs
+       two edges, so a cold two-core run with the training shifts, the fault
+       builds, three corners of sign-off and the adder would pass CI's 60
+       minutes.
+     - not rated
+     - Each step of a two-core ``make test`` has a ceiling, and the fresh
+       ``make test`` is held to 25 minutes and 3 transients a point.
+     - ``make timed`` writes the wall time of each step of ``make test`` and
+       the transients a point into the report Characterisation at
+       tt_025C_1v80. The training shifts are not built yet, pending row
+       unbuilt:fit:regression.
+   * - R11, CELLTYPE of the per-instance SDF
+     - OpenSTA's ``write_sdf`` names each CELLTYPE after the per-instance copy,
+       so ``read_sdf`` on the original netlist warns on every instance, and an
+       instance left out of the SDF raises no warning at all.
+     - not rated
+     - CELLTYPE is written as the original cell, and any arc that
+       ``report_annotated_delay -list_not_annotated`` lists fails the run.
+     - Not built yet. Pending row unbuilt:adder:sdf-release.
+   * - R12, both senses in one IOPATH
+     - An IOPATH without an edge applies to both timing groups of an xnor3_1
+       input, so the last one read wins, and three digits hide small aged
+       increases.
+     - not rated
+     - Both-sense arcs keep their senses apart with edge-qualified IOPATHs,
+       and delays are written with six digits.
+     - Not built yet. Pending row unbuilt:adder:sdf-release.
+   * - R13, the adder's second computation
+     - A hand sum of table delays against the 0 mV deck within the 10% path
+       bound lets a swapped edge at one stage pass.
+     - not rated
+     - The hand sum, taken at OpenSTA's stage slews and loads, is compared
+       with OpenSTA's path delay within 1 ps, and the deck stays against the
+       SDF at 10%.
+     - Not built yet. Pending row unbuilt:adder:sdf-release.
+   * - R14, the time-step sample
+     - The time-step test covered four cells only, held the long-window run
+       to 0.5%, and settings that left the step cap to ngspice, a fiftieth of
+       the window, could pass while retried points stood off.
+     - not rated
+     - The sample takes one input of each of the eight cells, the long-window
+       run is held to 0.1% of the converged run, and the step cap is tied to
+       the ramp and the load time, never to the window.
+     - tests/timestep.test, as the section Repairs to the transient settings
+       describes.
    * - Found while planning, delvto calibration
      - delvto does not move the constant-current threshold one for one, so a
        shift applied as a plain delvto change falls short.
@@ -157,10 +204,9 @@ Findings
        with.
      - not rated
      - The library adds sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1.
-     - Those cells are not characterised yet. Pending rows
-       ital:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present,
-       ital:liberty:sky130_fd_sc_hd__nand2_1/tt_025C_1v80/present and
-       unbuilt:adder:mapping.
+     - Both cells are in the fresh library, and the mapping step of
+       ``make test`` maps the adder to it. tests/mapping.test covers the
+       mapping, a library without an inverter among its cases.
    * - Second review, case 1, off time
      - In the NBTI model as planned an off segment only advances time at zero
        stress, so off time never lowers the trapped charge and gives no
@@ -535,6 +581,117 @@ covers it. The report Deck benchmark gives every figure of the fixes.
        ``make unit JOBS=4`` took 176 s at commit 0608653, and the same make
        file with one job 425 s.
      - tests/unit.test
+
+Repairs to the transient settings
+---------------------------------
+
+The time-step check is an accuracy check, so it gates CI and never stands on
+signoff/pending. It had stood there as a listed miss, and this repair makes it
+a gate and pays for it. Each row gives the failing case, the fix at its cause
+and the test or run that covers it. The report Deck benchmark gives the
+figures of the settings and of the cold build, and the report
+Characterisation at tt_025C_1v80 the two-core time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 30 24
+
+   * - item
+     - failing case
+     - fix
+     - covered by
+   * - the time-step check gates CI
+     - tests/timestep.test passed while signoff/pending listed
+       miss:timestep:settings-delays and settings-slews, with the settings
+       0.35% off the converged run.
+     - The test fails when any delay or slew of its sample is more than 0.1%
+       off the converged run, and it no longer reads signoff/pending. Both
+       rows are gone.
+     - tests/timestep.test settings-delays and settings-slews, and
+       settings-earlier-fail, which runs the sample under the settings before
+       this repair and requires them to miss.
+   * - the fixed sample
+     - The sample took arcs of four cells only, so fa_1 and xnor3_1, the
+       costliest, were never held to the bound (design review R14).
+     - The sample takes one input of each of the eight cells, every side
+       state and timing group of it, at the corners and the centre of the
+       kit's grid.
+     - tests/timestep.test, whose sample is the settings study's
+   * - the cheapest settings that meet the bound
+     - Of the gear settings studied, only trtol 0.04 with reltol 1e-4 met
+       0.1%, at about twice the iterations of the settings before. The worst
+       points sat at the slowest ramps and lightest loads, where ``meas``
+       joins widely spaced time points by straight lines.
+     - The decks integrate by the trapezoidal rule at trtol 0.1 and reltol
+       1e-4, with a step cap of three times the longer of the ramp and the
+       load time, and refine each output crossing by inverse cubic
+       interpolation through the two time points on each side. The study
+       takes the candidate with the fewest iterations a point whose errors,
+       with the spread of the converged runs added, stay within 0.1%.
+     - tests/timestep.test. tests/deck.test render-crossings.
+       tests/bench.test cheapest and spread cases. The report Deck
+       benchmark, section Transient settings.
+   * - a second sample
+     - The choice rested on one sample.
+     - ``make bench`` runs the chosen settings on other inputs of fa_1,
+       xnor3_1, nor4b_4 and mux2i_2 against a converged run of them, and
+       fails after its report when a figure is beyond 0.1%.
+     - tests/bench.test confirm-row. The report Deck benchmark, section
+       Second sample.
+   * - the long-window run
+     - The run with every window at least 40 ns was held to 0.5% of the
+       settings' own figures, five times the bound.
+     - It is held to 0.1% of the converged run. The step cap stays tied to
+       the ramp and the load time, never to the window.
+     - tests/timestep.test window-delays and window-slews
+   * - the deck watchdog
+     - A converged deck of one arc of fa_1 ran past its watchdog of 120 s and
+       2 s a point and was killed.
+     - A deck's allowance a point grows with its tolerances and its step cap,
+       read from the deck, so that only a deck that hangs is killed.
+     - tests/watchdog.test watchdog-chosen, -converged, -looser and the
+       garbled cases. tests/timestep.test converged-watchdog shows every
+       converged deck of the sample ending in at most half its watchdog.
+   * - the input charge under trapezoidal steps
+     - With trapezoidal steps the input source's current alternates from one
+       time point to the next after the ramp, and a point run alone moved its
+       charge by 0.21% against the same point in a deck, in the run of
+       tests/chunk.test at commit 4f508df before the fix, where the windows
+       differ.
+     - The charge integral ends on the last time point before the end of the
+       window.
+     - tests/chunk.test chunk-alone-agrees
+   * - transients of a cold build
+     - The interval checks were two thirds of the transients of a cold
+       build, and a two-core ``make test`` took 1884 s at commit a8688b4 with
+       settings that missed the bound.
+     - Only the interval centres are checked, each on the states that its
+       own edge's table picks around it. The delay and the slew of one edge
+       share a grid, and a grid point or a centre that only one edge needs
+       runs that edge alone. The axis to split comes from the table's own
+       bends, so no edge midpoint is simulated.
+     - tests/char.test plan, bend and decide cases. tests/deck.test
+       render-one-edge and key-edges. The report Deck benchmark, section
+       Cached make, gives the transients by kind, and the report
+       Characterisation at tt_025C_1v80 the transients a point.
+   * - model loads
+     - ngspice took about 8 s to load the kit's models with ``.lib``, a
+       large share of each deck.
+     - Each deck writes out the lines of the kit's tt section with absolute
+       paths, which loads the same files in under a second.
+     - tests/chunk.test chunk-section-identical
+   * - idle cores at a cell's last pass
+     - Every pass waited for its slowest cell, so one cell's last deck often
+       ran alone.
+     - Each cell runs in a process of its own under one make, and its decks
+       take their slots from that make's job server.
+     - tests/char.test dispatch-makefile, parallel-job-server and the kept
+       cases. The report Deck benchmark gives the core use of a cold build.
+   * - a survivor of the mutation draw
+     - ``ital::command::all_checks`` with ``> 0`` turned into ``> 1`` passed
+       every test, as the only test had two failing checks.
+     - A test with one failing check among passing ones.
+     - tests/command.test checks-one-fails and checks-one-fails-all-ran
 
 Repairs to the Liberty readback and reader
 ------------------------------------------

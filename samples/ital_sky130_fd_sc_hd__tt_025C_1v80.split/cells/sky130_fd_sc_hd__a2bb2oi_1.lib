@@ -26,33 +26,33 @@ pin ("A1_N") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00239766;
-rise_capacitance : 0.00239043;
-fall_capacitance : 0.00240488;
+capacitance : 0.00239784;
+rise_capacitance : 0.00239035;
+fall_capacitance : 0.00240533;
 }
 pin ("A2_N") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00256987;
-rise_capacitance : 0.0025704;
-fall_capacitance : 0.00256934;
+capacitance : 0.00257005;
+rise_capacitance : 0.00257006;
+fall_capacitance : 0.00257004;
 }
 pin ("B1") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00238338;
-rise_capacitance : 0.00238454;
-fall_capacitance : 0.00238221;
+capacitance : 0.00238349;
+rise_capacitance : 0.0023845;
+fall_capacitance : 0.00238247;
 }
 pin ("B2") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00262271;
-rise_capacitance : 0.00260969;
-fall_capacitance : 0.00263572;
+capacitance : 0.00262283;
+rise_capacitance : 0.00260976;
+fall_capacitance : 0.00263591;
 }
 pin ("Y") {
 direction : output;
@@ -68,22 +68,22 @@ timing_type : combinational;
 cell_rise (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.103018,0.113522,0.136942,0.188913,0.304688,0.565289,1.15624", "0.107713,0.118208,0.141608,0.193581,0.309408,0.570063,1.16103", "0.118326,0.128755,0.152068,0.204025,0.320041,0.580995,1.17218", "0.138426,0.148777,0.171978,0.223854,0.340008,0.601374,1.19301", "0.165482,0.175769,0.198881,0.25067,0.366674,0.628239,1.22033", "0.194683,0.204818,0.227667,0.279091,0.394969,0.656593,1.24889", "0.206697,0.216753,0.239396,0.290493,0.406029,0.667472,1.25987", "0.207546,0.217622,0.240152,0.291013,0.406225,0.667428,1.25993");
+values("0.103021,0.113524,0.136941,0.188902,0.304674,0.565266,1.1562", "0.10772,0.118209,0.141608,0.193575,0.309394,0.57003,1.16098", "0.118328,0.128753,0.152068,0.204018,0.320024,0.580966,1.17213", "0.138436,0.148784,0.171986,0.223857,0.340002,0.601357,1.19295", "0.165497,0.17578,0.198887,0.250677,0.366679,0.628226,1.22027", "0.194698,0.204831,0.227675,0.2791,0.394967,0.656573,1.24884", "0.206707,0.216757,0.239395,0.290506,0.406025,0.667455,1.25984", "0.207556,0.21763,0.240161,0.291006,0.406229,0.667409,1.25989");
 }
 cell_fall (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.128683,0.133426,0.142706,0.159836,0.191116,0.25137,0.378527", "0.13337,0.138113,0.147389,0.164523,0.195814,0.256071,0.383236", "0.145584,0.150314,0.159569,0.176687,0.207971,0.268227,0.395395", "0.172771,0.177485,0.186725,0.203842,0.235143,0.295424,0.422604", "0.230904,0.235802,0.24536,0.262864,0.29453,0.355038,0.482295", "0.334453,0.340045,0.35089,0.370562,0.405149,0.468447,0.597229", "0.509186,0.516187,0.529673,0.553706,0.594151,0.663186,0.794998");
+values("0.128679,0.133423,0.142701,0.15983,0.191099,0.251345,0.378532", "0.133372,0.138112,0.147387,0.164519,0.195796,0.256049,0.383238", "0.145587,0.150313,0.159569,0.176685,0.207957,0.26821,0.3954", "0.172767,0.17748,0.186721,0.203836,0.235126,0.295397,0.4226", "0.230903,0.235802,0.245359,0.262859,0.294511,0.355007,0.482284", "0.33451,0.340101,0.350942,0.370611,0.405183,0.468436,0.597249", "0.509269,0.516273,0.529755,0.553786,0.594226,0.663219,0.795012");
 }
-rise_transition (ital_delay_7_7) {
-index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
+rise_transition (ital_delay_8_7) {
+index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.0707702,0.0843402,0.115045,0.184331,0.341287,0.697943,1.50891", "0.0707589,0.0843298,0.115023,0.184339,0.341215,0.697985,1.50915", "0.0707589,0.0843322,0.115041,0.184346,0.341368,0.697816,1.50865", "0.0706951,0.0842763,0.115012,0.184279,0.341326,0.697812,1.50866", "0.0710341,0.0846543,0.115443,0.184639,0.34146,0.697998,1.50909", "0.0719206,0.0852878,0.115795,0.18508,0.342033,0.698381,1.50929", "0.0772805,0.0895697,0.118364,0.18609,0.342607,0.698859,1.50983");
+values("0.0707238,0.0842991,0.114956,0.184211,0.34113,0.697586,1.50838", "0.0707224,0.0842981,0.114956,0.184211,0.34113,0.697585,1.50837", "0.0707083,0.0842882,0.114952,0.18421,0.34113,0.697588,1.50838", "0.0706746,0.0842437,0.114927,0.18421,0.341131,0.697585,1.50838", "0.0709891,0.0845969,0.115372,0.184548,0.341265,0.697598,1.50838", "0.0718831,0.0852485,0.115719,0.184954,0.341881,0.697999,1.50839", "0.0740333,0.0869005,0.116666,0.185378,0.342148,0.698421,1.50873", "0.0771519,0.0894461,0.118238,0.186014,0.342473,0.69868,1.50904");
 }
 fall_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.0352466,0.0377146,0.0435551,0.0569024,0.0864582,0.15386,0.313556", "0.0352498,0.037711,0.0435677,0.0569059,0.0864706,0.153859,0.313551", "0.0352575,0.0377181,0.0435716,0.0569129,0.0864638,0.153837,0.313536", "0.0353045,0.0377807,0.0436389,0.0569604,0.0864951,0.153859,0.313553", "0.0376419,0.0399473,0.0455018,0.0583163,0.0872967,0.154174,0.313625", "0.0458718,0.0481337,0.0536082,0.0662849,0.0946706,0.159834,0.316154", "0.0632661,0.0655225,0.0710549,0.0837218,0.110949,0.172366,0.322944");
+values("0.0352184,0.0376823,0.0435281,0.0568608,0.0863963,0.153754,0.31331", "0.0352221,0.0376869,0.0435332,0.0568639,0.0863973,0.153754,0.313313", "0.0352298,0.0376964,0.0435432,0.0568713,0.0863997,0.153755,0.313313", "0.0352844,0.0377558,0.0436028,0.0569155,0.0864202,0.15376,0.313314", "0.0376059,0.0399186,0.0454596,0.0582838,0.087212,0.154104,0.313398", "0.0458226,0.0480742,0.0535374,0.0662206,0.094563,0.15972,0.315958", "0.0631987,0.0654567,0.0709788,0.0835942,0.110819,0.172166,0.322648");
 }
 }
 timing () {
@@ -93,22 +93,22 @@ timing_type : combinational;
 cell_rise (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.0998482,0.110408,0.133873,0.185779,0.30126,0.561447,1.15204", "0.104405,0.114941,0.138401,0.190374,0.306021,0.566311,1.15692", "0.114158,0.124628,0.148014,0.200066,0.3161,0.57688,1.16778", "0.13123,0.141591,0.164835,0.216785,0.333014,0.594356,1.18583", "0.152791,0.163087,0.186227,0.238139,0.354188,0.615756,1.2078", "0.173677,0.183784,0.206589,0.257993,0.373925,0.63565,1.22787", "0.178846,0.188894,0.211456,0.262454,0.377925,0.639434,1.23183", "0.174124,0.184289,0.206816,0.257506,0.372604,0.633751,1.22634");
+values("0.0998508,0.110405,0.13387,0.185767,0.301249,0.561443,1.15208", "0.104407,0.114941,0.138399,0.190367,0.306003,0.566295,1.15694", "0.114164,0.124629,0.148017,0.200062,0.316086,0.576853,1.16778", "0.13123,0.141591,0.164833,0.216782,0.333002,0.594325,1.1858", "0.152799,0.163089,0.186227,0.238138,0.354191,0.615745,1.20775", "0.17368,0.183783,0.206582,0.257986,0.373907,0.635615,1.22781", "0.178839,0.188873,0.211437,0.262438,0.377907,0.639381,1.23179", "0.174121,0.184267,0.206783,0.257478,0.372575,0.633724,1.22624");
 }
-cell_fall (ital_delay_7_7) {
-index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
+cell_fall (ital_delay_8_7) {
+index_1("0.01,0.0230506,0.0531329,0.122474,0.202392,0.282311,0.650743,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.118229,0.122989,0.132284,0.149434,0.180734,0.241001,0.368169", "0.121145,0.125897,0.135189,0.15234,0.183648,0.243923,0.371095", "0.131728,0.136456,0.145714,0.162844,0.194144,0.254417,0.381588", "0.160168,0.164866,0.174091,0.19121,0.222538,0.282846,0.41006", "0.225239,0.230144,0.239738,0.257311,0.289087,0.349686,0.476979", "0.334869,0.340872,0.352256,0.372131,0.406328,0.469492,0.599086", "0.513208,0.520901,0.535502,0.560713,0.601197,0.668366,0.798822");
+values("0.118211,0.122969,0.132265,0.149413,0.1807,0.24096,0.368155", "0.12114,0.125891,0.135181,0.152332,0.183627,0.243895,0.371094", "0.131735,0.136462,0.145721,0.162847,0.194135,0.254404,0.381605", "0.160166,0.164865,0.174087,0.191201,0.222518,0.282823,0.410047", "0.194047,0.198735,0.20796,0.225124,0.256538,0.316922,0.444188", "0.225248,0.230152,0.239744,0.257319,0.289084,0.349675,0.476994", "0.33488,0.340886,0.352268,0.372135,0.406336,0.469476,0.599093", "0.513184,0.520876,0.535481,0.560702,0.601182,0.668318,0.798784");
 }
-rise_transition (ital_delay_7_7) {
-index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
+rise_transition (ital_delay_8_7) {
+index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.0706312,0.0841785,0.114898,0.18418,0.341079,0.697682,1.50876", "0.0706479,0.0842013,0.114884,0.184188,0.341209,0.697886,1.50897", "0.0706062,0.0841672,0.114886,0.184128,0.341188,0.697683,1.50871", "0.0706781,0.0842103,0.114812,0.184118,0.341073,0.697686,1.50904", "0.070988,0.0846206,0.115449,0.184685,0.341364,0.697894,1.50903", "0.0723131,0.0855098,0.115867,0.185079,0.342043,0.698279,1.50913", "0.0799216,0.0917998,0.119769,0.186535,0.342684,0.699162,1.50931");
+values("0.0705943,0.0841616,0.114809,0.18406,0.34099,0.697472,1.50831", "0.0705911,0.0841592,0.114808,0.18406,0.340991,0.697472,1.50832", "0.0705677,0.0841442,0.114803,0.18406,0.340992,0.697469,1.50832", "0.0706333,0.0841802,0.114761,0.184052,0.34099,0.697467,1.50834", "0.0709598,0.0845634,0.115407,0.184553,0.341196,0.697462,1.50832", "0.072233,0.0854685,0.115781,0.184946,0.341948,0.69799,1.50825", "0.075383,0.0879265,0.117193,0.185486,0.342166,0.698484,1.5087", "0.0797938,0.0916675,0.119632,0.186469,0.342554,0.698725,1.50905");
 }
 fall_transition (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.202392,0.282311,0.650743,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.0352378,0.0377096,0.0435651,0.0569089,0.0864705,0.153852,0.313557", "0.035243,0.0377118,0.0435686,0.0569122,0.0864728,0.153837,0.31349", "0.0352677,0.0377303,0.0435928,0.056928,0.0864814,0.153839,0.313511", "0.0353593,0.03784,0.0437071,0.0570036,0.0865131,0.153848,0.313545", "0.0359136,0.0383368,0.0441121,0.0572982,0.0866737,0.153912,0.313513", "0.0389171,0.0410985,0.0464435,0.0590284,0.0877011,0.15438,0.31367", "0.0519692,0.0537261,0.0580842,0.0689058,0.0956947,0.161032,0.317537", "0.0730313,0.0749832,0.0796812,0.0902504,0.113498,0.17154,0.322964");
+values("0.0352197,0.0376854,0.0435329,0.0568666,0.0864006,0.153756,0.313313", "0.0352212,0.0376882,0.0435361,0.0568686,0.086401,0.153756,0.313313", "0.0352388,0.0377076,0.0435568,0.056884,0.0864071,0.153757,0.313313", "0.0353378,0.0378172,0.04367,0.0569702,0.0864471,0.153767,0.313313", "0.0358802,0.038313,0.0440837,0.0572628,0.0866064,0.153828,0.313327", "0.0388761,0.0410504,0.0463866,0.0589835,0.087613,0.154272,0.313437", "0.0519216,0.0536678,0.0580141,0.0688456,0.0956045,0.160951,0.317274", "0.0729764,0.0749175,0.0796052,0.0900997,0.113304,0.171372,0.322633");
 }
 }
 timing () {
@@ -118,22 +118,22 @@ timing_type : combinational;
 cell_rise (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.0950041,0.105008,0.12751,0.178146,0.29255,0.552159,1.14254", "0.100053,0.110139,0.132798,0.183652,0.29828,0.558039,1.14849", "0.113021,0.123115,0.145844,0.196882,0.311798,0.571844,1.16249", "0.141954,0.152001,0.174632,0.225623,0.34068,0.601044,1.19204", "0.20042,0.211903,0.236521,0.28793,0.402948,0.663475,1.25482", "0.301637,0.317649,0.350856,0.416608,0.543517,0.804972,1.39681", "0.465422,0.490903,0.542777,0.640944,0.815176,1.12359,1.72272");
+values("0.0950055,0.105011,0.127512,0.17814,0.292545,0.552158,1.14259", "0.100057,0.110147,0.132804,0.183651,0.29827,0.558033,1.14853", "0.113044,0.123143,0.145863,0.196893,0.311802,0.571839,1.16251", "0.141991,0.152038,0.174672,0.225655,0.340701,0.601044,1.19204", "0.200474,0.211937,0.236528,0.287904,0.402921,0.66342,1.25474", "0.301743,0.317745,0.350925,0.416596,0.543375,0.804744,1.39653", "0.465588,0.491056,0.542924,0.641073,0.815207,1.1233,1.72215");
 }
-cell_fall (ital_delay_9_7) {
+cell_fall (ital_delay_9_8) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.466527,0.650743,1.07537,1.5");
-index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.0343578,0.0384209,0.0472326,0.0662236,0.10776,0.200458,0.409942", "0.0386134,0.0426745,0.0514845,0.070492,0.112039,0.204746,0.414235", "0.047816,0.0518028,0.0605521,0.0795796,0.121189,0.21394,0.423451", "0.064886,0.0697369,0.0798081,0.100116,0.141995,0.234924,0.444527", "0.0886605,0.0957134,0.109964,0.137051,0.186906,0.282877,0.493005", "0.103321,0.112525,0.131103,0.16601,0.227394,0.335687,0.548473", "0.111192,0.122248,0.144575,0.186391,0.259044,0.381342,0.603408", "0.115587,0.130245,0.159879,0.215318,0.310822,0.465846,0.722117", "0.109234,0.126925,0.162706,0.229666,0.344771,0.529818,0.822904");
+index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0500797,0.0695901");
+values("0.0343693,0.0384318,0.0472385,0.0662262,0.10776,0.200455,0.305295,0.409934", "0.0386218,0.0426823,0.051491,0.0704894,0.112035,0.204739,0.309581,0.414221", "0.047813,0.0517992,0.0605481,0.0795713,0.121173,0.213916,0.318774,0.42342", "0.0649021,0.0697485,0.0798049,0.100094,0.141947,0.234873,0.3398,0.44448", "0.0886884,0.0957375,0.109995,0.137063,0.186884,0.282761,0.38803,0.49287", "0.103367,0.112567,0.131146,0.166041,0.227406,0.335624,0.443069,0.548256", "0.111247,0.1223,0.144621,0.186443,0.259076,0.381326,0.496696,0.603171", "0.115664,0.130324,0.159956,0.215397,0.310894,0.465913,0.602357,0.722058", "0.109338,0.127022,0.162798,0.229769,0.344887,0.529933,0.688527,0.822938");
 }
 rise_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.070766,0.0843006,0.114897,0.184195,0.341159,0.697802,1.50853", "0.0707903,0.0842862,0.114896,0.184195,0.341097,0.697765,1.50883", "0.0708105,0.0842702,0.114901,0.184197,0.341187,0.697718,1.509", "0.0712938,0.0846085,0.114989,0.184198,0.341108,0.697939,1.509", "0.0844746,0.0963287,0.123754,0.188338,0.341224,0.697864,1.50901", "0.122609,0.136147,0.165279,0.226647,0.363062,0.700967,1.50891", "0.204902,0.222323,0.258663,0.33005,0.470654,0.769071,1.52148");
+values("0.070741,0.084247,0.114833,0.184061,0.340991,0.697466,1.50833", "0.0707497,0.0842515,0.114834,0.184062,0.34099,0.697467,1.50831", "0.0707657,0.0842607,0.114836,0.184062,0.34099,0.697472,1.50832", "0.0712589,0.0845594,0.114931,0.184067,0.34099,0.697469,1.50834", "0.0844014,0.0962212,0.123608,0.188132,0.34108,0.697464,1.50831", "0.122372,0.135986,0.165092,0.226325,0.362685,0.700358,1.50829", "0.204502,0.221998,0.258095,0.329356,0.469687,0.768004,1.52036");
 }
-fall_transition (ital_delay_7_7) {
-index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.0273884,0.0322723,0.0426064,0.0660693,0.119657,0.242195,0.521722", "0.0272184,0.0318596,0.042543,0.0660415,0.119671,0.24216,0.521657", "0.0278561,0.0322705,0.0423957,0.0659122,0.11966,0.242191,0.521732", "0.0351777,0.0392937,0.0484893,0.0696203,0.120562,0.242238,0.521697", "0.0534873,0.0584331,0.0690524,0.0904308,0.135951,0.247229,0.521569", "0.0895236,0.0964831,0.110851,0.138116,0.189507,0.292116,0.537866", "0.155477,0.166274,0.188011,0.228081,0.29764,0.418707,0.651643");
+fall_transition (ital_delay_9_8) {
+index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.466527,0.650743,1.07537,1.5");
+index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0500797,0.0695901");
+values("0.0273525,0.0322402,0.0425641,0.0660077,0.119564,0.242014,0.381604,0.521231", "0.0271861,0.0318209,0.0424889,0.0659788,0.119558,0.242014,0.381605,0.521229", "0.0278135,0.0322268,0.0423434,0.0658631,0.119548,0.242015,0.381604,0.521231", "0.0351077,0.0392456,0.0484199,0.0695152,0.120473,0.242015,0.381603,0.521229", "0.0537375,0.0583362,0.0689345,0.0903125,0.135751,0.246998,0.382346,0.521235", "0.0725133,0.078488,0.0907871,0.114993,0.162671,0.265156,0.39194,0.525276", "0.0894301,0.0964192,0.110643,0.137948,0.189201,0.291761,0.409896,0.537087", "0.124169,0.133203,0.15139,0.185441,0.246008,0.356515,0.471115,0.585253", "0.155159,0.165965,0.187622,0.227751,0.297402,0.418293,0.537151,0.650702");
 }
 }
 timing () {
@@ -143,22 +143,22 @@ timing_type : combinational;
 cell_rise (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.0772873,0.0878236,0.110987,0.162193,0.276922,0.536686,1.12711", "0.081253,0.091833,0.115289,0.167084,0.282528,0.542708,1.13339", "0.0933518,0.10372,0.126982,0.17902,0.295106,0.556179,1.14725", "0.121785,0.131964,0.154816,0.206331,0.322502,0.584276,1.17655", "0.174897,0.187688,0.214347,0.267702,0.383337,0.645192,1.23818", "0.262579,0.281657,0.319547,0.390648,0.522387,0.785141,1.37868", "0.400599,0.431645,0.492344,0.601514,0.785979,1.10153,1.70308");
+values("0.0772622,0.0877814,0.110947,0.162155,0.276904,0.536686,1.12719", "0.0812168,0.0917934,0.115245,0.167043,0.282419,0.542645,1.13342", "0.0933327,0.103693,0.12696,0.178953,0.295022,0.555989,1.14726", "0.12181,0.131979,0.154809,0.206305,0.322417,0.584115,1.17612", "0.174921,0.18769,0.214308,0.267655,0.383215,0.644915,1.23773", "0.262683,0.281744,0.319562,0.390542,0.522053,0.784792,1.3779", "0.400761,0.431806,0.492486,0.601613,0.785845,1.10085,1.70207");
 }
-cell_fall (ital_delay_10_10) {
-index_1("0.01,0.0230506,0.0531329,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
+cell_fall (ital_delay_11_10) {
+index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.00966352,0.0134283,0.0219988,0.0305692,0.0500797,0.0695901");
-values("0.0310196,0.0350981,0.043928,0.0629427,0.0838687,0.10449,0.150978,0.197195,0.30204,0.406682", "0.0352237,0.0393015,0.0481357,0.0671754,0.0881201,0.108753,0.155255,0.201477,0.30633,0.410976", "0.0458821,0.0497558,0.0584309,0.0774464,0.0984198,0.119077,0.165608,0.211845,0.316716,0.42137", "0.0648255,0.0703365,0.0813967,0.102078,0.122835,0.14346,0.189994,0.236233,0.341114,0.445771", "0.0781477,0.0851974,0.099395,0.125877,0.150635,0.172072,0.218428,0.264623,0.369441,0.474081", "0.0871937,0.0955567,0.112321,0.143718,0.172968,0.1982,0.247125,0.293201,0.397927,0.502497", "0.0996781,0.11044,0.132155,0.172813,0.21069,0.243272,0.305807,0.358563,0.463982,0.568367", "0.105517,0.11825,0.144018,0.19237,0.237441,0.276174,0.350343,0.412655,0.530401,0.634594", "0.105902,0.122385,0.155719,0.218571,0.277231,0.327688,0.424107,0.5048,0.656308,0.781951", "0.0962662,0.115737,0.15527,0.229914,0.299784,0.359918,0.474838,0.570935,0.750848,0.89943");
+values("0.0310284,0.0351097,0.0439369,0.0629457,0.08387,0.104492,0.150978,0.197193,0.302036,0.406676", "0.0352378,0.0393165,0.0481505,0.0671843,0.0881266,0.108759,0.155259,0.20148,0.30633,0.410974", "0.0458941,0.0497694,0.0584493,0.0774619,0.0984363,0.119092,0.165622,0.211859,0.316725,0.421376", "0.0567466,0.0614455,0.0708668,0.0896314,0.110569,0.13123,0.177777,0.224024,0.328902,0.433558", "0.0648522,0.0703667,0.0814198,0.102099,0.122858,0.143485,0.190021,0.236266,0.341145,0.445802", "0.0781824,0.0852436,0.0994283,0.125918,0.150668,0.172106,0.218465,0.264663,0.369495,0.474131", "0.087259,0.0955991,0.112387,0.143762,0.173006,0.198246,0.247177,0.293252,0.397978,0.502566", "0.0997381,0.110492,0.132199,0.172867,0.210742,0.243326,0.305864,0.358626,0.464053,0.568432", "0.105572,0.118311,0.144077,0.19244,0.237508,0.276243,0.350414,0.412726,0.530481,0.634691", "0.105997,0.12244,0.155803,0.218647,0.277325,0.327771,0.42419,0.504896,0.656393,0.782043", "0.0963637,0.115813,0.155351,0.230026,0.299896,0.360025,0.474955,0.571035,0.750949,0.899541");
 }
 rise_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.054906,0.068327,0.0987753,0.167823,0.324477,0.680671,1.49181", "0.0549624,0.0683479,0.0987824,0.167758,0.324491,0.680937,1.49202", "0.0550244,0.0683954,0.0987872,0.167824,0.324557,0.681134,1.49205", "0.0566154,0.0692803,0.0990218,0.16784,0.324607,0.680835,1.4924", "0.0729538,0.0852503,0.11113,0.1737,0.324824,0.681047,1.49179", "0.111313,0.125282,0.154849,0.216262,0.349878,0.684746,1.49243", "0.19332,0.211304,0.248291,0.320517,0.460689,0.757051,1.50552");
+values("0.0548825,0.0682634,0.0986639,0.167641,0.324246,0.680402,1.49107", "0.0549262,0.0682855,0.0986684,0.167641,0.324243,0.680391,1.49107", "0.0549974,0.0683267,0.0986805,0.16764,0.324245,0.680399,1.49108", "0.0565759,0.0692129,0.0989529,0.167657,0.324245,0.680403,1.49102", "0.0728089,0.0850691,0.110934,0.173512,0.324471,0.680394,1.49106", "0.111128,0.125055,0.154508,0.215754,0.34929,0.684039,1.49102", "0.193005,0.210956,0.247834,0.319751,0.459864,0.755393,1.50417");
 }
-fall_transition (ital_delay_11_7) {
+fall_transition (ital_delay_11_10) {
 index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
-index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.0275892,0.0321362,0.042719,0.0661143,0.11968,0.242233,0.521559", "0.0271872,0.0318608,0.0423241,0.0660659,0.119673,0.242178,0.521573", "0.0284429,0.0325979,0.0423759,0.0658116,0.119646,0.24212,0.521747", "0.0345604,0.0381893,0.0465964,0.0674669,0.119555,0.242178,0.521718", "0.0400761,0.0447471,0.0534206,0.0724212,0.12092,0.242184,0.521525", "0.0522218,0.0575502,0.0682236,0.0885237,0.130989,0.243341,0.521747", "0.0629291,0.0691094,0.0813833,0.104479,0.146763,0.250104,0.521729", "0.0844931,0.0924563,0.108045,0.136636,0.186805,0.280319,0.527266", "0.103208,0.112855,0.131338,0.164987,0.222556,0.321171,0.547071", "0.140624,0.153327,0.177919,0.221684,0.294329,0.413848,0.624413", "0.172855,0.188343,0.218137,0.270605,0.35705,0.495218,0.723273");
+index_2("5e-4,0.00113824,0.00259117,0.00589873,0.00966352,0.0134283,0.0219988,0.0305692,0.0500797,0.0695901");
+values("0.0275552,0.0321051,0.0426632,0.0660482,0.0927682,0.11957,0.180745,0.242015,0.381566,0.521202", "0.0271601,0.0318313,0.0422769,0.065995,0.092748,0.119562,0.180744,0.242015,0.381565,0.521201", "0.0283991,0.0325552,0.0423168,0.0657438,0.0926805,0.11954,0.180741,0.242014,0.381604,0.521231", "0.0345067,0.0381347,0.0465357,0.0673925,0.0929328,0.119445,0.180734,0.242014,0.381604,0.521231", "0.0399948,0.0444207,0.0533287,0.0723082,0.0958296,0.120768,0.180703,0.242011,0.381603,0.521231", "0.0521187,0.0574359,0.0681203,0.0885935,0.109017,0.130856,0.18503,0.242986,0.381604,0.52123", "0.0627898,0.0689642,0.0812358,0.104293,0.126507,0.146564,0.195826,0.249742,0.382113,0.52123", "0.0843162,0.0922831,0.107895,0.136456,0.163146,0.186596,0.233507,0.279915,0.397872,0.526488", "0.103064,0.112617,0.131224,0.164788,0.195597,0.222276,0.274777,0.320906,0.427524,0.546269", "0.140313,0.153005,0.177576,0.221298,0.260625,0.294035,0.358227,0.413224,0.521528,0.62366", "0.172674,0.188042,0.217729,0.270253,0.317094,0.356526,0.4313,0.494386,0.616227,0.722215");
 }
 }
 }

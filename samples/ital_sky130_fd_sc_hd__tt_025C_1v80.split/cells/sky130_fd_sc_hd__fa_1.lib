@@ -26,25 +26,25 @@ pin ("A") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00741244;
-rise_capacitance : 0.00743658;
-fall_capacitance : 0.00738831;
+capacitance : 0.00741231;
+rise_capacitance : 0.00743716;
+fall_capacitance : 0.00738747;
 }
 pin ("B") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00639887;
-rise_capacitance : 0.00639666;
-fall_capacitance : 0.00640108;
+capacitance : 0.00639912;
+rise_capacitance : 0.00639682;
+fall_capacitance : 0.00640141;
 }
 pin ("CIN") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00483115;
-rise_capacitance : 0.00481863;
-fall_capacitance : 0.00484367;
+capacitance : 0.00483179;
+rise_capacitance : 0.00481887;
+fall_capacitance : 0.00484472;
 }
 pin ("COUT") {
 direction : output;
@@ -60,22 +60,22 @@ timing_type : combinational;
 cell_rise (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130294,0.0033953,0.00884774,0.0230561,0.0600815,0.156565");
-values("0.137988,0.147154,0.167423,0.212434,0.3204,0.596076,1.30778", "0.14269,0.151814,0.172004,0.21688,0.324709,0.600391,1.31196", "0.152281,0.161406,0.1816,0.226458,0.334183,0.6099,1.32151", "0.17253,0.181648,0.201815,0.246606,0.354251,0.630033,1.34129", "0.213897,0.223396,0.244188,0.289369,0.397005,0.672909,1.38465", "0.277415,0.287924,0.310228,0.357247,0.466435,0.743341,1.45511", "0.321421,0.333309,0.357662,0.40667,0.51643,0.794103,1.50693", "0.349155,0.362141,0.38821,0.439447,0.550157,0.827539,1.54124");
+values("0.137963,0.147122,0.167372,0.212378,0.320376,0.596042,1.30745", "0.142666,0.151778,0.17195,0.216824,0.324682,0.600341,1.31171", "0.152242,0.161354,0.181526,0.226389,0.334145,0.609844,1.32096", "0.172492,0.181597,0.201741,0.246524,0.35421,0.62999,1.34118", "0.213871,0.223361,0.244149,0.289318,0.39698,0.672858,1.38422", "0.277421,0.287912,0.310173,0.357158,0.466386,0.743281,1.4548", "0.321463,0.333331,0.357625,0.40656,0.516361,0.794025,1.50634", "0.349255,0.362227,0.388236,0.439346,0.550096,0.827492,1.54094");
 }
 cell_fall (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130294,0.0033953,0.00884774,0.0230561,0.0600815,0.156565");
-values("0.405653,0.418538,0.444353,0.491189,0.573483,0.726955,1.05244", "0.407352,0.42028,0.446123,0.492954,0.575265,0.728746,1.0542", "0.414011,0.426916,0.452741,0.499563,0.581881,0.735365,1.06083", "0.433446,0.44635,0.472149,0.518935,0.601224,0.754702,1.08018", "0.48708,0.499983,0.525788,0.572542,0.654777,0.808253,1.13372", "0.619978,0.632869,0.658564,0.705295,0.787508,0.941015,1.26656", "0.881173,0.895979,0.925349,0.977607,1.06662,1.22694,1.55585");
+values("0.405623,0.41854,0.444346,0.491166,0.573482,0.726942,1.0523", "0.407347,0.420268,0.446089,0.492928,0.575258,0.728723,1.05408", "0.413994,0.426902,0.452702,0.499534,0.581869,0.73534,1.0607", "0.433434,0.446332,0.472111,0.518908,0.601211,0.754677,1.08004", "0.48704,0.499936,0.525712,0.572487,0.654742,0.808203,1.13358", "0.619893,0.632762,0.658494,0.705201,0.787414,0.94092,1.26635", "0.881303,0.896103,0.925463,0.97771,1.06672,1.22703,1.55585");
 }
-rise_transition (ital_delay_7_7) {
-index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
+rise_transition (ital_delay_8_7) {
+index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130294,0.0033953,0.00884774,0.0230561,0.0600815,0.156565");
-values("0.0331807,0.0417616,0.0623403,0.116102,0.262289,0.651212,1.66401", "0.0331621,0.0414532,0.0620122,0.11577,0.262293,0.651191,1.66384", "0.0331606,0.0414594,0.0620642,0.115771,0.261873,0.650655,1.66372", "0.033173,0.0414347,0.062082,0.11578,0.261865,0.650963,1.66291", "0.0352231,0.0435911,0.0639151,0.116809,0.262129,0.651052,1.66322", "0.0407936,0.0489606,0.0690322,0.12112,0.265422,0.652351,1.6622", "0.0535581,0.0618692,0.0808414,0.130419,0.26876,0.654485,1.66575");
+values("0.033409,0.0416522,0.0622175,0.116062,0.262275,0.650412,1.66115", "0.0330956,0.0413427,0.0618995,0.115662,0.262259,0.650376,1.66107", "0.0330956,0.0413425,0.0618995,0.115663,0.261853,0.650255,1.66077", "0.0330891,0.0413404,0.0619069,0.115682,0.261861,0.650249,1.66076", "0.0351519,0.0434731,0.0637882,0.116717,0.262065,0.650244,1.66066", "0.0406781,0.0488184,0.068789,0.120969,0.265407,0.651509,1.66068", "0.047754,0.0558464,0.0751031,0.125242,0.266849,0.653365,1.6616", "0.0534217,0.0616529,0.0805468,0.130106,0.268688,0.654175,1.66291");
 }
 fall_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130294,0.0033953,0.00884774,0.0230561,0.0600815,0.156565");
-values("0.0588755,0.0661996,0.0812908,0.111028,0.173671,0.316373,0.695182", "0.0588847,0.0661791,0.0812701,0.111046,0.17365,0.316451,0.695433", "0.0588781,0.0661808,0.0812391,0.11104,0.173667,0.316453,0.695481", "0.058884,0.0661697,0.0812673,0.110999,0.173674,0.316458,0.695306", "0.0588675,0.0661625,0.0812337,0.111019,0.173705,0.316468,0.695479", "0.0590258,0.0664172,0.0815001,0.111225,0.173873,0.31652,0.695465", "0.0719842,0.079972,0.0958289,0.126168,0.188231,0.327843,0.699918");
+values("0.0587787,0.066085,0.0811435,0.11089,0.173552,0.316074,0.694557", "0.0587762,0.0660817,0.081139,0.110886,0.173546,0.316066,0.69453", "0.0587742,0.0660814,0.0811386,0.110885,0.173548,0.316061,0.694532", "0.058773,0.0660792,0.0811376,0.110887,0.173556,0.316064,0.694532", "0.0587638,0.0660712,0.0811315,0.110898,0.173586,0.316082,0.694532", "0.0589441,0.0662646,0.081351,0.111124,0.173756,0.316132,0.694534", "0.0718918,0.0797847,0.0957047,0.126,0.188092,0.327445,0.699071");
 }
 }
 timing () {
@@ -85,22 +85,22 @@ timing_type : combinational;
 cell_rise (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130294,0.0033953,0.00884774,0.0230561,0.0600815,0.156565");
-values("0.12794,0.137112,0.157383,0.202374,0.310306,0.586038,1.29782", "0.132626,0.141798,0.162068,0.207061,0.314994,0.590705,1.30243", "0.143202,0.152373,0.172642,0.21763,0.325548,0.601283,1.31303", "0.16767,0.176828,0.19705,0.241937,0.349757,0.625567,1.33737", "0.219837,0.229247,0.249803,0.294795,0.4025,0.67839,1.39041", "0.29145,0.302176,0.324498,0.371147,0.479788,0.756133,1.46825", "0.337261,0.349753,0.374632,0.423434,0.532495,0.809226,1.52176", "0.364276,0.378305,0.405919,0.457362,0.567267,0.843655,1.55674");
+values("0.12792,0.137081,0.157331,0.202326,0.310284,0.585981,1.29743", "0.132608,0.141766,0.162015,0.207009,0.314972,0.590654,1.30207", "0.143184,0.152343,0.172589,0.217569,0.325527,0.601227,1.31263", "0.167653,0.176798,0.197003,0.241876,0.349739,0.625513,1.33699", "0.219819,0.229218,0.249773,0.294746,0.402483,0.678339,1.39003", "0.291467,0.302168,0.324454,0.371061,0.479743,0.75606,1.46787", "0.337293,0.349768,0.374615,0.423357,0.532447,0.809183,1.52141", "0.364317,0.37835,0.405918,0.457291,0.56721,0.843596,1.55654");
 }
 cell_fall (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130294,0.0033953,0.00884774,0.0230561,0.0600815,0.156565");
-values("0.372309,0.385222,0.411058,0.45789,0.540266,0.693707,1.01921", "0.374927,0.387834,0.413687,0.460499,0.542874,0.696305,1.02175", "0.38217,0.395082,0.420904,0.467702,0.550077,0.703505,1.02895", "0.404539,0.417427,0.443218,0.490012,0.572361,0.725787,1.05125", "0.467599,0.480492,0.506279,0.553038,0.635343,0.788763,1.11423", "0.625964,0.638796,0.664534,0.711221,0.79347,0.946923,1.27248", "0.945889,0.96149,0.992339,1.04615,1.13548,1.29428,1.62147");
+values("0.372307,0.385228,0.411043,0.457876,0.540268,0.693702,1.0191", "0.374912,0.387829,0.413644,0.460481,0.542874,0.696292,1.02165", "0.382177,0.39508,0.420875,0.4677,0.550096,0.703512,1.02886", "0.404558,0.417452,0.443229,0.490023,0.572393,0.725806,1.05115", "0.467634,0.480526,0.506298,0.553064,0.635385,0.788792,1.11415", "0.625983,0.638848,0.66457,0.711251,0.793512,0.946955,1.27238", "0.945975,0.961588,0.992387,1.04623,1.13556,1.29435,1.62142");
 }
-rise_transition (ital_delay_7_7) {
-index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
+rise_transition (ital_delay_8_7) {
+index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130294,0.0033953,0.00884774,0.0230561,0.0600815,0.156565");
-values("0.0334971,0.0417668,0.0623655,0.116111,0.262339,0.651204,1.66351", "0.0334864,0.0417544,0.0623817,0.116108,0.262318,0.651239,1.66315", "0.033475,0.0417575,0.06239,0.116106,0.262324,0.651058,1.66434", "0.0334367,0.0417125,0.0623335,0.116102,0.262299,0.651105,1.66265", "0.0354556,0.0435762,0.0637458,0.116761,0.262398,0.65113,1.66258", "0.043404,0.0510171,0.0699441,0.121025,0.264923,0.652052,1.66357", "0.0597757,0.0680727,0.0860925,0.13183,0.268466,0.653646,1.66543");
+values("0.0334095,0.0416542,0.0622205,0.116071,0.26231,0.65043,1.66116", "0.033406,0.041649,0.0622143,0.11606,0.262289,0.650391,1.66097", "0.0334018,0.0416452,0.0622096,0.116058,0.262283,0.650378,1.66096", "0.0333651,0.0416137,0.0621957,0.116062,0.262281,0.65037,1.66098", "0.0353696,0.0434831,0.0636327,0.116723,0.262375,0.650343,1.66096", "0.0432817,0.0508334,0.0697588,0.120928,0.264827,0.651155,1.66095", "0.052103,0.0597701,0.0777056,0.12586,0.266377,0.65251,1.66166", "0.0596294,0.0678999,0.0858288,0.131596,0.26833,0.653205,1.66254");
 }
 fall_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130294,0.0033953,0.00884774,0.0230561,0.0600815,0.156565");
-values("0.0588477,0.0662256,0.0812978,0.111117,0.173777,0.316416,0.695583", "0.0588648,0.0661662,0.0812653,0.1111,0.173753,0.316329,0.695487", "0.0588259,0.0661913,0.0812575,0.11103,0.173744,0.316315,0.695448", "0.0588581,0.066214,0.08127,0.111103,0.173751,0.316305,0.695311", "0.0588349,0.0661625,0.0812377,0.111125,0.173772,0.316389,0.695362", "0.0589097,0.066269,0.0813739,0.111228,0.173942,0.316374,0.695252", "0.0781483,0.0861694,0.101877,0.13058,0.189152,0.325528,0.698181");
+values("0.0587771,0.0660874,0.0811542,0.110973,0.173677,0.316071,0.694624", "0.0587624,0.0660711,0.0811359,0.110949,0.173644,0.316012,0.694518", "0.058758,0.0660676,0.0811311,0.110944,0.173635,0.316,0.694506", "0.0587546,0.0660632,0.0811281,0.110945,0.173638,0.315998,0.694495", "0.0587442,0.0660543,0.0811242,0.110959,0.173671,0.316008,0.694487", "0.058801,0.0661364,0.0812561,0.111143,0.173836,0.316059,0.694503", "0.0780526,0.0860328,0.101733,0.130404,0.189032,0.325101,0.697197");
 }
 }
 timing () {
@@ -110,22 +110,22 @@ timing_type : combinational;
 cell_rise (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130294,0.0033953,0.00884774,0.0230561,0.0600815,0.156565");
-values("0.122205,0.131329,0.151705,0.197704,0.305754,0.581155,1.29262", "0.126835,0.13596,0.156304,0.202303,0.310366,0.585774,1.29739", "0.13744,0.146564,0.166857,0.21282,0.320881,0.596329,1.30774", "0.162054,0.171158,0.191305,0.237132,0.345124,0.620709,1.33241", "0.212847,0.222281,0.242913,0.288355,0.396362,0.67205,1.38366", "0.280743,0.291546,0.313987,0.360768,0.470251,0.746621,1.45862", "0.323164,0.335808,0.360963,0.409928,0.520497,0.797351,1.50944", "0.347243,0.361475,0.389428,0.441187,0.553336,0.829907,1.54269");
+values("0.122187,0.131298,0.15165,0.197648,0.305728,0.581121,1.29234", "0.12682,0.13593,0.156253,0.202251,0.310346,0.585744,1.29695", "0.137423,0.146534,0.166811,0.212778,0.320866,0.5963,1.30752", "0.162034,0.171127,0.191268,0.237097,0.345118,0.620684,1.332", "0.21283,0.222247,0.242871,0.288314,0.396346,0.672037,1.38354", "0.280756,0.29154,0.313928,0.360698,0.470221,0.746585,1.45813", "0.3232,0.335832,0.360922,0.409869,0.520463,0.797296,1.5093", "0.347298,0.361529,0.389444,0.441142,0.553335,0.829899,1.54262");
 }
 cell_fall (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130294,0.0033953,0.00884774,0.0230561,0.0600815,0.156565");
-values("0.341236,0.353904,0.379297,0.425539,0.508041,0.661817,0.98752", "0.344028,0.356679,0.382081,0.428336,0.510847,0.664633,0.990351", "0.352059,0.3647,0.390086,0.436315,0.518836,0.672622,0.998346", "0.376066,0.388719,0.41408,0.460288,0.542784,0.696569,1.02229", "0.441115,0.453748,0.479116,0.52528,0.607718,0.761503,1.08724", "0.60081,0.613416,0.638704,0.684768,0.767159,0.920965,1.24676", "0.911084,0.926723,0.957627,1.01181,1.10252,1.26256,1.59048");
+values("0.341211,0.353899,0.379287,0.425528,0.50805,0.661819,0.987422", "0.344001,0.356685,0.382074,0.428323,0.510856,0.664632,0.990236", "0.352036,0.364706,0.390078,0.436317,0.51885,0.672631,0.998235", "0.376086,0.388749,0.414105,0.460315,0.542825,0.696602,1.02221", "0.441115,0.453775,0.47912,0.525294,0.607754,0.761526,1.08715", "0.60084,0.613458,0.638733,0.684816,0.76723,0.921018,1.24669", "0.91117,0.926803,0.957701,1.01191,1.10262,1.26264,1.59043");
 }
-rise_transition (ital_delay_7_7) {
-index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
+rise_transition (ital_delay_8_7) {
+index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130294,0.0033953,0.00884774,0.0230561,0.0600815,0.156565");
-values("0.0331736,0.0414597,0.0643607,0.117563,0.26217,0.650756,1.66342", "0.033174,0.041427,0.0643694,0.117568,0.262167,0.650683,1.6641", "0.0331732,0.0414459,0.0643825,0.117582,0.262162,0.650404,1.66307", "0.0331562,0.0414505,0.0644284,0.117588,0.262185,0.650552,1.66345", "0.0355666,0.0437244,0.0639425,0.118916,0.262515,0.650321,1.66313", "0.0438873,0.0514729,0.0703292,0.124734,0.265995,0.651745,1.66364", "0.0607601,0.06912,0.0871907,0.132497,0.271817,0.654109,1.66441");
+values("0.0330892,0.0413371,0.0642326,0.117388,0.262151,0.650153,1.66077", "0.0330897,0.0413376,0.0642333,0.117388,0.26215,0.650151,1.66077", "0.0330885,0.0413365,0.0642356,0.117397,0.262153,0.65015,1.66069", "0.0330703,0.0413275,0.0642954,0.117462,0.262178,0.650135,1.66067", "0.0354552,0.0436171,0.0637841,0.118794,0.262495,0.650111,1.66061", "0.0437421,0.0512705,0.0701023,0.124539,0.265936,0.651152,1.66055", "0.0528719,0.0605675,0.0784265,0.131488,0.268497,0.652709,1.66123", "0.0606151,0.068965,0.0868918,0.132316,0.271649,0.653541,1.66207");
 }
 fall_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130294,0.0033953,0.00884774,0.0230561,0.0600815,0.156565");
-values("0.0572639,0.0645978,0.0796169,0.109874,0.173872,0.316931,0.695649", "0.057262,0.0645412,0.079605,0.109828,0.173871,0.316913,0.695579", "0.0572644,0.0645615,0.0795762,0.10984,0.173866,0.316921,0.695614", "0.0572666,0.0645358,0.0796155,0.109893,0.17388,0.316918,0.695614", "0.0572438,0.0645149,0.0795628,0.109858,0.173899,0.31692,0.695362", "0.0573797,0.0647138,0.0798331,0.110147,0.174073,0.31694,0.695631", "0.0783402,0.0864405,0.102424,0.131973,0.191647,0.327644,0.698768");
+values("0.0571736,0.0644551,0.0794804,0.10976,0.173749,0.316499,0.694666", "0.0571718,0.0644534,0.0794795,0.10976,0.173747,0.316499,0.694676", "0.0571693,0.0644508,0.0794773,0.109759,0.173746,0.3165,0.694657", "0.0571655,0.064448,0.0794754,0.109763,0.173751,0.316498,0.694667", "0.0571437,0.0644279,0.0794644,0.109781,0.173786,0.316505,0.69467", "0.0573056,0.064614,0.0797016,0.110057,0.173972,0.316522,0.694648", "0.0782171,0.0863174,0.102294,0.131857,0.191508,0.327215,0.697984");
 }
 }
 }
@@ -143,22 +143,22 @@ timing_type : combinational;
 cell_rise (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.139688,0.149118,0.169921,0.21557,0.323203,0.596013,1.30303", "0.143841,0.153271,0.174076,0.219719,0.327388,0.600181,1.30751", "0.151831,0.16126,0.182064,0.227719,0.335335,0.608321,1.31532", "0.167795,0.177217,0.198,0.243593,0.351207,0.624334,1.33214", "0.199423,0.209108,0.230308,0.276243,0.383904,0.657107,1.36455", "0.249624,0.260028,0.282358,0.329594,0.438091,0.711783,1.41918", "0.284529,0.295919,0.319734,0.3685,0.477609,0.751431,1.45987", "0.304359,0.316871,0.342378,0.392883,0.502799,0.776702,1.48422");
+values("0.139661,0.14908,0.169858,0.21549,0.323093,0.595884,1.30251", "0.143816,0.153235,0.174014,0.219647,0.327259,0.600048,1.30667", "0.151802,0.161221,0.182,0.227627,0.335237,0.608052,1.31461", "0.167748,0.177159,0.197915,0.243483,0.351055,0.623916,1.33054", "0.199385,0.209059,0.23023,0.276163,0.383776,0.656729,1.36353", "0.249619,0.260014,0.282308,0.329491,0.437992,0.711505,1.41849", "0.284558,0.295928,0.319691,0.368375,0.477468,0.751137,1.45851", "0.304417,0.316899,0.342362,0.392752,0.502636,0.776112,1.48392");
 }
 cell_fall (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.454854,0.467669,0.493152,0.539104,0.620108,0.771731,1.09714", "0.456584,0.469413,0.494913,0.540891,0.621918,0.773556,1.09893", "0.464334,0.477123,0.502613,0.548608,0.629611,0.781257,1.10665", "0.485769,0.498569,0.524021,0.56996,0.65095,0.802593,1.128", "0.536558,0.549374,0.574816,0.620731,0.701733,0.853344,1.17874", "0.649269,0.662031,0.687434,0.733306,0.814246,0.965949,1.29144", "0.869033,0.882972,0.910651,0.959798,1.04509,1.20124,1.52943");
+values("0.454826,0.467663,0.493154,0.539085,0.620028,0.771501,1.0969", "0.456558,0.469402,0.494912,0.540869,0.621832,0.773316,1.09872", "0.464303,0.477129,0.502616,0.548564,0.629531,0.781024,1.10644", "0.485757,0.498571,0.524034,0.569946,0.650884,0.802366,1.12778", "0.536554,0.549368,0.574831,0.62073,0.701637,0.853111,1.17852", "0.649136,0.661906,0.687306,0.733139,0.814013,0.965533,1.29102", "0.86885,0.882804,0.910426,0.959617,1.04478,1.20079,1.52904");
 }
-rise_transition (ital_delay_7_7) {
-index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
+rise_transition (ital_delay_8_7) {
+index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.0360697,0.0445027,0.0653136,0.118744,0.262922,0.647859,1.65419", "0.0360693,0.0445048,0.0653124,0.118735,0.262936,0.647853,1.65458", "0.0360813,0.0445098,0.0653127,0.118737,0.262952,0.648001,1.65412", "0.0360698,0.044514,0.065317,0.118758,0.262902,0.647973,1.6545", "0.0376256,0.0460546,0.0667224,0.119649,0.263123,0.647968,1.65457", "0.0418357,0.0502228,0.0706445,0.122882,0.26525,0.648556,1.65474", "0.0535868,0.0619165,0.0813116,0.130565,0.268321,0.650046,1.65515");
+values("0.036012,0.0444295,0.0651989,0.118624,0.262758,0.647544,1.65328", "0.0360115,0.0444288,0.0651995,0.118623,0.262752,0.647529,1.65328", "0.0360104,0.0444275,0.0651975,0.118623,0.262753,0.647544,1.65322", "0.0359988,0.0444231,0.0652058,0.118643,0.262762,0.64752,1.65321", "0.0375481,0.0459604,0.0666272,0.119541,0.262998,0.64757,1.65333", "0.0417335,0.0501182,0.0705165,0.122701,0.265079,0.64829,1.65333", "0.0474592,0.0556991,0.0755179,0.126278,0.266426,0.649174,1.65393", "0.0534554,0.0617522,0.0810916,0.130291,0.268101,0.649592,1.65432");
 }
 fall_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.0671159,0.0738007,0.087584,0.115702,0.176292,0.319441,0.698856", "0.0671153,0.0737997,0.0875908,0.115713,0.17626,0.31939,0.698835", "0.0671208,0.073796,0.0875842,0.115648,0.176273,0.319448,0.698836", "0.0671126,0.0738009,0.0875898,0.115735,0.176299,0.319444,0.698933", "0.0670913,0.0737885,0.0875814,0.115743,0.17626,0.319399,0.698839", "0.0669748,0.0736665,0.0875375,0.115753,0.176396,0.31945,0.69887", "0.0766332,0.0835471,0.0976275,0.126038,0.186238,0.327659,0.702987");
+values("0.0669973,0.0736475,0.0873672,0.115418,0.175907,0.318912,0.698472", "0.0669974,0.0736476,0.0873676,0.115419,0.175906,0.31892,0.698473", "0.0669972,0.0736474,0.0873675,0.115419,0.175911,0.318914,0.698467", "0.0669954,0.0736469,0.0873663,0.115419,0.175914,0.318917,0.698467", "0.0669867,0.0736378,0.0873587,0.115418,0.175928,0.318926,0.698472", "0.0668691,0.0735418,0.087323,0.115472,0.176026,0.318991,0.698496", "0.0765019,0.0833972,0.0974391,0.125664,0.185839,0.327124,0.702497");
 }
 }
 timing () {
@@ -168,22 +168,22 @@ timing_type : combinational;
 cell_rise (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.566651,0.576281,0.596945,0.641727,0.748423,1.02107,1.72807", "0.568366,0.577996,0.598659,0.643446,0.750116,1.02267,1.72976", "0.575004,0.584631,0.605297,0.650084,0.756752,1.02943,1.73639", "0.594427,0.604058,0.624722,0.669505,0.776208,1.04882,1.75588", "0.647974,0.657604,0.67827,0.723056,0.829741,1.10236,1.80945", "0.780824,0.789891,0.810565,0.855357,0.962053,1.2346,1.9415", "1.05748,1.06741,1.08842,1.13341,1.23995,1.51265,2.21926");
+values("0.566612,0.576225,0.596858,0.641595,0.748251,1.02084,1.72715", "0.568325,0.577937,0.598571,0.643307,0.749963,1.02255,1.72888", "0.574961,0.584574,0.605207,0.649942,0.756599,1.02919,1.73551", "0.594382,0.603995,0.624627,0.669362,0.77602,1.04861,1.75492", "0.647901,0.657514,0.678147,0.722882,0.829541,1.10212,1.80845", "0.780731,0.789771,0.810415,0.855154,0.961804,1.23438,1.94072", "1.05757,1.06748,1.08846,1.1334,1.23996,1.51255,2.21896");
 }
 cell_fall (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.364893,0.374661,0.394333,0.430901,0.498265,0.633284,0.946611", "0.369648,0.379403,0.399075,0.435627,0.502992,0.638025,0.951414", "0.379166,0.38894,0.408599,0.445158,0.512521,0.647536,0.960876", "0.398352,0.408117,0.427821,0.464331,0.531663,0.666687,0.980067", "0.43808,0.447844,0.467514,0.50403,0.571385,0.706393,1.01976", "0.505638,0.515373,0.534944,0.571309,0.638646,0.773652,1.08703", "0.591089,0.600845,0.620518,0.656967,0.724136,0.858854,1.17127");
+values("0.364863,0.374629,0.394309,0.430844,0.498162,0.633107,0.946464", "0.369611,0.379376,0.399054,0.435587,0.502904,0.637851,0.95121", "0.37912,0.388885,0.408562,0.445087,0.512401,0.647346,0.960704", "0.398319,0.408086,0.427759,0.464269,0.531566,0.666506,0.979864", "0.438067,0.447833,0.467502,0.504001,0.571289,0.706229,1.01959", "0.50564,0.515368,0.534948,0.571311,0.63856,0.773496,1.08686", "0.591114,0.600884,0.620538,0.656964,0.724109,0.858728,1.17118");
 }
 rise_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.039991,0.047221,0.0661281,0.117795,0.261367,0.64622,1.65177", "0.0400073,0.0472132,0.06613,0.117789,0.261431,0.646066,1.65195", "0.0399958,0.0472213,0.0661293,0.117782,0.261432,0.646159,1.65198", "0.0399761,0.0471986,0.0661308,0.117792,0.261406,0.64603,1.652", "0.0400112,0.0472221,0.0661544,0.117788,0.261357,0.646019,1.65182", "0.0353536,0.0472642,0.0661873,0.117815,0.261349,0.646062,1.65208", "0.0421224,0.0491862,0.0675709,0.118503,0.261513,0.646242,1.65232");
+values("0.0398794,0.0470929,0.0659929,0.117622,0.261225,0.645747,1.65108", "0.0398792,0.0470932,0.0659943,0.117623,0.261227,0.645751,1.65107", "0.0398781,0.0470924,0.0659931,0.117623,0.261227,0.645751,1.65108", "0.0398788,0.0470937,0.0659937,0.117623,0.261226,0.645752,1.65109", "0.039887,0.0471006,0.0659993,0.117627,0.26123,0.645752,1.65108", "0.0352385,0.0471656,0.0660463,0.117653,0.261237,0.64576,1.65108", "0.0420155,0.0490116,0.0674088,0.118328,0.261366,0.645842,1.65109");
 }
 fall_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.0459966,0.0515268,0.0634383,0.0888264,0.14618,0.289302,0.679531", "0.045975,0.0515281,0.0634372,0.0888718,0.14615,0.2893,0.679609", "0.0459942,0.0515097,0.0634375,0.0888315,0.146171,0.289303,0.679623", "0.0459987,0.0515372,0.0634119,0.0888718,0.146171,0.289293,0.679525", "0.0460051,0.0515444,0.0634406,0.0888821,0.146188,0.289303,0.679643", "0.0458325,0.0513233,0.0631548,0.0886572,0.146122,0.289264,0.679561", "0.0461726,0.0516921,0.0635259,0.0888472,0.145915,0.288584,0.678191");
+values("0.0459113,0.051428,0.0632834,0.0886522,0.145904,0.288977,0.679152", "0.0459111,0.0514275,0.0632837,0.0886523,0.145904,0.28898,0.679161", "0.0459112,0.0514275,0.0632834,0.0886524,0.145904,0.288978,0.679156", "0.0459122,0.0514292,0.0632847,0.0886542,0.145906,0.288978,0.679151", "0.045919,0.0514355,0.0632918,0.0886629,0.145911,0.288982,0.679154", "0.0457459,0.0512263,0.0630315,0.0884631,0.145863,0.288975,0.679168", "0.0460929,0.0515859,0.0633874,0.0886513,0.145677,0.288247,0.677732");
 }
 }
 timing () {
@@ -193,22 +193,22 @@ timing_type : combinational;
 cell_rise (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.133949,0.143391,0.164217,0.209918,0.317642,0.590721,1.298", "0.138108,0.147547,0.168373,0.214074,0.321765,0.594898,1.3022", "0.147017,0.156455,0.17728,0.222973,0.330658,0.604223,1.31091", "0.167237,0.176665,0.197455,0.243068,0.350742,0.623951,1.33222", "0.209053,0.218725,0.239898,0.285776,0.393409,0.667149,1.37502", "0.271652,0.282134,0.304426,0.351446,0.459874,0.733713,1.44219", "0.31287,0.324549,0.348555,0.397077,0.505766,0.779965,1.48817", "0.336749,0.349695,0.375665,0.426004,0.535263,0.809122,1.51728");
+values("0.133924,0.143353,0.164155,0.209828,0.317515,0.5905,1.29739", "0.138082,0.147511,0.168311,0.213986,0.321679,0.594677,1.30154", "0.146976,0.156406,0.177206,0.22287,0.330558,0.603566,1.31049", "0.167195,0.17661,0.197375,0.24296,0.350594,0.623675,1.33067", "0.209032,0.218694,0.239851,0.285702,0.393323,0.666489,1.37368", "0.271663,0.282119,0.304377,0.351344,0.459735,0.733534,1.44092", "0.312923,0.324586,0.348526,0.396961,0.505633,0.779451,1.48742", "0.336825,0.34976,0.375677,0.425897,0.535152,0.808505,1.51699");
 }
 cell_fall (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.43676,0.449646,0.475217,0.521326,0.602584,0.754607,1.08061", "0.438782,0.451664,0.477261,0.523364,0.604639,0.756668,1.08268", "0.44719,0.460046,0.485633,0.531768,0.613062,0.765085,1.0911", "0.469895,0.482761,0.508326,0.55443,0.635707,0.787766,1.1138", "0.525865,0.538743,0.564316,0.610448,0.691724,0.843836,1.1699", "0.657795,0.670666,0.696304,0.742482,0.823902,0.976224,1.30257", "0.92464,0.938973,0.967373,1.01755,1.10382,1.26125,1.59064");
+values("0.436758,0.44964,0.475227,0.521319,0.602509,0.754377,1.08039", "0.438762,0.451651,0.477252,0.523363,0.604567,0.75645,1.08247", "0.447183,0.460064,0.485654,0.531764,0.612978,0.764873,1.0909", "0.469893,0.482768,0.508349,0.554445,0.635651,0.787557,1.1136", "0.525806,0.538689,0.564286,0.610396,0.69161,0.843552,1.16964", "0.657622,0.670521,0.696144,0.74231,0.823631,0.975771,1.30209", "0.924659,0.939019,0.967378,1.01757,1.10377,1.26098,1.59041");
 }
-rise_transition (ital_delay_7_7) {
-index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
+rise_transition (ital_delay_8_7) {
+index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.0361341,0.0445665,0.0653747,0.118871,0.263083,0.648159,1.65462", "0.0361314,0.0445522,0.0653641,0.118856,0.263144,0.648161,1.6546", "0.0361335,0.0445612,0.0653823,0.118866,0.263135,0.64845,1.65469", "0.0360809,0.0445252,0.0653789,0.11888,0.263088,0.64835,1.65497", "0.0377952,0.0461914,0.0668068,0.119712,0.263381,0.648495,1.655", "0.0431928,0.0512921,0.0711912,0.122952,0.265493,0.649106,1.6547", "0.0572135,0.0652831,0.0836835,0.131229,0.268188,0.650448,1.65631");
+values("0.0360578,0.0444832,0.0652744,0.118745,0.262962,0.647853,1.65366", "0.0360554,0.0444803,0.0652697,0.118741,0.26296,0.647868,1.65365", "0.0360516,0.0444774,0.0652673,0.118741,0.262961,0.647881,1.65378", "0.0360223,0.0444569,0.0652637,0.118756,0.262974,0.647885,1.65374", "0.0377056,0.0461141,0.0667115,0.119617,0.263191,0.647931,1.65381", "0.0431017,0.0511547,0.071027,0.12278,0.265352,0.648827,1.65382", "0.0503044,0.0581067,0.076953,0.126549,0.266407,0.649796,1.65467", "0.0570818,0.0650836,0.0834125,0.130917,0.267928,0.650048,1.65534");
 }
 fall_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.0674825,0.0742311,0.0880663,0.116254,0.176908,0.320242,0.699907", "0.0675315,0.0742316,0.0880448,0.116267,0.176912,0.320264,0.699914", "0.067544,0.0742451,0.0880773,0.11625,0.176866,0.320265,0.699925", "0.0675685,0.0742714,0.0881129,0.116307,0.176958,0.32028,0.699937", "0.0676312,0.0743356,0.0881864,0.11637,0.177117,0.320366,0.700095", "0.0679328,0.0746635,0.0885534,0.116803,0.177471,0.320646,0.700286", "0.0801824,0.0871489,0.101277,0.129373,0.189142,0.330039,0.705147");
+values("0.0674059,0.0740788,0.087833,0.115937,0.176527,0.319709,0.699535", "0.0674118,0.0740848,0.0878387,0.11594,0.176535,0.319719,0.69954", "0.0674233,0.0740952,0.0878513,0.115953,0.176549,0.31973,0.699562", "0.0674479,0.0741212,0.087878,0.115985,0.176582,0.319762,0.699578", "0.0675131,0.0741894,0.0879499,0.116069,0.176682,0.319853,0.699663", "0.0678162,0.0745146,0.0883224,0.116495,0.177115,0.320213,0.699903", "0.0800565,0.087002,0.10103,0.128955,0.188629,0.329533,0.704605");
 }
 }
 timing () {
@@ -218,22 +218,22 @@ timing_type : combinational;
 cell_rise (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.530968,0.54059,0.56126,0.606063,0.712772,0.985317,1.69245", "0.533531,0.543158,0.563825,0.608627,0.715347,0.987886,1.69501", "0.540753,0.550379,0.571057,0.615848,0.722534,0.995104,1.70223", "0.563061,0.572685,0.593365,0.638162,0.744854,1.01741,1.72419", "0.625953,0.635582,0.656261,0.701061,0.80775,1.08042,1.7875", "0.783681,0.793316,0.813999,0.858811,0.965479,1.23813,1.9451", "1.12507,1.13503,1.1561,1.20112,1.30767,1.5804,2.28725");
+values("0.530928,0.540537,0.561178,0.605931,0.712602,0.985189,1.6915", "0.533496,0.543105,0.563744,0.608497,0.715168,0.987756,1.69408", "0.54073,0.550338,0.570979,0.615731,0.722402,0.99499,1.7013", "0.563053,0.572663,0.593303,0.638056,0.744727,1.01731,1.72364", "0.625966,0.635578,0.65622,0.700974,0.807645,1.08023,1.78654", "0.783707,0.793326,0.813976,0.858736,0.965403,1.23798,1.94431", "1.12512,1.13507,1.1561,1.20107,1.30765,1.58027,2.28667");
 }
 cell_fall (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.382495,0.392594,0.412805,0.45009,0.518346,0.654306,0.968425", "0.388348,0.398435,0.418672,0.455973,0.524259,0.660272,0.97446", "0.39806,0.408168,0.428381,0.465707,0.533994,0.670029,0.984274", "0.414443,0.424534,0.444725,0.482026,0.550312,0.68634,1.0006", "0.449071,0.459159,0.479353,0.516636,0.584896,0.720972,1.03523", "0.511143,0.52106,0.540996,0.577806,0.645747,0.78155,1.09572", "0.584353,0.594197,0.613988,0.650676,0.721261,0.862339,1.17845");
+values("0.382456,0.39254,0.412766,0.450035,0.518227,0.65411,0.968213", "0.388316,0.398403,0.418638,0.455926,0.52415,0.660081,0.974253", "0.398027,0.408114,0.428344,0.465632,0.533873,0.669837,0.984069", "0.414408,0.424485,0.444693,0.48195,0.55018,0.686148,1.0004", "0.449072,0.459147,0.47935,0.516599,0.584832,0.720807,1.03505", "0.511164,0.521081,0.540989,0.577825,0.645692,0.781411,1.09555", "0.584385,0.594232,0.61403,0.650691,0.721264,0.862204,1.17828");
 }
 rise_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.0397001,0.0470677,0.0660792,0.11777,0.261415,0.646078,1.652", "0.0397268,0.0470435,0.0660767,0.117767,0.261381,0.64608,1.65201", "0.0397372,0.0470674,0.0660813,0.117793,0.26137,0.646078,1.65201", "0.0397354,0.0470802,0.0660854,0.117796,0.261444,0.646079,1.65235", "0.039748,0.0470893,0.0660891,0.117805,0.26145,0.646226,1.6518", "0.039788,0.0471406,0.0661259,0.117823,0.261384,0.646005,1.65206", "0.0421305,0.0492857,0.0677103,0.11858,0.261687,0.646355,1.65235");
+values("0.0396059,0.0469357,0.0659448,0.117632,0.261247,0.645763,1.6511", "0.0396022,0.0469332,0.0659418,0.11763,0.261244,0.645764,1.65107", "0.0396025,0.0469327,0.065943,0.11763,0.261245,0.645763,1.65118", "0.039604,0.0469351,0.0659441,0.117632,0.261246,0.645765,1.65108", "0.0396125,0.0469439,0.0659518,0.117637,0.26125,0.645765,1.65118", "0.0396596,0.0469887,0.0659877,0.117657,0.261257,0.645766,1.65108", "0.0420207,0.0491106,0.0675488,0.118427,0.26149,0.645883,1.65119");
 }
 fall_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.048365,0.0538446,0.0657056,0.090996,0.148097,0.290909,0.680642", "0.0484057,0.0539101,0.0657499,0.0910482,0.148162,0.29103,0.680792", "0.0484329,0.053909,0.0657812,0.0910517,0.148183,0.291084,0.680944", "0.04844,0.0539306,0.0657849,0.0910602,0.148211,0.291117,0.680934", "0.0484475,0.0539454,0.0658018,0.0910673,0.148209,0.291089,0.68091", "0.0473774,0.052858,0.0646585,0.0900867,0.14751,0.290735,0.680652", "0.0468284,0.0523501,0.0642359,0.0896483,0.156026,0.297957,0.681976");
+values("0.0482738,0.0537617,0.0655436,0.0907674,0.147827,0.290608,0.680265", "0.0483134,0.0538035,0.0655893,0.0908196,0.147888,0.290696,0.680398", "0.0483385,0.0538299,0.0656181,0.0908528,0.147933,0.290763,0.680508", "0.0483451,0.0538365,0.0656254,0.0908632,0.147942,0.290775,0.680532", "0.0483585,0.0538494,0.0656367,0.0908709,0.147943,0.290774,0.680537", "0.0472856,0.0527543,0.0645375,0.0898965,0.147246,0.290364,0.680373", "0.0467486,0.0522552,0.0640897,0.089425,0.15583,0.297568,0.681748");
 }
 }
 timing () {
@@ -243,22 +243,22 @@ timing_type : combinational;
 cell_rise (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.131874,0.141309,0.162117,0.20779,0.315464,0.588474,1.29574", "0.136199,0.145628,0.166432,0.212081,0.319756,0.592756,1.30014", "0.145936,0.155366,0.176169,0.221804,0.329474,0.602866,1.30945", "0.16858,0.178005,0.198779,0.244336,0.351913,0.625306,1.33236", "0.216113,0.225714,0.246818,0.292563,0.400028,0.673452,1.38118", "0.28011,0.29042,0.312324,0.35892,0.467346,0.741466,1.44984", "0.319624,0.331371,0.355077,0.40287,0.511108,0.785624,1.49415", "0.3413,0.354387,0.38032,0.429816,0.538298,0.812014,1.52093");
+values("0.131847,0.14127,0.162055,0.2077,0.315341,0.588233,1.29495", "0.136172,0.145592,0.166372,0.21201,0.319648,0.592501,1.29914", "0.145913,0.155332,0.17611,0.221736,0.329369,0.602229,1.30883", "0.168567,0.17798,0.198729,0.244261,0.351798,0.624732,1.3314", "0.216116,0.225703,0.2468,0.292509,0.39999,0.673023,1.37999", "0.280164,0.290445,0.312323,0.358871,0.467303,0.741258,1.44839", "0.31971,0.331429,0.355092,0.402794,0.511026,0.785235,1.49317", "0.341353,0.354454,0.380356,0.429787,0.538237,0.811701,1.52058");
 }
 cell_fall (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.431108,0.443974,0.469532,0.515558,0.596668,0.748402,1.07398", "0.430375,0.443225,0.468774,0.514854,0.595887,0.7476,1.07306", "0.432608,0.445439,0.470913,0.516917,0.597992,0.749687,1.07509", "0.449353,0.462182,0.487616,0.533594,0.61456,0.766228,1.09161", "0.506729,0.519501,0.544952,0.59086,0.671826,0.823459,1.14888", "0.65587,0.668651,0.694047,0.739889,0.820776,0.972451,1.29798", "0.971068,0.985837,1.01473,1.06478,1.14935,1.30449,1.63159");
+values("0.431073,0.443951,0.469513,0.515527,0.596557,0.748146,1.07374", "0.430321,0.443189,0.468743,0.51476,0.595781,0.747324,1.07281", "0.432581,0.445411,0.47091,0.516886,0.597891,0.749421,1.07486", "0.449376,0.46219,0.487652,0.533567,0.614513,0.76602,1.09145", "0.506723,0.519534,0.544992,0.590885,0.671784,0.823261,1.1487", "0.655839,0.668628,0.694035,0.739848,0.820676,0.972182,1.2977", "0.971103,0.985846,1.01476,1.06482,1.14929,1.30434,1.63142");
 }
-rise_transition (ital_delay_7_7) {
+rise_transition (ital_delay_8_7) {
+index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
+index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
+values("0.0360294,0.0444491,0.0652248,0.118665,0.26283,0.647681,1.65342", "0.0360195,0.0444369,0.0652086,0.118637,0.262778,0.647597,1.65331", "0.0360153,0.0444332,0.0652028,0.11863,0.262758,0.647555,1.65325", "0.0359926,0.0444145,0.0652003,0.118647,0.262765,0.647532,1.65322", "0.0375677,0.0460472,0.0666589,0.119507,0.262973,0.647564,1.65332", "0.0439341,0.0515546,0.0709579,0.122727,0.265874,0.648923,1.65331", "0.0524707,0.0597607,0.0775802,0.126342,0.266607,0.650547,1.65447", "0.0599868,0.067651,0.0848907,0.130895,0.267853,0.650912,1.65564");
+}
+fall_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.0360916,0.0445414,0.0653403,0.118791,0.262966,0.647945,1.65427", "0.0360986,0.0445196,0.0653071,0.118749,0.262975,0.647877,1.65443", "0.0360768,0.0445049,0.0652989,0.118745,0.262954,0.648122,1.65419", "0.0360669,0.0444838,0.0653074,0.118764,0.2629,0.647889,1.65434", "0.0376473,0.0461275,0.0667661,0.11962,0.263154,0.647966,1.65456", "0.0440603,0.0517067,0.0711252,0.122895,0.26607,0.64915,1.65452", "0.0600867,0.0678358,0.0851594,0.131188,0.268089,0.651276,1.65666");
-}
-fall_transition (ital_delay_9_7) {
-index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,0.863056,1.07537,1.5");
-index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.0671629,0.0738763,0.0876842,0.115831,0.176428,0.319643,0.69918", "0.0671267,0.073822,0.0876083,0.115671,0.176295,0.319494,0.698948", "0.0671038,0.0738037,0.087601,0.115704,0.176274,0.319446,0.698854", "0.0671013,0.0737902,0.0875944,0.115637,0.176259,0.319436,0.698841", "0.0671015,0.0737891,0.0875844,0.115705,0.176283,0.319456,0.698837", "0.0669703,0.0736706,0.0875095,0.115778,0.176413,0.319522,0.698875", "0.0681818,0.0746791,0.0881761,0.116297,0.176876,0.319778,0.69896", "0.073738,0.080114,0.0931582,0.119816,0.178798,0.320843,0.699482", "0.0841377,0.0909463,0.104291,0.129856,0.186867,0.326666,0.701683");
+values("0.0670708,0.0737258,0.0874535,0.115516,0.176038,0.319106,0.698809", "0.0670162,0.0736689,0.0873906,0.115445,0.175945,0.31897,0.698584", "0.0670002,0.0736505,0.0873717,0.115424,0.175917,0.318919,0.698498", "0.0669945,0.0736452,0.0873649,0.115419,0.175915,0.318913,0.698467", "0.0669846,0.0736353,0.0873573,0.115423,0.175939,0.318926,0.698474", "0.0668555,0.0735277,0.0873092,0.115476,0.176049,0.318992,0.698485", "0.0840474,0.0908167,0.104018,0.129447,0.186424,0.326164,0.701313");
 }
 }
 timing () {
@@ -268,22 +268,22 @@ timing_type : combinational;
 cell_rise (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.502633,0.51138,0.530711,0.574098,0.680416,0.953126,1.66024", "0.505395,0.514145,0.533472,0.576859,0.68321,0.955891,1.66301", "0.513392,0.52214,0.541462,0.58487,0.691205,0.963891,1.671", "0.537374,0.546123,0.565445,0.608856,0.715141,0.987878,1.69499", "0.602122,0.610874,0.630193,0.673595,0.779866,1.05262,1.75975", "0.760222,0.768986,0.788331,0.831749,0.938047,1.21074,1.91764", "1.09275,1.10181,1.12146,1.16505,1.27114,1.54404,2.25113");
+values("0.502581,0.511316,0.530609,0.574002,0.680247,0.952909,1.65933", "0.505346,0.514081,0.533375,0.576767,0.68301,0.955673,1.66209", "0.51335,0.522084,0.541377,0.584771,0.691014,0.963676,1.67009", "0.537357,0.546093,0.565387,0.60878,0.715022,0.987683,1.6941", "0.602114,0.610852,0.630147,0.673541,0.779783,1.05244,1.75887", "0.760255,0.769007,0.788318,0.831716,0.937946,1.2106,1.91707", "1.09282,1.10185,1.12147,1.16501,1.27115,1.54393,2.25048");
 }
 cell_fall (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.378585,0.388667,0.40892,0.446231,0.514545,0.650571,0.964831", "0.383391,0.393505,0.413733,0.451051,0.519349,0.655395,0.969654", "0.393591,0.403682,0.423928,0.461227,0.529518,0.665559,0.979767", "0.414321,0.424409,0.444615,0.481892,0.550156,0.6862,1.00047", "0.458244,0.468321,0.488522,0.525798,0.594049,0.730115,1.04438", "0.52501,0.53497,0.555166,0.592704,0.661381,0.79775,1.11211", "0.594721,0.604417,0.624141,0.660998,0.729228,0.866195,1.18363");
+values("0.378527,0.388621,0.408868,0.446166,0.514401,0.650363,0.964606", "0.38336,0.393452,0.413696,0.450995,0.519233,0.655198,0.969441", "0.39358,0.403668,0.423899,0.461184,0.529421,0.665387,0.979632", "0.41434,0.424417,0.444623,0.481876,0.550099,0.686065,1.00031", "0.458263,0.468338,0.488538,0.52578,0.594005,0.729978,1.04423", "0.525033,0.535006,0.555201,0.592736,0.661354,0.797633,1.112", "0.594769,0.604483,0.624206,0.661029,0.729209,0.866112,1.18355");
 }
 rise_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.0353668,0.0428555,0.0623731,0.115398,0.260905,0.646388,1.65234", "0.0353546,0.0428586,0.0623683,0.115399,0.260947,0.646434,1.65232", "0.0353614,0.0428606,0.0623679,0.115389,0.260949,0.646382,1.65235", "0.0353608,0.0428307,0.0623681,0.115405,0.26089,0.646422,1.65203", "0.03538,0.0428528,0.0623765,0.115411,0.260932,0.646321,1.65201", "0.0355092,0.0429815,0.0624655,0.115444,0.260896,0.646332,1.65242", "0.0377729,0.0449467,0.0638424,0.116101,0.261081,0.646625,1.65237");
+values("0.0352601,0.0427432,0.0622511,0.115282,0.260737,0.645952,1.65129", "0.0352618,0.0427446,0.0622516,0.115283,0.260738,0.645958,1.65128", "0.0352641,0.0427462,0.0622539,0.115283,0.260742,0.64596,1.65128", "0.035267,0.0427497,0.0622558,0.115284,0.260742,0.645955,1.65128", "0.0352863,0.0427654,0.0622676,0.115291,0.26074,0.645952,1.65128", "0.0354136,0.042875,0.0623451,0.11533,0.260754,0.645958,1.65129", "0.0376433,0.0448097,0.0637042,0.115967,0.260994,0.646185,1.65148");
 }
 fall_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.0484274,0.0539428,0.0657847,0.0910875,0.148213,0.291114,0.68091", "0.0484364,0.0539213,0.0657858,0.0910794,0.148213,0.291108,0.680933", "0.0484376,0.0539423,0.0657365,0.0910758,0.148211,0.291147,0.680982", "0.0484416,0.0539364,0.0657861,0.0910819,0.148181,0.291116,0.68094", "0.0484527,0.0539586,0.0657865,0.0910919,0.148208,0.291082,0.680931", "0.0475499,0.0533551,0.0657549,0.0916067,0.148957,0.291579,0.681206", "0.0457335,0.0515091,0.0638851,0.0900202,0.148428,0.293491,0.686893");
+values("0.0483423,0.0538339,0.0656225,0.090859,0.147941,0.290776,0.680541", "0.0483423,0.0538337,0.0656221,0.0908588,0.147941,0.290775,0.680531", "0.0483422,0.0538341,0.0656223,0.0908593,0.147941,0.290775,0.680534", "0.0483458,0.0538376,0.0656265,0.090864,0.147944,0.290777,0.680534", "0.0483588,0.0538495,0.0656387,0.0908747,0.147947,0.290778,0.680527", "0.0474704,0.0532749,0.0656436,0.0914636,0.14867,0.291266,0.680713", "0.0456618,0.0514139,0.0637534,0.0898579,0.148149,0.293119,0.686411");
 }
 }
 }

@@ -26,9 +26,9 @@ pin ("A") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00242278;
-rise_capacitance : 0.00242297;
-fall_capacitance : 0.00242258;
+capacitance : 0.00242305;
+rise_capacitance : 0.00242306;
+fall_capacitance : 0.00242305;
 }
 pin ("Y") {
 direction : output;
@@ -41,25 +41,25 @@ timing () {
 related_pin : "A";
 timing_sense : negative_unate;
 timing_type : combinational;
-cell_rise (ital_delay_10_9) {
-index_1("0.01,0.0230506,0.0531329,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
-index_2("5e-4,0.00133517,0.00356533,0.00952062,0.0174719,0.0254232,0.0466557,0.0678883,0.181284");
-values("0.0249122,0.0316603,0.0489278,0.0934591,0.152257,0.211015,0.367521,0.523992,1.35917", "0.0302185,0.0368459,0.0540907,0.0989937,0.158041,0.21674,0.373446,0.529635,1.36536", "0.043973,0.0503795,0.0673281,0.112169,0.171401,0.230366,0.387164,0.543727,1.37858", "0.0682103,0.0784653,0.0993632,0.143833,0.202931,0.261932,0.419116,0.575459,1.4118", "0.0896995,0.103345,0.130921,0.181196,0.240052,0.298872,0.456038,0.61261,1.44933", "0.107848,0.124381,0.157717,0.217652,0.277384,0.336242,0.493065,0.649996,1.48583", "0.143345,0.165191,0.209533,0.288887,0.36284,0.422724,0.578938,0.735841,1.57111", "0.174153,0.200159,0.253501,0.349332,0.438215,0.507997,0.665494,0.821714,1.65832", "0.236845,0.269994,0.339301,0.466368,0.584235,0.676312,0.865295,1.0222,1.85661", "0.29357,0.332092,0.413632,0.565659,0.708144,0.819148,1.04556,1.22198,2.05622");
+cell_rise (ital_delay_11_10) {
+index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
+index_2("5e-4,0.00133517,0.00356533,0.00654298,0.00952062,0.0174719,0.0254232,0.0466557,0.0678883,0.181284");
+values("0.0249049,0.0316505,0.048891,0.071278,0.0934282,0.152225,0.210861,0.367251,0.523581,1.35831", "0.0302204,0.0368365,0.0540874,0.076626,0.0989048,0.157907,0.216649,0.373169,0.529557,1.36435", "0.0439657,0.0503705,0.0673093,0.0897685,0.112084,0.17126,0.230138,0.386861,0.543352,1.37831", "0.0570787,0.0656031,0.0832812,0.105555,0.127791,0.186945,0.245871,0.402721,0.559281,1.39441", "0.0682095,0.0784571,0.099341,0.121638,0.14378,0.202834,0.261749,0.418659,0.575272,1.41051", "0.0897032,0.103359,0.130927,0.158488,0.181134,0.239909,0.298712,0.455579,0.612228,1.44765", "0.107869,0.124398,0.157725,0.190823,0.217603,0.27733,0.335994,0.492706,0.649337,1.48485", "0.143358,0.165204,0.209576,0.253574,0.28892,0.362782,0.422551,0.578827,0.735295,1.57075", "0.17416,0.200148,0.2535,0.306683,0.349378,0.438129,0.507896,0.665403,0.821624,1.65669", "0.236845,0.269972,0.33934,0.40966,0.466447,0.584374,0.676368,0.865007,1.02149,1.8555", "0.293604,0.332086,0.413651,0.497505,0.565789,0.708191,0.819241,1.04561,1.22163,2.05479");
 }
-cell_fall (ital_delay_13_15) {
+cell_fall (ital_delay_13_14) {
 index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,0.863056,1.07537,1.28768,1.5");
-index_2("5e-4,9.17585e-4,0.00133517,0.00245025,0.00356533,0.00505416,0.00654298,0.00952062,0.0134963,0.0174719,0.0254232,0.0466557,0.0678883,0.124586,0.181284");
-values("0.0137111,0.0151693,0.0165944,0.0203275,0.0239962,0.0288458,0.0336713,0.0432848,0.0560908,0.0688846,0.0944436,0.162657,0.230902,0.413081,0.595068", "0.0182669,0.019834,0.0212727,0.0250416,0.0287466,0.0336364,0.0384878,0.0481376,0.0609667,0.0737757,0.0993484,0.167582,0.235817,0.418037,0.600261", "0.0248249,0.027376,0.0296936,0.0350481,0.03962,0.0449282,0.049788,0.0594451,0.0723022,0.0851233,0.110714,0.178976,0.247218,0.42939,0.611632", "0.0292387,0.0326165,0.0356655,0.0427408,0.0487535,0.0557641,0.0619303,0.0726661,0.0855082,0.0983121,0.123893,0.192148,0.260369,0.442563,0.624918", "0.0320844,0.0361321,0.0398081,0.048318,0.0555465,0.063964,0.0713539,0.0842104,0.0987123,0.111614,0.137147,0.205364,0.273577,0.455706,0.637913", "0.0355355,0.0408961,0.0457548,0.056999,0.0665958,0.0776531,0.08739,0.104294,0.123319,0.139768,0.167938,0.235993,0.304154,0.486254,0.668511", "0.0365135,0.0429849,0.0488236,0.0623907,0.0738821,0.0872484,0.0989591,0.119189,0.141998,0.161721,0.195297,0.266813,0.334813,0.516765,0.698981", "0.0338676,0.0424266,0.050176,0.0681058,0.0833766,0.101022,0.116508,0.14332,0.173317,0.19918,0.243363,0.334231,0.40599,0.58738,0.769371", "0.0274516,0.0376842,0.0470237,0.0686007,0.0869538,0.108243,0.126882,0.159083,0.195302,0.226293,0.279101,0.387906,0.472922,0.658501,0.840056", "0.0173059,0.0292748,0.0401569,0.0653974,0.086848,0.111737,0.133633,0.17123,0.213517,0.24985,0.311616,0.438488,0.53713,0.740778,0.921885", "0.00527581,0.0187845,0.0310545,0.0594356,0.0836875,0.111778,0.136383,0.17905,0.226753,0.2679,0.337549,0.480703,0.591595,0.819971,1.00398", "-0.00800679,0.00677155,0.0202519,0.0515314,0.0782036,0.109197,0.136548,0.183581,0.236388,0.281833,0.358935,0.516637,0.639603,0.89054,1.08644", "-0.0223634,-0.0063716,0.0082275,0.0421959,0.0712264,0.10479,0.134458,0.185846,0.243422,0.292718,0.376734,0.548236,0.681307,0.953769,1.16606");
+index_2("5e-4,0.00133517,0.00245025,0.00356533,0.00505416,0.00654298,0.00952062,0.0134963,0.0174719,0.0254232,0.0466557,0.0678883,0.124586,0.181284");
+values("0.0137099,0.0165963,0.0203268,0.0239939,0.028845,0.0336699,0.0432841,0.0560884,0.0688762,0.0944344,0.162642,0.230835,0.412921,0.595013", "0.0182696,0.0212729,0.0250435,0.028747,0.0336356,0.0384879,0.0481381,0.0609699,0.0737749,0.0993516,0.167581,0.235783,0.417878,0.599968", "0.0248308,0.0296969,0.0350572,0.0396267,0.0449279,0.049784,0.0594517,0.0723073,0.0851301,0.110731,0.178988,0.247201,0.42931,0.611406", "0.0292492,0.0356739,0.0427525,0.0487785,0.0557719,0.0619429,0.0726704,0.0855077,0.0983197,0.123913,0.192171,0.260388,0.442499,0.624599", "0.0321031,0.0398305,0.0483424,0.0555858,0.0639843,0.0713837,0.0842121,0.0987255,0.111608,0.137165,0.205391,0.273598,0.455702,0.637797", "0.0355541,0.0457857,0.0570424,0.0666135,0.0777009,0.0874559,0.104329,0.123341,0.139796,0.167945,0.236002,0.304144,0.486183,0.668253", "0.0365284,0.0488591,0.0624193,0.0739421,0.0872809,0.0990107,0.119275,0.14207,0.161758,0.195342,0.266789,0.334816,0.516738,0.698761", "0.0338892,0.0502087,0.0681679,0.0834269,0.101084,0.116597,0.143369,0.173426,0.199329,0.243374,0.334301,0.405961,0.587425,0.769259", "0.0274541,0.0470617,0.0686624,0.0870314,0.108293,0.126976,0.159205,0.195358,0.22648,0.279319,0.388035,0.473014,0.658435,0.840001", "0.0173321,0.0401917,0.0654171,0.0868934,0.111769,0.133637,0.171363,0.213676,0.250075,0.311812,0.438546,0.537314,0.740711,0.921793", "0.00531518,0.0310357,0.0594637,0.0836908,0.11178,0.136485,0.179127,0.226958,0.268103,0.337846,0.480781,0.591969,0.820004,1.00392", "-0.00803405,0.0202618,0.0515789,0.078302,0.109305,0.136597,0.183727,0.236609,0.28209,0.359179,0.517023,0.639614,0.890482,1.08635", "-0.0223811,0.00826245,0.0422337,0.0712473,0.104942,0.134614,0.185895,0.243459,0.292982,0.376899,0.548626,0.681854,0.95405,1.16613");
 }
 rise_transition (ital_delay_11_10) {
 index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
 index_2("5e-4,0.00133517,0.00356533,0.00654298,0.00952062,0.0174719,0.0254232,0.0466557,0.0678883,0.181284");
-values("0.0202086,0.0289912,0.0524136,0.0836643,0.114948,0.198403,0.281875,0.504801,0.727698,1.91844", "0.0202198,0.0289921,0.0524178,0.0836912,0.114954,0.19843,0.281967,0.504759,0.727721,1.91805", "0.0236215,0.0307336,0.0524296,0.0836811,0.114955,0.198397,0.281872,0.504819,0.727684,1.91808", "0.0312095,0.036876,0.0554376,0.0841406,0.114944,0.198432,0.281955,0.504882,0.727849,1.91801", "0.0375659,0.0445928,0.0608714,0.0870375,0.115907,0.198443,0.281964,0.504935,0.727802,1.91856", "0.0506405,0.0593121,0.0777218,0.0992843,0.124404,0.200018,0.281914,0.504878,0.727889,1.91852", "0.061971,0.0723392,0.0937453,0.115916,0.13791,0.20689,0.284092,0.504842,0.727793,1.91844", "0.0838312,0.0979716,0.125902,0.153877,0.177064,0.235009,0.302385,0.507057,0.727729,1.91872", "0.102155,0.119377,0.153571,0.186882,0.213715,0.273064,0.332493,0.520617,0.730417,1.91831", "0.137382,0.160456,0.206791,0.251612,0.287375,0.36168,0.421587,0.580612,0.76613,1.91845", "0.168038,0.195149,0.251212,0.306562,0.349826,0.43864,0.509255,0.662773,0.829024,1.9194");
+values("0.0201956,0.0289616,0.0523652,0.0836068,0.114849,0.19826,0.281673,0.504478,0.727245,1.91723", "0.0201958,0.0289615,0.0523654,0.0836071,0.114846,0.198264,0.281673,0.504453,0.727243,1.9173", "0.0235726,0.0306918,0.0523677,0.0836068,0.114846,0.198261,0.281673,0.504454,0.727283,1.9173", "0.0311533,0.0368003,0.05537,0.0840306,0.114846,0.198264,0.281679,0.504454,0.727232,1.91723", "0.0374639,0.0444842,0.0607496,0.0869223,0.11575,0.198261,0.281679,0.504455,0.727283,1.9173", "0.050487,0.0592014,0.0775828,0.0991292,0.124153,0.199702,0.281677,0.504453,0.727246,1.91729", "0.0618117,0.0722146,0.0934932,0.115644,0.137539,0.20654,0.283642,0.504477,0.727241,1.91729", "0.0836755,0.0977442,0.125583,0.153422,0.176634,0.234635,0.302019,0.506441,0.727284,1.91727", "0.101929,0.119195,0.153205,0.186401,0.213365,0.272291,0.331767,0.519781,0.729422,1.91719", "0.137174,0.160156,0.206434,0.251195,0.286582,0.360623,0.420838,0.579236,0.764795,1.91725", "0.167708,0.194833,0.250874,0.305869,0.34914,0.437763,0.507816,0.661684,0.827055,1.91774");
 }
-fall_transition (ital_delay_11_11) {
-index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
-index_2("5e-4,0.00133517,0.00356533,0.00654298,0.00952062,0.0174719,0.0254232,0.0466557,0.0678883,0.124586,0.181284");
-values("0.008087,0.0116106,0.0210347,0.0336191,0.0462091,0.079826,0.113436,0.20322,0.293004,0.532623,0.772441", "0.0094636,0.0123559,0.0210569,0.0336196,0.046199,0.0798278,0.113433,0.203222,0.292974,0.532712,0.772322", "0.015433,0.0186072,0.025498,0.03572,0.047054,0.0798242,0.113444,0.20322,0.292959,0.532711,0.772451", "0.0211099,0.0251023,0.0335025,0.042441,0.0519855,0.0813836,0.11353,0.203219,0.292998,0.532698,0.772307", "0.0261539,0.0308583,0.040632,0.0508273,0.0594834,0.0858194,0.115739,0.203241,0.292992,0.532713,0.772485", "0.036323,0.0424412,0.0549219,0.0677578,0.0783657,0.102038,0.127394,0.206272,0.293056,0.532662,0.772459", "0.0452774,0.0526433,0.067539,0.0825189,0.0949608,0.121753,0.144588,0.215701,0.29675,0.532743,0.772324", "0.0633821,0.0731375,0.0927026,0.112178,0.127982,0.161887,0.189171,0.251565,0.321367,0.536577,0.772471", "0.0795552,0.0911938,0.114697,0.137835,0.156622,0.196748,0.228813,0.297333,0.358681,0.554832,0.777297", "0.112716,0.128048,0.15916,0.189617,0.214331,0.266063,0.307051,0.393107,0.46313,0.630008,0.823841", "0.142667,0.161044,0.198326,0.234993,0.26473,0.326137,0.375245,0.476718,0.558101,0.730714,0.901755");
+fall_transition (ital_delay_13_14) {
+index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,0.863056,1.07537,1.28768,1.5");
+index_2("5e-4,0.00133517,0.00245025,0.00356533,0.00505416,0.00654298,0.00952062,0.0134963,0.0174719,0.0254232,0.0466557,0.0678883,0.124586,0.181284");
+values("0.00807954,0.0116005,0.0163072,0.021016,0.0273044,0.033593,0.046172,0.0629674,0.0797628,0.113356,0.203058,0.292761,0.532321,0.771918", "0.00944651,0.0123296,0.0165616,0.0210355,0.0273043,0.033593,0.0461721,0.0629668,0.0797628,0.113354,0.203058,0.292763,0.532321,0.771924", "0.0153992,0.0185671,0.0221368,0.0254426,0.0303602,0.0356572,0.0469755,0.0630354,0.0797639,0.113355,0.203058,0.292765,0.532324,0.771913", "0.021068,0.0250492,0.0295248,0.0334308,0.0380829,0.0423579,0.0519267,0.0660959,0.0812619,0.113426,0.203057,0.292761,0.53233,0.77192", "0.0260963,0.0307925,0.0360175,0.0405407,0.0458925,0.0507106,0.0593656,0.0718837,0.0856637,0.115551,0.203057,0.292761,0.532343,0.771952", "0.0362461,0.0423681,0.0490911,0.0548454,0.0615843,0.0676006,0.0782165,0.0905254,0.101839,0.127194,0.205981,0.292772,0.532327,0.771921", "0.045184,0.0525294,0.0605475,0.0673671,0.075312,0.0823622,0.0947291,0.108959,0.121544,0.144332,0.215417,0.296454,0.532329,0.771918", "0.0632909,0.0729949,0.0835386,0.0924519,0.102766,0.11186,0.127681,0.145698,0.161484,0.18894,0.251017,0.320712,0.536116,0.771921", "0.0793938,0.09106,0.103733,0.114429,0.126766,0.13761,0.156392,0.177665,0.196198,0.228235,0.296652,0.35783,0.554117,0.776069", "0.0964652,0.110103,0.124923,0.137418,0.151823,0.164457,0.186274,0.21088,0.232241,0.268967,0.346721,0.409828,0.586925,0.794235", "0.112467,0.127851,0.144592,0.158713,0.174974,0.189229,0.213796,0.24143,0.265344,0.306342,0.392644,0.462089,0.628596,0.82255", "0.127695,0.144665,0.163161,0.178768,0.19674,0.212478,0.239584,0.27002,0.29633,0.341275,0.435415,0.510819,0.676673,0.858401", "0.142333,0.160757,0.18088,0.197868,0.217429,0.234563,0.26404,0.297108,0.325629,0.374282,0.475821,0.556775,0.729337,0.899871");
 }
 }
 }

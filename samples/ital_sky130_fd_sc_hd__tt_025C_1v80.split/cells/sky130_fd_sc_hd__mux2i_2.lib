@@ -26,25 +26,25 @@ pin ("A0") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00481749;
-rise_capacitance : 0.00481751;
-fall_capacitance : 0.00481746;
+capacitance : 0.00481753;
+rise_capacitance : 0.00481749;
+fall_capacitance : 0.00481758;
 }
 pin ("A1") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.0047325;
-rise_capacitance : 0.00473258;
-fall_capacitance : 0.00473243;
+capacitance : 0.00473283;
+rise_capacitance : 0.00473277;
+fall_capacitance : 0.00473289;
 }
 pin ("S") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00672719;
-rise_capacitance : 0.00673842;
-fall_capacitance : 0.00671597;
+capacitance : 0.00672779;
+rise_capacitance : 0.00673975;
+fall_capacitance : 0.00671583;
 }
 pin ("Y") {
 direction : output;
@@ -57,50 +57,50 @@ timing () {
 related_pin : "A0";
 timing_sense : negative_unate;
 timing_type : combinational;
-cell_rise (ital_delay_8_7) {
+cell_rise (ital_delay_8_8) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
-index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0441052,0.108042");
-values("0.0846486,0.0905131,0.104696,0.138751,0.22063,0.419053,0.903211", "0.0878998,0.0938258,0.10816,0.142554,0.224954,0.423881,0.908372", "0.097909,0.103822,0.118155,0.152704,0.23561,0.435297,0.920414", "0.125552,0.131344,0.145438,0.179617,0.262387,0.462599,0.948598", "0.188919,0.19598,0.212146,0.246999,0.328675,0.528152,1.01452", "0.293486,0.304181,0.328674,0.381144,0.484031,0.684868,1.16953", "0.386014,0.399704,0.431102,0.498592,0.630946,0.868341,1.35107", "0.465665,0.48163,0.518337,0.597707,0.754125,1.0342,1.53429");
+index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0310549,0.0441052,0.108042");
+values("0.0846464,0.090514,0.104693,0.138748,0.22062,0.319984,0.419029,0.903169", "0.0879036,0.0938311,0.108162,0.142555,0.224947,0.324631,0.423857,0.908333", "0.0979271,0.103835,0.118167,0.152709,0.235614,0.335761,0.435286,0.920391", "0.125569,0.131353,0.145437,0.179621,0.262388,0.362779,0.462593,0.948563", "0.188944,0.195993,0.212151,0.246987,0.328653,0.428492,0.528139,1.01449", "0.293506,0.304203,0.328681,0.38114,0.48403,0.586133,0.684835,1.1695", "0.386016,0.39969,0.431074,0.498582,0.630944,0.759583,0.868337,1.35103", "0.465664,0.481604,0.518305,0.597686,0.754134,0.906172,1.03423,1.53429");
 }
-cell_fall (ital_delay_10_9) {
-index_1("0.01,0.0230506,0.0531329,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
+cell_fall (ital_delay_11_9) {
+index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
 index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0310549,0.0441052,0.0760736,0.108042");
-values("0.0317782,0.0339875,0.0392565,0.0516981,0.0811332,0.116571,0.151782,0.237696,0.323422", "0.0363064,0.0385238,0.0438202,0.0563205,0.085847,0.121337,0.156577,0.242522,0.328263", "0.0470346,0.0491697,0.0543653,0.0668358,0.0964395,0.132005,0.167286,0.25329,0.339057", "0.0660624,0.0691433,0.0761323,0.0909439,0.120917,0.156468,0.191777,0.277836,0.363639", "0.0791972,0.0831836,0.0922136,0.111341,0.148404,0.184934,0.220159,0.306175,0.391968", "0.0880146,0.0927427,0.103477,0.126215,0.170169,0.212653,0.248791,0.334652,0.420384", "0.0998829,0.10601,0.119952,0.149517,0.206661,0.261599,0.307692,0.400801,0.486269", "0.105133,0.112414,0.129008,0.164216,0.232318,0.29768,0.352378,0.462117,0.552656", "0.104386,0.113819,0.135331,0.181155,0.269912,0.355135,0.426295,0.568351,0.684537", "0.0935756,0.10474,0.130349,0.184811,0.290584,0.392232,0.477086,0.646204,0.784073");
+values("0.0317871,0.0339944,0.0392634,0.0517031,0.0811374,0.116575,0.151785,0.237697,0.323422", "0.0363177,0.0385342,0.0438293,0.0563301,0.0858557,0.121345,0.156583,0.242527,0.328267", "0.0470411,0.0491768,0.0543742,0.0668478,0.096455,0.132018,0.167301,0.253302,0.339069", "0.057986,0.0605947,0.0665164,0.0791503,0.108648,0.14424,0.179549,0.265594,0.351384", "0.0660906,0.0691684,0.0761532,0.0909644,0.120933,0.156489,0.191806,0.277869,0.363672", "0.0792372,0.0832143,0.0922436,0.111368,0.148432,0.184961,0.220187,0.306219,0.392018", "0.0880536,0.0927765,0.103507,0.126241,0.170198,0.212687,0.248827,0.334692,0.420447", "0.0999129,0.106041,0.119982,0.149559,0.206701,0.261641,0.307739,0.400852,0.486332", "0.105181,0.112464,0.129044,0.164266,0.232357,0.297736,0.352435,0.462191,0.55273", "0.104423,0.113866,0.135389,0.18121,0.269987,0.355215,0.426373,0.568448,0.684627", "0.0936474,0.104845,0.130401,0.18489,0.29067,0.392327,0.477189,0.646315,0.784188");
 }
-rise_transition (ital_delay_7_7) {
-index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0441052,0.108042");
-values("0.0797266,0.0873576,0.106021,0.151522,0.262709,0.534328,1.19919", "0.0797042,0.0873576,0.106001,0.151511,0.262675,0.534408,1.19915", "0.0796904,0.087317,0.106008,0.151551,0.262722,0.534399,1.19896", "0.081402,0.088449,0.106256,0.151417,0.262712,0.53438,1.1991", "0.107519,0.113099,0.127043,0.164219,0.265153,0.534309,1.19911", "0.160586,0.169251,0.18916,0.231159,0.316016,0.547702,1.19897", "0.249653,0.263046,0.292871,0.354874,0.471826,0.684996,1.23629");
-}
-fall_transition (ital_delay_8_7) {
+rise_transition (ital_delay_8_8) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
-index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0441052,0.108042");
-values("0.0268614,0.0294877,0.0358724,0.0514934,0.0896945,0.18329,0.412241", "0.0267335,0.0293779,0.0358186,0.0514724,0.0896807,0.183196,0.412185", "0.0279828,0.0303473,0.036269,0.0513391,0.0896277,0.18324,0.412352", "0.0397424,0.0422549,0.0479613,0.0602102,0.0929372,0.183185,0.412186", "0.0628808,0.066345,0.0742768,0.0908555,0.123943,0.197708,0.412263", "0.104555,0.109983,0.122028,0.146593,0.192885,0.276713,0.45247", "0.143577,0.150743,0.166568,0.198548,0.257817,0.36097,0.543336", "0.177939,0.186518,0.205481,0.244004,0.314462,0.434506,0.640913");
+index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0310549,0.0441052,0.108042");
+values("0.0796874,0.0873126,0.10595,0.151458,0.262572,0.398414,0.534146,1.19862", "0.079683,0.0873097,0.105949,0.151457,0.262573,0.398414,0.534144,1.19862", "0.0796459,0.0872845,0.105939,0.151456,0.262572,0.398414,0.534144,1.19863", "0.0812734,0.0883791,0.106139,0.151371,0.26257,0.398413,0.534145,1.19862", "0.107358,0.11291,0.126966,0.164034,0.264818,0.398391,0.53414,1.19862", "0.160317,0.169062,0.188845,0.230852,0.315745,0.426405,0.547186,1.19861", "0.209055,0.220234,0.245328,0.297585,0.398337,0.499672,0.604473,1.20358", "0.249482,0.262759,0.292571,0.354363,0.47116,0.58476,0.684003,1.23548");
+}
+fall_transition (ital_delay_11_9) {
+index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
+index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0310549,0.0441052,0.0760736,0.108042");
+values("0.0268406,0.0294568,0.0358459,0.0514514,0.0896344,0.136387,0.183125,0.297573,0.411992", "0.0267121,0.029357,0.0357888,0.0514316,0.0896294,0.136384,0.183123,0.297573,0.411993", "0.0279524,0.0303123,0.0362266,0.0512711,0.0895722,0.136365,0.183113,0.29757,0.411991", "0.0340598,0.0360613,0.0410741,0.0543012,0.0898566,0.136302,0.183088,0.297566,0.411989", "0.039679,0.0421833,0.0479239,0.0601601,0.0928089,0.136764,0.183028,0.297554,0.411988", "0.0517937,0.0548143,0.0616582,0.0762948,0.106213,0.144906,0.186948,0.297478,0.411972", "0.062778,0.0662791,0.0741564,0.0907645,0.123762,0.159077,0.197438,0.300926,0.411982", "0.0850211,0.0895295,0.09958,0.120366,0.160249,0.199883,0.234758,0.324669,0.424812", "0.104462,0.109856,0.12184,0.1464,0.192614,0.237475,0.276285,0.361176,0.452019", "0.143418,0.150523,0.166276,0.198335,0.257518,0.313347,0.360448,0.458005,0.542687", "0.177762,0.186302,0.205205,0.243577,0.313987,0.379615,0.434243,0.545372,0.639828");
 }
 }
 timing () {
 related_pin : "A1";
 timing_sense : negative_unate;
 timing_type : combinational;
-cell_rise (ital_delay_8_7) {
+cell_rise (ital_delay_8_8) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
-index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0441052,0.108042");
-values("0.0829804,0.0888594,0.103054,0.137129,0.219006,0.417416,0.901564", "0.0863136,0.0922527,0.106603,0.141022,0.223437,0.422359,0.906863", "0.096424,0.102339,0.116678,0.151235,0.234162,0.433861,0.918992", "0.124193,0.129959,0.144036,0.178202,0.260966,0.461199,0.947187", "0.187207,0.19433,0.210651,0.245669,0.327277,0.526746,1.01312", "0.290568,0.301406,0.326145,0.379021,0.482454,0.683477,1.16813", "0.382107,0.395967,0.427661,0.495716,0.628785,0.8669,1.34964", "0.461029,0.477165,0.514226,0.594208,0.751484,1.03242,1.53293");
+index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0310549,0.0441052,0.108042");
+values("0.0829834,0.0888595,0.103054,0.137124,0.218995,0.318352,0.417388,0.901507", "0.0863225,0.0922579,0.106605,0.141021,0.223429,0.323115,0.422338,0.9068", "0.0964421,0.102351,0.116688,0.151243,0.234166,0.334322,0.433851,0.91894", "0.124204,0.12997,0.144033,0.178203,0.260969,0.361367,0.461187,0.947168", "0.187227,0.194348,0.210653,0.245654,0.32725,0.427078,0.526727,1.0131", "0.290594,0.30141,0.326135,0.379013,0.482442,0.584727,0.683416,1.16807", "0.382122,0.395944,0.427641,0.495692,0.628772,0.757855,0.86687,1.34959", "0.461024,0.47713,0.51418,0.594182,0.75148,0.904053,1.03243,1.53285");
 }
-cell_fall (ital_delay_10_9) {
-index_1("0.01,0.0230506,0.0531329,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
+cell_fall (ital_delay_11_9) {
+index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
 index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0310549,0.0441052,0.0760736,0.108042");
-values("0.0326645,0.034894,0.0402015,0.0527023,0.0821915,0.117645,0.15286,0.238777,0.324506", "0.0371158,0.0393545,0.044693,0.0572558,0.0868433,0.122351,0.157595,0.243545,0.32929", "0.0476978,0.0498595,0.0551139,0.0676725,0.0973565,0.132937,0.168225,0.254237,0.340011", "0.0670205,0.0700734,0.0770163,0.0917548,0.12174,0.157336,0.192656,0.278718,0.364525", "0.0804368,0.0843766,0.0933352,0.11234,0.149257,0.185762,0.221013,0.307039,0.392827", "0.0894834,0.0941615,0.1048,0.127382,0.171141,0.213515,0.249631,0.335514,0.421242", "0.101784,0.107847,0.121668,0.151021,0.207886,0.262646,0.308643,0.401656,0.487127", "0.107402,0.114611,0.131055,0.165991,0.233747,0.298901,0.353478,0.463056,0.553519", "0.107299,0.116647,0.137977,0.183454,0.271758,0.356685,0.427674,0.569494,0.685557", "0.0970312,0.108128,0.13344,0.187534,0.292758,0.394052,0.478693,0.647529,0.78523");
+values("0.0326724,0.0348995,0.0402075,0.0527064,0.0821963,0.117649,0.152863,0.238777,0.324505", "0.0371248,0.0393632,0.0447011,0.0572648,0.0868504,0.122357,0.1576,0.243548,0.329291", "0.0477043,0.049867,0.0551228,0.0676841,0.0973692,0.132953,0.168242,0.254248,0.34002", "0.0587966,0.0613899,0.0672835,0.0799034,0.109511,0.145134,0.180451,0.266498,0.352291", "0.0670369,0.0700919,0.0770321,0.0917736,0.121758,0.157361,0.192687,0.278752,0.364557", "0.0804591,0.0844006,0.0933583,0.112365,0.149287,0.185791,0.221047,0.307084,0.392882", "0.0895109,0.0941885,0.104826,0.127408,0.171171,0.213551,0.249663,0.335552,0.421306", "0.101818,0.107884,0.121698,0.151058,0.20792,0.26269,0.308693,0.401704,0.487195", "0.107448,0.114657,0.131084,0.166044,0.233792,0.298953,0.353528,0.463121,0.553589", "0.107355,0.116699,0.138028,0.183511,0.271822,0.356762,0.427744,0.569561,0.68563", "0.0971056,0.108193,0.133519,0.187609,0.292844,0.394149,0.478792,0.647631,0.785331");
 }
-rise_transition (ital_delay_7_7) {
-index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0441052,0.108042");
-values("0.0779353,0.0855873,0.104227,0.149752,0.260866,0.532502,1.19691", "0.0779165,0.0855732,0.104234,0.149765,0.260875,0.532476,1.19695", "0.0778302,0.0854969,0.104192,0.149752,0.260871,0.53247,1.19692", "0.0796263,0.0866704,0.104415,0.149582,0.260865,0.532543,1.19695", "0.106292,0.111904,0.125857,0.162657,0.263224,0.532534,1.19685", "0.159232,0.168039,0.187896,0.229953,0.314821,0.546009,1.19707", "0.247929,0.261231,0.291287,0.353371,0.470434,0.683637,1.23434");
-}
-fall_transition (ital_delay_8_7) {
+rise_transition (ital_delay_8_8) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
-index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0441052,0.108042");
-values("0.0276298,0.03024,0.036605,0.0521567,0.0902456,0.183659,0.41251", "0.0275147,0.0301404,0.0365563,0.0521196,0.0902368,0.183635,0.412585", "0.0285377,0.0309205,0.0368782,0.0519567,0.0902138,0.183637,0.412614", "0.0401232,0.0426506,0.0483785,0.0606172,0.0933939,0.183623,0.412631", "0.0633272,0.0667806,0.0746615,0.0912113,0.124173,0.197994,0.4127", "0.105359,0.110697,0.122584,0.147082,0.193215,0.276826,0.452672", "0.14447,0.151593,0.167173,0.199134,0.258278,0.361148,0.543177", "0.179143,0.187608,0.206388,0.244654,0.31487,0.435075,0.64099");
+index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0310549,0.0441052,0.108042");
+values("0.077915,0.0855449,0.104187,0.14969,0.26078,0.396597,0.53231,1.19673", "0.0778946,0.0855293,0.104179,0.149689,0.26078,0.396596,0.53231,1.19673", "0.0777959,0.0854539,0.104139,0.149679,0.260779,0.396597,0.53231,1.19673", "0.0795433,0.0866186,0.104318,0.149513,0.260774,0.396596,0.53231,1.19673", "0.10607,0.111795,0.125686,0.162542,0.263072,0.396549,0.532305,1.19674", "0.158932,0.167724,0.187585,0.229694,0.314496,0.424875,0.5455,1.19672", "0.207381,0.218634,0.24386,0.296292,0.397197,0.498508,0.603073,1.20175", "0.247535,0.260902,0.290877,0.352908,0.469963,0.583664,0.682838,1.23374");
+}
+fall_transition (ital_delay_11_9) {
+index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
+index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0310549,0.0441052,0.0760736,0.108042");
+values("0.0276142,0.0302177,0.036577,0.0521157,0.0901751,0.13684,0.183532,0.297938,0.412344", "0.0274928,0.0301264,0.0365289,0.0521033,0.0901744,0.13684,0.183532,0.297937,0.412344", "0.0285035,0.030886,0.036837,0.0519167,0.0901497,0.136839,0.183532,0.297938,0.412344", "0.0344314,0.0364222,0.041496,0.0548092,0.0904073,0.136817,0.183529,0.297938,0.412344", "0.0400858,0.0425854,0.0483194,0.060549,0.0932884,0.137257,0.18351,0.297936,0.412344", "0.0522085,0.0552132,0.0620307,0.0766369,0.106555,0.145306,0.187368,0.297912,0.412343", "0.0632371,0.0667151,0.07455,0.0911026,0.124062,0.159399,0.197797,0.30132,0.412397", "0.0856038,0.0900758,0.100058,0.120747,0.160546,0.200149,0.235007,0.324985,0.425161", "0.10516,0.110508,0.122407,0.146841,0.192932,0.237746,0.276534,0.361422,0.452315", "0.144313,0.151368,0.167013,0.198908,0.257922,0.313661,0.360727,0.458257,0.542909", "0.178799,0.187277,0.206059,0.244256,0.314465,0.379986,0.434567,0.545624,0.640085");
 }
 }
 timing () {
@@ -110,22 +110,22 @@ timing_type : combinational;
 cell_rise (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0441052,0.108042");
-values("0.0953294,0.100951,0.11465,0.148009,0.229225,0.427176,0.911119", "0.100413,0.106084,0.119878,0.153414,0.234849,0.432984,0.917025", "0.113075,0.118749,0.132586,0.166242,0.247937,0.446382,0.930654", "0.14087,0.146502,0.16026,0.193816,0.275545,0.474266,0.958876", "0.198866,0.205272,0.220449,0.255182,0.336822,0.535613,1.02057", "0.300836,0.309737,0.330345,0.376032,0.472736,0.67621,1.16165", "0.470122,0.484029,0.515887,0.584709,0.722217,0.980733,1.48691");
+values("0.0953415,0.100961,0.11466,0.148019,0.22923,0.427172,0.911053", "0.10043,0.106095,0.119893,0.153428,0.234859,0.432985,0.916976", "0.113097,0.11877,0.132604,0.16626,0.24795,0.446383,0.9306", "0.140887,0.14652,0.160275,0.193837,0.275562,0.47427,0.958827", "0.198902,0.205306,0.220475,0.255196,0.336842,0.535619,1.02051", "0.300912,0.309809,0.330406,0.376074,0.472759,0.676213,1.16162", "0.47023,0.48412,0.515979,0.5848,0.722285,0.98073,1.4867");
 }
-cell_fall (ital_delay_9_8) {
+cell_fall (ital_delay_9_9) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.466527,0.650743,1.07537,1.5");
-index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0310549,0.0441052,0.108042");
-values("0.0359654,0.0381141,0.0432822,0.0556153,0.0849747,0.120368,0.155554,0.327149", "0.0404376,0.0425894,0.0477664,0.0601145,0.0894909,0.124893,0.160084,0.331686", "0.0497438,0.0518771,0.0570305,0.0693912,0.0988295,0.134269,0.169477,0.341111", "0.0669033,0.069529,0.0756394,0.0893803,0.119554,0.155133,0.190423,0.362198", "0.0906469,0.0945441,0.103451,0.122586,0.161063,0.201229,0.238025,0.410502", "0.105188,0.110328,0.122055,0.147022,0.195865,0.244156,0.286474,0.465742", "0.11288,0.119101,0.133271,0.163324,0.221689,0.278364,0.32666,0.520028", "0.116701,0.125044,0.144039,0.184081,0.261364,0.335578,0.397574,0.62897", "0.109634,0.119779,0.142845,0.191366,0.284801,0.374228,0.448512,0.718665");
+index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0310549,0.0441052,0.0760736,0.108042");
+values("0.0359683,0.0381162,0.0432844,0.0556172,0.0849746,0.120367,0.155552,0.241432,0.327144", "0.0404407,0.0425921,0.0477682,0.060116,0.0894911,0.124893,0.160081,0.245966,0.33168", "0.0497464,0.05188,0.057034,0.0693952,0.0988327,0.134271,0.169478,0.255384,0.341109", "0.0669158,0.0695401,0.0756494,0.0893881,0.119558,0.155138,0.190427,0.276429,0.362198", "0.0906769,0.0945683,0.103477,0.122609,0.161073,0.201232,0.238018,0.324494,0.410475", "0.105227,0.110363,0.122093,0.147053,0.195885,0.244169,0.286474,0.379072,0.465624", "0.112924,0.119141,0.133318,0.163366,0.221716,0.27839,0.326675,0.428647,0.519935", "0.116765,0.125111,0.144098,0.184141,0.261422,0.335623,0.39761,0.522806,0.62894", "0.109707,0.119859,0.142921,0.191438,0.284881,0.374288,0.448564,0.5966,0.718677");
 }
 rise_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0441052,0.108042");
-values("0.0788489,0.0864885,0.105153,0.150868,0.262465,0.534447,1.19891", "0.0788528,0.0864836,0.105178,0.150886,0.262516,0.534422,1.19888", "0.0788455,0.086488,0.10514,0.150885,0.262567,0.534488,1.19891", "0.0793542,0.0867577,0.105242,0.150848,0.262519,0.534401,1.19896", "0.093556,0.100136,0.116495,0.157891,0.264079,0.534464,1.19889", "0.134591,0.142055,0.159781,0.200812,0.295594,0.544217,1.19885", "0.219538,0.229108,0.251433,0.301046,0.40631,0.634652,1.22712");
+values("0.0787969,0.0864299,0.105109,0.150835,0.262414,0.534219,1.19869", "0.0787994,0.0864323,0.105113,0.150844,0.26242,0.534219,1.1987", "0.0787977,0.0864301,0.105109,0.15084,0.26242,0.534219,1.1987", "0.0793076,0.0867236,0.105181,0.150758,0.262371,0.534212,1.1987", "0.0935008,0.100057,0.116417,0.157831,0.263994,0.534185,1.19868", "0.134448,0.141913,0.159654,0.200661,0.295473,0.543917,1.19866", "0.219303,0.228888,0.251236,0.300818,0.406038,0.634354,1.22622");
 }
-fall_transition (ital_delay_7_7) {
-index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0441052,0.108042");
-values("0.0270959,0.0297454,0.0361838,0.051921,0.0902191,0.183669,0.412625", "0.0270332,0.029687,0.0361624,0.0518889,0.0901954,0.183657,0.412634", "0.0276687,0.0301966,0.0364394,0.0518658,0.0901747,0.183655,0.412627", "0.0349716,0.0373555,0.0431152,0.0568401,0.0922967,0.183666,0.412546", "0.0537686,0.0566094,0.0631998,0.0781437,0.11147,0.19271,0.41304", "0.0906683,0.094672,0.103841,0.123567,0.163288,0.24459,0.43792", "0.159168,0.165266,0.178999,0.208188,0.264011,0.366145,0.563464");
+fall_transition (ital_delay_9_9) {
+index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.466527,0.650743,1.07537,1.5");
+index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0310549,0.0441052,0.0760736,0.108042");
+values("0.0270782,0.0297208,0.0361681,0.0518783,0.0901607,0.136865,0.183547,0.297942,0.412349", "0.0270217,0.0296729,0.0361349,0.0518623,0.0901575,0.136865,0.183548,0.297943,0.412348", "0.0276443,0.030179,0.0364184,0.0518347,0.0901282,0.136865,0.183549,0.297943,0.412349", "0.0349334,0.0373244,0.0430785,0.0567904,0.092223,0.137405,0.183559,0.297943,0.412348", "0.0537115,0.0565454,0.0631535,0.0780804,0.111394,0.150841,0.192578,0.300647,0.412719", "0.0730812,0.0765285,0.0844477,0.101758,0.137867,0.177764,0.216285,0.315003,0.420988", "0.0905819,0.0945914,0.103746,0.123475,0.163175,0.205124,0.24443,0.338051,0.437527", "0.126666,0.131788,0.143423,0.168204,0.216258,0.264438,0.307383,0.403772,0.496501", "0.159057,0.165121,0.178875,0.208059,0.263844,0.318447,0.3659,0.468267,0.563182");
 }
 }
 timing () {
@@ -135,22 +135,22 @@ timing_type : combinational;
 cell_rise (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0441052,0.108042");
-values("0.128966,0.134708,0.148651,0.182324,0.263746,0.461772,0.945642", "0.133612,0.139357,0.153305,0.187,0.268456,0.466504,0.950433", "0.144342,0.150091,0.16405,0.197797,0.279376,0.477555,0.961538", "0.166134,0.171873,0.185834,0.219619,0.301353,0.499783,0.983957", "0.196093,0.201837,0.215797,0.24964,0.331427,0.530043,1.01448", "0.229408,0.235161,0.249123,0.282888,0.364686,0.563515,1.0481", "0.248249,0.254194,0.26845,0.302414,0.384124,0.582788,1.06761");
+values("0.128962,0.134707,0.148646,0.182317,0.263732,0.461735,0.945569", "0.133609,0.139357,0.153304,0.186995,0.268439,0.466472,0.950358", "0.144337,0.150083,0.164038,0.197783,0.279353,0.477516,0.961482", "0.166143,0.171884,0.185837,0.219621,0.301344,0.499749,0.983903", "0.196108,0.201851,0.215813,0.249655,0.33144,0.530037,1.01443", "0.229416,0.235172,0.249133,0.282901,0.364695,0.563513,1.04809", "0.248258,0.254192,0.268432,0.302395,0.384092,0.582745,1.06756");
 }
 cell_fall (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0441052,0.108042");
-values("0.111863,0.114265,0.119939,0.133058,0.16323,0.234206,0.405881", "0.116865,0.119273,0.124944,0.138066,0.168238,0.239213,0.410891", "0.129788,0.132194,0.137875,0.151004,0.181186,0.252167,0.423845", "0.161558,0.163966,0.169658,0.182813,0.213034,0.284053,0.455755", "0.230255,0.232737,0.238586,0.252004,0.282491,0.353672,0.525439", "0.34633,0.349121,0.355562,0.369956,0.401712,0.473874,0.646036", "0.535464,0.538997,0.547012,0.564127,0.599143,0.673739,0.846585");
+values("0.111868,0.114269,0.119939,0.133049,0.163207,0.234179,0.405852", "0.116876,0.119278,0.12495,0.138062,0.168221,0.239193,0.410866", "0.129803,0.132207,0.137883,0.151003,0.181171,0.25215,0.423825", "0.161566,0.163974,0.169661,0.182807,0.213015,0.28403,0.455727", "0.23028,0.232763,0.238606,0.25201,0.282486,0.353663,0.525428", "0.346393,0.34918,0.355619,0.369994,0.401715,0.473839,0.646002", "0.535532,0.539064,0.547081,0.564191,0.599173,0.673699,0.846506");
 }
 rise_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0441052,0.108042");
-values("0.0780683,0.0856454,0.104278,0.149757,0.260872,0.532475,1.19677", "0.0780752,0.0856522,0.104291,0.149779,0.260899,0.532448,1.19706", "0.0780586,0.0856522,0.104288,0.149745,0.260883,0.532477,1.1969", "0.0780942,0.0857072,0.104305,0.14978,0.260833,0.532549,1.19701", "0.0785167,0.0861319,0.104679,0.150031,0.261,0.53254,1.19712", "0.0796847,0.0871087,0.105414,0.150432,0.261267,0.532718,1.19702", "0.0845404,0.0916096,0.109129,0.152676,0.26193,0.532995,1.19724");
+values("0.0780211,0.0856275,0.104231,0.149692,0.260754,0.532242,1.19658", "0.078028,0.0856354,0.104242,0.14971,0.260788,0.532316,1.19673", "0.0780283,0.0856351,0.10424,0.149708,0.260786,0.532316,1.19674", "0.0780656,0.0856641,0.104255,0.14971,0.260785,0.532314,1.19675", "0.0785056,0.086098,0.104631,0.149961,0.260911,0.532312,1.19674", "0.0796406,0.0870822,0.105364,0.150374,0.261156,0.532561,1.19677", "0.0844412,0.09153,0.109021,0.152596,0.261824,0.532766,1.19705");
 }
 fall_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0441052,0.108042");
-values("0.0306955,0.0332267,0.0394124,0.0545068,0.091618,0.183875,0.412216", "0.0306907,0.0332293,0.0394087,0.0545057,0.0916133,0.183908,0.412277", "0.0306927,0.0332215,0.0394101,0.054499,0.0916087,0.183904,0.412298", "0.0307241,0.0332549,0.0394359,0.0545201,0.0916142,0.183899,0.41232", "0.0321862,0.034662,0.040702,0.0555073,0.092161,0.184052,0.412345", "0.0379149,0.0402671,0.046001,0.0600398,0.0954296,0.185669,0.412792", "0.0501037,0.0525111,0.0582542,0.0716894,0.10446,0.190133,0.414005");
+values("0.0306519,0.0331878,0.0393688,0.0544446,0.0915355,0.18374,0.412037", "0.0306461,0.0331822,0.0393633,0.05444,0.091532,0.183739,0.412039", "0.0306497,0.033185,0.0393652,0.0544402,0.0915306,0.183737,0.412038", "0.0306833,0.0332168,0.0393924,0.0544582,0.0915379,0.183738,0.412037", "0.032149,0.0346217,0.0406547,0.0554372,0.0920843,0.183886,0.412046", "0.0378414,0.0401947,0.0459243,0.0599812,0.0953022,0.185574,0.412492", "0.0499984,0.052424,0.058153,0.071567,0.104282,0.189907,0.413735");
 }
 }
 }

@@ -26,17 +26,17 @@ pin ("A") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.0024834;
-rise_capacitance : 0.00248354;
-fall_capacitance : 0.00248327;
+capacitance : 0.00248372;
+rise_capacitance : 0.00248374;
+fall_capacitance : 0.0024837;
 }
 pin ("B") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.0024103;
-rise_capacitance : 0.00242623;
-fall_capacitance : 0.00239438;
+capacitance : 0.00241035;
+rise_capacitance : 0.00242639;
+fall_capacitance : 0.00239431;
 }
 pin ("Y") {
 direction : output;
@@ -49,50 +49,50 @@ timing () {
 related_pin : "A";
 timing_sense : negative_unate;
 timing_type : combinational;
-cell_rise (ital_delay_10_9) {
-index_1("0.01,0.0230506,0.0531329,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
+cell_rise (ital_delay_11_9) {
+index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
 index_2("5e-4,0.00131655,0.00346659,0.00912787,0.0165812,0.0240345,0.0436599,0.0632852,0.166636");
-values("0.0288087,0.0354969,0.0522247,0.0946622,0.149811,0.204824,0.349528,0.493901,1.2553", "0.0338135,0.0404418,0.0573579,0.100183,0.155583,0.210651,0.355368,0.500128,1.26136", "0.0471425,0.053528,0.0701979,0.113215,0.168969,0.224103,0.369413,0.514255,1.27561", "0.0730899,0.0824434,0.101947,0.144527,0.200249,0.255629,0.400986,0.545929,1.30822", "0.0959843,0.108376,0.133976,0.181527,0.236977,0.292492,0.437815,0.582795,1.34528", "0.115271,0.130315,0.161193,0.217815,0.274204,0.329424,0.474754,0.619874,1.38248", "0.152817,0.172714,0.213928,0.288871,0.358984,0.415718,0.560622,0.70551,1.46794", "0.185064,0.208876,0.258498,0.348921,0.433256,0.500016,0.647088,0.791842,1.55433", "0.249914,0.280598,0.345279,0.465305,0.577276,0.665439,0.844941,0.991133,1.75239", "0.307943,0.343691,0.42012,0.564063,0.69928,0.805649,1.02121,1.18963,1.9511");
+values("0.028793,0.0354669,0.0521743,0.0945692,0.149712,0.204688,0.349257,0.493754,1.25455", "0.0337959,0.0404364,0.05732,0.100117,0.155485,0.210571,0.355267,0.499831,1.2607", "0.0471388,0.0535134,0.0701736,0.113155,0.168806,0.224067,0.368992,0.513659,1.27468", "0.0612593,0.0690773,0.0858475,0.128634,0.184366,0.239729,0.384842,0.529589,1.29079", "0.073092,0.0824421,0.101913,0.144424,0.200113,0.25551,0.400733,0.545559,1.3069", "0.0959803,0.10839,0.133979,0.18148,0.236899,0.292242,0.437529,0.582454,1.34404", "0.115302,0.13032,0.161213,0.21779,0.27412,0.329323,0.474524,0.619465,1.3812", "0.152834,0.172753,0.2139,0.288806,0.358895,0.415585,0.560376,0.705207,1.46698", "0.185103,0.208908,0.258469,0.348996,0.433227,0.49998,0.646747,0.791366,1.55297", "0.249948,0.28056,0.345304,0.46545,0.57741,0.665516,0.844815,0.990941,1.7515", "0.307904,0.343695,0.42014,0.564141,0.699396,0.8058,1.02118,1.18933,1.95069");
 }
 cell_fall (ital_delay_13_11) {
 index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,0.863056,1.07537,1.28768,1.5");
 index_2("5e-4,0.00131655,0.00239157,0.00346659,0.00629723,0.00912787,0.0165812,0.0240345,0.0436599,0.0632852,0.166636");
-values("0.0223663,0.0270056,0.0329646,0.0388426,0.0541653,0.0693944,0.109371,0.149292,0.254332,0.359371,0.912473", "0.0262881,0.0310079,0.0370606,0.0430111,0.0584545,0.0737527,0.113816,0.153773,0.258856,0.363901,0.91701", "0.0351207,0.0407934,0.0471324,0.0531025,0.0686336,0.0840095,0.124196,0.164218,0.269388,0.374464,0.92763", "0.0416311,0.0489745,0.0572463,0.0644821,0.0806871,0.0960591,0.136279,0.17634,0.281552,0.386661,0.939866", "0.0461764,0.0548907,0.0647026,0.0732889,0.0923384,0.108292,0.148465,0.188525,0.293762,0.398886,0.952121", "0.0527266,0.0640706,0.0768335,0.0879867,0.11264,0.133107,0.176896,0.216856,0.322033,0.427144,0.980413", "0.0561492,0.0696892,0.0849679,0.0982455,0.127487,0.151804,0.203455,0.245486,0.350446,0.455523,1.00867", "0.0580479,0.0757466,0.0955281,0.112923,0.151002,0.182705,0.249399,0.30332,0.41658,0.521286,1.07404", "0.0552854,0.0762872,0.09999,0.12055,0.166007,0.203672,0.283307,0.347025,0.479884,0.587655,1.13966", "0.0489269,0.0731466,0.100449,0.124462,0.177102,0.221023,0.313162,0.387034,0.540336,0.662378,1.21553", "0.0402699,0.0673452,0.0979568,0.124658,0.183856,0.232917,0.336401,0.419551,0.590914,0.727275,1.2916", "0.0301013,0.0596546,0.0931036,0.122432,0.187359,0.241362,0.355208,0.446353,0.634637,0.784197,1.36802", "0.01872,0.0505833,0.0867203,0.118373,0.188581,0.2469,0.370566,0.469049,0.67336,0.834601,1.44459");
+values("0.0223648,0.0270045,0.0329642,0.0388418,0.0541595,0.0693869,0.109358,0.149272,0.254314,0.359329,0.912338", "0.0262903,0.0310095,0.0370637,0.043015,0.0584559,0.0737516,0.113808,0.153761,0.258843,0.363877,0.91691", "0.0351293,0.0407949,0.0471312,0.0531058,0.0686432,0.0840194,0.124202,0.164219,0.269378,0.374445,0.927556", "0.0416564,0.048984,0.057249,0.0644868,0.0806919,0.0960667,0.136294,0.17635,0.281563,0.386667,0.939793", "0.0462101,0.0549217,0.0647369,0.0733176,0.0923454,0.108295,0.148485,0.188546,0.293783,0.398894,0.952045", "0.0527615,0.0641173,0.0768873,0.0880302,0.112651,0.13313,0.176915,0.216886,0.32207,0.427174,0.980366", "0.0562021,0.0697566,0.0849881,0.0982669,0.12756,0.151861,0.203483,0.245509,0.350515,0.455566,1.00868", "0.0580844,0.0757539,0.0956306,0.112961,0.151144,0.182745,0.249548,0.303381,0.41662,0.521371,1.07415", "0.05535,0.0763469,0.100003,0.120658,0.166192,0.203865,0.283356,0.347204,0.479918,0.587694,1.13979", "0.0489677,0.0732075,0.100571,0.124492,0.17732,0.221059,0.313286,0.387249,0.540388,0.662487,1.21564", "0.0403434,0.0674112,0.0980059,0.124791,0.184029,0.233138,0.336728,0.41973,0.591231,0.727463,1.29178", "0.0301531,0.0597491,0.0932381,0.122588,0.187594,0.241558,0.355474,0.446719,0.635037,0.784326,1.36813", "0.018793,0.0506875,0.0868175,0.11851,0.188794,0.247213,0.370647,0.469568,0.673486,0.83488,1.44472");
 }
 rise_transition (ital_delay_11_9) {
 index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
 index_2("5e-4,0.00131655,0.00346659,0.00912787,0.0165812,0.0240345,0.0436599,0.0632852,0.166636");
-values("0.0239741,0.0325356,0.0551288,0.114628,0.193066,0.271393,0.477678,0.683766,1.77013", "0.0239717,0.03254,0.0551578,0.114683,0.192952,0.271286,0.477362,0.683795,1.76997", "0.0263081,0.0336247,0.0551608,0.114657,0.193043,0.271311,0.477707,0.684006,1.77048", "0.0333389,0.0391126,0.057577,0.114691,0.192969,0.271254,0.477492,0.683959,1.77086", "0.0405318,0.046679,0.0626601,0.115517,0.193032,0.271253,0.477472,0.683427,1.76958", "0.0544529,0.0622887,0.0792164,0.123785,0.194618,0.271412,0.477268,0.683415,1.77103", "0.0666278,0.0760501,0.0956511,0.137227,0.20178,0.273718,0.477406,0.683718,1.76943", "0.0905133,0.102996,0.128626,0.176712,0.230737,0.293445,0.480618,0.683509,1.77032", "0.110531,0.125968,0.157102,0.21363,0.269212,0.323994,0.495692,0.687695,1.76979", "0.14927,0.169917,0.212076,0.287283,0.357509,0.414219,0.55934,0.727585,1.77012", "0.182548,0.207164,0.258473,0.350417,0.433855,0.500573,0.644859,0.794639,1.77348");
+values("0.0239389,0.0325069,0.0550671,0.114465,0.192661,0.270864,0.476786,0.682693,1.7673", "0.0239388,0.0325068,0.0550671,0.114465,0.192659,0.270864,0.476808,0.682695,1.76728", "0.0262699,0.0335659,0.0550669,0.114465,0.192659,0.270865,0.476805,0.682736,1.76721", "0.0332429,0.0390466,0.0574695,0.114465,0.19266,0.270863,0.476785,0.6827,1.76729", "0.0404183,0.046591,0.0625415,0.115229,0.192661,0.270863,0.476781,0.682736,1.76728", "0.0543009,0.0621663,0.0790687,0.123519,0.194211,0.270864,0.476788,0.682694,1.76732", "0.0665066,0.0758148,0.0954217,0.136918,0.201305,0.273188,0.476804,0.682696,1.7672", "0.0903294,0.102816,0.128273,0.176155,0.230089,0.292572,0.479688,0.6827,1.76722", "0.110352,0.125682,0.156676,0.213003,0.268408,0.323287,0.494627,0.686268,1.76722", "0.14898,0.169557,0.211726,0.286562,0.356324,0.413422,0.557553,0.725929,1.76716", "0.182215,0.206711,0.257916,0.34959,0.433095,0.499616,0.642792,0.792016,1.77009");
 }
-fall_transition (ital_delay_11_10) {
-index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
-index_2("5e-4,0.00131655,0.00346659,0.00912787,0.0165812,0.0240345,0.0436599,0.0632852,0.114961,0.166636");
-values("0.0172473,0.023101,0.0385207,0.0790562,0.132445,0.185821,0.326255,0.466794,0.83683,1.20649", "0.0172439,0.0230873,0.0385218,0.07906,0.132448,0.185813,0.326253,0.466673,0.836649,1.20686", "0.022509,0.0268308,0.039897,0.0790625,0.132449,0.185786,0.326311,0.466828,0.836754,1.20636", "0.0287708,0.0341723,0.0459431,0.0807319,0.132417,0.18581,0.326258,0.466707,0.836686,1.20688", "0.0344648,0.0404692,0.0538689,0.0853297,0.13371,0.185775,0.326187,0.466841,0.836779,1.20637", "0.0462579,0.053628,0.0694862,0.1019,0.143689,0.190737,0.326345,0.466848,0.836693,1.20671", "0.056685,0.0653207,0.0835432,0.120005,0.159443,0.202044,0.329113,0.46684,0.836806,1.20688", "0.0774105,0.0886087,0.1119,0.156427,0.201717,0.240908,0.351388,0.476507,0.836848,1.20685", "0.0954235,0.10882,0.136551,0.188417,0.239996,0.28354,0.386758,0.500739,0.840499,1.20683", "0.131787,0.149061,0.185219,0.252299,0.31654,0.369674,0.485504,0.586781,0.885116,1.22156", "0.164062,0.184612,0.22765,0.307428,0.383437,0.444808,0.57624,0.686906,0.960007,1.26927");
+fall_transition (ital_delay_13_11) {
+index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,0.863056,1.07537,1.28768,1.5");
+index_2("5e-4,0.00131655,0.00239157,0.00346659,0.00629723,0.00912787,0.0165812,0.0240345,0.0436599,0.0632852,0.166636");
+values("0.0172314,0.0230882,0.0307912,0.0384892,0.0587501,0.0790044,0.132329,0.185649,0.326047,0.46645,1.20595", "0.0172184,0.0230742,0.0307877,0.0384884,0.0587502,0.0790048,0.132328,0.185648,0.326045,0.466448,1.20595", "0.0224786,0.0267914,0.0330878,0.0398408,0.0588767,0.079003,0.132328,0.185648,0.326045,0.466452,1.206", "0.0287063,0.0341122,0.0402528,0.0458808,0.0624531,0.0806248,0.132327,0.185649,0.326046,0.466459,1.20596", "0.0343828,0.0403813,0.0473869,0.053769,0.0687542,0.0852379,0.133546,0.185646,0.326047,0.466452,1.20595", "0.0461697,0.0535122,0.0618971,0.0693881,0.0866901,0.101746,0.143514,0.190499,0.326046,0.46645,1.20598", "0.0565591,0.0651666,0.0748641,0.0834215,0.102866,0.119776,0.159197,0.201815,0.328737,0.46645,1.20596", "0.0772449,0.0884171,0.100857,0.111678,0.135738,0.156128,0.201426,0.240576,0.350974,0.475915,1.20596", "0.095252,0.108579,0.123398,0.13623,0.164485,0.188093,0.239531,0.283116,0.386188,0.50018,1.20596", "0.114052,0.129512,0.146721,0.161616,0.194256,0.221302,0.279386,0.327761,0.435099,0.539281,1.20794", "0.131482,0.148803,0.168124,0.184858,0.22149,0.251719,0.31607,0.36901,0.484708,0.585981,1.22017", "0.14794,0.16693,0.188151,0.206553,0.246853,0.280038,0.350296,0.407621,0.531337,0.636551,1.24088", "0.16366,0.184179,0.207135,0.227066,0.270749,0.306711,0.382579,0.444061,0.575573,0.68618,1.26828");
 }
 }
 timing () {
 related_pin : "B";
 timing_sense : negative_unate;
 timing_type : combinational;
-cell_rise (ital_delay_9_8) {
-index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.466527,0.650743,1.07537,1.5");
-index_2("5e-4,0.00131655,0.00346659,0.00912787,0.0240345,0.0436599,0.0632852,0.166636");
-values("0.0377615,0.0441055,0.060424,0.102595,0.212683,0.357287,0.501824,1.26275", "0.043068,0.049488,0.0659486,0.108308,0.218545,0.363207,0.507741,1.26872", "0.0564195,0.0628131,0.0793036,0.121824,0.232279,0.377048,0.521642,1.28268", "0.0868225,0.0943841,0.111309,0.153681,0.26424,0.409134,0.55381,1.315", "0.138355,0.150307,0.176591,0.228276,0.338686,0.483524,0.628206,1.38944", "0.184053,0.199925,0.234839,0.302989,0.425236,0.569765,0.714351,1.47563", "0.222932,0.242004,0.284123,0.366365,0.51072,0.656367,0.800742,1.56178", "0.299555,0.32442,0.379821,0.489053,0.68,0.855331,1.00066,1.7608", "0.366678,0.395978,0.4618,0.592979,0.823526,1.03395,1.19973,1.96029");
+cell_rise (ital_delay_11_9) {
+index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
+index_2("5e-4,0.00131655,0.00346659,0.00912787,0.0165812,0.0240345,0.0436599,0.0632852,0.166636");
+values("0.0377696,0.0441124,0.060428,0.102593,0.157689,0.21266,0.35724,0.501735,1.26249", "0.0430816,0.0494957,0.0659546,0.108309,0.163506,0.218526,0.36316,0.50768,1.26848", "0.0564316,0.062819,0.0793071,0.121824,0.177162,0.232265,0.377006,0.521575,1.28245", "0.0724787,0.0788025,0.095178,0.137662,0.193055,0.248209,0.393033,0.537646,1.29859", "0.0868392,0.0943917,0.111302,0.153672,0.209052,0.264224,0.409096,0.553741,1.31475", "0.11476,0.124667,0.14653,0.190963,0.246204,0.301343,0.446233,0.590914,1.35204", "0.138385,0.150324,0.176602,0.228267,0.283616,0.338668,0.483494,0.628173,1.38934", "0.1841,0.199951,0.234856,0.302996,0.369548,0.425201,0.569721,0.714293,1.47539", "0.22296,0.242019,0.284132,0.366381,0.446234,0.510715,0.656308,0.80069,1.56156", "0.299582,0.324413,0.37983,0.489069,0.595059,0.680035,0.855327,1.00062,1.76054", "0.366686,0.395959,0.461795,0.593011,0.721024,0.823587,1.034,1.19976,1.95997");
 }
 cell_fall (ital_delay_11_11) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.202392,0.282311,0.466527,0.650743,0.863056,1.07537,1.5");
 index_2("5e-4,0.00131655,0.00239157,0.00346659,0.00629723,0.00912787,0.0165812,0.0240345,0.0436599,0.0632852,0.166636");
-values("0.0263065,0.030867,0.0367618,0.0426031,0.0578715,0.0730736,0.11302,0.152933,0.257971,0.36298,0.916115", "0.0303465,0.0349898,0.0409688,0.0468685,0.0622292,0.0774854,0.117492,0.157437,0.262504,0.367527,0.920637", "0.0384175,0.0435912,0.0497796,0.0557505,0.0712474,0.0865886,0.126726,0.166717,0.271849,0.376911,0.930071", "0.0505657,0.0576328,0.0658474,0.0733057,0.0909623,0.107028,0.147438,0.187581,0.292897,0.398038,0.951269", "0.0588177,0.0680522,0.0785935,0.0879303,0.109156,0.127708,0.171038,0.211395,0.316971,0.422233,0.975681", "0.0637633,0.0749337,0.087606,0.0987464,0.123652,0.144825,0.192539,0.234995,0.340909,0.446318,0.999988", "0.0683628,0.0833911,0.100334,0.11513,0.147808,0.174989,0.233455,0.282643,0.39566,0.501513,1.05587", "0.0675737,0.0859126,0.10653,0.124484,0.163957,0.196572,0.265622,0.322056,0.446394,0.556251,1.11162", "0.0628259,0.0845202,0.108873,0.130052,0.176497,0.214725,0.295095,0.35978,0.497792,0.615923,1.17559", "0.055458,0.0801411,0.10784,0.131902,0.184633,0.227966,0.318733,0.391281,0.543325,0.669793,1.23926", "0.0359198,0.0657456,0.099242,0.128351,0.192165,0.244547,0.353955,0.440896,0.620047,0.764423,1.36587");
+values("0.0263068,0.0308658,0.0367617,0.0426007,0.0578657,0.073068,0.11301,0.152913,0.257941,0.362965,0.915954", "0.0303438,0.0349856,0.0409646,0.0468631,0.0622223,0.0774756,0.117481,0.157413,0.262472,0.367503,0.920548", "0.0384101,0.0435783,0.0497642,0.0557347,0.0712292,0.0865697,0.126697,0.166686,0.271812,0.376875,0.929981", "0.0505828,0.0576385,0.0658409,0.0732782,0.0909075,0.106969,0.147377,0.187514,0.292818,0.397958,0.951152", "0.0588451,0.0680753,0.0786091,0.0879348,0.109124,0.127639,0.170933,0.211287,0.316857,0.422108,0.975538", "0.0637989,0.0749672,0.0876357,0.098769,0.12365,0.144789,0.192421,0.234844,0.340763,0.446166,0.99977", "0.0684142,0.0834415,0.100384,0.115177,0.147847,0.175013,0.233395,0.28252,0.395425,0.501283,1.05561", "0.0676345,0.0859743,0.106592,0.124545,0.164018,0.196622,0.265641,0.321981,0.446156,0.555959,1.11124", "0.0628961,0.0845958,0.108952,0.130127,0.176577,0.214806,0.295158,0.359814,0.49766,0.615593,1.17513", "0.0555373,0.0802283,0.107925,0.131994,0.184732,0.228064,0.318822,0.391359,0.543223,0.669572,1.23878", "0.0360171,0.0658564,0.0993557,0.128479,0.192294,0.244687,0.354106,0.441046,0.620169,0.764266,1.36535");
 }
-rise_transition (ital_delay_11_8) {
+rise_transition (ital_delay_11_9) {
 index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
-index_2("5e-4,0.00131655,0.00346659,0.00912787,0.0240345,0.0436599,0.0632852,0.166636");
-values("0.0316765,0.0402861,0.0629391,0.122491,0.279162,0.485247,0.691328,1.7762", "0.0316774,0.0402811,0.0629415,0.122474,0.279151,0.485233,0.691246,1.77624", "0.0322478,0.0404177,0.0629402,0.122502,0.279125,0.485273,0.69125,1.7761", "0.036724,0.0438405,0.0640897,0.122505,0.279095,0.485276,0.691266,1.77619", "0.0433286,0.0495157,0.0678912,0.122881,0.279115,0.485252,0.691325,1.77644", "0.0576091,0.0652052,0.0818344,0.129676,0.279157,0.48523,0.691198,1.77622", "0.0701469,0.0790373,0.0982444,0.141649,0.281069,0.485271,0.691272,1.77602", "0.0952969,0.106889,0.131382,0.179045,0.298921,0.487958,0.69132,1.77648", "0.116602,0.130792,0.160434,0.216051,0.328378,0.501867,0.694715,1.77615", "0.157243,0.176487,0.216815,0.290158,0.416681,0.563252,0.733477,1.77644", "0.191192,0.214812,0.264196,0.353648,0.50305,0.646544,0.798351,1.77956");
+index_2("5e-4,0.00131655,0.00346659,0.00912787,0.0165812,0.0240345,0.0436599,0.0632852,0.166636");
+values("0.0316435,0.0402542,0.062891,0.122419,0.200721,0.278988,0.484995,0.690947,1.7754", "0.0316435,0.0402543,0.0628909,0.122419,0.200722,0.278987,0.484992,0.690947,1.7754", "0.0322049,0.0403578,0.0628907,0.122419,0.200722,0.278988,0.484992,0.690946,1.7754", "0.0366449,0.0437635,0.0640122,0.122418,0.200722,0.278988,0.484993,0.690946,1.77541", "0.0432404,0.0494679,0.067774,0.122728,0.200721,0.278988,0.484994,0.690949,1.7754", "0.057463,0.0650378,0.0816782,0.129454,0.201728,0.278987,0.484993,0.690946,1.77543", "0.0700368,0.078875,0.098071,0.141396,0.207871,0.280731,0.484995,0.690953,1.77543", "0.0950712,0.106681,0.131196,0.178689,0.2346,0.29855,0.487407,0.690945,1.77541", "0.116347,0.130516,0.160097,0.215597,0.27117,0.327814,0.501441,0.694044,1.77541", "0.156969,0.176285,0.216451,0.289597,0.358892,0.415967,0.562418,0.732276,1.77537", "0.19086,0.214422,0.263727,0.353171,0.435887,0.502205,0.645952,0.796986,1.77802");
 }
-fall_transition (ital_delay_8_7) {
-index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
-index_2("5e-4,0.00131655,0.00346659,0.00912787,0.0240345,0.0632852,0.166636");
-values("0.0172466,0.0231052,0.0385188,0.079075,0.185811,0.466757,1.20677", "0.0172726,0.0231052,0.0385205,0.079058,0.185811,0.466682,1.20631", "0.0197605,0.0248791,0.0392149,0.0790795,0.18577,0.466794,1.2067", "0.028723,0.0340105,0.0473362,0.0826762,0.185754,0.466845,1.20687", "0.0477097,0.0543725,0.0696676,0.104747,0.195698,0.466861,1.20673", "0.0838953,0.0933659,0.114273,0.157587,0.249322,0.488128,1.20682", "0.119814,0.131548,0.157619,0.210419,0.313503,0.542902,1.21718", "0.152273,0.165809,0.196258,0.257533,0.372472,0.610565,1.24697");
+fall_transition (ital_delay_11_11) {
+index_1("0.01,0.0230506,0.0531329,0.122474,0.202392,0.282311,0.466527,0.650743,0.863056,1.07537,1.5");
+index_2("5e-4,0.00131655,0.00239157,0.00346659,0.00629723,0.00912787,0.0165812,0.0240345,0.0436599,0.0632852,0.166636");
+values("0.017237,0.0230901,0.0307915,0.0384895,0.0587502,0.0790046,0.132328,0.185648,0.326044,0.46646,1.20595", "0.0172665,0.0230991,0.0307937,0.03849,0.0587501,0.0790048,0.132328,0.185647,0.326049,0.466456,1.206", "0.0197201,0.0248404,0.031911,0.0391778,0.0588242,0.0790067,0.132328,0.185648,0.326044,0.466458,1.20602", "0.0286668,0.033956,0.0406601,0.0472238,0.0643057,0.0825409,0.133217,0.185672,0.326045,0.466458,1.20597", "0.0385332,0.0444735,0.051702,0.0585473,0.0757722,0.0925073,0.138932,0.188764,0.326075,0.466453,1.20604", "0.0476297,0.0542877,0.0622303,0.0695891,0.0875229,0.104542,0.148429,0.195364,0.328153,0.46649,1.20597", "0.0665867,0.0747505,0.0843194,0.092995,0.113343,0.131719,0.176575,0.219925,0.34136,0.472882,1.20597", "0.08379,0.093214,0.104229,0.114145,0.137025,0.157186,0.204544,0.24867,0.363225,0.48738,1.20591", "0.102253,0.112895,0.125367,0.136575,0.162226,0.184489,0.235388,0.281249,0.395561,0.511644,1.20853", "0.119663,0.131349,0.145107,0.157481,0.185716,0.210018,0.264649,0.31271,0.429124,0.54202,1.21652", "0.152095,0.165577,0.181576,0.196019,0.228951,0.257079,0.319076,0.372115,0.49493,0.609508,1.24552");
 }
 }
 }

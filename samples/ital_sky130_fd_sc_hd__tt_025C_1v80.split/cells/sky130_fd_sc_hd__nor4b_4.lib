@@ -26,33 +26,33 @@ pin ("A") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00933522;
-rise_capacitance : 0.00927406;
-fall_capacitance : 0.00939639;
+capacitance : 0.00933586;
+rise_capacitance : 0.00927467;
+fall_capacitance : 0.00939706;
 }
 pin ("B") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.0094275;
-rise_capacitance : 0.00937733;
-fall_capacitance : 0.00947767;
+capacitance : 0.00942839;
+rise_capacitance : 0.00937761;
+fall_capacitance : 0.00947917;
 }
 pin ("C") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.009389;
-rise_capacitance : 0.00935694;
-fall_capacitance : 0.00942106;
+capacitance : 0.00938978;
+rise_capacitance : 0.009356;
+fall_capacitance : 0.00942356;
 }
 pin ("D_N") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00257226;
-rise_capacitance : 0.00257257;
-fall_capacitance : 0.00257194;
+capacitance : 0.00257257;
+rise_capacitance : 0.00257256;
+fall_capacitance : 0.00257259;
 }
 pin ("Y") {
 direction : output;
@@ -68,22 +68,22 @@ timing_type : combinational;
 cell_rise (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00123499,0.0030504,0.00753443,0.0186099,0.0459661,0.113535");
-values("0.195598,0.201686,0.216621,0.252979,0.341232,0.556302,1.08438", "0.198199,0.204283,0.219213,0.255722,0.344546,0.560605,1.08962", "0.209419,0.215413,0.230157,0.266334,0.354953,0.571568,1.10174", "0.23621,0.242148,0.256733,0.29255,0.380533,0.596572,1.12722", "0.291304,0.297232,0.311807,0.347482,0.434999,0.650209,1.1801", "0.389516,0.396334,0.412881,0.45242,0.54515,0.760569,1.28953", "0.551666,0.560471,0.581519,0.630533,0.740833,0.983866,1.52419");
+values("0.195577,0.201672,0.216601,0.252957,0.3412,0.556268,1.08434", "0.198187,0.204266,0.219198,0.255699,0.344514,0.560589,1.08959", "0.209413,0.215405,0.230146,0.266325,0.354932,0.571537,1.10171", "0.23621,0.242137,0.256724,0.292554,0.380516,0.596548,1.12721", "0.291304,0.297239,0.311804,0.347481,0.435001,0.650195,1.18008", "0.389516,0.396333,0.412878,0.452407,0.545121,0.760513,1.2895", "0.55168,0.560469,0.581513,0.63049,0.740738,0.983694,1.52384");
 }
 cell_fall (ital_delay_11_8) {
 index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
 index_2("5e-4,0.00123499,0.0030504,0.00753443,0.0186099,0.0459661,0.0797506,0.113535");
-values("0.0174187,0.0182022,0.020112,0.0247067,0.0355241,0.0605692,0.0899791,0.11859", "0.0230605,0.0237891,0.0255923,0.0300137,0.0406246,0.0654819,0.0948029,0.123374", "0.0353545,0.0362267,0.0382794,0.042841,0.0527827,0.0770613,0.106176,0.134666", "0.0456721,0.046768,0.0493414,0.0550911,0.0669121,0.0907133,0.119497,0.147861", "0.0537965,0.0550689,0.0580645,0.0647851,0.0786445,0.10465,0.132977,0.16117", "0.0678334,0.0694497,0.0732436,0.0817851,0.0994898,0.132829,0.164517,0.192259", "0.0779813,0.0798625,0.0843284,0.094377,0.115266,0.154728,0.192254,0.223422", "0.0931823,0.0955815,0.101295,0.114207,0.141198,0.192407,0.241106,0.281508", "0.101659,0.104498,0.111249,0.126539,0.158616,0.219692,0.277834,0.325999", "0.107439,0.111105,0.11983,0.139648,0.181442,0.261475,0.337787,0.400947", "0.102158,0.10651,0.116883,0.140403,0.190332,0.286252,0.37788,0.453703");
+values("0.0174265,0.0182102,0.0201214,0.0247164,0.0355364,0.0605822,0.0899903,0.118599", "0.0230634,0.0237932,0.0255973,0.0300221,0.0406409,0.0655006,0.0948212,0.12339", "0.0353665,0.0362402,0.0382925,0.0428566,0.0528009,0.0770915,0.106209,0.134697", "0.0456972,0.046792,0.0493685,0.0551192,0.0669393,0.090749,0.119539,0.147909", "0.0538252,0.0551,0.0581037,0.0648238,0.0786798,0.104689,0.133032,0.161237", "0.0678856,0.0694968,0.0733016,0.0818433,0.0995462,0.132892,0.164587,0.19233", "0.0780427,0.0799306,0.0843951,0.094444,0.115342,0.154813,0.192334,0.2235", "0.0932557,0.095668,0.101381,0.114291,0.141284,0.1925,0.24121,0.281607", "0.101749,0.104595,0.111345,0.126632,0.158716,0.2198,0.277936,0.326109", "0.107563,0.111232,0.119944,0.139754,0.181545,0.26158,0.337904,0.401088", "0.102279,0.106632,0.116982,0.140548,0.190446,0.286368,0.378004,0.453846");
 }
 rise_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00123499,0.0030504,0.00753443,0.0186099,0.0459661,0.113535");
-values("0.1329,0.140751,0.160086,0.207638,0.324307,0.610579,1.31499", "0.133005,0.140831,0.160099,0.207667,0.324322,0.610599,1.31523", "0.133132,0.140903,0.16021,0.207643,0.324342,0.610586,1.31509", "0.133243,0.140973,0.160239,0.207698,0.324344,0.61059,1.31519", "0.135013,0.14268,0.161571,0.208367,0.324335,0.610583,1.31474", "0.156548,0.164085,0.182591,0.2269,0.336422,0.613863,1.31495", "0.208347,0.216207,0.235463,0.282568,0.395499,0.662586,1.33154");
+values("0.132887,0.140715,0.160022,0.207533,0.324141,0.610272,1.31456", "0.132991,0.140806,0.160084,0.207558,0.324143,0.610273,1.31457", "0.133092,0.140895,0.16015,0.207589,0.324147,0.610271,1.31457", "0.133198,0.140989,0.160222,0.207624,0.324152,0.610271,1.31457", "0.134994,0.142624,0.161502,0.208292,0.324268,0.610268,1.31456", "0.156443,0.163982,0.182512,0.226756,0.336287,0.613529,1.31455", "0.208156,0.216004,0.235292,0.282312,0.395203,0.662151,1.33089");
 }
-fall_transition (ital_delay_11_7) {
+fall_transition (ital_delay_11_8) {
 index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
-index_2("5e-4,0.00123499,0.0030504,0.00753443,0.0186099,0.0459661,0.113535");
-values("0.0174687,0.0184919,0.020944,0.0267709,0.0402738,0.0712298,0.143786", "0.0179626,0.0188394,0.0210209,0.0264332,0.0398289,0.0708988,0.143572", "0.0239624,0.0245153,0.0259895,0.0300344,0.0410067,0.0701847,0.143259", "0.0316663,0.0323608,0.0340974,0.0378876,0.0466507,0.0721626,0.142833", "0.0381796,0.0390162,0.0409845,0.0453959,0.0545636,0.0768995,0.143084", "0.0510024,0.0520727,0.0545671,0.0601338,0.0716213,0.0936598,0.150495", "0.0620266,0.0632843,0.0662488,0.0728108,0.0862878,0.111953,0.16392", "0.0837633,0.0854285,0.0892856,0.0978673,0.115327,0.148098,0.206286", "0.10271,0.104692,0.109388,0.119703,0.140594,0.179386,0.247563", "0.140845,0.143542,0.149818,0.163547,0.191278,0.242015,0.329497", "0.174564,0.177865,0.185515,0.202333,0.235922,0.296843,0.400792");
+index_2("5e-4,0.00123499,0.0030504,0.00753443,0.0186099,0.0459661,0.0797506,0.113535");
+values("0.0174561,0.0184723,0.0209296,0.0267521,0.0402311,0.0711681,0.107725,0.143668", "0.0179421,0.0188184,0.0209951,0.0264037,0.0397999,0.0708304,0.107464,0.143467", "0.0239183,0.0244814,0.0259678,0.0299985,0.040957,0.0701254,0.106996,0.14314", "0.031605,0.0323264,0.0340254,0.0378383,0.0465749,0.0720833,0.106671,0.142756", "0.0381312,0.0389683,0.0409355,0.045332,0.0544986,0.0768222,0.10875,0.142905", "0.0509474,0.0520122,0.0545085,0.0600633,0.0715315,0.093548,0.120199,0.150262", "0.061941,0.0632039,0.0661601,0.0727181,0.086186,0.111815,0.13711,0.163649", "0.0836532,0.0853094,0.0891835,0.097745,0.115181,0.147898,0.179376,0.205981", "0.102567,0.104566,0.109235,0.119535,0.140403,0.179202,0.216176,0.247173", "0.140649,0.143329,0.149591,0.163349,0.191028,0.24176,0.289429,0.328987", "0.174306,0.177581,0.185225,0.20201,0.235602,0.296606,0.353387,0.400217");
 }
 }
 timing () {
@@ -93,22 +93,22 @@ timing_type : combinational;
 cell_rise (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00123499,0.0030504,0.00753443,0.0186099,0.0459661,0.113535");
-values("0.181712,0.187809,0.202761,0.239145,0.32743,0.542528,1.07061", "0.18334,0.18943,0.204368,0.240906,0.329782,0.54591,1.07491", "0.193344,0.199343,0.214086,0.250291,0.338945,0.555635,1.08587", "0.219408,0.225347,0.239947,0.275795,0.363777,0.579872,1.11061", "0.274779,0.280815,0.295537,0.331347,0.418923,0.634154,1.16407", "0.372023,0.379443,0.397353,0.43955,0.536265,0.752983,1.28212", "0.534846,0.545552,0.570908,0.628394,0.751449,1.0072,1.55182");
+values("0.181687,0.187788,0.202732,0.239115,0.327396,0.542496,1.07059", "0.183331,0.189416,0.204361,0.240891,0.329753,0.545877,1.07492", "0.193343,0.199339,0.21409,0.25029,0.338938,0.555606,1.08587", "0.219412,0.225343,0.239939,0.275786,0.363777,0.579862,1.11059", "0.274784,0.280819,0.295543,0.331357,0.418921,0.634147,1.1641", "0.372014,0.379438,0.397336,0.439512,0.53618,0.752874,1.28201", "0.534905,0.545606,0.570956,0.62842,0.751372,1.00695,1.5514");
 }
 cell_fall (ital_delay_11_9) {
 index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
 index_2("5e-4,0.00123499,0.0030504,0.00753443,0.0186099,0.032288,0.0459661,0.0797506,0.113535");
-values("0.018456,0.0192595,0.0212066,0.0258253,0.0364785,0.048828,0.0607168,0.089164,0.117022", "0.0240125,0.0247644,0.0266053,0.031058,0.0415305,0.0537976,0.0656494,0.0940651,0.121918", "0.0362402,0.0370933,0.0390992,0.0435574,0.0533728,0.0653476,0.0770859,0.105418,0.133255", "0.0462621,0.0473368,0.0498527,0.0554869,0.0670876,0.0789656,0.0904769,0.118627,0.146414", "0.0538945,0.0551458,0.0581008,0.0647168,0.0783711,0.0922174,0.104105,0.131961,0.159663", "0.0665353,0.0681381,0.0719288,0.0804417,0.0980756,0.115966,0.131327,0.162989,0.190491", "0.0751768,0.0770796,0.0815733,0.0916775,0.112674,0.133998,0.152289,0.189917,0.221187", "0.0870229,0.0894861,0.0953332,0.108497,0.135981,0.163935,0.1879,0.237096,0.277811", "0.0924232,0.095372,0.102323,0.118055,0.150983,0.184539,0.213302,0.272275,0.320974", "0.0919153,0.0957492,0.104847,0.125506,0.168859,0.213167,0.25118,0.329072,0.393246", "0.0809927,0.0855808,0.0965181,0.121261,0.173378,0.226737,0.27252,0.366345,0.443575");
+values("0.0184637,0.0192688,0.0212178,0.0258375,0.0364908,0.0488394,0.0607271,0.0891718,0.117028", "0.0240199,0.0247715,0.0266152,0.0310717,0.0415492,0.0538165,0.0656684,0.0940825,0.121932", "0.0362565,0.0371099,0.0391141,0.0435744,0.0533931,0.0653743,0.0771182,0.105452,0.133284", "0.0462891,0.0473605,0.049882,0.0555139,0.067116,0.078994,0.0905097,0.118672,0.146462", "0.0539279,0.0551815,0.0581361,0.0647507,0.0784118,0.0922572,0.10414,0.132005,0.15972", "0.0665823,0.0681878,0.0719772,0.0804875,0.0981253,0.116024,0.131382,0.163042,0.190549", "0.0752326,0.0771331,0.0816249,0.0917336,0.112733,0.134061,0.152351,0.189989,0.221248", "0.0870882,0.0895527,0.09539,0.108565,0.136049,0.16401,0.187974,0.237175,0.277889", "0.0925013,0.0954367,0.102395,0.118136,0.151064,0.184619,0.213384,0.272367,0.321067", "0.0920148,0.0958482,0.104955,0.125602,0.168957,0.213275,0.251291,0.329191,0.393352", "0.0811315,0.0857234,0.09663,0.121393,0.173505,0.226852,0.272649,0.366506,0.443738");
 }
 rise_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00123499,0.0030504,0.00753443,0.0186099,0.0459661,0.113535");
-values("0.132923,0.14076,0.160078,0.207541,0.324314,0.610407,1.31519", "0.133009,0.14084,0.160137,0.207617,0.324338,0.610463,1.31515", "0.133108,0.14089,0.160206,0.207653,0.324192,0.610585,1.3152", "0.133268,0.141093,0.160319,0.207746,0.324199,0.610549,1.31509", "0.138522,0.145844,0.164119,0.209717,0.324708,0.610585,1.31513", "0.169808,0.177363,0.195856,0.239447,0.344926,0.616727,1.31512", "0.246524,0.254611,0.274064,0.320438,0.429301,0.683275,1.33678");
+values("0.13287,0.140701,0.160011,0.207528,0.324141,0.610271,1.31457", "0.132972,0.140789,0.160072,0.207553,0.324142,0.610271,1.31456", "0.133068,0.140874,0.160136,0.207582,0.324146,0.610273,1.3146", "0.133251,0.141037,0.160257,0.207641,0.324155,0.610274,1.31456", "0.138478,0.145833,0.164061,0.209684,0.324529,0.610267,1.31457", "0.169699,0.177242,0.195728,0.239283,0.34464,0.616356,1.31454", "0.246361,0.254375,0.273824,0.320175,0.428618,0.682612,1.33582");
 }
-fall_transition (ital_delay_11_7) {
+fall_transition (ital_delay_11_9) {
 index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
-index_2("5e-4,0.00123499,0.0030504,0.00753443,0.0186099,0.0459661,0.113535");
-values("0.0178887,0.0188472,0.0211594,0.0265947,0.03913,0.0683516,0.139266", "0.0178677,0.0187278,0.0208352,0.026028,0.0387064,0.0681277,0.13918", "0.0228597,0.0234042,0.0248907,0.0288306,0.0394253,0.0675749,0.139047", "0.0298657,0.0305783,0.0322476,0.0360198,0.0446134,0.0694377,0.138878", "0.0358149,0.0366443,0.0385961,0.0429787,0.0521837,0.0741567,0.139288", "0.0475828,0.0486485,0.0511528,0.0567583,0.0684258,0.0908696,0.147", "0.0578326,0.0590961,0.0620991,0.0687471,0.0825218,0.10875,0.160733", "0.0784694,0.0801408,0.0840816,0.0928627,0.110765,0.144324,0.203518", "0.0966778,0.0987202,0.103519,0.114114,0.135568,0.175287,0.244543", "0.133615,0.136432,0.142866,0.157154,0.185722,0.237665,0.326266", "0.166505,0.169922,0.177847,0.195372,0.230064,0.292609,0.397638");
+index_2("5e-4,0.00123499,0.0030504,0.00753443,0.0186099,0.032288,0.0459661,0.0797506,0.113535");
+values("0.0178691,0.0188289,0.0211391,0.0265716,0.0390958,0.0538406,0.0683071,0.103753,0.139173", "0.0178463,0.0187026,0.0208137,0.0260089,0.0386687,0.0535312,0.0680731,0.103626,0.139101", "0.0228216,0.0233857,0.0248602,0.0288025,0.0393791,0.0531977,0.0675178,0.103379,0.138975", "0.0298313,0.0305389,0.0322095,0.0359787,0.044562,0.0565291,0.0693747,0.103234,0.138804", "0.035772,0.0365985,0.038546,0.0429225,0.0521198,0.062515,0.0740588,0.105403,0.139119", "0.0475206,0.0485854,0.0510901,0.0566858,0.0683166,0.0802923,0.0907399,0.117078,0.14681", "0.0577569,0.05903,0.0620177,0.0686711,0.0824032,0.0964252,0.108583,0.134217,0.16051", "0.0783521,0.0800391,0.0839894,0.0927415,0.110611,0.128634,0.144112,0.176198,0.203201", "0.0965272,0.0985757,0.103367,0.113944,0.135383,0.156825,0.175121,0.212781,0.244227", "0.13343,0.136207,0.142682,0.156911,0.185443,0.213594,0.237386,0.285842,0.325887", "0.166231,0.169645,0.177604,0.195035,0.229732,0.263677,0.292178,0.349795,0.397107");
 }
 }
 timing () {
@@ -118,22 +118,22 @@ timing_type : combinational;
 cell_rise (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00123499,0.0030504,0.00753443,0.0186099,0.0459661,0.113535");
-values("0.148269,0.154379,0.169345,0.205771,0.294103,0.509254,1.03735", "0.149486,0.155582,0.170535,0.207097,0.296041,0.512242,1.04131", "0.158591,0.164581,0.179336,0.215559,0.304268,0.521019,1.05132", "0.183707,0.189621,0.204216,0.240058,0.32808,0.544219,1.07501", "0.239826,0.246131,0.261242,0.297385,0.385112,0.600478,1.13049", "0.339942,0.348392,0.368441,0.414287,0.515326,0.734095,1.26365", "0.504045,0.516918,0.547255,0.615111,0.755346,1.02713,1.5748");
+values("0.14825,0.154358,0.169318,0.205739,0.294073,0.509218,1.03736", "0.149477,0.155566,0.170522,0.207086,0.296011,0.512207,1.04131", "0.158589,0.164582,0.179332,0.21555,0.30425,0.520988,1.05131", "0.183719,0.18964,0.204221,0.240064,0.32808,0.544215,1.07501", "0.23984,0.246143,0.26125,0.297383,0.385115,0.600459,1.13053", "0.339992,0.348439,0.368475,0.414286,0.515253,0.733984,1.2636", "0.50411,0.516987,0.547321,0.615177,0.755394,1.02707,1.57461");
 }
 cell_fall (ital_delay_11_9) {
 index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
 index_2("5e-4,0.00123499,0.0030504,0.00753443,0.0186099,0.032288,0.0459661,0.0797506,0.113535");
-values("0.0189373,0.0196617,0.0214103,0.0255582,0.0352578,0.0467807,0.058092,0.0856618,0.113018", "0.0240669,0.0247657,0.0264705,0.0305684,0.0402429,0.0517689,0.0630845,0.0906654,0.118029", "0.035144,0.0359883,0.037973,0.0423927,0.051868,0.0633202,0.0746164,0.102197,0.129564", "0.0438343,0.0449202,0.0474804,0.0531855,0.0648966,0.0767647,0.0879756,0.115499,0.142841", "0.0502219,0.0515107,0.0545564,0.0613526,0.0753086,0.0893819,0.101433,0.128839,0.156152", "0.0602613,0.0619536,0.0659453,0.0748633,0.0931806,0.11159,0.127292,0.159503,0.186959", "0.0665792,0.0686165,0.073399,0.0841171,0.106132,0.128237,0.147046,0.185467,0.217216", "0.0737504,0.07642,0.0827557,0.0969218,0.126088,0.155347,0.18019,0.230705,0.272208", "0.0750657,0.0782867,0.0859046,0.102967,0.138167,0.173466,0.203408,0.264175,0.313934", "0.0664331,0.070716,0.0807929,0.103471,0.150199,0.197154,0.236945,0.31755,0.383314", "0.0484176,0.0535805,0.0657712,0.0931408,0.14966,0.206393,0.254483,0.351853,0.431131");
+values("0.0189462,0.0196711,0.021421,0.0255692,0.0352687,0.0467914,0.0581012,0.0856697,0.113027", "0.0240757,0.0247753,0.0264818,0.030581,0.0402597,0.0517872,0.0631031,0.0906821,0.118044", "0.0351594,0.0360042,0.0379883,0.0424066,0.0518849,0.0633431,0.0746489,0.102232,0.1296", "0.0438531,0.044941,0.0474996,0.0532039,0.064922,0.0767857,0.0880013,0.115537,0.142892", "0.0502408,0.0515353,0.0545818,0.0613784,0.0753366,0.0894124,0.101465,0.128874,0.156199", "0.0602893,0.0619841,0.0659762,0.0748967,0.0932157,0.111631,0.127339,0.159541,0.18701", "0.0666133,0.0686458,0.0734378,0.0841548,0.106176,0.128281,0.147092,0.185528,0.217267", "0.0737872,0.0764675,0.082793,0.0969692,0.126145,0.155409,0.180246,0.23077,0.272265", "0.0751195,0.0783429,0.0859536,0.103032,0.138224,0.173536,0.203481,0.264253,0.314007", "0.0664991,0.0707721,0.0808659,0.103527,0.150282,0.197236,0.237038,0.317641,0.383405", "0.0485038,0.0536641,0.0658545,0.093234,0.14975,0.206503,0.254608,0.351957,0.431249");
 }
 rise_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00123499,0.0030504,0.00753443,0.0186099,0.0459661,0.113535");
-values("0.132735,0.140599,0.15997,0.207588,0.324321,0.610589,1.31518", "0.13277,0.140587,0.159923,0.207563,0.324203,0.610578,1.31515", "0.132687,0.140569,0.159895,0.207564,0.32433,0.610569,1.31486", "0.132753,0.140648,0.15998,0.207569,0.324325,0.610568,1.31522", "0.142781,0.149993,0.168002,0.212688,0.32498,0.610562,1.31514", "0.184869,0.192472,0.211078,0.254587,0.353483,0.618868,1.31519", "0.278314,0.287202,0.308316,0.357429,0.466481,0.707574,1.33948");
+values("0.132694,0.140546,0.159898,0.207476,0.324134,0.610271,1.31458", "0.132725,0.140571,0.159912,0.207478,0.324133,0.610275,1.31458", "0.132678,0.140528,0.159877,0.207459,0.324131,0.610272,1.31459", "0.132752,0.140587,0.159911,0.207464,0.324128,0.610275,1.31457", "0.142722,0.149947,0.167881,0.212566,0.3249,0.610267,1.31458", "0.184676,0.192308,0.2108,0.25427,0.353192,0.618469,1.31454", "0.277908,0.286752,0.307925,0.356946,0.465898,0.706523,1.33858");
 }
-fall_transition (ital_delay_11_7) {
+fall_transition (ital_delay_11_9) {
 index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
-index_2("5e-4,0.00123499,0.0030504,0.00753443,0.0186099,0.0459661,0.113535");
-values("0.015555,0.0163745,0.0183765,0.0232165,0.0349307,0.0636068,0.13472", "0.0155159,0.016288,0.018188,0.0229564,0.0348114,0.0635748,0.134699", "0.0204607,0.0210062,0.0223647,0.0260308,0.0360661,0.0634441,0.134696", "0.0267604,0.0275055,0.0292468,0.0331806,0.0417195,0.0658627,0.13465", "0.0323004,0.0331586,0.0351984,0.0397692,0.0493786,0.0709732,0.135333", "0.0434706,0.0445895,0.0472215,0.0530561,0.0652489,0.0884149,0.143732", "0.0533608,0.0547009,0.0578481,0.0648242,0.079129,0.106099,0.158099", "0.0734842,0.0752761,0.0794031,0.0885488,0.107157,0.141525,0.201466", "0.0913886,0.0935515,0.0985777,0.109661,0.131942,0.172634,0.242649", "0.127891,0.13088,0.13773,0.152621,0.182243,0.23515,0.32434", "0.160574,0.164238,0.172671,0.190994,0.226916,0.290358,0.395906");
+index_2("5e-4,0.00123499,0.0030504,0.00753443,0.0186099,0.032288,0.0459661,0.0797506,0.113535");
+values("0.0155407,0.0163608,0.0183608,0.0232012,0.0349015,0.0492339,0.0635661,0.099051,0.134619", "0.0154989,0.0162652,0.018168,0.0229418,0.0347879,0.0491801,0.0635364,0.0990414,0.134616", "0.0204268,0.020976,0.0223342,0.0260025,0.0360261,0.0493812,0.0633966,0.0989997,0.134601", "0.0267227,0.0274589,0.0291988,0.0331289,0.0416621,0.053228,0.0657753,0.0991799,0.13456", "0.0322465,0.0331098,0.0351457,0.0397246,0.0493186,0.0596451,0.070898,0.101752,0.135173", "0.043404,0.0445199,0.0471442,0.0530026,0.06513,0.0775275,0.0882828,0.114214,0.14357", "0.0532802,0.054617,0.057751,0.0647164,0.0790095,0.0934941,0.105974,0.131994,0.157874", "0.0733752,0.0751543,0.0793115,0.0884747,0.107019,0.12555,0.141369,0.173963,0.20126", "0.0912493,0.0934179,0.0984734,0.109553,0.131761,0.153736,0.172373,0.210525,0.242251", "0.127747,0.1307,0.137562,0.15249,0.181978,0.210703,0.234814,0.283697,0.323959", "0.160339,0.163987,0.172444,0.190754,0.226572,0.261114,0.2899,0.347866,0.395331");
 }
 }
 timing () {
@@ -143,22 +143,22 @@ timing_type : combinational;
 cell_rise (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00123499,0.0030504,0.00753443,0.0186099,0.0459661,0.113535");
-values("0.129379,0.135109,0.149541,0.185922,0.275633,0.493265,1.02366", "0.134175,0.139913,0.154324,0.190684,0.280345,0.498017,1.02847", "0.145276,0.150973,0.165336,0.201528,0.29091,0.508435,1.03918", "0.169558,0.175158,0.189275,0.225116,0.31403,0.531353,1.06259", "0.210417,0.215821,0.229539,0.264668,0.352808,0.569522,1.10087", "0.263252,0.268393,0.281409,0.315247,0.402363,0.618023,1.14863", "0.315279,0.320409,0.333056,0.365101,0.44958,0.663454,1.19269");
+values("0.129379,0.135113,0.149546,0.185911,0.275589,0.49321,1.02361", "0.134186,0.139917,0.154342,0.190684,0.280327,0.497972,1.02845", "0.145277,0.150983,0.165343,0.201528,0.290896,0.508414,1.03917", "0.169553,0.175155,0.189293,0.225106,0.314016,0.531316,1.06261", "0.210416,0.215819,0.229539,0.26466,0.352785,0.569498,1.10085", "0.26323,0.268363,0.281388,0.315262,0.402348,0.618017,1.14865", "0.315249,0.320379,0.33302,0.365083,0.449561,0.663421,1.1927");
 }
 cell_fall (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00123499,0.0030504,0.00753443,0.0186099,0.0459661,0.113535");
-values("0.127801,0.129314,0.132823,0.14044,0.155712,0.185148,0.24489", "0.133107,0.134627,0.138133,0.145758,0.161038,0.190488,0.250247", "0.146148,0.147658,0.151166,0.158792,0.174073,0.203527,0.263286", "0.177817,0.179322,0.18282,0.190427,0.205691,0.235152,0.294921", "0.251913,0.253425,0.256927,0.264546,0.279877,0.309481,0.369368", "0.389355,0.391235,0.395594,0.404968,0.423214,0.456193,0.51864", "0.612219,0.614672,0.620328,0.632576,0.656434,0.698032,0.768569");
+values("0.1278,0.129314,0.13282,0.140437,0.155695,0.185121,0.244868", "0.133115,0.13463,0.13814,0.145765,0.161035,0.190472,0.250227", "0.146168,0.147682,0.151189,0.158811,0.174081,0.203525,0.263287", "0.177832,0.17934,0.182837,0.19044,0.205698,0.235147,0.294922", "0.251953,0.253461,0.256959,0.264578,0.279907,0.309488,0.369375", "0.389439,0.391322,0.395675,0.405049,0.423293,0.456245,0.518635", "0.612283,0.614734,0.620404,0.632651,0.656488,0.698071,0.768573");
 }
 rise_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00123499,0.0030504,0.00753443,0.0186099,0.0459661,0.113535");
-values("0.12228,0.130913,0.151928,0.202864,0.323299,0.61057,1.31516", "0.122285,0.130884,0.152007,0.20294,0.323421,0.61057,1.31512", "0.122221,0.13084,0.151847,0.202777,0.323383,0.610565,1.3151", "0.121455,0.130115,0.151238,0.202234,0.323157,0.610474,1.31514", "0.120785,0.129303,0.150167,0.201046,0.322505,0.610492,1.31519", "0.121757,0.129897,0.150085,0.200039,0.321866,0.610685,1.3151", "0.130268,0.137551,0.155887,0.202255,0.320816,0.611478,1.31576");
+values("0.122249,0.130867,0.151944,0.202841,0.323212,0.610254,1.31456", "0.122247,0.130864,0.15194,0.202834,0.32321,0.610254,1.31457", "0.122182,0.130794,0.151862,0.202754,0.323176,0.610254,1.31459", "0.121476,0.130091,0.151183,0.202208,0.323006,0.61025,1.31457", "0.120793,0.129273,0.150132,0.201011,0.322436,0.610225,1.31456", "0.121724,0.129867,0.150048,0.200004,0.321806,0.610497,1.31451", "0.130125,0.137451,0.15575,0.202146,0.320663,0.611129,1.31508");
 }
 fall_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00123499,0.0030504,0.00753443,0.0186099,0.0459661,0.113535");
-values("0.0323526,0.0332185,0.0352923,0.0401477,0.0514258,0.0779584,0.143784", "0.0323576,0.0332125,0.0352864,0.0401425,0.0514265,0.0779576,0.143772", "0.0323502,0.0332179,0.0352955,0.0401548,0.0514245,0.0779564,0.143781", "0.0323829,0.0332575,0.0353331,0.0401972,0.0514621,0.077969,0.143824", "0.0336292,0.0344328,0.0364089,0.0411197,0.0521163,0.078323,0.14392", "0.0472921,0.0481645,0.0502105,0.0548177,0.0649112,0.0884671,0.149853", "0.070576,0.0716636,0.0742013,0.079851,0.0914188,0.114396,0.169253");
+values("0.0323069,0.0331688,0.0352333,0.0400737,0.0513151,0.0778231,0.143635", "0.0323062,0.0331679,0.0352318,0.0400722,0.0513139,0.0778216,0.143634", "0.0323094,0.0331715,0.0352361,0.0400765,0.0513168,0.0778222,0.143634", "0.0323392,0.0332035,0.0352714,0.0401156,0.0513499,0.0778363,0.143634", "0.0335694,0.0343891,0.036357,0.0410242,0.0519933,0.0781846,0.14376", "0.0472131,0.0480792,0.0501171,0.0547002,0.0647243,0.0882407,0.149622", "0.0705006,0.0715754,0.0741035,0.0797229,0.0912293,0.11416,0.168854");
 }
 }
 }
