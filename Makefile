@@ -14,10 +14,15 @@ LIBRARY := build/liberty/$(CORNER)/ital_sky130_fd_sc_hd__$(CORNER).lib
 SAMPLE := samples/ital_sky130_fd_sc_hd__$(CORNER)
 export TMPDIR ?= /tmp
 
-.PHONY: all header extract shift netlists char library mapping sample histograms report unit signoff test timed bench clean
+.PHONY: all header extract shift netlists char library train fit aged mapping sample histograms report unit signoff test timed bench clean
 
-# Main job on the embedded default: extract, calibrate the shift, characterise, write
-all: library netlists
+# Shifts of the aged libraries, mV, and their corners
+AGED_SHIFTS ?= 60 150
+AGED_CORNERS := $(foreach shift,$(AGED_SHIFTS),$(CORNER)_dvth$(shell printf %03d $(shift)))
+
+# Main job on the embedded default: extract, calibrate the shift, characterise,
+# write the fresh library, then train and write the aged libraries
+all: library netlists aged
 
 header:
 	$(ITAL) header -corner $(CORNER) -cells "$(EXTRACTED)"
@@ -37,6 +42,17 @@ char: extract
 library: char
 	$(ITAL) write -corner $(CORNER) -cells "$(CELLS)"
 
+train: shift
+	$(ITAL) train -corner $(CORNER) -cells "$(CELLS)" -jobs $(JOBS)
+
+fit: train
+	$(ITAL) fit -corner $(CORNER) -cells "$(CELLS)"
+
+aged: fit
+	for shift in $(AGED_SHIFTS); do \
+		$(ITAL) scale -corner $(CORNER) -cells "$(CELLS)" -shift $$shift || exit 1; \
+	done
+
 # Map the adder to every library ITAL wrote, prove it and time it
 mapping:
 	$(ITAL) map
@@ -47,14 +63,19 @@ sample:
 	rm -rf $(SAMPLE).split $(SAMPLE).lib
 	cp -r $(basename $(LIBRARY)).split $(SAMPLE).split
 
-# Error histograms from the last signoff run, kept in build/ by make test
+# Error histograms of every corner from the last signoff run, kept in build/ by make test
 histograms:
-	$(ITAL) histograms -corner $(CORNER) -report build/reports/errors_$(CORNER).md
+	for corner in $(CORNER) $(AGED_CORNERS); do \
+		$(ITAL) histograms -corner $$corner -report build/reports/errors_$$corner.md || exit 1; \
+	done
 
 report:
 	$(ITAL) report -corner $(CORNER) -cells "$(CELLS)" -out reports/char_$(CORNER).md
-	$(ITAL) histograms -corner $(CORNER) -report reports/errors_$(CORNER).md \
-		-run "the signoff run of the build at commit $$(git rev-parse --short HEAD)"
+	for corner in $(CORNER) $(AGED_CORNERS); do \
+		$(ITAL) histograms -corner $$corner -report reports/errors_$$corner.md \
+			-run "the signoff run of the build at commit $$(git rev-parse --short HEAD)" || exit 1; \
+	done
+	$(ITAL) fit -corner $(CORNER) -cells "$(CELLS)" -report reports/fit_$(CORNER).md
 	$(ITAL) shift -corner $(CORNER) -cells "$(SHIFT_CELLS)" -report reports/vth_bench.md
 
 unit:
@@ -72,7 +93,8 @@ test:
 	phase() { local name=$$1 start=$$(date +%s); shift; echo "== $$name"; "$$@" || status=1; \
 		echo "$$name $$(( $$(date +%s) - start ))" >> build/timing/phases.txt; }; \
 	phase "unit tests" $(MAKE) --no-print-directory unit; \
-	phase "library" $(MAKE) --no-print-directory all; \
+	phase "fresh library" $(MAKE) --no-print-directory library netlists; \
+	phase "training and aged libraries" $(MAKE) --no-print-directory aged; \
 	phase "mapping" $(MAKE) --no-print-directory mapping; \
 	phase "signoff" $(MAKE) --no-print-directory signoff; \
 	phase "histograms" $(MAKE) --no-print-directory histograms; \

@@ -139,7 +139,7 @@ The stages leave these files.
    * - decks/CELL.CORNER.PASS.CHUNK.DIGEST.sp and decks/jobs.LABEL.mk
      - the decks of this run and the make files that run them. DIGEST is
        taken from the deck's point hashes and LABEL from the cells and the pass.
-   * - char/CORNER/cells.mk
+   * - char/CORNER/fresh.mk
      - the make file that runs one ``ital cell`` for each cell
    * - run/DECK/
      - the ngspice log of one deck, the hashes of its points and the record

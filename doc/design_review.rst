@@ -49,9 +49,14 @@ Findings
      - The training shifts run after refinement on the final grid, scale fails
        on any point without a fit, and the centre check is repeated on the
        100 mV tables.
-     - Not built yet. The fresh grid is refined as the page Fresh
-       characterisation, section Tables and refinement, describes. Pending rows
-       unbuilt:fit:regression and unbuilt:scale:aged-library.
+     - ``ital train`` runs the training shifts on each cell's final fresh
+       grid and checks the centres of the 100 mV tables, which refine the
+       aged grid where they miss, as the page Aged libraries describes.
+       tests/fit.test scale-no-fit and fit-cell-no-state show that scale and
+       the fit fail on a grid point without a line. Sign-off's arcs check at
+       tt_025C_1v80_dvth060 and tt_025C_1v80_dvth150 judges the aged tables
+       between grid points, and the reports errors_tt_025C_1v80_dvth060 and
+       errors_tt_025C_1v80_dvth150 give its errors.
    * - R3, budget
      - A cold CI run on two cores, once the model loads, a refinement pass and
        the fault's rebuild are counted, can run past CI's own limit of 60 minutes.
@@ -75,11 +80,12 @@ Findings
        that lists the devices to age with their base value and target. The
        patched decks run cleanly and a2bb2oi_1's rising delays come out unaged.
        A test shows that a PMOS echoed off its target fails the run.
-     - ``ital::deck::aged_devices`` and the echo guard are built.
-       tests/aged_netlist.test echo-guard-run shows that a PMOS run off its
-       target fails the run and caches nothing, and tests/shift.test
-       ages-off-target checks the parser alone. The fault itself needs the
-       dvth060 library. Pending row unbuilt:fault:shift_on_nmos.
+     - The fault shift_on_nmos of signoff/ital.toml, whose patch
+       tests/faults/shift_on_nmos.patch plants it, and whose build trains
+       a2bb2oi_1 alone. Sign-off reports it caught on a2bb2oi_1's rising
+       delays at tt_025C_1v80_dvth060. tests/aged_netlist.test echo-guard-run
+       shows that a PMOS run off its target fails the run and caches nothing,
+       and tests/shift.test ages-off-target checks the parser alone.
    * - R5, NBTI overflow
      - When the temperature factor drops at a switch from on to off, the
        equivalent time of the trapping model overflows to Inf without an error
@@ -122,7 +128,13 @@ Findings
      - An aged library holds only numbers fitted against the shift. Pin
        capacitance is measured at every training shift, and leakage and power
        will be too.
-     - Not built yet. Pending row unbuilt:scale:aged-library.
+     - tests/fit.test fit-cell fits the capacitance of every input as it
+       fits the tables, and ``ital scale`` writes it from that line. The
+       fault xnor3_rise_from_fall of signoff/ital.toml, whose build only
+       scales again, shows that an aged table that keeps its fresh slope is
+       caught by sign-off's arcs check at tt_025C_1v80_dvth060. Leakage and
+       power are not characterised yet, pending rows unbuilt:power:leakage
+       and unbuilt:power:internal-power.
    * - R9, cache key and model content
      - The key hashed the top model file by path and size, while the models
        live in the files it includes, so a kit update to the models alone would
@@ -140,10 +152,9 @@ Findings
      - not rated
      - Each step of a two-core ``make test`` has a ceiling, and the fresh
        ``make test`` is held to 25 minutes and 3 transients a point.
-     - ``make timed`` writes the wall time of each step of ``make test`` and
-       the transients a point into the report Characterisation at
-       tt_025C_1v80. The training shifts are not built yet, pending row
-       unbuilt:fit:regression.
+     - ``make timed`` writes the wall time of each step of ``make test``, the
+       transients a point of the fresh library and, apart, those of the
+       training into the report Characterisation at tt_025C_1v80.
    * - R11, CELLTYPE of the per-instance SDF
      - OpenSTA's ``write_sdf`` names each CELLTYPE after the per-instance copy,
        so ``read_sdf`` on the original netlist warns on every instance, and an
@@ -225,7 +236,10 @@ Findings
      - Every side state is simulated at 100 mV too, and each state whose line
        through 0 and 100 mV comes within 1% of the slowest anywhere from 0 to
        150 mV is fitted.
-     - Held. Not built yet. Pending row unbuilt:fit:aged-side-states.
+     - Held and built. tests/fit.test within-trade keeps both of two states
+       that trade places between 0 and 150 mV, the later-slowest among them,
+       and within-trade-at-zero shows that a choice at no shift alone would
+       drop it. within-edge holds the bound of 1% from both sides.
    * - Second review, case 3, cache key contents
      - The planned key left out the output pin and the code that sets the
        stimulus and the aged devices, so two outputs of one input, or a

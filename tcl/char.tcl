@@ -25,6 +25,11 @@ proc ital::char::slowest {candidates} {
     return $best
 }
 
+# Take the shift a cell's points run at, mV
+proc ital::char::shift_of {cell} {
+    return [expr {[dict exists $cell shift] ? [dict get $cell shift] : 0}]
+}
+
 # Key a point
 proc ital::char::hash {context point} {
     return [lindex [ital::deck::point $context $point] 0]
@@ -135,7 +140,8 @@ proc ital::char::estimate {cell point} {
             set upper_load $value
         }
     }
-    set neighbour [dict remove [dict replace $point slew $upper_slew load $upper_load] edges]
+    # Take the fresh neighbour, which every shift's run has at hand
+    set neighbour [dict remove [dict replace $point slew $upper_slew load $upper_load shift 0] edges]
     set values [ital::run::result [hash [dict get $cell context] $neighbour]]
     set scale [expr {max(1.0, double($load) / $upper_load)}]
     set delay [expr {$scale * max([dict get $values cell_rise], [dict get $values cell_fall])}]
@@ -180,7 +186,7 @@ proc ital::char::grid_points {cell} {
         for {set state 0} {$state < [llength [dict get $arc states]]} {incr state} {
             foreach pair $pairs {
                 lassign $pair slew load
-                lappend points [estimate $cell [make_point $arc $state $slew $load $other 0 [dict get $edges $pair]]]
+                lappend points [estimate $cell [make_point $arc $state $slew $load $other [shift_of $cell] [dict get $edges $pair]]]
             }
         }
     }
@@ -237,7 +243,7 @@ proc ital::char::arc_tables {cell arc key} {
                     set results {}
                     for {set state 0} {$state < $states} {incr state} {
                         lappend results [figures $context [ital::run::result [hash $context \
-                            [make_point $arc $state $slew $load $other 0 [dict get $edges $pair]]]]]
+                            [make_point $arc $state $slew $load $other [shift_of $cell] [dict get $edges $pair]]]]]
                     }
                     dict set read $pair $results
                 }
@@ -289,7 +295,7 @@ proc ital::char::capacitance {cell} {
             set slew [lindex [dict get $grid index_1] 0]
             set load [lindex [dict get $grid index_2] 0]
             for {set state 0} {$state < [llength [dict get $arc states]]} {incr state} {
-                set values [ital::run::result [hash $context [make_point $arc $state $slew $load [other_load $cell $output]]]]
+                set values [ital::run::result [hash $context [make_point $arc $state $slew $load [other_load $cell $output] [shift_of $cell]]]]
                 lappend rise [expr {-[dict get $values charge_rise] / $vdd / $cap_unit}]
                 lappend fall [expr {[dict get $values charge_fall] / $vdd / $cap_unit}]
             }
@@ -338,24 +344,29 @@ proc ital::char::run {corner names args} {
     if {[llength $names] == 1} {
         return [list [run_cell $corner [lindex $names 0] $options]]
     }
-    return [dispatch $corner $names $options]
+    return [dispatch $corner $names $options fresh]
 }
 
 # Characterise each cell in a process of its own, all under one make
 # Every cell's decks take their slots from that make's job server, so the
 # processors that one cell leaves idle between its passes serve the others.
-proc ital::char::dispatch {corner names options} {
+# The stage train also trains each cell as soon as its fresh run is done.
+proc ital::char::dispatch {corner names options stage} {
     set jobs [dict get $options -jobs]
     set kit [dict get $options -kit]
-    set makefile [ital::build char $corner cells.mk]
-    set targets [lmap name $names {string cat cell. $name}]
-    set text "# ITAL cell jobs, written by ital char\n\nall: [join $targets { }]\n\n"
-    foreach name $names target $targets {
-        set command [list [file join $ital::root bin ital] cell -corner $corner -cell $name -jobs $jobs]
-        if {$kit ne ""} {
-            lappend command -kit $kit
+    set makefile [ital::build char $corner $stage.mk]
+    set stages [expr {$stage eq "train" ? {fresh train} : {fresh}}]
+    set targets [lmap name $names {string cat [lindex $stages end] . $name}]
+    set text "# ITAL cell jobs, written by ital $stage\n\nall: [join $targets { }]\n\n"
+    foreach name $names {
+        foreach step $stages {
+            set command [list [file join $ital::root bin ital] cell -corner $corner -cell $name -stage $step -jobs $jobs]
+            if {$kit ne ""} {
+                lappend command -kit $kit
+            }
+            set after [expr {$step eq "train" ? " fresh.$name" : ""}]
+            append text "$step.$name:$after\n\t+@[join $command { }]\n\n"
         }
-        append text "$target:\n\t+@[join $command { }]\n\n"
     }
     ital::write_file $makefile $text
 
@@ -372,7 +383,7 @@ proc ital::char::dispatch {corner names options} {
         ital::fail "the characterisation of a cell at $corner failed, see its messages above ([lindex [split $message \n] 0])"
     }
     return [lmap name $names {
-        set saved [load $corner $name]
+        set saved [expr {$stage eq "train" ? [ital::train::load $corner $name] : [load $corner $name]}]
         list $name [dict get $saved status] [dict get $saved reason]
     }]
 }

@@ -29,9 +29,47 @@ proc ital::command::char {settings} {
 }
 
 proc ital::command::cell {settings} {
-    lassign [ital::char::run_cell [dict get $settings -corner] [dict get $settings -cell] \
-        [dict create -jobs [dict get $settings -jobs] -kit [dict get $settings -kit]]] name status reason
+    set options [dict create -jobs [dict get $settings -jobs] -kit [dict get $settings -kit]]
+    switch -- [dict get $settings -stage] {
+        fresh { set call ital::char::run_cell }
+        train { set call ital::train::run_cell }
+        default { ital::fail "unknown stage [dict get $settings -stage]; it is fresh or train" }
+    }
+    lassign [$call [dict get $settings -corner] [dict get $settings -cell] $options] name status reason
     ital::say "$name: $status[expr {$reason eq "" ? "" : " ($reason)"}]"
+}
+
+# Train the cells at the training shifts, each as soon as its fresh run is done
+proc ital::command::train {settings} {
+    set corner [dict get $settings -corner]
+    set options [dict create -jobs [dict get $settings -jobs] -kit [dict get $settings -kit]]
+    set names [dict get $settings -cells]
+    if {[llength $names] == 1} {
+        set outcome [list [ital::char::run_cell $corner [lindex $names 0] $options]]
+        lappend outcome [ital::train::run_cell $corner [lindex $names 0] $options]
+        set outcome [lrange $outcome 1 end]
+    } else {
+        set outcome [ital::char::dispatch $corner $names $options train]
+    }
+    foreach entry $outcome {
+        lassign $entry name status reason
+        ital::say "$name trained: $status[expr {$reason eq "" ? "" : " ($reason)"}]"
+    }
+}
+
+proc ital::command::fit {settings} {
+    set corner [dict get $settings -corner]
+    set names [dict get $settings -cells]
+    ital::fit::run $corner $names
+    set report [dict get $settings -report]
+    if {$report ne ""} {
+        set counts [ital::fit::report $corner $names $report "bin/ital fit -corner $corner -report $report"]
+        ital::say "wrote $report: [dict get $counts below] of [dict get $counts lines] lines below R² $ital::fit::thesis_r2"
+    }
+}
+
+proc ital::command::scale {settings} {
+    ital::scale::run [dict get $settings -corner] [dict get $settings -cells] [dict get $settings -shift]
 }
 
 proc ital::command::run {settings deck} {

@@ -558,6 +558,13 @@ proc ital::deck::render {context point ages} {
     set body [string map [list @EDGE_RISE@ $edges(1) @EDGE_FALL@ $edges(2) {*}$point_map] $point_template]
 
     # Key the templates and values
+    # A fresh point sets every aged device back to its own base, which leaves
+    # its figures alone whichever devices those are, so its key leaves the
+    # device list out. A change to that list then reruns the aged points only.
+    if {$shift == 0} {
+        set point_map [dict replace $point_map @AGE_LIST@ fresh]
+        set maps [lmap edge_map $maps {dict replace $edge_map @AGES@ fresh @ECHOES@ fresh}]
+    }
     set digests [lmap name $ital::deck::templates {digest [template $name]}]
     return [list [join [list [dict get $context key] {*}$digests $point_map {*}$maps] \n] $body]
 }

@@ -46,23 +46,34 @@ proc ital::histograms::run {corner args} {
     ital::say "histograms: reading the library of $corner named in [shown $config]"
     set libraries [corner_libraries $config $corner]
     set library [read_library [lmap entry $libraries {lindex $entry 1}]]
+    set unlike [corner_unlike $config $corner]
 
     ital::say "histograms: reading [shown $json]"
     set signoff [read_signoff $json]
     check_library $signoff $libraries
     set arcs [arc_errors [dict get $signoff items] $corner $library]
 
-    ital::say "histograms: reading [shown $csv]"
-    set reference [read_reference $csv]
-    set kit [kit_errors [dict get $reference rows] $library]
-
+    # Compare with the kit only where the corner is like it
+    if {$unlike eq ""} {
+        ital::say "histograms: reading [shown $csv]"
+        set reference [read_reference $csv]
+        set kit [kit_errors [dict get $reference rows] $library]
+        set medians [cell_medians [dict get $reference rows]]
+        set used [dict keys $ital::histograms::sources]
+    } else {
+        ital::say "histograms: $corner is unlike the kit ($unlike), so no kit table is compared"
+        set reference [dict create rows {} constraints 0]
+        set kit {}
+        set medians {}
+        set csv ""
+        set used arcs
+    }
     set summary [summarise [concat [dict get $arcs records] $kit]]
-    set medians [cell_medians [dict get $reference rows]]
 
     ital::say "histograms: drawing [shown $svg] with gnuplot"
-    plot $corner $summary $svg [dict get $options -run]
+    plot $corner $summary $svg [dict get $options -run] $used
 
-    set inputs [dict create json $json csv $csv libraries [lmap entry $libraries {lindex $entry 0}] svg $svg]
+    set inputs [dict create json $json csv $csv libraries [lmap entry $libraries {lindex $entry 0}] svg $svg unlike $unlike]
     ital::write_file $report [markdown $corner $signoff $arcs $reference $summary $medians $inputs \
         [dict get $options -run] [dict get $options -command]]
     return [dict create report $report svg $svg summary $summary medians $medians \
@@ -84,12 +95,21 @@ proc ital::histograms::shown {path} {
 # List the libraries of one corner as {written absolute} pairs
 # This reads the keys name and lib of each [[corner]] table, following
 # include, which is all that the configuration gives the histograms.
+# Give the reason a corner is unlike the kit, or nothing where it is like it
+proc ital::histograms::corner_unlike {config corner} {
+    set corners [read_corners $config]
+    if {![dict exists $corners $corner]} {
+        ital::fail "[shown $config] has no \[\[corner\]\] named $corner"
+    }
+    return [dict get $corners $corner unlike]
+}
+
 proc ital::histograms::corner_libraries {config corner} {
     set corners [read_corners $config]
     if {![dict exists $corners $corner]} {
         ital::fail "[shown $config] has no \[\[corner\]\] named $corner"
     }
-    set written [dict get $corners $corner]
+    set written [dict get $corners $corner lib]
     if {[llength $written] == 0} {
         ital::fail "corner $corner has no library in [shown $config], so signoff compared no table of it"
     }
@@ -137,9 +157,14 @@ proc ital::histograms::read_corners {config {seen {}}} {
                 set path [expr {[file pathtype $path] eq "relative" ? [file join $ital::root $path] : $path}]
                 set corners [dict merge $corners [read_corners $path $seen]]
             }
-        } elseif {$section eq "corner" && [regexp {^(name|lib)\s*=} $line -> key]} {
+        } elseif {$section eq "corner" && [regexp {^(name|lib|unlike_kit)\s*=} $line -> key]} {
             set values [toml_strings $line $config $number]
-            if {$key eq "name"} {
+            if {$key eq "unlike_kit"} {
+                if {[llength $values] != 1 || [regexp {=\s*\[} $line]} {
+                    ital::fail "[shown $config]:$number: a corner's unlike_kit must be one string"
+                }
+                dict set entry unlike_kit [lindex $values 0]
+            } elseif {$key eq "name"} {
                 if {[llength $values] != 1 || [regexp {=\s*\[} $line]} {
                     ital::fail "[shown $config]:$number: a corner's name must be one string"
                 }
@@ -163,7 +188,8 @@ proc ital::histograms::close_corner {corners entry config} {
         ital::fail "[shown $config] has a \[\[corner\]\] without a name"
     }
     set libraries [expr {[dict exists $entry lib] ? [dict get $entry lib] : {}}]
-    dict set corners [dict get $entry name] $libraries
+    set unlike [expr {[dict exists $entry unlike_kit] ? [dict get $entry unlike_kit] : ""}]
+    dict set corners [dict get $entry name] [dict create lib $libraries unlike $unlike]
     return $corners
 }
 
@@ -709,7 +735,11 @@ proc ital::histograms::markdown {corner signoff arcs reference summary medians i
     set libraries [join [dict get $inputs libraries] ", "]
     set lines {}
     lappend lines "# Errors of the $corner tables by class of arcs" ""
-    lappend lines "Generated by `$command` from [shown [dict get $inputs json]], [shown [dict get $inputs csv]]\
+    set files [shown [dict get $inputs json]]
+    if {[dict get $inputs csv] ne ""} {
+        append files ", [shown [dict get $inputs csv]]"
+    }
+    lappend lines "Generated by `$command` from $files\
         and the library $libraries, which gives each arc its timing sense. Do not edit it by hand." ""
     if {$run ne ""} {
         lappend lines "The inputs come from $run." ""
@@ -747,28 +777,33 @@ proc ital::histograms::markdown {corner signoff arcs reference summary medians i
     lappend lines "The arcs check gives [llength [dict get $arcs records]] delay and slew items at $corner.$note" ""
     lappend lines {*}[source_tables [dict get $summary arcs]]
 
-    set constraints [dict get $reference constraints]
-    set note [expr {$constraints == 0 ? "" : " The histograms leave out its $constraints constraint rows."}]
-    lappend lines "## The kit's tables" ""
-    lappend lines "The reference file gives [llength [dict get $reference rows]] delay and transition rows.$note" ""
-    lappend lines {*}[source_tables [dict get $summary kit]]
+    if {[dict get $inputs unlike] ne ""} {
+        lappend lines "## The kit's tables" ""
+        lappend lines "The configuration sets unlike_kit at $corner, [dict get $inputs unlike]. Sign-off compares no kit table there, so this report has no errors against the kit." ""
+    } else {
+        set constraints [dict get $reference constraints]
+        set note [expr {$constraints == 0 ? "" : " The histograms leave out its $constraints constraint rows."}]
+        lappend lines "## The kit's tables" ""
+        lappend lines "The reference file gives [llength [dict get $reference rows]] delay and transition rows.$note" ""
+        lappend lines {*}[source_tables [dict get $summary kit]]
 
-    lappend lines "### Median per cell" ""
-    set all [lmap row [dict get $reference rows] {dict get $row error}]
-    set figure kit_median_error_${corner}_extracted_pct
-    set stated [expr {[dict exists $signoff figures $figure] ?
-        " Signoff's figure $figure is [format %.4f%% [dict get $signoff figures $figure]], taken over the cells with extracted netlists." : ""}]
-    lappend lines "Over all rows the median absolute error is [percent [median [lmap value $all {expr {abs($value)}}]] 4]\
-        and the signed median is [signed [median $all] 4].$stated" ""
-    set rows {}
-    dict for {cell entry} $medians {
-        set row [list $cell [dict get $entry rows] [percent [dict get $entry absolute]] [signed [dict get $entry signed]]]
-        foreach edge {rise fall} {
-            lappend row [percent [dict get $entry $edge absolute]] [signed [dict get $entry $edge signed]]
+        lappend lines "### Median per cell" ""
+        set all [lmap row [dict get $reference rows] {dict get $row error}]
+        set figure kit_median_error_${corner}_extracted_pct
+        set stated [expr {[dict exists $signoff figures $figure] ?
+            " Signoff's figure $figure is [format %.4f%% [dict get $signoff figures $figure]], taken over the cells with extracted netlists." : ""}]
+        lappend lines "Over all rows the median absolute error is [percent [median [lmap value $all {expr {abs($value)}}]] 4]\
+            and the signed median is [signed [median $all] 4].$stated" ""
+        set rows {}
+        dict for {cell entry} $medians {
+            set row [list $cell [dict get $entry rows] [percent [dict get $entry absolute]] [signed [dict get $entry signed]]]
+            foreach edge {rise fall} {
+                lappend row [percent [dict get $entry $edge absolute]] [signed [dict get $entry $edge signed]]
+            }
+            lappend rows $row
         }
-        lappend rows $row
+        lappend lines [ital::report::table {Cell Rows Median {Signed median} {Rise median} {Rise signed} {Fall median} {Fall signed}} $rows] ""
     }
-    lappend lines [ital::report::table {Cell Rows Median {Signed median} {Rise median} {Rise signed} {Fall median} {Fall signed}} $rows] ""
 
     lappend lines "## Histograms" ""
     lappend lines "gnuplot drew the same bin counts, by class, with a panel for each quantity and source." ""
@@ -815,10 +850,13 @@ proc ital::histograms::source_tables {classes} {
 
 # Draw the bin counts with gnuplot from a data file in the build folder
 # RUN names the run that made the inputs, in the title
-proc ital::histograms::plot {corner summary svg {run ""}} {
+proc ital::histograms::plot {corner summary svg {run ""} {used ""}} {
     variable bin_labels
     variable sources
     variable quantities
+    if {$used eq ""} {
+        set used [dict keys $sources]
+    }
     if {[auto_execok gnuplot] eq ""} {
         ital::fail "gnuplot is missing, and the histograms need it for [shown $svg]; install Debian's gnuplot-nox"
     }
@@ -828,7 +866,7 @@ proc ital::histograms::plot {corner summary svg {run ""}} {
     # Write one column a class, one block a panel
     set text "# Generated by bin/ital histograms: bin counts of absolute error in percent\n"
     set panels {}
-    foreach source [dict keys $sources] {
+    foreach source $used {
         foreach quantity $quantities {
             set chosen [lmap class [classes] {expr {[lindex $class 0] eq $quantity ? $class : [continue]}}]
             append text "# $source $quantity: bin [join [lmap class $chosen {join [lrange $class 1 end] /}] { }]\n"
@@ -855,7 +893,7 @@ proc ital::histograms::plot {corner summary svg {run ""}} {
     set lines [list "# Generated by bin/ital histograms" \
         "set terminal svg size 760,520 font 'sans,10' noenhanced" \
         "set output $svg_text" \
-        "set multiplot layout 2,2 title '[string map {' ''} $title]'" \
+        "set multiplot layout [llength $used],2 title '[string map {' ''} $title]'" \
         "set style data histograms" \
         "set style histogram clustered gap 1" \
         "set style fill solid 0.8 border -1" \

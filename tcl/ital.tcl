@@ -25,7 +25,7 @@ namespace eval ital {
             sky130_fd_sc_hd__inv_1
             sky130_fd_sc_hd__nand2_1
         }
-        training_shifts {25 50 100}
+        training_shifts {50 100}
     }
 }
 

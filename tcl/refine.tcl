@@ -84,7 +84,7 @@ proc ital::refine::check_points {cell {plan ""}} {
         dict for {state places} [dict get $plan $key] {
             dict for {place edges} $places {
                 lassign $place slew load
-                lappend points [ital::char::estimate $cell [ital::char::make_point $arc $state $slew $load $other 0 $edges]]
+                lappend points [ital::char::estimate $cell [ital::char::make_point $arc $state $slew $load $other [ital::char::shift_of $cell] $edges]]
             }
         }
     }
@@ -108,7 +108,7 @@ proc ital::refine::gather {cell arc key table plan} {
         foreach state $states {
             set edges [dict get $plan $key $state [list $slew $load]]
             lappend results [ital::char::figures $context [ital::run::result [ital::char::hash $context \
-                [ital::char::make_point $arc $state $slew $load $other 0 $edges]]]]
+                [ital::char::make_point $arc $state $slew $load $other [ital::char::shift_of $cell] $edges]]]]
         }
         if {$table eq "cell_$edge"} {
             set candidates {}

@@ -152,8 +152,9 @@ proc ital::report::characterisation {corner names path} {
     append text "## Cells\n\n"
     append text "Each table has its own grid, shared by the delay and the slew of one output edge, and the grid column lists the table sizes as slews x loads with the count of tables refined beyond the kit's grid. Points count every side state at every point of an arc's tables, a point shared by its tables once. Transients are the ngspice runs behind the cached points, one for each output edge whose tables hold the point, plus any window retries, on the grid and at the interval centres that check it. The mean time excludes the model loads, one a deck.\n\n"
     append text [table {cell status grid states points passes refinements "grid transients" "check transients" "transients a point" "s a transient" "model loads"} $cell_rows]
-    append text "\n\nThe library's [dict get $library points] points took [dict get $library transients] transients, [format %.2f [expr {double([dict get $library transients]) / max(1, [dict get $library points])}]] a point.
-    append text "\n\n## Side states\n\n"
+    append text "\n\nThe library's [dict get $library points] points took [dict get $library transients] transients, [format %.2f [expr {double([dict get $library transients]) / max(1, [dict get $library points])}]] a point.\n\n"
+    append text [training $corner $names]
+    append text "## Side states\n\n"
     append text "The table holds at each point the slowest side state. The last column counts the table entries (both delays) where another state comes within 1% of the slowest.\n\n"
     append text [table {cell arc states "entries within 1%" entries} $arc_rows]
     append text "\n\n## Agreement with the kit\n\n"
@@ -177,6 +178,72 @@ proc ital::report::characterisation {corner names path} {
     ital::write_file $path $text
     ital::say "wrote $path"
     return $path
+}
+
+# Write the training section, or say that the build holds no training run
+proc ital::report::training {corner names} {
+    set rows {}
+    set totals {points 0 train 0 fit 0 top 0}
+    foreach name $names {
+        if {![file exists [ital::train::path $corner $name]]} {
+            return "## Training\n\nThis build holds no training run, so no transient of the training shifts is given.\n\n"
+        }
+        set trained [ital::train::load $corner $name]
+        if {[dict get $trained status] ne "done"} {
+            lappend rows [list $name [dict get $trained status] "" "" "" "" "" "" ""]
+            continue
+        }
+        set points 0
+        foreach arc [dict get $trained arcs] {
+            set pairs {}
+            dict for {table grid} [dict get $arc grids] {
+                foreach slew [dict get $grid index_1] {
+                    foreach load [dict get $grid index_2] {
+                        dict set pairs [list $slew $load] 1
+                    }
+                }
+            }
+            incr points [expr {[dict size $pairs] * [llength [dict get $arc states]]}]
+        }
+        set row [list $name done [dict get $trained passes] [dict get $trained refinements] $points]
+        set sum 0
+        foreach kind {train fit top} {
+            set count [dict get $trained runs_by_kind $kind transients]
+            lappend row $count
+            incr sum $count
+            dict incr totals $kind $count
+        }
+        lappend row [format %.2f [expr {double($sum) / $points}]]
+        dict incr totals points $points
+        lappend rows $row
+    }
+    set shifts [ital::train::shifts]
+    set sum [expr {[dict get $totals train] + [dict get $totals fit] + [dict get $totals top]}]
+    set text "## Training\n\n"
+    append text "Each cell is trained on its final fresh grid, with every side state at no shift and at [lindex $shifts end] mV, the states that can be slowest up to 150 mV at [join [lrange $shifts 0 end-1] { and }] mV, and the centres of the [lindex $shifts end] mV tables checked like the fresh ones, which may refine the aged grid. The training transients are counted apart from the fresh ones: those of the grid at no shift and at [lindex $shifts end] mV, those of the fitted states at the shifts between, and those of the centre checks at [lindex $shifts end] mV. Points count every side state at every point of the aged grid.\n\n"
+    append text [table {cell status passes refinements points "grid transients" "fitted-state transients" "centre transients" "transients a point"} $rows]
+    append text "\n\nThe training ran $sum transients for [dict get $totals points] points, [format %.2f [expr {double($sum) / max(1, [dict get $totals points])}]] a point.\n\n"
+
+    # Name the aged libraries of the build
+    set rows {}
+    dict for {name settings} [ital::setting corners] {
+        if {[dict get $settings base] ne $corner || [dict get $settings shift] == 0} {
+            continue
+        }
+        set path [ital::write::path $name]
+        if {![file exists $path]} {
+            lappend rows [list $name [dict get $settings shift] "not written" ""]
+            continue
+        }
+        set list [file join [file rootname $path].split cells.list]
+        set cells [llength [split [string trim [ital::read_file $list]] \n]]
+        set beyond [expr {[dict get $settings shift] > [lindex $shifts end] ? "beyond the trained range, written with a warning" : ""}]
+        lappend rows [list $name [dict get $settings shift] $cells $beyond]
+    }
+    append text "The build wrote these aged libraries.\n\n"
+    append text [table {corner {shift, mV} cells note} $rows]
+    append text "\n\n"
+    return $text
 }
 
 # Write the threshold bench report

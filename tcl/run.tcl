@@ -333,16 +333,18 @@ proc ital::run::records {hashes} {
     return [total [folders $hashes]]
 }
 
-# Sum the runs behind HASHES by the kind of pass that ran them, grid or check
-proc ital::run::records_by_kind {hashes} {
-    set kinds {grid {} check {}}
+# Sum the runs behind HASHES by the kind of pass that ran them
+# The fresh run's kinds are grid and check, the training run's train, fit
+# and top. Each of KINDS is in the result, with nothing run if need be.
+proc ital::run::records_by_kind {hashes {kinds {grid check}}} {
+    set folders [dict create {*}[concat {*}[lmap kind $kinds {list $kind {}}]]]
     foreach folder [folders $hashes] {
-        if {![regexp {\.\d+\.(grid|check)\.\d+\.[0-9a-f]+$} [file tail $folder] -> kind]} {
-            ital::fail "run folder $folder is not named as a grid or check deck"
+        if {![regexp {\.\d+\.([a-z]+)\.\d+\.[0-9a-f]+$} [file tail $folder] -> kind]} {
+            ital::fail "run folder $folder is not named as a deck of a pass"
         }
-        dict lappend kinds $kind $folder
+        dict lappend folders $kind $folder
     }
-    return [dict map {kind list} $kinds {total $list}]
+    return [dict map {kind list} $folders {total $list}]
 }
 
 # Read one cached point result

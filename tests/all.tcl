@@ -37,12 +37,15 @@ proc outcome {log} {
     dict set result skipped $skipped
 
     # Judge how the file ended from the status that tests/unit.mk appends
-    if {![regexp {unit: exit status (\d+)\s*$} $text - status]} {
+    if {![regexp {unit: exit status (\d+)(?: after (\d+) s)?\s*$} $text - status seconds]} {
         dict set result problem "left no exit status in its log"
     } elseif {$status != 0} {
         dict set result problem "exited with an error after its summary"
     } elseif {$total == 0} {
         dict set result problem "ran no test"
+    }
+    if {[info exists seconds] && $seconds ne ""} {
+        dict set result seconds $seconds
     }
     return $result
 }
@@ -62,6 +65,9 @@ proc describe {result} {
         set line "$file: $passed passed, $failed failed, $skipped skipped"
         if {$problem ne ""} {
             append line ", $problem"
+        }
+        if {[info exists seconds]} {
+            append line ", $seconds s"
         }
         return $line
     }

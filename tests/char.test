@@ -461,9 +461,9 @@ X1 A X no_such_subcircuit}} $good]
 } [list 1 1 1 {0 1 1} {kept 1 passes 1} $done]
 
 test dispatch-makefile {the cells run under one make, each as a recursive job of its own} {
-    set text [ital::read_file [ital::build char $corner cells.mk]]
-    list [regexp -all -line {^\t\+@\S+/bin/ital cell -corner tt_025C_1v80 -cell \S+ -jobs 2$} $text] \
-        [regexp -line {^all: cell.ideal_buffer cell.ideal_twin$} $text]
+    set text [ital::read_file [ital::build char $corner fresh.mk]]
+    list [regexp -all -line {^\t\+@\S+/bin/ital cell -corner tt_025C_1v80 -cell \S+ -stage fresh -jobs 2$} $text] \
+        [regexp -line {^all: fresh.ideal_buffer fresh.ideal_twin$} $text]
 } {2 1}
 
 test parallel-job-server {make takes the slots of a job server it runs under, and its own -j otherwise} {

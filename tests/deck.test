@@ -280,6 +280,45 @@ test key-offset {a recalibrated offset changes the key of that shift only} {
     list [expr {[lindex $before 0] eq [lindex $after 0]}] [expr {[lindex $before 1] ne [lindex $after 1]}]
 } {1 1}
 
+# Keys of a fresh and an aged point while aged_devices returns the NMOS
+# in place of the PMOS, each at the first PMOS's offset
+proc keys_with_nmos {context} {
+    rename ital::deck::aged_devices saved_aged_devices
+    proc ital::deck::aged_devices {context shift} {
+        set devices {}
+        foreach device [dict get $context devices] {
+            if {[string match sky130_fd_pr__pfet_* [dict get $device model]]} {
+                continue
+            }
+            set instance [dict get $device instance]
+            lappend devices [dict create instance $instance model [dict get $device model] \
+                path m.xdut.$instance.m[dict get $device model] base base_$instance offset [expr {$shift == 0 ? 0.0 : 0.065}]]
+        }
+        return $devices
+    }
+    try {
+        set ital::deck::fresh_ages {}
+        set ital::deck::rendered {}
+        return [list [lindex [ital::deck::point $context [buffer_point]] 0] [lindex [ital::deck::point $context [buffer_point shift 60]] 0]]
+    } finally {
+        rename ital::deck::aged_devices {}
+        rename saved_aged_devices ital::deck::aged_devices
+        set ital::deck::fresh_ages {}
+        set ital::deck::rendered {}
+    }
+}
+
+test key-fresh-devices {the devices a fresh point sets back to their base leave its key alone, and change an aged point's} {
+    set ::env(ITAL_BUILD) [scratch deck-fresh-devices]
+    set netlist [ital::build extracted ideal_buffer.spice]
+    file mkdir [file dirname $netlist]
+    ital::write_file $netlist "[ital::read_file [case_path deck/ideal_buffer_pmos.spice]]"
+    set context [pmos_context]
+    set before [list [lindex [ital::deck::point $context [buffer_point]] 0] [lindex [ital::deck::point $context [buffer_point shift 60]] 0]]
+    set after [keys_with_nmos $context]
+    list [expr {[lindex $before 0] eq [lindex $after 0]}] [expr {[lindex $before 1] ne [lindex $after 1]}]
+} {1 1}
+
 test key-estimate-ignored {a window estimate does not change the key} {
     set ::env(ITAL_BUILD) [scratch deck-estimate]
     set context [context_for ideal_half_adder]

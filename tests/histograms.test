@@ -413,6 +413,30 @@ test config-unreadable {a lib line that is not a list of strings fails} -body {
     ital::histograms::corner_libraries [changed signoff.toml [list "lib = \[" "lib = \[tiny.lib, "]] tt_025C_1v80
 } -returnCodes error -match glob -result "*signoff.toml:7: unreadable line: lib = \\\[tiny.lib, *"
 
+puts "histograms: a corner unlike the kit"
+
+# The case's corner marked unlike the kit, as an aged corner is
+set unlike_config [changed signoff.toml [list {lib = ["tests/cases/histograms/tiny.lib"]} \
+    "lib = \[\"tests/cases/histograms/tiny.lib\"\]\nunlike_kit = \"the PMOS threshold is shifted for the test\""]]
+
+test unlike-no-kit {a corner unlike the kit gives the arcs' classes alone and reads no reference file} {
+    set aged [histograms -config $unlike_config -csv [file join $folder none.csv] -report [file join $folder unlike.md]]
+    set text [ital::read_file [dict get $aged report]]
+    list [expr {[counted [dict get $aged summary] arcs] eq [counted $summary arcs]}] \
+        [lsort -unique [lmap {class entry} [dict get $aged summary kit] {dict get $entry count}]] \
+        [regexp {sets unlike_kit at tt_025C_1v80, the PMOS threshold is shifted for the test} $text] \
+        [regexp {Median per cell} $text] [file exists [file rootname [dict get $aged report]].svg]
+} {1 0 1 0 1}
+
+test like-missing-reference {a corner like the kit without its reference file fails} -body {
+    histograms -csv [file join $folder none.csv] -report [file join $folder like.md]
+} -returnCodes error -match glob -result {*none.csv*}
+
+test unlike-garbled {an unlike_kit that is not one string fails} -body {
+    ital::histograms::corner_unlike [changed signoff.toml [list {lib = ["tests/cases/histograms/tiny.lib"]} \
+        "lib = \[\"tests/cases/histograms/tiny.lib\"\]\nunlike_kit = \[\"a\", \"b\"\]"]] tt_025C_1v80
+} -returnCodes error -match glob -result {*a corner's unlike_kit must be one string}
+
 # The summary of the case is drawn with PATH set to an empty folder
 test gnuplot-missing {a missing gnuplot fails the drawing, which the command needs} -body {
     set path $::env(PATH)

@@ -40,6 +40,10 @@ proc pending_problems {rows cells corners} {
                 lappend problems "$key names a corner outside the configuration"
             }
         } elseif {[regexp {^miss:([a-z0-9_]+):([A-Za-z0-9_.-]+)$} $key -> file name]} {
+            if {$file eq "timestep"} {
+                lappend problems "$key is a miss of the time-step check, an accuracy gate, which is never pending"
+                continue
+            }
             set path [file join $::test_root tests $file.test]
             if {![file exists $path] || ![regexp -line "^test [string map {. \\.} $name] " [ital::read_file $path]]} {
                 lappend problems "$key names no test $name in tests/$file.test"
@@ -92,10 +96,23 @@ test pending-corners {every corner without a library has its row} {
     lmap corner $empty_corners {expr {"ital:liberty:$corner/present" in $keys ? [continue] : $corner}}
 } {}
 
-test pending-faults {every fault of the architecture is built or pending} {
-    lmap fault {shift_on_nmos log10_model xnor3_rise_from_fall} {
-        expr {"unbuilt:fault:$fault" in $keys ? [continue] : $fault}
+# Name the faults of the configuration
+set built {}
+foreach block [lrange [split [string map {"\[\[fault\]\]" \x01} $configuration] \x01] 1 end] {
+    if {[regexp -line {^name\s*=\s*"([^"]+)"} $block -> name]} {
+        lappend built $name
     }
+}
+
+test pending-faults {every fault of the architecture is built or pending, and none both} {
+    set wrong {}
+    foreach fault {shift_on_nmos log10_model xnor3_rise_from_fall} {
+        set listed [expr {"unbuilt:fault:$fault" in $keys}]
+        if {($fault in $built) == $listed} {
+            lappend wrong $fault
+        }
+    }
+    set wrong
 } {}
 
 puts "the checker itself"
@@ -121,13 +138,17 @@ test rule-tool {a tool row with another key is kept} {
 } 0
 
 test rule-miss {a listed miss of a test that exists is kept} {
-    llength [pending_problems {{miss:timestep:settings-slews {0.3% off}}} $spec_cells $corners]
+    llength [pending_problems {{miss:chunk:chunk-alone-agrees {0.3% off}}} $spec_cells $corners]
 } 0
 
 test rule-miss-unknown {a listed miss of a test that does not exist is refused} {
-    list [llength [pending_problems {{miss:timestep:settings-slew {0.3% off}}} $spec_cells $corners]] \
-        [llength [pending_problems {{miss:nofile:settings-slews {0.3% off}}} $spec_cells $corners]]
+    list [llength [pending_problems {{miss:chunk:chunk-alone-agree {0.3% off}}} $spec_cells $corners]] \
+        [llength [pending_problems {{miss:nofile:chunk-alone-agrees {0.3% off}}} $spec_cells $corners]]
 } {1 1}
+
+test rule-timestep-miss {a listed miss of the time-step check, an accuracy gate, is refused} {
+    llength [pending_problems {{miss:timestep:settings-slews {0.3% off}}} $spec_cells $corners]
+} 1
 
 test rule-no-reason {a row without a reason fails} -body {
     pending_rows "unbuilt:nbti:model\n"

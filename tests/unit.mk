@@ -37,8 +37,9 @@ total: $(LOGS)
 $(UNIT_LOGS)/%.log: $(UNIT_TESTS)/%.test FORCE
 	@echo "unit: $*.test started"
 	-@unset MAKEFLAGS MFLAGS MAKELEVEL TCLSH UNIT_TESTS UNIT_PATTERN UNIT_LOGS; \
-		mkdir -p $(@D); rm -f $@; \
-		$(TCLSH) $< > $@ 2>&1; echo "unit: exit status $$?" >> $@
+		mkdir -p $(@D); rm -f $@; start=$$(date +%s); \
+		$(TCLSH) $< > $@ 2>&1; status=$$?; \
+		echo "unit: exit status $$status after $$(( $$(date +%s) - start )) s" >> $@
 	@$(TCLSH) $(SUMMARY) -file $@
 
 FORCE:

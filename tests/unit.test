@@ -30,10 +30,13 @@ proc run_command {args} {
 }
 
 # Run the cases matching PATTERN under tests/unit.mk with JOBS at once
+# Each line loses its wall seconds, which vary from run to run; the test
+# total-seconds covers them.
 proc run_cases {pattern jobs} {
     set logs [scratch logs]
-    return [run_command make --no-print-directory -C $::test_root -f $::makefile -j $jobs \
-        TCLSH=[info nameofexecutable] UNIT_TESTS=$::cases UNIT_LOGS=$logs UNIT_PATTERN=$pattern]
+    lassign [run_command make --no-print-directory -C $::test_root -f $::makefile -j $jobs \
+        TCLSH=[info nameofexecutable] UNIT_TESTS=$::cases UNIT_LOGS=$logs UNIT_PATTERN=$pattern] status text
+    return [list $status [regsub -all -line {, \d+ s$} $text {}]]
 }
 
 # Run SCRIPT with the environment variables of SETTINGS, then put them back
@@ -121,6 +124,13 @@ set good "good.test:\tTotal\t1\tPassed\t1\tSkipped\t0\tFailed\t0\nunit: exit sta
 test total-good {one good log passes} -body {
     total_of good $good
 } -result {0 {1 passed, 0 failed}}
+
+test total-seconds {a file's wall seconds, which the make file appends to its status, come out on its line} -body {
+    set log [file join [scratch unit-seconds] timed.log]
+    ital::write_file $log "timed.test:\tTotal\t1\tPassed\t1\tSkipped\t0\tFailed\t0\nunit: exit status 0 after 12 s\n"
+    lassign [run_command [info nameofexecutable] $::all -file $log] status text
+    list $status [string trim $text]
+} -result {0 {unit: timed.test: 1 passed, 0 failed, 0 skipped, 12 s}}
 
 test total-no-log {a missing log fails} -body {
     total_of good $good missing none

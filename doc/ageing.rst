@@ -1,0 +1,205 @@
+Aged libraries
+==============
+
+This page is your guide to the aged libraries. ITAL trains each cell at
+several PMOS threshold shifts, fits a least-squares line of every delay and
+slew against the shift at every table point, and writes a library at any shift
+from those lines. The page Threshold shift describes how a shift reaches a
+transistor, and the page Fresh characterisation how the fresh tables are made.
+The method follows the gate-level degradation flow of the ageing-abstraction
+thesis, Conclusion.
+
+Design
+------
+
+The aged flow has three stages after the fresh one. Each reads and writes
+files under build/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 60
+
+   * - stage
+     - command
+     - what it does
+   * - training
+     - ``ital train``
+     - simulates each cell on its final fresh grid at the training shifts
+       and checks the centres of the top shift's tables
+   * - fit
+     - ``ital fit``
+     - fits a line of each delay, slew and pin capacitance against the shift
+   * - scale
+     - ``ital scale -shift MV``
+     - writes the library at the shift from the lines
+
+The training shifts are 50 and 100 mV, and the fresh run stands for no
+shift. The architecture planned 25 mV as well, with the rule that the line is
+trained at no shift, 50 and 100 mV when the training does not fit its share of
+CI's time, and it does not, as the section Training cost says. The shifts reach every PMOS of the cell through the calibrated alter of
+the page Threshold shift, with its echo guard, and every training point goes
+through the same decks and cache as a fresh one. The aged devices and their
+offsets are part of each point's key.
+
+Running the aged flow
+---------------------
+
+``make`` runs the whole flow. It writes the fresh library first, then trains
+the cells and writes the libraries at 60 and 150 mV, which sign-off judges as
+the corners tt_025C_1v80_dvth060 and tt_025C_1v80_dvth150. You can run the
+stages yourself after the fresh ones.
+
+.. code-block:: sh
+
+   bin/ital shift
+   bin/ital train
+   bin/ital fit -report reports/fit_tt_025C_1v80.md
+   bin/ital scale -shift 60
+
+``ital train`` characterises and trains each cell in a process of its own
+under one make, as ``ital char`` does, and a cell whose fresh run is cached goes
+straight to its training. ``make AGED_SHIFTS="60 90 150"`` writes a library
+at each shift you list.
+
+Training
+--------
+
+Each cell is trained on the final grid of each fresh table. At every grid
+point ITAL runs every side state with no shift and at 100 mV. A state is
+fitted at a point when the line of its delay through those two runs comes
+within 1% of the slowest state's line anywhere from no shift to 150 mV, the
+largest shift written. A state that is slowest only once aged is kept that
+way. Each fitted state then runs at 50 mV too. Every input's first grid
+point runs with every state at every shift, for the pin capacitance.
+
+The 100 mV tables, with the slowest state at every point, are checked at the
+centre of every interval as the fresh tables are, against 2.5% or 1 ps. A
+centre that misses adds a midpoint to both tables of its edge, and the new
+points run at every shift in the next pass, within the same limits of three
+refinement passes and 16 points an axis. The aged grid so found serves every
+aged library. A cell that still misses is left out of every aged library, and
+build/train/CORNER/CELL.dict gives its reason.
+
+Fit
+---
+
+``ital fit`` fits, for every arc, table, fitted state and grid point, an
+ordinary least-squares line against the shift over no shift and the two
+training shifts, with tcllib's math::statistics::linear-model, and keeps its
+intercept, slope and R². A figure whose training values are all equal has the
+flat line through them and no R². Each input's rise and fall capacitance get a
+line the same way. The fit fails on any grid point without a fitted state and
+on any fitted state without a result at every shift, and it names the point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - file under build/
+     - holds
+   * - train/CORNER/CELL.dict
+     - the training's status, aged grids, and the figures of every fitted
+       state at every shift
+   * - fit/CORNER/CELL.dict
+     - every line, read by ``ital scale``
+   * - fit/CORNER/CELL.csv
+     - every line, one a row, with its state written as its side levels
+   * - liberty/CORNER_dvthNNN/LIB.lib
+     - the aged library at NNN mV, with its per-cell split
+
+The report Fit of delay and slew against the PMOS threshold shift at
+tt_025C_1v80 gives, for each arc, the least and the median R² of its rising
+and of its falling tables beside the thesis's figure of 0.99, which it
+compares and never gates. It also gives the largest departure of each arc's
+lines from a quadratic through the same training values at 60 and 150 mV,
+which shows where the line bends away beyond the trained range.
+
+Scale
+-----
+
+``ital scale -shift MV`` evaluates the lines at the shift. At each grid point
+a delay is the largest over the states fitted there, and its slew is that
+state's. Each pin capacitance is its line at the shift. The library takes the
+fresh library's header, interface and driver waveform, and its name carries
+the shift, for example ital_sky130_fd_sc_hd__tt_025C_1v80_dvth060. A shift
+beyond 100 mV is written with a warning in the library's comment and on the
+terminal, as every table is then the line extrapolated. The report
+Characterisation at tt_025C_1v80 says which aged libraries a build wrote.
+
+A cell is left out of an aged library when its training left it out, or when
+signoff/pending lists it at that aged corner, as
+``ital:liberty:CELL/CORNER/present`` with the error that sign-off measured
+there. A cell that the training left out without that row stops ``ital
+scale`` with the row to add.
+
+Training cost
+-------------
+
+The training takes more transients than the fresh library: every side state
+at 100 mV on every point of the final grid, each fitted state at the shifts
+between, and the centre checks of the 100 mV tables. In a run of all eight
+cells with 25, 50 and 100 mV on the fresh build of the clean-clone CI run at
+commit 1a3f97b, made with the training code before it was committed, the
+training ran 22,715 transients against the fresh library's 11,284, and the
+fitted states at 25 and 50 mV were 11,100 of them. The fresh ``make test``
+had taken 748 s of its 1165 s on two cores for the fresh library, in the run
+of ``make timed`` at commit b91f4fc, so the four-shift training would have
+taken about 25 minutes on two cores against a share of 14. Dropping 25 mV
+removes about half of the fitted states' runs. The report Characterisation
+at tt_025C_1v80 gives the training's transients and time as they stand.
+
+Sign-off
+--------
+
+signoff/ital.toml names both aged libraries as corners with ``unlike_kit``, as
+the kit has no aged tables, and gives sign-off the aged reference netlists of
+the page Threshold shift. Sign-off simulates each aged cell at shifts the fit
+never saw and holds its delays and slews to its arc bound. ``make test`` draws
+the error histograms of every corner, and the reports
+errors_tt_025C_1v80_dvth060 and errors_tt_025C_1v80_dvth150 give them for the
+aged corners, against ngspice alone.
+
+Two faults check that the aged flow can fail. Each is a ``[[fault]]`` of
+signoff/ital.toml with a patch in tests/faults/ that says in its first lines
+that it is a deliberate test bug, applied only to a copy of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - fault
+     - the patch
+     - caught by
+   * - shift_on_nmos
+     - ``ital::deck::aged_devices`` returns the NMOS in place of the PMOS, so
+       the decks run cleanly with the PMOS unaged. Its build trains
+       a2bb2oi_1 alone and scales again.
+     - sign-off's arcs check on a2bb2oi_1's rising delays at 60 mV
+   * - xnor3_rise_from_fall
+     - ``ital::scale::arc_tables`` takes xnor3_1's rising delay slopes from
+       its falling fit. Its build scales again.
+     - sign-off's arcs check on xnor3_1's rising delays at 60 mV
+
+Checks and their tests
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - check
+     - tested in
+   * - the states fitted at a point, two states that trade places between
+       no shift and 150 mV both kept, and a state just past 1% dropped
+     - tests/fit.test, within cases
+   * - an exact line recovered, R² on three points against a hand
+       calculation, and a quadratic's departure against another
+     - tests/fit.test, line and bend cases
+   * - a point with a missing training result, or without a fitted state,
+       fails the fit and names it
+     - tests/fit.test, fit-cell cases
+   * - each point's slowest fitted delay and that state's slew, in either
+       order, and a point without a fit failing
+     - tests/fit.test, scale cases
+   * - histograms of a corner unlike the kit
+     - tests/histograms.test, unlike cases

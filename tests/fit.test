@@ -1,0 +1,211 @@
+# Training states, the fitted lines and the aged tables scaled from them
+
+source [file join [file dirname [info script]] common.tcl]
+
+puts "fit: the states fitted at a point"
+
+# Lines as {intercept slope}, the shift in mV. The first is the slowest
+# without a shift, the second overtakes it at 50 mV and is the slowest at
+# 150 mV, 1.35 against 1.15.
+set trading {{1.0 0.001} {0.9 0.003}}
+
+test within-trade {two states that trade places between 0 and 150 mV are both kept, the later-slowest among them} {
+    list [ital::train::states_within $trading 0.01 150] [ital::train::states_within [lreverse $trading] 0.01 150]
+} {{0 1} {0 1}}
+
+test within-trade-at-zero {judged at no shift alone, the later-slowest state would be dropped} {
+    ital::train::states_within $trading 0.01 0
+} 0
+
+test within-below {a state 5% below the slowest everywhere is dropped, in either order} {
+    list [ital::train::states_within {{1.0 0.001} {0.95 0.00095}} 0.01 150] \
+        [ital::train::states_within {{0.95 0.00095} {1.0 0.001}} 0.01 150]
+} {0 1}
+
+# At 150 mV the first line gives 1.15 and the second 1.15 less 0.99%, or
+# 1.01% in the second case, of 1.15
+test within-edge {a state 0.99% below the slowest at 150 mV alone is kept, and one 1.01% below is not} {
+    list [ital::train::states_within [list {1.0 0.001} [list 0.8 [expr {(1.15 * 0.9901 - 0.8) / 150}]]] 0.01 150] \
+        [ital::train::states_within [list {1.0 0.001} [list 0.8 [expr {(1.15 * 0.9899 - 0.8) / 150}]]] 0.01 150]
+} {{0 1} 0}
+
+test within-negative {negative delays are judged by the magnitude of the slowest} {
+    ital::train::states_within {{-0.100 0.0002} {-0.1005 0.0002} {-0.2 0.0}} 0.01 150
+} {0 1}
+
+test within-empty {no state is an error} -body {
+    ital::train::states_within {} 0.01 150
+} -returnCodes error -result {no state to pick from}
+
+test within-garbled {a line that is not a number fails} -body {
+    ital::train::states_within {{1.0 nan} {0.9 0.003}} 0.01 150
+} -returnCodes error -match glob -result {*no finite number*}
+
+test plan-edges {a state fitted for both edges runs both at the shifts between, one fitted for one edge runs that edge} {
+    ital::train::plan {Y/A/negative_unate {{0.01 0.001} {rise {0 1} fall 1}}}
+} {Y/A/negative_unate {{0.01 0.001} {0 rise 1 {rise fall}}}}
+
+puts "fit: lines"
+
+test line-exact {an exact line is recovered with an R² of one} {
+    lassign [ital::fit::line {0 25 50 100} {0.1 0.15 0.2 0.3}] intercept slope r2
+    list [format %.9f $intercept] [format %.9f $slope] [format %.9f $r2]
+} {0.100000000 0.002000000 1.000000000}
+
+# Through 1, 2 and 4 at 0, 50 and 100 the line is 5/6 + 0.03 s, the
+# residuals 1/6, -1/3 and 1/6 sum to 1/6 squared, the spread about the mean
+# 7/3 to 14/3, so R² is 1 - (1/6) / (14/3) = 27/28
+test line-hand {three points give the intercept, slope and R² of a hand calculation} {
+    lassign [ital::fit::line {0 50 100} {1 2 4}] intercept slope r2
+    list [format %.9f $intercept] [format %.9f $slope] [format %.9f $r2]
+} [list [format %.9f [expr {5.0 / 6}]] 0.030000000 [format %.9f [expr {27.0 / 28}]]]
+
+test line-flat {a series that does not move has the flat line and no R²} {
+    ital::fit::line {0 25 50 100} {0.2 0.2 0.2 0.2}
+} {0.2 0.0 {}}
+
+test line-two {two shifts are too few} -body {
+    ital::fit::line {0 100} {1 2}
+} -returnCodes error -result {a line needs at least three training shifts, not 2}
+
+test line-garbled {a value that is not a number fails} -body {
+    ital::fit::line {0 25 50 100} {1 2 abc 4}
+} -returnCodes error -result {a training value is not a finite number: 'abc'}
+
+test line-count {a value missing for one shift fails} -body {
+    ital::fit::line {0 25 50 100} {1 2 3}
+} -returnCodes error -result {3 values for 4 shifts}
+
+test quadratic-exact {a quadratic is recovered} {
+    lassign [ital::fit::quadratic {0 25 50 100} {1 626 2501 10001}] c0 c1 c2
+    list [expr {abs($c0 - 1) < 1e-9}] [expr {abs($c1) < 1e-9}] [expr {abs($c2 - 1) < 1e-12}]
+} {1 1 1}
+
+# On s squared at 0, 50 and 100 the line is 100 s - 2500/3. At 60 mV it
+# gives 15500/3 against 3600, and at 150 mV 42500/3 against 22500.
+test bend-hand {the line's departure from the quadratic at 60 and 150 mV, against a hand calculation} {
+    list [format %.6f [ital::fit::bend {0 50 100} {0 2500 10000} 60]] \
+        [format %.6f [ital::fit::bend {0 50 100} {0 2500 10000} 150]]
+} [list [format %.6f [expr {(15500.0 / 3 - 3600) / 3600}]] [format %.6f [expr {(42500.0 / 3 - 22500) / 22500}]]]
+
+puts "fit: a cell's lines from its training run"
+
+set ::env(ITAL_BUILD) [scratch fit-cell]
+set corner tt_025C_1v80
+set grid {index_1 {0.01 0.1} index_2 {0.001 0.01}}
+
+# A trained cell of one arc whose every table holds one line a point, the
+# delays of state 0 rising 0.001 ns a mV and those of state 1 flat
+proc trained {{change {}}} {
+    set training {}
+    foreach table {cell_rise rise_transition cell_fall fall_transition} {
+        set rows {}
+        foreach slew {0.01 0.1} {
+            foreach load {0.001 0.01} {
+                set base [expr {$slew + 10 * $load}]
+                lappend rows [list $slew $load 0 [lmap shift {0 25 50 100} {expr {$base + 0.001 * $shift}}]]
+                lappend rows [list $slew $load 1 [lrepeat 4 $base]]
+            }
+        }
+        dict set training $table $rows
+    }
+    set arc [dict create output Y input A sense negative_unate states {{B 1} {B 0}} initial {1 1} \
+        key Y/A/negative_unate grids [dict create cell_rise $::grid rise_transition $::grid cell_fall $::grid fall_transition $::grid] \
+        training $training]
+    set capacitance {}
+    foreach shift {0 25 50 100} {
+        dict set capacitance $shift A [dict create rise [expr {0.002 + 1e-6 * $shift}] fall 0.002 mean 0.002]
+    }
+    set summary [dict create cell fake corner $::corner status done reason {} shifts {0 25 50 100} \
+        capacitance $capacitance arcs [list $arc]]
+    foreach {path value} $change {
+        dict set summary {*}$path $value
+    }
+    ital::train::save $::corner $summary
+    return $summary
+}
+
+test fit-cell {each fitted state at each grid point has its line, and the capacitance its own} {
+    trained
+    set fit [ital::fit::cell $corner fake]
+    set rows [dict get [lindex [dict get $fit arcs] 0] fits cell_rise]
+    list [llength $rows] [lmap value [lrange [lindex $rows 0] 3 5] {format %.6f $value}] \
+        [lindex $rows 1 5] [lmap value [lrange [dict get $fit capacitance A rise] 0 1] {format %.3g $value}]
+} {8 {0.020000 0.001000 1.000000} {} {0.002 1e-06}}
+
+test fit-cell-missing {a point without one of its training results fails the fit and names it} -body {
+    set summary [trained]
+    set arc [lindex [dict get $summary arcs] 0]
+    set rows [dict get $arc training cell_fall]
+    lset rows 5 3 [lrange [lindex $rows 5 3] 0 2]
+    dict set arc training cell_fall $rows
+    dict set summary arcs [list $arc]
+    ital::train::save $corner $summary
+    ital::fit::cell $corner fake
+} -returnCodes error -result {fake Y/A/negative_unate cell_fall at slew 0.1, load 0.001, state 1 has 3 training results for the 4 shifts {0 25 50 100}}
+
+test fit-cell-no-state {a grid point without a fitted state fails the fit and names it} -body {
+    set summary [trained]
+    set arc [lindex [dict get $summary arcs] 0]
+    dict set arc training rise_transition [lrange [dict get $arc training rise_transition] 0 end-2]
+    dict set summary arcs [list $arc]
+    ital::train::save $corner $summary
+    ital::fit::cell $corner fake
+} -returnCodes error -result {fake Y/A/negative_unate rise_transition has no fitted state at slew 0.1, load 0.01}
+
+test fit-cell-left-out {a cell the training left out has no lines and keeps its reason} {
+    trained {status failed reason {planted reason}}
+    set fit [ital::fit::cell $corner fake]
+    list [dict get $fit status] [dict get $fit reason] [dict exists $fit arcs]
+} {failed {planted reason} 0}
+
+puts "fit: the aged tables"
+
+# One arc of two states at one grid point of each edge
+proc scaled_arc {first second} {
+    set one {index_1 0.01 index_2 0.001}
+    set fits {}
+    foreach edge {rise fall} {
+        dict set fits cell_$edge [list [list 0.01 0.001 0 {*}[lindex $first 0]] [list 0.01 0.001 1 {*}[lindex $second 0]]]
+        dict set fits ${edge}_transition [list [list 0.01 0.001 0 {*}[lindex $first 1]] [list 0.01 0.001 1 {*}[lindex $second 1]]]
+    }
+    dict create key Y/A/negative_unate grids [dict create cell_rise $one rise_transition $one cell_fall $one fall_transition $one] fits $fits
+}
+
+# Delay and slew lines as {intercept slope r2}; the second state's delay
+# overtakes the first's at 50 mV, and each state's slew differs
+set early {{1.0 0.001 1.0} {0.5 0.0 1.0}}
+set late {{0.9 0.003 1.0} {0.7 0.001 1.0}}
+
+test scale-slowest {each point takes the slowest fitted delay and that state's slew, in either order of states} {
+    set results {}
+    foreach shift {0 150} {
+        foreach pair [list [list $early $late] [list $late $early]] {
+            set tables [ital::scale::arc_tables fake [scaled_arc {*}$pair] $shift]
+            lappend results [format %.3f [lindex [dict get $tables cell_rise] 0 0]] [format %.3f [lindex [dict get $tables rise_transition] 0 0]]
+        }
+    }
+    set results
+} {1.000 0.500 1.000 0.500 1.350 0.850 1.350 0.850}
+
+test scale-no-fit {a grid point without a fit fails} -body {
+    set arc [scaled_arc $early $late]
+    dict set arc grids cell_fall {index_1 {0.01 0.02} index_2 0.001}
+    ital::scale::arc_tables fake $arc 60
+} -returnCodes error -result {fake Y/A/negative_unate cell_fall has no fit at slew 0.02, load 0.001}
+
+test scale-no-slew {a state with a delay and no slew fails} -body {
+    set arc [scaled_arc $early $late]
+    dict set arc fits fall_transition [lrange [dict get $arc fits fall_transition] 0 0]
+    ital::scale::arc_tables fake $arc 60
+} -returnCodes error -result {fake Y/A/negative_unate state 1 has no slew fit of edge fall at slew 0.01, load 0.001}
+
+test scale-shift-garbled {a shift that is not a number of mV fails} -body {
+    ital::scale::check_shift -5
+} -returnCodes error -result {the shift must be a number of mV, zero or more, not '-5'}
+
+test scale-corner-name {an aged corner is named after its shift in three digits} {
+    list [ital::scale::corner_name tt_025C_1v80 60] [ital::scale::corner_name tt_025C_1v80 150]
+} {tt_025C_1v80_dvth060 tt_025C_1v80_dvth150}
+
+cleanupTests

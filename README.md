@@ -8,9 +8,11 @@ The Liberty tools are built too. ITAL reads and writes the kit's standard-cell c
 
 The PMOS threshold shift is built. ITAL calibrates the delvto offset that moves the constant-current threshold of each PMOS geometry by each requested shift, proves every offset on a single-device bench, applies the shifts inside the arc decks with a guard on every altered device, and writes the aged reference netlists that sign-off simulates.
 
-The regression, the aged libraries, the NBTI model and its missions, power and the adder release are not built yet. Each of them has a row with its reason in signoff/pending.
+The aged libraries are built. ITAL trains every cell at PMOS threshold shifts of 50 and 100 mV on its final fresh grid, fits a least-squares line of every delay, slew and pin capacitance against the shift, and writes the libraries at 60 and 150 mV, which sign-off judges at shifts the fit never saw. Two planted faults show that sign-off catches an aged library that ages the wrong transistors or keeps a fresh slope.
 
-The user guide in doc/ describes the parts as built. Its page Fresh characterisation covers the flow, its page Threshold shift covers the calibration, the bench and the aged netlists, its page Liberty tools covers the reader, the writer and the round trip, its page Mapping and error histograms covers the two checks that follow sign-off, and its page Design review lists each finding with the test or run that covers it.
+The NBTI model and its missions, power and the adder release are not built yet. Each of them has a row with its reason in signoff/pending.
+
+The user guide in doc/ describes the parts as built. Its page Fresh characterisation covers the flow, its page Threshold shift covers the calibration, the bench and the aged netlists, its page Aged libraries covers the training, the fit and the scaling, its page Liberty tools covers the reader, the writer and the round trip, its page Mapping and error histograms covers the two checks that follow sign-off, and its page Design review lists each finding with the test or run that covers it.
 
 ## Getting started
 
@@ -18,7 +20,7 @@ On a fresh machine you need the kit, PDK_ROOT and the tools that Environment lis
 
 | command | what it does |
 |---|---|
-| `make` | Extracts and characterises the eight cells at tt_025C_1v80 and writes build/liberty/tt_025C_1v80/ital_sky130_fd_sc_hd__tt_025C_1v80.lib. It also calibrates the threshold shift and writes the aged reference netlists. |
+| `make` | Extracts and characterises the eight cells at tt_025C_1v80 and writes build/liberty/tt_025C_1v80/ital_sky130_fd_sc_hd__tt_025C_1v80.lib. It also calibrates the threshold shift, writes the aged reference netlists, trains the cells and writes the aged libraries at 60 and 150 mV under build/liberty. |
 | `bash .ci/run` | Installs what is missing with apt-get, then runs `make test` with an empty HOME. That runs the unit tests, the Liberty round trip among them, builds the library, maps the adder to it, runs `signoff run signoff/ital.toml`, sorts its errors into histograms and prints signoff/pending. |
 
 On a fresh clone of commit a8688b4, `taskset -c 2-7 bash .ci/run`, which limits it to six of this machine's eight cores, took 923 s while `make timed` ran on the other two. The report Characterisation at tt_025C_1v80 gives both times.
@@ -44,12 +46,15 @@ signoff writes its full report to build/signoff/ital/report.json. `make report` 
 | `netlists` | writes build/models/aged_pfet.spice and the aged corners' netlists of the cells |
 | `char` | characterises the cells with ngspice |
 | `library` | writes the fresh library |
+| `train` | runs the training shifts on every cell, each in a process of its own |
+| `fit` | fits every delay, slew and pin capacitance against the shift |
+| `aged` | writes an aged library at each shift of `AGED_SHIFTS`, by default 60 and 150 mV |
 | `mapping` | maps tests/cases/adder4.v to every library under build/liberty with Yosys and ABC, proves the mapped netlist equal to the design, and reports its longest path with OpenSTA. It fails on a cell outside the library, a Yosys or OpenSTA warning, or a proof that is not complete. |
 | `sample` | copies the library just built to samples/. Sign-off requires the committed copy to equal the library it judges. |
-| `report` | writes reports/char_tt_025C_1v80.md from the build and sign-off's report, so run it after `signoff`, and runs the threshold bench again to write reports/vth_bench.md |
+| `report` | writes reports/char_tt_025C_1v80.md from the build and sign-off's report, so run it after `signoff`, the error histograms of every corner, the fit report reports/fit_tt_025C_1v80.md, and runs the threshold bench again to write reports/vth_bench.md |
 | `unit` | runs the unit tests, `JOBS` test files at once, see Unit tests |
 | `signoff` | runs `signoff run signoff/ital.toml` |
-| `test` | unit tests, library, mapping, sign-off, error histograms into build/reports, then prints signoff/pending |
+| `test` | unit tests, the fresh library, the training and aged libraries, mapping, sign-off, error histograms of every corner into build/reports, then prints signoff/pending |
 | `timed` | deletes build/, times `make test` on cores 0 and 1 with taskset, then writes the report |
 | `bench` | runs `bin/ital survey`, which makes the Liberty round trip of the kit's corner, times ITAL's reader against OpenSTA's in one run, reads, writes and compares every library under the kit's libs.ref, and reads four of them and the tt corners of sky130_fd_sc_hdll and sky130_fd_sc_hs back through OpenSTA into reports/liberty_roundtrip.md. It then runs `bin/ital bench` into reports/bench_decks.md: a cold and a cached `make` of the same commit, the library's points under the former and the chosen transient settings, the settings study against a converged run, the deck size sweep, and one deck of many points against a deck a point. |
 | `DIR/LIB.lib` | joins the split folder DIR/LIB.split into one library |
@@ -103,7 +108,7 @@ The round trip reads libraries back through OpenSTA. It runs `sta -no_init -no_s
 | decks/ | the ngspice deck templates |
 | magic/ | the Magic extraction script |
 | signoff/ | ital.toml, the locked ital.limits.toml and pending |
-| tests/ | the tcltest files, with cases/ for inputs the project writes |
+| tests/ | the tcltest files, with cases/ for inputs the project writes and faults/ for the patches of the planted faults |
 | doc/ | the user guide in reStructuredText |
 | reports/ | short generated reports, each naming the run that made it |
 | samples/ | the committed copy of the fresh library |
