@@ -52,6 +52,9 @@ aged: fit
 	for shift in $(AGED_SHIFTS); do \
 		$(ITAL) scale -corner $(CORNER) -cells "$(CELLS)" -shift $$shift || exit 1; \
 	done
+	for mission in missions/*.tcl; do \
+		$(ITAL) scale -corner $(CORNER) -cells "$(CELLS)" -mission $$mission || exit 1; \
+	done
 
 # Map the adder to every library ITAL wrote, prove it and time it
 mapping:
@@ -76,6 +79,7 @@ report:
 			-run "the signoff run of the build at commit $$(git rev-parse --short HEAD)" || exit 1; \
 	done
 	$(ITAL) fit -corner $(CORNER) -cells "$(CELLS)" -report reports/fit_$(CORNER).md
+	$(ITAL) missions -report reports/missions.md
 	$(ITAL) shift -corner $(CORNER) -cells "$(SHIFT_CELLS)" -report reports/vth_bench.md
 
 unit:

@@ -279,14 +279,13 @@ second for its tt section written out.
 
 ``ital char`` writes decks only for points without a result and lists them in
 a make file under build/decks. Loading the models still costs as much as a
-few points, so a deck holds many points of one cell and one pass. ITAL splits each cell's points of a pass into the fewest decks
-that hold at most 500 points each, give or take part of a row. In the deck
-size sweep of the report Deck benchmark the seconds a point fall as the model
-load's share of a deck falls by more than half from 120 to 500 points, and a
-pass of the eight cells still gives each of eight jobs a deck, one a cell. The
-split depends on the points
-alone and not on the number of jobs, so the library comes out the same on any
-machine. A deck takes whole
+few points, so a deck holds many points of one cell and one pass. ITAL splits
+each cell's points of a pass into the fewest decks that hold at most 250
+points each, give or take part of a row. In the deck size sweep of the report
+Deck benchmark a point costs the same in decks of 250 and of 500 points, so
+the smaller size lets a cell's large pass use more processors. The split
+depends on the points alone and not on the number of jobs, so the library
+comes out the same on any machine. A deck takes whole
 rows, one slew of one arc and side state at every load, so that each load's
 first window can come from a lighter load of the same deck. Where a point
 lands changes its first window only, and tests/chunk.test requires a point run
@@ -323,7 +322,7 @@ input sources. Both leave every printed figure identical, which
 tests/chunk.test checks on a deck of 49 points, and ``make bench`` measures
 what they save in the report Deck benchmark.
 
-ngspice integrates with the trapezoidal rule, trtol 0.1, reltol 1e-4, chgtol
+ngspice integrates with the trapezoidal rule, trtol 0.12, reltol 1e-4, chgtol
 1e-16 and abstol 1 nA. The largest time step is three times the longer of the
 input ramp and the load times 1 kOhm, and the print step a tenth of that time.
 The cap never depends on the window, so a retried or longer window leaves the

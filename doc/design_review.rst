@@ -96,7 +96,10 @@ Findings
        u + ln(1 + dt exp(-u)). A non-finite charge fails the run naming the
        segment, and both the on-to-off switch and a step from 125 C to -40 C
        are tested.
-     - Not built yet. Pending row unbuilt:nbti:model.
+     - tests/nbti.test step-hot-cold, where phi falls by about 10^8 and the
+       charge stays finite and equal to a hand calculation, switch-on-off,
+       advance-large and non-finite. The page NBTI model and missions
+       describes the stepping.
    * - R6, OpenSTA readback
      - ``sta::write_liberty`` rounds values and leaves out power, so a round
        trip that swaps rise and fall capacitance or power would pass.
@@ -227,7 +230,11 @@ Findings
        lowers the trapped charge with the segment's length, and stress resumes
        from the lowered charge. Its test requires n to fall during an off
        segment and to depend on the segment's length.
-     - Held. Not built yet. Pending row unbuilt:nbti:detrapping.
+     - Held and built. ITAL's own detrapping law divides the charge by
+       1 + R (t_off / t_stress)^beta. tests/nbti.test recovery-falls shows the
+       charge falling in the off hours and further in longer ones, and
+       recovery-climbs shows stress after recovery climbing back towards the
+       stress-only curve.
    * - Second review, case 2, side states once aged
      - The shifts were to be simulated only on the states slowest when fresh
        and those close to them. A state dropped on its fresh delay can be the
@@ -636,7 +643,7 @@ Characterisation at tt_025C_1v80 the two-core time.
        0.1%, at about twice the iterations of the settings before. The worst
        points sat at the slowest ramps and lightest loads, where ``meas``
        joins widely spaced time points by straight lines.
-     - The decks integrate by the trapezoidal rule at trtol 0.1 and reltol
+     - The decks integrate by the trapezoidal rule at trtol 0.12 and reltol
        1e-4, with a step cap of three times the longer of the ramp and the
        load time, and refine each output crossing by inverse cubic
        interpolation through the two time points on each side. The study

@@ -208,11 +208,12 @@ namespace eval ital::bench {
         trap_0.1_1e-3 {trap 0.1 1e-3 3.0 cubic}
         trap_0.07_3e-4 {trap 0.07 3e-4 3.0 cubic}
         trap_0.1_2e-4 {trap 0.1 2e-4 3.0 cubic}
-        trap_0.12_1e-4 {trap 0.12 1e-4 3.0 cubic}
+        trap_0.1_1e-4 {trap 0.1 1e-4 3.0 cubic}
         trap_0.1_1e-4_none {trap 0.1 1e-4 {} cubic}
         trap_0.1_1e-4_cap_1 {trap 0.1 1e-4 1.0 cubic}
         trap_0.07_1e-4 {trap 0.07 1e-4 3.0 cubic}
-        chosen {trap 0.1 1e-4 3.0 cubic}
+        trap_0.15_1e-4 {trap 0.15 1e-4 3.0 cubic}
+        chosen {trap 0.12 1e-4 3.0 cubic}
     }
 
     # Converged runs: the first stands for the converged answer, and the

@@ -69,7 +69,55 @@ proc ital::command::fit {settings} {
 }
 
 proc ital::command::scale {settings} {
-    ital::scale::run [dict get $settings -corner] [dict get $settings -cells] [dict get $settings -shift]
+    set corner [dict get $settings -corner]
+    set path [dict get $settings -mission]
+    if {$path eq ""} {
+        if {[dict get $settings -shift] eq ""} {
+            ital::fail "scale needs -shift MV or -mission FILE"
+        }
+        ital::scale::run $corner [dict get $settings -cells] [dict get $settings -shift]
+        return
+    }
+    set mission [ital::nbti::mission $path]
+    set coefficients [ital::nbti::coefficients [ital::nbti::coefficient_path $mission [dict get $settings -coefficients]]]
+    set result [ital::nbti::run $mission $coefficients]
+    mission_warnings $path $result
+    set name [file rootname [file tail $path]]
+    ital::say "mission $name: PMOS threshold shift [::format %.3f [dict get $result shift]] mV"
+    ital::scale::run $corner [dict get $settings -cells] [dict get $result shift] -name ${corner}_$name
+}
+
+# Warn of a mission's temperatures outside the model's range
+proc ital::command::mission_warnings {path result} {
+    foreach temperature [dict get $result extrapolated] {
+        ital::warn "$path runs at $temperature C, outside the model's $ital::nbti::coldest to $ital::nbti::hottest C, so the model is extrapolated there"
+    }
+}
+
+# Report the shipped missions
+proc ital::command::missions {settings} {
+    set report [dict get $settings -report]
+    set paths [lsort [glob -nocomplain -directory [file join $ital::root missions] *.tcl]]
+    if {[llength $paths] == 0} {
+        ital::fail "no mission under [file join $ital::root missions]"
+    }
+    ital::nbti::report $paths $report "bin/ital missions -report $report"
+    ital::say "wrote $report: [llength $paths] missions"
+}
+
+# Print a mission's shift and its shift year by year
+proc ital::command::mission {settings path} {
+    set mission [ital::nbti::mission $path]
+    set coefficient_path [ital::nbti::coefficient_path $mission [dict get $settings -coefficients]]
+    set coefficients [ital::nbti::coefficients $coefficient_path]
+    set result [ital::nbti::run $mission $coefficients -probability [dict get $settings -probability]]
+    mission_warnings $path $result
+    puts "mission [file rootname [file tail $path]] with the coefficients [file tail $coefficient_path], stress probability [dict get $result probability]"
+    puts [::format "%-6s %-14s %s" year "trapped charge" "shift (mV)"]
+    foreach row [dict get $result years] {
+        puts [::format "%-6d %-14.6g %.4f" [dict get $row year] [dict get $row charge] [dict get $row shift]]
+    }
+    puts "shift [::format %.4f [dict get $result shift]] mV"
 }
 
 proc ital::command::run {settings deck} {
@@ -125,7 +173,8 @@ proc ital::command::bench {settings} {
 # Map the adder to one library, or to every library ITAL wrote
 proc ital::command::map {settings} {
     set library [dict get $settings -lib]
-    ital::mapping::run [expr {$library ne "" ? [list $library] : [ital::mapping::libraries]}]
+    ital::mapping::run [expr {$library ne "" ? [list $library] : [ital::mapping::libraries]}] \
+        -listed [ital::mapping::listed [file join $ital::root signoff pending]]
 }
 
 # Round trip of a kit corner or of any library

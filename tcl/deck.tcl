@@ -16,7 +16,7 @@ namespace eval ital::deck {
     # Integration, tolerances and the crossing measurement, chosen by the
     # settings study of make bench, which reports its run in the Deck benchmark
     variable method trap
-    variable trtol 0.1
+    variable trtol 0.12
     variable reltol 1e-4
     variable crossing cubic
 
@@ -31,13 +31,12 @@ namespace eval ital::deck {
     variable cap_share 3.0
 
     # Most points in a deck of a pass. The Deck size section of the Deck
-    # benchmark runs the same points as decks of 120, 250 and 500, and the
-    # seconds a point fall as the model load's share of a deck falls by more
-    # than half from 120 to 500. A pass of the eight cells
-    # still makes a deck for each cell, enough for eight jobs. The count of
-    # decks depends on the points alone and not on make's jobs, so that a
-    # library comes out the same on any machine.
-    variable deck_points 500
+    # benchmark runs the same points as decks of 120, 250 and 500, and a
+    # point costs the same in decks of 250 and of 500, as the model load is a
+    # few percent of either, so the smaller keeps more processors busy on a
+    # cell's large pass. The count of decks depends on the points alone and
+    # not on make's jobs, so that a library comes out the same on any machine.
+    variable deck_points 250
 
     # Templates of an arc deck. The header's enters the cell's key.
     variable templates {arc_point.sp arc_edge.sp arc_cross.sp arc_window.sp arc_estimate.sp arc_record.sp age.sp age_echo.sp}

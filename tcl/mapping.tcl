@@ -28,22 +28,50 @@ proc ital::mapping::libraries {} {
     return $found
 }
 
+# Read the libraries that signoff/pending lists as not mapped
+# Returns CORNER REASON for each row unbuilt:mapping:CORNER.
+proc ital::mapping::listed {path} {
+    set listed {}
+    foreach row [ital::char::pending_rows $path] {
+        lassign $row key reason
+        if {[regexp {^unbuilt:mapping:(\S+)$} $key -> corner]} {
+            dict set listed $corner $reason
+        }
+    }
+    return $listed
+}
+
 # Map the design to each library, prove it and time it
 # Every library is tried, and the run fails at the end with the message of
-# each library that failed. Returns the result of each library.
+# each library that failed. A library of a corner that -listed names may
+# fail, which is said with the reason it is listed; if it passes, its row
+# must go, and the run fails. Returns the result of each library.
 proc ital::mapping::run {libraries args} {
     if {[llength $libraries] == 0} {
         ital::fail "no library to map"
     }
+    set listed {}
+    if {[dict exists $args -listed]} {
+        set listed [dict get $args -listed]
+        set args [dict remove $args -listed]
+    }
     set results {}
     set failures {}
     foreach library $libraries {
+        set corner [file tail [file dirname $library]]
         if {[catch {library $library {*}$args} result options]} {
             if {[lindex [dict get $options -errorcode] 0] ne "ITAL"} {
                 return -options $options $result
             }
+            if {[dict exists $listed $corner]} {
+                ital::say "$corner is listed in signoff/pending as not mapped ([dict get $listed $corner]): $result"
+                continue
+            }
             lappend failures $result
         } else {
+            if {[dict exists $listed $corner]} {
+                lappend failures "$corner maps, so its row unbuilt:mapping:$corner must leave signoff/pending"
+            }
             lappend results $result
         }
     }

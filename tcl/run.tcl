@@ -18,7 +18,7 @@ namespace eval ital::run {
     # well under a second.
     variable watchdog_seconds 120
     variable watchdog_seconds_per_point 2
-    variable watchdog_settings {trtol 0.1 reltol 1e-4 cap 3.0}
+    variable watchdog_settings {trtol 0.12 reltol 1e-4 cap 3.0}
 }
 
 # Size a deck's watchdog from its transient settings

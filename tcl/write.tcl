@@ -156,8 +156,23 @@ proc ital::write::cell {interface summary drivers} {
     return [ital::liberty::group cell [list [ital::liberty::quote $name]] $attributes $groups]
 }
 
+# Load a corner's header dict
+# A header dict saved while the kit's driver waveform was kept is refused.
+proc ital::write::header {corner} {
+    set header_path [ital::build header $corner.dict]
+    set header [ital::header::load $header_path]
+    foreach group [dict get $header header_groups] {
+        if {[ital::liberty::type $group] ne "operating_conditions"} {
+            ital::fail "$header_path keeps the kit's [ital::liberty::type $group] [ital::liberty::name $group]; rebuild it with bin/ital header -corner $corner"
+        }
+    }
+    return $header
+}
+
 # Write the fresh library
 proc ital::write::fresh {corner names} {
+    header $corner
+
     # Load the cells that passed
     set summaries {}
     set left_out {}
@@ -183,15 +198,7 @@ proc ital::write::fresh {corner names} {
 # CORNER gives the header: the units, thresholds, operating conditions and
 # cell interfaces of the kit's library at that corner.
 proc ital::write::library {corner name summaries comment} {
-    set header_path [ital::build header $corner.dict]
-    set header [ital::header::load $header_path]
-
-    # Refuse a header dict saved while the kit's driver waveform was kept
-    foreach group [dict get $header header_groups] {
-        if {[ital::liberty::type $group] ne "operating_conditions"} {
-            ital::fail "$header_path keeps the kit's [ital::liberty::type $group] [ital::liberty::name $group]; rebuild it with bin/ital header -corner $corner"
-        }
-    }
+    set header [header $corner]
     if {[llength $summaries] == 0} {
         ital::fail "no cell to write into the library of $name"
     }

@@ -111,7 +111,7 @@ test settings-row {the chosen row gives its settings, iterations a point, the ra
     set lines [ital::bench::study_lines [study_runs {chosen 0.0005}] 8]
     set row [lsearch -inline [split [lindex $lines 4] \n] "| chosen |*"]
     lrange [split $row |] 2 end
-} [list " trap " " 0.1 " " 1e-4 " " 3.0 " " cubic " " 1500 " " 0.50 " " 0.1000 " " 0.000% " " 0.050% " " 0.000% " " 0.000% " ""]
+} [list " trap " " 0.12 " " 1e-4 " " 3.0 " " cubic " " 1500 " " 0.50 " " 0.1000 " " 0.000% " " 0.050% " " 0.000% " " 0.000% " ""]
 
 # Every candidate at 1500 iterations a point unless given, the run
 # converged_finer 0.01% from the converged one, so that a candidate meets
@@ -127,10 +127,12 @@ test cheapest-order {the cheaper candidate wins in either order of iterations} {
 } {trap_0.07_1e-4 chosen}
 
 test cheapest-spread {a candidate just past the bound once the spread is added does not count} {
-    set worsts {converged_finer 0.0001 former 0.01 earlier 0.01 gear_0.1_2e-4 0.01 gear_0.05_2e-4 0.01
-        gear_0.1_1e-4 0.01 gear_0.07_1e-4 0.01 gear_0.05_1e-4_none 0.01 gear_0.04_1e-4 0.01
-        gear_0.04_1e-4_cubic 0.01 trap_0.1_1e-4_linear 0.01 trap_0.1_1e-3 0.01 trap_0.07_3e-4 0.01
-        trap_0.1_2e-4 0.01 trap_0.12_1e-4 0.01 trap_0.1_1e-4_none 0.01 trap_0.1_1e-4_cap_1 0.01 trap_0.07_1e-4 0.01}
+    set worsts {converged_finer 0.0001}
+    foreach name [dict keys $ital::bench::candidates] {
+        if {$name ne "chosen"} {
+            dict set worsts $name 0.01
+        }
+    }
     list [ital::bench::cheapest [study_runs [dict merge $worsts {chosen 0.0009}]]] \
         [ital::bench::cheapest [study_runs [dict merge $worsts {chosen 0.000901}]]]
 } {chosen {}}

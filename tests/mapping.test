@@ -272,4 +272,31 @@ test command-empty {a run of no library fails} -body {
     ital::mapping::run {}
 } -returnCodes error -result {no library to map}
 
+puts "mapping: libraries listed in signoff/pending as not mapped"
+
+test listed-read {rows unbuilt:mapping:CORNER are read with their reasons, and other rows are not} -body {
+    set path [file join $folder pending]
+    ital::write_file $path "unbuilt:mapping:tt_025C_1v80_dvth150  it has no buffer\nunbuilt:power:leakage  not built\n"
+    ital::mapping::listed $path
+} -result {tt_025C_1v80_dvth150 {it has no buffer}}
+
+test listed-failure {a listed library that fails is said with its reason, and the run passes} -body {
+    file mkdir [ital::build liberty tt_025C_1v80_dvth150]
+    set aged [ital::write::path tt_025C_1v80_dvth150]
+    file copy -force $no_buffer $aged
+    set said {}
+    trace add execution ::ital::say enter [list apply {{command operation} {lappend ::said [lindex $command 1]}}]
+    try {
+        set results [ital::mapping::run [list $aged] -listed {tt_025C_1v80_dvth150 {it has no buffer}}]
+    } finally {
+        trace remove execution ::ital::say enter [list apply {{command operation} {lappend ::said [lindex $command 1]}}]
+    }
+    list $results [string match "tt_025C_1v80_dvth150 is listed in signoff/pending as not mapped (it has no buffer): ABC cannot map *" [lindex $::said end]]
+} -result {{} 1}
+
+test listed-maps {a listed library that maps fails the run, so that its row goes} -body {
+    file copy -force $full [ital::write::path tt_025C_1v80_dvth150]
+    ital::mapping::run [list [ital::write::path tt_025C_1v80_dvth150]] -listed {tt_025C_1v80_dvth150 {it has no buffer}}
+} -returnCodes error -result {tt_025C_1v80_dvth150 maps, so its row unbuilt:mapping:tt_025C_1v80_dvth150 must leave signoff/pending}
+
 cleanupTests

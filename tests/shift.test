@@ -107,7 +107,7 @@ puts "shifts and geometries"
 
 test requested-shifts {the tt corner calibrates the training shifts and its aged corners' shifts} {
     ital::shift::requested tt_025C_1v80
-} {25 50 60 100 150}
+} {50 60 100 150}
 
 test geometries-pmos {geometries are the distinct PMOS sizes, in order of width} {
     set ::env(ITAL_BUILD) [scratch shift-geometries]

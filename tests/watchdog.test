@@ -46,19 +46,19 @@ proc limit_of {text points} {
 }
 
 test watchdog-chosen {a deck of the settings the allowance is sized for gets 2 s a point} {
-    limit_of ".option method=trap trtol=0.1 reltol=0.0001 chgtol=1e-16\n* step cap 3 x the longer of the ramp\n" 100
+    limit_of ".option method=trap trtol=0.12 reltol=0.0001 chgtol=1e-16\n* step cap 3 x the longer of the ramp\n" 100
 } 320
 
-# trtol 0.01 and reltol 1e-5 give a tolerance product 100 times smaller,
-# whose cube root is 4.642, and a cap of 0.25 against 3 gives the square
-# root of 12, 3.464, so 16.08 times 2 s a point
+# trtol 0.01 and reltol 1e-5 give a tolerance product 120 times smaller,
+# whose cube root is 4.932, and a cap of 0.25 against 3 gives the square
+# root of 12, 3.464, so 17.09 times 2 s a point
 test watchdog-converged {a converged deck gets the allowance of its tighter tolerances and cap} {
     limit_of ".option method=trap trtol=0.01 reltol=1e-5\n* step cap 0.25 x the longer of the ramp\n" 100
-} [expr {int(ceil(120 + 2 * pow(100, 1.0 / 3) * sqrt(12) * 100))}]
+} [expr {int(ceil(120 + 2 * pow(120, 1.0 / 3) * sqrt(12) * 100))}]
 
 test watchdog-looser {looser settings, or none at all, never shorten the allowance} {
     list [limit_of ".option trtol=0.5 reltol=1e-3\n* step cap 30 x\n" 10] [limit_of "* no options\n" 10] \
-        [limit_of ".option reltol=1e-4 trtol=0.1\n* step cap none\n" 10]
+        [limit_of ".option reltol=1e-4 trtol=0.12\n* step cap none\n" 10]
 } {140 140 140}
 
 test watchdog-garbled-tolerance {a tolerance that is not a positive number fails} -body {

@@ -10,9 +10,11 @@ The PMOS threshold shift is built. ITAL calibrates the delvto offset that moves 
 
 The aged libraries are built. ITAL trains every cell at PMOS threshold shifts of 50 and 100 mV on its final fresh grid, fits a least-squares line of every delay, slew and pin capacitance against the shift, and writes the libraries at 60 and 150 mV, which sign-off judges at shifts the fit never saw. Two planted faults show that sign-off catches an aged library that ages the wrong transistors or keeps a fresh slope.
 
-The NBTI model and its missions, power and the adder release are not built yet. Each of them has a row with its reason in signoff/pending.
+The NBTI model is built. A mission scenario of years, temperatures, off time and stress probability gives a PMOS threshold shift through the trapping-detrapping model of Cha, Liu and Milor (2017), with an off-time recovery of ITAL's own, and `ital scale -mission` writes the library at that shift. ITAL ships a server and an automotive-style mission.
 
-The user guide in doc/ describes the parts as built. Its page Fresh characterisation covers the flow, its page Threshold shift covers the calibration, the bench and the aged netlists, its page Aged libraries covers the training, the fit and the scaling, its page Liberty tools covers the reader, the writer and the round trip, its page Mapping and error histograms covers the two checks that follow sign-off, and its page Design review lists each finding with the test or run that covers it.
+Power and the adder release are not built yet. Each of them has a row with its reason in signoff/pending.
+
+The user guide in doc/ describes the parts as built. Its page Fresh characterisation covers the flow, its page Threshold shift covers the calibration, the bench and the aged netlists, its page Aged libraries covers the training, the fit and the scaling, its page NBTI model and missions covers the model and the mission files, its page Liberty tools covers the reader, the writer and the round trip, its page Mapping and error histograms covers the two checks that follow sign-off, and its page Design review lists each finding with the test or run that covers it.
 
 ## Getting started
 
@@ -48,10 +50,10 @@ signoff writes its full report to build/signoff/ital/report.json. `make report` 
 | `library` | writes the fresh library |
 | `train` | runs the training shifts on every cell, each in a process of its own |
 | `fit` | fits every delay, slew and pin capacitance against the shift |
-| `aged` | writes an aged library at each shift of `AGED_SHIFTS`, by default 60 and 150 mV |
+| `aged` | writes an aged library at each shift of `AGED_SHIFTS`, by default 60 and 150 mV, and at the shift of each mission under missions/ |
 | `mapping` | maps tests/cases/adder4.v to every library under build/liberty with Yosys and ABC, proves the mapped netlist equal to the design, and reports its longest path with OpenSTA. It fails on a cell outside the library, a Yosys or OpenSTA warning, or a proof that is not complete. |
 | `sample` | copies the library just built to samples/. Sign-off requires the committed copy to equal the library it judges. |
-| `report` | writes reports/char_tt_025C_1v80.md from the build and sign-off's report, so run it after `signoff`, the error histograms of every corner, the fit report reports/fit_tt_025C_1v80.md, and runs the threshold bench again to write reports/vth_bench.md |
+| `report` | writes reports/char_tt_025C_1v80.md from the build and sign-off's report, so run it after `signoff`, the error histograms of every corner, the fit report reports/fit_tt_025C_1v80.md, the missions' report reports/missions.md, and runs the threshold bench again to write reports/vth_bench.md |
 | `unit` | runs the unit tests, `JOBS` test files at once, see Unit tests |
 | `signoff` | runs `signoff run signoff/ital.toml` |
 | `test` | unit tests, the fresh library, the training and aged libraries, mapping, sign-off, error histograms of every corner into build/reports, then prints signoff/pending |
@@ -107,6 +109,7 @@ The round trip reads libraries back through OpenSTA. It runs `sta -no_init -no_s
 | yosys/ | the Yosys scripts that map the adder and prove it, and the ABC script they use |
 | decks/ | the ngspice deck templates |
 | magic/ | the Magic extraction script |
+| missions/ | the mission scenarios and, under coefficients/, the NBTI coefficient sets |
 | signoff/ | ital.toml, the locked ital.limits.toml and pending |
 | tests/ | the tcltest files, with cases/ for inputs the project writes and faults/ for the patches of the planted faults |
 | doc/ | the user guide in reStructuredText |
