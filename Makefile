@@ -14,7 +14,7 @@ LIBRARY := build/liberty/$(CORNER)/ital_sky130_fd_sc_hd__$(CORNER).lib
 SAMPLE := samples/ital_sky130_fd_sc_hd__$(CORNER)
 export TMPDIR ?= /tmp
 
-.PHONY: all header extract shift netlists char library train fit aged mapping sample histograms report unit signoff test timed bench clean
+.PHONY: all header extract shift netlists char library train fit aged mapping adder sample histograms report unit signoff test timed bench clean
 
 # Shifts of the aged libraries, mV, and their corners
 AGED_SHIFTS ?= 60 150
@@ -60,6 +60,11 @@ aged: fit
 mapping:
 	$(ITAL) map
 
+# Age the mapped adder instance by instance under every mission, write its SDFs
+# and read each back through OpenSTA
+adder:
+	$(ITAL) adder -report build/reports/adder_ageing.md
+
 # Refresh the committed sample, the per-cell split of the library just built
 sample:
 	mkdir -p samples
@@ -80,6 +85,7 @@ report:
 	done
 	$(ITAL) fit -corner $(CORNER) -cells "$(CELLS)" -report reports/fit_$(CORNER).md
 	$(ITAL) missions -report reports/missions.md
+	$(ITAL) adder -report reports/adder_ageing.md
 	$(ITAL) shift -corner $(CORNER) -cells "$(SHIFT_CELLS)" -report reports/vth_bench.md
 
 unit:
@@ -100,6 +106,7 @@ test:
 	phase "fresh library" $(MAKE) --no-print-directory library netlists; \
 	phase "training and aged libraries" $(MAKE) --no-print-directory aged; \
 	phase "mapping" $(MAKE) --no-print-directory mapping; \
+	phase "adder" $(MAKE) --no-print-directory adder; \
 	phase "signoff" $(MAKE) --no-print-directory signoff; \
 	phase "histograms" $(MAKE) --no-print-directory histograms; \
 	echo "== signoff/pending"; cat signoff/pending || status=1; \

@@ -164,8 +164,12 @@ Findings
        instance left out of the SDF raises no warning at all.
      - not rated
      - CELLTYPE is written as the original cell, and any arc that
-       ``report_annotated_delay -list_not_annotated`` lists fails the run.
-     - Not built yet. Pending row unbuilt:adder:sdf-release.
+       ``report_annotated_delay -report_unannotated`` counts as not annotated
+       fails the run. An SDF that names an instance the netlist lacks fails
+       on OpenSTA's warning.
+     - tests/adder.test sdf-hand, sdf-lacking-instance and
+       sdf-unknown-instance, and ``make adder`` in ``make test``, which reads
+       back every SDF of the adder with every cell arc annotated.
    * - R12, both senses in one IOPATH
      - An IOPATH without an edge applies to both timing groups of an xnor3_1
        input, so the last one read wins, and three digits hide small aged
@@ -173,7 +177,11 @@ Findings
      - not rated
      - Both-sense arcs keep their senses apart with edge-qualified IOPATHs,
        and delays are written with six digits.
-     - Not built yet. Pending row unbuilt:adder:sdf-release.
+     - tests/adder.test rewrite-positive-first, rewrite-negative-first,
+       sdf-hand and sdf-both-senses, the last showing that the SDF without
+       edges reads back other delays. ``make adder`` compares every arc of
+       every instance, both senses of each xnor3_1 input among them, with
+       the copies' own.
    * - R13, the adder's second computation
      - A hand sum of table delays against the 0 mV deck within the 10% path
        bound lets a swapped edge at one stage pass.
@@ -274,7 +282,10 @@ Findings
      - An instance's shift is the largest among its PMOS. The
        transistor-level adder gives each PMOS the shift of its own gate's
        stress probability, and the SDF error is reported against that.
-     - Held. Not built yet. Pending row unbuilt:adder:per-device-stress.
+     - Held. tests/adder.test instance-largest, stress-tiny and
+       shifts-largest cover the stress of each PMOS and the instance's
+       largest. The transistor-level adder is not built yet. Pending row
+       unbuilt:adder:sdf-release.
 
 Changes while building
 ----------------------

@@ -120,6 +120,37 @@ proc ital::command::mission {settings path} {
     puts "shift [::format %.4f [dict get $result shift]] mV"
 }
 
+# Print each instance input pin's shares of the simulated time
+proc ital::command::activity {settings} {
+    set corner [dict get $settings -corner]
+    set vcd [dict get $settings -vcd]
+    if {$vcd eq ""} {
+        set vcd [ital::adder::simulate $corner]
+    }
+    set activity [ital::activity::read_vcd $vcd]
+    set header [ital::header::load [ital::build header $corner.dict]]
+    puts [::format "%-12s %-26s %-5s %-8s %s" instance cell pin low "x or z"]
+    foreach entry [dict get [ital::adder::read_netlist [ital::adder::mapped $corner]] instances] {
+        lassign $entry instance cell
+        foreach pin [ital::adder::cell_inputs $header $cell] {
+            set fractions [ital::activity::low_fraction $activity ital_testbench.dut.$instance.$pin]
+            puts [::format "%-12s %-26s %-5s %-8.4f %.4f" $instance $cell $pin \
+                [dict get $fractions low] [dict get $fractions unknown]]
+        }
+    }
+}
+
+# Age the mapped adder and write its report
+proc ital::command::adder {settings} {
+    set corner [dict get $settings -corner]
+    set result [ital::adder::run $corner]
+    set report [dict get $settings -report]
+    if {$report ne ""} {
+        ital::adder::report $result $report "bin/ital adder -report $report"
+        ital::say "wrote $report"
+    }
+}
+
 proc ital::command::run {settings deck} {
     ital::run::deck $deck
 }

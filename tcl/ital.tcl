@@ -95,6 +95,12 @@ proc ital::kit_path {what args} {
         models {
             set path [file join $kit libs.tech combined sky130.lib.spice]
         }
+        verilog {
+            set path [file join $kit libs.ref $library verilog $library.v]
+        }
+        primitives {
+            set path [file join $kit libs.ref $library verilog primitives.v]
+        }
         default {
             fail "unknown kit item $what"
         }

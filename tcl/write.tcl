@@ -106,8 +106,9 @@ proc ital::write::kit_order {interface output arcs} {
 }
 
 # Build one cell group
+# A summary with the key copy writes the cell under that name.
 proc ital::write::cell {interface summary drivers} {
-    set name [dict get $summary cell]
+    set name [expr {[dict exists $summary copy] ? [dict get $summary copy] : [dict get $summary cell]}]
     set attributes [list \
         [ital::liberty::simple area [dict get $interface area]] \
         [ital::liberty::simple driver_waveform_fall [ital::liberty::quote [dict get $drivers fall]]] \
@@ -196,8 +197,10 @@ proc ital::write::fresh {corner names} {
 
 # Write a library of SUMMARIES under the name of corner NAME
 # CORNER gives the header: the units, thresholds, operating conditions and
-# cell interfaces of the kit's library at that corner.
-proc ital::write::library {corner name summaries comment} {
+# cell interfaces of the kit's library at that corner. -path writes it
+# elsewhere than under build/liberty, and -split 0 leaves out the split.
+proc ital::write::library {corner name summaries comment args} {
+    set options [dict merge {-path "" -split 1} $args]
     set header [header $corner]
     if {[llength $summaries] == 0} {
         ital::fail "no cell to write into the library of $name"
@@ -234,9 +237,12 @@ proc ital::write::library {corner name summaries comment} {
     }
     lappend groups {*}$cells
     set library [ital::liberty::group library [list [library_name $name]] $attributes $groups]
-    set path [path $name]
+    set path [expr {[dict get $options -path] eq "" ? [path $name] : [dict get $options -path]}]
     ital::liberty::write $library $path
     ital::say "wrote $path: [llength $cells] cells"
+    if {![dict get $options -split]} {
+        return [dict create path $path split ""]
+    }
 
     # Split per cell, which fails if any file would pass the limit
     set folder [file rootname $path].split

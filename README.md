@@ -12,9 +12,11 @@ The aged libraries are built. ITAL trains every cell at PMOS threshold shifts of
 
 The NBTI model is built. A mission scenario of years, temperatures, off time and stress probability gives a PMOS threshold shift through the trapping-detrapping model of Cha, Liu and Milor (2017), with an off-time recovery of ITAL's own, and `ital scale -mission` writes the library at that shift. ITAL ships a server and an automotive-style mission.
 
-Power and the adder release are not built yet. Each of them has a row with its reason in signoff/pending.
+Per-instance ageing of the adder is built up to its SDF. Icarus Verilog simulates the mapped adder, each PMOS takes the share of time its gate is low as its stress, internal gate nets included, each instance takes the largest shift of its PMOS under a mission, and OpenSTA reads the SDF of every instance's aged copy back on the original netlist with every arc annotated.
 
-The user guide in doc/ describes the parts as built. Its page Fresh characterisation covers the flow, its page Threshold shift covers the calibration, the bench and the aged netlists, its page Aged libraries covers the training, the fit and the scaling, its page NBTI model and missions covers the model and the mission files, its page Liberty tools covers the reader, the writer and the round trip, its page Mapping and error histograms covers the two checks that follow sign-off, and its page Design review lists each finding with the test or run that covers it.
+Power and the transistor-level check of the adder's timed paths are not built yet. Each of them has a row with its reason in signoff/pending.
+
+The user guide in doc/ describes the parts as built. Its page Fresh characterisation covers the flow, its page Threshold shift covers the calibration, the bench and the aged netlists, its page Aged libraries covers the training, the fit and the scaling, its page NBTI model and missions covers the model and the mission files, its page Per-instance ageing of the adder covers the activity, the stress and the SDF, its page Liberty tools covers the reader, the writer and the round trip, its page Mapping and error histograms covers the two checks that follow sign-off, and its page Design review lists each finding with the test or run that covers it.
 
 ## Getting started
 
@@ -23,7 +25,7 @@ On a fresh machine you need the kit, PDK_ROOT and the tools that Environment lis
 | command | what it does |
 |---|---|
 | `make` | Extracts and characterises the eight cells at tt_025C_1v80 and writes build/liberty/tt_025C_1v80/ital_sky130_fd_sc_hd__tt_025C_1v80.lib. It also calibrates the threshold shift, writes the aged reference netlists, trains the cells and writes the aged libraries at 60 and 150 mV under build/liberty. |
-| `bash .ci/run` | Installs what is missing with apt-get, then runs `make test` with an empty HOME. That runs the unit tests, the Liberty round trip among them, builds the library, maps the adder to it, runs `signoff run signoff/ital.toml`, sorts its errors into histograms and prints signoff/pending. |
+| `bash .ci/run` | Installs what is missing with apt-get, then runs `make test` with an empty HOME. That runs the unit tests, the Liberty round trip among them, builds the library, maps the adder to it, ages the adder instance by instance, runs `signoff run signoff/ital.toml`, sorts its errors into histograms and prints signoff/pending. |
 
 On a fresh clone of commit a8688b4, `taskset -c 2-7 bash .ci/run`, which limits it to six of this machine's eight cores, took 923 s while `make timed` ran on the other two. The report Characterisation at tt_025C_1v80 gives both times.
 
@@ -52,11 +54,12 @@ signoff writes its full report to build/signoff/ital/report.json. `make report` 
 | `fit` | fits every delay, slew and pin capacitance against the shift |
 | `aged` | writes an aged library at each shift of `AGED_SHIFTS`, by default 60 and 150 mV, and at the shift of each mission under missions/ |
 | `mapping` | maps tests/cases/adder4.v to every library under build/liberty with Yosys and ABC, proves the mapped netlist equal to the design, and reports its longest path with OpenSTA. It fails on a cell outside the library, a Yosys or OpenSTA warning, or a proof that is not complete. |
+| `adder` | simulates the mapped adder with Icarus Verilog, ages each instance under every mission in missions/ and under each mission's static worst case, writes and reads back each SDF through OpenSTA, and writes build/reports/adder_ageing.md |
 | `sample` | copies the library just built to samples/. Sign-off requires the committed copy to equal the library it judges. |
-| `report` | writes reports/char_tt_025C_1v80.md from the build and sign-off's report, so run it after `signoff`, the error histograms of every corner, the fit report reports/fit_tt_025C_1v80.md, the missions' report reports/missions.md, and runs the threshold bench again to write reports/vth_bench.md |
+| `report` | writes reports/char_tt_025C_1v80.md from the build and sign-off's report, so run it after `signoff`, the error histograms of every corner, the fit report reports/fit_tt_025C_1v80.md, the missions' report reports/missions.md, the adder's report reports/adder_ageing.md, and runs the threshold bench again to write reports/vth_bench.md |
 | `unit` | runs the unit tests, `JOBS` test files at once, see Unit tests |
 | `signoff` | runs `signoff run signoff/ital.toml` |
-| `test` | unit tests, the fresh library, the training and aged libraries, mapping, sign-off, error histograms of every corner into build/reports, then prints signoff/pending |
+| `test` | unit tests, the fresh library, the training and aged libraries, mapping, the adder, sign-off, error histograms of every corner into build/reports, then prints signoff/pending |
 | `timed` | deletes build/, times `make test` on cores 0 and 1 with taskset, then writes the report |
 | `bench` | runs `bin/ital survey`, which makes the Liberty round trip of the kit's corner, times ITAL's reader against OpenSTA's in one run, reads, writes and compares every library under the kit's libs.ref, and reads four of them and the tt corners of sky130_fd_sc_hdll and sky130_fd_sc_hs back through OpenSTA into reports/liberty_roundtrip.md. It then runs `bin/ital bench` into reports/bench_decks.md: a cold and a cached `make` of the same commit, the library's points under the former and the chosen transient settings, the settings study against a converged run, the deck size sweep, and one deck of many points against a deck a point. |
 | `DIR/LIB.lib` | joins the split folder DIR/LIB.split into one library |
@@ -86,6 +89,7 @@ ITAL runs on a Debian machine with these tools on the PATH. The versions are the
 | Yosys | 0.69 | installed on the machine, or Debian's package |
 | OpenSTA | 3.1.0 | the `sta` command, installed on the machine. Debian ships a far older version, so .ci/run stops with a message if `sta` is missing. |
 | Tcl | 8.6.16 with tcllib 2.0 | installed on the machine, or Debian's tcl and tcllib. ITAL uses tcllib's sha256 and json packages. |
+| Icarus Verilog | 13.0 | the `iverilog` and `vvp` commands, installed on the machine, or Debian's iverilog package |
 | make and coreutils | GNU Make 4.4 | installed on the machine, or Debian's packages |
 | signoff | the project's sign-off command | installed on the machine and not part of this repository, see Sign-off |
 
@@ -105,7 +109,7 @@ The round trip reads libraries back through OpenSTA. It runs `sta -no_init -no_s
 |---|---|
 | bin/ | `ital`, the command line. Run it without arguments for its commands, its options and the default cells. |
 | tcl/ | the ital package, one file per stage |
-| sta/ | the OpenSTA scripts of the readback and of the mapped adder |
+| sta/ | the OpenSTA scripts of the readback, of the mapped adder and of its SDF |
 | yosys/ | the Yosys scripts that map the adder and prove it, and the ABC script they use |
 | decks/ | the ngspice deck templates |
 | magic/ | the Magic extraction script |
