@@ -63,7 +63,7 @@ mapping:
 # Age the mapped adder instance by instance under every mission, write its SDFs
 # and read each back through OpenSTA
 adder:
-	$(ITAL) adder -report build/reports/adder_ageing.md
+	$(ITAL) adder -jobs $(JOBS) -report build/reports/adder_ageing.md
 
 # Refresh the committed sample, the per-cell split of the library just built
 sample:
@@ -85,7 +85,7 @@ report:
 	done
 	$(ITAL) fit -corner $(CORNER) -cells "$(CELLS)" -report reports/fit_$(CORNER).md
 	$(ITAL) missions -report reports/missions.md
-	$(ITAL) adder -report reports/adder_ageing.md
+	$(ITAL) adder -jobs $(JOBS) -report reports/adder_ageing.md
 	$(ITAL) shift -corner $(CORNER) -cells "$(SHIFT_CELLS)" -report reports/vth_bench.md
 
 unit:

@@ -5,12 +5,14 @@ This page is your guide to per-instance ageing. An aged library shifts every
 PMOS of every cell by the same amount, while on a real chip each PMOS ages by
 how long its gate is held low. ITAL measures that time on the 4-bit adder
 that ``ital map`` maps to the fresh library, gives each instance its own
-shift under a mission, and hands the result to OpenSTA as SDF.
+shift under a mission, hands the result to OpenSTA as SDF, and checks the
+longest paths that OpenSTA then times against ngspice runs of the whole
+adder.
 
 Design
 ------
 
-The flow has four steps.
+The flow has five steps.
 
 .. list-table::
    :header-rows: 1
@@ -35,6 +37,10 @@ The flow has four steps.
        fitted lines as ``ital scale`` writes an aged cell. OpenSTA links the
        netlist of copies, writes the SDF, and then reads it on the original
        netlist with the fresh library.
+   * - path check
+     - ngspice times the three longest paths of each SDF in decks of the
+       whole adder, with every PMOS at the offset of its shift, and each
+       path's SDF delay must lie within 10% of the deck's.
 
 The VCD reader counts the time at 0, at 1 and at x or z of each 1-bit
 variable apart. Time at x or z is reported and is never taken as low or
@@ -102,8 +108,10 @@ adder.
      - prints the same from a VCD you give
    * - ``bin/ital adder -report FILE``
      - ages the adder under every shipped mission, under each mission's
-       static worst case and at no shift, writes and reads back each SDF,
-       and writes the report into FILE
+       static worst case, at no shift and at 60 and 150 mV on every
+       instance, writes and reads back each SDF, times the longest paths at
+       transistor level, and writes the report into FILE. ``-jobs N`` runs
+       up to N decks at once, by default one a processor.
 
 The static worst case of a mission puts every PMOS at a stress probability
 of 1 at the mission's highest temperature with no off time, over the same
@@ -124,9 +132,13 @@ years.
        them
    * - adder4.NAME.sdf
      - the SDF of the case NAME, rewritten for the original netlist
+   * - deck/adder4.N.sp, deck/adder4.N.log
+     - the transistor-level decks and their logs
 
-The cases are fresh (no shift), each mission by its file name, and the
-mission's worst case as NAME_worst.
+The cases are fresh (no shift), dvth060 and dvth150 (every PMOS at 60 or
+150 mV), each mission by its file name, and the mission's worst case as
+NAME_worst. Shifts are rounded to 0.1 mV, so that a copy and the deck take
+the same value.
 
 The SDF
 -------
@@ -153,9 +165,49 @@ of the longest path to the mission's beside the factor of 2.7 in the
 ageing-abstraction thesis, Conclusion. That ratio is a comparison, not a
 gate.
 
-What is not built
------------------
+The path check
+--------------
 
-The transistor-level check of the timed paths, a deck of the whole adder
-with every PMOS at its instance's shift or at its own stress's, is not built.
-It stands in signoff/pending as unbuilt:adder:sdf-release.
+For each case but the worst cases, OpenSTA reports the five longest paths of
+the SDF, one an output, and each again from the rising and the falling edge
+of its start through the same pins. A path counts when an input vector
+sensitises it from both edges: with the other inputs held at the vector's
+levels, every pin of the path switches with the edge OpenSTA's report gives
+it. ITAL evaluates the cells' Liberty functions over every vector of the
+other inputs, counted up in port order, and takes the first that does. A
+path that no vector sensitises is reported as false and the next one taken,
+and a case with fewer than three such paths fails.
+
+The deck holds every instance as its extracted netlist, with no load on the
+outputs and no parasitics beyond the cells' own, as OpenSTA sees it. Each
+case alters the delvto of every PMOS by the calibrated offset of its shift,
+as the arc decks do, and echoes it, and a delvto off its target fails the
+run. A run holds the other inputs, ramps the start with the library's driver
+waveform at the slew OpenSTA assumes there, and measures from the start's
+input threshold to the end's last crossing of its output threshold. A run
+whose output starts or ends off its rail, or never crosses, fails and names
+its path. The decks use the arc decks' integration and tolerances, and the
+cases are dealt out among up to ``-jobs`` decks, each one ngspice on one
+thread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - case
+     - what a miss beyond 10% does
+   * - no shift, dvth060, each mission
+     - fails ``ital adder`` and so ``make test``
+   * - dvth150, beyond the fitted range
+     - leaves that SDF out of build/adder/, and the case must stand on
+       signoff/pending as ital:adder:adder4/dvth150 with its measured error.
+       A row for a case that meets the bound fails the run too.
+
+Each mission also runs a second case in which every PMOS takes the shift of
+its own stress rather than its instance's largest. The report sets it beside
+the first case and shows what the instance's largest adds. It is not gated.
+
+As a second computation of OpenSTA's path delay, ITAL sums the fresh
+library's arc delays along the longest path at no shift, each read from its
+table at the slew and load that OpenSTA reports for its stage, and the sum
+must agree with OpenSTA's delay within 1 ps.

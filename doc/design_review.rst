@@ -189,7 +189,9 @@ Findings
      - The hand sum, taken at OpenSTA's stage slews and loads, is compared
        with OpenSTA's path delay within 1 ps, and the deck stays against the
        SDF at 10%.
-     - Not built yet. Pending row unbuilt:adder:sdf-release.
+     - tests/adder.test stage-sum-fixture, stage-sum-swapped, which swaps
+       the edge of each stage in turn, and judge-hand-sum. ``make adder``
+       makes the same sum on the fresh longest path of each run.
    * - R14, the time-step sample
      - The time-step test covered four cells only, held the long-window run
        to 0.5%, and settings that left the step cap to ngspice, a fiftieth of
@@ -284,8 +286,8 @@ Findings
        stress probability, and the SDF error is reported against that.
      - Held. tests/adder.test instance-largest, stress-tiny and
        shifts-largest cover the stress of each PMOS and the instance's
-       largest. The transistor-level adder is not built yet. Pending row
-       unbuilt:adder:sdf-release.
+       largest. ``make adder`` runs each mission's paths a second time with
+       every PMOS at its own shift and reports what the largest adds.
 
 Changes while building
 ----------------------

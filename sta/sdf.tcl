@@ -1,13 +1,15 @@
 # ITAL per-instance SDF through OpenSTA
 #
-# Set by the driver: mode, library, netlist, top, sdf, output, slew and
-# paths. The inputs switch with the library's smallest slew and the outputs
+# Set by the driver: mode, library, netlist, top, sdf, output, slew, paths
+# and throughs. The inputs switch with the library's smallest slew and the outputs
 # drive no load, in every mode, so that the delays written and read agree.
 #
 #   write   link the netlist of per-instance copies and write the SDF
 #   read    link the original netlist, read the SDF, list what it left
 #           unannotated and write the longest paths
 #   edges   write the delays of every timing arc of every instance
+#   through read the SDF and report each path of throughs, a list of start,
+#           end and pins, from each edge of its start
 
 read_liberty $library
 read_verilog $netlist
@@ -26,7 +28,7 @@ if {$mode eq "write"} {
     return
 }
 
-if {$mode eq "read"} {
+if {$mode in {read through}} {
     read_sdf $sdf
 }
 
@@ -57,6 +59,24 @@ if {$mode eq "read"} {
     report_checks -path_delay max -group_path_count $paths -endpoint_path_count 1 \
         -fields {slew cap input_pins} -digits 6
     puts $channel [list paths [sta::redirect_string_end]]
+}
+# Report each given path from each edge of its start
+if {$mode eq "through"} {
+    set index 0
+    foreach through $throughs {
+        lassign $through start end pins
+        set arguments {}
+        foreach pin $pins {
+            lappend arguments -through [get_pins $pin]
+        }
+        foreach edge {rise fall} {
+            sta::redirect_string_begin
+            report_checks -path_delay max -${edge}_from [get_ports $start] {*}$arguments -to [get_ports $end] \
+                -fields {slew cap input_pins} -digits 6
+            puts $channel [list through $index $edge [sta::redirect_string_end]]
+        }
+        incr index
+    }
 }
 puts $channel "end of timing"
 close $channel

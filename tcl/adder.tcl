@@ -6,8 +6,6 @@ namespace eval ital::adder {
     variable period 10
     variable seed 1
 
-    # Longest paths that OpenSTA reports from each SDF
-    variable paths 3
 
     # An operating point level must lie within this share of the supply from a rail
     variable rail_share 0.1
@@ -342,7 +340,9 @@ proc ital::adder::stress {corner vcd} {
 
 # Give every PMOS its shift under a mission, and each instance the largest
 # Returns INSTANCE {shift MV pmos {DEVICE MV}}. The shifts of one stress
-# probability are computed once.
+# probability are computed once, and each is rounded to 0.1 mV so that the
+# copies and the transistor-level deck take the same value and the deck's
+# offsets are calibrated once for each.
 proc ital::adder::shifts {stress mission coefficients} {
     set memo {}
     set result {}
@@ -351,13 +351,25 @@ proc ital::adder::shifts {stress mission coefficients} {
         dict for {device probability} [dict get $entry pmos] {
             set key [format %.12g $probability]
             if {![dict exists $memo $key]} {
-                dict set memo $key [dict get [ital::nbti::run $mission $coefficients -probability $probability] shift]
+                dict set memo $key [rounded [dict get [ital::nbti::run $mission $coefficients -probability $probability] shift]]
             }
             dict set shifts $device [dict get $memo $key]
         }
         dict set result $instance [dict create shift [instance_shift $shifts] pmos $shifts]
     }
     return $result
+}
+
+# Round a shift to 0.1 mV
+proc ital::adder::rounded {shift} {
+    return [expr {round(10.0 * $shift) / 10.0}]
+}
+
+# Give every PMOS one shift
+proc ital::adder::uniform_shifts {stress shift} {
+    dict map {instance entry} $stress {
+        dict create shift $shift pmos [dict map {device value} [dict get $entry pmos] {set shift}]
+    }
 }
 
 # Name an instance's copy of its cell
@@ -416,8 +428,8 @@ proc ital::adder::point {path} {
 
 # Run OpenSTA's SDF script in MODE and return what it wrote
 # Any warning or error of OpenSTA fails the run.
-proc ital::adder::sta_run {mode library netlist top sdf work} {
-    variable paths
+proc ital::adder::sta_run {mode library netlist top sdf work {throughs {}}} {
+    variable candidates
     variable watchdog_seconds
     file mkdir $work
     set output [file join $work $mode.txt]
@@ -426,7 +438,8 @@ proc ital::adder::sta_run {mode library netlist top sdf work} {
     ital::write_file $driver [join [list \
         "# ITAL driver of sta/sdf.tcl, written by ital adder" \
         [list set mode $mode] [list set library $library] [list set netlist $netlist] [list set top $top] \
-        [list set sdf $sdf] [list set output $output] [list set slew $slew] [list set paths $paths] \
+        [list set sdf $sdf] [list set output $output] [list set slew $slew] [list set paths $candidates] \
+        [list set throughs $throughs] \
         [list source [file join $ital::root sta sdf.tcl]]] \n]\n
     set log [file join $work $mode.log]
     file delete $output
@@ -600,7 +613,8 @@ proc ital::adder::rewrite {sdf edges originals} {
 }
 
 # Read OpenSTA's report of the longest paths
-# Returns a list of {start END end END arrival NS points {{PIN EDGE SLEW DELAY TIME CELL} ...}}.
+# Returns a list of {start END end END arrival NS points {{PIN EDGE SLEW DELAY
+# TIME CELL LOAD} ...}}, LOAD on an output pin only and empty on an input pin.
 proc ital::adder::read_paths {text} {
     set paths {}
     set path {}
@@ -609,11 +623,11 @@ proc ital::adder::read_paths {text} {
             set path [dict create start $start points {}]
         } elseif {[regexp {^Endpoint: (\S+)} $line -> end]} {
             dict set path end $end
-        } elseif {[regexp {^\s*(?:\S+\s+)?(\S+)\s+(\S+)\s+(\S+)\s+([v^])\s+(\S+)\s+\((\S+)\)\s*$} $line -> slew delay time edge pin cell]} {
+        } elseif {[regexp {^\s*(?:(\S+)\s+)?(\S+)\s+(\S+)\s+(\S+)\s+([v^])\s+(\S+)\s+\((\S+)\)\s*$} $line -> load slew delay time edge pin cell]} {
             if {$path eq "" || $cell in {in out}} {
                 continue
             }
-            dict lappend path points [list $pin [expr {$edge eq "^" ? "rise" : "fall"}] $slew $delay $time $cell]
+            dict lappend path points [list $pin [expr {$edge eq "^" ? "rise" : "fall"}] $slew $delay $time $cell $load]
         } elseif {[regexp {^\s*(\S+)\s+data arrival time} $line -> arrival]} {
             # Skip the slack section's repeat, which is negated
             if {$path eq ""} {
@@ -723,10 +737,12 @@ proc ital::adder::unaged {stress} {
     }
 }
 
-# Age the adder under every shipped mission and its static worst case, and fresh
-# Returns the stress and, for each case, its shifts and SDF readback.
+# Age the adder under every shipped mission and its static worst case, at no
+# shift and at the aged libraries' shifts on every instance, and time the
+# longest paths of all but the worst cases at transistor level
+# Returns the stress and, for each case, its shifts, SDF readback and timing.
 proc ital::adder::run {corner args} {
-    set options [dict merge {-missions ""} $args]
+    set options [dict merge {-missions "" -jobs 1} $args]
     set missions [dict get $options -missions]
     if {$missions eq ""} {
         set missions [lsort [glob -nocomplain -directory [file join $ital::root missions] *.tcl]]
@@ -738,22 +754,214 @@ proc ital::adder::run {corner args} {
     set stress [stress $corner $vcd]
     ital::say "stress of [tcl::mathop::+ {*}[lmap {instance entry} $stress {dict size [dict get $entry pmos]}]] PMOS of [dict size $stress] instances from [file tail $vcd]"
 
+    # Write and read back each case's SDF
     set cases {}
     set shifts [unaged $stress]
-    dict set cases fresh [dict create title "no shift" shifts $shifts readback [sdf $corner $shifts fresh]]
+    dict set cases fresh [dict create title "no shift" shifts $shifts gate 1 readback [sdf $corner $shifts fresh]]
+    foreach shift {60 150} gate {1 0} {
+        set name dvth[format %03d $shift]
+        set shifts [uniform_shifts $stress [expr {double($shift)}]]
+        dict set cases $name [dict create title "$shift mV on every instance" shifts $shifts gate $gate \
+            readback [sdf $corner $shifts $name]]
+    }
     foreach path $missions {
         set mission [ital::nbti::mission $path]
         set coefficients [ital::nbti::coefficients [ital::nbti::coefficient_path $mission ""]]
         set name [file rootname [file tail $path]]
         set shifts [shifts $stress $mission $coefficients]
-        dict set cases $name [dict create title "the mission $name" mission $name \
+        dict set cases $name [dict create title "the mission $name" mission $name gate 1 devices 1 \
             shifts $shifts readback [sdf $corner $shifts $name]]
         set worst [ital::nbti::worst_case $mission]
         set shifts [shifts [uniform $stress 1.0] $worst $coefficients]
         dict set cases ${name}_worst [dict create title "the static worst case of $name" mission $name \
             shifts $shifts readback [sdf $corner $shifts ${name}_worst]]
     }
-    return [dict create vcd $vcd stress $stress cases $cases activity [ital::activity::read_vcd $vcd]]
+
+    # Sum the fresh longest path's arcs by hand
+    set longest [lindex [dict get $cases fresh readback paths] 0]
+    set library [ital::liberty::read [ital::write::path $corner]]
+    set stage_sum [dict create path "[dict get $longest start] to [dict get $longest end]" \
+        sum [stage_sum $library $longest] arrival [dict get $longest arrival]]
+
+    set cases [time_paths $corner $cases [dict get $options -jobs]]
+    return [dict create vcd $vcd stress $stress cases $cases stage_sum $stage_sum]
+}
+
+# Find the timed paths of a case: the longest candidates that a vector sensitises
+# Returns a list of dicts of number, start, end, and for each edge of the
+# start its path report and levels.
+proc ital::adder::timed_paths {corner header netlist name readback} {
+    variable candidates
+    variable timed
+    set reported [lrange [dict get $readback paths] 0 [expr {$candidates - 1}]]
+    set throughs [lmap path $reported {
+        list [dict get $path start] [dict get $path end] [lmap point [dict get $path points] {lindex $point 0}]
+    }]
+    set reports {}
+    foreach record [records [sta_run through [ital::write::path $corner] [mapped $corner] \
+            [dict get $netlist top] [dict get $readback sdf] [folder $name] $throughs]] {
+        if {[lindex $record 0] eq "through"} {
+            lassign $record - index edge text
+            dict set reports $index $edge [lindex [read_paths $text] 0]
+        }
+    }
+    set chosen {}
+    set false {}
+    for {set index 0} {$index < [llength $reported] && [llength $chosen] < $timed} {incr index} {
+        set entry [dict create number [expr {[llength $chosen] + 1}] \
+            start [dict get [lindex $reported $index] start] end [dict get [lindex $reported $index] end]]
+        set sensitised 1
+        foreach edge {rise fall} {
+            if {![dict exists $reports $index $edge]} {
+                ital::fail "OpenSTA gave no $edge path through candidate [expr {$index + 1}] of $name"
+            }
+            set report [dict get $reports $index $edge]
+            set vector [sensitise $netlist $header $report]
+            if {$vector eq ""} {
+                set sensitised 0
+                break
+            }
+            dict set entry $edge [dict create path $report levels [dict get $vector levels]]
+        }
+        if {$sensitised} {
+            lappend chosen $entry
+        } else {
+            lappend false "[dict get $entry start] to [dict get $entry end]"
+        }
+    }
+    if {[llength $chosen] < $timed} {
+        ital::fail "$name: only [llength $chosen] of OpenSTA's $candidates longest paths are sensitised by an input vector"
+    }
+    return [dict create paths $chosen false $false]
+}
+
+# List one case's runs of the deck
+proc ital::adder::runs {name paths} {
+    set runs {}
+    foreach entry $paths {
+        foreach edge {rise fall} {
+            set path [dict get $entry $edge path]
+            lappend runs [dict create label $name.p[dict get $entry number].$edge \
+                start [dict get $path start] edge $edge end [dict get $path end] \
+                end_edge [lindex [dict get $path points] end 1] levels [dict get $entry $edge levels] \
+                expected [dict get $path arrival] slew [lindex [dict get $path points] 0 2]]
+        }
+    }
+    return $runs
+}
+
+# Give every PMOS of a case its shift in the deck
+# With DEVICES each PMOS takes its own shift, else its instance's.
+proc ital::adder::device_shifts {shifts devices} {
+    dict map {instance entry} $shifts {
+        if {$devices} {
+            dict get $entry pmos
+        } else {
+            set shift [dict get $entry shift]
+            dict map {device value} [dict get $entry pmos] {set shift}
+        }
+    }
+}
+
+# Time each case's paths in decks of whole cases, JOBS at once, and set
+# them beside the SDF's
+proc ital::adder::time_paths {corner cases jobs} {
+    set header [ital::header::load [ital::build header $corner.dict]]
+    set netlist [read_netlist [mapped $corner]]
+    set deck_cases {}
+    set shifts {}
+    dict for {name case} $cases {
+        if {![dict exists $case gate]} {
+            continue
+        }
+        set selection [timed_paths $corner $header $netlist $name [dict get $case readback]]
+        dict set cases $name timing $selection
+        if {[llength [dict get $selection false]] > 0} {
+            ital::say "$name: no input vector sensitises [join [dict get $selection false] {, }], so it is not timed"
+        }
+        set variants [list $name 0]
+        if {[dict exists $case devices]} {
+            lappend variants ${name}_devices 1
+        }
+        foreach {label devices} $variants {
+            set aged [device_shifts [dict get $case shifts] $devices]
+            lappend deck_cases [dict create name $label shifts $aged runs [runs $label [dict get $selection paths]]]
+            dict for {instance values} $aged {
+                lappend shifts {*}[dict values $values]
+            }
+        }
+    }
+    set cells [lsort -unique [lmap entry [dict get $netlist instances] {lindex $entry 1}]]
+    set delays [run_decks $corner $header $netlist $deck_cases [offsets $corner $cells $shifts] $jobs]
+
+    # Set the deck beside the SDF
+    dict for {name case} $cases {
+        if {![dict exists $case timing]} {
+            continue
+        }
+        set rows {}
+        foreach entry [dict get $case timing paths] {
+            set row [dict create number [dict get $entry number] start [dict get $entry start] end [dict get $entry end]]
+            foreach edge {rise fall} {
+                dict set row sdf_$edge [dict get $entry $edge path arrival]
+                dict set row deck_$edge [dict get $delays $name.p[dict get $entry number].$edge]
+                if {[dict exists $case devices]} {
+                    dict set row devices_$edge [dict get $delays ${name}_devices.p[dict get $entry number].$edge]
+                }
+            }
+            dict set row error [path_error [dict get $row sdf_rise] [dict get $row deck_rise] \
+                [dict get $row sdf_fall] [dict get $row deck_fall]]
+            lappend rows $row
+        }
+        dict set cases $name timing rows $rows
+    }
+    return $cases
+}
+
+# Judge the timed paths and the hand sum
+# A case with a gate fails on any path beyond the bound. The other case, on
+# every instance at 150 mV beyond the fitted range, must stand on
+# signoff/pending by its key exactly when a path misses, and a miss leaves its
+# SDF out of build/adder/. Returns the problems.
+proc ital::adder::judge {result pending} {
+    variable path_bound
+    set problems {}
+    set stage_sum [dict get $result stage_sum]
+    if {abs([dict get $stage_sum sum] - [dict get $stage_sum arrival]) > 0.001} {
+        lappend problems "the fresh library's arc delays along [dict get $stage_sum path] sum to [format %.6f [dict get $stage_sum sum]] ns, but OpenSTA reports [dict get $stage_sum arrival] ns"
+    }
+    set rows [lmap row [ital::char::pending_rows $pending] {lindex $row 0}]
+    dict for {name case} [dict get $result cases] {
+        if {![dict exists $case timing rows]} {
+            continue
+        }
+        set misses {}
+        foreach row [dict get $case timing rows] {
+            if {abs([dict get $row error]) > $path_bound} {
+                lappend misses [format "path %d, %s to %s, %+.2f%%" [dict get $row number] \
+                    [dict get $row start] [dict get $row end] [dict get $row error]]
+            }
+        }
+        set key [pending_key $name]
+        if {[dict get $case gate]} {
+            foreach miss $misses {
+                lappend problems "[dict get $case title]: $miss against the deck, beyond the bound of ${path_bound}%"
+            }
+        } elseif {[llength $misses] > 0} {
+            file delete [dict get $case readback sdf]
+            if {$key ni $rows} {
+                lappend problems "[dict get $case title] misses, so its SDF is left out; add the row $key to $pending with its errors: [join $misses {; }]"
+            }
+        } elseif {$key in $rows} {
+            lappend problems "[dict get $case title] meets the bound on every timed path, so the row $key leaves $pending"
+        }
+    }
+    return $problems
+}
+
+# Key the pending row of a case beyond the fitted range
+proc ital::adder::pending_key {name} {
+    return ital:adder:adder4/$name
 }
 
 # Write the adder's ageing report
@@ -767,10 +975,9 @@ proc ital::adder::report {result path command} {
 
     # Tabulate each instance's stress and shifts
     set header [list instance cell {input low fractions} {PMOS stress} {share at x or z}]
-    foreach name [dict keys $cases] {
-        if {$name ne "fresh"} {
-            lappend header "shift, $name, mV"
-        }
+    set aged [lmap {name case} $cases {expr {[dict exists $case mission] ? $name : [continue]}}]
+    foreach name $aged {
+        lappend header "shift, $name, mV"
     }
     set rows {}
     dict for {instance entry} [dict get $result stress] {
@@ -778,10 +985,8 @@ proc ital::adder::report {result path command} {
         set stresses [join [lmap {device value} [dict get $entry pmos] {format "%s %.3f" $device $value}] ", "]
         set row [list $instance [string map {sky130_fd_sc_hd__ {}} [dict get $entry cell]] $lows $stresses \
             [format %.3f [dict get $entry unknown]]]
-        dict for {name case} $cases {
-            if {$name ne "fresh"} {
-                lappend row [format %.2f [dict get $case shifts $instance shift]]
-            }
+        foreach name $aged {
+            lappend row [format %.2f [dict get $cases $name shifts $instance shift]]
         }
         lappend rows $row
     }
@@ -792,7 +997,7 @@ proc ital::adder::report {result path command} {
     set increases {}
     dict for {name case} $cases {
         set index 0
-        foreach timed [dict get $case readback paths] {
+        foreach timed [lrange [dict get $case readback paths] 0 2] {
             set base [lindex $fresh $index]
             set same [expr {[dict get $base start] eq [dict get $timed start] && [dict get $base end] eq [dict get $timed end]}]
             set increase [expr {[dict get $timed arrival] - [dict get $base arrival]}]
@@ -812,6 +1017,37 @@ proc ital::adder::report {result path command} {
         lappend ratio_rows [list $mission [format %.4f $aged] [format %.4f $worst] \
             [expr {$aged > 0 ? [format %.2f [expr {$worst / $aged}]] : "none, as the mission ages nothing"}] 2.7]
     }
+
+    # Tabulate the timed paths against the deck
+    variable path_bound
+    set timed_rows {}
+    set device_rows {}
+    dict for {name case} $cases {
+        if {![dict exists $case timing rows]} {
+            continue
+        }
+        foreach row [dict get $case timing rows] {
+            set within [expr {abs([dict get $row error]) <= $path_bound}]
+            lappend timed_rows [list [dict get $case title] [dict get $row number] "[dict get $row start] to [dict get $row end]" \
+                {*}[lmap key {sdf_rise deck_rise sdf_fall deck_fall} {format %.4f [dict get $row $key]}] \
+                [format %+.2f [dict get $row error]] \
+                [expr {[dict get $case gate] ? ($within ? "within" : "beyond, fails") : ($within ? "within, not gated" : "beyond, listed in signoff/pending")}]]
+            if {[dict exists $row devices_rise]} {
+                set adds [larger_error \
+                    [expr {100.0 * ([dict get $row deck_rise] - [dict get $row devices_rise]) / [dict get $row devices_rise]}] \
+                    [expr {100.0 * ([dict get $row deck_fall] - [dict get $row devices_fall]) / [dict get $row devices_fall]}]]
+                set against [path_error [dict get $row sdf_rise] [dict get $row devices_rise] \
+                    [dict get $row sdf_fall] [dict get $row devices_fall]]
+                lappend device_rows [list [dict get $case title] [dict get $row number] "[dict get $row start] to [dict get $row end]" \
+                    {*}[lmap key {deck_rise devices_rise deck_fall devices_fall} {format %.4f [dict get $row $key]}] \
+                    [format %+.2f $adds] [format %+.2f $against]]
+            }
+        }
+        foreach false [dict get $case timing false] {
+            lappend timed_rows [list [dict get $case title] "" $false "" "" "" "" "" "no input vector sensitises it, so it is not timed"]
+        }
+    }
+    set stage_sum [dict get $result stage_sum]
 
     set text "# Per-instance ageing of the mapped adder at tt_025C_1v80
 
@@ -838,6 +1074,22 @@ Icarus Verilog simulated the adder that `ital map` mapped to the fresh library, 
 The ageing-abstraction thesis, Conclusion, finds the realistic delay increase of its 4-bit adder 2.7 times smaller than the static worst case's. The table sets the ratio of the worst case's increase of the longest path to the mission's beside that figure, for comparison and not as a gate.
 
 [ital::report::table {mission {mission's increase, ns} {worst case's increase, ns} {worst case over mission} {thesis}} $ratio_rows]
+
+## Timed paths against the transistor-level deck
+
+One ngspice deck of the whole adder, built from the extracted cell netlists with no parasitics beyond theirs and no load on the outputs, times the three longest paths of each case that an input vector sensitises. Every PMOS of an instance runs at the calibrated offset of the instance's shift, and every altered delvto is echoed and checked. The path's start switches with the library's driver ramp at the slew OpenSTA assumes there, the other inputs hold the first vector under which every pin of the path switches as OpenSTA's report has it, and the delay runs from the start's threshold crossing to the end's last one. Each path runs from both edges of its start, and the error is the larger of the two, of the SDF's delay over the deck's. The bound is ${path_bound}% over a whole timed path. It gates no shift, 60 mV everywhere and each mission, and at 150 mV everywhere, beyond the fitted range, a miss leaves that SDF out and stands on signoff/pending.
+
+[ital::report::table {case path {start to end} {SDF rise, ns} {deck rise, ns} {SDF fall, ns} {deck fall, ns} {error, %} verdict} $timed_rows]
+
+## Each PMOS at its own shift
+
+A second case of the deck gives each PMOS the shift of its own stress rather than its instance's largest. The last two columns are what the instance's largest adds to the path's delay and the error of the SDF's delay against this case, each the larger of the two edges, reported and not gated.
+
+[ital::report::table {case path {start to end} {largest rise, ns} {own rise, ns} {largest fall, ns} {own fall, ns} {largest adds, %} {SDF over own, %}} $device_rows]
+
+## Second computation of the fresh longest path
+
+The arc delays along the longest path at no shift, each read from the fresh library's table at the slew and load that OpenSTA reports for its stage, sum to [format %.6f [dict get $stage_sum sum]] ns against OpenSTA's [dict get $stage_sum arrival] ns for [dict get $stage_sum path], [format %.3f [expr {1000.0 * ([dict get $stage_sum sum] - [dict get $stage_sum arrival])}]] ps apart. They must agree within 1 ps.
 "
     ital::write_file $path $text
     return $path

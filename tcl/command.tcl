@@ -143,12 +143,17 @@ proc ital::command::activity {settings} {
 # Age the mapped adder and write its report
 proc ital::command::adder {settings} {
     set corner [dict get $settings -corner]
-    set result [ital::adder::run $corner]
+    set result [ital::adder::run $corner -jobs [dict get $settings -jobs]]
     set report [dict get $settings -report]
     if {$report ne ""} {
-        ital::adder::report $result $report "bin/ital adder -report $report"
+        ital::adder::report $result $report "bin/ital adder -jobs [dict get $settings -jobs] -report $report"
         ital::say "wrote $report"
     }
+    set problems [ital::adder::judge $result [file join $ital::root signoff pending]]
+    if {[llength $problems] > 0} {
+        ital::fail "the adder's timed paths fail:\n[join $problems \n]"
+    }
+    ital::say "every gated path of the adder is within $ital::adder::path_bound% of the transistor-level deck"
 }
 
 proc ital::command::run {settings deck} {

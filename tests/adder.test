@@ -144,20 +144,20 @@ test shifts-largest {each instance takes the NBTI shift of its most stressed PMO
     set mission [ital::nbti::mission [file join $::test_root missions server.tcl]]
     set coefficients [ital::nbti::coefficients [ital::nbti::coefficient_path $mission ""]]
     set shifts [ital::adder::shifts $stress $mission $coefficients]
-    set highest [dict get [ital::nbti::run $mission $coefficients -probability [dict get $stress _3_ pmos x16]] shift]
-    set lowest [dict get [ital::nbti::run $mission $coefficients -probability [dict get $stress _3_ pmos x9]] shift]
+    set highest [ital::adder::rounded [dict get [ital::nbti::run $mission $coefficients -probability [dict get $stress _3_ pmos x16]] shift]]
+    set lowest [ital::adder::rounded [dict get [ital::nbti::run $mission $coefficients -probability [dict get $stress _3_ pmos x9]] shift]]
     list [expr {[dict get $shifts _3_ shift] == $highest}] [expr {[dict get $shifts _3_ pmos x9] == $lowest}] \
         [expr {$lowest < $highest}] [expr {[dict get $shifts _1_ shift] == [dict get $shifts _3_ pmos x6]}]
 } -result {1 1 1 1}
 
 puts "adder: OpenSTA reports and the rewritten SDF"
 
-test paths-read {the longest paths of an OpenSTA report} -body {
+test paths-read {the longest paths of an OpenSTA report, with the load of each output pin} -body {
     set paths [ital::adder::read_paths [ital::read_file [case_path adder/paths.txt]]]
     set first [lindex $paths 0]
     list [llength $paths] [dict get $first start] [dict get $first end] [dict get $first arrival] \
         [llength [dict get $first points]] [lindex [dict get $first points] 0] [lindex [dict get $first points] end]
-} -result {3 {a[0]} {sum[3]} 0.806646 22 {_37_/A fall 0.010000 0.000000 0.000000 sky130_fd_sc_hd__inv_1} {_62_/X rise 0.031095 0.164496 0.806646 sky130_fd_sc_hd__xnor3_1}}
+} -result {3 {a[0]} {sum[3]} 0.806646 22 {_37_/A fall 0.010000 0.000000 0.000000 sky130_fd_sc_hd__inv_1 {}} {_62_/X rise 0.031095 0.164496 0.806646 sky130_fd_sc_hd__xnor3_1 0.000000}}
 
 test paths-none {a report without a path fails} -body {
     ital::adder::read_paths "No paths found.\n"
@@ -393,6 +393,209 @@ test sdf-unequal-shifts {the instance at the larger shift is the slower, in both
         [expr {$low eq $low_again && $high eq $high_again}] \
         [expr {abs([lindex $high 0] - 1.16 * $rise) < 2e-6}] [expr {abs([lindex $low 0] - 1.04 * $rise) < 2e-6}]
 } -result {1 1 1 1 1}
+
+puts "adder: logic, sensitised paths and the path error"
+
+test bits-ports {each bit of the ports, a bus bit with its index} -body {
+    ital::adder::bits {{a 2} {carry_in 1}}
+} -result {{a[0]} {a[1]} carry_in}
+
+test evaluate-tiny {every net of tiny.v from the cells' functions} -body {
+    set netlist [ital::adder::read_netlist $tiny]
+    lmap levels {{a 1 b 1 c 0} {a 0 b 1 c 1}} {
+        set values [ital::adder::evaluate $netlist $header $levels]
+        list [dict get $values n] [dict get $values y] [dict get $values z]
+    }
+} -result {{0 1 1} {1 0 1}}
+
+test evaluate-undriven {a net that nothing drives fails} -body {
+    ital::adder::evaluate [ital::adder::read_netlist $tiny] $header {a 1 c 0}
+} -returnCodes error -match glob -result {instances _2_, _3_ wait on nets that no input or cell drives}
+
+# The path a to y through both cells of tiny.v, a rising
+set through_nand [dict create start a end y points {{_1_/A rise} {_1_/Y fall} {_2_/A fall} {_2_/Y rise}}]
+
+test sensitise-side {the nand2_1's other input must hold at 1, the first vector with it taken} -body {
+    ital::adder::sensitise [ital::adder::read_netlist $tiny] $header $through_nand
+} -result {start a edge rise levels {b 1 c 0}}
+
+test sensitise-false {a path whose side input is its own start is false} -body {
+    set path [write_scratch sensitise_false false.v [string map {".B(b)" ".B(a)"} [ital::read_file $tiny]]]
+    ital::adder::sensitise [ital::adder::read_netlist $path] $header $through_nand
+} -result {}
+
+test sensitise-wrong-edge {a path whose edges the cells cannot give is false} -body {
+    ital::adder::sensitise [ital::adder::read_netlist $tiny] $header \
+        [dict create start a end y points {{_1_/A rise} {_1_/Y rise} {_2_/A rise} {_2_/Y fall}}]
+} -result {}
+
+test sensitise-unknown-start {a path from no input fails} -body {
+    ital::adder::sensitise [ital::adder::read_netlist $tiny] $header [dict create start n end y points {{_2_/A rise}}]
+} -returnCodes error -result {the path starts at n, which is no input of tiny}
+
+test sensitise-unknown-pin {a path through no pin of the netlist fails} -body {
+    ital::adder::sensitise [ital::adder::read_netlist $tiny] $header [dict create start a end y points {{_9_/A rise}}]
+} -returnCodes error -result {the path names _9_/A, which is no pin of tiny}
+
+test path-error-larger {the larger error of the two edges, in both orders, keeping its sign} -body {
+    lmap pair {{1.1 0.95} {0.95 1.1} {1.03 0.92} {0.92 1.03}} {
+        lassign $pair rise fall
+        format %.4f [ital::adder::path_error $rise 1.0 $fall 1.0]
+    }
+} -result {10.0000 10.0000 -8.0000 -8.0000}
+
+test path-error-garbled {a delay that is no positive number fails} -body {
+    ital::adder::path_error 1.0 0 1.0 1.0
+} -returnCodes error -result {a path delay of '0', not a positive number}
+
+puts "adder: the second computation of the path delay"
+
+set fixture [lindex [ital::adder::read_paths [ital::read_file [case_path adder/paths.txt]]] 0]
+
+test stage-sum-fixture {the sample's arc delays along the fixture's longest path sum to OpenSTA's delay within 1 ps} -body {
+    expr {abs([ital::adder::stage_sum $sample $fixture] - [dict get $fixture arrival]) < 0.001}
+} -result 1
+
+# Swap the output edge of one stage at a time, which takes the other table
+test stage-sum-swapped {a swapped edge at any one stage fails the sum} -body {
+    set caught {}
+    set points [dict get $fixture points]
+    for {set index 1} {$index < [llength $points]} {incr index 2} {
+        set swapped $points
+        lset swapped $index 1 [expr {[lindex $points $index 1] eq "rise" ? "fall" : "rise"}]
+        if {[catch {ital::adder::stage_sum $sample [dict replace $fixture points $swapped]} sum]} {
+            lappend caught refused
+        } else {
+            lappend caught [expr {abs($sum - [dict get $fixture arrival]) > 0.001 ? "apart" : "agrees"}]
+        }
+    }
+    list [llength $caught] [lsearch -all -inline $caught agrees]
+} -result {11 {}}
+
+test stage-sum-no-load {a stage whose output pin gives no load fails} -body {
+    set points [dict get $fixture points]
+    lset points 1 6 ""
+    ital::adder::stage_sum $sample [dict replace $fixture points $points]
+} -returnCodes error -result {the path report gives no load at _37_/Y}
+
+puts "adder: judging the timed paths"
+
+# A result of one gated case, one case at 150 mV and the hand sum
+proc judged {gated beyond listed {apart 0.0}} {
+    set folder [scratch judge]
+    set sdf [file join $folder beyond.sdf]
+    ital::write_file $sdf "(DELAYFILE)\n"
+    set pending [file join $folder pending]
+    ital::write_file $pending [expr {$listed ? "ital:adder:adder4/dvth150  misses\n" : "unbuilt:power:leakage  not built\n"}]
+    set row {number 1 start {a[0]} end {sum[3]}}
+    set result [dict create stage_sum [dict create path "a to y" sum [expr {0.8 + $apart}] arrival 0.8] cases [dict create \
+        dvth060 [dict create title "60 mV" gate 1 readback {} timing [dict create rows [list [dict merge $row [list error $gated]]]]] \
+        dvth150 [dict create title "150 mV" gate 0 readback [dict create sdf $sdf] \
+            timing [dict create rows [list [dict merge $row [list error $beyond]]]]]]]
+    return [list [ital::adder::judge $result $pending] [file exists $sdf]]
+}
+
+test judge-within {paths within the bound pass} -body {
+    judged 9.99 -9.99 0
+} -result {{} 1}
+
+test judge-gated-miss {a gated path just past the bound fails, of either sign} -body {
+    list [judged 10.01 0 0] [judged -10.01 0 0]
+} -result {{{{60 mV: path 1, a[0] to sum[3], +10.01% against the deck, beyond the bound of 10.0%}} 1} {{{60 mV: path 1, a[0] to sum[3], -10.01% against the deck, beyond the bound of 10.0%}} 1}}
+
+test judge-beyond-listed {a miss at 150 mV with its row leaves its SDF out} -body {
+    judged 0 -10.01 1
+} -result {{} 0}
+
+test judge-beyond-unlisted {a miss at 150 mV without its row fails} -body {
+    lindex [judged 0 -10.01 0] 0
+} -match glob -result {{150 mV misses, so its SDF is left out; add the row ital:adder:adder4/dvth150 to *}}
+
+test judge-stale-row {a row for 150 mV that every path meets fails} -body {
+    lindex [judged 0 9.99 1] 0
+} -match glob -result {{150 mV meets the bound on every timed path, so the row ital:adder:adder4/dvth150 leaves *}}
+
+test judge-hand-sum {a hand sum just over 1 ps apart fails, just under passes} -body {
+    list [llength [lindex [judged 0 0 0 0.00101] 0]] [llength [lindex [judged 0 0 0 0.00099] 0]]
+} -result {1 0}
+
+puts "adder: reading the deck's log"
+
+set ages {fresh {_1_.x1 0}}
+set good "ital: delvto fresh _1_.x1 value=0.01 base=0.01 offset=0\nital: path fresh.p1.rise delay=7.5e-11\nital: deck end\n"
+
+test deck-delays {each run's delay in ns} -body {
+    dict map {label delay} [ital::adder::deck_delays $good $ages fresh.p1.rise] {format %.4f $delay}
+} -result {fresh.p1.rise 0.0750}
+
+test deck-no-crossing {a run without its delay fails naming the path} -body {
+    ital::adder::deck_delays [string map {"ital: path fresh.p1.rise delay=7.5e-11\n" ""} $good] $ages fresh.p1.rise
+} -returnCodes error -result {path fresh.p1.rise: the output never crossed its threshold after the input edge}
+
+test deck-unsettled {a run whose output ends off its level fails naming the path} -body {
+    ital::adder::deck_delays [string map {"ital: path fresh.p1.rise delay=7.5e-11" "ital: unsettled fresh.p1.rise y at 0.9 at the end, expected 1.8"} $good] $ages fresh.p1.rise
+} -returnCodes error -result {path fresh.p1.rise: unsettled, y at 0.9 at the end, expected 1.8}
+
+test deck-offset-differs {a PMOS echoing another delvto than its target fails} -body {
+    ital::adder::deck_delays [string map {value=0.01 value=0.005} $good] $ages fresh.p1.rise
+} -returnCodes error -match glob -result {the adder deck's PMOS do not run at their offsets:*fresh _1_.x1 runs with delvto 0.005, off its target 0.01*}
+
+test deck-error-line {an error line of ngspice fails} -body {
+    ital::adder::deck_delays "Error: measure tout failed\n$good" $ages fresh.p1.rise
+} -returnCodes error -match glob -result {the adder deck failed: *}
+
+test deck-no-end {a log that stops before the deck's end fails} -body {
+    ital::adder::deck_delays [string map {"ital: deck end\n" ""} $good] $ages fresh.p1.rise
+} -returnCodes error -result {the adder deck did not reach its end}
+
+test offset-missing {a shift without a calibrated offset fails} -body {
+    ital::adder::offset {{sky130_fd_pr__pfet_01v8_hvt 1 0.15} {0 0.0}} sky130_fd_pr__pfet_01v8_hvt 1 0.15 20
+} -returnCodes error -result {no calibrated offset for pfet_01v8_hvt W=1 L=0.15 at 20 mV}
+
+puts "adder: the transistor-level deck of the pair against OpenSTA"
+
+# Time a to y through _1_ and _3_ from both edges of a, every PMOS fresh
+proc pair_case {} {
+    set netlist [ital::adder::read_netlist [ital::adder::mapped $::corner]]
+    set shifts {}
+    foreach entry [dict get $netlist instances] {
+        dict set shifts [lindex $entry 0] x1 0
+    }
+    set runs {}
+    foreach edge {rise fall} {
+        lappend runs [dict create label fresh.p1.$edge start a edge $edge end y end_edge $edge levels {} expected 0.1 slew 0.01]
+    }
+    return [list $netlist [list [dict create name fresh shifts $shifts runs $runs]]]
+}
+
+test deck-pair {the deck's delay of two inverters against OpenSTA's arcs on the same library, within 3%} -body {
+    lassign [pair_case] netlist cases
+    set offsets [ital::adder::offsets $corner {sky130_fd_sc_hd__inv_1} {}]
+    set delays [ital::adder::run_decks $corner $header $netlist $cases $offsets 1]
+    set shifts {}
+    foreach instance {_1_ _2_ _3_ _4_} {
+        dict set shifts $instance [dict create shift 0.0 pmos [dict create x1 0.0]]
+    }
+    set edges [dict get [ital::adder::sdf $corner $shifts pair] edges]
+    lassign [dict get $edges _1_ {A Y negative_unate}] first_rise first_fall
+    lassign [dict get $edges _3_ {A Y negative_unate}] third_rise third_fall
+    set rise [expr {$first_fall + $third_rise}]
+    set fall [expr {$first_rise + $third_fall}]
+    list [expr {abs([dict get $delays fresh.p1.rise] / $rise - 1) < 0.03}] [expr {abs([dict get $delays fresh.p1.fall] / $fall - 1) < 0.03}]
+} -result {1 1}
+
+test deck-guard {a deck whose alter misses its declared offset fails} -body {
+    lassign [pair_case] netlist cases
+    set offsets [ital::adder::offsets $corner {sky130_fd_sc_hd__inv_1} {}]
+    set guard_folder [scratch guard]
+    set deck [file join $guard_folder guard.sp]
+    set text [ital::adder::deck_text $corner $header $netlist $cases $offsets]
+    regsub {(alter @m\.x_1_\.x1\.\S+ = \$&base__1__x1 - )0} $text {\10.01} text
+    ital::write_file $deck $text
+    set log [file join $guard_folder guard.log]
+    catch {exec env OMP_NUM_THREADS=1 ngspice -b $deck > $log 2>@1}
+    ital::adder::deck_delays [ital::read_file $log] [ital::run::deck_ages $deck] {fresh.p1.rise fresh.p1.fall}
+} -returnCodes error -match glob -result {the adder deck's PMOS do not run at their offsets:*fresh _1_.x1 runs with delvto *}
 
 test slews-smallest {the smallest slew of every table index} -body {
     lsort -unique -real [ital::adder::smallest_slews $fresh]

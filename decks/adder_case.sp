@@ -1,0 +1,5 @@
+* Case @CASE@: every PMOS at its offset
+@AGES@
+@ECHOES@
+
+@RUNS@

@@ -12,11 +12,11 @@ The aged libraries are built. ITAL trains every cell at PMOS threshold shifts of
 
 The NBTI model is built. A mission scenario of years, temperatures, off time and stress probability gives a PMOS threshold shift through the trapping-detrapping model of Cha, Liu and Milor (2017), with an off-time recovery of ITAL's own, and `ital scale -mission` writes the library at that shift. ITAL ships a server and an automotive-style mission.
 
-Per-instance ageing of the adder is built up to its SDF. Icarus Verilog simulates the mapped adder, each PMOS takes the share of time its gate is low as its stress, internal gate nets included, each instance takes the largest shift of its PMOS under a mission, and OpenSTA reads the SDF of every instance's aged copy back on the original netlist with every arc annotated.
+Per-instance ageing of the adder is built. Icarus Verilog simulates the mapped adder, each PMOS takes the share of time its gate is low as its stress, internal gate nets included, each instance takes the largest shift of its PMOS under a mission, and OpenSTA reads the SDF of every instance's aged copy back on the original netlist with every arc annotated. ngspice then times the three longest paths of each SDF in decks of the whole adder, and each must lie within 10% of the SDF's delay.
 
-Power and the transistor-level check of the adder's timed paths are not built yet. Each of them has a row with its reason in signoff/pending.
+Power, oxide breakdown and the ss and ff corners are not built yet. Each of them has a row with its reason in signoff/pending.
 
-The user guide in doc/ describes the parts as built. Its page Fresh characterisation covers the flow, its page Threshold shift covers the calibration, the bench and the aged netlists, its page Aged libraries covers the training, the fit and the scaling, its page NBTI model and missions covers the model and the mission files, its page Per-instance ageing of the adder covers the activity, the stress and the SDF, its page Liberty tools covers the reader, the writer and the round trip, its page Mapping and error histograms covers the two checks that follow sign-off, and its page Design review lists each finding with the test or run that covers it.
+The user guide in doc/ describes the parts as built. Its page Fresh characterisation covers the flow, its page Threshold shift covers the calibration, the bench and the aged netlists, its page Aged libraries covers the training, the fit and the scaling, its page NBTI model and missions covers the model and the mission files, its page Per-instance ageing of the adder covers the activity, the stress, the SDF and the path check, its page Liberty tools covers the reader, the writer and the round trip, its page Mapping and error histograms covers the two checks that follow sign-off, and its page Design review lists each finding with the test or run that covers it.
 
 ## Getting started
 
@@ -54,7 +54,7 @@ signoff writes its full report to build/signoff/ital/report.json. `make report` 
 | `fit` | fits every delay, slew and pin capacitance against the shift |
 | `aged` | writes an aged library at each shift of `AGED_SHIFTS`, by default 60 and 150 mV, and at the shift of each mission under missions/ |
 | `mapping` | maps tests/cases/adder4.v to every library under build/liberty with Yosys and ABC, proves the mapped netlist equal to the design, and reports its longest path with OpenSTA. It fails on a cell outside the library, a Yosys or OpenSTA warning, or a proof that is not complete. |
-| `adder` | simulates the mapped adder with Icarus Verilog, ages each instance under every mission in missions/ and under each mission's static worst case, writes and reads back each SDF through OpenSTA, and writes build/reports/adder_ageing.md |
+| `adder` | simulates the mapped adder with Icarus Verilog, ages each instance under every mission in missions/, under each mission's static worst case and at 60 and 150 mV, writes and reads back each SDF through OpenSTA, times the longest paths in transistor-level decks, `JOBS` at once, and writes build/reports/adder_ageing.md. It fails when a gated path misses the bound. |
 | `sample` | copies the library just built to samples/. Sign-off requires the committed copy to equal the library it judges. |
 | `report` | writes reports/char_tt_025C_1v80.md from the build and sign-off's report, so run it after `signoff`, the error histograms of every corner, the fit report reports/fit_tt_025C_1v80.md, the missions' report reports/missions.md, the adder's report reports/adder_ageing.md, and runs the threshold bench again to write reports/vth_bench.md |
 | `unit` | runs the unit tests, `JOBS` test files at once, see Unit tests |
