@@ -169,7 +169,7 @@ The path check
 --------------
 
 For each case but the worst cases, OpenSTA reports the five longest paths of
-the SDF, one an output, and each again from the rising and the falling edge
+the SDF, one to each output, and each again from the rising and the falling edge
 of its start through the same pins. A path counts when an input vector
 sensitises it from both edges: with the other inputs held at the vector's
 levels, every pin of the path switches with the edge OpenSTA's report gives

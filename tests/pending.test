@@ -39,6 +39,10 @@ proc pending_problems {rows cells corners} {
             if {$corner ni $corners} {
                 lappend problems "$key names a corner outside the configuration"
             }
+        } elseif {[regexp {^ital:adder:adder4/([A-Za-z0-9_]+)$} $key -> case]} {
+            if {$case ne "dvth150"} {
+                lappend problems "$key is a case of the adder's timed paths that gates, an accuracy gate, which is never pending"
+            }
         } elseif {[regexp {^miss:([a-z0-9_]+):([A-Za-z0-9_.-]+)$} $key -> file name]} {
             if {$file eq "timestep"} {
                 lappend problems "$key is a miss of the time-step check, an accuracy gate, which is never pending"
@@ -149,6 +153,15 @@ test rule-miss-unknown {a listed miss of a test that does not exist is refused} 
 test rule-timestep-miss {a listed miss of the time-step check, an accuracy gate, is refused} {
     llength [pending_problems {{miss:timestep:settings-slews {0.3% off}}} $spec_cells $corners]
 } 1
+
+test rule-adder-beyond {a row of the adder's paths at 150 mV, beyond the fitted range, is kept} {
+    llength [pending_problems {{ital:adder:adder4/dvth150 {path 1 -12%}}} $spec_cells $corners]
+} 0
+
+test rule-adder-gated {a row of the adder's paths at a gated case is refused} {
+    list [llength [pending_problems {{ital:adder:adder4/dvth060 {path 1 -12%}}} $spec_cells $corners]] \
+        [llength [pending_problems {{ital:adder:adder4/server {path 1 -12%}}} $spec_cells $corners]]
+} {1 1}
 
 test rule-no-reason {a row without a reason fails} -body {
     pending_rows "unbuilt:nbti:model\n"
