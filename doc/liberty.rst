@@ -352,11 +352,14 @@ A library whose variable is not set or whose file is missing fails its row,
 and with it ``make bench``. Every readback row gives the child's time, the
 peak memory of its own process and that of OpenSTA's larger readback.
 
-reports/liberty_roundtrip.md gives the round trip's counts, the largest split
-file, the cells cut into parts, the read times and the peak memory, a row
-for each readback, then a row for every library of the survey with its
-result, or the reader's message where it refused the library. A refusal is written down and is no failure of
-the bench. A library that reads but differs after the round trip, a library
+The report Liberty round trip of tt_025C_1v80 and every library of the kit
+gives the round trip's counts, the largest split file, the cells cut into
+parts, the read times and the peak memory, a row for each readback, then a
+row for every library of the survey that did not compare equal, with its
+result or the reader's message where it refused the library. The same run
+writes every library with its result and counts to
+build/reports/liberty_survey.csv. A refusal is written down and is no failure
+of the bench. A library that reads but differs after the round trip, a library
 that could not be surveyed and a readback that differs or cannot run each
 fail ``make bench`` once the report is written.
 

@@ -263,6 +263,7 @@ proc ital::command::survey {settings} {
 
     set survey [ital::roundtrip::survey [ital::roundtrip::kit_libraries] [ital::build roundtrip survey] \
         -jobs $jobs -base [file join [ital::kit_root] libs.ref]]
+    ital::roundtrip::survey_csv $survey [ital::build reports liberty_survey.csv]
     dict set result title "$corner and every library of the kit"
     set ratio [ital::roundtrip::report $result $times $peak $report [join $words " "] \
         [ital::roundtrip::survey_lines $survey]]

@@ -848,6 +848,19 @@ proc ital::histograms::source_tables {classes} {
 
 # The SVG
 
+# Step the count axis by 1, 2 or 5 times a power of ten, four steps or fewer
+# Fewer ticks keep the SVG of four panels under the 50,000 bytes of a
+# committed file.
+proc ital::histograms::tick_step {top} {
+    for {set scale 1} {1} {set scale [expr {$scale * 10}]} {
+        foreach factor {1 2 5} {
+            if {$factor * $scale * 4 >= $top} {
+                return [expr {$factor * $scale}]
+            }
+        }
+    }
+}
+
 # Draw the bin counts with gnuplot from a data file in the build folder
 # RUN names the run that made the inputs, in the title
 proc ital::histograms::plot {corner summary svg {run ""} {used ""}} {
@@ -894,16 +907,19 @@ proc ital::histograms::plot {corner summary svg {run ""} {used ""}} {
         "set terminal svg size 760,520 font 'sans,10' noenhanced" \
         "set output $svg_text" \
         "set multiplot layout [llength $used],2 title '[string map {' ''} $title]'" \
+        "set tics nomirror" \
+        "set border 3" \
         "set style data histograms" \
         "set style histogram clustered gap 1" \
-        "set style fill solid 0.8 border -1" \
+        "set style fill solid 0.8 noborder" \
         "set key top right font ',8'" \
         "set xlabel 'absolute error, %'" \
         "set ylabel 'count'"]
     set block 0
     foreach panel $panels {
         lassign $panel title chosen highest
-        lappend lines "set title '$title'" "set yrange \[0:[expr {max(1, int(ceil($highest * 1.6)))}]\]"
+        set top [expr {max(1, int(ceil($highest * 1.6)))}]
+        lappend lines "set title '$title'" "set yrange \[0:$top\]" "set ytics 0, [tick_step $top]"
         set curves {}
         set column 2
         foreach class $chosen {

@@ -817,21 +817,42 @@ proc ital::roundtrip::survey_lines {survey} {
         lappend lines "| $library | [dict get $row why] | [join $figures { | }] | [cell $result] |"
     }
 
+    # List the libraries that did not compare equal, the rest in the CSV only
     lappend lines \
         "" \
-        "## Every library" \
+        "## Libraries that did not compare equal" \
         "" \
-        "Cells and values are counted by the tree compare. A dash stands for a count that the library's result leaves out." \
+        "The other [dict get $totals equal] libraries read and compared equal. The same run writes every library with its counts to [ital::histograms::shown [ital::build reports liberty_survey.csv]]. A dash stands for a count that the library's result leaves out." \
         "" \
         "| library | result | cells | values | lines missing `;` | note |" \
         "|---|---|---|---|---|---|"
     foreach row [dict get $survey rows] {
+        if {[dict get $row result] eq "equal"} {
+            continue
+        }
         set counts [lmap key {cells values missing} {
             expr {[dict get $row $key] eq "" ? "-" : [dict get $row $key]}
         }]
         lappend lines "| [relative [dict get $row path] $base] | [dict get $row result] | [join $counts { | }] | [cell [dict get $row note]] |"
     }
     return $lines
+}
+
+# Write every surveyed library with its result and counts as CSV
+proc ital::roundtrip::survey_csv {survey path} {
+    set base [dict get $survey base]
+    set lines [list library,result,cells,values,missing_semicolons,note]
+    foreach row [dict get $survey rows] {
+        set note [dict get $row note]
+        if {[regexp {[,"\n]} $note]} {
+            set note "\"[string map {\" \"\" \n " "} $note]\""
+        }
+        lappend lines [join [list [relative [dict get $row path] $base] [dict get $row result] \
+            [dict get $row cells] [dict get $row values] [dict get $row missing] $note] ,]
+    }
+    file mkdir [file dirname $path]
+    ital::write_file $path "[join $lines \n]\n"
+    return $path
 }
 
 # Make text safe in a table cell

@@ -168,6 +168,14 @@ test svg {gnuplot drew the SVG beside the report from a data file in the build f
         [string match "*# arcs delay:*\n1-2 1 0 0 0\n*" $data]
 } -result {1 1 1 1 1}
 
+test svg-size {the SVG of four panels stays under the 50,000 bytes of a committed file} -body {
+    expr {[file size [file join $folder errors.svg]] < 50000}
+} -result 1
+
+test tick-steps {the count axis steps by 1, 2 or 5 times a power of ten, four steps or fewer, each just past a limit} -body {
+    lmap top {4 5 8 9 20 21 40 41 2000 2001} {ital::histograms::tick_step $top}
+} -result {1 2 2 5 5 10 10 20 500 1000}
+
 puts "histograms: statistics on hand cases"
 
 test median-odd-even {the middle value, or the mean of the two middle ones} -body {

@@ -259,13 +259,19 @@ test check-readback {a readback that differs or did not run fails the check} -bo
         [catch {ital::roundtrip::survey_check [survey_of $rows {} [list $failed]]} second] $second
 } -result {1 {survey: the readback of /kit/lib/a.lib differs in 0 tree places and 2 lines, the first line 9: a | b} 1 {survey: the readback of any could not run: OpenSTA stopped}}
 
-test lines-rows {the report has a row for every library, with counts or dashes} -body {
+test lines-rows {the report has a row for every library that did not compare equal, with counts or dashes} -body {
     set lines [ital::roundtrip::survey_lines [survey_of [concat $rows $refusals] {} [list $equal_readback]]]
-    set table [lrange $lines [lsearch -exact $lines "## Every library"] end]
+    set table [lrange $lines [lsearch -exact $lines "## Libraries that did not compare equal"] end]
     list [llength [lsearch -all -regexp $table {^\| (lib|other)/}]] \
         [lsearch -inline $lines {| lib/c.lib |*}] [lsearch -inline $lines {| unterminated string |*}] \
         [lsearch -inline $lines {| lib/a.lib | any |*}]
-} -result {7 {| lib/c.lib | refused | - | - | - |  |} {| unterminated string | 2 | lib/e.lib |} {| lib/a.lib | any | 0 | 157 | 0 | 12 | 3 MB | 2 MB | equal |}}
+} -result {4 {| lib/c.lib | refused | - | - | - |  |} {| unterminated string | 2 | lib/e.lib |} {| lib/a.lib | any | 0 | 157 | 0 | 12 | 3 MB | 2 MB | equal |}}
+
+test csv-rows {the CSV has a row for every library, a note with a comma quoted} -body {
+    set path [file join [scratch survey_csv] survey.csv]
+    ital::roundtrip::survey_csv [survey_of [concat $rows [list [row /kit/lib/e.lib refused "" "line 4: near 'a, b'"]]]] $path
+    split [string trim [ital::read_file $path]] \n
+} -result {library,result,cells,values,missing_semicolons,note lib/b.lib,equal,,,3, lib/a.lib,equal,,,0, lib/c.lib,refused,,,, other/d.lib,equal,,,0, {lib/e.lib,refused,,,,"line 4: near 'a, b'"}}
 
 puts "survey: a folder of small libraries through child processes"
 
