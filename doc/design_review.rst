@@ -586,7 +586,7 @@ covers it. The report Deck benchmark gives every figure of the fixes.
        iterations and time points into its run record.
      - tests/timestep.test settings-delays and settings-slews, listed
        misses. The report Deck benchmark, sections Transient settings and
-       Library figures under the former settings. tests/run.test, count
+       Library figures under earlier settings. tests/run.test, count
        cases.
    * - deck size
      - The model load was two fifths of a deck of 147 points, and the split

@@ -27,9 +27,9 @@ On a fresh machine you need the kit, PDK_ROOT and the tools that Environment lis
 | `make` | Extracts and characterises the eight cells at tt_025C_1v80 and writes build/liberty/tt_025C_1v80/ital_sky130_fd_sc_hd__tt_025C_1v80.lib. It also calibrates the threshold shift, writes the aged reference netlists, trains the cells and writes the aged libraries at 60 and 150 mV under build/liberty. |
 | `bash .ci/run` | Installs what is missing with apt-get, then runs `make test` with an empty HOME. That runs the unit tests, the Liberty round trip among them, builds the library, maps the adder to it, ages the adder instance by instance, runs `signoff run signoff/ital.toml`, sorts its errors into histograms and prints signoff/pending. |
 
-On a fresh clone of commit 7fa7dc2, `taskset -c 2-7 bash .ci/run`, which limits it to six of this machine's eight cores, took 1579 s while `make timed` ran on the other two and took 2676 s. The report Characterisation at tt_025C_1v80 gives both times and the time of each step.
+On a fresh clone of commit 7fa7dc2, `taskset -c 2-7 bash .ci/run`, which limits it to six of this machine's eight cores, took 1579 s while `make timed` ran on the other two and took 2676 s. The report Characterisation at tt_025C_1v80 gives both times and the time of each step. On two cores alone, `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 9b7e060 passed in 2799 s while `make bench` ran on the other six.
 
-A second `make` keeps every stage whose inputs have not changed and simulates only the points that have no cached result. Every simulated point is cached under build/points, and the threshold calibration of each PMOS geometry and the threshold bench are kept the same way, so after a change to one netlist or one template ngspice reruns exactly the points it touches. In the run of the report Deck benchmark at commit 6fec736, a fully cached `make` took 3.3 s with 8 jobs against 306.5 s for a cold build of the same commit, and simulated nothing. `make test` runs every step even when one fails, and fails at the end if any step failed.
+A second `make` keeps every stage whose inputs have not changed and simulates only the points that have no cached result. Every simulated point is cached under build/points, and the threshold calibration of each PMOS geometry and the threshold bench are kept the same way, so after a change to one netlist or one template ngspice reruns exactly the points it touches. In the run of the report Deck benchmark at commit 9b7e060, a fully cached `make` took 10.5 s with 6 jobs against 724.7 s for a cold build of the same commit, and ran no deck. `make test` runs every step even when one fails, and fails at the end if any step failed.
 
 ## Sign-off
 
