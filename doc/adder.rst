@@ -132,8 +132,8 @@ years.
        them
    * - adder4.NAME.sdf
      - the SDF of the case NAME, rewritten for the original netlist
-   * - deck/adder4.N.sp, deck/adder4.N.log
-     - the transistor-level decks and their logs
+   * - deck/N/adder4.sp, deck/N/adder4.log
+     - the transistor-level deck N and its log, a folder for each ngspice run
 
 The cases are fresh (no shift), dvth060 and dvth150 (every PMOS at 60 or
 150 mV), each mission by its file name, and the mission's worst case as

@@ -637,7 +637,8 @@ Characterisation at tt_025C_1v80 the two-core time.
    * - the time-step check gates CI
      - tests/timestep.test passed while signoff/pending listed
        miss:timestep:settings-delays and settings-slews, with the settings
-       0.35% off the converged run.
+       0.35% off the converged run in the run of the report Deck benchmark
+       at commit 6fec736.
      - The test fails when any delay or slew of its sample is more than 0.1%
        off the converged run, and it no longer reads signoff/pending. Both
        rows are gone.
@@ -652,8 +653,9 @@ Characterisation at tt_025C_1v80 the two-core time.
        kit's grid.
      - tests/timestep.test, whose sample is the settings study's
    * - the cheapest settings that meet the bound
-     - Of the gear settings studied, only trtol 0.04 with reltol 1e-4 met
-       0.1%, at about twice the iterations of the settings before. The worst
+     - Of the gear settings studied in the run of the report Deck benchmark
+       at commit 9b7e060, only trtol 0.04 with reltol 1e-4 met 0.1%, at
+       about twice the iterations of the settings before. The worst
        points sat at the slowest ramps and lightest loads, where ``meas``
        joins widely spaced time points by straight lines.
      - The decks integrate by the trapezoidal rule at trtol 0.12 and reltol

@@ -60,6 +60,7 @@ if {$mode eq "read"} {
         -fields {slew cap input_pins} -digits 6
     puts $channel [list paths [sta::redirect_string_end]]
 }
+
 # Report each given path from each edge of its start
 if {$mode eq "through"} {
     set index 0

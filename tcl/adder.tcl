@@ -745,10 +745,7 @@ proc ital::adder::run {corner args} {
     set options [dict merge {-missions "" -jobs 1} $args]
     set missions [dict get $options -missions]
     if {$missions eq ""} {
-        set missions [lsort [glob -nocomplain -directory [file join $ital::root missions] *.tcl]]
-    }
-    if {[llength $missions] == 0} {
-        ital::fail "no mission to age the adder under"
+        set missions [ital::nbti::shipped]
     }
     set vcd [simulate $corner]
     set stress [stress $corner $vcd]

@@ -424,7 +424,7 @@ proc ital::adder::deck_delays {log ages labels} {
 
 # Run the adder's decks, JOBS at once
 # The cases are dealt out in turn among at most JOBS decks, each one ngspice
-# on one thread. Returns LABEL to the delay in ns.
+# on one thread in a folder of its own. Returns LABEL to the delay in ns.
 proc ital::adder::run_decks {corner header netlist cases offsets jobs} {
     variable watchdog_seconds
     if {![string is integer -strict $jobs] || $jobs < 1} {
@@ -446,9 +446,11 @@ proc ital::adder::run_decks {corner header netlist cases offsets jobs} {
     set number 0
     foreach group $groups {
         incr number
-        set deck [file join $work adder4.$number.sp]
+        set folder [file join $work $number]
+        file mkdir $folder
+        set deck [file join $folder adder4.sp]
         ital::write_file $deck [deck_text $corner $header $netlist $group $offsets]
-        set log [file join $work adder4.$number.log]
+        set log [file join $folder adder4.log]
         set labels [concat {*}[lmap case $group {lmap run [dict get $case runs] {dict get $run label}}]]
         set limit [expr {$watchdog_seconds + 30 * [llength $labels]}]
         set channel [open |[list {*}[ital::watchdog $limit] env OMP_NUM_THREADS=1 ngspice -b $deck > $log 2>@1] w]

@@ -97,10 +97,7 @@ proc ital::command::mission_warnings {path result} {
 # Report the shipped missions
 proc ital::command::missions {settings} {
     set report [dict get $settings -report]
-    set paths [lsort [glob -nocomplain -directory [file join $ital::root missions] *.tcl]]
-    if {[llength $paths] == 0} {
-        ital::fail "no mission under [file join $ital::root missions]"
-    }
+    set paths [ital::nbti::shipped]
     ital::nbti::report $paths $report "bin/ital missions -report $report"
     ital::say "wrote $report: [llength $paths] missions"
 }

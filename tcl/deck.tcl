@@ -32,9 +32,9 @@ namespace eval ital::deck {
 
     # Most points in a deck of a pass. The Deck size section of the Deck
     # benchmark runs the same points as decks of 120, 250 and 500, and a
-    # point costs the same in decks of 250 and of 500, as the model load is a
-    # few percent of either, so the smaller keeps more processors busy on a
-    # cell's large pass. The count of decks depends on the points alone and
+    # point costs a few percent more in decks of 250 than of 500, as the
+    # model load is a few percent of either, while the smaller keeps more
+    # processors busy on a cell's large pass. The count of decks depends on the points alone and
     # not on make's jobs, so that a library comes out the same on any machine.
     variable deck_points 250
 

@@ -35,6 +35,20 @@ proc ital::nbti::read_dict {path what} {
     return $text
 }
 
+# Check a dict's keys against the known and the required ones
+proc ital::nbti::keys {entries known required what} {
+    foreach key [dict keys $entries] {
+        if {$key ni $known} {
+            ital::fail "$what has an unknown key $key; the keys are [join $known {, }]"
+        }
+    }
+    foreach key $required {
+        if {![dict exists $entries $key]} {
+            ital::fail "$what has no $key"
+        }
+    }
+}
+
 # Check that a value is a finite number, and more than LOW where LOW is given
 proc ital::nbti::number {value where {low ""}} {
     if {![ital::finite $value]} {
@@ -50,15 +64,8 @@ proc ital::nbti::number {value where {low ""}} {
 proc ital::nbti::coefficients {path} {
     variable coefficient_keys
     set coefficients [read_dict $path "coefficient file"]
-    foreach key [dict keys $coefficients] {
-        if {$key ni $coefficient_keys} {
-            ital::fail "the coefficient file $path has an unknown key $key; the keys are [join $coefficient_keys {, }]"
-        }
-    }
+    keys $coefficients $coefficient_keys $coefficient_keys "the coefficient file $path"
     foreach key $coefficient_keys {
-        if {![dict exists $coefficients $key]} {
-            ital::fail "the coefficient file $path has no $key"
-        }
         number [dict get $coefficients $key] "$key of $path"
     }
     foreach key {B_NBTI K R beta} {
@@ -74,16 +81,7 @@ proc ital::nbti::mission {path} {
     variable segment_keys
     variable hours_a_year
     set mission [read_dict $path "mission"]
-    foreach key [dict keys $mission] {
-        if {$key ni $mission_keys} {
-            ital::fail "the mission $path has an unknown key $key; the keys are [join $mission_keys {, }]"
-        }
-    }
-    foreach key {years stress_probability off_hours segments} {
-        if {![dict exists $mission $key]} {
-            ital::fail "the mission $path has no $key"
-        }
-    }
+    keys $mission $mission_keys {years stress_probability off_hours segments} "the mission $path"
     set years [dict get $mission years]
     if {![string is integer -strict $years] || $years < 1} {
         ital::fail "years of $path is '$years', not a whole number of one or more"
@@ -107,16 +105,7 @@ proc ital::nbti::mission {path} {
         if {[catch {dict size $segment}]} {
             ital::fail "segment $index of $path is not a dict of hours and temperature"
         }
-        foreach key [dict keys $segment] {
-            if {$key ni $segment_keys} {
-                ital::fail "segment $index of $path has an unknown key $key"
-            }
-        }
-        foreach key $segment_keys {
-            if {![dict exists $segment $key]} {
-                ital::fail "segment $index of $path has no $key"
-            }
-        }
+        keys $segment $segment_keys $segment_keys "segment $index of $path"
         set hours [number [dict get $segment hours] "hours of segment $index of $path"]
         if {$hours < 0} {
             ital::fail "hours of segment $index of $path is $hours, a negative time"
@@ -254,6 +243,16 @@ proc ital::nbti::coefficient_path {mission given} {
         ital::fail "the mission names the coefficient set '$name', which is no file name under missions/coefficients"
     }
     return [file join $ital::root missions coefficients $name.tcl]
+}
+
+# List the shipped missions
+proc ital::nbti::shipped {} {
+    set folder [file join $ital::root missions]
+    set paths [lsort [glob -nocomplain -directory $folder *.tcl]]
+    if {[llength $paths] == 0} {
+        ital::fail "no mission under $folder"
+    }
+    return $paths
 }
 
 # Write the report of the missions at PATHS beside their static worst cases

@@ -172,6 +172,7 @@ proc ital::write::header {corner} {
 
 # Write the fresh library
 proc ital::write::fresh {corner names} {
+    # Refuse a stale header before the cells
     header $corner
 
     # Load the cells that passed

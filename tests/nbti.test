@@ -131,6 +131,18 @@ test mission-unknown-key {a mission with an unknown key fails and names it} -bod
     ital::nbti::mission [written unknown.tcl "years 1\nstress_probability 0.5\noff_hours 0\nduty 0.5\nsegments {{hours 5 temperature 25}}\n"]
 } -returnCodes error -match glob -result {the mission *unknown.tcl has an unknown key duty; *}
 
+test mission-missing-key {a mission without its off hours fails and names the key} -body {
+    ital::nbti::mission [written no_off.tcl "years 1\nstress_probability 0.5\nsegments {{hours 5 temperature 25}}\n"]
+} -returnCodes error -match glob -result {the mission *no_off.tcl has no off_hours}
+
+test segment-unknown-key {a segment with an unknown key fails and names it} -body {
+    ital::nbti::mission [written segment_extra.tcl "years 1\nstress_probability 0.5\noff_hours 0\nsegments {{hours 5 temperature 25 humidity 40}}\n"]
+} -returnCodes error -match glob -result {segment 1 of *segment_extra.tcl has an unknown key humidity; *}
+
+test segment-missing-key {a segment without its temperature fails and names the key} -body {
+    ital::nbti::mission [written segment_short.tcl "years 1\nstress_probability 0.5\noff_hours 0\nsegments {{hours 5 temperature 25} {hours 5}}\n"]
+} -returnCodes error -match glob -result {segment 2 of *segment_short.tcl has no temperature}
+
 test mission-empty-profile {a mission with an empty temperature profile fails} -body {
     ital::nbti::mission [written empty.tcl "years 1\nstress_probability 0.5\noff_hours 0\nsegments {}\n"]
 } -returnCodes error -match glob -result {the mission *empty.tcl has an empty temperature profile}
@@ -182,5 +194,9 @@ test shipped {the shipped missions read and run with the shipped coefficients, e
         expr {[dict get [ital::nbti::run $mission $shipped] shift] < [dict get [ital::nbti::run [ital::nbti::worst_case $mission] $shipped] shift]}
     }
 } {1 1}
+
+test shipped-list {the shipped missions are the mission files, not the coefficient files} {
+    lmap path [ital::nbti::shipped] {file tail $path}
+} {automotive.tcl server.tcl}
 
 cleanupTests
