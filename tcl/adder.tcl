@@ -774,7 +774,7 @@ proc ital::adder::run {corner args} {
             shifts $shifts readback [sdf $corner $shifts ${name}_worst]]
     }
 
-    # Sum the fresh longest path's arcs by hand
+    # Sum the fresh longest path's arcs from their tables
     set longest [lindex [dict get $cases fresh readback paths] 0]
     set library [ital::liberty::read [ital::write::path $corner]]
     set stage_sum [dict create path "[dict get $longest start] to [dict get $longest end]" \
@@ -915,7 +915,7 @@ proc ital::adder::time_paths {corner cases jobs} {
     return $cases
 }
 
-# Judge the timed paths and the hand sum
+# Judge the timed paths and the table sum
 # A case with a gate fails on any path beyond the bound. The other case, on
 # every instance at 150 mV beyond the fitted range, must stand on
 # signoff/pending by its key exactly when a path misses, and a miss leaves its
