@@ -8,7 +8,7 @@ writes goes through the one writer described here.
 Design
 ------
 
-tcl/liberty.tcl parses a file into a tree of groups. Each group keeps its
+tcl/liberty/liberty.tcl parses a file into a tree of groups. Each group keeps its
 type, its names, its statements and its subgroups, all in file order. A
 statement is a simple attribute, a complex attribute or a define. Where a
 statement follows a subgroup, as the kit writes fa_1's area after its
@@ -216,7 +216,7 @@ so you see it even when the readback fails.
 
 The readback is needed because ``sta::write_liberty`` rounds values and
 leaves power out, so a copy through it would pass a round trip that swaps
-rise and fall capacitance or power. tcl/readback.tcl writes a netlist with
+rise and fall capacitance or power. tcl/liberty/readback.tcl writes a netlist with
 one instance of each cell, every pin on a port of its own, and a plan that
 sta/readback.tcl carries out in OpenSTA. Every figure is printed with 10
 digits.

@@ -187,7 +187,7 @@ proc ital::sha256_files {paths} {
 proc ital::code_digest {} {
     variable root
     set paths {}
-    foreach {folder pattern} {tcl *.tcl decks *.sp magic *.tcl} {
+    foreach {folder pattern} {tcl *.tcl tcl */*.tcl decks *.sp magic *.tcl} {
         set found [glob -nocomplain -directory [file join $root $folder] $pattern]
         if {[llength $found] == 0} {
             fail "no $pattern file in [file join $root $folder] to digest"
@@ -196,7 +196,10 @@ proc ital::code_digest {} {
     }
     set paths [lsort $paths]
     set digests [sha256_files $paths]
-    set lines [lmap path $paths {string cat [file tail [file dirname $path]]/[file tail $path] " " [dict get $digests $path]}]
+
+    # Name each file by its path under the root, so that a copy elsewhere digests the same
+    set skip [string length [file normalize $root]/]
+    set lines [lmap path $paths {string cat [string range [file normalize $path] $skip end] " " [dict get $digests $path]}]
     return [sha256_text [join $lines \n]]
 }
 

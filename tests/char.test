@@ -427,7 +427,7 @@ test kept-code {a change to the code runs again, and the code restored runs agai
     foreach folder {bin tcl decks magic} {
         file copy [file join $ital::root $folder] $copy
     }
-    ital::write_file [file join $copy tcl char.tcl] "[ital::read_file [file join $copy tcl char.tcl]]# changed\n"
+    ital::write_file [file join $copy tcl char char.tcl] "[ital::read_file [file join $copy tcl char char.tcl]]# changed\n"
     set saved $ital::root
     set ital::root $copy
     try {

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] common.tcl]
 set ci [ital::read_file [file join $::test_root .ci run]]
 
 # List the Tcl packages and the programs that the product and the tests call
-set sources [concat [glob [file join $::test_root tcl *.tcl]] [list [file join $::test_root bin ital]] \
+set sources [concat [glob [file join $::test_root tcl *.tcl] [file join $::test_root tcl * *.tcl]] [list [file join $::test_root bin ital]] \
     [glob [file join $::test_root tests *.test]] [glob [file join $::test_root tests *.tcl]]]
 set packages {}
 set programs {}

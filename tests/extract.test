@@ -430,7 +430,7 @@ test key-code {a change to the code changes the key} {
         foreach folder {tcl decks magic} {
             file copy [file join $ital::root $folder] $copy
         }
-        ital::write_file [file join $copy tcl extract.tcl] [add_comment [ital::read_file [file join $copy tcl extract.tcl]]]
+        ital::write_file [file join $copy tcl char extract.tcl] [add_comment [ital::read_file [file join $copy tcl char extract.tcl]]]
         set saved $ital::root
         set ital::root $copy
         try {

@@ -527,7 +527,7 @@ test header-kept-8 {a change to the code rereads} -body {
         foreach folder {tcl decks magic} {
             file copy [file join $ital::root $folder] $copy
         }
-        ital::write_file [file join $copy tcl header.tcl] "[ital::read_file [file join $copy tcl header.tcl]]# changed\n"
+        ital::write_file [file join $copy tcl char header.tcl] "[ital::read_file [file join $copy tcl char header.tcl]]# changed\n"
         set ital::root $copy
         set changed [build_kind [sayings {ital::header::build tt_025C_1v80 small_inverter -kit nokit}]]
         set ital::root $saved_root

@@ -109,7 +109,7 @@ test calibration-code {a change to the code calibrates every geometry again} {
     foreach folder {tcl decks magic} {
         file copy [file join $ital::root $folder] $copy
     }
-    ital::write_file [file join $copy tcl shift.tcl] "[ital::read_file [file join $copy tcl shift.tcl]]# changed\n"
+    ital::write_file [file join $copy tcl char shift.tcl] "[ital::read_file [file join $copy tcl char shift.tcl]]# changed\n"
     set saved $ital::root
     set ital::root $copy
     try {

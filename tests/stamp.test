@@ -108,7 +108,7 @@ test digest-copy {a copy of the code in another folder has the same digest} {
     expr {[digest_of [code_copy same]] eq [ital::code_digest]}
 } 1
 
-foreach file {decks/arc_edge.sp decks/vth_bench.sp tcl/deck.tcl magic/extract.tcl} {
+foreach file {decks/arc_edge.sp decks/vth_bench.sp tcl/char/deck.tcl magic/extract.tcl} {
     test digest-[string map {/ -} $file] "changing $file changes the digest" {
         set copy [code_copy changed]
         set before [digest_of $copy]

@@ -1,7 +1,7 @@
 # ITAL extract stage
 
 namespace eval ital::extract {
-    variable script [file join [file dirname [file dirname [file normalize [info script]]]] magic extract.tcl]
+    variable script [file join $ital::root magic extract.tcl]
 
     # SPICE suffix scale factors
     variable scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}

@@ -108,7 +108,7 @@ The round trip reads libraries back through OpenSTA. It runs `sta -no_init -no_s
 | path | holds |
 |---|---|
 | bin/ | `ital`, the command line. Run it without arguments for its commands, its options and the default cells. |
-| tcl/ | the ital package, one file per stage |
+| tcl/ | the ital package: ital.tcl, command.tcl and pkgIndex.tcl at the top, and one file per stage in a folder by part, liberty/ (reader, writer, readback, round trip), char/ (header, extraction, arcs, decks, runs, refinement, tables, shift, netlists, writer), ageing/ (fit, training, scaling, NBTI model and missions), design/ (mapping, activity, the adder, its SDF and its deck) and report/ (reports, histograms, bench) |
 | sta/ | the OpenSTA scripts of the readback, of the mapped adder and of its SDF |
 | yosys/ | the Yosys scripts that map the adder and prove it, and the ABC script they use |
 | decks/ | the ngspice deck templates |
