@@ -1,4 +1,4 @@
-# The VCD reader and the activity measures against hand counts
+# The VCD reader and the activity measures against the stretches of each dump
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -29,9 +29,10 @@ proc spent_seconds {result name} {
 set scopes [read_case two_scopes.vcd]
 set line [read_case one_line.vcd]
 
-puts "activity: times at each level against hand counts"
+puts "activity: times at each level against the stretches of each dump"
 
-# two_scopes.vcd spans #0 to #80 at 1 ns. By hand, over each stretch:
+# two_scopes.vcd spans #0 to #80 at 1 ns. Each variable's stretches and
+# their sums:
 #   top.a, code !    0 for 0-10, 1 for 10-40, 0 for 40-50, 1 for 50-70,
 #                    0 for 70-80: 30 low, 50 high
 #   top.b, code "    x for 0-10, 0 for 10-30, z for 30-40, 1 for 40-60,
@@ -63,7 +64,7 @@ test scopes-low {low and x-or-z fractions} -body {
 
 # one_line.vcd declares everything on two lines and spans #100 to #180 at
 # 10 ps. en is 1 from the $dumpall before the first time, and $dumpoff takes
-# it to x although the block lists clk alone. By hand:
+# it to x although the block lists clk alone. The stretches and their sums:
 #   chip.clk   0 for 100-110, 1 for 110-120, 0 for 120-130, x for 130-150,
 #              1 for 150-160, 0 for 160-180: 40 low, 20 high, 20 at x
 #   chip.en    1 for 100-120, 0 for 120-130, x for 130-150, 0 for 150-170,
@@ -82,7 +83,7 @@ test base-times {the smallest case} -body {
     list [spent $base top.a] [dict get $base others]
 } -result {{10 10 0} {{top.pair[1:0]} {wire 2}}}
 
-puts "activity: combination shares against hand counts"
+puts "activity: combination shares against the stretches of each dump"
 
 # top.a and top.b of two_scopes.vcd, a first, over each stretch:
 #   0-10 0x, 10-30 10, 30-40 1z, 40-50 01, 50-60 11, 60-70 10, 70-80 00

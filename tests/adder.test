@@ -62,7 +62,7 @@ test point-split-line {an instance whose name is not on its cell's line fails} -
     ital::adder::point [write_scratch point_split split.v $text]
 } -returnCodes error -match glob -result {*1 instances do not start a line with their cell}
 
-puts "adder: stress and shifts by hand"
+puts "adder: stress, shifts and SDF triples of small given inputs"
 
 test stress-weights {a PMOS's stress is the known time its gate is low} -body {
     set devices {{instance x1 gate A} {instance x2 gate n1}}
@@ -126,9 +126,9 @@ test levels-missing {a cell with no extracted netlist fails} -body {
     ital::adder::gate_levels $corner sky130_fd_sc_hd__buf_8 $header
 } -returnCodes error -match glob -result {no extracted netlist of sky130_fd_sc_hd__buf_8 at *}
 
-# Take the pins of tiny.v from the hand-written dump: over 100 ns, a is low
-# from 35, b high from 20 to 70 and c high from 30
-test stress-tiny {each PMOS's stress from the dump against a hand count} -setup {
+# Take the pins of tiny.v from tests/cases/adder/tiny.vcd: over 100 ns, a is
+# low from 35, b high from 20 to 70 and c high from 30
+test stress-tiny {each PMOS's stress from the dump against the share of the stretches above that its gate is low} -setup {
     set mapped [ital::build mapping [ital::write::library_name $corner] adder4.v]
     file mkdir [file dirname $mapped]
     file copy -force $tiny $mapped
@@ -235,7 +235,7 @@ test rewrite-one-of-pair {a pin with both senses and one IOPATH fails} -body {
     rewritten {_3_ {{B X positive_unate} {0.5 0.6} {B X negative_unate} {0.5 0.6}}}
 } -returnCodes error -match glob -result {*gives _3_ (sky130_fd_sc_hd__xnor3_1___3_) one IOPATH only from B to X}
 
-puts "adder: SDF through OpenSTA against the tables by hand"
+puts "adder: SDF through OpenSTA against the sample's tables, interpolated by first_row"
 
 # Take the three cells from the committed fresh sample
 set folder [scratch sdf]
@@ -279,7 +279,7 @@ proc first_row {cell type load} {
     return [expr {$below + ($load - $low) / ($high - $low) * ($above - $below)}]
 }
 
-test sdf-hand {the SDF carries each copy's delay, read back on the original netlist, against a hand interpolation} -body {
+test sdf-interpolated {the SDF carries each copy's delay, read back on the original netlist, against first_row's interpolation of the sample's table} -body {
     set result [ital::adder::annotate $copies $copied $fresh $tiny $copy_originals [file join $folder tiny.sdf] [file join $folder run]]
     set load [ital::liberty::child [ital::liberty::cell $sample sky130_fd_sc_hd__nand2_1] pin A]
     set rise [expr {1.5 * [first_row sky130_fd_sc_hd__inv_1 cell_rise [ital::liberty::attribute $load rise_capacitance]]}]
@@ -377,7 +377,7 @@ proc pair_delays {first second name} {
     return [list [dict get $result edges _1_ {A Y negative_unate}] [dict get $result edges _2_ {A Y negative_unate}]]
 }
 
-test sdf-no-shift {the SDF at 0 mV gives the fresh table's delay at one instance, by hand} -body {
+test sdf-no-shift {the SDF at 0 mV gives the fresh table's delay at one instance, as first_row interpolates it} -body {
     lassign [pair_delays 0.0 0.0 none] first second
     set rise [first_row sky130_fd_sc_hd__inv_1 cell_rise $rise_capacitance]
     set fall [first_row sky130_fd_sc_hd__inv_1 cell_fall $fall_capacitance]
@@ -480,7 +480,7 @@ test stage-sum-no-load {a stage whose output pin gives no load fails} -body {
 
 puts "adder: judging the timed paths"
 
-# A result of one gated case, one case at 150 mV and the hand sum
+# A result of one gated case, one case at 150 mV and the stage sum
 proc judged {gated beyond listed {apart 0.0}} {
     set folder [scratch judge]
     set sdf [file join $folder beyond.sdf]
@@ -515,7 +515,7 @@ test judge-stale-row {a row for 150 mV that every path meets fails} -body {
     lindex [judged 0 9.99 1] 0
 } -match glob -result {{150 mV meets the bound on every timed path, so the row ital:adder:adder4/dvth150 leaves *}}
 
-test judge-hand-sum {a hand sum just over 1 ps apart fails, just under passes} -body {
+test judge-stage-sum {a stage sum just over 1 ps from OpenSTA's arrival fails, just under passes} -body {
     list [llength [lindex [judged 0 0 0 0.00101] 0]] [llength [lindex [judged 0 0 0 0.00099] 0]]
 } -result {1 0}
 
@@ -596,6 +596,31 @@ test deck-guard {a deck whose alter misses its declared offset fails} -body {
     catch {exec env OMP_NUM_THREADS=1 ngspice -b $deck > $log 2>@1}
     ital::adder::deck_delays [ital::read_file $log] [ital::run::deck_ages $deck] {fresh.p1.rise fresh.p1.fall}
 } -returnCodes error -match glob -result {the adder deck's PMOS do not run at their offsets:*fresh _1_.x1 runs with delvto *}
+
+puts "adder: the report's tables"
+
+# Two paths a case, the mission's longest path 0.04 ns over the fresh one and
+# its static worst case's 0.2 ns over, five times as much
+proc report_cases {} {
+    set paths {}
+    foreach arrival {0.8 0.84 1.0} second {0.7 0.71 0.8} {
+        lappend paths [list [dict create start a end s arrival $arrival] [dict create start b end s arrival $second]]
+    }
+    return [dict create \
+        fresh [dict create title fresh readback [dict create paths [lindex $paths 0]]] \
+        server [dict create title server mission server readback [dict create paths [lindex $paths 1]]] \
+        server_worst [dict create title {server, worst case} readback [dict create paths [lindex $paths 2]]]]
+}
+
+test report-increases {the path table signs each increase in four decimals and leaves the fresh one blank} -body {
+    lassign [ital::adder::path_table [report_cases]] table increases
+    list [lsearch -inline -all -glob [split $table \n] {| server | 1 |*}] [lsearch -inline -all -glob [split $table \n] {| fresh | 1 |*}]
+} -result {{{| server | 1 | a to s | 0.8400 | +0.0400 |  |}} {{| fresh | 1 | a to s | 0.8000 |  |  |}}}
+
+test report-ratio {the ratio of the worst case's increase to the mission's keeps two decimals} -body {
+    lassign [ital::adder::path_table [report_cases]] table increases
+    lsearch -inline -glob [split [ital::adder::ratio_table [report_cases] $increases] \n] {| server |*}
+} -result {| server | 0.0400 | 0.2000 | 5.00 | 2.7 |}
 
 test slews-smallest {the smallest slew of every table index} -body {
     lsort -unique -real [ital::adder::smallest_slews $fresh]

@@ -1,4 +1,4 @@
-# Deck benchmark figures against hand calculations
+# Deck benchmark figures from given run totals
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -80,7 +80,7 @@ test sweep-centres {the centres of an axis are the geometric means of its neighb
     ital::bench::centres {0.01 0.04 0.16 1.0}
 } {0.02 0.08 0.4}
 
-test sweep-table {seconds a point, points a deck and the load share against a hand calculation} {
+test sweep-table {seconds a point, points a deck and the load share as quotients of the given totals} {
     set lines [ital::bench::sweep_lines [dict create \
         120 {decks 9 points 1000 seconds 250.0 load_seconds 90.0 transient_seconds 150.0} \
         500 {decks 2 points 1000 seconds 130.0 load_seconds 20.0 transient_seconds 100.0}]]

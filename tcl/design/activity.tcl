@@ -28,9 +28,6 @@ namespace eval ital::activity {
 #   waves      each code of a 1-bit variable to its times and levels from
 #              start on, a level being 0, 1 or x for x or z
 proc ital::activity::read_vcd {path} {
-    variable header_sections
-    variable scope_types
-    variable dump_blocks
     set file [ital::histograms::shown $path]
     if {![file exists $path]} {
         ital::fail "no VCD file at $file"
@@ -57,6 +54,7 @@ proc ital::activity::read_vcd {path} {
     array set before {}
     array set wave {}
 
+    # Pass each word to its step
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -67,172 +65,211 @@ proc ital::activity::read_vcd {path} {
         }
         for {set index 0} {$index < [llength $tokens]} {incr index} {
             set token [lindex $tokens $index]
-
-            # Gather a section's words up to its $end
             if {$section ne ""} {
-                if {$token ne "\$end"} {
-                    lappend body $token
-                    continue
-                }
-                set at $file:$opened
-                set closed $section
-                set section ""
-                switch -- $closed {
-                    timescale {
-                        if {$timescale ne ""} {
-                            ital::fail "$at: a second \$timescale"
-                        }
-                        lassign [timescale $body $at] timescale tick
-                    }
-                    scope {
-                        if {[llength $body] != 2 || [lindex $body 0] ni $scope_types} {
-                            ital::fail "$at: garbled \$scope '[join $body]', where a type of\
-                                [join $scope_types {, }] and a name belong"
-                        }
-                        lappend scopes [lindex $body 1]
-                        lappend scope_lines $opened
-                    }
-                    upscope {
-                        if {[llength $body] > 0} {
-                            ital::fail "$at: garbled \$upscope '[join $body]', which takes no word"
-                        }
-                        if {[llength $scopes] == 0} {
-                            ital::fail "$at: \$upscope with no scope open"
-                        }
-                        set scopes [lrange $scopes 0 end-1]
-                        set scope_lines [lrange $scope_lines 0 end-1]
-                    }
-                    var {
-                        lassign [declaration $body $scopes $at] name type width code kind
-                        if {[dict exists $names $name] || [dict exists $others $name]} {
-                            ital::fail "$at: $name is declared twice"
-                        }
-                        if {[info exists widths($code)] && ($widths($code) != $width || $kinds($code) ne $kind)} {
-                            ital::fail "$at: $name shares the code $code with a variable of another width or type"
-                        }
-                        set widths($code) $width
-                        set kinds($code) $kind
-                        if {$kind eq "level" && $width == 1} {
-                            dict set names $name $code
-                        } else {
-                            dict set others $name [list $type $width]
-                        }
-                    }
-                    enddefinitions {
-                        if {[llength $body] > 0} {
-                            ital::fail "$at: garbled \$enddefinitions '[join $body]', which takes no word"
-                        }
-                        if {$timescale eq ""} {
-                            ital::fail "$at: \$enddefinitions with no \$timescale before it"
-                        }
-                        if {[llength $scopes] > 0} {
-                            ital::fail "$at: \$enddefinitions with the scope [lindex $scopes end]\
-                                of line [lindex $scope_lines end] still open"
-                        }
-                        set definitions 0
-                        set ended $opened
-                    }
-                }
-                continue
-            }
-
-            # Open a section of the definitions
-            if {$definitions} {
-                if {[string index $token 0] eq "#"} {
-                    ital::fail "$where: time $token with no \$enddefinitions before it"
-                }
-                if {![regexp {^\$(.+)$} $token -> keyword] || $keyword ni $header_sections} {
-                    ital::fail "$where: garbled line, '$token' where a section of the definitions belongs"
-                }
-                set section $keyword
-                set opened $number
-                set body {}
-                continue
-            }
-
-            # Take a time
-            if {[string index $token 0] eq "#"} {
-                if {$block ne ""} {
-                    ital::fail "$where: a time inside the \$$block of line $block_line"
-                }
-                if {![regexp {^#([0-9]+)$} $token -> digits]} {
-                    ital::fail "$where: garbled time '$token'"
-                }
-                set time [decimal $digits]
-                if {$now ne "" && $time < $now} {
-                    ital::fail "$where: time #$time goes back from #$now of line $time_line"
-                }
-                if {$start eq ""} {
-                    set start $time
-                    dict for {name code} $names {
-                        set wave($code) [list $time [expr {[info exists before($code)] ? $before($code) : "x"}]]
-                    }
-                }
-                set now $time
-                set time_line $number
-                continue
-            }
-
-            # Open or close a block or a comment
-            if {[string index $token 0] eq "\$"} {
-                set keyword [string range $token 1 end]
-                if {$keyword eq "end"} {
-                    if {$block eq ""} {
-                        ital::fail "$where: garbled line, \$end with no section open"
-                    }
-                    set block ""
-                } elseif {$block ne ""} {
-                    ital::fail "$where: $token inside the \$$block of line $block_line"
-                } elseif {$keyword eq "comment"} {
-                    set section comment
-                    set opened $number
-                    set body {}
-                } elseif {$keyword in $dump_blocks} {
-                    set block $keyword
-                    set block_line $number
-
-                    # Take every level to x at $dumpoff, as the standard dumps
-                    # it so, also where a writer lists no value in the block
-                    if {$keyword eq "dumpoff"} {
-                        dict for {name code} $names {
-                            record $code x
-                        }
-                    }
+                if {$token eq "\$end"} {
+                    close_section
                 } else {
-                    ital::fail "$where: garbled line, '$token' where a time, a value change or a dump block belongs"
+                    lappend body $token
                 }
-                continue
-            }
-
-            # Split a value change into its form, value and code
-            if {[regexp {^([01xXzZ])(.*)$} $token -> value code]} {
-                set form scalar
-            } elseif {[regexp {^[bB]([01xXzZ]+)$} $token -> value]} {
-                set form vector
-            } elseif {[regexp {^[rR](.+)$} $token -> value] && [string is double -strict $value]} {
-                set form real
+            } elseif {$definitions} {
+                open_section $token
+            } elseif {[string index $token 0] eq "#"} {
+                take_time $token
+            } elseif {[string index $token 0] eq "\$"} {
+                take_keyword $token
             } else {
-                ital::fail "$where: garbled line, '$token' is no time, value change or keyword"
-            }
-            if {$form ne "scalar"} {
-                if {$index + 1 >= [llength $tokens]} {
-                    ital::fail "$where: the $form change '$token' has no code after it on its line"
-                }
-                set code [lindex $tokens [incr index]]
-            } elseif {$code eq ""} {
-                ital::fail "$where: the scalar change '$token' has no code"
-            }
-            if {![info exists widths($code)]} {
-                ital::fail "$where: a value change for the undeclared code $code"
-            }
-            set level [level $form $value $code $widths($code) $kinds($code) $where]
-            if {$level ne ""} {
-                record $code $level
+                take_change $tokens index
             }
         }
     }
 
-    # Check the end of the file
+    check_end
+    return [build_result $path $timescale $tick $start $now $names $others [array get wave]]
+}
+
+# Steps of read_vcd
+# Each step works on the variables of read_vcd, its caller, through upvar,
+# as record does.
+
+# Open a section of the definitions
+proc ital::activity::open_section {token} {
+    variable header_sections
+    upvar 1 where where number number section section opened opened body body
+    if {[string index $token 0] eq "#"} {
+        ital::fail "$where: time $token with no \$enddefinitions before it"
+    }
+    if {![regexp {^\$(.+)$} $token -> keyword] || $keyword ni $header_sections} {
+        ital::fail "$where: garbled line, '$token' where a section of the definitions belongs"
+    }
+    set section $keyword
+    set opened $number
+    set body {}
+}
+
+# Close the open section at its $end and take in its words
+proc ital::activity::close_section {} {
+    variable scope_types
+    upvar 1 file file opened opened section section body body timescale timescale tick tick \
+        scopes scopes scope_lines scope_lines names names others others widths widths kinds kinds \
+        definitions definitions ended ended
+    set at $file:$opened
+    set closed $section
+    set section ""
+    switch -- $closed {
+        timescale {
+            if {$timescale ne ""} {
+                ital::fail "$at: a second \$timescale"
+            }
+            lassign [timescale $body $at] timescale tick
+        }
+        scope {
+            if {[llength $body] != 2 || [lindex $body 0] ni $scope_types} {
+                ital::fail "$at: garbled \$scope '[join $body]', where a type of\
+                    [join $scope_types {, }] and a name belong"
+            }
+            lappend scopes [lindex $body 1]
+            lappend scope_lines $opened
+        }
+        upscope {
+            if {[llength $body] > 0} {
+                ital::fail "$at: garbled \$upscope '[join $body]', which takes no word"
+            }
+            if {[llength $scopes] == 0} {
+                ital::fail "$at: \$upscope with no scope open"
+            }
+            set scopes [lrange $scopes 0 end-1]
+            set scope_lines [lrange $scope_lines 0 end-1]
+        }
+        var {
+            lassign [declaration $body $scopes $at] name type width code kind
+            if {[dict exists $names $name] || [dict exists $others $name]} {
+                ital::fail "$at: $name is declared twice"
+            }
+            if {[info exists widths($code)] && ($widths($code) != $width || $kinds($code) ne $kind)} {
+                ital::fail "$at: $name shares the code $code with a variable of another width or type"
+            }
+            set widths($code) $width
+            set kinds($code) $kind
+            if {$kind eq "level" && $width == 1} {
+                dict set names $name $code
+            } else {
+                dict set others $name [list $type $width]
+            }
+        }
+        enddefinitions {
+            if {[llength $body] > 0} {
+                ital::fail "$at: garbled \$enddefinitions '[join $body]', which takes no word"
+            }
+            if {$timescale eq ""} {
+                ital::fail "$at: \$enddefinitions with no \$timescale before it"
+            }
+            if {[llength $scopes] > 0} {
+                ital::fail "$at: \$enddefinitions with the scope [lindex $scopes end]\
+                    of line [lindex $scope_lines end] still open"
+            }
+            set definitions 0
+            set ended $opened
+        }
+    }
+}
+
+# Take a time of the value changes
+# The first time starts each wave at the level set before it, or at x.
+proc ital::activity::take_time {token} {
+    upvar 1 where where number number block block block_line block_line now now start start \
+        time_line time_line names names before before wave wave
+    if {$block ne ""} {
+        ital::fail "$where: a time inside the \$$block of line $block_line"
+    }
+    if {![regexp {^#([0-9]+)$} $token -> digits]} {
+        ital::fail "$where: garbled time '$token'"
+    }
+    set time [decimal $digits]
+    if {$now ne "" && $time < $now} {
+        ital::fail "$where: time #$time goes back from #$now of line $time_line"
+    }
+    if {$start eq ""} {
+        set start $time
+        dict for {name code} $names {
+            set wave($code) [list $time [expr {[info exists before($code)] ? $before($code) : "x"}]]
+        }
+    }
+    set now $time
+    set time_line $number
+}
+
+# Open or close a block or a comment among the value changes
+proc ital::activity::take_keyword {token} {
+    variable dump_blocks
+    upvar 1 where where number number block block block_line block_line section section \
+        opened opened body body names names start start now now before before wave wave
+    set keyword [string range $token 1 end]
+    if {$keyword eq "end"} {
+        if {$block eq ""} {
+            ital::fail "$where: garbled line, \$end with no section open"
+        }
+        set block ""
+    } elseif {$block ne ""} {
+        ital::fail "$where: $token inside the \$$block of line $block_line"
+    } elseif {$keyword eq "comment"} {
+        set section comment
+        set opened $number
+        set body {}
+    } elseif {$keyword in $dump_blocks} {
+        set block $keyword
+        set block_line $number
+
+        # Take every level to x at $dumpoff, as the standard dumps
+        # it so, also where a writer lists no value in the block
+        if {$keyword eq "dumpoff"} {
+            dict for {name code} $names {
+                record $code x
+            }
+        }
+    } else {
+        ital::fail "$where: garbled line, '$token' where a time, a value change or a dump block belongs"
+    }
+}
+
+# Take a value change, with the code that follows a vector or a real on its line
+proc ital::activity::take_change {tokens index_name} {
+    upvar 1 $index_name index where where widths widths kinds kinds start start now now \
+        before before wave wave
+    set token [lindex $tokens $index]
+
+    # Split the change into its form, value and code
+    if {[regexp {^([01xXzZ])(.*)$} $token -> value code]} {
+        set form scalar
+    } elseif {[regexp {^[bB]([01xXzZ]+)$} $token -> value]} {
+        set form vector
+    } elseif {[regexp {^[rR](.+)$} $token -> value] && [string is double -strict $value]} {
+        set form real
+    } else {
+        ital::fail "$where: garbled line, '$token' is no time, value change or keyword"
+    }
+    if {$form ne "scalar"} {
+        if {$index + 1 >= [llength $tokens]} {
+            ital::fail "$where: the $form change '$token' has no code after it on its line"
+        }
+        set code [lindex $tokens [incr index]]
+    } elseif {$code eq ""} {
+        ital::fail "$where: the scalar change '$token' has no code"
+    }
+
+    # Record the level of a 1-bit variable
+    if {![info exists widths($code)]} {
+        ital::fail "$where: a value change for the undeclared code $code"
+    }
+    set level [level $form $value $code $widths($code) $kinds($code) $where]
+    if {$level ne ""} {
+        record $code $level
+    }
+}
+
+# Check that the file ends outside every section and block, after a span of time
+proc ital::activity::check_end {} {
+    upvar 1 file file section section opened opened block block block_line block_line \
+        definitions definitions last last start start ended ended now now time_line time_line
     if {$section ne ""} {
         ital::fail "$file:$opened: the file ends inside this \$$section, before its \$end"
     }
@@ -248,21 +285,24 @@ proc ital::activity::read_vcd {path} {
     if {$now == $start} {
         ital::fail "$file:$time_line: the dump spans no time, its only time being #$now"
     }
+}
 
-    # Sum the time at each level
+# Sum the time at each level and build the result of read_vcd
+# WAVE is a dict of each code to its wave.
+proc ital::activity::build_result {path timescale tick start end names others wave} {
     set variables {}
     set waves {}
     dict for {name code} $names {
         if {![dict exists $waves $code]} {
-            dict set waves $code $wave($code)
-            set spent($code) [levels $wave($code) $now]
+            dict set waves $code [dict get $wave $code]
+            set spent($code) [levels [dict get $wave $code] $end]
         }
         lassign $spent($code) low high unknown
         dict set variables $name [dict create code $code low $low high $high unknown $unknown \
             seconds [dict create low [expr {$low * $tick}] high [expr {$high * $tick}] unknown [expr {$unknown * $tick}]]]
     }
-    set span [expr {$now - $start}]
-    return [dict create path $path timescale $timescale tick $tick start $start end $now span $span \
+    set span [expr {$end - $start}]
+    return [dict create path $path timescale $timescale tick $tick start $start end $end span $span \
         seconds [expr {$span * $tick}] variables $variables others $others waves $waves]
 }
 

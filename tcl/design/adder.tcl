@@ -961,23 +961,15 @@ proc ital::adder::pending_key {name} {
     return ital:adder:adder4/$name
 }
 
-# Write the adder's ageing report
-proc ital::adder::report {result path command} {
-    variable vectors
-    variable period
-    variable seed
-    set commit [string trim [exec git -C $ital::root rev-parse --short HEAD]]
-    set cases [dict get $result cases]
-    set missions [lsort -unique [lmap {name entry} $cases {expr {[dict exists $entry mission] ? [dict get $entry mission] : [continue]}}]]
-
-    # Tabulate each instance's stress and shifts
+# Tabulate each instance's stress and shifts
+proc ital::adder::stress_table {stress cases} {
     set header [list instance cell {input low fractions} {PMOS stress} {share at x or z}]
     set aged [lmap {name case} $cases {expr {[dict exists $case mission] ? $name : [continue]}}]
     foreach name $aged {
         lappend header "shift, $name, mV"
     }
     set rows {}
-    dict for {instance entry} [dict get $result stress] {
+    dict for {instance entry} $stress {
         set lows [join [lmap {pin low} [dict get $entry inputs] {format "%s %.3f" $pin $low}] ", "]
         set stresses [join [lmap {device value} [dict get $entry pmos] {format "%s %.3f" $device $value}] ", "]
         set row [list $instance [string map {sky130_fd_sc_hd__ {}} [dict get $entry cell]] $lows $stresses \
@@ -987,10 +979,14 @@ proc ital::adder::report {result path command} {
         }
         lappend rows $row
     }
+    return [ital::report::table $header $rows]
+}
 
-    # Tabulate the longest paths fresh and aged
+# Tabulate the longest paths fresh and aged
+# Returns the table and each case's increase of its longest path.
+proc ital::adder::path_table {cases} {
     set fresh [dict get $cases fresh readback paths]
-    set path_rows {}
+    set rows {}
     set increases {}
     dict for {name case} $cases {
         set index 0
@@ -998,8 +994,8 @@ proc ital::adder::report {result path command} {
             set base [lindex $fresh $index]
             set same [expr {[dict get $base start] eq [dict get $timed start] && [dict get $base end] eq [dict get $timed end]}]
             set increase [expr {[dict get $timed arrival] - [dict get $base arrival]}]
-            lappend path_rows [list [dict get $case title] [expr {$index + 1}] "[dict get $timed start] to [dict get $timed end]" \
-                [format %.4f [dict get $timed arrival]] [expr {$name eq "fresh" ? "" : [format %+.4f $increase]}] \
+            lappend rows [list [dict get $case title] [expr {$index + 1}] "[dict get $timed start] to [dict get $timed end]" \
+                [format %.4f [dict get $timed arrival]] [if {$name eq "fresh"} {string cat} {format %+.4f $increase}] \
                 [expr {$same ? "" : "a path of other ends than the fresh one"}]]
             if {$index == 0} {
                 dict set increases $name $increase
@@ -1007,15 +1003,26 @@ proc ital::adder::report {result path command} {
             incr index
         }
     }
-    set ratio_rows {}
+    set table [ital::report::table {case {rank} path {delay, ns} {increase over no shift, ns} note} $rows]
+    return [list $table $increases]
+}
+
+# Tabulate each mission's increase against its static worst case's
+proc ital::adder::ratio_table {cases increases} {
+    set missions [lsort -unique [lmap {name entry} $cases {expr {[dict exists $entry mission] ? [dict get $entry mission] : [continue]}}]]
+    set rows {}
     foreach mission $missions {
         set aged [dict get $increases $mission]
         set worst [dict get $increases ${mission}_worst]
-        lappend ratio_rows [list $mission [format %.4f $aged] [format %.4f $worst] \
-            [expr {$aged > 0 ? [format %.2f [expr {$worst / $aged}]] : "none, as the mission ages nothing"}] 2.7]
+        lappend rows [list $mission [format %.4f $aged] [format %.4f $worst] \
+            [if {$aged > 0} {format %.2f [expr {$worst / $aged}]} {string cat "none, as the mission ages nothing"}] 2.7]
     }
+    return [ital::report::table {mission {mission's increase, ns} {worst case's increase, ns} {worst case over mission} {thesis}} $rows]
+}
 
-    # Tabulate the timed paths against the deck
+# Tabulate the timed paths against the deck, and the deck at each PMOS's own shift
+# Returns the two tables.
+proc ital::adder::timed_tables {cases} {
     variable path_bound
     set timed_rows {}
     set device_rows {}
@@ -1044,6 +1051,23 @@ proc ital::adder::report {result path command} {
             lappend timed_rows [list [dict get $case title] "" $false "" "" "" "" "" "no input vector sensitises it, so it is not timed"]
         }
     }
+    return [list \
+        [ital::report::table {case path {start to end} {SDF rise, ns} {deck rise, ns} {SDF fall, ns} {deck fall, ns} {error, %} verdict} $timed_rows] \
+        [ital::report::table {case path {start to end} {largest rise, ns} {own rise, ns} {largest fall, ns} {own fall, ns} {largest adds, %} {SDF over own, %}} $device_rows]]
+}
+
+# Write the adder's ageing report
+proc ital::adder::report {result path command} {
+    variable vectors
+    variable period
+    variable seed
+    variable path_bound
+    set commit [string trim [exec git -C $ital::root rev-parse --short HEAD]]
+    set cases [dict get $result cases]
+    set stress_table [stress_table [dict get $result stress] $cases]
+    lassign [path_table $cases] path_table increases
+    set ratio_table [ratio_table $cases $increases]
+    lassign [timed_tables $cases] timed_table device_table
     set stage_sum [dict get $result stage_sum]
 
     set text "# Per-instance ageing of the mapped adder at tt_025C_1v80
@@ -1060,29 +1084,29 @@ Icarus Verilog simulated the adder that `ital map` mapped to the fresh library, 
 
 ## Stress and shift of each instance
 
-[ital::report::table $header $rows]
+$stress_table
 
 ## Longest paths
 
-[ital::report::table {case {rank} path {delay, ns} {increase over no shift, ns} note} $path_rows]
+$path_table
 
 ## Worst case against the mission
 
 The ageing-abstraction thesis, Conclusion, finds the realistic delay increase of its 4-bit adder 2.7 times smaller than the static worst case's. The table sets the ratio of the worst case's increase of the longest path to the mission's beside that figure, for comparison and not as a gate.
 
-[ital::report::table {mission {mission's increase, ns} {worst case's increase, ns} {worst case over mission} {thesis}} $ratio_rows]
+$ratio_table
 
 ## Timed paths against the transistor-level deck
 
 One ngspice deck of the whole adder, built from the extracted cell netlists with no parasitics beyond theirs and no load on the outputs, times the three longest paths of each case that an input vector sensitises. Every PMOS of an instance runs at the calibrated offset of the instance's shift, and every altered delvto is echoed and checked. The path's start switches with the library's driver ramp at the slew OpenSTA assumes there, the other inputs hold the first vector under which every pin of the path switches as OpenSTA's report has it, and the delay runs from the start's threshold crossing to the end's last one. Each path runs from both edges of its start, and the error is the larger of the two, of the SDF's delay over the deck's. The bound is ${path_bound}% over a whole timed path. It gates no shift, 60 mV everywhere and each mission, and at 150 mV everywhere, beyond the fitted range, a miss leaves that SDF out and stands on signoff/pending.
 
-[ital::report::table {case path {start to end} {SDF rise, ns} {deck rise, ns} {SDF fall, ns} {deck fall, ns} {error, %} verdict} $timed_rows]
+$timed_table
 
 ## Each PMOS at its own shift
 
 A second case of the deck gives each PMOS the shift of its own stress rather than its instance's largest. The last two columns are what the instance's largest adds to the path's delay and the error of the SDF's delay against this case, each the larger of the two edges, reported and not gated.
 
-[ital::report::table {case path {start to end} {largest rise, ns} {own rise, ns} {largest fall, ns} {own fall, ns} {largest adds, %} {SDF over own, %}} $device_rows]
+$device_table
 
 ## Second computation of the fresh longest path
 

@@ -74,7 +74,6 @@ proc ital::bench::figures {runs count} {
 # Returns the figures and the report's section
 proc ital::bench::decks {corner} {
     variable cell
-    variable arc
     set header_path [file normalize [ital::build header $corner.dict]]
     set netlist [file normalize [ital::build extracted $cell.spice]]
     foreach path [list $header_path $netlist] {
@@ -91,61 +90,95 @@ proc ital::bench::decks {corner} {
         set prepared [ital::char::prepare $corner $cell [ital::header::load $header_path]]
         set context [dict get $prepared context]
         set points [points $prepared]
-        set count [llength $points]
         set hashes [lmap point $points {ital::char::hash $context $point}]
 
-        # Run ITAL's single deck
-        ital::say "bench: one deck of $count points"
-        set decks [ital::deck::write $context $points ital $count]
-        set ital [run_decks $decks]
-        set ital_results {}
-        foreach hash $hashes {
-            dict set ital_results $hash [ital::run::result $hash]
-        }
-
-        # Rerun keeping plots and vectors
-        file delete -force [ital::build points]
-        ital::say "bench: the same deck without destroy all and .save"
-        set deck [lindex $decks 0]
-        set plain [file rootname $deck].plain.sp
-        set lines [lmap line [split [ital::read_file $deck] \n] {
-            expr {[regexp {^\s*destroy all\s*$|^\.save\s} $line] ? [continue] : $line}
-        }]
-        ital::write_file $plain [join $lines \n]
-        set kept [run_decks [list $plain]]
-        set same 0
-        foreach hash $hashes {
-            if {[ital::run::result $hash] eq [dict get $ital_results $hash]} {
-                incr same
-            }
-        }
-
-        # Run one deck per point
-        file delete -force [ital::build points]
-        ital::say "bench: $count decks of one point"
-        # Start each window from ITAL's result for its point, as a point alone
-        # has no lighter load to scale from and would run out of retries
-        set decks {}
-        foreach point $points hash $hashes {
-            set values [dict get $ital_results $hash]
-            dict set point estimate [list \
-                [expr {max([dict get $values cell_rise], [dict get $values cell_fall])}] \
-                [expr {max([dict get $values rise_transition], [dict get $values fall_transition])}]]
-            lappend decks {*}[ital::deck::write $context [list $point] single 1]
-        }
-        set single [run_decks $decks]
-        set single_results {}
-        foreach hash $hashes {
-            dict set single_results $hash [ital::run::result $hash]
-        }
+        # Run the three decks, one after the other
+        set ital [one_deck $context $points $hashes]
+        set kept [kept_deck [lindex [dict get $ital decks] 0] $hashes [dict get $ital results]]
+        set single [deck_per_point $context $points $hashes [dict get $ital results]]
     }
 
-    # Tabulate the three runs
-    lassign [difference $ital_results $single_results] worst where
-    set figures [figures [dict create ital $ital kept $kept single $single] $count]
+    # Tabulate them and fail on a point that keeping the plots changed
+    set count [llength $points]
+    set section [decks_section $count $ital $kept $single]
+    set same [dict get $kept same]
+    if {$same != $count} {
+        ital::fail "[expr {$count - $same}] of $count points changed when the deck kept every plot and vector"
+    }
+    return $section
+}
+
+# Collect each point's result by its hash
+proc ital::bench::point_results {hashes} {
+    set results {}
+    foreach hash $hashes {
+        dict set results $hash [ital::run::result $hash]
+    }
+    return $results
+}
+
+# Run ITAL's single deck of every point
+# Returns its decks, its totals and each point's results.
+proc ital::bench::one_deck {context points hashes} {
+    set count [llength $points]
+    ital::say "bench: one deck of $count points"
+    set decks [ital::deck::write $context $points ital $count]
+    set totals [run_decks $decks]
+    return [dict create decks $decks totals $totals results [point_results $hashes]]
+}
+
+# Rerun DECK keeping plots and vectors
+# Returns its totals and the count of points whose results match RESULTS.
+proc ital::bench::kept_deck {deck hashes results} {
+    file delete -force [ital::build points]
+    ital::say "bench: the same deck without destroy all and .save"
+    set plain [file rootname $deck].plain.sp
+    set lines [lmap line [split [ital::read_file $deck] \n] {
+        expr {[regexp {^\s*destroy all\s*$|^\.save\s} $line] ? [continue] : $line}
+    }]
+    ital::write_file $plain [join $lines \n]
+    set totals [run_decks [list $plain]]
+    set same 0
+    foreach hash $hashes {
+        if {[ital::run::result $hash] eq [dict get $results $hash]} {
+            incr same
+        }
+    }
+    return [dict create totals $totals same $same]
+}
+
+# Run one deck per point
+# Returns its totals and each point's results.
+proc ital::bench::deck_per_point {context points hashes results} {
+    file delete -force [ital::build points]
+    ital::say "bench: [llength $points] decks of one point"
+
+    # Start each window from ITAL's result for its point, as a point alone
+    # has no lighter load to scale from and would run out of retries
+    set decks {}
+    foreach point $points hash $hashes {
+        set values [dict get $results $hash]
+        dict set point estimate [list \
+            [expr {max([dict get $values cell_rise], [dict get $values cell_fall])}] \
+            [expr {max([dict get $values rise_transition], [dict get $values fall_transition])}]]
+        lappend decks {*}[ital::deck::write $context [list $point] single 1]
+    }
+    set totals [run_decks $decks]
+    return [dict create totals $totals results [point_results $hashes]]
+}
+
+# Tabulate the three runs of COUNT points
+# Returns the ratio, the share, the largest difference and the report's section.
+proc ital::bench::decks_section {count ital kept single} {
+    variable cell
+    variable arc
+    lassign [difference [dict get $ital results] [dict get $single results]] worst where
+    set figures [figures [dict create ital [dict get $ital totals] kept [dict get $kept totals] \
+        single [dict get $single totals]] $count]
     set ratio [dict get $figures single_ratio]
     set kept_ratio [dict get $figures kept_ratio]
     set share [dict get $figures ital share]
+    set same [dict get $kept same]
     set rows {}
     foreach name {ital kept single} label {{one deck, ITAL} {one deck, every plot kept} {a deck a point}} decks [list 1 1 $count] {
         lappend rows [list $label $decks $count [format %.1f [dict get $figures $name seconds]] \
@@ -158,9 +191,6 @@ proc ital::bench::decks {corner} {
         "A deck of its own for each point takes [format %.1f $ratio] times as long a point as ITAL's deck. The model load is [format %.1f%%  [expr {100.0 * $share}]] of ITAL's run. Keeping every plot and vector makes the deck take [format %.2f $kept_ratio] times as long, and $same of its $count points print figures identical to ITAL's." "" \
         "The largest relative difference between the figures of ITAL's deck and those of the decks of one point is [format %.4f%% [expr {100.0 * $worst}]], at $where. The two runs start each point's first window differently." \
     ]
-    if {$same != $count} {
-        ital::fail "[expr {$count - $same}] of $count points changed when the deck kept every plot and vector"
-    }
     return [dict create ratio $ratio share $share difference $worst lines $lines]
 }
 
