@@ -119,7 +119,9 @@ Scale
 
 ``ital scale -shift MV`` evaluates the lines at the shift. At each grid point
 a delay is the largest over the states fitted there, and its slew is that
-state's. Each pin capacitance is its line at the shift. The library takes the
+state's. Each pin capacitance is its line at the shift, and ``ital scale``
+stops on a rise or fall capacitance that the line takes to zero or below,
+as no pin can have that. The library takes the
 fresh library's header, interface and driver waveform, and its name carries
 the shift, for example ital_sky130_fd_sc_hd__tt_025C_1v80_dvth060. A shift
 beyond 100 mV is written with a warning in the library's comment and on the

@@ -131,6 +131,9 @@ Checks and their tests
    * - the charge falls in the off hours and further in longer ones, and
        stress after recovery climbs back towards the stress-only curve
      - tests/nbti.test recovery-falls and recovery-climbs
+   * - a single off hour a year lowers the charge and the shift by the
+       detrapping law, evaluated apart in the test to 1e-9 relative
+     - tests/nbti.test recovery-one-hour
    * - extrapolation reported at 125.1 C and -40.1 C and not at 125 C or
        -40 C
      - tests/nbti.test extrapolation-edges

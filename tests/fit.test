@@ -29,6 +29,19 @@ test within-edge {a state 0.99% below the slowest at 150 mV alone is kept, and o
         [ital::train::states_within [list {1.0 0.001} [list 0.8 [expr {(1.15 * 0.9899 - 0.8) / 150}]]] 0.01 150]
 } {{0 1} 0}
 
+# The slowest is 1.0 ns and the margin a quarter of it, numbers that binary
+# floating point holds exactly, so the side state at 0.75 ns sits on the margin
+# and the one at 0.7421875 ns lies 1/128 ns past it
+test within-margin {a state exactly the margin below the slowest is kept, in either order} {
+    list [ital::train::states_within {{1.0 0.0} {0.75 0.0}} 0.25 150] \
+        [ital::train::states_within {{0.75 0.0} {1.0 0.0}} 0.25 150]
+} {{0 1} {0 1}}
+
+test within-past-margin {a state just past the margin below the slowest is dropped, in either order} {
+    list [ital::train::states_within {{1.0 0.0} {0.7421875 0.0}} 0.25 150] \
+        [ital::train::states_within {{0.7421875 0.0} {1.0 0.0}} 0.25 150]
+} {0 1}
+
 test within-negative {negative delays are judged by the magnitude of the slowest} {
     ital::train::states_within {{-0.100 0.0002} {-0.1005 0.0002} {-0.2 0.0}} 0.01 150
 } {0 1}
@@ -207,5 +220,41 @@ test scale-shift-garbled {a shift that is not a number of mV fails} -body {
 test scale-corner-name {an aged corner is named after its shift in three digits} {
     list [ital::scale::corner_name tt_025C_1v80 60] [ital::scale::corner_name tt_025C_1v80 150]
 } {tt_025C_1v80_dvth060 tt_025C_1v80_dvth150}
+
+test report-shown {the report gives an R² in four decimals, trailing zeros kept, or none} {
+    list [ital::fit::shown 0.997] [ital::fit::shown 0.0] [ital::fit::shown 0.99995] [ital::fit::shown ""]
+} {0.9970 0.0000 1.0000 none}
+
+puts "fit: the aged input capacitance"
+
+# Write the fit of a cell of no arc and one input A, whose capacitance lines
+# are RISE and FALL, and the characterisation that gives its grid
+proc capacitance_fit {rise fall} {
+    set fit [dict create cell bare corner $::corner status done reason {} shifts {0 25 50 100} arcs {} \
+        capacitance [dict create A [dict create rise $rise fall $fall]]]
+    ital::write_file [ital::fit::path $::corner bare] "$fit\n"
+    ital::write_file [ital::build char $::corner bare.dict] "[dict create cell bare grid $::grid]\n"
+}
+
+# Dividing by 64 and multiplying back are exact in binary floating point, so
+# this line reaches exactly zero at 64 mV
+set vanishing [list 0.0025 [expr {-0.0025 / 64}] 1.0]
+set steady {0.002 0.0 1.0}
+
+test scale-capacitance-zero-rise {a rise capacitance that reaches zero at the shift is refused} -body {
+    capacitance_fit $vanishing $steady
+    ital::scale::summary $corner bare 64
+} -returnCodes error -result {bare input A scales to a capacitance of 0.0 and 0.002 at 64 mV}
+
+test scale-capacitance-zero-fall {a fall capacitance that reaches zero at the shift is refused} -body {
+    capacitance_fit $steady $vanishing
+    ital::scale::summary $corner bare 64
+} -returnCodes error -result {bare input A scales to a capacitance of 0.002 and 0.0 at 64 mV}
+
+test scale-capacitance-above-zero {a capacitance a step short of zero at the shift is written} {
+    capacitance_fit $vanishing $steady
+    set aged [dict get [ital::scale::summary $corner bare 63] capacitance A]
+    list [expr {[dict get $aged rise] > 0}] [format %.6g [dict get $aged rise]] [dict get $aged fall]
+} [list 1 [format %.6g [expr {0.0025 / 64}]] 0.002]
 
 cleanupTests

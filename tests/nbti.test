@@ -97,6 +97,20 @@ test recovery-falls {the charge falls in the off hours, and further in longer on
     list [expr {$short < $on}] [expr {$long < $short}]
 } {1 1}
 
+# One off hour after 2000 h at 85 C divides the charge by
+# 1 + 0.5 (3600 s / t_stress)^0.5, t_stress being exp(-10) + 7.2e6 s, while
+# no off hour leaves the charge where the stress took it
+test recovery-one-hour {a single off hour a year lowers the charge and the shift by the detrapping law} {
+    set stress [expr {exp(-10.0) + 2000 * 3600.0}]
+    set on [expr {[phi_by_hand 85 1.0] * (1.0 + 0.1 * log($stress))}]
+    set off [expr {$on / (1.0 + 0.5 * sqrt(3600.0 / $stress))}]
+    set none [recovering 0]
+    set hour [recovering 1]
+    list [agrees [dict get $none charge] $on "the charge after no off hour"] \
+        [agrees [dict get $hour charge] $off "the charge after one off hour"] \
+        [agrees [dict get $hour shift] [expr {2.0 * $off}] "the shift after one off hour"]
+} {1 1 1}
+
 test recovery-climbs {stress after recovery climbs back towards the stress-only curve} {
     set stressed [dict get [recovering 0 2] trace]
     set recovered [dict get [recovering 6000 2] trace]

@@ -264,6 +264,14 @@ proc ital::fit::median {values} {
     return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
 }
 
+# Show an R² in four decimals, or none
+proc ital::fit::shown {value} {
+    if {$value eq ""} {
+        return none
+    }
+    return [format %.4f $value]
+}
+
 # Write the fit report
 # The bends are given in ps, as the library's time unit is the ns.
 proc ital::fit::report {corner names path command} {
@@ -289,8 +297,7 @@ proc ital::fit::report {corner names path command} {
             foreach edge {rise fall} {
                 lassign [dict get $figures $edge least] least where
                 set median [dict get $figures $edge median]
-                lappend row "[expr {$least eq "" ? "none" : [format %.4f $least]}] $where" \
-                    [expr {$median eq "" ? "none" : [format %.4f $median]}]
+                lappend row "[shown $least] $where" [shown $median]
             }
             foreach shift $bend_shifts {
                 lassign [dict get $figures bends $shift] gap share place
