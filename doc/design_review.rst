@@ -167,7 +167,7 @@ Findings
        ``report_annotated_delay -report_unannotated`` counts as not annotated
        fails the run. An SDF that names an instance the netlist lacks fails
        on OpenSTA's warning.
-     - tests/adder.test sdf-hand, sdf-lacking-instance and
+     - tests/adder.test sdf-interpolated, sdf-lacking-instance and
        sdf-unknown-instance, and ``make adder`` in ``make test``, which reads
        back every SDF of the adder with every cell arc annotated.
    * - R12, both senses in one IOPATH
@@ -178,7 +178,7 @@ Findings
      - Both-sense arcs keep their senses apart with edge-qualified IOPATHs,
        and delays are written with six digits.
      - tests/adder.test rewrite-positive-first, rewrite-negative-first,
-       sdf-hand and sdf-both-senses, the last showing that the SDF without
+       sdf-interpolated and sdf-both-senses, the last showing that the SDF without
        edges reads back other delays. ``make adder`` compares every arc of
        every instance, both senses of each xnor3_1 input among them, with
        the copies' own.
@@ -190,7 +190,7 @@ Findings
        with OpenSTA's path delay within 1 ps, and the deck stays against the
        SDF at 10%.
      - tests/adder.test stage-sum-fixture, stage-sum-swapped, which swaps
-       the edge of each stage in turn, and judge-hand-sum. ``make adder``
+       the edge of each stage in turn, and judge-stage-sum. ``make adder``
        makes the same sum on the fresh longest path of each run.
    * - R14, the time-step sample
      - The time-step test covered four cells only, held the long-window run

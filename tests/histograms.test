@@ -30,7 +30,7 @@ proc errors {records} {
 set result [histograms]
 set summary [dict get $result summary]
 
-puts "histograms: counts per class and bin against a hand count"
+puts "histograms: counts per class and bin against the items listed below"
 
 # The arcs items, with the error of each in percent of its reference
 #   delay rise positive_unate: buf 101 against 100 (+1), buf between 110
@@ -83,11 +83,11 @@ proc counted {summary source} {
     return $result
 }
 
-test arcs-counts {the arcs items fall into the hand-counted classes and bins} -body {
+test arcs-counts {the arcs items fall into the classes and bins that the comment above lists} -body {
     counted $summary arcs
 } -result [lrange $arcs_expected 0 end]
 
-test kit-counts {the reference rows fall into the hand-counted classes and bins} -body {
+test kit-counts {the reference rows fall into the classes and bins that the comment above lists} -body {
     counted $summary kit
 } -result [lrange $kit_expected 0 end]
 

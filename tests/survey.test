@@ -196,9 +196,10 @@ test others-found {a library of another kit is found below the root its variable
         {one whose root is not set} ITAL_SURVEY_NOT_SET b.lib]
     unset -nocomplain ::env(ITAL_SURVEY_NOT_SET)
     lmap pick [ital::roundtrip::other_picks $others] {
-        list [file tail [dict get $pick path]] [string map [list $root/ ""] [dict get $pick note]]
+        list [file tail [dict get $pick path]] [expr {[dict exists $pick name] ? [dict get $pick name] : ""}] \
+            [dict get $pick note]
     }
-} -result {{a.lib {}} {{} {no library file none.lib}} {{} {ITAL_SURVEY_NOT_SET is not set, so b.lib cannot be found}}}
+} -result {{a.lib {$ITAL_SURVEY_ROOT/a.lib} {}} {{} {$ITAL_SURVEY_ROOT/none.lib} {no library file $ITAL_SURVEY_ROOT/none.lib}} {{} {} {ITAL_SURVEY_NOT_SET is not set, so b.lib cannot be found}}}
 
 test others-empty {a root variable set to nothing is not set} -body {
     set ::env(ITAL_SURVEY_ROOT) ""
@@ -365,10 +366,10 @@ test survey-readback-figures {a readback gives its time and both peaks, and one 
     }
 } -result {{1 1 1} {0 0 0}}
 
-test survey-readback-lines {the report gives each readback's time and peaks, and a dash where there are none} -body {
+test survey-readback-lines {the report gives each readback's time and peaks, a dash where there are none, and names another kit's library under its root variable} -body {
     set lines [ital::roundtrip::survey_lines $survey]
-    list [regexp {^\| other/kit.lib \| a library of another kit \| 0 \| [0-9]+ \| 0 \| [0-9]+ \| [0-9]+ MB \| [0-9]+ MB \| equal \|$} \
-        [lsearch -inline $lines {| other/kit.lib |*}]] [lsearch -inline $lines {| none | a kit that is not set |*}]
+    list [regexp {^\| \$ITAL_SURVEY_ROOT/other/kit.lib \| a library of another kit \| 0 \| [0-9]+ \| 0 \| [0-9]+ \| [0-9]+ MB \| [0-9]+ MB \| equal \|$} \
+        [lsearch -inline $lines {| $ITAL_SURVEY_ROOT/other/kit.lib |*}]] [lsearch -inline $lines {| none | a kit that is not set |*}]
 } -result {1 {| none | a kit that is not set | - | - | - | - | - | - | failed: ITAL_SURVEY_NOT_SET is not set, so other/kit.lib cannot be found |}}
 
 test survey-check {the check fails on the survey, naming each kind of failure} -body {

@@ -1,4 +1,4 @@
-# Unit test runner: the runner cases counted against hand counts
+# Unit test runner: the runner cases counted against the counts that each case file is written to give
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -6,7 +6,7 @@ set cases [case_path unit]
 set makefile [file join $::test_root tests unit.mk]
 set all [file join $::test_root tests all.tcl]
 
-# Hand counts of each case, and the line the runner prints for it
+# Counts that each case file is written to give, and the line the runner prints for it
 set expected {
     pass {2 0 {pass.test: 2 passed, 0 failed, 0 skipped}}
     pass_more {1 0 {pass_more.test: 1 passed, 0 failed, 0 skipped}}
@@ -77,7 +77,7 @@ proc total_of {args} {
 
 puts "runner: the cases one at a time"
 
-test unit-passing {a set of passing files passes with its hand count} -body {
+test unit-passing {a set of passing files passes with its expected count} -body {
     lassign [run_cases pass*.test 2] status text
     list $status [lindex [split $text \n] end] [count_lines $text "unit: [lindex [dict get $expected pass] 2]"] \
         [count_lines $text "unit: [lindex [dict get $expected pass_more] 2]"] [regexp -- {----} $text]
@@ -85,7 +85,7 @@ test unit-passing {a set of passing files passes with its hand count} -body {
 
 foreach kind {fail stop skip error empty} {
     lassign [dict get $expected $kind] passed failed line
-    test unit-$kind "the case $kind.test fails the run, with its line, its log and its hand count" -body {
+    test unit-$kind "the case $kind.test fails the run, with its line, its log and its expected count" -body {
         lassign [run_cases $kind.test 1] status text
         list [expr {$status != 0}] [lindex [split $text \n] end-1] [count_lines $text "unit: $line"] \
             [count_lines $text "unit: not passed, $line"] [string match "*---- */$kind.log\n*unit: exit status *---- end of */$kind.log*" $text]
@@ -95,7 +95,7 @@ foreach kind {fail stop skip error empty} {
 puts "runner: every case at once"
 
 foreach jobs {1 4} {
-    test unit-all-$jobs "every case under -j $jobs gives the hand count and one line a file" -body {
+    test unit-all-$jobs "every case under -j $jobs gives the expected counts and one line a file" -body {
         lassign [run_cases *.test $jobs] status text
         set lines {}
         dict for {kind counts} $expected {

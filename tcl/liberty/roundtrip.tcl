@@ -503,11 +503,12 @@ proc ital::roundtrip::other_picks {others} {
             continue
         }
         set path [file join $::env($variable) $below]
+        set name "\$$variable/$below"
         if {![file isfile $path]} {
-            lappend picks [dict create why $why path "" note "no library file $path"]
+            lappend picks [dict create why $why path "" name $name note "no library file $name"]
             continue
         }
-        lappend picks [dict create why $why path $path note ""]
+        lappend picks [dict create why $why path $path name $name note ""]
     }
     return $picks
 }
@@ -803,7 +804,13 @@ proc ital::roundtrip::survey_lines {survey} {
         "| library | chosen as | tree differences | lines compared | differing lines | seconds | peak memory | OpenSTA's peak | result |" \
         "|---|---|---|---|---|---|---|---|---|"
     foreach row [dict get $survey readbacks] {
-        set library [expr {[dict get $row path] eq "" ? "none" : [relative [dict get $row path] $base]}]
+        if {[dict exists $row name]} {
+            set library [dict get $row name]
+        } elseif {[dict get $row path] eq ""} {
+            set library none
+        } else {
+            set library [relative [dict get $row path] $base]
+        }
         set result [dict get $row result]
         if {[dict get $row note] ne ""} {
             append result ": [dict get $row note]"
