@@ -63,4 +63,57 @@ test ci-unused {.ci/run checks no Tcl package that nothing requires} -body {
     set unused
 } -result {}
 
+puts "ci: procedure lengths"
+
+# List the procedures of TEXT longer than LIMIT lines, from the proc line to
+# the closing brace in the first column, as name and length
+proc long_procedures {text limit} {
+    set long {}
+    set name ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^proc (\S+)} $line -> found]} {
+            if {$name ne ""} {
+                error "procedure $name of line $start has no closing brace before line $number"
+            }
+            set name $found
+            set start $number
+        } elseif {$name ne "" && $line eq "\}"} {
+            set length [expr {$number - $start + 1}]
+            if {$length > $limit} {
+                lappend long [list $name $length]
+            }
+            set name ""
+        }
+    }
+    if {$name ne ""} {
+        error "procedure $name of line $start has no closing brace"
+    }
+    return $long
+}
+
+# Write a procedure of LENGTH lines
+proc procedure_of {name length} {
+    return "proc $name \{\} \{\n[string repeat "    set x 1\n" [expr {$length - 2}]]\}\n"
+}
+
+test length-at-limit {a procedure of 150 lines passes, and one of 151 is listed} -body {
+    long_procedures "[procedure_of fits 150][procedure_of over 151]" 150
+} -result {{over 151}}
+
+test length-unclosed {a procedure without its closing brace fails} -body {
+    long_procedures "[procedure_of fits 10]proc open \{\} \{\n    set x 1\n" 150
+} -returnCodes error -result {procedure open of line 11 has no closing brace}
+
+test length-product {no procedure of the package is over 150 lines} -body {
+    set long {}
+    foreach path [lsort [glob [file join $::test_root tcl *.tcl] [file join $::test_root tcl * *.tcl]]] {
+        foreach entry [long_procedures [ital::read_file $path] 150] {
+            lappend long "[lindex $entry 0] ([lindex $entry 1] lines)"
+        }
+    }
+    set long
+} -result {}
+
 cleanupTests

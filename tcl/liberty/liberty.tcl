@@ -8,8 +8,29 @@ namespace eval ital::liberty {
     # name and its colon no separator.
     variable token_pattern {"(?:[^"\\\n]|\\.)*"|/\*(?:[^*]|\*+[^*/])*\*+/|\\[ \t]*\r?\n|[{}();:,]|(?:[^\s{}();:,"\\/\[]|/(?!\*)|\[[^]\s{}();,"\\]*\])+|\S}
 
+    # Match the same tokens in a text whose bare words hold no slash
+    # The lookahead that keeps a comment out of a bare word stops the regexp
+    # engine from caching its steps. Here a slash outside a comment or
+    # string is a token of its own.
+    variable slashless_pattern {"(?:[^"\\\n]|\\.)*"|/\*(?:[^*]|\*+[^*/])*\*+/|\\[ \t]*\r?\n|[{}();:,]|(?:[^\s{}();:,"\\/\[]|\[[^]\s{}();,"\\]*\])+|\S}
+
+    # Match the same tokens in a text without comments, whose line
+    # continuations put the newline right after the backslash
+    # With so few states the regexp engine keeps its automaton in a fixed
+    # area instead of allocating one for each token. A comment leaves a lone
+    # slash as above, and another line continuation a lone backslash.
+    variable plain_pattern {"(?:[^"\\\n]|\\.)*"|\\\n|[{}();:,]|(?:[^\s{}();:,"\\/\[]|\[[^]\s{}();,"\\]*\])+|\S}
+
+    # Match the same tokens in a text that has besides no bracket
+    # Without the bit range alternative the tokenizing takes a tenth less.
+    variable bracketless_pattern {"(?:[^"\\\n]|\\.)*"|\\\n|[{}();:,]|[^\s{}();:,"\\/\[]+|\S}
+
     # Match comments and line continuations
     variable ignored_pattern {^(?:/\*|\\\s)}
+
+    # Match the same tokens by their first two characters
+    # No other token starts so, and a glob is quicker than a regexp.
+    variable ignored_glob "\[/\\\\\]\[* \t\r\n\]*"
 
     # Match one number
     variable number_text {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -18,11 +39,19 @@ namespace eval ital::liberty {
     # Match a number list, bare or quoted
     # A gap may hold a line continuation, which OpenSTA takes inside a string.
     variable gap {(?:\s|\\[ \t]*\r?\n)*}
-    variable list_pattern "^${gap}${number_text}(?:${gap},${gap}${number_text})*${gap}\$"
-    variable argument_pattern "^\"?${gap}${number_text}(?:${gap},${gap}${number_text})*${gap}\"?\$"
+    variable list_text "${gap}${number_text}(?:${gap},${gap}${number_text})*${gap}"
+    variable list_pattern "^${list_text}\$"
+    variable argument_pattern "^\"?${list_text}\"?\$"
 
-    # Name the number list statements
+    # Match number lists, each followed by a ';'
+    # Every list is a whole string or a bare word and holds no ';', so one
+    # match over the joined lists checks each of them.
+    variable arguments_pattern "^(?:(?:\"${list_text}\"|${list_text});)*\$"
+
+    # Name the number list statements and the punctuation
     variable table_statements {index_1 index_2 index_3 values}
+    variable punctuation
+    array set punctuation {"\{" 1 "\}" 1 ( 1 ) 1 ; 1 : 1 , 1}
 }
 
 # Build groups and statements
@@ -77,18 +106,22 @@ proc ital::liberty::read_compressed {path} {
 }
 
 proc ital::liberty::parse {text {filename <text>}} {
-    variable token_pattern
-    variable ignored_pattern
-    variable table_statements
-    variable argument_pattern
-    variable number_pattern
     variable notes
-
     set notes {}
-    set tokens [lsearch -all -inline -not -regexp \
-        [regexp -all -inline -- $token_pattern $text] $ignored_pattern]
-    set count [llength $tokens]
-    if {$count == 0} {
+    set tokens [tokenize $text $filename]
+    lassign [walk $text $filename $tokens] top tables numbers number_tokens unended offsets
+    check_numbers $text $filename $tokens $numbers $number_tokens
+    if {[lindex $top 0] eq "library"} {
+        check_tables $text $filename $tokens $top $tables
+    }
+    note_unended $text $filename $unended $offsets
+    return $top
+}
+
+# Split the text into tokens, refusing stray characters and a text without any
+proc ital::liberty::tokenize {text filename} {
+    set tokens [kept_tokens $text]
+    if {[llength $tokens] == 0} {
         syntax_error $text $filename $tokens 0 "empty file, no library group"
     }
 
@@ -106,12 +139,69 @@ proc ital::liberty::parse {text {filename <text>}} {
             syntax_error $text $filename $tokens $index $message
         }
     }
+    return $tokens
+}
 
-    # Walk statements, stacking groups
-    # A group in the making is type, names, statements, subgroups, the count
-    # of statements before each subgroup, and the tokens that open the group
-    # and its values statement
-    array set punctuation {"\{" 1 "\}" 1 ( 1 ) 1 ; 1 : 1 , 1}
+# Split a text into tokens, leaving out comments and line continuations
+# The text through the last comment takes slashless_pattern, and the rest
+# plain_pattern or, with no bracket in it, bracketless_pattern. The two
+# lists join where the first ends in that comment with no string or
+# bracket left open, as a lone quote or bracket would show. A lone slash
+# in either list or a lone backslash in the second sends the whole text to
+# token_pattern.
+proc ital::liberty::kept_tokens {text} {
+    variable token_pattern
+    variable slashless_pattern
+    variable plain_pattern
+    variable bracketless_pattern
+    variable ignored_glob
+
+    # Split off the text through the last comment
+    set tokens {}
+    set start 0
+    set end [string last */ $text]
+    if {$end >= 0} {
+        set head [regexp -all -inline -- $slashless_pattern [string range $text 0 $end+1]]
+        if {[string match /\\** [lindex $head end]] && [lsearch -exact $head /] < 0
+                && [lsearch -exact $head \"] < 0 && [lsearch -exact $head \[] < 0} {
+            set tokens [lsearch -all -inline -not -glob $head $ignored_glob]
+            set start [expr {$end + 2}]
+        } else {
+            set start -1
+        }
+    }
+
+    # Tokenize the rest
+    if {$start >= 0} {
+        set pattern $plain_pattern
+        if {[string first \[ $text $start] < 0} {
+            set pattern $bracketless_pattern
+        }
+        set tail [regexp -all -inline -start $start -- $pattern $text]
+        if {[lsearch -exact $tail /] < 0 && [lsearch -exact $tail \\] < 0} {
+            # Drop line continuations by exact match, since a glob would add
+            # a wide character copy to every token
+            lappend tokens {*}[lsearch -all -inline -not -exact $tail \\\n]
+            return $tokens
+        }
+    }
+    return [lsearch -all -inline -not -glob \
+        [regexp -all -inline -- $token_pattern $text] $ignored_glob]
+}
+
+# Walk statements, stacking groups
+# A group in the making is type, names, statements, subgroups, the count
+# of statements before each subgroup, and the tokens that open the group
+# and its values statement. Returns the top group, each group below the
+# top that holds values with those two tokens, the arguments of the number
+# list statements with the token of each one's statement, the value tokens
+# of attributes ended by their line, and the token offsets where these
+# needed them.
+proc ital::liberty::walk {text filename tokens} {
+    variable punctuation
+    variable table_statements
+
+    set count [llength $tokens]
     set stack {}
     set depth 0
     set top {}
@@ -125,16 +215,14 @@ proc ital::liberty::parse {text {filename <text>}} {
     while {$index < $count} {
         set word [lindex $tokens $index]
 
+        # Close a group, keeping the order only where a statement follows a subgroup
         if {$word eq "\}"} {
             if {$depth == 0} {
                 syntax_error $text $filename $tokens $index "unbalanced '\}'"
             }
-
-            # Keep the order only where a statement follows a subgroup
+            set finished [list $type $names $attributes $groups]
             if {[llength $groups] > 0 && [lindex $positions 0] != [llength $attributes]} {
-                set finished [list $type $names $attributes $groups $positions]
-            } else {
-                set finished [list $type $names $attributes $groups]
+                lappend finished $positions
             }
             if {$values_at ne "" && $depth > 1} {
                 lappend tables [list $finished $start $values_at]
@@ -143,13 +231,7 @@ proc ital::liberty::parse {text {filename <text>}} {
             incr index
             if {$depth == 0} {
                 set top $finished
-                if {$index < $count} {
-                    set message "unbalanced '\}' above closes the $type group early"
-                    if {[lindex $tokens $index] eq "\}"} {
-                        set message "unbalanced '\}'"
-                    }
-                    syntax_error $text $filename $tokens $index $message
-                }
+                after_top $text $filename $tokens $index $type
                 break
             }
             lassign [lindex $stack end] type names attributes groups positions start values_at
@@ -159,67 +241,42 @@ proc ital::liberty::parse {text {filename <text>}} {
             continue
         }
 
-        if {[info exists punctuation($word)]} {
-            syntax_error $text $filename $tokens $index "expected a statement name"
+        if {[info exists punctuation($word)] || [string index $word 0] eq "\""} {
+            refuse_name $text $filename $tokens $index $word
         }
-        if {[string index $word 0] eq "\""} {
-            syntax_error $text $filename $tokens $index "expected a statement name, found a string"
-        }
-        set next [lindex $tokens $index+1]
+        set next [lindex $tokens [expr {$index + 1}]]
 
         # Read a simple attribute
         if {$next eq ":"} {
-            if {$depth == 0} {
-                syntax_error $text $filename $tokens $index "attribute $word outside any group"
-            }
-            set value [lindex $tokens $index+2]
-            if {$index + 2 >= $count || [info exists punctuation($value)]} {
-                syntax_error $text $filename $tokens [expr {$index + 2}] "expected a value for $word"
+            set value [lindex $tokens [expr {$index + 2}]]
+            if {$depth == 0 || $index + 2 >= $count || [info exists punctuation($value)]} {
+                refuse_attribute $text $filename $tokens $index $word $depth
             }
             lappend attributes [list simple $word $value]
-            if {[lindex $tokens $index+3] eq ";"} {
+            if {[lindex $tokens [expr {$index + 3}]] eq ";"} {
                 incr index 4
                 continue
             }
-
-            # Take a line end for the ';', as OpenSTA and Yosys do
-            if {[llength $offsets] == 0} {
-                set offsets [token_offsets $text]
-            }
-            set between [string range $text [lindex $offsets $index+2 1]+1 [lindex $offsets $index+3 0]-1]
-            if {$index + 3 < $count && ![regexp {\n} [regsub -all {\\[ \t]*\r?\n} $between ""]]} {
-                syntax_error $text $filename $tokens [expr {$index + 2}] "missing ';' after $word"
-            }
+            set offsets [line_end $text $filename $tokens $index $word $offsets]
             lappend unended [expr {$index + 2}]
             incr index 3
             continue
         }
-
         if {$next ne "("} {
             syntax_error $text $filename $tokens [expr {$index + 1}] "expected ':' or '(' after $word"
         }
 
-        # Collect the arguments
-        set arguments {}
+        # Collect the arguments, taking a single one at once
         set position [expr {$index + 2}]
-        if {[lindex $tokens $position] eq ")"} {
+        set argument [lindex $tokens $position]
+        if {$argument eq ")"} {
+            set arguments {}
             incr position
+        } elseif {[lindex $tokens [expr {$position + 1}]] eq ")" && ![info exists punctuation($argument)]} {
+            set arguments [list $argument]
+            incr position 2
         } else {
-            while 1 {
-                set argument [lindex $tokens $position]
-                if {$position >= $count || [info exists punctuation($argument)]} {
-                    syntax_error $text $filename $tokens $position "expected an argument of $word"
-                }
-                lappend arguments $argument
-                set separator [lindex $tokens $position+1]
-                incr position 2
-                if {$separator eq ")"} {
-                    break
-                }
-                if {$separator ne ","} {
-                    syntax_error $text $filename $tokens [expr {$position - 1}] "expected ',' or ')' in $word"
-                }
-            }
+            lassign [read_arguments $text $filename $tokens $position $word] arguments position
         }
 
         # Open a group
@@ -228,38 +285,21 @@ proc ital::liberty::parse {text {filename <text>}} {
             if {$depth > 0} {
                 lappend stack [list $type $names $attributes $groups $positions $start $values_at]
             }
-
-            # Refuse a second cell of one name
             if {$depth == 1 && $word eq "cell"} {
-                set cell [unquote [lindex $arguments 0]]
-                if {[dict exists $cells $cell]} {
-                    set first [token_line $text [dict get $cells $cell]]
-                    syntax_error $text $filename $tokens $index "cell $cell is named twice, first at line $first"
-                }
-                dict set cells $cell $index
+                set cells [cell_once $text $filename $tokens $index $arguments $cells[set cells {}]]
             }
-            set type $word
-            set names $arguments
-            set attributes {}
-            set groups {}
-            set positions {}
-            set start $index
-            set values_at ""
+            lassign [list $word $arguments {} {} {} $index ""] type names attributes groups positions start values_at
             incr depth
             set index [expr {$position + 1}]
             continue
         }
-        if {$depth == 0} {
-            syntax_error $text $filename $tokens $index "statement $word outside any group"
-        }
-        if {$after ne ";"} {
-            syntax_error $text $filename $tokens [expr {$position - 1}] "missing ';' after ${word}(...)"
+
+        # Keep a complex statement and the number lists
+        if {$depth == 0 || $after ne ";"} {
+            refuse_statement $text $filename $tokens $index $word $position $depth
         }
         if {$word eq "define"} {
-            if {[llength $arguments] == 0} {
-                syntax_error $text $filename $tokens $index "define without arguments"
-            }
-            lappend attributes [list define [lindex $arguments 0] [lrange $arguments 1 end]]
+            lappend attributes [define_statement $text $filename $tokens $index $arguments]
         } else {
             lappend attributes [list complex $word $arguments]
             if {$word in $table_statements} {
@@ -277,26 +317,130 @@ proc ital::liberty::parse {text {filename <text>}} {
         set open [describe [list $type $names {} {}]]
         syntax_error $text $filename $tokens $count "unexpected end of file inside $open, $depth '\}' missing"
     }
+    return [list $top $tables $numbers $number_tokens $unended $offsets]
+}
 
-    # Refuse a table entry that is not a number
-    set bad [lsearch -not -regexp $numbers $argument_pattern]
-    if {$bad >= 0} {
-        set item ""
-        foreach item [list_items [unquote [lindex $numbers $bad]]] {
-            if {![regexp $number_pattern $item]} {
-                break
-            }
+# Collect the arguments of a statement from the first
+# Returns them and the token after the ')'.
+proc ital::liberty::read_arguments {text filename tokens position word} {
+    variable punctuation
+    set count [llength $tokens]
+    set arguments {}
+    while 1 {
+        set argument [lindex $tokens $position]
+        if {$position >= $count || [info exists punctuation($argument)]} {
+            syntax_error $text $filename $tokens $position "expected an argument of $word"
         }
-        set statement [lindex $tokens [lindex $number_tokens $bad]]
-        syntax_error $text $filename $tokens [lindex $number_tokens $bad] \
-            "$statement holds '$item', which is not a number"
+        lappend arguments $argument
+        set separator [lindex $tokens [expr {$position + 1}]]
+        incr position 2
+        if {$separator eq ")"} {
+            return [list $arguments $position]
+        }
+        if {$separator ne ","} {
+            syntax_error $text $filename $tokens [expr {$position - 1}] "expected ',' or ')' in $word"
+        }
     }
+}
 
-    if {[lindex $top 0] eq "library"} {
-        check_tables $text $filename $tokens $top $tables
+# Refuse a statement name that is punctuation or a string
+proc ital::liberty::refuse_name {text filename tokens index word} {
+    if {[string index $word 0] eq "\""} {
+        syntax_error $text $filename $tokens $index "expected a statement name, found a string"
     }
+    syntax_error $text $filename $tokens $index "expected a statement name"
+}
 
-    # Warn of attributes ended by their line
+# Refuse a simple attribute outside any group or without a value
+proc ital::liberty::refuse_attribute {text filename tokens index word depth} {
+    if {$depth == 0} {
+        syntax_error $text $filename $tokens $index "attribute $word outside any group"
+    }
+    syntax_error $text $filename $tokens [expr {$index + 2}] "expected a value for $word"
+}
+
+# Refuse a statement outside any group or without its ';'
+# POSITION is the token after the ')'.
+proc ital::liberty::refuse_statement {text filename tokens index word position depth} {
+    if {$depth == 0} {
+        syntax_error $text $filename $tokens $index "statement $word outside any group"
+    }
+    syntax_error $text $filename $tokens [expr {$position - 1}] "missing ';' after ${word}(...)"
+}
+
+# Refuse a token after the top group
+proc ital::liberty::after_top {text filename tokens index type} {
+    if {$index < [llength $tokens]} {
+        set message "unbalanced '\}' above closes the $type group early"
+        if {[lindex $tokens $index] eq "\}"} {
+            set message "unbalanced '\}'"
+        }
+        syntax_error $text $filename $tokens $index $message
+    }
+}
+
+# Take a line end for the ';' after an attribute, as OpenSTA and Yosys do
+# Returns the token offsets, found at the first such attribute.
+proc ital::liberty::line_end {text filename tokens index word offsets} {
+    if {[llength $offsets] == 0} {
+        set offsets [token_offsets $text]
+    }
+    set between [string range $text [lindex $offsets $index+2 1]+1 [lindex $offsets $index+3 0]-1]
+    if {$index + 3 < [llength $tokens] && ![regexp {\n} [regsub -all {\\[ \t]*\r?\n} $between ""]]} {
+        syntax_error $text $filename $tokens [expr {$index + 2}] "missing ';' after $word"
+    }
+    return $offsets
+}
+
+# Refuse a second cell of one name
+# CELLS gives the token of each cell seen by name, and the result adds this one.
+proc ital::liberty::cell_once {text filename tokens index arguments cells} {
+    set cell [unquote [lindex $arguments 0]]
+    if {[dict exists $cells $cell]} {
+        set first [token_line $text [dict get $cells $cell]]
+        syntax_error $text $filename $tokens $index "cell $cell is named twice, first at line $first"
+    }
+    dict set cells $cell $index
+    return $cells
+}
+
+# Refuse a define without arguments
+proc ital::liberty::define_statement {text filename tokens index arguments} {
+    if {[llength $arguments] == 0} {
+        syntax_error $text $filename $tokens $index "define without arguments"
+    }
+    return [list define [lindex $arguments 0] [lrange $arguments 1 end]]
+}
+
+# Refuse a table entry that is not a number
+# One match over all the lists passes most libraries, and only when it
+# fails does the reader look for the list that fails.
+proc ital::liberty::check_numbers {text filename tokens numbers number_tokens} {
+    variable arguments_pattern
+    variable argument_pattern
+    variable number_pattern
+
+    if {[llength $numbers] == 0 || [regexp -- $arguments_pattern "[join $numbers {;}];"]} {
+        return
+    }
+    set bad [lsearch -not -regexp $numbers $argument_pattern]
+    if {$bad < 0} {
+        return
+    }
+    set item ""
+    foreach item [list_items [unquote [lindex $numbers $bad]]] {
+        if {![regexp $number_pattern $item]} {
+            break
+        }
+    }
+    set statement [lindex $tokens [lindex $number_tokens $bad]]
+    syntax_error $text $filename $tokens [lindex $number_tokens $bad] \
+        "$statement holds '$item', which is not a number"
+}
+
+# Warn of attributes ended by their line
+proc ital::liberty::note_unended {text filename unended offsets} {
+    variable notes
     set notes [dict create missing_semicolons [llength $unended] first_line ""]
     if {[llength $unended] > 0} {
         dict set notes first_line [token_line $text [lindex $offsets [lindex $unended 0] 0] offset]
@@ -304,7 +448,6 @@ proc ital::liberty::parse {text {filename <text>}} {
         set what [expr {$count == 1 ? "1 simple attribute ends its line" : "$count simple attributes end their line"}]
         ital::warn "$filename: $what without ';', the first at line [dict get $notes first_line]; ITAL writes the ';'"
     }
-    return $top
 }
 
 # Give the notes of the last text parsed, none after a failure
@@ -337,25 +480,22 @@ proc ital::liberty::table_templates {library} {
     return $result
 }
 
-# Count the entries of a number list
-# The reader has checked the list, so its commas count the entries.
-proc ital::liberty::entries {raw} {
-    return [llength [split $raw ,]]
-}
-
 # Refuse a table that names no template or does not fit it
 # TABLES holds each group that has a values statement, with the tokens that
-# open it and its values. An index of the table's own sets its axis, and an
-# axis without one takes its size from the template. Values hold one row for
-# each point of every axis but the last, and each row an entry for each point
-# of the last, as OpenSTA reads them. A template name defined twice, as by a
-# lu_table_template and a power_lut_template, fits if either shape fits.
+# open it and its values. Values hold one row for each point of every axis
+# but the last, and each row an entry for each point of the last, as OpenSTA
+# reads them. A template name defined twice, as by a lu_table_template and a
+# power_lut_template, fits if either shape fits. Most libraries pass
+# tables_fit, and only the others are checked table by table for the message.
 proc ital::liberty::check_tables {text filename tokens library tables} {
     set templates [table_templates $library]
+    if {[tables_fit $templates $tables]} {
+        return
+    }
     foreach table $tables {
         lassign $table group start values_at
-        set template [name $group]
-        set type [lindex $group 0]
+        lassign $group type names statements
+        set template [unquote [lindex $names 0]]
         if {$template eq "scalar"} {
             continue
         }
@@ -365,19 +505,7 @@ proc ital::liberty::check_tables {text filename tokens library tables} {
         if {![dict exists $templates $template]} {
             syntax_error $text $filename $tokens $start "$type names template $template, which the library does not define"
         }
-        set own {}
-        set rows {}
-        foreach statement [lindex $group 2] {
-            lassign $statement kind name value
-            if {$kind ne "complex"} {
-                continue
-            }
-            if {$name eq "values"} {
-                set rows $value
-            } elseif {[regexp {^index_([0-9]+)$} $name -> number]} {
-                dict set own $number [lindex $value 0]
-            }
-        }
+        lassign [table_values $statements] own rows
         set problem ""
         foreach shape [dict get $templates $template] {
             set problem [table_misfit $type $template $shape $own $rows]
@@ -393,6 +521,87 @@ proc ital::liberty::check_tables {text filename tokens library tables} {
     }
 }
 
+# Tell whether every table fits the first shape of its template
+# One regexp over the rows of all tables of one row length, each row ended
+# by a ';', counts their entries at once. The regexp engine repeats a bound
+# at most 255 times.
+proc ital::liberty::tables_fit {templates tables} {
+    foreach table $tables {
+        lassign [lindex $table 0] type names statements
+        set template [unquote [lindex $names 0]]
+        if {$template eq "scalar"} {
+            continue
+        }
+        if {$template eq "" || ![dict exists $templates $template]} {
+            return 0
+        }
+        lassign [table_values $statements] own rows
+        set sizes [axis_sizes [lindex [dict get $templates $template] 0] $own]
+        if {[llength $sizes] == 0} {
+            continue
+        }
+        set expected 1
+        foreach size [lrange $sizes 0 end-1] {
+            set expected [expr {$expected * $size}]
+        }
+        if {[llength $rows] != $expected} {
+            return 0
+        }
+        lappend by_length([lindex $sizes end]) {*}$rows
+    }
+
+    foreach {columns rows} [array get by_length] {
+        if {$columns < 1 || $columns > 256} {
+            return 0
+        }
+        set more [expr {$columns - 1}]
+        if {![regexp "^(?:\[^,;\]*(?:,\[^,;\]*){$more};)*\$" "[join $rows {;}];"]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Take a table's own index lists by number and its rows of values
+# A glob and a trim stand for the regexp ^index_([0-9]+)$, which takes
+# about eight times as long.
+proc ital::liberty::table_values {statements} {
+    set own {}
+    set rows {}
+    foreach statement $statements {
+        lassign $statement kind name value
+        if {$kind ne "complex"} {
+            continue
+        }
+        if {$name eq "values"} {
+            set rows $value
+        } elseif {[string match index_?* $name]
+                && [string trim [set number [string range $name 6 end]] 0123456789] eq ""} {
+            dict set own $number [lindex $value 0]
+        }
+    }
+    return [list $own $rows]
+}
+
+# Count the points of each axis of a table under one template shape
+# An index of the table's own sets its axis, and an axis without one takes
+# its size from the template, or 0 where neither gives it. The reader has
+# checked each index list, so its commas count the entries.
+proc ital::liberty::axis_sizes {shape own} {
+    lassign $shape variables indices
+    set sizes {}
+    foreach number $variables {
+        if {[dict exists $own $number]} {
+            lappend sizes [llength [split [dict get $own $number] ,]]
+        } elseif {[dict exists $indices $number]} {
+            lappend sizes [llength [split [dict get $indices $number] ,]]
+        } else {
+            lappend sizes 0
+        }
+    }
+    return $sizes
+}
+
 proc ital::liberty::points {count} {
     return [expr {$count == 1 ? "1 point" : "$count points"}]
 }
@@ -401,25 +610,12 @@ proc ital::liberty::points {count} {
 # Returns "" when they fit, or the row that misses, "" for the count of rows,
 # and the message.
 proc ital::liberty::table_misfit {type template shape own rows} {
-    lassign $shape variables indices
-    set sizes {}
-    set sources {}
-    foreach number $variables {
-        if {[dict exists $own $number]} {
-            lappend sizes [entries [dict get $own $number]]
-            lappend sources "index_$number"
-        } elseif {[dict exists $indices $number]} {
-            lappend sizes [entries [dict get $indices $number]]
-            lappend sources "index_$number of template $template"
-        } else {
-            lappend sizes 0
-            lappend sources "index_$number, which neither the table nor template $template gives,"
-        }
-    }
+    set sizes [axis_sizes $shape $own]
     if {[llength $sizes] == 0} {
         return ""
     }
 
+    set sources [axis_sources $template [lindex $shape 0] $own [lindex $shape 1]]
     set expected 1
     foreach size [lrange $sizes 0 end-1] {
         set expected [expr {$expected * $size}]
@@ -446,6 +642,21 @@ proc ital::liberty::table_misfit {type template shape own rows} {
         incr index
     }
     return ""
+}
+
+# Name the index that sets each axis, for a message
+proc ital::liberty::axis_sources {template variables own indices} {
+    set sources {}
+    foreach number $variables {
+        if {[dict exists $own $number]} {
+            lappend sources "index_$number"
+        } elseif {[dict exists $indices $number]} {
+            lappend sources "index_$number of template $template"
+        } else {
+            lappend sources "index_$number, which neither the table nor template $template gives,"
+        }
+    }
+    return $sources
 }
 
 # Find the offsets of the kept tokens
