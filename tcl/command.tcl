@@ -225,7 +225,7 @@ proc ital::command::roundtrip {settings} {
     ital::roundtrip::check $result
     if {$report ne ""} {
         lappend words -report $report
-        set times [ital::roundtrip::read_times [dict get $result library] 3]
+        set times [ital::roundtrip::read_times [dict get $result library] 7]
         set ratio [ital::roundtrip::report $result $times $peak $report [join $words " "]]
         roundtrip_ratio $report $ratio $peak
     }
@@ -256,7 +256,7 @@ proc ital::command::survey {settings} {
     set result [ital::roundtrip::run $corner]
     set peak [ital::roundtrip::peak_memory]
     roundtrip_summary $result
-    set times [ital::roundtrip::read_times [dict get $result library] 3]
+    set times [ital::roundtrip::read_times [dict get $result library] 7]
 
     set survey [ital::roundtrip::survey [ital::roundtrip::kit_libraries] [ital::build roundtrip survey] \
         -jobs $jobs -base [file join [ital::kit_root] libs.ref]]

@@ -15,6 +15,29 @@ proc row {path result {missing ""} {note ""}} {
     return [dict create path $path result $result cells "" values "" missing $missing note $note]
 }
 
+puts "survey: read times"
+
+test times-summarise {a reader's median time and largest peak, the runs in any order} -body {
+    list [ital::roundtrip::summarise {{3.0 10} {1.0 30} {2.0 20}}] [ital::roundtrip::summarise {{2.0 20} {1.0 30} {3.0 10} {4.0 5}}]
+} -result {{seconds 2.0 peak 30} {seconds 2.5 peak 30}}
+
+test times-pair-ratio {the median of each first run over the second run made with it} -body {
+    list [ital::roundtrip::pair_ratio {{2.0 1} {3.0 1} {1.0 1}} {{1.0 1} {1.0 1} {0.5 1}}] \
+        [ital::roundtrip::pair_ratio {{1.0 1} {3.0 1} {2.0 1}} {{0.5 1} {1.0 1} {1.0 1}}]
+} -result {2.0 2.0}
+
+test times-pair-ratio-not-medians {the pair ratio differs from the ratio of the medians where the load moves between pairs} -body {
+    set first {{2.0 1} {3.0 1} {3.0 1}}
+    set second {{0.8 1} {0.5 1} {1.5 1}}
+    list [ital::roundtrip::pair_ratio $first $second] \
+        [expr {[dict get [ital::roundtrip::summarise $first] seconds] / [dict get [ital::roundtrip::summarise $second] seconds]}]
+} -result {2.5 3.75}
+
+test times-unpaired {runs that do not pair fail, and so does a zero time} -body {
+    list [catch {ital::roundtrip::pair_ratio {{1.0 1} {2.0 1}} {{1.0 1}}} first] $first \
+        [catch {ital::roundtrip::pair_ratio {{1.0 1}} {{0.0 1}}} second] $second
+} -result {1 {the read times come in 2 and 1 runs, which do not pair} 1 {a read time of '0.0' s cannot divide another}}
+
 puts "survey: batches of at most a count of bytes"
 
 set folder [scratch survey_batches]

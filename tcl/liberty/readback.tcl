@@ -490,6 +490,12 @@ proc ital::readback::pack {probes} {
 
 # Read back through OpenSTA
 proc ital::readback::run {library directory output} {
+    return [finish [start $library $directory $output]]
+}
+
+# Start OpenSTA on a readback in the background
+# Returns the handle that finish takes, so that two readbacks can run side by side.
+proc ital::readback::start {library directory output} {
     foreach file [list $library [file join $directory top.v] [file join $directory plan.tcl]] {
         if {![file readable $file]} {
             ital::fail "readback input missing: $file"
@@ -505,7 +511,16 @@ proc ital::readback::run {library directory output} {
         [list source $script]] \n]\n
     set log [file rootname $output].log
     file delete -force $output
-    if {[catch {exec sta -no_init -no_splash -exit $driver >& $log} message]} {
+    # Open the pipeline for writing, as its output goes to the log; closing
+    # it ends OpenSTA's input, which -exit never reads, and waits for it
+    set channel [open |[list sta -no_init -no_splash -exit $driver >& $log] w]
+    return [dict create channel $channel library $library directory $directory output $output log $log]
+}
+
+# Wait for a readback that start began, and check its log and output
+proc ital::readback::finish {handle} {
+    dict with handle {}
+    if {[catch {close $channel} message]} {
         ital::fail "OpenSTA stopped reading back $library: $message; see $log"
     }
     set problems [problems [ital::read_file $log] [accepted_warnings [file join $directory plan.tcl]]]

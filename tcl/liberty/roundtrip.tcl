@@ -75,8 +75,10 @@ proc ital::roundtrip::trip {library folder} {
     ital::say "round trip: read both back through OpenSTA"
     set plan [ital::readback::plan $original [file join $folder readback]]
     unset original
-    set before [ital::readback::run $library [file join $folder readback] [file join $folder readback original.txt]]
-    set after [ital::readback::run $joined [file join $folder readback] [file join $folder readback joined.txt]]
+    set first [ital::readback::start $library [file join $folder readback] [file join $folder readback original.txt]]
+    set second [ital::readback::start $joined [file join $folder readback] [file join $folder readback joined.txt]]
+    set before [ital::readback::finish $first]
+    set after [ital::readback::finish $second]
     set readback [ital::readback::compare $before $after]
     set sta_peak [expr {max([ital::readback::sta_peak $before], [ital::readback::sta_peak $after])}]
 
@@ -144,7 +146,34 @@ proc ital::roundtrip::read_times {path repeats} {
             ital::say "bench: $tool read $run of $repeats took $seconds s, peak [expr {$peak / 1024}] MB"
         }
     }
-    return [dict create ital [summarise [dict get $figures ital]] sta [summarise [dict get $figures sta]]]
+    return [dict create ital [summarise [dict get $figures ital]] sta [summarise [dict get $figures sta]] \
+        ratio [pair_ratio [dict get $figures ital] [dict get $figures sta]] repeats $repeats]
+}
+
+# Give the median ratio of each first run's time to its second's
+# Each is a list of {SECONDS PEAK} runs, a run of FIRST paired with the run
+# of SECOND that followed it.
+proc ital::roundtrip::pair_ratio {first second} {
+    if {[llength $first] == 0 || [llength $first] != [llength $second]} {
+        ital::fail "the read times come in [llength $first] and [llength $second] runs, which do not pair"
+    }
+    set ratios {}
+    foreach run $first other $second {
+        if {![string is double -strict [lindex $other 0]] || [lindex $other 0] <= 0} {
+            ital::fail "a read time of '[lindex $other 0]' s cannot divide another"
+        }
+        lappend ratios [expr {[lindex $run 0] / [lindex $other 0]}]
+    }
+    return [median $ratios]
+}
+
+proc ital::roundtrip::median {values} {
+    set sorted [lsort -real $values]
+    set middle [expr {[llength $sorted] / 2}]
+    if {[llength $sorted] % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
 }
 
 # Summarise {SECONDS PEAK} runs
@@ -152,14 +181,8 @@ proc ital::roundtrip::summarise {runs} {
     if {[llength $runs] == 0} {
         ital::fail "no runs to summarise"
     }
-    set sorted [lsort -real -index 0 $runs]
-    set middle [expr {[llength $sorted] / 2}]
-    if {[llength $sorted] % 2} {
-        set seconds [lindex $sorted $middle 0]
-    } else {
-        set seconds [expr {([lindex $sorted $middle-1 0] + [lindex $sorted $middle 0]) / 2.0}]
-    }
-    return [dict create seconds $seconds peak [tcl::mathfunc::max {*}[lmap run $runs {lindex $run 1}]]]
+    return [dict create seconds [median [lmap run $runs {lindex $run 0}]] \
+        peak [tcl::mathfunc::max {*}[lmap run $runs {lindex $run 1}]]]
 }
 
 # Write the round trip report
@@ -170,7 +193,7 @@ proc ital::roundtrip::report {result times peak path command {more {}}} {
     set split [dict get $result split]
     set plan [dict get $result plan]
     set readback [dict get $result readback]
-    set ratio [expr {[dict get $times ital seconds] / [dict get $times sta seconds]}]
+    set ratio [dict get $times ratio]
     set commit [exec git -C $ital::root rev-parse --short HEAD]
     set dirty [expr {[exec git -C $ital::root status --porcelain --untracked-files=no] eq "" ? "" : " with uncommitted changes"}]
     set cut [dict get $split cut]
@@ -244,14 +267,14 @@ proc ital::roundtrip::report {result times peak path command {more {}}} {
         "" \
         "## Read time and memory" \
         "" \
-        "ITAL's reader and OpenSTA's read_liberty each read $source three times, alternately and in fresh processes. The table gives the median time and the largest peak resident memory." \
+        "ITAL's reader and OpenSTA's read_liberty each read $source [dict get $times repeats] times, alternately and in fresh processes. The table gives each reader's median time and largest peak resident memory. The ratio is the median of the [dict get $times repeats] ratios of an ITAL read to the OpenSTA read that followed it, which the machine's load moves less than either time." \
         "" \
         "| reader | seconds | peak memory |" \
         "|---|---|---|" \
         "| ITAL | [::format %.2f [dict get $times ital seconds]] | [expr {[dict get $times ital peak] / 1024}] MB |" \
         "| OpenSTA | [::format %.2f [dict get $times sta seconds]] | [expr {[dict get $times sta peak] / 1024}] MB |" \
         "" \
-        "ITAL's read took [::format %.1f $ratio] times as long as OpenSTA's. The architecture's bound is 20. The whole round trip, two trees held at once, peaked at [expr {$peak / 1024}] MB in ITAL's process, against the architecture's bound of 4 GB. OpenSTA's larger readback peaked at [expr {[dict get $result sta_peak] / 1024}] MB in a process of its own."
+        "ITAL's read took [::format %.2f $ratio] times as long as OpenSTA's. The architecture's bound is 20. The whole round trip, two trees held at once, peaked at [expr {$peak / 1024}] MB in ITAL's process, against the architecture's bound of 4 GB. OpenSTA's larger readback peaked at [expr {[dict get $result sta_peak] / 1024}] MB in a process of its own."
     lappend lines {*}$more
     ital::write_file $path [join $lines \n]\n
     return $ratio
