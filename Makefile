@@ -2,19 +2,35 @@
 
 SHELL := /bin/bash
 CORNER ?= tt_025C_1v80
-CELLS ?= sky130_fd_sc_hd__a2bb2oi_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__fa_1 \
-	sky130_fd_sc_hd__xnor3_1 sky130_fd_sc_hd__nor4b_4 sky130_fd_sc_hd__buf_8 \
-	sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1
+ITAL := bin/ital
+
+# Take the cells from the locked limits files, the one list of what each
+# configuration judges: signoff/ital.toml the fresh library, signoff/aged.toml
+# the aged libraries of make test, signoff/release.toml every corner of make release
+limits_cells = $(or $(shell $(ITAL) cells signoff/$(1).limits.toml),$(error cannot read the cells of signoff/$(1).limits.toml))
+ifeq ($(origin CELLS),undefined)
+CELLS := $(call limits_cells,ital)
+endif
+ifeq ($(origin AGED_CELLS),undefined)
+AGED_CELLS := $(call limits_cells,aged)
+endif
+ifeq ($(origin RELEASE_CELLS),undefined)
+RELEASE_CELLS := $(call limits_cells,release)
+endif
+
+# The cells that make trains and writes aged, by default every cell
+TRAIN_CELLS ?= $(CELLS)
+
 # The shift is calibrated for every PMOS geometry of the eight cells
 SHIFT_CELLS ?= $(CELLS)
 EXTRACTED := $(sort $(CELLS) $(SHIFT_CELLS))
 JOBS ?= $(shell nproc)
-ITAL := bin/ital
 LIBRARY := build/liberty/$(CORNER)/ital_sky130_fd_sc_hd__$(CORNER).lib
 SAMPLE := samples/ital_sky130_fd_sc_hd__$(CORNER)
 export TMPDIR ?= /tmp
 
-.PHONY: all header extract shift netlists char library train fit aged mapping adder sample histograms report unit signoff test timed bench clean
+.PHONY: all header extract shift netlists char library train fit aged mapping adder sample histograms report unit \
+	signoff signoff-ital signoff-aged test timed release release-steps bench clean
 
 # Shifts of the aged libraries, mV, and their corners
 AGED_SHIFTS ?= 60 150
@@ -43,17 +59,17 @@ library: char
 	$(ITAL) write -corner $(CORNER) -cells "$(CELLS)"
 
 train: shift
-	$(ITAL) train -corner $(CORNER) -cells "$(CELLS)" -jobs $(JOBS)
+	$(ITAL) train -corner $(CORNER) -cells "$(TRAIN_CELLS)" -jobs $(JOBS)
 
 fit: train
-	$(ITAL) fit -corner $(CORNER) -cells "$(CELLS)"
+	$(ITAL) fit -corner $(CORNER) -cells "$(TRAIN_CELLS)"
 
 aged: fit
 	for shift in $(AGED_SHIFTS); do \
-		$(ITAL) scale -corner $(CORNER) -cells "$(CELLS)" -shift $$shift || exit 1; \
+		$(ITAL) scale -corner $(CORNER) -cells "$(TRAIN_CELLS)" -shift $$shift || exit 1; \
 	done
 	for mission in missions/*.tcl; do \
-		$(ITAL) scale -corner $(CORNER) -cells "$(CELLS)" -mission $$mission || exit 1; \
+		$(ITAL) scale -corner $(CORNER) -cells "$(TRAIN_CELLS)" -mission $$mission || exit 1; \
 	done
 
 # Map the adder to every library ITAL wrote, prove it and time it
@@ -71,19 +87,18 @@ sample:
 	rm -rf $(SAMPLE).split $(SAMPLE).lib
 	cp -r $(basename $(LIBRARY)).split $(SAMPLE).split
 
-# Error histograms of every corner from the last signoff run, kept in build/ by make test
+# Error histograms of every corner from the last signoff runs, kept in build/ by make test
 histograms:
-	for corner in $(CORNER) $(AGED_CORNERS); do \
-		$(ITAL) histograms -corner $$corner -report build/reports/errors_$$corner.md || exit 1; \
+	$(ITAL) histograms -corner $(CORNER) -report build/reports/errors_$(CORNER).md
+	for corner in $(AGED_CORNERS); do \
+		$(ITAL) histograms -corner $$corner -config signoff/aged.toml -report build/reports/errors_$$corner.md || exit 1; \
 	done
 
+# Reports of the build that make timed ran: the characterisation with its
+# times and budgets, the missions, the adder and the threshold bench. The
+# error histograms and the fit report come from make release.
 report:
 	$(ITAL) report -corner $(CORNER) -cells "$(CELLS)" -out reports/char_$(CORNER).md
-	for corner in $(CORNER) $(AGED_CORNERS); do \
-		$(ITAL) histograms -corner $$corner -report reports/errors_$$corner.md \
-			-run "the signoff run of the build at commit $$(git rev-parse --short HEAD)" || exit 1; \
-	done
-	$(ITAL) fit -corner $(CORNER) -cells "$(CELLS)" -report reports/fit_$(CORNER).md
 	$(ITAL) missions -report reports/missions.md
 	$(ITAL) adder -jobs $(JOBS) -report reports/adder_ageing.md
 	$(ITAL) shift -corner $(CORNER) -cells "$(SHIFT_CELLS)" -report reports/vth_bench.md
@@ -91,10 +106,18 @@ report:
 unit:
 	$(MAKE) --no-print-directory -f tests/unit.mk -j $(JOBS)
 
-# Join the committed sample first, which sign-off compares with the library
+# Sign off the fresh library and the aged ones side by side, so that the
+# fault builds of signoff/aged.toml start while signoff/ital.toml still runs
 signoff:
+	$(MAKE) --no-print-directory -j 2 --output-sync=target signoff-ital signoff-aged
+
+# Join the committed sample first, which sign-off compares with the library
+signoff-ital:
 	$(ITAL) liberty join $(SAMPLE).split $(SAMPLE).lib
 	signoff run signoff/ital.toml
+
+signoff-aged:
+	signoff run signoff/aged.toml
 
 # Every step runs, and the target fails if any step failed
 # Each step's wall seconds go to build/timing/phases.txt, which make report reads.
@@ -104,7 +127,7 @@ test:
 		echo "$$name $$(( $$(date +%s) - start ))" >> build/timing/phases.txt; }; \
 	phase "unit tests" $(MAKE) --no-print-directory unit; \
 	phase "fresh library" $(MAKE) --no-print-directory library netlists; \
-	phase "training and aged libraries" $(MAKE) --no-print-directory aged; \
+	phase "training and aged libraries" $(MAKE) --no-print-directory aged TRAIN_CELLS="$(AGED_CELLS)"; \
 	phase "mapping" $(MAKE) --no-print-directory mapping; \
 	phase "adder" $(MAKE) --no-print-directory adder; \
 	phase "signoff" $(MAKE) --no-print-directory signoff; \
@@ -122,6 +145,34 @@ timed:
 		$$((end - start)) $$status "$$(date -u +%Y-%m-%d)" "$$(git rev-parse --short HEAD)" > build/timing/make_test.txt; \
 	$(MAKE) --no-print-directory report; \
 	exit $$status
+
+# Build every cell of signoff/release.limits.toml at every corner in
+# build/release, sign it off with signoff/release.toml, and write the error
+# histograms of every corner and the fit report from that run. The wall time,
+# the processor time of every process and the verdict go to
+# build/timing/release.txt, which make report reads.
+RELEASE_BUILD := $(CURDIR)/build/release
+release:
+	@mkdir -p build/timing $(RELEASE_BUILD); start=$$(date +%s); status=0; \
+	/usr/bin/time -f '%U %S' -o $(RELEASE_BUILD)/usage.txt $(MAKE) --no-print-directory release-steps || status=$$?; \
+	verdict=$$(tail -n 1 $(RELEASE_BUILD)/signoff.log 2>/dev/null); \
+	printf 'command make release\nseconds %s\ncpu_seconds %s\nprocessors %s\nstatus %s\nverdict %s\ndate %s\ncommit %s\n' \
+		$$(( $$(date +%s) - start )) "$$(awk 'END { printf "%.0f", $$1 + $$2 }' $(RELEASE_BUILD)/usage.txt)" "$$(nproc)" \
+		$$status "$${verdict:-none, as sign-off did not run}" "$$(date -u +%Y-%m-%d)" "$$(git rev-parse --short HEAD)" \
+		> build/timing/release.txt; \
+	cat build/timing/release.txt; \
+	exit $$status
+
+release-steps:
+	ITAL_BUILD=$(RELEASE_BUILD) $(MAKE) --no-print-directory library netlists aged \
+		CELLS="$(RELEASE_CELLS)" TRAIN_CELLS="$(RELEASE_CELLS)"
+	rm -f $(RELEASE_BUILD)/signoff.log
+	signoff run signoff/release.toml 2>&1 | tee $(RELEASE_BUILD)/signoff.log; exit $${PIPESTATUS[0]}
+	for corner in $(CORNER) $(AGED_CORNERS); do \
+		$(ITAL) histograms -corner $$corner -config signoff/release.toml -report reports/errors_$$corner.md \
+			-run "the signoff run of make release at commit $$(git rev-parse --short HEAD)" || exit 1; \
+	done
+	ITAL_BUILD=$(RELEASE_BUILD) $(ITAL) fit -corner $(CORNER) -cells "$(RELEASE_CELLS)" -report reports/fit_$(CORNER).md
 
 # Join a split library, the folder LIB.split, into LIB.lib
 %.lib: %.split/header.lib %.split/cells.list

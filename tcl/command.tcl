@@ -137,6 +137,11 @@ proc ital::command::activity {settings} {
     }
 }
 
+# Print the cells of a limits file
+proc ital::command::cells {settings path} {
+    puts [join [ital::limits_cells $path]]
+}
+
 # Age the mapped adder and write its report
 proc ital::command::adder {settings} {
     set corner [dict get $settings -corner]
@@ -184,12 +189,16 @@ proc ital::command::report {settings} {
 proc ital::command::histograms {settings} {
     set corner [dict get $settings -corner]
     set words [list bin/ital histograms -corner $corner]
+    if {[dict get $settings -config] ne "signoff/ital.toml"} {
+        lappend words -config [dict get $settings -config]
+    }
     foreach option {-report -json -csv -run} {
         if {[dict get $settings $option] ne ""} {
             lappend words $option [dict get $settings $option]
         }
     }
-    set result [ital::histograms::run $corner -report [dict get $settings -report] -json [dict get $settings -json] \
+    set result [ital::histograms::run $corner -config [file join $ital::root [dict get $settings -config]] \
+        -report [dict get $settings -report] -json [dict get $settings -json] \
         -csv [dict get $settings -csv] -run [dict get $settings -run] -command [join [lmap word $words {
             expr {[regexp {^[-\w./]+$} $word] ? $word : "\"$word\""}
         }] " "]]

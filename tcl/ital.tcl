@@ -6,7 +6,11 @@ namespace eval ital {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable version 0.1
 
-    # Default library, corners and cells
+    # Default library, corners and cells, the training shifts, and the budgets
+    # Each budget is a ceiling of a cold two-core make test, in minutes, over
+    # the steps of make test that it covers. With the 4 minutes of the ss and
+    # ff corners and the 4 of soft breakdown, not built yet, they make the
+    # 50 minutes of the architecture's Budgets section.
     variable defaults {
         kit sky130A
         library sky130_fd_sc_hd
@@ -26,6 +30,13 @@ namespace eval ital {
             sky130_fd_sc_hd__nand2_1
         }
         training_shifts {50 100}
+        budgets {
+            unit-tests {minutes 6 steps {{unit tests}}}
+            fresh-library {minutes 11 steps {{fresh library}}}
+            training-shifts {minutes 10 steps {{training and aged libraries}}}
+            mapping-and-adder {minutes 5 steps {mapping adder histograms}}
+            signoff {minutes 10 steps {signoff}}
+        }
     }
 }
 
@@ -181,6 +192,63 @@ proc ital::sha256_files {paths} {
         dict set result $path $digest
     }
     return $result
+}
+
+# Read the cells of a locked limits file
+# The file's [library] table lists the cells that its configuration judges, as
+# cells = [ "NAME", ... ] over one or more lines. Any other line of that table
+# is left alone; a cells list that is missing, empty or holds anything but
+# quoted names fails.
+proc ital::limits_cells {path} {
+    set table ""
+    set collecting 0
+    set text ""
+    set number 0
+    foreach line [split [read_file $path] \n] {
+        incr number
+        regsub {\s*#.*$} $line "" line
+        if {$collecting} {
+            append text " " $line
+            if {[string first \] $line] >= 0} {
+                break
+            }
+            continue
+        }
+        if {[regexp {^\s*\[\s*([^]]*?)\s*\]\s*$} $line -> table]} {
+            continue
+        }
+        if {$table eq "library" && [regexp {^\s*cells\s*=\s*(.*)$} $line -> text]} {
+            set first $number
+            if {[string first \] $text] < 0} {
+                set collecting 1
+                continue
+            }
+            break
+        }
+    }
+    if {![info exists first]} {
+        fail "$path has no cells list in its \[library\] table"
+    }
+    if {![regexp {^\s*\[(.*)\]\s*$} $text -> inside]} {
+        fail "$path line $first: the cells list does not close with \]"
+    }
+    # Take a trailing comma, which TOML allows
+    regsub {,\s*$} $inside "" inside
+    set cells {}
+    foreach item [split $inside ,] {
+        set item [string trim $item]
+        if {[string trim $inside] eq ""} {
+            break
+        }
+        if {![regexp {^"([A-Za-z0-9_]+)"$} $item -> cell]} {
+            fail "$path line $first: '$item' in the cells list is not a quoted cell name"
+        }
+        lappend cells $cell
+    }
+    if {[llength $cells] == 0} {
+        fail "$path line $first: the cells list is empty"
+    }
+    return $cells
 }
 
 # Digest the project's code and deck templates

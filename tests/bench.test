@@ -182,4 +182,24 @@ test environment-error {the variables are restored when the code fails} {
     set after
 } before
 
+puts "bench: the library against the converged run"
+
+# Distances of the four figures, the fall delay just past the bound of 0.1%
+set distance {
+    cell_rise {0.00099 {inv_1 A to Y, slew 0.01, load 0.0005}}
+    cell_fall {0.00101 {inv_1 A to Y, slew 1.5, load 0.0005}}
+    rise_transition {0.0001 {nand2_1 B to Y, slew 0.01, load 0.1}}
+    fall_transition {0.001 {nand2_1 B to Y, slew 1.5, load 0.1}}
+}
+
+test library-failures {a figure just past the bound fails with where it lies, one at the bound passes} {
+    ital::bench::library_failures $distance 0.001
+} {{the library's cell_fall is 0.101% off the converged run at inv_1 A to Y, slew 1.5, load 0.0005, beyond 0.1%; add a point of that kind to the fixed sample of tests/timestep.test and choose the settings again over all samples}}
+
+test library-distance-table {the report gives each figure's largest distance, where it lies and whether it is within the bound} {
+    set move [dict create points 2 cells {inv_1 nand2_1} totals {} worst {} distance $distance]
+    set lines [ital::bench::move_lines $move {} 2]
+    lmap line [split [lindex $lines 4] \n] {expr {[string match "| cell_*" $line] ? $line : [continue]}}
+} {{| cell_rise | 0.099% | inv_1 A to Y, slew 0.01, load 0.0005 | yes |} {| cell_fall | 0.101% | inv_1 A to Y, slew 1.5, load 0.0005 | no |}}
+
 cleanupTests

@@ -50,6 +50,15 @@ test rows-other-corner {a row for another corner does not cover the cell} -body 
     ital::char::require_rows tt_025C_1v80 $left_out $path
 } -returnCodes error -match glob -result {1 cell(s) left out of tt_025C_1v80 without a row*}
 
+test rows-listed-any-configuration {a row of any configuration lists the cell, and one of another cell, corner or form does not} -body {
+    set cell sky130_fd_sc_hd__inv_1
+    list [ital::char::listed_out [list aged:liberty:$cell/tt_025C_1v80/present] $cell tt_025C_1v80] \
+        [ital::char::listed_out [list release:liberty:$cell/tt_025C_1v80/present] $cell tt_025C_1v80] \
+        [ital::char::listed_out [list aged:liberty:sky130_fd_sc_hd__inv_2/tt_025C_1v80/present] $cell tt_025C_1v80] \
+        [ital::char::listed_out [list aged:liberty:$cell/tt_025C_1v80_dvth060/present] $cell tt_025C_1v80] \
+        [ital::char::listed_out [list x:aged:liberty:$cell/tt_025C_1v80/present :liberty:$cell/tt_025C_1v80/present] $cell tt_025C_1v80]
+} -result {1 1 0 0 0}
+
 test rows-garbled {a pending row without a reason fails} -body {
     set path [ital::build pending]
     ital::write_file $path "ital:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present\n"

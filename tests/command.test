@@ -224,4 +224,49 @@ test refusal-status {a library the reader refuses fails read with status 1} -bod
     list $status [string match "ital: *unterminated_string.lib:*" $both]
 } -result {1 1}
 
+puts "command: the cells of a limits file"
+
+# Write a limits file whose [library] table holds TEXT
+proc limits_file {name text} {
+    set path [file join [scratch limits_$name] $name.limits.toml]
+    ital::write_file $path "# limits\nkind = \"models\"\n\n\[library\]\n$text\n"
+    return $path
+}
+
+test cells-locked {each locked limits file gives its cells in its order} -body {
+    lmap name {ital aged corners release} {
+        llength [ital::limits_cells [file join $::test_root signoff $name.limits.toml]]
+    }
+} -result {8 5 3 8}
+
+test cells-command {ital cells prints the cells of a limits file on one line} -body {
+    ital_run cells [file join $::test_root signoff corners.limits.toml]
+} -result {0 {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__buf_8}}
+
+test cells-one-line {a list on one line with a trailing comma and a comment after it} -body {
+    ital::limits_cells [limits_file one {cells = ["b_1", "a_2",] # two}]
+} -result {b_1 a_2}
+
+test cells-other-table {a cells list outside the library table is not taken} -body {
+    set path [limits_file other {other = 1}]
+    ital::write_file $path "\[spec\]\ncells = \[\"x\"\]\n[ital::read_file $path]\[corner\]\ncells = \[\"y\"\]\n"
+    ital::limits_cells $path
+} -returnCodes error -match glob -result {*has no cells list in its \[library\] table}
+
+test cells-missing-file {a missing limits file fails} -body {
+    ital::limits_cells [file join [scratch limits_none] none.limits.toml]
+} -returnCodes error -match glob -result {cannot read *none.limits.toml}
+
+test cells-unclosed {a list that never closes fails with its line} -body {
+    ital::limits_cells [limits_file unclosed "cells = \[\n  \"a_1\",\n"]
+} -returnCodes error -match glob -result {*line 5: the cells list does not close with \]}
+
+test cells-unquoted {a name without quotes fails} -body {
+    ital::limits_cells [limits_file unquoted {cells = [a_1]}]
+} -returnCodes error -match glob -result {*line 5: 'a_1' in the cells list is not a quoted cell name}
+
+test cells-empty {an empty list fails} -body {
+    ital::limits_cells [limits_file empty {cells = [ ]}]
+} -returnCodes error -match glob -result {*line 5: the cells list is empty}
+
 cleanupTests

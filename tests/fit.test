@@ -257,4 +257,35 @@ test scale-capacitance-above-zero {a capacitance a step short of zero at the shi
     list [expr {[dict get $aged rise] > 0}] [format %.6g [dict get $aged rise]] [dict get $aged fall]
 } [list 1 [format %.6g [expr {0.0025 / 64}]] 0.002]
 
+puts "fit: the cells of an aged library"
+
+# Write the fit of each cell of STATUSES, a cell name to done or failed
+proc status_fits {statuses} {
+    dict for {name status} $statuses {
+        ital::write_file [ital::fit::path $::corner $name] \
+            "[dict create cell $name corner $::corner status $status reason [expr {$status eq "done" ? "" : "no fit"}]]\n"
+    }
+}
+
+test kept-listed {a cell listed at the aged corner under any configuration is left out, the others kept} -body {
+    status_fits {kept_a done listed_b done listed_c done}
+    set pending [file join [scratch kept_listed] pending]
+    ital::write_file $pending "aged:liberty:listed_b/tt_025C_1v80_dvth150/present  misses\nrelease:liberty:listed_c/tt_025C_1v80_dvth150/present  misses\naged:liberty:kept_a/tt_025C_1v80_dvth060/present  misses at 60 mV only\n"
+    ital::scale::kept_cells $corner {kept_a listed_b listed_c} tt_025C_1v80_dvth150 $pending
+} -result {kept_a}
+
+test kept-failed-listed {a cell that its fit left out passes with its row} -body {
+    status_fits {kept_a done failed_b failed}
+    set pending [file join [scratch kept_failed] pending]
+    ital::write_file $pending "aged:liberty:failed_b/tt_025C_1v80_dvth060/present  no fit\n"
+    ital::scale::kept_cells $corner {kept_a failed_b} tt_025C_1v80_dvth060 $pending
+} -result {kept_a}
+
+test kept-failed-unlisted {a cell that its fit left out fails without its row, naming the row to add} -body {
+    status_fits {kept_a done failed_b failed}
+    set pending [file join [scratch kept_unlisted] pending]
+    ital::write_file $pending "aged:liberty:failed_b/tt_025C_1v80_dvth150/present  another corner\n"
+    ital::scale::kept_cells $corner {kept_a failed_b} tt_025C_1v80_dvth060 $pending
+} -returnCodes error -match glob -result {1 cell(s) left out of tt_025C_1v80_dvth060 without a row*aged:liberty:failed_b/tt_025C_1v80_dvth060/present*no fit}
+
 cleanupTests

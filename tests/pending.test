@@ -20,24 +20,28 @@ proc pending_rows {text} {
 }
 
 # Find rows that break the project's rules
-proc pending_problems {rows cells corners} {
+# CONFIGURATIONS gives each sign-off configuration's name its cells and corners.
+proc pending_problems {rows configurations} {
     set problems {}
     set keys {}
+    set names [join [dict keys $configurations] |]
     foreach row $rows {
         lassign $row key reason
         if {[dict exists $keys $key]} {
             lappend problems "$key is listed twice"
         }
         dict set keys $key 1
-        if {[regexp {^ital:(reference|arcs|goals|logic)(:|$)} $key]} {
+        if {[regexp "^($names):(reference|arcs|goals|logic)(:|\$)" $key]} {
             lappend problems "$key is an accuracy gate, which is never pending"
-        } elseif {[regexp {^ital:liberty:([^/]+)/([^/]+)/present$} $key -> cell corner]} {
-            if {$cell ni $cells} {
-                lappend problems "$key names a cell outside the specification"
+        } elseif {[regexp "^($names):liberty:(\[^/\]+)/(\[^/\]+)/present\$" $key -> name cell corner]} {
+            if {$cell ni [dict get $configurations $name cells]} {
+                lappend problems "$key names a cell outside the specification of $name"
+            } elseif {$corner ni [dict get $configurations $name corners]} {
+                lappend problems "$key names a corner outside the configuration $name"
             }
-        } elseif {[regexp {^ital:liberty:([^/]+)/present$} $key -> corner]} {
-            if {$corner ni $corners} {
-                lappend problems "$key names a corner outside the configuration"
+        } elseif {[regexp "^($names):liberty:(\[^/\]+)/present\$" $key -> name corner]} {
+            if {$corner ni [dict get $configurations $name corners]} {
+                lappend problems "$key names a corner outside the configuration $name"
             }
         } elseif {[regexp {^ital:adder:adder4/([A-Za-z0-9_]+)$} $key -> case]} {
             if {$case ne "dvth150"} {
@@ -63,31 +67,51 @@ proc pending_problems {rows cells corners} {
     return $problems
 }
 
-# Cells of the specification and corners of the configuration
-set limits [ital::read_file [file join $::test_root signoff ital.limits.toml]]
-set spec_cells [regexp -all -inline {sky130_fd_sc_hd__[a-z0-9_]+} $limits]
-set configuration [ital::read_file [file join $::test_root signoff ital.toml]]
-set corners {}
-set empty_corners {}
-foreach block [lrange [split [string map {"\[\[corner\]\]" \x01} $configuration] \x01] 1 end] {
-    regexp {name\s*=\s*"([^"]+)"} $block -> name
-    lappend corners $name
-    if {[regexp {lib\s*=\s*\[\s*\]} $block]} {
-        lappend empty_corners $name
-    }
+# Split a configuration into its blocks of one kind
+proc blocks_of {text kind} {
+    return [lrange [split [string map [list "\[\[$kind\]\]" \x01] $text] \x01] 1 end]
 }
+
+# Read each sign-off configuration: its cells, corners, corners without a
+# library and faults
+set configurations {}
+foreach path [lsort [glob -directory [file join $::test_root signoff] *.toml]] {
+    if {[string match *.limits.toml $path]} {
+        continue
+    }
+    set name [file rootname [file tail $path]]
+    set text [ital::read_file $path]
+    set corners {}
+    set empty {}
+    foreach block [blocks_of $text corner] {
+        regexp {name\s*=\s*"([^"]+)"} $block -> corner
+        lappend corners $corner
+        if {[regexp {lib\s*=\s*\[\s*\]} $block]} {
+            lappend empty $corner
+        }
+    }
+    set faults {}
+    foreach block [blocks_of $text fault] {
+        if {[regexp -line {^name\s*=\s*"([^"]+)"} $block -> fault]} {
+            lappend faults $fault
+        }
+    }
+    dict set configurations $name [dict create cells [ital::limits_cells [file join $::test_root signoff $name.limits.toml]] \
+        corners $corners empty $empty faults $faults]
+}
+puts "the configurations [join [dict keys $configurations] {, }]"
 set rows [pending_rows [ital::read_file [file join $::test_root signoff pending]]]
 set keys [lmap row $rows {lindex $row 0}]
 
 puts "the committed list"
 
 test pending-rules {every row of signoff/pending keeps the rules} {
-    pending_problems $rows $spec_cells $corners
+    pending_problems $rows $configurations
 } {}
 
 test pending-cells {every cell of the specification not built by default has its row} {
     set missing {}
-    foreach cell $spec_cells {
+    foreach cell [dict get $configurations ital cells] {
         set row "ital:liberty:$cell/tt_025C_1v80/present"
         if {$cell ni [ital::setting cells] && $row ni $keys} {
             lappend missing $cell
@@ -97,15 +121,21 @@ test pending-cells {every cell of the specification not built by default has its
 } {}
 
 test pending-corners {every corner without a library has its row} {
-    lmap corner $empty_corners {expr {"ital:liberty:$corner/present" in $keys ? [continue] : $corner}}
+    set missing {}
+    dict for {name configuration} $configurations {
+        foreach corner [dict get $configuration empty] {
+            if {"$name:liberty:$corner/present" ni $keys} {
+                lappend missing $name/$corner
+            }
+        }
+    }
+    set missing
 } {}
 
-# Name the faults of the configuration
+# Name the faults of every configuration
 set built {}
-foreach block [lrange [split [string map {"\[\[fault\]\]" \x01} $configuration] \x01] 1 end] {
-    if {[regexp -line {^name\s*=\s*"([^"]+)"} $block -> name]} {
-        lappend built $name
-    }
+dict for {name configuration} $configurations {
+    lappend built {*}[dict get $configuration faults]
 }
 
 test pending-faults {every fault of the architecture is built or pending, and none both} {
@@ -122,45 +152,60 @@ test pending-faults {every fault of the architecture is built or pending, and no
 puts "the checker itself"
 
 test rule-accuracy-gate {a kit median row is refused} {
-    llength [pending_problems {{ital:reference:tt_025C_1v80/extracted {too far}}} $spec_cells $corners]
+    llength [pending_problems {{ital:reference:tt_025C_1v80/extracted {too far}}} $configurations]
 } 1
 
 test rule-accuracy-unbuilt {an accuracy gate dressed as an unbuilt part is refused} {
-    llength [pending_problems {{unbuilt:goals:kit-median {later}}} $spec_cells $corners]
+    llength [pending_problems {{unbuilt:goals:kit-median {later}}} $configurations]
 } 1
 
 test rule-unknown-cell {a row for a cell outside the specification is refused} {
-    llength [pending_problems {{ital:liberty:sky130_fd_sc_hd__dfxtp_1/tt_025C_1v80/present {later}}} $spec_cells $corners]
+    llength [pending_problems {{ital:liberty:sky130_fd_sc_hd__dfxtp_1/tt_025C_1v80/present {later}}} $configurations]
 } 1
 
+test rule-cell-of-other-configuration {a row for a cell that its configuration does not judge is refused} {
+    list [llength [pending_problems {{aged:liberty:sky130_fd_sc_hd__fa_1/tt_025C_1v80_dvth150/present {later}}} $configurations]] \
+        [llength [pending_problems {{release:liberty:sky130_fd_sc_hd__fa_1/tt_025C_1v80_dvth150/present {later}}} $configurations]]
+} {1 0}
+
+test rule-corner-of-other-configuration {a row for a corner that its configuration does not hold is refused} {
+    list [llength [pending_problems {{ital:liberty:sky130_fd_sc_hd__buf_8/tt_025C_1v80_dvth150/present {later}}} $configurations]] \
+        [llength [pending_problems {{aged:liberty:sky130_fd_sc_hd__buf_8/tt_025C_1v80_dvth150/present {later}}} $configurations]]
+} {1 0}
+
+test rule-accuracy-other-configuration {an accuracy gate of any configuration is refused} {
+    list [llength [pending_problems {{aged:arcs:x {too far}}} $configurations]] \
+        [llength [pending_problems {{release:reference:tt_025C_1v80/extracted {too far}}} $configurations]]
+} {1 1}
+
 test rule-twice {a row listed twice is refused} {
-    llength [pending_problems {{unbuilt:nbti:model a} {unbuilt:nbti:model b}} $spec_cells $corners]
+    llength [pending_problems {{unbuilt:nbti:model a} {unbuilt:nbti:model b}} $configurations]
 } 1
 
 test rule-tool {a tool row with another key is kept} {
-    llength [pending_problems {{ital:liberty:odd {tool: the check misreads this}}} $spec_cells $corners]
+    llength [pending_problems {{ital:liberty:odd {tool: the check misreads this}}} $configurations]
 } 0
 
 test rule-miss {a listed miss of a test that exists is kept} {
-    llength [pending_problems {{miss:chunk:chunk-alone-agrees {0.3% off}}} $spec_cells $corners]
+    llength [pending_problems {{miss:chunk:chunk-alone-agrees {0.3% off}}} $configurations]
 } 0
 
 test rule-miss-unknown {a listed miss of a test that does not exist is refused} {
-    list [llength [pending_problems {{miss:chunk:chunk-alone-agree {0.3% off}}} $spec_cells $corners]] \
-        [llength [pending_problems {{miss:nofile:chunk-alone-agrees {0.3% off}}} $spec_cells $corners]]
+    list [llength [pending_problems {{miss:chunk:chunk-alone-agree {0.3% off}}} $configurations]] \
+        [llength [pending_problems {{miss:nofile:chunk-alone-agrees {0.3% off}}} $configurations]]
 } {1 1}
 
 test rule-timestep-miss {a listed miss of the time-step check, an accuracy gate, is refused} {
-    llength [pending_problems {{miss:timestep:settings-slews {0.3% off}}} $spec_cells $corners]
+    llength [pending_problems {{miss:timestep:settings-slews {0.3% off}}} $configurations]
 } 1
 
 test rule-adder-beyond {a row of the adder's paths at 150 mV, beyond the fitted range, is kept} {
-    llength [pending_problems {{ital:adder:adder4/dvth150 {path 1 -12%}}} $spec_cells $corners]
+    llength [pending_problems {{ital:adder:adder4/dvth150 {path 1 -12%}}} $configurations]
 } 0
 
 test rule-adder-gated {a row of the adder's paths at a gated case is refused} {
-    list [llength [pending_problems {{ital:adder:adder4/dvth060 {path 1 -12%}}} $spec_cells $corners]] \
-        [llength [pending_problems {{ital:adder:adder4/server {path 1 -12%}}} $spec_cells $corners]]
+    list [llength [pending_problems {{ital:adder:adder4/dvth060 {path 1 -12%}}} $configurations]] \
+        [llength [pending_problems {{ital:adder:adder4/server {path 1 -12%}}} $configurations]]
 } {1 1}
 
 test rule-no-reason {a row without a reason fails} -body {

@@ -14,7 +14,7 @@ SUMMARY := $(dir $(lastword $(MAKEFILE_LIST)))all.tcl
 
 # Start the files that simulate for minutes first, so that none of them is left
 # to run alone at the end
-LONGEST := liberty_roundtrip timestep vth_bench aged_netlist
+LONGEST := liberty_roundtrip liberty_readback timestep vth_bench aged_netlist
 
 TESTS := $(sort $(filter %.test,$(wildcard $(UNIT_TESTS)/$(UNIT_PATTERN))))
 FIRST := $(foreach name,$(LONGEST),$(filter $(UNIT_TESTS)/$(name).test,$(TESTS)))

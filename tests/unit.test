@@ -114,8 +114,8 @@ test unit-real-files {by default the make file logs exactly the files tests/*.te
     lassign [run_command make --no-print-directory -C $::test_root -f $makefile --eval {list: ; @echo $(LOGS)} list] status text
     set names [lmap path [glob -directory [file join $::test_root tests] *.test] {file rootname [file tail $path]}]
     set logged [lmap log $text {file rootname [file tail $log]}]
-    list $status [expr {[lsort $logged] eq [lsort $names]}] [lrange $logged 0 3]
-} -result {0 1 {liberty_roundtrip timestep vth_bench aged_netlist}}
+    list $status [expr {[lsort $logged] eq [lsort $names]}] [lrange $logged 0 4]
+} -result {0 1 {liberty_roundtrip liberty_readback timestep vth_bench aged_netlist}}
 
 puts "runner: the total of written logs"
 

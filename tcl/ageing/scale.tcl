@@ -102,9 +102,9 @@ proc ital::scale::summary {corner name shift} {
     return $summary
 }
 
-# Key a cell's pending row at an aged corner
+# Key a cell's pending row at an aged corner, under signoff/aged.toml
 proc ital::scale::pending_key {cell corner} {
-    return [ital::char::pending_key $cell $corner]
+    return [ital::char::pending_key $cell $corner aged]
 }
 
 # Write the library of CELLS at SHIFT mV from the fits at CORNER
@@ -115,32 +115,8 @@ proc ital::scale::run {corner names shift args} {
     set options [dict merge [dict create -name "" -pending [file join $ital::root signoff pending]] $args]
     check_shift $shift
     set aged [expr {[dict get $options -name] ne "" ? [dict get $options -name] : [corner_name $corner $shift]}]
-    set rows [lmap row [ital::char::pending_rows [dict get $options -pending]] {lindex $row 0}]
-    set summaries {}
-    set left_out {}
-    set missing {}
-    foreach name $names {
-        set fit [ital::fit::load $corner $name]
-        set key [pending_key $name $aged]
-        if {[dict get $fit status] ne "done"} {
-            lappend left_out [list $name [dict get $fit reason]]
-            if {$key ni $rows} {
-                lappend missing [format "%-50s left out of %s: %s" $key $aged [dict get $fit reason]]
-            }
-            continue
-        }
-        if {$key in $rows} {
-            lappend left_out [list $name "listed in signoff/pending"]
-            continue
-        }
-        lappend summaries [summary $corner $name $shift]
-    }
-    if {[llength $missing] > 0} {
-        ital::fail "[llength $missing] cell(s) left out of $aged without a row in [dict get $options -pending]; add these rows or make the cells pass:\n[join $missing \n]"
-    }
-    foreach entry $left_out {
-        ital::say "leave [lindex $entry 0] out of $aged: [lindex $entry 1]"
-    }
+    set kept [kept_cells $corner $names $aged [dict get $options -pending]]
+    set summaries [lmap name $kept {summary $corner $name $shift}]
 
     # Warn of a shift beyond the training
     set shifts [ital::train::shifts]
@@ -153,6 +129,33 @@ proc ital::scale::run {corner names shift args} {
     }
     set result [ital::write::library $corner $aged $summaries $comment]
     dict set result warning $warning
-    dict set result left_out $left_out
     return $result
+}
+
+# Choose the cells of an aged library
+# A cell is left out when its fit left it out, or when PENDING lists it at the
+# aged corner under any sign-off configuration. A cell whose fit left it out
+# without such a row fails the run.
+proc ital::scale::kept_cells {corner names aged pending} {
+    set rows [lmap row [ital::char::pending_rows $pending] {lindex $row 0}]
+    set kept {}
+    set missing {}
+    foreach name $names {
+        set fit [ital::fit::load $corner $name]
+        set listed [ital::char::listed_out $rows $name $aged]
+        if {[dict get $fit status] ne "done"} {
+            ital::say "leave $name out of $aged: [dict get $fit reason]"
+            if {!$listed} {
+                lappend missing [format "%-50s left out of %s: %s" [pending_key $name $aged] $aged [dict get $fit reason]]
+            }
+        } elseif {$listed} {
+            ital::say "leave $name out of $aged: listed in signoff/pending"
+        } else {
+            lappend kept $name
+        }
+    }
+    if {[llength $missing] > 0} {
+        ital::fail "[llength $missing] cell(s) left out of $aged without a row in $pending; add these rows or make the cells pass:\n[join $missing \n]"
+    }
+    return $kept
 }

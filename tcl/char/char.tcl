@@ -524,9 +524,21 @@ proc ital::char::pending_rows {path} {
     return $rows
 }
 
-# Key an omitted cell's row
-proc ital::char::pending_key {cell corner} {
-    return ital:liberty:$cell/$corner/present
+# Key an omitted cell's row under the sign-off configuration that judges it
+proc ital::char::pending_key {cell corner {configuration ital}} {
+    return $configuration:liberty:$cell/$corner/present
+}
+
+# Test whether KEYS list a cell as left out of a corner, under any configuration
+proc ital::char::listed_out {keys cell corner} {
+    set tail :liberty:$cell/$corner/present
+    foreach key $keys {
+        if {[string range $key end-[expr {[string length $tail] - 1}] end] eq $tail
+            && [regexp {^[^:\s]+$} [string range $key 0 end-[string length $tail]]]} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # Require rows for left-out cells
@@ -536,7 +548,7 @@ proc ital::char::require_rows {corner outcome path} {
     set missing {}
     foreach entry $outcome {
         lassign $entry name status reason
-        if {$status eq "done" || [pending_key $name $corner] in $keys} {
+        if {$status eq "done" || [listed_out $keys $name $corner]} {
             continue
         }
         lappend missing [format "%-50s left out of %s: %s" [pending_key $name $corner] $corner $reason]

@@ -639,6 +639,7 @@ proc ital::bench::library_run {corner header cells variant name jobs} {
 # and the largest relative move of each figure.
 proc ital::bench::library_move {corner source jobs} {
     variable candidates
+    variable converged
     variable library_earlier
     variable library_others
     seed $source $corner {}
@@ -665,9 +666,10 @@ proc ital::bench::library_move {corner source jobs} {
     }
     set runs {}
     set totals {}
-    foreach name [concat chosen $library_earlier $library_others] {
+    set settings [dict merge $candidates [dict create converged [dict get $converged converged]]]
+    foreach name [concat chosen $library_earlier $library_others converged] {
         ital::say "bench: the library's points of [join [dict keys $cells] {, }] under the settings $name"
-        lassign [library_run $corner $header $prepared [dict get $candidates $name] library_$name $jobs] results run_totals
+        lassign [library_run $corner $header $prepared [dict get $settings $name] library_$name $jobs] results run_totals
         dict set runs $name $results
         dict set totals $name $run_totals
     }
@@ -675,7 +677,21 @@ proc ital::bench::library_move {corner source jobs} {
     foreach name $library_earlier {
         dict set worst $name [compare_runs [dict get $runs $name] [dict get $runs chosen]]
     }
-    return [dict create cells [dict keys $cells] points [llength [dict get $runs chosen]] totals $totals worst $worst]
+    set distance [compare_runs [dict get $runs chosen] [dict get $runs converged]]
+    return [dict create cells [dict keys $cells] points [llength [dict get $runs chosen]] totals $totals worst $worst \
+        distance $distance]
+}
+
+# Name each figure of the library beyond the bound of the converged run
+proc ital::bench::library_failures {distance bound} {
+    set failures {}
+    dict for {field entry} $distance {
+        lassign $entry value where
+        if {$value > $bound} {
+            lappend failures "the library's $field is [percent $value] off the converged run at $where, beyond [percent $bound 1]; add a point of that kind to the fixed sample of tests/timestep.test and choose the settings again over all samples"
+        }
+    }
+    return $failures
 }
 
 # Report
@@ -770,8 +786,17 @@ proc ital::bench::move_lines {move runs jobs} {
             lappend move_rows [list $name $field [percent $value] $where [percent $distance] [expr {$value <= $distance ? "yes" : "no"}]]
         }
     }
-    return [list "## Library figures under earlier settings" "" \
-        "Every point of every table of the library that the cold build below wrote, [dict get $move points] points of [join [dict get $move cells] {, }] with every side state on their final grids, ran again under the chosen settings and under earlier ones of the first table, $jobs decks at a time. The first table gives the cost of a point on these grids. The second gives the largest relative move of each figure between each earlier settings and the chosen ones, beside that earlier settings' distance from the converged run of the sample." "" \
+    variable bound
+    set distance_rows {}
+    foreach field {cell_rise cell_fall rise_transition fall_transition} {
+        lassign [dict get $move distance $field] value where
+        lappend distance_rows [list $field [percent $value] $where [expr {$value <= $bound ? "yes" : "no"}]]
+    }
+    return [list "## Library figures against the converged run" "" \
+        "Every point of every table of the library that the cold build below wrote, [dict get $move points] points of [join [dict get $move cells] {, }] with every side state on their final grids, ran under the chosen settings and under the converged settings of the study, $jobs decks at a time. The table gives the largest relative distance of each figure of the chosen run from the converged one, with where it lies, against the bound of [percent $bound 1] that tests/timestep.test holds its samples to." "" \
+        [ital::report::table {figure {largest distance} at {within}} $distance_rows] "" \
+        "## Library figures under earlier settings" "" \
+        "The same points ran under earlier settings of the first table too. The first table gives the cost of a point on these grids under each settings. The second gives the largest relative move of each figure between each earlier settings and the chosen ones, beside that earlier settings' distance from the converged run of the sample." "" \
         [ital::report::table {settings {iterations a point} {transient seconds a point}} $cost_rows] "" \
         [ital::report::table {settings figure {largest move} {at} {distance from the converged run} within} $move_rows]]
 }
@@ -864,6 +889,7 @@ proc ital::bench::run {corner report command jobs} {
     if {[largest [dict get $confirm chosen]] > $bound} {
         lappend failures "the chosen settings are [percent [largest [dict get $confirm chosen]]] off the converged run on the second sample, beyond [percent $bound 1]; choose again over both samples"
     }
+    lappend failures {*}[library_failures [dict get $move distance] $bound]
     if {[llength $failures] > 0} {
         ital::fail [join $failures "\nital: "]
     }

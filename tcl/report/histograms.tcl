@@ -31,11 +31,14 @@ proc ital::histograms::run {corner args} {
     set json [dict get $options -json]
     set csv [dict get $options -csv]
     set report [dict get $options -report]
+
+    # Read sign-off's output folder of the configuration, named after its file
+    set name [file rootname [file tail [dict get $options -config]]]
     if {$json eq ""} {
-        set json [ital::build signoff ital report.json]
+        set json [file join $ital::root build signoff $name report.json]
     }
     if {$csv eq ""} {
-        set csv [ital::build signoff ital models reference.$corner.csv]
+        set csv [file join $ital::root build signoff $name models reference.$corner.csv]
     }
     if {$report eq ""} {
         set report [file join $ital::root reports errors_$corner.md]

@@ -48,6 +48,73 @@ proc ital::report::phases {} {
     return $phases
 }
 
+# Say how busy a timed run kept its processors
+# RECORD gives its wall seconds, and where counted its processor seconds, the
+# user and system time of every process it waited for, and its processors.
+proc ital::report::core_use {record} {
+    if {![dict exists $record cpu_seconds]} {
+        return ""
+    }
+    foreach key {seconds cpu_seconds processors} {
+        if {![string is double -strict [dict get $record $key]] || [dict get $record $key] <= 0} {
+            ital::fail "the timing record's $key is '[dict get $record $key]', not a positive number"
+        }
+    }
+    set share [expr {100.0 * [dict get $record cpu_seconds] / ([dict get $record seconds] * [dict get $record processors])}]
+    return " Its processes took [dict get $record cpu_seconds] processor seconds, [format %.1f [expr {[dict get $record cpu_seconds] / 60.0}]] processor minutes, which kept [format %.0f $share]% of its [dict get $record processors] processors busy."
+}
+
+# Judge the step times of a two-core make test against their ceilings
+# PHASES are NAME SECONDS pairs, BUDGETS the setting of that name and KEYS the
+# keys and reasons of signoff/pending. Returns the table's rows and the
+# problems: a budget over its ceiling without its row unbuilt:budget:NAME
+# giving the measured seconds, a row whose budget is within its ceiling, a
+# step of no budget, and a budget none of whose steps ran.
+proc ital::report::budgets {phases budgets rows} {
+    set listed {}
+    foreach row $rows {
+        lassign $row key reason
+        if {[regexp {^unbuilt:budget:(.+)$} $key -> name]} {
+            dict set listed $name $reason
+        }
+    }
+    set table {}
+    set problems {}
+    set covered {}
+    dict for {name budget} $budgets {
+        set seconds 0
+        set found 0
+        foreach {step time} $phases {
+            if {$step in [dict get $budget steps]} {
+                incr seconds $time
+                incr found
+                dict set covered $step 1
+            }
+        }
+        if {!$found} {
+            lappend problems "no step of the budget $name ([join [dict get $budget steps] {, }]) ran"
+            continue
+        }
+        set ceiling [expr {60 * [dict get $budget minutes]}]
+        set within [expr {$seconds <= $ceiling}]
+        lappend table [list $name [join [dict get $budget steps] {, }] [dict get $budget minutes] $seconds \
+            [format %.1f [expr {$seconds / 60.0}]] [expr {$within ? "yes" : "no"}]]
+        if {$within && [dict exists $listed $name]} {
+            lappend problems "$name took $seconds s, within its ceiling of $ceiling s, so its row unbuilt:budget:$name leaves signoff/pending"
+        } elseif {!$within && ![dict exists $listed $name]} {
+            lappend problems "$name took $seconds s, over its ceiling of $ceiling s; add the row unbuilt:budget:$name giving $seconds s"
+        } elseif {!$within && ![regexp "(^|\\D)$seconds s\\M" [dict get $listed $name]]} {
+            lappend problems "$name took $seconds s, over its ceiling of $ceiling s, and its row unbuilt:budget:$name does not give $seconds s"
+        }
+    }
+    foreach {step time} $phases {
+        if {![dict exists $covered $step]} {
+            lappend problems "the step $step of make test belongs to no budget"
+        }
+    }
+    return [list $table $problems]
+}
+
 proc ital::report::table {header rows} {
     set lines [list "| [join $header { | }] |" "|[string repeat {---|} [llength $header]]"]
     foreach row $rows {
@@ -139,15 +206,26 @@ proc ital::report::characterisation {corner names path} {
                 list $name $seconds [format %.1f [expr {$seconds / 60.0}]]
             }]]
             append text "\n\n"
+            lassign [budgets $phases [ital::setting budgets] [ital::char::pending_rows [file join $ital::root signoff pending]]] \
+                budget_rows problems
+            append text "The architecture's Budgets section gives each part of a cold two-core `make test` a ceiling. A part over its ceiling stands on signoff/pending as the row unbuilt:budget:NAME with its measured time.\n\n"
+            append text [table {budget steps {ceiling, minutes} seconds minutes within} $budget_rows]
+            append text "\n\n"
         }
     } else {
         append text "The figures come from the build at commit $commit. This build has no timed run of `make test`, so no wall time is given.\n\n"
     }
     set ci [timing ci]
     if {[dict size $ci] > 0} {
-        append text "`[dict get $ci command]` on a clean clone of commit [dict get $ci commit], run on [dict get $ci date], took [dict get $ci seconds] s and ended with status [dict get $ci status].\n\n"
+        append text "`[dict get $ci command]` on a clean clone of commit [dict get $ci commit], run on [dict get $ci date], took [dict get $ci seconds] s and ended with status [dict get $ci status].[core_use $ci]\n\n"
     } else {
         append text "This build holds no record of a run of .ci/run, so its time is not given.\n\n"
+    }
+    set release [timing release]
+    if {[dict size $release] > 0} {
+        append text "`[dict get $release command]` at commit [dict get $release commit], run on [dict get $release date] from an empty build/release, took [dict get $release seconds] s and ended with status [dict get $release status].[core_use $release] Its sign-off of signoff/release.toml ended with the line [dict get $release verdict].\n\n"
+    } else {
+        append text "This build holds no record of a run of `make release`, so its time is not given.\n\n"
     }
     append text "## Cells\n\n"
     append text "Each table has its own grid, shared by the delay and the slew of one output edge, and the grid column lists the table sizes as slews x loads with the count of tables refined beyond the kit's grid. Points count every side state at every point of an arc's tables, a point shared by its tables once. Transients are the ngspice runs behind the cached points, one for each output edge whose tables hold the point, plus any window retries, on the grid and at the interval centres that check it. The mean time excludes the model loads, one a deck.\n\n"
@@ -177,6 +255,9 @@ proc ital::report::characterisation {corner names path} {
     append text "\n"
     ital::write_file $path $text
     ital::say "wrote $path"
+    if {[info exists problems] && [llength $problems] > 0} {
+        ital::fail "the budgets of make test:\n[join $problems \n]"
+    }
     return $path
 }
 
