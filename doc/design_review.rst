@@ -80,7 +80,7 @@ Findings
        that lists the devices to age with their base value and target. The
        patched decks run cleanly and a2bb2oi_1's rising delays come out unaged.
        A test shows that a PMOS echoed off its target fails the run.
-     - The fault shift_on_nmos of signoff/ital.toml, whose patch
+     - The fault shift_on_nmos of signoff/aged.toml, whose patch
        tests/faults/shift_on_nmos.patch plants it, and whose build trains
        a2bb2oi_1 alone. Sign-off reports it caught on a2bb2oi_1's rising
        delays at tt_025C_1v80_dvth060. tests/aged_netlist.test echo-guard-run
@@ -107,10 +107,10 @@ Findings
      - OpenSTA reads both libraries back at full precision with
        ``get_property``, ``report_dcalc`` and ``report_power``, and the two
        readbacks must be equal.
-     - tests/liberty_roundtrip.test: swap-capacitance and swap-power plant
+     - tests/liberty_readback.test: swap-capacitance and swap-power plant
        each swap in a copy and the readback catches it, change-table and
-       change-leakage catch one changed entry, and kit-readback reads the
-       kit's whole corner back equal. tests/readback.test small-capacitance
+       change-leakage catch one changed entry. tests/liberty_roundtrip.test
+       kit-readback reads the kit's whole corner back equal. tests/readback.test small-capacitance
        checks the rise and fall capacitance readback against the attributes.
    * - R7, ext2spice order
      - Setting cthresh before ``ext2spice lvs`` gives a netlist with no
@@ -133,7 +133,7 @@ Findings
        will be too.
      - tests/fit.test fit-cell fits the capacitance of every input as it
        fits the tables, and ``ital scale`` writes it from that line. The
-       fault xnor3_rise_from_fall of signoff/ital.toml, whose build only
+       fault xnor3_rise_from_fall of signoff/aged.toml, whose build only
        scales again, shows that an aged table that keeps its fresh slope is
        caught by sign-off's arcs check at tt_025C_1v80_dvth060. Leakage and
        power are not characterised yet, pending rows unbuilt:power:leakage
@@ -806,3 +806,109 @@ its cause and the test or run that covers it.
        the hdll and hs tt corners back, and the report Liberty round trip of
        tt_025C_1v80, section OpenSTA readback of further libraries, gives
        the time and peak memory of each.
+
+Repairs to the layout and the reader
+------------------------------------
+
+The package grew to 28 files in one folder before the ageing parts landed, and
+a review of the code that changed since the last one found the items below.
+Each row gives the failing case, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 30 24
+
+   * - item
+     - failing case
+     - fix
+     - covered by
+   * - the locked limits files
+     - sign-off's lock check fails until the project holds equal copies of
+       the locked aged.limits.toml, corners.limits.toml and
+       release.limits.toml.
+     - The three files are copied in from the lock and committed, unedited.
+     - ``signoff lock`` in the working tree, and the lock check of each
+       ``signoff run``
+   * - tcl/ by part
+     - tcl/ held 28 files in one folder, and the next parts would add more.
+     - The stage files sit in liberty/, char/, ageing/, design/ and report/,
+       with ital.tcl, command.tcl and pkgIndex.tcl at the top. The package
+       index sources them by path, the code digest takes every file under
+       tcl/ by its path below the project, and the tests and the fault
+       patches name the new paths.
+     - Every unit test, run from the folders. tests/stamp.test digest-copy
+       and the digest cases of a changed file. A ``make`` of the first
+       commit after the move on a build of the commit before it, with 4
+       jobs, ran no arc deck: every point came from the cache. It took
+       155 s, as the header, the extraction, the threshold calibration and
+       the threshold bench hold the code digest in their keys and ran again.
+   * - long procedures
+     - ital::activity::read_vcd, ital::liberty::parse, ital::bench::decks and
+       ital::adder::report ran over 150 lines.
+     - Each is split into named steps. The reader's statement walk stays in
+       one procedure of 122 lines, as a call a statement would cost the
+       reader its speed.
+     - tests/ci.test length-product holds every procedure of the package to
+       150 lines, and length-at-limit and length-unclosed test the count.
+   * - the reader's speed
+     - The kit's tt corner took 6.0 times as long to read as OpenSTA's
+       read_liberty at commit 9b7e060, against 4.3 at commit f7f2434, after
+       the refusals of short rows and undefined templates were added.
+     - Counted with valgrind on a cut of the corner, the table check was
+       9% of a read and the rest of the growth under 1%. The tokenizer now
+       splits the text at its last comment, so that the regexp engine runs
+       patterns without the comment lookahead, drops comments by glob, checks
+       every number list in one match and counts the rows of every table that
+       fits its first template shape at once. A table that does not goes
+       through the check as before, so every refusal and message is kept.
+       The read takes 52% of the instructions it took. The ratio is now the
+       median of the ratios of paired runs, seven of each reader, as the
+       shared machine moved single times by half either way.
+     - tests/liberty.test, whose cases read with the reader before the
+       change too, among them a slash inside a bare word before and after
+       the last comment, rows of 256 and 257 entries and two failing
+       tables. The report Liberty round trip of tt_025C_1v80 gives the
+       ratio from the survey run it names.
+   * - machine paths in the round trip report
+     - The report named the hdll and hs libraries by this machine's absolute
+       paths.
+     - A library of another kit is named under its root setting, as
+       $PDK_ROOT/... or $FLOW_HOME/....
+     - tests/survey.test others-found and survey-readback-lines
+   * - tests that claimed a person's work
+     - tests/activity.test and tests/adder.test said that expected values
+       were worked out by a person.
+     - Each such test now names its second computation: the stretches of
+       the dump counted in its comment, or the table entry interpolated at
+       the stage's slew and load.
+     - tests/activity.test and tests/adder.test, sdf-interpolated and
+       judge-stage-sum among them
+   * - a capacitance line at zero
+     - A mutation of ital::scale::summary that writes a rise capacitance
+       whose line reaches exactly zero at the shift passed every test.
+     - Tests at exactly zero, for rise and for fall, and one a step short of
+       it.
+     - tests/fit.test scale-capacitance-zero-rise, -zero-fall and
+       -above-zero
+   * - a side state at the training margin
+     - A mutation of ital::train::states_within from ``<=`` to ``<`` passed
+       every test.
+     - A state exactly the margin below the slowest, and one 1/128 past it,
+       each in both orders, in numbers that binary floating point holds
+       exactly.
+     - tests/fit.test within-margin and within-past-margin
+   * - one off hour a year
+     - A mutation of the NBTI model that detraps nothing below an hour of
+       off time a year passed every test.
+     - One off hour a year after 2000 h at 85 C lowers the charge and the
+       shift by the detrapping law, evaluated apart in the test to 1e-9
+       relative.
+     - tests/nbti.test recovery-one-hour
+   * - numbers that lost their format
+     - Splitting ital::adder::report showed that Tcl's expr turned a
+       formatted choice back into a plain number, so the report wrote an
+       increase of +0.0400 ns as 0.04 and a ratio of 5.00 as 5.0. The fit
+       report wrote an R² of 0.9970 as 0.997.
+     - The formatted value is chosen with if, outside expr.
+     - tests/adder.test report-increases and report-ratio, tests/fit.test
+       report-shown

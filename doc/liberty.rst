@@ -318,10 +318,13 @@ Bench
 
 ``make bench`` runs ``bin/ital survey``. It makes the round trip of the
 kit's tt corner and then times ITAL's reader and OpenSTA's read_liberty on
-the kit's file, three times each, alternately and in fresh processes. The
-architecture bounds the ratio of the median read times at 20, and the bench
-fails above it. Time is measured only here and never in a test, because the
-machines are shared.
+the kit's file, seven times each, alternately and in fresh processes. Each
+ITAL read and the OpenSTA read after it make a pair, and the ratio is the
+median of the seven ratios of the pairs, because the load of a shared machine
+moves a single time by up to half either way and a pair sees much the same
+load. The architecture bounds the ratio at 20, and the bench fails above it.
+Time is measured only here and never in a test, because the machines are
+shared.
 
 The survey then reads every library under the kit's libs.ref, writes it with
 its numbers as read, reads it again and compares the two trees. Libraries run
@@ -415,8 +418,12 @@ Tests
      - every command and liberty verb of bin/ital's table with a missing
        word, a leftover word and an unknown option, and verbs run end to end
    * - tests/liberty_roundtrip.test
-     - the whole round trip of the kit's tt corner, the written corner
-       holding the kit's tokens in the kit's order, OpenSTA and Yosys reading
-       ITAL's files with no warning, and swapped rise and fall capacitance,
-       swapped rise and fall power, a changed delay entry and a changed
-       leakage value, each caught by the readback
+     - the whole round trip of the kit's tt corner, with its two OpenSTA
+       readbacks side by side, the written corner holding the kit's tokens in
+       the kit's order, and OpenSTA and Yosys reading the joined corner with
+       no warning
+   * - tests/liberty_readback.test
+     - swapped rise and fall capacitance, swapped rise and fall power, a
+       changed delay entry and a changed leakage value in a subset of the
+       kit's corner, each caught by the readback, and OpenSTA and Yosys
+       reading the committed sample with no warning
