@@ -153,17 +153,43 @@ at tt_025C_1v80 gives the training's transients and time as they stand.
 Sign-off
 --------
 
-signoff/ital.toml names both aged libraries as corners with ``unlike_kit``, as
-the kit has no aged tables, and gives sign-off the aged reference netlists of
-the page Threshold shift. Sign-off simulates each aged cell at shifts the fit
-never saw and holds its delays and slews to its arc bound. ``make test`` draws
-the error histograms of every corner, and the reports
-errors_tt_025C_1v80_dvth060 and errors_tt_025C_1v80_dvth150 give them for the
-aged corners, against ngspice alone.
+Two configurations judge the aged libraries. Each names both aged libraries
+as corners with ``unlike_kit``, as the kit has no aged tables, and gives
+sign-off the aged reference netlists of the page Threshold shift. Sign-off
+simulates each aged cell at shifts the fit never saw and holds its delays and
+slews to its arc bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 36 40
+
+   * - configuration
+     - cells
+     - run by
+   * - signoff/aged.toml
+     - a2bb2oi_1 and xnor3_1, which the planted faults touch, inv_1 and
+       nand2_1, from which with xnor3_1 ABC maps the adder, and buf_8, the
+       two-stage cell that misses at 150 mV
+     - ``make test``, which trains only these five, so CI
+   * - signoff/release.toml
+     - the eight
+     - ``make release``, which builds every cell at every corner in
+       build/release
+
+CI cannot afford to train all eight cells, so the aged tables of fa_1,
+mux2i_2 and nor4b_4 are judged only by the release build. The reports
+errors_tt_025C_1v80_dvth060 and errors_tt_025C_1v80_dvth150 and the fit report
+come from the sign-off run of ``make release`` that they name, and give the
+aged corners' errors against ngspice alone. ``make test`` draws the same
+histograms of its own five cells into build/reports.
 
 Two faults check that the aged flow can fail. Each is a ``[[fault]]`` of
-signoff/ital.toml with a patch in tests/faults/ that says in its first lines
+signoff/aged.toml with a patch in tests/faults/ that says in its first lines
 that it is a deliberate test bug, applied only to a copy of the project.
+Sign-off plants its faults side by side, each in a copy of its own, and gives
+each build one thread. The build of shift_on_nmos trains a2bb2oi_1 with a job
+for every processor of the machine, so that it uses the processors that
+sign-off leaves idle.
 
 .. list-table::
    :header-rows: 1

@@ -419,7 +419,9 @@ tt_025C_1v80 in reports/ gives them, with the run that made them. ``make
 report`` writes it from the build and sign-off's report, so you run it after
 ``make signoff``. ``make timed`` deletes build/, times ``make test`` on two
 cores from that cold start and then writes the report, so only that run gives
-a wall time.
+a wall time. The report fails, once written, when a part of that run is over
+its ceiling without its row unbuilt:budget:NAME in signoff/pending giving the
+measured seconds, or when such a row stands for a part within its ceiling.
 
 .. list-table::
    :header-rows: 1
@@ -430,8 +432,11 @@ a wall time.
    * - Run
      - the command, commit and date of the run, its wall time and its exit
        status with the wall time of each step of ``make test``, or the commit
-       alone when the build has no timed run, and the wall time of .ci/run
-       when build/timing/ci.txt holds one
+       alone when the build has no timed run. Then each part of a two-core
+       ``make test`` against its ceiling from the architecture's Budgets
+       section, and the wall time, processor time and core use of .ci/run and
+       of ``make release`` where build/timing/ci.txt and release.txt hold
+       them, with the release's sign-off verdict
    * - Cells
      - for each cell its status, the sizes of its tables with the count
        refined beyond the kit's grid, side states, points, passes,

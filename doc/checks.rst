@@ -73,7 +73,9 @@ temporary folder.
 Error histograms
 ----------------
 
-``ital histograms -corner CORNER`` reads three files of the last sign-off run.
+``ital histograms -corner CORNER -config signoff/NAME.toml`` reads three
+files of the last sign-off run of that configuration, by default
+signoff/ital.toml.
 
 .. list-table::
    :header-rows: 1
@@ -81,12 +83,12 @@ Error histograms
 
    * - input
      - what it gives
-   * - build/signoff/ital/report.json
+   * - build/signoff/NAME/report.json
      - table_ps and ngspice_ps of every delay and slew item of the arcs check
-   * - build/signoff/ital/models/reference.CORNER.csv
+   * - build/signoff/NAME/models/reference.CORNER.csv
      - ITAL's value and the kit's at every point that the reference check
        compared
-   * - the library that signoff/ital.toml names for the corner
+   * - the library that signoff/NAME.toml names for the corner
      - the timing sense of each arc, which neither of the other files gives
 
 The library must be the one sign-off read, so the command compares its
@@ -110,6 +112,9 @@ states how each error is measured.
 
    * - option
      - meaning
+   * - ``-config FILE``
+     - the sign-off configuration whose run and corner libraries are read,
+       by default signoff/ital.toml
    * - ``-report FILE``
      - the report, by default reports/errors_CORNER.md. The SVG goes beside it
        with the extension .svg.
@@ -122,6 +127,7 @@ gnuplot draws the SVG from a data file in build/histograms/. A missing
 gnuplot fails the command. So does a missing file or section, an item or row
 that cannot be read, and an arc or cell that the library does not have.
 
-``make test`` writes the report to build/reports/, so a test run leaves
-reports/ alone. ``make report`` writes reports/errors_tt_025C_1v80.md and its
-SVG from the last sign-off run, naming the commit.
+``make test`` writes the reports of signoff/ital.toml and signoff/aged.toml
+to build/reports/, so a test run leaves reports/ alone. ``make release``
+writes reports/errors_CORNER.md and its SVG for every corner from its run of
+signoff/release.toml, naming the commit.

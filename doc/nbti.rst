@@ -140,6 +140,6 @@ Checks and their tests
    * - garbled and missing inputs fail
      - tests/nbti.test mission and coefficients cases, non-finite
 
-The fault log10_model of signoff/ital.toml applies a patch that takes the log
+The fault log10_model of signoff/aged.toml applies a patch that takes the log
 to base 10, and sign-off requires tests/nbti.test to fail on it with the line
 that names the disagreement with the closed form.

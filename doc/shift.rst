@@ -218,9 +218,8 @@ alter reach it too.
 For each aged corner, build/CORNER/CELL.spice is the extracted netlist with
 every PMOS switched to the aged subcircuit and given ``dvto`` equal to its
 calibrated OFFSET at that corner's shift. This is the same delvto as the alter
-sets. signoff/ital.toml loads the model file with ``[spice] include``, and its
-netlist pattern finds the aged netlists. The aged corners keep ``lib = []``
-until the regression writes their libraries.
+sets. signoff/aged.toml and signoff/release.toml load the model file with
+``[spice] include``, and their netlist pattern finds the aged netlists.
 
 Checks and their tests
 ----------------------

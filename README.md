@@ -8,7 +8,7 @@ The Liberty tools are built too. ITAL reads and writes the kit's standard-cell c
 
 The PMOS threshold shift is built. ITAL calibrates the delvto offset that moves the constant-current threshold of each PMOS geometry by each requested shift, proves every offset on a single-device bench, applies the shifts inside the arc decks with a guard on every altered device, and writes the aged reference netlists that sign-off simulates.
 
-The aged libraries are built. ITAL trains every cell at PMOS threshold shifts of 50 and 100 mV on its final fresh grid, fits a least-squares line of every delay, slew and pin capacitance against the shift, and writes the libraries at 60 and 150 mV, which sign-off judges at shifts the fit never saw. Two planted faults show that sign-off catches an aged library that ages the wrong transistors or keeps a fresh slope.
+The aged libraries are built. ITAL trains every cell at PMOS threshold shifts of 50 and 100 mV on its final fresh grid, fits a least-squares line of every delay, slew and pin capacitance against the shift, and writes the libraries at 60 and 150 mV, which sign-off judges at shifts the fit never saw. Two planted faults show that sign-off catches an aged library that ages the wrong transistors or keeps a fresh slope. CI trains and judges five of the eight cells, the ones of the planted faults, the adder and the two-stage buffer. The aged tables of fa_1, mux2i_2 and nor4b_4 are judged only by the release build, `make release`, whose sign-off run the error histograms and the fit report in reports/ come from.
 
 The NBTI model is built. A mission scenario of years, temperatures, off time and stress probability gives a PMOS threshold shift through the trapping-detrapping model of Cha, Liu and Milor (2017), with an off-time recovery of ITAL's own, and `ital scale -mission` writes the library at that shift. ITAL ships a server and an automotive-style mission.
 
@@ -25,7 +25,7 @@ On a fresh machine you need the kit, PDK_ROOT and the tools that Environment lis
 | command | what it does |
 |---|---|
 | `make` | Extracts and characterises the eight cells at tt_025C_1v80 and writes build/liberty/tt_025C_1v80/ital_sky130_fd_sc_hd__tt_025C_1v80.lib. It also calibrates the threshold shift, writes the aged reference netlists, trains the cells and writes the aged libraries at 60 and 150 mV under build/liberty. |
-| `bash .ci/run` | Installs what is missing with apt-get, then runs `make test` with an empty HOME. That runs the unit tests, the Liberty round trip among them, builds the library, maps the adder to it, ages the adder instance by instance, runs `signoff run signoff/ital.toml`, sorts its errors into histograms and prints signoff/pending. |
+| `bash .ci/run` | Installs what is missing with apt-get, then runs `make test` with an empty HOME. That runs the unit tests, the Liberty round trip among them, builds the library, trains the five cells of signoff/aged.toml and writes their aged libraries, maps the adder to every library, ages the adder instance by instance, runs `signoff run` on signoff/ital.toml and signoff/aged.toml side by side, sorts their errors into histograms and prints signoff/pending. |
 
 On a fresh clone of commit 7fa7dc2, `taskset -c 2-7 bash .ci/run`, which limits it to six of this machine's eight cores, took 1579 s while `make timed` ran on the other two and took 2676 s. The report Characterisation at tt_025C_1v80 gives both times and the time of each step. On two cores alone, `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 9b7e060 passed in 2799 s while `make bench` ran on the other six.
 
@@ -33,39 +33,46 @@ A second `make` keeps every stage whose inputs have not changed and simulates on
 
 ## Sign-off
 
-`signoff` is a tool the project needs. It is installed on the machine and is not part of this repository, and .ci/run stops with a message if it is missing. It reads signoff/ital.toml, simulates the cells again and judges the library against ngspice and the kit's tables.
+`signoff` is a tool the project needs. It is installed on the machine and is not part of this repository, and .ci/run stops with a message if it is missing. It reads a configuration in signoff/, simulates the cells again and judges the libraries against ngspice and the kit's tables. Each configuration includes a locked limits file that names the cells it judges, and the make targets take their cell lists from those files.
 
-Only a last line of SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the items on signoff/pending are open. A row leaves signoff/pending when its part is built and passes.
+| configuration | corners | cells | run by |
+|---|---|---|---|
+| signoff/ital.toml | tt_025C_1v80 | the eight | `make test`, so CI |
+| signoff/aged.toml | tt_025C_1v80_dvth060 and tt_025C_1v80_dvth150, with the three planted faults | a2bb2oi_1, xnor3_1, inv_1, nand2_1 and buf_8 | `make test`, so CI |
+| signoff/release.toml | tt_025C_1v80, tt_025C_1v80_dvth060 and tt_025C_1v80_dvth150, from build/release | the eight | `make release` |
 
-signoff writes its full report to build/signoff/ital/report.json. `make report` reads its figures from there.
+Only a last line of SIGNOFF PASS is signed off. Today each run ends SIGNOFF OPEN, because the items on signoff/pending are open. A row leaves signoff/pending when its part is built and passes. A row that leaves a cell out of a corner names the configuration that judges it, so such a cell has a row under aged and one under release.
+
+signoff writes its full report to build/signoff/NAME/report.json, NAME being the configuration's file name. `make report` and the histograms read their figures from there.
 
 ## Make targets
 
 | target | action |
 |---|---|
-| `all` | the default, `library` and `netlists` |
+| `all` | the default, `library`, `netlists` and `aged` |
 | `header` | reads the kit's Liberty header and the cells' interfaces into build/header |
 | `extract` | extracts the cells with Magic and checks the netlists |
 | `shift` | calibrates the delvto offset of every PMOS geometry of the eight cells at every requested shift and proves each on the single-device bench |
 | `netlists` | writes build/models/aged_pfet.spice and the aged corners' netlists of the cells |
 | `char` | characterises the cells with ngspice |
 | `library` | writes the fresh library |
-| `train` | runs the training shifts on every cell, each in a process of its own |
+| `train` | runs the training shifts on each cell of `TRAIN_CELLS`, by default every cell, each in a process of its own |
 | `fit` | fits every delay, slew and pin capacitance against the shift |
-| `aged` | writes an aged library at each shift of `AGED_SHIFTS`, by default 60 and 150 mV, and at the shift of each mission under missions/ |
+| `aged` | writes an aged library of the cells of `TRAIN_CELLS` at each shift of `AGED_SHIFTS`, by default 60 and 150 mV, and at the shift of each mission under missions/ |
 | `mapping` | maps tests/cases/adder4.v to every library under build/liberty with Yosys and ABC, proves the mapped netlist equal to the design, and reports its longest path with OpenSTA. It fails on a cell outside the library, a Yosys or OpenSTA warning, or a proof that is not complete. |
 | `adder` | simulates the mapped adder with Icarus Verilog, ages each instance under every mission in missions/, under each mission's static worst case and at 60 and 150 mV, writes and reads back each SDF through OpenSTA, times the longest paths in transistor-level decks, `JOBS` at once, and writes build/reports/adder_ageing.md. It fails when a gated path misses the bound. |
 | `sample` | copies the library just built to samples/. Sign-off requires the committed copy to equal the library it judges. |
-| `report` | writes reports/char_tt_025C_1v80.md from the build and sign-off's report, so run it after `signoff`, the error histograms of every corner, the fit report reports/fit_tt_025C_1v80.md, the missions' report reports/missions.md, the adder's report reports/adder_ageing.md, and runs the threshold bench again to write reports/vth_bench.md |
+| `report` | writes reports/char_tt_025C_1v80.md from the build and sign-off's report, so run it after `signoff`, with the times of the records in build/timing and each part of a two-core `make test` against its ceiling, failing after it is written when a part over its ceiling has no row in signoff/pending or a row stands for a part within its ceiling. It then writes the missions' report reports/missions.md and the adder's report reports/adder_ageing.md, and runs the threshold bench again to write reports/vth_bench.md. |
 | `unit` | runs the unit tests, `JOBS` test files at once, see Unit tests |
-| `signoff` | runs `signoff run signoff/ital.toml` |
-| `test` | unit tests, the fresh library, the training and aged libraries, mapping, the adder, sign-off, error histograms of every corner into build/reports, then prints signoff/pending |
+| `signoff` | runs `signoff run` on signoff/ital.toml and signoff/aged.toml side by side |
+| `release` | builds the eight cells of signoff/release.limits.toml at every corner in build/release, with its own point cache, runs `signoff run signoff/release.toml` and fails when it fails, then writes the error histograms of every corner and the fit report into reports/ from that run. It writes its wall time, the processor time of all its processes and the sign-off verdict to build/timing/release.txt. |
+| `test` | unit tests, the fresh library, the training and aged libraries of the cells of signoff/aged.toml, mapping, the adder, sign-off of signoff/ital.toml and signoff/aged.toml, error histograms of every corner into build/reports, then prints signoff/pending |
 | `timed` | deletes build/, times `make test` on cores 0 and 1 with taskset, then writes the report |
 | `bench` | runs `bin/ital survey`, which makes the Liberty round trip of the kit's corner, times ITAL's reader against OpenSTA's in one run, reads, writes and compares every library under the kit's libs.ref, and reads four of them and the tt corners of sky130_fd_sc_hdll and sky130_fd_sc_hs back through OpenSTA into reports/liberty_roundtrip.md. It then runs `bin/ital bench` into reports/bench_decks.md: a cold and a cached `make` of the same commit, the library's points under the former and the chosen transient settings, the settings study against a converged run, the deck size sweep, and one deck of many points against a deck a point. |
 | `DIR/LIB.lib` | joins the split folder DIR/LIB.split into one library |
 | `clean` | deletes build/ |
 
-Each stage target runs the ones before it. You choose the corner and the cells with `CORNER` and `CELLS`, for example `make char CELLS=sky130_fd_sc_hd__buf_8`. The defaults are the embedded ones, tt_025C_1v80 with the eight cells. `SHIFT_CELLS` names the cells whose PMOS geometries the shift calibrates, by default the same eight.
+Each stage target runs the ones before it. You choose the corner and the cells with `CORNER` and `CELLS`, for example `make char CELLS=sky130_fd_sc_hd__buf_8`. The defaults are the embedded ones, tt_025C_1v80 with the eight cells that signoff/ital.limits.toml names. `TRAIN_CELLS` names the cells that `train`, `fit` and `aged` take, by default the same, and `make test` sets it to the cells of signoff/aged.limits.toml. `SHIFT_CELLS` names the cells whose PMOS geometries the shift calibrates, by default the same eight. `bin/ital cells FILE` prints the cells of a limits file, and make reads each list that way.
 
 Because `timed` starts from an empty build/, it also clears the point cache and simulates everything again. The characterisation figures of the report Characterisation at tt_025C_1v80 come from that run.
 
@@ -114,7 +121,7 @@ The round trip reads libraries back through OpenSTA. It runs `sta -no_init -no_s
 | decks/ | the ngspice deck templates |
 | magic/ | the Magic extraction script |
 | missions/ | the mission scenarios and, under coefficients/, the NBTI coefficient sets |
-| signoff/ | ital.toml, the locked ital.limits.toml and pending |
+| signoff/ | ital.toml, aged.toml and release.toml, the locked limits file of each and of the further corners, and pending |
 | tests/ | the tcltest files, with cases/ for inputs the project writes and faults/ for the patches of the planted faults |
 | doc/ | the user guide in reStructuredText |
 | reports/ | short generated reports, each naming the run that made it |
