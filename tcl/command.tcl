@@ -63,7 +63,11 @@ proc ital::command::fit {settings} {
     ital::fit::run $corner $names
     set report [dict get $settings -report]
     if {$report ne ""} {
-        set counts [ital::fit::report $corner $names $report "bin/ital fit -corner $corner -report $report"]
+        set command "bin/ital fit -corner $corner -report $report"
+        if {[info exists ::env(ITAL_BUILD)]} {
+            set command "ITAL_BUILD=[ital::histograms::shown $::env(ITAL_BUILD)] $command"
+        }
+        set counts [ital::fit::report $corner $names $report $command]
         ital::say "wrote $report: [dict get $counts below] of [dict get $counts lines] lines below R² $ital::fit::thesis_r2"
     }
 }
