@@ -4,15 +4,19 @@ Design review
 This page is the project's record of design decisions and review items. It
 follows every finding R1 to R9 of the Design review of the ITAL architecture,
 R10 to R14 of its review of the time-step gate, the build budget and the
-adder release, the three problems found while planning, and the five cases of
+adder release, R17 of its review of soft breakdown, the further corners and
+the release build, the three problems found while planning, and the five cases of
 the second review of the plan (issue 6). Each row gives the failing case, the fix and the
 test or run that covers it. The section Changes while building records where
 the fresh flow departs from the plan, and why.
 
 A row whose part is not built yet says so and names its row in
 signoff/pending, where the part stays listed until it is built and passes. The
-design review rated R1 to R9. R10 to R14, the problems found while planning
-and the cases of the second review carry no rating, and their rows say so.
+design review rated R1 to R9. R10 to R14, R17, the problems found while
+planning and the cases of the second review carry no rating, and their rows
+say so. R15, R16, R18 and R19 come with the parts they cover, soft breakdown,
+the further corners and cluster runs, which signoff/pending lists as not
+built.
 
 Findings
 --------
@@ -202,6 +206,17 @@ Findings
        the ramp and the load time, never to the window.
      - tests/timestep.test, as the section Repairs to the transient settings
        describes.
+   * - R17, the budget of further corners
+     - The budget rows of the next parts were two to three times below the
+       measured per-cell costs, so a cold two-core run with the further
+       corners and breakdown would reach 76 to 80 minutes against CI's 60.
+     - not rated
+     - CI runs each code path on the cheapest cells that exercise it, and a
+       release build runs every cell at every corner. Each part of a
+       two-core ``make test`` has a ceiling, and one over it stands on
+       signoff/pending as a budget row with its measured time.
+     - ``make timed`` and ``make release``, as the section Repairs to the
+       build's budget describes. tests/report.test budget cases.
    * - Found while planning, delvto calibration
      - delvto does not move the constant-current threshold one for one, so a
        shift applied as a plain delvto change falls short.
@@ -912,3 +927,86 @@ Each row gives the failing case, the fix and the test or run that covers it.
      - The formatted value is chosen with if, outside expr.
      - tests/adder.test report-increases and report-ratio, tests/fit.test
        report-shown
+
+Repairs to the build's budget
+-----------------------------
+
+A clean clone ran ``bash .ci/run`` in 1593 s on eight cores at commit
+6b8b2a0 while keeping 38% of them busy, and 2799 s on two at commit 9b7e060,
+with the training over its ceiling at its fewest shifts. The further corners
+and breakdown each add a build as large. Each row gives the failing case, the
+fix and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 30 24
+
+   * - item
+     - failing case
+     - fix
+     - covered by
+   * - a CI sample beside a release build
+     - CI trained, scaled and signed off all eight cells at both aged
+       corners, and the next parts would do so again at each further corner.
+     - signoff/ital.toml judges the fresh tt library of the eight cells,
+       signoff/aged.toml the aged tt corners of the five cells of its locked
+       limits with the three planted faults, and signoff/release.toml every
+       corner that ``make release`` builds, for the eight. ``make test``
+       trains the five cells and runs the first two side by side. ``make
+       release`` builds the eight in build/release with a point cache of its
+       own, runs the third and fails when it fails. The aged tables of fa_1,
+       mux2i_2 and nor4b_4 are judged only there.
+     - The clean-clone CI run at commit d4edf9c, SIGNOFF PASS for
+       signoff/ital.toml and SIGNOFF OPEN for signoff/aged.toml with the
+       three faults caught. ``make release`` at commit d4edf9c, SIGNOFF OPEN
+       with arcs 798 of 798 passed and only buf_8 at 150 mV open.
+   * - one place for the cell lists
+     - The make file, the package's defaults and the sign-off configurations
+       each listed the cells.
+     - make takes each list from the locked limits file that judges it,
+       through ``bin/ital cells``, and a missing or garbled file stops make.
+       A pending row that leaves a cell out names the configuration that
+       judges it, and scale leaves a cell out that any configuration lists.
+     - tests/command.test cells cases. tests/fit.test kept cases.
+       tests/char.test rows-listed-any-configuration. tests/pending.test
+       rule cases of one configuration's cell or corner under another.
+   * - idle cores in the unit tests
+     - The unit phase waited 253 s on liberty_roundtrip.test alone.
+     - Its subset with planted faults is a file of its own,
+       liberty_readback.test, and the round trip starts its two OpenSTA
+       readbacks side by side.
+     - In the clean-clone CI run on eight cores at commit d4edf9c,
+       liberty_roundtrip.test took 156 s and liberty_readback.test 10 s,
+       against 253 s for the one file at commit 290d6ae on six cores, and
+       the unit phase 157 s.
+   * - idle cores in the fault builds
+     - sign-off gives each fault's build one thread, which nproc reports, so
+       the build of shift_on_nmos trained a2bb2oi_1 with one job, for 321 s
+       in the clean-clone CI run on six cores at commit 290d6ae.
+     - The build takes its job count from the processors without that
+       setting. Each fault still builds in a copy of its own.
+     - The same build took 273 s on six cores at commit 5afbd98 and 235 s on
+       eight at commit d4edf9c, as a single cell's passes give few decks at
+       once.
+   * - ceilings of each part
+     - The budget row of the training stood on signoff/pending with no
+       check that it was still true.
+     - The characterisation report judges each part of the two-core ``make
+       test`` against its ceiling, and fails once written where a part over
+       its ceiling has no row giving its measured seconds, or a row stands
+       for a part within its ceiling.
+     - tests/report.test budget cases. The two-core ``make timed`` at commit
+       3ca86a7 took 1924 s with every part within its ceiling, the training
+       of the five cells 449 s against 600, so the row
+       unbuilt:budget:training-shifts left signoff/pending.
+   * - the library's points against a converged run
+     - Only the two fixed samples were held to the converged run, yet under
+       earlier settings library points had moved further than the samples
+       suggested.
+     - ``make bench`` runs every point of the cold build's library under the
+       converged settings of the study too, reports the largest distance of
+       each figure with where it lies, and fails after its report where one
+       is beyond 0.1%.
+     - tests/bench.test library-failures and library-distance-table. The
+       report Deck benchmark, section Library figures against the converged
+       run.

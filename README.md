@@ -14,7 +14,7 @@ The NBTI model is built. A mission scenario of years, temperatures, off time and
 
 Per-instance ageing of the adder is built. Icarus Verilog simulates the mapped adder, each PMOS takes the share of time its gate is low as its stress, internal gate nets included, each instance takes the largest shift of its PMOS under a mission, and OpenSTA reads the SDF of every instance's aged copy back on the original netlist with every arc annotated. ngspice then times the three longest paths of each SDF in decks of the whole adder, and each must lie within 10% of the SDF's delay.
 
-Power, oxide breakdown and the ss and ff corners are not built yet. Each of them has a row with its reason in signoff/pending, as do buf_8 at 150 mV, whose extrapolated line misses its bound, and the training step, which runs over its two-core time ceiling.
+Power, oxide breakdown and the ss and ff corners are not built yet. Each of them has a row with its reason in signoff/pending, as does buf_8 at 150 mV, whose extrapolated line misses its bound.
 
 The user guide in doc/ describes the parts as built. Its page Fresh characterisation covers the flow, its page Threshold shift covers the calibration, the bench and the aged netlists, its page Aged libraries covers the training, the fit and the scaling, its page NBTI model and missions covers the model and the mission files, its page Per-instance ageing of the adder covers the activity, the stress, the SDF and the path check, its page Liberty tools covers the reader, the writer and the round trip, its page Mapping and error histograms covers the two checks that follow sign-off, and its page Design review lists each finding with the test or run that covers it.
 
@@ -27,7 +27,9 @@ On a fresh machine you need the kit, PDK_ROOT and the tools that Environment lis
 | `make` | Extracts and characterises the eight cells at tt_025C_1v80 and writes build/liberty/tt_025C_1v80/ital_sky130_fd_sc_hd__tt_025C_1v80.lib. It also calibrates the threshold shift, writes the aged reference netlists, trains the cells and writes the aged libraries at 60 and 150 mV under build/liberty. |
 | `bash .ci/run` | Installs what is missing with apt-get, then runs `make test` with an empty HOME. That runs the unit tests, the Liberty round trip among them, builds the library, trains the five cells of signoff/aged.toml and writes their aged libraries, maps the adder to every library, ages the adder instance by instance, runs `signoff run` on signoff/ital.toml and signoff/aged.toml side by side, sorts their errors into histograms and prints signoff/pending. |
 
-On a fresh clone of commit 7fa7dc2, `taskset -c 2-7 bash .ci/run`, which limits it to six of this machine's eight cores, took 1579 s while `make timed` ran on the other two and took 2676 s. The report Characterisation at tt_025C_1v80 gives both times and the time of each step. On two cores alone, `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 9b7e060 passed in 2799 s while `make bench` ran on the other six.
+On a fresh clone of commit d4edf9c, `bash .ci/run` took 1014 s on this machine's eight cores and kept 42% of them busy. `make timed`, which runs `make test` on two cores from a cold build, took 1924 s at commit 3ca86a7, with every part within its ceiling of the architecture's Budgets section. The report Characterisation at tt_025C_1v80 gives both runs and the time of each step.
+
+`make release` at commit d4edf9c built the eight cells at the three tt corners from an empty build/release in 661 s, keeping 63% of the eight cores busy, and its sign-off of signoff/release.toml ended SIGNOFF OPEN with arcs 798 of 798 passed and only buf_8 at 150 mV open, which stands on signoff/pending. The error histograms and the fit report in reports/ come from that run.
 
 A second `make` keeps every stage whose inputs have not changed and simulates only the points that have no cached result. Every simulated point is cached under build/points, and the threshold calibration of each PMOS geometry and the threshold bench are kept the same way, so after a change to one netlist or one template ngspice reruns exactly the points it touches. In the run of the report Deck benchmark at commit 9b7e060, a fully cached `make` took 10.5 s with 6 jobs against 724.7 s for a cold build of the same commit, and ran no deck. `make test` runs every step even when one fails, and fails at the end if any step failed.
 
