@@ -323,7 +323,7 @@ input sources. Both leave every printed figure identical, which
 tests/chunk.test checks on a deck of 49 points, and ``make bench`` measures
 what they save in the report Deck benchmark.
 
-ngspice integrates with the trapezoidal rule, trtol 0.12, reltol 1e-4, chgtol
+ngspice integrates with the trapezoidal rule, trtol 0.12, reltol 3e-5, chgtol
 1e-16 and abstol 1 nA. The largest time step is three times the longer of the
 input ramp and the load times 1 kOhm, and the print step a tenth of that time.
 The cap never depends on the window, so a retried or longer window leaves the
@@ -332,22 +332,29 @@ arbitrary stop time can abort the transient with a time step too small. Each
 output crossing is refined between time points, as the section Measurement
 describes. The settings come from the settings study of the report Deck
 benchmark. It runs one input of each of the eight cells, every side state and
-timing group of it at the four corners and the centre of the kit's grid,
-under each candidate setting and against a converged run, and ITAL takes the
-candidate with the fewest Newton iterations a point whose every figure stays
-within 0.1% of the converged run once the converged runs' own spread is
-added. A second sample of other inputs of fa_1, xnor3_1, nor4b_4 and mux2i_2,
-which takes no part in the choice, confirms it. Each deck ends with ngspice's
-counts of iterations, time points and rejected time points, which the run
-record keeps.
+timing group of it at the four corners and the centre of the kit's grid, and
+inv_1's falling delay at a slow slew of its refined grid and the lightest
+load, under each candidate setting and against a converged run. It runs a
+second sample of other inputs of fa_1, xnor3_1, nor4b_4 and mux2i_2 the same
+way. ITAL takes the candidate with the fewest Newton iterations a point whose
+every figure stays within 0.1% of the converged run on both samples once the
+converged runs' own spread on each is added. ``make bench`` then runs every
+point of the library under the chosen and the converged settings and fails
+when any figure stands more than 0.1% apart, which is how inv_1's point
+joined the sample: there the delay is 5.3 ps, as the output crosses half the
+swing while the input ramp still moves, and the settings chosen before it,
+reltol 1e-4, stood 0.174% off in the library check of the ``make bench`` run
+at commit 3ca86a7. Each deck ends with ngspice's counts of
+iterations, time points and rejected time points, which the run record keeps.
 
 tests/timestep.test holds the settings to that bound. It takes the study's
 sample and runs it again with the study's converged settings, the trapezoidal
 rule with trtol 0.02, reltol 1e-5 and a step cap of a quarter of that time.
 Every delay and slew must be within 0.1% of that converged run. The same
 holds with every window at least 40 ns. The settings before the study, gear
-with trtol 0.05 and reltol 1e-3, must miss the bound on the same sample, which
-shows that the check can fail. The test prints the largest difference of each
+with trtol 0.05 and reltol 1e-3, must miss the bound on the same sample, and
+so must the settings chosen before the library check, at inv_1's point, which
+shows that the check can fail there. The test prints the largest difference of each
 run and where it lies, and it shows that every converged deck ran in at most
 half of its watchdog.
 

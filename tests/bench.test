@@ -111,7 +111,7 @@ test settings-row {the chosen row gives its settings, iterations a point, the ra
     set lines [ital::bench::study_lines [study_runs {chosen 0.0005}] 8]
     set row [lsearch -inline [split [lindex $lines 4] \n] "| chosen |*"]
     lrange [split $row |] 2 end
-} [list " trap " " 0.12 " " 1e-4 " " 3.0 " " cubic " " 1500 " " 0.50 " " 0.1000 " " 0.000% " " 0.050% " " 0.000% " " 0.000% " ""]
+} [list " trap " " 0.12 " " 3e-5 " " 3.0 " " cubic " " 1500 " " 0.50 " " 0.1000 " " 0.000% " " 0.050% " " 0.000% " " 0.000% " ""]
 
 # Every candidate at 1500 iterations a point unless given, the run
 # converged_finer 0.01% from the converged one, so that a candidate meets
@@ -136,6 +136,38 @@ test cheapest-spread {a candidate just past the bound once the spread is added d
     list [ital::bench::cheapest [study_runs [dict merge $worsts {chosen 0.0009}]]] \
         [ital::bench::cheapest [study_runs [dict merge $worsts {chosen 0.000901}]]]
 } {chosen {}}
+
+test cheapest-second-sample {a cheaper candidate that misses on the second sample is not chosen, and one that meets both is} {
+    set first [study_runs {converged_finer 0.0001} {earlier 900 chosen 1000}]
+    set missed [study_runs {converged_finer 0.0001 earlier 0.00091}]
+    set met [study_runs {converged_finer 0.0001 earlier 0.0009}]
+    list [ital::bench::cheapest $first [list $missed]] [ital::bench::cheapest $first [list $met]] \
+        [ital::bench::cheapest $first [list $met $missed]]
+} {chosen earlier chosen}
+
+# A cell of one arc from A with two side states on a grid of three slews and
+# three loads, whose sample takes the four corners, the centre and one
+# further point of study_extra
+test sample-extra {the sample holds the grid positions and each further point of its cell and input} {
+    set arc [dict create input A output Y sense negative_unate states {s0 s1} initial {r0 r1}]
+    set cell [dict create name sky130_fd_sc_hd__inv_1 arcs [list $arc] \
+        grid [dict create Y [dict create index_1 {0.01 0.5 1.5} index_2 {0.0005 0.01 0.1}]]]
+    set saved_positions $ital::bench::study_positions
+    set ital::bench::study_positions {0 0 0 end end 0 end end 1 1}
+    try {
+        set points [ital::bench::study_points $cell A]
+    } finally {
+        set ital::bench::study_positions $saved_positions
+    }
+    list [llength $points] [lmap point [lrange $points 0 5] {list [dict get $point slew] [dict get $point load] [dict get $point state]}]
+} {12 {{0.01 0.0005 s0} {0.01 0.1 s0} {1.5 0.0005 s0} {1.5 0.1 s0} {0.5 0.01 s0} {1.07537 0.0005 s0}}}
+
+test sample-extra-other {a further point of another cell or input is left out} {
+    set arc [dict create input B output Y sense negative_unate states {s0} initial {r0}]
+    set cell [dict create name sky130_fd_sc_hd__inv_1 arcs [list $arc] \
+        grid [dict create Y [dict create index_1 {0.01 0.5 1.5 2.0} index_2 {0.0005 0.01 0.1 0.2}]]]
+    llength [ital::bench::study_points $cell B]
+} 5
 
 test spread-largest {the spread is the largest distance of the other converged runs, in either order} {
     list [ital::bench::spread [study_runs {converged_finer 0.0001 gear_tightest 0.0002}]] \

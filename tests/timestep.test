@@ -118,6 +118,18 @@ test settings-earlier-fail {the settings before the study, about 0.35% off the c
     judge [worst_change $converged $earlier {cell_rise cell_fall rise_transition fall_transition}]
 } beyond
 
+puts "simulate the sample under the settings chosen before the library check: [ital::bench::describe [dict get $ital::bench::candidates trap_0.12_1e-4]]"
+ital::bench::with_settings [dict get $ital::bench::candidates trap_0.12_1e-4] {
+    refresh
+    set before_library [run_sample before_library]
+}
+refresh
+
+test settings-before-library-fail {the settings chosen before every library point was held to the converged run miss the bound at inv_1's slow point} {
+    lassign [worst_change $converged $before_library {cell_rise cell_fall rise_transition fall_transition}] worst where
+    list [judge [list $worst $where]] [string match "cell_fall of sky130_fd_sc_hd__inv_1 A to Y, slew 1.07537, load 0.0005" $where]
+} {beyond 1}
+
 puts "simulate the sample with every window at least 40 ns"
 set saved $ital::deck::floor
 set ital::deck::floor 40e-9

@@ -17,7 +17,7 @@ namespace eval ital::deck {
     # settings study of make bench, which reports its run in the Deck benchmark
     variable method trap
     variable trtol 0.12
-    variable reltol 1e-4
+    variable reltol 3e-5
     variable crossing cubic
 
     # Print step, as a share of the input ramp or of the load's time constant

@@ -209,8 +209,8 @@ namespace eval ital::bench {
         sky130_fd_sc_hd__fa_1 CIN
     }
 
-    # Second sample, which confirms the choice and takes no part in it:
-    # every other input of the cells with the most side states and groups
+    # Second sample, which the choice must meet as well: every other input
+    # of the cells with the most side states and groups
     variable confirm_arcs {
         sky130_fd_sc_hd__fa_1 {A B}
         sky130_fd_sc_hd__xnor3_1 {A C}
@@ -221,9 +221,18 @@ namespace eval ital::bench {
     # Sampled grid points, as slew and load positions: the four corners and the centre
     variable study_positions {0 0 0 end end 0 end end 3 3}
 
+    # Further points of the sample, each CELL INPUT SLEW LOAD, where a run of
+    # the whole library against the converged run found a figure beyond the
+    # bound that the grid corners missed: inv_1's falling delay at a slow
+    # slew of its refined grid and the lightest load, 5.3 ps, where the
+    # output crosses half the swing while the input ramp is still moving
+    variable study_extra {sky130_fd_sc_hd__inv_1 A 1.07537 0.0005}
+
     # Settings compared, each NAME {METHOD TRTOL RELTOL CAP CROSSING}, CAP
     # empty for none. The first are the settings before the cost repairs, the
-    # second those before this study, the last the chosen ones.
+    # second those before the study, trap_0.12_1e-4 those that the study
+    # chose before the library's points were held to the converged run, and
+    # the last the chosen ones.
     variable candidates {
         former {gear 0.15 1e-3 0.1 linear}
         earlier {gear 0.05 1e-3 1.0 linear}
@@ -243,7 +252,13 @@ namespace eval ital::bench {
         trap_0.1_1e-4_cap_1 {trap 0.1 1e-4 1.0 cubic}
         trap_0.07_1e-4 {trap 0.07 1e-4 3.0 cubic}
         trap_0.15_1e-4 {trap 0.15 1e-4 3.0 cubic}
-        chosen {trap 0.12 1e-4 3.0 cubic}
+        trap_0.12_1e-4 {trap 0.12 1e-4 3.0 cubic}
+        trap_0.2_5e-5 {trap 0.2 5e-5 3.0 cubic}
+        trap_0.15_5e-5 {trap 0.15 5e-5 3.0 cubic}
+        trap_0.12_5e-5 {trap 0.12 5e-5 3.0 cubic}
+        trap_0.1_5e-5 {trap 0.1 5e-5 3.0 cubic}
+        trap_0.15_3e-5 {trap 0.15 3e-5 3.0 cubic}
+        chosen {trap 0.12 3e-5 3.0 cubic}
     }
 
     # Converged runs: the first stands for the converged answer, and the
@@ -276,8 +291,11 @@ proc ital::bench::with_settings {variant code} {
 }
 
 # List the study sample of a prepared cell
+# It is every side state of each arc from INPUTS at the grid positions of
+# study_positions and at the points of study_extra.
 proc ital::bench::study_points {cell inputs} {
     variable study_positions
+    variable study_extra
     set points {}
     foreach arc [dict get $cell arcs] {
         if {[dict get $arc input] ni $inputs} {
@@ -286,10 +304,18 @@ proc ital::bench::study_points {cell inputs} {
         set output [dict get $arc output]
         set grid [dict get $cell grid $output]
         set other [ital::char::other_load $cell $output]
+        set places {}
+        foreach {row column} $study_positions {
+            lappend places [lindex [dict get $grid index_1] $row] [lindex [dict get $grid index_2] $column]
+        }
+        foreach {name input slew load} $study_extra {
+            if {$name eq [dict get $cell name] && $input eq [dict get $arc input]} {
+                lappend places $slew $load
+            }
+        }
         for {set state 0} {$state < [llength [dict get $arc states]]} {incr state} {
-            foreach {row column} $study_positions {
-                lappend points [ital::char::make_point $arc $state \
-                    [lindex [dict get $grid index_1] $row] [lindex [dict get $grid index_2] $column] $other]
+            foreach {slew load} $places {
+                lappend points [ital::char::make_point $arc $state $slew $load $other]
             }
         }
     }
@@ -422,16 +448,23 @@ proc ital::bench::spread {runs} {
 
 # Name the candidate with the fewest iterations a point that meets the bound
 # with the spread of the converged runs added, or nothing when none does
-proc ital::bench::cheapest {runs} {
+# RUNS is a study of the first sample, and OTHERS the studies of further
+# samples, which the candidate must meet the same way.
+proc ital::bench::cheapest {runs {others {}}} {
     variable candidates
     variable bound
-    set spread [spread $runs]
     set best ""
     set fewest Inf
     foreach name [dict keys $candidates] {
         set run [dict get $runs $name]
         set iterations [expr {double([dict get $run totals iterations]) / [dict get $run totals points]}]
-        if {[largest $run] + $spread <= $bound && $iterations < $fewest} {
+        set meets 1
+        foreach study [concat [list $runs] $others] {
+            if {[largest [dict get $study $name]] + [spread $study] > $bound} {
+                set meets 0
+            }
+        }
+        if {$meets && $iterations < $fewest} {
             set best $name
             set fewest $iterations
         }
@@ -612,7 +645,7 @@ proc ital::bench::kinds {folder} {
 namespace eval ital::bench {
     # Earlier settings whose figures are compared with the chosen ones on the
     # library's grids, and settings whose cost is also taken there
-    variable library_earlier {earlier former}
+    variable library_earlier {trap_0.12_1e-4 earlier former}
     variable library_others {gear_0.04_1e-4}
 }
 
@@ -702,7 +735,7 @@ proc ital::bench::percent {value {digits 3}} {
 }
 
 # Write the settings study's section
-proc ital::bench::study_lines {runs jobs} {
+proc ital::bench::study_lines {runs jobs {confirm {}}} {
     variable study_arcs
     variable candidates
     variable converged
@@ -727,12 +760,12 @@ proc ital::bench::study_lines {runs jobs} {
     set chosen [dict get $runs chosen]
     set worst [largest $chosen]
     set spread [spread $runs]
-    set cheapest [cheapest $runs]
+    set cheapest [cheapest $runs [expr {[dict size $confirm] > 0 ? [list $confirm] : {}}]]
     set within [expr {$worst <= $bound ? "within" : "beyond"}]
     set lines [list "## Transient settings" "" \
         "Each row runs the same sample, every side state and timing group of the inputs $sampled at the four corners and the centre of the kit's grid, [dict get $former points] points, with chgtol 1e-16 and abstol 1 nA. The step cap is a share of the longer of the input ramp and the load times 1 kOhm, and a cap of none sets nostepsizelimit. The print step stays a tenth of that time. A linear crossing is the one that meas interpolates between time points, and a cubic one is refined through two time points on each side. The decks ran $jobs at a time, each on one ngspice thread, so the seconds are a rough guide and the iterations are the figure to trust. Each error is the largest relative difference from the run converged over the sample, and the other converged runs show how far that run may stand from the converged answer." "" \
         [ital::report::table {run method trtol reltol {step cap} crossing {iterations a point} {against former} {transient seconds a point} cell_rise cell_fall rise_transition fall_transition} $rows] "" \
-        "ITAL runs the settings of the row chosen, [describe [dict get $chosen variant]]. Their largest error over the sample is [percent $worst], $within the [percent $bound 1] that tests/timestep.test requires, at [format %.2f [expr {[dict get $chosen totals iterations] / double([dict get $chosen totals points]) / $former_iterations}]] times the iterations of the former settings. The converged runs stand within [percent $spread] of one another. [expr {$cheapest eq "" ? "No candidate meets [percent $bound 1] with that spread added." : "The candidate with the fewest iterations a point that meets [percent $bound 1] with that spread added is $cheapest."}]"]
+        "ITAL runs the settings of the row chosen, [describe [dict get $chosen variant]]. Their largest error over the sample is [percent $worst], $within the [percent $bound 1] that tests/timestep.test requires, at [format %.2f [expr {[dict get $chosen totals iterations] / double([dict get $chosen totals points]) / $former_iterations}]] times the iterations of the former settings. The converged runs stand within [percent $spread] of one another. [expr {$cheapest eq "" ? "No candidate meets [percent $bound 1] on both samples with the spread of each added." : "The candidate with the fewest iterations a point that meets [percent $bound 1] on this sample and on the second, each with its spread added, is $cheapest."}]"]
     return $lines
 }
 
@@ -749,7 +782,7 @@ proc ital::bench::confirm_lines {runs} {
     }
     set worst [largest $chosen]
     return [list "## Second sample" "" \
-        "The chosen settings ran again on a sample that took no part in the choice, every side state and timing group of the inputs $sampled at the four corners and the centre of the kit's grid, [dict get $chosen totals points] points, against a converged run of the same sample." "" \
+        "Every candidate and converged run of the first table ran on a second sample too, every side state and timing group of the inputs $sampled at the four corners and the centre of the kit's grid, [dict get $chosen totals points] points, against a converged run of the same sample, and the choice must meet the bound on both. The table gives the chosen settings' largest error on it." "" \
         [ital::report::table {figure {largest error} at} $rows] "" \
         "The largest error is [percent $worst], [expr {$worst <= $bound ? "within" : "beyond"}] [percent $bound 1]."]
 }
@@ -847,12 +880,12 @@ proc ital::bench::run {corner report command jobs} {
         set runs [study $corner $header $jobs]
     }
 
-    # Confirm the chosen settings on the second sample
+    # Run every candidate on the second sample too, as the choice must meet both
     variable confirm_arcs
     in_build [ital::build bench confirm] {
         file delete -force [ital::build]
         seed $main $corner [dict keys $confirm_arcs]
-        set confirm [study $corner $header $jobs {chosen} $confirm_arcs confirm]
+        set confirm [study $corner $header $jobs {} $confirm_arcs confirm]
     }
 
     # Sweep the deck size
@@ -872,7 +905,7 @@ proc ital::bench::run {corner report command jobs} {
         "This file is generated by `$command` (tcl/report/bench.tcl), which `make bench` runs, and is rewritten with each run." "" \
         "## Run" "" \
         "The figures come from one run of `$command` at commit $commit on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], on a machine with [exec nproc --all] processors, of which the run could use [exec nproc]. The parts ran one after the other." ""]
-    lappend lines {*}[study_lines $runs $jobs] ""
+    lappend lines {*}[study_lines $runs $jobs $confirm] ""
     lappend lines {*}[confirm_lines $confirm] ""
     lappend lines {*}[move_lines $move $runs $jobs] ""
     lappend lines {*}[sweep_lines $sweep] ""
