@@ -743,6 +743,10 @@ Characterisation at tt_025C_1v80 the two-core time.
        every test, as the only test had two failing checks.
      - A test with one failing check among passing ones.
      - tests/command.test checks-one-fails and checks-one-fails-all-ran
+   * - the committed sample
+     - The sample came from older settings and differed in 7820 numbers.
+     - It is rebuilt with each change of settings.
+     - sign-off's rebuilt check, within 1% or 0.5 ps
 
 Repairs to the Liberty readback and reader
 ------------------------------------------

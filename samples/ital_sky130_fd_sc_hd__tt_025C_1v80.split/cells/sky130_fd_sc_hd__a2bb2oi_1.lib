@@ -26,33 +26,33 @@ pin ("A1_N") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00239784;
-rise_capacitance : 0.00239035;
-fall_capacitance : 0.00240533;
+capacitance : 0.00239783;
+rise_capacitance : 0.0023903;
+fall_capacitance : 0.00240536;
 }
 pin ("A2_N") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00257005;
-rise_capacitance : 0.00257006;
-fall_capacitance : 0.00257004;
+capacitance : 0.00256982;
+rise_capacitance : 0.00257002;
+fall_capacitance : 0.00256963;
 }
 pin ("B1") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00238349;
-rise_capacitance : 0.0023845;
-fall_capacitance : 0.00238247;
+capacitance : 0.00238313;
+rise_capacitance : 0.00238384;
+fall_capacitance : 0.00238242;
 }
 pin ("B2") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00262283;
-rise_capacitance : 0.00260976;
-fall_capacitance : 0.00263591;
+capacitance : 0.00262288;
+rise_capacitance : 0.0026098;
+fall_capacitance : 0.00263597;
 }
 pin ("Y") {
 direction : output;
@@ -68,22 +68,22 @@ timing_type : combinational;
 cell_rise (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.103021,0.113524,0.136941,0.188902,0.304674,0.565266,1.1562", "0.10772,0.118209,0.141608,0.193575,0.309394,0.57003,1.16098", "0.118328,0.128753,0.152068,0.204018,0.320024,0.580966,1.17213", "0.138436,0.148784,0.171986,0.223857,0.340002,0.601357,1.19295", "0.165497,0.17578,0.198887,0.250677,0.366679,0.628226,1.22027", "0.194698,0.204831,0.227675,0.2791,0.394967,0.656573,1.24884", "0.206707,0.216757,0.239395,0.290506,0.406025,0.667455,1.25984", "0.207556,0.21763,0.240161,0.291006,0.406229,0.667409,1.25989");
+values("0.10302,0.113524,0.136941,0.188902,0.304673,0.565262,1.15621", "0.10772,0.118209,0.141608,0.193574,0.309393,0.570028,1.16098", "0.118329,0.128754,0.152068,0.204018,0.320024,0.580961,1.17214", "0.138437,0.148785,0.171987,0.223858,0.340003,0.601356,1.19297", "0.165499,0.175781,0.198888,0.250679,0.36668,0.628225,1.22027", "0.194697,0.204829,0.227675,0.279099,0.394967,0.656572,1.24884", "0.206707,0.216756,0.239393,0.290504,0.406023,0.667454,1.25985", "0.207557,0.217631,0.24016,0.291005,0.40623,0.667408,1.25991");
 }
 cell_fall (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.128679,0.133423,0.142701,0.15983,0.191099,0.251345,0.378532", "0.133372,0.138112,0.147387,0.164519,0.195796,0.256049,0.383238", "0.145587,0.150313,0.159569,0.176685,0.207957,0.26821,0.3954", "0.172767,0.17748,0.186721,0.203836,0.235126,0.295397,0.4226", "0.230903,0.235802,0.245359,0.262859,0.294511,0.355007,0.482284", "0.33451,0.340101,0.350942,0.370611,0.405183,0.468436,0.597249", "0.509269,0.516273,0.529755,0.553786,0.594226,0.663219,0.795012");
+values("0.128678,0.133422,0.1427,0.159829,0.191097,0.251343,0.378532", "0.133372,0.138111,0.147387,0.164519,0.195794,0.256048,0.38324", "0.145588,0.150313,0.159569,0.176686,0.207956,0.268209,0.395402", "0.172767,0.17748,0.186721,0.203835,0.235124,0.295396,0.422601", "0.230904,0.235803,0.24536,0.26286,0.294509,0.355006,0.482285", "0.334515,0.340106,0.350946,0.370615,0.405184,0.468434,0.597253", "0.509266,0.516271,0.529753,0.553784,0.594223,0.663209,0.795002");
 }
 rise_transition (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.0707238,0.0842991,0.114956,0.184211,0.34113,0.697586,1.50838", "0.0707224,0.0842981,0.114956,0.184211,0.34113,0.697585,1.50837", "0.0707083,0.0842882,0.114952,0.18421,0.34113,0.697588,1.50838", "0.0706746,0.0842437,0.114927,0.18421,0.341131,0.697585,1.50838", "0.0709891,0.0845969,0.115372,0.184548,0.341265,0.697598,1.50838", "0.0718831,0.0852485,0.115719,0.184954,0.341881,0.697999,1.50839", "0.0740333,0.0869005,0.116666,0.185378,0.342148,0.698421,1.50873", "0.0771519,0.0894461,0.118238,0.186014,0.342473,0.69868,1.50904");
+values("0.0707227,0.0842976,0.114954,0.184208,0.341127,0.697583,1.50839", "0.0707214,0.0842966,0.114953,0.184208,0.341127,0.697586,1.50838", "0.0707073,0.084287,0.114949,0.184207,0.341126,0.697585,1.50838", "0.070674,0.0842427,0.114925,0.184206,0.341128,0.697584,1.50838", "0.0709887,0.0845963,0.11537,0.184545,0.341262,0.697596,1.50839", "0.0718824,0.0852481,0.115718,0.184951,0.341879,0.698001,1.5084", "0.0740299,0.0868975,0.116664,0.185375,0.342144,0.69842,1.50874", "0.0771464,0.0894403,0.118234,0.186011,0.34247,0.698679,1.50903");
 }
 fall_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.0352184,0.0376823,0.0435281,0.0568608,0.0863963,0.153754,0.31331", "0.0352221,0.0376869,0.0435332,0.0568639,0.0863973,0.153754,0.313313", "0.0352298,0.0376964,0.0435432,0.0568713,0.0863997,0.153755,0.313313", "0.0352844,0.0377558,0.0436028,0.0569155,0.0864202,0.15376,0.313314", "0.0376059,0.0399186,0.0454596,0.0582838,0.087212,0.154104,0.313398", "0.0458226,0.0480742,0.0535374,0.0662206,0.094563,0.15972,0.315958", "0.0631987,0.0654567,0.0709788,0.0835942,0.110819,0.172166,0.322648");
+values("0.035217,0.0376809,0.0435267,0.0568579,0.0863933,0.15375,0.3133", "0.0352205,0.0376853,0.0435314,0.0568615,0.0863938,0.15375,0.313297", "0.0352283,0.0376943,0.043541,0.0568689,0.0863969,0.153751,0.313298", "0.0352827,0.037754,0.0436013,0.0569134,0.0864168,0.153755,0.313297", "0.0376048,0.0399163,0.0454566,0.0582809,0.0872076,0.1541,0.313385", "0.04582,0.0480714,0.0535337,0.0662165,0.0945564,0.159714,0.315944", "0.063197,0.0654554,0.0709773,0.0835913,0.110812,0.172152,0.322631");
 }
 }
 timing () {
@@ -93,22 +93,22 @@ timing_type : combinational;
 cell_rise (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.0998508,0.110405,0.13387,0.185767,0.301249,0.561443,1.15208", "0.104407,0.114941,0.138399,0.190367,0.306003,0.566295,1.15694", "0.114164,0.124629,0.148017,0.200062,0.316086,0.576853,1.16778", "0.13123,0.141591,0.164833,0.216782,0.333002,0.594325,1.1858", "0.152799,0.163089,0.186227,0.238138,0.354191,0.615745,1.20775", "0.17368,0.183783,0.206582,0.257986,0.373907,0.635615,1.22781", "0.178839,0.188873,0.211437,0.262438,0.377907,0.639381,1.23179", "0.174121,0.184267,0.206783,0.257478,0.372575,0.633724,1.22624");
+values("0.0998504,0.110405,0.133869,0.185766,0.301246,0.561429,1.15204", "0.104407,0.114941,0.138399,0.190366,0.306001,0.566282,1.1569", "0.114165,0.124629,0.148017,0.200061,0.316083,0.576842,1.16774", "0.13123,0.141591,0.164833,0.216782,0.333,0.594318,1.18574", "0.1528,0.163089,0.186228,0.238138,0.354192,0.615741,1.20771", "0.173679,0.183781,0.206581,0.257984,0.373907,0.635614,1.22781", "0.178836,0.188871,0.211433,0.262435,0.377903,0.63938,1.23179", "0.174118,0.184264,0.206779,0.257475,0.372573,0.633712,1.22625");
 }
 cell_fall (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.202392,0.282311,0.650743,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.118211,0.122969,0.132265,0.149413,0.1807,0.24096,0.368155", "0.12114,0.125891,0.135181,0.152332,0.183627,0.243895,0.371094", "0.131735,0.136462,0.145721,0.162847,0.194135,0.254404,0.381605", "0.160166,0.164865,0.174087,0.191201,0.222518,0.282823,0.410047", "0.194047,0.198735,0.20796,0.225124,0.256538,0.316922,0.444188", "0.225248,0.230152,0.239744,0.257319,0.289084,0.349675,0.476994", "0.33488,0.340886,0.352268,0.372135,0.406336,0.469476,0.599093", "0.513184,0.520876,0.535481,0.560702,0.601182,0.668318,0.798784");
+values("0.118209,0.122966,0.132263,0.149411,0.180697,0.240957,0.368155", "0.121139,0.12589,0.13518,0.152331,0.183625,0.243893,0.371094", "0.131736,0.136463,0.145721,0.162847,0.194134,0.254404,0.381607", "0.160165,0.164864,0.174086,0.191201,0.222516,0.28282,0.410047", "0.194046,0.198734,0.207958,0.225121,0.256535,0.316919,0.444188", "0.225249,0.230151,0.239743,0.257318,0.289082,0.349675,0.476996", "0.334876,0.340882,0.352264,0.372133,0.406332,0.469472,0.599091", "0.513176,0.520869,0.535475,0.560695,0.601175,0.668309,0.798777");
 }
 rise_transition (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.0705943,0.0841616,0.114809,0.18406,0.34099,0.697472,1.50831", "0.0705911,0.0841592,0.114808,0.18406,0.340991,0.697472,1.50832", "0.0705677,0.0841442,0.114803,0.18406,0.340992,0.697469,1.50832", "0.0706333,0.0841802,0.114761,0.184052,0.34099,0.697467,1.50834", "0.0709598,0.0845634,0.115407,0.184553,0.341196,0.697462,1.50832", "0.072233,0.0854685,0.115781,0.184946,0.341948,0.69799,1.50825", "0.075383,0.0879265,0.117193,0.185486,0.342166,0.698484,1.5087", "0.0797938,0.0916675,0.119632,0.186469,0.342554,0.698725,1.50905");
+values("0.0705934,0.0841602,0.114806,0.184057,0.340985,0.697465,1.50829", "0.07059,0.0841579,0.114805,0.184057,0.340985,0.69746,1.50828", "0.0705669,0.0841429,0.1148,0.184056,0.340985,0.697461,1.50828", "0.0706328,0.0841789,0.11476,0.184049,0.340985,0.697462,1.50828", "0.0709596,0.0845625,0.115405,0.184549,0.341192,0.697457,1.50828", "0.0722316,0.0854676,0.115779,0.184943,0.341943,0.697993,1.50825", "0.0753788,0.0879215,0.11719,0.185484,0.342163,0.698488,1.5087", "0.0797889,0.0916619,0.119627,0.186466,0.342551,0.698714,1.50906");
 }
 fall_transition (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.202392,0.282311,0.650743,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.0352197,0.0376854,0.0435329,0.0568666,0.0864006,0.153756,0.313313", "0.0352212,0.0376882,0.0435361,0.0568686,0.086401,0.153756,0.313313", "0.0352388,0.0377076,0.0435568,0.056884,0.0864071,0.153757,0.313313", "0.0353378,0.0378172,0.04367,0.0569702,0.0864471,0.153767,0.313313", "0.0358802,0.038313,0.0440837,0.0572628,0.0866064,0.153828,0.313327", "0.0388761,0.0410504,0.0463866,0.0589835,0.087613,0.154272,0.313437", "0.0519216,0.0536678,0.0580141,0.0688456,0.0956045,0.160951,0.317274", "0.0729764,0.0749175,0.0796052,0.0900997,0.113304,0.171372,0.322633");
+values("0.0352183,0.0376836,0.0435316,0.0568643,0.0863978,0.153752,0.313298", "0.0352208,0.0376865,0.0435343,0.0568658,0.0863977,0.153752,0.313297", "0.0352373,0.0377056,0.0435554,0.0568817,0.0864042,0.153753,0.313297", "0.0353362,0.0378155,0.043668,0.0569677,0.0864443,0.153763,0.313297", "0.0358789,0.0383113,0.0440815,0.0572596,0.0866026,0.153824,0.313312", "0.0388742,0.0410474,0.0463831,0.0589803,0.0876086,0.154266,0.313422", "0.05192,0.0536657,0.0580121,0.0688419,0.0955977,0.160945,0.317258", "0.0729764,0.0749156,0.0796045,0.0900976,0.113299,0.17136,0.322616");
 }
 }
 timing () {
@@ -118,22 +118,22 @@ timing_type : combinational;
 cell_rise (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.0950055,0.105011,0.127512,0.17814,0.292545,0.552158,1.14259", "0.100057,0.110147,0.132804,0.183651,0.29827,0.558033,1.14853", "0.113044,0.123143,0.145863,0.196893,0.311802,0.571839,1.16251", "0.141991,0.152038,0.174672,0.225655,0.340701,0.601044,1.19204", "0.200474,0.211937,0.236528,0.287904,0.402921,0.66342,1.25474", "0.301743,0.317745,0.350925,0.416596,0.543375,0.804744,1.39653", "0.465588,0.491056,0.542924,0.641073,0.815207,1.1233,1.72215");
+values("0.0950056,0.105011,0.127512,0.178139,0.292544,0.55215,1.14254", "0.100058,0.110148,0.132804,0.183651,0.298269,0.558025,1.1485", "0.113047,0.123146,0.145865,0.196895,0.311802,0.571829,1.16248", "0.141996,0.152041,0.174676,0.225659,0.340703,0.601039,1.19198", "0.20048,0.211941,0.23653,0.287902,0.40292,0.663413,1.2547", "0.301754,0.317756,0.350931,0.416596,0.543363,0.80472,1.39649", "0.465588,0.491059,0.542926,0.641079,0.815209,1.12324,1.72206");
 }
 cell_fall (ital_delay_9_8) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.466527,0.650743,1.07537,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0500797,0.0695901");
-values("0.0343693,0.0384318,0.0472385,0.0662262,0.10776,0.200455,0.305295,0.409934", "0.0386218,0.0426823,0.051491,0.0704894,0.112035,0.204739,0.309581,0.414221", "0.047813,0.0517992,0.0605481,0.0795713,0.121173,0.213916,0.318774,0.42342", "0.0649021,0.0697485,0.0798049,0.100094,0.141947,0.234873,0.3398,0.44448", "0.0886884,0.0957375,0.109995,0.137063,0.186884,0.282761,0.38803,0.49287", "0.103367,0.112567,0.131146,0.166041,0.227406,0.335624,0.443069,0.548256", "0.111247,0.1223,0.144621,0.186443,0.259076,0.381326,0.496696,0.603171", "0.115664,0.130324,0.159956,0.215397,0.310894,0.465913,0.602357,0.722058", "0.109338,0.127022,0.162798,0.229769,0.344887,0.529933,0.688527,0.822938");
+values("0.03437,0.0384324,0.0472388,0.066226,0.10776,0.200455,0.305296,0.409934", "0.0386221,0.0426826,0.0514909,0.070489,0.112035,0.204738,0.309581,0.414221", "0.0478129,0.0517988,0.0605475,0.0795703,0.121172,0.213914,0.318771,0.423417", "0.0649029,0.0697488,0.079804,0.100091,0.141942,0.23487,0.339797,0.444476", "0.0886912,0.0957401,0.109997,0.137064,0.186882,0.28275,0.388021,0.49286", "0.103371,0.112571,0.131149,0.166043,0.227406,0.335617,0.443055,0.548239", "0.111252,0.122303,0.144625,0.186445,0.259078,0.381324,0.49669,0.603169", "0.115668,0.130329,0.159959,0.215399,0.310896,0.465911,0.602361,0.722061", "0.109339,0.127021,0.1628,0.229772,0.344889,0.529933,0.688535,0.82295");
 }
 rise_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.070741,0.084247,0.114833,0.184061,0.340991,0.697466,1.50833", "0.0707497,0.0842515,0.114834,0.184062,0.34099,0.697467,1.50831", "0.0707657,0.0842607,0.114836,0.184062,0.34099,0.697472,1.50832", "0.0712589,0.0845594,0.114931,0.184067,0.34099,0.697469,1.50834", "0.0844014,0.0962212,0.123608,0.188132,0.34108,0.697464,1.50831", "0.122372,0.135986,0.165092,0.226325,0.362685,0.700358,1.50829", "0.204502,0.221998,0.258095,0.329356,0.469687,0.768004,1.52036");
+values("0.0707411,0.0842464,0.114831,0.184058,0.340985,0.69746,1.50828", "0.0707496,0.0842511,0.114832,0.184058,0.340985,0.697462,1.50829", "0.0707657,0.0842602,0.114835,0.184058,0.340985,0.697463,1.50828", "0.0712584,0.0845591,0.114929,0.184064,0.340985,0.697461,1.50828", "0.0843956,0.0962156,0.123602,0.188125,0.341077,0.69746,1.50828", "0.122361,0.135973,0.165078,0.226315,0.362677,0.700358,1.50827", "0.204492,0.221995,0.258096,0.329358,0.469682,0.767979,1.52033");
 }
 fall_transition (ital_delay_9_8) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.466527,0.650743,1.07537,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0500797,0.0695901");
-values("0.0273525,0.0322402,0.0425641,0.0660077,0.119564,0.242014,0.381604,0.521231", "0.0271861,0.0318209,0.0424889,0.0659788,0.119558,0.242014,0.381605,0.521229", "0.0278135,0.0322268,0.0423434,0.0658631,0.119548,0.242015,0.381604,0.521231", "0.0351077,0.0392456,0.0484199,0.0695152,0.120473,0.242015,0.381603,0.521229", "0.0537375,0.0583362,0.0689345,0.0903125,0.135751,0.246998,0.382346,0.521235", "0.0725133,0.078488,0.0907871,0.114993,0.162671,0.265156,0.39194,0.525276", "0.0894301,0.0964192,0.110643,0.137948,0.189201,0.291761,0.409896,0.537087", "0.124169,0.133203,0.15139,0.185441,0.246008,0.356515,0.471115,0.585253", "0.155159,0.165965,0.187622,0.227751,0.297402,0.418293,0.537151,0.650702");
+values("0.0273502,0.0322371,0.0425607,0.0660041,0.119559,0.242009,0.381595,0.521189", "0.0271841,0.0318186,0.0424855,0.0659754,0.119553,0.242009,0.381595,0.521218", "0.0278111,0.0322243,0.0423404,0.0658601,0.119543,0.242009,0.381595,0.521217", "0.0351042,0.0392416,0.0484144,0.0695096,0.120467,0.242011,0.381595,0.52122", "0.0537337,0.0583315,0.0689292,0.090305,0.135743,0.246988,0.382337,0.521221", "0.0725083,0.0784824,0.0907806,0.114985,0.162661,0.265145,0.391924,0.525258", "0.0894247,0.0964129,0.110636,0.137939,0.189189,0.291749,0.409889,0.537077", "0.124163,0.133197,0.151384,0.185433,0.245998,0.356499,0.471098,0.585245", "0.155159,0.165963,0.187619,0.227741,0.297392,0.418319,0.537123,0.65069");
 }
 }
 timing () {
@@ -143,22 +143,22 @@ timing_type : combinational;
 cell_rise (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.0772622,0.0877814,0.110947,0.162155,0.276904,0.536686,1.12719", "0.0812168,0.0917934,0.115245,0.167043,0.282419,0.542645,1.13342", "0.0933327,0.103693,0.12696,0.178953,0.295022,0.555989,1.14726", "0.12181,0.131979,0.154809,0.206305,0.322417,0.584115,1.17612", "0.174921,0.18769,0.214308,0.267655,0.383215,0.644915,1.23773", "0.262683,0.281744,0.319562,0.390542,0.522053,0.784792,1.3779", "0.400761,0.431806,0.492486,0.601613,0.785845,1.10085,1.70207");
+values("0.077261,0.0877791,0.110944,0.162152,0.276902,0.536649,1.12707", "0.081215,0.0917918,0.115243,0.16704,0.282421,0.54261,1.13328", "0.0933327,0.103693,0.126959,0.178952,0.295021,0.555957,1.14712", "0.121812,0.131981,0.154811,0.206304,0.322419,0.584072,1.17604", "0.174922,0.187691,0.214304,0.26765,0.383211,0.644881,1.23762", "0.262692,0.281752,0.319565,0.39053,0.522018,0.784741,1.37779", "0.400761,0.431806,0.492488,0.601615,0.785785,1.10074,1.70192");
 }
 cell_fall (ital_delay_11_10) {
 index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.00966352,0.0134283,0.0219988,0.0305692,0.0500797,0.0695901");
-values("0.0310284,0.0351097,0.0439369,0.0629457,0.08387,0.104492,0.150978,0.197193,0.302036,0.406676", "0.0352378,0.0393165,0.0481505,0.0671843,0.0881266,0.108759,0.155259,0.20148,0.30633,0.410974", "0.0458941,0.0497694,0.0584493,0.0774619,0.0984363,0.119092,0.165622,0.211859,0.316725,0.421376", "0.0567466,0.0614455,0.0708668,0.0896314,0.110569,0.13123,0.177777,0.224024,0.328902,0.433558", "0.0648522,0.0703667,0.0814198,0.102099,0.122858,0.143485,0.190021,0.236266,0.341145,0.445802", "0.0781824,0.0852436,0.0994283,0.125918,0.150668,0.172106,0.218465,0.264663,0.369495,0.474131", "0.087259,0.0955991,0.112387,0.143762,0.173006,0.198246,0.247177,0.293252,0.397978,0.502566", "0.0997381,0.110492,0.132199,0.172867,0.210742,0.243326,0.305864,0.358626,0.464053,0.568432", "0.105572,0.118311,0.144077,0.19244,0.237508,0.276243,0.350414,0.412726,0.530481,0.634691", "0.105997,0.12244,0.155803,0.218647,0.277325,0.327771,0.42419,0.504896,0.656393,0.782043", "0.0963637,0.115813,0.155351,0.230026,0.299896,0.360025,0.474955,0.571035,0.750949,0.899541");
+values("0.0310289,0.03511,0.0439371,0.0629459,0.0838699,0.104492,0.150978,0.197193,0.302036,0.406676", "0.0352388,0.0393174,0.0481511,0.0671849,0.088127,0.10876,0.155259,0.201481,0.306331,0.410975", "0.0458952,0.0497705,0.0584506,0.0774634,0.0984376,0.119094,0.165624,0.21186,0.316727,0.421377", "0.0567483,0.0614473,0.0708681,0.0896329,0.110571,0.131232,0.177779,0.224026,0.328904,0.43356", "0.0648543,0.0703687,0.0814214,0.102101,0.12286,0.143487,0.190024,0.236269,0.341148,0.445804", "0.0781847,0.0852455,0.0994309,0.12592,0.15067,0.172109,0.218468,0.264666,0.369501,0.474139", "0.0872621,0.0956022,0.11239,0.143765,0.173007,0.198248,0.24718,0.293255,0.397984,0.502573", "0.0997397,0.110493,0.132201,0.172867,0.210742,0.243324,0.30586,0.358622,0.464051,0.568431", "0.105571,0.118311,0.144075,0.192437,0.237503,0.276244,0.350414,0.412726,0.530481,0.63469", "0.105994,0.12244,0.155801,0.218649,0.27733,0.327775,0.4242,0.504902,0.656415,0.782069", "0.0963568,0.115819,0.155353,0.230037,0.299924,0.360053,0.474979,0.571071,0.750971,0.899564");
 }
 rise_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.0134283,0.0305692,0.0695901");
-values("0.0548825,0.0682634,0.0986639,0.167641,0.324246,0.680402,1.49107", "0.0549262,0.0682855,0.0986684,0.167641,0.324243,0.680391,1.49107", "0.0549974,0.0683267,0.0986805,0.16764,0.324245,0.680399,1.49108", "0.0565759,0.0692129,0.0989529,0.167657,0.324245,0.680403,1.49102", "0.0728089,0.0850691,0.110934,0.173512,0.324471,0.680394,1.49106", "0.111128,0.125055,0.154508,0.215754,0.34929,0.684039,1.49102", "0.193005,0.210956,0.247834,0.319751,0.459864,0.755393,1.50417");
+values("0.0548809,0.0682603,0.0986584,0.167629,0.324231,0.680357,1.49084", "0.0549244,0.0682824,0.0986631,0.16763,0.324233,0.680351,1.49084", "0.0549963,0.0683245,0.0986742,0.16763,0.32423,0.680357,1.49084", "0.0565745,0.0692105,0.0989482,0.167646,0.324231,0.680346,1.49085", "0.0727999,0.0850637,0.110921,0.173497,0.324459,0.680351,1.49085", "0.111116,0.125041,0.154489,0.215721,0.34925,0.683996,1.49086", "0.193,0.210951,0.247824,0.319746,0.459826,0.755325,1.50397");
 }
 fall_transition (ital_delay_11_10) {
 index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
 index_2("5e-4,0.00113824,0.00259117,0.00589873,0.00966352,0.0134283,0.0219988,0.0305692,0.0500797,0.0695901");
-values("0.0275552,0.0321051,0.0426632,0.0660482,0.0927682,0.11957,0.180745,0.242015,0.381566,0.521202", "0.0271601,0.0318313,0.0422769,0.065995,0.092748,0.119562,0.180744,0.242015,0.381565,0.521201", "0.0283991,0.0325552,0.0423168,0.0657438,0.0926805,0.11954,0.180741,0.242014,0.381604,0.521231", "0.0345067,0.0381347,0.0465357,0.0673925,0.0929328,0.119445,0.180734,0.242014,0.381604,0.521231", "0.0399948,0.0444207,0.0533287,0.0723082,0.0958296,0.120768,0.180703,0.242011,0.381603,0.521231", "0.0521187,0.0574359,0.0681203,0.0885935,0.109017,0.130856,0.18503,0.242986,0.381604,0.52123", "0.0627898,0.0689642,0.0812358,0.104293,0.126507,0.146564,0.195826,0.249742,0.382113,0.52123", "0.0843162,0.0922831,0.107895,0.136456,0.163146,0.186596,0.233507,0.279915,0.397872,0.526488", "0.103064,0.112617,0.131224,0.164788,0.195597,0.222276,0.274777,0.320906,0.427524,0.546269", "0.140313,0.153005,0.177576,0.221298,0.260625,0.294035,0.358227,0.413224,0.521528,0.62366", "0.172674,0.188042,0.217729,0.270253,0.317094,0.356526,0.4313,0.494386,0.616227,0.722215");
+values("0.027553,0.0321023,0.0426598,0.0660448,0.0927644,0.119566,0.18074,0.242009,0.381557,0.521189", "0.0271583,0.0318292,0.042274,0.0659917,0.0927439,0.119557,0.180738,0.241952,0.381557,0.521192", "0.0283966,0.0325523,0.0423136,0.0657407,0.0926765,0.119536,0.180736,0.242009,0.381595,0.521217", "0.0345032,0.0381314,0.0465318,0.0673882,0.0929286,0.119441,0.180729,0.242008,0.381595,0.521217", "0.0399904,0.0444159,0.053324,0.0723029,0.0958242,0.120762,0.180698,0.242006,0.381595,0.521217", "0.0521136,0.0574308,0.0681138,0.0885866,0.109011,0.130849,0.185023,0.242978,0.381595,0.521217", "0.0627835,0.0689583,0.0812291,0.104284,0.126499,0.146557,0.195818,0.249734,0.382104,0.52122", "0.0843107,0.0922777,0.107889,0.136449,0.163137,0.186587,0.233501,0.27991,0.397863,0.526476", "0.103059,0.112613,0.131219,0.164783,0.195592,0.222265,0.274764,0.320895,0.427519,0.546259", "0.14031,0.152997,0.177571,0.22129,0.260613,0.294022,0.358204,0.413199,0.521487,0.623635", "0.172675,0.188036,0.21772,0.270234,0.317062,0.356489,0.431267,0.494331,0.616179,0.722159");
 }
 }
 }

@@ -26,25 +26,25 @@ pin ("A") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00741231;
-rise_capacitance : 0.00743716;
-fall_capacitance : 0.00738747;
+capacitance : 0.00741128;
+rise_capacitance : 0.00743701;
+fall_capacitance : 0.00738555;
 }
 pin ("B") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00639912;
-rise_capacitance : 0.00639682;
-fall_capacitance : 0.00640141;
+capacitance : 0.00639925;
+rise_capacitance : 0.00639694;
+fall_capacitance : 0.00640157;
 }
 pin ("CIN") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00483179;
-rise_capacitance : 0.00481887;
-fall_capacitance : 0.00484472;
+capacitance : 0.00483437;
+rise_capacitance : 0.00483517;
+fall_capacitance : 0.00483356;
 }
 pin ("COUT") {
 direction : output;
@@ -60,22 +60,22 @@ timing_type : combinational;
 cell_rise (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130294,0.0033953,0.00884774,0.0230561,0.0600815,0.156565");
-values("0.137963,0.147122,0.167372,0.212378,0.320376,0.596042,1.30745", "0.142666,0.151778,0.17195,0.216824,0.324682,0.600341,1.31171", "0.152242,0.161354,0.181526,0.226389,0.334145,0.609844,1.32096", "0.172492,0.181597,0.201741,0.246524,0.35421,0.62999,1.34118", "0.213871,0.223361,0.244149,0.289318,0.39698,0.672858,1.38422", "0.277421,0.287912,0.310173,0.357158,0.466386,0.743281,1.4548", "0.321463,0.333331,0.357625,0.40656,0.516361,0.794025,1.50634", "0.349255,0.362227,0.388236,0.439346,0.550096,0.827492,1.54094");
+values("0.137962,0.147119,0.167367,0.212374,0.320374,0.59604,1.30745", "0.142665,0.151775,0.171945,0.21682,0.32468,0.600339,1.31171", "0.152239,0.161349,0.181519,0.226384,0.334143,0.60984,1.32095", "0.172489,0.181592,0.201735,0.246518,0.354206,0.629986,1.34117", "0.213869,0.223357,0.244145,0.289314,0.396978,0.672855,1.38422", "0.277418,0.287907,0.310165,0.35715,0.466381,0.743276,1.4548", "0.321458,0.333325,0.357614,0.406546,0.51635,0.794015,1.50632", "0.349255,0.362225,0.388231,0.439326,0.550084,0.827479,1.54093");
 }
 cell_fall (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130294,0.0033953,0.00884774,0.0230561,0.0600815,0.156565");
-values("0.405623,0.41854,0.444346,0.491166,0.573482,0.726942,1.0523", "0.407347,0.420268,0.446089,0.492928,0.575258,0.728723,1.05408", "0.413994,0.426902,0.452702,0.499534,0.581869,0.73534,1.0607", "0.433434,0.446332,0.472111,0.518908,0.601211,0.754677,1.08004", "0.48704,0.499936,0.525712,0.572487,0.654742,0.808203,1.13358", "0.619893,0.632762,0.658494,0.705201,0.787414,0.94092,1.26635", "0.881303,0.896103,0.925463,0.97771,1.06672,1.22703,1.55585");
+values("0.405621,0.418538,0.444342,0.491165,0.573484,0.726943,1.0523", "0.407344,0.420265,0.446084,0.492926,0.575259,0.728722,1.05408", "0.413991,0.426897,0.452697,0.499532,0.581869,0.73534,1.0607", "0.433432,0.446327,0.472106,0.518906,0.601212,0.754678,1.08004", "0.487038,0.499934,0.525708,0.572486,0.654743,0.808204,1.13358", "0.619889,0.632754,0.658483,0.705192,0.787409,0.940912,1.26635", "0.881302,0.896103,0.925458,0.977708,1.06672,1.22703,1.55584");
 }
 rise_transition (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130294,0.0033953,0.00884774,0.0230561,0.0600815,0.156565");
-values("0.033409,0.0416522,0.0622175,0.116062,0.262275,0.650412,1.66115", "0.0330956,0.0413427,0.0618995,0.115662,0.262259,0.650376,1.66107", "0.0330956,0.0413425,0.0618995,0.115663,0.261853,0.650255,1.66077", "0.0330891,0.0413404,0.0619069,0.115682,0.261861,0.650249,1.66076", "0.0351519,0.0434731,0.0637882,0.116717,0.262065,0.650244,1.66066", "0.0406781,0.0488184,0.068789,0.120969,0.265407,0.651509,1.66068", "0.047754,0.0558464,0.0751031,0.125242,0.266849,0.653365,1.6616", "0.0534217,0.0616529,0.0805468,0.130106,0.268688,0.654175,1.66291");
+values("0.0334037,0.0416453,0.0622092,0.116059,0.262275,0.650408,1.66086", "0.0330911,0.0413369,0.0618905,0.115655,0.262259,0.650375,1.66083", "0.033091,0.0413367,0.0618907,0.115657,0.261853,0.650251,1.66051", "0.033084,0.0413343,0.0618988,0.115677,0.261862,0.650245,1.66052", "0.0351456,0.0434664,0.0637803,0.116711,0.262066,0.650233,1.66048", "0.0406696,0.0488076,0.0687767,0.120962,0.265407,0.651504,1.66049", "0.0477443,0.0558347,0.0750862,0.125231,0.26685,0.653356,1.66141", "0.0534132,0.0616425,0.0805268,0.130088,0.268689,0.654167,1.66269");
 }
 fall_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130294,0.0033953,0.00884774,0.0230561,0.0600815,0.156565");
-values("0.0587787,0.066085,0.0811435,0.11089,0.173552,0.316074,0.694557", "0.0587762,0.0660817,0.081139,0.110886,0.173546,0.316066,0.69453", "0.0587742,0.0660814,0.0811386,0.110885,0.173548,0.316061,0.694532", "0.058773,0.0660792,0.0811376,0.110887,0.173556,0.316064,0.694532", "0.0587638,0.0660712,0.0811315,0.110898,0.173586,0.316082,0.694532", "0.0589441,0.0662646,0.081351,0.111124,0.173756,0.316132,0.694534", "0.0718918,0.0797847,0.0957047,0.126,0.188092,0.327445,0.699071");
+values("0.0587729,0.0660762,0.0811343,0.110885,0.173544,0.316046,0.694504", "0.0587698,0.0660724,0.0811306,0.11088,0.173538,0.316035,0.694482", "0.0587689,0.0660726,0.0811297,0.11088,0.173539,0.316034,0.69448", "0.0587673,0.0660714,0.0811286,0.110882,0.173548,0.316037,0.694478", "0.0587579,0.066063,0.0811231,0.110893,0.173578,0.316049,0.694478", "0.0589378,0.0662568,0.0813413,0.111119,0.173749,0.316106,0.694483", "0.0718848,0.0797744,0.095695,0.125994,0.188084,0.327421,0.699009");
 }
 }
 timing () {
@@ -85,22 +85,22 @@ timing_type : combinational;
 cell_rise (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130294,0.0033953,0.00884774,0.0230561,0.0600815,0.156565");
-values("0.12792,0.137081,0.157331,0.202326,0.310284,0.585981,1.29743", "0.132608,0.141766,0.162015,0.207009,0.314972,0.590654,1.30207", "0.143184,0.152343,0.172589,0.217569,0.325527,0.601227,1.31263", "0.167653,0.176798,0.197003,0.241876,0.349739,0.625513,1.33699", "0.219819,0.229218,0.249773,0.294746,0.402483,0.678339,1.39003", "0.291467,0.302168,0.324454,0.371061,0.479743,0.75606,1.46787", "0.337293,0.349768,0.374615,0.423357,0.532447,0.809183,1.52141", "0.364317,0.37835,0.405918,0.457291,0.56721,0.843596,1.55654");
+values("0.127919,0.137078,0.157326,0.202323,0.310283,0.585979,1.29743", "0.132606,0.141764,0.16201,0.207005,0.314971,0.590653,1.30206", "0.143183,0.15234,0.172584,0.217565,0.325525,0.601225,1.31262", "0.167652,0.176796,0.196999,0.241873,0.349738,0.625511,1.33699", "0.219816,0.229214,0.249769,0.294742,0.402481,0.678338,1.39003", "0.291463,0.302162,0.324444,0.371053,0.479737,0.756053,1.46786", "0.337283,0.349756,0.374603,0.423344,0.53244,0.809176,1.5214", "0.36431,0.378342,0.405906,0.457276,0.567204,0.843589,1.55653");
 }
 cell_fall (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130294,0.0033953,0.00884774,0.0230561,0.0600815,0.156565");
-values("0.372307,0.385228,0.411043,0.457876,0.540268,0.693702,1.0191", "0.374912,0.387829,0.413644,0.460481,0.542874,0.696292,1.02165", "0.382177,0.39508,0.420875,0.4677,0.550096,0.703512,1.02886", "0.404558,0.417452,0.443229,0.490023,0.572393,0.725806,1.05115", "0.467634,0.480526,0.506298,0.553064,0.635385,0.788792,1.11415", "0.625983,0.638848,0.66457,0.711251,0.793512,0.946955,1.27238", "0.945975,0.961588,0.992387,1.04623,1.13556,1.29435,1.62142");
+values("0.372305,0.385225,0.411038,0.457873,0.540269,0.693703,1.0191", "0.374909,0.387825,0.413639,0.460479,0.542875,0.696293,1.02164", "0.382174,0.395075,0.42087,0.467698,0.550095,0.703512,1.02886", "0.404556,0.41745,0.443225,0.490022,0.572393,0.725807,1.05115", "0.467635,0.480525,0.506296,0.553064,0.635387,0.788796,1.11415", "0.625981,0.638847,0.664566,0.711248,0.793514,0.946955,1.27237", "0.945968,0.961582,0.992378,1.04622,1.13556,1.29434,1.62141");
 }
 rise_transition (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130294,0.0033953,0.00884774,0.0230561,0.0600815,0.156565");
-values("0.0334095,0.0416542,0.0622205,0.116071,0.26231,0.65043,1.66116", "0.033406,0.041649,0.0622143,0.11606,0.262289,0.650391,1.66097", "0.0334018,0.0416452,0.0622096,0.116058,0.262283,0.650378,1.66096", "0.0333651,0.0416137,0.0621957,0.116062,0.262281,0.65037,1.66098", "0.0353696,0.0434831,0.0636327,0.116723,0.262375,0.650343,1.66096", "0.0432817,0.0508334,0.0697588,0.120928,0.264827,0.651155,1.66095", "0.052103,0.0597701,0.0777056,0.12586,0.266377,0.65251,1.66166", "0.0596294,0.0678999,0.0858288,0.131596,0.26833,0.653205,1.66254");
+values("0.0334049,0.0416469,0.062212,0.116069,0.262311,0.650425,1.6609", "0.0334012,0.0416426,0.0622058,0.116058,0.26229,0.650386,1.66082", "0.0333969,0.0416383,0.0622016,0.116056,0.262284,0.650372,1.6608", "0.03336,0.0416069,0.0621872,0.116061,0.262282,0.650364,1.6608", "0.0353628,0.0434762,0.0636257,0.11672,0.262375,0.650338,1.66076", "0.0432717,0.050823,0.069744,0.120922,0.264828,0.651147,1.66082", "0.052096,0.0597588,0.0776895,0.12585,0.266376,0.652503,1.66144", "0.0596211,0.0678906,0.0858117,0.131585,0.268329,0.653198,1.66238");
 }
 fall_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130294,0.0033953,0.00884774,0.0230561,0.0600815,0.156565");
-values("0.0587771,0.0660874,0.0811542,0.110973,0.173677,0.316071,0.694624", "0.0587624,0.0660711,0.0811359,0.110949,0.173644,0.316012,0.694518", "0.058758,0.0660676,0.0811311,0.110944,0.173635,0.316,0.694506", "0.0587546,0.0660632,0.0811281,0.110945,0.173638,0.315998,0.694495", "0.0587442,0.0660543,0.0811242,0.110959,0.173671,0.316008,0.694487", "0.058801,0.0661364,0.0812561,0.111143,0.173836,0.316059,0.694503", "0.0780526,0.0860328,0.101733,0.130404,0.189032,0.325101,0.697197");
+values("0.0587704,0.0660786,0.0811454,0.110968,0.173669,0.316038,0.694561", "0.0587558,0.0660626,0.0811278,0.110945,0.173635,0.315986,0.694466", "0.0587517,0.0660592,0.0811228,0.11094,0.173627,0.315972,0.694446", "0.058749,0.0660559,0.08112,0.11094,0.17363,0.315968,0.694438", "0.0587382,0.0660467,0.081115,0.110954,0.173662,0.315978,0.694434", "0.0587953,0.0661287,0.081247,0.111139,0.173827,0.316034,0.694439", "0.0780455,0.0860235,0.101727,0.130399,0.189026,0.325064,0.697126");
 }
 }
 timing () {
@@ -110,22 +110,22 @@ timing_type : combinational;
 cell_rise (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130294,0.0033953,0.00884774,0.0230561,0.0600815,0.156565");
-values("0.122187,0.131298,0.15165,0.197648,0.305728,0.581121,1.29234", "0.12682,0.13593,0.156253,0.202251,0.310346,0.585744,1.29695", "0.137423,0.146534,0.166811,0.212778,0.320866,0.5963,1.30752", "0.162034,0.171127,0.191268,0.237097,0.345118,0.620684,1.332", "0.21283,0.222247,0.242871,0.288314,0.396346,0.672037,1.38354", "0.280756,0.29154,0.313928,0.360698,0.470221,0.746585,1.45813", "0.3232,0.335832,0.360922,0.409869,0.520463,0.797296,1.5093", "0.347298,0.361529,0.389444,0.441142,0.553335,0.829899,1.54262");
+values("0.122186,0.131295,0.151644,0.197644,0.305727,0.581119,1.29234", "0.126818,0.135927,0.156248,0.202247,0.310344,0.585743,1.29695", "0.137422,0.146531,0.166807,0.212774,0.320865,0.596299,1.30752", "0.162032,0.171124,0.191264,0.237094,0.345117,0.620684,1.332", "0.212826,0.222242,0.242866,0.288311,0.396343,0.672034,1.38354", "0.280751,0.291532,0.313917,0.360685,0.470214,0.746576,1.45812", "0.323197,0.335827,0.360914,0.409863,0.520463,0.797289,1.5093", "0.347289,0.361519,0.389433,0.441128,0.553332,0.829899,1.54262");
 }
 cell_fall (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130294,0.0033953,0.00884774,0.0230561,0.0600815,0.156565");
-values("0.341211,0.353899,0.379287,0.425528,0.50805,0.661819,0.987422", "0.344001,0.356685,0.382074,0.428323,0.510856,0.664632,0.990236", "0.352036,0.364706,0.390078,0.436317,0.51885,0.672631,0.998235", "0.376086,0.388749,0.414105,0.460315,0.542825,0.696602,1.02221", "0.441115,0.453775,0.47912,0.525294,0.607754,0.761526,1.08715", "0.60084,0.613458,0.638733,0.684816,0.76723,0.921018,1.24669", "0.91117,0.926803,0.957701,1.01191,1.10262,1.26264,1.59043");
+values("0.341209,0.353896,0.379283,0.425526,0.508049,0.661819,0.987418", "0.343997,0.356682,0.38207,0.428323,0.510857,0.664632,0.990232", "0.352034,0.364705,0.390076,0.436316,0.518852,0.672631,0.998233", "0.376087,0.388751,0.414105,0.460317,0.54283,0.696605,1.02221", "0.44111,0.453771,0.479115,0.525294,0.607757,0.761528,1.08715", "0.600837,0.613455,0.63873,0.684817,0.767233,0.921019,1.24669", "0.911161,0.926796,0.957695,1.01191,1.10261,1.26263,1.59042");
 }
 rise_transition (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130294,0.0033953,0.00884774,0.0230561,0.0600815,0.156565");
-values("0.0330892,0.0413371,0.0642326,0.117388,0.262151,0.650153,1.66077", "0.0330897,0.0413376,0.0642333,0.117388,0.26215,0.650151,1.66077", "0.0330885,0.0413365,0.0642356,0.117397,0.262153,0.65015,1.66069", "0.0330703,0.0413275,0.0642954,0.117462,0.262178,0.650135,1.66067", "0.0354552,0.0436171,0.0637841,0.118794,0.262495,0.650111,1.66061", "0.0437421,0.0512705,0.0701023,0.124539,0.265936,0.651152,1.66055", "0.0528719,0.0605675,0.0784265,0.131488,0.268497,0.652709,1.66123", "0.0606151,0.068965,0.0868918,0.132316,0.271649,0.653541,1.66207");
+values("0.0330839,0.0413302,0.0642248,0.11738,0.262152,0.650148,1.66051", "0.0330843,0.0413306,0.0642249,0.117381,0.262151,0.65015,1.66055", "0.0330832,0.0413297,0.0642274,0.11739,0.262154,0.650147,1.6605", "0.0330643,0.0413205,0.0642869,0.117455,0.262179,0.650133,1.6605", "0.0354482,0.0436098,0.0637774,0.118788,0.262495,0.65011,1.66043", "0.0437324,0.0512584,0.0700856,0.124525,0.265936,0.651146,1.66038", "0.0528618,0.0605555,0.0784062,0.131471,0.268495,0.652704,1.66109", "0.0606049,0.068956,0.0868765,0.132306,0.271645,0.653536,1.66198");
 }
 fall_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130294,0.0033953,0.00884774,0.0230561,0.0600815,0.156565");
-values("0.0571736,0.0644551,0.0794804,0.10976,0.173749,0.316499,0.694666", "0.0571718,0.0644534,0.0794795,0.10976,0.173747,0.316499,0.694676", "0.0571693,0.0644508,0.0794773,0.109759,0.173746,0.3165,0.694657", "0.0571655,0.064448,0.0794754,0.109763,0.173751,0.316498,0.694667", "0.0571437,0.0644279,0.0794644,0.109781,0.173786,0.316505,0.69467", "0.0573056,0.064614,0.0797016,0.110057,0.173972,0.316522,0.694648", "0.0782171,0.0863174,0.102294,0.131857,0.191508,0.327215,0.697984");
+values("0.0571674,0.0644461,0.079471,0.109757,0.173742,0.31647,0.694604", "0.0571654,0.0644442,0.0794692,0.109755,0.173739,0.31647,0.694603", "0.0571629,0.0644419,0.079468,0.109756,0.173738,0.316466,0.694601", "0.0571593,0.0644398,0.0794655,0.109758,0.173744,0.316467,0.694604", "0.0571372,0.0644196,0.0794559,0.109778,0.173778,0.316472,0.694599", "0.0572994,0.064606,0.0796932,0.110053,0.173963,0.31649,0.694585", "0.0782101,0.08631,0.102289,0.131853,0.1915,0.327185,0.697936");
 }
 }
 }
@@ -143,22 +143,22 @@ timing_type : combinational;
 cell_rise (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.139661,0.14908,0.169858,0.21549,0.323093,0.595884,1.30251", "0.143816,0.153235,0.174014,0.219647,0.327259,0.600048,1.30667", "0.151802,0.161221,0.182,0.227627,0.335237,0.608052,1.31461", "0.167748,0.177159,0.197915,0.243483,0.351055,0.623916,1.33054", "0.199385,0.209059,0.23023,0.276163,0.383776,0.656729,1.36353", "0.249619,0.260014,0.282308,0.329491,0.437992,0.711505,1.41849", "0.284558,0.295928,0.319691,0.368375,0.477468,0.751137,1.45851", "0.304417,0.316899,0.342362,0.392752,0.502636,0.776112,1.48392");
+values("0.139658,0.149076,0.169853,0.215485,0.32309,0.595861,1.30241", "0.143813,0.15323,0.174007,0.219641,0.327255,0.60003,1.30658", "0.151799,0.161217,0.181993,0.227621,0.335234,0.608029,1.31458", "0.167743,0.177153,0.197907,0.243476,0.35105,0.623899,1.33051", "0.199381,0.209054,0.230222,0.276156,0.383771,0.656711,1.36345", "0.249616,0.26001,0.282302,0.329483,0.437986,0.711501,1.41842", "0.284553,0.295923,0.319681,0.368361,0.477456,0.751118,1.45848", "0.30441,0.316892,0.34235,0.392732,0.502619,0.776091,1.4839");
 }
 cell_fall (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.454826,0.467663,0.493154,0.539085,0.620028,0.771501,1.0969", "0.456558,0.469402,0.494912,0.540869,0.621832,0.773316,1.09872", "0.464303,0.477129,0.502616,0.548564,0.629531,0.781024,1.10644", "0.485757,0.498571,0.524034,0.569946,0.650884,0.802366,1.12778", "0.536554,0.549368,0.574831,0.62073,0.701637,0.853111,1.17852", "0.649136,0.661906,0.687306,0.733139,0.814013,0.965533,1.29102", "0.86885,0.882804,0.910426,0.959617,1.04478,1.20079,1.52904");
+values("0.454823,0.467659,0.493149,0.539076,0.620015,0.771485,1.0969", "0.456554,0.469398,0.494907,0.54086,0.621819,0.7733,1.09872", "0.464299,0.477125,0.502611,0.548555,0.629518,0.781008,1.10643", "0.485755,0.498569,0.524032,0.569939,0.65087,0.802351,1.12778", "0.536554,0.549368,0.574827,0.620723,0.701626,0.853097,1.17853", "0.649127,0.661899,0.687295,0.733125,0.813996,0.965511,1.291", "0.868839,0.882787,0.910408,0.959595,1.04475,1.20076,1.52903");
 }
 rise_transition (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.036012,0.0444295,0.0651989,0.118624,0.262758,0.647544,1.65328", "0.0360115,0.0444288,0.0651995,0.118623,0.262752,0.647529,1.65328", "0.0360104,0.0444275,0.0651975,0.118623,0.262753,0.647544,1.65322", "0.0359988,0.0444231,0.0652058,0.118643,0.262762,0.64752,1.65321", "0.0375481,0.0459604,0.0666272,0.119541,0.262998,0.64757,1.65333", "0.0417335,0.0501182,0.0705165,0.122701,0.265079,0.64829,1.65333", "0.0474592,0.0556991,0.0755179,0.126278,0.266426,0.649174,1.65393", "0.0534554,0.0617522,0.0810916,0.130291,0.268101,0.649592,1.65432");
+values("0.0360072,0.0444239,0.0651929,0.118618,0.262751,0.647447,1.65304", "0.0360065,0.0444232,0.0651922,0.118618,0.26275,0.647438,1.65304", "0.0360056,0.0444223,0.0651914,0.118619,0.262752,0.647457,1.65304", "0.035994,0.0444173,0.0651996,0.118639,0.262759,0.647439,1.65304", "0.0375428,0.0459537,0.066621,0.119536,0.262995,0.647485,1.65305", "0.041727,0.0501099,0.0705081,0.122695,0.265079,0.648253,1.65305", "0.0474513,0.0556891,0.0755052,0.126267,0.266427,0.649136,1.65364", "0.0534467,0.061742,0.0810779,0.130273,0.2681,0.649547,1.65418");
 }
 fall_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.0669973,0.0736475,0.0873672,0.115418,0.175907,0.318912,0.698472", "0.0669974,0.0736476,0.0873676,0.115419,0.175906,0.31892,0.698473", "0.0669972,0.0736474,0.0873675,0.115419,0.175911,0.318914,0.698467", "0.0669954,0.0736469,0.0873663,0.115419,0.175914,0.318917,0.698467", "0.0669867,0.0736378,0.0873587,0.115418,0.175928,0.318926,0.698472", "0.0668691,0.0735418,0.087323,0.115472,0.176026,0.318991,0.698496", "0.0765019,0.0833972,0.0974391,0.125664,0.185839,0.327124,0.702497");
+values("0.0669902,0.0736384,0.0873542,0.115398,0.175879,0.318886,0.698463", "0.0669908,0.0736397,0.0873557,0.115399,0.175881,0.318883,0.698459", "0.0669899,0.0736389,0.0873541,0.115399,0.175883,0.318887,0.698461", "0.0669895,0.0736381,0.0873541,0.1154,0.175889,0.318892,0.698464", "0.0669802,0.0736293,0.0873469,0.115401,0.175902,0.318898,0.698462", "0.0668621,0.0735334,0.0873107,0.115454,0.175995,0.318959,0.698488", "0.0764954,0.0833877,0.097426,0.125646,0.185811,0.327095,0.702466");
 }
 }
 timing () {
@@ -168,22 +168,22 @@ timing_type : combinational;
 cell_rise (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.566612,0.576225,0.596858,0.641595,0.748251,1.02084,1.72715", "0.568325,0.577937,0.598571,0.643307,0.749963,1.02255,1.72888", "0.574961,0.584574,0.605207,0.649942,0.756599,1.02919,1.73551", "0.594382,0.603995,0.624627,0.669362,0.77602,1.04861,1.75492", "0.647901,0.657514,0.678147,0.722882,0.829541,1.10212,1.80845", "0.780731,0.789771,0.810415,0.855154,0.961804,1.23438,1.94072", "1.05757,1.06748,1.08846,1.1334,1.23996,1.51255,2.21896");
+values("0.566609,0.57622,0.596851,0.641584,0.748243,1.02083,1.72714", "0.56832,0.577932,0.598562,0.643296,0.749955,1.02254,1.72885", "0.574957,0.584568,0.605199,0.649932,0.756591,1.02918,1.73549", "0.594379,0.603989,0.62462,0.669353,0.776012,1.0486,1.75491", "0.647897,0.657509,0.67814,0.722875,0.829532,1.10212,1.80843", "0.780724,0.789762,0.810404,0.855141,0.961793,1.23437,1.94069", "1.05757,1.06748,1.08846,1.13339,1.23995,1.51255,2.21894");
 }
 cell_fall (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.364863,0.374629,0.394309,0.430844,0.498162,0.633107,0.946464", "0.369611,0.379376,0.399054,0.435587,0.502904,0.637851,0.95121", "0.37912,0.388885,0.408562,0.445087,0.512401,0.647346,0.960704", "0.398319,0.408086,0.427759,0.464269,0.531566,0.666506,0.979864", "0.438067,0.447833,0.467502,0.504001,0.571289,0.706229,1.01959", "0.50564,0.515368,0.534948,0.571311,0.63856,0.773496,1.08686", "0.591114,0.600884,0.620538,0.656964,0.724109,0.858728,1.17118");
+values("0.364859,0.374624,0.394303,0.430837,0.498147,0.633094,0.946454", "0.369608,0.379372,0.399048,0.43558,0.502891,0.637838,0.951198", "0.379114,0.38888,0.408554,0.445079,0.512386,0.647333,0.960694", "0.398314,0.408081,0.427753,0.464262,0.531552,0.666493,0.979854", "0.438064,0.447829,0.467496,0.503994,0.571277,0.706217,1.01958", "0.505636,0.515364,0.534942,0.571306,0.638548,0.773485,1.08685", "0.591105,0.600874,0.620528,0.656952,0.724091,0.858711,1.17117");
 }
 rise_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.0398794,0.0470929,0.0659929,0.117622,0.261225,0.645747,1.65108", "0.0398792,0.0470932,0.0659943,0.117623,0.261227,0.645751,1.65107", "0.0398781,0.0470924,0.0659931,0.117623,0.261227,0.645751,1.65108", "0.0398788,0.0470937,0.0659937,0.117623,0.261226,0.645752,1.65109", "0.039887,0.0471006,0.0659993,0.117627,0.26123,0.645752,1.65108", "0.0352385,0.0471656,0.0660463,0.117653,0.261237,0.64576,1.65108", "0.0420155,0.0490116,0.0674088,0.118328,0.261366,0.645842,1.65109");
+values("0.0398719,0.0470849,0.0659837,0.117615,0.261218,0.645747,1.65089", "0.0398714,0.0470845,0.0659833,0.117615,0.261217,0.645755,1.65087", "0.0398707,0.0470839,0.0659832,0.117615,0.261219,0.645752,1.65094", "0.0398716,0.047085,0.0659841,0.117615,0.261219,0.645751,1.65094", "0.0398793,0.0470923,0.0659893,0.117618,0.261221,0.645751,1.65094", "0.0352323,0.047157,0.0660372,0.117645,0.26123,0.645753,1.65087", "0.0420079,0.049002,0.0673988,0.118318,0.261362,0.645846,1.65095");
 }
 fall_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.0459113,0.051428,0.0632834,0.0886522,0.145904,0.288977,0.679152", "0.0459111,0.0514275,0.0632837,0.0886523,0.145904,0.28898,0.679161", "0.0459112,0.0514275,0.0632834,0.0886524,0.145904,0.288978,0.679156", "0.0459122,0.0514292,0.0632847,0.0886542,0.145906,0.288978,0.679151", "0.045919,0.0514355,0.0632918,0.0886629,0.145911,0.288982,0.679154", "0.0457459,0.0512263,0.0630315,0.0884631,0.145863,0.288975,0.679168", "0.0460929,0.0515859,0.0633874,0.0886513,0.145677,0.288247,0.677732");
+values("0.0459059,0.0514215,0.0632736,0.088639,0.145884,0.288962,0.679145", "0.0459056,0.0514214,0.0632744,0.08864,0.145884,0.288961,0.679147", "0.0459058,0.0514214,0.0632739,0.0886388,0.145884,0.288962,0.679141", "0.045907,0.0514223,0.063275,0.0886413,0.145886,0.288963,0.679148", "0.045914,0.0514294,0.0632829,0.0886508,0.14589,0.288964,0.679148", "0.0457408,0.0512203,0.0630242,0.0884517,0.145841,0.28896,0.679148", "0.0460878,0.0515795,0.0633775,0.0886395,0.145656,0.288231,0.677722");
 }
 }
 timing () {
@@ -193,22 +193,22 @@ timing_type : combinational;
 cell_rise (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.133924,0.143353,0.164155,0.209828,0.317515,0.5905,1.29739", "0.138082,0.147511,0.168311,0.213986,0.321679,0.594677,1.30154", "0.146976,0.156406,0.177206,0.22287,0.330558,0.603566,1.31049", "0.167195,0.17661,0.197375,0.24296,0.350594,0.623675,1.33067", "0.209032,0.218694,0.239851,0.285702,0.393323,0.666489,1.37368", "0.271663,0.282119,0.304377,0.351344,0.459735,0.733534,1.44092", "0.312923,0.324586,0.348526,0.396961,0.505633,0.779451,1.48742", "0.336825,0.34976,0.375677,0.425897,0.535152,0.808505,1.51699");
+values("0.133921,0.143349,0.164148,0.209823,0.317512,0.590484,1.29735", "0.138078,0.147506,0.168305,0.21398,0.321676,0.594654,1.30152", "0.146972,0.1564,0.177198,0.222862,0.330553,0.603546,1.31041", "0.167189,0.176604,0.197367,0.242952,0.350589,0.623648,1.33059", "0.209029,0.21869,0.239847,0.285696,0.39332,0.666479,1.37361", "0.271661,0.282115,0.304369,0.351334,0.459728,0.733532,1.44088", "0.312916,0.324578,0.348514,0.396943,0.505618,0.779431,1.48737", "0.336813,0.349748,0.375664,0.425874,0.535133,0.808478,1.51696");
 }
 cell_fall (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.436758,0.44964,0.475227,0.521319,0.602509,0.754377,1.08039", "0.438762,0.451651,0.477252,0.523363,0.604567,0.75645,1.08247", "0.447183,0.460064,0.485654,0.531764,0.612978,0.764873,1.0909", "0.469893,0.482768,0.508349,0.554445,0.635651,0.787557,1.1136", "0.525806,0.538689,0.564286,0.610396,0.69161,0.843552,1.16964", "0.657622,0.670521,0.696144,0.74231,0.823631,0.975771,1.30209", "0.924659,0.939019,0.967378,1.01757,1.10377,1.26098,1.59041");
+values("0.436756,0.449639,0.475223,0.521311,0.602494,0.75436,1.08039", "0.438758,0.451648,0.477247,0.523354,0.604554,0.756432,1.08246", "0.447182,0.460062,0.485651,0.531758,0.612967,0.764854,1.0909", "0.469892,0.482769,0.508348,0.55444,0.63564,0.787543,1.1136", "0.525805,0.538689,0.564284,0.61039,0.6916,0.843538,1.16965", "0.657607,0.670506,0.696125,0.742288,0.823604,0.975748,1.30207", "0.924647,0.939009,0.967368,1.01755,1.10375,1.26096,1.59041");
 }
 rise_transition (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.0360578,0.0444832,0.0652744,0.118745,0.262962,0.647853,1.65366", "0.0360554,0.0444803,0.0652697,0.118741,0.26296,0.647868,1.65365", "0.0360516,0.0444774,0.0652673,0.118741,0.262961,0.647881,1.65378", "0.0360223,0.0444569,0.0652637,0.118756,0.262974,0.647885,1.65374", "0.0377056,0.0461141,0.0667115,0.119617,0.263191,0.647931,1.65381", "0.0431017,0.0511547,0.071027,0.12278,0.265352,0.648827,1.65382", "0.0503044,0.0581067,0.076953,0.126549,0.266407,0.649796,1.65467", "0.0570818,0.0650836,0.0834125,0.130917,0.267928,0.650048,1.65534");
+values("0.0360528,0.0444779,0.0652671,0.11874,0.262959,0.647773,1.6535", "0.0360502,0.044475,0.065264,0.118735,0.262958,0.647792,1.65349", "0.0360466,0.0444712,0.0652607,0.118737,0.26296,0.647785,1.6535", "0.0360176,0.0444509,0.0652573,0.118752,0.262971,0.647803,1.6535", "0.0376997,0.0461084,0.0667052,0.119613,0.263186,0.647844,1.65353", "0.0430942,0.0511456,0.0710163,0.122772,0.265349,0.648796,1.65366", "0.0502961,0.0580959,0.07694,0.126535,0.266409,0.649749,1.65442", "0.0570736,0.0650743,0.0833986,0.130897,0.267926,0.650006,1.65518");
 }
 fall_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.0674059,0.0740788,0.087833,0.115937,0.176527,0.319709,0.699535", "0.0674118,0.0740848,0.0878387,0.11594,0.176535,0.319719,0.69954", "0.0674233,0.0740952,0.0878513,0.115953,0.176549,0.31973,0.699562", "0.0674479,0.0741212,0.087878,0.115985,0.176582,0.319762,0.699578", "0.0675131,0.0741894,0.0879499,0.116069,0.176682,0.319853,0.699663", "0.0678162,0.0745146,0.0883224,0.116495,0.177115,0.320213,0.699903", "0.0800565,0.087002,0.10103,0.128955,0.188629,0.329533,0.704605");
+values("0.0673992,0.0740692,0.0878199,0.115917,0.176501,0.319682,0.699528", "0.0674053,0.0740758,0.0878268,0.115924,0.176507,0.319688,0.699527", "0.0674158,0.0740869,0.0878395,0.115936,0.17652,0.319706,0.699548", "0.0674408,0.0741125,0.0878651,0.115965,0.176555,0.319738,0.699576", "0.0675064,0.0741804,0.0879375,0.116049,0.176651,0.319824,0.69964", "0.0678098,0.074506,0.0883109,0.116478,0.177088,0.320184,0.6999", "0.0800499,0.0869926,0.101016,0.128937,0.188602,0.329518,0.704592");
 }
 }
 timing () {
@@ -218,22 +218,22 @@ timing_type : combinational;
 cell_rise (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.530928,0.540537,0.561178,0.605931,0.712602,0.985189,1.6915", "0.533496,0.543105,0.563744,0.608497,0.715168,0.987756,1.69408", "0.54073,0.550338,0.570979,0.615731,0.722402,0.99499,1.7013", "0.563053,0.572663,0.593303,0.638056,0.744727,1.01731,1.72364", "0.625966,0.635578,0.65622,0.700974,0.807645,1.08023,1.78654", "0.783707,0.793326,0.813976,0.858736,0.965403,1.23798,1.94431", "1.12512,1.13507,1.1561,1.20107,1.30765,1.58027,2.28667");
+values("0.530923,0.540532,0.561169,0.605921,0.712594,0.985185,1.69149", "0.533491,0.543099,0.563736,0.608487,0.71516,0.98775,1.69406", "0.540725,0.550333,0.57097,0.61572,0.722394,0.994984,1.70129", "0.56305,0.572658,0.593296,0.638048,0.74472,1.01731,1.72361", "0.625966,0.635576,0.656215,0.700968,0.80764,1.08023,1.78653", "0.783703,0.79332,0.813968,0.858726,0.965395,1.23798,1.9443", "1.12511,1.13506,1.15609,1.20105,1.30764,1.58026,2.28665");
 }
 cell_fall (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.382456,0.39254,0.412766,0.450035,0.518227,0.65411,0.968213", "0.388316,0.398403,0.418638,0.455926,0.52415,0.660081,0.974253", "0.398027,0.408114,0.428344,0.465632,0.533873,0.669837,0.984069", "0.414408,0.424485,0.444693,0.48195,0.55018,0.686148,1.0004", "0.449072,0.459147,0.47935,0.516599,0.584832,0.720807,1.03505", "0.511164,0.521081,0.540989,0.577825,0.645692,0.781411,1.09555", "0.584385,0.594232,0.61403,0.650691,0.721264,0.862204,1.17828");
+values("0.382451,0.392534,0.412759,0.450026,0.518212,0.654096,0.968199", "0.388311,0.398398,0.41863,0.455917,0.524136,0.660066,0.974239", "0.398022,0.408108,0.428337,0.465624,0.533859,0.669823,0.984058", "0.414404,0.42448,0.444686,0.481942,0.550165,0.686135,1.00038", "0.449069,0.459144,0.479346,0.516593,0.584821,0.720797,1.03505", "0.511162,0.521079,0.540986,0.577821,0.645681,0.781401,1.09554", "0.584376,0.594223,0.614019,0.650679,0.721257,0.862192,1.17827");
 }
 rise_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.0396059,0.0469357,0.0659448,0.117632,0.261247,0.645763,1.6511", "0.0396022,0.0469332,0.0659418,0.11763,0.261244,0.645764,1.65107", "0.0396025,0.0469327,0.065943,0.11763,0.261245,0.645763,1.65118", "0.039604,0.0469351,0.0659441,0.117632,0.261246,0.645765,1.65108", "0.0396125,0.0469439,0.0659518,0.117637,0.26125,0.645765,1.65118", "0.0396596,0.0469887,0.0659877,0.117657,0.261257,0.645766,1.65108", "0.0420207,0.0491106,0.0675488,0.118427,0.26149,0.645883,1.65119");
+values("0.0395987,0.0469273,0.0659341,0.117624,0.26124,0.645768,1.6509", "0.0395951,0.0469239,0.0659319,0.117622,0.261238,0.645758,1.65089", "0.0395948,0.0469241,0.0659319,0.117623,0.26124,0.64576,1.65087", "0.0395967,0.0469264,0.065934,0.117624,0.261239,0.645769,1.65088", "0.039605,0.0469351,0.0659411,0.117629,0.26124,0.645759,1.65088", "0.0396521,0.0469799,0.0659772,0.11765,0.261251,0.645772,1.65089", "0.0420129,0.0491011,0.0675383,0.118419,0.261484,0.64588,1.65095");
 }
 fall_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.0482738,0.0537617,0.0655436,0.0907674,0.147827,0.290608,0.680265", "0.0483134,0.0538035,0.0655893,0.0908196,0.147888,0.290696,0.680398", "0.0483385,0.0538299,0.0656181,0.0908528,0.147933,0.290763,0.680508", "0.0483451,0.0538365,0.0656254,0.0908632,0.147942,0.290775,0.680532", "0.0483585,0.0538494,0.0656367,0.0908709,0.147943,0.290774,0.680537", "0.0472856,0.0527543,0.0645375,0.0898965,0.147246,0.290364,0.680373", "0.0467486,0.0522552,0.0640897,0.089425,0.15583,0.297568,0.681748");
+values("0.0482678,0.0537542,0.0655332,0.0907545,0.147805,0.290593,0.680254", "0.0483077,0.053796,0.0655786,0.0908061,0.147867,0.29068,0.680383", "0.0483324,0.0538224,0.0656075,0.0908387,0.147911,0.290747,0.680496", "0.0483392,0.0538293,0.0656155,0.0908483,0.147922,0.290759,0.680523", "0.0483524,0.0538418,0.0656275,0.0908563,0.14792,0.290758,0.680525", "0.0472799,0.0527476,0.0645295,0.0898834,0.147226,0.290346,0.680364", "0.0467434,0.0522486,0.0640808,0.0894111,0.155815,0.297553,0.681739");
 }
 }
 timing () {
@@ -243,22 +243,22 @@ timing_type : combinational;
 cell_rise (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.131847,0.14127,0.162055,0.2077,0.315341,0.588233,1.29495", "0.136172,0.145592,0.166372,0.21201,0.319648,0.592501,1.29914", "0.145913,0.155332,0.17611,0.221736,0.329369,0.602229,1.30883", "0.168567,0.17798,0.198729,0.244261,0.351798,0.624732,1.3314", "0.216116,0.225703,0.2468,0.292509,0.39999,0.673023,1.37999", "0.280164,0.290445,0.312323,0.358871,0.467303,0.741258,1.44839", "0.31971,0.331429,0.355092,0.402794,0.511026,0.785235,1.49317", "0.341353,0.354454,0.380356,0.429787,0.538237,0.811701,1.52058");
+values("0.131844,0.141265,0.16205,0.207695,0.315338,0.588208,1.29491", "0.136169,0.145588,0.166366,0.212004,0.319645,0.592478,1.29911", "0.14591,0.155328,0.176105,0.22173,0.329366,0.602206,1.30879", "0.168565,0.177977,0.198725,0.244256,0.351797,0.624711,1.33137", "0.216116,0.225701,0.246798,0.292505,0.399989,0.673001,1.37991", "0.280161,0.29044,0.312314,0.358865,0.467298,0.741257,1.44833", "0.319702,0.33142,0.355078,0.402779,0.511017,0.785213,1.49312", "0.341352,0.354452,0.380353,0.429782,0.538225,0.81168,1.52057");
 }
 cell_fall (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.431073,0.443951,0.469513,0.515527,0.596557,0.748146,1.07374", "0.430321,0.443189,0.468743,0.51476,0.595781,0.747324,1.07281", "0.432581,0.445411,0.47091,0.516886,0.597891,0.749421,1.07486", "0.449376,0.46219,0.487652,0.533567,0.614513,0.76602,1.09145", "0.506723,0.519534,0.544992,0.590885,0.671784,0.823261,1.1487", "0.655839,0.668628,0.694035,0.739848,0.820676,0.972182,1.2977", "0.971103,0.985846,1.01476,1.06482,1.14929,1.30434,1.63142");
+values("0.431065,0.443946,0.469506,0.515516,0.596541,0.748126,1.07374", "0.430316,0.443183,0.468735,0.514749,0.595763,0.747306,1.0728", "0.432577,0.445406,0.470905,0.516877,0.597876,0.749401,1.07486", "0.449379,0.462192,0.487653,0.53356,0.614505,0.766006,1.09145", "0.506723,0.519532,0.54499,0.590877,0.671768,0.823247,1.1487", "0.655834,0.668626,0.694031,0.739837,0.820658,0.972167,1.29769", "0.971116,0.985865,1.01478,1.06484,1.14931,1.30435,1.63144");
 }
 rise_transition (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.0360294,0.0444491,0.0652248,0.118665,0.26283,0.647681,1.65342", "0.0360195,0.0444369,0.0652086,0.118637,0.262778,0.647597,1.65331", "0.0360153,0.0444332,0.0652028,0.11863,0.262758,0.647555,1.65325", "0.0359926,0.0444145,0.0652003,0.118647,0.262765,0.647532,1.65322", "0.0375677,0.0460472,0.0666589,0.119507,0.262973,0.647564,1.65332", "0.0439341,0.0515546,0.0709579,0.122727,0.265874,0.648923,1.65331", "0.0524707,0.0597607,0.0775802,0.126342,0.266607,0.650547,1.65447", "0.0599868,0.067651,0.0848907,0.130895,0.267853,0.650912,1.65564");
+values("0.0360239,0.044443,0.0652189,0.118661,0.262828,0.647574,1.65325", "0.0360142,0.0444316,0.0652028,0.118633,0.262777,0.647491,1.65314", "0.0360105,0.0444273,0.0651967,0.118625,0.262756,0.64745,1.65307", "0.0359875,0.0444091,0.0651941,0.118643,0.262763,0.647458,1.65304", "0.0375617,0.0460416,0.0666522,0.119502,0.262972,0.647458,1.65305", "0.0439263,0.051545,0.070945,0.122718,0.265872,0.648887,1.65307", "0.052463,0.0597518,0.0775655,0.126328,0.266606,0.650492,1.65422", "0.0599788,0.0676408,0.0848757,0.130877,0.267851,0.650847,1.65547");
 }
 fall_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.0670708,0.0737258,0.0874535,0.115516,0.176038,0.319106,0.698809", "0.0670162,0.0736689,0.0873906,0.115445,0.175945,0.31897,0.698584", "0.0670002,0.0736505,0.0873717,0.115424,0.175917,0.318919,0.698498", "0.0669945,0.0736452,0.0873649,0.115419,0.175915,0.318913,0.698467", "0.0669846,0.0736353,0.0873573,0.115423,0.175939,0.318926,0.698474", "0.0668555,0.0735277,0.0873092,0.115476,0.176049,0.318992,0.698485", "0.0840474,0.0908167,0.104018,0.129447,0.186424,0.326164,0.701313");
+values("0.0670642,0.0737174,0.087441,0.115498,0.17601,0.319078,0.698792", "0.0670094,0.073659,0.0873774,0.115425,0.175917,0.318939,0.698579", "0.0669931,0.0736418,0.0873585,0.115403,0.175887,0.318892,0.698486", "0.066988,0.073637,0.0873536,0.115398,0.175885,0.318887,0.698461", "0.066978,0.0736271,0.0873451,0.115403,0.175907,0.318899,0.698464", "0.0668492,0.0735202,0.0872976,0.115456,0.176021,0.318963,0.698478", "0.0840392,0.0908058,0.104003,0.129422,0.186402,0.326144,0.701296");
 }
 }
 timing () {
@@ -268,22 +268,22 @@ timing_type : combinational;
 cell_rise (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.502581,0.511316,0.530609,0.574002,0.680247,0.952909,1.65933", "0.505346,0.514081,0.533375,0.576767,0.68301,0.955673,1.66209", "0.51335,0.522084,0.541377,0.584771,0.691014,0.963676,1.67009", "0.537357,0.546093,0.565387,0.60878,0.715022,0.987683,1.6941", "0.602114,0.610852,0.630147,0.673541,0.779783,1.05244,1.75887", "0.760255,0.769007,0.788318,0.831716,0.937946,1.2106,1.91707", "1.09282,1.10185,1.12147,1.16501,1.27115,1.54393,2.25048");
+values("0.502575,0.51131,0.530601,0.573995,0.68024,0.952906,1.65931", "0.50534,0.514075,0.533365,0.576759,0.683005,0.955669,1.66207", "0.513346,0.52208,0.541371,0.584765,0.691009,0.963673,1.67007", "0.537356,0.546091,0.565382,0.608776,0.71502,0.987684,1.69409", "0.602108,0.610845,0.630137,0.673533,0.779775,1.05244,1.75884", "0.760252,0.769002,0.78831,0.831709,0.937939,1.2106,1.91704", "1.09281,1.10185,1.12146,1.165,1.27113,1.54393,2.25047");
 }
 cell_fall (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.378527,0.388621,0.408868,0.446166,0.514401,0.650363,0.964606", "0.38336,0.393452,0.413696,0.450995,0.519233,0.655198,0.969441", "0.39358,0.403668,0.423899,0.461184,0.529421,0.665387,0.979632", "0.41434,0.424417,0.444623,0.481876,0.550099,0.686065,1.00031", "0.458263,0.468338,0.488538,0.52578,0.594005,0.729978,1.04423", "0.525033,0.535006,0.555201,0.592736,0.661354,0.797633,1.112", "0.594769,0.604483,0.624206,0.661029,0.729209,0.866112,1.18355");
+values("0.37852,0.388615,0.40886,0.446156,0.514385,0.650348,0.964592", "0.383354,0.393446,0.413689,0.450985,0.519219,0.655182,0.969428", "0.393577,0.403664,0.423894,0.461177,0.529409,0.665374,0.97962", "0.414339,0.424415,0.444621,0.481872,0.550088,0.686056,1.00031", "0.458261,0.468335,0.488535,0.525775,0.593993,0.729967,1.04422", "0.525028,0.535001,0.555198,0.592731,0.661341,0.797622,1.112", "0.594771,0.604484,0.624203,0.661025,0.729198,0.866104,1.18354");
 }
 rise_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.0352601,0.0427432,0.0622511,0.115282,0.260737,0.645952,1.65129", "0.0352618,0.0427446,0.0622516,0.115283,0.260738,0.645958,1.65128", "0.0352641,0.0427462,0.0622539,0.115283,0.260742,0.64596,1.65128", "0.035267,0.0427497,0.0622558,0.115284,0.260742,0.645955,1.65128", "0.0352863,0.0427654,0.0622676,0.115291,0.26074,0.645952,1.65128", "0.0354136,0.042875,0.0623451,0.11533,0.260754,0.645958,1.65129", "0.0376433,0.0448097,0.0637042,0.115967,0.260994,0.646185,1.65148");
+values("0.035254,0.0427361,0.0622429,0.115277,0.260725,0.645958,1.6511", "0.0352557,0.0427375,0.0622436,0.115277,0.260731,0.64595,1.65115", "0.0352578,0.0427395,0.062245,0.115278,0.260729,0.645956,1.65108", "0.0352607,0.042742,0.0622471,0.115279,0.260731,0.645958,1.65111", "0.03528,0.0427583,0.0622591,0.115285,0.260728,0.64595,1.65108", "0.0354072,0.0428677,0.0623373,0.115325,0.260748,0.645957,1.65109", "0.0376366,0.0448016,0.0636945,0.11596,0.260991,0.646186,1.65119");
 }
 fall_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130167,0.00338867,0.00882184,0.0229662,0.0597886,0.15565");
-values("0.0483423,0.0538339,0.0656225,0.090859,0.147941,0.290776,0.680541", "0.0483423,0.0538337,0.0656221,0.0908588,0.147941,0.290775,0.680531", "0.0483422,0.0538341,0.0656223,0.0908593,0.147941,0.290775,0.680534", "0.0483458,0.0538376,0.0656265,0.090864,0.147944,0.290777,0.680534", "0.0483588,0.0538495,0.0656387,0.0908747,0.147947,0.290778,0.680527", "0.0474704,0.0532749,0.0656436,0.0914636,0.14867,0.291266,0.680713", "0.0456618,0.0514139,0.0637534,0.0898579,0.148149,0.293119,0.686411");
+values("0.0483364,0.0538264,0.0656123,0.0908449,0.14792,0.290762,0.680525", "0.0483364,0.0538263,0.0656118,0.0908446,0.147918,0.290761,0.680527", "0.0483367,0.0538266,0.0656127,0.0908452,0.14792,0.290762,0.680524", "0.0483403,0.0538299,0.0656159,0.0908502,0.147924,0.290761,0.680528", "0.0483527,0.0538425,0.0656284,0.09086,0.147926,0.290761,0.680527", "0.0474658,0.0532695,0.0656361,0.0914522,0.148648,0.29125,0.68071", "0.0456572,0.0514074,0.0637436,0.0898445,0.148127,0.293102,0.686395");
 }
 }
 }

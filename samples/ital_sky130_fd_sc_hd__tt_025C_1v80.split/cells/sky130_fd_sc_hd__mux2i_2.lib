@@ -26,25 +26,25 @@ pin ("A0") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00481753;
-rise_capacitance : 0.00481749;
-fall_capacitance : 0.00481758;
+capacitance : 0.00481795;
+rise_capacitance : 0.00481746;
+fall_capacitance : 0.00481844;
 }
 pin ("A1") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00473283;
-rise_capacitance : 0.00473277;
-fall_capacitance : 0.00473289;
+capacitance : 0.00473247;
+rise_capacitance : 0.00473276;
+fall_capacitance : 0.00473218;
 }
 pin ("S") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00672779;
-rise_capacitance : 0.00673975;
-fall_capacitance : 0.00671583;
+capacitance : 0.00672729;
+rise_capacitance : 0.00673828;
+fall_capacitance : 0.00671631;
 }
 pin ("Y") {
 direction : output;
@@ -60,22 +60,22 @@ timing_type : combinational;
 cell_rise (ital_delay_8_8) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0310549,0.0441052,0.108042");
-values("0.0846464,0.090514,0.104693,0.138748,0.22062,0.319984,0.419029,0.903169", "0.0879036,0.0938311,0.108162,0.142555,0.224947,0.324631,0.423857,0.908333", "0.0979271,0.103835,0.118167,0.152709,0.235614,0.335761,0.435286,0.920391", "0.125569,0.131353,0.145437,0.179621,0.262388,0.362779,0.462593,0.948563", "0.188944,0.195993,0.212151,0.246987,0.328653,0.428492,0.528139,1.01449", "0.293506,0.304203,0.328681,0.38114,0.48403,0.586133,0.684835,1.1695", "0.386016,0.39969,0.431074,0.498582,0.630944,0.759583,0.868337,1.35103", "0.465664,0.481604,0.518305,0.597686,0.754134,0.906172,1.03423,1.53429");
+values("0.0846462,0.0905136,0.104693,0.138747,0.22062,0.319983,0.419026,0.903159", "0.0879036,0.093831,0.108162,0.142555,0.224947,0.324631,0.423856,0.908325", "0.0979282,0.103836,0.118168,0.15271,0.235615,0.335762,0.435287,0.920373", "0.125571,0.131353,0.145436,0.179621,0.262389,0.36278,0.462593,0.948557", "0.188945,0.195993,0.21215,0.246986,0.328653,0.42849,0.528138,1.01448", "0.293505,0.304202,0.328682,0.381141,0.484031,0.586135,0.684836,1.16949", "0.386016,0.399687,0.431074,0.498584,0.630948,0.759587,0.868336,1.351", "0.465669,0.481601,0.518305,0.597687,0.754137,0.906181,1.03423,1.53422");
 }
 cell_fall (ital_delay_11_9) {
 index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
 index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0310549,0.0441052,0.0760736,0.108042");
-values("0.0317871,0.0339944,0.0392634,0.0517031,0.0811374,0.116575,0.151785,0.237697,0.323422", "0.0363177,0.0385342,0.0438293,0.0563301,0.0858557,0.121345,0.156583,0.242527,0.328267", "0.0470411,0.0491768,0.0543742,0.0668478,0.096455,0.132018,0.167301,0.253302,0.339069", "0.057986,0.0605947,0.0665164,0.0791503,0.108648,0.14424,0.179549,0.265594,0.351384", "0.0660906,0.0691684,0.0761532,0.0909644,0.120933,0.156489,0.191806,0.277869,0.363672", "0.0792372,0.0832143,0.0922436,0.111368,0.148432,0.184961,0.220187,0.306219,0.392018", "0.0880536,0.0927765,0.103507,0.126241,0.170198,0.212687,0.248827,0.334692,0.420447", "0.0999129,0.106041,0.119982,0.149559,0.206701,0.261641,0.307739,0.400852,0.486332", "0.105181,0.112464,0.129044,0.164266,0.232357,0.297736,0.352435,0.462191,0.55273", "0.104423,0.113866,0.135389,0.18121,0.269987,0.355215,0.426373,0.568448,0.684627", "0.0936474,0.104845,0.130401,0.18489,0.29067,0.392327,0.477189,0.646315,0.784188");
+values("0.0317875,0.033995,0.0392638,0.0517035,0.0811379,0.116575,0.151786,0.237697,0.323422", "0.0363184,0.038535,0.0438299,0.0563311,0.0858566,0.121345,0.156584,0.242528,0.328267", "0.0470418,0.0491775,0.054375,0.0668486,0.0964568,0.13202,0.167303,0.253304,0.339071", "0.057987,0.0605956,0.0665175,0.0791513,0.10865,0.144242,0.179553,0.265596,0.351386", "0.0660916,0.0691693,0.0761545,0.0909657,0.120935,0.156491,0.191809,0.277873,0.363675", "0.0792392,0.0832159,0.0922452,0.11137,0.148434,0.184963,0.220192,0.306224,0.392025", "0.0880554,0.0927784,0.103509,0.126243,0.170199,0.212689,0.248829,0.334694,0.420454", "0.0999137,0.106043,0.119983,0.149559,0.206702,0.261641,0.307739,0.400853,0.486336", "0.105181,0.112464,0.129045,0.164267,0.232361,0.29774,0.352441,0.462196,0.55273", "0.104426,0.113867,0.135392,0.181215,0.269992,0.35522,0.42638,0.568448,0.684629", "0.0936491,0.104849,0.130405,0.184899,0.290683,0.392343,0.477198,0.646326,0.784183");
 }
 rise_transition (ital_delay_8_8) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0310549,0.0441052,0.108042");
-values("0.0796874,0.0873126,0.10595,0.151458,0.262572,0.398414,0.534146,1.19862", "0.079683,0.0873097,0.105949,0.151457,0.262573,0.398414,0.534144,1.19862", "0.0796459,0.0872845,0.105939,0.151456,0.262572,0.398414,0.534144,1.19863", "0.0812734,0.0883791,0.106139,0.151371,0.26257,0.398413,0.534145,1.19862", "0.107358,0.11291,0.126966,0.164034,0.264818,0.398391,0.53414,1.19862", "0.160317,0.169062,0.188845,0.230852,0.315745,0.426405,0.547186,1.19861", "0.209055,0.220234,0.245328,0.297585,0.398337,0.499672,0.604473,1.20358", "0.249482,0.262759,0.292571,0.354363,0.47116,0.58476,0.684003,1.23548");
+values("0.0796857,0.0873104,0.105948,0.151454,0.262569,0.39841,0.534142,1.19862", "0.0796811,0.0873075,0.105946,0.151454,0.262569,0.398411,0.534142,1.19862", "0.0796443,0.0872824,0.105936,0.151453,0.262569,0.398411,0.534142,1.19862", "0.0812711,0.088377,0.106137,0.151368,0.262567,0.39841,0.534142,1.19862", "0.107353,0.112906,0.126962,0.164029,0.264816,0.398388,0.534138,1.19862", "0.160312,0.169058,0.18884,0.230847,0.315741,0.426404,0.547181,1.19862", "0.209047,0.220231,0.245325,0.297577,0.398329,0.499662,0.60445,1.20358", "0.249473,0.262762,0.29257,0.354357,0.471163,0.584767,0.683996,1.23544");
 }
 fall_transition (ital_delay_11_9) {
 index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
 index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0310549,0.0441052,0.0760736,0.108042");
-values("0.0268406,0.0294568,0.0358459,0.0514514,0.0896344,0.136387,0.183125,0.297573,0.411992", "0.0267121,0.029357,0.0357888,0.0514316,0.0896294,0.136384,0.183123,0.297573,0.411993", "0.0279524,0.0303123,0.0362266,0.0512711,0.0895722,0.136365,0.183113,0.29757,0.411991", "0.0340598,0.0360613,0.0410741,0.0543012,0.0898566,0.136302,0.183088,0.297566,0.411989", "0.039679,0.0421833,0.0479239,0.0601601,0.0928089,0.136764,0.183028,0.297554,0.411988", "0.0517937,0.0548143,0.0616582,0.0762948,0.106213,0.144906,0.186948,0.297478,0.411972", "0.062778,0.0662791,0.0741564,0.0907645,0.123762,0.159077,0.197438,0.300926,0.411982", "0.0850211,0.0895295,0.09958,0.120366,0.160249,0.199883,0.234758,0.324669,0.424812", "0.104462,0.109856,0.12184,0.1464,0.192614,0.237475,0.276285,0.361176,0.452019", "0.143418,0.150523,0.166276,0.198335,0.257518,0.313347,0.360448,0.458005,0.542687", "0.177762,0.186302,0.205205,0.243577,0.313987,0.379615,0.434243,0.545372,0.639828");
+values("0.0268393,0.0294554,0.0358442,0.0514492,0.0896315,0.136383,0.18312,0.297568,0.411986", "0.0267107,0.0293556,0.035787,0.0514295,0.0896263,0.13638,0.183118,0.297568,0.411986", "0.0279509,0.030311,0.0362246,0.0512689,0.0895692,0.13636,0.183109,0.297565,0.411985", "0.0340562,0.036059,0.041072,0.0542983,0.0898534,0.136298,0.183083,0.297559,0.411983", "0.0396757,0.0421804,0.0479203,0.0601575,0.0928048,0.13676,0.183023,0.297549,0.411981", "0.0517893,0.0548098,0.0616536,0.0762902,0.106209,0.144901,0.186942,0.297474,0.411965", "0.0627731,0.0662742,0.0741512,0.0907586,0.123756,0.159072,0.197431,0.300918,0.411986", "0.0850169,0.0895243,0.0995749,0.12036,0.160241,0.199876,0.23475,0.324662,0.424804", "0.104457,0.109851,0.121835,0.146394,0.192605,0.237464,0.276271,0.361164,0.452013", "0.143408,0.150517,0.166269,0.198327,0.25751,0.313337,0.360437,0.45799,0.542682", "0.177753,0.186294,0.205196,0.243564,0.313973,0.379597,0.434235,0.545348,0.639847");
 }
 }
 timing () {
@@ -85,22 +85,22 @@ timing_type : combinational;
 cell_rise (ital_delay_8_8) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0310549,0.0441052,0.108042");
-values("0.0829834,0.0888595,0.103054,0.137124,0.218995,0.318352,0.417388,0.901507", "0.0863225,0.0922579,0.106605,0.141021,0.223429,0.323115,0.422338,0.9068", "0.0964421,0.102351,0.116688,0.151243,0.234166,0.334322,0.433851,0.91894", "0.124204,0.12997,0.144033,0.178203,0.260969,0.361367,0.461187,0.947168", "0.187227,0.194348,0.210653,0.245654,0.32725,0.427078,0.526727,1.0131", "0.290594,0.30141,0.326135,0.379013,0.482442,0.584727,0.683416,1.16807", "0.382122,0.395944,0.427641,0.495692,0.628772,0.757855,0.86687,1.34959", "0.461024,0.47713,0.51418,0.594182,0.75148,0.904053,1.03243,1.53285");
+values("0.0829831,0.0888594,0.103054,0.137123,0.218996,0.318351,0.417387,0.901503", "0.0863227,0.0922581,0.106606,0.141021,0.22343,0.323114,0.422338,0.906791", "0.0964436,0.102352,0.116689,0.151244,0.234167,0.334322,0.433851,0.918933", "0.124205,0.12997,0.144033,0.178203,0.26097,0.361367,0.461187,0.947162", "0.187226,0.194348,0.210652,0.245653,0.32725,0.427077,0.526727,1.01309", "0.290593,0.30141,0.326136,0.379015,0.482443,0.584728,0.683414,1.16807", "0.382117,0.395943,0.427641,0.495693,0.628777,0.757861,0.866868,1.34957", "0.461023,0.477127,0.514179,0.59418,0.751481,0.90406,1.03242,1.53277");
 }
 cell_fall (ital_delay_11_9) {
 index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
 index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0310549,0.0441052,0.0760736,0.108042");
-values("0.0326724,0.0348995,0.0402075,0.0527064,0.0821963,0.117649,0.152863,0.238777,0.324505", "0.0371248,0.0393632,0.0447011,0.0572648,0.0868504,0.122357,0.1576,0.243548,0.329291", "0.0477043,0.049867,0.0551228,0.0676841,0.0973692,0.132953,0.168242,0.254248,0.34002", "0.0587966,0.0613899,0.0672835,0.0799034,0.109511,0.145134,0.180451,0.266498,0.352291", "0.0670369,0.0700919,0.0770321,0.0917736,0.121758,0.157361,0.192687,0.278752,0.364557", "0.0804591,0.0844006,0.0933583,0.112365,0.149287,0.185791,0.221047,0.307084,0.392882", "0.0895109,0.0941885,0.104826,0.127408,0.171171,0.213551,0.249663,0.335552,0.421306", "0.101818,0.107884,0.121698,0.151058,0.20792,0.26269,0.308693,0.401704,0.487195", "0.107448,0.114657,0.131084,0.166044,0.233792,0.298953,0.353528,0.463121,0.553589", "0.107355,0.116699,0.138028,0.183511,0.271822,0.356762,0.427744,0.569561,0.68563", "0.0971056,0.108193,0.133519,0.187609,0.292844,0.394149,0.478792,0.647631,0.785331");
+values("0.0326729,0.0349001,0.0402079,0.0527069,0.0821967,0.117649,0.152863,0.238777,0.324505", "0.0371256,0.0393642,0.0447018,0.0572656,0.0868511,0.122358,0.157601,0.243549,0.329292", "0.0477052,0.0498677,0.0551236,0.0676852,0.0973701,0.132955,0.168244,0.25425,0.340021", "0.0587975,0.061391,0.0672842,0.0799045,0.109513,0.145136,0.180453,0.266501,0.352294", "0.067038,0.0700933,0.0770337,0.091775,0.121759,0.157363,0.192689,0.278755,0.364561", "0.0804611,0.0844022,0.09336,0.112367,0.149289,0.185794,0.221049,0.307088,0.392889", "0.0895132,0.0941909,0.104829,0.12741,0.171173,0.213553,0.249665,0.335554,0.421312", "0.101819,0.107885,0.121699,0.15106,0.207921,0.262692,0.308691,0.401703,0.487194", "0.10745,0.114658,0.131086,0.166045,0.233792,0.298956,0.353526,0.463122,0.553586", "0.107354,0.1167,0.138028,0.18351,0.271827,0.356763,0.427739,0.569566,0.685638", "0.0971022,0.108193,0.133522,0.187614,0.29285,0.394164,0.478799,0.64764,0.785342");
 }
 rise_transition (ital_delay_8_8) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0310549,0.0441052,0.108042");
-values("0.077915,0.0855449,0.104187,0.14969,0.26078,0.396597,0.53231,1.19673", "0.0778946,0.0855293,0.104179,0.149689,0.26078,0.396596,0.53231,1.19673", "0.0777959,0.0854539,0.104139,0.149679,0.260779,0.396597,0.53231,1.19673", "0.0795433,0.0866186,0.104318,0.149513,0.260774,0.396596,0.53231,1.19673", "0.10607,0.111795,0.125686,0.162542,0.263072,0.396549,0.532305,1.19674", "0.158932,0.167724,0.187585,0.229694,0.314496,0.424875,0.5455,1.19672", "0.207381,0.218634,0.24386,0.296292,0.397197,0.498508,0.603073,1.20175", "0.247535,0.260902,0.290877,0.352908,0.469963,0.583664,0.682838,1.23374");
+values("0.0779134,0.0855429,0.104185,0.149687,0.260778,0.396596,0.53231,1.19674", "0.0778927,0.0855273,0.104177,0.149686,0.260777,0.396595,0.53231,1.19673", "0.0777944,0.0854521,0.104137,0.149677,0.260777,0.396595,0.53231,1.19674", "0.0795411,0.0866167,0.104316,0.149511,0.260771,0.396595,0.532309,1.19673", "0.106066,0.11179,0.125682,0.162538,0.26307,0.396549,0.532306,1.19673", "0.158928,0.167717,0.187579,0.229687,0.314491,0.424879,0.545501,1.19672", "0.207379,0.21863,0.243856,0.296288,0.397193,0.498495,0.603065,1.20175", "0.247531,0.260896,0.290877,0.352909,0.469954,0.583604,0.682794,1.23374");
 }
 fall_transition (ital_delay_11_9) {
 index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
 index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0310549,0.0441052,0.0760736,0.108042");
-values("0.0276142,0.0302177,0.036577,0.0521157,0.0901751,0.13684,0.183532,0.297938,0.412344", "0.0274928,0.0301264,0.0365289,0.0521033,0.0901744,0.13684,0.183532,0.297937,0.412344", "0.0285035,0.030886,0.036837,0.0519167,0.0901497,0.136839,0.183532,0.297938,0.412344", "0.0344314,0.0364222,0.041496,0.0548092,0.0904073,0.136817,0.183529,0.297938,0.412344", "0.0400858,0.0425854,0.0483194,0.060549,0.0932884,0.137257,0.18351,0.297936,0.412344", "0.0522085,0.0552132,0.0620307,0.0766369,0.106555,0.145306,0.187368,0.297912,0.412343", "0.0632371,0.0667151,0.07455,0.0911026,0.124062,0.159399,0.197797,0.30132,0.412397", "0.0856038,0.0900758,0.100058,0.120747,0.160546,0.200149,0.235007,0.324985,0.425161", "0.10516,0.110508,0.122407,0.146841,0.192932,0.237746,0.276534,0.361422,0.452315", "0.144313,0.151368,0.167013,0.198908,0.257922,0.313661,0.360727,0.458257,0.542909", "0.178799,0.187277,0.206059,0.244256,0.314465,0.379986,0.434567,0.545624,0.640085");
+values("0.027613,0.0302165,0.0365758,0.0521141,0.0901726,0.136837,0.183529,0.297935,0.412343", "0.0274918,0.0301252,0.0365277,0.0521017,0.0901719,0.136837,0.183529,0.297935,0.412343", "0.0285022,0.0308847,0.0368355,0.0519153,0.0901475,0.136835,0.183528,0.297935,0.412342", "0.0344296,0.0364203,0.0414944,0.0548073,0.0904046,0.136814,0.183526,0.297935,0.412342", "0.040083,0.0425826,0.0483163,0.0605465,0.0932853,0.137254,0.183506,0.297934,0.412342", "0.0522039,0.055209,0.0620269,0.076633,0.106551,0.145301,0.187363,0.29791,0.412342", "0.0632316,0.0667092,0.0745442,0.0910979,0.124057,0.159394,0.197791,0.301315,0.412395", "0.085599,0.0900702,0.100052,0.120742,0.160539,0.200143,0.235005,0.324981,0.42516", "0.105154,0.110502,0.122401,0.146836,0.192926,0.237739,0.276532,0.361418,0.452316", "0.144309,0.151361,0.167007,0.198905,0.257912,0.313658,0.360726,0.458245,0.542892", "0.178798,0.187273,0.206053,0.244248,0.314458,0.379969,0.434557,0.545618,0.640068");
 }
 }
 timing () {
@@ -110,22 +110,22 @@ timing_type : combinational;
 cell_rise (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0441052,0.108042");
-values("0.0953415,0.100961,0.11466,0.148019,0.22923,0.427172,0.911053", "0.10043,0.106095,0.119893,0.153428,0.234859,0.432985,0.916976", "0.113097,0.11877,0.132604,0.16626,0.24795,0.446383,0.9306", "0.140887,0.14652,0.160275,0.193837,0.275562,0.47427,0.958827", "0.198902,0.205306,0.220475,0.255196,0.336842,0.535619,1.02051", "0.300912,0.309809,0.330406,0.376074,0.472759,0.676213,1.16162", "0.47023,0.48412,0.515979,0.5848,0.722285,0.98073,1.4867");
+values("0.0953422,0.100962,0.114661,0.14802,0.22923,0.427174,0.911053", "0.100431,0.106096,0.119894,0.153429,0.23486,0.432987,0.916976", "0.113098,0.118772,0.132606,0.166262,0.247951,0.446385,0.930599", "0.140889,0.146522,0.160277,0.193839,0.275564,0.474273,0.958834", "0.198904,0.205308,0.220477,0.255198,0.336844,0.535621,1.02052", "0.300919,0.309817,0.330413,0.376078,0.472763,0.676217,1.16163", "0.470229,0.48412,0.515978,0.584801,0.722285,0.98073,1.48664");
 }
 cell_fall (ital_delay_9_9) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.466527,0.650743,1.07537,1.5");
 index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0310549,0.0441052,0.0760736,0.108042");
-values("0.0359683,0.0381162,0.0432844,0.0556172,0.0849746,0.120367,0.155552,0.241432,0.327144", "0.0404407,0.0425921,0.0477682,0.060116,0.0894911,0.124893,0.160081,0.245966,0.33168", "0.0497464,0.05188,0.057034,0.0693952,0.0988327,0.134271,0.169478,0.255384,0.341109", "0.0669158,0.0695401,0.0756494,0.0893881,0.119558,0.155138,0.190427,0.276429,0.362198", "0.0906769,0.0945683,0.103477,0.122609,0.161073,0.201232,0.238018,0.324494,0.410475", "0.105227,0.110363,0.122093,0.147053,0.195885,0.244169,0.286474,0.379072,0.465624", "0.112924,0.119141,0.133318,0.163366,0.221716,0.27839,0.326675,0.428647,0.519935", "0.116765,0.125111,0.144098,0.184141,0.261422,0.335623,0.39761,0.522806,0.62894", "0.109707,0.119859,0.142921,0.191438,0.284881,0.374288,0.448564,0.5966,0.718677");
+values("0.0359685,0.0381163,0.0432845,0.0556174,0.0849746,0.120367,0.155552,0.241432,0.327144", "0.0404409,0.0425922,0.0477684,0.0601161,0.0894912,0.124893,0.160081,0.245966,0.33168", "0.0497468,0.0518805,0.0570343,0.0693955,0.098833,0.134271,0.169478,0.255385,0.341109", "0.066917,0.0695412,0.0756503,0.0893888,0.119559,0.155139,0.190427,0.27643,0.362199", "0.0906796,0.0945709,0.10348,0.122611,0.161074,0.201232,0.238018,0.324493,0.410474", "0.10523,0.110366,0.122096,0.147056,0.195887,0.24417,0.286474,0.37907,0.465617", "0.112926,0.119144,0.133321,0.163369,0.221718,0.278391,0.326675,0.428647,0.519934", "0.116766,0.125112,0.1441,0.184142,0.261423,0.335623,0.397611,0.522806,0.628941", "0.109707,0.119859,0.142922,0.191439,0.284881,0.374287,0.448563,0.5966,0.718678");
 }
 rise_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0441052,0.108042");
-values("0.0787969,0.0864299,0.105109,0.150835,0.262414,0.534219,1.19869", "0.0787994,0.0864323,0.105113,0.150844,0.26242,0.534219,1.1987", "0.0787977,0.0864301,0.105109,0.15084,0.26242,0.534219,1.1987", "0.0793076,0.0867236,0.105181,0.150758,0.262371,0.534212,1.1987", "0.0935008,0.100057,0.116417,0.157831,0.263994,0.534185,1.19868", "0.134448,0.141913,0.159654,0.200661,0.295473,0.543917,1.19866", "0.219303,0.228888,0.251236,0.300818,0.406038,0.634354,1.22622");
+values("0.078796,0.0864287,0.105108,0.150833,0.26241,0.53422,1.1987", "0.0787983,0.0864312,0.105111,0.150841,0.262416,0.534219,1.1987", "0.0787968,0.086429,0.105108,0.150838,0.262417,0.534219,1.19871", "0.0793062,0.0867222,0.10518,0.150756,0.262367,0.534213,1.19871", "0.0934973,0.100054,0.116414,0.157828,0.26399,0.534185,1.1987", "0.13444,0.141905,0.159645,0.200652,0.295466,0.543918,1.19867", "0.219298,0.228883,0.25123,0.30081,0.40603,0.634356,1.22617");
 }
 fall_transition (ital_delay_9_9) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.466527,0.650743,1.07537,1.5");
 index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0310549,0.0441052,0.0760736,0.108042");
-values("0.0270782,0.0297208,0.0361681,0.0518783,0.0901607,0.136865,0.183547,0.297942,0.412349", "0.0270217,0.0296729,0.0361349,0.0518623,0.0901575,0.136865,0.183548,0.297943,0.412348", "0.0276443,0.030179,0.0364184,0.0518347,0.0901282,0.136865,0.183549,0.297943,0.412349", "0.0349334,0.0373244,0.0430785,0.0567904,0.092223,0.137405,0.183559,0.297943,0.412348", "0.0537115,0.0565454,0.0631535,0.0780804,0.111394,0.150841,0.192578,0.300647,0.412719", "0.0730812,0.0765285,0.0844477,0.101758,0.137867,0.177764,0.216285,0.315003,0.420988", "0.0905819,0.0945914,0.103746,0.123475,0.163175,0.205124,0.24443,0.338051,0.437527", "0.126666,0.131788,0.143423,0.168204,0.216258,0.264438,0.307383,0.403772,0.496501", "0.159057,0.165121,0.178875,0.208059,0.263844,0.318447,0.3659,0.468267,0.563182");
+values("0.0270772,0.0297198,0.036167,0.0518771,0.0901588,0.136863,0.183544,0.297941,0.412347", "0.0270208,0.029672,0.0361339,0.0518611,0.0901556,0.136863,0.183544,0.297941,0.412347", "0.0276432,0.030178,0.0364172,0.0518334,0.0901262,0.136862,0.183545,0.297941,0.412347", "0.034931,0.0373222,0.0430762,0.0567883,0.0922205,0.137402,0.183556,0.29794,0.412347", "0.0537074,0.0565414,0.0631497,0.0780763,0.111389,0.150836,0.192573,0.300643,0.412716", "0.0730759,0.0765231,0.0844421,0.101752,0.137861,0.177757,0.216278,0.314997,0.420979", "0.0905766,0.0945859,0.10374,0.123469,0.163168,0.205117,0.244423,0.338048,0.437526", "0.126661,0.131783,0.143419,0.168197,0.21625,0.26443,0.307376,0.403767,0.496499", "0.159053,0.165118,0.178871,0.208054,0.263836,0.318439,0.365892,0.468263,0.563181");
 }
 }
 timing () {
@@ -135,22 +135,22 @@ timing_type : combinational;
 cell_rise (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0441052,0.108042");
-values("0.128962,0.134707,0.148646,0.182317,0.263732,0.461735,0.945569", "0.133609,0.139357,0.153304,0.186995,0.268439,0.466472,0.950358", "0.144337,0.150083,0.164038,0.197783,0.279353,0.477516,0.961482", "0.166143,0.171884,0.185837,0.219621,0.301344,0.499749,0.983903", "0.196108,0.201851,0.215813,0.249655,0.33144,0.530037,1.01443", "0.229416,0.235172,0.249133,0.282901,0.364695,0.563513,1.04809", "0.248258,0.254192,0.268432,0.302395,0.384092,0.582745,1.06756");
+values("0.128961,0.134707,0.148645,0.182317,0.263732,0.461733,0.945559", "0.133609,0.139357,0.153303,0.186995,0.268438,0.466468,0.950349", "0.144336,0.150082,0.164037,0.197782,0.279352,0.477513,0.961469", "0.166143,0.171884,0.185838,0.219621,0.301343,0.499747,0.983894", "0.196109,0.201852,0.215814,0.249656,0.331441,0.530034,1.01442", "0.229416,0.235171,0.249133,0.282902,0.364696,0.563511,1.04809", "0.248254,0.254188,0.268426,0.302388,0.384087,0.58274,1.06756");
 }
 cell_fall (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0441052,0.108042");
-values("0.111868,0.114269,0.119939,0.133049,0.163207,0.234179,0.405852", "0.116876,0.119278,0.12495,0.138062,0.168221,0.239193,0.410866", "0.129803,0.132207,0.137883,0.151003,0.181171,0.25215,0.423825", "0.161566,0.163974,0.169661,0.182807,0.213015,0.28403,0.455727", "0.23028,0.232763,0.238606,0.25201,0.282486,0.353663,0.525428", "0.346393,0.34918,0.355619,0.369994,0.401715,0.473839,0.646002", "0.535532,0.539064,0.547081,0.564191,0.599173,0.673699,0.846506");
+values("0.111868,0.114269,0.119938,0.133047,0.163204,0.234177,0.40585", "0.116876,0.119279,0.12495,0.138061,0.168219,0.239192,0.410865", "0.129804,0.132209,0.137884,0.151003,0.18117,0.252148,0.423824", "0.161566,0.163975,0.169662,0.182806,0.213013,0.284028,0.455725", "0.230281,0.232764,0.238607,0.25201,0.282485,0.353661,0.525426", "0.346395,0.349181,0.35562,0.369993,0.401711,0.473833,0.645997", "0.535532,0.539065,0.547082,0.56419,0.599171,0.67369,0.846495");
 }
 rise_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0441052,0.108042");
-values("0.0780211,0.0856275,0.104231,0.149692,0.260754,0.532242,1.19658", "0.078028,0.0856354,0.104242,0.14971,0.260788,0.532316,1.19673", "0.0780283,0.0856351,0.10424,0.149708,0.260786,0.532316,1.19674", "0.0780656,0.0856641,0.104255,0.14971,0.260785,0.532314,1.19675", "0.0785056,0.086098,0.104631,0.149961,0.260911,0.532312,1.19674", "0.0796406,0.0870822,0.105364,0.150374,0.261156,0.532561,1.19677", "0.0844412,0.09153,0.109021,0.152596,0.261824,0.532766,1.19705");
+values("0.0780201,0.0856263,0.104229,0.14969,0.260751,0.532241,1.19658", "0.0780271,0.0856344,0.10424,0.149708,0.260785,0.532314,1.19673", "0.0780276,0.085634,0.104239,0.149705,0.260784,0.532315,1.19674", "0.0780649,0.0856634,0.104254,0.149707,0.260782,0.532313,1.19674", "0.0785048,0.0860973,0.10463,0.14996,0.260909,0.532309,1.19674", "0.0796394,0.0870811,0.105363,0.150373,0.261154,0.53256,1.19678", "0.0844366,0.0915252,0.109016,0.152592,0.261822,0.532766,1.19706");
 }
 fall_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00122482,0.00300039,0.0073499,0.0180047,0.0441052,0.108042");
-values("0.0306519,0.0331878,0.0393688,0.0544446,0.0915355,0.18374,0.412037", "0.0306461,0.0331822,0.0393633,0.05444,0.091532,0.183739,0.412039", "0.0306497,0.033185,0.0393652,0.0544402,0.0915306,0.183737,0.412038", "0.0306833,0.0332168,0.0393924,0.0544582,0.0915379,0.183738,0.412037", "0.032149,0.0346217,0.0406547,0.0554372,0.0920843,0.183886,0.412046", "0.0378414,0.0401947,0.0459243,0.0599812,0.0953022,0.185574,0.412492", "0.0499984,0.052424,0.058153,0.071567,0.104282,0.189907,0.413735");
+values("0.03065,0.0331857,0.0393664,0.0544421,0.0915322,0.183736,0.41203", "0.0306444,0.0331801,0.039361,0.0544373,0.0915289,0.183735,0.412033", "0.0306476,0.0331829,0.039363,0.0544377,0.0915278,0.183733,0.412032", "0.0306814,0.0332148,0.0393902,0.0544556,0.0915348,0.183733,0.412031", "0.032147,0.0346192,0.0406524,0.0554341,0.0920807,0.183881,0.412041", "0.0378384,0.0401914,0.0459203,0.0599769,0.0952971,0.185568,0.412487", "0.0499947,0.0524203,0.0581488,0.0715622,0.104276,0.189899,0.413729");
 }
 }
 }

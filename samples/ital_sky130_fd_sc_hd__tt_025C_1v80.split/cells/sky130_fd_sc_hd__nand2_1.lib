@@ -26,17 +26,17 @@ pin ("A") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00248372;
-rise_capacitance : 0.00248374;
+capacitance : 0.00248371;
+rise_capacitance : 0.00248371;
 fall_capacitance : 0.0024837;
 }
 pin ("B") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00241035;
+capacitance : 0.00241052;
 rise_capacitance : 0.00242639;
-fall_capacitance : 0.00239431;
+fall_capacitance : 0.00239466;
 }
 pin ("Y") {
 direction : output;
@@ -52,22 +52,22 @@ timing_type : combinational;
 cell_rise (ital_delay_11_9) {
 index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
 index_2("5e-4,0.00131655,0.00346659,0.00912787,0.0165812,0.0240345,0.0436599,0.0632852,0.166636");
-values("0.028793,0.0354669,0.0521743,0.0945692,0.149712,0.204688,0.349257,0.493754,1.25455", "0.0337959,0.0404364,0.05732,0.100117,0.155485,0.210571,0.355267,0.499831,1.2607", "0.0471388,0.0535134,0.0701736,0.113155,0.168806,0.224067,0.368992,0.513659,1.27468", "0.0612593,0.0690773,0.0858475,0.128634,0.184366,0.239729,0.384842,0.529589,1.29079", "0.073092,0.0824421,0.101913,0.144424,0.200113,0.25551,0.400733,0.545559,1.3069", "0.0959803,0.10839,0.133979,0.18148,0.236899,0.292242,0.437529,0.582454,1.34404", "0.115302,0.13032,0.161213,0.21779,0.27412,0.329323,0.474524,0.619465,1.3812", "0.152834,0.172753,0.2139,0.288806,0.358895,0.415585,0.560376,0.705207,1.46698", "0.185103,0.208908,0.258469,0.348996,0.433227,0.49998,0.646747,0.791366,1.55297", "0.249948,0.28056,0.345304,0.46545,0.57741,0.665516,0.844815,0.990941,1.7515", "0.307904,0.343695,0.42014,0.564141,0.699396,0.8058,1.02118,1.18933,1.95069");
+values("0.0287931,0.0354665,0.0521734,0.0945668,0.149709,0.204687,0.349256,0.493748,1.25444", "0.0337962,0.0404363,0.05732,0.100116,0.155484,0.210572,0.355269,0.499811,1.26057", "0.0471388,0.0535133,0.0701731,0.113153,0.168805,0.22407,0.368994,0.513644,1.27459", "0.061257,0.0690746,0.0858462,0.128632,0.184365,0.239731,0.384838,0.529582,1.29067", "0.0730894,0.0824393,0.101906,0.144422,0.20011,0.255513,0.400726,0.545545,1.30679", "0.0959777,0.108387,0.133974,0.181475,0.236898,0.292241,0.437526,0.582441,1.34393", "0.1153,0.130316,0.161207,0.21778,0.274117,0.329321,0.474524,0.619456,1.38109", "0.152831,0.172749,0.213894,0.2888,0.358876,0.415571,0.560354,0.705178,1.46689", "0.185097,0.208903,0.258465,0.348988,0.433208,0.499944,0.646717,0.791317,1.55283", "0.249942,0.280555,0.345302,0.465437,0.577379,0.665469,0.844761,0.990896,1.75144", "0.307896,0.343691,0.420133,0.564116,0.69935,0.805744,1.02111,1.18925,1.9506");
 }
 cell_fall (ital_delay_13_11) {
 index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,0.863056,1.07537,1.28768,1.5");
 index_2("5e-4,0.00131655,0.00239157,0.00346659,0.00629723,0.00912787,0.0165812,0.0240345,0.0436599,0.0632852,0.166636");
-values("0.0223648,0.0270045,0.0329642,0.0388418,0.0541595,0.0693869,0.109358,0.149272,0.254314,0.359329,0.912338", "0.0262903,0.0310095,0.0370637,0.043015,0.0584559,0.0737516,0.113808,0.153761,0.258843,0.363877,0.91691", "0.0351293,0.0407949,0.0471312,0.0531058,0.0686432,0.0840194,0.124202,0.164219,0.269378,0.374445,0.927556", "0.0416564,0.048984,0.057249,0.0644868,0.0806919,0.0960667,0.136294,0.17635,0.281563,0.386667,0.939793", "0.0462101,0.0549217,0.0647369,0.0733176,0.0923454,0.108295,0.148485,0.188546,0.293783,0.398894,0.952045", "0.0527615,0.0641173,0.0768873,0.0880302,0.112651,0.13313,0.176915,0.216886,0.32207,0.427174,0.980366", "0.0562021,0.0697566,0.0849881,0.0982669,0.12756,0.151861,0.203483,0.245509,0.350515,0.455566,1.00868", "0.0580844,0.0757539,0.0956306,0.112961,0.151144,0.182745,0.249548,0.303381,0.41662,0.521371,1.07415", "0.05535,0.0763469,0.100003,0.120658,0.166192,0.203865,0.283356,0.347204,0.479918,0.587694,1.13979", "0.0489677,0.0732075,0.100571,0.124492,0.17732,0.221059,0.313286,0.387249,0.540388,0.662487,1.21564", "0.0403434,0.0674112,0.0980059,0.124791,0.184029,0.233138,0.336728,0.41973,0.591231,0.727463,1.29178", "0.0301531,0.0597491,0.0932381,0.122588,0.187594,0.241558,0.355474,0.446719,0.635037,0.784326,1.36813", "0.018793,0.0506875,0.0868175,0.11851,0.188794,0.247213,0.370647,0.469568,0.673486,0.83488,1.44472");
+values("0.0223646,0.0270044,0.0329639,0.0388417,0.0541593,0.0693866,0.109357,0.149273,0.254312,0.359327,0.912293", "0.0262906,0.0310098,0.0370643,0.0430156,0.0584563,0.073752,0.113809,0.153762,0.258845,0.36388,0.916858", "0.0351292,0.0407948,0.0471311,0.0531062,0.0686443,0.0840203,0.124203,0.164221,0.26938,0.374448,0.927493", "0.0416565,0.0489841,0.0572493,0.0644871,0.0806923,0.0960681,0.136296,0.176352,0.281567,0.386662,0.939735", "0.0462101,0.0549222,0.0647372,0.0733179,0.0923458,0.108295,0.148488,0.18855,0.293789,0.398891,0.95202", "0.052761,0.0641173,0.0768868,0.0880303,0.112652,0.13313,0.176917,0.21689,0.322075,0.427178,0.980321", "0.0562013,0.0697555,0.0849871,0.098266,0.12756,0.151864,0.203486,0.245509,0.350518,0.455568,1.00865", "0.0580812,0.0757509,0.0956269,0.112956,0.15114,0.182741,0.249549,0.303382,0.416624,0.521384,1.07408", "0.0553462,0.076341,0.1,0.120653,0.166188,0.20386,0.283351,0.347197,0.479909,0.5877,1.13974", "0.0489633,0.0732018,0.100566,0.12449,0.177319,0.22106,0.313287,0.387245,0.54037,0.662455,1.21562", "0.04034,0.067406,0.0980026,0.124788,0.184035,0.233141,0.336735,0.419726,0.591197,0.727438,1.29176", "0.0301469,0.0597428,0.0932365,0.122591,0.187605,0.241575,0.355497,0.446749,0.635038,0.784311,1.36808", "0.0187832,0.0506777,0.0868152,0.118505,0.188802,0.247231,0.370671,0.469586,0.673486,0.834911,1.44466");
 }
 rise_transition (ital_delay_11_9) {
 index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
 index_2("5e-4,0.00131655,0.00346659,0.00912787,0.0165812,0.0240345,0.0436599,0.0632852,0.166636");
-values("0.0239389,0.0325069,0.0550671,0.114465,0.192661,0.270864,0.476786,0.682693,1.7673", "0.0239388,0.0325068,0.0550671,0.114465,0.192659,0.270864,0.476808,0.682695,1.76728", "0.0262699,0.0335659,0.0550669,0.114465,0.192659,0.270865,0.476805,0.682736,1.76721", "0.0332429,0.0390466,0.0574695,0.114465,0.19266,0.270863,0.476785,0.6827,1.76729", "0.0404183,0.046591,0.0625415,0.115229,0.192661,0.270863,0.476781,0.682736,1.76728", "0.0543009,0.0621663,0.0790687,0.123519,0.194211,0.270864,0.476788,0.682694,1.76732", "0.0665066,0.0758148,0.0954217,0.136918,0.201305,0.273188,0.476804,0.682696,1.7672", "0.0903294,0.102816,0.128273,0.176155,0.230089,0.292572,0.479688,0.6827,1.76722", "0.110352,0.125682,0.156676,0.213003,0.268408,0.323287,0.494627,0.686268,1.76722", "0.14898,0.169557,0.211726,0.286562,0.356324,0.413422,0.557553,0.725929,1.76716", "0.182215,0.206711,0.257916,0.34959,0.433095,0.499616,0.642792,0.792016,1.77009");
+values("0.0239371,0.0325041,0.0550621,0.114453,0.192644,0.27084,0.476717,0.682627,1.76689", "0.0239371,0.0325042,0.0550618,0.114453,0.192645,0.27084,0.476717,0.682631,1.76688", "0.0262674,0.0335638,0.0550615,0.114453,0.192648,0.270836,0.476717,0.682613,1.76696", "0.0332383,0.0390419,0.0574649,0.114453,0.192646,0.270836,0.476728,0.68261,1.76685", "0.0404123,0.046584,0.062534,0.115218,0.192644,0.270836,0.476717,0.682613,1.76695", "0.0542929,0.0621559,0.0790564,0.123504,0.194193,0.270839,0.476729,0.682627,1.76693", "0.0664961,0.0758024,0.0954051,0.136899,0.201288,0.273158,0.476732,0.68263,1.76688", "0.0903187,0.102804,0.128253,0.176133,0.230062,0.292528,0.479617,0.68262,1.76693", "0.110341,0.125668,0.156659,0.212974,0.26835,0.323231,0.494555,0.686163,1.76685", "0.148971,0.169543,0.211703,0.286535,0.356251,0.413341,0.557454,0.725797,1.76685", "0.182207,0.206695,0.257896,0.349508,0.433023,0.499517,0.642686,0.791879,1.76985");
 }
 fall_transition (ital_delay_13_11) {
 index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,0.863056,1.07537,1.28768,1.5");
 index_2("5e-4,0.00131655,0.00239157,0.00346659,0.00629723,0.00912787,0.0165812,0.0240345,0.0436599,0.0632852,0.166636");
-values("0.0172314,0.0230882,0.0307912,0.0384892,0.0587501,0.0790044,0.132329,0.185649,0.326047,0.46645,1.20595", "0.0172184,0.0230742,0.0307877,0.0384884,0.0587502,0.0790048,0.132328,0.185648,0.326045,0.466448,1.20595", "0.0224786,0.0267914,0.0330878,0.0398408,0.0588767,0.079003,0.132328,0.185648,0.326045,0.466452,1.206", "0.0287063,0.0341122,0.0402528,0.0458808,0.0624531,0.0806248,0.132327,0.185649,0.326046,0.466459,1.20596", "0.0343828,0.0403813,0.0473869,0.053769,0.0687542,0.0852379,0.133546,0.185646,0.326047,0.466452,1.20595", "0.0461697,0.0535122,0.0618971,0.0693881,0.0866901,0.101746,0.143514,0.190499,0.326046,0.46645,1.20598", "0.0565591,0.0651666,0.0748641,0.0834215,0.102866,0.119776,0.159197,0.201815,0.328737,0.46645,1.20596", "0.0772449,0.0884171,0.100857,0.111678,0.135738,0.156128,0.201426,0.240576,0.350974,0.475915,1.20596", "0.095252,0.108579,0.123398,0.13623,0.164485,0.188093,0.239531,0.283116,0.386188,0.50018,1.20596", "0.114052,0.129512,0.146721,0.161616,0.194256,0.221302,0.279386,0.327761,0.435099,0.539281,1.20794", "0.131482,0.148803,0.168124,0.184858,0.22149,0.251719,0.31607,0.36901,0.484708,0.585981,1.22017", "0.14794,0.16693,0.188151,0.206553,0.246853,0.280038,0.350296,0.407621,0.531337,0.636551,1.24088", "0.16366,0.184179,0.207135,0.227066,0.270749,0.306711,0.382579,0.444061,0.575573,0.68618,1.26828");
+values("0.0172306,0.0230872,0.0307899,0.0384881,0.0587479,0.0790021,0.132324,0.185644,0.326043,0.466442,1.20585", "0.0172295,0.0230735,0.0307867,0.0384872,0.058748,0.0790021,0.132325,0.185644,0.326043,0.466448,1.20585", "0.0224765,0.0267897,0.0330856,0.039839,0.058875,0.0790003,0.132325,0.185644,0.326043,0.466447,1.20587", "0.0287028,0.0341087,0.04025,0.045878,0.062449,0.0806218,0.132323,0.185645,0.326043,0.466451,1.20585", "0.0343784,0.0403769,0.047383,0.0537646,0.0687495,0.0852328,0.133542,0.185643,0.326046,0.466443,1.20587", "0.046164,0.053505,0.0618908,0.069382,0.0866844,0.101741,0.143508,0.190495,0.326042,0.466446,1.20588", "0.0565521,0.0651578,0.0748544,0.0834127,0.10286,0.119769,0.159192,0.201807,0.328729,0.466444,1.20587", "0.0772375,0.0884082,0.100847,0.111668,0.135727,0.15612,0.20142,0.240569,0.350954,0.4759,1.20583", "0.0952412,0.10857,0.123385,0.136218,0.164471,0.188083,0.23953,0.283105,0.386168,0.500173,1.20583", "0.114039,0.129501,0.146707,0.161599,0.194239,0.221281,0.279375,0.327732,0.435075,0.539263,1.20787", "0.131465,0.14879,0.16811,0.184842,0.22147,0.251698,0.316016,0.368942,0.484661,0.585952,1.2201", "0.147924,0.166917,0.188134,0.206536,0.246825,0.280003,0.350235,0.407514,0.531262,0.636455,1.24086", "0.163652,0.184171,0.207126,0.227063,0.270723,0.306675,0.382493,0.443969,0.575445,0.686067,1.2682");
 }
 }
 timing () {
@@ -77,22 +77,22 @@ timing_type : combinational;
 cell_rise (ital_delay_11_9) {
 index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
 index_2("5e-4,0.00131655,0.00346659,0.00912787,0.0165812,0.0240345,0.0436599,0.0632852,0.166636");
-values("0.0377696,0.0441124,0.060428,0.102593,0.157689,0.21266,0.35724,0.501735,1.26249", "0.0430816,0.0494957,0.0659546,0.108309,0.163506,0.218526,0.36316,0.50768,1.26848", "0.0564316,0.062819,0.0793071,0.121824,0.177162,0.232265,0.377006,0.521575,1.28245", "0.0724787,0.0788025,0.095178,0.137662,0.193055,0.248209,0.393033,0.537646,1.29859", "0.0868392,0.0943917,0.111302,0.153672,0.209052,0.264224,0.409096,0.553741,1.31475", "0.11476,0.124667,0.14653,0.190963,0.246204,0.301343,0.446233,0.590914,1.35204", "0.138385,0.150324,0.176602,0.228267,0.283616,0.338668,0.483494,0.628173,1.38934", "0.1841,0.199951,0.234856,0.302996,0.369548,0.425201,0.569721,0.714293,1.47539", "0.22296,0.242019,0.284132,0.366381,0.446234,0.510715,0.656308,0.80069,1.56156", "0.299582,0.324413,0.37983,0.489069,0.595059,0.680035,0.855327,1.00062,1.76054", "0.366686,0.395959,0.461795,0.593011,0.721024,0.823587,1.034,1.19976,1.95997");
+values("0.0377702,0.0441128,0.0604281,0.102592,0.157689,0.21266,0.357235,0.501733,1.26245", "0.0430828,0.0494961,0.065955,0.108309,0.163506,0.218526,0.363157,0.507679,1.26844", "0.0564327,0.0628193,0.0793069,0.121824,0.177162,0.232265,0.377004,0.521574,1.28242", "0.0724797,0.0788023,0.0951775,0.137662,0.193054,0.248208,0.39303,0.537645,1.29857", "0.0868401,0.0943919,0.111302,0.153671,0.209052,0.264223,0.409093,0.55374,1.31473", "0.114761,0.124668,0.14653,0.190961,0.246202,0.30134,0.446229,0.590912,1.35199", "0.138386,0.150325,0.176602,0.228266,0.283613,0.338663,0.483486,0.628163,1.38929", "0.1841,0.199952,0.234856,0.302996,0.369549,0.425203,0.569714,0.714283,1.47534", "0.222961,0.242019,0.284132,0.366383,0.446236,0.510717,0.656304,0.80068,1.56152", "0.299579,0.324412,0.379831,0.489072,0.595061,0.680037,0.855317,1.00061,1.76051", "0.366683,0.395957,0.461795,0.593012,0.721025,0.823588,1.03398,1.19973,1.95995");
 }
 cell_fall (ital_delay_11_11) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.202392,0.282311,0.466527,0.650743,0.863056,1.07537,1.5");
 index_2("5e-4,0.00131655,0.00239157,0.00346659,0.00629723,0.00912787,0.0165812,0.0240345,0.0436599,0.0632852,0.166636");
-values("0.0263068,0.0308658,0.0367617,0.0426007,0.0578657,0.073068,0.11301,0.152913,0.257941,0.362965,0.915954", "0.0303438,0.0349856,0.0409646,0.0468631,0.0622223,0.0774756,0.117481,0.157413,0.262472,0.367503,0.920548", "0.0384101,0.0435783,0.0497642,0.0557347,0.0712292,0.0865697,0.126697,0.166686,0.271812,0.376875,0.929981", "0.0505828,0.0576385,0.0658409,0.0732782,0.0909075,0.106969,0.147377,0.187514,0.292818,0.397958,0.951152", "0.0588451,0.0680753,0.0786091,0.0879348,0.109124,0.127639,0.170933,0.211287,0.316857,0.422108,0.975538", "0.0637989,0.0749672,0.0876357,0.098769,0.12365,0.144789,0.192421,0.234844,0.340763,0.446166,0.99977", "0.0684142,0.0834415,0.100384,0.115177,0.147847,0.175013,0.233395,0.28252,0.395425,0.501283,1.05561", "0.0676345,0.0859743,0.106592,0.124545,0.164018,0.196622,0.265641,0.321981,0.446156,0.555959,1.11124", "0.0628961,0.0845958,0.108952,0.130127,0.176577,0.214806,0.295158,0.359814,0.49766,0.615593,1.17513", "0.0555373,0.0802283,0.107925,0.131994,0.184732,0.228064,0.318822,0.391359,0.543223,0.669572,1.23878", "0.0360171,0.0658564,0.0993557,0.128479,0.192294,0.244687,0.354106,0.441046,0.620169,0.764266,1.36535");
+values("0.0263067,0.0308656,0.0367616,0.0426006,0.0578654,0.0730675,0.11301,0.152914,0.257944,0.362954,0.915909", "0.0303437,0.0349854,0.0409641,0.0468625,0.0622217,0.0774748,0.117481,0.157413,0.262471,0.367493,0.920462", "0.0384093,0.0435739,0.0497632,0.0557334,0.0712276,0.0865677,0.126695,0.166685,0.271815,0.376861,0.92989", "0.0505844,0.0576388,0.0658383,0.0732749,0.0909023,0.106963,0.147372,0.187509,0.292817,0.397941,0.951074", "0.0588482,0.0680778,0.0786106,0.0879351,0.109118,0.127632,0.170927,0.211281,0.316854,0.422097,0.975405", "0.0638029,0.0749705,0.0876384,0.0987712,0.12365,0.144785,0.192413,0.234839,0.340759,0.446162,0.999714", "0.0684194,0.0834465,0.100389,0.115182,0.147851,0.175016,0.233395,0.28251,0.395408,0.501268,1.05551", "0.0676401,0.0859795,0.106598,0.12455,0.164023,0.196626,0.265645,0.321976,0.446127,0.555923,1.11116", "0.0629021,0.0846016,0.108958,0.130134,0.176582,0.21481,0.295161,0.359817,0.497598,0.615547,1.17508", "0.055543,0.0802339,0.107931,0.131999,0.184736,0.228068,0.318824,0.391363,0.54316,0.669501,1.23875", "0.0360208,0.0658609,0.0993588,0.128482,0.192295,0.244689,0.354108,0.441045,0.620133,0.764183,1.36526");
 }
 rise_transition (ital_delay_11_9) {
 index_1("0.01,0.0230506,0.0531329,0.0878035,0.122474,0.202392,0.282311,0.466527,0.650743,1.07537,1.5");
 index_2("5e-4,0.00131655,0.00346659,0.00912787,0.0165812,0.0240345,0.0436599,0.0632852,0.166636");
-values("0.0316435,0.0402542,0.062891,0.122419,0.200721,0.278988,0.484995,0.690947,1.7754", "0.0316435,0.0402543,0.0628909,0.122419,0.200722,0.278987,0.484992,0.690947,1.7754", "0.0322049,0.0403578,0.0628907,0.122419,0.200722,0.278988,0.484992,0.690946,1.7754", "0.0366449,0.0437635,0.0640122,0.122418,0.200722,0.278988,0.484993,0.690946,1.77541", "0.0432404,0.0494679,0.067774,0.122728,0.200721,0.278988,0.484994,0.690949,1.7754", "0.057463,0.0650378,0.0816782,0.129454,0.201728,0.278987,0.484993,0.690946,1.77543", "0.0700368,0.078875,0.098071,0.141396,0.207871,0.280731,0.484995,0.690953,1.77543", "0.0950712,0.106681,0.131196,0.178689,0.2346,0.29855,0.487407,0.690945,1.77541", "0.116347,0.130516,0.160097,0.215597,0.27117,0.327814,0.501441,0.694044,1.77541", "0.156969,0.176285,0.216451,0.289597,0.358892,0.415967,0.562418,0.732276,1.77537", "0.19086,0.214422,0.263727,0.353171,0.435887,0.502205,0.645952,0.796986,1.77802");
+values("0.0316418,0.0402521,0.0628881,0.122414,0.200715,0.27898,0.484985,0.690944,1.77537", "0.0316418,0.040252,0.0628881,0.122414,0.200715,0.27898,0.484985,0.690944,1.77538", "0.0322028,0.0403575,0.062888,0.122414,0.200715,0.27898,0.484984,0.690943,1.77539", "0.0366413,0.0437602,0.0640093,0.122415,0.200715,0.27898,0.484984,0.690944,1.77538", "0.043236,0.0494648,0.0677705,0.122724,0.200715,0.278979,0.484985,0.690943,1.77538", "0.0574574,0.0650316,0.0816743,0.129448,0.201721,0.278979,0.484985,0.690945,1.77537", "0.0700294,0.0788681,0.0980619,0.141392,0.207865,0.280723,0.484985,0.690944,1.77538", "0.0950669,0.106672,0.131188,0.178676,0.234597,0.298547,0.487398,0.690938,1.77537", "0.116337,0.13051,0.160087,0.215589,0.271163,0.327813,0.501432,0.694035,1.77538", "0.156965,0.176281,0.216444,0.289582,0.358893,0.415943,0.562389,0.732254,1.77537", "0.190857,0.214417,0.263726,0.353166,0.435899,0.502197,0.645922,0.79696,1.77805");
 }
 fall_transition (ital_delay_11_11) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.202392,0.282311,0.466527,0.650743,0.863056,1.07537,1.5");
 index_2("5e-4,0.00131655,0.00239157,0.00346659,0.00629723,0.00912787,0.0165812,0.0240345,0.0436599,0.0632852,0.166636");
-values("0.017237,0.0230901,0.0307915,0.0384895,0.0587502,0.0790046,0.132328,0.185648,0.326044,0.46646,1.20595", "0.0172665,0.0230991,0.0307937,0.03849,0.0587501,0.0790048,0.132328,0.185647,0.326049,0.466456,1.206", "0.0197201,0.0248404,0.031911,0.0391778,0.0588242,0.0790067,0.132328,0.185648,0.326044,0.466458,1.20602", "0.0286668,0.033956,0.0406601,0.0472238,0.0643057,0.0825409,0.133217,0.185672,0.326045,0.466458,1.20597", "0.0385332,0.0444735,0.051702,0.0585473,0.0757722,0.0925073,0.138932,0.188764,0.326075,0.466453,1.20604", "0.0476297,0.0542877,0.0622303,0.0695891,0.0875229,0.104542,0.148429,0.195364,0.328153,0.46649,1.20597", "0.0665867,0.0747505,0.0843194,0.092995,0.113343,0.131719,0.176575,0.219925,0.34136,0.472882,1.20597", "0.08379,0.093214,0.104229,0.114145,0.137025,0.157186,0.204544,0.24867,0.363225,0.48738,1.20591", "0.102253,0.112895,0.125367,0.136575,0.162226,0.184489,0.235388,0.281249,0.395561,0.511644,1.20853", "0.119663,0.131349,0.145107,0.157481,0.185716,0.210018,0.264649,0.31271,0.429124,0.54202,1.21652", "0.152095,0.165577,0.181576,0.196019,0.228951,0.257079,0.319076,0.372115,0.49493,0.609508,1.24552");
+values("0.0172364,0.0230891,0.0307904,0.0384882,0.058748,0.0790019,0.132325,0.185645,0.326046,0.466447,1.20585", "0.0172662,0.0230985,0.0307927,0.0384887,0.058748,0.0790019,0.132325,0.185644,0.326043,0.466443,1.20585", "0.0197181,0.0248381,0.031909,0.0391764,0.0588226,0.079004,0.132325,0.185645,0.326047,0.466442,1.20587", "0.0286637,0.0339524,0.0406547,0.0472175,0.0642999,0.082535,0.133214,0.185667,0.326046,0.466443,1.20585", "0.0385291,0.0444689,0.0516975,0.0585424,0.0757622,0.0924973,0.138925,0.188759,0.326075,0.466444,1.20585", "0.0476247,0.0542827,0.0622255,0.0695838,0.0875163,0.104531,0.148416,0.195355,0.328152,0.466489,1.20587", "0.0665812,0.0747434,0.0843121,0.0929883,0.113336,0.131711,0.176562,0.219911,0.341346,0.472872,1.20583", "0.0837834,0.0932072,0.104222,0.114136,0.137016,0.157182,0.204525,0.248665,0.363214,0.48736,1.20583", "0.102245,0.112888,0.125358,0.136565,0.162217,0.18448,0.235368,0.281242,0.395505,0.511609,1.20845", "0.119657,0.131343,0.145098,0.157473,0.185709,0.210007,0.264626,0.312711,0.429084,0.54196,1.21647", "0.152089,0.16557,0.181569,0.196012,0.228943,0.257075,0.319065,0.372101,0.494941,0.609458,1.24543");
 }
 }
 }

@@ -26,25 +26,25 @@ pin ("A") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00257446;
-rise_capacitance : 0.00257498;
-fall_capacitance : 0.00257394;
+capacitance : 0.00257449;
+rise_capacitance : 0.00257502;
+fall_capacitance : 0.00257395;
 }
 pin ("B") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00595069;
-rise_capacitance : 0.0059564;
-fall_capacitance : 0.00594497;
+capacitance : 0.00594489;
+rise_capacitance : 0.00594769;
+fall_capacitance : 0.00594208;
 }
 pin ("C") {
 direction : input;
 related_power_pin : "VPWR";
 related_ground_pin : "VGND";
-capacitance : 0.00351862;
-rise_capacitance : 0.0035207;
-fall_capacitance : 0.00351653;
+capacitance : 0.00350737;
+rise_capacitance : 0.00352489;
+fall_capacitance : 0.00348985;
 }
 pin ("X") {
 direction : output;
@@ -60,22 +60,22 @@ timing_type : combinational;
 cell_rise (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130039,0.00338201,0.00879585,0.022876,0.0594954,0.154734");
-values("0.307954,0.317987,0.339951,0.387155,0.495337,0.766435,1.46816", "0.313319,0.323352,0.345317,0.39252,0.500703,0.7718,1.47352", "0.326424,0.336457,0.358421,0.405625,0.513808,0.784905,1.48663", "0.357886,0.367919,0.389885,0.437089,0.545271,0.816369,1.51809", "0.431746,0.441781,0.463748,0.510954,0.619134,0.890234,1.59197", "0.577081,0.587169,0.609224,0.656526,0.764748,1.03586,1.73762", "0.820036,0.830331,0.852747,0.900526,1.00915,1.28039,1.98221");
+values("0.307947,0.317979,0.339941,0.387146,0.495331,0.766429,1.46808", "0.313313,0.323345,0.345307,0.392512,0.500697,0.771797,1.47344", "0.32642,0.336452,0.358414,0.405618,0.513804,0.7849,1.48655", "0.357882,0.367914,0.389877,0.437083,0.545267,0.816364,1.51802", "0.431739,0.441773,0.463738,0.510945,0.619128,0.890229,1.59188", "0.577074,0.587162,0.609214,0.656516,0.764742,1.03585,1.73756", "0.820033,0.830327,0.85274,0.90052,1.00915,1.28039,1.98217");
 }
 cell_fall (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130039,0.00338201,0.00879585,0.022876,0.0594954,0.154734");
-values("0.327661,0.34048,0.364591,0.406155,0.479892,0.62333,0.941175", "0.332444,0.345264,0.369373,0.410938,0.484676,0.628114,0.945959", "0.343569,0.356388,0.380497,0.422064,0.495802,0.639239,0.957084", "0.36908,0.381898,0.406008,0.447573,0.521314,0.664753,0.982597", "0.41573,0.428546,0.452649,0.494205,0.567955,0.711407,1.02926", "0.481497,0.494324,0.518436,0.56,0.633807,0.777321,1.0952", "0.555069,0.567936,0.592102,0.633729,0.707618,0.851232,1.16916");
+values("0.327665,0.340486,0.364593,0.406157,0.479888,0.623315,0.941165", "0.332448,0.345269,0.369378,0.410941,0.484672,0.628099,0.945949", "0.343573,0.356394,0.380502,0.422065,0.495798,0.639224,0.957075", "0.369084,0.381904,0.406012,0.447575,0.52131,0.664737,0.982587", "0.415733,0.428552,0.452651,0.494205,0.567949,0.71139,1.02925", "0.481494,0.494322,0.518433,0.559997,0.633799,0.7773,1.09518", "0.555066,0.567935,0.5921,0.633725,0.707607,0.851209,1.16914");
 }
 rise_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130039,0.00338201,0.00879585,0.022876,0.0594954,0.154734");
-values("0.0367038,0.0456847,0.0672126,0.120522,0.261868,0.642322,1.64125", "0.0367036,0.0456843,0.0672129,0.120521,0.261867,0.642324,1.64129", "0.036704,0.0456845,0.0672139,0.120522,0.261864,0.64232,1.64125", "0.0367057,0.0456857,0.0672145,0.120523,0.261866,0.64232,1.64129", "0.0367133,0.0456944,0.0672225,0.12053,0.26187,0.642322,1.64125", "0.0369798,0.0459711,0.0675022,0.120774,0.262005,0.64236,1.64122", "0.0379462,0.0470059,0.0686148,0.121858,0.26275,0.642515,1.64119");
+values("0.0366982,0.0456769,0.0672028,0.120512,0.261852,0.642271,1.64101", "0.0366981,0.0456769,0.0672023,0.120511,0.261853,0.64226,1.64101", "0.0366983,0.0456769,0.0672026,0.120511,0.261852,0.642259,1.64101", "0.0367001,0.0456787,0.0672042,0.120513,0.261853,0.642256,1.64101", "0.0367076,0.0456868,0.0672125,0.120521,0.261857,0.642268,1.64101", "0.0369739,0.0459638,0.0674919,0.120763,0.261992,0.642275,1.64096", "0.0379402,0.0469988,0.0686039,0.121848,0.262738,0.642481,1.64097");
 }
 fall_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130039,0.00338201,0.00879585,0.022876,0.0594954,0.154734");
-values("0.0624268,0.0667469,0.0760193,0.0990362,0.157147,0.300378,0.680586", "0.0624265,0.0667472,0.0760214,0.0990368,0.157146,0.300377,0.680577", "0.0624266,0.0667478,0.0760213,0.0990377,0.157146,0.300372,0.680586", "0.0624282,0.0667476,0.0760202,0.0990369,0.157145,0.300377,0.680593", "0.0624389,0.0667615,0.0760422,0.0990622,0.157161,0.300379,0.680581", "0.0626138,0.0669337,0.0762074,0.0992139,0.157272,0.300433,0.6806", "0.063141,0.0674372,0.0766592,0.0995578,0.157469,0.300531,0.680618");
+values("0.0624188,0.0667357,0.0760043,0.099021,0.157122,0.300332,0.680538", "0.062419,0.0667356,0.0760045,0.0990207,0.157124,0.300332,0.680541", "0.0624192,0.0667357,0.0760038,0.09902,0.157123,0.300331,0.680538", "0.0624205,0.0667365,0.0760043,0.0990204,0.157123,0.30033,0.680543", "0.0624317,0.0667494,0.0760257,0.0990456,0.157135,0.300334,0.680541", "0.0626055,0.066922,0.0761904,0.0991967,0.157247,0.300387,0.680557", "0.0631326,0.067426,0.0766422,0.0995411,0.157444,0.300487,0.680573");
 }
 }
 timing () {
@@ -85,22 +85,22 @@ timing_type : combinational;
 cell_rise (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130039,0.00338201,0.00879585,0.022876,0.0594954,0.154734");
-values("0.172832,0.182497,0.203907,0.250787,0.359591,0.631077,1.33263", "0.177617,0.187282,0.208692,0.255572,0.364377,0.635865,1.33744", "0.188446,0.198111,0.219521,0.266398,0.375201,0.646698,1.34827", "0.212732,0.2224,0.243809,0.290672,0.399455,0.670978,1.37262", "0.260972,0.270699,0.292166,0.339038,0.447784,0.719344,1.42111", "0.337569,0.348286,0.371444,0.420364,0.530381,0.802069,1.50393", "0.431988,0.445356,0.473035,0.527519,0.641392,0.913908,1.61601");
+values("0.172828,0.182492,0.203902,0.250783,0.359588,0.631074,1.33261", "0.177614,0.187277,0.208687,0.255568,0.364374,0.635862,1.3374", "0.188442,0.198106,0.219517,0.266394,0.375198,0.646695,1.34824", "0.212729,0.222396,0.243806,0.290669,0.399453,0.670977,1.37257", "0.260969,0.270696,0.292162,0.339034,0.447782,0.719343,1.42105", "0.337564,0.348281,0.371438,0.420358,0.530376,0.802063,1.5039", "0.43199,0.44536,0.473037,0.527521,0.641392,0.913907,1.61601");
 }
 cell_fall (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.466527,0.650743,1.5");
 index_2("5e-4,0.00130039,0.00338201,0.00879585,0.022876,0.0594954,0.154734");
-values("0.295163,0.308297,0.332415,0.373097,0.444746,0.585236,0.900846", "0.300594,0.313728,0.337847,0.37853,0.450181,0.59067,0.90628", "0.313848,0.326981,0.351098,0.39178,0.463434,0.603926,0.919536", "0.345386,0.358514,0.382616,0.423279,0.494939,0.635449,0.95107", "0.418739,0.43191,0.456048,0.496729,0.56845,0.70905,1.02472", "0.500846,0.514272,0.53872,0.579633,0.651536,0.792292,1.10804", "0.577084,0.59119,0.616433,0.657915,0.730152,0.871126,1.18696", "0.852587,0.871951,0.904316,0.952548,1.03065,1.17674,1.495");
+values("0.295167,0.3083,0.332416,0.373093,0.444738,0.585225,0.900835", "0.300598,0.313732,0.337848,0.378527,0.450173,0.59066,0.90627", "0.313853,0.326986,0.3511,0.391778,0.463428,0.603917,0.919527", "0.345393,0.35852,0.382621,0.423279,0.494935,0.635442,0.951063", "0.418742,0.431911,0.456048,0.496724,0.568441,0.709038,1.02471", "0.500849,0.514276,0.53872,0.57963,0.651529,0.792282,1.10803", "0.57709,0.591196,0.616437,0.657915,0.730148,0.871118,1.18695", "0.852604,0.871967,0.90433,0.952555,1.03066,1.17673,1.49499");
 }
 rise_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130039,0.00338201,0.00879585,0.022876,0.0594954,0.154734");
-values("0.0348061,0.0437349,0.0654637,0.119825,0.262526,0.642489,1.64078", "0.0348058,0.0437349,0.0654635,0.119825,0.262526,0.642494,1.64079", "0.0348118,0.0437419,0.0654711,0.119838,0.262537,0.642507,1.64078", "0.0348447,0.0437747,0.0655104,0.119896,0.262603,0.642523,1.6408", "0.0353678,0.0442429,0.0658838,0.120162,0.262761,0.642568,1.64079", "0.039987,0.0491239,0.0708847,0.124374,0.264856,0.642889,1.64078", "0.0522009,0.0620695,0.0841468,0.135768,0.271055,0.64471,1.64117");
+values("0.0348009,0.0437288,0.0654569,0.119819,0.262528,0.642452,1.64054", "0.0348007,0.0437287,0.0654567,0.119819,0.262527,0.642464,1.64056", "0.034807,0.043735,0.0654641,0.11983,0.262539,0.642457,1.64053", "0.0348393,0.0437686,0.0655035,0.119888,0.262603,0.64248,1.64056", "0.0353627,0.0442367,0.0658769,0.120156,0.262763,0.642525,1.64055", "0.0399823,0.0491178,0.0708774,0.124367,0.264857,0.64285,1.64054", "0.0521955,0.0620629,0.0841376,0.135755,0.271055,0.644667,1.64098");
 }
 fall_transition (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.466527,0.650743,1.5");
 index_2("5e-4,0.00130039,0.00338201,0.00879585,0.022876,0.0594954,0.154734");
-values("0.0694185,0.0715914,0.0776685,0.0974217,0.153023,0.295293,0.67723", "0.0694202,0.0715934,0.0776698,0.0974212,0.153022,0.295292,0.67723", "0.0694201,0.0715943,0.0776731,0.0974261,0.153024,0.295294,0.67723", "0.0694154,0.0715949,0.0776909,0.0974575,0.153046,0.2953,0.677228", "0.0700476,0.0721609,0.0781564,0.0977894,0.153216,0.295362,0.677258", "0.07329,0.0748622,0.080004,0.0988092,0.153714,0.295569,0.677309", "0.0805644,0.0809981,0.0840152,0.100797,0.154617,0.295959,0.677404", "0.120304,0.119439,0.11529,0.120352,0.167482,0.304621,0.680648");
+values("0.0694124,0.0715828,0.0776567,0.0974063,0.153004,0.295259,0.677191", "0.0694146,0.0715848,0.0776576,0.0974054,0.153003,0.295259,0.677191", "0.0694146,0.0715854,0.0776611,0.0974107,0.153004,0.295258,0.677188", "0.0694099,0.0715862,0.0776788,0.0974428,0.153023,0.295263,0.677191", "0.0700423,0.0721527,0.078145,0.0977748,0.153197,0.295328,0.677202", "0.0732842,0.0748537,0.0799914,0.0987939,0.153693,0.295536,0.677255", "0.0805587,0.0809898,0.0840027,0.100781,0.154596,0.295924,0.677359", "0.120297,0.11943,0.115276,0.120329,0.167457,0.304589,0.680596");
 }
 }
 timing () {
@@ -110,22 +110,22 @@ timing_type : combinational;
 cell_rise (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130039,0.00338201,0.00879585,0.022876,0.0594954,0.154734");
-values("0.210389,0.220396,0.242305,0.289407,0.397427,0.668439,1.37023", "0.215427,0.22543,0.247334,0.29443,0.402447,0.673455,1.3752", "0.228769,0.238766,0.260661,0.307747,0.415758,0.686757,1.38853", "0.261353,0.271344,0.293227,0.340301,0.448305,0.719288,1.42104", "0.330591,0.340585,0.362472,0.409545,0.517541,0.788503,1.49026", "0.445029,0.455031,0.47691,0.523902,0.631791,0.902776,1.60453", "0.631792,0.641911,0.663987,0.711256,0.819293,1.08989,1.79128");
+values("0.210385,0.220391,0.242297,0.2894,0.397424,0.668434,1.37016", "0.215424,0.225426,0.247327,0.294424,0.402445,0.673451,1.37517", "0.228766,0.238763,0.260654,0.307741,0.415756,0.686756,1.38846", "0.26135,0.27134,0.29322,0.340295,0.448302,0.719285,1.42098", "0.330587,0.340579,0.362462,0.409538,0.517537,0.788497,1.49019", "0.445024,0.455024,0.476901,0.523894,0.631786,0.902767,1.60447", "0.631783,0.641901,0.663974,0.711244,0.819284,1.08988,1.79128");
 }
 cell_fall (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130039,0.00338201,0.00879585,0.022876,0.0594954,0.154734");
-values("0.224879,0.237292,0.260752,0.301612,0.374757,0.517751,0.835348", "0.230311,0.242726,0.266187,0.307041,0.380186,0.523183,0.840782", "0.241092,0.253501,0.276947,0.317777,0.390906,0.5339,0.851502", "0.262838,0.275192,0.29855,0.339277,0.412345,0.555323,0.872926", "0.315571,0.327707,0.350788,0.391323,0.464341,0.607337,0.924969", "0.366112,0.378099,0.400934,0.44114,0.513682,0.656043,0.973501", "0.388101,0.400178,0.423167,0.463598,0.53649,0.679202,0.995922");
+values("0.224885,0.237298,0.260757,0.301613,0.374754,0.517742,0.83534", "0.230317,0.242732,0.266192,0.307042,0.380184,0.523175,0.840775", "0.241099,0.253508,0.276953,0.317779,0.390904,0.533893,0.851495", "0.262845,0.275201,0.298556,0.339279,0.412343,0.555316,0.872919", "0.315574,0.32771,0.350789,0.39132,0.464334,0.607323,0.924957", "0.366113,0.3781,0.400933,0.441135,0.513673,0.656034,0.973489", "0.388101,0.400177,0.423166,0.463593,0.53648,0.679185,0.995907");
 }
 rise_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130039,0.00338201,0.00879585,0.022876,0.0594954,0.154734");
-values("0.036633,0.0456008,0.0671167,0.120431,0.261812,0.642309,1.64123", "0.0366153,0.0455827,0.0670989,0.120414,0.261807,0.642308,1.64121", "0.0365869,0.0455534,0.0670683,0.12039,0.261792,0.642313,1.6413", "0.0365525,0.0455181,0.0670324,0.120355,0.261771,0.642308,1.6412", "0.0365789,0.0455415,0.0670513,0.120367,0.261774,0.642305,1.64129", "0.0366671,0.0456116,0.0670618,0.120231,0.261721,0.642338,1.64122", "0.0373284,0.0462862,0.0677558,0.120916,0.261841,0.641645,1.64085");
+values("0.0366272,0.0455937,0.0671063,0.120422,0.2618,0.642247,1.64096", "0.0366097,0.0455758,0.0670879,0.120406,0.261791,0.642252,1.64102", "0.0365811,0.0455461,0.0670579,0.120379,0.261776,0.642243,1.64096", "0.0365468,0.0455105,0.0670218,0.120346,0.261758,0.642235,1.64098", "0.036573,0.0455343,0.0670409,0.120359,0.261762,0.64224,1.64099", "0.0366615,0.0456039,0.0670514,0.120224,0.26171,0.64227,1.64096", "0.0373223,0.0462784,0.0677454,0.120908,0.261828,0.641594,1.64064");
 }
 fall_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130039,0.00338201,0.00879585,0.022876,0.0594954,0.154734");
-values("0.0608548,0.0649245,0.0741443,0.0975666,0.156162,0.299708,0.680288", "0.0608443,0.0649146,0.074139,0.0975709,0.156166,0.299708,0.680269", "0.0607178,0.0647993,0.0740533,0.097531,0.156153,0.2997,0.68028", "0.0601155,0.0642681,0.073677,0.0973452,0.156073,0.299665,0.680263", "0.0584933,0.0629624,0.0728593,0.0969514,0.155876,0.299557,0.680217", "0.0577349,0.0621989,0.0721086,0.0961522,0.154782,0.298574,0.679918", "0.0582552,0.0627392,0.0726761,0.0967741,0.155545,0.298754,0.678103");
+values("0.0608465,0.0649122,0.0741308,0.0975508,0.156139,0.299669,0.680227", "0.0608357,0.0649026,0.0741254,0.0975544,0.156142,0.299671,0.68023", "0.0607096,0.0647882,0.0740395,0.0975143,0.156128,0.299663,0.680225", "0.0601073,0.0642587,0.0736638,0.0973285,0.156048,0.29963,0.680213", "0.0584852,0.0629535,0.0728466,0.096936,0.155851,0.299519,0.680175", "0.0577265,0.0621883,0.0720959,0.096136,0.15476,0.29854,0.679872", "0.0582465,0.0627284,0.0726635,0.0967565,0.15552,0.298716,0.678097");
 }
 }
 timing () {
@@ -135,22 +135,22 @@ timing_type : combinational;
 cell_rise (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130039,0.00338201,0.00879585,0.022876,0.0594954,0.154734");
-values("0.139909,0.149574,0.170811,0.21692,0.324207,0.594997,1.29654", "0.14512,0.154789,0.176032,0.222149,0.329449,0.600249,1.30175", "0.15532,0.165001,0.186261,0.232389,0.339698,0.610522,1.31203", "0.175477,0.18516,0.206416,0.252496,0.359744,0.630608,1.33223", "0.218784,0.228695,0.250284,0.296477,0.403583,0.67449,1.37631", "0.282501,0.293461,0.316504,0.364206,0.472272,0.743652,1.44558", "0.322463,0.334977,0.360272,0.410028,0.518762,0.790423,1.49274", "0.343903,0.357889,0.385688,0.437973,0.547806,0.819188,1.52206");
+values("0.139906,0.14957,0.170804,0.216913,0.324203,0.594993,1.29645", "0.145117,0.154786,0.176026,0.222142,0.329447,0.600247,1.30171", "0.155318,0.164997,0.186255,0.232383,0.339696,0.610517,1.31199", "0.175475,0.185157,0.20641,0.252491,0.359742,0.630607,1.33214", "0.218782,0.228691,0.25028,0.296472,0.403581,0.674485,1.37622", "0.282498,0.293456,0.316495,0.364196,0.472264,0.743649,1.44553", "0.322461,0.334974,0.360266,0.410015,0.518753,0.790415,1.49271", "0.343898,0.357883,0.385679,0.437959,0.547794,0.819178,1.52205");
 }
 cell_fall (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.466527,0.650743,1.5");
 index_2("5e-4,0.00130039,0.00338201,0.00879585,0.022876,0.0594954,0.154734");
-values("0.268402,0.281147,0.305163,0.34665,0.420343,0.563764,0.88161", "0.273036,0.285783,0.309803,0.351296,0.424994,0.568417,0.886261", "0.285079,0.297821,0.321836,0.36333,0.437038,0.580465,0.89831", "0.315065,0.327798,0.351794,0.393263,0.466979,0.610429,0.928286", "0.38434,0.397036,0.420959,0.462345,0.536057,0.679569,0.99747", "0.46081,0.473512,0.497435,0.538812,0.61256,0.756152,1.07411", "0.532738,0.546293,0.57134,0.613599,0.687872,0.831785,1.14986", "0.785424,0.803951,0.837153,0.889017,0.972904,1.1253,1.448");
+values("0.268405,0.281151,0.305165,0.346652,0.420337,0.563747,0.881597", "0.27304,0.285787,0.309805,0.351298,0.424989,0.5684,0.886249", "0.285084,0.297827,0.321839,0.363332,0.437033,0.580449,0.898298", "0.315069,0.327804,0.351796,0.393265,0.466974,0.610412,0.928274", "0.384343,0.39704,0.420963,0.462345,0.536051,0.679552,0.997458", "0.460813,0.473515,0.497436,0.538812,0.612553,0.756134,1.07409", "0.532743,0.546299,0.571347,0.6136,0.687866,0.831767,1.14985", "0.785435,0.80396,0.837162,0.88902,0.972899,1.12528,1.44798");
 }
 rise_transition (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130039,0.00338201,0.00879585,0.022876,0.0594954,0.154734");
-values("0.035124,0.0438127,0.064848,0.117883,0.260148,0.64168,1.64076", "0.0351568,0.0438454,0.0648793,0.117908,0.260158,0.641684,1.64072", "0.0352099,0.0439008,0.0649368,0.117961,0.260185,0.641683,1.64073", "0.035155,0.0438682,0.0649504,0.118026,0.260235,0.641697,1.64076", "0.0366219,0.0453094,0.0661233,0.118583,0.26028,0.641671,1.64077", "0.0428486,0.0511267,0.0710945,0.122187,0.262464,0.642393,1.64073", "0.0506512,0.0589113,0.077989,0.126685,0.263967,0.643438,1.6413", "0.057571,0.066314,0.0853175,0.132028,0.265984,0.643933,1.64186");
+values("0.0351182,0.043805,0.0648382,0.117873,0.260136,0.641616,1.64046", "0.0351508,0.0438379,0.0648694,0.117898,0.260147,0.641624,1.64048", "0.035204,0.0438932,0.0649269,0.117952,0.260176,0.641639,1.64047", "0.0351492,0.043861,0.0649401,0.118017,0.260226,0.641637,1.64052", "0.0366158,0.0453022,0.0661147,0.118574,0.260271,0.641628,1.64052", "0.0428394,0.0511145,0.0710788,0.122172,0.26246,0.642338,1.64055", "0.0506419,0.0588982,0.0779712,0.126662,0.263952,0.643401,1.64107", "0.0575632,0.0663043,0.0852982,0.132002,0.265965,0.643867,1.64174");
 }
 fall_transition (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.466527,0.650743,1.5");
 index_2("5e-4,0.00130039,0.00338201,0.00879585,0.022876,0.0594954,0.154734");
-values("0.0618062,0.0662066,0.0756319,0.0988261,0.157049,0.300333,0.680567", "0.0618067,0.0662077,0.0756341,0.0988261,0.157047,0.30033,0.680566", "0.0618055,0.0662083,0.0756368,0.0988317,0.157046,0.300329,0.680572", "0.0617977,0.0662051,0.07565,0.0988628,0.157067,0.300334,0.680569", "0.0616227,0.066074,0.0756182,0.0989285,0.157125,0.300348,0.680574", "0.062093,0.0665025,0.075984,0.0991997,0.15728,0.300405,0.68058", "0.0684354,0.0722903,0.0804216,0.101788,0.158553,0.300982,0.680747", "0.0967777,0.10225,0.109967,0.126847,0.178578,0.315542,0.686983");
+values("0.0617971,0.0661941,0.075619,0.0988103,0.157024,0.300288,0.68053", "0.0617984,0.0661958,0.07562,0.0988097,0.157023,0.300286,0.68053", "0.061796,0.066195,0.0756228,0.098815,0.157024,0.300286,0.68053", "0.0617884,0.0661919,0.075636,0.098846,0.157044,0.300289,0.680527", "0.0616137,0.0660622,0.0756025,0.0989134,0.1571,0.300305,0.680527", "0.0620854,0.0664921,0.0759691,0.0991854,0.157257,0.300364,0.680543", "0.0684299,0.0722806,0.0804028,0.101771,0.158529,0.300938,0.680702", "0.0967863,0.10225,0.109955,0.126827,0.178554,0.3155,0.686923");
 }
 }
 timing () {
@@ -160,22 +160,22 @@ timing_type : combinational;
 cell_rise (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130039,0.00338201,0.00879585,0.022876,0.0594954,0.154734");
-values("0.149608,0.159326,0.180824,0.227491,0.335238,0.606198,1.30794", "0.154499,0.164217,0.185715,0.232386,0.340132,0.611087,1.31281", "0.167601,0.17732,0.19882,0.245499,0.353244,0.624173,1.3259", "0.199653,0.209371,0.230875,0.277576,0.385324,0.6562,1.35792", "0.26743,0.277122,0.29861,0.345315,0.453039,0.723872,1.42555", "0.378994,0.388576,0.409923,0.456509,0.563945,0.834754,1.53645", "0.557298,0.566816,0.588133,0.635002,0.743152,1.01365,1.71476");
+values("0.149603,0.15932,0.180816,0.227485,0.335234,0.60619,1.30784", "0.154495,0.164212,0.185708,0.23238,0.340129,0.611074,1.31273", "0.167599,0.177316,0.198814,0.245493,0.353241,0.624165,1.32582", "0.19965,0.209367,0.23087,0.277571,0.385322,0.656197,1.35781", "0.267426,0.277117,0.298603,0.345308,0.453036,0.72386,1.42546", "0.378991,0.388573,0.409917,0.456504,0.563942,0.834751,1.53637", "0.557294,0.566811,0.588126,0.634996,0.743146,1.01364,1.71476");
 }
 cell_fall (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130039,0.00338201,0.00879585,0.022876,0.0594954,0.154734");
-values("0.150577,0.162115,0.184375,0.224046,0.296269,0.438724,0.756142", "0.155639,0.167183,0.189451,0.229134,0.301372,0.443838,0.761262", "0.166388,0.177895,0.200108,0.239742,0.311963,0.454428,0.771854", "0.187661,0.198727,0.220354,0.2595,0.331434,0.473749,0.791139", "0.234637,0.24391,0.2631,0.299981,0.37037,0.511831,0.828977", "0.272722,0.281888,0.300721,0.336954,0.406342,0.546031,0.861994", "0.293107,0.302203,0.320946,0.357155,0.426797,0.567411,0.882832");
+values("0.150576,0.162115,0.184374,0.224042,0.296261,0.43871,0.75613", "0.155641,0.167185,0.189451,0.229131,0.301365,0.443825,0.76125", "0.166391,0.1779,0.200112,0.239741,0.311958,0.454417,0.771844", "0.187664,0.19873,0.220356,0.259499,0.331428,0.473737,0.79113", "0.234637,0.243912,0.263102,0.299981,0.370365,0.511823,0.828971", "0.272719,0.281885,0.300717,0.33695,0.406334,0.546022,0.861985", "0.293105,0.302198,0.320941,0.357149,0.426788,0.567394,0.882817");
 }
 rise_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130039,0.00338201,0.00879585,0.022876,0.0594954,0.154734");
-values("0.0349779,0.0440468,0.0657812,0.119467,0.261348,0.642233,1.6413", "0.03498,0.0440476,0.0657794,0.11946,0.261346,0.642243,1.64131", "0.0349804,0.0440464,0.0657748,0.119453,0.261344,0.642235,1.64125", "0.0349659,0.0440312,0.0657567,0.119432,0.261336,0.642234,1.64131", "0.0347732,0.0438714,0.0656586,0.119394,0.261329,0.642238,1.64133", "0.0345548,0.0436447,0.0654759,0.119185,0.260999,0.642217,1.6413", "0.0351412,0.0441072,0.0660154,0.120181,0.261784,0.641403,1.64062");
+values("0.0349723,0.0440402,0.0657713,0.119457,0.261335,0.642174,1.64097", "0.0349743,0.0440405,0.0657688,0.119452,0.261331,0.642169,1.64095", "0.0349749,0.0440395,0.0657645,0.119443,0.261328,0.642173,1.64102", "0.0349606,0.0440241,0.0657461,0.119423,0.26132,0.642173,1.64096", "0.0347679,0.0438648,0.0656477,0.119386,0.261313,0.642171,1.64098", "0.0345492,0.0436372,0.0654661,0.119175,0.260986,0.642131,1.64102", "0.0351347,0.0441002,0.0660065,0.120169,0.261766,0.641354,1.6404");
 }
 fall_transition (ital_delay_7_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
 index_2("5e-4,0.00130039,0.00338201,0.00879585,0.022876,0.0594954,0.154734");
-values("0.0520798,0.0572521,0.0684262,0.0941967,0.154459,0.298941,0.680049", "0.0521009,0.0572717,0.0684502,0.0942206,0.154477,0.298944,0.680054", "0.0516904,0.0569141,0.0682024,0.094093,0.154411,0.298911,0.680042", "0.0484367,0.0540921,0.0661298,0.0928313,0.153701,0.298556,0.679933", "0.0394046,0.0454318,0.058745,0.0875972,0.150467,0.296909,0.679439", "0.0386048,0.0445144,0.0575879,0.0860382,0.148293,0.293931,0.67796", "0.0380196,0.0440009,0.0572461,0.0860521,0.148988,0.295073,0.675613");
+values("0.052072,0.0572445,0.0684144,0.0941791,0.154434,0.2989,0.680007", "0.0520943,0.0572642,0.068439,0.0942052,0.15445,0.298906,0.680007", "0.0516831,0.0569064,0.0681906,0.094078,0.154388,0.298877,0.679996", "0.0484313,0.0540856,0.0661191,0.0928179,0.153678,0.298522,0.679889", "0.0394004,0.0454271,0.0587373,0.0875847,0.150443,0.296866,0.67939", "0.0386001,0.0445085,0.0575787,0.0860255,0.14827,0.293905,0.677905", "0.0380157,0.0439958,0.0572377,0.0860403,0.148964,0.295032,0.675553");
 }
 }
 timing () {
@@ -185,22 +185,22 @@ timing_type : combinational;
 cell_rise (ital_delay_9_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.466527,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130039,0.00338201,0.00879585,0.022876,0.0594954,0.154734");
-values("0.0796528,0.0890165,0.109893,0.155597,0.262265,0.532493,1.23366", "0.0838732,0.0932259,0.114075,0.159772,0.266473,0.536704,1.23785", "0.0940269,0.103289,0.123961,0.169524,0.276323,0.546674,1.2479", "0.116118,0.125197,0.145617,0.191,0.29792,0.568568,1.26995", "0.147722,0.156812,0.177285,0.223236,0.330992,0.601873,1.3035", "0.168987,0.178504,0.199222,0.244961,0.35314,0.624938,1.32671", "0.181607,0.191881,0.213301,0.259236,0.367039,0.639847,1.34162", "0.193167,0.205214,0.229163,0.276437,0.384049,0.656268,1.35952", "0.191458,0.20489,0.231447,0.28099,0.388904,0.660493,1.36471");
+values("0.0796511,0.0890137,0.109888,0.155593,0.262264,0.532489,1.2336", "0.0838715,0.0932234,0.11407,0.159768,0.266472,0.5367,1.23781", "0.0940253,0.103286,0.123956,0.16952,0.276322,0.546675,1.24782", "0.116118,0.125195,0.145612,0.190997,0.297918,0.568569,1.2699", "0.14772,0.156808,0.177281,0.223232,0.330991,0.601864,1.30343", "0.168985,0.178501,0.199218,0.244955,0.353136,0.624934,1.32659", "0.181605,0.191876,0.213296,0.259227,0.367032,0.63984,1.34155", "0.193167,0.205212,0.22916,0.276432,0.384042,0.656256,1.3595", "0.191457,0.204888,0.231445,0.280984,0.388894,0.660487,1.36472");
 }
 cell_fall (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130039,0.00338201,0.00879585,0.022876,0.0594954,0.154734");
-values("0.133089,0.142357,0.161459,0.198067,0.268008,0.409209,0.726339", "0.136369,0.14557,0.164585,0.201112,0.270986,0.412143,0.729257", "0.146456,0.15553,0.174336,0.21065,0.280374,0.421436,0.738518", "0.174094,0.182926,0.20132,0.237203,0.30665,0.447558,0.764591", "0.243534,0.252013,0.269641,0.304509,0.373158,0.51363,0.830539", "0.366033,0.376684,0.397807,0.435557,0.505225,0.647066,0.964445", "0.471476,0.483808,0.508374,0.55147,0.6244,0.767143,1.08791", "0.560623,0.574126,0.601195,0.648784,0.72659,0.87065,1.19226");
+values("0.133088,0.142356,0.161457,0.198063,0.267999,0.409189,0.726324", "0.136368,0.145569,0.164583,0.201109,0.270977,0.412123,0.729242", "0.146455,0.155529,0.174334,0.210647,0.280365,0.421416,0.738503", "0.174091,0.182922,0.201318,0.237199,0.306641,0.447537,0.764575", "0.243532,0.25201,0.269638,0.304506,0.37315,0.513611,0.830524", "0.366029,0.376679,0.397802,0.435553,0.505219,0.647058,0.964433", "0.471469,0.483802,0.508367,0.551467,0.624396,0.76713,1.0879", "0.560615,0.574118,0.601188,0.648778,0.72659,0.870642,1.19224");
 }
 rise_transition (ital_delay_9_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.466527,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130039,0.00338201,0.00879585,0.022876,0.0594954,0.154734");
-values("0.0321777,0.0409487,0.0623273,0.116246,0.259565,0.641645,1.6408", "0.0321174,0.0408969,0.0622945,0.116232,0.259559,0.641645,1.6408", "0.0319129,0.0407426,0.0622288,0.116223,0.259557,0.641677,1.64082", "0.0320117,0.0407746,0.0622443,0.11624,0.259551,0.641675,1.64079", "0.0339028,0.0423562,0.0637608,0.118288,0.260802,0.641738,1.64084", "0.0379029,0.0455387,0.0655386,0.118909,0.262478,0.64284,1.64088", "0.0422453,0.0495004,0.0682698,0.11997,0.262887,0.643978,1.64086", "0.0508819,0.0584615,0.0759308,0.123873,0.263428,0.645381,1.64252", "0.0576666,0.066036,0.0837592,0.129018,0.26482,0.645238,1.64361");
+values("0.0321725,0.0409429,0.0623173,0.116238,0.259551,0.641577,1.64056", "0.0321126,0.0408907,0.0622855,0.116223,0.259547,0.64158,1.64061", "0.0319085,0.0407362,0.0622192,0.116215,0.259543,0.64158,1.64055", "0.0320073,0.0407689,0.0622349,0.116231,0.259536,0.641577,1.64063", "0.0338959,0.0423483,0.0637512,0.118281,0.26079,0.641647,1.64063", "0.0378959,0.0455294,0.0655271,0.118896,0.262467,0.642774,1.64056", "0.0422384,0.0494908,0.068257,0.119955,0.262872,0.643924,1.64064", "0.0508748,0.0584532,0.0759178,0.123854,0.263411,0.645307,1.64232", "0.0576597,0.0660266,0.0837478,0.129001,0.264798,0.64515,1.64346");
 }
 fall_transition (ital_delay_8_7) {
 index_1("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.07537,1.5");
 index_2("5e-4,0.00130039,0.00338201,0.00879585,0.022876,0.0594954,0.154734");
-values("0.0367241,0.0429287,0.0565228,0.0858701,0.149547,0.29667,0.67949", "0.036456,0.0426526,0.0562556,0.0856465,0.149391,0.296591,0.679456", "0.035921,0.0421105,0.0557444,0.0852176,0.149086,0.296422,0.679411", "0.0348546,0.0410629,0.0547956,0.0844293,0.148497,0.296093,0.679316", "0.0349861,0.0406019,0.0534972,0.0827229,0.147032,0.295236,0.679034", "0.0474687,0.0536144,0.0657359,0.0906721,0.151151,0.297945,0.679883", "0.0572284,0.064532,0.0785021,0.103233,0.157892,0.302739,0.684516", "0.0643082,0.0725258,0.0882455,0.114855,0.166812,0.30566,0.688259");
+values("0.0367202,0.0429233,0.0565144,0.0858597,0.149523,0.296627,0.679442", "0.0364527,0.042648,0.0562473,0.0856341,0.149367,0.296548,0.679422", "0.0359173,0.0421058,0.0557365,0.0852053,0.149063,0.296384,0.679371", "0.0348506,0.0410592,0.0547893,0.0844181,0.148477,0.296054,0.679266", "0.0349822,0.0405962,0.0534913,0.0827121,0.147008,0.2952,0.678995", "0.0474649,0.05361,0.0657281,0.0906621,0.151133,0.297908,0.679841", "0.0572239,0.0645264,0.0784953,0.103224,0.157874,0.302706,0.684467", "0.064303,0.0725205,0.088239,0.114841,0.166797,0.305625,0.688216");
 }
 }
 }

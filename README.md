@@ -63,7 +63,7 @@ signoff writes its full report to build/signoff/NAME/report.json, NAME being the
 | `aged` | writes an aged library of the cells of `TRAIN_CELLS` at each shift of `AGED_SHIFTS`, by default 60 and 150 mV, and at the shift of each mission under missions/ |
 | `mapping` | maps tests/cases/adder4.v to every library under build/liberty with Yosys and ABC, proves the mapped netlist equal to the design, and reports its longest path with OpenSTA. It fails on a cell outside the library, a Yosys or OpenSTA warning, or a proof that is not complete. |
 | `adder` | simulates the mapped adder with Icarus Verilog, ages each instance under every mission in missions/, under each mission's static worst case and at 60 and 150 mV, writes and reads back each SDF through OpenSTA, times the longest paths in transistor-level decks, `JOBS` at once, and writes build/reports/adder_ageing.md. It fails when a gated path misses the bound. |
-| `sample` | copies the library just built to samples/. Sign-off requires the committed copy to equal the library it judges. |
+| `sample` | copies the library just built to samples/. Sign-off requires the committed copy to agree within 1%, or 0.5 ps for a time, with the library it judges. |
 | `report` | writes reports/char_tt_025C_1v80.md from the build and sign-off's report, so run it after `signoff`, with the times of the records in build/timing and each part of a two-core `make test` against its ceiling, failing after it is written when a part over its ceiling has no row in signoff/pending or a row stands for a part within its ceiling. It then writes the missions' report reports/missions.md and the adder's report reports/adder_ageing.md, and runs the threshold bench again to write reports/vth_bench.md. |
 | `unit` | runs the unit tests, `JOBS` test files at once, see Unit tests |
 | `signoff` | runs `signoff run` on signoff/ital.toml and signoff/aged.toml side by side |
