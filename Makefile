@@ -29,7 +29,7 @@ LIBRARY := build/liberty/$(CORNER)/ital_sky130_fd_sc_hd__$(CORNER).lib
 SAMPLE := samples/ital_sky130_fd_sc_hd__$(CORNER)
 export TMPDIR ?= /tmp
 
-.PHONY: all header extract shift netlists char library train fit aged mapping adder sample histograms report unit \
+.PHONY: all header extract shift netlists char library train fit aged check mapping adder sample histograms report unit \
 	signoff signoff-ital signoff-aged test timed release release-steps bench clean
 
 # Shifts of the aged libraries, mV, and their corners
@@ -71,6 +71,11 @@ aged: fit
 	for mission in missions/*.tcl; do \
 		$(ITAL) scale -corner $(CORNER) -cells "$(TRAIN_CELLS)" -mission $$mission || exit 1; \
 	done
+
+# Simulate every aged library on its reference netlists at the lightest loads
+# and the slowest slew, and fail where a written cell misses the bound
+check:
+	$(ITAL) check -corner $(CORNER) -cells "$(TRAIN_CELLS)" -jobs $(JOBS) -report build/reports/aged_check_$(CORNER).md
 
 # Map the adder to every library ITAL wrote, prove it and time it
 mapping:
@@ -128,6 +133,7 @@ test:
 	phase "unit tests" $(MAKE) --no-print-directory unit; \
 	phase "fresh library" $(MAKE) --no-print-directory library netlists; \
 	phase "training and aged libraries" $(MAKE) --no-print-directory aged TRAIN_CELLS="$(AGED_CELLS)"; \
+	phase "aged check" $(MAKE) --no-print-directory check TRAIN_CELLS="$(AGED_CELLS)"; \
 	phase "mapping" $(MAKE) --no-print-directory mapping; \
 	phase "adder" $(MAKE) --no-print-directory adder; \
 	phase "signoff" $(MAKE) --no-print-directory signoff; \
@@ -166,6 +172,8 @@ release:
 release-steps:
 	ITAL_BUILD=$(RELEASE_BUILD) $(MAKE) --no-print-directory library netlists aged \
 		CELLS="$(RELEASE_CELLS)" TRAIN_CELLS="$(RELEASE_CELLS)"
+	ITAL_BUILD=$(RELEASE_BUILD) $(ITAL) check -corner $(CORNER) -cells "$(RELEASE_CELLS)" -jobs $(JOBS) \
+		-report reports/aged_check_$(CORNER).md
 	rm -f $(RELEASE_BUILD)/signoff.log
 	signoff run signoff/release.toml 2>&1 | tee $(RELEASE_BUILD)/signoff.log; exit $${PIPESTATUS[0]}
 	for corner in $(CORNER) $(AGED_CORNERS); do \

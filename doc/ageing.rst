@@ -32,6 +32,11 @@ files under build/.
    * - scale
      - ``ital scale -shift MV``
      - writes the library at the shift from the lines
+   * - check
+     - ``ital check``
+     - simulates every aged library on its reference netlists at the
+       lightest loads and the slowest slew, and fails where a written cell
+       misses the bound
 
 The training shifts are 50 and 100 mV, and the fresh run stands for no
 shift. The architecture planned 25 mV as well, with the rule that the line is
@@ -72,6 +77,22 @@ largest shift written. A state that is slowest only once aged is kept that
 way. Each fitted state then runs at 50 mV too. Every input's first grid
 point runs with every state at every shift, for the pin capacitance.
 
+A line over no shift, 50 and 100 mV cannot follow a delay that bends, such
+as the small gap between a slow input's 50% crossing and the switching of
+the first stage at a light load. Its error inside the span is largest at the
+middle training shift, where it is a third of the second difference of the
+three values. Where that error exceeds half the bound, 2.5% or 1 ps, for a
+fitted state's delay or slew, the span splits at 50 mV into two spans of
+their own. Their middles, 25 and 75 mV, run for that state and edge alone,
+and each half is judged the same way, at most twice over, so a span is never
+shorter than 25 mV. Every other point keeps its single span.
+
+The same bend carries the line away beyond 100 mV. Where the last span's line,
+carried to 150 mV, departs from the quadratic through its three values by
+more than half the bound, the state and edge also run at 112.5 and 125 mV,
+and a span from 100 to 125 mV gives the line beyond the top. 150 mV then
+still lies beyond every training shift.
+
 The 100 mV tables, with the slowest state at every point, are checked at the
 centre of every interval as the fresh tables are, against 2.5% or 1 ps. A
 centre that misses adds a midpoint to both tables of its edge, and the new
@@ -86,10 +107,13 @@ Fit
 ``ital fit`` fits, for every arc, table, fitted state and grid point, an
 ordinary least-squares line against the shift over no shift and the two
 training shifts, with tcllib's math::statistics::linear-model, and keeps its
-intercept, slope and R². A figure whose training values are all equal has the
-flat line through them and no R². Each input's rise and fall capacitance get a
-line the same way. The fit fails on any grid point without a fitted state and
-on any fitted state without a result at every shift, and it names the point.
+intercept, slope and R². Where the training split the span, each span gets a
+line of its own over its three shifts, and the line keeps its span. A figure
+whose training values are all equal has the flat line through them and no
+R². Each input's rise and fall capacitance get a line over no shift, 50 and
+100 mV the same way. The fit fails on any grid point without a fitted state,
+on any fitted state without a result at every shift, and on spans that leave
+a gap or stop short of 100 mV, and it names the point.
 
 .. list-table::
    :header-rows: 1
@@ -103,7 +127,8 @@ on any fitted state without a result at every shift, and it names the point.
    * - fit/CORNER/CELL.dict
      - every line, read by ``ital scale``
    * - fit/CORNER/CELL.csv
-     - every line, one a row, with its state written as its side levels
+     - every line, one a row, with its state written as its side levels and
+       its span of shift
    * - liberty/CORNER_dvthNNN/LIB.lib
      - the aged library at NNN mV, with its per-cell split
 
@@ -117,9 +142,10 @@ which shows where the line bends away beyond the trained range.
 Scale
 -----
 
-``ital scale -shift MV`` evaluates the lines at the shift. At each grid point
-a delay is the largest over the states fitted there, and its slew is that
-state's. Each pin capacitance is its line at the shift, and ``ital scale``
+``ital scale -shift MV`` evaluates the lines at the shift. Where a state's
+span split, the line is that of the first span that reaches the shift, and
+beyond the last span's end that of the last span. At each grid point a delay is the
+largest over the states fitted there, and its slew is that state's. Each pin capacitance is its line at the shift, and ``ital scale``
 stops on a rise or fall capacitance that the line takes to zero or below,
 as no pin can have that. The library takes the
 fresh library's header, interface and driver waveform, and its name carries
@@ -133,6 +159,46 @@ signoff/pending lists it at that aged corner, as
 ``ital:liberty:CELL/CORNER/present`` with the error that sign-off measured
 there. A cell that the training left out without that row stops ``ital
 scale`` with the row to add.
+
+Checking the aged tables
+------------------------
+
+``ital check`` compares every aged library with ngspice at points that
+sign-off's sample of one grid point and one centre a table does not reach.
+Each cell runs on the library's own reference netlist, the extracted netlist
+with every PMOS at the calibrated offset of the library's shift, which ``ital
+netlists`` writes for the aged corners and for each mission. The input is the
+library's ramp, the output carries the table's load, and the delay and slew
+are measured as in the fresh decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - item
+     - what the check takes
+   * - libraries
+     - tt_025C_1v80_dvth060, tt_025C_1v80_dvth150 and the library of each
+       mission under missions/
+   * - points of each table
+     - every grid point of the lightest two load intervals and the centre of
+       each interval between four of them, and at the slowest slew every
+       load and the centre of every load interval
+   * - fixed points
+     - the rows of tests/cases/aged_points.csv, which every run adds
+   * - side states
+     - the states fitted at the grid points around each point, the slowest
+       giving the delay and its slew
+   * - bound
+     - 5% or 2 ps, whichever is larger
+
+The check writes its report and then fails when any cell written into a
+library misses the bound somewhere. A cell that signoff/pending leaves out of
+a library is judged the same way, as ``ital scale`` would write it, and its
+figure stands in the report beside its row without failing the check. ``make
+test`` checks the five cells it trains into build/reports, and ``make release``
+checks the eight into the report Aged tables against their reference
+netlists.
 
 Training cost
 -------------
@@ -229,5 +295,16 @@ Checks and their tests
    * - each point's slowest fitted delay and that state's slew, in either
        order, and a point without a fit failing
      - tests/fit.test, scale cases
+   * - a span that splits just past 2.5% or 1 ps at its middle and not just
+       inside, buf_8's bend against a hand calculation, a span beyond the
+       top just past the same bound at 150 mV, spans with a gap or short of
+       100 mV failing, and a shift taking the first span that reaches it
+     - tests/fit.test, bent, beyond, fit-cell-span and scale-spans cases
+   * - the check's points in a table, its bound just inside and just past
+       5% and 2 ps, the slowest state in either order, and a missing or
+       garbled fixed point or table failing
+     - tests/check.test
+   * - each mission's reference netlist at its own calibrated offset
+     - tests/aged_netlist.test netlist-missions
    * - histograms of a corner unlike the kit
      - tests/histograms.test, unlike cases

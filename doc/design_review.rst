@@ -367,6 +367,11 @@ runs that left no record give no figures here.
        needs a new point. A missed centre adds points on both axes only when
        neither edge beside it explains the miss.
      - tests/char.test, refine cases
+   * - spans of shift
+     - One line over 0, 50 and 100 mV.
+     - A line missing its middle by half the bound splits its span, and one
+       bending before 150 mV trains to 125 mV.
+     - tests/fit.test, tests/check.test
 
 Repairs to the first slice
 --------------------------

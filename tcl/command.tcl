@@ -91,6 +91,21 @@ proc ital::command::scale {settings} {
     ital::scale::run $corner [dict get $settings -cells] [dict get $result shift] -name ${corner}_$name
 }
 
+# Check every aged library of the corner against its reference netlists
+proc ital::command::check {settings} {
+    set corner [dict get $settings -corner]
+    set report [dict get $settings -report]
+    set command "bin/ital check -corner $corner"
+    if {$report ne ""} {
+        append command " -report $report"
+    }
+    if {[info exists ::env(ITAL_BUILD)]} {
+        set command "ITAL_BUILD=[ital::histograms::shown $::env(ITAL_BUILD)] $command"
+    }
+    ital::check::run $corner [dict get $settings -cells] [ital::scale::libraries $corner] \
+        -jobs [dict get $settings -jobs] -report $report -command $command
+}
+
 # Warn of a mission's temperatures outside the model's range
 proc ital::command::mission_warnings {path result} {
     foreach temperature [dict get $result extrapolated] {

@@ -33,7 +33,7 @@ namespace eval ital {
         budgets {
             unit-tests {minutes 6 steps {{unit tests}}}
             fresh-library {minutes 11 steps {{fresh library}}}
-            training-shifts {minutes 10 steps {{training and aged libraries}}}
+            training-shifts {minutes 10 steps {{training and aged libraries} {aged check}}}
             mapping-and-adder {minutes 5 steps {mapping adder histograms}}
             signoff {minutes 10 steps {signoff}}
         }

@@ -7,12 +7,13 @@ set corner tt_025C_1v80
 set aged_corner tt_025C_1v80_dvth060
 set name sky130_fd_sc_hd__a2bb2oi_1
 
-puts "extract $name and calibrate its PMOS at the aged corners' shifts"
+puts "extract $name and calibrate its PMOS at the shifts of the aged corners and missions"
 ital::header::build $corner [list $name]
 ital::extract::corner $corner [list $name]
 set header [ital::header::load [ital::build header $corner.dict]]
 set netlist [ital::build extracted $name.spice]
-set rows [ital::shift::calibrate $corner [ital::shift::geometries [list $netlist]] {60 150}]
+set shifts [lsort -real [lmap shift [dict values [ital::scale::libraries $corner]] {ital::number $shift}]]
+set rows [ital::shift::calibrate $corner [ital::shift::geometries [list $netlist]] $shifts]
 ital::shift::write_csv [ital::shift::table_path $corner] $ital::shift::table_columns $rows
 
 puts "write the aged model and netlists"
@@ -65,6 +66,19 @@ test netlist-devices {every PMOS uses the aged model with its calibrated offset,
     }
     list $pmos $wrong
 } {5 {}}
+
+test netlist-missions {each mission's netlist holds its PMOS at the offset of the mission's shift} {
+    set result {}
+    foreach path [ital::nbti::shipped] {
+        set library ${corner}_[file rootname [file tail $path]]
+        set shift [dict get [ital::scale::libraries $corner] $library]
+        set offset [format %.6g [ital::shift::offset $corner sky130_fd_pr__pfet_01v8_hvt 1 0.15 $shift]]
+        set text [ital::read_file [ital::build $library $name.spice]]
+        lappend result [llength [regexp -all -inline -line "ital_aged_pfet_01v8_hvt .* dvto=$offset\$" $text]] \
+            [expr {$offset > 0.017 && $offset < 0.04}]
+    }
+    set result
+} {5 1 5 1}
 
 puts "one B1 to Y point, fresh, altered by 60 mV and on the aged netlist"
 

@@ -166,6 +166,63 @@ test fit-cell-no-state {a grid point without a fitted state fails the fit and na
     ital::fit::cell $corner fake
 } -returnCodes error -result {fake Y/A/negative_unate rise_transition has no fitted state at slew 0.1, load 0.01}
 
+# A row of the first point whose delay bends: spans 0 to 50 and 50 to 100 mV,
+# each a straight line of its own, 0.1 + 0.002 s below 50 mV and 0.15 + 0.001 s above
+proc split_row {spans} {
+    set row [lindex [dict get [lindex [dict get [trained] arcs] 0] training cell_rise] 0]
+    lappend row $spans
+    return $row
+}
+set bent_spans {{{0 25 50} {0.1 0.15 0.2}} {{50 75 100} {0.2 0.225 0.25}}}
+
+test fit-cell-spans {a row whose span split has a line a span, each with its span} {
+    set summary [trained]
+    set arc [lindex [dict get $summary arcs] 0]
+    dict set arc training cell_rise [lreplace [dict get $arc training cell_rise] 0 0 [split_row $bent_spans]]
+    dict set summary arcs [list $arc]
+    ital::train::save $corner $summary
+    set rows [dict get [lindex [dict get [ital::fit::cell $corner fake] arcs] 0] fits cell_rise]
+    lmap row [lrange $rows 0 1] {list [format %.4f [lindex $row 3]] [format %.4f [lindex $row 4]] [lindex $row 6]}
+} {{0.1000 0.0020 {0 50}} {0.1500 0.0010 {50 100}}}
+
+test fit-cell-span-gap {spans that leave a gap fail and name the point} -body {
+    set summary [trained]
+    set arc [lindex [dict get $summary arcs] 0]
+    dict set arc training cell_rise [lreplace [dict get $arc training cell_rise] 0 0 \
+        [split_row {{{0 12.5 25} {0.1 0.125 0.15}} {{50 75 100} {0.2 0.225 0.25}}}]]
+    dict set summary arcs [list $arc]
+    ital::train::save $corner $summary
+    ital::fit::cell $corner fake
+} -returnCodes error -result {fake Y/A/negative_unate cell_rise at slew 0.01, load 0.001, state 0 has a span from 50 mV after one that ends at 25 mV}
+
+test fit-cell-span-short {spans that stop short of the top shift fail} -body {
+    set summary [trained]
+    set arc [lindex [dict get $summary arcs] 0]
+    dict set arc training cell_rise [lreplace [dict get $arc training cell_rise] 0 0 \
+        [split_row {{{0 25 50} {0.1 0.15 0.2}} {{50 62.5 75} {0.2 0.21 0.22}}}]]
+    dict set summary arcs [list $arc]
+    ital::train::save $corner $summary
+    ital::fit::cell $corner fake
+} -returnCodes error -result {fake Y/A/negative_unate cell_rise at slew 0.01, load 0.001, state 0 has spans that end at 75 mV, short of 100 mV}
+
+test fit-cell-span-beyond {a span beyond the top shift gives the last line, up to its reach} {
+    set summary [trained]
+    set arc [lindex [dict get $summary arcs] 0]
+    dict set arc training cell_rise [lreplace [dict get $arc training cell_rise] 0 0 \
+        [split_row {{{0 50 100} {0.1 0.2 0.25}} {{100 112.5 125} {0.25 0.26 0.27}}}]]
+    dict set summary arcs [list $arc]
+    ital::train::save $corner $summary
+    set rows [dict get [lindex [dict get [ital::fit::cell $corner fake] arcs] 0] fits cell_rise]
+    list [lindex $rows 1 6] [format %.4f [lindex $rows 1 4]]
+} {{100 125} 0.0008}
+
+test fit-series {the bend report takes the span that a library at the shift is written from} {
+    set row [split_row $bent_spans]
+    list [lindex [ital::fit::series $row {0 25 50 100} 30] 0] [lindex [ital::fit::series $row {0 25 50 100} 50] 0] \
+        [lindex [ital::fit::series $row {0 25 50 100} 60] 0] [lindex [ital::fit::series $row {0 25 50 100} 150] 0] \
+        [lindex [ital::fit::series [lrange $row 0 3] {0 25 50 100} 60] 0]
+} {{0 25 50} {0 25 50} {50 75 100} {50 75 100} {0 25 50 100}}
+
 test fit-cell-left-out {a cell the training left out has no lines and keeps its reason} {
     trained {status failed reason {planted reason}}
     set fit [ital::fit::cell $corner fake]
@@ -201,6 +258,25 @@ test scale-slowest {each point takes the slowest fitted delay and that state's s
     set results
 } {1.000 0.500 1.000 0.500 1.350 0.850 1.350 0.850}
 
+# Two spans of one state: below 50 mV 1.0 + 0.004 s, above 1.1 + 0.002 s,
+# the slew 0.5 + 0.001 s and 0.52 + 0.0006 s
+proc spanned_arc {} {
+    set one {index_1 0.01 index_2 0.001}
+    set fits {}
+    foreach edge {rise fall} {
+        dict set fits cell_$edge [list [list 0.01 0.001 0 1.0 0.004 1.0 {0 50}] [list 0.01 0.001 0 1.1 0.002 1.0 {50 100}]]
+        dict set fits ${edge}_transition [list [list 0.01 0.001 0 0.5 0.001 1.0 {0 50}] [list 0.01 0.001 0 0.52 0.0006 1.0 {50 100}]]
+    }
+    dict create key Y/A/negative_unate grids [dict create cell_rise $one rise_transition $one cell_fall $one fall_transition $one] fits $fits
+}
+
+test scale-spans {a shift takes the first span that reaches it, the last beyond them} {
+    lmap shift {20 50 60 150} {
+        set tables [ital::scale::arc_tables fake [spanned_arc] $shift]
+        list [format %.3f [lindex [dict get $tables cell_fall] 0 0]] [format %.3f [lindex [dict get $tables fall_transition] 0 0]]
+    }
+} {{1.080 0.520} {1.200 0.550} {1.220 0.556} {1.400 0.610}}
+
 test scale-no-fit {a grid point without a fit fails} -body {
     set arc [scaled_arc $early $late]
     dict set arc grids cell_fall {index_1 {0.01 0.02} index_2 0.001}
@@ -224,6 +300,54 @@ test scale-corner-name {an aged corner is named after its shift in three digits}
 test report-shown {the report gives an R² in four decimals, trailing zeros kept, or none} {
     list [ital::fit::shown 0.997] [ital::fit::shown 0.0] [ital::fit::shown 0.99995] [ital::fit::shown ""]
 } {0.9970 0.0000 1.0000 none}
+
+puts "fit: the spans of shift"
+
+# At a middle value of 1 ns the relative part, 2.5%, is 25 ps, and a line
+# misses the middle by a third of the second difference
+test bent-relative {a line 24.9 ps off the middle of 1 ns does not split and 25.1 ps does} {
+    list [ital::train::bent 0.0 1.0 [expr {2.0 - 3 * 0.0249}] 0.001] [ital::train::bent 0.0 1.0 [expr {2.0 - 3 * 0.0251}] 0.001] \
+        [ital::train::bent [expr {2.0 - 3 * 0.0251}] 1.0 0.0 0.001]
+} {0 1 1}
+
+test bent-absolute {below 40 ps the 1 ps part holds: 0.99 ps does not split and 1.01 ps does} {
+    list [ital::train::bent 0.010 0.015 [expr {0.020 + 3 * 0.00099}] 0.001] [ital::train::bent 0.010 0.015 [expr {0.020 + 3 * 0.00101}] 0.001]
+} {0 1}
+
+test bent-hand {buf_8 at 5 ns and 0.5 fF, 46.80, 16.25 and -4.33 ps, misses its middle by 3.32 ps and splits} {
+    list [format %.2f [expr {abs(46.80 - 2 * 16.25 - 4.33) / 3}]] [ital::train::bent 0.04680 0.01625 -0.00433 0.001]
+} {3.32 1}
+
+# A parabola k (s - 50)^2 over 50, 75 and 100 mV: its line carried to 150 mV
+# falls 5208.3 k below it, so with no offset the 1 ps part decides, and with
+# an offset C the 2.5% of C + 10000 k does
+proc beyond {k offset} {
+    ital::train::bent_beyond {50 75 100} [lmap shift {50 75 100} {expr {$offset + $k * ($shift - 50) ** 2}}] 150 0.001
+}
+set gap_per_k [expr {10000.0 - (2500.0 + 625.0) / 3 - 50 * 75}]
+
+test beyond-hand {the line of 50, 75 and 100 mV misses a parabola at 150 mV by 5208.3 times its factor} {
+    format %.1f $gap_per_k
+} 5208.3
+
+test beyond-absolute {a gap of 0.99 ps at the horizon does not extend and 1.01 ps does} {
+    list [beyond [expr {0.00099 / $gap_per_k}] 0.0] [beyond [expr {0.00101 / $gap_per_k}] 0.0] \
+        [beyond [expr {-0.00101 / $gap_per_k}] 0.0]
+} {0 1 1}
+
+test beyond-relative {a gap just inside 2.5% of the curve at the horizon does not extend and one just past does} {
+    set k 1e-5
+    set edge [expr {$k * $gap_per_k / 0.025 - 10000 * $k}]
+    list [beyond $k [expr {$edge * 1.001}]] [beyond $k [expr {$edge * 0.999}]]
+} {0 1}
+
+test requested-splits {two splits may run every eighth of the way to the top shift, and the span beyond it to halfway to the horizon} {
+    ital::train::requested
+} {12.5 25 37.5 50 62.5 75 87.5 100 112.5 125}
+
+test first-spans {every fitted state and edge starts with one span, no shift to the top} {
+    ital::train::first_spans {Y/A/negative_unate {{0.01 0.001} {0 rise 1 {rise fall}}}}
+} {Y/A/negative_unate {{0.01 0.001} {0 {rise {{0 100}}} 1 {rise {{0 100}} fall {{0 100}}}}}}
 
 puts "fit: the aged input capacitance"
 

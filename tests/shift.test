@@ -105,9 +105,9 @@ test judge-not-a-number {a bench figure that is not a number fails} {
 
 puts "shifts and geometries"
 
-test requested-shifts {the tt corner calibrates the training shifts and its aged corners' shifts} {
+test requested-shifts {the tt corner calibrates every shift the training may run and the shift of each aged corner and mission} {
     ital::shift::requested tt_025C_1v80
-} {50 60 100 150}
+} {12.5 17.3492 25 32.7729 37.5 50 60 62.5 75 87.5 100 112.5 125 150}
 
 test geometries-pmos {geometries are the distinct PMOS sizes, in order of width} {
     set ::env(ITAL_BUILD) [scratch shift-geometries]

@@ -23,9 +23,12 @@ test bench-ran {calibration and bench ran to their end} {
     set outcome
 } 0
 
-test bench-geometries {the four PMOS widths of the eight cells are calibrated at all four shifts} {
-    lsort -unique [lmap row $rows {list [dict get $row w] [dict get $row l] [dict get $row shift_mv]}]
-} [lsort [concat {*}[lmap w {0.42 0.64 0.84 1} {lmap shift {50 60 100 150} {list $w 0.15 $shift}}]]]
+# Fourteen shifts: those the training may run, the two aged corners' and the two missions'
+set shifts [ital::shift::requested $corner]
+
+test bench-geometries {the four PMOS widths of the eight cells are calibrated at every requested shift} {
+    list [llength $shifts] [lsort -unique [lmap row $rows {list [dict get $row w] [dict get $row l] [dict get $row shift_mv]}]]
+} [list 14 [lsort [concat {*}[lmap w {0.42 0.64 0.84 1} {lmap shift [ital::shift::requested tt_025C_1v80] {list $w 0.15 $shift}}]]]]
 
 test bench-calibration {every secant search stopped within 0.1 mV in at most 8 steps} {
     set worst 0
@@ -46,7 +49,7 @@ test bench-shifts {every offset moves the threshold by its shift within 1 mV} {
     }
     puts "  largest shift error [format %.4f $worst] mV over [llength $bench] shifts"
     list [llength $bench] [expr {$worst <= 1}]
-} {16 1}
+} {56 1}
 
 test bench-series-gate {a series gate source of each shift gives the same threshold within 1 mV} {
     set worst 0
@@ -55,7 +58,7 @@ test bench-series-gate {a series gate source of each shift gives the same thresh
     }
     puts "  largest difference from the series-gate device [format %.4f $worst] mV"
     list [llength $bench] [expr {$worst <= 1}]
-} {16 1}
+} {56 1}
 
 test bench-judge {the bench's own judgement finds no miss} {
     ital::shift::judge $bench
@@ -128,6 +131,6 @@ test bench-report {the report names its run and lists every geometry and shift} 
     set text [ital::read_file $path]
     list [regexp {from `ital shift -corner tt_025C_1v80` at commit [0-9a-f]+} $text] \
         [llength [regexp -all -line -inline {^\| pfet_01v8_hvt \| } $text]]
-} {1 16}
+} {1 56}
 
 cleanupTests

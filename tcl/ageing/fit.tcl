@@ -117,15 +117,35 @@ proc ital::fit::cell {corner name} {
             set places {}
             set lines {}
             foreach row $rows {
-                lassign $row slew load state values
+                lassign $row slew load state values spans
                 set where "$name $key $table at slew $slew, load $load, state $state"
                 if {[llength $values] != [llength $shifts]} {
                     ital::fail "$where has [llength $values] training results for the [llength $shifts] shifts {$shifts}"
                 }
-                if {[catch {line $shifts $values} fitted]} {
-                    ital::fail "$where: $fitted"
+
+                # Fit one line over every shift, or one a span where the span split
+                if {[llength $spans] == 0} {
+                    if {[catch {line $shifts $values} fitted]} {
+                        ital::fail "$where: $fitted"
+                    }
+                    lappend lines [list $slew $load $state {*}$fitted]
+                } else {
+                    set reach 0
+                    foreach span $spans {
+                        lassign $span span_shifts span_values
+                        if {[lindex $span_shifts 0] != $reach} {
+                            ital::fail "$where has a span from [lindex $span_shifts 0] mV after one that ends at $reach mV"
+                        }
+                        if {[catch {line $span_shifts $span_values} fitted]} {
+                            ital::fail "$where, span from [lindex $span_shifts 0] mV: $fitted"
+                        }
+                        set reach [lindex $span_shifts end]
+                        lappend lines [list $slew $load $state {*}$fitted [list [lindex $span_shifts 0] $reach]]
+                    }
+                    if {$reach < [lindex $shifts end]} {
+                        ital::fail "$where has spans that end at $reach mV, short of [lindex $shifts end] mV"
+                    }
                 }
-                lappend lines [list $slew $load $state {*}$fitted]
                 dict set places [list $slew $load] 1
             }
 
@@ -188,14 +208,18 @@ proc ital::fit::run {corner names} {
 
 # List a cell's lines, one a row
 proc ital::fit::csv {summary} {
-    set lines [list "output,input,sense,table,state,slew,load,intercept,slope,r2"]
+    set lines [list "output,input,sense,table,state,slew,load,from,to,intercept,slope,r2"]
+    set shifts [dict get $summary shifts]
     foreach arc [dict get $summary arcs] {
         dict for {table rows} [dict get $arc fits] {
             foreach row $rows {
-                lassign $row slew load state intercept slope r2
+                lassign $row slew load state intercept slope r2 span
+                if {$span eq ""} {
+                    set span [list [lindex $shifts 0] [lindex $shifts end]]
+                }
                 set label [join [lmap {pin level} [lindex [dict get $arc states] $state] {string cat $pin = $level}] " "]
                 lappend lines [join [list [dict get $arc output] [dict get $arc input] [dict get $arc sense] $table \
-                    $label $slew $load [ital::number $intercept] [ital::number $slope] \
+                    $label $slew $load {*}$span [ital::number $intercept] [ital::number $slope] \
                     [expr {$r2 eq "" ? "" : [ital::number $r2]}]] ,]
             }
         }
@@ -235,9 +259,10 @@ proc ital::fit::arc_summary {arc trained_arc shifts} {
         set worst [list 0.0 0.0 ""]
         dict for {table rows} [dict get $trained_arc training] {
             foreach row $rows {
-                lassign $row slew load state values
-                lassign [line $shifts $values] intercept slope
-                lassign [quadratic $shifts $values] c0 c1 c2
+                lassign [series $row $shifts $shift] span_shifts values
+                lassign $row slew load state
+                lassign [line $span_shifts $values] intercept slope
+                lassign [quadratic $span_shifts $values] c0 c1 c2
                 set curve [expr {$c0 + $c1 * $shift + $c2 * $shift * $shift}]
                 set gap [expr {$intercept + $slope * $shift - $curve}]
                 if {abs($gap) > abs([lindex $worst 0])} {
@@ -250,6 +275,22 @@ proc ital::fit::arc_summary {arc trained_arc shifts} {
     }
     dict set result bends $bends
     return $result
+}
+
+# Take the training values of a row that a library at SHIFT is written from
+# Returns {SHIFTS VALUES}: every training shift of a row that did not split,
+# else the span that reaches SHIFT first, or the last.
+proc ital::fit::series {row shifts shift} {
+    lassign $row - - - values spans
+    if {[llength $spans] == 0} {
+        return [list $shifts $values]
+    }
+    foreach span $spans {
+        if {$shift <= [lindex $span 0 end]} {
+            return $span
+        }
+    }
+    return [lindex $spans end]
 }
 
 proc ital::fit::median {values} {

@@ -6,6 +6,20 @@ namespace eval ital::train {
     # the largest shift the libraries are written at
     variable within 0.01
     variable horizon 150
+
+    # A span of shifts splits at its middle where its line misses the middle
+    # training value by more than half the bound, 2.5% or 1 ps, as a grid
+    # interval does, at most this many times over
+    variable split_percent 2.5
+    variable split_seconds 1e-12
+    variable splits 2
+}
+
+# Give the end of the span that the training adds beyond the top shift,
+# halfway to the horizon, mV
+proc ital::train::reach {} {
+    variable horizon
+    return [ital::number [expr {([top] + $horizon) / 2.0}]]
 }
 
 # List the training shifts, mV, the largest last
@@ -15,6 +29,173 @@ proc ital::train::shifts {} {
 
 proc ital::train::top {} {
     return [lindex [shifts] end]
+}
+
+# List every shift the training may run, mV: the training shifts, the
+# middles of every span that the splits may make, and the span beyond the top
+proc ital::train::requested {} {
+    variable splits
+    set top [top]
+    set count [expr {1 << ($splits + 1)}]
+    set result [shifts]
+    for {set step 1} {$step < $count} {incr step} {
+        lappend result [ital::number [expr {$top * $step / double($count)}]]
+    }
+    lappend result [ital::number [expr {($top + [reach]) / 2.0}]] [reach]
+    return [lsort -real -unique $result]
+}
+
+# Give the first span of every fitted state and edge, no shift to the top
+# Its middle must be a training shift, as the split judges the line there.
+proc ital::train::first_spans {plan} {
+    set top [top]
+    set middle [ital::number [expr {$top / 2.0}]]
+    if {[lsearch -real [shifts] $middle] < 0} {
+        ital::fail "the training shifts {[shifts]} lack $middle mV, the middle of 0 to $top mV"
+    }
+    set spans {}
+    dict for {key places} $plan {
+        dict for {place states} $places {
+            dict for {state edges} $states {
+                foreach edge $edges {
+                    dict set spans $key $place $state $edge [list [list 0 $top]]
+                }
+            }
+        }
+    }
+    return $spans
+}
+
+# Judge a span: the line through three equally spaced values misses the
+# middle one by a third of their second difference
+proc ital::train::bent {low middle high seconds} {
+    variable split_percent
+    set miss [expr {abs($low - 2.0 * $middle + $high) / 3.0}]
+    return [expr {$miss > $split_percent / 100.0 * abs($middle) && $miss > $seconds}]
+}
+
+# Judge a last span carried to the horizon: the line through three equally
+# spaced values departs there from the quadratic through them
+proc ital::train::bent_beyond {shifts values horizon seconds} {
+    variable split_percent
+    lassign [ital::fit::line $shifts $values] intercept slope
+    lassign [ital::fit::quadratic $shifts $values] c0 c1 c2
+    set curve [expr {$c0 + $c1 * $horizon + $c2 * $horizon * $horizon}]
+    set gap [expr {abs($intercept + $slope * $horizon - $curve)}]
+    return [expr {$gap > $split_percent / 100.0 * abs($curve) && $gap > $seconds}]
+}
+
+# Add a span beyond the top where a last span bends away before the horizon
+# Its line, over the top shift, the middle and the reach, then gives the
+# figures beyond the top. Returns the new spans and the points to run.
+proc ital::train::extend_spans {cell plan spans} {
+    variable split_seconds
+    variable horizon
+    set seconds [expr {$split_seconds / [dict get $cell context numbers time_unit_s]}]
+    set top [top]
+    set reach [reach]
+    set middle [ital::number [expr {($top + $reach) / 2.0}]]
+    set points {}
+    foreach arc [dict get $cell arcs] key [dict get $cell arc_keys] {
+        if {![dict exists $spans $key]} {
+            continue
+        }
+        dict for {place states} [dict get $spans $key] {
+            dict for {state edges} $states {
+                dict for {edge list} $edges {
+                    lassign [lindex $list end] from to
+                    set trio [list $from [ital::number [expr {($from + $to) / 2.0}]] $to]
+                    set figures [lmap shift $trio {state_figures $cell $arc $key $plan $place $state $edge $shift}]
+                    set bends 0
+                    foreach index {0 1} {
+                        if {[bent_beyond $trio [lmap pair $figures {lindex $pair $index}] $horizon $seconds]} {
+                            set bends 1
+                        }
+                    }
+                    if {!$bends} {
+                        continue
+                    }
+                    dict set spans $key $place $state $edge [linsert $list end [list $top $reach]]
+                    foreach shift [list $middle $reach] {
+                        lappend points [ital::char::estimate $cell \
+                            [state_point $cell $arc $key $plan $place $state $edge $shift]]
+                    }
+                }
+            }
+        }
+    }
+    return [list $spans $points]
+}
+
+# Build the point of one fitted state at SHIFT for EDGE
+# The runs at no shift and at the top carry the grid point's edges, those at
+# the training shifts between carry the plan's, and a split shift runs its
+# edge alone.
+proc ital::train::state_point {cell arc key plan place state edge shift} {
+    lassign $place slew load
+    set other [ital::char::other_load $cell [dict get $arc output]]
+    if {$shift == 0 || $shift == [top]} {
+        set edges [dict get [ital::char::grid_edges $cell $key] $place]
+    } elseif {[lsearch -real [shifts] $shift] >= 0} {
+        set edges [dict get $plan $key $place $state]
+    } else {
+        set edges [list $edge]
+    }
+    return [ital::char::make_point $arc $state $slew $load $other $shift $edges]
+}
+
+# Take one fitted state's delay and slew of EDGE at SHIFT
+proc ital::train::state_figures {cell arc key plan place state edge shift} {
+    set values [figures $cell [state_point $cell $arc $key $plan $place $state $edge $shift]]
+    return [list [dict get $values cell_$edge] [dict get $values ${edge}_transition]]
+}
+
+# Split the spans whose line bends
+# SPANS is KEY {SLEW LOAD} STATE EDGE to {FROM TO} pairs whose middles have
+# run. A span whose delay or slew bends past half the bound splits at its
+# middle. Returns the new spans and the points of the halves' middles.
+proc ital::train::split_spans {cell plan spans} {
+    variable split_seconds
+    set seconds [expr {$split_seconds / [dict get $cell context numbers time_unit_s]}]
+    set result {}
+    set points {}
+    foreach arc [dict get $cell arcs] key [dict get $cell arc_keys] {
+        if {![dict exists $spans $key]} {
+            continue
+        }
+        dict for {place states} [dict get $spans $key] {
+            dict for {state edges} $states {
+                dict for {edge list} $edges {
+                    set kept {}
+                    foreach span $list {
+                        lassign $span from to
+                        set middle [ital::number [expr {($from + $to) / 2.0}]]
+                        set figures [lmap shift [list $from $middle $to] {
+                            state_figures $cell $arc $key $plan $place $state $edge $shift
+                        }]
+                        set bends 0
+                        foreach index {0 1} {
+                            if {[bent {*}[lmap triple $figures {lindex $triple $index}] $seconds]} {
+                                set bends 1
+                            }
+                        }
+                        if {!$bends} {
+                            lappend kept $span
+                            continue
+                        }
+                        lappend kept [list $from $middle] [list $middle $to]
+                        foreach {low high} [list $from $middle $middle $to] {
+                            set shift [ital::number [expr {($low + $high) / 2.0}]]
+                            lappend points [ital::char::estimate $cell \
+                                [state_point $cell $arc $key $plan $place $state $edge $shift]]
+                        }
+                    }
+                    dict set result $key $place $state $edge $kept
+                }
+            }
+        }
+    }
+    return [list $result $points]
 }
 
 # Pick the states to fit at one point
@@ -153,9 +334,10 @@ proc ital::train::capacitance_points {cell shift} {
 }
 
 # Gather what the fit needs: each fitted state's figures at every shift
-# Returns KEY TABLE {{SLEW LOAD STATE VALUES} ...}, VALUES in the order of
-# the shifts with no shift first.
-proc ital::train::tables {cell fitted plan} {
+# Returns KEY TABLE {{SLEW LOAD STATE VALUES ?SPANS?} ...}, VALUES in the
+# order of the shifts with no shift first. A state whose span split carries
+# SPANS, each {SHIFTS VALUES} of its three shifts, in order of shift.
+proc ital::train::tables {cell fitted plan spans} {
     set shifts [shifts]
     set result {}
     foreach arc [dict get $cell arcs] key [dict get $cell arc_keys] {
@@ -178,7 +360,21 @@ proc ital::train::tables {cell fitted plan} {
                             }
                             lappend values [dict get [figures $cell $point] $table]
                         }
-                        lappend rows [list $slew $load $state $values]
+                        set row [list $slew $load $state $values]
+                        set list [dict get $spans $key $place $state $edge]
+                        if {[llength $list] > 1} {
+                            set series {}
+                            foreach span $list {
+                                lassign $span from to
+                                set trio [list $from [ital::number [expr {($from + $to) / 2.0}]] $to]
+                                set figure [lsearch -exact {delay slew} [expr {[string match cell_* $table] ? "delay" : "slew"}]]
+                                lappend series [list $trio [lmap shift $trio {
+                                    lindex [state_figures $cell $arc $key $plan $place $state $edge $shift] $figure
+                                }]]
+                            }
+                            lappend row $series
+                        }
+                        lappend rows $row
                     }
                 }
             }
@@ -203,6 +399,7 @@ proc ital::train::run_key {corner cell} {
 
 # Train one cell: simulate, choose the fitted states, check the top shift's centres
 proc ital::train::run_cell {corner name options} {
+    variable splits
     set jobs [dict get $options -jobs]
     set header [ital::header::load [ital::build header $corner.dict]]
     set fresh [ital::char::load $corner $name]
@@ -251,6 +448,28 @@ proc ital::train::run_cell {corner name options} {
             lappend used {*}$hashes
         }
 
+        # Split the spans whose line bends and run their halves' middles
+        set spans [first_spans $plan]
+        for {set round 1} {$round <= $splits} {incr round} {
+            lassign [split_spans $cell $plan $spans] spans points
+            if {[llength $points] == 0} {
+                break
+            }
+            ital::say "$name training pass $pass: [llength $points] points at the middles of split spans, round $round"
+            dict for {- hashes} [ital::char::simulate $cells [dict create $name $points] $pass.split $jobs] {
+                lappend used {*}$hashes
+            }
+        }
+
+        # Train beyond the top where a line bends away before the horizon
+        lassign [extend_spans $cell $plan $spans] spans points
+        if {[llength $points] > 0} {
+            ital::say "$name training pass $pass: [llength $points] points beyond $top mV"
+            dict for {- hashes} [ital::char::simulate $cells [dict create $name $points] $pass.split $jobs] {
+                lappend used {*}$hashes
+            }
+        }
+
         # Tabulate the top shift and check its centres
         set aged [dict replace $cell shift $top]
         foreach arc [dict get $aged arcs] arc_key [dict get $aged arc_keys] {
@@ -277,7 +496,7 @@ proc ital::train::run_cell {corner name options} {
             dict set capacitance $shift [ital::char::capacitance [dict replace $cell shift $shift]]
         }
         set arcs {}
-        set tables [tables $cell $fitted $plan]
+        set tables [tables $cell $fitted $plan $spans]
         foreach arc [dict get $cell arcs] arc_key [dict get $cell arc_keys] {
             dict set arc key $arc_key
             dict set arc grids [dict get $cell grids $arc_key]
@@ -288,7 +507,7 @@ proc ital::train::run_cell {corner name options} {
         dict set summary arcs $arcs
     }
     set hashes [lsort -unique $used]
-    dict set summary runs_by_kind [ital::run::records_by_kind $hashes {train fit top}]
+    dict set summary runs_by_kind [ital::run::records_by_kind $hashes {train fit split top}]
     save $corner $summary
     ital::stamp $stamp $key
     return [list $name [dict get $cell status] [dict get $cell reason]]

@@ -33,12 +33,12 @@ namespace eval ital::shift {
 }
 
 # List requested shifts, mV
+# They are every shift the training may run and the shift of every aged
+# library of the corner, a mission's to six digits, as the offsets are looked up.
 proc ital::shift::requested {corner} {
-    set shifts [ital::setting training_shifts]
-    dict for {name settings} [ital::setting corners] {
-        if {[dict get $settings base] eq $corner && [dict get $settings shift] != 0} {
-            lappend shifts [dict get $settings shift]
-        }
+    set shifts [ital::train::requested]
+    foreach shift [dict values [ital::scale::libraries $corner]] {
+        lappend shifts [ital::number $shift]
     }
     return [lsort -real -unique $shifts]
 }

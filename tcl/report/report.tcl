@@ -264,7 +264,7 @@ proc ital::report::characterisation {corner names path} {
 # Write the training section, or say that the build holds no training run
 proc ital::report::training {corner names} {
     set rows {}
-    set totals {points 0 train 0 fit 0 top 0}
+    set totals {points 0 train 0 fit 0 split 0 top 0}
     set untrained [lmap name $names {expr {[file exists [ital::train::path $corner $name]] ? [continue] : $name}}]
     if {[llength $untrained] == [llength $names]} {
         return "## Training\n\nThis build holds no training run, so no transient of the training shifts is given.\n\n"
@@ -275,7 +275,7 @@ proc ital::report::training {corner names} {
         }
         set trained [ital::train::load $corner $name]
         if {[dict get $trained status] ne "done"} {
-            lappend rows [list $name [dict get $trained status] "" "" "" "" "" "" ""]
+            lappend rows [list $name [dict get $trained status] "" "" "" "" "" "" "" ""]
             continue
         }
         set points 0
@@ -292,7 +292,7 @@ proc ital::report::training {corner names} {
         }
         set row [list $name done [dict get $trained passes] [dict get $trained refinements] $points]
         set sum 0
-        foreach kind {train fit top} {
+        foreach kind {train fit split top} {
             set count [dict get $trained runs_by_kind $kind transients]
             lappend row $count
             incr sum $count
@@ -303,10 +303,10 @@ proc ital::report::training {corner names} {
         lappend rows $row
     }
     set shifts [ital::train::shifts]
-    set sum [expr {[dict get $totals train] + [dict get $totals fit] + [dict get $totals top]}]
+    set sum [expr {[dict get $totals train] + [dict get $totals fit] + [dict get $totals split] + [dict get $totals top]}]
     set text "## Training\n\n"
-    append text "Each cell is trained on its final fresh grid, with every side state at no shift and at [lindex $shifts end] mV, the states that can be slowest up to 150 mV at [join [lrange $shifts 0 end-1] { and }] mV, and the centres of the [lindex $shifts end] mV tables checked like the fresh ones, which may refine the aged grid. The training transients are counted apart from the fresh ones: those of the grid at no shift and at [lindex $shifts end] mV, those of the fitted states at the shifts between, and those of the centre checks at [lindex $shifts end] mV. Points count every side state at every point of the aged grid.\n\n"
-    append text [table {cell status passes refinements points "grid transients" "fitted-state transients" "centre transients" "transients a point"} $rows]
+    append text "Each cell is trained on its final fresh grid, with every side state at no shift and at [lindex $shifts end] mV, the states that can be slowest up to 150 mV at [join [lrange $shifts 0 end-1] { and }] mV, the middles of the spans of shift where a line bends, and the centres of the [lindex $shifts end] mV tables checked like the fresh ones, which may refine the aged grid. The training transients are counted apart from the fresh ones: those of the grid at no shift and at [lindex $shifts end] mV, those of the fitted states at the shifts between, those of the split spans' middles, and those of the centre checks at [lindex $shifts end] mV. Points count every side state at every point of the aged grid.\n\n"
+    append text [table {cell status passes refinements points "grid transients" "fitted-state transients" "split transients" "centre transients" "transients a point"} $rows]
     append text "\n\nThe training ran $sum transients for [dict get $totals points] points, [format %.2f [expr {double($sum) / max(1, [dict get $totals points])}]] a point."
     if {[llength $untrained] > 0} {
         append text " This build did not train [join $untrained {, }]."

@@ -8,13 +8,13 @@ The Liberty tools are built too. ITAL reads and writes the kit's standard-cell c
 
 The PMOS threshold shift is built. ITAL calibrates the delvto offset that moves the constant-current threshold of each PMOS geometry by each requested shift, proves every offset on a single-device bench, applies the shifts inside the arc decks with a guard on every altered device, and writes the aged reference netlists that sign-off simulates.
 
-The aged libraries are built. ITAL trains every cell at PMOS threshold shifts of 50 and 100 mV on its final fresh grid, fits a least-squares line of every delay, slew and pin capacitance against the shift, and writes the libraries at 60 and 150 mV, which sign-off judges at shifts the fit never saw. Two planted faults show that sign-off catches an aged library that ages the wrong transistors or keeps a fresh slope. CI trains and judges five of the eight cells, the ones of the planted faults, the adder and the two-stage buffer. The aged tables of fa_1, mux2i_2 and nor4b_4 are judged only by the release build, `make release`, whose sign-off run the error histograms and the fit report in reports/ come from.
+The aged libraries are built. ITAL trains every cell at PMOS threshold shifts of 50 and 100 mV on its final fresh grid, fits a least-squares line of every delay, slew and pin capacitance against the shift, and writes the libraries at 60 and 150 mV and at the shift of each mission, which sign-off judges at shifts the fit never saw. Where a line misses its middle training shift by more than half the bound, the training splits its span of shift in two and fits a line to each half. `ital check` then simulates every aged library on its reference netlists at each grid point and interval centre of the lightest loads and at every load of the slowest slew, and fails where a written cell misses 5% or 2 ps. Two planted faults show that sign-off catches an aged library that ages the wrong transistors or keeps a fresh slope. CI trains and judges five of the eight cells, the ones of the planted faults, the adder and the two-stage buffer. The aged tables of fa_1, mux2i_2 and nor4b_4 are judged only by the release build, `make release`, whose sign-off run the error histograms and the fit report in reports/ come from.
 
 The NBTI model is built. A mission scenario of years, temperatures, off time and stress probability gives a PMOS threshold shift through the trapping-detrapping model of Cha, Liu and Milor (2017), with an off-time recovery of ITAL's own, and `ital scale -mission` writes the library at that shift. ITAL ships a server and an automotive-style mission.
 
 Per-instance ageing of the adder is built. Icarus Verilog simulates the mapped adder, each PMOS takes the share of time its gate is low as its stress, internal gate nets included, each instance takes the largest shift of its PMOS under a mission, and OpenSTA reads the SDF of every instance's aged copy back on the original netlist with every arc annotated. ngspice then times the three longest paths of each SDF in decks of the whole adder, and each must lie within 10% of the SDF's delay.
 
-Power, oxide breakdown and the ss and ff corners are not built yet. Each of them has a row with its reason in signoff/pending, as does buf_8 at 150 mV, whose extrapolated line misses its bound.
+Power, oxide breakdown and the ss and ff corners are not built yet. Each of them has a row with its reason in signoff/pending, as do buf_8 and fa_1 at 150 mV, beyond the trained range, whose lines miss the bound there and which stay out of that library.
 
 The user guide in doc/ describes the parts as built. Its page Fresh characterisation covers the flow, its page Threshold shift covers the calibration, the bench and the aged netlists, its page Aged libraries covers the training, the fit and the scaling, its page NBTI model and missions covers the model and the mission files, its page Per-instance ageing of the adder covers the activity, the stress, the SDF and the path check, its page Liberty tools covers the reader, the writer and the round trip, its page Mapping and error histograms covers the two checks that follow sign-off, and its page Design review lists each finding with the test or run that covers it.
 
@@ -25,7 +25,7 @@ On a fresh machine you need the kit, PDK_ROOT and the tools that Environment lis
 | command | what it does |
 |---|---|
 | `make` | Extracts and characterises the eight cells at tt_025C_1v80 and writes build/liberty/tt_025C_1v80/ital_sky130_fd_sc_hd__tt_025C_1v80.lib. It also calibrates the threshold shift, writes the aged reference netlists, trains the cells and writes the aged libraries at 60 and 150 mV under build/liberty. |
-| `bash .ci/run` | Installs what is missing with apt-get, then runs `make test` with an empty HOME. That runs the unit tests, the Liberty round trip among them, builds the library, trains the five cells of signoff/aged.toml and writes their aged libraries, maps the adder to every library, ages the adder instance by instance, runs `signoff run` on signoff/ital.toml and signoff/aged.toml side by side, sorts their errors into histograms and prints signoff/pending. |
+| `bash .ci/run` | Installs what is missing with apt-get, then runs `make test` with an empty HOME. That runs the unit tests, the Liberty round trip among them, builds the library, trains the five cells of signoff/aged.toml, writes their aged libraries and checks them against their reference netlists, maps the adder to every library, ages the adder instance by instance, runs `signoff run` on signoff/ital.toml and signoff/aged.toml side by side, sorts their errors into histograms and prints signoff/pending. |
 
 On a fresh clone of commit d4edf9c, `bash .ci/run` took 1014 s on this machine's eight cores and kept 42% of them busy. `make timed`, which runs `make test` on two cores from a cold build, took 1924 s at commit 3ca86a7, with every part within its ceiling of the architecture's Budgets section. The report Characterisation at tt_025C_1v80 gives both runs and the time of each step.
 
@@ -54,21 +54,22 @@ signoff writes its full report to build/signoff/NAME/report.json, NAME being the
 | `all` | the default, `library`, `netlists` and `aged` |
 | `header` | reads the kit's Liberty header and the cells' interfaces into build/header |
 | `extract` | extracts the cells with Magic and checks the netlists |
-| `shift` | calibrates the delvto offset of every PMOS geometry of the eight cells at every requested shift and proves each on the single-device bench |
-| `netlists` | writes build/models/aged_pfet.spice and the aged corners' netlists of the cells |
+| `shift` | calibrates the delvto offset of every PMOS geometry of the eight cells at every shift the training may run and at the shift of each aged corner and mission, and proves each on the single-device bench |
+| `netlists` | writes build/models/aged_pfet.spice and the netlists of the cells at each aged corner and each mission |
 | `char` | characterises the cells with ngspice |
 | `library` | writes the fresh library |
 | `train` | runs the training shifts on each cell of `TRAIN_CELLS`, by default every cell, each in a process of its own |
 | `fit` | fits every delay, slew and pin capacitance against the shift |
 | `aged` | writes an aged library of the cells of `TRAIN_CELLS` at each shift of `AGED_SHIFTS`, by default 60 and 150 mV, and at the shift of each mission under missions/ |
+| `check` | simulates each aged library of the cells of `TRAIN_CELLS` on its reference netlists at the points of the lightest loads and the slowest slew, writes build/reports/aged_check_tt_025C_1v80.md, and fails where a written cell misses 5% or 2 ps |
 | `mapping` | maps tests/cases/adder4.v to every library under build/liberty with Yosys and ABC, proves the mapped netlist equal to the design, and reports its longest path with OpenSTA. It fails on a cell outside the library, a Yosys or OpenSTA warning, or a proof that is not complete. |
 | `adder` | simulates the mapped adder with Icarus Verilog, ages each instance under every mission in missions/, under each mission's static worst case and at 60 and 150 mV, writes and reads back each SDF through OpenSTA, times the longest paths in transistor-level decks, `JOBS` at once, and writes build/reports/adder_ageing.md. It fails when a gated path misses the bound. |
 | `sample` | copies the library just built to samples/. Sign-off requires the committed copy to agree within 1%, or 0.5 ps for a time, with the library it judges. |
 | `report` | writes reports/char_tt_025C_1v80.md from the build and sign-off's report, so run it after `signoff`, with the times of the records in build/timing and each part of a two-core `make test` against its ceiling, failing after it is written when a part over its ceiling has no row in signoff/pending or a row stands for a part within its ceiling. It then writes the missions' report reports/missions.md and the adder's report reports/adder_ageing.md, and runs the threshold bench again to write reports/vth_bench.md. |
 | `unit` | runs the unit tests, `JOBS` test files at once, see Unit tests |
 | `signoff` | runs `signoff run` on signoff/ital.toml and signoff/aged.toml side by side |
-| `release` | builds the eight cells of signoff/release.limits.toml at every corner in build/release, with its own point cache, runs `signoff run signoff/release.toml` and fails when it fails, then writes the error histograms of every corner and the fit report into reports/ from that run. It writes its wall time, the processor time of all its processes and the sign-off verdict to build/timing/release.txt. |
-| `test` | unit tests, the fresh library, the training and aged libraries of the cells of signoff/aged.toml, mapping, the adder, sign-off of signoff/ital.toml and signoff/aged.toml, error histograms of every corner into build/reports, then prints signoff/pending |
+| `release` | builds the eight cells of signoff/release.limits.toml at every corner in build/release, with its own point cache, checks its aged libraries into reports/aged_check_tt_025C_1v80.md, runs `signoff run signoff/release.toml` and fails when either fails, then writes the error histograms of every corner and the fit report into reports/ from that run. It writes its wall time, the processor time of all its processes and the sign-off verdict to build/timing/release.txt. |
+| `test` | unit tests, the fresh library, the training and aged libraries of the cells of signoff/aged.toml and their check, mapping, the adder, sign-off of signoff/ital.toml and signoff/aged.toml, error histograms of every corner into build/reports, then prints signoff/pending |
 | `timed` | deletes build/, times `make test` on cores 0 and 1 with taskset, then writes the report |
 | `bench` | runs `bin/ital survey`, which makes the Liberty round trip of the kit's corner, times ITAL's reader against OpenSTA's in one run, reads, writes and compares every library under the kit's libs.ref, and reads four of them and the tt corners of sky130_fd_sc_hdll and sky130_fd_sc_hs back through OpenSTA into reports/liberty_roundtrip.md. It then runs `bin/ital bench` into reports/bench_decks.md: a cold and a cached `make` of the same commit, the library's points under the former and the chosen transient settings, the settings study against a converged run, the deck size sweep, and one deck of many points against a deck a point. |
 | `DIR/LIB.lib` | joins the split folder DIR/LIB.split into one library |
@@ -117,7 +118,7 @@ The round trip reads libraries back through OpenSTA. It runs `sta -no_init -no_s
 | path | holds |
 |---|---|
 | bin/ | `ital`, the command line. Run it without arguments for its commands, its options and the default cells. |
-| tcl/ | the ital package: ital.tcl, command.tcl and pkgIndex.tcl at the top, and one file per stage in a folder by part, liberty/ (reader, writer, readback, round trip), char/ (header, extraction, arcs, decks, runs, refinement, tables, shift, netlists, writer), ageing/ (fit, training, scaling, NBTI model and missions), design/ (mapping, activity, the adder, its SDF and its deck) and report/ (reports, histograms, bench) |
+| tcl/ | the ital package: ital.tcl, command.tcl and pkgIndex.tcl at the top, and one file per stage in a folder by part, liberty/ (reader, writer, readback, round trip), char/ (header, extraction, arcs, decks, runs, refinement, tables, shift, netlists, writer), ageing/ (fit, training, scaling, the aged table check, NBTI model and missions), design/ (mapping, activity, the adder, its SDF and its deck) and report/ (reports, histograms, bench) |
 | sta/ | the OpenSTA scripts of the readback, of the mapped adder and of its SDF |
 | yosys/ | the Yosys scripts that map the adder and prove it, and the ABC script they use |
 | decks/ | the ngspice deck templates |
