@@ -213,8 +213,11 @@ fitted states at 25 and 50 mV were 11,100 of them. The fresh ``make test``
 had taken 748 s of its 1165 s on two cores for the fresh library, in the run
 of ``make timed`` at commit b91f4fc, so the four-shift training would have
 taken about 25 minutes on two cores against a share of 14. Dropping 25 mV
-removes about half of the fitted states' runs. The report Characterisation
-at tt_025C_1v80 gives the training's transients and time as they stand.
+removes about half of the fitted states' runs. A split span or a span beyond
+the top runs only the state and edge that bend, two transients a span, so it
+costs far less than a training shift everywhere would. The report
+Characterisation at tt_025C_1v80 gives the training's transients, the split
+ones apart, and its time as they stand.
 
 Sign-off
 --------

@@ -323,6 +323,7 @@ proc ital::fit::report {corner names path command} {
     set rows {}
     set lines {rise 0 fall 0}
     set below {rise 0 fall 0}
+    set spanned 0
     foreach name $names {
         set summary [load $corner $name]
         if {[dict get $summary status] ne "done"} {
@@ -348,6 +349,9 @@ proc ital::fit::report {corner names path command} {
             foreach edge {rise fall} {
                 foreach table [list cell_$edge ${edge}_transition] {
                     foreach line [dict get $arc fits $table] {
+                        if {[llength $line] > 6} {
+                            incr spanned
+                        }
                         set r2 [lindex $line 5]
                         if {$r2 ne ""} {
                             dict incr lines $edge
@@ -375,7 +379,7 @@ The figures come from `$command` at commit $commit, run on [clock format [clock 
 
 ## Lines
 
-Each line is a least-squares fit of one delay or slew of one fitted side state at one grid point against the requested shift, by tcllib's math::statistics::linear-model. The rising columns take the tables of the rising output, cell_rise and rise_transition, and the falling columns those of the falling one. The ageing-abstraction thesis, Conclusion, finds R² above $thesis_r2 for outputs that age considerably and for those that speed up slightly. That figure stands here for comparison and gates nothing. A flat line is one whose training values are all equal, whose R² is not defined. The last columns give, for each arc, the largest departure of a line from a least-squares quadratic through the same training values, in ps and as a share of the quadratic's value, which shows where the line bends away beyond the trained range.
+Each line is a least-squares fit of one delay or slew of one fitted side state at one grid point against the requested shift, by tcllib's math::statistics::linear-model. Where the training split the span of shift, or added a span beyond the top, a point has a line for each span, and each is counted here as a line. Of the lines, $spanned belong to such points. The rising columns take the tables of the rising output, cell_rise and rise_transition, and the falling columns those of the falling one. The ageing-abstraction thesis, Conclusion, finds R² above $thesis_r2 for outputs that age considerably and for those that speed up slightly. That figure stands here for comparison and gates nothing. A flat line is one whose training values are all equal, whose R² is not defined. The last columns give, for each arc, the largest departure of a line from a least-squares quadratic through the same training values, in ps and as a share of the quadratic's value, which shows where the line bends away beyond the trained range.
 
 [ital::report::table $header $rows]
 
