@@ -249,7 +249,8 @@ CI cannot afford to train all eight cells, so the aged tables of fa_1,
 mux2i_2 and nor4b_4 are judged only by the release build. The reports
 errors_tt_025C_1v80_dvth060 and errors_tt_025C_1v80_dvth150 and the fit report
 come from the sign-off run of ``make release`` that they name, and give the
-aged corners' errors against ngspice alone. ``make test`` draws the same
+aged corners' errors against ngspice alone. The report Aged tables against
+their reference netlists comes from the check of the same run. ``make test`` draws the same
 histograms of its own five cells into build/reports.
 
 Two faults check that the aged flow can fail. Each is a ``[[fault]]`` of

@@ -305,7 +305,7 @@ proc ital::report::training {corner names} {
     set shifts [ital::train::shifts]
     set sum [expr {[dict get $totals train] + [dict get $totals fit] + [dict get $totals split] + [dict get $totals top]}]
     set text "## Training\n\n"
-    append text "Each cell is trained on its final fresh grid, with every side state at no shift and at [lindex $shifts end] mV, the states that can be slowest up to 150 mV at [join [lrange $shifts 0 end-1] { and }] mV, the middles of the spans of shift where a line bends, and the centres of the [lindex $shifts end] mV tables checked like the fresh ones, which may refine the aged grid. The training transients are counted apart from the fresh ones: those of the grid at no shift and at [lindex $shifts end] mV, those of the fitted states at the shifts between, those of the split spans' middles, and those of the centre checks at [lindex $shifts end] mV. Points count every side state at every point of the aged grid.\n\n"
+    append text "Each cell is trained on its final fresh grid, with every side state at no shift and at [lindex $shifts end] mV, the states that can be slowest up to 150 mV at [join [lrange $shifts 0 end-1] { and }] mV, the middles of the spans of shift where a line bends and the span beyond [lindex $shifts end] mV where it bends away, and the centres of the [lindex $shifts end] mV tables checked like the fresh ones, which may refine the aged grid. The training transients are counted apart from the fresh ones: those of the grid at no shift and at [lindex $shifts end] mV, those of the fitted states at the shifts between, those of the split spans and the spans beyond, and those of the centre checks at [lindex $shifts end] mV. Points count every side state at every point of the aged grid.\n\n"
     append text [table {cell status passes refinements points "grid transients" "fitted-state transients" "split transients" "centre transients" "transients a point"} $rows]
     append text "\n\nThe training ran $sum transients for [dict get $totals points] points, [format %.2f [expr {double($sum) / max(1, [dict get $totals points])}]] a point."
     if {[llength $untrained] > 0} {
@@ -315,22 +315,19 @@ proc ital::report::training {corner names} {
 
     # Name the aged libraries of the build
     set rows {}
-    dict for {name settings} [ital::setting corners] {
-        if {[dict get $settings base] ne $corner || [dict get $settings shift] == 0} {
-            continue
-        }
+    dict for {name shift} [ital::scale::libraries $corner] {
         set path [ital::write::path $name]
         if {![file exists $path]} {
-            lappend rows [list $name [dict get $settings shift] "not written" ""]
+            lappend rows [list $name [ital::number $shift] "not written" ""]
             continue
         }
         set list [file join [file rootname $path].split cells.list]
         set cells [llength [split [string trim [ital::read_file $list]] \n]]
-        set beyond [expr {[dict get $settings shift] > [lindex $shifts end] ? "beyond the trained range, written with a warning" : ""}]
-        lappend rows [list $name [dict get $settings shift] $cells $beyond]
+        set beyond [expr {$shift > [lindex $shifts end] ? "beyond the trained range, written with a warning" : ""}]
+        lappend rows [list $name [ital::number $shift] $cells $beyond]
     }
-    append text "The build wrote these aged libraries.\n\n"
-    append text [table {corner {shift, mV} cells note} $rows]
+    append text "The build wrote these aged libraries, at the aged corners and at the shift of each mission.\n\n"
+    append text [table {library {shift, mV} cells note} $rows]
     append text "\n\n"
     return $text
 }
