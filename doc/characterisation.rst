@@ -282,8 +282,8 @@ a make file under build/decks. Loading the models still costs as much as a
 few points, so a deck holds many points of one cell and one pass. ITAL splits
 each cell's points of a pass into the fewest decks that hold at most 250
 points each, give or take part of a row. In the deck size sweep of the report
-Deck benchmark a point costs a few percent more in decks of 250 than in decks
-of 500 points, and the smaller size lets a cell's large pass use more
+Deck benchmark a point costs the same within a few percent in decks of 120,
+250 and 500 points, and the smaller size lets a cell's large pass use more
 processors. The split
 depends on the points alone and not on the number of jobs, so the library
 comes out the same on any machine. A deck takes whole

@@ -32,10 +32,11 @@ namespace eval ital::deck {
 
     # Most points in a deck of a pass. The Deck size section of the Deck
     # benchmark runs the same points as decks of 120, 250 and 500, and a
-    # point costs a few percent more in decks of 250 than of 500, as the
-    # model load is a few percent of either, while the smaller keeps more
-    # processors busy on a cell's large pass. The count of decks depends on the points alone and
-    # not on make's jobs, so that a library comes out the same on any machine.
+    # point costs the same within a few percent in each, as the model load
+    # is a few percent of any of them, while the smaller decks keep more
+    # processors busy on a cell's large pass. The count of decks depends on
+    # the points alone and not on make's jobs, so that a library comes out
+    # the same on any machine.
     variable deck_points 250
 
     # Templates of an arc deck. The header's enters the cell's key.

@@ -31,7 +31,7 @@ On a fresh clone of commit 045d4e5, `bash .ci/run` took 1426 s on six of this ma
 
 `make release` at commit ea2b4ff built the eight cells at the three tt corners and at the two missions from an empty build/release in 1136 s on six cores, keeping 76% of them busy. Its check of the aged libraries put every cell at 60 mV and at both missions within 0.74 of the bound, and its sign-off of signoff/release.toml ended SIGNOFF OPEN with arcs 723 of 723 passed and only buf_8 and fa_1 at 150 mV open, which stand on signoff/pending. The error histograms, the fit report and the report Aged tables against their reference netlists in reports/ come from that run.
 
-A second `make` keeps every stage whose inputs have not changed and simulates only the points that have no cached result. Every simulated point is cached under build/points, and the threshold calibration of each PMOS geometry and the threshold bench are kept the same way, so after a change to one netlist or one template ngspice reruns exactly the points it touches. In the run of the report Deck benchmark at commit 9b7e060, a fully cached `make` took 10.5 s with 6 jobs against 724.7 s for a cold build of the same commit, and ran no deck. `make test` runs every step even when one fails, and fails at the end if any step failed.
+A second `make` keeps every stage whose inputs have not changed and simulates only the points that have no cached result. Every simulated point is cached under build/points, and the threshold calibration of each PMOS geometry and the threshold bench are kept the same way, so after a change to one netlist or one template ngspice reruns exactly the points it touches. In the run of the report Deck benchmark at commit 7009b57, a fully cached `make` took 6.9 s with 6 jobs against 759.4 s for a cold build of the same commit, and ran no deck. `make test` runs every step even when one fails, and fails at the end if any step failed.
 
 ## Sign-off
 
