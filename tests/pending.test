@@ -140,7 +140,7 @@ dict for {name configuration} $configurations {
 
 test pending-faults {every fault of the architecture is built or pending, and none both} {
     set wrong {}
-    foreach fault {shift_on_nmos log10_model xnor3_rise_from_fall} {
+    foreach fault {shift_on_nmos log10_model xnor3_rise_from_fall breakdown_source_by_position} {
         set listed [expr {"unbuilt:fault:$fault" in $keys}]
         if {($fault in $built) == $listed} {
             lappend wrong $fault

@@ -89,9 +89,8 @@ proc ital::train::bent_beyond {shifts values horizon seconds} {
 # Its line, over the top shift, the middle and the reach, then gives the
 # figures beyond the top. Returns the new spans and the points to run.
 proc ital::train::extend_spans {cell plan spans} {
-    variable split_seconds
     variable horizon
-    set seconds [expr {$split_seconds / [dict get $cell context numbers time_unit_s]}]
+    set seconds [split_seconds $cell]
     set top [top]
     set reach [reach]
     set middle [ital::number [expr {($top + $reach) / 2.0}]]
@@ -100,25 +99,19 @@ proc ital::train::extend_spans {cell plan spans} {
         if {![dict exists $spans $key]} {
             continue
         }
+        set grid_edges [ital::char::grid_edges $cell $key]
         dict for {place states} [dict get $spans $key] {
             dict for {state edges} $states {
                 dict for {edge list} $edges {
-                    lassign [lindex $list end] from to
-                    set trio [list $from [ital::number [expr {($from + $to) / 2.0}]] $to]
-                    set figures [lmap shift $trio {state_figures $cell $arc $key $plan $place $state $edge $shift}]
-                    set bends 0
-                    foreach index {0 1} {
-                        if {[bent_beyond $trio [lmap pair $figures {lindex $pair $index}] $horizon $seconds]} {
-                            set bends 1
-                        }
-                    }
-                    if {!$bends} {
+                    lassign [span_figures $cell $arc $key $plan $grid_edges $place $state $edge [lindex $list end]] \
+                        shifts delays slews
+                    if {![bent_beyond $shifts $delays $horizon $seconds] && ![bent_beyond $shifts $slews $horizon $seconds]} {
                         continue
                     }
                     dict set spans $key $place $state $edge [linsert $list end [list $top $reach]]
                     foreach shift [list $middle $reach] {
                         lappend points [ital::char::estimate $cell \
-                            [state_point $cell $arc $key $plan $place $state $edge $shift]]
+                            [state_point $cell $arc $key $plan $grid_edges $place $state $edge $shift]]
                     }
                 }
             }
@@ -128,14 +121,14 @@ proc ital::train::extend_spans {cell plan spans} {
 }
 
 # Build the point of one fitted state at SHIFT for EDGE
-# The runs at no shift and at the top carry the grid point's edges, those at
-# the training shifts between carry the plan's, and a split shift runs its
-# edge alone.
-proc ital::train::state_point {cell arc key plan place state edge shift} {
+# The runs at no shift and at the top carry the grid point's edges, from
+# GRID_EDGES of the arc, those at the training shifts between carry the
+# plan's, and a split shift runs its edge alone.
+proc ital::train::state_point {cell arc key plan grid_edges place state edge shift} {
     lassign $place slew load
     set other [ital::char::other_load $cell [dict get $arc output]]
     if {$shift == 0 || $shift == [top]} {
-        set edges [dict get [ital::char::grid_edges $cell $key] $place]
+        set edges [dict get $grid_edges $place]
     } elseif {[lsearch -real [shifts] $shift] >= 0} {
         set edges [dict get $plan $key $place $state]
     } else {
@@ -144,10 +137,25 @@ proc ital::train::state_point {cell arc key plan place state edge shift} {
     return [ital::char::make_point $arc $state $slew $load $other $shift $edges]
 }
 
-# Take one fitted state's delay and slew of EDGE at SHIFT
-proc ital::train::state_figures {cell arc key plan place state edge shift} {
-    set values [figures $cell [state_point $cell $arc $key $plan $place $state $edge $shift]]
-    return [list [dict get $values cell_$edge] [dict get $values ${edge}_transition]]
+# Take one fitted state's delays and slews of EDGE over a span
+# Returns the span's start, middle and end, and the delays and the slews there.
+proc ital::train::span_figures {cell arc key plan grid_edges place state edge span} {
+    lassign $span from to
+    set shifts [list $from [ital::number [expr {($from + $to) / 2.0}]] $to]
+    set delays {}
+    set slews {}
+    foreach shift $shifts {
+        set values [figures $cell [state_point $cell $arc $key $plan $grid_edges $place $state $edge $shift]]
+        lappend delays [dict get $values cell_$edge]
+        lappend slews [dict get $values ${edge}_transition]
+    }
+    return [list $shifts $delays $slews]
+}
+
+# Give the absolute part of the split's bound in the library's time unit
+proc ital::train::split_seconds {cell} {
+    variable split_seconds
+    return [expr {$split_seconds / [dict get $cell context numbers time_unit_s]}]
 }
 
 # Split the spans whose line bends
@@ -155,39 +163,31 @@ proc ital::train::state_figures {cell arc key plan place state edge shift} {
 # run. A span whose delay or slew bends past half the bound splits at its
 # middle. Returns the new spans and the points of the halves' middles.
 proc ital::train::split_spans {cell plan spans} {
-    variable split_seconds
-    set seconds [expr {$split_seconds / [dict get $cell context numbers time_unit_s]}]
+    set seconds [split_seconds $cell]
     set result {}
     set points {}
     foreach arc [dict get $cell arcs] key [dict get $cell arc_keys] {
         if {![dict exists $spans $key]} {
             continue
         }
+        set grid_edges [ital::char::grid_edges $cell $key]
         dict for {place states} [dict get $spans $key] {
             dict for {state edges} $states {
                 dict for {edge list} $edges {
                     set kept {}
                     foreach span $list {
-                        lassign $span from to
-                        set middle [ital::number [expr {($from + $to) / 2.0}]]
-                        set figures [lmap shift [list $from $middle $to] {
-                            state_figures $cell $arc $key $plan $place $state $edge $shift
-                        }]
-                        set bends 0
-                        foreach index {0 1} {
-                            if {[bent {*}[lmap triple $figures {lindex $triple $index}] $seconds]} {
-                                set bends 1
-                            }
-                        }
-                        if {!$bends} {
+                        lassign [span_figures $cell $arc $key $plan $grid_edges $place $state $edge $span] - delays slews
+                        if {![bent {*}$delays $seconds] && ![bent {*}$slews $seconds]} {
                             lappend kept $span
                             continue
                         }
+                        lassign $span from to
+                        set middle [ital::number [expr {($from + $to) / 2.0}]]
                         lappend kept [list $from $middle] [list $middle $to]
                         foreach {low high} [list $from $middle $middle $to] {
                             set shift [ital::number [expr {($low + $high) / 2.0}]]
                             lappend points [ital::char::estimate $cell \
-                                [state_point $cell $arc $key $plan $place $state $edge $shift]]
+                                [state_point $cell $arc $key $plan $grid_edges $place $state $edge $shift]]
                         }
                     }
                     dict set result $key $place $state $edge $kept
@@ -341,7 +341,6 @@ proc ital::train::tables {cell fitted plan spans} {
     set shifts [shifts]
     set result {}
     foreach arc [dict get $cell arcs] key [dict get $cell arc_keys] {
-        set other [ital::char::other_load $cell [dict get $arc output]]
         set edges [ital::char::grid_edges $cell $key]
         foreach table $ital::char::tables {
             set edge [ital::refine::edge $table]
@@ -351,28 +350,17 @@ proc ital::train::tables {cell fitted plan spans} {
                 foreach load [dict get $grid index_2] {
                     set place [list $slew $load]
                     foreach state [dict get $fitted $key $place $edge] {
-                        set values {}
-                        foreach shift [concat 0 $shifts] {
-                            if {$shift == 0 || $shift == [top]} {
-                                set point [ital::char::make_point $arc $state $slew $load $other $shift [dict get $edges $place]]
-                            } else {
-                                set point [ital::char::make_point $arc $state $slew $load $other $shift [dict get $plan $key $place $state]]
-                            }
-                            lappend values [dict get [figures $cell $point] $table]
-                        }
+                        set values [lmap shift [concat 0 $shifts] {
+                            dict get [figures $cell [state_point $cell $arc $key $plan $edges $place $state $edge $shift]] $table
+                        }]
                         set row [list $slew $load $state $values]
                         set list [dict get $spans $key $place $state $edge]
                         if {[llength $list] > 1} {
-                            set series {}
-                            foreach span $list {
-                                lassign $span from to
-                                set trio [list $from [ital::number [expr {($from + $to) / 2.0}]] $to]
-                                set figure [lsearch -exact {delay slew} [expr {[string match cell_* $table] ? "delay" : "slew"}]]
-                                lappend series [list $trio [lmap shift $trio {
-                                    lindex [state_figures $cell $arc $key $plan $place $state $edge $shift] $figure
-                                }]]
-                            }
-                            lappend row $series
+                            set figure [expr {[string match cell_* $table] ? 1 : 2}]
+                            lappend row [lmap span $list {
+                                set trio [span_figures $cell $arc $key $plan $edges $place $state $edge $span]
+                                list [lindex $trio 0] [lindex $trio $figure]
+                            }]
                         }
                         lappend rows $row
                     }

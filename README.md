@@ -27,7 +27,7 @@ On a fresh machine you need the kit, PDK_ROOT and the tools that Environment lis
 | `make` | Extracts and characterises the eight cells at tt_025C_1v80 and writes build/liberty/tt_025C_1v80/ital_sky130_fd_sc_hd__tt_025C_1v80.lib. It also calibrates the threshold shift, writes the aged reference netlists, trains the cells and writes the aged libraries at 60 and 150 mV under build/liberty. |
 | `bash .ci/run` | Installs what is missing with apt-get, then runs `make test` with an empty HOME. That runs the unit tests, the Liberty round trip among them, builds the library, trains the five cells of signoff/aged.toml, writes their aged libraries and checks them against their reference netlists, maps the adder to every library, ages the adder instance by instance, runs `signoff run` on signoff/ital.toml and signoff/aged.toml side by side, sorts their errors into histograms and prints signoff/pending. |
 
-On a fresh clone of commit 045d4e5, `bash .ci/run` took 1426 s on six of this machine's eight cores and kept 53% of them busy. `make timed`, which runs `make test` on two cores from a cold build, took 2189 s at commit ea2b4ff. Every part stayed within its ceiling of the architecture's Budgets section except the training and aged libraries with their check, 754 s against 600, which stand on signoff/pending. The report Characterisation at tt_025C_1v80 gives both runs and the time of each step.
+On a fresh clone of commit 45badd4, `bash .ci/run` took 1087 s on this machine's eight cores and kept 46% of them busy. `make timed`, which runs `make test` on two cores from a cold build, took 2189 s at commit ea2b4ff. Every part stayed within its ceiling of the architecture's Budgets section except the training and aged libraries with their check, 754 s against 600, which stand on signoff/pending. The report Characterisation at tt_025C_1v80 gives the time of each step of that run, and a CI run at commit 045d4e5 on six cores.
 
 `make release` at commit ea2b4ff built the eight cells at the three tt corners and at the two missions from an empty build/release in 1136 s on six cores, keeping 76% of them busy. Its check of the aged libraries put every cell at 60 mV and at both missions within 0.74 of the bound, and its sign-off of signoff/release.toml ended SIGNOFF OPEN with arcs 723 of 723 passed and only buf_8 and fa_1 at 150 mV open, which stand on signoff/pending. The error histograms, the fit report and the report Aged tables against their reference netlists in reports/ come from that run.
 
